@@ -1,0 +1,32 @@
+* mallard-clock closed loop on transistors, N = 20, 40 MHz reference (body of the loop bench).
+* tools/loopbench writes the run deck: corner header, the cells, then .param lines for
+* bv3..bv0 (band bits, volts), vint0 (preset control voltage), tref0 (first reference edge), tstop, tmax,
+* then this body, then its own .control block (what to save and write).
+.include cells/divider.spice
+.include cells/pll_core.spice
+
+vdd vdd 0 {vdd}
+* Static codes until the logic exists: N = 20 (10100), pump codes 2 (010), bias and pumps on, preset off.
+vb3 b3 0 {bv3}
+vb2 b2 0 {bv2}
+vb1 b1 0 {bv1}
+vb0 b0 0 {bv0}
+xcore refin clkout divclk late vdd 0 vdd 0 0 b3 b2 b1 b0 0 vdd 0 0 vdd 0 vdd vdd 0 vdd 0 pll_core
+
+* Reference: 40 MHz, 0.2 ns edges, through 200 Ohm.
+vref refsrc 0 pulse(0 {vdd} {tref0} 0.2n 0.2n 12.3n 25n)
+rref refsrc refin 200
+
+* ADC load: the sampling switch's gate (W = 40 um, L = 0.15 um, nf = 8), its channel to 1 pF held at
+* 0.9 V through 50 Ohm, and 50 fF of estimated wire.
+vadc adcin 0 0.9
+radc adcin sd 50
+xsw sd clkout cs 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=49.16 ps=55.305
+csamp cs 0 1p
+cwire clkout 0 50f
+* The divided clock goes to the logic: a kit buffer's input as its load.
+xlogicld divclk 0 0 vdd vdd ldout sky130_fd_sc_hd__buf_2
+
+.ic v(xcore.vint)={vint0}
+.options method=trap
+.tran 10p {tstop} 0 {tmax}

@@ -1,0 +1,34 @@
+* Oscillator assembly for the tuning benches (body, .included): bias, both pumps idle, loop filter,
+* gm_int, gm_prop, ring, output buffer with the ADC load, and the divider on divck.
+* vint is held by vvint; vprop rests at vcm through R (pumps off); band bits come from vb3..vb0.
+.include cells/divider.spice
+
+vdd vdd 0 {vdd}
+vvint vint 0 0.9
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+* vtop = the pump's upper compliance (VDD - 0.45 V), read by the control block.
+vtop ntop 0 {vdd - 0.45}
+
+xbias vdd ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
+* pumps idle (up = dn = 0): they load the bias and the filter as in the loop
+xcpi 0 vdd 0 vdd vint ib_cpi 0 vdd 0 vdd 0 chargepump
+xcpp 0 vdd 0 vdd vprop ib_cpp 0 vdd 0 vdd 0 chargepump
+xlf vint vprop vcm 0 vdd 0 loopfilter
+xgmi vint ictl ib_gmi vdd 0 gm_int
+xgmp vprop vcm ictl ib_gmp vdd 0 gm_prop
+xring ictl b3 b2 b1 b0 p1 n1 p2 n2 p3 n3 vdd 0 ring
+xbuf p3 n3 clkout divck vdd 0 outbuf
+* the divider at N = 20 loads divck as in the loop
+xdiv divck vdd 0 vdd 0 0 divclk vdd 0 divider
+
+* ADC load: sampling switch gate (W = 40 um, L = 0.15 um, nf = 8), channel to 1 pF held at 0.9 V
+* through 50 Ohm, and 50 fF of estimated wire.
+vadc adcin 0 0.9
+radc adcin sd 50
+xsw sd clkout cs 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=49.16 ps=55.305
+csamp cs 0 1p
+cwire clkout 0 50f
+.options method=trap

@@ -1,0 +1,58 @@
+* gm/ID characterisation: one 5 um finger per device and length, |VDS| = 0.9 V, |VGS| swept 0..1.8 V
+* Run by `make tables` in the run folder, which holds kit_tt.lib (the .lib line with $PDK_ROOT written out)
+* and .spiceinit (hsa mode, one thread). tools/mktables.cpp reads the gmid_*.dat files this deck writes.
+* pfet: source and bulk on the swept node g, gate at 0, drain 0.9 V below g, so VSG = v(g) and VSD = 0.9 V.
+.include kit_tt.lib
+.temp 27
+
+vg g 0 0
+vdn dn 0 0.9      $ nfet VDS = 0.9 V
+vdp g dp 0.9      $ pfet VSD = 0.9 V, tracks the swept source node
+
+* sky130_fd_pr__nfet_01v8: W = 5 um one finger, ad = as = 0.29*W, pd = ps = 2*(W+0.29)
+xn015 dn g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn03 dn g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn05 dn g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn10 dn g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* sky130_fd_pr__nfet_01v8_lvt: W = 5 um one finger, ad = as = 0.29*W, pd = ps = 2*(W+0.29)
+xl015 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl03 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xl05 dn g 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* sky130_fd_pr__pfet_01v8: W = 5 um one finger, ad = as = 0.29*W, pd = ps = 2*(W+0.29)
+xp015 dp 0 g g sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp03 dp 0 g g sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp05 dp 0 g g sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xp10 dp 0 g g sky130_fd_pr__pfet_01v8 w=5 l=1.0 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+* ngspice names a kit device m.<instance>.m<model subckt>; cgg is intrinsic, cgso/cgdo the overlaps
+save @m.xn015.msky130_fd_pr__nfet_01v8[id] @m.xn015.msky130_fd_pr__nfet_01v8[gm] @m.xn015.msky130_fd_pr__nfet_01v8[gds] @m.xn015.msky130_fd_pr__nfet_01v8[cgg] @m.xn015.msky130_fd_pr__nfet_01v8[cgso] @m.xn015.msky130_fd_pr__nfet_01v8[cgdo] @m.xn015.msky130_fd_pr__nfet_01v8[vth]
+save @m.xn03.msky130_fd_pr__nfet_01v8[id] @m.xn03.msky130_fd_pr__nfet_01v8[gm] @m.xn03.msky130_fd_pr__nfet_01v8[gds] @m.xn03.msky130_fd_pr__nfet_01v8[cgg] @m.xn03.msky130_fd_pr__nfet_01v8[cgso] @m.xn03.msky130_fd_pr__nfet_01v8[cgdo] @m.xn03.msky130_fd_pr__nfet_01v8[vth]
+save @m.xn05.msky130_fd_pr__nfet_01v8[id] @m.xn05.msky130_fd_pr__nfet_01v8[gm] @m.xn05.msky130_fd_pr__nfet_01v8[gds] @m.xn05.msky130_fd_pr__nfet_01v8[cgg] @m.xn05.msky130_fd_pr__nfet_01v8[cgso] @m.xn05.msky130_fd_pr__nfet_01v8[cgdo] @m.xn05.msky130_fd_pr__nfet_01v8[vth]
+save @m.xn10.msky130_fd_pr__nfet_01v8[id] @m.xn10.msky130_fd_pr__nfet_01v8[gm] @m.xn10.msky130_fd_pr__nfet_01v8[gds] @m.xn10.msky130_fd_pr__nfet_01v8[cgg] @m.xn10.msky130_fd_pr__nfet_01v8[cgso] @m.xn10.msky130_fd_pr__nfet_01v8[cgdo] @m.xn10.msky130_fd_pr__nfet_01v8[vth]
+save @m.xl015.msky130_fd_pr__nfet_01v8_lvt[id] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[vth]
+save @m.xl03.msky130_fd_pr__nfet_01v8_lvt[id] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[vth]
+save @m.xl05.msky130_fd_pr__nfet_01v8_lvt[id] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[vth]
+save @m.xp015.msky130_fd_pr__pfet_01v8[id] @m.xp015.msky130_fd_pr__pfet_01v8[gm] @m.xp015.msky130_fd_pr__pfet_01v8[gds] @m.xp015.msky130_fd_pr__pfet_01v8[cgg] @m.xp015.msky130_fd_pr__pfet_01v8[cgso] @m.xp015.msky130_fd_pr__pfet_01v8[cgdo] @m.xp015.msky130_fd_pr__pfet_01v8[vth]
+save @m.xp03.msky130_fd_pr__pfet_01v8[id] @m.xp03.msky130_fd_pr__pfet_01v8[gm] @m.xp03.msky130_fd_pr__pfet_01v8[gds] @m.xp03.msky130_fd_pr__pfet_01v8[cgg] @m.xp03.msky130_fd_pr__pfet_01v8[cgso] @m.xp03.msky130_fd_pr__pfet_01v8[cgdo] @m.xp03.msky130_fd_pr__pfet_01v8[vth]
+save @m.xp05.msky130_fd_pr__pfet_01v8[id] @m.xp05.msky130_fd_pr__pfet_01v8[gm] @m.xp05.msky130_fd_pr__pfet_01v8[gds] @m.xp05.msky130_fd_pr__pfet_01v8[cgg] @m.xp05.msky130_fd_pr__pfet_01v8[cgso] @m.xp05.msky130_fd_pr__pfet_01v8[cgdo] @m.xp05.msky130_fd_pr__pfet_01v8[vth]
+save @m.xp10.msky130_fd_pr__pfet_01v8[id] @m.xp10.msky130_fd_pr__pfet_01v8[gm] @m.xp10.msky130_fd_pr__pfet_01v8[gds] @m.xp10.msky130_fd_pr__pfet_01v8[cgg] @m.xp10.msky130_fd_pr__pfet_01v8[cgso] @m.xp10.msky130_fd_pr__pfet_01v8[cgdo] @m.xp10.msky130_fd_pr__pfet_01v8[vth]
+dc vg 0 1.8 0.005
+wrdata gmid_nfet_01v8_L0p15.dat @m.xn015.msky130_fd_pr__nfet_01v8[id] @m.xn015.msky130_fd_pr__nfet_01v8[gm] @m.xn015.msky130_fd_pr__nfet_01v8[gds] @m.xn015.msky130_fd_pr__nfet_01v8[cgg] @m.xn015.msky130_fd_pr__nfet_01v8[cgso] @m.xn015.msky130_fd_pr__nfet_01v8[cgdo] @m.xn015.msky130_fd_pr__nfet_01v8[vth]
+wrdata gmid_nfet_01v8_L0p3.dat @m.xn03.msky130_fd_pr__nfet_01v8[id] @m.xn03.msky130_fd_pr__nfet_01v8[gm] @m.xn03.msky130_fd_pr__nfet_01v8[gds] @m.xn03.msky130_fd_pr__nfet_01v8[cgg] @m.xn03.msky130_fd_pr__nfet_01v8[cgso] @m.xn03.msky130_fd_pr__nfet_01v8[cgdo] @m.xn03.msky130_fd_pr__nfet_01v8[vth]
+wrdata gmid_nfet_01v8_L0p5.dat @m.xn05.msky130_fd_pr__nfet_01v8[id] @m.xn05.msky130_fd_pr__nfet_01v8[gm] @m.xn05.msky130_fd_pr__nfet_01v8[gds] @m.xn05.msky130_fd_pr__nfet_01v8[cgg] @m.xn05.msky130_fd_pr__nfet_01v8[cgso] @m.xn05.msky130_fd_pr__nfet_01v8[cgdo] @m.xn05.msky130_fd_pr__nfet_01v8[vth]
+wrdata gmid_nfet_01v8_L1p0.dat @m.xn10.msky130_fd_pr__nfet_01v8[id] @m.xn10.msky130_fd_pr__nfet_01v8[gm] @m.xn10.msky130_fd_pr__nfet_01v8[gds] @m.xn10.msky130_fd_pr__nfet_01v8[cgg] @m.xn10.msky130_fd_pr__nfet_01v8[cgso] @m.xn10.msky130_fd_pr__nfet_01v8[cgdo] @m.xn10.msky130_fd_pr__nfet_01v8[vth]
+wrdata gmid_nfet_01v8_lvt_L0p15.dat @m.xl015.msky130_fd_pr__nfet_01v8_lvt[id] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xl015.msky130_fd_pr__nfet_01v8_lvt[vth]
+wrdata gmid_nfet_01v8_lvt_L0p3.dat @m.xl03.msky130_fd_pr__nfet_01v8_lvt[id] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xl03.msky130_fd_pr__nfet_01v8_lvt[vth]
+wrdata gmid_nfet_01v8_lvt_L0p5.dat @m.xl05.msky130_fd_pr__nfet_01v8_lvt[id] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[cgso] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[cgdo] @m.xl05.msky130_fd_pr__nfet_01v8_lvt[vth]
+wrdata gmid_pfet_01v8_L0p15.dat @m.xp015.msky130_fd_pr__pfet_01v8[id] @m.xp015.msky130_fd_pr__pfet_01v8[gm] @m.xp015.msky130_fd_pr__pfet_01v8[gds] @m.xp015.msky130_fd_pr__pfet_01v8[cgg] @m.xp015.msky130_fd_pr__pfet_01v8[cgso] @m.xp015.msky130_fd_pr__pfet_01v8[cgdo] @m.xp015.msky130_fd_pr__pfet_01v8[vth]
+wrdata gmid_pfet_01v8_L0p3.dat @m.xp03.msky130_fd_pr__pfet_01v8[id] @m.xp03.msky130_fd_pr__pfet_01v8[gm] @m.xp03.msky130_fd_pr__pfet_01v8[gds] @m.xp03.msky130_fd_pr__pfet_01v8[cgg] @m.xp03.msky130_fd_pr__pfet_01v8[cgso] @m.xp03.msky130_fd_pr__pfet_01v8[cgdo] @m.xp03.msky130_fd_pr__pfet_01v8[vth]
+wrdata gmid_pfet_01v8_L0p5.dat @m.xp05.msky130_fd_pr__pfet_01v8[id] @m.xp05.msky130_fd_pr__pfet_01v8[gm] @m.xp05.msky130_fd_pr__pfet_01v8[gds] @m.xp05.msky130_fd_pr__pfet_01v8[cgg] @m.xp05.msky130_fd_pr__pfet_01v8[cgso] @m.xp05.msky130_fd_pr__pfet_01v8[cgdo] @m.xp05.msky130_fd_pr__pfet_01v8[vth]
+wrdata gmid_pfet_01v8_L1p0.dat @m.xp10.msky130_fd_pr__pfet_01v8[id] @m.xp10.msky130_fd_pr__pfet_01v8[gm] @m.xp10.msky130_fd_pr__pfet_01v8[gds] @m.xp10.msky130_fd_pr__pfet_01v8[cgg] @m.xp10.msky130_fd_pr__pfet_01v8[cgso] @m.xp10.msky130_fd_pr__pfet_01v8[cgdo] @m.xp10.msky130_fd_pr__pfet_01v8[vth]
+.endc
+.end

@@ -1,0 +1,20 @@
+* Inverter delay at ss, 125 C, 1.71 V (ss_hot); run by `make tables` in the run folder (kit_ss.lib, .spiceinit there).
+* Writes invdelay_ss_<vdd>.dat (time, vdd, in/out of the DUT of each fan-out chain) for tools/mktables.cpp.
+.include kit_ss.lib
+.temp 125
+.param vdd=1.71
+.include invchain.inc
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(in1) v(out1) v(in2) v(out2) v(in4) v(out4) v(in8) v(out8)
+foreach v 1.71
+  alterparam vdd=$v
+  reset
+  tran 1p 3n 0 1p
+  wrdata invdelay_ss_{$v}.dat v(vdd) v(in1) v(out1) v(in2) v(out2) v(in4) v(out4) v(in8) v(out8)
+end
+.endc
+.end

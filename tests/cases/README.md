@@ -1,0 +1,19 @@
+# Test inputs of tests/test_meas.cpp
+
+Files in the ngspice `wrdata` layout (`set wr_singlescale`, `set wr_vecnames`: a line of column names,
+first `time`, then rows of numbers). The layout has no comment syntax, so they are described here.
+All are hand-written for the measurement tests; none comes from a simulation.
+
+| file | content | expected |
+|---|---|---|
+| edges.txt | v(a): ramp 0 -> 1.8 V over 1.0..2.0 ns, fall 1.8 -> 0 V over 3.0..3.5 ns, then a rise with a dip at 5.5..5.7 ns (0.9 V crossed up at 5.45, down at 5.55, up at 5.65 ns); non-uniform steps | rising at 0.9 V: 1.5, 5.45, 5.65 ns; falling: 3.25, 5.55 ns; with 0.4 V hysteresis rising 1.5, 5.65 ns and falling 3.25 ns; rising at 0.45 V: 1.25 ns first |
+| empty.txt | nothing | error: empty file |
+| header_only.txt | a header, no rows | error: no data rows |
+| garbled.txt | line 4 has `1.8000O000e+00` (letter O) | error naming garbled.txt:4 |
+| short_row.txt | line 4 has 2 fields, header 3 | error naming short_row.txt:4 |
+| nan.txt | line 3 has `nan` | error naming nan.txt:3 |
+| backwards.txt | time falls at line 4 | error naming backwards.txt:4 |
+| no_header.txt | rows without the header line | error: header expected |
+
+The phase, frequency, power and spur tests write their longer waveforms at run time into a temporary
+directory (`test_meas.XXXXXX` under `$TMPDIR` or /tmp), with the same layout, and remove it afterwards.
