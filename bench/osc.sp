@@ -3,7 +3,6 @@
 * Prints fmin_mhz (lowest band, vint low), fmax_mhz (highest band, vint high), overlap_pct (smallest
 * overlap of two adjacent bands: 100 (f[k+1](vtop) / f[k](0.4) - 1)), each band's ends and its tuning
 * half-range 100 (fhi - flo) / (fhi + flo), and the smallest half-range (DR-11).
-.include cells/pfd.spice
 .include cells/chargepump.spice
 .include cells/loopfilter.spice
 .include cells/gm_int.spice
@@ -12,8 +11,6 @@
 .include cells/bias.spice
 .include cells/outbuf.spice
 .include cells/div23_tspc.spice
-.include cells/div23.spice
-.include cells/divout.spice
 .include bench/osc_core.sp
 
 .save v(clkout) v(ntop) v(vdd)
@@ -44,14 +41,14 @@ while k < 16
     else
       alter vvint dc = $&vtopv
     end
-    tran 20p 45n
+    tran 20p 40n
     let tper = -1
-    meas tran tper trig v(clkout) val=$&vhalf rise=5 targ v(clkout) val=$&vhalf rise=11
+    meas tran tper trig v(clkout) val=$&vhalf rise=4 targ v(clkout) val=$&vhalf rise=8
     if tper <= 0
       echo "error: band $&k vint step $&j: clkout does not oscillate"
       quit 1
     end
-    let fmhz = 6 / tper / 1e6
+    let fmhz = 4 / tper / 1e6
     if j = 0
       let const.flo[k] = fmhz
     else

@@ -1,8 +1,7 @@
 * Oscillator assembly for the tuning benches (body, .included): bias, both pumps idle, loop filter,
-* gm_int, gm_prop, ring, output buffer with the ADC load, and the divider on divck.
+* gm_int, gm_prop, ring, output buffer with the ADC load, and the divider's first cell on divck
+* (its only load there; the rest of the chain runs at half the rate and is left out to keep runs short).
 * vint is held by vvint; vprop rests at vcm through R (pumps off); band bits come from vb3..vb0.
-.include cells/divider.spice
-
 vdd vdd 0 {vdd}
 vvint vint 0 0.9
 vb3 b3 0 0
@@ -21,8 +20,8 @@ xgmi vint ictl ib_gmi vdd 0 gm_int
 xgmp vprop vcm ictl ib_gmp vdd 0 gm_prop
 xring ictl b3 b2 b1 b0 p1 n1 p2 n2 p3 n3 vdd 0 ring
 xbuf p3 n3 clkout divck vdd 0 outbuf
-* the divider at N = 20 loads divck as in the loop
-xdiv divck vdd 0 vdd 0 0 divclk vdd 0 divider
+* the divider's first cell, dividing by 2, loads divck as in the loop
+xdiv1 divck 0 0 mo1 fo1 vdd 0 div23_tspc
 
 * ADC load: sampling switch gate (W = 40 um, L = 0.15 um, nf = 8), channel to 1 pF held at 0.9 V
 * through 50 Ohm, and 50 fF of estimated wire.

@@ -5,8 +5,9 @@
 //   1. preset: bench/osc.sp (every band at both ends of the pump's compliance) gives the band whose
 //      range holds N * fref nearest its middle; two secant runs of the same assembly
 //      (bench/osc_core.sp) then give vint0;
-//   2. a short run with no reference edge finds the first divided-clock edge, so that the reference's
-//      first edge can be placed start_err_ns ahead of it (a phase error at start);
+//   2. a short run with the detector held reset and no reference edge finds the divided clock's first
+//      whole-count edge; the detector is enabled before it and the reference's first edge is placed
+//      kStartErr ahead of it (a phase error at start);
 //   3. the closed loop (bench/loop.sp) from that band and vint0, until tstop;
 //   4. measurements (tools/meas): phase error t(div) - t(ref) at the detector's flip-flop clock pins,
 //      the lock error over the last 10 reference cycles, the spur and the supply power over the last
@@ -229,9 +230,10 @@ Preset find_preset(Ctx& c) {
     return {best, v, fv};
 }
 
-std::string loop_deck(Ctx& c, const Preset& p, double tref0, double tstop, const std::string& wr) {
+std::string loop_deck(Ctx& c, const Preset& p, double ten, double tref0, double tstop, const std::string& wr) {
     char buf[300];
-    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tref0=%.6g tstop=%.6g tmax=20p\n", p.vint, tref0, tstop);
+    std::snprintf(buf, sizeof buf, ".param vint0=%.5f ten=%.6g tref0=%.6g tstop=%.6g tmax=25p\n", p.vint, ten,
+                  tref0, tstop);
     std::string s = deck_head(c, "closed loop") + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
     s += body_without_leaves(c.root + "/bench/loop.sp");
     s += ".save v(refin) v(divclk) v(clkout) v(vdd) i(vdd) " + kRefCk + " " + kDivCk +
@@ -262,24 +264,36 @@ int run() {
                    c.root + "' )\n");
     auto t_start = std::chrono::steady_clock::now();
 
-    Preset p = find_preset(c);
+    // LOOP_PRESET="band vint" skips the search (for development runs outside sign-off).
+    Preset p;
+    if (const char* fixed = std::getenv("LOOP_PRESET")) {
+        std::istringstream in(fixed);
+        if (!(in >> p.band >> p.vint) || p.band < 0 || p.band > 15) throw Fail("LOOP_PRESET is not \"band vint\"");
+        p.fmhz = 0;
+        say(c, "preset given by LOOP_PRESET");
+    } else {
+        p = find_preset(c);
+    }
 
-    // Step 2: first divided edge with no reference edge (the reference waits 1 us).
-    say(c, "first divided edge");
-    ngspice(c, "first", loop_deck(c, p, 1e-6, 80e-9, "first.txt"), 80e-9);
+    // Step 2: divided edges with the detector held reset and no reference edge. The divider starts
+    // from its operating-point state, so its first edge may come early; the second rising edge is the
+    // first of a whole count. The detector is enabled (en_pump, as the logic would) between the two,
+    // and the reference's first edge is placed kStartErr ahead of the second.
+    say(c, "divided edges before the loop closes");
+    ngspice(c, "first", loop_deck(c, p, 1.0, 1e-6, 80e-9, "first.txt"), 80e-9);
     meas::Table t1 = meas::read_wrdata(c.dir + "/first.txt");
     auto de = meas::edges(t1.time(), t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, 0.1 * c.vdd);
-    double tdiv = -1;
-    for (double t : de)
-        if (t > 5e-9) { tdiv = t; break; }
-    if (tdiv < 0) throw Fail("no divided-clock edge within 80 ns");
+    if (de.size() < 2) throw Fail("fewer than two divided-clock edges within 80 ns");
+    const double tdiv = de[1];
+    const double ten = tdiv - kStartErr - 1e-9;
+    if (ten < de[0] + 0.2e-9) throw Fail("the first two divided edges are too close to place the start");
     // the reference pulse crosses mid-swing 0.1 ns after its start (0.2 ns edge)
-    double tref0 = tdiv - kStartErr - 0.1e-9;
+    const double tref0 = tdiv - kStartErr - 0.1e-9;
 
     // Step 3: the closed loop.
     const double tstop = std::atof(std::getenv("LOOP_TSTOP") ? std::getenv("LOOP_TSTOP") : "4e-6");
     auto t_loop = std::chrono::steady_clock::now();
-    ngspice(c, "loop", loop_deck(c, p, tref0, tstop, "loop.txt"), tstop);
+    ngspice(c, "loop", loop_deck(c, p, ten, tref0, tstop, "loop.txt"), tstop);
     double loop_min = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_loop).count() / 60;
 
     // Step 4: measurements.
