@@ -33,5 +33,9 @@ cwire clkout 0 50f
 xlogicld divclk 0 0 vdd vdd ldout sky130_fd_sc_hd__buf_2
 
 .ic v(xcore.vint)={vint0}
-.options method=trap bypass=1
+* a kick so that the ring leaves its symmetric operating point at once (held for the operating point only)
+.ic v(xcore.p1)=0 v(xcore.n1)={vdd}
+* rshunt: 10 GOhm from every node to ground, so that the operating point of the dynamic divider latches
+* (floating at DC) converges; it moves vint by far less than a femtosecond of phase a cycle.
+.options method=trap bypass=1 rshunt=1e10
 .tran 10p {tstop} 0 {tmax}

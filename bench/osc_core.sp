@@ -30,4 +30,9 @@ radc adcin sd 50
 xsw sd clkout cs 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=49.16 ps=55.305
 csamp cs 0 1p
 cwire clkout 0 50f
-.options method=trap
+* a kick so that the ring leaves its symmetric operating point at once (held for the operating point only)
+.ic v(p1)=0 v(n1)={vdd}
+* rshunt: 10 GOhm from every node to ground, so that the operating point of the dynamic divider latch
+* (floating at DC) converges.
+.options method=trap rshunt=1e10
+

@@ -4,6 +4,7 @@
 * 0 0 0 0 3 0.5 -3 -0.5 0
 * then a ladder 0.8..2.4 ns (step 0.1) that finds the late window as a width of p = up OR dn,
 * then en = 0 over two comparisons of +3 ns: up and dn must stay low (en_hold = 1).
+* qnet_*_fc: net charge into each pump out per comparison at zero skew (mean of comparisons 3, 4).
 .include cells/pfd.spice
 .include cells/chargepump.spice
 
@@ -572,6 +573,16 @@ if iav = 1
   quit 2
 end
 let pfd_uw = -1e6*vh*2*iav
+let qi = 0
+let qp = 0
+meas tran qi integ i(voi) from=52n to=102n
+meas tran qp integ i(vop) from=52n to=102n
+if (qi = 0) | (qp = 0)
+  echo "ERROR: measure of the net charge failed"
+  quit 2
+end
+let qnet_int_fc = 1e15*qi/2
+let qnet_prop_fc = 1e15*qp/2
 echo "offset_ps = $&offset_ps"
 echo "reset_ps = $&reset_ps"
 echo "rstnode_ps = $&rstnode_ps"
@@ -581,5 +592,7 @@ echo "late_small = $&late_small"
 echo "late_window_ns = $&late_window_ns"
 echo "pfd_power_uw = $&pfd_uw"
 echo "en_hold = $&en_hold"
+echo "qnet_int_fc = $&qnet_int_fc"
+echo "qnet_prop_fc = $&qnet_prop_fc"
 .endc
 .end

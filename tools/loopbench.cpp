@@ -276,19 +276,28 @@ int run() {
     }
 
     // Step 2: divided edges with the detector held reset and no reference edge. The divider starts
-    // from its operating-point state, so its first edge may come early; the second rising edge is the
-    // first of a whole count. The detector is enabled (en_pump, as the logic would) between the two,
-    // and the reference's first edge is placed kStartErr ahead of the second.
+    // from its operating-point state, so its first periods may be short; the first edge that ends a
+    // whole count (a period within 3% of N / f_preset) starts the loop. The detector is enabled (en_pump,
+    // as the logic would) before it, and the reference's first edge is placed kStartErr ahead of it.
     say(c, "divided edges before the loop closes");
-    ngspice(c, "first", loop_deck(c, p, 1.0, 1e-6, 80e-9, "first.txt"), 80e-9);
+    const double tpre = 150e-9;
+    ngspice(c, "first", loop_deck(c, p, 1.0, 1e-6, tpre, "first.txt"), tpre);
     meas::Table t1 = meas::read_wrdata(c.dir + "/first.txt");
     auto de = meas::edges(t1.time(), t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, 0.1 * c.vdd);
-    if (de.size() < 2) throw Fail("fewer than two divided-clock edges within 80 ns");
-    const double tdiv = de[1];
+    const double tcount = kN / (p.fmhz > 0 ? p.fmhz * 1e6 : kN * kFref);
+    double tdiv = -1, tprev = -1;
+    for (std::size_t k = 1; k < de.size(); ++k)
+        if (std::fabs(de[k] - de[k - 1] - tcount) < 0.03 * tcount) { tdiv = de[k], tprev = de[k - 1]; break; }
+    if (tdiv < 0) throw Fail("no whole divided count within the first 150 ns");
     const double ten = tdiv - kStartErr - 1e-9;
-    if (ten < de[0] + 0.2e-9) throw Fail("the first two divided edges are too close to place the start");
+    if (ten < tprev + 0.2e-9) throw Fail("no room to enable the detector before the first whole count");
     // the reference pulse crosses mid-swing 0.1 ns after its start (0.2 ns edge)
     const double tref0 = tdiv - kStartErr - 0.1e-9;
+    {
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "first whole count ends at %.3f ns; detector on at %.3f ns", tdiv * 1e9, ten * 1e9);
+        say(c, buf);
+    }
 
     // Step 3: the closed loop.
     const double tstop = std::atof(std::getenv("LOOP_TSTOP") ? std::getenv("LOOP_TSTOP") : "4e-6");

@@ -20,3 +20,16 @@ signoff/pending.
 | DR-9 | the model's 20% is spent before the steps | not built (model, step decks) | loop: model_phase_step and model_freq_step | not yet run |
 | DR-10 | buffer on the reference input only | pfd: identical input buffers on refin and divin; phase error measured at the flip-flop clock pins | pfd bench: offset_ps at zero skew; loop bench measures at the flip-flop clocks | see below |
 | DR-11 | tuning narrows at the slow corner | gm_int and pump compliance sized for the range; osc bench prints each band's half-range | osc bench at every corner | see below |
+
+## Second review (five cases, found by reading the plan)
+
+Each case held for the plan as written. The rule that each part must keep is stated here and in the
+pending row of the part that is not built yet.
+
+| case | where | rule the design keeps | status |
+|---|---|---|---|
+| a large ratio increase (10 to 20 while locked) trips loss of reference with a good reference: the divided clock halves, the toggle seems not to advance, the band freezes on the old band and the loop never locks | logic: loss of reference, ratio, sequencer | the sequencer enters PRESET and has loss of reference disarmed (acknowledged across the domains) before the new ratio is handed to the divider; it re-arms only after the search | not built (logic); pending row ratio_jump_lor |
+| drift after calibration (calibrated cold, then hot while locked) walks vint to a rail; loss of lock returns to ACQUIRE with the same band, which has no way out | logic: sequencer, band search, lock; ring, bias | ACQUIRE has a time-out that goes to PRESET and SEARCH; the ring's drift over temperature and supply is budgeted inside the band's remaining range and benched with a band chosen at one temperature end and run at the other | not built (logic, drift bench); pending row drift_reacquire |
+| a ratio written during SEARCH or HOLDOVER does not start a new search, so the search finishes on bands for the old target and ends in a false CAL_FAIL, or holdover returns with the old band | logic: sequencer, ratio | a pending-ratio flag is kept in every state; a new ratio is applied only on entry to PRESET and always followed by a full search, after HOLDOVER too | not built (logic); pending row ratio_write_search |
+| loss of reference during start-up or band search is never flagged (the detector is armed only in ACQUIRE and LOCKED) and a count that ran through the gap keeps a wrong bit | logic: loss of reference | the detector is armed from PRESET on, clocked from an earlier divider tap during the trials with a limit per trial band of one to four reference periods, and the search restarts when the reference returns | not built (logic); pending row lor_during_search |
+| late as a short pulse (late AND up) is missed by a reference-clocked lock detector for one sign of error | pfd late; logic: lock | late is a level captured once per comparison (at the end of each up-or-dn pulse: was it still high 1.5 ns after it rose) and held until the next; the logic samples it on the falling reference edge | pfd built that way; the pfd bench prints late_pos and late_neg (±3 ns) and late_small (±0.5 ns) at every corner; the logic's sampling is not built (pending row logic) |

@@ -1,0 +1,109 @@
+# Design notes
+
+Each design failure met so far: what failed, its cause, its fix. Figures are schematic unless said
+otherwise; block figures come from development decks run at the named corner (tt 1.8 V 27 °C, ss 1.71 V
+125 °C, ff 1.89 V -40 °C), loop figures from the loop bench driver (`tools/loopbench`).
+
+## Kit and simulator
+
+- **nf > 1 devices simulate wrongly.** A pfet `w=6.72 nf=4` drove 165 µA where the same device written as
+  nf = 1 drove 1.29 mA; `w=5.04 nf=3` stopped with "u0 ... is not positive". Cause: ngspice picks the model
+  bin by total width and evaluates the narrow finger in that bin. Fix: wide devices are written as nf = 1
+  fingers with `m=`; wide-finger devices (≥ 10 µm a finger, one bin) are left as they were.
+- **Model bin by width changes a mirror ratio.** A 2x output from one W = 80 device gave 1.978x the
+  W = 40 unit. Fix: every ratio is built from fingers of the unit device.
+- **ss model bin of a pfet 0.42 x 20 µm is broken** ("Pclm is not positive", run aborted). Fix: two
+  0.42 x 8 µm in series.
+- **fT from `[cgg]` reads 1.6x high.** BSIM4's `cgg` is the intrinsic capacitance only. Fix: the sizing
+  tables use gm / (2π (cgg + cgso + cgdo)).
+- **pfet gm/ID has a shoulder** at 15..17 /V and rises again on a sub-nA branch at L = 0.15; a grid
+  interpolated from the global peak picked points on that branch. Fix: the tables interpolate only on the
+  branch from the top of the sweep down to its first peak.
+- **ngspice control language.** `$&v` followed by letters reads as one name (`{$&k}` works); `>` inside `let`
+  is an output redirect (use `gt`); vectors made by `let` vanish with the plot of a new analysis (keep them
+  in the `const` plot or in `set` variables); a failed `meas` keeps its old value (every result is preset to a
+  sentinel and checked); `destroy all` also empties the `const` plot.
+- **Simulation cost is the loop's limit.** The first whole loop (about 1,100 MOSFET instances, 600 of them in
+  the divider) simulated 34 ns of 800 MHz operation a minute at tt (loop bench driver, 0.3 µs run), so a
+  1.5 µs settling run would take about 45 minutes. Cause: BSIM4 evaluation of every instance at every
+  iteration; with the divider left out, the oscillator assembly ran six times faster. Fix: the divider,
+  detector and pumps are rewritten with fewer instances (parallel copies merged with `m=`), the loop deck uses
+  `bypass=1` (57 s to 44 s for 40 ns of the loop at tt) and a 25 ps maximum step (50 points a cycle at
+  800 MHz), and the oscillator benches load divck with the divider's first cell only.
+
+## Ring and output buffer
+
+- **ictl at 0.35 V** (Vsg 1.45 V at 125 µA) with a 4/0.3 µm PMOS diode. Cause: pfet_01v8 at L = 0.3 µm has
+  |Vt| about 0.94 V. Fix: diode and headers 120 µm (30 fingers of 4 µm): ictl 0.80..0.91 V over corners.
+- **Top band step 18%** with 2 fF units on a 9 fF node. Cause: a binary bank steps most at the top, by
+  C_unit / C_node. Fix: main inverters 2/4 µm (node about 16 fF) and a 2.65 fF unit: largest step 10.3%.
+- **Band caps not binary** (1 : 1.86 : 3.7 : 7.2). Cause: cap_mim_m3_1 adds 0.15 µm to each side. Fix:
+  side = 1.15 √(2^j) - 0.15 µm.
+- **Duty 55..58%** with a self-biased complementary receiver. Cause: its output rises and falls through
+  different paths. Fix: an inverter on each phase with a half-strength cross-coupled pair: 49.0..50.7%.
+- **Tuning is sublinear**, f about I_ctl^0.8, so dF/dI at 800 MHz tt is 5.1 MHz/µA, not the 6.5 planned, and
+  K_vP, K_vI come out about 22% below the plan. Cause: the headers sit 0.15..0.35 V below vdd, in weak
+  inversion, and their copy ratio falls with current. Tried: a weaker latch, a wider main P; neither moved it.
+  Not fixed: the loop's crossover falls by the same 22% (still inside the bandwidth row by the behavioural
+  analysis at x0.61 gain).
+- **Tuning half-range 13.5%** per band in the osc bench at tt (vprop = vcm, so only gm_int moves I_ctl), below
+  the plan's 15% target (DR-11). Open: needs about 25% more gm_int range; the band overlap (19%) and the
+  architecture's worst band placement (8%) still fit.
+- **Start-up from the symmetric operating point depends on numerical noise.** Fix: benches hold
+  `v(p1) = 0, v(n1) = vdd` for the operating point only.
+
+## Bias and transconductors
+
+- **imin 139 µA instead of 70** at start-up: a long weak pull-down carried more than the sense current, so the
+  start-up injector stayed on. Fix: no static pull-down; the sense node is reset while en = 0 and held by a
+  MIM capacitor; the start-up branch draws nothing once running.
+- **Tuning half-range 12.1% at ss** with imin copied from the beta multiplier (PTAT, +25% at 125 °C). Fix:
+  imin is 20% PTAT + 80% Vgs/R (68.6 / 70.6 / 71.1 µA at ss / tt / ff), gm_int 44 µA/V.
+- **vcm Thevenin 5.05 kΩ at ss** (res_high_po temperature coefficient). Fix: 9.0 kΩ legs: 4.45..4.78 kΩ.
+- **gm_prop 124 µA/V** instead of 150: the pair's 2/gm was comparable to the degeneration. Fix: wider pair,
+  7.8 kΩ: 149..152 µA/V.
+- **gm_prop balance moved ±3.7%** with ictl. Fix: cascoded offset sink, longer pair: ±2.2%.
+- **gm_prop lost 3° at the crossover** (a mirror pole near 7 MHz). Fix: a smaller mirror: -0.9° at 1.15 MHz.
+
+## Detector, pumps, filter
+
+- **Pump charge error +4.9 fC a comparison** at zero skew (about 330 ps of static offset). Cause: long
+  output cascodes put 185 fF on their source node, refilled at each turn-on. Fix: L = 0.15 cascodes.
+- **Pump droop 5.2% at ff_cold.** Cause: the cascode bias diode left 0.17 V across the P source. Fix: diode
+  L = 0.17 µm: droop ≤ 1.8% at every corner.
+- **late never set.** Cause: the clear pulse at the start of each comparison (about 60 ps) was too narrow.
+  Fix: slower delay stages (about 0.2 ns).
+- **late missed near its threshold.** Cause: a slow ramp after the RC node. Fix: two inverters sharpen it.
+- **late window set by a current, not by RC**: the switch transistor between the capacitor and R worked as a
+  follower. Fix: R between the capacitor and the switch: a true RC decay.
+- **Reset pulse 470 ps** (limit 150..300). Cause: a long output path. Fix: reset from the flip-flops' inner
+  nodes through one OAI21: 168 / 214 / 269 ps at ff / tt / ss.
+- **Detector offset -15 ps** from unequal gate loads of up (P switches) and dn (N switches). Fix: skewed
+  dn/dnb drivers: -2.4 / -4.0 / +0.5 ps at tt / ss / ff.
+- **Net charge per comparison at zero skew** -0.82 fC at ff, +0.64 fC at ss (static phase offset about ±50 ps)
+  from switch charge injection. Smaller switches made it worse. Open in the first cut; see the reworked pump.
+
+## Divider
+
+- **Retime slip at ss** near 0.95 GHz: the clk to mo3 latency reached one clock period, so the retiming
+  flip-flop sampled across a transition. Fix: latches clocked straight from clk, retiming on clk delayed by
+  six inverters: ss divides to 1.22 GHz.
+- **TSPC output glitch** (by reading the structure): a TSPC output that stays high dips at each rising edge.
+  Fix: store bits that are high for one clock period at a time.
+- **Ratio latch not atomic under a violated set-up** (a bench moved r 0.19 ns before a divclk edge: one
+  8-cycle period). The logic's hand-off moves r right after a divclk edge, a whole period ahead.
+
+## Loop
+
+- **The loop started with a cycle slip** (loop bench driver, tt, 0.8 µs): vprop fell 100 mV in the first
+  30 ns. Cause: the detector's flip-flops came out of the operating point in an arbitrary state, and the
+  divider's first edge after power-up is not a whole count, so the "first divided edge" that placed the
+  reference was a start-up edge. Fix: en_pump is low at the operating point (as the logic's CLOSE state
+  gives it, through a kit buffer), the driver takes the second divided edge as the first whole count,
+  enables the detector between the two, and places the reference's first edge 1.2 ns ahead of it.
+
+## Behavioural loop (development aid)
+
+- Pump charge error of ±5 ps a comparison at a 20 ps step with 10 ps ideal edges: the simulator never cut
+  the step at those edges. Fix: ideal edges smooth on the step's scale.
+- `meas` keeps 7 digits (10 ps at 30 µs). Fix: phase error from one trig/targ difference.
