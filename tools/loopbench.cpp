@@ -3,9 +3,9 @@
 // Run by signoff from the project's root, once a corner, with SIGNOFF_HEADER (models, corner),
 // SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (run folder) and SIGNOFF_VDD set. Steps:
 //   1. preset: bench/osc.sp (every band at both ends of the pump's compliance) gives the band whose
-//      range holds N * fref nearest its middle; two secant runs of the same assembly
-//      (bench/osc_core.sp) then give vint0;
-//   2. a short run with the detector held reset and no reference edge finds the divided clock's first
+//      range holds N * fref nearest its middle, and a first vint0 on the straight line between its ends;
+//   2. short runs of the loop deck with the detector held reset and no reference edge refine vint0 by
+//      secant steps until the output is within 0.25 MHz of N * fref, and find the divided clock's first
 //      whole-count edge; the detector is enabled before it and the reference's first edge is placed
 //      kStartErr ahead of it (a phase error at start);
 //   3. the closed loop (bench/loop.sp) from that band and vint0, until tstop;
@@ -180,6 +180,7 @@ std::string band_params(Ctx& c, int band) {
 struct Preset {
     int band;
     double vint, fmhz;
+    double slope;  // dF/dvint of the band (MHz/V), for the first refining step
 };
 
 // Step 1: band from the tuning curves, then vint by secant steps on that band.
@@ -200,34 +201,12 @@ Preset find_preset(Ctx& c) {
     if (best < 0) throw Fail("no band reaches " + std::to_string(target) + " MHz");
     double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "osc");
     double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "osc");
-    // secant from the two ends, twice
-    double v0 = vlo, f0 = flo, v1 = vhi, f1 = fhi;
-    double v = v0 + (target - f0) * (v1 - v0) / (f1 - f0), fv = 0;
-    for (int it = 0; it < 2; ++it) {
-        char buf[600];
-        std::snprintf(buf, sizeof buf,
-                      ".control\nalter vb3 dc = %g\nalter vb2 dc = %g\nalter vb1 dc = %g\nalter vb0 dc = %g\n"
-                      "alter vvint dc = %.5f\ntran 20p 60n\nlet tper = -1\n"
-                      "meas tran tper trig v(clkout) val=%g rise=10 targ v(clkout) val=%g rise=40\n"
-                      "if tper <= 0\n  echo \"error: no oscillation\"\n  quit 1\nend\n"
-                      "let fmhz = 30 / tper / 1e6\necho \"tune_mhz = $&fmhz\"\nquit 0\n.endc\n.end\n",
-                      (best >> 3 & 1) * c.vdd, (best >> 2 & 1) * c.vdd, (best >> 1 & 1) * c.vdd,
-                      (best & 1) * c.vdd, v, c.vdd / 2, c.vdd / 2);
-        auto g = figures(ngspice(c, "tune" + std::to_string(it),
-                                 deck_head(c, "preset vint") + body_without_leaves(c.root + "/bench/osc_core.sp") + buf, 0));
-        fv = need(g, "tune_mhz", "tune");
-        // replace the end farther from the target
-        if (std::fabs(f0 - target) > std::fabs(f1 - target)) v0 = v, f0 = fv; else v1 = v, f1 = fv;
-        if (std::fabs(fv - target) < 0.5) break;
-        double vn = v0 + (target - f0) * (v1 - v0) / (f1 - f0);
-        if (vn < vlo) vn = vlo;
-        if (vn > vhi) vn = vhi;
-        if (it == 0) v = vn;
-    }
+    // first guess: straight line between the band's two ends; refined in the loop's own configuration
+    double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo), fv = 0;
     char buf[160];
     std::snprintf(buf, sizeof buf, "preset: band %d, vint %.4f V, %.2f MHz", best, v, fv);
     say(c, buf);
-    return {best, v, fv};
+    return {best, v, fv, (fhi - flo) / (vhi - vlo)};
 }
 
 std::string loop_deck(Ctx& c, const Preset& p, double ten, double tref0, double tstop, const std::string& wr) {
@@ -270,6 +249,7 @@ int run() {
         std::istringstream in(fixed);
         if (!(in >> p.band >> p.vint) || p.band < 0 || p.band > 15) throw Fail("LOOP_PRESET is not \"band vint\"");
         p.fmhz = 0;
+        p.slope = 200;  // MHz/V, a typical band's slope, for the first refining step
         say(c, "preset given by LOOP_PRESET");
     } else {
         p = find_preset(c);
@@ -279,10 +259,35 @@ int run() {
     // from its operating-point state, so its first periods may be short; the first edge that ends a
     // whole count (a period within 3% of N / f_preset) starts the loop. The detector is enabled (en_pump,
     // as the logic would) before it, and the reference's first edge is placed kStartErr ahead of it.
-    say(c, "divided edges before the loop closes");
     const double tpre = 150e-9;
-    ngspice(c, "first", loop_deck(c, p, 1.0, 1e-6, tpre, "first.txt"), tpre);
-    meas::Table t1 = meas::read_wrdata(c.dir + "/first.txt");
+    const double target = kN * kFref;  // Hz
+    // Newton steps on the band's slope from the tuning curves (a secant through two close runs is
+    // thrown off by the run-to-run spread of the operating point, up to about 3 MHz at tt); the run nearest the
+    // target is kept, and it must be within 2 MHz (0.25%).
+    meas::Table t1;
+    {
+        double best_err = 1e99, best_v = p.vint;
+        for (int it = 0; it < 4; ++it) {
+            char buf[200];
+            std::snprintf(buf, sizeof buf, "pre-run %d: vint %.5f V", it, p.vint);
+            say(c, buf);
+            ngspice(c, "first", loop_deck(c, p, 1.0, 1e-6, tpre, "first.txt"), tpre);
+            meas::Table t = meas::read_wrdata(c.dir + "/first.txt");
+            double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
+            std::snprintf(buf, sizeof buf, "pre-run %d: %.3f MHz", it, f / 1e6);
+            say(c, buf);
+            if (std::fabs(f - target) < best_err) {
+                best_err = std::fabs(f - target), best_v = p.vint, p.fmhz = f / 1e6;
+                t1 = t;
+                write_file(c.dir + "/first_best.txt", slurp(c.dir + "/first.txt"));
+            }
+            if (best_err < 0.5e6) break;
+            p.vint += (target - f) / (p.slope * 1e6);
+            if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the preset left the pump's compliance");
+        }
+        p.vint = best_v;
+        if (best_err > 2e6) throw Fail("the preset came no nearer than " + std::to_string(best_err / 1e6) + " MHz to N * fref");
+    }
     auto de = meas::edges(t1.time(), t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, 0.1 * c.vdd);
     const double tcount = kN / (p.fmhz > 0 ? p.fmhz * 1e6 : kN * kFref);
     double tdiv = -1, tprev = -1;
@@ -300,7 +305,7 @@ int run() {
     }
 
     // Step 3: the closed loop.
-    const double tstop = std::atof(std::getenv("LOOP_TSTOP") ? std::getenv("LOOP_TSTOP") : "4e-6");
+    const double tstop = std::atof(std::getenv("LOOP_TSTOP") ? std::getenv("LOOP_TSTOP") : "2.5e-6");
     auto t_loop = std::chrono::steady_clock::now();
     ngspice(c, "loop", loop_deck(c, p, ten, tref0, tstop, "loop.txt"), tstop);
     double loop_min = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_loop).count() / 60;

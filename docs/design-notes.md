@@ -83,6 +83,13 @@ otherwise; block figures come from development decks run at the named corner (tt
 - **Net charge per comparison at zero skew** -0.82 fC at ff, +0.64 fC at ss (static phase offset about ±50 ps)
   from switch charge injection. Smaller switches made it worse. Open in the first cut; see the reworked pump.
 
+- **Pump charge far below I x dt, and asymmetric** (lean pump, pfd in front, outputs held at 0.93 / 0.9 V,
+  tt): at +-300 ps of skew the integral pump gave +0.76 / -2.25 fC where I x dt is +-4.5 fC; the first loop
+  on these cells settled slowly (0.36 ns of undershoot after a 1.2 ns start, loop bench driver, tt, 2.5 us).
+  Cause: steering switches (6 um) and cascodes (30 / 15 um) far too large for 15..40 uA, so the nodes
+  between them take hundreds of ps to settle and short pulses lose most of their charge. Fix: switches and
+  cascodes sized for the current (see the cell).
+
 ## Divider
 
 - **Retime slip at ss** near 0.95 GHz: the clk to mo3 latency reached one clock period, so the retiming
@@ -90,6 +97,16 @@ otherwise; block figures come from development decks run at the named corner (tt
   six inverters: ss divides to 1.22 GHz.
 - **TSPC output glitch** (by reading the structure): a TSPC output that stays high dips at each rising edge.
   Fix: store bits that are high for one clock period at a time.
+- **600 MOSFET instances** in the first divider (a three-flip-flop state machine a cell, static latches
+  with set/reset): it cost more simulation time than the rest of the loop. Fix: the classic two-latch-pair
+  2/3 cell with the logic merged into clocked-CMOS latches (176 instances for the whole divider); divclk is
+  the inverted mod output of cell 3 (high 60..80% of the period), so no retiming flip-flop is needed; the
+  ratio bits p2, p3 load on divclk's falling edge and p0, p1, e4 on its rising edge (with all on the rising
+  edge each chain-length change gave one period off by 4 p2).
+- **The loop's operating point failed** ("dynamic gmin stepping failed"; vcm at 0.64 V, bias off) once the
+  divider latches were dynamic: their storage nodes float at DC. Fix: `rshunt = 1e10` (10 GOhm from every
+  node to ground) in the loop and oscillator decks; it moves vint by far less than a femtosecond of phase a
+  cycle.
 - **Ratio latch not atomic under a violated set-up** (a bench moved r 0.19 ns before a divclk edge: one
   8-cycle period). The logic's hand-off moves r right after a divclk edge, a whole period ahead.
 
