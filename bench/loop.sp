@@ -35,7 +35,10 @@ xlogicld divclk 0 0 vdd vdd ldout sky130_fd_sc_hd__buf_2
 .ic v(xcore.vint)={vint0}
 * a kick so that the ring leaves its symmetric operating point at once (held for the operating point only)
 .ic v(xcore.p1)=0 v(xcore.n1)={vdd}
-* rshunt: 10 GOhm from every node to ground, so that the operating point of the dynamic divider latches
-* (floating at DC) converges; it moves vint by far less than a femtosecond of phase a cycle.
-.options method=trap bypass=1 rshunt=1e10
+* Operating point: the dynamic divider latches float at DC and the beta multiplier has a zero-current
+* state, so plain Newton and gmin stepping can land on a dead bias. rshunt (1 GOhm from every node to
+* ground; it moves vint by about 1.5 fs of phase a cycle) and a nodeset near the running bias make it
+* converge on the running state.
+.nodeset v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2} v(xcore.vprop)={vdd / 2}
+.options method=trap bypass=1 rshunt=1e9
 .tran 10p {tstop} 0 {tmax}

@@ -32,7 +32,8 @@ csamp cs 0 1p
 cwire clkout 0 50f
 * a kick so that the ring leaves its symmetric operating point at once (held for the operating point only)
 .ic v(p1)=0 v(n1)={vdd}
-* rshunt: 10 GOhm from every node to ground, so that the operating point of the dynamic divider latch
-* (floating at DC) converges.
-.options method=trap rshunt=1e10
-
+* Operating point: the dynamic divider latch floats at DC and the beta multiplier has a zero-current
+* state; rshunt (1 GOhm from every node to ground) and a nodeset near the running bias make it converge
+* on the running state.
+.nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2} v(vprop)={vdd / 2}
+.options method=trap rshunt=1e9

@@ -273,6 +273,10 @@ int run() {
             say(c, buf);
             ngspice(c, "first", loop_deck(c, p, 1.0, 1e-6, tpre, "first.txt"), tpre);
             meas::Table t = meas::read_wrdata(c.dir + "/first.txt");
+            // the operating point must be the running bias: vcm at vdd / 2 (a dead bias leaves it low)
+            double vcm0 = t.col("v(xcore.vcm)").front();
+            if (std::fabs(vcm0 - c.vdd / 2) > 0.05 * c.vdd)
+                throw Fail("operating point off the running bias: vcm = " + std::to_string(vcm0) + " V at t = 0");
             double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
             std::snprintf(buf, sizeof buf, "pre-run %d: %.3f MHz", it, f / 1e6);
             say(c, buf);
