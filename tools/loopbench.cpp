@@ -94,6 +94,7 @@ std::string kit_subckt(const std::string& name) {
 struct Ctx {
     std::string root, dir, header, netlist, corner;
     double vdd = 0;
+    int recipe = 0;  // index into kStartRecipes
     std::ofstream progress;
 };
 
@@ -209,12 +210,22 @@ Preset find_preset(Ctx& c) {
     return {best, v, fv, (fhi - flo) / (vhi - vlo)};
 }
 
+// Operating-point recipes, tried in this order until the operating point is the running bias: the
+// detector, the dynamic divider latches and the buffer chains can leave Newton on a state with every
+// inverter at mid-rail and the bias dead (seen at ff_cold); holding the whole ring and both buffer
+// outputs at logic levels during the operating point only (released at t = 0) avoids it.
+const char* kStartRecipes[] = {
+    "",
+    ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n",
+};
+
 std::string loop_deck(Ctx& c, const Preset& p, double ten, double tref0, double tstop, const std::string& wr) {
     char buf[300];
     std::snprintf(buf, sizeof buf, ".param vint0=%.5f ten=%.6g tref0=%.6g tstop=%.6g tmax=25p\n", p.vint, ten,
                   tref0, tstop);
     std::string s = deck_head(c, "closed loop") + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
     s += body_without_leaves(c.root + "/bench/loop.sp");
+    s += kStartRecipes[c.recipe];
     s += ".save v(refin) v(divclk) v(clkout) v(vdd) i(vdd) " + kRefCk + " " + kDivCk +
          " v(xcore.vint) v(xcore.vprop) v(xcore.vcm)\n";
     s += ".control\nset wr_singlescale\nset wr_vecnames\nrun\n";
@@ -275,8 +286,15 @@ int run() {
             meas::Table t = meas::read_wrdata(c.dir + "/first.txt");
             // the operating point must be the running bias: vcm at vdd / 2 (a dead bias leaves it low)
             double vcm0 = t.col("v(xcore.vcm)").front();
-            if (std::fabs(vcm0 - c.vdd / 2) > 0.05 * c.vdd)
-                throw Fail("operating point off the running bias: vcm = " + std::to_string(vcm0) + " V at t = 0");
+            if (std::fabs(vcm0 - c.vdd / 2) > 0.05 * c.vdd) {
+                std::snprintf(buf, sizeof buf, "operating point recipe %d: off the running bias (vcm = %.3f V)",
+                              c.recipe, vcm0);
+                say(c, buf);
+                if (++c.recipe >= int(sizeof kStartRecipes / sizeof kStartRecipes[0]))
+                    throw Fail("operating point off the running bias with every recipe: vcm = " + std::to_string(vcm0) + " V at t = 0");
+                --it;
+                continue;
+            }
             double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
             std::snprintf(buf, sizeof buf, "pre-run %d: %.3f MHz", it, f / 1e6);
             say(c, buf);
@@ -356,6 +374,7 @@ int run() {
     std::printf("spur_lo_dbc = %.2f\n", sp.lo_dbc);
     std::printf("spur_hi_dbc = %.2f\n", sp.hi_dbc);
     std::printf("power_mw = %.3f\n", pw * 1e3);
+    std::printf("op_recipe = %d\n", c.recipe);
     std::printf("loop_run_min = %.2f\n", loop_min);
     std::printf("bench_run_min = %.2f\n", total_min);
     say(c, "done");
