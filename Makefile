@@ -42,7 +42,7 @@ check: all test
 # The closed loop at tt on transistors; progress (simulated time against stop time) comes from the
 # driver's own log, followed while signoff runs the bench.
 lock: all
-	@rm -f build/lock.progress
+	@mkdir -p build; rm -f build/lock.rc
 	@( signoff sim signoff/mallard.toml loop --corner tt > build/lock.out 2>&1; echo $$? > build/lock.rc ) & \
 	  while [ ! -f build/lock.rc ]; do sleep 10; \
 	    f=$$(ls -t build/signoff/*/spec/loop/tt/progress.txt 2>/dev/null | head -1); \

@@ -5,7 +5,8 @@
 //   1. preset: bench/osc.sp (every band at both ends of the pump's compliance) gives the band whose
 //      range holds N * fref nearest its middle, and a first vint0 on the straight line between its ends;
 //   2. short runs of the loop deck with the detector held reset and no reference edge refine vint0 by
-//      secant steps until the output is within 0.25 MHz of N * fref, and find the divided clock's first
+//      Newton steps on the band's slope (at most four runs; the nearest must be within 2 MHz of N * fref),
+//      check that the operating point is the running bias, and find the divided clock's first
 //      whole-count edge; the detector is enabled before it and the reference's first edge is placed
 //      kStartErr ahead of it (a phase error at start);
 //   3. the closed loop (bench/loop.sp) from that band and vint0, until tstop;
@@ -203,11 +204,11 @@ Preset find_preset(Ctx& c) {
     double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "osc");
     double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "osc");
     // first guess: straight line between the band's two ends; refined in the loop's own configuration
-    double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo), fv = 0;
+    double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo);
     char buf[160];
-    std::snprintf(buf, sizeof buf, "preset: band %d, vint %.4f V, %.2f MHz", best, v, fv);
+    std::snprintf(buf, sizeof buf, "preset: band %d, first vint %.4f V", best, v);
     say(c, buf);
-    return {best, v, fv, (fhi - flo) / (vhi - vlo)};
+    return {best, v, 0.0, (fhi - flo) / (vhi - vlo)};
 }
 
 // Operating-point recipes, tried in this order until the operating point is the running bias: the
@@ -266,10 +267,10 @@ int run() {
         p = find_preset(c);
     }
 
-    // Step 2: divided edges with the detector held reset and no reference edge. The divider starts
-    // from its operating-point state, so its first periods may be short; the first edge that ends a
-    // whole count (a period within 3% of N / f_preset) starts the loop. The detector is enabled (en_pump,
-    // as the logic would) before it, and the reference's first edge is placed kStartErr ahead of it.
+    // Step 2: runs with the detector held reset and no reference edge refine vint0 (below). The divider
+    // starts from its operating-point state, so its first periods may be short; the first edge that ends
+    // a whole count (a period within 3% of N / f_preset) starts the loop. The detector is enabled
+    // (en_pump, as the logic would) before it, and the reference's first edge is placed kStartErr ahead.
     const double tpre = 150e-9;
     const double target = kN * kFref;  // Hz
     // Newton steps on the band's slope from the tuning curves (a secant through two close runs is

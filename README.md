@@ -30,7 +30,46 @@ Cells (one leaf `.subckt` a file in `cells/`, sizes commented beside each device
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the **schematic** (no layout is drawn yet), simulated in ngspice 45 on the kit's
+combined models. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff,
+1.89 V, -40 °C, low R and C). Rows not met, and parts not built yet (the logic, the model, the C bring-up,
+the layout, the four faults, the datasheet), are listed in `signoff/pending`.
+
+Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm with
+0.2 ns edges, ADC load on clkout, default pump codes 2 / 2, its own preset search, reference first edge
+1.2 ns ahead of the divided edge, 2.5 µs run):
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| start phase error (ps) | 1192 | 1201 | 1197 | |
+| lock error, last 10 reference cycles (ps) | 54.5 | 94.1 | 85.2 | lock_typical, lock_corners: ≤ 100 |
+| settled (|err| < 100 ps from, µs) | 1.44 | 2.14 | 1.17 | |
+| reference spur (dBc, larger sideband) | -55.6 | -62.4 | -61.2 | ref_spur (ss_hot): ≤ -35 |
+| supply power in lock (mW) | 2.37 | 2.11 | 2.65 | power (tt): ≤ 20 |
+| preset band / vint (V) | 3 / 0.930 | 1 / 0.608 | 5 / 0.843 | |
+| loop run time (min) / whole bench (min) | 9.1 / 12.4 | 8.7 / 12.3 | 10.4 / 16.1 | DR-8: ≤ 20 |
+
+Runs: `signoff sim signoff/mallard.toml loop --corner tt` (and `--corner ss_hot`, `--corner ff_cold`), one
+ngspice thread each, on the cells of this commit. At ff_cold the driver needed its second operating-point
+recipe (op_recipe = 1: the ring and buffer outputs held at logic levels for the operating point only). At the loop's speed at tt (about 0.27 µs simulated a
+minute, 2.5 µs in 9.1 minutes) a 0.5 µs full-loop run takes about 1.8 minutes (DR-8).
+
+Blocks (schematic):
+
+| bench | figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|---|
+| osc | lowest frequency, lowest band (MHz) | 323 | 269 | 411 | band_low: ≤ 400 (missed at ff_cold) |
+| osc | highest frequency, highest band (MHz) | 1180 | 1054 | 1374 | band_high: ≥ 800 |
+| osc | smallest adjacent overlap (%) | 19.1 | 8.2 | 25.4 | band_overlap: ≥ 3 |
+| osc | smallest tuning half-range of a band (%) | 13.2 | 10.2 | 15.4 | DR-11 target 15 (not met at tt, ss_hot) |
+| pumps | up/dn mismatch at 0.9 V, worst of both pumps, 10 mismatch samples (%) | 0.53..4.20 | | | pump_match: ≤ 5 |
+| pfd | offset at zero skew (ps) | 6.9 | 9.0 | 5.8 | DR-10 |
+| pfd | late at +3 ns / -3 ns / ±0.5 ns | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | DR-6 |
+| buffer | output duty at about 800 MHz, 10 mismatch samples (%) | 48.9..50.8 | | | duty_stretch (stretch): 48..52 |
+
+The osc figures at the three corners come from the tuning-curve step of the loop bench runs above (the
+same deck, `bench/osc.sp`); the others from `signoff sim signoff/mallard.toml BENCH --corner C`.
+
 
 ## Commands
 

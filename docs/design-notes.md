@@ -88,7 +88,10 @@ otherwise; block figures come from development decks run at the named corner (tt
   on these cells settled slowly (0.36 ns of undershoot after a 1.2 ns start, loop bench driver, tt, 2.5 us).
   Cause: steering switches (6 um) and cascodes (30 / 15 um) far too large for 15..40 uA, so the nodes
   between them take hundreds of ps to settle and short pulses lose most of their charge. Fix: switches and
-  cascodes sized for the current (see the cell).
+  cascodes sized for the current, and the switches moved after the cascodes, so the source node never
+  moves (26 instances): within 15% of I x dt at ±300 and ±600 ps at every corner; the first closed loop on
+  it locked to 54.5 ps at tt. Its up/dn mismatch over 10 samples rose to 4.2% worst (from 2.6%) with the
+  smaller cascodes: inside the 5% row, with less margin.
 
 ## Divider
 
@@ -107,6 +110,12 @@ otherwise; block figures come from development decks run at the named corner (tt
   divider latches were dynamic: their storage nodes float at DC. Fix: `rshunt = 1e10` (10 GOhm from every
   node to ground) in the loop and oscillator decks; it moves vint by far less than a femtosecond of phase a
   cycle.
+- **Operating point on a dead bias at ff_cold** (vcm 0.69 V, 0.52 A from the supply: every inverter of the
+  ring, buffers and divider at mid-rail), even with rshunt and the nodeset that fixed tt and ss_hot; holding
+  the bias nodes with .ic made it worse. Fix: the loop bench driver tries operating-point recipes in a fixed
+  order and keeps the first whose vcm is at vdd / 2: none, then the whole ring and both buffer outputs held
+  at logic levels for the operating point only (it converges at ff_cold; it does not at tt, which needs
+  none). The recipe used is printed (op_recipe).
 - **Ratio latch not atomic under a violated set-up** (a bench moved r 0.19 ns before a divclk edge: one
   8-cycle period). The logic's hand-off moves r right after a divclk edge, a whole period ahead.
 

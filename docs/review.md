@@ -9,17 +9,17 @@ signoff/pending.
 
 | id | finding | fix built | test or run | result so far |
 |---|---|---|---|---|
-| DR-1 | band search ends on the faster neighbour | band plan only (cells/ring.spice: step and tuning per band); the search is logic, not built | osc bench prints each band's ends and half-range; model cold lock at every ratio and corner; logic bench cases | osc: see below; model and logic: not yet run |
+| DR-1 | band search ends on the faster neighbour | band plan only (cells/ring.spice: binary MIM bank, largest adjacent step 10.3% by the ring's own development runs); the search is logic, not built | osc bench prints each band's ends and half-range; model cold lock at every ratio and corner; logic bench cases | osc (schematic, loop bench tuning step): smallest overlap 19.1% tt, 8.2% ss_hot, 25.4% ff_cold; smallest half-range 13.2% tt, 10.2% ss_hot, 15.4% ff_cold, below the ±15% the plan needs for the worst 8% placement at tt and ss_hot; model and logic: not yet run |
 | DR-2 | a ratio change keeps a band that cannot reach | not built (sequencer) | model bring-up 15 -> 16 -> 15 at every corner | not yet run |
 | DR-3 | lengthening the chain starts cell 4 mid-cycle | divout holds cell 4 in reset (rst4) while the chain is short and releases it on the end-of-count edge that loads e4 | divider bench with several switches at every corner (d_cosim) | not yet run (divider bench not built) |
 | DR-4 | loss-of-reference flip-flop races the aligned edges | not built (logic) | logic bench: edges swept through each other in lock | not yet run |
 | DR-5 | loss of reference flagged too late | not built (logic) | model lor_flag at every corner | not yet run |
-| DR-6 | the lock window sees only a slow oscillator | pfd: late is a level captured at the end of each comparison: was the up-or-dn pulse still high 1.5 ns after it rose (either sign) | pfd bench: late_pos, late_neg at +-3 ns, late_small at +-0.5 ns | see below |
-| DR-7 | bandwidth centred too high | default codes 2 and 2: 30 uA proportional, 15 uA integral (loop deck and pll_core ties) | model bandwidth and phase margin at every corner | model not built; behavioural loop: see docs/design-notes.md |
-| DR-8 | the transistor loop deck may pass 30 minutes a corner | the loop run is timed and printed (loop_run_min, bench_run_min) | loop bench at tt | see below |
+| DR-6 | the lock window sees only a slow oscillator | pfd: late is a level captured at the end of each comparison: was the up-or-dn pulse still high 1.5 ns after it rose (either sign) | pfd bench: late_pos, late_neg at +-3 ns, late_small at +-0.5 ns | pfd bench (schematic): late_pos = late_neg = 1 and late_small = 0 at tt, ss_hot and ff_cold; the logic's use of it is not built |
+| DR-7 | bandwidth centred too high | default codes 2 and 2: 30 uA proportional, 15 uA integral (loop deck ties) | model bandwidth and phase margin at every corner | model not built. Behavioural loop (ideal blocks, bench/behavioural): crossover 1.16 MHz, PM 68.4°, closed loop 1.68 MHz at the planned gains; the ring's measured 5.1 MHz/µA (not 6.5) puts K_vP and K_vI about 22% lower, inside the plan's x0.61..x1.6 |
+| DR-8 | the transistor loop deck may pass 30 minutes a corner | the loop run is timed and printed (loop_run_min, bench_run_min); cells written with few instances; bypass and a 25 ps step | loop bench at each corner | loop bench (schematic): 2.5 µs of loop in 9.1 min at tt (a 0.5 µs run about 1.8 min), 8.7 min at ss_hot; the whole bench 12.4 and 12.3 min, under 20; one deck holds |
 | DR-9 | the model's 20% is spent before the steps | not built (model, step decks) | loop: model_phase_step and model_freq_step | not yet run |
-| DR-10 | buffer on the reference input only | pfd: identical input buffers on refin and divin; phase error measured at the flip-flop clock pins | pfd bench: offset_ps at zero skew; loop bench measures at the flip-flop clocks | see below |
-| DR-11 | tuning narrows at the slow corner | gm_int and pump compliance sized for the range; osc bench prints each band's half-range | osc bench at every corner | see below |
+| DR-10 | buffer on the reference input only | pfd: identical input buffers on refin and divin; phase error measured at the flip-flop clock pins | pfd bench: offset_ps at zero skew; loop bench measures at the flip-flop clocks | pfd bench (schematic): offset 6.9 ps tt, 8.98 ps ss_hot, 5.83 ps ff_cold; loop lock error 54.5 ps tt, 94.1 ps ss_hot |
+| DR-11 | tuning narrows at the slow corner | imin made 80% Vgs/R (flat over temperature), gm_int 44 µA/V; osc bench prints each band's half-range | osc bench at every corner | not met yet: smallest half-range 13.2% tt, 10.2% ss_hot, 15.4% ff_cold (schematic, loop bench tuning step); the ring's sublinear tuning (f about I^0.8) is the cause, see docs/design-notes.md |
 
 ## Second review (five cases, found by reading the plan)
 
