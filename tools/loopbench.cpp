@@ -15,6 +15,8 @@
 //      20 reference cycles.
 // Prints `name = number` lines; progress goes to SIGNOFF_DIR/progress.txt and stderr. Exits 1 when a
 // simulation fails or a figure can't be measured.
+// For development runs outside sign-off only: LOOP_PRESET="band vint" skips the tuning curves, and
+// LOOP_TSTOP sets the loop's stop time (default 2.5 us, the sign-off run).
 #include "meas.hpp"
 
 #include <chrono>

@@ -65,10 +65,13 @@ Blocks (schematic):
 | pumps | up/dn mismatch at 0.9 V, worst of both pumps, 10 mismatch samples (%) | 0.53..4.20 | | | pump_match: ≤ 5 |
 | pfd | offset at zero skew (ps) | 6.9 | 9.0 | 5.8 | DR-10 |
 | pfd | late at +3 ns / -3 ns / ±0.5 ns | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | DR-6 |
-| buffer | output duty at about 800 MHz, 10 mismatch samples (%) | 48.9..50.8 | | | duty_stretch (stretch): 48..52 |
+| buffer | output duty at about 800 MHz, 10 mismatch samples (%) | 48.7..51.0 | | | duty_stretch (stretch): 48..52 |
 
-The osc figures at the three corners come from the tuning-curve step of the loop bench runs above (the
-same deck, `bench/osc.sp`); the others from `signoff sim signoff/mallard.toml BENCH --corner C`.
+The loop, osc, pumps and buffer figures were reproduced to the digit by `signoff run signoff/mallard.toml`
+inside `.ci/run` on a clean clone of this commit (verdict SIGNOFF OPEN: every failure listed in
+`signoff/pending`); there the loop bench took 12.1, 11.9 and 15.2 minutes at tt, ss_hot and ff_cold
+(the loop run itself 8.2, 7.7 and 9.5). The pfd figures come from `signoff sim signoff/mallard.toml pfd
+--corner C`; no row uses that bench, so `signoff run` does not run it.
 
 
 ## Commands
