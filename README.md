@@ -43,7 +43,7 @@ Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz refe
 |---|---|---|---|---|
 | start phase error (ps) | 1192 | 1201 | 1197 | |
 | lock error, last 10 reference cycles (ps) | 54.5 | 94.1 | 85.2 | lock_typical, lock_corners: ≤ 100 |
-| settled (|err| < 100 ps from, µs) | 1.44 | 2.14 | 1.17 | |
+| settled (error under 100 ps from, µs) | 1.44 | 2.14 | 1.17 | |
 | reference spur (dBc, larger sideband) | -55.6 | -62.4 | -61.2 | ref_spur (ss_hot): ≤ -35 |
 | supply power in lock (mW) | 2.37 | 2.11 | 2.65 | power (tt): ≤ 20 |
 | preset band / vint (V) | 3 / 0.930 | 1 / 0.608 | 5 / 0.843 | |
@@ -51,7 +51,8 @@ Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz refe
 
 Runs: `signoff sim signoff/mallard.toml loop --corner tt` (and `--corner ss_hot`, `--corner ff_cold`), one
 ngspice thread each, on the cells of this commit. At ff_cold the driver needed its second operating-point
-recipe (op_recipe = 1: the ring and buffer outputs held at logic levels for the operating point only). At the loop's speed at tt (about 0.27 µs simulated a
+recipe (op_recipe = 1: the ring and buffer outputs held at logic levels for the operating point only).
+At the loop's speed at tt (about 0.27 µs simulated a
 minute, 2.5 µs in 9.1 minutes) a 0.5 µs full-loop run takes about 1.8 minutes (DR-8).
 
 Blocks (schematic):
@@ -68,7 +69,7 @@ Blocks (schematic):
 | buffer | output duty at about 800 MHz, 10 mismatch samples (%) | 48.7..51.0 | | | duty_stretch (stretch): 48..52 |
 
 The loop, osc, pumps and buffer figures were reproduced to the digit by `signoff run signoff/mallard.toml`
-inside `.ci/run` on a clean clone of this commit (verdict SIGNOFF OPEN: every failure listed in
+inside `.ci/run` on a clean clone of the cells and benches as committed here (verdict SIGNOFF OPEN: every failure listed in
 `signoff/pending`); there the loop bench took 12.1, 11.9 and 15.2 minutes at tt, ss_hot and ff_cold
 (the loop run itself 8.2, 7.7 and 9.5). The pfd figures come from `signoff sim signoff/mallard.toml pfd
 --corner C`; no row uses that bench, so `signoff run` does not run it.
