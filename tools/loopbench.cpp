@@ -304,7 +304,6 @@ int run() {
             if (std::fabs(f - target) < best_err) {
                 best_err = std::fabs(f - target), best_v = p.vint, p.fmhz = f / 1e6;
                 t1 = t;
-                write_file(c.dir + "/first_best.txt", slurp(c.dir + "/first.txt"));
             }
             if (best_err < 0.5e6) break;
             p.vint += (target - f) / (p.slope * 1e6);
