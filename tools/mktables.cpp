@@ -1,8 +1,4 @@
-// mktables: turns the ngspice runs of bench/tables/ into the sizing tables in tables/.
-//   mktables RUN_DIR OUT_DIR
-// RUN_DIR holds the wrdata files the decks wrote (gmid_*.dat, invdelay_*.dat). Every expected file must be
-// there and well formed, else it stops with a message and exit code 1 before writing anything.
-// Build: g++ -std=c++17 -O2 (no -march=native).
+// mktables RUN_DIR OUT_DIR: sizing tables from the runs of bench/tables/
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>

@@ -1,6 +1,4 @@
-// pllmeas: measurements on ngspice wrdata files (set wr_singlescale; set wr_vecnames; wrdata FILE vecs).
-// Prints one `name = number` line per figure; on any error prints `error: ...` to stderr and exits 2.
-// Definitions of every figure are in meas.hpp.
+// pllmeas: figures from ngspice wrdata files, one `name = number` line each
 #include "meas.hpp"
 
 #include <cmath>

@@ -1,7 +1,4 @@
-* mallard-clock behavioural loop, 800 MHz, N = 20, 40 MHz reference
-* Development aid: ideal PFD, pumps, filter and VCO. Not the product, not a sign-off bench.
-* Phases are in cycles. The VCO phase node holds only the deviation from N x the
-* reference ramp, so it stays small (the solver's tolerance is relative).
+* mallard-clock behavioural loop with ideal blocks (development aid, not a sign-off bench)
 
 .param vdd=1.8 N=20 fref=40e6
 .param f0=800e6 kvi=0.25e9 kvp=1.0e9        $ VCO: f = f0 + kvi(vint-0.9) + kvp(vprop-vcm)
@@ -18,6 +15,8 @@
 .func or2(a,b) {a+b-a*b}
 .func sq(th) {vdd/2*(1+tanh(ks*sin(2*pi*th)))}   $ square from a phase: high while frac(th) < 0.5
 
+* Phases are in cycles. The VCO phase node holds only the deviation from N x the
+* reference ramp, so it stays small (the solver's tolerance is relative).
 * reference phase: ths = smooth part (frequency step), thr adds the phase step
 Bths ths 0 V = fref*(time-t0) + fref*dfs*(time-tfs)*u(time-tfs)
 Bthr thr 0 V = v(ths) + fref*dps*u(time-tps)

@@ -1,7 +1,4 @@
-* gm/ID characterisation: one 5 um finger per device and length, |VDS| = 0.9 V, |VGS| swept 0..1.8 V
-* Run by `make tables` in the run folder, which holds kit_tt.lib (the .lib line with $PDK_ROOT written out)
-* and .spiceinit (hsa mode, one thread). tools/mktables.cpp reads the gmid_*.dat files this deck writes.
-* pfet: source and bulk on the swept node g, gate at 0, drain 0.9 V below g, so VSG = v(g) and VSD = 0.9 V.
+* gm/ID characterisation at |VDS| = 0.9 V, run by make tables
 .include kit_tt.lib
 .temp 27
 

@@ -1,8 +1,7 @@
-* Inverter chains for the delay table, included by invdelay_tt.sp, invdelay_ss.sp and invdelay_ff.sp.
-* Needs .param vdd before the include. One chain per fan-out k = 1, 2, 4, 8, all on one supply:
-*   src -> x0 (shaper, drives x1 + k-1 open copies) -> x1 (previous stage: drives the DUT + k-1 loaded copies)
-*   -> in<k> -> DUT -> out<k> -> k loaded copies; a loaded copy drives k open copies of its own,
-*   so every gate on in<k> and out<k> sees the same Miller swing as the DUT's.
+* Fan-out chains for the inverter delay table (needs .param vdd)
+
+* One chain per fan-out k = 1, 2, 4, 8. Each loaded copy drives k open copies of its own, so every
+* gate on in<k> and out<k> sees the same Miller swing as the DUT's.
 
 * the unit inverter: the DUT and every copy
 .subckt tinv a y vdd vss

@@ -1,5 +1,4 @@
-* Inverter delay at ff, -40 C, 1.89 V (ff_cold); run by `make tables` in the run folder (kit_ff.lib, .spiceinit there).
-* Writes invdelay_ff_<vdd>.dat (time, vdd, in/out of the DUT of each fan-out chain) for tools/mktables.cpp.
+* Inverter delay at ff, -40 C, 1.89 V (make tables)
 .include kit_ff.lib
 .temp -40
 .param vdd=1.89

@@ -1,5 +1,4 @@
-* Inverter delay at ss, 125 C, 1.71 V (ss_hot); run by `make tables` in the run folder (kit_ss.lib, .spiceinit there).
-* Writes invdelay_ss_<vdd>.dat (time, vdd, in/out of the DUT of each fan-out chain) for tools/mktables.cpp.
+* Inverter delay at ss, 125 C, 1.71 V (make tables)
 .include kit_ss.lib
 .temp 125
 .param vdd=1.71

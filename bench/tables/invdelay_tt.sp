@@ -1,5 +1,4 @@
-* Inverter delay at tt, 27 C, at 1.71, 1.8 and 1.89 V; run by `make tables` in the run folder (kit_tt.lib, .spiceinit there).
-* Writes invdelay_tt_<vdd>.dat (time, vdd, in/out of the DUT of each fan-out chain) for tools/mktables.cpp.
+* Inverter delay at tt, 27 C, 1.71 to 1.89 V (make tables)
 .include kit_tt.lib
 .temp 27
 .param vdd=1.71
