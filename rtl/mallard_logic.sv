@@ -1,4 +1,7 @@
-// mallard-clock control logic (top)
+// mallard-clock control logic.
+// Four clock domains: pclk (registers), refclk (sequencer, search, lock detector), divclk (ratio
+// hand-off, divided-edge count) and divtap (loss-of-reference detector, its rate count). Levels
+// cross by two-flop synchronisers, counts as Gray code and multi-bit values by toggle handshakes.
 module mallard_logic (
   input  logic       rst_n,
   input  logic       pclk,
@@ -26,24 +29,189 @@ module mallard_logic (
   output logic       vwin_en,
   output logic       irq
 );
+  localparam int CONFIG_BITS = 24;
+  localparam int STATUS_BITS = 32;
 
-  // Placeholder body: outputs at their reset values until the full logic lands
-  logic ratio_ack;
+  // Domain resets
+  logic rst_pclk_n;
+  logic rst_ref_n;
+  logic rst_div_n;
+  logic rst_tap_n;
 
-  assign prdata   = '0;
-  assign pready   = 1'b1;
-  assign pslverr  = 1'b0;
-  assign en_bias  = 1'b0;
-  assign en_pump  = 1'b0;
-  assign preset   = 1'b1;
-  assign band     = 4'd8;
-  assign icp_int  = 3'd3;
-  assign icp_prop = 3'd3;
-  assign vwin_en  = 1'b0;
-  assign irq      = 1'b0;
+  reset_sync reset_pclk (.clk(pclk),   .rst_n(rst_n), .rst_sync_n(rst_pclk_n));
+  reset_sync reset_ref  (.clk(refclk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+  reset_sync reset_div  (.clk(divclk), .rst_n(rst_n), .rst_sync_n(rst_div_n));
+  reset_sync reset_tap  (.clk(divtap), .rst_n(rst_n), .rst_sync_n(rst_tap_n));
+
+  // Configuration, pclk to ref
+  logic       cfg_enable, cfg_manual, cfg_hold;
+  logic [3:0] cfg_band;
+  logic [2:0] cfg_icp_int, cfg_icp_prop;
+  logic [4:0] cfg_ratio;
+  logic [3:0] cfg_ratio_seq;
+  logic [1:0] cfg_start_seq;
+  logic       ref_enable, ref_manual, ref_hold;
+  logic [3:0] ref_band_manual;
+  logic [4:0] ref_ratio_next;
+  logic [3:0] ref_ratio_seq;
+  logic [1:0] ref_start_seq;
+
+  // Only the detector limit needs to know when its value has landed
+  /* verilator lint_off PINCONNECTEMPTY */
+  bus_sync #(
+    .WIDTH(CONFIG_BITS),
+    .RESET({1'b0, 1'b0, 1'b0, 4'd8, 3'd3, 3'd3, 5'd20, 4'd0, 2'd0})
+  ) config_sync (
+    .src_clk(pclk), .src_rst_n(rst_pclk_n),
+    .src_data({cfg_enable, cfg_manual, cfg_hold, cfg_band, cfg_icp_int, cfg_icp_prop,
+               cfg_ratio, cfg_ratio_seq, cfg_start_seq}),
+    .src_synced(),
+    .dst_clk(refclk), .dst_rst_n(rst_ref_n),
+    .dst_data({ref_enable, ref_manual, ref_hold, ref_band_manual, icp_int, icp_prop,
+               ref_ratio_next, ref_ratio_seq, ref_start_seq})
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  // Divided-edge count, sampled on the falling reference edge
+  logic [7:0] div_gray;
+  logic [7:0] div_gray_ref;
+  logic [7:0] div_count;
+
+  gray_counter #(.WIDTH(8)) div_counter (.clk(divclk), .rst_n(rst_div_n), .gray(div_gray));
+  sync_fall #(.WIDTH(8)) div_count_sync (
+    .clk(refclk), .rst_n(rst_ref_n), .d(div_gray), .q(div_gray_ref)
+  );
+  gray_decode #(.WIDTH(8)) div_count_decode (.gray(div_gray_ref), .binary(div_count));
+
+  // divtap edge count for the detector's rate
+  logic [7:0] tap_gray;
+  logic [7:0] tap_gray_ref;
+  logic [7:0] tap_count;
+
+  gray_counter #(.WIDTH(8)) tap_counter (.clk(divtap), .rst_n(rst_tap_n), .gray(tap_gray));
+  sync_level #(.WIDTH(8)) tap_count_sync (
+    .clk(refclk), .rst_n(rst_ref_n), .d(tap_gray), .q(tap_gray_ref)
+  );
+  gray_decode #(.WIDTH(8)) tap_count_decode (.gray(tap_gray_ref), .binary(tap_count));
+
+  // Reference-domain observations
+  logic       late_sync;
+  logic [1:0] window_sync;
+  logic       lor_flag;
+  logic       lor_sync;
+  logic       ratio_ack;
+  logic       ratio_ack_sync;
+
+  sync_fall  #(.WIDTH(1)) late_input (.clk(refclk), .rst_n(rst_ref_n), .d(late), .q(late_sync));
+  sync_level #(.WIDTH(2)) window_input (
+    .clk(refclk), .rst_n(rst_ref_n), .d({vhi, vlo}), .q(window_sync)
+  );
+  sync_level #(.WIDTH(1)) lor_input (.clk(refclk), .rst_n(rst_ref_n), .d(lor_flag), .q(lor_sync));
+  sync_level #(.WIDTH(1)) ratio_ack_input (
+    .clk(refclk), .rst_n(rst_ref_n), .d(ratio_ack), .q(ratio_ack_sync)
+  );
+
+  // Sequencer and moves
+  logic       retune_busy, retune_fresh, retune_change, retune_closed, band_reset, armed;
+  logic [3:0] retune_band_new;
+  logic [4:0] retune_ratio_new;
+  logic [4:0] ratio_ref;
+  logic       ratio_req;
+  logic [5:0] limit_word;
+  logic       limit_synced;
+  logic       seq_en_pump;
+  logic [3:0] state;
+  logic [7:0] search_count;
+  logic       cal_fail, cal_done, busy, search_retry, lol_toggle, ratio_pending_ref;
+  logic [3:0] ratio_seq_seen;
+
+  sequencer sequence_control (
+    .clk(refclk), .rst_n(rst_ref_n),
+    .enable(ref_enable), .manual(ref_manual), .hold(ref_hold), .band_manual(ref_band_manual),
+    .ratio_next(ref_ratio_next), .ratio_seq(ref_ratio_seq), .start_seq(ref_start_seq),
+    .div_count(div_count), .late_sync(late_sync), .rail_sync(window_sync[1] || window_sync[0]),
+    .lor_sync(lor_sync),
+    .retune_busy(retune_busy), .retune_fresh(retune_fresh), .retune_band(band),
+    .retune_ratio(ratio_ref), .limit_synced(limit_synced),
+    .retune_change(retune_change), .retune_band_new(retune_band_new),
+    .retune_ratio_new(retune_ratio_new), .retune_closed(retune_closed),
+    .band_reset(band_reset), .armed(armed),
+    .en_bias(en_bias), .en_pump(seq_en_pump), .preset(preset),
+    .state(state), .search_count(search_count), .cal_fail(cal_fail), .cal_done(cal_done),
+    .busy(busy), .search_retry(search_retry), .lol_toggle(lol_toggle),
+    .ratio_pending(ratio_pending_ref), .ratio_seq_seen(ratio_seq_seen)
+  );
+
+  retune band_ratio_moves (
+    .clk(refclk), .rst_n(rst_ref_n),
+    .armed(armed), .change(retune_change), .band_new(retune_band_new),
+    .ratio_new(retune_ratio_new), .closed_loop(retune_closed), .band_reset(band_reset),
+    .tap_count(tap_count), .limit_synced(limit_synced), .ratio_ack(ratio_ack_sync),
+    .band(band), .ratio(ratio_ref), .ratio_req(ratio_req), .limit_word(limit_word),
+    .busy(retune_busy), .fresh(retune_fresh)
+  );
 
   ratio_handoff handoff (
-    .divclk(divclk), .rst_n(rst_n), .req(1'b0), .ratio_in(5'd20), .ack(ratio_ack), .ratio(ratio)
+    .divclk(divclk), .rst_n(rst_n), .req(ratio_req), .ratio_in(ratio_ref),
+    .ack(ratio_ack), .ratio(ratio)
+  );
+
+  // Loss of reference
+  logic [1:0] ref_gray;
+  logic       tap_armed;
+  logic [4:0] tap_limit;
+
+  gray_counter #(.WIDTH(2)) ref_counter (.clk(refclk), .rst_n(rst_ref_n), .gray(ref_gray));
+
+  bus_sync #(.WIDTH(6), .RESET({1'b0, 5'd31})) limit_sync (
+    .src_clk(refclk), .src_rst_n(rst_ref_n), .src_data(limit_word), .src_synced(limit_synced),
+    .dst_clk(divtap), .dst_rst_n(rst_tap_n), .dst_data({tap_armed, tap_limit})
+  );
+
+  lor_detector reference_watch (
+    .divtap(divtap), .rst_n(rst_tap_n), .ref_gray(ref_gray), .armed(tap_armed),
+    .limit(tap_limit), .lor(lor_flag)
+  );
+
+  // The flag turns the pumps off directly, because the reference domain has no clock to do it
+  assign en_pump = seq_en_pump && !lor_flag;
+  assign vwin_en = en_bias;
+
+  // Status, ref to pclk
+  logic [3:0] snap_state, snap_band;
+  logic [7:0] snap_count;
+  logic [4:0] snap_ratio;
+  logic       snap_cal_fail, snap_cal_done, snap_busy, snap_retry, snap_lol, snap_pending;
+  logic [3:0] snap_seq;
+  logic       snap_armed;
+
+  /* verilator lint_off PINCONNECTEMPTY */
+  bus_sync #(
+    .WIDTH(STATUS_BITS),
+    .RESET({4'd0, 4'd8, 8'd0, 5'd20, 6'd0, 4'd0, 1'b0})
+  ) status_sync (
+    .src_clk(refclk), .src_rst_n(rst_ref_n),
+    .src_data({state, band, search_count, ratio_ref, cal_fail, cal_done, busy, search_retry,
+               lol_toggle, ratio_pending_ref, ratio_seq_seen, armed}),
+    .src_synced(),
+    .dst_clk(pclk), .dst_rst_n(rst_pclk_n),
+    .dst_data({snap_state, snap_band, snap_count, snap_ratio, snap_cal_fail, snap_cal_done,
+               snap_busy, snap_retry, snap_lol, snap_pending, snap_seq, snap_armed})
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  registers register_block (
+    .pclk(pclk), .rst_n(rst_pclk_n),
+    .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+    .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq),
+    .enable(cfg_enable), .manual(cfg_manual), .hold(cfg_hold), .band_manual(cfg_band),
+    .icp_int(cfg_icp_int), .icp_prop(cfg_icp_prop), .ratio_next(cfg_ratio),
+    .ratio_seq(cfg_ratio_seq), .start_seq(cfg_start_seq),
+    .state(snap_state), .band(snap_band), .search_count(snap_count), .ratio(snap_ratio),
+    .cal_fail(snap_cal_fail), .cal_done(snap_cal_done), .busy(snap_busy),
+    .search_retry(snap_retry), .lol_toggle(snap_lol), .ratio_pending_ref(snap_pending),
+    .ratio_seq_seen(snap_seq), .armed(snap_armed),
+    .lor_flag(lor_flag), .vlo(vlo), .vhi(vhi)
   );
 
 endmodule

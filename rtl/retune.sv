@@ -1,0 +1,218 @@
+// Band and ratio changes with the loss-of-reference limit set first.
+// We keep an upper bound of the divtap rate (divtap edges per 32 reference cycles), measured over
+// 32-cycle blocks whenever nothing is moving. Before a band or ratio move the bound is scaled to the
+// fastest the new setting can run, the matching limit is sent to the detector and acknowledged, and
+// only then does the band or the ratio move. The next clean block tightens the bound again.
+module retune (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       armed,
+  input  logic       change,        // taken only while idle
+  input  logic [3:0] band_new,
+  input  logic [4:0] ratio_new,
+  input  logic       closed_loop,   // the pumps run after this change
+  input  logic       band_reset,
+  input  logic [7:0] tap_count,     // divtap edges, synchronised and decoded
+  input  logic       limit_synced,
+  input  logic       ratio_ack,     // synchronised
+  output logic [3:0] band,
+  output logic [4:0] ratio,
+  output logic       ratio_req,
+  output logic [5:0] limit_word,    // {armed, limit}
+  output logic       busy,
+  output logic       fresh
+);
+  localparam logic [3:0] BAND_RESET  = 4'd8;
+  localparam logic [4:0] RATIO_RESET = 5'd20;
+  localparam int         BLOCK       = 32;
+  localparam logic [1:0] SKIP        = 2'd3;   // synchroniser delay plus one cycle for the band to land
+  localparam logic [5:0] WAIT_MAX    = 6'd63;  // a dead divider must not hang the sequencer
+  localparam logic [11:0] RATE_MAX   = 12'hfff;
+
+  typedef enum logic [2:0] {
+    IDLE, SCALE_BAND, SCALE_RATIO, SCALE_MARGIN, WAIT_LIMIT, APPLY, WAIT_RATIO
+  } step_t;
+
+  step_t       step;
+  logic [11:0] rate_bound;
+  logic        margin_closed;
+  logic [3:0]  target_band;
+  logic [4:0]  target_ratio;
+  logic        target_closed;
+  logic [5:0]  wait_count;
+  logic [1:0]  skip;
+  logic [4:0]  block_count;
+  logic [7:0]  block_base;
+  logic        restart;
+  logic [4:0]  limit;
+
+  // Largest adjacent band step is 11%: 16 * 1.11^steps, rounded up
+  function automatic logic [6:0] step_factor(input logic [3:0] steps);
+    case (steps)
+      4'd0:  step_factor = 7'd16;
+      4'd1:  step_factor = 7'd18;
+      4'd2:  step_factor = 7'd20;
+      4'd3:  step_factor = 7'd22;
+      4'd4:  step_factor = 7'd25;
+      4'd5:  step_factor = 7'd27;
+      4'd6:  step_factor = 7'd30;
+      4'd7:  step_factor = 7'd34;
+      4'd8:  step_factor = 7'd37;
+      4'd9:  step_factor = 7'd41;
+      4'd10: step_factor = 7'd46;
+      4'd11: step_factor = 7'd51;
+      4'd12: step_factor = 7'd56;
+      4'd13: step_factor = 7'd63;
+      4'd14: step_factor = 7'd69;
+      default: step_factor = 7'd77;
+    endcase
+  endfunction
+
+  // divtap periods per VCO period, times 1024, rounded up. divtap is the last cell's output for
+  // N = 10..15 (one period per divided period) and cell 3 of four for N = 16..20 (two).
+  function automatic logic [7:0] tap_per_vco(input logic [4:0] n);
+    case (n)
+      5'd10:   tap_per_vco = 8'd103;
+      5'd11:   tap_per_vco = 8'd94;
+      5'd12:   tap_per_vco = 8'd86;
+      5'd13:   tap_per_vco = 8'd79;
+      5'd14:   tap_per_vco = 8'd74;
+      5'd15:   tap_per_vco = 8'd69;
+      5'd16:   tap_per_vco = 8'd128;
+      5'd17:   tap_per_vco = 8'd121;
+      5'd18:   tap_per_vco = 8'd114;
+      5'd19:   tap_per_vco = 8'd108;
+      default: tap_per_vco = 8'd103;
+    endcase
+  endfunction
+
+  function automatic logic [11:0] saturate(input logic [27:0] value);
+    saturate = (value > 28'(RATE_MAX)) ? RATE_MAX : value[11:0];
+  endfunction
+
+  // Scaling steps
+  logic [3:0]  faster_steps;
+  logic [18:0] band_product;
+  logic [16:0] vco_bound;
+  logic [16:0] vco_bound_tap;
+  logic [27:0] ratio_product;
+  logic [12:0] margin_sum;
+
+  assign faster_steps  = (band > target_band) ? band - target_band : 4'd0;
+  assign band_product  = rate_bound * step_factor(faster_steps) + 19'd15;
+  assign vco_bound     = rate_bound * ratio;
+  assign vco_bound_tap = (ratio >= 5'd16) ? (vco_bound + 17'd1) >> 1 : vco_bound;
+  assign ratio_product = vco_bound_tap * tap_per_vco(target_ratio) + 28'd1023;
+  assign margin_sum    = {1'b0, rate_bound} + {3'b0, rate_bound[11:2]} + 13'(rate_bound[1:0] != 2'd0);
+
+  // Rate measurement
+  logic [7:0]  block_edges;
+  logic [8:0]  measured;
+  logic [10:0] measured_margin;
+
+  assign block_edges     = tap_count - block_base;
+  assign measured        = {1'b0, block_edges} + 9'd2;
+  assign measured_margin = {2'b0, measured} + {4'b0, measured[8:2]} + 11'(measured[1:0] != 2'd0);
+
+  assign limit      = (rate_bound[11:5] >= 7'd30) ? 5'd31 : rate_bound[9:5] + 5'd1;
+  assign limit_word = {armed, limit};
+  assign busy       = (step != IDLE);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step          <= IDLE;
+      rate_bound    <= RATE_MAX;
+      margin_closed <= 1'b0;
+      target_band   <= BAND_RESET;
+      target_ratio  <= RATIO_RESET;
+      target_closed <= 1'b0;
+      wait_count    <= '0;
+      band          <= BAND_RESET;
+      ratio         <= RATIO_RESET;
+      ratio_req     <= 1'b0;
+      fresh         <= 1'b0;
+      skip          <= SKIP;
+      block_count   <= '0;
+      block_base    <= '0;
+      restart       <= 1'b0;
+    end else begin
+      restart <= 1'b0;
+
+      // Moves
+      case (step)
+        IDLE:
+          if (change && !band_reset) begin
+            target_band   <= band_new;
+            target_ratio  <= ratio_new;
+            target_closed <= closed_loop;
+            step          <= SCALE_BAND;
+          end
+        SCALE_BAND: begin
+          rate_bound <= saturate(28'(band_product >> 4));
+          step       <= SCALE_RATIO;
+        end
+        SCALE_RATIO: begin
+          if (target_ratio != ratio)
+            rate_bound <= saturate(ratio_product >> 10);
+          step <= SCALE_MARGIN;
+        end
+        SCALE_MARGIN: begin
+          if (target_closed && !margin_closed)
+            rate_bound <= saturate(28'(margin_sum));
+          margin_closed <= target_closed;
+          wait_count    <= '0;
+          step          <= WAIT_LIMIT;
+        end
+        WAIT_LIMIT: begin
+          wait_count <= wait_count + 1'b1;
+          if (limit_synced || wait_count == WAIT_MAX)
+            step <= APPLY;
+        end
+        APPLY: begin
+          band <= target_band;
+          if (target_ratio != ratio) begin
+            ratio     <= target_ratio;
+            ratio_req <= ~ratio_req;
+          end
+          if (target_band != band || target_ratio != ratio) begin
+            fresh   <= 1'b0;
+            restart <= 1'b1;
+          end
+          wait_count <= '0;
+          step       <= WAIT_RATIO;
+        end
+        WAIT_RATIO: begin
+          wait_count <= wait_count + 1'b1;
+          if (ratio_ack == ratio_req || wait_count == WAIT_MAX)
+            step <= IDLE;
+        end
+        default: step <= IDLE;
+      endcase
+
+      if (band_reset) begin
+        step <= IDLE;
+        band <= BAND_RESET;
+      end
+
+      // Blocks: skip a few cycles after a move, then count 32 cycles at a time
+      if (restart) begin
+        skip        <= SKIP;
+        block_count <= '0;
+      end else if (skip != 2'd0) begin
+        skip <= skip - 1'b1;
+        if (skip == 2'd1) begin
+          block_base  <= tap_count;
+          block_count <= '0;
+        end
+      end else begin
+        block_count <= block_count + 1'b1;
+        if (block_count == 5'(BLOCK - 1)) begin
+          block_base <= tap_count;
+          if (step == IDLE && !band_reset) begin
+            rate_bound <= margin_closed ? {1'b0, measured_margin} : {3'b0, measured};
+            fresh      <= 1'b1;
+          end
+        end
+      end
+    end
+endmodule
