@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas
 
-.PHONY: all test check lock tables clean
+.PHONY: all test check lock tables clean rtl-lint reset-test
 all: $(PROGRAMS)
 
 $(BIN):
@@ -66,6 +66,15 @@ tables: $(BIN)/mktables
 	    { echo "tables: ngspice failed on bench/tables/$$d.sp, see $(TABLES_RUN)/$$d.log" >&2; exit 1; }; \
 	done
 	$(BIN)/mktables $(TABLES_RUN) tables
+
+# Logic: Verilator lint and the Yosys read (no latches), then the Icarus reset test
+RTL := $(sort $(wildcard rtl/*.sv))
+rtl-lint:
+	verilator --lint-only -Wall --top-module mallard_logic $(RTL)
+	yosys -q -p "read_slang $(RTL) --top mallard_logic; hierarchy -top mallard_logic; proc; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr"
+
+reset-test:
+	tests/logic/run_reset_test.sh build/logic
 
 clean:
 	rm -rf build

@@ -416,8 +416,9 @@ module sequencer (
         lor_seen     <= 1'b1;
         next         = HOLDOVER;
         go_preset    = 1'b0;
-        return_state <= (current == ACQUIRE || current == LOCKED) ? ACQUIRE :
-                        (current == CAL_FAIL) ? CAL_FAIL : PRESET;
+        if (current == ACQUIRE || current == LOCKED) return_state <= ACQUIRE;
+        else if (current == CAL_FAIL)                return_state <= CAL_FAIL;
+        else                                         return_state <= PRESET;
       end else if ((start_pending || ratio_pending) && armed) begin
         go_preset = 1'b1;
         go_search = !manual;
