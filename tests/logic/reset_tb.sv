@@ -1,7 +1,7 @@
 // Reset test: every output of mallard_logic must be known after reset with the clocks running
 `timescale 1ns / 1ps
 module reset_tb;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       pclk = 1'b0, refclk = 1'b0, vco = 1'b0;
   logic       psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [3:0] paddr = '0;
@@ -59,6 +59,7 @@ module reset_tb;
   endtask
 
   initial begin
+    #1 rst_n = 1'b0;
     #200;
     check_outputs("during reset");
     @(posedge pclk);

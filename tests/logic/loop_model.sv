@@ -1,0 +1,61 @@
+// Ideal loop stand-in for the smoke test: a band-dependent ring, a divider and an instant lock
+`timescale 1ns / 1ps
+module loop_model (
+  input  logic       refclk,
+  input  logic       en_bias,
+  input  logic       en_pump,
+  input  logic       preset,
+  input  logic [3:0] band,
+  input  logic [4:0] ratio,
+  input  real        band_scale,    // multiplies every band's frequency
+  output logic       divclk,
+  output logic       divtap,
+  output logic       late,
+  output logic       vlo,
+  output logic       vhi
+);
+  localparam real BAND0_MHZ  = 1100.0;
+  localparam real BAND_RATIO = 0.935;   // 6.5% steps, band 15 near 400 MHz
+  localparam real HALF_RANGE = 0.17;
+
+  logic vco = 1'b0;
+  int   count = 0;
+  real  band_mhz;
+  real  target_mhz;
+  real  vco_mhz;
+  logic reachable;
+  logic locked_mode;
+  int   length;
+
+  always_comb begin
+    band_mhz    = band_scale * BAND0_MHZ * (BAND_RATIO ** band);
+    length      = (ratio >= 10 && ratio <= 20) ? int'(ratio) : 20;
+    target_mhz  = 40.0 * length;
+    reachable   = (band_mhz / target_mhz < 1.0 + HALF_RANGE) &&
+                  (band_mhz / target_mhz > 1.0 - HALF_RANGE);
+    locked_mode = en_bias && en_pump && !preset && reachable;
+    if (locked_mode)        vco_mhz = target_mhz;
+    else if (!en_pump || preset) vco_mhz = band_mhz;
+    else if (band_mhz > target_mhz) vco_mhz = band_mhz * (1.0 - HALF_RANGE);
+    else                    vco_mhz = band_mhz * (1.0 + HALF_RANGE);
+  end
+
+  always begin
+    if (en_bias) #(500.0 / vco_mhz) vco = ~vco;
+    else #1 vco = 1'b0;
+  end
+
+  // In lock the count restarts on the reference edge, so divclk rises with it
+  always @(posedge vco) count = (count + 1) % length;
+  always @(posedge refclk) if (locked_mode && count > length / 2) count = 0;
+
+  always_comb begin
+    divclk = (count < (length * 3) / 5);
+    if (length >= 16) divtap = ((count % (length / 2)) < (length / 4));
+    else              divtap = (count < length / 2);
+  end
+
+  assign late = en_bias && en_pump && !preset && !reachable;
+  assign vlo  = 1'b0;
+  assign vhi  = 1'b0;
+endmodule

@@ -1,0 +1,163 @@
+// Directed smoke test of mallard_logic around an ideal loop (development aid, not the logic bench)
+`timescale 1ns / 1ps
+module smoke_tb;
+  logic       rst_n = 1'b1;
+  logic       pclk = 1'b0, refclk = 1'b0;
+  logic       ref_run = 1'b1;
+  logic       psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [3:0] paddr = '0;
+  logic [7:0] pwdata = '0;
+  logic       divclk, divtap, late, vlo, vhi;
+  real        band_scale = 1.0;
+
+  logic [7:0] prdata;
+  logic       pready, pslverr, en_bias, en_pump, preset, vwin_en, irq;
+  logic [3:0] band;
+  logic [2:0] icp_int, icp_prop;
+  logic [4:0] ratio;
+
+  int failures = 0;
+  int ratio_moves = 0;
+  int ratio_moves_low = 0;
+
+  always #10 pclk = ~pclk;
+  always begin
+    #12.5;
+    if (ref_run) refclk = ~refclk;
+  end
+
+  loop_model loop (
+    .refclk(refclk), .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
+    .ratio(ratio), .band_scale(band_scale), .divclk(divclk), .divtap(divtap), .late(late),
+    .vlo(vlo), .vhi(vhi)
+  );
+
+  mallard_logic dut (
+    .rst_n(rst_n), .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite),
+    .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
+    .refclk(refclk), .divclk(divclk), .divtap(divtap), .late(late), .vlo(vlo), .vhi(vhi),
+    .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
+    .icp_int(icp_int), .icp_prop(icp_prop), .ratio(ratio), .vwin_en(vwin_en), .irq(irq)
+  );
+
+  // The ratio may only move while divclk is high (just after its rising edge)
+  always @(ratio) if (rst_n) begin
+    ratio_moves++;
+    if (divclk !== 1'b1) ratio_moves_low++;
+  end
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(posedge pclk);
+    psel <= 1'b1; penable <= 1'b0; pwrite <= 1'b1; paddr <= address; pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+    @(posedge pclk);
+    psel <= 1'b1; penable <= 1'b0; pwrite <= 1'b0; paddr <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    #1 data = prdata;
+    @(posedge pclk);
+    psel <= 1'b0; penable <= 1'b0;
+  endtask
+
+  task automatic wait_state(input logic [3:0] wanted, input real limit_us, output real took_us);
+    logic [7:0] value;
+    real start;
+    start = $realtime;
+    took_us = -1.0;
+    while ($realtime - start < limit_us * 1000.0) begin
+      read_register(4'd5, value);
+      if (value[3:0] == wanted) begin
+        took_us = ($realtime - start) / 1000.0;
+        return;
+      end
+      #200;
+    end
+  endtask
+
+  task automatic check(input bit condition, input string what);
+    if (condition) $display("pass  %s", what);
+    else begin
+      $display("FAIL  %s", what);
+      failures++;
+    end
+  endtask
+
+  task automatic restart(input int n);
+    rst_n = 1'b0;
+    #100;
+    rst_n = 1'b1;
+    #100;
+    write_register(4'd1, 8'(n));
+    write_register(4'd0, 8'h01);
+  endtask
+
+  initial begin
+    real took;
+    logic [7:0] value, held_band;
+    realtime last_rise, flag_time;
+
+    // Cold starts
+    #1 rst_n = 1'b0;
+    for (int k = 0; k < 4; k++) begin
+      int n;
+      n = (k == 0) ? 10 : (k == 1) ? 15 : (k == 2) ? 16 : 20;
+      restart(n);
+      wait_state(4'd6, 40.0, took);
+      read_register(4'd6, value);
+      check(took > 0.0, $sformatf("cold start N = %0d locked after %0.2f us, band %0d, count %0d",
+                                  n, took, band, value));
+      check(ratio == 5'(n), $sformatf("ratio output %0d at N = %0d", ratio, n));
+    end
+
+    // Ratio 20 -> 15 -> 16 -> 15 from lock
+    for (int k = 0; k < 3; k++) begin
+      int n;
+      n = (k == 1) ? 16 : 15;
+      write_register(4'd1, 8'(n));
+      #500;
+      wait_state(4'd6, 40.0, took);
+      check(took > 0.0 && ratio == 5'(n), $sformatf("relocked at N = %0d, band %0d", n, band));
+    end
+    check(ratio_moves_low == 0, $sformatf("%0d of %0d ratio moves while divclk was low",
+                                          ratio_moves_low, ratio_moves));
+
+    // Loss of reference in lock: stop low after a falling edge, then restart
+    @(negedge refclk);
+    last_rise = $realtime - 12.5;
+    held_band = band;
+    ref_run   = 1'b0;
+    @(negedge en_pump or posedge loop.late);
+    flag_time = $realtime;
+    $display("info  pumps off %0.2f reference periods after the first missing edge",
+             (flag_time - last_rise - 25.0) / 25.0);
+    check((flag_time - last_rise - 25.0) / 25.0 <= 4.0, "loss of reference flagged within 4 periods");
+    #2000;
+    check(band == held_band, "band held while the reference is away");
+    read_register(4'd4, value);
+    check(value[2] == 1'b1, "sticky lor set");
+    ref_run = 1'b1;
+    wait_state(4'd6, 20.0, took);
+    check(took > 0.0 && band == held_band, $sformatf("locked again %0.2f us after the reference returned", took));
+
+    // Calibration that cannot succeed: target above every band, then below
+    band_scale = 0.5;
+    restart(20);
+    wait_state(4'd7, 40.0, took);
+    read_register(4'd4, value);
+    check(took > 0.0 && value[3], $sformatf("target above every band ends in CAL_FAIL (band %0d)", band));
+    band_scale = 2.0;
+    restart(10);
+    wait_state(4'd7, 40.0, took);
+    read_register(4'd4, value);
+    check(took > 0.0 && value[3], $sformatf("target below every band ends in CAL_FAIL (band %0d)", band));
+
+    $display("smoke_failures = %0d", failures);
+    $finish;
+  end
+endmodule
