@@ -1,48 +1,42 @@
 // Loss-of-reference detector in the divtap domain.
-// The reference advances a two-bit Gray count on each rising edge, and we sample it on divtap.
-// A run of `limit` divtap edges with no change in the sampled count raises the flag, which
-// clears again after 8 changes that each came within the limit.
+// The reference advances a two-bit Gray count on each rising edge and toggles a flop on each
+// falling edge, and we sample all three bits on divtap. A run of `limit` divtap edges with no change
+// raises the flag, which clears again after 8 changes that each came within the limit.
 module lor_detector (
   input  logic       divtap,
   input  logic       rst_n,        // divtap-domain reset
-  input  logic [1:0] ref_gray,     // reference-domain flops
+  input  logic [2:0] ref_code,     // {falling-edge toggle, rising-edge Gray count}, reference-domain flops
   input  logic       armed,
   input  logic [4:0] limit,        // divtap edges, at least 1
   output logic       lor
 );
   localparam int RECOVERY_CHANGES = 8;
 
-  logic [1:0] sample;
-  logic [1:0] sample_half;
-  logic [1:0] sample_last;
+  logic [2:0] sample;
+  logic [2:0] sample_last;
   logic       change;
   logic [4:0] run;
   logic [2:0] good;
   logic [4:0] limit_used;
 
-  // The second synchroniser flop is on the falling edge, so the count is compared half a divtap
-  // period earlier. This keeps the flag inside 4 reference periods where divtap runs at the
-  // reference rate (N <= 15, where divtap is the last cell's output), at the cost of a half-period
-  // resolution time that is still several nanoseconds.
+  // The sample is compared on the falling edge, half a divtap period after it was taken, which
+  // is its only resolution time. The half period saved keeps the flag inside 4 reference periods
+  // at N = 10..15, where divtap runs at the reference rate and the ring slows once dn is stuck.
   always_ff @(posedge divtap or negedge rst_n)
     if (!rst_n) sample <= '0;
-    else        sample <= ref_gray;
+    else        sample <= ref_code;
 
-  always_ff @(negedge divtap or negedge rst_n)
-    if (!rst_n) sample_half <= '0;
-    else        sample_half <= sample;
-
-  assign change     = (sample_half != sample_last);
+  assign change     = (sample != sample_last);
   assign limit_used = (limit == 5'd0) ? 5'd1 : limit;
 
-  always_ff @(posedge divtap or negedge rst_n)
+  always_ff @(negedge divtap or negedge rst_n)
     if (!rst_n) begin
       sample_last <= '0;
       run         <= '0;
       good        <= '0;
       lor         <= 1'b0;
     end else begin
-      sample_last <= sample_half;
+      sample_last <= sample;
 
       if (change)             run <= '0;
       else if (run != 5'd31)  run <= run + 1'b1;

@@ -158,10 +158,15 @@ module mallard_logic (
 
   // Loss of reference
   logic [1:0] ref_gray;
+  logic       ref_fall_toggle;
   logic       tap_armed;
   logic [4:0] tap_limit;
 
   gray_counter #(.WIDTH(2)) ref_counter (.clk(refclk), .rst_n(rst_ref_n), .gray(ref_gray));
+
+  always_ff @(negedge refclk or negedge rst_ref_n)
+    if (!rst_ref_n) ref_fall_toggle <= 1'b0;
+    else            ref_fall_toggle <= ~ref_fall_toggle;
 
   bus_sync #(.WIDTH(6), .RESET({1'b0, 5'd31})) limit_sync (
     .src_clk(refclk), .src_rst_n(rst_ref_n), .src_data(limit_word), .src_synced(limit_synced),
@@ -169,7 +174,7 @@ module mallard_logic (
   );
 
   lor_detector reference_watch (
-    .divtap(divtap), .rst_n(rst_tap_n), .ref_gray(ref_gray), .armed(tap_armed),
+    .divtap(divtap), .rst_n(rst_tap_n), .ref_code({ref_fall_toggle, ref_gray}), .armed(tap_armed),
     .limit(tap_limit), .lor(lor_flag)
   );
 

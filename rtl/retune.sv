@@ -114,7 +114,12 @@ module retune (
   assign measured        = {1'b0, block_edges} + 9'd2;
   assign measured_margin = {2'b0, measured} + {4'b0, measured[8:2]} + 11'(measured[1:0] != 2'd0);
 
-  assign limit      = (rate_bound[11:5] >= 7'd30) ? 5'd31 : rate_bound[9:5] + 5'd1;
+  // Both reference edges are watched, so the longest good gap is the longer clock phase, taken as
+  // at most 5/8 of a period: limit = floor(5/8 * rate) + 1 divtap edges.
+  logic [6:0] gap_edges;
+
+  assign gap_edges  = 7'((15'(rate_bound) * 15'd5) >> 8);
+  assign limit      = (gap_edges >= 7'd30) ? 5'd31 : gap_edges[4:0] + 5'd1;
   assign limit_word = {armed, limit};
   assign busy       = (step != IDLE);
 
@@ -151,8 +156,10 @@ module retune (
           rate_bound <= saturate(28'(band_product >> 4));
           step       <= SCALE_RATIO;
         end
+        // The old rate can last into the first divided period after the move, so the bound
+        // never drops here; the next clean block lowers it.
         SCALE_RATIO: begin
-          if (target_ratio != ratio)
+          if (target_ratio != ratio && (ratio_product >> 10) > 28'(rate_bound))
             rate_bound <= saturate(ratio_product >> 10);
           step <= SCALE_MARGIN;
         end

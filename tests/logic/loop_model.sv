@@ -8,6 +8,7 @@ module loop_model (
   input  logic [3:0] band,
   input  logic [4:0] ratio,
   input  real        band_scale,    // multiplies every band's frequency
+  input  int         tap_shift,     // VCO cycles between the count wrap and divtap's rising edge
   output logic       divclk,
   output logic       divtap,
   output logic       late,
@@ -17,6 +18,7 @@ module loop_model (
   localparam real BAND0_MHZ  = 1100.0;
   localparam real BAND_RATIO = 0.935;   // 6.5% steps, band 15 near 400 MHz
   localparam real HALF_RANGE = 0.17;
+  localparam real SLOWING_MHZ = 145.0;  // proportional path with dn held high, once a reference edge is missed
 
   logic vco = 1'b0;
   int   count = 0;
@@ -40,9 +42,13 @@ module loop_model (
     else                    vco_mhz = band_mhz * (1.0 + HALF_RANGE);
   end
 
+  realtime last_ref = 0.0;
+  always @(posedge refclk) last_ref = $realtime;
+
   always begin
-    if (en_bias) #(500.0 / vco_mhz) vco = ~vco;
-    else #1 vco = 1'b0;
+    if (!en_bias) #1 vco = 1'b0;
+    else if (locked_mode && en_pump && $realtime - last_ref > 26.0) #(500.0 / (vco_mhz - SLOWING_MHZ)) vco = ~vco;
+    else #(500.0 / vco_mhz) vco = ~vco;
   end
 
   // In lock the count restarts on the reference edge, so divclk rises with it
@@ -51,8 +57,8 @@ module loop_model (
 
   always_comb begin
     divclk = (count < (length * 3) / 5);
-    if (length >= 16) divtap = ((count % (length / 2)) < (length / 4));
-    else              divtap = (count < length / 2);
+    if (length >= 16) divtap = (((count + tap_shift) % (length / 2)) < (length / 4));
+    else              divtap = (((count + tap_shift) % length) < length / 2);
   end
 
   assign late = en_bias && en_pump && !preset && !reachable;
