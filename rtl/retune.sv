@@ -27,14 +27,14 @@ module retune (
   localparam int         BLOCK       = 32;
   localparam logic [1:0] SKIP        = 2'd3;   // synchroniser delay plus one cycle for the band to land
   localparam logic [5:0] WAIT_MAX    = 6'd63;  // a dead divider must not hang the sequencer
-  localparam logic [11:0] RATE_MAX   = 12'hfff;
+  localparam logic [9:0] RATE_MAX    = 10'h3ff;  // limit 20 edges, beyond any band
 
   typedef enum logic [2:0] {
-    IDLE, SCALE_BAND, SCALE_RATIO, SCALE_MARGIN, WAIT_LIMIT, APPLY, WAIT_RATIO
+    IDLE, SCALE_BAND, SCALE_VCO, SCALE_RATIO, SCALE_MARGIN, WAIT_LIMIT, APPLY, WAIT_RATIO
   } step_t;
 
   step_t       step;
-  logic [11:0] rate_bound;
+  logic [9:0]  rate_bound;
   logic        margin_closed;
   logic [3:0]  target_band;
   logic [4:0]  target_ratio;
@@ -86,24 +86,39 @@ module retune (
     endcase
   endfunction
 
-  function automatic logic [11:0] saturate(input logic [27:0] value);
-    saturate = (value > 28'(RATE_MAX)) ? RATE_MAX : value[11:0];
+  function automatic logic [9:0] saturate(input logic [22:0] value);
+    saturate = (value > 23'(RATE_MAX)) ? RATE_MAX : value[9:0];
   endfunction
 
-  // Scaling steps
+  // Scaling steps share one multiplier
   logic [3:0]  faster_steps;
-  logic [18:0] band_product;
-  logic [16:0] vco_bound;
-  logic [16:0] vco_bound_tap;
-  logic [27:0] ratio_product;
-  logic [12:0] margin_sum;
+  logic [14:0] vco_bound;        // VCO periods per reference period, times 32
+  logic [14:0] factor_a;
+  logic [7:0]  factor_b;
+  logic [22:0] product;
+  logic [22:0] band_scaled;
+  logic [22:0] ratio_scaled;
+  logic [14:0] vco_scaled;
+  logic [10:0] margin_sum;
 
-  assign faster_steps  = (band > target_band) ? band - target_band : 4'd0;
-  assign band_product  = rate_bound * step_factor(faster_steps) + 19'd15;
-  assign vco_bound     = rate_bound * ratio;
-  assign vco_bound_tap = (ratio >= 5'd16) ? (vco_bound + 17'd1) >> 1 : vco_bound;
-  assign ratio_product = vco_bound_tap * tap_per_vco(target_ratio) + 28'd1023;
-  assign margin_sum    = {1'b0, rate_bound} + {3'b0, rate_bound[11:2]} + 13'(rate_bound[1:0] != 2'd0);
+  assign faster_steps = (band > target_band) ? band - target_band : 4'd0;
+
+  always_comb begin
+    factor_a = {5'b0, rate_bound};
+    factor_b = {1'b0, step_factor(faster_steps)};
+    if (step == SCALE_VCO) begin
+      factor_b = {3'b0, ratio};
+    end else if (step == SCALE_RATIO) begin
+      factor_a = vco_bound;
+      factor_b = tap_per_vco(target_ratio);
+    end
+  end
+
+  assign product      = factor_a * factor_b;
+  assign band_scaled  = (product + 23'd15) >> 4;
+  assign ratio_scaled = (product + 23'd1023) >> 10;
+  assign vco_scaled   = (ratio >= 5'd16) ? 15'((product + 23'd1) >> 1) : product[14:0];
+  assign margin_sum   = {1'b0, rate_bound} + {3'b0, rate_bound[9:2]} + 11'(rate_bound[1:0] != 2'd0);
 
   // Rate measurement
   logic [7:0]  block_edges;
@@ -118,7 +133,7 @@ module retune (
   // at most 5/8 of a period: limit = floor(5/8 * rate) + 1 divtap edges.
   logic [6:0] gap_edges;
 
-  assign gap_edges  = 7'((15'(rate_bound) * 15'd5) >> 8);
+  assign gap_edges  = 7'((13'(rate_bound) * 13'd5) >> 8);
   assign limit      = (gap_edges >= 7'd30) ? 5'd31 : gap_edges[4:0] + 5'd1;
   assign limit_word = {armed, limit};
   assign busy       = (step != IDLE);
@@ -132,6 +147,7 @@ module retune (
       target_ratio  <= RATIO_RESET;
       target_closed <= 1'b0;
       wait_count    <= '0;
+      vco_bound     <= '0;
       band          <= BAND_RESET;
       ratio         <= RATIO_RESET;
       ratio_req     <= 1'b0;
@@ -153,19 +169,23 @@ module retune (
             step          <= SCALE_BAND;
           end
         SCALE_BAND: begin
-          rate_bound <= saturate(28'(band_product >> 4));
-          step       <= SCALE_RATIO;
+          rate_bound <= saturate(band_scaled);
+          step       <= SCALE_VCO;
+        end
+        SCALE_VCO: begin
+          vco_bound <= vco_scaled;
+          step      <= SCALE_RATIO;
         end
         // The old rate can last into the first divided period after the move, so the bound
         // never drops here; the next clean block lowers it.
         SCALE_RATIO: begin
-          if (target_ratio != ratio && (ratio_product >> 10) > 28'(rate_bound))
-            rate_bound <= saturate(ratio_product >> 10);
+          if (target_ratio != ratio && ratio_scaled > 23'(rate_bound))
+            rate_bound <= saturate(ratio_scaled);
           step <= SCALE_MARGIN;
         end
         SCALE_MARGIN: begin
           if (target_closed && !margin_closed)
-            rate_bound <= saturate(28'(margin_sum));
+            rate_bound <= saturate(23'(margin_sum));
           margin_closed <= target_closed;
           wait_count    <= '0;
           step          <= WAIT_LIMIT;
@@ -216,7 +236,7 @@ module retune (
         if (block_count == 5'(BLOCK - 1)) begin
           block_base <= tap_count;
           if (step == IDLE && !band_reset) begin
-            rate_bound <= margin_closed ? {1'b0, measured_margin} : {3'b0, measured};
+            rate_bound <= margin_closed ? saturate(23'(measured_margin)) : {1'b0, measured};
             fresh      <= 1'b1;
           end
         end

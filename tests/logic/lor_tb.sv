@@ -23,8 +23,10 @@ module lor_tb;
   int      band_moves = 0;
 
   always #10 pclk = ~pclk;
+  real ref_high = 12.5;   // ns; the reference duty cycle is swept at the end
+
   always begin
-    #12.5;
+    #(refclk ? ref_high : 25.0 - ref_high);
     if (ref_run) refclk = ~refclk;
   end
   always @(posedge refclk) last_rise = $realtime;
@@ -126,6 +128,22 @@ module lor_tb;
       $display("search N %0d: worst flag %0.2f periods", n, worst);
       if (worst > worst_search) worst_search = worst;
     end
+
+    // Good reference at 40% and 60% duty: start-up, search and 10 us of lock, no flag allowed
+    for (int k = 0; k < 8; k++) begin
+      int n;
+      n = (k % 4 == 0) ? 10 : (k % 4 == 1) ? 15 : (k % 4 == 2) ? 16 : 20;
+      ref_high = (k < 4) ? 10.0 : 15.0;
+      rst_n = 1'b0;
+      #100 rst_n = 1'b1;
+      #100;
+      write_register(4'd1, 8'(n));
+      write_register(4'd0, 8'h01);
+      wait_state(4'd6, 40.0, took);
+      if (took < 0.0) $display("no lock at N %0d, duty %0.0f%%", n, ref_high * 4.0);
+      #10000;
+    end
+    ref_high = 12.5;
 
     $display("worst_lock_periods = %0.2f", worst_lock);
     $display("worst_search_periods = %0.2f", worst_search);
