@@ -202,7 +202,7 @@ module sequencer (
         PRESET:
           case (step)
             MOVE:
-              if (!retune_busy) begin
+              if (!retune_busy && !retune_change) begin
                 retune_change    <= 1'b1;
                 retune_band_new  <= search_mode ? SEARCH_START_BAND :
                                     (manual ? band_manual : retune_band);
@@ -231,7 +231,7 @@ module sequencer (
                 end
               end
             CLOSE_MOVE:
-              if (!retune_busy) begin
+              if (!retune_busy && !retune_change) begin
                 retune_change    <= 1'b1;
                 retune_band_new  <= retune_band;
                 retune_ratio_new <= retune_ratio;
@@ -300,7 +300,7 @@ module sequencer (
               if (stage == KEEP) begin
                 if (distance(search_count, 8'(FINAL_WINDOW)) > CAL_FAIL_COUNTS) begin
                   next = CAL_FAIL;
-                end else if (!retune_busy) begin
+                end else if (!retune_busy && !retune_change) begin
                   cal_done         <= 1'b1;
                   retune_change    <= 1'b1;
                   retune_band_new  <= code;
@@ -308,7 +308,7 @@ module sequencer (
                   retune_closed    <= 1'b1;
                   step             <= LAUNCH;
                 end
-              end else if (!retune_busy) begin
+              end else if (!retune_busy && !retune_change) begin
                 retune_change    <= 1'b1;
                 retune_band_new  <= move_band;
                 retune_ratio_new <= retune_ratio;
@@ -425,7 +425,12 @@ module sequencer (
         failures  <= '0;
       end
 
+      // A move requested in this cycle is dropped when the state changes under it, so the
+      // next state's own request is the one that reaches retune
+      if (next != current) retune_change <= 1'b0;
+
       if (go_preset) begin
+        retune_change <= 1'b0;
         next          = PRESET;
         step          <= MOVE;
         stage         <= TRIALS;
@@ -438,6 +443,7 @@ module sequencer (
       end
 
       if (!enable) begin
+        retune_change <= 1'b0;
         next          = OFF;
         band_reset    <= (current != OFF);
         failures      <= '0;

@@ -9,6 +9,8 @@ module loop_model (
   input  logic [4:0] ratio,
   input  real        band_scale,    // multiplies every band's frequency
   input  int         tap_shift,     // VCO cycles between the count wrap and divtap's rising edge
+  input  logic       force_late,    // a loop that never settles (held off frequency)
+  input  logic       force_rail,    // vint pinned at the lower compliance edge
   output logic       divclk,
   output logic       divtap,
   output logic       late,
@@ -61,7 +63,7 @@ module loop_model (
     else              divtap = (((count + tap_shift) % length) < length / 2);
   end
 
-  assign late = en_bias && en_pump && !preset && !reachable;
-  assign vlo  = 1'b0;
+  assign late = en_bias && en_pump && !preset && (!reachable || force_late);
+  assign vlo  = force_rail;
   assign vhi  = 1'b0;
 endmodule

@@ -33,7 +33,8 @@ module lor_tb;
 
   loop_model loop (
     .refclk(refclk), .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
-    .ratio(ratio), .band_scale(1.0), .tap_shift(tap_shift), .divclk(divclk), .divtap(divtap),
+    .ratio(ratio), .band_scale(1.0), .tap_shift(tap_shift), .force_late(1'b0), .force_rail(1'b0),
+    .divclk(divclk), .divtap(divtap),
     .late(late), .vlo(vlo), .vhi(vhi)
   );
 

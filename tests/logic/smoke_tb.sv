@@ -9,6 +9,8 @@ module smoke_tb;
   logic [7:0] pwdata = '0;
   logic       divclk, divtap, late, vlo, vhi;
   real        band_scale = 1.0;
+  logic       force_late = 1'b0;
+  logic       force_rail = 1'b0;
 
   logic [7:0] prdata;
   logic       pready, pslverr, en_bias, en_pump, preset, vwin_en, irq;
@@ -28,7 +30,8 @@ module smoke_tb;
 
   loop_model loop (
     .refclk(refclk), .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
-    .ratio(ratio), .band_scale(band_scale), .tap_shift(0), .divclk(divclk), .divtap(divtap), .late(late),
+    .ratio(ratio), .band_scale(band_scale), .tap_shift(0), .force_late(force_late),
+    .force_rail(force_rail), .divclk(divclk), .divtap(divtap), .late(late),
     .vlo(vlo), .vhi(vhi)
   );
 
@@ -112,6 +115,59 @@ module smoke_tb;
     ref_run = 1'b1;
     wait_state(4'd6, 20.0, took);
     check(took > 0.0 && band == held_band, $sformatf("locked again %0.2f us after the reference returned", took));
+
+    // vint pinned at a compliance edge while locked: loss of lock and a new search
+    read_register(4'd4, value);
+    write_register(4'd0, 8'h11);
+    force_rail = 1'b1;
+    wait_state(4'd3, 5.0, took);
+    check(took > 0.0, $sformatf("railed vint starts a new search after %0.2f us", took));
+    force_rail = 1'b0;
+    wait_state(4'd6, 30.0, took);
+    read_register(4'd4, value);
+    check(took > 0.0 && value[1], "locked again after the new search, sticky lol set");
+
+    // Invalid ratio: error response and flag, nothing else moves
+    @(posedge pclk);
+    psel <= 1'b1; penable <= 1'b0; pwrite <= 1'b1; paddr <= 4'd1; pwdata <= 8'd21;
+    @(posedge pclk);
+    penable <= 1'b1;
+    #1 check(pslverr == 1'b1, "pslverr on RATIO = 21");
+    @(posedge pclk);
+    psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0;
+    #2000;
+    read_register(4'd4, value);
+    check(value[6] && !value[7] && value[0], "ratio_err set, no ratio pending, still locked");
+
+    // A ratio written during the search restarts it at once with the new ratio
+    write_register(4'd0, 8'h13);
+    wait_state(4'd3, 5.0, took);
+    #3000;
+    write_register(4'd1, 8'd12);
+    wait_state(4'd2, 1.0, took);
+    check(took >= 0.0, "ratio written in SEARCH goes back to PRESET");
+    wait_state(4'd6, 30.0, took);
+    check(took > 0.0 && ratio == 5'd12, $sformatf("locked at N = 12, band %0d", band));
+    check(ratio_moves_low == 0, $sformatf("%0d of %0d ratio moves while divclk was low",
+                                          ratio_moves_low, ratio_moves));
+
+    // Manual band: no search
+    write_register(4'd2, 8'd11);
+    write_register(4'd0, 8'h07);
+    wait_state(4'd2, 1.0, took);
+    wait_state(4'd6, 10.0, took);
+    check(took > 0.0 && band == 4'd11, $sformatf("manual band 11 locks without a search (band %0d)", band));
+    write_register(4'd0, 8'h01);
+
+    // A loop that never settles: two time-outs end in CAL_FAIL, never LOCKED
+    force_late = 1'b1;
+    write_register(4'd0, 8'h03);
+    wait_state(4'd2, 1.0, took);
+    wait_state(4'd6, 70.0, took);
+    check(took < 0.0, "loop held off frequency never reports lock");
+    read_register(4'd5, value);
+    check(value[3:0] == 4'd7, $sformatf("two failed searches end in CAL_FAIL (state %0d)", value[3:0]));
+    force_late = 1'b0;
 
     // Calibration that cannot succeed: target above every band, then below
     band_scale = 0.5;
