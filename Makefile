@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas
 
-.PHONY: all test check lock tables clean rtl-lint reset-test
+.PHONY: all test check lock tables clean rtl-lint reset-test logic-smoke
 all: $(PROGRAMS)
 
 $(BIN):
@@ -75,6 +75,12 @@ rtl-lint:
 
 reset-test:
 	tests/logic/run_reset_test.sh build/logic
+
+# Directed smoke test around an ideal loop model (development aid); prints smoke_failures = N
+logic-smoke:
+	mkdir -p build/logic
+	iverilog -g2012 -I tests/logic -s smoke_tb -o build/logic/smoke.vvp $(RTL) tests/logic/loop_model.sv tests/logic/smoke_tb.sv
+	vvp -n build/logic/smoke.vvp
 
 clean:
 	rm -rf build

@@ -9,10 +9,16 @@ module ratio_handoff (
 
   localparam logic [4:0] RATIO_RESET = 5'd20;
 
+  logic [1:0] reset_stages;
   logic       rst_div_n;
   logic [1:0] req_sync;
 
-  reset_sync reset_div (.clk(divclk), .rst_n(rst_n), .rst_sync_n(rst_div_n));
+  // Own reset synchroniser, so the divider bench can compile this file alone
+  always_ff @(posedge divclk or negedge rst_n)
+    if (!rst_n) reset_stages <= '0;
+    else        reset_stages <= {reset_stages[0], 1'b1};
+
+  assign rst_div_n = reset_stages[1];
 
   // ratio_in has been stable since before req toggled, so it is taken without its own synchroniser
   always_ff @(posedge divclk or negedge rst_div_n)

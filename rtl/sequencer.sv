@@ -55,6 +55,7 @@ module sequencer (
   // Timing in reference cycles (25 ns)
   localparam int BIAS_CYCLES     = 80;    // 2 us for the bias and the ring to start
   localparam int PRESET_CYCLES   = 40;    // 1 us for vint to settle on vcm
+  localparam int PRESET_LIMIT    = 400;   // a dead divtap must end in a failed search, not a hang
   localparam int SETTLE_CYCLES   = 10;
   localparam int TRIAL_WINDOW    = 32;
   localparam int FINAL_WINDOW    = 64;
@@ -217,7 +218,8 @@ module sequencer (
                 else step <= HOLD;
               end
             HOLD:
-              if (timer >= 10'(PRESET_CYCLES - 1) && retune_fresh && limit_synced) begin
+              if ((timer >= 10'(PRESET_CYCLES - 1) && retune_fresh && limit_synced) ||
+                  timer == 10'(PRESET_LIMIT - 1)) begin
                 if (search_mode) begin
                   next        = SEARCH;
                   stage       <= TRIALS;

@@ -1,0 +1,201 @@
+# Control logic
+
+The logic brings the loop up, finds the oscillator band, watches lock and the reference, and gives the
+host a small register bank. It is synthesisable SystemVerilog in `rtl/` (top `mallard_logic`), written
+for the sky130_fd_sc_hd cells: every flop has an asynchronous reset, there are no latches, and nothing
+in `rtl/` uses `initial` or delays.
+
+It runs in four clock domains. The reference domain (refclk, 40 MHz) holds the sequencer, the band
+search and the lock detector. The pclk domain holds the registers. The divclk domain holds the ratio
+register that drives the divider and a Gray count of divided edges. The divtap domain holds the
+loss-of-reference detector and a Gray count of divtap edges. `rst_n` is asserted asynchronously and
+released by a two-flop synchroniser in each domain.
+
+| file | contents |
+|---|---|
+| mallard_logic.sv | top, domain resets, crossings |
+| sequencer.sv | state machine, band search, lock detector |
+| retune.sv | band and ratio moves, divtap rate bound, detector limit |
+| lor_detector.sv | loss-of-reference detector (divtap domain) |
+| ratio_handoff.sv | ratio register in the divclk domain |
+| registers.sv | APB-style register bank |
+| bus_sync.sv, sync_level.sv, sync_fall.sv, reset_sync.sv, gray_counter.sv, gray_decode.sv | crossing cells |
+
+## Ports
+
+| port | dir | width | domain | meaning |
+|---|---|---|---|---|
+| rst_n | in | 1 | async | power-on reset, active low |
+| pclk, psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | | pclk | register bus, two-cycle transfers |
+| prdata[7:0], pready, pslverr | out | | pclk | read data, always ready, error response |
+| refclk | in | 1 | | reference copy |
+| divclk | in | 1 | | divided clock |
+| divtap | in | 1 | | divider cell 3 output |
+| late | in | 1 | async | detector pulse longer than its window, a level per comparison |
+| vlo, vhi | in | 1 | async | vint window comparators |
+| en_bias, preset, band[3:0], icp_int[2:0], icp_prop[2:0], vwin_en | out | | ref | analog controls |
+| en_pump | out | 1 | ref | detector and pumps on, also cleared directly by the loss-of-reference flag |
+| ratio[4:0] | out | 5 | div | divide ratio, reset 20, moves only on a rising divclk edge |
+| irq | out | 1 | pclk | STATUS.locked rising or a sticky flag set, held until cleared |
+
+Note that divtap is cell 3's output, so its rate depends on the chain length. For N = 16..20 cell 3
+feeds cell 4 and runs at two periods per divided period (about fvco/8..fvco/10). For N = 10..15 cell 3
+is the last cell and divtap runs at the divided rate, one period per reference period in lock.
+
+## Sequencer
+
+| code | state | en_bias | preset | en_pump | leaves when |
+|---|---|---|---|---|---|
+| 0 | OFF | 0 | 1 | 0 | CTRL.enable is set |
+| 1 | BIAS | 1 | 1 | 0 | after 80 reference cycles (2 µs) |
+| 2 | PRESET | 1 | 1 | 0 | after at least 40 cycles, once the band and ratio have moved and the divtap rate was measured |
+| 3 | SEARCH | 1 | 1 | 0 | a band is kept, or the kept band misses the target |
+| 4 | CLOSE | 1 | 0 | 1 | after one cycle |
+| 5 | ACQUIRE | 1 | 0 | 1 | 32 clean cycles, or the 800-cycle time-out |
+| 6 | LOCKED | 1 | 0 | 1 | loss of lock |
+| 7 | CAL_FAIL | 1 | 1 | 0 | CTRL.start, a new ratio or CTRL.enable cleared |
+| 8 | HOLDOVER | 1 | kept | 0 | the loss-of-reference flag clears |
+
+Clearing CTRL.enable goes to OFF from every state. CTRL.start and a valid RATIO write go to PRESET at
+once from every state after BIAS, so a pending ratio is taken only on entry to PRESET and is always
+followed by a full search. With CTRL.manual set PRESET loads the BAND register and skips the search.
+
+Entry to PRESET moves the band to 8 (the search's first trial) and the ratio to the pending value. The
+moves go through retune, which first sends the loss-of-reference detector a limit for the new setting
+and waits for its acknowledgement (see below). PRESET then waits for one clean 32-cycle measurement of the
+divtap rate before the search starts.
+
+## Band search
+
+The search is a successive approximation over the 4-bit band code, MSB first. Each trial band settles for
+10 reference cycles, then the divided edges are counted over 32 cycles. A count above 32 means the band
+is faster than the target, so the bit is kept (a higher code is slower). After four trials the code c is
+the slowest band still faster than the target, or 0. The final step counts bands c and c+1 over 64
+cycles each and keeps the one whose count is nearer 64 (band 15 alone when c = 15). When no band moves,
+the settle is skipped.
+
+The kept band fails calibration when its 64-cycle count is more than 5 away from 64, that is from 6/64 =
+9.4% off the target. With adjacent bands at most 11% apart the nearer of c and c+1 is within 5.5% of the
+target (3.5 counts), and the window adds one count, so a band plan that meets its step limit lands within
+4 counts. A band within the 5-count threshold leaves at least 17% - 7.8% = 9.2% of the tuning half-range
+for drift and margin, and a target that no band reaches within the 17% half-range is flagged. COUNT
+holds the kept band's 64-cycle count. CAL_FAIL keeps the pumps off and vint preset, and never claims lock.
+
+## Lock and loss of lock
+
+`late` is sampled on the falling reference edge, then resynchronised on the rising edge. The divided
+edges are counted by a Gray counter in the divclk domain, whose first synchroniser flop also samples on
+the falling reference edge. In lock the divided edge sits on the rising reference edge, so the count is
+always read half a period away from it and goes up by exactly one each cycle.
+
+ACQUIRE declares LOCKED after 32 consecutive cycles with late low, vint_rail low and the divided count
+within one edge of the reference count. LOCKED drops back to ACQUIRE (sticky STATUS.lol) after 4
+consecutive late cycles or when the divided count has slipped by two edges. vint_rail (vlo or vhi) for 4
+consecutive cycles in LOCKED is loss of lock too, and starts a new search, unless CTRL.hold or CTRL.manual
+is set, in which case the band is kept and the state goes to ACQUIRE.
+
+ACQUIRE times out after 800 cycles (20 µs) and goes back to PRESET and a new search (the same band with
+hold or manual set). A second time-out before LOCKED is reached ends in CAL_FAIL. STATUS2.search_retry is
+set while the second attempt runs.
+
+## Loss of reference
+
+The reference advances a 2-bit Gray count on its rising edges and toggles a flop on its falling edges.
+The detector samples these three bits on divtap's rising edge and compares each sample with the previous
+one on divtap's falling edge. A run of `limit` divtap edges with no change sets the flag. No flop is set by
+the reference and cleared by the divided clock, so aligned edges in lock only delay a change by one sample
+and never lose one.
+
+The flag clears en_pump directly (the reference domain has no clock once the reference stops). The band
+holds because its register is in the reference domain. Once the reference returns, the sequencer enters
+HOLDOVER. The flag clears after 8 changes that each came within the limit. From ACQUIRE or LOCKED the
+sequencer returns to ACQUIRE with the held band, from CAL_FAIL to CAL_FAIL, and from PRESET, SEARCH or
+CLOSE it restarts at PRESET. The flag is armed from the end of BIAS on.
+
+The limit follows the divtap rate. Retune measures divtap edges per 32 reference cycles (S) whenever
+nothing moves and keeps an upper bound r = S + 2 (in 1/32 of an edge per reference period), raised by a
+quarter while the pumps run because the proportional path moves the ring within a period. Since both
+reference edges are watched, the longest good gap is the longer clock phase, taken as at most 5/8 of a
+period, so
+
+    limit = floor(5/8 * r / 32) + 1 divtap edges.
+
+Before any move the bound is scaled to the fastest the new setting can run: by 1.11 per band step towards
+a faster band, and by the divtap-per-VCO ratio of the new N against the old one, never lower than before
+(the old rate can last into the first divided period). The new limit is acknowledged by the divtap domain
+before the band or ratio moves. The next clean block lowers the bound again.
+
+For example, locked at N = 10 divtap runs at the reference rate, S is 32, r is 34 * 1.25 = 43 and the
+limit is 1 edge: every divtap period contains at least one reference edge. At N = 20 S is 64 and the
+limit is 2.
+
+## Ratio hand-off
+
+A valid RATIO write (10..20) is carried to the reference domain with a sequence number and sets
+STATUS.ratio_pending. An invalid value answers with pslverr, sets the sticky ratio_err and changes nothing
+else. The ratio is taken on entry to PRESET. Retune arms the detector for it, then toggles a request to
+`ratio_handoff`, which synchronises the request on divclk and moves `ratio` on a rising divclk edge,
+right after the end of count, with the value that has been stable since before the request. Its
+acknowledgement toggles back to the reference domain.
+
+## Registers
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | CTRL | rw | [0] enable, [1] start (write 1, reads 0), [2] manual, [3] hold, [4] clear sticky flags and the lock interrupt (write 1, reads 0) |
+| 1 | RATIO | rw | [4:0] N, 10..20, reset 20; reads the ratio in use |
+| 2 | BAND | rw | [3:0] writes the manual band (reset 8), reads the band in use |
+| 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 3 |
+| 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
+| 5 | STATE | ro | [3:0] state code; reads 8 while the loss-of-reference flag is set, even before the reference domain has a clock to enter HOLDOVER |
+| 6 | COUNT | ro | kept band's 64-cycle count |
+| 7 | STATUS2 | ro | [0] vint_rail (live), [1] lor (live), [2] search_retry |
+
+lol, lor and ratio_err are sticky until CTRL.clear. A write to addresses 4..15 answers with pslverr.
+Reads of the reference-domain state lag by a few hundred nanoseconds, the time of one handshake.
+
+## Clock-domain crossings
+
+| from | to | signals | method |
+|---|---|---|---|
+| pclk | ref | enable, manual, hold, band, ICP codes, ratio and its sequence number, start count | held bundle, toggle handshake (`bus_sync`) |
+| ref | pclk | state, band, count, ratio in use, flags, lol toggle | held bundle, toggle handshake |
+| ref | divtap | detector armed and limit | held bundle, toggle handshake; retune waits for it before a move |
+| ref | div | ratio | value held, request toggle, two flops on divclk, acknowledgement toggle back through two flops |
+| div | ref | divided-edge count | 8-bit Gray count, first flop on the falling reference edge |
+| divtap | ref | divtap-edge count | 8-bit Gray count, two flops |
+| ref | divtap | reference edges | 2-bit Gray count and a falling-edge toggle, one flop on divtap rising, compared on divtap falling |
+| divtap | ref, pclk | loss-of-reference flag | two flops each; also gates en_pump directly |
+| async | ref | late | first flop on the falling reference edge |
+| async | ref, pclk | vlo, vhi | two flops each |
+| async | all | rst_n | asynchronous assertion, synchronous release |
+
+The divtap-domain comparison has half a divtap period to resolve (at least one fo2 period, about 2.9 ns
+at 1.4 GHz), which saves half a sample of latency at N = 10..15.
+
+## Checks
+
+| check | command | result |
+|---|---|---|
+| Verilator lint, `-Wall` | `make rtl-lint` | clean; one waiver (unused handshake output, reason in the source) |
+| Yosys read, proc, check, no latches | `make rtl-lint` | passes |
+| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3100 cells (retune 1426, sequencer 936) |
+| Icarus reset test | `make reset-test` | reset_unknown = 0 |
+
+The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
+pclk 50 MHz, divclk and divtap from a counter on an 800 MHz clock), then releases it and reads every
+address, and counts every output bit that was unknown at any check. With the reset of `ratio` removed from
+a scratch copy of `ratio_handoff.sv` it printed reset_unknown = 5.
+
+Two Icarus testbenches run the logic around an ideal loop written in SystemVerilog
+(`tests/logic/loop_model.sv`: bands at 1100 MHz x 0.935^band, instant lock inside a 17% half-range, the
+ring slowed by 145 MHz from the first missing reference edge while the pumps run). They are development
+aids, not the logic bench.
+
+    iverilog -g2012 -I tests/logic -s smoke_tb -o build/smoke.vvp rtl/*.sv tests/logic/loop_model.sv tests/logic/smoke_tb.sv
+    iverilog -g2012 -I tests/logic -s lor_tb -o build/lor.vvp rtl/*.sv tests/logic/loop_model.sv tests/logic/lor_tb.sv
+
+The smoke test covers cold starts at N = 10, 15, 16 and 20 (locked 12.8 to 13.5 µs after the enable
+write), ratio changes 20, 15, 16, 15 with every ratio move while divclk was high, a lost reference in lock,
+vint railed in lock, an invalid ratio, a ratio written during the search, a manual band, a loop that never
+settles (two time-outs, then CAL_FAIL) and targets above and below every band (CAL_FAIL).
