@@ -65,12 +65,12 @@ module sequencer (
   localparam int RAIL_LIMIT      = 4;     // vwin comparators are slow; ignore a single-cycle blip
   localparam int SEARCH_TRIES    = 2;
 
-  // Calibration fails when the kept band's 64-cycle count is more than 5 off 64 (flagged from
-  // 6/64 = 9.4%). With adjacent bands at most 11% apart the nearer of c and c+1 is within 5.5% of
-  // the target, 3.5 counts, and the window adds one count, so a working band plan lands within 4.
-  // Anything flagged is still inside the 17% tuning half-range, so a band that is kept leaves at
-  // least 7.6% of tuning for drift.
-  localparam logic [7:0] CAL_FAIL_COUNTS = 8'd5;
+  // Calibration fails when the kept band's 64-cycle count is more than 4 off 64 (flagged from
+  // 5/64 = 7.8%). With adjacent bands at most 11% apart the nearer of c and c+1 is within 5.4% of
+  // the target, which reads as at most 4 counts, so a band plan within its step limit never fails.
+  // A kept band is then at most 7.8% off and leaves 9.2% of the 17% tuning half-range for
+  // temperature (4%), supply (3%) and margin (2%).
+  localparam logic [7:0] CAL_FAIL_COUNTS = 8'd4;
 
   localparam logic [3:0] SEARCH_START_BAND = 4'd8;
 

@@ -133,3 +133,23 @@ otherwise; block figures come from development decks run at the named corner (tt
 - Pump charge error of ±5 ps a comparison at a 20 ps step with 10 ps ideal edges: the simulator never cut
   the step at those edges. Fix: ideal edges smooth on the step's scale.
 - `meas` keeps 7 digits (10 ps at 30 µs). Fix: phase error from one trig/targ difference.
+
+## Logic
+
+Failures found by the Icarus testbenches around the ideal loop model (`tests/logic/`), not by the
+logic bench around the C++ model.
+
+- **Loss of reference flagged late at N = 10..15** (sweep, in lock, ring slowed 145 MHz from the first
+  missing edge): up to 4.6 reference periods. Cause: divtap is cell 3's output, which is the last cell for
+  N = 10..15, so it runs at the reference rate in lock, not at fvco/8. With rising reference edges only the
+  limit had to be 2 samples, and two synchroniser stages added up to three stretched samples. Fix: the
+  detector also watches the falling reference edge (a toggle beside the rising-edge Gray count), so every
+  divtap period below 1.6 reference periods sees a change and the limit drops to 1, and the sample is
+  compared on divtap's falling edge. Worst 3.10 periods in lock and 2.78 in the search afterwards.
+- **False loss of reference in PRESET** (sweep, N = 20 to 14 after a reset): the limit was scaled down to the
+  new ratio's divtap rate before the move, but divtap ran at the old rate for part of a divided period
+  after it. Fix: a ratio move never lowers the rate bound; the next clean 32-cycle block does.
+- **Ratio written during the search never applied** (smoke test): the search requested a band move in the
+  same cycle as the jump to PRESET, that move reached retune first, and PRESET's own move with the new
+  ratio arrived while retune was busy and was dropped. Fix: a move requested in a cycle where the state
+  changes is cancelled, and a move is requested only when none is in flight.

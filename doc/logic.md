@@ -74,12 +74,13 @@ the slowest band still faster than the target, or 0. The final step counts bands
 cycles each and keeps the one whose count is nearer 64 (band 15 alone when c = 15). When no band moves,
 the settle is skipped.
 
-The kept band fails calibration when its 64-cycle count is more than 5 away from 64, that is from 6/64 =
-9.4% off the target. With adjacent bands at most 11% apart the nearer of c and c+1 is within 5.5% of the
-target (3.5 counts), and the window adds one count, so a band plan that meets its step limit lands within
-4 counts. A band within the 5-count threshold leaves at least 17% - 7.8% = 9.2% of the tuning half-range
-for drift and margin, and a target that no band reaches within the 17% half-range is flagged. COUNT
-holds the kept band's 64-cycle count. CAL_FAIL keeps the pumps off and vint preset, and never claims lock.
+The kept band fails calibration when its 64-cycle count is more than 4 away from 64, that is from 5/64 =
+7.8% off the target. With adjacent bands at most 11% apart the nearer of c and c+1 is within 5.4% of the
+target (3.4 counts), which reads as at most 4 counts once the window's rounding is added, so a band plan
+that meets its step limit never fails. A kept band is then at most 7.8% off, which leaves 9.2% of the 17%
+tuning half-range for temperature drift (4%), supply drift (3%) and margin (2%). A target that no band
+reaches within its half-range is always flagged. COUNT holds the kept band's 64-cycle count. CAL_FAIL
+keeps the pumps off and vint preset, and never claims lock.
 
 ## Lock and loss of lock
 
