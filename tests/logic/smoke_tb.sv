@@ -127,6 +127,13 @@ module smoke_tb;
     read_register(4'd4, value);
     check(took > 0.0 && value[1], "locked again after the new search, sticky lol set");
 
+    // Pump codes reach their outputs and read back
+    write_register(4'd3, 8'h52);
+    #500;
+    read_register(4'd3, value);
+    check(icp_int == 3'd2 && icp_prop == 3'd5 && value == 8'h52, "ICP = 0x52 gives codes 2 and 5");
+    write_register(4'd3, 8'h33);
+
     // Invalid ratio: error response and flag, nothing else moves
     @(posedge pclk);
     psel <= 1'b1; penable <= 1'b0; pwrite <= 1'b1; paddr <= 4'd1; pwdata <= 8'd21;
