@@ -113,6 +113,7 @@ module mallard_logic (
 
   // Sequencer and moves
   logic       retune_busy, retune_fresh, retune_change, retune_closed, band_reset, armed;
+  logic       measure_restart;
   logic [3:0] retune_band_new;
   logic [4:0] retune_ratio_new;
   logic [4:0] ratio_ref;
@@ -135,7 +136,7 @@ module mallard_logic (
     .retune_ratio(ratio_ref), .limit_synced(limit_synced),
     .retune_change(retune_change), .retune_band_new(retune_band_new),
     .retune_ratio_new(retune_ratio_new), .retune_closed(retune_closed),
-    .band_reset(band_reset), .armed(armed),
+    .band_reset(band_reset), .measure_restart(measure_restart), .armed(armed),
     .en_bias(en_bias), .en_pump(seq_en_pump), .preset(preset),
     .state(state), .search_count(search_count), .cal_fail(cal_fail), .cal_done(cal_done),
     .busy(busy), .search_retry(search_retry), .lol_toggle(lol_toggle),
@@ -146,6 +147,7 @@ module mallard_logic (
     .clk(refclk), .rst_n(rst_ref_n),
     .armed(armed), .change(retune_change), .band_new(retune_band_new),
     .ratio_new(retune_ratio_new), .closed_loop(retune_closed), .band_reset(band_reset),
+    .measure_restart(measure_restart),
     .tap_count(tap_count), .limit_synced(limit_synced), .ratio_ack(ratio_ack_sync),
     .band(band), .ratio(ratio_ref), .ratio_req(ratio_req), .limit_word(limit_word),
     .busy(retune_busy), .fresh(retune_fresh)

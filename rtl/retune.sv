@@ -12,6 +12,7 @@ module retune (
   input  logic [4:0] ratio_new,
   input  logic       closed_loop,   // the pumps run after this change
   input  logic       band_reset,
+  input  logic       measure_restart, // start a fresh block (the ring has just started)
   input  logic [7:0] tap_count,     // divtap edges, synchronised and decoded
   input  logic       limit_synced,
   input  logic       ratio_ack,     // synchronised
@@ -222,9 +223,10 @@ module retune (
       end
 
       // Blocks: skip a few cycles after a move, then count 32 cycles at a time
-      if (restart) begin
+      if (restart || measure_restart) begin
         skip        <= SKIP;
         block_count <= '0;
+        fresh       <= 1'b0;
       end else if (skip != 2'd0) begin
         skip <= skip - 1'b1;
         if (skip == 2'd1) begin

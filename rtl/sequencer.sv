@@ -34,6 +34,7 @@ module sequencer (
   output logic [4:0] retune_ratio_new,
   output logic       retune_closed,
   output logic       band_reset,
+  output logic       measure_restart,
   output logic       armed,
 
   // Analog controls
@@ -166,6 +167,7 @@ module sequencer (
       retune_ratio_new <= 5'd20;
       retune_closed    <= 1'b0;
       band_reset       <= 1'b0;
+      measure_restart  <= 1'b0;
       en_bias          <= 1'b0;
       en_pump          <= 1'b0;
       preset           <= 1'b1;
@@ -186,9 +188,10 @@ module sequencer (
       code_kept       = code;
       count_done      = 1'b0;
 
-      retune_change <= 1'b0;
-      band_reset    <= 1'b0;
-      div_last      <= div_count;
+      retune_change   <= 1'b0;
+      band_reset      <= 1'b0;
+      measure_restart <= 1'b0;
+      div_last        <= div_count;
       timer         <= timer + 1'b1;
 
       case (current)
@@ -197,8 +200,11 @@ module sequencer (
           if (enable) next = BIAS;
         end
 
-        BIAS:
+        // The divtap rate is measured over the second half of BIAS, once the ring runs
+        BIAS: begin
+          if (timer == 10'(BIAS_CYCLES / 2)) measure_restart <= 1'b1;
           if (timer == 10'(BIAS_CYCLES - 1)) go_preset = 1'b1;
+        end
 
         PRESET:
           case (step)
