@@ -53,9 +53,10 @@ module loop_model (
     else #(500.0 / vco_mhz) vco = ~vco;
   end
 
-  // In lock the count restarts on the reference edge, so divclk rises with it
+  // In lock the count restarts on every reference edge, so divclk rises with it and the VCO's
+  // rounded period cannot walk the phase away
   always @(posedge vco) count = (count + 1) % length;
-  always @(posedge refclk) if (locked_mode && count > length / 2) count = 0;
+  always @(posedge refclk) if (locked_mode) count = 0;
 
   always_comb begin
     divclk = (count < (length * 3) / 5);

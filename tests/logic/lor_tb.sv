@@ -76,12 +76,17 @@ module lor_tb;
 
   initial begin
     real took, periods, worst_lock, worst_search;
+    bit  all_sections;
     int  seed = 7;
     worst_lock   = 0.0;
     worst_search = 0.0;
     #1 rst_n = 1'b0;
 
+    // Sections: +lock, +search, +duty (all three when none is given)
+    all_sections = !$test$plusargs("lock") && !$test$plusargs("search") && !$test$plusargs("duty");
+
     // In lock, every ratio and four divtap phases
+    if (all_sections || $test$plusargs("lock"))
     for (int n = 10; n <= 20; n++)
       for (int phase = 0; phase < 4; phase++) begin
         real worst;
@@ -102,10 +107,12 @@ module lor_tb;
           if (took < 0.0) $display("no relock at N %0d phase %0d", n, phase);
         end
         $display("lock N %0d divtap phase %0d/4: worst flag %0.2f periods", n, phase, worst);
+        $fflush;
         if (worst > worst_lock) worst_lock = worst;
       end
 
     // During start-up and search, at many points
+    if (all_sections || $test$plusargs("search"))
     for (int k = 0; k < 4; k++) begin
       int n;
       real worst;
@@ -127,10 +134,12 @@ module lor_tb;
         wait (dut.state == 4'd2);
       end
       $display("search N %0d: worst flag %0.2f periods", n, worst);
+      $fflush;
       if (worst > worst_search) worst_search = worst;
     end
 
     // Good reference at 40% and 60% duty: start-up, search and 10 us of lock, no flag allowed
+    if (all_sections || $test$plusargs("duty"))
     for (int k = 0; k < 8; k++) begin
       int n;
       n = (k % 4 == 0) ? 10 : (k % 4 == 1) ? 15 : (k % 4 == 2) ? 16 : 20;
