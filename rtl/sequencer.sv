@@ -127,7 +127,8 @@ module sequencer (
   endfunction
 
   assign state        = current;
-  assign armed        = (current != OFF) && (current != BIAS);
+  // Armed once the ring's rate has been measured in BIAS, and acknowledged before PRESET
+  assign armed        = (current != OFF) && (current != BIAS || retune_fresh);
   assign busy         = (current == BIAS) || (current == PRESET) || (current == SEARCH) ||
                         (current == CLOSE) || (current == ACQUIRE);
   assign cal_fail     = (current == CAL_FAIL);
@@ -203,7 +204,9 @@ module sequencer (
         // The divtap rate is measured over the second half of BIAS, once the ring runs
         BIAS: begin
           if (timer == 10'(BIAS_CYCLES / 2)) measure_restart <= 1'b1;
-          if (timer == 10'(BIAS_CYCLES - 1)) go_preset = 1'b1;
+          if ((timer >= 10'(BIAS_CYCLES - 1) && retune_fresh && limit_synced) ||
+              timer == 10'(PRESET_LIMIT - 1))
+            go_preset = 1'b1;
         end
 
         PRESET:

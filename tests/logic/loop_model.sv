@@ -23,6 +23,7 @@ module loop_model (
   localparam real SLOWING_MHZ = 145.0;  // proportional path with dn held high, once a reference edge is missed
 
   logic vco = 1'b0;
+  int   pull = 0;        // -1, 0, +1: lock-mode frequency nudge while the phase is pulled in
   int   count = 0;
   real  band_mhz;
   real  target_mhz;
@@ -38,7 +39,7 @@ module loop_model (
     reachable   = (band_mhz / target_mhz < 1.0 + HALF_RANGE) &&
                   (band_mhz / target_mhz > 1.0 - HALF_RANGE);
     locked_mode = en_bias && en_pump && !preset && reachable;
-    if (locked_mode)        vco_mhz = target_mhz;
+    if (locked_mode)        vco_mhz = target_mhz * (1.0 + 0.02 * pull);
     else if (!en_pump || preset) vco_mhz = band_mhz;
     else if (band_mhz > target_mhz) vco_mhz = band_mhz * (1.0 - HALF_RANGE);
     else                    vco_mhz = band_mhz * (1.0 + HALF_RANGE);
@@ -53,10 +54,17 @@ module loop_model (
     else #(500.0 / vco_mhz) vco = ~vco;
   end
 
-  // In lock the count restarts on every reference edge, so divclk rises with it and the VCO's
-  // rounded period cannot walk the phase away
+  // In lock the divided phase is pulled onto the reference edge at 2% of frequency, then held
+  // there by snapping the count within one VCO cycle (the VCO's rounded period would walk it away)
   always @(posedge vco) count = (count + 1) % length;
-  always @(posedge refclk) if (locked_mode) count = 0;
+  always @(posedge refclk)
+    if (!locked_mode) pull = 0;
+    else if (count == 0 || count == 1 || count == length - 1) begin
+      count = 0;
+      pull  = 0;
+    end else begin
+      pull = (count < length / 2) ? -1 : 1;
+    end
 
   always_comb begin
     divclk = (count < (length * 3) / 5);
@@ -64,7 +72,7 @@ module loop_model (
     else              divtap = (((count + tap_shift) % length) < length / 2);
   end
 
-  assign late = en_bias && en_pump && !preset && (!reachable || force_late);
+  assign late = en_bias && en_pump && !preset && (!reachable || force_late || pull != 0);
   assign vlo  = force_rail;
   assign vhi  = 1'b0;
 endmodule
