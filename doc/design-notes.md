@@ -153,3 +153,7 @@ logic bench around the C++ model.
   same cycle as the jump to PRESET, that move reached retune first, and PRESET's own move with the new
   ratio arrived while retune was busy and was dropped. Fix: a move requested in a cycle where the state
   changes is cancelled, and a move is requested only when none is in flight.
+- **Detector not armed when the reference stopped one cycle into PRESET** (sweep): the armed bit followed
+  the state, and its message to the divtap domain needed reference edges after PRESET was entered.
+  Fix: the detector is armed once BIAS has measured the ring, and BIAS ends only when the divtap domain has
+  acknowledged it.

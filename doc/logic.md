@@ -47,7 +47,7 @@ is the last cell and divtap runs at the divided rate, one period per reference p
 | code | state | en_bias | preset | en_pump | leaves when |
 |---|---|---|---|---|---|
 | 0 | OFF | 0 | 1 | 0 | CTRL.enable is set |
-| 1 | BIAS | 1 | 1 | 0 | after 80 reference cycles (2 µs) |
+| 1 | BIAS | 1 | 1 | 0 | after 80 reference cycles (2 µs), once the loss-of-reference detector is armed |
 | 2 | PRESET | 1 | 1 | 0 | after at least 40 cycles, once the band and ratio have moved and the divtap rate was measured |
 | 3 | SEARCH | 1 | 1 | 0 | a band is kept, or the kept band misses the target |
 | 4 | CLOSE | 1 | 0 | 1 | after one cycle |
@@ -111,7 +111,12 @@ The flag clears en_pump directly (the reference domain has no clock once the ref
 holds because its register is in the reference domain. Once the reference returns, the sequencer enters
 HOLDOVER. The flag clears after 8 changes that each came within the limit. From ACQUIRE or LOCKED the
 sequencer returns to ACQUIRE with the held band, from CAL_FAIL to CAL_FAIL, and from PRESET, SEARCH or
-CLOSE it restarts at PRESET. The flag is armed from the end of BIAS on.
+CLOSE it restarts at PRESET.
+
+The detector is armed as soon as BIAS has measured the running ring over its second half, and BIAS ends
+only once the divtap domain has acknowledged the armed limit. Arming on the state change alone is not
+enough, because the message to the divtap domain needs reference edges that a stopped reference no longer
+gives.
 
 The limit follows the divtap rate. Retune measures divtap edges per 32 reference cycles (S) whenever
 nothing moves and keeps an upper bound r = S + 2 (in 1/32 of an edge per reference period), raised by a
