@@ -55,6 +55,7 @@ module sequencer (
 );
   // Timing in reference cycles (25 ns)
   localparam int BIAS_CYCLES     = 80;    // 2 us for the bias and the ring to start
+  localparam int BIAS_MEASURE    = 40;    // divtap rate block restarted here, ring running
   localparam int PRESET_CYCLES   = 40;    // 1 us for vint to settle on vcm
   localparam int PRESET_LIMIT    = 400;   // a dead divtap must end in a failed search, not a hang
   localparam int SETTLE_CYCLES   = 10;
@@ -127,8 +128,12 @@ module sequencer (
   endfunction
 
   assign state        = current;
-  // Armed once the ring's rate has been measured in BIAS, and acknowledged before PRESET
-  assign armed        = (current != OFF) && (current != BIAS || retune_fresh);
+  // Armed once the ring's rate has been measured in the second half of BIAS (the block restarted
+  // there clears fresh two cycles later), and acknowledged before PRESET
+  logic active;
+
+  assign active       = (current != OFF) && (current != BIAS);
+  assign armed        = active || (current == BIAS && timer > 10'(BIAS_MEASURE + 2) && retune_fresh);
   assign busy         = (current == BIAS) || (current == PRESET) || (current == SEARCH) ||
                         (current == CLOSE) || (current == ACQUIRE);
   assign cal_fail     = (current == CAL_FAIL);
@@ -203,8 +208,8 @@ module sequencer (
 
         // The divtap rate is measured over the second half of BIAS, once the ring runs
         BIAS: begin
-          if (timer == 10'(BIAS_CYCLES / 2)) measure_restart <= 1'b1;
-          if ((timer >= 10'(BIAS_CYCLES - 1) && retune_fresh && limit_synced) ||
+          if (timer == 10'(BIAS_MEASURE)) measure_restart <= 1'b1;
+          if ((timer >= 10'(BIAS_CYCLES - 1) && armed && limit_synced) ||
               timer == 10'(PRESET_LIMIT - 1))
             go_preset = 1'b1;
         end
@@ -423,14 +428,14 @@ module sequencer (
 
       // Loss of reference: once per flag, from every state in which the detector is armed
       if (!lor_sync) lor_seen <= 1'b0;
-      if (lor_sync && !lor_seen && armed && current != HOLDOVER) begin
+      if (lor_sync && !lor_seen && active && current != HOLDOVER) begin
         lor_seen     <= 1'b1;
         next         = HOLDOVER;
         go_preset    = 1'b0;
         if (current == ACQUIRE || current == LOCKED) return_state <= ACQUIRE;
         else if (current == CAL_FAIL)                return_state <= CAL_FAIL;
         else                                         return_state <= PRESET;
-      end else if ((start_pending || ratio_pending) && armed) begin
+      end else if ((start_pending || ratio_pending) && active) begin
         go_preset = 1'b1;
         go_search = !manual;
         failures  <= '0;
