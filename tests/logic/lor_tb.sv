@@ -131,6 +131,8 @@ module lor_tb;
         if (periods > worst) worst = periods;
         if (periods > 4.0) $display("slow flag %0.2f at N %0d offset %0d, state %0d band %0d",
                                     periods, n, offset, dut.state, band);
+        // Late offsets reach ACQUIRE or LOCKED, which do not come back through PRESET by themselves
+        write_register(4'd0, 8'h03);
         wait (dut.state == 4'd2);
       end
       $display("search N %0d: worst flag %0.2f periods", n, worst);

@@ -145,7 +145,7 @@ logic bench around the C++ model.
   limit had to be 2 samples, and two synchroniser stages added up to three stretched samples. Fix: the
   detector also watches the falling reference edge (a toggle beside the rising-edge Gray count), so every
   divtap period below 1.6 reference periods sees a change and the limit drops to 1, and the sample is
-  compared on divtap's falling edge. Worst 3.10 periods in lock and 2.78 in the search afterwards.
+  compared on divtap's falling edge. Worst 3.11 periods in lock and 2.73 in the search afterwards.
 - **False loss of reference in PRESET** (sweep, N = 20 to 14 after a reset): the limit was scaled down to the
   new ratio's divtap rate before the move, but divtap ran at the old rate for part of a divided period
   after it. Fix: a ratio move never lowers the rate bound; the next clean 32-cycle block does.

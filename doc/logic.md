@@ -185,7 +185,7 @@ at 1.4 GHz), which saves half a sample of latency at N = 10..15.
 |---|---|---|
 | Verilator lint, `-Wall` | `make rtl-lint` | clean; one waiver (unused handshake output, reason in the source) |
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
-| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3100 cells (retune 1426, sequencer 936) |
+| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3100 cells, 483 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
@@ -201,7 +201,15 @@ aids, not the logic bench.
     iverilog -g2012 -I tests/logic -s smoke_tb -o build/smoke.vvp rtl/*.sv tests/logic/loop_model.sv tests/logic/smoke_tb.sv
     iverilog -g2012 -I tests/logic -s lor_tb -o build/lor.vvp rtl/*.sv tests/logic/loop_model.sv tests/logic/lor_tb.sv
 
+The sweep (`+lock`, `+search` and `+duty` run its three parts alone) stops the reference low after a
+falling edge and measures the flag from the first missing rising edge. In lock it stops four times at
+every N from 10 to 20 at four divtap phases: worst 3.11 periods (N = 10). During start-up and search it
+stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 2.73 periods. No
+flag was raised on a running reference in any part, including cold starts and 10 µs of lock at 40% and
+60% reference duty, and the band never moved while the reference was stopped.
+
 The smoke test covers cold starts at N = 10, 15, 16 and 20 (locked 12.8 to 13.5 µs after the enable
 write), ratio changes 20, 15, 16, 15 with every ratio move while divclk was high, a lost reference in lock,
-vint railed in lock, an invalid ratio, a ratio written during the search, a manual band, a loop that never
-settles (two time-outs, then CAL_FAIL) and targets above and below every band (CAL_FAIL).
+vint railed in lock, pump codes, an invalid ratio, a ratio written during the search, a manual band, a loop
+that never settles (two time-outs, then CAL_FAIL) and targets above and below every band (CAL_FAIL). It
+runs with `make logic-smoke` and ends with smoke_failures = 0.
