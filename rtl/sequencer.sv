@@ -2,8 +2,8 @@
 // After BIAS and PRESET the band is found by successive approximation (MSB first, divided edges
 // counted over 32 reference cycles per trial), then bands c and c+1 are counted over 64 cycles and
 // the nearer is kept. The loop then closes and is declared locked after 32 clean cycles. Loss of
-// lock, a railed control voltage, the ACQUIRE time-out and loss of reference lead back into the
-// sequence as described in the design notes.
+// lock returns to ACQUIRE, a railed control voltage or the ACQUIRE time-out to PRESET and a new
+// search, and loss of reference parks the loop in HOLDOVER until the reference is back.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,

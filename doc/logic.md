@@ -185,7 +185,7 @@ at 1.4 GHz), which saves half a sample of latency at N = 10..15.
 |---|---|---|
 | Verilator lint, `-Wall` | `make rtl-lint` | clean; one waiver (unused handshake output, reason in the source) |
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
-| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3100 cells, 483 of them flops, no latches |
+| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3130 cells, 483 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
