@@ -1,0 +1,78 @@
+// Ideal loop stand-in for the smoke test: a band-dependent ring, a divider and an instant lock
+`timescale 1ns / 1ps
+module loop_model (
+  input  logic       refclk,
+  input  logic       en_bias,
+  input  logic       en_pump,
+  input  logic       preset,
+  input  logic [3:0] band,
+  input  logic [4:0] ratio,
+  input  real        band_scale,    // multiplies every band's frequency
+  input  int         tap_shift,     // VCO cycles between the count wrap and divtap's rising edge
+  input  logic       force_late,    // a loop that never settles (held off frequency)
+  input  logic       force_rail,    // vint pinned at the lower compliance edge
+  output logic       divclk,
+  output logic       divtap,
+  output logic       late,
+  output logic       vlo,
+  output logic       vhi
+);
+  localparam real BAND0_MHZ  = 1100.0;
+  localparam real BAND_RATIO = 0.935;   // 6.5% steps, band 15 near 400 MHz
+  localparam real HALF_RANGE = 0.17;
+  localparam real SLOWING_MHZ = 145.0;  // proportional path with dn held high, once a reference edge is missed
+
+  logic vco = 1'b0;
+  int   pull = 0;        // -1, 0, +1: lock-mode frequency nudge while the phase is pulled in
+  int   count = 0;
+  real  band_mhz;
+  real  target_mhz;
+  real  vco_mhz;
+  logic reachable;
+  logic locked_mode;
+  int   length;
+
+  always_comb begin
+    band_mhz    = band_scale * BAND0_MHZ * (BAND_RATIO ** band);
+    length      = (ratio >= 10 && ratio <= 20) ? int'(ratio) : 20;
+    target_mhz  = 40.0 * length;
+    reachable   = (band_mhz / target_mhz < 1.0 + HALF_RANGE) &&
+                  (band_mhz / target_mhz > 1.0 - HALF_RANGE);
+    locked_mode = en_bias && en_pump && !preset && reachable;
+    if (locked_mode)        vco_mhz = target_mhz * (1.0 + 0.02 * pull);
+    else if (!en_pump || preset) vco_mhz = band_mhz;
+    else if (band_mhz > target_mhz) vco_mhz = band_mhz * (1.0 - HALF_RANGE);
+    else                    vco_mhz = band_mhz * (1.0 + HALF_RANGE);
+  end
+
+  realtime last_ref = 0.0;
+  always @(posedge refclk) last_ref = $realtime;
+
+  always begin
+    if (!en_bias) #1 vco = 1'b0;
+    else if (locked_mode && en_pump && $realtime - last_ref > 26.0) #(500.0 / (vco_mhz - SLOWING_MHZ)) vco = ~vco;
+    else #(500.0 / vco_mhz) vco = ~vco;
+  end
+
+  // In lock the divided phase is pulled onto the reference edge at 2% of frequency, then held
+  // there by snapping the count within one VCO cycle (the VCO's rounded period would walk it away)
+  always @(posedge vco) count = (count + 1) % length;
+  always @(posedge refclk)
+    if (!locked_mode) pull = 0;
+    else if (count == 0 || count == 1 || count == length - 1) begin
+      count = 0;
+      pull  = 0;
+    end else begin
+      pull = (count < length / 2) ? -1 : 1;
+    end
+
+  always_comb begin
+    divclk = (count < (length * 3) / 5);
+    if (length >= 16) divtap = (((count + tap_shift) % (length / 2)) < (length / 4));
+    else              divtap = (((count + tap_shift) % length) < length / 2);
+  end
+
+  assign late = en_bias && en_pump && !preset && (!reachable || force_late || pull != 0);
+  assign vlo  = force_rail;
+  assign vhi  = 1'b0;
+endmodule
