@@ -1,13 +1,12 @@
-* mallard-clock pumps: up/dn match at 0.9 V and droop at 0.4 V and vdd-0.45 V, both charge pumps
-* Integral pump: 5 uA into ibias, proportional: 10 uA; default code 2 (c2 c1 c0 = 0 1 0).
-* ibias from an ideal current source (stands for the bias cell); up/dn held static (DC match).
-* out held by a source; Iup = current out of the pump with up alone on, Idn = into it with dn alone on.
+* mallard-clock pumps: up/dn match and droop of both charge pumps at the default code 3
 .include cells/chargepump.spice
 
 Vdd vdd 0 {vdd}
+* bias currents in place of the bias cell
 Iint vdd ibi 5u
 Iprop vdd ibp 10u
-* static switch drives: up/upb/dn/dnb common to both pumps
+
+* static switch drives, common to both pumps
 Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
@@ -16,8 +15,8 @@ Vhi hi 0 {vdd}
 Vo vo 0 0.9
 Voi vo oi 0
 Vop vo op 0
-Xint up upb dn dnb oi ibi 0 hi 0 vdd 0 chargepump
-Xprop up upb dn dnb op ibp 0 hi 0 vdd 0 chargepump
+Xint up upb dn dnb oi ibi 0 hi hi vdd 0 chargepump
+Xprop up upb dn dnb op ibp 0 hi hi vdd 0 chargepump
 
 .control
 set num_threads=1
@@ -109,12 +108,12 @@ let di2 = $di2
 let dp0 = $dp0
 let dp1 = $dp1
 let dp2 = $dp2
-* sanity: each current within 0.5x..2x of its nominal (code 2: 3 units), else the run is void
-if (ui0 lt 7.5e-6) | (ui0 gt 30e-6) | (di0 lt 7.5e-6) | (di0 gt 30e-6)
+* sanity: each current within 0.5x..2x of its nominal, else the run is void
+if (ui0 lt 10e-6) | (ui0 gt 40e-6) | (di0 lt 10e-6) | (di0 gt 40e-6)
   echo "ERROR: integral pump current out of range"
   quit 2
 end
-if (up0 lt 15e-6) | (up0 gt 60e-6) | (dp0 lt 15e-6) | (dp0 gt 60e-6)
+if (up0 lt 20e-6) | (up0 gt 80e-6) | (dp0 lt 20e-6) | (dp0 gt 80e-6)
   echo "ERROR: proportional pump current out of range"
   quit 2
 end

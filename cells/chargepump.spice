@@ -1,17 +1,4 @@
-* chargepump: cascoded current-steering charge pump (mallard-clock PLL)
-* out current = (code+1) x I(ibias), code = c2 c1 c0 (static); up=1 sources, dn=1 sinks.
-* The code is applied on the reference side: a switched N mirror (1 + 1/2/4 unit legs, series
-* NMOS switches gated by the code bits) feeds one wide-swing P diode; a 1:1 P copy feeds the
-* wide-swing N diode. The output is one leg a side: source, cascode, then the steering pair at the
-* cascode drain (out switch to out, dummy switch to the far rail). Steering at the cascode drain
-* keeps the large source drain node (8 x 40 um) and the cascode source still while the pump
-* switches; only the small cascode drain node (pc, nc) moves, by < ~0.1 V at out = 0.9 V.
-* Every bias diode is a replica of source + cascode (the switches sit above the cascode and do
-* not set the source Vds), so the sources see the same Vds as the out leg.
-* Dummy switches are narrower than the out switches: with its drain at the rail a dummy switch
-* works saturated and sets pc / nc; the narrow dummy puts that level near the level the out
-* switch needs at out = 0.9 V (less charge to move at each edge, the pulse charge stays ~I x width).
-* Parallel copies are one instance with m = N and mult = N (the kit scales mismatch by mult only).
+* chargepump: cascoded current-steering pump, (code+1) x I(ibias), up sources and dn sinks
 .subckt chargepump up upb dn dnb out ibias c2 c1 c0 vdd vss
 * ---- reference: ibias diode and the code mirror into vbp
 XMNI ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit diode; L = 2 for matching and low CLM
@@ -35,14 +22,32 @@ XMNB vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 p
 XMPV vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcp diode: L = 0.2 for the 10 um cascode, ~0.21 V across the P source at tt
 XMPB vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=2 m=3 mult=3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ ~1 unit at code 2, tracks the code
 XMNV vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcn diode: L = 0.7 for the 3 um cascode, ~0.13 V across the N source at tt
-* ---- P out leg: source, cascode, then upb low = up switch on (to out), up low = dummy switch on (to vss)
+* ---- P out leg: source, cascode, then the steering pair (upb low: to out; up low: to vx)
 XMPO sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 m=8 mult=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ out source, 8 x 40/2 (matching); its large drain node stays still
 XMPCO pc vcp sp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ out cascode: 10 um (was 30) for 15..80 uA, little drain cap on pc; saturated up to out = vdd - 0.45 V
 XMPSW out upb pc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up switch: 2 um keeps Ron x 80 uA (code 7) small at out = vdd - 0.45 V; wider adds zero-skew charge
-XMPSD vss up pc vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ dummy switch, 1.2 um: its saturated level near the out switch level; wider loses up charge at ff
-* ---- N out leg: source, cascode, then dn switch to out, dnb switch to the dummy (vdd)
+XMPSD vx up pc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy switch, same as the up switch
+* ---- N out leg: source, cascode, then the steering pair (dn high: to out; dnb high: to vx)
 XMNO sn vgn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ out source, 8 x 20/2 (matching)
 XMNCO nc vcn sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ out cascode: 3 um (was 15), little drain cap on nc; saturated down to out = 0.4 V
 XMNSW out dn nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dn switch, 1 um: sized for the current, little charge on nc
-XMNSD vdd dnb nc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy switch, 0.5 um: level near the dn switch level; halves zero-skew charge against 1 um
+XMNSD vx dnb nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy switch, same as the dn switch
+* ---- dummy node vx held at out
+* The idle current is steered to vx, which two unity-gain buffers hold at out. pc and nc then sit at the
+* same level whichever way the current goes, so no charge is shared with out at the switch edges. The N-input
+* buffer works from about 0.6 V up and the P-input one up to about VDD - 0.6 V; in parallel they cover the
+* compliance range.
+XMNT tn ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ N tail, 1 unit
+XMN1 an out tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2 vx vx tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3 an an vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 vx an vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB2 bp ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 unit into the P tail diode
+XMPB2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPT tp bp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P tail, 1 unit
+XMP1 ap out tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 vx vx tp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3 ap ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4 vx ap vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCX vx vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ ~1 pF: carries vx through a lone up or dn pulse
 .ends chargepump

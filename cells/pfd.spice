@@ -1,10 +1,4 @@
-* pfd: tri-state phase-frequency detector with lateness flag (mallard-clock PLL)
-* refin and divin go through identical two-inverter buffers (DR-10) into two TSPC flip-flops with
-* D = 1; q = up (dn) is the flip-flop output inverter, upb (dnb) one more inverter. rst = up AND dn
-* (OAI21 on upb, dnb, en) resets both: reset pulse ~0.15..0.3 ns, no dead zone; en = 0 holds rst.
-* late: p = up OR dn discharges c through R while high (recharged while low); a latch open while
-* rst is high (end of each comparison, p still high) stores cd = (c below threshold): late = 1
-* when p lasted longer than the window (~1.5 ns), held until the next comparison (DR-6).
+* pfd: tri-state phase-frequency detector with a lateness flag
 .subckt pfd refin divin en up upb dn dnb late vdd vss
 * ---- refin side: input buffer (identical on both inputs), TSPC flip-flop, drivers
 XMPB1r bir refin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input buffer, stage 1 (same on both inputs)
@@ -34,12 +28,16 @@ XMNF1d xd rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 XMPF3d qbd xd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ x low: qb high (reset)
 XMNF2d qbd ckd f2d vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ clock edge with x high pulls qb low
 XMNF3d f2d xd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with the clock device
-XMPKd qbd dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper: holds qb while the clock is low
-XMNKd qbd dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMPQd dn qbd vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ dn driver: two pump switch gates + wire + reset/late logic
-XMNQd dn qbd vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=0.15 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 $ dn driver
-XMPQBd dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dnb driver: two pump switch gates + wire
-XMNQBd dnb dn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dnb driver
+XMPKd qbd dni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper: holds qb while the clock is low
+XMNKd qbd dni vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+* dn is taken one stage after dnb, as upb is one stage after up. Each pump's steering switch then moves
+* after its dummy on both sides, and the P and N legs lose or keep the same charge at the edges.
+XMPQd dni qbd vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ first stage: dnb driver + keeper
+XMNQd dni qbd vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=0.15 ad=0.9976 as=0.9976 pd=7.46 ps=7.46
+XMPQBd dnb dni vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dnb driver: two dummy gates + wire + reset/late logic + dn stage
+XMNQBd dnb dni vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPQ3d dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dn driver: two switch gates + wire
+XMNQ3d dn dnb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ---- reset: rst = NOT((upb OR dnb) AND en), one OAI21: rst = 1 when up and dn are both high or
 * en = 0. Loop qb -> up -> upb -> rst -> x -> qb sets the reset pulse (~0.17..0.29 ns).
 XMPRa rm1 upb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ OAI21 series pair pulls rst up when upb and dnb are low; wide: sets the reset delay
