@@ -1,6 +1,7 @@
 # mallard-clock build.
 #   make          build every C++ program (bench drivers, measurements, table generator, tests)
 #   make test     unit tests of the measurements
+#   make test-pfd known answers for the pfd bench's measurements (ngspice, kit)
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
 #   make tables   regenerate the sizing tables in tables/ from the kit
@@ -11,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas
 
-.PHONY: all test check lock tables clean
+.PHONY: all test test-pfd check lock tables clean
 all: $(PROGRAMS)
 
 $(BIN):
@@ -34,6 +35,10 @@ $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 
 test: $(BIN)/test_meas
 	$(BIN)/test_meas
+
+# Known answers for the pfd bench's own measurements: ngspice with the kit, about 8 minutes.
+test-pfd:
+	tests/pfd_meas/run.sh
 
 # Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test

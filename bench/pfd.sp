@@ -1,23 +1,23 @@
 * mallard-clock pfd: detector with both pumps, offset, reset, late flag and dead-zone sweep
 
-* Comparisons every 25 ns from 30 ns (index k, ref edge at 30n + 25n k); skew = divin edge - ref edge.
-*   k 0..2    zero skew: widths, offset, reset pulse, zero-skew charge
-*   k 3..7    +3, +0.5, -3, -0.5 ns, 0: late for both signs
-*   k 8..24   +0.8 .. +2.4 ns in 0.1 ns steps: late window
-*   k 25..45  -100 .. +100 ps in 10 ps steps: charge against skew
-*   k 46..47  +3 ns with en = 0: up and dn must stay low
-* en is low for the first 20 ns so that the operating point starts with the detector reset.
-
 .include cells/pfd.spice
 .include cells/chargepump.spice
 
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
+* en low for the first 20 ns, so the operating point starts with the detector reset
 Ven en 0 PWL(0 0 20n 0 20.2n {vdd} 1174n {vdd} 1174.2n 0)
 
 * inputs through 200 Ohm, 0.2 ns edges
 Vref refs 0 PULSE(0 {vdd} 30n 0.2n 0.2n 12.3n 25n)
 Rref refs refin 200
+
+* divin skew per comparison k (ref edge at 30n + 25n k), one source a segment:
+*   k 0..2    0
+*   k 3..7    +3, +0.5, -3, -0.5, 0 ns
+*   k 8..24   +0.8 to +2.4 ns in 0.1 ns steps (late window)
+*   k 25..45  -100 to +100 ps in 10 ps steps (dead zone)
+*   k 46..47  +3 ns with en = 0
 Vzero divs d1 PULSE(0 {vdd} 30n 0.2n 0.2n 12.3n 25n 3)
 Vsign d1 d2 PWL(0 0
 + 108n 0 108.2n {vdd} 120.5n {vdd} 120.7n 0
@@ -193,8 +193,8 @@ while j < 7
   let j = j + 1
 end
 let slope_inner = mean((sin - mean(sin))*(qin - mean(qin)))/mean((sin - mean(sin))^2)
-if (slope_all le 0) | (slope_inner le 0)
-  echo "ERROR: charge does not rise with skew"
+if (slope_all lt 0.25*iint) | (slope_inner le 0)
+  echo "ERROR: charge does not rise with skew, or no pump charge reaches out"
   quit 2
 end
 let err_all = 100*abs(slope_all/iint - 1)

@@ -93,6 +93,32 @@ otherwise; block figures come from development decks run at the named corner (tt
   it locked to 54.5 ps at tt. Its up/dn mismatch over 10 samples rose to 4.2% worst (from 2.6%) with the
   smaller cascodes: inside the 5% row, with less margin.
 
+- **Zero-skew charge followed the output voltage** (LR-10). At code 3 with the detector in front and out
+  held, the integral pump gave +3.18 fC at out = 0.45 V, +0.55 fC at 0.9 V and -2.54 fC at 1.3 V (tt): a
+  static offset of -159..+127 ps over the compliance range. Cause: the dummy switches steered the idle
+  current to the rails, so pc and nc sat at fixed levels while out moved, and the step between the two
+  levels was shared with out at every edge (about 6.7 fF on pc and nc together). Fix: the dummies steer
+  to a node vx that two unity-gain 5T buffers (N and P input pairs in parallel, kit devices, 1 pF MIM
+  on vx) hold at out, and each dummy is the same size as its switch.
+- **+0.92 fC at zero skew once vx followed out** (tt, 0.9 V). Cause: upb comes one inverter after up, so
+  the P switch moves after its dummy, but dn came one inverter before dnb, so the N switch moved before
+  its dummy. At turn-off the N leg opened before its dummy closed and the N source drew on nc for about
+  40 ps instead of on out. Wider or narrower switches changed it by less than 0.2 fC. Fix: dn is taken
+  one stage after dnb in the detector, like upb after up: +0.04 fC at tt.
+- **Dummy buffer 68 mV low near the top of the range** (ff_cold, out = 1.39 V), so -0.87 fC and +41.6 ps
+  of offset there (static_offset_high missed, pfd bench). Cause: only the N-input buffer works there, and
+  its input device sat near triode under a standard-Vt PMOS load. Fix: lvt load devices: 12 mV and
+  -0.34 fC (development deck, ff_cold).
+- **Tried and dropped** (development deck, ss_hot at out = 0.45 V unless named): lvt steering switches
+  (+0.85 fC against +0.74), transmission gates to line up up with upb and dn with dnb (+1.16 fC at tt,
+  0.9 V), 32 fF MIM on pc and on nc (edges within 0.55 fC, but the slope near zero skew rose to 25% over I
+  at tt, which fails deadzone_slope).
+- **What is left is largest at the low edge.** At out = 0.45 V nc dips to about 0.2 V in the short gap
+  before the dn switch closes, the N cascode leaves saturation, and the N leg loses charge: +0.74 fC
+  (-36.3 ps) at ss_hot. The row holds, with 3.7 ps to spare.
+- **Held output source rang under trap integration** ("timestep too small" on the source current with a
+  20 ps step cap). Fix: 100 Ohm between each held source and the pump's out in the pfd bench.
+
 ## Divider
 
 - **Retime slip at ss** near 0.95 GHz: the clk to mo3 latency reached one clock period, so the retiming
