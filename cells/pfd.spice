@@ -36,7 +36,7 @@ XMPQd dni qbd vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=
 XMNQd dni qbd vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=0.15 ad=0.9976 as=0.9976 pd=7.46 ps=7.46
 XMPQBd dnb dni vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dnb driver: two dummy gates + wire + reset/late logic + dn stage
 XMNQBd dnb dni vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPQ3d dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ dn driver: two switch gates + wire
+XMPQ3d dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ dn driver: two switch gates + wire; the wider P shortens the dn switch's late close at low out
 XMNQ3d dn dnb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ---- reset: rst = NOT((upb OR dnb) AND en), one OAI21: rst = 1 when up and dn are both high or
 * en = 0. Loop qb -> up -> upb -> rst -> x -> qb sets the reset pulse (~0.17..0.29 ns).
