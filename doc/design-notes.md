@@ -113,11 +113,37 @@ otherwise; block figures come from development decks run at the named corner (tt
   (+0.85 fC against +0.74), transmission gates to line up up with upb and dn with dnb (+1.16 fC at tt,
   0.9 V), 32 fF MIM on pc and on nc (edges within 0.55 fC, but the slope near zero skew rose to 25% over I
   at tt, which fails deadzone_slope).
-- **What is left is largest at the low edge.** At out = 0.45 V nc dips to about 0.2 V in the short gap
-  before the dn switch closes, the N cascode leaves saturation, and the N leg loses charge: +0.74 fC
-  (-36.3 ps) at ss_hot. The row holds, with 3.7 ps to spare.
+- **-36.3 ps at the low window edge** (ss_hot, out = 0.45 V, +0.77 fC, pfd bench), 3.7 ps inside the row.
+  Cause: at low out, nc dips to about 0.2 V in the gap between the N dummy opening and the dn switch
+  closing, the N cascode leaves saturation, and the N leg loses charge. Fix: a wider pull-up in the dn
+  stage (4.5 µm, was 3) shortens that gap. The edges are now -22.2 / +29.6 ps at ss_hot and -7.6 / +28.3 ps
+  at ff_cold, and the reset pulse at ff_cold rose from 151.7 to 157.7 ps. The price is a dn pulse 10..13 ps
+  wider than up at the detector outputs (the detector's own offset figure), which is what balances the
+  charge: the loop's offset is set by charge, not by pulse width.
 - **Held output source rang under trap integration** ("timestep too small" on the source current with a
   20 ps step cap). Fix: 100 Ohm between each held source and the pump's out in the pfd bench.
+
+### Detector and pumps at the corners and crossings
+
+The pfd bench (`signoff sim signoff/mallard.toml pfd`, schematic, default codes 3 / 3, outs held at 0.9 V
+and, for the edge figures, at 0.45 V and VDD - 0.5 V) gave the figures below. The crossings were run once,
+outside CI. signoff's corners tie the passives to the devices, so the two passive crossings were run by hand:
+the bench deck that signoff wrote for ss_hot, with only the kit's resistor and capacitor corner swapped
+(and, for ff, the device corner, temperature and supply), through `ngspice -b`.
+
+| run | static offset at 0.45 / 0.9 V / VDD - 0.5 V (ps) | slope error (%) | monotonic | reset (ps) | late window (ns) |
+|---|---|---|---|---|---|
+| tt | -11.2 / 8.8 / 22.2 | 4.3 | 1 | 200.8 | 1.43 |
+| ss_hot | -22.2 / 4.0 / 29.6 | 7.1 | 1 | 257.4 | 1.78 |
+| ff_cold | -7.6 / 14.4 / 28.3 | 7.6 | 1 | 157.7 | 1.09 |
+| ss, 1.71 V, -40 °C, R and C high | -3.5 / 13.6 / 22.9 | 1.0 | 1 | 254.4 | 2.18 |
+| ff, 1.71 V, 125 °C, R and C low | -9.3 / 7.7 / 30.2 | 8.1 | 1 | 202.2 | 1.03 |
+| ss, 1.71 V, 125 °C, R and C low | -22.1 / 4.3 / 29.9 | 7.0 | 1 | 257.3 | 1.18 |
+| ff, 1.89 V, -40 °C, R and C high | -7.4 / 14.4 / 28.4 | 7.5 | 1 | 157.8 | 1.69 |
+
+Every row holds at every run. The late window follows the window's R and C and the temperature
+(1.03..2.18 ns); it has no row of its own. The up/dn mismatch at code 3 is 0.35..2.28% over the 10 samples
+(pumps bench, tt, `--samples 10`), where it was 0.53..4.20% at code 2 before the rework.
 
 ## Divider
 
