@@ -59,7 +59,7 @@ check() {
 make_deck equal 20u 20u
 if run_case equal; then
   err=$(figure equal slope_err_pct); mono=$(figure equal deadzone_monotonic); slope=$(figure equal slope_int_ua)
-  check equal "${err:-99} < 4 && ${mono:-0} == 1 && ${slope:-0} > 19.4 && ${slope:-0} < 20.6" \
+  check equal "${err:-99} < 2 && ${mono:-0} == 1 && ${slope:-0} > 19.4 && ${slope:-0} < 20.6" \
     "slope ${slope:-none} uA, error ${err:-none} %, monotonic ${mono:-none}"
 else
   check equal "0" "bench exited non-zero"
