@@ -141,7 +141,8 @@ the bench deck that signoff wrote for ss_hot, with only the kit's resistor and c
 | ss, 1.71 V, 125 °C, R and C low | -22.1 / 4.3 / 29.9 | 7.0 | 1 | 257.3 | 1.18 |
 | ff, 1.89 V, -40 °C, R and C high | -7.4 / 14.4 / 28.4 | 7.5 | 1 | 157.8 | 1.69 |
 
-Every row holds at every run. The late window follows the window's R and C and the temperature
+Every row holds at every run. The zero-skew charge is measured only in the pfd bench, with the detector in
+front; the pumps bench is DC. The late window follows the window's R and C and the temperature
 (1.03..2.18 ns); it has no row of its own. The up/dn mismatch at code 3 is 0.35..2.28% over the 10 samples
 (pumps bench, tt, `--samples 10`), where it was 0.53..4.20% at code 2 before the rework.
 
