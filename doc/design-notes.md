@@ -93,6 +93,59 @@ otherwise; block figures come from development decks run at the named corner (tt
   it locked to 54.5 ps at tt. Its up/dn mismatch over 10 samples rose to 4.2% worst (from 2.6%) with the
   smaller cascodes: inside the 5% row, with less margin.
 
+- **Zero-skew charge followed the output voltage** (LR-10). At code 3 with the detector in front and out
+  held, the integral pump gave +3.18 fC at out = 0.45 V, +0.55 fC at 0.9 V and -2.54 fC at 1.3 V (tt): a
+  static offset of -159..+127 ps over the compliance range. Cause: the dummy switches steered the idle
+  current to the rails, so pc and nc sat at fixed levels while out moved, and the step between the two
+  levels was shared with out at every edge (about 6.7 fF on pc and nc together). Fix: the dummies steer
+  to a node vx that two unity-gain 5T buffers (N and P input pairs in parallel, kit devices, 1 pF MIM
+  on vx) hold at out, and each dummy is the same size as its switch.
+- **+0.92 fC at zero skew once vx followed out** (tt, 0.9 V). Cause: upb comes one inverter after up, so
+  the P switch moves after its dummy, but dn came one inverter before dnb, so the N switch moved before
+  its dummy. At turn-off the N leg opened before its dummy closed and the N source drew on nc for about
+  40 ps instead of on out. Wider or narrower switches changed it by less than 0.2 fC. Fix: dn is taken
+  one stage after dnb in the detector, like upb after up: +0.04 fC at tt.
+- **Dummy buffer 68 mV low near the top of the range** (ff_cold, out = 1.39 V), so -0.87 fC and +41.6 ps
+  of offset there (static_offset_high missed, pfd bench). Cause: only the N-input buffer works there, and
+  its input device sat near triode under a standard-Vt PMOS load. Fix: lvt load devices: 12 mV and
+  -0.34 fC (development deck, ff_cold).
+- **Tried and dropped** (development deck, ss_hot at out = 0.45 V unless named): lvt steering switches
+  (+0.85 fC against +0.74), transmission gates to line up up with upb and dn with dnb (+1.16 fC at tt,
+  0.9 V), 32 fF MIM on pc and on nc (edges within 0.55 fC, but the slope near zero skew rose to 25% over I
+  at tt, which fails deadzone_slope).
+- **-36.3 ps at the low window edge** (ss_hot, out = 0.45 V, +0.77 fC, pfd bench), 3.7 ps inside the row.
+  Cause: at low out, nc dips to about 0.2 V in the gap between the N dummy opening and the dn switch
+  closing, the N cascode leaves saturation, and the N leg loses charge. Fix: a wider pull-up in the dn
+  stage (4.5 µm, was 3) shortens that gap. The edges are now -22.2 / +29.6 ps at ss_hot and -7.6 / +28.3 ps
+  at ff_cold, and the reset pulse at ff_cold rose from 151.7 to 157.7 ps. The price is a dn pulse 10..13 ps
+  wider than up at the detector outputs (the detector's own offset figure), which is what balances the
+  charge: the loop's offset is set by charge, not by pulse width.
+- **Held output source rang under trap integration** ("timestep too small" on the source current with a
+  20 ps step cap). Fix: 100 Ohm between each held source and the pump's out in the pfd bench.
+
+### Detector and pumps at the corners and crossings
+
+The pfd bench (`signoff sim signoff/mallard.toml pfd`, schematic, default codes 3 / 3, outs held at 0.9 V
+and, for the edge figures, at 0.45 V and VDD - 0.5 V) gave the figures below. The crossings were run once,
+outside CI. signoff's corners tie the passives to the devices, so the two passive crossings were run by hand:
+the bench deck that signoff wrote for ss_hot, with only the kit's resistor and capacitor corner swapped
+(and, for ff, the device corner, temperature and supply), through `ngspice -b`.
+
+| run | static offset at 0.45 / 0.9 V / VDD - 0.5 V (ps) | slope error (%) | monotonic | reset (ps) | late window (ns) |
+|---|---|---|---|---|---|
+| tt | -11.2 / 8.8 / 22.2 | 4.3 | 1 | 200.8 | 1.43 |
+| ss_hot | -22.2 / 4.0 / 29.6 | 7.1 | 1 | 257.4 | 1.78 |
+| ff_cold | -7.6 / 14.4 / 28.3 | 7.6 | 1 | 157.7 | 1.09 |
+| ss, 1.71 V, -40 °C, R and C high | -3.5 / 13.6 / 22.9 | 1.0 | 1 | 254.4 | 2.18 |
+| ff, 1.71 V, 125 °C, R and C low | -9.3 / 7.7 / 30.2 | 8.1 | 1 | 202.2 | 1.03 |
+| ss, 1.71 V, 125 °C, R and C low | -22.1 / 4.3 / 29.9 | 7.0 | 1 | 257.3 | 1.18 |
+| ff, 1.89 V, -40 °C, R and C high | -7.4 / 14.4 / 28.4 | 7.5 | 1 | 157.8 | 1.69 |
+
+Every row holds at every run. The zero-skew charge is measured only in the pfd bench, with the detector in
+front; the pumps bench is DC. The late window follows the window's R and C and the temperature
+(1.03..2.18 ns); it has no row of its own. The up/dn mismatch at code 3 is 0.35..2.28% over the 10 samples
+(pumps bench, tt, `--samples 10`), where it was 0.53..4.20% at code 2 before the rework.
+
 ## Divider
 
 - **Retime slip at ss** near 0.95 GHz: the clk to mo3 latency reached one clock period, so the retiming
