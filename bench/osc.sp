@@ -1,8 +1,4 @@
-* mallard-clock tuning curves: ring + gm_int + gm_prop + bias + outbuf with the ADC load (osc bench).
-* Every band at both ends of the pump's compliance (vint = 0.4 V and VDD - 0.45 V), vprop = vcm.
-* Prints fmin_mhz (lowest band, vint low), fmax_mhz (highest band, vint high), overlap_pct (smallest
-* overlap of two adjacent bands: 100 (f[k+1](vtop) / f[k](0.4) - 1)), each band's ends and its tuning
-* half-range 100 (fhi - flo) / (fhi + flo), and the smallest half-range (DR-11).
+* mallard-clock oscillator tuning curves, drift and gain (osc bench)
 .include cells/chargepump.spice
 .include cells/loopfilter.spice
 .include cells/gm_int.spice
@@ -13,56 +9,85 @@
 .include cells/div23_tspc.spice
 .include bench/osc_core.sp
 
-.save v(clkout) v(ntop) v(vdd)
+* run temperature, read back by the control block
+btemp ntemp 0 v = temper
+* vprop offset for the proportional gain: a current through the filter's R
+ivprop vcm vprop dc 0
+bvprop nvprop 0 v = v(vprop) - v(vcm)
+
+.save v(clkout) v(ntop) v(vdd) v(ntemp) v(nvprop)
 .control
 op
 let vtop_op = v(ntop)
 let vdd_op = v(vdd)
+let temp_op = v(ntemp)
 setplot const
 let vtopv = op1.vtop_op
 let vddv = op1.vdd_op
+let tempv = op1.temp_op
 let vhalf = vddv / 2
+
+* one frequency point: band, vint, then the clkout period over four cycles
+* (results go to the const plot; tstop follows the last period measured)
+let band = 0
+let vintv = 0.4
+let fpoint = 0
+let tstopv = 14e-9
+let tstepv = 20e-12
+let tlow = 1.33e-9
 let flo = vector(16)
 let fhi = vector(16)
 let k = 0
 while k < 16
-  let bv3 = floor(k / 8) * vddv
-  let bv2 = (floor(k / 4) - 2 * floor(k / 8)) * vddv
-  let bv1 = (floor(k / 2) - 2 * floor(k / 4)) * vddv
-  let bv0 = (k - 2 * floor(k / 2)) * vddv
-  alter vb3 dc = $&bv3
-  alter vb2 dc = $&bv2
-  alter vb1 dc = $&bv1
-  alter vb0 dc = $&bv0
   let j = 0
   while j < 2
+    let band = k
     if j = 0
-      alter vvint dc = 0.4
+      let vintv = 0.4
+      let tstopv = 10.5 * tlow
+      let tstepv = tlow / 45
     else
-      alter vvint dc = $&vtopv
+      let vintv = vtopv
+      let tstopv = 8.5 * tlow
+      let tstepv = tlow / 65
     end
-    tran 20p 40n
+    let bv3 = floor(band / 8) * vddv
+    let bv2 = (floor(band / 4) - 2 * floor(band / 8)) * vddv
+    let bv1 = (floor(band / 2) - 2 * floor(band / 4)) * vddv
+    let bv0 = (band - 2 * floor(band / 2)) * vddv
+    alter vb3 dc = $&bv3
+    alter vb2 dc = $&bv2
+    alter vb1 dc = $&bv1
+    alter vb0 dc = $&bv0
+    alter vvint dc = $&vintv
+    tran $&tstepv $&tstopv
     let tper = -1
-    meas tran tper trig v(clkout) val=$&vhalf rise=4 targ v(clkout) val=$&vhalf rise=8
+    meas tran tper trig v(clkout) val=$&vhalf rise=3 targ v(clkout) val=$&vhalf rise=7
     if tper <= 0
-      echo "error: band $&k vint step $&j: clkout does not oscillate"
+      echo "error: band $&k vint $&vintv: clkout does not oscillate"
       quit 1
     end
-    let fmhz = 4 / tper / 1e6
+    let const.fpoint = 4 / tper / 1e6
     if j = 0
-      let const.flo[k] = fmhz
-    else
-      let const.fhi[k] = fmhz
+      let const.tlow = tper / 4
     end
     destroy $curplot
     setplot const
+    if j = 0
+      let flo[k] = fpoint
+    else
+      let fhi[k] = fpoint
+    end
     let j = j + 1
   end
   let k = k + 1
 end
+
+* band figures
 let k = 0
 let ovmin = 1e9
 let hrmin = 1e9
+let stepmax = -1e9
 while k < 16
   let a = flo[k]
   let b = fhi[k]
@@ -78,6 +103,14 @@ while k < 16
     if ov < ovmin
       let ovmin = ov
     end
+    let steplo = 100 * (flo[k] / flo[k + 1] - 1)
+    let stephi = 100 * (fhi[k] / fhi[k + 1] - 1)
+    if steplo gt stepmax
+      let stepmax = steplo
+    end
+    if stephi gt stepmax
+      let stepmax = stephi
+    end
   end
   let k = k + 1
 end
@@ -87,5 +120,211 @@ echo "fmin_mhz = $&fmin"
 echo "fmax_mhz = $&fmax"
 echo "overlap_pct = $&ovmin"
 echo "halfrange_min_pct = $&hrmin"
+echo "step_max_pct = $&stepmax"
+
+* loop gains at 800 MHz, in the band whose centre is nearest 800 MHz among those that reach it:
+* vint placed by one secant step, then +-50 mV of vint, then +-10.6 uA through R (vprop - vcm about
+* +-50 mV, read back from the run)
+let kband = -1
+let kdist = 1e9
+let k = 0
+while k < 16
+  if flo[k] le 800
+    if fhi[k] ge 800
+      let cdist = abs(sqrt(flo[k] * fhi[k]) - 800)
+      if cdist lt kdist
+        let kdist = cdist
+        let kband = k
+      end
+    end
+  end
+  let k = k + 1
+end
+if kband lt 0
+  echo "error: no band reaches 800 MHz"
+  quit 1
+end
+let band = kband
+let bv3 = floor(band / 8) * vddv
+let bv2 = (floor(band / 4) - 2 * floor(band / 8)) * vddv
+let bv1 = (floor(band / 2) - 2 * floor(band / 4)) * vddv
+let bv0 = (band - 2 * floor(band / 2)) * vddv
+alter vb3 dc = $&bv3
+alter vb2 dc = $&bv2
+alter vb1 dc = $&bv1
+alter vb0 dc = $&bv0
+let fl = flo[kband]
+let fh = fhi[kband]
+let v800 = 0.4 + (800 - fl) * (vtopv - 0.4) / (fh - fl)
+let kf = vector(6)
+let kdv = vector(6)
+let kp = 0
+while kp < 6
+  let ip = 0
+  let vintv = v800
+  if kp = 2
+    let vintv = v800 - 0.05
+  end
+  if kp = 3
+    let vintv = v800 + 0.05
+  end
+  if kp = 4
+    let ip = -10.6e-6
+  end
+  if kp = 5
+    let ip = 10.6e-6
+  end
+  alter vvint dc = $&vintv
+  alter ivprop dc = $&ip
+  let tstopv = 13e-9
+  let tstepv = 25e-12
+  tran $&tstepv $&tstopv
+  let tper = -1
+  let tr3 = -1
+  let tr7 = -1
+  meas tran tr3 when v(clkout)=$&vhalf rise=3
+  meas tran tr7 when v(clkout)=$&vhalf rise=7
+  let tper = tr7 - tr3
+  if tr3 <= 0
+    echo "error: gain point $&kp: clkout does not oscillate"
+    quit 1
+  end
+  if tper <= 0
+    echo "error: gain point $&kp: clkout does not oscillate"
+    quit 1
+  end
+  let dvp = 0
+  meas tran dvp avg v(nvprop) from=$&tr3 to=$&tr7
+  let const.fpoint = 4 / tper / 1e6
+  let const.dvpoint = dvp
+  destroy $curplot
+  setplot const
+  let kf[kp] = fpoint
+  let kdv[kp] = dvpoint
+  if kp = 0
+    let f1 = fpoint
+    if f1 gt 800
+      let v800 = v800 + (800 - f1) * (v800 - 0.4) / (f1 - fl)
+    else
+      let v800 = v800 + (800 - f1) * (vtopv - v800) / (fh - f1)
+    end
+  end
+  let kp = kp + 1
+end
+alter ivprop dc = 0
+let kvi = (kf[3] - kf[2]) / 0.1
+let kvp = (kf[5] - kf[4]) / (kdv[5] - kdv[4])
+let f800 = kf[1]
+echo "gain_band = $&kband"
+echo "gain_vint_v = $&v800"
+echo "gain_f_mhz = $&f800"
+echo "kvi_mhz_per_v = $&kvi"
+echo "kvp_mhz_per_v = $&kvp"
+
+* drift at fixed bands: this run against 27 C at its own supply (vint = vcm), and against 1.8 V at its
+* own temperature with vint held at 0.9 V, since C1 holds vint to vss when the supply moves
+let dband = vector(2)
+let dband[0] = 0
+let dband[1] = 15
+let fown = vector(2)
+let fvown = vector(2)
+let dtemp = 0
+let dvdd = 0
+let dotemp = 0
+let dovdd = 0
+if abs(tempv - 27) gt 0.5
+  let dotemp = 1
+end
+if abs(vddv - 1.8) gt 0.005
+  let dovdd = 1
+end
+let pass = 0
+while pass < 4
+  let runit = 0
+  if pass = 0
+    let runit = dotemp
+    let vintv = vhalf
+  end
+  if pass = 1
+    let runit = dovdd
+    let vintv = 0.9
+  end
+  if pass = 2
+    let runit = dovdd
+    let vintv = 0.9
+    if dovdd = 1
+      alter vdd dc = 1.8
+    end
+  end
+  if pass = 3
+    let runit = dotemp
+    let vintv = vhalf
+    if dovdd = 1
+      alter vdd dc = $&vddv
+    end
+    if dotemp = 1
+      option temp = 27
+    end
+  end
+  let bref = vddv
+  if pass = 2
+    let bref = 1.8
+  end
+  let d = 0
+  while d < 2
+    if runit = 1
+      let band = dband[d]
+      let bv3 = floor(band / 8) * bref
+      let bv2 = (floor(band / 4) - 2 * floor(band / 8)) * bref
+      let bv1 = (floor(band / 2) - 2 * floor(band / 4)) * bref
+      let bv0 = (band - 2 * floor(band / 2)) * bref
+      alter vb3 dc = $&bv3
+      alter vb2 dc = $&bv2
+      alter vb1 dc = $&bv1
+      alter vb0 dc = $&bv0
+      alter vvint dc = $&vintv
+      let tguess = 2 / (flo[band] + fhi[band]) * 1e-6
+      let tstopv = 10.5 * tguess
+      let tstepv = tguess / 50
+      let vmid = bref / 2
+      tran $&tstepv $&tstopv
+      let tper = -1
+      meas tran tper trig v(clkout) val=$&vmid rise=3 targ v(clkout) val=$&vmid rise=7
+      if tper <= 0
+        echo "error: drift point, band $&band: clkout does not oscillate"
+        quit 1
+      end
+      let const.fpoint = 4 / tper / 1e6
+      destroy $curplot
+      setplot const
+      if pass = 0
+        let fown[d] = fpoint
+      end
+      if pass = 1
+        let fvown[d] = fpoint
+      end
+      if pass = 2
+        let dv = 100 * (fvown[d] / fpoint - 1)
+        let fa = fvown[d]
+        echo "band $&band at vint 0.9 V: $&fa MHz, $&fpoint MHz at 1.8 V"
+        if abs(dv) gt abs(dvdd)
+          let dvdd = dv
+        end
+      end
+      if pass = 3
+        let dt = 100 * (fown[d] / fpoint - 1)
+        let fa = fown[d]
+        echo "band $&band at vint = vcm: $&fa MHz, $&fpoint MHz at 27 C"
+        if abs(dt) gt abs(dtemp)
+          let dtemp = dt
+        end
+      end
+    end
+    let d = d + 1
+  end
+  let pass = pass + 1
+end
+echo "drift_temp_pct = $&dtemp"
+echo "drift_vdd_pct = $&dvdd"
 .endc
 .end

@@ -1,17 +1,14 @@
 * gm_prop: degenerated differential pair on vprop - vcm, sinks from ictl
 * ports: vprop vcm ictl ibias vdd vss
-* I(ictl) = Ioff + I1 - I2: pair drains I1 (vprop side) into ictl, I2 (vcm side) mirrored by
-* PMOS into ictl; Ioff = 25 uA sink. Tails 2 x 25 uA, Rs between the sources:
+* I(ictl) = I1 - I2: pair drains I1 (vprop side) into ictl, I2 (vcm side) mirrored by
+* PMOS into ictl, so nothing at balance (no PTAT offset in ictl). Tails 2 x 25 uA, Rs between the sources:
 * I1 - I2 = (vprop - vcm)/(Rs/2 + 1/gm) ~150 uA/V; 45% steering at +-150 mV keeps it linear.
 * The vcm-side drain goes through a PMOS mirror (not to vdd) so both halves count: half the
 * steering for the same gain, and a common-mode step cancels in I1 - I2.
 .subckt gm_prop vprop vcm ictl ibias vdd vss
-XRB ibias nb vss sky130_fd_pr__res_high_po w=0.35 l=29 $ ~30k: ibias node = Vgs + 0.3 V, gate for the offset cascode (no extra current)
-XMB nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ diode for ibias 10 uA, unit finger 4/2, gm/ID ~13
-XMT1 s1 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ tail 25 uA (5 fingers : 2), gm/ID ~13, Vdsat 0.13 V; Vds ~0.35 V (>0.2 V at vprop-vcm = -150 mV)
-XMT2 s2 nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ tail 25 uA
-XMOF c nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ offset sink 25 uA, Vds ~0.3 V like the tails
-XMOC ictl ibias c vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ cascode: offset flat over ictl 0.8..1.3 V
+XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ diode for ibias 10 uA, unit finger 4/2, gm/ID ~13
+XMT1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ tail 25 uA (5 fingers : 2), gm/ID ~13, Vdsat 0.13 V; Vds ~0.35 V (>0.2 V at vprop-vcm = -150 mV)
+XMT2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ tail 25 uA
 XM1 ictl vprop s1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ lvt W/L 80, gm/ID ~21 at 25 uA; L 1 (not 0.5): drain at ictl moves the split less; low Vgs leaves tail headroom at vcm 0.855 V (ss)
 XM2 pd vcm s2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ matched to XM1
 XRS s1 s2 vss sky130_fd_pr__res_high_po w=1 l=23 $ Rs ~7.8k, dominates 2/gm ~4k
