@@ -1,6 +1,6 @@
 * mallard-clock output duty cycle at 800 MHz (buffer bench; stretch row duty_stretch, mismatch samples).
-* The oscillator assembly of the osc bench, band 3 with vint at 0.98 V (about 800 MHz at tt on the
-* schematic, osc bench), output buffer into the ADC load. Prints duty_pct of clkout (high time at vdd/2
+* The oscillator assembly of the osc bench, band 1 with vint at 0.89 V (about 800 MHz at tt on the
+* schematic, osc bench gain point), output buffer into the ADC load. Prints duty_pct of clkout (high time at vdd/2
 * of the cycle that starts at the tenth rising edge, over the mean period of the next 8) and its frequency.
 .include cells/chargepump.spice
 .include cells/loopfilter.spice
@@ -21,9 +21,9 @@ let vddv = op1.vdd_op
 let vhalf = vddv / 2
 alter vb3 dc = 0
 alter vb2 dc = 0
-alter vb1 dc = $&vddv
+alter vb1 dc = 0
 alter vb0 dc = $&vddv
-alter vvint dc = 0.98
+alter vvint dc = 0.89
 tran 10p 30n
 let tr1 = -1
 let tr2 = -1

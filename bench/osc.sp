@@ -27,8 +27,9 @@ let vddv = op1.vdd_op
 let tempv = op1.temp_op
 let vhalf = vddv / 2
 
-* one frequency point: band, vint, then the clkout period over four cycles
-* (results go to the const plot; tstop follows the last period measured)
+* tuning curves: both ends of every band
+* The time step and stop time follow the period last measured at a band's low end (about 45 points a
+* cycle). Results are kept in the const plot because each transient's plot is destroyed.
 let band = 0
 let vintv = 0.4
 let fpoint = 0
@@ -158,6 +159,7 @@ let fh = fhi[kband]
 let v800 = 0.4 + (800 - fl) * (vtopv - 0.4) / (fh - fl)
 let kf = vector(6)
 let kdv = vector(6)
+let dvpoint = 0
 let kp = 0
 while kp < 6
   let ip = 0
@@ -314,7 +316,7 @@ while pass < 4
       if pass = 3
         let dt = 100 * (fown[d] / fpoint - 1)
         let fa = fown[d]
-        echo "band $&band at vint = vcm: $&fa MHz, $&fpoint MHz at 27 C"
+        echo "band $&band with vint at vcm: $&fa MHz, $&fpoint MHz at 27 C"
         if abs(dt) gt abs(dtemp)
           let dtemp = dt
         end

@@ -47,10 +47,69 @@ otherwise; block figures come from development decks run at the named corner (tt
   Not fixed: the loop's crossover falls by the same 22% (still inside the bandwidth row by the behavioural
   analysis at x0.61 gain).
 - **Tuning half-range 13.5%** per band in the osc bench at tt (vprop = vcm, so only gm_int moves I_ctl), below
-  the plan's 15% target (DR-11). Open: needs about 25% more gm_int range; the band overlap (19%) and the
-  architecture's worst band placement (8%) still fit.
+  the plan's 15% target (DR-11). Fix: gm_int spans about 80 µA with no offset (see "Bias and
+  transconductors"): the smallest half-range of any band is 26.5% at ss_hot, 27.5% at tt and 29.0% at ff_cold (osc bench, schematic).
+- **Frequency drift +19% from -40 to 125 °C** at a fixed band (tt band 2, vint = vprop = vcm). Cause: at a
+  constant 133 µA the ring alone runs 11.4% faster at 125 °C than at -40 °C, and ictl itself rose 8.7%: the
+  offsets in gm_prop (25 µA) and gm_int (8 µA) and part of imin were PTAT copies of the beta multiplier
+  (development deck, tt). Fix: no PTAT current in ictl. imin is threshold-referenced (Vgs/R) and the offsets
+  are gone, so ictl falls about 12% from -40 to 125 °C and the ring holds its frequency: @DRIFT@.
+- **Low-threshold headers drift more.** To lift ictl we tried pfet_01v8_lvt headers (L 0.35 µm) and shorter
+  pfet_01v8 headers (L 0.2 and 0.15 µm). At a constant 133 µA the ring then ran 23%, 25% and 80% faster at
+  125 °C than at -40 °C, against 11.4% with L 0.3 µm (development deck, tt). The headers stay at L 0.3 µm, and
+  the sinks get their headroom from mirrors instead (see "Bias and transconductors").
+- **Band step 13.9% at ss_hot** once gm_int spanned more (osc bench, schematic, 4..6 fF of wiring). Cause: at
+  the high capacitance corner the MIM unit is about 30% larger (11.5% on the area term, 17% from the edge term
+  of a 1 µm square), while the device load of the node is not. Fix: the wiring of the layout plan (9..11 fF)
+  and a 0.96 µm unit: 10.8% at ss_hot, 8.3% at tt, 7.5% at ff_cold.
+- **Band ends short of the plan's room.** Band 0 tops out at 891 MHz at ss_hot (plan 1.0 GHz with the
+  layout plan's wiring) and the lowest band bottoms out at 374 MHz at ff_cold (plan 360 MHz, specification
+  400 MHz). Cause: the same band and control run 1.6 times (band 0) to 2.0 times (band 15) faster at ff_cold
+  than at ss_hot. res_high_po moves ±14% and the MIM units -25..+31%, on top of the devices, and the control
+  current now falls with temperature as the drift fix needs. A binary bank spans about 1 + 15 times its
+  largest step, and the step limit at ss_hot caps it. Attempts (band 0 top at ss_hot, lowest band bottom at
+  ff_cold): layout-plan wiring with imin 4 Vgs/R and gm_int at 3 µm / 5.9 kΩ, 894 / 419 MHz (development deck of
+  six band points); imin 15% lower and gm_int at 4 µm / 4.8 kΩ, 910 / 368 MHz, but a 11.6% step at ss_hot (same
+  deck); as built (0.96 µm unit, L 2 µm mirrors), 891 / 374 MHz (osc bench). Not met: both rows stand in
+  the pending list.
 - **Start-up from the symmetric operating point depends on numerical noise.** Fix: benches hold
   `v(p1) = 0, v(n1) = vdd` for the operating point only.
+
+## Ring layout plan
+
+The ring is planned as one row of three stage cells, stage 1 to 3 from left to right. The bias branch of
+the ring (md, mpr, mnd) sits at the left end beside stage 1, and outbuf at the right end beside stage 3.
+Each stage cell is about 15 µm wide and 26 µm tall:
+
+| part | placement | size (µm) |
+|---|---|---|
+| header mh, 30 fingers of 4/0.3 µm | top of the cell in the n-well, two rows of 15 fingers on shared diffusion | 13 x 10 |
+| main and latch inverters (L 0.15 µm) | middle, P above N, the p and n halves mirrored about the cell's centre line | 8 x 7 |
+| footer mf, 3 fingers of 4/0.3 µm | bottom | 4 x 5 |
+| band switches, 8 lvt devices | bottom beside the footer, on one vss strap | 6 x 3 |
+| band MIMs, 4 a node (16 µm² of capm a node) | met3 and capm over the inverters and switches | 2 x (5 x 5) |
+
+Stage k drives its pair (pk, nk) on met2, side by side, from its drains to the gates of the next stage one
+cell pitch away (15 µm). A via stack takes each node up to the top plates of its four MIMs (about 5 µm of
+met3 and met4), and li1 and met1 straps join drains and gates inside the cell (about 8 µm). The pair p3, n3
+also runs back over stages 2 and 3 to stage 1 on met3 (30 µm) and on to outbuf (8 µm). ictl runs on met2
+along the three headers (about 50 µm).
+
+The kit's Magic extraction rules give about 0.13 fF/µm for a minimum met2 line beside its partner net
+(17.5 aF/µm² of area, 37.8 aF/µm of fringe on each edge, 50 aF/µm to the partner at 0.3 µm), about
+0.12 fF/µm on met3 and about 0.09 fF/µm for li1 and met1 straps.
+
+| node | lines | from the lines (fF) | in ring.spice (fF) |
+|---|---|---|---|
+| p1, n1, p2, n2 | 15 µm met2, 5 µm met3/met4, 8 µm li1/met1 | 3.3 | 9 |
+| p3, n3 | 38 µm met3, 5 µm met4, 8 µm li1/met1 | 5.9 | 11 |
+| ictl | 50 µm met2, header gate straps | 7 | 12 |
+
+The lines alone give 3 to 6 fF a ring node. A compact hand-drawn SKY130 ring extracted at about 10 fF a node
+(notes on the kit, "Ring oscillators on SKY130"), so the schematic carries 9 fF a node and 11 fF on the
+pair that also reaches outbuf. The difference stands for the via stacks, the MIM top-plate fringe and the
+crossings with the rails and ictl, which the line estimate leaves out. The drawn ring will replace these
+capacitors with its extraction.
 
 ## Bias and transconductors
 
@@ -64,6 +123,22 @@ otherwise; block figures come from development decks run at the named corner (tt
   7.8 kΩ: 149..152 µA/V.
 - **gm_prop balance moved ±3.7%** with ictl. Fix: cascoded offset sink, longer pair: ±2.2%.
 - **gm_prop lost 3° at the crossover** (a mirror pole near 7 MHz). Fix: a smaller mirror: -0.9° at 1.15 MHz.
+- **PTAT offsets in ictl** made the ring drift with temperature (see "Ring and output buffer"). Fix: gm_prop
+  and gm_int have no offset sink any more, and imin is Vgs(MQ1)/RQ alone (no beta-multiplier part). MQ1 runs
+  in deep weak inversion (four fingers at 5 µA), which gives imin about -20% from -40 to 125 °C.
+- **imin starved at ss and -40 °C.** With the follower's drain on ictl, ictl sat at 0.60 V and the follower's
+  source at 0.59 V, so imin came out 89 µA instead of about 100 µA and the ring ran 4.7% slow cold (development
+  deck). Fix: the Vgs/R loop runs in its own branch into an lvt PMOS diode near 1 V and reaches ictl through a
+  1:4 NMOS mirror, which needs about 0.15 V.
+- **gm_int in triode at the top of its range.** Its drain was on ictl (0.81 V at tt) and its source reached
+  0.69 V at vint = 1.35 V, which is worse at ss and -40 °C. Fix: the drain goes into an lvt PMOS diode and
+  the current reaches ictl through a PMOS and an NMOS mirror. Degeneration 4.8 kΩ on a 4/0.5 µm lvt device:
+  about 0, 33 and 80 µA at vint = 0.4, 0.9 and 1.35 V (tt).
+- **Supply drift +3.0% at ff_cold** (1.89 against 1.8 V, vint held at 0.9 V). Cause: ictl follows vdd, and the
+  mirrors into it (L 1 µm) passed 1.9% more current for 90 mV. Fix: L 2 µm mirrors, 1.3% for 90 mV: @VDD@.
+- **The integral gain grew 2.7 times.** K_vI at 800 MHz is 596 (tt), 498 (ss_hot) and 583 (ff_cold) MHz/V (osc bench) against the 0.22 GHz/V the
+  loop was first designed on, because gm_int now spans about twice the current and the ring tunes harder at
+  the top. The default integral pump code must be chosen on this figure.
 
 ## Detector, pumps, filter
 
