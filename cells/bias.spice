@@ -1,7 +1,7 @@
 * bias: beta multiplier (res_high_po), start-up, reference currents out, vcm divider
 * ports: en ib_cpi ib_cpp ib_gmi ib_gmp imin vcm vdd vss
 * Core runs I0 = 5 uA per branch; outputs are cascoded mirrors of it:
-*   ib_cpi 5 uA, ib_cpp/ib_gmi/ib_gmp 10 uA sourced (PMOS); imin ~95 uA sunk (NMOS),
+*   ib_cpi 5 uA, ib_cpp/ib_gmi/ib_gmp 10 uA sourced (PMOS); imin ~86 uA sunk (NMOS),
 *   threshold-referenced (Vgs/R), falling with temperature.
 * I0 = dV/R with dV = Vgs(MN1) - Vgs(MN2), so currents scale as V/R of res_high_po.
 * en = 0: PMOS gates to vdd, NMOS gates to vss, divider open, vcm pulled to vss.
@@ -42,19 +42,19 @@ XMC3 ib_gmi pc a3 a3 sky130_fd_pr__pfet_01v8 w=80 l=1 nf=2 ad=23.2 as=23.2 pd=16
 XMO4 a4 pg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=2 ad=23.2 as=23.2 pd=161.16 ps=161.16 $ 2 units: 10 uA
 XMC4 ib_gmp pc a4 a4 sky130_fd_pr__pfet_01v8 w=80 l=1 nf=2 ad=23.2 as=23.2 pd=161.16 ps=161.16 $ cascode
 
-* ---- imin ~95 uA sunk from ictl, threshold-referenced: Vgs(MQ1)/RQ falls with temperature as the
+* ---- imin ~86 uA sunk from ictl, threshold-referenced: Vgs(MQ1)/RQ falls with temperature as the
 *      ring speeds up at constant current, so the ring holds its frequency (f ~ 1/(R C)) ----
 * The Vgs/R loop runs in its own branch and reaches ictl through two mirrors: at ss and -40 C ictl
 * sits at 0.6 V, too low for a follower sitting on Vgs(MQ1).
 XMQB y pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1 unit: 5 uA biases MQ1
-XMQ1 y x vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6 m=6 $ 0.04 uA/um, deep weak inversion (below gm/ID 25, gmid_nfet_01v8_L1p0): Vgs 0.55 V tt, about -0.6 mV/K
-XMQ2 na y x vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower, 1.2 uA/um: gm/ID ~19 (gmid_nfet_01v8_L0p5)
-XRQ x vss vss sky130_fd_pr__res_high_po w=1 l=73 $ ~24k: Vgs(MQ1)/RQ ~23 uA at tt 27 C
+XMQ1 y x vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6 m=6 $ 0.04 uA/um, deep weak inversion (below gm/ID 25, gmid_nfet_01v8_L1p0): Vgs 0.50 V at tt, about -0.6 mV/K
+XMQ2 na y x vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower, 1.1 uA/um: gm/ID ~19 (gmid_nfet_01v8_L0p5)
+XRQ x vss vss sky130_fd_pr__res_high_po w=1 l=73 $ ~23k: Vgs(MQ1)/RQ ~21 uA at tt 27 C
 XCQ y vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF dominant pole on y: loop MQ1-MQ2 stable
 XMQZ y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en = 0: MQ2 off
 XMKA na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt diode: na ~1.0 V leaves MQ2 0.4 V at ss -40 C (no pfet_01v8_lvt table; Vsg ~0.7 V from the operating point)
 XMKB nm na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 copy; L 2 because its Vsd follows vdd
-XMK1 nm nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 8 at 23 uA: gm/ID ~12 (gmid_nfet_01v8_L1p0 at the same W/L)
+XMK1 nm nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 8 at 21 uA: gm/ID ~12 (gmid_nfet_01v8_L1p0 at the same W/L)
 XMK2 imin nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 mult=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 fingers of MK1: imin = 4 x Vgs/RQ, needs only ~0.15 V at ictl; L 2 because ictl follows vdd
 
 * ---- vcm = vdd/2, Thevenin ~4.5k, switched off with en ----

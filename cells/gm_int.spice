@@ -1,6 +1,6 @@
 * gm_int: degenerated V-to-I from vint, sunk from ictl through two mirrors
 * ports: vint ictl ibias vdd vss
-* I(ictl) = (vint - Vgs(M1)) / Rdeg, about 0 / 33 / 80 uA at vint = 0.4 / 0.9 / 1.35 V (tt). No offset:
+* I(ictl) = (vint - Vgs(M1)) / Rdeg, about 0 / 38 / 94 uA at vint = 0.4 / 0.9 / 1.35 V (tt). No offset:
 * the fixed part of ictl is the bias cell's threshold-referenced imin. M1 runs near its zero-temperature
 * bias at mid-range, so the middle of the curve moves little with temperature.
 .subckt gm_int vint ictl ibias vdd vss
@@ -10,7 +10,7 @@ XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=4
 
 * input stage
 XM1 da vint s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA/um at 40 uA: gm/ID ~10, Vov ~0.17 V (gmid_nfet_01v8_lvt_L0p5)
-XRD s1 vss vss sky130_fd_pr__res_high_po w=1 l=14 $ Rdeg ~4.8k: span ~80 uA over the pump's compliance (tt)
+XRD s1 vss vss sky130_fd_pr__res_high_po w=1 l=14 $ Rdeg ~4.8k: span ~94 uA over the pump's compliance (tt)
 
 * mirrors to ictl
 * M1's drain goes to an lvt diode near 1 V rather than to ictl, which falls to 0.6 V at ss and -40 C

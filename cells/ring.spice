@@ -42,58 +42,58 @@ Xmln3 n3 p3 tn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 Xmlq3 p3 n3 tp3 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ latch P, other side
 Xmlm3 p3 n3 tn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ latch N, other side
 * band bank: on each of the six nodes, binary MIM caps (1, 2, 4, 8 units) each to vss through an lvt switch.
-* MIM, not MOS caps: linear and bias-free, no process-corner spread of its own, so band steps are the
-* same at every corner; it sits in metal above the ring. The switch sits at the vss end (gate drive = vdd).
-* Unit = 0.94 x 0.94 um (2.4 fF): the band-0 to 1 step, the largest, stays under 11% at ss, where the MIM
-* runs about 30% high. Bigger bits are squares sized with the kit's 0.15 um edge term so that the
-* model's capacitance is exactly 2, 4, 8 units.
-Xcp10 p1 kp10 sky130_fd_pr__cap_mim_m3_1 w=0.942 l=0.942 $ 2.4 fF, 1 unit(s)
+* MIM, not MOS caps: linear and bias-free, and it sits in metal above the ring. The switch sits at the vss
+* end (gate drive = vdd). The MIM follows the capacitance corner (the unit moves about -25..+31% with its
+* area and edge terms), so the steps are largest where it runs high against fast devices.
+* Unit = 0.93 x 0.93 um (2.3 fF): the band-0 to 1 step, the largest, stays under 11% there. Bigger bits
+* are squares sized with the kit's 0.15 um edge term so that the model's capacitance is exactly 2, 4, 8 units.
+Xcp10 p1 kp10 sky130_fd_pr__cap_mim_m3_1 w=0.931 l=0.931 $ 2.3 fF, 1 unit(s)
 Xmsp10 kp10 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp11 p1 kp11 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 4.8 fF, 2 unit(s)
+Xcp11 p1 kp11 sky130_fd_pr__cap_mim_m3_1 w=1.379 l=1.379 $ 4.7 fF, 2 unit(s)
 Xmsp11 kp11 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp12 p1 kp12 sky130_fd_pr__cap_mim_m3_1 w=2.035 l=2.035 $ 9.5 fF, 4 unit(s)
+Xcp12 p1 kp12 sky130_fd_pr__cap_mim_m3_1 w=2.012 l=2.012 $ 9.3 fF, 4 unit(s)
 Xmsp12 kp12 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp13 p1 kp13 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94 $ 19.1 fF, 8 unit(s)
+Xcp13 p1 kp13 sky130_fd_pr__cap_mim_m3_1 w=2.908 l=2.908 $ 18.7 fF, 8 unit(s)
 Xmsp13 kp13 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn10 n1 kn10 sky130_fd_pr__cap_mim_m3_1 w=0.942 l=0.942 $ 2.4 fF, 1 unit(s)
+Xcn10 n1 kn10 sky130_fd_pr__cap_mim_m3_1 w=0.931 l=0.931 $ 2.3 fF, 1 unit(s)
 Xmsn10 kn10 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn11 n1 kn11 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 4.8 fF, 2 unit(s)
+Xcn11 n1 kn11 sky130_fd_pr__cap_mim_m3_1 w=1.379 l=1.379 $ 4.7 fF, 2 unit(s)
 Xmsn11 kn11 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn12 n1 kn12 sky130_fd_pr__cap_mim_m3_1 w=2.035 l=2.035 $ 9.5 fF, 4 unit(s)
+Xcn12 n1 kn12 sky130_fd_pr__cap_mim_m3_1 w=2.012 l=2.012 $ 9.3 fF, 4 unit(s)
 Xmsn12 kn12 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn13 n1 kn13 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94 $ 19.1 fF, 8 unit(s)
+Xcn13 n1 kn13 sky130_fd_pr__cap_mim_m3_1 w=2.908 l=2.908 $ 18.7 fF, 8 unit(s)
 Xmsn13 kn13 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp20 p2 kp20 sky130_fd_pr__cap_mim_m3_1 w=0.942 l=0.942 $ 2.4 fF, 1 unit(s)
+Xcp20 p2 kp20 sky130_fd_pr__cap_mim_m3_1 w=0.931 l=0.931 $ 2.3 fF, 1 unit(s)
 Xmsp20 kp20 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp21 p2 kp21 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 4.8 fF, 2 unit(s)
+Xcp21 p2 kp21 sky130_fd_pr__cap_mim_m3_1 w=1.379 l=1.379 $ 4.7 fF, 2 unit(s)
 Xmsp21 kp21 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp22 p2 kp22 sky130_fd_pr__cap_mim_m3_1 w=2.035 l=2.035 $ 9.5 fF, 4 unit(s)
+Xcp22 p2 kp22 sky130_fd_pr__cap_mim_m3_1 w=2.012 l=2.012 $ 9.3 fF, 4 unit(s)
 Xmsp22 kp22 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp23 p2 kp23 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94 $ 19.1 fF, 8 unit(s)
+Xcp23 p2 kp23 sky130_fd_pr__cap_mim_m3_1 w=2.908 l=2.908 $ 18.7 fF, 8 unit(s)
 Xmsp23 kp23 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn20 n2 kn20 sky130_fd_pr__cap_mim_m3_1 w=0.942 l=0.942 $ 2.4 fF, 1 unit(s)
+Xcn20 n2 kn20 sky130_fd_pr__cap_mim_m3_1 w=0.931 l=0.931 $ 2.3 fF, 1 unit(s)
 Xmsn20 kn20 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn21 n2 kn21 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 4.8 fF, 2 unit(s)
+Xcn21 n2 kn21 sky130_fd_pr__cap_mim_m3_1 w=1.379 l=1.379 $ 4.7 fF, 2 unit(s)
 Xmsn21 kn21 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn22 n2 kn22 sky130_fd_pr__cap_mim_m3_1 w=2.035 l=2.035 $ 9.5 fF, 4 unit(s)
+Xcn22 n2 kn22 sky130_fd_pr__cap_mim_m3_1 w=2.012 l=2.012 $ 9.3 fF, 4 unit(s)
 Xmsn22 kn22 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn23 n2 kn23 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94 $ 19.1 fF, 8 unit(s)
+Xcn23 n2 kn23 sky130_fd_pr__cap_mim_m3_1 w=2.908 l=2.908 $ 18.7 fF, 8 unit(s)
 Xmsn23 kn23 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp30 p3 kp30 sky130_fd_pr__cap_mim_m3_1 w=0.942 l=0.942 $ 2.4 fF, 1 unit(s)
+Xcp30 p3 kp30 sky130_fd_pr__cap_mim_m3_1 w=0.931 l=0.931 $ 2.3 fF, 1 unit(s)
 Xmsp30 kp30 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp31 p3 kp31 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 4.8 fF, 2 unit(s)
+Xcp31 p3 kp31 sky130_fd_pr__cap_mim_m3_1 w=1.379 l=1.379 $ 4.7 fF, 2 unit(s)
 Xmsp31 kp31 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp32 p3 kp32 sky130_fd_pr__cap_mim_m3_1 w=2.035 l=2.035 $ 9.5 fF, 4 unit(s)
+Xcp32 p3 kp32 sky130_fd_pr__cap_mim_m3_1 w=2.012 l=2.012 $ 9.3 fF, 4 unit(s)
 Xmsp32 kp32 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcp33 p3 kp33 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94 $ 19.1 fF, 8 unit(s)
+Xcp33 p3 kp33 sky130_fd_pr__cap_mim_m3_1 w=2.908 l=2.908 $ 18.7 fF, 8 unit(s)
 Xmsp33 kp33 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn30 n3 kn30 sky130_fd_pr__cap_mim_m3_1 w=0.942 l=0.942 $ 2.4 fF, 1 unit(s)
+Xcn30 n3 kn30 sky130_fd_pr__cap_mim_m3_1 w=0.931 l=0.931 $ 2.3 fF, 1 unit(s)
 Xmsn30 kn30 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn31 n3 kn31 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 4.8 fF, 2 unit(s)
+Xcn31 n3 kn31 sky130_fd_pr__cap_mim_m3_1 w=1.379 l=1.379 $ 4.7 fF, 2 unit(s)
 Xmsn31 kn31 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn32 n3 kn32 sky130_fd_pr__cap_mim_m3_1 w=2.035 l=2.035 $ 9.5 fF, 4 unit(s)
+Xcn32 n3 kn32 sky130_fd_pr__cap_mim_m3_1 w=2.012 l=2.012 $ 9.3 fF, 4 unit(s)
 Xmsn32 kn32 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
-Xcn33 n3 kn33 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94 $ 19.1 fF, 8 unit(s)
+Xcn33 n3 kn33 sky130_fd_pr__cap_mim_m3_1 w=2.908 l=2.908 $ 18.7 fF, 8 unit(s)
 Xmsn33 kn33 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ lvt switch: Ron x C well under 1/(2 pi 1.4 GHz); kept narrow so its off junction, in series with the MIM, adds little to band 0
 * wire loads from the layout plan (design notes, "Ring layout plan")
 Cw_p1 p1 vss 9f $ wire

@@ -47,14 +47,14 @@ otherwise; block figures come from development decks run at the named corner (tt
   Not fixed: the loop's crossover falls by the same 22% (still inside the bandwidth row by the behavioural
   analysis at x0.61 gain).
 - **Tuning half-range 13.5%** per band in the osc bench at tt (vprop = vcm, so only gm_int moves I_ctl), below
-  the plan's 15% target (DR-11). Fix: gm_int spans about 80 µA with no offset (see "Bias and
-  transconductors"): the smallest half-range of any band is 27.0% at ss_hot, 27.7% at tt and 29.0% at ff_cold, and 22.4% at ss and -40 °C (osc bench, schematic).
+  the plan's 15% target (DR-11). Fix: gm_int spans about 94 µA with no offset (see "Bias and
+  transconductors"): the smallest half-range of any band is 27.1% at ss_hot, 27.7% at tt and 29.0% at ff_cold, and 22.3% at ss and -40 °C (osc bench, schematic).
 - **Frequency drift +19% from -40 to 125 °C** at a fixed band (tt band 2, vint = vprop = vcm). Cause: at a
   constant 133 µA the ring alone runs 11.4% faster at 125 °C than at -40 °C, and ictl itself rose 8.7%: the
   offsets in gm_prop (25 µA) and gm_int (8 µA) and part of imin were PTAT copies of the beta multiplier
   (development deck, tt). Fix: no PTAT current in ictl. imin is threshold-referenced (Vgs/R) and the offsets
-  are gone, so ictl falls about 12% from -40 to 125 °C and the ring holds its frequency: within -3.3..+0.3% of the same point at 27 °C at every corner and both
-  temperature ends, and -2.9..+1.9% from -40 to 125 °C (osc bench, figures below).
+  are gone, so ictl falls about 12% from -40 to 125 °C and the ring holds its frequency: within -3.2..+0.3% of the same point at 27 °C at every corner and both
+  temperature ends, and -2.9..+1.8% from -40 to 125 °C (osc bench, "Oscillator figures").
 - **Low-threshold headers drift more.** To lift ictl we tried pfet_01v8_lvt headers (L 0.35 µm) and shorter
   pfet_01v8 headers (L 0.2 and 0.15 µm). At a constant 133 µA the ring then ran 23%, 25% and 80% faster at
   125 °C than at -40 °C, against 11.4% with L 0.3 µm (development deck, tt). The headers stay at L 0.3 µm, and
@@ -62,18 +62,19 @@ otherwise; block figures come from development decks run at the named corner (tt
 - **Band step 13.9% at ss_hot** once gm_int spanned more (osc bench, schematic, 4..6 fF of wiring). Cause: at
   the high capacitance corner the MIM unit is about 30% larger (11.5% on the area term, 17% from the edge term
   of a 1 µm square), while the device load of the node is not. Fix: the wiring of the layout plan (9..11 fF)
-  and a 0.94 µm unit: 10.4% at ss_hot, 10.6% at ss and -40 °C, 8.1% at tt, 7.3% at ff_cold.
-  A 0.96 µm unit gave 11.01% at ss and -40 °C.
+  and a 0.93 µm unit: 10.3% at ss_hot, 10.4% at ss and -40 °C, 8.0% at tt, 7.2% at ff_cold.
+  A 0.96 µm unit gave 11.01% at ss and -40 °C, and a 0.94 µm unit 11.03% with ff devices against high
+  resistance and capacitance (crossing run below).
 - **Band ends short of the plan's room.** Band 0 tops out at 885 MHz at ss_hot (plan 1.0 GHz with the
-  layout plan's wiring) and the lowest band bottoms out at 382 MHz at ff_cold (plan 360 MHz, specification
+  layout plan's wiring) and the lowest band bottoms out at 387 MHz at ff_cold (plan 360 MHz, specification
   400 MHz). Cause: the same band and control run 1.6 times (band 0) to 2.0 times (band 15) faster at ff_cold
   than at ss_hot. res_high_po moves ±14% and the MIM units -25..+31%, on top of the devices, and the control
   current now falls with temperature as the drift fix needs. A binary bank spans about 1 + 15 times its
   largest step, and the step limit at ss_hot caps it. Attempts (band 0 top at ss_hot, lowest band bottom at
   ff_cold): layout-plan wiring with imin 4 Vgs/R and gm_int at 3 µm / 5.9 kΩ, 894 / 419 MHz (development deck of
   six band points); imin 15% lower and gm_int at 4 µm / 4.8 kΩ, 910 / 368 MHz, but an 11.6% step at ss_hot (same
-  deck); 0.96 µm unit and L 2 µm mirrors, 891 / 374 MHz (osc bench); as built (0.94 µm unit), 885 / 382 MHz
-  (osc bench). Not met: both rows stand in the pending list.
+  deck); 0.96 µm unit and L 2 µm mirrors, 891 / 374 MHz (osc bench); 0.94 µm unit, 885 / 382 MHz (osc bench);
+  as built (0.93 µm unit), 885 / 387 MHz (osc bench). Not met: both rows stand in the pending list.
 - **Start-up from the symmetric operating point depends on numerical noise.** Fix: benches hold
   `v(p1) = 0, v(n1) = vdd` for the operating point only.
 
@@ -122,21 +123,33 @@ gains are taken at 800 MHz in the band whose centre is nearest 800 MHz.
 
 | run | fmin (MHz) | fmax (MHz) | overlap (%) | half-range (%) | step (%) | drift T (%) | drift V (%) | band, vint (V) | K_vI, K_vP (MHz/V) |
 |---|---:|---:|---:|---:|---:|---:|---:|---|---|
-| tt | 271 | 1125 | 64.0 | 27.7 | 8.1 | 0 | 0 | 1, 0.92 | 598, 776 |
-| tt, -40 °C | 277 | 1128 | 59.7 | 26.2 | 8.2 | -1.45 | | 1, 0.92 | 605, 750 |
-| tt, 125 °C | 256 | 1097 | 69.7 | 29.3 | 8.3 | -2.04 | | 0, 0.85 | 617, 861 |
-| tt, 1.71 V | 266 | 1043 | 54.3 | 24.9 | 8.1 | | -2.53 | 0, 0.84 | 612, 834 |
-| tt, 1.89 V | 276 | 1202 | 72.5 | 30.1 | 8.2 | | +2.11 | 1, 0.90 | 604, 791 |
-| ss_hot (125 °C, 1.71 V) | 193 | 885 | 57.9 | 27.0 | 10.4 | -1.42 | -1.68 | 0, 1.08 | 501, 643 |
-| ss_hot, -40 °C | 203 | 880 | 43.0 | 22.4 | 10.6 | -3.29 | -3.72 | 0, 1.09 | 487, 571 |
-| ss_hot, 1.89 V | 198 | 1008 | 74.3 | 31.5 | 10.6 | -2.30 | +1.40 | 0, 1.04 | 553, 708 |
-| ff_cold (-40 °C, 1.89 V) | 382 | 1450 | 69.7 | 29.0 | 7.3 | +0.29 | +2.43 | 5, 0.93 | 590, 736 |
-| ff_cold, 125 °C | 354 | 1372 | 73.8 | 29.8 | 7.3 | -2.62 | +1.55 | 4, 0.90 | 555, 752 |
-| ff_cold, 1.71 V | 365 | 1248 | 51.4 | 23.7 | 7.4 | -1.72 | -3.05 | 3, 0.83 | 603, 796 |
+| tt | 275 | 1125 | 64.3 | 27.7 | 8.0 | 0 | 0 | 1, 0.92 | 597, 778 |
+| tt, -40 °C | 281 | 1128 | 60.0 | 26.3 | 8.1 | -1.48 | | 1, 0.92 | 607, 750 |
+| tt, 125 °C | 260 | 1098 | 70.1 | 29.3 | 8.0 | -2.07 | | 0, 0.85 | 616, 861 |
+| tt, 1.71 V | 269 | 1043 | 54.5 | 24.8 | 8.0 | | -2.38 | 0, 0.84 | 613, 838 |
+| tt, 1.89 V | 280 | 1203 | 72.7 | 30.0 | 8.0 | | +2.14 | 1, 0.90 | 606, 795 |
+| ss_hot (125 °C, 1.71 V) | 195 | 885 | 58.2 | 27.1 | 10.3 | -1.41 | -1.67 | 0, 1.08 | 500, 643 |
+| ss_hot, -40 °C | 206 | 880 | 43.2 | 22.3 | 10.4 | -3.16 | -3.84 | 0, 1.09 | 492, 571 |
+| ss_hot, 1.89 V | 201 | 1008 | 74.6 | 31.5 | 10.4 | -2.27 | +1.58 | 0, 1.04 | 553, 709 |
+| ff_cold (-40 °C, 1.89 V) | 387 | 1450 | 69.9 | 29.0 | 7.2 | +0.27 | +2.51 | 5, 0.92 | 595, 735 |
+| ff_cold, 125 °C | 358 | 1372 | 74.0 | 29.8 | 7.3 | -2.62 | +1.55 | 4, 0.90 | 557, 756 |
+| ff_cold, 1.71 V | 369 | 1248 | 51.4 | 23.7 | 7.3 | -1.53 | -3.07 | 3, 0.83 | 605, 802 |
 
 The ss_hot run at 125 °C and at 1.71 V, and the ff_cold run at -40 °C and at 1.89 V, repeat the corner's
 own point and give the same figures. The ss_hot run at -40 °C is also the slow and cold crossing; its supply
-drift (-3.7%) is not held by a row, because the supply row runs at each corner's own temperature.
+drift (-3.8%) is not held by a row, because the supply row runs at each corner's own temperature.
+
+Crossings, run once outside CI with the same deck: ff devices at 125 °C and 1.71 V (`signoff sim
+signoff/mallard.toml osc --corner ff_cold --at temp=125 --at vdd=1.71`) gave fmin 345 MHz, fmax 1221 MHz,
+half-range 26.3%, step 7.1%, drift -2.08% (temperature) and -1.50% (supply), every row met. The corners
+of signoff cannot pair passives against the devices, so those two runs used the same deck with a
+hand-written model header. ff devices with high resistance and capacitance at -40 °C and 1.89 V gave fmin
+231 MHz, fmax 1197 MHz, half-range 31.5%, step 10.8%, drift -1.30% and +2.72% (with a 0.94 µm unit the step
+was 11.03%, so the unit went to 0.93 µm). ss devices with low resistance and capacitance at 125 °C and
+1.71 V gave fmin 324 MHz, fmax 1033 MHz, half-range 22.3%, step 7.1%, drift -1.50% and -2.20%.
+
+The buffer bench at tt with the new ring (band 1, vint 0.89 V, 10 mismatch samples) gave a duty cycle of
+48.7..51.0% at 749..818 MHz (`signoff sim signoff/mallard.toml buffer --corner tt`).
 
 ## Bias and transconductors
 
@@ -144,7 +157,8 @@ drift (-3.7%) is not held by a row, because the supply row runs at each corner's
   start-up injector stayed on. Fix: no static pull-down; the sense node is reset while en = 0 and held by a
   MIM capacitor; the start-up branch draws nothing once running.
 - **Tuning half-range 12.1% at ss** with imin copied from the beta multiplier (PTAT, +25% at 125 °C). Fix:
-  imin is 20% PTAT + 80% Vgs/R (68.6 / 70.6 / 71.1 µA at ss / tt / ff), gm_int 44 µA/V.
+  imin is 20% PTAT + 80% Vgs/R (68.6 / 70.6 / 71.1 µA at ss / tt / ff), gm_int 44 µA/V. Since replaced by
+  an all Vgs/R imin and a wider gm_int (below).
 - **vcm Thevenin 5.05 kΩ at ss** (res_high_po temperature coefficient). Fix: 9.0 kΩ legs: 4.45..4.78 kΩ.
 - **gm_prop 124 µA/V** instead of 150: the pair's 2/gm was comparable to the degeneration. Fix: wider pair,
   7.8 kΩ: 149..152 µA/V.
@@ -152,7 +166,9 @@ drift (-3.7%) is not held by a row, because the supply row runs at each corner's
 - **gm_prop lost 3° at the crossover** (a mirror pole near 7 MHz). Fix: a smaller mirror: -0.9° at 1.15 MHz.
 - **PTAT offsets in ictl** made the ring drift with temperature (see "Ring and output buffer"). Fix: gm_prop
   and gm_int have no offset sink any more, and imin is Vgs(MQ1)/RQ alone (no beta-multiplier part). MQ1 runs
-  in deep weak inversion (four fingers at 5 µA), which gives imin about -20% from -40 to 125 °C.
+  in deep weak inversion (six fingers of 20/1 µm at 5 µA), so imin falls with temperature faster than a
+  Vgs in moderate inversion would. With two fingers the ring still ran 2 to 3% slower at -40 °C than at
+  27 °C (development decks).
 - **imin starved at ss and -40 °C.** With the follower's drain on ictl, ictl sat at 0.60 V and the follower's
   source at 0.59 V, so imin came out 89 µA instead of about 100 µA and the ring ran 4.7% slow cold (development
   deck). Fix: the Vgs/R loop runs in its own branch into an lvt PMOS diode near 1 V and reaches ictl through a
@@ -160,16 +176,16 @@ drift (-3.7%) is not held by a row, because the supply row runs at each corner's
 - **gm_int in triode at the top of its range.** Its drain was on ictl (0.81 V at tt) and its source reached
   0.69 V at vint = 1.35 V, which is worse at ss and -40 °C. Fix: the drain goes into an lvt PMOS diode and
   the current reaches ictl through a PMOS and an NMOS mirror. Degeneration 4.8 kΩ on a 4/0.5 µm lvt device:
-  about 0, 33 and 80 µA at vint = 0.4, 0.9 and 1.35 V (tt).
+  about 0, 38 and 94 µA at vint = 0.4, 0.9 and 1.35 V (tt), with imin at 86 µA.
 - **Supply drift +3.0% at ff_cold** (1.89 against 1.8 V, vint held at 0.9 V). Cause: ictl follows vdd, and the
-  mirrors into it (L 1 µm) passed 1.9% more current for 90 mV. Fix: L 2 µm mirrors, 1.3% for 90 mV: +2.4% at ff_cold. Still
-  -3.05% at ff and -40 °C from 1.8 to 1.71 V (osc bench, ff_cold at vdd = 1.71), against ±3%. Cause: the
+  mirrors into it (L 1 µm) passed 1.9% more current for 90 mV. Fix: L 2 µm mirrors, 1.3% for 90 mV: +2.5%
+  at ff_cold. Still -3.07% at ff and -40 °C from 1.8 to 1.71 V (osc bench, ff_cold at vdd = 1.71), against ±3%. Cause: the
   lvt PMOS mirrors in bias and gm_int copy 1.4% more for 90 mV because their output Vsd follows vdd
   while the diode's does not, and the ring itself runs about 2% faster for 90 mV when cold. A longer
   gm_int input device (8/1 µm) did not move it (operating point, ff, -40 °C). Open: a cascode on those
   mirrors needs headroom that ictl does not have at ss and -40 °C.
-- **The integral gain grew 2.7 times.** K_vI at 800 MHz is 598 (tt), 501 (ss_hot) and 590 (ff_cold) MHz/V (osc bench) against the 0.22 GHz/V the
-  loop was first designed on, because gm_int now spans about twice the current and the ring tunes harder at
+- **The integral gain grew 2.7 times.** K_vI at 800 MHz is 597 (tt), 500 (ss_hot) and 595 (ff_cold) MHz/V
+  (osc bench) against the 0.22 GHz/V the loop was first designed on, because gm_int now spans about twice the current and the ring tunes harder at
   the top. The default integral pump code must be chosen on this figure.
 
 ## Detector, pumps, filter
