@@ -16,7 +16,7 @@ vb3 b3 0 {bv3}
 vb2 b2 0 {bv2}
 vb1 b1 0 {bv1}
 vb0 b0 0 {bv0}
-xcore refin clkout divclk late vdd 0 vdd 0 0 b3 b2 b1 b0 0 vdd 0 0 vdd 0 vdd en_pump 0 vdd 0 pll_core
+xcore refin clkout divclk divtap late vlo vhi vdd 0 vdd 0 0 b3 b2 b1 b0 0 vdd 0 0 vdd 0 vdd en_pump 0 vdd 0 pll_core
 
 * Reference: 40 MHz, 0.2 ns edges, through 200 Ohm.
 vref refsrc 0 pulse(0 {vdd} {tref0} 0.2n 0.2n 12.3n 25n)
@@ -29,8 +29,11 @@ radc adcin sd 50
 xsw sd clkout cs 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=49.16 ps=55.305
 csamp cs 0 1p
 cwire clkout 0 50f
-* The divided clock goes to the logic: a kit buffer's input as its load.
+* The logic's inputs: a kit buffer's input as the load of each.
 xlogicld divclk 0 0 vdd vdd ldout sky130_fd_sc_hd__buf_2
+xtapld divtap 0 0 vdd vdd tapout sky130_fd_sc_hd__buf_2
+xlold vlo 0 0 vdd vdd loout sky130_fd_sc_hd__buf_2
+xhild vhi 0 0 vdd vdd hiout sky130_fd_sc_hd__buf_2
 
 .ic v(xcore.vint)={vint0}
 * a kick so that the ring leaves its symmetric operating point at once (held for the operating point only)
