@@ -1,5 +1,6 @@
 # mallard-clock build.
 #   make          build every C++ program (bench drivers, measurements, table generator, tests)
+#                 and the divider bench's Icarus image
 #   make test     unit tests of the measurements
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
@@ -9,10 +10,11 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN      := build/bin
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas
+PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/divmeas $(BIN)/test_divcount
+COSIM    := build/divider_cosim.vvp
 
 .PHONY: all test check lock tables clean
-all: $(PROGRAMS)
+all: $(PROGRAMS) $(COSIM)
 
 $(BIN):
 	mkdir -p $@
@@ -26,14 +28,28 @@ $(BIN)/pllmeas: tools/pllmeas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 $(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(BIN)/meas.o
 
+$(BIN)/divcount.o: tools/divcount.cpp tools/divcount.hpp tools/meas.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+$(BIN)/divmeas: tools/divmeas.cpp $(BIN)/divcount.o $(BIN)/meas.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(BIN)/divcount.o $(BIN)/meas.o
+
+$(BIN)/test_divcount: tests/test_divcount.cpp $(BIN)/divcount.o $(BIN)/meas.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/divcount.o $(BIN)/meas.o
+
+# The divider bench's logic for d_cosim: the hand-off from rtl/ under the bench's request wrapper.
+$(COSIM): bench/divider_cosim.sv $(wildcard rtl/*.sv) | $(BIN)
+	iverilog -g2012 -s divider_cosim -o $@ bench/divider_cosim.sv $(wildcard rtl/*.sv)
+
 $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
 $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
-test: $(BIN)/test_meas
+test: $(BIN)/test_meas $(BIN)/test_divcount
 	$(BIN)/test_meas
+	$(BIN)/test_divcount
 
 # Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test
