@@ -1,9 +1,7 @@
 * divider: mallard-clock programmable divider, N = 10..20 (composition only)
-* Four Vaucher 2/3 cells: each fo clocks the next cell and each modout is the modin of the cell before.
-* Cell 3 is the last cell while rst4 = 1 (ext), cell 4 is held in reset then and takes e4 as its modin
-* when the chain is long. There is no reset input: the count is exact from the second divided period.
-* r4..r0 must move only right after a rising divclk edge. divtap is cell 3's output (about fvco/8).
 .subckt divider clk r4 r3 r2 r1 r0 divclk divtap vdd vss
+* Cell 3 is the last cell while rst4 = 1 (ext). There is no reset input: the count is exact from the
+* second divided period. r4..r0 must move only right after a rising divclk edge.
 Xcell1 clk mo2 p0 mo1 fo1 vdd vss div23_tspc
 Xcell2 fo1 mo3 vss p1 vss mo2 fo2 vdd vss div23
 Xcell3 fo2 mo4 rst4 p2 vss mo3 fo3 vdd vss div23

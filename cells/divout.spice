@@ -1,18 +1,16 @@
 * divout: ratio register and divclk of the mallard-clock divider
-* divclk = !mo3. It rises at end of count (E) and falls when cell 3's window opens (S), so the high
-* phase is N - L3 input cycles (36% at N = 11 up to 80%) and no VCO-rate retiming is needed.
-* N = 8 + 4p2 + 2p1 + p0 with three cells (10..15), 16 + 8p3 + 4p2 + 2p1 + p0 with four (16..20).
-* p0, p1 and e4 load at E, p2 and p3 at S, because cells 3 and 4 sample their swallow bits just before E.
-* rst4 = !e4 holds cell 4 in reset while the chain is short and is released by the E edge that loads e4.
-* Every register node is a clocked-CMOS latch with a weak keeper, so no bit floats beside the VCO-rate
-* nodes while its latch is closed.
 .subckt divout clk r4 r3 r2 r1 r0 mo3 mo4 fo3 p0 p1 p2 p3 e4 rst4 divclk divtap vdd vss
 
-* divclk driver: pfd divin buffer, logic buffer, ten register clock gates and wire
+* divclk = !mo3: it rises at end of count (E) and falls when cell 3's modulus window opens (S), so
+* no VCO-rate retiming is needed (11 of 15 and 12 of 16 input cycles high, divider bench at tt).
+* Load: pfd divin buffer, logic buffer, ten register clock gates and wire
 XMPId1 divclk mo3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMNId1 divclk mo3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* p0, p1, e4: master open while divclk = 0, slave open while divclk = 1 (load at E)
+* Ratio register. N = 8 + 4p2 + 2p1 + p0 with three cells, 16 + 8p3 + 4p2 + 2p1 + p0 with four.
+* Each node is a clocked-CMOS latch with a weak keeper, so no bit floats beside the VCO-rate wiring
+* while its latch is closed.
+* p0, p1, e4 load at E: master open while divclk = 0, slave open while divclk = 1
 XMPR0ma R0m_p r0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min, 2-stack
 XMPR0mb rm0 divclk R0m_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNR0mb rm0 mo3 R0m_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,7 +62,8 @@ XMNR4sk e4_k e4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMPR4sf e4 e4_k vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNR4sf e4 e4_k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* p2, p3: master open while divclk = 1, slave open while divclk = 0 (load at S)
+* p2, p3 load at S, because cells 3 and 4 sample their swallow bits just before E:
+* master open while divclk = 1, slave open while divclk = 0
 XMPR2ma R2m_p r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR2mb rm2 mo3 R2m_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNR2mb rm2 divclk R2m_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,7 +104,7 @@ XMNIt1 fo3_b fo3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMPIt2 divtap fo3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x: logic buffer and wire
 XMNIt2 divtap fo3_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* cell 4 reset
+* rst4 holds cell 4 in reset while the chain is short; the E edge that loads e4 releases it
 XMPIe4 rst4 e4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNIe4 rst4 e4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

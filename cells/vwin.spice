@@ -1,14 +1,13 @@
-* vwin: vint window detector against the charge pump's compliance edges
-* vlo = 1 while vint is below 0.27 VDD, vhi = 1 while it is above 0.715 VDD (0.49 V and VDD - 0.51 V
-* at 1.8 V). Both comparators are two-stage and slow (about 1 uA a stage). With en = 0 the
-* references and every tail are cut, so the cell draws only leakage, and vlo = vhi = 0.
+* vwin: vint window detector for the logic's loss of lock
 .subckt vwin vint en vlo vhi vdd vss
 
-* enable
+* en = 0 cuts the references and every tail (leakage only) and forces vlo = vhi = 0
 XMPIen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNIen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reference divider: three res_high_po of one width, ratios set by length (0.27 and 0.715 of VDD)
+* References: vlo is asserted below 0.27 VDD and vhi above 0.715 VDD (0.49 V and VDD - 0.51 V at
+* 1.8 V), inside the pump's compliance of 0.4 V to VDD - 0.45 V. Three res_high_po of one width,
+* ratios set by length.
 XMPSd dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, about 1 kOhm against 470 kOhm
 XRdt dtop refhi vss sky130_fd_pr__res_high_po w=0.35 l=142.5 $ about 0.94 kOhm/um at w = 0.35 um, as in the bias cell
 XRdm refhi reflo vss sky130_fd_pr__res_high_po w=0.35 l=222.5
