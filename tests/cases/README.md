@@ -17,3 +17,6 @@ All are hand-written for the measurement tests; none comes from a simulation.
 
 The phase, frequency, power and spur tests write their longer waveforms at run time into a temporary
 directory (`test_meas.XXXXXX` under `$TMPDIR` or /tmp), with the same layout, and remove it afterwards.
+
+tests/test_divcount.cpp builds its clock edges in memory and writes its divider waveforms (input clock,
+divclk, gate, supply) at run time into `test_divcount.XXXXXX` in the same way; it keeps no file here.
