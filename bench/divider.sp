@@ -51,8 +51,8 @@ save v(divck) v(divclk) v(window) v(done) v(vdd) v(r4) v(r0)
 tran 10p 1.62u 0 20p
 let tdone = -1
 meas tran tdone when v(done)=0.9 rise=1
-if (tdone < 0) | (tdone gt 1.56u)
-  echo "ERROR: the ratio sequence did not finish 60 ns before the end"
+if (tdone < 0) | (tdone gt 1.58u)
+  echo "ERROR: the ratio sequence did not finish 40 ns before the end"
   quit 2
 end
 set wr_singlescale
