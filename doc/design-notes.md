@@ -142,12 +142,15 @@ buffer, divtap another, and the ratio bits come through kit buffers from the log
 running in Icarus through d_cosim. A small wrapper (`bench/divider_cosim.sv`) on a 40 MHz reference asks
 for 15, then 16 and 15 four times each. tools/divmeas counts input edges in each divided period from the
 first whole count at 15. At tt the runs at each ratio were 8, 11, 8 and 10 periods at 16 and 10, 7 and
-9 at 15, so the switches fall after both odd and even runs, where a free-running cell 4 would sit at
-either of its phases.
+9 at 15 (8, 10, 9, 10 and 10, 7, 10 at ss_hot and ff_cold), so the switches fall after both odd and even
+runs, where a free-running cell 4 would sit at either of its phases. A run takes 17 to 24 minutes on
+this machine while other benches run beside it.
 
 | run (divider bench, schematic) | bad_periods | min_pulse_pct | periods (15 / 16) | switches |
 |---|---|---|---|---|
 | tt | 0 | 73.54 | 37 / 37 | 8 |
+| ss_hot | 0 | 73.63 | 37 / 37 | 8 |
+| ff_cold | 0 | 73.48 | 37 / 37 | 8 |
 
 ## Window detector
 
