@@ -151,6 +151,11 @@ this machine while other benches run beside it.
 | tt | 0 | 73.54 | 37 / 37 | 8 |
 | ss_hot | 0 | 73.63 | 37 / 37 | 8 |
 | ff_cold | 0 | 73.48 | 37 / 37 | 8 |
+| ss, 1.71 V, -40 C (ss_hot at temp = -40) | 0 | 73.49 | 37 / 37 | 8 |
+| ff, 1.71 V, 125 C (ff_cold at temp = 125, vdd = 1.71) | 0 | 73.65 | 38 / 36 | 8 |
+
+The two crossings were run once, outside CI, and nothing needed mending. Passives at the opposite
+extreme to the devices was not run for the divider, which has no resistor and only wire capacitors.
 
 ## Window detector
 
