@@ -9,7 +9,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN      := build/bin
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas
+PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/modelbench $(BIN)/test_model
 
 .PHONY: all test check lock tables clean
 all: $(PROGRAMS)
@@ -32,8 +32,43 @@ $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
-test: $(BIN)/test_meas
+test: $(BIN)/test_meas $(BIN)/test_model
 	$(BIN)/test_meas
+	$(BIN)/test_model
+
+# Loop model: the pure parts (filter, ring, loop figures, fits) build without the logic; the model
+# bench links the logic, built from rtl/ by Verilator into build/model/logic.
+MODEL_DIR  := build/model
+LOGIC_DIR  := $(MODEL_DIR)/logic
+VERILATOR  ?= verilator
+VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+RTL        := $(wildcard rtl/*.sv)
+MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o
+MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp
+
+$(MODEL_DIR):
+	mkdir -p $@
+
+$(MODEL_DIR)/%.o: model/%.cpp $(MODEL_HDRS) | $(MODEL_DIR)
+	$(CXX) $(CXXFLAGS) -Imodel -c -o $@ $<
+
+$(LOGIC_DIR)/Vmallard_logic__ALL.a: $(RTL) | $(MODEL_DIR)
+	@test -f rtl/mallard_logic.sv || { echo "model: rtl/mallard_logic.sv is missing" >&2; exit 1; }
+	rm -rf $(LOGIC_DIR)
+	$(VERILATOR) --cc --build -j 1 --top-module mallard_logic -Mdir $(LOGIC_DIR) \
+	  -CFLAGS "-std=c++17 -O2" $(RTL) > $(MODEL_DIR)/verilator.log 2>&1 || \
+	  { cat $(MODEL_DIR)/verilator.log >&2; exit 1; }
+
+$(MODEL_DIR)/model_logic.o: model/model_logic.cpp $(MODEL_HDRS) $(LOGIC_DIR)/Vmallard_logic__ALL.a
+	$(CXX) $(CXXFLAGS) -Imodel -I$(LOGIC_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd -c -o $@ $<
+
+MODEL_LOGIC := $(MODEL_DIR)/model_logic.o $(LOGIC_DIR)/Vmallard_logic__ALL.a $(LOGIC_DIR)/libverilated.a
+
+$(BIN)/modelbench: $(MODEL_DIR)/modelbench.o $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
+
+$(BIN)/test_model: tests/model/test_model.cpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_CORE) -pthread
 
 # Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test

@@ -151,7 +151,6 @@ public:
     FilterState filter() const;
     double fvco() const;                   // Hz
     const LogicOutputs& outputs() const;
-    int state() const;                     // STATE register as the logic holds it (read without bus)
     bool late() const;
     const std::vector<PhaseRecord>& phase_log() const;
     const std::vector<RatioChange>& ratio_log() const;
@@ -166,8 +165,9 @@ private:
     std::unique_ptr<Impl> impl_;
 };
 
-// Seeded step run for the loop bench: logic bypassed (pumps on, band and codes fixed), the loop starts
-// from a transistor state and the reference steps at the first reference edge after `settle`.
+// Seeded step run for the loop bench, logic bypassed (bias up, pumps on, band, ratio and codes fixed).
+// The seed is the transistor state at one reference edge t0 (phase_err is the error there); the model
+// starts at t0 from that state and the reference is stepped from the next edge on.
 struct StepSeed {
     double vint = 0, vprop = 0, vcm = 0;   // V
     int band = 0, n = 20, code_int = 3, code_prop = 3;
@@ -176,7 +176,7 @@ struct StepSeed {
 };
 enum class StepKind { Phase, Frequency };
 // Phase: reference 0.5 ns later (amount in s). Frequency: reference period / (1 + amount).
-// Returns t(div) - t(ref) at each of the next `edges` reference edges after the step.
+// Returns t(div) - t(ref) at each of the next `edges` reference edges (t0 + T, t0 + 2T, ...).
 std::vector<double> step_response(const Params& p, const StepSeed& seed, StepKind kind, double amount,
                                   int edges = 40);
 

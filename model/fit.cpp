@@ -1,0 +1,613 @@
+// Block fits at one corner: ring, pumps, detector, divider, bias and filter decks.
+#include "fit.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <mutex>
+#include <regex>
+#include <sstream>
+#include <thread>
+
+namespace mallard {
+
+namespace {
+
+const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
+const double kSeg = 8e-9;        // ring fit: one vint / vprop step
+const double kSegFirst = 4e-9;   // extra time for the ring's start
+const double kSettle = 3e-9;     // left out at the start of each step
+const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
+const int kRingPoints = 5;       // vint points over the pump's compliance
+
+std::string slurp(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw FitError("cannot read " + path);
+    std::stringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
+
+void write_file(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    if (!out) throw FitError("cannot write " + path);
+    out << text;
+}
+
+std::string fmt(const char* f, double a) {
+    char buf[64];
+    std::snprintf(buf, sizeof buf, f, a);
+    return buf;
+}
+
+double meas_level(const std::vector<double>& t, const std::vector<double>& v, double x) {
+    auto it = std::lower_bound(t.begin(), t.end(), x);
+    if (it == t.begin() || it == t.end()) throw FitError("a sample time outside the record");
+    std::size_t k = std::size_t(it - t.begin());
+    return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1]);
+}
+
+std::map<std::string, double> figures(const std::string& out) {
+    std::map<std::string, double> f;
+    std::regex re(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$)");
+    std::istringstream in(out);
+    std::string line;
+    std::smatch m;
+    while (std::getline(in, line))
+        if (std::regex_match(line, m, re)) f[m[1]] = std::stod(m[2]);
+    return f;
+}
+
+double need(const std::map<std::string, double>& f, const std::string& key, const std::string& deck) {
+    auto it = f.find(key);
+    if (it == f.end() || !std::isfinite(it->second)) throw FitError(deck + " printed no " + key);
+    return it->second;
+}
+
+std::string head(const FitSetup& s, const std::string& title) {
+    return "* " + title + " (written by the model's fits)\n" + slurp(s.header) + "\n" + slurp(s.netlist) + "\n";
+}
+
+// bench/osc_core.sp with its vint and band sources replaced; fails if one is missing.
+std::string osc_core(const FitSetup& s, const std::string& vint_source) {
+    std::istringstream in(slurp(s.root + "/bench/osc_core.sp"));
+    std::string line, out;
+    int found = 0;
+    while (std::getline(in, line)) {
+        if (line.rfind("vvint ", 0) == 0) {
+            out += vint_source + "\n";
+            ++found;
+            continue;
+        }
+        for (const char* b : kBandSources)
+            if (line.rfind(std::string(b) + " ", 0) == 0) ++found;
+        out += line + "\n";
+    }
+    if (found != 5) throw FitError("bench/osc_core.sp: vvint or a band source vb3..vb0 is missing");
+    return out;
+}
+
+// ---- ring ----
+
+struct RingStep {
+    double vint, vdiff;
+};
+
+std::vector<RingStep> ring_steps(double vtop) {
+    std::vector<RingStep> steps;
+    for (int k = 0; k < kRingPoints; ++k) {
+        double v = 0.4 + k * (vtop - 0.4) / (kRingPoints - 1);
+        steps.push_back({v, 0});
+        if (k % 2 == 0) steps.push_back({v, kVdiff});
+    }
+    return steps;
+}
+
+double step_start(std::size_t k) { return k == 0 ? 0 : kSegFirst + k * kSeg; }
+double step_end(std::size_t k) { return kSegFirst + (k + 1) * kSeg; }
+
+std::string pwl(const std::vector<RingStep>& steps, bool vint) {
+    std::string s = "pwl(0 " + fmt("%.5f", vint ? steps[0].vint : steps[0].vdiff);
+    for (std::size_t k = 1; k < steps.size(); ++k) {
+        double a = vint ? steps[k - 1].vint : steps[k - 1].vdiff;
+        double b = vint ? steps[k].vint : steps[k].vdiff;
+        double t = step_start(k);
+        s += " " + fmt("%.4g", t) + " " + fmt("%.5f", a) + " " + fmt("%.4g", t + 0.1e-9) + " " + fmt("%.5f", b);
+    }
+    return s + ")";
+}
+
+std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingStep>& steps) {
+    std::string d = head(s, "ring frequency against vint and vprop - vcm, every band");
+    d += osc_core(s, "vvint vint 0 " + pwl(steps, true));
+    d += "vvd vprop vcm " + pwl(steps, false) + "\n";
+    d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
+    for (int b = b0; b <= b1; ++b) {
+        for (int k = 0; k < 4; ++k)
+            d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
+        d += "tran 20p " + fmt("%.4g", step_end(steps.size() - 1)) + " 0 20p\n";
+        d += "wrdata ring_band" + std::to_string(b) + ".txt v(clkout)\ndestroy all\n";
+    }
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- pumps, vcm ----
+
+std::string bias_loads() {
+    // the bias's other outputs loaded as in the loop: transconductors into a held ictl, vcm into gm_prop
+    return "xbias en ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias\n"
+           "vict ictl 0 {vdd - 0.8}\n"
+           "vgi vgi 0 0.9\n"
+           "xgmi vgi ictl ib_gmi vdd 0 gm_int\n"
+           "xgmp vcm vcm ictl ib_gmp vdd 0 gm_prop\n"
+           "iinj 0 vcm dc 0\n";
+}
+
+std::string pump_deck(const FitSetup& s) {
+    std::string d = head(s, "pump currents per code against output voltage");
+    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads();
+    d += "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n";
+    d += "vc2 c2 0 0\nvc1 c1 0 0\nvc0 c0 0 0\n";
+    d += "xcpi up upb dn dnb outi ib_cpi c2 c1 c0 vdd 0 chargepump\n";
+    d += "xcpp up upb dn dnb outp ib_cpp c2 c1 c0 vdd 0 chargepump\n";
+    d += "voi outi 0 0.9\nvop outp 0 0.9\n";
+    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e9\n";
+    d += ".control\nset wr_singlescale\nset wr_vecnames\n";
+    d += "op\nlet vcm0 = v(vcm)\necho vcm_v = $&vcm0\n";
+    d += "alter iinj dc = 1u\nop\nlet vcm1 = v(vcm)\necho vcm_inj_v = $&vcm1\nalter iinj dc = 0\n";
+    for (int dir = 0; dir < 2; ++dir) {
+        const std::string hi = fmt("%g", s.vdd);
+        d += dir == 0 ? "alter vup dc = " + hi + "\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = " + hi + "\n"
+                      : "alter vup dc = 0\nalter vupb dc = " + hi + "\nalter vdn dc = " + hi + "\nalter vdnb dc = 0\n";
+        for (int code = 0; code < kCodes; ++code) {
+            d += "alter vc2 dc = " + fmt("%g", (code >> 2 & 1) * s.vdd) + "\n";
+            d += "alter vc1 dc = " + fmt("%g", (code >> 1 & 1) * s.vdd) + "\n";
+            d += "alter vc0 dc = " + fmt("%g", (code & 1) * s.vdd) + "\n";
+            std::string tag = std::string(dir == 0 ? "up" : "dn") + std::to_string(code);
+            d += "dc voi 0.2 " + fmt("%.3f", s.vdd - 0.2) + " 0.05\n";
+            d += "wrdata pump_int_" + tag + ".txt i(voi)\ndestroy all\n";
+            d += "dc vop 0.2 " + fmt("%.3f", s.vdd - 0.2) + " 0.05\n";
+            d += "wrdata pump_prop_" + tag + ".txt i(vop)\ndestroy all\n";
+        }
+    }
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- detector: reset width, late window, zero-skew charge ----
+
+const double kPfdT0 = 10e-9, kPfdPeriod = 25e-9;
+const std::vector<double> kPfdSkews = {0, 0, 0, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.8e-9, 2.0e-9, 2.2e-9, 2.4e-9};
+
+std::string pfd_deck(const FitSetup& s) {
+    std::string d = head(s, "detector reset width, late window and zero-skew charge");
+    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads();
+    d += "xpfd refin divin en up upb dn dnb late vdd 0 pfd\n";
+    // default codes 3 / 3
+    d += "xcpi up upb dn dnb outi ib_cpi 0 {vdd} {vdd} vdd 0 chargepump\n";
+    d += "xcpp up upb dn dnb outp ib_cpp 0 {vdd} {vdd} vdd 0 chargepump\n";
+    d += "voi outi 0 {vdd / 2}\nvop outp 0 {vdd / 2}\n";
+    d += "vref rs 0 pulse(0 {vdd} " + fmt("%.4g", kPfdT0) + " 0.2n 0.2n 12.3n " + fmt("%.4g", kPfdPeriod) + ")\n";
+    d += "rref rs refin 200\n";
+    std::string p = "pwl(0 0";
+    for (std::size_t k = 0; k < kPfdSkews.size(); ++k) {
+        double t = kPfdT0 + k * kPfdPeriod + kPfdSkews[k];
+        p += " " + fmt("%.5g", t) + " 0 " + fmt("%.5g", t + 0.2e-9) + " {vdd} " + fmt("%.5g", t + 12.5e-9) +
+             " {vdd} " + fmt("%.5g", t + 12.7e-9) + " 0";
+    }
+    d += "vdiv ds 0 " + p + ")\nrdiv ds divin 200\n";
+    // the detector's next stage on late: a kit buffer's input stands for the logic
+    d += "clate late 0 2f\n";
+    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e9 method=trap\n";
+    d += ".control\nset wr_singlescale\nset wr_vecnames\n";
+    d += "tran 5p " + fmt("%.4g", kPfdT0 + kPfdSkews.size() * kPfdPeriod) + " 0 10p\n";
+    d += "wrdata pfd.txt v(up) v(dn) v(late) i(voi) i(vop) v(xpfd.ckr) v(xpfd.ckd)\n";
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- divider delay and divclk's high phase, N = 20, composed of the leaf cells ----
+
+const double kDivClk = 800e6;
+
+std::string divider_deck(const FitSetup& s) {
+    std::string d = head(s, "divider delay and duty at N = 20");
+    d += "vdd vdd 0 {vdd}\n";
+    d += "vr4 r4 0 {vdd}\nvr3 r3 0 0\nvr2 r2 0 {vdd}\nvr1 r1 0 0\nvr0 r0 0 0\n";
+    d += "vck cs 0 pulse(0 {vdd} 1n 60p 60p " + fmt("%.4g", 0.5 / kDivClk - 60e-12) + " " + fmt("%.4g", 1 / kDivClk) + ")\n";
+    d += "rck cs clk 100\n";
+    d += "xc1 clk mo2 p0 mo1 fo1 vdd 0 div23_tspc\n";
+    d += "xc2 fo1 mo3 0 p1 0 mo2 fo2 vdd 0 div23\n";
+    d += "xc3 fo2 mo4 rst4 p2 0 mo3 fo3 vdd 0 div23\n";
+    d += "xc4 fo3 e4 0 p3 rst4 mo4 fo4 vdd 0 div23\n";
+    d += "xout clk r4 r3 r2 r1 r0 mo3 mo4 p0 p1 p2 p3 e4 rst4 divclk vdd 0 divout\n";
+    // the logic's input flip-flop on divclk
+    d += "cdivld divclk 0 3f\n";
+    d += ".options method=trap rshunt=1e9\n";
+    d += ".control\nset wr_singlescale\nset wr_vecnames\ntran 5p 110n 0 5p\n";
+    d += "wrdata divider.txt v(clk) v(divclk)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- bias start-up ----
+
+const double kBiasEn = 20e-9;
+
+std::string bias_deck(const FitSetup& s) {
+    std::string d = head(s, "bias start-up");
+    d += "vdd vdd 0 {vdd}\nven en 0 pwl(0 0 " + fmt("%.4g", kBiasEn) + " 0 " + fmt("%.4g", kBiasEn + 0.2e-9) + " {vdd})\n";
+    d += bias_loads();
+    d += "vcpi ib_cpi 0 0.7\nvcpp ib_cpp 0 0.7\n";
+    d += ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1n 3u 0 2n\n";
+    d += "wrdata bias.txt i(vict) v(vcm)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- loop filter: C1, R, C2, C3 by small-signal admittance; preset switch resistance ----
+
+std::string filter_deck(const FitSetup& s) {
+    std::string d = head(s, "loop filter as simulated");
+    d += "vdd vdd 0 {vdd}\n";
+    // C1: admittance at vint, vprop and vcm held
+    d += "xa va vpa vca 0 vdd 0 loopfilter\nvpa vpa 0 0.9\nvca vca 0 0.9\nvaa va 0 dc 0.9 ac 1\n";
+    // R and C2: admittance at vprop with vcm held, vint held
+    d += "xb vib vb vcb 0 vdd 0 loopfilter\nvib vib 0 0.9\nvcb vcb 0 0.9\nvbb vb 0 dc 0.9 ac 1\n";
+    // C3: admittance at vcm with vint held and vprop free (C2 in series with vprop's wire)
+    d += "xc vic vpc vc 0 vdd 0 loopfilter\nvic vic 0 0.9\nvcc vc 0 dc 0.9 ac 1\n";
+    // preset on: current through the switch at 0.1 V
+    d += "xd vid vpd vcd pre vdd 0 loopfilter\nvpre pre 0 {vdd}\nvid vid 0 1.0\nvcd vcd 0 0.9\n";
+    d += ".control\nop\nlet ipre = abs(i(vid))\necho preset_i = $&ipre\n";
+    d += "ac lin 3 1e3 2e6\n";
+    // rows: 1 kHz, 1.0005 MHz, 2 MHz
+    d += "let ya = -i(vaa)\nlet yb = -i(vbb)\nlet yc = -i(vcc)\n";
+    d += "let c1 = imag(ya[2]) / (2 * pi * 2e6)\necho c1_f = $&c1\n";
+    d += "let rr = 1 / real(yb[0])\necho r_ohm = $&rr\n";
+    d += "let c2 = imag(yb[2]) / (2 * pi * 2e6)\necho c2_f = $&c2\n";
+    d += "let c3 = imag(yc[2]) / (2 * pi * 2e6)\necho c3_f = $&c3\n";
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+}  // namespace
+
+// ---- shared helpers ----
+
+const std::vector<double>& DataTable::col(const std::string& name) const {
+    for (std::size_t k = 0; k < names.size(); ++k)
+        if (names[k] == name) return cols[k];
+    throw FitError("no column " + name);
+}
+
+DataTable read_table(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw FitError("cannot read " + path);
+    DataTable t;
+    std::string line;
+    if (!std::getline(in, line)) throw FitError(path + " is empty");
+    std::istringstream hs(line);
+    std::string name;
+    while (hs >> name) t.names.push_back(name);
+    if (t.names.size() < 2) throw FitError(path + ": header has fewer than two columns");
+    t.cols.resize(t.names.size());
+    int row = 1;
+    while (std::getline(in, line)) {
+        ++row;
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::istringstream ls(line);
+        std::string field;
+        std::size_t k = 0;
+        while (ls >> field) {
+            if (k >= t.names.size()) throw FitError(path + ":" + std::to_string(row) + ": more fields than the header");
+            char* end = nullptr;
+            double v = std::strtod(field.c_str(), &end);
+            if (end == field.c_str() || *end || !std::isfinite(v))
+                throw FitError(path + ":" + std::to_string(row) + ": not a number: " + field);
+            t.cols[k++].push_back(v);
+        }
+        if (k != t.names.size()) throw FitError(path + ":" + std::to_string(row) + ": fewer fields than the header");
+    }
+    if (t.cols[0].empty()) throw FitError(path + ": no data");
+    return t;
+}
+
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double th, bool rising,
+                              double hyst) {
+    std::vector<double> out;
+    if (t.size() != v.size()) throw FitError("crossings: columns of unequal length");
+    bool armed = false;
+    double t_cross = -1;
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double a = rising ? v[i - 1] : -v[i - 1], b = rising ? v[i] : -v[i], h = rising ? th : -th;
+        if (a <= h - hyst / 2) armed = true;
+        if (a < h && b >= h) t_cross = t[i - 1] + (h - a) / (b - a) * (t[i] - t[i - 1]);
+        if (armed && b >= h + hyst / 2 && t_cross >= 0) {
+            out.push_back(t_cross);
+            armed = false;
+            t_cross = -1;
+        }
+    }
+    return out;
+}
+
+double mean_freq(const std::vector<double>& t, const std::vector<double>& v, double th, double t0, double t1) {
+    std::vector<double> e;
+    for (double x : crossings(t, v, th, true, 0.2 * th))
+        if (x >= t0 && x <= t1) e.push_back(x);
+    if (e.size() < 2) throw FitError("fewer than two rising edges in a frequency window");
+    return (e.size() - 1) / (e.back() - e.front());
+}
+
+std::string run_ngspice(const FitSetup& s, const std::string& name, const std::string& deck) {
+    write_file(s.dir + "/" + name + ".sp", deck);
+    std::string cmd = "cd '" + s.dir + "' && ngspice -b " + name + ".sp > " + name + ".log 2>&1";
+    int rc = std::system(cmd.c_str());
+    std::string out = slurp(s.dir + "/" + name + ".log");
+    if (rc != 0) throw FitError("ngspice " + name + ".sp exited with status " + std::to_string(rc) + " (see " + name + ".log)");
+    std::istringstream in(out);
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos ||
+            line.find("Timestep too small") != std::string::npos || line.find("aborted") != std::string::npos)
+            throw FitError("ngspice " + name + ".sp: " + line);
+    if (figures(out).count("fit_done") == 0) throw FitError("ngspice " + name + ".sp stopped before its end (see " + name + ".log)");
+    return out;
+}
+
+// ---- the fits ----
+
+Params fit_params(const FitSetup& s) {
+    Params p;
+    p.corner = s.corner;
+    p.source = "model fits at " + s.corner;
+    p.vdd = s.vdd;
+    p.vint_lo = 0.4;
+    p.vint_hi = s.vdd - 0.45;
+    auto say = [&](const std::string& m) { if (s.log) s.log(m); };
+
+    // decks, run two at a time
+    const auto steps = ring_steps(p.vint_hi);
+    std::vector<std::pair<std::string, std::string>> decks = {
+        {"ring_low", ring_deck(s, 0, 7, steps)}, {"ring_high", ring_deck(s, 8, 15, steps)},
+        {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
+        {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)}};
+    std::map<std::string, std::string> outputs;
+    std::vector<std::string> errors;
+    std::mutex lock;
+    std::size_t next = 0;
+    auto worker = [&]() {
+        for (;;) {
+            std::size_t k;
+            {
+                std::lock_guard<std::mutex> g(lock);
+                if (next >= decks.size() || !errors.empty()) return;
+                k = next++;
+            }
+            say("fit deck " + decks[k].first);
+            try {
+                std::string out;
+                if (s.keep_earlier) {
+                    std::ifstream old(s.dir + "/" + decks[k].first + ".log");
+                    std::stringstream ss;
+                    ss << old.rdbuf();
+                    if (figures(ss.str()).count("fit_done")) out = ss.str();
+                }
+                if (out.empty()) out = run_ngspice(s, decks[k].first, decks[k].second);
+                std::lock_guard<std::mutex> g(lock);
+                outputs[decks[k].first] = out;
+            } catch (const std::exception& e) {
+                std::lock_guard<std::mutex> g(lock);
+                errors.push_back(e.what());
+            }
+        }
+    };
+    std::vector<std::thread> pool;
+    for (int j = 0; j < std::max(1, s.jobs); ++j) pool.emplace_back(worker);
+    for (auto& th : pool) th.join();
+    if (!errors.empty()) throw FitError(errors.front());
+
+    // ring: F_b(vint) at vprop = vcm, K_vP = (f(+dv) - f(0)) / dv at every other vint point
+    for (int b = 0; b < kBands; ++b) {
+        DataTable t = read_table(s.dir + "/ring_band" + std::to_string(b) + ".txt");
+        const auto& tm = t.cols[0];
+        const auto& v = t.col("v(clkout)");
+        std::vector<double> fz, vz, kp, vk;
+        for (std::size_t k = 0; k < steps.size(); ++k) {
+            double t0 = step_start(k) + kSettle + (k == 0 ? kSegFirst : 0);
+            double f = mean_freq(tm, v, s.vdd / 2, t0, step_end(k));
+            if (steps[k].vdiff == 0) {
+                vz.push_back(steps[k].vint), fz.push_back(f);
+            } else {
+                if (fz.empty()) throw FitError("ring fit: a vprop step before its vint point");
+                vk.push_back(steps[k].vint), kp.push_back((f - fz.back()) / steps[k].vdiff);
+            }
+        }
+        for (std::size_t k = 1; k < fz.size(); ++k)
+            if (!(fz[k] > fz[k - 1])) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vint");
+        for (double k : kp)
+            if (!(k > 0)) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vprop");
+        p.ring_f[b] = {vz, fz};
+        p.ring_kp[b] = {vk, kp};
+    }
+
+    // pumps
+    for (int code = 0; code < kCodes; ++code) {
+        for (int which = 0; which < 2; ++which) {
+            std::string pump = which == 0 ? "int" : "prop";
+            std::string src = which == 0 ? "i(voi)" : "i(vop)";
+            for (int dir = 0; dir < 2; ++dir) {
+                DataTable t = read_table(s.dir + "/pump_" + pump + "_" + (dir == 0 ? "up" : "dn") + std::to_string(code) + ".txt");
+                Curve c;
+                c.x = t.cols[0];
+                for (double i : t.col(src)) c.y.push_back(dir == 0 ? i : -i);
+                if (!(c.at(s.vdd / 2) > 0)) throw FitError("pump fit: " + pump + " pump code " + std::to_string(code) + (dir == 0 ? " up" : " dn") + " has the wrong sign");
+                auto& dst = which == 0 ? (dir == 0 ? p.int_up : p.int_dn) : (dir == 0 ? p.prop_up : p.prop_dn);
+                dst[code] = c;
+            }
+        }
+    }
+    {
+        auto f = figures(outputs["pumps"]);
+        p.vcm = need(f, "vcm_v", "pumps");
+        p.r_vcm = (need(f, "vcm_inj_v", "pumps") - p.vcm) / 1e-6;
+        if (!(p.r_vcm > 0)) throw FitError("pump deck: vcm does not rise with injected current");
+    }
+
+    // detector
+    {
+        DataTable t = read_table(s.dir + "/pfd.txt");
+        const auto& tm = t.cols[0];
+        const double th = s.vdd / 2, hy = 0.1 * s.vdd;
+        auto ur = crossings(tm, t.col("v(up)"), th, true, hy), uf = crossings(tm, t.col("v(up)"), th, false, hy);
+        auto dr = crossings(tm, t.col("v(dn)"), th, true, hy), df = crossings(tm, t.col("v(dn)"), th, false, hy);
+        auto cr = crossings(tm, t.col("v(xpfd.ckr)"), th, true, hy);
+        auto width = [](const std::vector<double>& r, const std::vector<double>& f, double a, double b) {
+            for (double x : r)
+                if (x >= a && x < b)
+                    for (double y : f)
+                        if (y > x) return y - x;
+            throw FitError("detector fit: no pulse in a comparison window");
+        };
+        double wsum = 0, qi = 0, qp = 0;
+        int nz = 0;
+        std::vector<double> skew, late;
+        const auto& ii = t.col("i(voi)");
+        const auto& ip = t.col("i(vop)");
+        auto charge = [&](const std::vector<double>& i, double a, double b, double base) {
+            double q = 0;
+            for (std::size_t k = 1; k < tm.size(); ++k) {
+                double x0 = std::max(tm[k - 1], a), x1 = std::min(tm[k], b);
+                if (x1 <= x0) continue;
+                q += 0.5 * (i[k - 1] + i[k] - 2 * base) * (x1 - x0);
+            }
+            return q;
+        };
+        auto mean = [&](const std::vector<double>& i, double a, double b) {
+            double s0 = 0, n = 0;
+            for (std::size_t k = 0; k < tm.size(); ++k)
+                if (tm[k] >= a && tm[k] <= b) s0 += i[k], ++n;
+            if (n == 0) throw FitError("detector fit: empty window");
+            return s0 / n;
+        };
+        for (std::size_t k = 0; k < kPfdSkews.size(); ++k) {
+            double tk = kPfdT0 + k * kPfdPeriod;
+            double a = tk - 1e-9, b = tk + 12e-9;
+            if (k >= 1 && kPfdSkews[k] == 0) {
+                wsum += 0.5 * (width(ur, uf, a, b) + width(dr, df, a, b));
+                // charge into the held output is -i(source); baseline from the quiet stretch before
+                qi += -charge(ii, a, tk + 8e-9, mean(ii, tk - 5e-9, tk - 1.5e-9));
+                qp += -charge(ip, a, tk + 8e-9, mean(ip, tk - 5e-9, tk - 1.5e-9));
+                ++nz;
+            }
+            if (kPfdSkews[k] > 0) {
+                skew.push_back(kPfdSkews[k]);
+                late.push_back(meas_level(tm, t.col("v(late)"), tk + 20e-9) > th ? 1 : 0);
+            }
+        }
+        (void)cr;
+        if (nz == 0) throw FitError("detector fit: no zero-skew comparison");
+        p.t_reset = wsum / nz;
+        p.q0_int = qi / nz;
+        p.q0_prop = qp / nz;
+        // late window: pulse length (skew + reset) where late first reads 1
+        double sk = -1;
+        for (std::size_t k = 0; k < skew.size(); ++k)
+            if (late[k] == 1) {
+                if (k == 0) throw FitError("detector fit: late already set at the smallest skew");
+                sk = 0.5 * (skew[k - 1] + skew[k]);
+                for (std::size_t j = k; j < skew.size(); ++j)
+                    if (late[j] != 1) throw FitError("detector fit: late not monotonic in skew");
+                break;
+            }
+        if (sk < 0) throw FitError("detector fit: late never set up to the largest skew");
+        p.t_late = sk + p.t_reset;
+    }
+
+    // divider
+    {
+        DataTable t = read_table(s.dir + "/divider.txt");
+        const auto& tm = t.cols[0];
+        const double th = s.vdd / 2, hy = 0.1 * s.vdd;
+        auto ck = crossings(tm, t.col("v(clk)"), th, true, hy);
+        auto dr = crossings(tm, t.col("v(divclk)"), th, true, hy);
+        auto df = crossings(tm, t.col("v(divclk)"), th, false, hy);
+        double dsum = 0, hsum = 0;
+        int n = 0;
+        for (double e : dr) {
+            if (e < 40e-9) continue;  // the first counts after power-up may be short
+            auto it = std::lower_bound(ck.begin(), ck.end(), e);
+            if (it == ck.begin()) continue;
+            double delay = e - *(it - 1);
+            auto fall = std::upper_bound(df.begin(), df.end(), e);
+            if (fall == df.end()) continue;
+            dsum += delay, hsum += (*fall - e) * kDivClk, ++n;
+        }
+        if (n < 2) throw FitError("divider fit: fewer than two whole divided periods");
+        p.t_div = dsum / n;
+        double high = hsum / n;
+        if (std::fabs(high - 16) > 0.5)
+            throw FitError("divider fit: divclk high for " + std::to_string(high) + " cycles at N = 20, the model assumes 16");
+    }
+
+    // bias start-up: ictl's current within 5% of its end value
+    {
+        DataTable t = read_table(s.dir + "/bias.txt");
+        const auto& tm = t.cols[0];
+        const auto& i = t.col("i(vict)");
+        double fin = i.back();
+        if (!(std::fabs(fin) > 1e-6)) throw FitError("bias fit: no current at the end of the start-up run");
+        double ready = -1;
+        for (std::size_t k = tm.size(); k-- > 0;) {
+            if (std::fabs(i[k] - fin) > 0.05 * std::fabs(fin)) break;
+            ready = tm[k];
+        }
+        if (ready < 0 || ready > tm.back() - 0.5e-6) throw FitError("bias fit: the bias did not settle");
+        p.t_bias = std::max(ready - kBiasEn, 0.0);
+    }
+
+    // filter
+    {
+        auto f = figures(outputs["filter"]);
+        p.c1 = need(f, "c1_f", "filter");
+        p.r = need(f, "r_ohm", "filter");
+        p.c2 = need(f, "c2_f", "filter");
+        p.c3 = need(f, "c3_f", "filter");
+        p.r_preset = 0.1 / need(f, "preset_i", "filter");
+        if (!(p.c1 > 0 && p.r > 0 && p.c2 > 0 && p.c3 > 0 && p.r_preset > 0)) throw FitError("filter fit: a value is not positive");
+    }
+    return p;
+}
+
+std::string params_as_code(const Params& p) {
+    std::ostringstream o;
+    o.precision(6);
+    auto curve = [&](const std::string& name, const Curve& c) {
+        o << "    " << name << " = {{";
+        for (std::size_t k = 0; k < c.x.size(); ++k) o << (k ? ", " : "") << c.x[k];
+        o << "}, {";
+        for (std::size_t k = 0; k < c.y.size(); ++k) o << (k ? ", " : "") << c.y[k];
+        o << "}};\n";
+    };
+    o << "    p.corner = \"" << p.corner << "\";\n    p.source = \"" << p.source << "\";\n";
+    o << "    p.vdd = " << p.vdd << ";\n    p.fref = " << p.fref << ";\n";
+    o << "    p.c1 = " << p.c1 << ";\n    p.c2 = " << p.c2 << ";\n    p.c3 = " << p.c3 << ";\n    p.r = " << p.r << ";\n";
+    o << "    p.vcm = " << p.vcm << ";\n    p.r_vcm = " << p.r_vcm << ";\n    p.r_preset = " << p.r_preset << ";\n";
+    o << "    p.q0_int = " << p.q0_int << ";\n    p.q0_prop = " << p.q0_prop << ";\n";
+    o << "    p.t_reset = " << p.t_reset << ";\n    p.t_late = " << p.t_late << ";\n";
+    o << "    p.t_div = " << p.t_div << ";\n    p.t_bias = " << p.t_bias << ";\n";
+    o << "    p.vint_lo = " << p.vint_lo << ";\n    p.vint_hi = " << p.vint_hi << ";\n";
+    for (int k = 0; k < kCodes; ++k) {
+        curve("p.int_up[" + std::to_string(k) + "]", p.int_up[k]);
+        curve("p.int_dn[" + std::to_string(k) + "]", p.int_dn[k]);
+        curve("p.prop_up[" + std::to_string(k) + "]", p.prop_up[k]);
+        curve("p.prop_dn[" + std::to_string(k) + "]", p.prop_dn[k]);
+    }
+    for (int b = 0; b < kBands; ++b) {
+        curve("p.ring_f[" + std::to_string(b) + "]", p.ring_f[b]);
+        curve("p.ring_kp[" + std::to_string(b) + "]", p.ring_kp[b]);
+    }
+    return o.str();
+}
+
+}  // namespace mallard

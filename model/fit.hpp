@@ -1,0 +1,58 @@
+// Block fits of the loop model at one corner, from small ngspice decks.
+#pragma once
+
+#include "model.hpp"
+
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace mallard {
+
+struct FitError : std::runtime_error {
+    explicit FitError(const std::string& what) : std::runtime_error(what) {}
+};
+
+struct FitSetup {
+    std::string root;       // project root (bench/osc_core.sp, cells/divider.spice)
+    std::string dir;        // run folder; decks, logs and waveforms go here
+    std::string header;     // $SIGNOFF_HEADER
+    std::string netlist;    // $SIGNOFF_NETLIST
+    std::string corner;
+    double vdd = 1.8;
+    int jobs = 2;           // ngspice runs at once (one thread each)
+    std::function<void(const std::string&)> log;  // progress lines
+    // Development runs only: a deck whose log in dir shows a finished run is not run again.
+    bool keep_earlier = false;
+};
+
+// Every fit below, run as decks in setup.dir; throws FitError when a run fails or a figure is missing.
+Params fit_params(const FitSetup& setup);
+
+// ---- pieces, for tests and the loop bench ----
+
+// Whitespace table with a header line (ngspice wrdata with wr_vecnames and wr_singlescale).
+struct DataTable {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> cols;
+    const std::vector<double>& col(const std::string& name) const;
+};
+DataTable read_table(const std::string& path);
+
+// Mean frequency of the rising mid-swing crossings of v inside [t0, t1] (Hz); throws with fewer than
+// two crossings.
+double mean_freq(const std::vector<double>& t, const std::vector<double>& v, double th, double t0, double t1);
+
+// Rising and falling crossings of th with hysteresis (linear interpolation).
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double th, bool rising,
+                              double hyst);
+
+// Runs ngspice on dir/name.sp; returns its output, throws on a failed run or an error line.
+std::string run_ngspice(const FitSetup& setup, const std::string& name, const std::string& deck);
+
+// Writes a parameter set as C++ (for nominal()).
+std::string params_as_code(const Params& p);
+
+}  // namespace mallard

@@ -1,0 +1,244 @@
+// modelbench: the loop model's sign-off bench (command bench `model`).
+#include "fit.hpp"
+#include "model.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <unistd.h>
+
+using namespace mallard;
+
+namespace {
+
+// registers
+enum { kCtrl = 0, kRatio = 1, kBand = 2, kIcp = 3, kStatus = 4, kState = 5 };
+enum { kCtrlEnable = 1, kCtrlStart = 2, kCtrlClear = 16 };
+enum { kLocked = 1, kLor = 4, kCalFail = 8 };
+enum { kStateLocked = 6, kStateCalFail = 7, kStateHoldover = 8 };
+
+const double kLockTimeout = 60e-6;
+const double kPoll = 0.1e-6;
+
+std::string env(const char* name) {
+    const char* v = std::getenv(name);
+    if (!v || !*v) throw std::runtime_error(std::string("environment variable ") + name + " is not set");
+    return v;
+}
+
+struct Bench {
+    Params p;
+    std::ofstream progress;
+    void say(const std::string& m) {
+        progress << m << std::endl;
+        std::cerr << "model " << p.corner << ": " << m << std::endl;
+    }
+};
+
+// Enable with ratio n from reset; returns the time from the enable write to STATUS.locked, or -1.
+double cold_start(Model& m, int n, double timeout) {
+    m.reset();
+    if (!m.write(kRatio, n)) throw std::runtime_error("RATIO write refused for N = " + std::to_string(n));
+    double t0 = m.now();
+    m.write(kCtrl, kCtrlEnable);
+    while (m.now() - t0 < timeout) {
+        m.run_for(kPoll);
+        if (m.read(kStatus) & kLocked) return m.now() - t0;
+    }
+    return -1;
+}
+
+struct LorCase {
+    double periods = -1;   // from the first missing edge to the flag
+    int band_moves = 0;
+    bool holdover = false, relocked = false;
+};
+
+// Locked at ratio n, the reference stops `offset` into a period; the flag is en_pump's fall.
+LorCase lor_case(const Params& p, int n, double offset) {
+    LorCase c;
+    Model m(p);
+    if (cold_start(m, n, kLockTimeout) < 0) throw std::runtime_error("no lock before the loss-of-reference case at N = " + std::to_string(n));
+    m.run_for(2e-6);
+    double tref = 1.0 / p.fref;
+    double target = m.ref_edges().back() + offset;
+    while (target <= m.now()) target += tref;
+    m.run_for(target - m.now());
+    m.stop_reference();
+    double t_missing = m.first_missing_edge();
+    std::size_t bands_before = m.band_changes().size();
+    m.run_until([&] { return !m.outputs().en_pump; }, 40 * tref);
+    if (!m.outputs().en_pump) c.periods = (m.now() - t_missing) / tref;
+    m.run_for(2e-6);
+    int status = m.read(kStatus);
+    c.holdover = (status & kLor) && m.read(kState) == kStateHoldover;
+    c.band_moves = int(m.band_changes().size() - bands_before);
+    m.restart_reference();
+    double t_back = m.now();
+    while (m.now() - t_back < kLockTimeout) {
+        m.run_for(kPoll);
+        if (m.read(kStatus) & kLocked) { c.relocked = true; break; }
+    }
+    return c;
+}
+
+int run() {
+    Bench b;
+    std::string dir = env("SIGNOFF_DIR");
+    b.progress.open(dir + "/progress.txt");
+    auto t_start = std::chrono::steady_clock::now();
+
+    // Fits at this corner. MODEL_NOMINAL=1 takes nominal() instead (development runs outside sign-off).
+    if (std::getenv("MODEL_NOMINAL")) {
+        b.p = nominal();
+        b.say("parameters from nominal(): " + b.p.source);
+    } else {
+        FitSetup s;
+        char cwd[4096];
+        if (!getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
+        s.root = cwd;
+        s.dir = dir;
+        s.header = env("SIGNOFF_HEADER");
+        s.netlist = env("SIGNOFF_NETLIST");
+        s.corner = env("SIGNOFF_CORNER");
+        s.vdd = std::atof(env("SIGNOFF_VDD").c_str());
+        if (!(s.vdd > 1.0 && s.vdd < 2.5)) throw std::runtime_error("SIGNOFF_VDD out of range");
+        std::ofstream(dir + "/.spiceinit") << "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
+        s.log = [&](const std::string& m) { b.say(m); };
+        b.p = fit_params(s);
+        std::ofstream(dir + "/params.cpp") << params_as_code(b.p);
+    }
+    const Params& p = b.p;
+    double fit_min = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count() / 60;
+
+    // Linear loop at 800 MHz, N = 20, default codes
+    LoopPoint op = operating_point(p, 800e6, 3, 3);
+    if (op.band < 0) throw std::runtime_error("no band reaches 800 MHz");
+    LoopFigures lf = loop_figures(op.i_int, op.k_vi, op.i_prop, op.k_vp, p.r, p.c1, p.c2, 20, p.fref);
+
+    // the code pair whose bandwidth is nearest the middle of 1..3 MHz (geometric), phase margin >= 55
+    int ci_best = -1, cp_best = -1;
+    double best = 1e99, bw_centre = 0, pm_centre = 0;
+    for (int ci = 0; ci < kCodes; ++ci)
+        for (int cp = 0; cp < kCodes; ++cp) {
+            LoopPoint q = operating_point(p, 800e6, ci, cp);
+            LoopFigures g = loop_figures(q.i_int, q.k_vi, q.i_prop, q.k_vp, p.r, p.c1, p.c2, 20, p.fref);
+            double score = std::fabs(std::log(g.bw_hz / std::sqrt(1e6 * 3e6)));
+            if (g.pm_deg >= 55 && score < best) best = score, ci_best = ci, cp_best = cp, bw_centre = g.bw_hz, pm_centre = g.pm_deg;
+        }
+
+    std::printf("bw_mhz = %.4f\n", lf.bw_hz / 1e6);
+    std::printf("pm_deg = %.2f\n", lf.pm_deg);
+    std::printf("fc_mhz = %.4f\n", lf.fc_hz / 1e6);
+    std::printf("band_800 = %d\n", op.band);
+    std::printf("vint_800_v = %.4f\n", op.vint);
+    std::printf("k_vi_ghz_per_v = %.4f\n", op.k_vi / 1e9);
+    std::printf("k_vp_ghz_per_v = %.4f\n", op.k_vp / 1e9);
+    std::printf("i_int_ua = %.3f\n", op.i_int * 1e6);
+    std::printf("i_prop_ua = %.3f\n", op.i_prop * 1e6);
+    std::printf("r_kohm = %.4f\n", p.r / 1e3);
+    std::printf("c1_pf = %.4f\n", p.c1 * 1e12);
+    std::printf("c2_pf = %.4f\n", p.c2 * 1e12);
+    std::printf("c3_pf = %.4f\n", p.c3 * 1e12);
+    std::printf("t_reset_ps = %.1f\n", p.t_reset * 1e12);
+    std::printf("t_late_ns = %.3f\n", p.t_late * 1e9);
+    std::printf("t_div_ns = %.3f\n", p.t_div * 1e9);
+    std::printf("t_bias_us = %.3f\n", p.t_bias * 1e6);
+    std::printf("q0_int_fc = %.4f\n", p.q0_int * 1e15);
+    std::printf("q0_prop_fc = %.4f\n", p.q0_prop * 1e15);
+    if (ci_best >= 0) {
+        std::printf("icp_centre_int = %d\n", ci_best);
+        std::printf("icp_centre_prop = %d\n", cp_best);
+        std::printf("bw_centre_mhz = %.4f\n", bw_centre / 1e6);
+        std::printf("pm_centre_deg = %.2f\n", pm_centre);
+    } else {
+        b.say("no code pair keeps the phase margin at 55 deg");
+    }
+    std::fflush(stdout);
+
+    // Cold start over N = 10..20, band search included
+    double worst = 0;
+    int no_lock = 0;
+    for (int n = 10; n <= 20; ++n) {
+        Model m(p);
+        double t = cold_start(m, n, kLockTimeout);
+        char buf[120];
+        std::snprintf(buf, sizeof buf, "cold start N = %d: %s %.2f us, band %d", n, t < 0 ? "no lock in" : "locked after",
+                      (t < 0 ? kLockTimeout : t) * 1e6, m.outputs().band);
+        b.say(buf);
+        if (t < 0) ++no_lock, t = kLockTimeout;
+        worst = std::max(worst, t);
+    }
+    std::printf("lock_us = %.3f\n", worst * 1e6);
+    std::printf("lock_misses = %d\n", no_lock);
+    std::fflush(stdout);
+
+    // Calibration that can't succeed: the reference moved so that N fref lies 15% above band 0's top
+    // (N = 20) or 15% below the slowest band's bottom (N = 10)
+    int flagged = 0;
+    {
+        double top = 0, bottom = 1e99;
+        for (int k = 0; k < kBands; ++k) {
+            top = std::max(top, p.ring_f[k].at(p.vint_hi));
+            bottom = std::min(bottom, p.ring_f[k].at(p.vint_lo));
+        }
+        struct Target { int n; double fout; const char* name; };
+        for (Target tg : {Target{20, 1.15 * top, "above"}, Target{10, 0.85 * bottom, "below"}}) {
+            Model m(p);
+            m.frequency_step(tg.fout / tg.n / p.fref);
+            double t = cold_start(m, tg.n, kLockTimeout);
+            int status = m.read(kStatus), state = m.read(kState);
+            bool ok = t < 0 && (status & kCalFail) && state == kStateCalFail;
+            char buf[160];
+            std::snprintf(buf, sizeof buf, "target %.1f MHz %s every band: state %d, status 0x%02x: %s", tg.fout / 1e6,
+                          tg.name, state, status, ok ? "CAL_FAIL" : "not flagged");
+            b.say(buf);
+            flagged += ok;
+        }
+    }
+    std::printf("calfail_flag = %d\n", flagged == 2 ? 1 : 0);
+    std::fflush(stdout);
+
+    // Loss of reference while locked: N = 10 and 20, the reference stopped at four points of a period
+    double lor_worst = 0;
+    int moves = 0, not_held = 0, not_relocked = 0, missed = 0;
+    for (int n : {10, 20})
+        for (double frac : {0.1, 0.35, 0.6, 0.85}) {
+            LorCase c = lor_case(p, n, frac / p.fref);
+            char buf[160];
+            std::snprintf(buf, sizeof buf, "loss of reference N = %d at %.2f of a period: flag after %.2f periods, %d band moves%s%s", n,
+                          frac, c.periods, c.band_moves, c.holdover ? "" : ", not in HOLDOVER", c.relocked ? "" : ", no lock after");
+            b.say(buf);
+            if (c.periods < 0) ++missed, c.periods = 40;
+            lor_worst = std::max(lor_worst, c.periods);
+            moves += c.band_moves;
+            not_held += !c.holdover;
+            not_relocked += !c.relocked;
+        }
+    std::printf("lor_ref_periods = %.3f\n", lor_worst);
+    std::printf("lor_band_moves = %d\n", moves);
+    std::printf("lor_unflagged = %d\n", missed);
+    std::printf("lor_not_holdover = %d\n", not_held);
+    std::printf("lor_not_relocked = %d\n", not_relocked);
+
+    std::printf("fit_min = %.2f\n", fit_min);
+    std::printf("bench_min = %.2f\n", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count() / 60);
+    b.say("done");
+    return 0;
+}
+
+}  // namespace
+
+int main() {
+    try {
+        return run();
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "modelbench: error: %s\n", e.what());
+        return 1;
+    }
+}

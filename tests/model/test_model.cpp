@@ -1,0 +1,256 @@
+// Unit tests of the model's pure parts: RC steps, ring phase, loop figures, fit measurements.
+#include "engine.hpp"
+#include "fit.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <string>
+
+using namespace mallard;
+
+namespace {
+
+int failures = 0;
+
+void check(bool ok, const std::string& what) {
+    if (!ok) {
+        ++failures;
+        std::printf("FAIL %s\n", what.c_str());
+    } else {
+        std::printf("ok   %s\n", what.c_str());
+    }
+}
+
+void near(double got, double want, double tol, const std::string& what) {
+    char buf[200];
+    std::snprintf(buf, sizeof buf, "%s (got %.9g, want %.9g)", what.c_str(), got, want);
+    check(std::fabs(got - want) <= tol, buf);
+}
+
+bool throws(const std::function<void()>& f) {
+    try {
+        f();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
+// Straight-line blocks: every band F = f0 (1 - 0.06 b) + 300 MHz/V (vint - 0.4), pumps (code + 1) x unit.
+Params test_params() {
+    Params p;
+    p.corner = "test";
+    p.vdd = 1.8;
+    p.c1 = 20e-12, p.c2 = 3.2e-12, p.c3 = 11.7e-12, p.r = 4.7e3;
+    p.vcm = 0.9, p.r_vcm = 5e3, p.r_preset = 1.2e3;
+    for (int k = 0; k < kCodes; ++k) {
+        p.int_up[k] = p.int_dn[k] = {{0.2, 1.6}, {5e-6 * (k + 1), 5e-6 * (k + 1)}};
+        p.prop_up[k] = p.prop_dn[k] = {{0.2, 1.6}, {10e-6 * (k + 1), 10e-6 * (k + 1)}};
+    }
+    for (int b = 0; b < kBands; ++b) {
+        double f0 = 950e6 * (1 - 0.06 * b);
+        p.ring_f[b] = {{0.4, 1.35}, {f0, f0 + 300e6 * 0.95}};
+        p.ring_kp[b] = {{0.4, 1.35}, {0.8e9, 0.8e9}};
+    }
+    p.t_reset = 0.2e-9, p.t_late = 1.5e-9, p.t_div = 0.55e-9, p.t_bias = 0.3e-6;
+    p.vint_lo = 0.4, p.vint_hi = 1.35;
+    return p;
+}
+
+void test_curve() {
+    Curve c{{0, 1, 3}, {0, 2, 3}};
+    near(c.at(0.5), 1.0, 1e-12, "curve: inside the first segment");
+    near(c.at(2), 2.5, 1e-12, "curve: inside the second segment");
+    near(c.at(4), 3.5, 1e-12, "curve: extended past the last point");
+    near(c.at(-1), -2, 1e-12, "curve: extended before the first point");
+    near(c.slope(2), 0.5, 1e-12, "curve: slope");
+    check(throws([] { Curve{{1}, {1}}.at(0); }), "curve: one point throws");
+}
+
+void test_filter() {
+    Params p = test_params();
+    FilterState s{0.9, 0.0, 0.9};
+    FilterInputs in;
+    in.i_prop = 40e-6;
+    in.vcm_target = 0.9;
+    double tau2 = p.r * p.c2;
+    FilterState o = filter_step(p, s, in, tau2);
+    // vd = I R (1 - 1/e) = 40 uA x 4.7 kOhm x 0.632121 = 0.118839 V
+    near(o.vdiff, 0.118839, 2e-6, "filter: vprop - vcm one R C2 after a 40 uA step");
+
+    in = FilterInputs{};
+    in.i_int = 20e-6;
+    in.vcm_target = 0.9;
+    o = filter_step(p, s, in, 10e-9);
+    // 20 uA x 10 ns / 20 pF = 10 mV
+    near(o.vint - s.vint, 0.010, 1e-9, "filter: vint ramp under 20 uA for 10 ns");
+    in.i_int = -20e-6;
+    o = filter_step(p, s, in, 10e-9);
+    near(o.vint - s.vint, -0.010, 1e-9, "filter: vint ramp under -20 uA (sign)");
+
+    in = FilterInputs{};
+    in.vcm_target = 0.9;
+    FilterState low{0.9, 0.0, 0.8};
+    o = filter_step(p, low, in, p.r_vcm * p.c3);
+    // 0.9 - 0.1 / e
+    near(o.vcm, 0.863212, 2e-6, "filter: vcm back to the bias one r_vcm C3 later");
+
+    // preset: the 2x2 solution against a fine explicit integration
+    in = FilterInputs{};
+    in.preset = true;
+    in.vcm_target = 0.9;
+    FilterState a{0.4, 0.0, 0.9};
+    FilterState e = a;
+    const double dt = 1e-12, tend = 50e-9;
+    for (double t = 0; t < tend - dt / 2; t += dt) {
+        double ip = (e.vcm - e.vint) / p.r_preset;
+        double dv1 = ip / p.c1;
+        double dv3 = (-ip + (0.9 - e.vcm) / p.r_vcm) / p.c3;
+        e.vint += dv1 * dt, e.vcm += dv3 * dt;
+    }
+    o = filter_step(p, a, in, tend);
+    near(o.vint, e.vint, 1e-4, "filter: preset vint against an explicit integration");
+    near(o.vcm, e.vcm, 1e-4, "filter: preset vcm against an explicit integration");
+    o = filter_step(p, a, in, 10e-6);
+    near(o.vint, 0.9, 1e-6, "filter: preset settles vint at vcm");
+}
+
+// Ring phase: preset pulls vint to vcm as 0.9 - 0.5 e^(-t/tau) (vcm pinned by a tiny r_vcm), the ring
+// follows F = f0 + k (vint - 0.4), so the phase is f0 t + k (0.5 t - 0.5 tau (1 - e^(-t/tau))).
+void test_phase() {
+    Params p = test_params();
+    p.r_vcm = 1e-3;
+    p.c3 = 1e-6;
+    const double f0 = 500e6, k = 300e6;
+    for (int b = 0; b < kBands; ++b) {
+        p.ring_f[b] = {{0.4, 1.4}, {f0, f0 + k}};
+        p.ring_kp[b] = {{0.4, 1.4}, {0, 0}};
+    }
+    p.t_div = 0.5e-9;
+    LogicOutputs o;
+    o.en_bias = true, o.en_pump = false, o.preset = true, o.band = 0, o.ratio = 20;
+    Model::Impl m(p, std::make_unique<FixedLogic>(o));
+    m.out = o;
+    m.have_outputs = true;
+    m.ring_on = true;
+    m.ref_running = false;
+    m.t_pclk_next = 1;
+    m.fs = {0.4, 0.0, 0.9};
+    m.count_len = m.next_len = 20;
+    m.run_for(400e-9);
+
+    const double tau = p.r_preset * p.c1;
+    auto phase = [&](double t) { return f0 * t + k * (0.5 * t - 0.5 * tau * (1 - std::exp(-t / tau))); };
+    bool all = m.divs.size() >= 5;
+    double worst = 0;
+    for (std::size_t j = 0; j < m.divs.size(); ++j) {
+        double target = 20.0 * (j + 1);
+        double lo = 0, hi = 1e-6;
+        for (int it = 0; it < 200; ++it) {
+            double mid = 0.5 * (lo + hi);
+            (phase(mid) < target ? lo : hi) = mid;
+        }
+        worst = std::max(worst, std::fabs(m.divs[j] - (lo + p.t_div)));
+    }
+    check(all, "phase: at least five divided edges in 400 ns");
+    near(worst, 0, 1e-14, "phase: divided edges against the closed form, within 10 fs (s)");
+}
+
+void test_loop_figures() {
+    // proportional path only, no delay: first order, fc = I K R / (2 pi N), PM 90, bw = fc
+    const double fc = 40e-6 * 0.77e9 * 4.7e3 / (2 * M_PI * 20);
+    LoopFigures a = loop_figures(0, 0, 40e-6, 0.77e9, 4.7e3, 20e-12, 1e-22, 20, 1e12);
+    near(a.fc_hz, fc, fc * 1e-4, "loop: crossover of a first-order loop (1.152 MHz)");
+    near(a.bw_hz, fc, fc * 1e-3, "loop: bandwidth of a first-order loop");
+    near(a.pm_deg, 90, 0.01, "loop: phase margin of a first-order loop");
+    // same loop with the detector's half-period delay at 40 MHz: 90 - 180 fc / fref
+    LoopFigures b = loop_figures(0, 0, 40e-6, 0.77e9, 4.7e3, 20e-12, 1e-22, 20, 40e6);
+    near(b.pm_deg, 90 - 180 * fc / 40e6, 0.01, "loop: phase margin with the sampling delay (84.82 deg)");
+    // the architecture's dual-path example: 20 / 40 uA, 0.22 / 0.77 GHz/V gives about 1.76 MHz, 67 deg
+    LoopFigures c = loop_figures(20e-6, 0.22e9, 40e-6, 0.77e9, 4.7e3, 20e-12, 3.2e-12, 20, 40e6);
+    near(c.bw_hz, 1.76e6, 0.05 * 1.76e6, "loop: dual-path example bandwidth");
+    near(c.pm_deg, 67, 3, "loop: dual-path example phase margin");
+}
+
+void test_operating_point() {
+    Params p = test_params();
+    LoopPoint lp = operating_point(p, 800e6, 3, 3);
+    check(lp.band >= 0, "operating point: a band reaches 800 MHz");
+    near(ring_freq(p, lp.band, lp.vint, 0), 800e6, 1e3, "operating point: vint gives 800 MHz");
+    near(lp.i_int, 20e-6, 1e-12, "operating point: integral current at code 3");
+    near(lp.i_prop, 40e-6, 1e-12, "operating point: proportional current at code 3");
+    check(operating_point(p, 2e9, 3, 3).band < 0, "operating point: none above every band");
+}
+
+void test_step() {
+    Params p = test_params();
+    LoopPoint lp = operating_point(p, 800e6, 3, 3);
+    StepSeed seed;
+    seed.vint = lp.vint, seed.vprop = seed.vcm = p.vcm;
+    seed.band = lp.band, seed.n = 20;
+    seed.fvco = 800e6;
+    seed.phase_err = 0;
+    auto flat = step_response(p, seed, StepKind::Phase, 0, 40);
+    double worst = 0;
+    for (double e : flat) worst = std::max(worst, std::fabs(e));
+    near(worst, 0, 5e-12, "step run: no step keeps the phase error near zero");
+
+    auto ph = step_response(p, seed, StepKind::Phase, 0.5e-9, 40);
+    near(ph.front(), -0.5e-9, 30e-12, "step run: reference 0.5 ns later reads -0.5 ns first");
+    check(std::fabs(ph.back()) < 0.25 * std::fabs(ph.front()), "step run: phase step decays within 40 edges");
+
+    auto fr = step_response(p, seed, StepKind::Frequency, 0.005, 40);
+    near(fr[0], 0.005 / 1.005 * 25e-9, 2e-12, "step run: first edge of a +0.5% reference comes T (1 - 1/1.005) early");
+    check(fr[2] > fr[0], "step run: faster reference leaves the divided edge further behind at first");
+}
+
+void test_measurements() {
+    // known answer: 500 MHz sine sampled every 10 ps
+    std::vector<double> t, v, sq;
+    for (int k = 0; k < 4000; ++k) {
+        t.push_back(k * 10e-12);
+        v.push_back(0.9 - 0.9 * std::cos(2 * M_PI * 500e6 * t.back()));
+    }
+    near(mean_freq(t, v, 0.9, 1e-9, 39e-9), 500e6, 5e4, "measure: frequency of a 500 MHz sine");
+    auto r = crossings(t, v, 0.9, true, 0.18), f = crossings(t, v, 0.9, false, 0.18);
+    check(!r.empty() && !f.empty() && std::fabs(f[0] - r[0] - 1e-9) < 1e-12, "measure: falling edge half a period after rising");
+    check(r.size() > 1 && std::fabs(r[0] - 0.5e-9) < 1e-12 && std::fabs(r[1] - 2.5e-9) < 1e-12, "measure: rising edges at whole periods (not the falling ones)");
+    check(throws([&] { mean_freq(t, v, 0.9, 1e-9, 1.5e-9); }), "measure: a window with one edge throws");
+
+    const std::string dir = "build/test_model";
+    std::system(("mkdir -p " + dir).c_str());
+    {
+        std::ofstream o(dir + "/good.txt");
+        o << "time v(a)\n0 1\n1e-9 2\n";
+    }
+    {
+        std::ofstream o(dir + "/garbled.txt");
+        o << "time v(a)\n0 1\n1e-9 x2\n";
+    }
+    {
+        std::ofstream o(dir + "/short.txt");
+        o << "time v(a)\n0 1\n1e-9\n";
+    }
+    DataTable g = read_table(dir + "/good.txt");
+    near(g.col("v(a)")[1], 2, 0, "table: reads a good file");
+    check(throws([&] { read_table(dir + "/garbled.txt"); }), "table: a garbled number throws");
+    check(throws([&] { read_table(dir + "/short.txt"); }), "table: a short row throws");
+    check(throws([&] { read_table(dir + "/missing.txt"); }), "table: a missing file throws");
+    check(throws([&] { g.col("v(b)"); }), "table: a missing column throws");
+}
+
+}  // namespace
+
+int main() {
+    test_curve();
+    test_filter();
+    test_phase();
+    test_loop_figures();
+    test_operating_point();
+    test_step();
+    test_measurements();
+    std::printf("%d failure(s)\n", failures);
+    return failures ? 1 : 0;
+}
