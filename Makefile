@@ -43,7 +43,7 @@ LOGIC_DIR  := $(MODEL_DIR)/logic
 VERILATOR  ?= verilator
 VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 RTL        := $(wildcard rtl/*.sv)
-MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o
+MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o $(MODEL_DIR)/nominal.o
 MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp
 
 $(MODEL_DIR):

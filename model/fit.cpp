@@ -15,9 +15,9 @@ namespace mallard {
 namespace {
 
 const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
-const double kSeg = 8e-9;        // ring fit: one vint / vprop step
+const double kSeg = 10e-9;       // ring fit: one vint / vprop step
 const double kSegFirst = 4e-9;   // extra time for the ring's start
-const double kSettle = 3e-9;     // left out at the start of each step
+const double kSettle = 4e-9;     // left out at the start of each step (ictl settles to 0.1% in ~4 ns)
 const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
 const int kRingPoints = 5;       // vint points over the pump's compliance
 
@@ -126,7 +126,7 @@ std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingS
     for (int b = b0; b <= b1; ++b) {
         for (int k = 0; k < 4; ++k)
             d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
-        d += "tran 20p " + fmt("%.4g", step_end(steps.size() - 1)) + " 0 20p\n";
+        d += "tran 25p " + fmt("%.4g", step_end(steps.size() - 1)) + " 0 25p\n";
         d += "wrdata ring_band" + std::to_string(b) + ".txt v(clkout)\ndestroy all\n";
     }
     d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
@@ -145,6 +145,12 @@ std::string bias_loads() {
            "iinj 0 vcm dc 0\n";
 }
 
+std::vector<double> pump_grid(double vdd) {
+    std::vector<double> g;
+    for (double v = 0.2; v <= vdd - 0.2 + 1e-9; v += 0.1) g.push_back(v);
+    return g;
+}
+
 std::string pump_deck(const FitSetup& s) {
     std::string d = head(s, "pump currents per code against output voltage");
     d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads();
@@ -157,8 +163,10 @@ std::string pump_deck(const FitSetup& s) {
     d += ".control\nset wr_singlescale\nset wr_vecnames\n";
     d += "op\nlet vcm0 = v(vcm)\necho vcm_v = $&vcm0\n";
     d += "alter iinj dc = 1u\nop\nlet vcm1 = v(vcm)\necho vcm_inj_v = $&vcm1\nalter iinj dc = 0\n";
+    // operating points stepped by alter: a dc sweep of this deck falls back to gmin stepping at every point
+    const std::string hi = fmt("%g", s.vdd);
+    const auto grid = pump_grid(s.vdd);
     for (int dir = 0; dir < 2; ++dir) {
-        const std::string hi = fmt("%g", s.vdd);
         d += dir == 0 ? "alter vup dc = " + hi + "\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = " + hi + "\n"
                       : "alter vup dc = 0\nalter vupb dc = " + hi + "\nalter vdn dc = " + hi + "\nalter vdnb dc = 0\n";
         for (int code = 0; code < kCodes; ++code) {
@@ -166,10 +174,12 @@ std::string pump_deck(const FitSetup& s) {
             d += "alter vc1 dc = " + fmt("%g", (code >> 1 & 1) * s.vdd) + "\n";
             d += "alter vc0 dc = " + fmt("%g", (code & 1) * s.vdd) + "\n";
             std::string tag = std::string(dir == 0 ? "up" : "dn") + std::to_string(code);
-            d += "dc voi 0.2 " + fmt("%.3f", s.vdd - 0.2) + " 0.05\n";
-            d += "wrdata pump_int_" + tag + ".txt i(voi)\ndestroy all\n";
-            d += "dc vop 0.2 " + fmt("%.3f", s.vdd - 0.2) + " 0.05\n";
-            d += "wrdata pump_prop_" + tag + ".txt i(vop)\ndestroy all\n";
+            for (std::size_t k = 0; k < grid.size(); ++k) {
+                std::string v = fmt("%.4f", grid[k]), n = std::to_string(k);
+                d += "alter voi dc = " + v + "\nalter vop dc = " + v + "\nop\n";
+                d += "let ii = i(voi)\nlet ip = i(vop)\n";
+                d += "echo int_" + tag + "_" + n + " = $&ii\necho prop_" + tag + "_" + n + " = $&ip\n";
+            }
         }
     }
     d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
@@ -179,7 +189,7 @@ std::string pump_deck(const FitSetup& s) {
 // ---- detector: reset width, late window, zero-skew charge ----
 
 const double kPfdT0 = 10e-9, kPfdPeriod = 25e-9;
-const std::vector<double> kPfdSkews = {0, 0, 0, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.8e-9, 2.0e-9, 2.2e-9, 2.4e-9};
+const std::vector<double> kPfdSkews = {0, 0, 0, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.3e-9, 1.5e-9, 1.7e-9};
 
 std::string pfd_deck(const FitSetup& s) {
     std::string d = head(s, "detector reset width, late window and zero-skew charge");
@@ -332,11 +342,19 @@ std::vector<double> crossings(const std::vector<double>& t, const std::vector<do
 }
 
 double mean_freq(const std::vector<double>& t, const std::vector<double>& v, double th, double t0, double t1) {
-    std::vector<double> e;
-    for (double x : crossings(t, v, th, true, 0.2 * th))
-        if (x >= t0 && x <= t1) e.push_back(x);
-    if (e.size() < 2) throw FitError("fewer than two rising edges in a frequency window");
-    return (e.size() - 1) / (e.back() - e.front());
+    // whole periods between rising edges and between falling edges, pooled: a window of under two
+    // periods still holds a whole period of one kind or the other
+    double periods = 0, span = 0;
+    for (bool rising : {true, false}) {
+        std::vector<double> e;
+        for (double x : crossings(t, v, th, rising, 0.2 * th))
+            if (x >= t0 && x <= t1) e.push_back(x);
+        if (e.size() < 2) continue;
+        periods += e.size() - 1;
+        span += e.back() - e.front();
+    }
+    if (periods < 1) throw FitError("no whole period in a frequency window");
+    return periods / span;
 }
 
 std::string run_ngspice(const FitSetup& s, const std::string& name, const std::string& deck) {
@@ -432,20 +450,25 @@ Params fit_params(const FitSetup& s) {
     }
 
     // pumps
-    for (int code = 0; code < kCodes; ++code) {
-        for (int which = 0; which < 2; ++which) {
-            std::string pump = which == 0 ? "int" : "prop";
-            std::string src = which == 0 ? "i(voi)" : "i(vop)";
-            for (int dir = 0; dir < 2; ++dir) {
-                DataTable t = read_table(s.dir + "/pump_" + pump + "_" + (dir == 0 ? "up" : "dn") + std::to_string(code) + ".txt");
-                Curve c;
-                c.x = t.cols[0];
-                for (double i : t.col(src)) c.y.push_back(dir == 0 ? i : -i);
-                if (!(c.at(s.vdd / 2) > 0)) throw FitError("pump fit: " + pump + " pump code " + std::to_string(code) + (dir == 0 ? " up" : " dn") + " has the wrong sign");
-                auto& dst = which == 0 ? (dir == 0 ? p.int_up : p.int_dn) : (dir == 0 ? p.prop_up : p.prop_dn);
-                dst[code] = c;
-            }
-        }
+    {
+        auto f = figures(outputs["pumps"]);
+        const auto grid = pump_grid(s.vdd);
+        for (int code = 0; code < kCodes; ++code)
+            for (int which = 0; which < 2; ++which)
+                for (int dir = 0; dir < 2; ++dir) {
+                    std::string pump = which == 0 ? "int" : "prop";
+                    std::string tag = pump + "_" + (dir == 0 ? "up" : "dn") + std::to_string(code);
+                    Curve c;
+                    c.x = grid;
+                    // a sourced current enters the held output's source at its + node: i > 0 for up
+                    for (std::size_t k = 0; k < grid.size(); ++k) {
+                        double i = need(f, tag + "_" + std::to_string(k), "pumps");
+                        c.y.push_back(dir == 0 ? i : -i);
+                    }
+                    if (!(c.at(s.vdd / 2) > 0)) throw FitError("pump fit: " + tag + " has the wrong sign");
+                    auto& dst = which == 0 ? (dir == 0 ? p.int_up : p.int_dn) : (dir == 0 ? p.prop_up : p.prop_dn);
+                    dst[code] = c;
+                }
     }
     {
         auto f = figures(outputs["pumps"]);
@@ -495,9 +518,10 @@ Params fit_params(const FitSetup& s) {
             double a = tk - 1e-9, b = tk + 12e-9;
             if (k >= 1 && kPfdSkews[k] == 0) {
                 wsum += 0.5 * (width(ur, uf, a, b) + width(dr, df, a, b));
-                // charge into the held output is -i(source); baseline from the quiet stretch before
-                qi += -charge(ii, a, tk + 8e-9, mean(ii, tk - 5e-9, tk - 1.5e-9));
-                qp += -charge(ip, a, tk + 8e-9, mean(ip, tk - 5e-9, tk - 1.5e-9));
+                // what the pumps deliver enters the held output's source at its + node, so the charge
+                // a capacitor there would get is +i(source); baseline from the quiet stretch before
+                qi += charge(ii, a, tk + 8e-9, mean(ii, tk - 5e-9, tk - 1.5e-9));
+                qp += charge(ip, a, tk + 8e-9, mean(ip, tk - 5e-9, tk - 1.5e-9));
                 ++nz;
             }
             if (kPfdSkews[k] > 0) {

@@ -41,8 +41,8 @@ struct DataTable {
 };
 DataTable read_table(const std::string& path);
 
-// Mean frequency of the rising mid-swing crossings of v inside [t0, t1] (Hz); throws with fewer than
-// two crossings.
+// Mean frequency of v inside [t0, t1] (Hz), from whole periods between its rising and between its
+// falling mid-swing crossings; throws when the window holds no whole period.
 double mean_freq(const std::vector<double>& t, const std::vector<double>& v, double th, double t0, double t1);
 
 // Rising and falling crossings of th with hysteresis (linear interpolation).

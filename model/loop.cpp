@@ -30,9 +30,12 @@ double Curve::slope(double v) const {
     return (y[k + 1] - y[k]) / (x[k + 1] - x[k]);
 }
 
-// f = F_b(vint) + K_vP,b(vint) (vprop - vcm), never below zero
+// f = F_b(vint) + K_vP,b(vint) (vprop - vcm), never below zero. Below the fitted range the curves are
+// held at their lower end instead of extended, because gm_int's current falls away there and a
+// straight line would stop the ring (seen during BIAS, when vint still sits near ground).
 double ring_freq(const Params& p, int band, double vint, double vdiff) {
     band = std::clamp(band, 0, kBands - 1);
+    vint = std::max(vint, p.vint_lo);
     double f = p.ring_f[band].at(vint) + p.ring_kp[band].at(vint) * vdiff;
     return std::max(f, 0.0);
 }

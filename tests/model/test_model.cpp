@@ -217,7 +217,8 @@ void test_measurements() {
     auto r = crossings(t, v, 0.9, true, 0.18), f = crossings(t, v, 0.9, false, 0.18);
     check(!r.empty() && !f.empty() && std::fabs(f[0] - r[0] - 1e-9) < 1e-12, "measure: falling edge half a period after rising");
     check(r.size() > 1 && std::fabs(r[0] - 0.5e-9) < 1e-12 && std::fabs(r[1] - 2.5e-9) < 1e-12, "measure: rising edges at whole periods (not the falling ones)");
-    check(throws([&] { mean_freq(t, v, 0.9, 1e-9, 1.5e-9); }), "measure: a window with one edge throws");
+    near(mean_freq(t, v, 0.9, 1.2e-9, 3.6e-9), 500e6, 5e4, "measure: one whole period between falling edges only");
+    check(throws([&] { mean_freq(t, v, 0.9, 0.4e-9, 2.0e-9); }), "measure: a window with no whole period throws");
 
     const std::string dir = "build/test_model";
     std::system(("mkdir -p " + dir).c_str());
