@@ -99,7 +99,7 @@ std::vector<RingStep> ring_steps(double vtop) {
     for (int k = 0; k < kRingPoints; ++k) {
         double v = 0.4 + k * (vtop - 0.4) / (kRingPoints - 1);
         steps.push_back({v, 0});
-        if (k % 2 == 0) steps.push_back({v, kVdiff});
+        if (k % 2 == 1) steps.push_back({v, kVdiff});
     }
     return steps;
 }
@@ -188,7 +188,7 @@ std::string pump_deck(const FitSetup& s) {
 
 // ---- detector: reset width, late window, zero-skew charge ----
 
-const double kPfdT0 = 10e-9, kPfdPeriod = 25e-9;
+const double kPfdT0 = 10e-9, kPfdPeriod = 12.5e-9;
 const std::vector<double> kPfdSkews = {0, 0, 0, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.3e-9, 1.5e-9, 1.7e-9};
 
 std::string pfd_deck(const FitSetup& s) {
@@ -199,13 +199,13 @@ std::string pfd_deck(const FitSetup& s) {
     d += "xcpi up upb dn dnb outi ib_cpi 0 {vdd} {vdd} vdd 0 chargepump\n";
     d += "xcpp up upb dn dnb outp ib_cpp 0 {vdd} {vdd} vdd 0 chargepump\n";
     d += "voi outi 0 {vdd / 2}\nvop outp 0 {vdd / 2}\n";
-    d += "vref rs 0 pulse(0 {vdd} " + fmt("%.4g", kPfdT0) + " 0.2n 0.2n 12.3n " + fmt("%.4g", kPfdPeriod) + ")\n";
+    d += "vref rs 0 pulse(0 {vdd} " + fmt("%.4g", kPfdT0) + " 0.2n 0.2n 6n " + fmt("%.4g", kPfdPeriod) + ")\n";
     d += "rref rs refin 200\n";
     std::string p = "pwl(0 0";
     for (std::size_t k = 0; k < kPfdSkews.size(); ++k) {
         double t = kPfdT0 + k * kPfdPeriod + kPfdSkews[k];
-        p += " " + fmt("%.5g", t) + " 0 " + fmt("%.5g", t + 0.2e-9) + " {vdd} " + fmt("%.5g", t + 12.5e-9) +
-             " {vdd} " + fmt("%.5g", t + 12.7e-9) + " 0";
+        p += " " + fmt("%.5g", t) + " 0 " + fmt("%.5g", t + 0.2e-9) + " {vdd} " + fmt("%.5g", t + 6.2e-9) +
+             " {vdd} " + fmt("%.5g", t + 6.4e-9) + " 0";
     }
     d += "vdiv ds 0 " + p + ")\nrdiv ds divin 200\n";
     // the detector's next stage on late: a kit buffer's input stands for the logic
@@ -236,7 +236,7 @@ std::string divider_deck(const FitSetup& s) {
     // the logic's input flip-flop on divclk
     d += "cdivld divclk 0 3f\n";
     d += ".options method=trap rshunt=1e9\n";
-    d += ".control\nset wr_singlescale\nset wr_vecnames\ntran 5p 110n 0 5p\n";
+    d += ".control\nset wr_singlescale\nset wr_vecnames\ntran 5p 95n 0 10p\n";
     d += "wrdata divider.txt v(clk) v(divclk)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
     return d;
 }
@@ -515,18 +515,19 @@ Params fit_params(const FitSetup& s) {
         };
         for (std::size_t k = 0; k < kPfdSkews.size(); ++k) {
             double tk = kPfdT0 + k * kPfdPeriod;
-            double a = tk - 1e-9, b = tk + 12e-9;
+            double a = tk - 1e-9, b = tk + 6e-9;
             if (k >= 1 && kPfdSkews[k] == 0) {
                 wsum += 0.5 * (width(ur, uf, a, b) + width(dr, df, a, b));
                 // what the pumps deliver enters the held output's source at its + node, so the charge
                 // a capacitor there would get is +i(source); baseline from the quiet stretch before
-                qi += charge(ii, a, tk + 8e-9, mean(ii, tk - 5e-9, tk - 1.5e-9));
-                qp += charge(ip, a, tk + 8e-9, mean(ip, tk - 5e-9, tk - 1.5e-9));
+                qi += charge(ii, a, tk + 5e-9, mean(ii, tk - 5e-9, tk - 1.5e-9));
+                qp += charge(ip, a, tk + 5e-9, mean(ip, tk - 5e-9, tk - 1.5e-9));
                 ++nz;
             }
             if (kPfdSkews[k] > 0) {
                 skew.push_back(kPfdSkews[k]);
-                late.push_back(meas_level(tm, t.col("v(late)"), tk + 20e-9) > th ? 1 : 0);
+                // late is held until the next comparison: read it just before that one
+                late.push_back(meas_level(tm, t.col("v(late)"), tk + kPfdPeriod - 1e-9) > th ? 1 : 0);
             }
         }
         (void)cr;

@@ -9,6 +9,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <mutex>
 #include <string>
 #include <unistd.h>
 
@@ -34,7 +35,9 @@ std::string env(const char* name) {
 struct Bench {
     Params p;
     std::ofstream progress;
+    std::mutex lock;  // the fits log from two threads
     void say(const std::string& m) {
+        std::lock_guard<std::mutex> g(lock);
         progress << m << std::endl;
         std::cerr << "model " << p.corner << ": " << m << std::endl;
     }
@@ -109,6 +112,7 @@ int run() {
         s.vdd = std::atof(env("SIGNOFF_VDD").c_str());
         if (!(s.vdd > 1.0 && s.vdd < 2.5)) throw std::runtime_error("SIGNOFF_VDD out of range");
         std::ofstream(dir + "/.spiceinit") << "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
+        s.jobs = 1;
         s.log = [&](const std::string& m) { b.say(m); };
         b.p = fit_params(s);
         std::ofstream(dir + "/params.cpp") << params_as_code(b.p);
@@ -162,20 +166,36 @@ int run() {
     std::fflush(stdout);
 
     // Cold start over N = 10..20, band search included
-    double worst = 0;
+    double worst = 0, worst_err = 0, offset_20 = 0;
     int no_lock = 0;
     for (int n = 10; n <= 20; ++n) {
         Model m(p);
         double t = cold_start(m, n, kLockTimeout);
-        char buf[120];
-        std::snprintf(buf, sizeof buf, "cold start N = %d: %s %.2f us, band %d", n, t < 0 ? "no lock in" : "locked after",
-                      (t < 0 ? kLockTimeout : t) * 1e6, m.outputs().band);
+        char buf[160];
+        if (t < 0) {
+            std::snprintf(buf, sizeof buf, "cold start N = %d: no lock in %.0f us, band %d", n, kLockTimeout * 1e6, m.outputs().band);
+            b.say(buf);
+            ++no_lock;
+            worst = kLockTimeout;
+            continue;
+        }
+        // phase error over the last 10 reference cycles, 2 us after the lock flag
+        m.run_for(2e-6);
+        const auto& log = m.phase_log();
+        if (log.size() < 10) throw std::runtime_error("fewer than 10 phase comparisons after lock");
+        double err = 0, mean = 0;
+        for (std::size_t k = log.size() - 10; k < log.size(); ++k) err = std::max(err, std::fabs(log[k].err)), mean += log[k].err / 10;
+        std::snprintf(buf, sizeof buf, "cold start N = %d: locked after %.2f us, band %d, error %.1f ps (mean %.1f ps) 2 us later",
+                      n, t * 1e6, m.outputs().band, err * 1e12, mean * 1e12);
         b.say(buf);
-        if (t < 0) ++no_lock, t = kLockTimeout;
         worst = std::max(worst, t);
+        worst_err = std::max(worst_err, err);
+        if (n == 20) offset_20 = mean;
     }
     std::printf("lock_us = %.3f\n", worst * 1e6);
     std::printf("lock_misses = %d\n", no_lock);
+    std::printf("locked_err_ps = %.2f\n", worst_err * 1e12);
+    std::printf("static_offset_ps = %.2f\n", offset_20 * 1e12);
     std::fflush(stdout);
 
     // Calibration that can't succeed: the reference moved so that N fref lies 15% above band 0's top
