@@ -373,6 +373,123 @@ std::string run_ngspice(const FitSetup& s, const std::string& name, const std::s
     return out;
 }
 
+// ---- measurements on the fit decks' records ----
+
+DetectorFigures detector_figures(const DataTable& t, double vdd, double t0, double period,
+                                 const std::vector<double>& skews) {
+    const auto& tm = t.cols[0];
+    const double th = vdd / 2, hy = 0.1 * vdd;
+    auto ur = crossings(tm, t.col("v(up)"), th, true, hy), uf = crossings(tm, t.col("v(up)"), th, false, hy);
+    auto dr = crossings(tm, t.col("v(dn)"), th, true, hy), df = crossings(tm, t.col("v(dn)"), th, false, hy);
+    const auto& ii = t.col("i(voi)");
+    const auto& ip = t.col("i(vop)");
+    const auto& lv = t.col("v(late)");
+
+    // pulse width: first rising edge in [a, b) to the next falling edge
+    auto width = [](const std::vector<double>& r, const std::vector<double>& f, double a, double b) {
+        for (double x : r)
+            if (x >= a && x < b)
+                for (double y : f)
+                    if (y > x) return y - x;
+        throw FitError("detector fit: no pulse in a comparison window");
+    };
+    auto charge = [&](const std::vector<double>& i, double a, double b, double base) {
+        double q = 0;
+        for (std::size_t k = 1; k < tm.size(); ++k) {
+            double x0 = std::max(tm[k - 1], a), x1 = std::min(tm[k], b);
+            if (x1 <= x0) continue;
+            q += 0.5 * (i[k - 1] + i[k] - 2 * base) * (x1 - x0);
+        }
+        return q;
+    };
+    auto mean = [&](const std::vector<double>& i, double a, double b) {
+        double sum = 0, n = 0;
+        for (std::size_t k = 0; k < tm.size(); ++k)
+            if (tm[k] >= a && tm[k] <= b) sum += i[k], ++n;
+        if (n == 0) throw FitError("detector fit: empty window");
+        return sum / n;
+    };
+
+    DetectorFigures out;
+    double wsum = 0, qi = 0, qp = 0;
+    int nz = 0;
+    std::vector<double> skew;
+    std::vector<int> late;
+    for (std::size_t k = 0; k < skews.size(); ++k) {
+        double tk = t0 + k * period;
+        if (tk + period > tm.back()) throw FitError("detector fit: the record ends before comparison " + std::to_string(k));
+        double a = tk - 1e-9, b = tk + 6e-9;
+        // the first comparison starts from the operating point and is left out
+        if (k >= 1 && skews[k] == 0) {
+            wsum += 0.5 * (width(ur, uf, a, b) + width(dr, df, a, b));
+            // what the pumps deliver enters the held output's source at its + node, so the charge
+            // a capacitor there would get is +i(source); baseline from the quiet stretch before
+            qi += charge(ii, a, tk + 5e-9, mean(ii, tk - 5e-9, tk - 1.5e-9));
+            qp += charge(ip, a, tk + 5e-9, mean(ip, tk - 5e-9, tk - 1.5e-9));
+            ++nz;
+        }
+        if (skews[k] > 0) {
+            skew.push_back(skews[k]);
+            // late is held until the next comparison: read it just before that one
+            late.push_back(meas_level(tm, lv, tk + period - 1e-9) > th ? 1 : 0);
+        }
+    }
+    if (nz == 0) throw FitError("detector fit: no zero-skew comparison");
+    out.t_reset = wsum / nz;
+    out.q0_int = qi / nz;
+    out.q0_prop = qp / nz;
+
+    // late window: the pulse length (skew + reset) midway between the last skew without late and
+    // the first with it
+    double sk = -1;
+    for (std::size_t k = 0; k < skew.size(); ++k)
+        if (late[k] == 1) {
+            if (k == 0) throw FitError("detector fit: late already set at the smallest skew");
+            sk = 0.5 * (skew[k - 1] + skew[k]);
+            for (std::size_t j = k; j < skew.size(); ++j)
+                if (late[j] != 1) throw FitError("detector fit: late not monotonic in skew");
+            break;
+        }
+    if (sk < 0) throw FitError("detector fit: late never set up to the largest skew");
+    out.t_late = sk + out.t_reset;
+    return out;
+}
+
+DividerFigures divider_figures(const DataTable& t, double vdd, double fclk, double t_skip) {
+    const auto& tm = t.cols[0];
+    const double th = vdd / 2, hy = 0.1 * vdd;
+    auto ck = crossings(tm, t.col("v(clk)"), th, true, hy);
+    auto dr = crossings(tm, t.col("v(divclk)"), th, true, hy);
+    auto df = crossings(tm, t.col("v(divclk)"), th, false, hy);
+    double dsum = 0, hsum = 0;
+    int n = 0;
+    for (double e : dr) {
+        if (e < t_skip) continue;  // the first counts after power-up may be short
+        auto it = std::lower_bound(ck.begin(), ck.end(), e);
+        if (it == ck.begin()) continue;
+        auto fall = std::upper_bound(df.begin(), df.end(), e);
+        if (fall == df.end()) continue;
+        dsum += e - *(it - 1), hsum += (*fall - e) * fclk, ++n;
+    }
+    if (n < 2) throw FitError("divider fit: fewer than two whole divided periods");
+    return {dsum / n, hsum / n};
+}
+
+double bias_start(const DataTable& t, const std::string& column, double t_en) {
+    const auto& tm = t.cols[0];
+    const auto& i = t.col(column);
+    double fin = i.back();
+    if (!(std::fabs(fin) > 1e-6)) throw FitError("bias fit: no current at the end of the start-up run");
+    // the last time the current was more than 5% away from its end value
+    double ready = -1;
+    for (std::size_t k = tm.size(); k-- > 0;) {
+        if (std::fabs(i[k] - fin) > 0.05 * std::fabs(fin)) break;
+        ready = tm[k];
+    }
+    if (ready < 0 || ready > tm.back() - 0.5e-6) throw FitError("bias fit: the bias did not settle");
+    return std::max(ready - t_en, 0.0);
+}
+
 // ---- the fits ----
 
 Params fit_params(const FitSetup& s) {
@@ -479,117 +596,20 @@ Params fit_params(const FitSetup& s) {
 
     // detector
     {
-        DataTable t = read_table(s.dir + "/pfd.txt");
-        const auto& tm = t.cols[0];
-        const double th = s.vdd / 2, hy = 0.1 * s.vdd;
-        auto ur = crossings(tm, t.col("v(up)"), th, true, hy), uf = crossings(tm, t.col("v(up)"), th, false, hy);
-        auto dr = crossings(tm, t.col("v(dn)"), th, true, hy), df = crossings(tm, t.col("v(dn)"), th, false, hy);
-        auto cr = crossings(tm, t.col("v(xpfd.ckr)"), th, true, hy);
-        auto width = [](const std::vector<double>& r, const std::vector<double>& f, double a, double b) {
-            for (double x : r)
-                if (x >= a && x < b)
-                    for (double y : f)
-                        if (y > x) return y - x;
-            throw FitError("detector fit: no pulse in a comparison window");
-        };
-        double wsum = 0, qi = 0, qp = 0;
-        int nz = 0;
-        std::vector<double> skew, late;
-        const auto& ii = t.col("i(voi)");
-        const auto& ip = t.col("i(vop)");
-        auto charge = [&](const std::vector<double>& i, double a, double b, double base) {
-            double q = 0;
-            for (std::size_t k = 1; k < tm.size(); ++k) {
-                double x0 = std::max(tm[k - 1], a), x1 = std::min(tm[k], b);
-                if (x1 <= x0) continue;
-                q += 0.5 * (i[k - 1] + i[k] - 2 * base) * (x1 - x0);
-            }
-            return q;
-        };
-        auto mean = [&](const std::vector<double>& i, double a, double b) {
-            double s0 = 0, n = 0;
-            for (std::size_t k = 0; k < tm.size(); ++k)
-                if (tm[k] >= a && tm[k] <= b) s0 += i[k], ++n;
-            if (n == 0) throw FitError("detector fit: empty window");
-            return s0 / n;
-        };
-        for (std::size_t k = 0; k < kPfdSkews.size(); ++k) {
-            double tk = kPfdT0 + k * kPfdPeriod;
-            double a = tk - 1e-9, b = tk + 6e-9;
-            if (k >= 1 && kPfdSkews[k] == 0) {
-                wsum += 0.5 * (width(ur, uf, a, b) + width(dr, df, a, b));
-                // what the pumps deliver enters the held output's source at its + node, so the charge
-                // a capacitor there would get is +i(source); baseline from the quiet stretch before
-                qi += charge(ii, a, tk + 5e-9, mean(ii, tk - 5e-9, tk - 1.5e-9));
-                qp += charge(ip, a, tk + 5e-9, mean(ip, tk - 5e-9, tk - 1.5e-9));
-                ++nz;
-            }
-            if (kPfdSkews[k] > 0) {
-                skew.push_back(kPfdSkews[k]);
-                // late is held until the next comparison: read it just before that one
-                late.push_back(meas_level(tm, t.col("v(late)"), tk + kPfdPeriod - 1e-9) > th ? 1 : 0);
-            }
-        }
-        (void)cr;
-        if (nz == 0) throw FitError("detector fit: no zero-skew comparison");
-        p.t_reset = wsum / nz;
-        p.q0_int = qi / nz;
-        p.q0_prop = qp / nz;
-        // late window: pulse length (skew + reset) where late first reads 1
-        double sk = -1;
-        for (std::size_t k = 0; k < skew.size(); ++k)
-            if (late[k] == 1) {
-                if (k == 0) throw FitError("detector fit: late already set at the smallest skew");
-                sk = 0.5 * (skew[k - 1] + skew[k]);
-                for (std::size_t j = k; j < skew.size(); ++j)
-                    if (late[j] != 1) throw FitError("detector fit: late not monotonic in skew");
-                break;
-            }
-        if (sk < 0) throw FitError("detector fit: late never set up to the largest skew");
-        p.t_late = sk + p.t_reset;
+        DetectorFigures d = detector_figures(read_table(s.dir + "/pfd.txt"), s.vdd, kPfdT0, kPfdPeriod, kPfdSkews);
+        p.t_reset = d.t_reset, p.t_late = d.t_late, p.q0_int = d.q0_int, p.q0_prop = d.q0_prop;
     }
 
     // divider
     {
-        DataTable t = read_table(s.dir + "/divider.txt");
-        const auto& tm = t.cols[0];
-        const double th = s.vdd / 2, hy = 0.1 * s.vdd;
-        auto ck = crossings(tm, t.col("v(clk)"), th, true, hy);
-        auto dr = crossings(tm, t.col("v(divclk)"), th, true, hy);
-        auto df = crossings(tm, t.col("v(divclk)"), th, false, hy);
-        double dsum = 0, hsum = 0;
-        int n = 0;
-        for (double e : dr) {
-            if (e < 40e-9) continue;  // the first counts after power-up may be short
-            auto it = std::lower_bound(ck.begin(), ck.end(), e);
-            if (it == ck.begin()) continue;
-            double delay = e - *(it - 1);
-            auto fall = std::upper_bound(df.begin(), df.end(), e);
-            if (fall == df.end()) continue;
-            dsum += delay, hsum += (*fall - e) * kDivClk, ++n;
-        }
-        if (n < 2) throw FitError("divider fit: fewer than two whole divided periods");
-        p.t_div = dsum / n;
-        double high = hsum / n;
-        if (std::fabs(high - 16) > 0.5)
-            throw FitError("divider fit: divclk high for " + std::to_string(high) + " cycles at N = 20, the model assumes 16");
+        DividerFigures d = divider_figures(read_table(s.dir + "/divider.txt"), s.vdd, kDivClk, 40e-9);
+        p.t_div = d.t_div;
+        if (std::fabs(d.high_cycles - 16) > 0.5)
+            throw FitError("divider fit: divclk high for " + std::to_string(d.high_cycles) + " cycles at N = 20, the model assumes 16");
     }
 
-    // bias start-up: ictl's current within 5% of its end value
-    {
-        DataTable t = read_table(s.dir + "/bias.txt");
-        const auto& tm = t.cols[0];
-        const auto& i = t.col("i(vict)");
-        double fin = i.back();
-        if (!(std::fabs(fin) > 1e-6)) throw FitError("bias fit: no current at the end of the start-up run");
-        double ready = -1;
-        for (std::size_t k = tm.size(); k-- > 0;) {
-            if (std::fabs(i[k] - fin) > 0.05 * std::fabs(fin)) break;
-            ready = tm[k];
-        }
-        if (ready < 0 || ready > tm.back() - 0.5e-6) throw FitError("bias fit: the bias did not settle");
-        p.t_bias = std::max(ready - kBiasEn, 0.0);
-    }
+    // bias start-up
+    p.t_bias = bias_start(read_table(s.dir + "/bias.txt"), "i(vict)", kBiasEn);
 
     // filter
     {

@@ -49,6 +49,27 @@ double mean_freq(const std::vector<double>& t, const std::vector<double>& v, dou
 std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double th, bool rising,
                               double hyst);
 
+// Detector deck: comparisons every `period` from t0, the divided edge skews[k] after the reference's
+// (0 = zero skew; the first comparison is left out). Columns v(up) v(dn) v(late) i(voi) i(vop).
+struct DetectorFigures {
+    double t_reset = 0;           // s, mean up and dn width at zero skew
+    double t_late = 0;            // s, pulse length at which late sets
+    double q0_int = 0, q0_prop = 0;  // C, charge into each held output per zero-skew comparison
+};
+DetectorFigures detector_figures(const DataTable& t, double vdd, double t0, double period,
+                                 const std::vector<double>& skews);
+
+// Divider deck: delay from the clock's rising edge to divclk's, and divclk's high time in clock cycles,
+// averaged over the divided periods after t_skip. Columns v(clk) v(divclk).
+struct DividerFigures {
+    double t_div = 0;             // s
+    double high_cycles = 0;
+};
+DividerFigures divider_figures(const DataTable& t, double vdd, double fclk, double t_skip);
+
+// Bias deck: time from t_en until the column stays within 5% of its end value (s).
+double bias_start(const DataTable& t, const std::string& column, double t_en);
+
 // Runs ngspice on dir/name.sp; returns its output, throws on a failed run or an error line.
 std::string run_ngspice(const FitSetup& setup, const std::string& name, const std::string& deck);
 

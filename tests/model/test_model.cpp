@@ -242,6 +242,86 @@ void test_measurements() {
     check(throws([&] { g.col("v(b)"); }), "table: a missing column throws");
 }
 
+// Synthetic detector record: comparisons every 12.5 ns, up from the reference edge and dn from the
+// divided edge, both reset 0.2 ns after the later one; late set after a pulse longer than 1.0 ns;
+// 10 uA for 0.1 ns into the integral output and -20 uA into the proportional one at each comparison.
+DataTable detector_record(const std::vector<double>& skews, bool flip_late) {
+    DataTable t;
+    t.names = {"time", "v(up)", "v(dn)", "v(late)", "i(voi)", "i(vop)"};
+    t.cols.resize(6);
+    const double t0 = 10e-9, period = 12.5e-9, dt = 5e-12;
+    const double tend = t0 + (skews.size() + 1) * period;
+    for (double x = 0; x < tend; x += dt) {
+        int k = int(std::floor((x - t0) / period));
+        double up = 0, dn = 0, late = 0, ii = 1e-6, ip = 0;
+        if (k >= 0 && k < int(skews.size())) {
+            double tk = t0 + k * period, sk = skews[k], end = tk + sk + 0.2e-9;
+            up = (x >= tk && x < end) ? 1.8 : 0;
+            dn = (x >= tk + sk && x < end) ? 1.8 : 0;
+            if (x >= tk && x < tk + 0.1e-9) ii += 10e-6, ip -= 20e-6;
+            bool l = sk + 0.2e-9 > 1.0e-9;
+            if (flip_late) l = !l;
+            late = (x >= end && l) ? 1.8 : 0;
+        }
+        double v[6] = {x, up, dn, late, ii, ip};
+        for (int c = 0; c < 6; ++c) t.cols[c].push_back(v[c]);
+    }
+    return t;
+}
+
+void test_fit_measurements() {
+    const std::vector<double> skews = {0, 0, 0, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.3e-9};
+    DetectorFigures d = detector_figures(detector_record(skews, false), 1.8, 10e-9, 12.5e-9, skews);
+    near(d.t_reset, 0.2e-9, 2e-12, "detector: reset width at zero skew");
+    // late first at skew 0.9 ns (1.1 ns pulse), not at 0.7 ns (0.9 ns): window 0.8 + 0.2 ns
+    near(d.t_late, 1.0e-9, 2e-12, "detector: late window");
+    near(d.q0_int, 1e-15, 0.02e-15, "detector: zero-skew charge, integral output (+1 fC)");
+    near(d.q0_prop, -2e-15, 0.04e-15, "detector: zero-skew charge, proportional output (-2 fC)");
+    check(throws([&] { detector_figures(detector_record(skews, true), 1.8, 10e-9, 12.5e-9, skews); }),
+          "detector: late set at short pulses and clear at long ones throws");
+    DataTable cut = detector_record(skews, false);
+    cut.names[3] = "v(other)";
+    check(throws([&] { detector_figures(cut, 1.8, 10e-9, 12.5e-9, skews); }), "detector: a missing column throws");
+    check(throws([&] { detector_figures(detector_record({0, 0}, false), 1.8, 10e-9, 12.5e-9, skews); }),
+          "detector: a record shorter than the comparisons throws");
+
+    // divider: clk at 800 MHz, divclk up 0.5 ns after every 20th rising clk edge, high 16 cycles
+    auto divider_record = [](bool invert) {
+        DataTable t;
+        t.names = {"time", "v(clk)", "v(divclk)"};
+        t.cols.resize(3);
+        const double tc = 1.25e-9;
+        for (double x = 0; x < 200e-9; x += 5e-12) {
+            double ph = std::fmod(x, tc) / tc;
+            double clk = ph < 0.5 ? 1.8 : 0;
+            double since = std::fmod(x - 0.5e-9 + 25e-9, 25e-9);
+            bool high = since < 16 * tc;
+            if (invert) high = !high;
+            t.cols[0].push_back(x), t.cols[1].push_back(clk), t.cols[2].push_back(high ? 1.8 : 0);
+        }
+        return t;
+    };
+    DividerFigures dv = divider_figures(divider_record(false), 1.8, 800e6, 40e-9);
+    near(dv.t_div, 0.5e-9, 2e-12, "divider: delay from the clock edge");
+    near(dv.high_cycles, 16, 0.01, "divider: divclk high 16 of 20 cycles");
+    near(divider_figures(divider_record(true), 1.8, 800e6, 40e-9).high_cycles, 4, 0.01,
+         "divider: an inverted divclk reads 4 high cycles (caught by the fit's check)");
+
+    // bias: 50 uA (1 - e^(-t/100 ns)) from 20 ns on, within 5% after 3 tau = 299.6 ns
+    for (double sign : {1.0, -1.0}) {
+        DataTable t;
+        t.names = {"time", "i(vict)"};
+        t.cols.resize(2);
+        for (double x = 0; x < 3e-6; x += 1e-9)
+            t.cols[0].push_back(x), t.cols[1].push_back(sign * (x < 20e-9 ? 0 : 50e-6 * (1 - std::exp(-(x - 20e-9) / 100e-9))));
+        near(bias_start(t, "i(vict)", 20e-9), 299.6e-9, 1.5e-9, sign > 0 ? "bias: start-up time" : "bias: start-up time of a sunk current");
+    }
+    DataTable dead;
+    dead.names = {"time", "i(vict)"};
+    dead.cols = {{0, 1e-6, 2e-6, 3e-6}, {0, 0, 0, 0}};
+    check(throws([&] { bias_start(dead, "i(vict)", 20e-9); }), "bias: no current throws");
+}
+
 }  // namespace
 
 int main() {
@@ -252,6 +332,7 @@ int main() {
     test_operating_point();
     test_step();
     test_measurements();
+    test_fit_measurements();
     std::printf("%d failure(s)\n", failures);
     return failures ? 1 : 0;
 }
