@@ -15,9 +15,11 @@ namespace mallard {
 namespace {
 
 const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
-const double kSeg = 10e-9;       // ring fit: one vint / vprop step
+const double kSeg = 11e-9;       // ring fit: one vint / vprop step
 const double kSegFirst = 4e-9;   // extra time for the ring's start
-const double kSettle = 4e-9;     // left out at the start of each step (ictl settles to 0.1% in ~4 ns)
+// Left out at the start of each step. ictl (about 1.2 pF of mirror gates on the ring's diode) settles
+// with about 0.7 ns, and a 4 ns settle moved single points by 0.5% with the order of the steps.
+const double kSettle = 6e-9;
 const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
 const int kRingPoints = 5;       // vint points over the pump's compliance
 
