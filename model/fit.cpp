@@ -15,11 +15,13 @@ namespace mallard {
 namespace {
 
 const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
-const double kSeg = 11e-9;       // ring fit: one vint / vprop step
+// Ring fit steps. A vint step settles to 0.05% in 3 ns (ictl's pole). A vprop step settles far slower,
+// through gm_prop's PMOS mirror (a pole near 30 MHz): with 4 ns left out, points after one moved by
+// 0.5%. So vprop steps once a band, with a long settle, and every other step moves vint only.
 const double kSegFirst = 4e-9;   // extra time for the ring's start
-// Left out at the start of each step. ictl (about 1.2 pF of mirror gates on the ring's diode) settles
-// with about 0.7 ns, and a 4 ns settle moved single points by 0.5% with the order of the steps.
-const double kSettle = 6e-9;
+const double kSettle = 4e-9;     // left out of a vint step
+const double kSettleProp = 25e-9;  // left out of the vprop step
+const double kWindow = 5e-9;     // measured
 const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
 const int kRingPoints = 5;       // vint points over the pump's compliance
 
@@ -96,25 +98,36 @@ struct RingStep {
     double vint, vdiff;
 };
 
+// vint up through its points at vprop = vcm, then vprop steps at the top point, then vint steps back
+// to the second point with vprop held
 std::vector<RingStep> ring_steps(double vtop) {
     std::vector<RingStep> steps;
-    for (int k = 0; k < kRingPoints; ++k) {
-        double v = 0.4 + k * (vtop - 0.4) / (kRingPoints - 1);
-        steps.push_back({v, 0});
-        if (k % 2 == 1) steps.push_back({v, kVdiff});
-    }
+    auto point = [&](int k) { return 0.4 + k * (vtop - 0.4) / (kRingPoints - 1); };
+    for (int k = 0; k < kRingPoints; ++k) steps.push_back({point(k), 0});
+    steps.push_back({point(kRingPoints - 1), kVdiff});
+    steps.push_back({point(1), kVdiff});
     return steps;
 }
 
-double step_start(std::size_t k) { return k == 0 ? 0 : kSegFirst + k * kSeg; }
-double step_end(std::size_t k) { return kSegFirst + (k + 1) * kSeg; }
+double settle_of(const std::vector<RingStep>& steps, std::size_t k) {
+    if (k == 0) return kSegFirst + kSettle;
+    return steps[k].vdiff != steps[k - 1].vdiff ? kSettleProp : kSettle;
+}
+
+double step_start(const std::vector<RingStep>& steps, std::size_t k) {
+    double t = 0;
+    for (std::size_t j = 0; j < k; ++j) t += settle_of(steps, j) + kWindow;
+    return t;
+}
+
+double step_end(const std::vector<RingStep>& steps, std::size_t k) { return step_start(steps, k + 1); }
 
 std::string pwl(const std::vector<RingStep>& steps, bool vint) {
     std::string s = "pwl(0 " + fmt("%.5f", vint ? steps[0].vint : steps[0].vdiff);
     for (std::size_t k = 1; k < steps.size(); ++k) {
         double a = vint ? steps[k - 1].vint : steps[k - 1].vdiff;
         double b = vint ? steps[k].vint : steps[k].vdiff;
-        double t = step_start(k);
+        double t = step_start(steps, k);
         s += " " + fmt("%.4g", t) + " " + fmt("%.5f", a) + " " + fmt("%.4g", t + 0.1e-9) + " " + fmt("%.5f", b);
     }
     return s + ")";
@@ -128,7 +141,7 @@ std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingS
     for (int b = b0; b <= b1; ++b) {
         for (int k = 0; k < 4; ++k)
             d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
-        d += "tran 25p " + fmt("%.4g", step_end(steps.size() - 1)) + " 0 25p\n";
+        d += "tran 25p " + fmt("%.4g", step_end(steps, steps.size() - 1)) + " 0 25p\n";
         d += "wrdata ring_band" + std::to_string(b) + ".txt v(clkout)\ndestroy all\n";
     }
     d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
@@ -544,22 +557,27 @@ Params fit_params(const FitSetup& s) {
     for (auto& th : pool) th.join();
     if (!errors.empty()) throw FitError(errors.front());
 
-    // ring: F_b(vint) at vprop = vcm, K_vP = (f(+dv) - f(0)) / dv at every other vint point
+    // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at two vint points
     for (int b = 0; b < kBands; ++b) {
         DataTable t = read_table(s.dir + "/ring_band" + std::to_string(b) + ".txt");
         const auto& tm = t.cols[0];
         const auto& v = t.col("v(clkout)");
-        std::vector<double> fz, vz, kp, vk;
+        std::vector<double> fz, vz;
+        std::vector<std::pair<double, double>> kvp;
         for (std::size_t k = 0; k < steps.size(); ++k) {
-            double t0 = step_start(k) + kSettle + (k == 0 ? kSegFirst : 0);
-            double f = mean_freq(tm, v, s.vdd / 2, t0, step_end(k));
+            double t1 = step_end(steps, k);
+            double f = mean_freq(tm, v, s.vdd / 2, t1 - kWindow, t1);
             if (steps[k].vdiff == 0) {
                 vz.push_back(steps[k].vint), fz.push_back(f);
-            } else {
-                if (fz.empty()) throw FitError("ring fit: a vprop step before its vint point");
-                vk.push_back(steps[k].vint), kp.push_back((f - fz.back()) / steps[k].vdiff);
+                continue;
             }
+            auto at = std::find(vz.begin(), vz.end(), steps[k].vint);
+            if (at == vz.end()) throw FitError("ring fit: a vprop step before its vint point");
+            kvp.push_back({steps[k].vint, (f - fz[at - vz.begin()]) / steps[k].vdiff});
         }
+        std::sort(kvp.begin(), kvp.end());
+        std::vector<double> vk, kp;
+        for (auto& q : kvp) vk.push_back(q.first), kp.push_back(q.second);
         for (std::size_t k = 1; k < fz.size(); ++k)
             if (!(fz[k] > fz[k - 1])) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vint");
         for (double k : kp)
