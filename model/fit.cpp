@@ -432,7 +432,7 @@ DetectorFigures detector_figures(const DataTable& t, double vdd, double t0, doub
     std::vector<int> late;
     for (std::size_t k = 0; k < skews.size(); ++k) {
         double tk = t0 + k * period;
-        if (tk + period > tm.back()) throw FitError("detector fit: the record ends before comparison " + std::to_string(k));
+        if (tk + period - 1e-9 > tm.back()) throw FitError("detector fit: the record ends before comparison " + std::to_string(k));
         double a = tk - 1e-9, b = tk + 6e-9;
         // the first comparison starts from the operating point and is left out
         if (k >= 1 && skews[k] == 0) {
