@@ -13,6 +13,13 @@
 #include <string>
 #include <unistd.h>
 
+// The C bring-up (sw/) is linked in when its host harness is on the include path; without it the bench
+// prints no bringup_failures, and the bringup row reads "not measured".
+#if __has_include("bringup.hpp")
+#include "bringup.hpp"
+#define MODELBENCH_BRINGUP 1
+#endif
+
 using namespace mallard;
 
 namespace {
@@ -245,6 +252,10 @@ int run() {
     std::printf("lor_unflagged = %d\n", missed);
     std::printf("lor_not_holdover = %d\n", not_held);
     std::printf("lor_not_relocked = %d\n", not_relocked);
+
+#ifdef MODELBENCH_BRINGUP
+    std::printf("bringup_failures = %d\n", bringup_failures(p));
+#endif
 
     std::printf("fit_min = %.2f\n", fit_min);
     std::printf("bench_min = %.2f\n", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count() / 60);
