@@ -62,6 +62,9 @@ $(LOGIC_DIR)/Vmallard_logic__ALL.a: $(RTL) | $(MODEL_DIR)
 $(MODEL_DIR)/model_logic.o: model/model_logic.cpp $(MODEL_HDRS) $(LOGIC_DIR)/Vmallard_logic__ALL.a
 	$(CXX) $(CXXFLAGS) -Imodel -I$(LOGIC_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd -c -o $@ $<
 
+# Verilator's build makes its runtime library beside the model; parallel make must know that.
+$(LOGIC_DIR)/libverilated.a: $(LOGIC_DIR)/Vmallard_logic__ALL.a ;
+
 MODEL_LOGIC := $(MODEL_DIR)/model_logic.o $(LOGIC_DIR)/Vmallard_logic__ALL.a $(LOGIC_DIR)/libverilated.a
 
 $(BIN)/modelbench: $(MODEL_DIR)/modelbench.o $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
