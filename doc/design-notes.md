@@ -133,3 +133,73 @@ otherwise; block figures come from development decks run at the named corner (tt
 - Pump charge error of ±5 ps a comparison at a 20 ps step with 10 ps ideal edges: the simulator never cut
   the step at those edges. Fix: ideal edges smooth on the step's scale.
 - `meas` keeps 7 digits (10 ps at 30 µs). Fix: phase error from one trig/targ difference.
+
+## Loop model
+
+The loop model (`model/`) runs the loop as a sequence of events: reference edges, the ring's divided
+edges and divider taps, the end of each detector reset, and the edges of the logic's clocks (the register
+bus runs at 50 MHz). Between two events the pump currents are constant, so the filter follows its exact
+RC solution. vint ramps on C1, vprop - vcm relaxes through R || C2, and vcm relaxes to the bias through
+its source resistance and C3. With preset on, vint and vcm form a two-pole RC pair, which is solved
+through its eigenvalues. The ring's phase is the integral of F(band, vint, vprop - vcm) along that
+solution, by three-point Gauss-Legendre over stretches of at most 0.5 ns, and a divided edge inside a
+stretch is found by Newton steps on the same integral (within 10 fs of the closed form in the unit
+test). The Verilated `mallard_logic` is evaluated at every edge of its inputs, so the model runs the same
+sequencer, search and detectors as the chip.
+
+Every parameter is fitted at the bench's own corner by seven small decks, one ngspice run at a time.
+
+| deck | gives |
+|---|---|
+| ring | F against vint at five points over the pump's compliance (0.4 V to VDD - 0.45 V) for every band, and K_vP (a 50 mV vprop step) at the second and fifth point, in the assembly of `bench/osc_core.sp` (imin and the transconductor offsets included) |
+| pumps | up and dn current of both pumps at every code, output from 0.2 V to VDD - 0.2 V in 0.1 V steps; vcm and its source resistance |
+| pfd | reset width at zero skew, the late window (skews 0.3 to 1.7 ns), and each pump's net charge per comparison at zero skew (codes 3 and 3) |
+| divider | delay from the clock's edge to divclk at N = 20 and 800 MHz, and a check that divclk is high for 16 of the 20 cycles |
+| bias | start-up time, from en to ictl's current within 5% of its end value |
+| filter | C1, R, C2 and C3 from small-signal admittances at 1 kHz and 2 MHz, and the preset switch's resistance at 0.1 V |
+
+A few parts are simplified. divtap is a square wave of 8 ring cycles (the cycles that cell 3 swallows once
+a count are left out). divclk is high for N - 4 - (N mod 4) cycles, which the divider deck checks at
+N = 20. The zero-skew charge is taken at the default codes and added at every comparison. The window
+detector's levels are fixed at 0.45 V and VDD - 0.5 V, because vwin is not yet among the fitted cells.
+The gm_prop mirror's pole (near 30 MHz) is left out of the loop. Below 0.4 V the ring's curve is held at
+its lower end.
+
+The bench prints the linear loop at 800 MHz, N = 20 and codes 3 and 3 (the loop gain of the
+architecture's "Loop design" section, with e^(-s T/2) for the detector's sampling), the code pair whose
+bandwidth is nearest the geometric middle of 1 to 3 MHz with at least 55° of margin, cold starts at every
+ratio from 10 to 20, a target 15% above band 0's top and 15% below the slowest band's bottom, and the
+reference stopped at four points of a period in lock at N = 10 and 20.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bw_mhz | 1.835 | | |
+| pm_deg | 65.8 | | |
+| K_vI, K_vP at 800 MHz (GHz/V) | 0.244, 0.778 | | |
+| centring codes (integral, proportional) | 2, 3 | | |
+| lock_us (worst of N = 10..20) | 14.78 | | |
+| calfail_flag | 1 | | |
+| lor_ref_periods | 2.73 | | |
+| lor_band_moves | 0 | | |
+| static offset in lock, N = 20 (ps) | 9.2 | | |
+| fit time (min) | 5.7 | | |
+
+All from `signoff sim signoff/mallard.toml model --corner CORNER` (model, fitted on the schematic cells).
+
+- **A dc sweep of the pump deck took 12 s** (gmin stepping at every point), 8 minutes for the deck. Fix:
+  operating points stepped by `alter`, 0.16 s each.
+- **`alter vup dc = {vdd}` stopped the pump deck** ("no such vector vdd"): a control block has no access
+  to parameters. Fix: the supply is written into the deck as a number.
+- **No whole period in a ring window** at band 15 and vint 0.4 V (320 MHz, a 6 ns window holds one or two
+  rising edges). Fix: whole periods between rising edges and between falling edges are pooled.
+- **Ring points moved by 0.5% with the order of the steps**, and K_vI at 800 MHz by 15% with them. A vint
+  step settles to 0.05% in 3 ns, but a vprop step settles through the gm_prop mirror (about 0.1% still
+  missing after 20 ns). Fix: vprop steps once a band with 25 ns left out, and every other step moves
+  vint only. K_vP at 800 MHz rose from 0.67 to 0.78 GHz/V.
+- **Divided edges late by up to a stretch** (unit test against the closed-form phase): a divided edge
+  found inside a stretch was queued after the stretch had run to its end. Fix: a stretch ends at every
+  ring milestone.
+- **late already set at the smallest skew** of the first detector deck (1.0 ns; the window is 1.39 ns of
+  pulse including the 0.19 ns reset). Fix: skews from 0.3 ns.
+- **The detector deck's last comparison was refused** as "past the record's end" by a float comparison
+  at the exact stop time. Fix: late is read 1 ns before the next comparison, and only that is checked.
