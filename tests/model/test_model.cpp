@@ -197,6 +197,20 @@ void test_step() {
     for (double e : flat) worst = std::max(worst, std::fabs(e));
     near(worst, 0, 5e-12, "step run: no step keeps the phase error near zero");
 
+    // One comparison of |e0| = 0.3 ns moves the next divided edge back by
+    //   proportional: |e0| I_P R K_vP (1 - e^(-T / R C2)) / f = 0.3 ns x 0.188 x 0.810 = 45.7 ps
+    //   integral:     |e0| I_I / C1 x K_vI x T / f = 0.3 mV x 300 MHz/V x 25 ns / 800 MHz = 2.8 ps
+    // so the first edge reads 0.3 ns - 48.5 ps = 251.5 ps, with the seed's sign.
+    for (double e0 : {-0.3e-9, 0.3e-9}) {
+        seed.phase_err = e0;
+        auto r = step_response(p, seed, StepKind::Phase, 0, 40);
+        near(r.front(), e0 > 0 ? 251.5e-12 : -251.5e-12, 3e-12,
+             e0 < 0 ? "step run: a seed error of -0.3 ns, first edge after one correction"
+                    : "step run: a seed error of +0.3 ns, first edge after one correction");
+        check(std::fabs(r.back()) < 0.3 * std::fabs(e0), "step run: the seed error decays within 40 edges");
+    }
+    seed.phase_err = 0;
+
     auto ph = step_response(p, seed, StepKind::Phase, 0.5e-9, 40);
     near(ph.front(), -0.5e-9, 30e-12, "step run: reference 0.5 ns later reads -0.5 ns first");
     check(std::fabs(ph.back()) < 0.25 * std::fabs(ph.front()), "step run: phase step decays within 40 edges");
