@@ -21,7 +21,9 @@ const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
 const double kSegFirst = 4e-9;   // extra time for the ring's start
 const double kSettle = 4e-9;     // left out of a vint step
 const double kSettleProp = 25e-9;  // left out of the vprop step
-const double kWindow = 5e-9;     // measured
+// Measured: at least 1.5 periods of the slowest band, so that a whole period between rising or between
+// falling edges always falls inside (the slow bands reach 270 MHz at ss_hot).
+double window_of(int band) { return band < 8 ? 5e-9 : 8e-9; }
 const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
 const int kRingPoints = 5;       // vint points over the pump's compliance
 
@@ -114,34 +116,39 @@ double settle_of(const std::vector<RingStep>& steps, std::size_t k) {
     return steps[k].vdiff != steps[k - 1].vdiff ? kSettleProp : kSettle;
 }
 
-double step_start(const std::vector<RingStep>& steps, std::size_t k) {
+double step_start(const std::vector<RingStep>& steps, std::size_t k, double window) {
     double t = 0;
-    for (std::size_t j = 0; j < k; ++j) t += settle_of(steps, j) + kWindow;
+    for (std::size_t j = 0; j < k; ++j) t += settle_of(steps, j) + window;
     return t;
 }
 
-double step_end(const std::vector<RingStep>& steps, std::size_t k) { return step_start(steps, k + 1); }
+double step_end(const std::vector<RingStep>& steps, std::size_t k, double window) {
+    return step_start(steps, k + 1, window);
+}
 
-std::string pwl(const std::vector<RingStep>& steps, bool vint) {
+std::string pwl(const std::vector<RingStep>& steps, bool vint, double window) {
     std::string s = "pwl(0 " + fmt("%.5f", vint ? steps[0].vint : steps[0].vdiff);
     for (std::size_t k = 1; k < steps.size(); ++k) {
         double a = vint ? steps[k - 1].vint : steps[k - 1].vdiff;
         double b = vint ? steps[k].vint : steps[k].vdiff;
-        double t = step_start(steps, k);
+        double t = step_start(steps, k, window);
         s += " " + fmt("%.4g", t) + " " + fmt("%.5f", a) + " " + fmt("%.4g", t + 0.1e-9) + " " + fmt("%.5f", b);
     }
     return s + ")";
 }
 
+// Bands b0..b1 share one stimulus, so they share one window.
 std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingStep>& steps) {
+    const double window = window_of(b0);
+    if (window_of(b1) != window) throw FitError("ring deck: bands of two window lengths in one deck");
     std::string d = head(s, "ring frequency against vint and vprop - vcm, every band");
-    d += osc_core(s, "vvint vint 0 " + pwl(steps, true));
-    d += "vvd vprop vcm " + pwl(steps, false) + "\n";
+    d += osc_core(s, "vvint vint 0 " + pwl(steps, true, window));
+    d += "vvd vprop vcm " + pwl(steps, false, window) + "\n";
     d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (int b = b0; b <= b1; ++b) {
         for (int k = 0; k < 4; ++k)
             d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
-        d += "tran 25p " + fmt("%.4g", step_end(steps, steps.size() - 1)) + " 0 25p\n";
+        d += "tran 25p " + fmt("%.4g", step_end(steps, steps.size() - 1, window)) + " 0 25p\n";
         d += "wrdata ring_band" + std::to_string(b) + ".txt v(clkout)\ndestroy all\n";
     }
     d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
@@ -565,8 +572,14 @@ Params fit_params(const FitSetup& s) {
         std::vector<double> fz, vz;
         std::vector<std::pair<double, double>> kvp;
         for (std::size_t k = 0; k < steps.size(); ++k) {
-            double t1 = step_end(steps, k);
-            double f = mean_freq(tm, v, s.vdd / 2, t1 - kWindow, t1);
+            const double window = window_of(b), t1 = step_end(steps, k, window);
+            double f;
+            try {
+                f = mean_freq(tm, v, s.vdd / 2, t1 - window, t1);
+            } catch (const FitError& e) {
+                throw FitError("ring fit, band " + std::to_string(b) + ", vint " + fmt("%.3f", steps[k].vint) +
+                               " V, vprop - vcm " + fmt("%.3f", steps[k].vdiff) + " V: " + e.what());
+            }
             if (steps[k].vdiff == 0) {
                 vz.push_back(steps[k].vint), fz.push_back(f);
                 continue;
