@@ -1,6 +1,6 @@
 # mallard-clock build.
 #   make          build every C++ program (bench drivers, measurements, table generator, tests)
-#   make test     unit tests of the measurements
+#   make test     unit tests of the measurements and of the loop model
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
 #   make tables   regenerate the sizing tables in tables/ from the kit
