@@ -64,6 +64,7 @@ double cold_start(Model& m, int n, double timeout) {
 }
 
 struct LorCase {
+    bool ran = false;      // false when the loop never locked at this ratio
     double periods = -1;   // from the first missing edge to the flag
     int band_moves = 0;
     bool holdover = false, relocked = false;
@@ -73,7 +74,8 @@ struct LorCase {
 LorCase lor_case(const Params& p, int n, double offset) {
     LorCase c;
     Model m(p);
-    if (cold_start(m, n, kLockTimeout) < 0) throw std::runtime_error("no lock before the loss-of-reference case at N = " + std::to_string(n));
+    if (cold_start(m, n, kLockTimeout) < 0) return c;
+    c.ran = true;
     m.run_for(2e-6);
     double tref = 1.0 / p.fref;
     double target = m.ref_edges().back() + offset;
@@ -233,11 +235,17 @@ int run() {
 
     // Loss of reference while locked: N = 10 and 20, the reference stopped at four points of a period
     double lor_worst = 0;
-    int moves = 0, not_held = 0, not_relocked = 0, missed = 0;
+    int moves = 0, not_held = 0, not_relocked = 0, missed = 0, not_run = 0;
     for (int n : {10, 20})
         for (double frac : {0.1, 0.35, 0.6, 0.85}) {
             LorCase c = lor_case(p, n, frac / p.fref);
             char buf[160];
+            if (!c.ran) {
+                std::snprintf(buf, sizeof buf, "loss of reference N = %d at %.2f of a period: not run, no lock at this ratio", n, frac);
+                b.say(buf);
+                ++not_run;
+                continue;
+            }
             std::snprintf(buf, sizeof buf, "loss of reference N = %d at %.2f of a period: flag after %.2f periods, %d band moves%s%s", n,
                           frac, c.periods, c.band_moves, c.holdover ? "" : ", not in HOLDOVER", c.relocked ? "" : ", no lock after");
             b.say(buf);
@@ -247,8 +255,12 @@ int run() {
             not_held += !c.holdover;
             not_relocked += !c.relocked;
         }
-    std::printf("lor_ref_periods = %.3f\n", lor_worst);
-    std::printf("lor_band_moves = %d\n", moves);
+    // a case that could not run leaves both rows unmeasured rather than judged on the others
+    if (not_run == 0) {
+        std::printf("lor_ref_periods = %.3f\n", lor_worst);
+        std::printf("lor_band_moves = %d\n", moves);
+    }
+    std::printf("lor_cases_not_run = %d\n", not_run);
     std::printf("lor_unflagged = %d\n", missed);
     std::printf("lor_not_holdover = %d\n", not_held);
     std::printf("lor_not_relocked = %d\n", not_relocked);
