@@ -2,6 +2,7 @@
 #include "fit.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -73,6 +74,43 @@ double need(const std::map<std::string, double>& f, const std::string& key, cons
 
 std::string head(const FitSetup& s, const std::string& title) {
     return "* " + title + " (written by the model's fits)\n" + slurp(s.header) + "\n" + slurp(s.netlist) + "\n";
+}
+
+// An instance of a leaf cell with its ports connected by name, in the order of the cell's .subckt line in
+// the netlist. Cells gain ports as the design moves; a port the deck has no net for stops the fit with
+// its name instead of a silently shifted connection.
+std::string instance(const FitSetup& s, const std::string& name, const std::string& cell,
+                     const std::map<std::string, std::string>& nets) {
+    auto lower = [](std::string x) {
+        for (auto& ch : x) ch = char(std::tolower(static_cast<unsigned char>(ch)));
+        return x;
+    };
+    std::istringstream in(slurp(s.netlist));
+    std::string line, header;
+    bool on = false;
+    while (std::getline(in, line)) {
+        std::string l = lower(line);
+        if (!on && l.rfind(".subckt " + cell + " ", 0) == 0) {
+            on = true;
+            header = l.substr(8 + cell.size());
+            continue;
+        }
+        if (on && !l.empty() && l[0] == '+') {
+            header += " " + l.substr(1);
+            continue;
+        }
+        if (on) break;
+    }
+    if (!on) throw FitError("the netlist has no cell " + cell);
+    std::istringstream ports(header);
+    std::string port, out = name;
+    while (ports >> port) {
+        if (port.find('=') != std::string::npos) break;  // parameters follow the ports
+        auto it = nets.find(port);
+        if (it == nets.end()) throw FitError("cell " + cell + " has a port " + port + " that the fit deck does not drive");
+        out += " " + it->second;
+    }
+    return out + " " + cell + "\n";
 }
 
 // bench/osc_core.sp with its vint and band sources replaced; fails if one is missing.
@@ -157,14 +195,20 @@ std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingS
 
 // ---- pumps, vcm ----
 
-std::string bias_loads() {
+std::string bias_loads(const FitSetup& s) {
     // the bias's other outputs loaded as in the loop: transconductors into a held ictl, vcm into gm_prop
-    return "xbias en ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias\n"
-           "vict ictl 0 {vdd - 0.8}\n"
-           "vgi vgi 0 0.9\n"
-           "xgmi vgi ictl ib_gmi vdd 0 gm_int\n"
-           "xgmp vcm vcm ictl ib_gmp vdd 0 gm_prop\n"
+    return instance(s, "xbias", "bias", {{"en", "en"}, {"ib_cpi", "ib_cpi"}, {"ib_cpp", "ib_cpp"}, {"ib_gmi", "ib_gmi"},
+                                         {"ib_gmp", "ib_gmp"}, {"imin", "ictl"}, {"vcm", "vcm"}, {"vdd", "vdd"}, {"vss", "0"}}) +
+           "vict ictl 0 {vdd - 0.8}\nvgi vgi 0 0.9\n" +
+           instance(s, "xgmi", "gm_int", {{"vint", "vgi"}, {"ictl", "ictl"}, {"ibias", "ib_gmi"}, {"vdd", "vdd"}, {"vss", "0"}}) +
+           instance(s, "xgmp", "gm_prop", {{"vprop", "vcm"}, {"vcm", "vcm"}, {"ictl", "ictl"}, {"ibias", "ib_gmp"}, {"vdd", "vdd"}, {"vss", "0"}}) +
            "iinj 0 vcm dc 0\n";
+}
+
+std::string pump(const FitSetup& s, const std::string& name, const std::string& out, const std::string& ibias,
+                 const std::string& c2, const std::string& c1, const std::string& c0) {
+    return instance(s, name, "chargepump", {{"up", "up"}, {"upb", "upb"}, {"dn", "dn"}, {"dnb", "dnb"}, {"out", out},
+                                            {"ibias", ibias}, {"c2", c2}, {"c1", c1}, {"c0", c0}, {"vdd", "vdd"}, {"vss", "0"}});
 }
 
 std::vector<double> pump_grid(double vdd) {
@@ -175,11 +219,10 @@ std::vector<double> pump_grid(double vdd) {
 
 std::string pump_deck(const FitSetup& s) {
     std::string d = head(s, "pump currents per code against output voltage");
-    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads();
+    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads(s);
     d += "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n";
     d += "vc2 c2 0 0\nvc1 c1 0 0\nvc0 c0 0 0\n";
-    d += "xcpi up upb dn dnb outi ib_cpi c2 c1 c0 vdd 0 chargepump\n";
-    d += "xcpp up upb dn dnb outp ib_cpp c2 c1 c0 vdd 0 chargepump\n";
+    d += pump(s, "xcpi", "outi", "ib_cpi", "c2", "c1", "c0") + pump(s, "xcpp", "outp", "ib_cpp", "c2", "c1", "c0");
     d += "voi outi 0 0.9\nvop outp 0 0.9\n";
     d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e9\n";
     d += ".control\nset wr_singlescale\nset wr_vecnames\n";
@@ -215,11 +258,11 @@ const std::vector<double> kPfdSkews = {0, 0, 0, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 
 
 std::string pfd_deck(const FitSetup& s) {
     std::string d = head(s, "detector reset width, late window and zero-skew charge");
-    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads();
-    d += "xpfd refin divin en up upb dn dnb late vdd 0 pfd\n";
+    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads(s);
+    d += instance(s, "xpfd", "pfd", {{"refin", "refin"}, {"divin", "divin"}, {"en", "en"}, {"up", "up"}, {"upb", "upb"},
+                                     {"dn", "dn"}, {"dnb", "dnb"}, {"late", "late"}, {"vdd", "vdd"}, {"vss", "0"}});
     // default codes 3 / 3
-    d += "xcpi up upb dn dnb outi ib_cpi 0 {vdd} {vdd} vdd 0 chargepump\n";
-    d += "xcpp up upb dn dnb outp ib_cpp 0 {vdd} {vdd} vdd 0 chargepump\n";
+    d += pump(s, "xcpi", "outi", "ib_cpi", "0", "vdd", "vdd") + pump(s, "xcpp", "outp", "ib_cpp", "0", "vdd", "vdd");
     d += "voi outi 0 {vdd / 2}\nvop outp 0 {vdd / 2}\n";
     d += "vref rs 0 pulse(0 {vdd} " + fmt("%.4g", kPfdT0) + " 0.2n 0.2n 6n " + fmt("%.4g", kPfdPeriod) + ")\n";
     d += "rref rs refin 200\n";
@@ -250,11 +293,22 @@ std::string divider_deck(const FitSetup& s) {
     d += "vr4 r4 0 {vdd}\nvr3 r3 0 0\nvr2 r2 0 {vdd}\nvr1 r1 0 0\nvr0 r0 0 0\n";
     d += "vck cs 0 pulse(0 {vdd} 1n 60p 60p " + fmt("%.4g", 0.5 / kDivClk - 60e-12) + " " + fmt("%.4g", 1 / kDivClk) + ")\n";
     d += "rck cs clk 100\n";
-    d += "xc1 clk mo2 p0 mo1 fo1 vdd 0 div23_tspc\n";
-    d += "xc2 fo1 mo3 0 p1 0 mo2 fo2 vdd 0 div23\n";
-    d += "xc3 fo2 mo4 rst4 p2 0 mo3 fo3 vdd 0 div23\n";
-    d += "xc4 fo3 e4 0 p3 rst4 mo4 fo4 vdd 0 div23\n";
-    d += "xout clk r4 r3 r2 r1 r0 mo3 mo4 p0 p1 p2 p3 e4 rst4 divclk vdd 0 divout\n";
+    // the chain as cells/divider.spice composes it
+    auto cell23 = [&](const std::string& name, const std::string& clk, const std::string& modin, const std::string& ext,
+                      const std::string& pbit, const std::string& rst, const std::string& modout, const std::string& fo) {
+        return instance(s, name, "div23", {{"clk", clk}, {"modin", modin}, {"ext", ext}, {"p", pbit}, {"rst", rst},
+                                           {"modout", modout}, {"fo", fo}, {"vdd", "vdd"}, {"vss", "0"}});
+    };
+    d += instance(s, "xc1", "div23_tspc", {{"clk", "clk"}, {"modin", "mo2"}, {"p", "p0"}, {"modout", "mo1"}, {"fo", "fo1"},
+                                           {"vdd", "vdd"}, {"vss", "0"}});
+    d += cell23("xc2", "fo1", "mo3", "0", "p1", "0", "mo2", "fo2");
+    d += cell23("xc3", "fo2", "mo4", "rst4", "p2", "0", "mo3", "fo3");
+    d += cell23("xc4", "fo3", "e4", "0", "p3", "rst4", "mo4", "fo4");
+    std::map<std::string, std::string> out_nets = {{"clk", "clk"}, {"mo3", "mo3"}, {"mo4", "mo4"}, {"fo3", "fo3"},
+                                                   {"e4", "e4"}, {"rst4", "rst4"}, {"divclk", "divclk"},
+                                                   {"divtap", "divtap"}, {"vdd", "vdd"}, {"vss", "0"}};
+    for (const char* n : {"r4", "r3", "r2", "r1", "r0", "p0", "p1", "p2", "p3"}) out_nets[n] = n;
+    d += instance(s, "xout", "divout", out_nets);
     // the logic's input flip-flop on divclk
     d += "cdivld divclk 0 3f\n";
     d += ".options method=trap rshunt=1e9\n";
@@ -270,7 +324,7 @@ const double kBiasEn = 20e-9;
 std::string bias_deck(const FitSetup& s) {
     std::string d = head(s, "bias start-up");
     d += "vdd vdd 0 {vdd}\nven en 0 pwl(0 0 " + fmt("%.4g", kBiasEn) + " 0 " + fmt("%.4g", kBiasEn + 0.2e-9) + " {vdd})\n";
-    d += bias_loads();
+    d += bias_loads(s);
     d += "vcpi ib_cpi 0 0.7\nvcpp ib_cpp 0 0.7\n";
     d += ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1n 3u 0 2n\n";
     d += "wrdata bias.txt i(vict) v(vcm)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
@@ -283,13 +337,18 @@ std::string filter_deck(const FitSetup& s) {
     std::string d = head(s, "loop filter as simulated");
     d += "vdd vdd 0 {vdd}\n";
     // C1: admittance at vint, vprop and vcm held
-    d += "xa va vpa vca 0 vdd 0 loopfilter\nvpa vpa 0 0.9\nvca vca 0 0.9\nvaa va 0 dc 0.9 ac 1\n";
+    auto filter = [&](const std::string& name, const std::string& vint, const std::string& vprop, const std::string& vcm,
+                      const std::string& preset) {
+        return instance(s, name, "loopfilter", {{"vint", vint}, {"vprop", vprop}, {"vcm", vcm}, {"preset", preset},
+                                                {"vdd", "vdd"}, {"vss", "0"}});
+    };
+    d += filter("xa", "va", "vpa", "vca", "0") + "vpa vpa 0 0.9\nvca vca 0 0.9\nvaa va 0 dc 0.9 ac 1\n";
     // R and C2: admittance at vprop with vcm held, vint held
-    d += "xb vib vb vcb 0 vdd 0 loopfilter\nvib vib 0 0.9\nvcb vcb 0 0.9\nvbb vb 0 dc 0.9 ac 1\n";
+    d += filter("xb", "vib", "vb", "vcb", "0") + "vib vib 0 0.9\nvcb vcb 0 0.9\nvbb vb 0 dc 0.9 ac 1\n";
     // C3: admittance at vcm with vint held and vprop free (C2 in series with vprop's wire)
-    d += "xc vic vpc vc 0 vdd 0 loopfilter\nvic vic 0 0.9\nvcc vc 0 dc 0.9 ac 1\n";
+    d += filter("xc", "vic", "vpc", "vc", "0") + "vic vic 0 0.9\nvcc vc 0 dc 0.9 ac 1\n";
     // preset on: current through the switch at 0.1 V
-    d += "xd vid vpd vcd pre vdd 0 loopfilter\nvpre pre 0 {vdd}\nvid vid 0 1.0\nvcd vcd 0 0.9\n";
+    d += filter("xd", "vid", "vpd", "vcd", "pre") + "vpre pre 0 {vdd}\nvid vid 0 1.0\nvcd vcd 0 0.9\n";
     d += ".control\nop\nlet ipre = abs(i(vid))\necho preset_i = $&ipre\n";
     d += "ac lin 3 1e3 2e6\n";
     // rows: 1 kHz, 1.0005 MHz, 2 MHz
