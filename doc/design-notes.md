@@ -168,30 +168,49 @@ its lower end.
 The bench prints the linear loop at 800 MHz, N = 20 and codes 3 and 3 (the loop gain of the
 architecture's "Loop design" section, with e^(-s T/2) for the detector's sampling), the code pair whose
 bandwidth is nearest the geometric middle of 1 to 3 MHz with at least 55° of margin, cold starts at every
-ratio from 10 to 20, a target 15% above band 0's top and 15% below the slowest band's bottom, and the
-reference stopped at four points of a period in lock at N = 10 and 20.
+ratio from 10 to 20, calibration against a target 15% above band 0's top and one 15% below the slowest
+band's bottom (the reference frequency is moved to put N fref there), and the reference stopped at four
+points of a period in lock at N = 10 and 20. A loss-of-reference case that cannot lock leaves
+lor_ref_periods and lor_band_moves unprinted, so their rows read "not measured".
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bw_mhz | 1.835 | | |
-| pm_deg | 65.8 | | |
-| K_vI, K_vP at 800 MHz (GHz/V) | 0.244, 0.778 | | |
-| centring codes (integral, proportional) | 2, 3 | | |
-| lock_us (worst of N = 10..20) | 14.78 | | |
-| calfail_flag | 1 | | |
-| lor_ref_periods | 2.73 | | |
-| lor_band_moves | 0 | | |
-| static offset in lock, N = 20 (ps) | 9.2 | | |
-| fit time (min) | 5.7 | | |
+| bw_mhz | 1.835 | 2.532 | 1.690 |
+| pm_deg | 65.8 | 65.6 | 63.4 |
+| K_vI, K_vP at 800 MHz (GHz/V) | 0.244, 0.778 | 0.213, 0.790 | 0.263, 0.859 |
+| centring codes (integral, proportional) | 2, 3 | 1, 2 | 3, 3 |
+| lock_us (worst of N = 10..20) | 14.78 | 14.94 | 60 (N = 10 and 11 never lock) |
+| calfail_flag | 1 | 1 | 1 |
+| lor_ref_periods | 2.73 | 2.73 | not measured |
+| lor_band_moves | 0 | 0 | not measured |
+| zero-skew charge, integral and proportional pump (fC) | 0.46, 1.39 | 0.90, 1.31 | 0.04, 0.66 |
+| phase error 2 µs after the lock flag, mean at N = 20 (ps) | -20.6 | -87.6 | -2.2 |
+| fit time (min) | 6.9 | not kept (5.9 in an earlier run of the same decks) | 8.2 |
 
-All from `signoff sim signoff/mallard.toml model --corner CORNER` (model, fitted on the schematic cells).
+Every figure comes from `signoff sim signoff/mallard.toml model --corner CORNER` at commit 2164ec3 with
+the logic of the logic branch at 3ca8e21 (model, fitted on the schematic cells of that commit), run one at
+a time on a machine shared with other benches (load average 7 to 11).
+
+At ss_hot the default codes give 2.53 MHz, inside the row but in its upper part. Codes 1 and 2 would
+centre it at 1.70 MHz. The lock flag comes there while the phase error is still settling. In a
+development run of the model on an earlier ss_hot fit, the error at N = 20 read -194 ps 0.65 µs after the
+flag and reached its offset about 4 µs later. The integral pump's zero-skew charge at ss_hot (0.90 fC at
+code 3) sets a static offset of -q0 / I_I = -41 ps, just over the architecture's 40 ps target.
+
+At ff_cold, ratios 10 and 11 end in CAL_FAIL. Band 15, the slowest, runs at 484 MHz at the preset vint
+and 411 MHz at the lower compliance edge, so 400 MHz is out of reach and 440 MHz lies 9% from the preset,
+beyond the search's threshold of 4 counts in 64. This is the lowest band's shortfall in the cells of this
+commit (its bottom must reach 360 MHz). cold_lock misses there (60 µs is the bench's time-out), and both
+lor rows are unmeasured because N = 10 never locks.
 
 - **A dc sweep of the pump deck took 12 s** (gmin stepping at every point), 8 minutes for the deck. Fix:
   operating points stepped by `alter`, 0.16 s each.
 - **`alter vup dc = {vdd}` stopped the pump deck** ("no such vector vdd"): a control block has no access
   to parameters. Fix: the supply is written into the deck as a number.
 - **No whole period in a ring window** at band 15 and vint 0.4 V (320 MHz, a 6 ns window holds one or two
-  rising edges). Fix: whole periods between rising edges and between falling edges are pooled.
+  rising edges). Fix: whole periods between rising edges and between falling edges are pooled. At ss_hot
+  the slow bands reach 270 MHz and a 5 ns window still held none at times, so bands 8 to 15 are measured
+  over 8 ns.
 - **Ring points moved by 0.5% with the order of the steps**, and K_vI at 800 MHz by 15% with them. A vint
   step settles to 0.05% in 3 ns, but a vprop step settles through the gm_prop mirror (about 0.1% still
   missing after 20 ns). Fix: vprop steps once a band with 25 ns left out, and every other step moves
@@ -201,5 +220,11 @@ All from `signoff sim signoff/mallard.toml model --corner CORNER` (model, fitted
   ring milestone.
 - **late already set at the smallest skew** of the first detector deck (1.0 ns; the window is 1.39 ns of
   pulse including the 0.19 ns reset). Fix: skews from 0.3 ns.
+- **The detector deck ran its pumps at code 0.** The code pins were written as `{vdd}` in an instance
+  line, where ngspice takes them as nodes of that name, left floating (pulled low by rshunt). The
+  zero-skew charge read -0.15 and -0.01 fC at tt instead of 0.46 and 1.39 fC at codes 3 and 3. Fix: the
+  deck's instances are written from the cells' port names with plain nets.
+- **The bench stopped at ff_cold** when the loss-of-reference case at N = 10 found no lock, and no row
+  got a figure. Fix: such a case is logged as not run and leaves only the two lor rows unmeasured.
 - **The detector deck's last comparison was refused** as "past the record's end" by a float comparison
   at the exact stop time. Fix: late is read 1 ns before the next comparison, and only that is checked.
