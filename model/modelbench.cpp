@@ -25,10 +25,10 @@ using namespace mallard;
 namespace {
 
 // registers
-enum { kCtrl = 0, kRatio = 1, kBand = 2, kIcp = 3, kStatus = 4, kState = 5 };
-enum { kCtrlEnable = 1, kCtrlStart = 2, kCtrlClear = 16 };
+enum { kCtrl = 0, kRatio = 1, kStatus = 4, kState = 5 };
+enum { kCtrlEnable = 1 };
 enum { kLocked = 1, kLor = 4, kCalFail = 8 };
-enum { kStateLocked = 6, kStateCalFail = 7, kStateHoldover = 8 };
+enum { kStateCalFail = 7, kStateHoldover = 8 };
 
 const double kLockTimeout = 60e-6;
 const double kPoll = 0.1e-6;
@@ -42,7 +42,7 @@ std::string env(const char* name) {
 struct Bench {
     Params p;
     std::ofstream progress;
-    std::mutex lock;  // the fits log from two threads
+    std::mutex lock;  // the fits log from their worker threads
     void say(const std::string& m) {
         std::lock_guard<std::mutex> g(lock);
         progress << m << std::endl;
