@@ -650,8 +650,11 @@ Params fit_params(const FitSetup& s) {
         std::sort(kvp.begin(), kvp.end());
         std::vector<double> vk, kp;
         for (auto& q : kvp) vk.push_back(q.first), kp.push_back(q.second);
+        // a flat stretch is real (gm_int off at the bottom of the range) and reads a little up or down;
+        // a fall of over 1% between points is not
         for (std::size_t k = 1; k < fz.size(); ++k)
-            if (!(fz[k] > fz[k - 1])) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vint");
+            if (fz[k] < 0.99 * fz[k - 1]) throw FitError("ring fit: band " + std::to_string(b) + " falls with vint");
+        if (!(fz.back() > fz.front())) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vint");
         for (double k : kp)
             if (!(k > 0)) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vprop");
         p.ring_f[b] = {vz, fz};

@@ -60,8 +60,14 @@ LoopPoint operating_point(const Params& p, double fout, int code_int, int code_p
     }
     if (lp.band < 0) return lp;
 
-    // vint on the band by bisection (F_b rises with vint)
+    // vint on the band by bisection, from the top down: the curve may be flat or dip slightly at the
+    // bottom of the range, and the loop settles on its rising part
     double a = p.vint_lo, b = p.vint_hi;
+    for (double v = p.vint_hi; v >= p.vint_lo; v -= 0.01)
+        if (p.ring_f[lp.band].at(v) < fout) {
+            a = v;
+            break;
+        }
     for (int i = 0; i < 60; ++i) {
         double m = 0.5 * (a + b);
         (p.ring_f[lp.band].at(m) < fout ? a : b) = m;
