@@ -224,6 +224,10 @@ lor rows are unmeasured because N = 10 never locks.
   line, where ngspice takes them as nodes of that name, left floating (pulled low by rshunt). The
   zero-skew charge read -0.15 and -0.01 fC at tt instead of 0.46 and 1.39 fC at codes 3 and 3. Fix: the
   deck's instances are written from the cells' port names with plain nets.
+- **The ring fit refused the reworked ring, bias and transconductors** (tt): band 0 read 631.3 MHz at
+  vint 0.4 V and 630.1 MHz at 0.64 V, because gm_int is off at the bottom of the range. Fix: a flat
+  stretch is accepted (a fall of over 1% is not), and the vint for a target is looked for on the rising
+  part.
 - **The bench stopped at ff_cold** when the loss-of-reference case at N = 10 found no lock, and no row
   got a figure. Fix: such a case is logged as not run and leaves only the two lor rows unmeasured.
 - **The detector deck's last comparison was refused** as "past the record's end" by a float comparison
