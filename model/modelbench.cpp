@@ -64,7 +64,7 @@ double cold_start(Model& m, int n, double timeout) {
 }
 
 struct LorCase {
-    bool ran = false;      // false when the loop never locked at this ratio
+    bool ran = false;      // false when the loop was not in lock when the reference stopped
     double periods = -1;   // from the first missing edge to the flag
     int band_moves = 0;
     bool holdover = false, relocked = false;
@@ -75,8 +75,10 @@ LorCase lor_case(const Params& p, int n, double offset) {
     LorCase c;
     Model m(p);
     if (cold_start(m, n, kLockTimeout) < 0) return c;
-    c.ran = true;
     m.run_for(2e-6);
+    // the case is about a loop in lock: one that lost it again is not run
+    if (!(m.read(kStatus) & kLocked) || !m.outputs().en_pump) return c;
+    c.ran = true;
     double tref = 1.0 / p.fref;
     double target = m.ref_edges().back() + offset;
     while (target <= m.now()) target += tref;
@@ -233,15 +235,17 @@ int run() {
     std::printf("calfail_flag = %d\n", flagged == 2 ? 1 : 0);
     std::fflush(stdout);
 
-    // Loss of reference while locked: N = 10 and 20, the reference stopped at four points of a period
+    // Loss of reference while locked: N = 10, 15 and 20, the reference stopped at twelve points of a
+    // period, because the flag's latency depends on where the stop falls against divtap and divclk
     double lor_worst = 0;
     int moves = 0, not_held = 0, not_relocked = 0, missed = 0, not_run = 0;
-    for (int n : {10, 20})
-        for (double frac : {0.1, 0.35, 0.6, 0.85}) {
+    for (int n : {10, 15, 20})
+        for (int k = 0; k < 12; ++k) {
+            const double frac = (k + 0.5) / 12;
             LorCase c = lor_case(p, n, frac / p.fref);
             char buf[160];
             if (!c.ran) {
-                std::snprintf(buf, sizeof buf, "loss of reference N = %d at %.2f of a period: not run, no lock at this ratio", n, frac);
+                std::snprintf(buf, sizeof buf, "loss of reference N = %d at %.2f of a period: not run, not in lock 2 us after the lock flag", n, frac);
                 b.say(buf);
                 ++not_run;
                 continue;
