@@ -169,9 +169,11 @@ The bench prints the linear loop at 800 MHz, N = 20 and codes 3 and 3 (the loop 
 architecture's "Loop design" section, with e^(-s T/2) for the detector's sampling), the code pair whose
 bandwidth is nearest the geometric middle of 1 to 3 MHz with at least 55° of margin, cold starts at every
 ratio from 10 to 20, calibration against a target 15% above band 0's top and one 15% below the slowest
-band's bottom (the reference frequency is moved to put N fref there), and the reference stopped at four
-points of a period in lock at N = 10 and 20. A loss-of-reference case that cannot lock leaves
-lor_ref_periods and lor_band_moves unprinted, so their rows read "not measured".
+band's bottom (the reference frequency is moved to put N fref there), and the reference stopped at twelve
+points of a period in lock at N = 10, 15 and 20. The flag's latency depends on where the stop falls
+against divtap and divclk, so the points are spread evenly. A loss-of-reference case whose loop is not in
+lock 2 µs after its lock flag leaves lor_ref_periods and lor_band_moves unprinted, so their rows read
+"not measured".
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -188,8 +190,10 @@ lor_ref_periods and lor_band_moves unprinted, so their rows read "not measured".
 | fit time (min) | 6.9 | not kept (5.9 in an earlier run of the same decks) | 8.2 |
 
 Every figure comes from `signoff sim signoff/mallard.toml model --corner CORNER` at commit 2164ec3 with
-the logic of the logic branch at 3ca8e21 (model, fitted on the schematic cells of that commit), run one at
-a time on a machine shared with other benches (load average 7 to 11).
+the logic at 3ca8e21 (model, fitted on the schematic cells of that commit), run one at a time on a machine
+shared with other benches (load average 7 to 11). That bench stopped the reference at four points of a
+period at N = 10 and 20 only. The twelve-point set at N = 10, 15 and 20 reads 2.46 periods on the same tt
+parameters (nominal()), against 2.73 from the four points.
 
 At ss_hot the default codes give 2.53 MHz, inside the row but in its upper part. Codes 1 and 2 would
 centre it at 1.70 MHz. The lock flag comes there while the phase error is still settling. In a
