@@ -1,0 +1,753 @@
+// Block fits at one corner: ring, pumps, detector, divider, bias and filter decks.
+#include "fit.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <mutex>
+#include <regex>
+#include <sstream>
+#include <thread>
+
+namespace mallard {
+
+namespace {
+
+const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
+// Ring fit steps. A vint step settles to 0.05% in 3 ns (ictl's pole). A vprop step settles far slower,
+// through gm_prop's PMOS mirror (a pole near 30 MHz): with 4 ns left out, points after one moved by
+// 0.5%. So vprop steps once a band, with a long settle, and every other step moves vint only.
+const double kSegFirst = 4e-9;   // extra time for the ring's start
+const double kSettle = 4e-9;     // left out of a vint step
+const double kSettleProp = 25e-9;  // left out of the vprop step
+// Measured: at least 1.5 periods of the slowest band, so that a whole period between rising or between
+// falling edges always falls inside (the slow bands reach 270 MHz at ss_hot).
+double window_of(int band) { return band < 8 ? 5e-9 : 8e-9; }
+const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
+const int kRingPoints = 5;       // vint points over the pump's compliance
+
+std::string slurp(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw FitError("cannot read " + path);
+    std::stringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
+
+void write_file(const std::string& path, const std::string& text) {
+    std::ofstream out(path);
+    if (!out) throw FitError("cannot write " + path);
+    out << text;
+}
+
+std::string fmt(const char* f, double a) {
+    char buf[64];
+    std::snprintf(buf, sizeof buf, f, a);
+    return buf;
+}
+
+double meas_level(const std::vector<double>& t, const std::vector<double>& v, double x) {
+    auto it = std::lower_bound(t.begin(), t.end(), x);
+    if (it == t.begin() || it == t.end()) throw FitError("a sample time outside the record");
+    std::size_t k = std::size_t(it - t.begin());
+    return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1]);
+}
+
+std::map<std::string, double> figures(const std::string& out) {
+    std::map<std::string, double> f;
+    std::regex re(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$)");
+    std::istringstream in(out);
+    std::string line;
+    std::smatch m;
+    while (std::getline(in, line))
+        if (std::regex_match(line, m, re)) f[m[1]] = std::stod(m[2]);
+    return f;
+}
+
+double need(const std::map<std::string, double>& f, const std::string& key, const std::string& deck) {
+    auto it = f.find(key);
+    if (it == f.end() || !std::isfinite(it->second)) throw FitError(deck + " printed no " + key);
+    return it->second;
+}
+
+std::string head(const FitSetup& s, const std::string& title) {
+    return "* " + title + " (written by the model's fits)\n" + slurp(s.header) + "\n" + slurp(s.netlist) + "\n";
+}
+
+// An instance of a leaf cell with its ports connected by name, in the order of the cell's .subckt line in
+// the netlist. Cells gain ports as the design moves; a port the deck has no net for stops the fit with
+// its name instead of a silently shifted connection.
+std::string instance(const FitSetup& s, const std::string& name, const std::string& cell,
+                     const std::map<std::string, std::string>& nets) {
+    auto lower = [](std::string x) {
+        for (auto& ch : x) ch = char(std::tolower(static_cast<unsigned char>(ch)));
+        return x;
+    };
+    std::istringstream in(slurp(s.netlist));
+    std::string line, header;
+    bool on = false;
+    while (std::getline(in, line)) {
+        std::string l = lower(line);
+        if (!on && l.rfind(".subckt " + cell + " ", 0) == 0) {
+            on = true;
+            header = l.substr(8 + cell.size());
+            continue;
+        }
+        if (on && !l.empty() && l[0] == '+') {
+            header += " " + l.substr(1);
+            continue;
+        }
+        if (on) break;
+    }
+    if (!on) throw FitError("the netlist has no cell " + cell);
+    std::istringstream ports(header);
+    std::string port, out = name;
+    while (ports >> port) {
+        if (port.find('=') != std::string::npos) break;  // parameters follow the ports
+        auto it = nets.find(port);
+        if (it == nets.end()) throw FitError("cell " + cell + " has a port " + port + " that the fit deck does not drive");
+        out += " " + it->second;
+    }
+    return out + " " + cell + "\n";
+}
+
+// bench/osc_core.sp with its vint and band sources replaced; fails if one is missing.
+std::string osc_core(const FitSetup& s, const std::string& vint_source) {
+    std::istringstream in(slurp(s.root + "/bench/osc_core.sp"));
+    std::string line, out;
+    int found = 0;
+    while (std::getline(in, line)) {
+        if (line.rfind("vvint ", 0) == 0) {
+            out += vint_source + "\n";
+            ++found;
+            continue;
+        }
+        for (const char* b : kBandSources)
+            if (line.rfind(std::string(b) + " ", 0) == 0) ++found;
+        out += line + "\n";
+    }
+    if (found != 5) throw FitError("bench/osc_core.sp: vvint or a band source vb3..vb0 is missing");
+    return out;
+}
+
+// ---- ring ----
+
+struct RingStep {
+    double vint, vdiff;
+};
+
+// vint up through its points at vprop = vcm, then vprop steps at the top point, then vint steps back
+// to the second point with vprop held
+std::vector<RingStep> ring_steps(double vtop) {
+    std::vector<RingStep> steps;
+    auto point = [&](int k) { return 0.4 + k * (vtop - 0.4) / (kRingPoints - 1); };
+    for (int k = 0; k < kRingPoints; ++k) steps.push_back({point(k), 0});
+    steps.push_back({point(kRingPoints - 1), kVdiff});
+    steps.push_back({point(1), kVdiff});
+    return steps;
+}
+
+double settle_of(const std::vector<RingStep>& steps, std::size_t k) {
+    if (k == 0) return kSegFirst + kSettle;
+    return steps[k].vdiff != steps[k - 1].vdiff ? kSettleProp : kSettle;
+}
+
+double step_start(const std::vector<RingStep>& steps, std::size_t k, double window) {
+    double t = 0;
+    for (std::size_t j = 0; j < k; ++j) t += settle_of(steps, j) + window;
+    return t;
+}
+
+double step_end(const std::vector<RingStep>& steps, std::size_t k, double window) {
+    return step_start(steps, k + 1, window);
+}
+
+std::string pwl(const std::vector<RingStep>& steps, bool vint, double window) {
+    std::string s = "pwl(0 " + fmt("%.5f", vint ? steps[0].vint : steps[0].vdiff);
+    for (std::size_t k = 1; k < steps.size(); ++k) {
+        double a = vint ? steps[k - 1].vint : steps[k - 1].vdiff;
+        double b = vint ? steps[k].vint : steps[k].vdiff;
+        double t = step_start(steps, k, window);
+        s += " " + fmt("%.4g", t) + " " + fmt("%.5f", a) + " " + fmt("%.4g", t + 0.1e-9) + " " + fmt("%.5f", b);
+    }
+    return s + ")";
+}
+
+// Bands b0..b1 share one stimulus, so they share one window.
+std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingStep>& steps) {
+    const double window = window_of(b0);
+    if (window_of(b1) != window) throw FitError("ring deck: bands of two window lengths in one deck");
+    std::string d = head(s, "ring frequency against vint and vprop - vcm, every band");
+    d += osc_core(s, "vvint vint 0 " + pwl(steps, true, window));
+    d += "vvd vprop vcm " + pwl(steps, false, window) + "\n";
+    d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
+    for (int b = b0; b <= b1; ++b) {
+        for (int k = 0; k < 4; ++k)
+            d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
+        d += "tran 25p " + fmt("%.4g", step_end(steps, steps.size() - 1, window)) + " 0 25p\n";
+        d += "wrdata ring_band" + std::to_string(b) + ".txt v(clkout)\ndestroy all\n";
+    }
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- pumps, vcm ----
+
+std::string bias_loads(const FitSetup& s) {
+    // the bias's other outputs loaded as in the loop: transconductors into a held ictl, vcm into gm_prop
+    return instance(s, "xbias", "bias", {{"en", "en"}, {"ib_cpi", "ib_cpi"}, {"ib_cpp", "ib_cpp"}, {"ib_gmi", "ib_gmi"},
+                                         {"ib_gmp", "ib_gmp"}, {"imin", "ictl"}, {"vcm", "vcm"}, {"vdd", "vdd"}, {"vss", "0"}}) +
+           "vict ictl 0 {vdd - 0.8}\nvgi vgi 0 0.9\n" +
+           instance(s, "xgmi", "gm_int", {{"vint", "vgi"}, {"ictl", "ictl"}, {"ibias", "ib_gmi"}, {"vdd", "vdd"}, {"vss", "0"}}) +
+           instance(s, "xgmp", "gm_prop", {{"vprop", "vcm"}, {"vcm", "vcm"}, {"ictl", "ictl"}, {"ibias", "ib_gmp"}, {"vdd", "vdd"}, {"vss", "0"}}) +
+           "iinj 0 vcm dc 0\n";
+}
+
+std::string pump(const FitSetup& s, const std::string& name, const std::string& out, const std::string& ibias,
+                 const std::string& c2, const std::string& c1, const std::string& c0) {
+    return instance(s, name, "chargepump", {{"up", "up"}, {"upb", "upb"}, {"dn", "dn"}, {"dnb", "dnb"}, {"out", out},
+                                            {"ibias", ibias}, {"c2", c2}, {"c1", c1}, {"c0", c0}, {"vdd", "vdd"}, {"vss", "0"}});
+}
+
+std::vector<double> pump_grid(double vdd) {
+    std::vector<double> g;
+    for (double v = 0.2; v <= vdd - 0.2 + 1e-9; v += 0.1) g.push_back(v);
+    return g;
+}
+
+std::string pump_deck(const FitSetup& s) {
+    std::string d = head(s, "pump currents per code against output voltage");
+    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads(s);
+    d += "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n";
+    d += "vc2 c2 0 0\nvc1 c1 0 0\nvc0 c0 0 0\n";
+    d += pump(s, "xcpi", "outi", "ib_cpi", "c2", "c1", "c0") + pump(s, "xcpp", "outp", "ib_cpp", "c2", "c1", "c0");
+    d += "voi outi 0 0.9\nvop outp 0 0.9\n";
+    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e9\n";
+    d += ".control\nset wr_singlescale\nset wr_vecnames\n";
+    d += "op\nlet vcm0 = v(vcm)\necho vcm_v = $&vcm0\n";
+    d += "alter iinj dc = 1u\nop\nlet vcm1 = v(vcm)\necho vcm_inj_v = $&vcm1\nalter iinj dc = 0\n";
+    // operating points stepped by alter: a dc sweep of this deck falls back to gmin stepping at every point
+    const std::string hi = fmt("%g", s.vdd);
+    const auto grid = pump_grid(s.vdd);
+    for (int dir = 0; dir < 2; ++dir) {
+        d += dir == 0 ? "alter vup dc = " + hi + "\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = " + hi + "\n"
+                      : "alter vup dc = 0\nalter vupb dc = " + hi + "\nalter vdn dc = " + hi + "\nalter vdnb dc = 0\n";
+        for (int code = 0; code < kCodes; ++code) {
+            d += "alter vc2 dc = " + fmt("%g", (code >> 2 & 1) * s.vdd) + "\n";
+            d += "alter vc1 dc = " + fmt("%g", (code >> 1 & 1) * s.vdd) + "\n";
+            d += "alter vc0 dc = " + fmt("%g", (code & 1) * s.vdd) + "\n";
+            std::string tag = std::string(dir == 0 ? "up" : "dn") + std::to_string(code);
+            for (std::size_t k = 0; k < grid.size(); ++k) {
+                std::string v = fmt("%.4f", grid[k]), n = std::to_string(k);
+                d += "alter voi dc = " + v + "\nalter vop dc = " + v + "\nop\n";
+                d += "let ii = i(voi)\nlet ip = i(vop)\n";
+                d += "echo int_" + tag + "_" + n + " = $&ii\necho prop_" + tag + "_" + n + " = $&ip\n";
+            }
+        }
+    }
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- detector: reset width, late window, zero-skew charge ----
+
+const double kPfdT0 = 10e-9, kPfdPeriod = 12.5e-9;
+const std::vector<double> kPfdSkews = {0, 0, 0, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.3e-9, 1.5e-9, 1.7e-9};
+
+std::string pfd_deck(const FitSetup& s) {
+    std::string d = head(s, "detector reset width, late window and zero-skew charge");
+    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads(s);
+    d += instance(s, "xpfd", "pfd", {{"refin", "refin"}, {"divin", "divin"}, {"en", "en"}, {"up", "up"}, {"upb", "upb"},
+                                     {"dn", "dn"}, {"dnb", "dnb"}, {"late", "late"}, {"vdd", "vdd"}, {"vss", "0"}});
+    // default codes 3 / 3
+    d += pump(s, "xcpi", "outi", "ib_cpi", "0", "vdd", "vdd") + pump(s, "xcpp", "outp", "ib_cpp", "0", "vdd", "vdd");
+    d += "voi outi 0 {vdd / 2}\nvop outp 0 {vdd / 2}\n";
+    d += "vref rs 0 pulse(0 {vdd} " + fmt("%.4g", kPfdT0) + " 0.2n 0.2n 6n " + fmt("%.4g", kPfdPeriod) + ")\n";
+    d += "rref rs refin 200\n";
+    std::string p = "pwl(0 0";
+    for (std::size_t k = 0; k < kPfdSkews.size(); ++k) {
+        double t = kPfdT0 + k * kPfdPeriod + kPfdSkews[k];
+        p += " " + fmt("%.5g", t) + " 0 " + fmt("%.5g", t + 0.2e-9) + " {vdd} " + fmt("%.5g", t + 6.2e-9) +
+             " {vdd} " + fmt("%.5g", t + 6.4e-9) + " 0";
+    }
+    d += "vdiv ds 0 " + p + ")\nrdiv ds divin 200\n";
+    // the detector's next stage on late: a kit buffer's input stands for the logic
+    d += "clate late 0 2f\n";
+    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e9 method=trap\n";
+    d += ".control\nset wr_singlescale\nset wr_vecnames\n";
+    d += "tran 5p " + fmt("%.4g", kPfdT0 + kPfdSkews.size() * kPfdPeriod) + " 0 10p\n";
+    d += "wrdata pfd.txt v(up) v(dn) v(late) i(voi) i(vop) v(xpfd.ckr) v(xpfd.ckd)\n";
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- divider delay and divclk's high phase, N = 20, composed of the leaf cells ----
+
+const double kDivClk = 800e6;
+
+std::string divider_deck(const FitSetup& s) {
+    std::string d = head(s, "divider delay and duty at N = 20");
+    d += "vdd vdd 0 {vdd}\n";
+    d += "vr4 r4 0 {vdd}\nvr3 r3 0 0\nvr2 r2 0 {vdd}\nvr1 r1 0 0\nvr0 r0 0 0\n";
+    d += "vck cs 0 pulse(0 {vdd} 1n 60p 60p " + fmt("%.4g", 0.5 / kDivClk - 60e-12) + " " + fmt("%.4g", 1 / kDivClk) + ")\n";
+    d += "rck cs clk 100\n";
+    // the chain as cells/divider.spice composes it
+    auto cell23 = [&](const std::string& name, const std::string& clk, const std::string& modin, const std::string& ext,
+                      const std::string& pbit, const std::string& rst, const std::string& modout, const std::string& fo) {
+        return instance(s, name, "div23", {{"clk", clk}, {"modin", modin}, {"ext", ext}, {"p", pbit}, {"rst", rst},
+                                           {"modout", modout}, {"fo", fo}, {"vdd", "vdd"}, {"vss", "0"}});
+    };
+    d += instance(s, "xc1", "div23_tspc", {{"clk", "clk"}, {"modin", "mo2"}, {"p", "p0"}, {"modout", "mo1"}, {"fo", "fo1"},
+                                           {"vdd", "vdd"}, {"vss", "0"}});
+    d += cell23("xc2", "fo1", "mo3", "0", "p1", "0", "mo2", "fo2");
+    d += cell23("xc3", "fo2", "mo4", "rst4", "p2", "0", "mo3", "fo3");
+    d += cell23("xc4", "fo3", "e4", "0", "p3", "rst4", "mo4", "fo4");
+    std::map<std::string, std::string> out_nets = {{"clk", "clk"}, {"mo3", "mo3"}, {"mo4", "mo4"}, {"fo3", "fo3"},
+                                                   {"e4", "e4"}, {"rst4", "rst4"}, {"divclk", "divclk"},
+                                                   {"divtap", "divtap"}, {"vdd", "vdd"}, {"vss", "0"}};
+    for (const char* n : {"r4", "r3", "r2", "r1", "r0", "p0", "p1", "p2", "p3"}) out_nets[n] = n;
+    d += instance(s, "xout", "divout", out_nets);
+    // the logic's input flip-flop on divclk
+    d += "cdivld divclk 0 3f\n";
+    d += ".options method=trap rshunt=1e9\n";
+    d += ".control\nset wr_singlescale\nset wr_vecnames\ntran 5p 95n 0 10p\n";
+    d += "wrdata divider.txt v(clk) v(divclk)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- bias start-up ----
+
+const double kBiasEn = 20e-9;
+
+std::string bias_deck(const FitSetup& s) {
+    std::string d = head(s, "bias start-up");
+    d += "vdd vdd 0 {vdd}\nven en 0 pwl(0 0 " + fmt("%.4g", kBiasEn) + " 0 " + fmt("%.4g", kBiasEn + 0.2e-9) + " {vdd})\n";
+    d += bias_loads(s);
+    d += "vcpi ib_cpi 0 0.7\nvcpp ib_cpp 0 0.7\n";
+    d += ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1n 3u 0 2n\n";
+    d += "wrdata bias.txt i(vict) v(vcm)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+// ---- loop filter: C1, R, C2, C3 by small-signal admittance; preset switch resistance ----
+
+std::string filter_deck(const FitSetup& s) {
+    std::string d = head(s, "loop filter as simulated");
+    d += "vdd vdd 0 {vdd}\n";
+    // C1: admittance at vint, vprop and vcm held
+    auto filter = [&](const std::string& name, const std::string& vint, const std::string& vprop, const std::string& vcm,
+                      const std::string& preset) {
+        return instance(s, name, "loopfilter", {{"vint", vint}, {"vprop", vprop}, {"vcm", vcm}, {"preset", preset},
+                                                {"vdd", "vdd"}, {"vss", "0"}});
+    };
+    d += filter("xa", "va", "vpa", "vca", "0") + "vpa vpa 0 0.9\nvca vca 0 0.9\nvaa va 0 dc 0.9 ac 1\n";
+    // R and C2: admittance at vprop with vcm held, vint held
+    d += filter("xb", "vib", "vb", "vcb", "0") + "vib vib 0 0.9\nvcb vcb 0 0.9\nvbb vb 0 dc 0.9 ac 1\n";
+    // C3: admittance at vcm with vint held and vprop free (C2 in series with vprop's wire)
+    d += filter("xc", "vic", "vpc", "vc", "0") + "vic vic 0 0.9\nvcc vc 0 dc 0.9 ac 1\n";
+    // preset on: current through the switch at 0.1 V
+    d += filter("xd", "vid", "vpd", "vcd", "pre") + "vpre pre 0 {vdd}\nvid vid 0 1.0\nvcd vcd 0 0.9\n";
+    d += ".control\nop\nlet ipre = abs(i(vid))\necho preset_i = $&ipre\n";
+    d += "ac lin 3 1e3 2e6\n";
+    // rows: 1 kHz, 1.0005 MHz, 2 MHz
+    d += "let ya = -i(vaa)\nlet yb = -i(vbb)\nlet yc = -i(vcc)\n";
+    d += "let c1 = imag(ya[2]) / (2 * pi * 2e6)\necho c1_f = $&c1\n";
+    d += "let rr = 1 / real(yb[0])\necho r_ohm = $&rr\n";
+    d += "let c2 = imag(yb[2]) / (2 * pi * 2e6)\necho c2_f = $&c2\n";
+    d += "let c3 = imag(yc[2]) / (2 * pi * 2e6)\necho c3_f = $&c3\n";
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+}  // namespace
+
+// ---- shared helpers ----
+
+const std::vector<double>& DataTable::col(const std::string& name) const {
+    for (std::size_t k = 0; k < names.size(); ++k)
+        if (names[k] == name) return cols[k];
+    throw FitError("no column " + name);
+}
+
+DataTable read_table(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw FitError("cannot read " + path);
+    DataTable t;
+    std::string line;
+    if (!std::getline(in, line)) throw FitError(path + " is empty");
+    std::istringstream hs(line);
+    std::string name;
+    while (hs >> name) t.names.push_back(name);
+    if (t.names.size() < 2) throw FitError(path + ": header has fewer than two columns");
+    t.cols.resize(t.names.size());
+    int row = 1;
+    while (std::getline(in, line)) {
+        ++row;
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::istringstream ls(line);
+        std::string field;
+        std::size_t k = 0;
+        while (ls >> field) {
+            if (k >= t.names.size()) throw FitError(path + ":" + std::to_string(row) + ": more fields than the header");
+            char* end = nullptr;
+            double v = std::strtod(field.c_str(), &end);
+            if (end == field.c_str() || *end || !std::isfinite(v))
+                throw FitError(path + ":" + std::to_string(row) + ": not a number: " + field);
+            t.cols[k++].push_back(v);
+        }
+        if (k != t.names.size()) throw FitError(path + ":" + std::to_string(row) + ": fewer fields than the header");
+    }
+    if (t.cols[0].empty()) throw FitError(path + ": no data");
+    return t;
+}
+
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double th, bool rising,
+                              double hyst) {
+    std::vector<double> out;
+    if (t.size() != v.size()) throw FitError("crossings: columns of unequal length");
+    bool armed = false;
+    double t_cross = -1;
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double a = rising ? v[i - 1] : -v[i - 1], b = rising ? v[i] : -v[i], h = rising ? th : -th;
+        if (a <= h - hyst / 2) armed = true;
+        if (a < h && b >= h) t_cross = t[i - 1] + (h - a) / (b - a) * (t[i] - t[i - 1]);
+        if (armed && b >= h + hyst / 2 && t_cross >= 0) {
+            out.push_back(t_cross);
+            armed = false;
+            t_cross = -1;
+        }
+    }
+    return out;
+}
+
+double mean_freq(const std::vector<double>& t, const std::vector<double>& v, double th, double t0, double t1) {
+    // whole periods between rising edges and between falling edges, pooled: a window of under two
+    // periods still holds a whole period of one kind or the other
+    double periods = 0, span = 0;
+    for (bool rising : {true, false}) {
+        std::vector<double> e;
+        for (double x : crossings(t, v, th, rising, 0.2 * th))
+            if (x >= t0 && x <= t1) e.push_back(x);
+        if (e.size() < 2) continue;
+        periods += e.size() - 1;
+        span += e.back() - e.front();
+    }
+    if (periods < 1) throw FitError("no whole period in a frequency window");
+    return periods / span;
+}
+
+std::string run_ngspice(const FitSetup& s, const std::string& name, const std::string& deck) {
+    write_file(s.dir + "/" + name + ".sp", deck);
+    std::string cmd = "cd '" + s.dir + "' && ngspice -b " + name + ".sp > " + name + ".log 2>&1";
+    int rc = std::system(cmd.c_str());
+    std::string out = slurp(s.dir + "/" + name + ".log");
+    if (rc != 0) throw FitError("ngspice " + name + ".sp exited with status " + std::to_string(rc) + " (see " + name + ".log)");
+    std::istringstream in(out);
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos ||
+            line.find("Timestep too small") != std::string::npos || line.find("aborted") != std::string::npos)
+            throw FitError("ngspice " + name + ".sp: " + line);
+    if (figures(out).count("fit_done") == 0) throw FitError("ngspice " + name + ".sp stopped before its end (see " + name + ".log)");
+    return out;
+}
+
+// ---- measurements on the fit decks' records ----
+
+DetectorFigures detector_figures(const DataTable& t, double vdd, double t0, double period,
+                                 const std::vector<double>& skews) {
+    const auto& tm = t.cols[0];
+    const double th = vdd / 2, hy = 0.1 * vdd;
+    auto ur = crossings(tm, t.col("v(up)"), th, true, hy), uf = crossings(tm, t.col("v(up)"), th, false, hy);
+    auto dr = crossings(tm, t.col("v(dn)"), th, true, hy), df = crossings(tm, t.col("v(dn)"), th, false, hy);
+    const auto& ii = t.col("i(voi)");
+    const auto& ip = t.col("i(vop)");
+    const auto& lv = t.col("v(late)");
+
+    // pulse width: first rising edge in [a, b) to the next falling edge
+    auto width = [](const std::vector<double>& r, const std::vector<double>& f, double a, double b) {
+        for (double x : r)
+            if (x >= a && x < b)
+                for (double y : f)
+                    if (y > x) return y - x;
+        throw FitError("detector fit: no pulse in a comparison window");
+    };
+    auto charge = [&](const std::vector<double>& i, double a, double b, double base) {
+        double q = 0;
+        for (std::size_t k = 1; k < tm.size(); ++k) {
+            double x0 = std::max(tm[k - 1], a), x1 = std::min(tm[k], b);
+            if (x1 <= x0) continue;
+            q += 0.5 * (i[k - 1] + i[k] - 2 * base) * (x1 - x0);
+        }
+        return q;
+    };
+    auto mean = [&](const std::vector<double>& i, double a, double b) {
+        double sum = 0, n = 0;
+        for (std::size_t k = 0; k < tm.size(); ++k)
+            if (tm[k] >= a && tm[k] <= b) sum += i[k], ++n;
+        if (n == 0) throw FitError("detector fit: empty window");
+        return sum / n;
+    };
+
+    DetectorFigures out;
+    double wsum = 0, qi = 0, qp = 0;
+    int nz = 0;
+    std::vector<double> skew;
+    std::vector<int> late;
+    for (std::size_t k = 0; k < skews.size(); ++k) {
+        double tk = t0 + k * period;
+        if (tk + period - 1e-9 > tm.back()) throw FitError("detector fit: the record ends before comparison " + std::to_string(k));
+        double a = tk - 1e-9, b = tk + 6e-9;
+        // the first comparison starts from the operating point and is left out
+        if (k >= 1 && skews[k] == 0) {
+            wsum += 0.5 * (width(ur, uf, a, b) + width(dr, df, a, b));
+            // what the pumps deliver enters the held output's source at its + node, so the charge
+            // a capacitor there would get is +i(source); baseline from the quiet stretch before
+            qi += charge(ii, a, tk + 5e-9, mean(ii, tk - 5e-9, tk - 1.5e-9));
+            qp += charge(ip, a, tk + 5e-9, mean(ip, tk - 5e-9, tk - 1.5e-9));
+            ++nz;
+        }
+        if (skews[k] > 0) {
+            skew.push_back(skews[k]);
+            // late is held until the next comparison: read it just before that one
+            late.push_back(meas_level(tm, lv, tk + period - 1e-9) > th ? 1 : 0);
+        }
+    }
+    if (nz == 0) throw FitError("detector fit: no zero-skew comparison");
+    out.t_reset = wsum / nz;
+    out.q0_int = qi / nz;
+    out.q0_prop = qp / nz;
+
+    // late window: the pulse length (skew + reset) midway between the last skew without late and
+    // the first with it
+    double sk = -1;
+    for (std::size_t k = 0; k < skew.size(); ++k)
+        if (late[k] == 1) {
+            if (k == 0) throw FitError("detector fit: late already set at the smallest skew");
+            sk = 0.5 * (skew[k - 1] + skew[k]);
+            for (std::size_t j = k; j < skew.size(); ++j)
+                if (late[j] != 1) throw FitError("detector fit: late not monotonic in skew");
+            break;
+        }
+    if (sk < 0) throw FitError("detector fit: late never set up to the largest skew");
+    out.t_late = sk + out.t_reset;
+    return out;
+}
+
+DividerFigures divider_figures(const DataTable& t, double vdd, double fclk, double t_skip) {
+    const auto& tm = t.cols[0];
+    const double th = vdd / 2, hy = 0.1 * vdd;
+    auto ck = crossings(tm, t.col("v(clk)"), th, true, hy);
+    auto dr = crossings(tm, t.col("v(divclk)"), th, true, hy);
+    auto df = crossings(tm, t.col("v(divclk)"), th, false, hy);
+    double dsum = 0, hsum = 0;
+    int n = 0;
+    for (double e : dr) {
+        if (e < t_skip) continue;  // the first counts after power-up may be short
+        auto it = std::lower_bound(ck.begin(), ck.end(), e);
+        if (it == ck.begin()) continue;
+        auto fall = std::upper_bound(df.begin(), df.end(), e);
+        if (fall == df.end()) continue;
+        dsum += e - *(it - 1), hsum += (*fall - e) * fclk, ++n;
+    }
+    if (n < 2) throw FitError("divider fit: fewer than two whole divided periods");
+    return {dsum / n, hsum / n};
+}
+
+double bias_start(const DataTable& t, const std::string& column, double t_en) {
+    const auto& tm = t.cols[0];
+    const auto& i = t.col(column);
+    double fin = i.back();
+    if (!(std::fabs(fin) > 1e-6)) throw FitError("bias fit: no current at the end of the start-up run");
+    // the last time the current was more than 5% away from its end value
+    double ready = -1;
+    for (std::size_t k = tm.size(); k-- > 0;) {
+        if (std::fabs(i[k] - fin) > 0.05 * std::fabs(fin)) break;
+        ready = tm[k];
+    }
+    if (ready < 0 || ready > tm.back() - 0.5e-6) throw FitError("bias fit: the bias did not settle");
+    return std::max(ready - t_en, 0.0);
+}
+
+// ---- the fits ----
+
+Params fit_params(const FitSetup& s) {
+    Params p;
+    p.corner = s.corner;
+    p.source = "model fits at " + s.corner;
+    p.vdd = s.vdd;
+    p.vint_lo = 0.4;
+    p.vint_hi = s.vdd - 0.45;
+    auto say = [&](const std::string& m) { if (s.log) s.log(m); };
+
+    // decks, run two at a time
+    const auto steps = ring_steps(p.vint_hi);
+    std::vector<std::pair<std::string, std::string>> decks = {
+        {"ring_low", ring_deck(s, 0, 7, steps)}, {"ring_high", ring_deck(s, 8, 15, steps)},
+        {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
+        {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)}};
+    std::map<std::string, std::string> outputs;
+    std::vector<std::string> errors;
+    std::mutex lock;
+    std::size_t next = 0;
+    auto worker = [&]() {
+        for (;;) {
+            std::size_t k;
+            {
+                std::lock_guard<std::mutex> g(lock);
+                if (next >= decks.size() || !errors.empty()) return;
+                k = next++;
+            }
+            say("fit deck " + decks[k].first);
+            try {
+                std::string out;
+                if (s.keep_earlier) {
+                    std::ifstream old(s.dir + "/" + decks[k].first + ".log");
+                    std::stringstream ss;
+                    ss << old.rdbuf();
+                    if (figures(ss.str()).count("fit_done")) out = ss.str();
+                }
+                if (out.empty()) out = run_ngspice(s, decks[k].first, decks[k].second);
+                std::lock_guard<std::mutex> g(lock);
+                outputs[decks[k].first] = out;
+            } catch (const std::exception& e) {
+                std::lock_guard<std::mutex> g(lock);
+                errors.push_back(e.what());
+            }
+        }
+    };
+    std::vector<std::thread> pool;
+    for (int j = 0; j < std::max(1, s.jobs); ++j) pool.emplace_back(worker);
+    for (auto& th : pool) th.join();
+    if (!errors.empty()) throw FitError(errors.front());
+
+    // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at two vint points
+    for (int b = 0; b < kBands; ++b) {
+        DataTable t = read_table(s.dir + "/ring_band" + std::to_string(b) + ".txt");
+        const auto& tm = t.cols[0];
+        const auto& v = t.col("v(clkout)");
+        std::vector<double> fz, vz;
+        std::vector<std::pair<double, double>> kvp;
+        for (std::size_t k = 0; k < steps.size(); ++k) {
+            const double window = window_of(b), t1 = step_end(steps, k, window);
+            double f;
+            try {
+                f = mean_freq(tm, v, s.vdd / 2, t1 - window, t1);
+            } catch (const FitError& e) {
+                throw FitError("ring fit, band " + std::to_string(b) + ", vint " + fmt("%.3f", steps[k].vint) +
+                               " V, vprop - vcm " + fmt("%.3f", steps[k].vdiff) + " V: " + e.what());
+            }
+            if (steps[k].vdiff == 0) {
+                vz.push_back(steps[k].vint), fz.push_back(f);
+                continue;
+            }
+            auto at = std::find(vz.begin(), vz.end(), steps[k].vint);
+            if (at == vz.end()) throw FitError("ring fit: a vprop step before its vint point");
+            kvp.push_back({steps[k].vint, (f - fz[at - vz.begin()]) / steps[k].vdiff});
+        }
+        std::sort(kvp.begin(), kvp.end());
+        std::vector<double> vk, kp;
+        for (auto& q : kvp) vk.push_back(q.first), kp.push_back(q.second);
+        // a flat stretch is real (gm_int off at the bottom of the range) and reads a little up or down;
+        // a fall of over 1% between points is not
+        for (std::size_t k = 1; k < fz.size(); ++k)
+            if (fz[k] < 0.99 * fz[k - 1]) throw FitError("ring fit: band " + std::to_string(b) + " falls with vint");
+        if (!(fz.back() > fz.front())) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vint");
+        for (double k : kp)
+            if (!(k > 0)) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vprop");
+        p.ring_f[b] = {vz, fz};
+        p.ring_kp[b] = {vk, kp};
+    }
+
+    // pumps
+    {
+        auto f = figures(outputs["pumps"]);
+        const auto grid = pump_grid(s.vdd);
+        for (int code = 0; code < kCodes; ++code)
+            for (int which = 0; which < 2; ++which)
+                for (int dir = 0; dir < 2; ++dir) {
+                    std::string pump = which == 0 ? "int" : "prop";
+                    std::string tag = pump + "_" + (dir == 0 ? "up" : "dn") + std::to_string(code);
+                    Curve c;
+                    c.x = grid;
+                    // a sourced current enters the held output's source at its + node: i > 0 for up
+                    for (std::size_t k = 0; k < grid.size(); ++k) {
+                        double i = need(f, tag + "_" + std::to_string(k), "pumps");
+                        c.y.push_back(dir == 0 ? i : -i);
+                    }
+                    if (!(c.at(s.vdd / 2) > 0)) throw FitError("pump fit: " + tag + " has the wrong sign");
+                    auto& dst = which == 0 ? (dir == 0 ? p.int_up : p.int_dn) : (dir == 0 ? p.prop_up : p.prop_dn);
+                    dst[code] = c;
+                }
+    }
+    {
+        auto f = figures(outputs["pumps"]);
+        p.vcm = need(f, "vcm_v", "pumps");
+        p.r_vcm = (need(f, "vcm_inj_v", "pumps") - p.vcm) / 1e-6;
+        if (!(p.r_vcm > 0)) throw FitError("pump deck: vcm does not rise with injected current");
+    }
+
+    // detector
+    {
+        DetectorFigures d = detector_figures(read_table(s.dir + "/pfd.txt"), s.vdd, kPfdT0, kPfdPeriod, kPfdSkews);
+        p.t_reset = d.t_reset, p.t_late = d.t_late, p.q0_int = d.q0_int, p.q0_prop = d.q0_prop;
+    }
+
+    // divider
+    {
+        DividerFigures d = divider_figures(read_table(s.dir + "/divider.txt"), s.vdd, kDivClk, 40e-9);
+        p.t_div = d.t_div;
+        if (std::fabs(d.high_cycles - 16) > 0.5)
+            throw FitError("divider fit: divclk high for " + std::to_string(d.high_cycles) + " cycles at N = 20, the model assumes 16");
+    }
+
+    // bias start-up
+    p.t_bias = bias_start(read_table(s.dir + "/bias.txt"), "i(vict)", kBiasEn);
+
+    // filter
+    {
+        auto f = figures(outputs["filter"]);
+        p.c1 = need(f, "c1_f", "filter");
+        p.r = need(f, "r_ohm", "filter");
+        p.c2 = need(f, "c2_f", "filter");
+        p.c3 = need(f, "c3_f", "filter");
+        p.r_preset = 0.1 / need(f, "preset_i", "filter");
+        if (!(p.c1 > 0 && p.r > 0 && p.c2 > 0 && p.c3 > 0 && p.r_preset > 0)) throw FitError("filter fit: a value is not positive");
+    }
+    return p;
+}
+
+std::string params_as_code(const Params& p) {
+    std::ostringstream o;
+    o.precision(6);
+    auto curve = [&](const std::string& name, const Curve& c) {
+        o << "    " << name << " = {{";
+        for (std::size_t k = 0; k < c.x.size(); ++k) o << (k ? ", " : "") << c.x[k];
+        o << "}, {";
+        for (std::size_t k = 0; k < c.y.size(); ++k) o << (k ? ", " : "") << c.y[k];
+        o << "}};\n";
+    };
+    o << "    p.corner = \"" << p.corner << "\";\n    p.source = \"" << p.source << "\";\n";
+    o << "    p.vdd = " << p.vdd << ";\n    p.fref = " << p.fref << ";\n";
+    o << "    p.c1 = " << p.c1 << ";\n    p.c2 = " << p.c2 << ";\n    p.c3 = " << p.c3 << ";\n    p.r = " << p.r << ";\n";
+    o << "    p.vcm = " << p.vcm << ";\n    p.r_vcm = " << p.r_vcm << ";\n    p.r_preset = " << p.r_preset << ";\n";
+    o << "    p.q0_int = " << p.q0_int << ";\n    p.q0_prop = " << p.q0_prop << ";\n";
+    o << "    p.t_reset = " << p.t_reset << ";\n    p.t_late = " << p.t_late << ";\n";
+    o << "    p.t_div = " << p.t_div << ";\n    p.t_bias = " << p.t_bias << ";\n";
+    o << "    p.vint_lo = " << p.vint_lo << ";\n    p.vint_hi = " << p.vint_hi << ";\n";
+    for (int k = 0; k < kCodes; ++k) {
+        curve("p.int_up[" + std::to_string(k) + "]", p.int_up[k]);
+        curve("p.int_dn[" + std::to_string(k) + "]", p.int_dn[k]);
+        curve("p.prop_up[" + std::to_string(k) + "]", p.prop_up[k]);
+        curve("p.prop_dn[" + std::to_string(k) + "]", p.prop_dn[k]);
+    }
+    for (int b = 0; b < kBands; ++b) {
+        curve("p.ring_f[" + std::to_string(b) + "]", p.ring_f[b]);
+        curve("p.ring_kp[" + std::to_string(b) + "]", p.ring_kp[b]);
+    }
+    return o.str();
+}
+
+}  // namespace mallard
