@@ -1,6 +1,7 @@
 # mallard-clock build.
-#   make          build every C++ program (bench drivers, measurements, table generator, tests)
-#   make test     unit tests of the measurements
+#   make          build every C++ program (bench drivers, measurements, table generator, tests),
+#                 the Verilated logic, the C bring-up and the logic bench
+#   make test     unit tests of the measurements and of the C bring-up driver
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
 #   make tables   regenerate the sizing tables in tables/ from the kit
@@ -9,7 +10,8 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN      := build/bin
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas
+PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas \
+            $(BIN)/logicbench $(BIN)/test_bringup
 
 .PHONY: all test check lock tables clean
 all: $(PROGRAMS)
@@ -32,8 +34,51 @@ $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
-test: $(BIN)/test_meas
+test: $(BIN)/test_meas $(BIN)/test_bringup
 	$(BIN)/test_meas
+	$(BIN)/test_bringup
+
+# Logic under Verilator, the loop model, the C bring-up and the logic bench
+VERILATOR  ?= verilator
+CC         ?= cc
+CFLAGS_SW  := -std=c99 -O2 -Wall -Wextra -pedantic
+LOGIC_VL   := build/logic_vl
+RTL_SRCS   := $(wildcard rtl/*.sv)
+LOGIC_LIBS := $(LOGIC_VL)/libVmallard_logic.a $(LOGIC_VL)/libverilated.a
+VL_INC      = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
+MODEL_SRCS := $(filter-out model/modelbench.cpp,$(wildcard model/*.cpp))
+MODEL_OBJS := $(patsubst model/%.cpp,build/model_obj/%.o,$(MODEL_SRCS))
+BRINGUP_LIB := build/lib/libmallard_bringup.a
+
+# Lint belongs to the logic's own target; here warnings do not stop the build.
+$(LOGIC_VL)/libVmallard_logic.a: $(RTL_SRCS)
+	rm -rf $(LOGIC_VL)
+	$(VERILATOR) --cc --build -j 2 -Wno-fatal --top-module mallard_logic -Mdir $(LOGIC_VL) \
+	  -CFLAGS "-O2 -std=c++17" $(RTL_SRCS)
+$(LOGIC_VL)/libverilated.a: $(LOGIC_VL)/libVmallard_logic.a
+
+build/model_obj/%.o: model/%.cpp $(wildcard model/*.hpp) $(LOGIC_VL)/libVmallard_logic.a
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Imodel -I$(LOGIC_VL) -isystem $(VL_INC) -isystem $(VL_INC)/vltstd -c -o $@ $<
+
+build/sw/mallard.o: sw/mallard.c sw/mallard.h
+	@mkdir -p $(@D)
+	$(CC) $(CFLAGS_SW) -c -o $@ $<
+
+build/sw/%.o: sw/host/%.cpp $(wildcard sw/host/*.hpp) sw/mallard.h model/model.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -c -o $@ $<
+
+$(BRINGUP_LIB): build/sw/mallard.o build/sw/model_platform.o build/sw/bringup.o
+	@mkdir -p $(@D)
+	rm -f $@
+	ar rcs $@ $^
+
+$(BIN)/logicbench: tools/logicbench.cpp $(MODEL_OBJS) $(LOGIC_LIBS) model/model.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_OBJS) $(LOGIC_LIBS) -pthread
+
+$(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_OBJS) $(LOGIC_LIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_OBJS) $(LOGIC_LIBS) -pthread
 
 # Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test

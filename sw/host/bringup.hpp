@@ -1,0 +1,26 @@
+// The C bring-up sequence run against the loop model.
+#pragma once
+
+#include "model.hpp"
+
+#include <string>
+#include <vector>
+
+namespace mallard {
+
+struct BringupStep {
+    std::string name;
+    std::string result;   // the driver's error name, "ok" when the step passed
+    bool passed = false;
+    double t_us = 0;      // model time at the end of the step
+};
+
+// Reset, an invalid ratio refused, ratio 15, band search and lock, 15 -> 16 -> 15 with lock each time,
+// then a lost reference seen and recovered. Every step runs even after a failed one.
+// Throws when the model itself fails.
+std::vector<BringupStep> run_bringup(const Params& params);
+
+// Failed steps of run_bringup (model.bringup_failures).
+int bringup_failures(const Params& params);
+
+}  // namespace mallard

@@ -1,0 +1,823 @@
+// logicbench: self-checking cases of the logic around the loop model (signoff command bench `logic`)
+#include "model.hpp"
+
+#include <algorithm>
+#include <array>
+#include <chrono>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <sys/wait.h>
+
+using namespace mallard;
+
+namespace {
+
+// Register map
+enum Reg { kCtrl = 0, kRatio = 1, kBand = 2, kIcp = 3, kStatus = 4, kState = 5, kCount = 6, kStatus2 = 7 };
+enum CtrlBit { kEnable = 1, kStart = 2, kManual = 4, kHold = 8, kClear = 16 };
+enum StatusBit {
+    kLocked = 1, kLol = 2, kLor = 4, kCalFail = 8, kCalDone = 16, kBusy = 32, kRatioErr = 64, kRatioPending = 128
+};
+enum Status2Bit { kVintRail = 1, kLorLive = 2, kSearchRetry = 4 };
+enum State { kOff, kBias, kPreset, kSearch, kClose, kAcquire, kLockedState, kCalFailState, kHoldover };
+
+const char* state_name(int s) {
+    static const char* names[] = {"OFF", "BIAS", "PRESET", "SEARCH", "CLOSE", "ACQUIRE", "LOCKED", "CAL_FAIL", "HOLDOVER"};
+    return s >= 0 && s <= 8 ? names[s] : "unknown";
+}
+
+const double kPclk = 20e-9;
+const double kPoll = 0.2e-6;
+// Cold lock is about 15 us; a failed search and its ACQUIRE time-out add about 30 us.
+const double kLockTimeout = 80e-6;
+const double kLorPeriods = 4;
+// With the pumps already off the flag is seen only at irq, behind the bus clock's two-flop synchroniser.
+const double kIrqSync = 3 * kPclk;
+const double kReferenceGap = 2e-6;
+
+std::string fmt(const char* f, ...) __attribute__((format(printf, 1, 2)));
+std::string fmt(const char* f, ...) {
+    char buf[512];
+    va_list ap;
+    va_start(ap, f);
+    std::vsnprintf(buf, sizeof buf, f, ap);
+    va_end(ap);
+    return buf;
+}
+
+struct Level {
+    double t;
+    bool high;
+};
+
+struct RatioMove {
+    double t;
+    int from, to;
+    bool preset, en_pump;
+};
+
+// One model with its output history and the checks made on it.
+class Run {
+public:
+    explicit Run(const Params& params) : p(params), m(params), tref(1.0 / params.fref) {
+        m.on_event([this](const Sample& s) { observe(s); });
+        m.reset();
+    }
+
+    const Params& p;
+    Model m;
+    const double tref;
+    std::vector<std::string> misses;
+    std::vector<std::string> notes;
+
+    std::vector<Level> en_pump, preset, irq, en_bias;
+    std::vector<RatioMove> ratio_moves;
+    LogicOutputs last;
+    bool have = false;
+    int ctrl = 0;
+    int last_state = -1, last_status = 0;
+
+    void observe(const Sample& s) {
+        const LogicOutputs& o = s.out;
+        auto edge = [&](std::vector<Level>& v, bool now_level, bool before) {
+            if (!have || now_level != before) v.push_back({s.t, now_level});
+        };
+        edge(en_pump, o.en_pump, last.en_pump);
+        edge(preset, o.preset, last.preset);
+        edge(irq, o.irq, last.irq);
+        edge(en_bias, o.en_bias, last.en_bias);
+        if (have && o.ratio != last.ratio) ratio_moves.push_back({s.t, last.ratio, o.ratio, o.preset, o.en_pump});
+        last = o;
+        have = true;
+    }
+
+    void miss(const std::string& what) { misses.push_back(what); }
+    void expect(bool ok, const std::string& what) {
+        if (!ok) miss(what);
+    }
+    void note(const std::string& what) { notes.push_back(what); }
+
+    double now() const { return m.now(); }
+    double us() const { return m.now() * 1e6; }
+    void run(double dt) {
+        if (dt > 0) m.run_for(dt);
+    }
+    void run_to(double t) { run(t - now()); }
+    int read(int addr) { return m.read(addr); }
+    bool write(int addr, int value) { return m.write(addr, value); }
+    int state() { return read(kState) & 0xf; }
+
+    void set_ctrl(int value) {
+        ctrl = value & (kEnable | kManual | kHold);
+        expect(write(kCtrl, value), fmt("CTRL write 0x%02x refused", value));
+    }
+    void clear_flags() { expect(write(kCtrl, ctrl | kClear), "CTRL clear refused"); }
+
+    // Polls STATE and STATUS until pred holds; false at the time-out.
+    bool poll(const std::function<bool(int, int)>& pred, double timeout, double step = kPoll) {
+        const double end = now() + timeout;
+        for (;;) {
+            last_state = state();
+            last_status = read(kStatus);
+            if (pred(last_state, last_status)) return true;
+            if (now() >= end) return false;
+            run(step);
+        }
+    }
+    bool wait_state(int s, double timeout) {
+        return poll([s](int st, int) { return st == s; }, timeout);
+    }
+    bool wait_locked(double timeout) {
+        return poll([](int st, int ss) { return st == kLockedState && (ss & kLocked); }, timeout);
+    }
+    std::string seen() const {
+        return fmt("state %s, STATUS 0x%02x at %.1f us", state_name(last_state), last_status, us());
+    }
+
+    // Ratio written while OFF (taken at the first PRESET), then enable.
+    void power_up(int ratio) {
+        if (ratio != 20) expect(write(kRatio, ratio), fmt("RATIO write %d refused while OFF", ratio));
+        set_ctrl(kEnable);
+    }
+
+    bool lock_at(int ratio, const std::string& what) {
+        bool ok = wait_locked(kLockTimeout);
+        if (!ok) {
+            miss(fmt("%s: no lock within %.0f us (%s)", what.c_str(), kLockTimeout * 1e6, seen().c_str()));
+            return false;
+        }
+        check_lock(ratio, what);
+        return true;
+    }
+
+    // In lock: the ratio in use, equal edge counts over 2 us and a small phase error.
+    void check_lock(int ratio, const std::string& what) {
+        int r = read(kRatio) & 0x1f;
+        expect(r == ratio, fmt("%s: RATIO reads %d, expected %d", what.c_str(), r, ratio));
+        expect(last.ratio == ratio, fmt("%s: ratio output %d, expected %d", what.c_str(), last.ratio, ratio));
+        int st = read(kStatus);
+        expect((st & (kCalDone | kCalFail)) == kCalDone,
+               fmt("%s: STATUS 0x%02x in lock (cal_done set, cal_fail clear expected)", what.c_str(), st));
+
+        double t0 = now();
+        run(2e-6);
+        auto count = [&](const std::vector<double>& v) {
+            return std::count_if(v.begin(), v.end(), [&](double t) { return t > t0 && t <= now(); });
+        };
+        long refs = count(m.ref_edges()), divs = count(m.div_edges());
+        expect(std::labs(refs - divs) <= 1,
+               fmt("%s: %ld reference and %ld divided edges in 2 us of lock", what.c_str(), refs, divs));
+        const auto& log = m.phase_log();
+        double worst = 0;
+        for (std::size_t k = log.size() > 10 ? log.size() - 10 : 0; k < log.size(); ++k)
+            worst = std::max(worst, std::fabs(log[k].err));
+        expect(worst < 0.5e-9, fmt("%s: phase error up to %.0f ps over the last 10 reference edges", what.c_str(), worst * 1e12));
+        int still = state();
+        expect(still == kLockedState, fmt("%s: lock did not hold for 2 us (state %s)", what.c_str(), state_name(still)));
+    }
+
+    // No sticky loss of reference where the reference never went away.
+    void check_no_lor(const std::string& what) {
+        int st = read(kStatus);
+        expect(!(st & kLor), fmt("%s: false loss of reference (STATUS 0x%02x)", what.c_str(), st));
+    }
+
+    // Every ratio move since t0: right after a rising divclk edge, in PRESET, pumps off.
+    void check_ratio_moves(double t0, int from, int to, const std::string& what) {
+        int moves = 0;
+        for (const RatioChange& c : m.ratio_log()) {
+            if (c.t < t0) continue;
+            ++moves;
+            expect(c.divclk_high, fmt("%s: ratio moved %d -> %d at %.3f us with divclk low", what.c_str(), c.from, c.to, c.t * 1e6));
+            expect(c.from == from && c.to == to,
+                   fmt("%s: ratio moved %d -> %d, expected %d -> %d", what.c_str(), c.from, c.to, from, to));
+        }
+        for (const RatioMove& c : ratio_moves) {
+            if (c.t < t0) continue;
+            expect(c.preset && !c.en_pump, fmt("%s: ratio moved at %.3f us outside PRESET (preset %d, en_pump %d)",
+                                              what.c_str(), c.t * 1e6, c.preset, c.en_pump));
+        }
+        expect(moves == (from == to ? 0 : 1), fmt("%s: ratio moved %d times after the write", what.c_str(), moves));
+    }
+
+    int band_changes_between(double t0, double t1) const {
+        auto v = m.band_changes();
+        return int(std::count_if(v.begin(), v.end(), [&](double t) { return t >= t0 && t <= t1; }));
+    }
+    static int rises_between(const std::vector<Level>& v, double t0, double t1) {
+        return int(std::count_if(v.begin(), v.end(), [&](const Level& l) { return l.high && l.t > t0 && l.t <= t1; }));
+    }
+    static double first_edge_after(const std::vector<Level>& v, bool high, double t0) {
+        for (const Level& l : v)
+            if (l.t > t0 && l.high == high) return l.t;
+        return -1;
+    }
+};
+
+// Timeline of a cold start, from one run with the same calls as the cases that use it.
+struct Timeline {
+    double t_enable = 0, t_preset = -1, t_close = -1, t_lock = -1;
+    std::vector<double> switches;   // band changes during the search
+    bool ok = false;
+};
+
+Timeline cold_timeline(const Params& p, int ratio) {
+    Run r(p);
+    Timeline tl;
+    r.power_up(ratio);
+    tl.t_enable = r.now();
+    tl.ok = r.wait_locked(kLockTimeout);
+    tl.t_lock = r.now();
+    tl.t_preset = Run::first_edge_after(r.preset, true, tl.t_enable);
+    tl.t_close = Run::first_edge_after(r.en_pump, true, tl.t_enable);
+    for (double t : r.m.band_changes())
+        if (t > tl.t_preset && t < tl.t_close) tl.switches.push_back(t);
+    tl.ok = tl.ok && tl.t_preset > 0 && tl.t_close > 0 && !tl.switches.empty();
+    return tl;
+}
+
+// Band extremes of the fitted ring, for targets out of reach.
+struct Reach {
+    double fmax = 0, fmin = 1e30;
+};
+Reach reach(const Params& p) {
+    Reach r;
+    for (int b = 0; b < kBands; ++b) {
+        r.fmax = std::max(r.fmax, ring_freq(p, b, p.vint_hi, 0));
+        r.fmin = std::min(r.fmin, ring_freq(p, b, p.vint_lo, 0));
+    }
+    return r;
+}
+
+// vint at which a band runs at f (ring rises with vint); < 0 outside the fitted range.
+double vint_for(const Params& p, int band, double f) {
+    double a = p.vint_lo, b = p.vint_hi;
+    if (ring_freq(p, band, a, 0) > f || ring_freq(p, band, b, 0) < f) return -1;
+    for (int i = 0; i < 60; ++i) {
+        double mid = 0.5 * (a + b);
+        (ring_freq(p, band, mid, 0) < f ? a : b) = mid;
+    }
+    return 0.5 * (a + b);
+}
+
+// ---- cases ----
+
+using Body = std::function<void(Run&)>;
+struct Case {
+    std::string name;
+    Body body;
+};
+
+void cold_start(Run& r, int n) {
+    r.power_up(n);
+    double t0 = r.now();
+    if (r.lock_at(n, "cold start")) r.note(fmt("locked %.1f us after enable", (r.now() - t0) * 1e6 - 2));
+    r.check_no_lor("cold start");
+    r.check_ratio_moves(0, 20, n, "cold start");
+}
+
+// A target out of reach: CAL_FAIL flagged, never locked, pumps off from then on.
+void calibration_fails(Run& r, int n, double drift) {
+    r.m.set_drift(drift);
+    r.power_up(n);
+    bool seen_lock = false;
+    bool flagged = r.poll([&](int st, int ss) {
+        if ((ss & kLocked) || st == kLockedState) seen_lock = true;
+        return st == kCalFailState && (ss & kCalFail);
+    }, 2 * kLockTimeout);
+    r.expect(flagged, fmt("CAL_FAIL not flagged (%s)", r.seen().c_str()));
+    double t_flag = r.now();
+    r.poll([&](int st, int ss) {
+        if ((ss & kLocked) || st == kLockedState) seen_lock = true;
+        return false;
+    }, 10e-6);
+    r.expect(!seen_lock, "lock claimed with the target out of reach");
+    int st = r.read(kStatus);
+    r.expect((st & (kCalFail | kLocked)) == kCalFail, fmt("STATUS 0x%02x after CAL_FAIL", st));
+    r.expect(!r.last.en_pump, "pumps on in CAL_FAIL");
+    r.expect(Run::rises_between(r.en_pump, t_flag - 0.5e-6, r.now()) == 0, "pumps turned on after CAL_FAIL");
+    r.note(fmt("CAL_FAIL at %.1f us, drift x%.2f", t_flag * 1e6, drift));
+}
+
+// DR-4: reference and divided edges swept through each other in lock, no loss of reference.
+void edge_sweep(Run& r, int n) {
+    r.power_up(n);
+    if (!r.lock_at(n, "before the sweep")) return;
+    r.clear_flags();
+    r.run(0.5e-6);
+    double t0 = r.now();
+    const double step = 25e-12;
+    for (int sign : {+1, -1, -1, +1})
+        for (int k = 0; k < 40; ++k) {
+            r.m.phase_step(sign * step);
+            r.run(2 * r.tref);
+        }
+    for (double s : {0.3e-9, -0.3e-9, 0.8e-9, -0.8e-9}) {
+        r.m.phase_step(s);
+        r.run(3e-6);
+    }
+    double lo = 0, hi = 0;
+    for (const PhaseRecord& rec : r.m.phase_log())
+        if (rec.t_ref > t0) lo = std::min(lo, rec.err), hi = std::max(hi, rec.err);
+    r.expect(lo < -100e-12 && hi > 100e-12, fmt("the sweep reached only %.0f..%.0f ps", lo * 1e12, hi * 1e12));
+    double t_off = Run::first_edge_after(r.en_pump, false, t0);
+    r.expect(t_off < 0, fmt("pumps turned off at %.3f us during the sweep", t_off * 1e6));
+    int st = r.read(kStatus), st2 = r.read(kStatus2);
+    r.expect(!(st & kLor) && !(st2 & kLorLive), fmt("false loss of reference in the sweep (STATUS 0x%02x, STATUS2 0x%02x)", st, st2));
+    r.expect(r.band_changes_between(t0, r.now()) == 0, "band moved during the sweep");
+    r.lock_at(n, "after the sweep");
+    r.note(fmt("phase error swept %.0f..%.0f ps", lo * 1e12, hi * 1e12));
+}
+
+// DR-6: a loop held 2% off never reports lock and raises loss of lock.
+void held_off(Run& r, double offset) {
+    const int n = 20;
+    r.power_up(n);
+    if (!r.lock_at(n, "before holding the loop off")) return;
+    r.set_ctrl(kEnable | kHold);
+    int band = r.last.band;
+    double v = vint_for(r.p, band, (1 + offset) * n * r.p.fref);
+    if (v < 0) {
+        r.miss(fmt("band %d cannot run %.0f%% off within the fitted vint range", band, offset * 100));
+        return;
+    }
+    r.clear_flags();
+    r.m.force_vint(v);
+    double t0 = r.now();
+    r.run(1e-6);
+    bool seen_lock = false;
+    r.poll([&](int st, int ss) {
+        if ((ss & kLocked) || st == kLockedState) seen_lock = true;
+        return false;
+    }, 14e-6);
+    r.expect(!seen_lock, fmt("lock reported with the loop held %+.0f%% off (vint %.3f V)", offset * 100, v));
+    int st = r.read(kStatus);
+    r.expect(st & kLol, fmt("no loss of lock with the loop held %+.0f%% off (STATUS 0x%02x)", offset * 100, st));
+    r.m.release_vint();
+    r.note(fmt("vint held at %.3f V on band %d from %.1f us", v, band, t0 * 1e6));
+}
+
+// Stops the reference at time t, measures the flag, restarts after the gap and checks the recovery.
+struct LorPlan {
+    double t_stop;
+    bool pumps_on;          // the pumps run at the stop, so the flag shows as en_pump falling
+    bool keeps_band;        // from ACQUIRE or LOCKED the band is kept through the relock
+    int ratio = 20;
+};
+
+void lor_at(Run& r, const LorPlan& plan) {
+    r.run_to(plan.t_stop - 150e-9);
+    r.clear_flags();
+    r.run_to(plan.t_stop);
+    r.expect(!r.last.irq, "irq still high after clear, flag time can't be read");
+    bool pumps = r.last.en_pump;
+    if (pumps != plan.pumps_on)
+        r.miss(fmt("en_pump %d at the stop, the case expects %d", pumps, plan.pumps_on));
+    int band_at_stop = r.last.band;
+    r.m.stop_reference();
+    double t_miss = r.m.first_missing_edge();
+
+    r.run_to(t_miss + 12 * r.tref);
+    double t_pump = pumps ? Run::first_edge_after(r.en_pump, false, t_miss - r.tref) : -1;
+    double t_irq = Run::first_edge_after(r.irq, true, t_miss - r.tref);
+    double periods;
+    if (pumps) {
+        periods = t_pump < 0 ? -1 : (t_pump - t_miss) / r.tref;
+        r.expect(periods >= 0 && periods <= kLorPeriods,
+                 periods < 0 ? std::string("pumps not turned off after the reference stopped")
+                             : fmt("pumps off %.2f reference periods after the first missing edge", periods));
+    } else {
+        periods = t_irq < 0 ? -1 : (t_irq - t_miss) / r.tref;
+        double bound = kLorPeriods + kIrqSync / r.tref;
+        r.expect(periods >= 0 && periods <= bound,
+                 periods < 0 ? std::string("no irq after the reference stopped")
+                             : fmt("irq %.2f reference periods after the first missing edge (bound %.1f)", periods, bound));
+    }
+    int st = r.read(kStatus), st2 = r.read(kStatus2);
+    r.expect(st & kLor, fmt("sticky lor not set (STATUS 0x%02x)", st));
+    r.expect(st2 & kLorLive, fmt("live lor not set (STATUS2 0x%02x)", st2));
+
+    r.run_to(t_miss + kReferenceGap);
+    r.expect(Run::rises_between(r.en_pump, t_miss, r.now()) == 0, "pumps turned on while the reference was away");
+    double t_back = r.now();
+    r.m.restart_reference();
+    bool cleared = false;
+    const double clear_by = t_back + 10 * r.tref + 0.3e-6;
+    while (r.now() < clear_by && !cleared) cleared = !(r.read(kStatus2) & kLorLive);
+    r.expect(cleared, fmt("live lor still set %.2f us after the reference returned", (r.now() - t_back) * 1e6));
+    double t_held = t_back + 7.5 * r.tref;
+    r.run_to(t_held);
+    int moved = r.band_changes_between(t_miss, t_held);
+    r.expect(moved == 0, fmt("band moved %d times while the reference was away", moved));
+    r.expect(r.last.band == band_at_stop, fmt("band %d after the gap, %d at the stop", r.last.band, band_at_stop));
+
+    if (!r.lock_at(plan.ratio, "after the reference returned")) return;
+    if (plan.keeps_band) {
+        int moves = r.band_changes_between(t_miss, r.now());
+        r.expect(moves == 0, fmt("band moved %d times before relock from ACQUIRE", moves));
+        r.expect(Run::rises_between(r.preset, t_miss, r.now()) == 0, "a new search after loss of reference in lock");
+    }
+    r.note(fmt("flag %.2f periods after the first missing edge (%s)", periods, pumps ? "en_pump" : "irq"));
+}
+
+// Loss of reference twice, the second while still in HOLDOVER.
+void lor_in_holdover(Run& r) {
+    const int n = 20;
+    r.power_up(n);
+    if (!r.lock_at(n, "before the loss of reference")) return;
+    r.clear_flags();
+    int band = r.last.band;
+    r.m.stop_reference();
+    double t_miss = r.m.first_missing_edge();
+    r.run_to(t_miss + 1e-6);
+    int st2 = r.read(kStatus2);
+    r.expect(st2 & kLorLive, fmt("live lor not set in the first gap (STATUS2 0x%02x)", st2));
+
+    // four good edges, fewer than the eight that clear the flag
+    r.m.restart_reference();
+    r.run(4.5 * r.tref);
+    r.m.stop_reference();
+    double t_miss2 = r.m.first_missing_edge();
+    r.run_to(t_miss2 + 1e-6);
+    st2 = r.read(kStatus2);
+    r.expect(st2 & kLorLive, fmt("live lor cleared by four reference edges (STATUS2 0x%02x)", st2));
+    r.expect(Run::rises_between(r.en_pump, t_miss, r.now()) == 0, "pumps turned on during HOLDOVER");
+
+    r.m.restart_reference();
+    double t_held = r.now() + 7.5 * r.tref;
+    r.run_to(t_held);
+    r.expect(r.band_changes_between(t_miss, t_held) == 0, "band moved while the reference came and went");
+    if (!r.lock_at(n, "after the reference returned")) return;
+    r.expect(r.last.band == band, fmt("band %d after relock, %d before", r.last.band, band));
+}
+
+// Ratio written in one state; the new ratio must be taken in PRESET after a rising divclk edge and locked.
+enum class At { Off, Bias, Preset, SearchFirst, SearchLast, Close, Acquire, Locked, Holdover, CalFail };
+
+const char* at_name(At a) {
+    switch (a) {
+    case At::Off: return "off";
+    case At::Bias: return "bias";
+    case At::Preset: return "preset";
+    case At::SearchFirst: return "search_first";
+    case At::SearchLast: return "search_last";
+    case At::Close: return "close";
+    case At::Acquire: return "acquire";
+    case At::Locked: return "locked";
+    case At::Holdover: return "holdover";
+    case At::CalFail: return "cal_fail";
+    }
+    return "?";
+}
+
+void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reach& reach) {
+    double t_write = -1;
+    bool expect_cal_fail = false;
+    auto write_ratio = [&] {
+        t_write = r.now();
+        r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
+        int st = r.read(kStatus);
+        r.expect((st & kRatioPending) || (r.read(kRatio) & 0x1f) == to,
+                 fmt("ratio_pending not set after the write (STATUS 0x%02x)", st));
+    };
+
+    switch (at) {
+    case At::Off:
+    case At::Bias:
+        r.power_up(from);
+        if (!r.lock_at(from, "before the write")) return;
+        r.set_ctrl(0);
+        r.expect(r.wait_state(kOff, 2e-6), fmt("OFF not reached (%s)", r.seen().c_str()));
+        if (at == At::Off) {
+            write_ratio();
+            r.set_ctrl(kEnable);
+        } else {
+            r.set_ctrl(kEnable);
+            r.run(0.5e-6);
+            write_ratio();
+        }
+        break;
+    case At::Preset:
+    case At::SearchFirst:
+    case At::SearchLast:
+    case At::Close:
+    case At::Acquire: {
+        if (!tl.ok) {
+            r.miss("no cold-start timeline to place the write");
+            return;
+        }
+        r.power_up(from);
+        double t = 0;
+        if (at == At::Preset) t = tl.t_preset + 0.5e-6;
+        if (at == At::SearchFirst) t = 0.5 * (tl.switches[0] + (tl.switches.size() > 1 ? tl.switches[1] : tl.t_close));
+        if (at == At::SearchLast) t = tl.switches.back() + 2 * r.tref;
+        if (at == At::Close) t = tl.t_close + 0.1 * r.tref;
+        if (at == At::Acquire) t = tl.t_close + 0.5 * std::max(0.0, tl.t_lock - tl.t_close - kPoll);
+        r.run_to(t);
+        write_ratio();
+        break;
+    }
+    case At::Locked:
+        r.power_up(from);
+        if (!r.lock_at(from, "before the write")) return;
+        write_ratio();
+        break;
+    case At::Holdover:
+        r.power_up(from);
+        if (!r.lock_at(from, "before the write")) return;
+        r.m.stop_reference();
+        r.run(1e-6);
+        write_ratio();
+        r.run(1e-6);
+        r.m.restart_reference();
+        break;
+    case At::CalFail: {
+        // Drift puts the old target out of reach. Between 10 and 20 the new one is then in reach; between
+        // 15 and 16 both are out of reach, and the new ratio must still be taken by a new search.
+        double f_from = from * r.p.fref, f_to = to * r.p.fref, mid = 0.5 * (f_from + f_to);
+        double drift = f_from > f_to ? mid / reach.fmax : mid / reach.fmin;
+        if (std::abs(from - to) == 1) drift = 0.9 * std::min(f_from, f_to) / reach.fmax;
+        bool to_reachable = drift * reach.fmin < f_to && f_to < drift * reach.fmax;
+        expect_cal_fail = !to_reachable;
+        r.m.set_drift(drift);
+        r.power_up(from);
+        if (!r.wait_state(kCalFailState, 2 * kLockTimeout)) {
+            r.miss(fmt("CAL_FAIL not reached at drift x%.2f (%s)", drift, r.seen().c_str()));
+            return;
+        }
+        r.note(fmt("drift x%.2f", drift));
+        write_ratio();
+        break;
+    }
+    }
+
+    std::string what = fmt("after the write %d -> %d", from, to);
+    if (expect_cal_fail) {
+        bool searched = r.poll([&](int, int) { return r.band_changes_between(t_write, r.now()) > 0; }, 20e-6);
+        r.expect(searched, "no new search after the ratio write in CAL_FAIL");
+        bool failed = r.poll([](int st, int ss) { return st == kCalFailState && (ss & kCalFail); }, 2 * kLockTimeout);
+        r.expect(failed, fmt("CAL_FAIL not reached again (%s)", r.seen().c_str()));
+        r.expect((r.read(kRatio) & 0x1f) == to, "new ratio not in use after the search");
+    } else {
+        r.lock_at(to, what);
+        int moves_preset = Run::rises_between(r.preset, t_write, r.now());
+        r.expect(moves_preset > 0 || at == At::Preset, "no PRESET after the ratio write");
+        r.expect(r.band_changes_between(t_write, r.now()) > 0, "no search after the ratio write");
+    }
+    int st = r.read(kStatus);
+    r.expect(!(st & kRatioPending), fmt("ratio_pending still set (STATUS 0x%02x)", st));
+    r.check_ratio_moves(t_write, from, to, what);
+    if (at != At::Holdover) r.check_no_lor(what);
+}
+
+// Invalid ratio in lock: pslverr and ratio_err, nothing else changes.
+void invalid_ratio(Run& r, int value) {
+    const int n = 15;
+    r.power_up(n);
+    if (!r.lock_at(n, "before the write")) return;
+    r.clear_flags();
+    r.run(0.5e-6);
+    std::array<int, 8> before{};
+    for (int a = 0; a < 8; ++a) before[a] = r.read(a);
+    LogicOutputs out_before = r.last;
+    double t0 = r.now();
+    bool accepted = r.write(kRatio, value);
+    r.expect(!accepted, fmt("RATIO write %d gave no pslverr", value));
+    r.run(2e-6);
+    std::array<int, 8> after{};
+    for (int a = 0; a < 8; ++a) after[a] = r.read(a);
+    r.expect(after[kStatus] & kRatioErr, fmt("ratio_err not set (STATUS 0x%02x)", after[kStatus]));
+    r.expect(!(after[kStatus] & kRatioPending), "ratio_pending set by an invalid write");
+    after[kStatus] &= ~kRatioErr;
+    for (int a = 0; a < 8; ++a)
+        r.expect(after[a] == before[a], fmt("register %d moved 0x%02x -> 0x%02x", a, before[a], after[a]));
+    r.expect(r.last.ratio == out_before.ratio && r.last.band == out_before.band && r.last.en_pump == out_before.en_pump,
+             "logic outputs moved after the invalid write");
+    r.expect(r.m.ratio_log().empty() || r.m.ratio_log().back().t < t0, "ratio output moved");
+    r.expect(Run::first_edge_after(r.irq, true, t0) > 0, "no irq for ratio_err");
+    r.clear_flags();
+    r.run(0.2e-6);
+    int st = r.read(kStatus);
+    r.expect(!(st & kRatioErr), fmt("ratio_err not cleared (STATUS 0x%02x)", st));
+}
+
+// Writes to read-only and unknown addresses: pslverr, registers unchanged.
+void bus_errors(Run& r) {
+    const int n = 20;
+    r.power_up(n);
+    if (!r.lock_at(n, "before the writes")) return;
+    r.clear_flags();
+    r.run(0.5e-6);
+    std::array<int, 8> before{};
+    for (int a = 0; a < 8; ++a) before[a] = r.read(a);
+    for (int a : {int(kStatus), int(kState), int(kCount), int(kStatus2), 8, 15})
+        r.expect(!r.write(a, 0x5a), fmt("write to address %d gave no pslverr", a));
+    r.run(1e-6);
+    for (int a = 0; a < 8; ++a) {
+        int v = r.read(a);
+        r.expect(v == before[a], fmt("register %d moved 0x%02x -> 0x%02x after refused writes", a, before[a], v));
+    }
+    int icp = 0x52;
+    r.expect(r.write(kIcp, icp), "ICP write refused");
+    r.run(0.2e-6);
+    int back = r.read(kIcp);
+    r.expect(back == icp, fmt("ICP reads 0x%02x after writing 0x%02x", back, icp));
+    r.expect(r.last.icp_int == 2 && r.last.icp_prop == 5,
+             fmt("pump codes %d/%d after ICP 0x%02x", r.last.icp_int, r.last.icp_prop, icp));
+}
+
+// RV-2: vint driven to a compliance edge while locked ends in loss of lock and a new search.
+void vint_rail(Run& r, double volts) {
+    const int n = 20;
+    r.power_up(n);
+    if (!r.lock_at(n, "before driving vint")) return;
+    r.clear_flags();
+    r.run(0.3e-6);
+    double t0 = r.now();
+    r.m.force_vint(volts);
+    bool searched = r.m.run_until([&] { return Run::rises_between(r.preset, t0, r.m.now()) > 0; }, 10e-6);
+    int st = r.read(kStatus);
+    r.expect(st & kLol, fmt("no loss of lock with vint at %.2f V (STATUS 0x%02x)", volts, st));
+    r.expect(searched, fmt("no new search within 10 us with vint at %.2f V", volts));
+    r.m.release_vint();
+    if (searched) r.note(fmt("new search %.2f us after vint went to %.2f V", (r.now() - t0) * 1e6, volts));
+    r.lock_at(n, "after the new search");
+    r.check_no_lor("vint at a rail");
+}
+
+// Drift ramp while locked: the loop ends locked.
+void drift_ramp(Run& r, const std::vector<double>& points, int n) {
+    r.power_up(n);
+    if (!r.lock_at(n, "before the drift")) return;
+    double d = 1.0;
+    const double step_time = 0.25e-6, rate = 0.004 / 1e-6;   // 0.4% a microsecond
+    for (double target : points) {
+        while (std::fabs(target - d) > 1e-9) {
+            double dd = std::clamp(target - d, -rate * step_time, rate * step_time);
+            d += dd;
+            r.m.set_drift(d);
+            r.run(step_time);
+        }
+    }
+    if (r.lock_at(n, fmt("after the drift to x%.2f", d))) r.note(fmt("locked at %.1f us", r.us()));
+    r.check_no_lor("drift");
+}
+
+// ---- reset test ----
+
+// Runs the logic's Icarus reset test; its one `reset_unknown = N` line is the figure.
+bool reset_test(int& unknown, std::string& why) {
+    FILE* pipe = popen("make -s --no-print-directory reset-test 2>&1", "r");
+    if (!pipe) {
+        why = "cannot start make reset-test";
+        return false;
+    }
+    std::string out;
+    char buf[512];
+    while (std::fgets(buf, sizeof buf, pipe)) out += buf;
+    int status = pclose(pipe);
+    std::regex re(R"(^reset_unknown = ([0-9]+)\s*$)");
+    std::istringstream in(out);
+    std::string line;
+    int found = 0;
+    while (std::getline(in, line)) {
+        std::smatch mt;
+        if (std::regex_match(line, mt, re)) unknown = std::stoi(mt[1]), ++found;
+        else if (line.find("reset_unknown") != std::string::npos) {
+            why = "unparsed reset test line: " + line;
+            return false;
+        }
+    }
+    if (found != 1) {
+        why = fmt("reset test printed %d reset_unknown lines (exit %d): ", found, WEXITSTATUS(status)) + out.substr(0, 400);
+        return false;
+    }
+    if (status != 0 && unknown == 0) {
+        why = fmt("reset test exited %d with reset_unknown 0", WEXITSTATUS(status));
+        return false;
+    }
+    return true;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string only = argc > 1 ? argv[1] : "";
+    const auto wall0 = std::chrono::steady_clock::now();
+
+    int unknown = -1;
+    std::string why;
+    if (only.empty()) {
+        if (!reset_test(unknown, why)) {
+            std::fprintf(stderr, "logicbench: %s\n", why.c_str());
+            return 1;
+        }
+        std::printf("reset_unknown = %d\n", unknown);
+        std::fflush(stdout);
+    }
+
+    Params p;
+    try {
+        p = nominal();
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "logicbench: no nominal parameters: %s\n", e.what());
+        return 1;
+    }
+    const Reach rc = reach(p);
+
+    std::vector<Case> cases;
+    for (int n : {10, 15, 16, 20})
+        cases.push_back({fmt("cold_start_n%d", n), [n](Run& r) { cold_start(r, n); }});
+
+    // above every band at N = 20, below every band at N = 10
+    const double d_high = 0.9 * 20 * p.fref / rc.fmax, d_low = 1.1 * 10 * p.fref / rc.fmin;
+    cases.push_back({"cal_fail_above_bands", [d_high](Run& r) { calibration_fails(r, 20, d_high); }});
+    cases.push_back({"cal_fail_below_bands", [d_low](Run& r) { calibration_fails(r, 10, d_low); }});
+
+    for (int n : {20, 10})
+        cases.push_back({fmt("edge_sweep_n%d", n), [n](Run& r) { edge_sweep(r, n); }});
+    cases.push_back({"held_2pct_fast", [](Run& r) { held_off(r, +0.02); }});
+    cases.push_back({"held_2pct_slow", [](Run& r) { held_off(r, -0.02); }});
+
+    std::map<int, Timeline> timelines;
+    for (int n : {10, 15, 16, 20}) timelines[n] = cold_timeline(p, n);
+    const Timeline& tl = timelines[20];
+    auto lor_case = [&](const std::string& name, double t, bool pumps, bool keeps) {
+        LorPlan plan{t, pumps, keeps, 20};
+        cases.push_back({name, [plan](Run& r) {
+                             r.power_up(plan.ratio);
+                             lor_at(r, plan);
+                         }});
+    };
+    if (tl.ok) {
+        lor_case("lor_bias_end", tl.t_preset - 0.5 * 25e-9, false, false);
+        lor_case("lor_preset", tl.t_preset + 0.5e-6, false, false);
+        for (std::size_t k = 0; k < tl.switches.size(); ++k) {
+            double next = k + 1 < tl.switches.size() ? tl.switches[k + 1] : tl.t_close;
+            lor_case(fmt("lor_search_switch%zu", k), tl.switches[k] + 0.5 * 25e-9, false, false);
+            lor_case(fmt("lor_search_trial%zu", k), 0.5 * (tl.switches[k] + next), false, false);
+        }
+        lor_case("lor_close", tl.t_close + 0.5 * 25e-9, true, false);
+        lor_case("lor_acquire", tl.t_close + 0.5 * (tl.t_lock - tl.t_close - kPoll), true, true);
+        lor_case("lor_locked", tl.t_lock + 3e-6, true, true);
+    } else {
+        cases.push_back({"lor_timeline", [](Run& r) { r.miss("cold start at N = 20 did not lock, no timeline for the loss-of-reference cases"); }});
+    }
+    cases.push_back({"lor_holdover", [](Run& r) { lor_in_holdover(r); }});
+
+    const std::vector<std::pair<int, int>> pairs = {{10, 20}, {20, 10}, {15, 16}, {16, 15}};
+    for (At at : {At::Off, At::Bias, At::Preset, At::SearchFirst, At::SearchLast, At::Close, At::Acquire,
+                  At::Locked, At::Holdover, At::CalFail})
+        for (auto [from, to] : pairs) {
+            const Timeline* t = &timelines[from];
+            cases.push_back({fmt("ratio_%s_%d_to_%d", at_name(at), from, to),
+                             [at, from, to, t, rc](Run& r) { ratio_write(r, at, from, to, *t, rc); }});
+        }
+    for (int v : {9, 21, 0, 31})
+        cases.push_back({fmt("ratio_invalid_%d", v), [v](Run& r) { invalid_ratio(r, v); }});
+    cases.push_back({"bus_errors", [](Run& r) { bus_errors(r); }});
+
+    cases.push_back({"vint_low_edge", [&p](Run& r) { vint_rail(r, 0.40); }});
+    cases.push_back({"vint_high_edge", [&p](Run& r) { vint_rail(r, p.vdd - 0.40); }});
+    cases.push_back({"drift_up_19pct", [](Run& r) { drift_ramp(r, {1.19}, 20); }});
+    cases.push_back({"drift_4pct_both_ways", [](Run& r) { drift_ramp(r, {1.04, 0.96, 1.0}, 20); }});
+
+    int failures = 0, run_cases = 0;
+    for (const Case& c : cases) {
+        if (!only.empty() && c.name.find(only) == std::string::npos) continue;
+        ++run_cases;
+        Run r(p);
+        try {
+            c.body(r);
+        } catch (const std::exception& e) {
+            r.miss(std::string("model error: ") + e.what());
+        }
+        if (r.misses.empty()) {
+            std::string notes;
+            for (const std::string& n : r.notes) notes += (notes.empty() ? "" : "; ") + n;
+            std::printf("pass %s: %s\n", c.name.c_str(), notes.empty() ? "ok" : notes.c_str());
+        } else {
+            ++failures;
+            std::string text;
+            for (const std::string& m : r.misses) text += (text.empty() ? "" : "; ") + m;
+            std::printf("miss %s: %s\n", c.name.c_str(), text.c_str());
+        }
+        std::fflush(stdout);
+    }
+
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+    std::printf("cases = %d\n", run_cases);
+    std::printf("failures = %d\n", failures);
+    std::fprintf(stderr, "logicbench: %d cases in %.0f s\n", run_cases, wall);
+    return 0;
+}
