@@ -71,7 +71,11 @@ class Run {
 public:
     explicit Run(const Params& params) : p(params), m(params), tref(1.0 / params.fref) {
         m.on_event([this](const Sample& s) { observe(s); });
+        // The model starts with rst_n already low, so the first reset gives the Verilated flops no falling
+        // edge and their asynchronous resets do not act. The second one does.
         m.reset();
+        m.reset();
+        t_reset = m.now();
     }
 
     const Params& p;
@@ -86,6 +90,8 @@ public:
     bool have = false;
     int ctrl = 0;
     int last_state = -1, last_status = 0;
+    double t_reset = 0;
+    std::vector<std::pair<double, int>> states;   // STATE as polled, with the time of the read
 
     void observe(const Sample& s) {
         const LogicOutputs& o = s.out;
@@ -128,6 +134,7 @@ public:
         const double end = now() + timeout;
         for (;;) {
             last_state = state();
+            states.emplace_back(now(), last_state);
             last_status = read(kStatus);
             if (pred(last_state, last_status)) return true;
             if (now() >= end) return false;
@@ -136,6 +143,15 @@ public:
     }
     bool wait_state(int s, double timeout) {
         return poll([s](int st, int) { return st == s; }, timeout);
+    }
+    bool seen_state(int s, double t0, double t1) const {
+        for (const auto& [t, st] : states)
+            if (t >= t0 && t <= t1 && st == s) return true;
+        return false;
+    }
+    // A written ratio is in use and no longer pending.
+    bool wait_taken(int ratio, double timeout) {
+        return poll([&](int, int ss) { return !(ss & kRatioPending) && (read(kRatio) & 0x1f) == ratio; }, timeout);
     }
     bool wait_locked(double timeout) {
         return poll([](int st, int ss) { return st == kLockedState && (ss & kLocked); }, timeout);
@@ -192,20 +208,37 @@ public:
         expect(!(st & kLor), fmt("%s: false loss of reference (STATUS 0x%02x)", what.c_str(), st));
     }
 
+    // The ratio flops reset through a synchronised divclk-domain reset that is low from time zero, so
+    // Verilator sees no falling edge and they read 0 until the first divclk edge takes the reset value.
+    // That first move from 0 is a property of the simulation, not a hand-off, and is left out.
+    static bool reset_artifact(const RatioChange& c, const std::vector<RatioChange>& log) {
+        return &c == &log.front() && c.from == 0 && c.to == 20;
+    }
+
     // Every ratio move since t0: right after a rising divclk edge, in PRESET, pumps off.
     void check_ratio_moves(double t0, int from, int to, const std::string& what) {
         int moves = 0;
         for (const RatioChange& c : m.ratio_log()) {
-            if (c.t < t0) continue;
+            if (c.t < t0 || reset_artifact(c, m.ratio_log())) continue;
             ++moves;
             expect(c.divclk_high, fmt("%s: ratio moved %d -> %d at %.3f us with divclk low", what.c_str(), c.from, c.to, c.t * 1e6));
             expect(c.from == from && c.to == to,
                    fmt("%s: ratio moved %d -> %d, expected %d -> %d", what.c_str(), c.from, c.to, from, to));
         }
         for (const RatioMove& c : ratio_moves) {
-            if (c.t < t0) continue;
-            expect(c.preset && !c.en_pump, fmt("%s: ratio moved at %.3f us outside PRESET (preset %d, en_pump %d)",
+            if (c.t < t0 || (c.from == 0 && &c == &ratio_moves.front())) continue;
+            expect(c.preset && !c.en_pump, fmt("%s: ratio moved at %.3f us with preset %d, en_pump %d",
                                               what.c_str(), c.t * 1e6, c.preset, c.en_pump));
+            // PRESET lasts over 1 us after the move, so a read 0.2..0.8 us later still shows it.
+            int after = -1;
+            for (const auto& [t, st] : states)
+                if (t >= c.t + 0.2e-6 && t <= c.t + 0.8e-6) {
+                    after = st;
+                    break;
+                }
+            expect(after == kPreset, after < 0 ? fmt("%s: no STATE read after the ratio move at %.3f us", what.c_str(), c.t * 1e6)
+                                               : fmt("%s: state %s after the ratio move at %.3f us", what.c_str(),
+                                                     state_name(after), c.t * 1e6));
         }
         expect(moves == (from == to ? 0 : 1), fmt("%s: ratio moved %d times after the write", what.c_str(), moves));
     }
@@ -224,11 +257,13 @@ public:
     }
 };
 
-// Timeline of a cold start, from one run with the same calls as the cases that use it.
+// Timeline of a cold start, from one run with the same calls as the cases that use it. PRESET is
+// entered exactly 80 reference cycles after en_bias rises (BIAS), and the polled states confirm it.
 struct Timeline {
-    double t_enable = 0, t_preset = -1, t_close = -1, t_lock = -1;
+    double t_enable = 0, t_bias = -1, t_preset = -1, t_close = -1, t_lock = -1;
     std::vector<double> switches;   // band changes during the search
     bool ok = false;
+    std::string why;
 };
 
 Timeline cold_timeline(const Params& p, int ratio) {
@@ -236,13 +271,24 @@ Timeline cold_timeline(const Params& p, int ratio) {
     Timeline tl;
     r.power_up(ratio);
     tl.t_enable = r.now();
-    tl.ok = r.wait_locked(kLockTimeout);
+    bool locked = r.wait_locked(kLockTimeout);
     tl.t_lock = r.now();
-    tl.t_preset = Run::first_edge_after(r.preset, true, tl.t_enable);
+    tl.t_bias = Run::first_edge_after(r.en_bias, true, tl.t_enable);
+    tl.t_preset = tl.t_bias + 80 * r.tref;
     tl.t_close = Run::first_edge_after(r.en_pump, true, tl.t_enable);
     for (double t : r.m.band_changes())
         if (t > tl.t_preset && t < tl.t_close) tl.switches.push_back(t);
-    tl.ok = tl.ok && tl.t_preset > 0 && tl.t_close > 0 && !tl.switches.empty();
+    double first_preset = -1, first_search = -1;
+    for (const auto& [t, st] : r.states) {
+        if (st == kPreset && first_preset < 0) first_preset = t;
+        if (st == kSearch && first_search < 0) first_search = t;
+    }
+    if (!locked) tl.why = "no lock";
+    else if (tl.t_bias < 0 || tl.t_close < 0) tl.why = "no en_bias or en_pump edge";
+    else if (!(first_preset > tl.t_preset && first_preset < tl.t_preset + 0.5e-6))
+        tl.why = fmt("PRESET first read at %.3f us, expected from %.3f us", first_preset * 1e6, tl.t_preset * 1e6);
+    else if (tl.switches.empty() || first_search < 0) tl.why = "no band switch in the search";
+    tl.ok = tl.why.empty();
     return tl;
 }
 
@@ -283,7 +329,7 @@ void cold_start(Run& r, int n) {
     double t0 = r.now();
     if (r.lock_at(n, "cold start")) r.note(fmt("locked %.1f us after enable", (r.now() - t0) * 1e6 - 2));
     r.check_no_lor("cold start");
-    r.check_ratio_moves(0, 20, n, "cold start");
+    r.check_ratio_moves(r.t_reset, 20, n, "cold start");
 }
 
 // A target out of reach: CAL_FAIL flagged, never locked, pumps off from then on.
@@ -513,16 +559,16 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reac
     case At::Close:
     case At::Acquire: {
         if (!tl.ok) {
-            r.miss("no cold-start timeline to place the write");
+            r.miss("no cold-start timeline to place the write: " + tl.why);
             return;
         }
         r.power_up(from);
         double t = 0;
         if (at == At::Preset) t = tl.t_preset + 0.5e-6;
-        if (at == At::SearchFirst) t = 0.5 * (tl.switches[0] + (tl.switches.size() > 1 ? tl.switches[1] : tl.t_close));
+        if (at == At::SearchFirst) t = tl.switches[0] - 20 * r.tref;
         if (at == At::SearchLast) t = tl.switches.back() + 2 * r.tref;
         if (at == At::Close) t = tl.t_close + 0.1 * r.tref;
-        if (at == At::Acquire) t = tl.t_close + 0.5 * std::max(0.0, tl.t_lock - tl.t_close - kPoll);
+        if (at == At::Acquire) t = 0.5 * (tl.t_close + tl.t_lock - kPoll);
         r.run_to(t);
         write_ratio();
         break;
@@ -562,18 +608,17 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reac
     }
 
     std::string what = fmt("after the write %d -> %d", from, to);
-    if (expect_cal_fail) {
-        bool searched = r.poll([&](int, int) { return r.band_changes_between(t_write, r.now()) > 0; }, 20e-6);
-        r.expect(searched, "no new search after the ratio write in CAL_FAIL");
+    if (!r.wait_taken(to, 30e-6)) {
+        r.miss(fmt("%s: ratio not taken within 30 us (%s)", what.c_str(), r.seen().c_str()));
+    } else if (expect_cal_fail) {
         bool failed = r.poll([](int st, int ss) { return st == kCalFailState && (ss & kCalFail); }, 2 * kLockTimeout);
         r.expect(failed, fmt("CAL_FAIL not reached again (%s)", r.seen().c_str()));
-        r.expect((r.read(kRatio) & 0x1f) == to, "new ratio not in use after the search");
+        r.expect(r.band_changes_between(t_write, r.now()) > 0, "no new search after the ratio write in CAL_FAIL");
     } else {
         r.lock_at(to, what);
-        int moves_preset = Run::rises_between(r.preset, t_write, r.now());
-        r.expect(moves_preset > 0 || at == At::Preset, "no PRESET after the ratio write");
         r.expect(r.band_changes_between(t_write, r.now()) > 0, "no search after the ratio write");
     }
+    r.expect(r.seen_state(kPreset, t_write, r.now()), "no PRESET read after the ratio write");
     int st = r.read(kStatus);
     r.expect(!(st & kRatioPending), fmt("ratio_pending still set (STATUS 0x%02x)", st));
     r.check_ratio_moves(t_write, from, to, what);
@@ -646,11 +691,12 @@ void vint_rail(Run& r, double volts) {
     double t0 = r.now();
     r.m.force_vint(volts);
     bool searched = r.m.run_until([&] { return Run::rises_between(r.preset, t0, r.m.now()) > 0; }, 10e-6);
-    int st = r.read(kStatus);
-    r.expect(st & kLol, fmt("no loss of lock with vint at %.2f V (STATUS 0x%02x)", volts, st));
-    r.expect(searched, fmt("no new search within 10 us with vint at %.2f V", volts));
+    double t_search = r.now();
     r.m.release_vint();
-    if (searched) r.note(fmt("new search %.2f us after vint went to %.2f V", (r.now() - t0) * 1e6, volts));
+    bool lol = r.poll([](int, int ss) { return ss & kLol; }, 1e-6);
+    r.expect(lol, fmt("no loss of lock with vint at %.2f V (%s)", volts, r.seen().c_str()));
+    r.expect(searched, fmt("no new search within 10 us with vint at %.2f V", volts));
+    if (searched) r.note(fmt("new search %.2f us after vint went to %.2f V", (t_search - t0) * 1e6, volts));
     r.lock_at(n, "after the new search");
     r.check_no_lor("vint at a rail");
 }
@@ -760,18 +806,23 @@ int main(int argc, char** argv) {
                          }});
     };
     if (tl.ok) {
-        lor_case("lor_bias_end", tl.t_preset - 0.5 * 25e-9, false, false);
+        const double tr = 1.0 / p.fref;
+        // the last edge seen is the one that ends BIAS
+        lor_case("lor_bias_end", tl.t_preset + 0.5 * tr, false, false);
         lor_case("lor_preset", tl.t_preset + 0.5e-6, false, false);
+        // the first trial counts from the end of PRESET, with no band move before it
+        lor_case("lor_search_trial0", tl.switches[0] - 20 * tr, false, false);
         for (std::size_t k = 0; k < tl.switches.size(); ++k) {
             double next = k + 1 < tl.switches.size() ? tl.switches[k + 1] : tl.t_close;
-            lor_case(fmt("lor_search_switch%zu", k), tl.switches[k] + 0.5 * 25e-9, false, false);
-            lor_case(fmt("lor_search_trial%zu", k), 0.5 * (tl.switches[k] + next), false, false);
+            lor_case(fmt("lor_search_switch%zu", k + 1), tl.switches[k] + 0.5 * tr, false, false);
+            lor_case(fmt("lor_search_trial%zu", k + 1), 0.5 * (tl.switches[k] + next), false, false);
         }
-        lor_case("lor_close", tl.t_close + 0.5 * 25e-9, true, false);
-        lor_case("lor_acquire", tl.t_close + 0.5 * (tl.t_lock - tl.t_close - kPoll), true, true);
+        lor_case("lor_close", tl.t_close + 0.5 * tr, true, false);
+        lor_case("lor_acquire", 0.5 * (tl.t_close + tl.t_lock - kPoll), true, true);
         lor_case("lor_locked", tl.t_lock + 3e-6, true, true);
     } else {
-        cases.push_back({"lor_timeline", [](Run& r) { r.miss("cold start at N = 20 did not lock, no timeline for the loss-of-reference cases"); }});
+        std::string why = tl.why;
+        cases.push_back({"lor_timeline", [why](Run& r) { r.miss("no timeline for the loss-of-reference cases: " + why); }});
     }
     cases.push_back({"lor_holdover", [](Run& r) { lor_in_holdover(r); }});
 
