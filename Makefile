@@ -38,47 +38,34 @@ test: $(BIN)/test_meas $(BIN)/test_bringup
 	$(BIN)/test_meas
 	$(BIN)/test_bringup
 
-# Logic under Verilator, the loop model, the C bring-up and the logic bench
-VERILATOR  ?= verilator
-CC         ?= cc
-CFLAGS_SW  := -std=c99 -O2 -Wall -Wextra -pedantic
-LOGIC_VL   := build/logic_vl
-RTL_SRCS   := $(wildcard rtl/*.sv)
-LOGIC_LIBS := $(LOGIC_VL)/libVmallard_logic.a $(LOGIC_VL)/libverilated.a
-VL_INC      = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
-MODEL_SRCS := $(filter-out model/modelbench.cpp,$(wildcard model/*.cpp))
-MODEL_OBJS := $(patsubst model/%.cpp,build/model_obj/%.o,$(MODEL_SRCS))
+# C bring-up and the logic bench, on the model's objects and the Verilated logic (MODEL_CORE, MODEL_LOGIC)
+CC          ?= cc
+CFLAGS_SW   := -std=c99 -O2 -Wall -Wextra -pedantic
+SW_DIR      := build/sw
 BRINGUP_LIB := build/lib/libmallard_bringup.a
 
-# Lint belongs to the logic's own target; here warnings do not stop the build.
-$(LOGIC_VL)/libVmallard_logic.a: $(RTL_SRCS)
-	rm -rf $(LOGIC_VL)
-	$(VERILATOR) --cc --build -j 2 -Wno-fatal --top-module mallard_logic -Mdir $(LOGIC_VL) \
-	  -CFLAGS "-O2 -std=c++17" $(RTL_SRCS)
-$(LOGIC_VL)/libverilated.a: $(LOGIC_VL)/libVmallard_logic.a
+# Verilator's build makes its runtime library beside the model; parallel make must know that.
+$(LOGIC_DIR)/libverilated.a: $(LOGIC_DIR)/Vmallard_logic__ALL.a ;
 
-build/model_obj/%.o: model/%.cpp $(wildcard model/*.hpp) $(LOGIC_VL)/libVmallard_logic.a
-	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Imodel -I$(LOGIC_VL) -isystem $(VL_INC) -isystem $(VL_INC)/vltstd -c -o $@ $<
-
-build/sw/mallard.o: sw/mallard.c sw/mallard.h
+$(SW_DIR)/mallard.o: sw/mallard.c sw/mallard.h
 	@mkdir -p $(@D)
 	$(CC) $(CFLAGS_SW) -c -o $@ $<
 
-build/sw/%.o: sw/host/%.cpp $(wildcard sw/host/*.hpp) sw/mallard.h model/model.hpp
+$(SW_DIR)/%.o: sw/host/%.cpp $(wildcard sw/host/*.hpp) sw/mallard.h $(MODEL_HDRS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -c -o $@ $<
 
-$(BRINGUP_LIB): build/sw/mallard.o build/sw/model_platform.o build/sw/bringup.o
+$(BRINGUP_LIB): $(SW_DIR)/mallard.o $(SW_DIR)/model_platform.o $(SW_DIR)/bringup.o
 	@mkdir -p $(@D)
 	rm -f $@
 	ar rcs $@ $^
 
-$(BIN)/logicbench: tools/logicbench.cpp $(MODEL_OBJS) $(LOGIC_LIBS) model/model.hpp | $(BIN)
-	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_OBJS) $(LOGIC_LIBS) -pthread
+$(BIN)/logicbench: tools/logicbench.cpp $(MODEL_HDRS) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_CORE) $(MODEL_LOGIC) -pthread
 
-$(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_OBJS) $(LOGIC_LIBS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_OBJS) $(LOGIC_LIBS) -pthread
+$(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) -pthread
+
 
 # Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test
