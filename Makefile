@@ -11,7 +11,7 @@ BIN      := build/bin
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas \
-            $(BIN)/logicbench $(BIN)/test_bringup
+            $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench
 
 .PHONY: all test check lock tables clean
 all: $(PROGRAMS)
@@ -34,9 +34,10 @@ $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
-test: $(BIN)/test_meas $(BIN)/test_bringup
+test: $(BIN)/test_meas $(BIN)/test_bringup $(BIN)/test_logicbench
 	$(BIN)/test_meas
 	$(BIN)/test_bringup
+	$(BIN)/test_logicbench
 
 # C bring-up and the logic bench, on the model's objects and the Verilated logic (MODEL_CORE, MODEL_LOGIC)
 CC          ?= cc
@@ -60,8 +61,11 @@ $(BRINGUP_LIB): $(SW_DIR)/mallard.o $(SW_DIR)/model_platform.o $(SW_DIR)/bringup
 	rm -f $@
 	ar rcs $@ $^
 
-$(BIN)/logicbench: tools/logicbench.cpp $(MODEL_HDRS) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
+$(BIN)/logicbench: tools/logicbench.cpp tools/logic_checks.hpp $(MODEL_HDRS) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_CORE) $(MODEL_LOGIC) -pthread
+
+$(BIN)/test_logicbench: tests/test_logicbench.cpp tools/logic_checks.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $<
 
 $(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) -pthread

@@ -1,4 +1,5 @@
 // logicbench: self-checking cases of the logic around the loop model (signoff command bench `logic`)
+#include "logic_checks.hpp"
 #include "model.hpp"
 
 #include <algorithm>
@@ -19,6 +20,7 @@
 #include <sys/wait.h>
 
 using namespace mallard;
+using logiccheck::Level;
 
 namespace {
 
@@ -54,11 +56,6 @@ std::string fmt(const char* f, ...) {
     va_end(ap);
     return buf;
 }
-
-struct Level {
-    double t;
-    bool high;
-};
 
 struct RatioMove {
     double t;
@@ -193,10 +190,9 @@ public:
         long refs = count(m.ref_edges()), divs = count(m.div_edges());
         expect(std::labs(refs - divs) <= 1,
                fmt("%s: %ld reference and %ld divided edges in 2 us of lock", what.c_str(), refs, divs));
-        const auto& log = m.phase_log();
-        double worst = 0;
-        for (std::size_t k = log.size() > 10 ? log.size() - 10 : 0; k < log.size(); ++k)
-            worst = std::max(worst, std::fabs(log[k].err));
+        std::vector<double> errors;
+        for (const PhaseRecord& rec : m.phase_log()) errors.push_back(rec.err);
+        double worst = logiccheck::worst_recent(errors, 10);
         expect(worst < 0.5e-9, fmt("%s: phase error up to %.0f ps over the last 10 reference edges", what.c_str(), worst * 1e12));
         int still = state();
         expect(still == kLockedState, fmt("%s: lock did not hold for 2 us (state %s)", what.c_str(), state_name(still)));
@@ -243,17 +239,12 @@ public:
         expect(moves == (from == to ? 0 : 1), fmt("%s: ratio moved %d times after the write", what.c_str(), moves));
     }
 
-    int band_changes_between(double t0, double t1) const {
-        auto v = m.band_changes();
-        return int(std::count_if(v.begin(), v.end(), [&](double t) { return t >= t0 && t <= t1; }));
-    }
+    int band_changes_between(double t0, double t1) const { return logiccheck::count_between(m.band_changes(), t0, t1); }
     static int rises_between(const std::vector<Level>& v, double t0, double t1) {
-        return int(std::count_if(v.begin(), v.end(), [&](const Level& l) { return l.high && l.t > t0 && l.t <= t1; }));
+        return logiccheck::rises_between(v, t0, t1);
     }
     static double first_edge_after(const std::vector<Level>& v, bool high, double t0) {
-        for (const Level& l : v)
-            if (l.t > t0 && l.high == high) return l.t;
-        return -1;
+        return logiccheck::first_edge_after(v, high, t0);
     }
 };
 
@@ -438,12 +429,12 @@ void lor_at(Run& r, const LorPlan& plan) {
     double t_irq = Run::first_edge_after(r.irq, true, t_miss - r.tref);
     double periods;
     if (pumps) {
-        periods = t_pump < 0 ? -1 : (t_pump - t_miss) / r.tref;
+        periods = logiccheck::flag_periods(t_pump, t_miss, r.tref);
         r.expect(periods >= 0 && periods <= kLorPeriods,
                  periods < 0 ? std::string("pumps not turned off after the reference stopped")
                              : fmt("pumps off %.2f reference periods after the first missing edge", periods));
     } else {
-        periods = t_irq < 0 ? -1 : (t_irq - t_miss) / r.tref;
+        periods = logiccheck::flag_periods(t_irq, t_miss, r.tref);
         double bound = kLorPeriods + kIrqSync / r.tref;
         r.expect(periods >= 0 && periods <= bound,
                  periods < 0 ? std::string("no irq after the reference stopped")
@@ -515,8 +506,8 @@ const char* at_name(At a) {
     case At::Off: return "off";
     case At::Bias: return "bias";
     case At::Preset: return "preset";
-    case At::SearchFirst: return "search_first";
-    case At::SearchLast: return "search_last";
+    case At::SearchFirst: return "write_search_first";
+    case At::SearchLast: return "write_search_last";
     case At::Close: return "close";
     case At::Acquire: return "acquire";
     case At::Locked: return "locked";
@@ -625,6 +616,23 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reac
     if (at != At::Holdover) r.check_no_lor(what);
 }
 
+// A ratio jump raises no flag, and the detector is armed again for the new rate afterwards.
+void ratio_jump_lor(Run& r, int from, int to) {
+    r.power_up(from);
+    if (!r.lock_at(from, "before the jump")) return;
+    double t_write = r.now();
+    r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
+    if (!r.wait_taken(to, 30e-6)) {
+        r.miss(fmt("ratio %d not taken within 30 us (%s)", to, r.seen().c_str()));
+        return;
+    }
+    if (!r.lock_at(to, "after the jump")) return;
+    r.check_no_lor("ratio jump");
+    r.check_ratio_moves(t_write, from, to, "ratio jump");
+    LorPlan plan{r.now() + 3e-6, true, true, to};
+    lor_at(r, plan);
+}
+
 // Invalid ratio in lock: pslverr and ratio_err, nothing else changes.
 void invalid_ratio(Run& r, int value) {
     const int n = 15;
@@ -722,37 +730,20 @@ void drift_ramp(Run& r, const std::vector<double>& points, int n) {
 // ---- reset test ----
 
 // Runs the logic's Icarus reset test; its one `reset_unknown = N` line is the figure.
-bool reset_test(int& unknown, std::string& why) {
+logiccheck::ResetResult reset_test() {
     FILE* pipe = popen("make -s --no-print-directory reset-test 2>&1", "r");
     if (!pipe) {
-        why = "cannot start make reset-test";
-        return false;
+        logiccheck::ResetResult r;
+        r.why = "cannot start make reset-test";
+        return r;
     }
     std::string out;
     char buf[512];
     while (std::fgets(buf, sizeof buf, pipe)) out += buf;
     int status = pclose(pipe);
-    std::regex re(R"(^reset_unknown = ([0-9]+)\s*$)");
-    std::istringstream in(out);
-    std::string line;
-    int found = 0;
-    while (std::getline(in, line)) {
-        std::smatch mt;
-        if (std::regex_match(line, mt, re)) unknown = std::stoi(mt[1]), ++found;
-        else if (line.find("reset_unknown") != std::string::npos) {
-            why = "unparsed reset test line: " + line;
-            return false;
-        }
-    }
-    if (found != 1) {
-        why = fmt("reset test printed %d reset_unknown lines (exit %d): ", found, WEXITSTATUS(status)) + out.substr(0, 400);
-        return false;
-    }
-    if (status != 0 && unknown == 0) {
-        why = fmt("reset test exited %d with reset_unknown 0", WEXITSTATUS(status));
-        return false;
-    }
-    return true;
+    logiccheck::ResetResult r = logiccheck::parse_reset_test(out, WIFEXITED(status) ? WEXITSTATUS(status) : 128);
+    if (!r.ok) r.why += "\n" + out.substr(0, 1000);
+    return r;
 }
 
 }  // namespace
@@ -761,14 +752,13 @@ int main(int argc, char** argv) {
     std::string only = argc > 1 ? argv[1] : "";
     const auto wall0 = std::chrono::steady_clock::now();
 
-    int unknown = -1;
-    std::string why;
     if (only.empty()) {
-        if (!reset_test(unknown, why)) {
-            std::fprintf(stderr, "logicbench: %s\n", why.c_str());
+        logiccheck::ResetResult reset = reset_test();
+        if (!reset.ok) {
+            std::fprintf(stderr, "logicbench: %s\n", reset.why.c_str());
             return 1;
         }
-        std::printf("reset_unknown = %d\n", unknown);
+        std::printf("reset_unknown = %d\n", reset.unknown);
         std::fflush(stdout);
     }
 
@@ -811,11 +801,11 @@ int main(int argc, char** argv) {
         lor_case("lor_bias_end", tl.t_preset + 0.5 * tr, false, false);
         lor_case("lor_preset", tl.t_preset + 0.5e-6, false, false);
         // the first trial counts from the end of PRESET, with no band move before it
-        lor_case("lor_search_trial0", tl.switches[0] - 20 * tr, false, false);
+        lor_case("lor_during_search_trial0", tl.switches[0] - 20 * tr, false, false);
         for (std::size_t k = 0; k < tl.switches.size(); ++k) {
             double next = k + 1 < tl.switches.size() ? tl.switches[k + 1] : tl.t_close;
-            lor_case(fmt("lor_search_switch%zu", k + 1), tl.switches[k] + 0.5 * tr, false, false);
-            lor_case(fmt("lor_search_trial%zu", k + 1), 0.5 * (tl.switches[k] + next), false, false);
+            lor_case(fmt("lor_during_search_switch%zu", k + 1), tl.switches[k] + 0.5 * tr, false, false);
+            lor_case(fmt("lor_during_search_trial%zu", k + 1), 0.5 * (tl.switches[k] + next), false, false);
         }
         lor_case("lor_close", tl.t_close + 0.5 * tr, true, false);
         lor_case("lor_acquire", 0.5 * (tl.t_close + tl.t_lock - kPoll), true, true);
@@ -834,6 +824,8 @@ int main(int argc, char** argv) {
             cases.push_back({fmt("ratio_%s_%d_to_%d", at_name(at), from, to),
                              [at, from, to, t, rc](Run& r) { ratio_write(r, at, from, to, *t, rc); }});
         }
+    for (auto [from, to] : std::vector<std::pair<int, int>>{{10, 20}, {20, 10}, {15, 16}, {16, 15}})
+        cases.push_back({fmt("ratio_jump_lor_%d_to_%d", from, to), [from, to](Run& r) { ratio_jump_lor(r, from, to); }});
     for (int v : {9, 21, 0, 31})
         cases.push_back({fmt("ratio_invalid_%d", v), [v](Run& r) { invalid_ratio(r, v); }});
     cases.push_back({"bus_errors", [](Run& r) { bus_errors(r); }});

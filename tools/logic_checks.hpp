@@ -1,0 +1,87 @@
+// Measurements of the logic bench on the model's event logs
+#pragma once
+
+#include <algorithm>
+#include <cmath>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace logiccheck {
+
+struct Level {
+    double t;
+    bool high;
+};
+
+// First edge to the given level strictly after t0; -1 when there is none.
+inline double first_edge_after(const std::vector<Level>& levels, bool high, double t0) {
+    for (const Level& l : levels)
+        if (l.t > t0 && l.high == high) return l.t;
+    return -1;
+}
+
+// Rising edges in (t0, t1].
+inline int rises_between(const std::vector<Level>& levels, double t0, double t1) {
+    return int(std::count_if(levels.begin(), levels.end(),
+                             [&](const Level& l) { return l.high && l.t > t0 && l.t <= t1; }));
+}
+
+// Times in [t0, t1].
+inline int count_between(const std::vector<double>& times, double t0, double t1) {
+    return int(std::count_if(times.begin(), times.end(), [&](double t) { return t >= t0 && t <= t1; }));
+}
+
+// Reference periods from the first missing edge to the flag; -1 with no flag or one before the edge.
+inline double flag_periods(double t_flag, double t_missing, double tref) {
+    if (t_flag < 0 || t_missing < 0 || !(tref > 0) || t_flag < t_missing) return -1;
+    return (t_flag - t_missing) / tref;
+}
+
+// Largest magnitude among the last n values; 0 for none.
+inline double worst_recent(const std::vector<double>& values, std::size_t n) {
+    double worst = 0;
+    for (std::size_t k = values.size() > n ? values.size() - n : 0; k < values.size(); ++k)
+        worst = std::max(worst, std::fabs(values[k]));
+    return worst;
+}
+
+// The Icarus reset test prints exactly one `reset_unknown = N` line. A missing, repeated or garbled
+// line fails, and so does a failed run that claims no unknown output.
+struct ResetResult {
+    bool ok = false;
+    int unknown = -1;
+    std::string why;
+};
+
+inline ResetResult parse_reset_test(const std::string& output, int exit_status) {
+    ResetResult r;
+    const std::regex line_re(R"(^reset_unknown = ([0-9]+)\s*$)");
+    std::istringstream in(output);
+    std::string line;
+    int found = 0;
+    while (std::getline(in, line)) {
+        std::smatch m;
+        if (std::regex_match(line, m, line_re)) {
+            r.unknown = std::stoi(m[1]);
+            ++found;
+        } else if (line.find("reset_unknown") != std::string::npos) {
+            r.why = "unparsed reset test line: " + line;
+            return r;
+        }
+    }
+    if (found != 1) {
+        r.why = "reset test printed " + std::to_string(found) + " reset_unknown lines (exit " +
+                std::to_string(exit_status) + ")";
+        return r;
+    }
+    if (exit_status != 0 && r.unknown == 0) {
+        r.why = "reset test exited " + std::to_string(exit_status) + " with reset_unknown 0";
+        return r;
+    }
+    r.ok = true;
+    return r;
+}
+
+}  // namespace logiccheck
