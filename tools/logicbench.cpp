@@ -68,9 +68,6 @@ class Run {
 public:
     explicit Run(const Params& params) : p(params), m(params), tref(1.0 / params.fref) {
         m.on_event([this](const Sample& s) { observe(s); });
-        // The model starts with rst_n already low, so the first reset gives the Verilated flops no falling
-        // edge and their asynchronous resets do not act. The second one does.
-        m.reset();
         m.reset();
         t_reset = m.now();
     }
@@ -88,6 +85,7 @@ public:
     int ctrl = 0;
     int last_state = -1, last_status = 0;
     double t_reset = 0;
+    double t_locked = -1;         // when the last lock_at saw LOCKED
     std::vector<std::pair<double, int>> states;   // STATE as polled, with the time of the read
 
     void observe(const Sample& s) {
@@ -169,6 +167,7 @@ public:
             miss(fmt("%s: no lock within %.0f us (%s)", what.c_str(), kLockTimeout * 1e6, seen().c_str()));
             return false;
         }
+        t_locked = now();
         check_lock(ratio, what);
         return true;
     }
@@ -318,7 +317,7 @@ struct Case {
 void cold_start(Run& r, int n) {
     r.power_up(n);
     double t0 = r.now();
-    if (r.lock_at(n, "cold start")) r.note(fmt("locked %.1f us after enable", (r.now() - t0) * 1e6 - 2));
+    if (r.lock_at(n, "cold start")) r.note(fmt("LOCKED read %.1f us after enable", (r.t_locked - t0) * 1e6));
     r.check_no_lor("cold start");
     r.check_ratio_moves(r.t_reset, 20, n, "cold start");
 }
@@ -445,7 +444,6 @@ void lor_at(Run& r, const LorPlan& plan) {
     r.expect(st2 & kLorLive, fmt("live lor not set (STATUS2 0x%02x)", st2));
 
     r.run_to(t_miss + kReferenceGap);
-    r.expect(Run::rises_between(r.en_pump, t_miss, r.now()) == 0, "pumps turned on while the reference was away");
     double t_back = r.now();
     r.m.restart_reference();
     bool cleared = false;
@@ -454,6 +452,8 @@ void lor_at(Run& r, const LorPlan& plan) {
     r.expect(cleared, fmt("live lor still set %.2f us after the reference returned", (r.now() - t_back) * 1e6));
     double t_held = t_back + 7.5 * r.tref;
     r.run_to(t_held);
+    r.expect(Run::rises_between(r.en_pump, t_miss, t_held) == 0,
+             "pumps on before eight good reference cycles had passed");
     int moved = r.band_changes_between(t_miss, t_held);
     r.expect(moved == 0, fmt("band moved %d times while the reference was away", moved));
     r.expect(r.last.band == band_at_stop, fmt("band %d after the gap, %d at the stop", r.last.band, band_at_stop));
@@ -748,6 +748,7 @@ logiccheck::ResetResult reset_test() {
 
 }  // namespace
 
+// An argument runs only the cases whose names contain it, without the reset test (development runs).
 int main(int argc, char** argv) {
     std::string only = argc > 1 ? argv[1] : "";
     const auto wall0 = std::chrono::steady_clock::now();
@@ -830,8 +831,9 @@ int main(int argc, char** argv) {
         cases.push_back({fmt("ratio_invalid_%d", v), [v](Run& r) { invalid_ratio(r, v); }});
     cases.push_back({"bus_errors", [](Run& r) { bus_errors(r); }});
 
-    cases.push_back({"vint_low_edge", [&p](Run& r) { vint_rail(r, 0.40); }});
-    cases.push_back({"vint_high_edge", [&p](Run& r) { vint_rail(r, p.vdd - 0.40); }});
+    const double vdd = p.vdd;
+    cases.push_back({"vint_low_edge", [](Run& r) { vint_rail(r, 0.40); }});
+    cases.push_back({"vint_high_edge", [vdd](Run& r) { vint_rail(r, vdd - 0.40); }});
     cases.push_back({"drift_up_19pct", [](Run& r) { drift_ramp(r, {1.19}, 20); }});
     cases.push_back({"drift_4pct_both_ways", [](Run& r) { drift_ramp(r, {1.04, 0.96, 1.0}, 20); }});
 

@@ -17,9 +17,6 @@ const double kReferenceGap = 3e-6;
 
 std::vector<BringupStep> run_bringup(const Params& params) {
     Model model(params);
-    // Power-on reset twice: the model starts with rst_n low, so only the second gives the logic's
-    // asynchronous resets a falling edge.
-    model.reset();
     model.reset();
     ModelPlatform host(model);
     mallard_device device;
