@@ -249,6 +249,7 @@ public:
 
 // Timeline of a cold start, from one run with the same calls as the cases that use it. PRESET is
 // entered exactly 80 reference cycles after en_bias rises (BIAS), and the polled states confirm it.
+// STATE reads HOLDOVER over any other state while the loss-of-reference flag is up.
 struct Timeline {
     double t_enable = 0, t_bias = -1, t_preset = -1, t_close = -1, t_lock = -1;
     std::vector<double> switches;   // band changes during the search
@@ -268,15 +269,16 @@ Timeline cold_timeline(const Params& p, int ratio) {
     tl.t_close = Run::first_edge_after(r.en_pump, true, tl.t_enable);
     for (double t : r.m.band_changes())
         if (t > tl.t_preset && t < tl.t_close) tl.switches.push_back(t);
-    double first_preset = -1, first_search = -1;
+    // BIAS is read up to the entry of PRESET (plus the status synchroniser) and never after it
+    double last_bias = -1, first_search = -1;
     for (const auto& [t, st] : r.states) {
-        if (st == kPreset && first_preset < 0) first_preset = t;
+        if (st == kBias) last_bias = t;
         if (st == kSearch && first_search < 0) first_search = t;
     }
     if (!locked) tl.why = "no lock";
     else if (tl.t_bias < 0 || tl.t_close < 0) tl.why = "no en_bias or en_pump edge";
-    else if (!(first_preset > tl.t_preset && first_preset < tl.t_preset + 0.5e-6))
-        tl.why = fmt("PRESET first read at %.3f us, expected from %.3f us", first_preset * 1e6, tl.t_preset * 1e6);
+    else if (!(last_bias > tl.t_preset - 0.5e-6 && last_bias < tl.t_preset + 0.3e-6))
+        tl.why = fmt("BIAS last read at %.3f us, PRESET expected from %.3f us", last_bias * 1e6, tl.t_preset * 1e6);
     else if (tl.switches.empty() || first_search < 0) tl.why = "no band switch in the search";
     tl.ok = tl.why.empty();
     return tl;
@@ -520,7 +522,9 @@ const char* at_name(At a) {
 void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reach& reach) {
     double t_write = -1;
     bool expect_cal_fail = false;
+    // Sticky flags from before are cleared, so that the checks below judge the write alone.
     auto write_ratio = [&] {
+        r.clear_flags();
         t_write = r.now();
         r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
         int st = r.read(kStatus);
@@ -620,6 +624,7 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reac
 void ratio_jump_lor(Run& r, int from, int to) {
     r.power_up(from);
     if (!r.lock_at(from, "before the jump")) return;
+    r.clear_flags();
     double t_write = r.now();
     r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
     if (!r.wait_taken(to, 30e-6)) {
@@ -713,6 +718,7 @@ void vint_rail(Run& r, double volts) {
 void drift_ramp(Run& r, const std::vector<double>& points, int n) {
     r.power_up(n);
     if (!r.lock_at(n, "before the drift")) return;
+    r.clear_flags();
     double d = 1.0;
     const double step_time = 0.25e-6, rate = 0.004 / 1e-6;   // 0.4% a microsecond
     for (double target : points) {
