@@ -61,6 +61,10 @@ $(BRINGUP_LIB): $(SW_DIR)/mallard.o $(SW_DIR)/model_platform.o $(SW_DIR)/bringup
 	rm -f $@
 	ar rcs $@ $^
 
+# The model bench prints bringup_failures from the bring-up library.
+$(MODEL_DIR)/modelbench.o: CXXFLAGS += -Isw -Isw/host
+$(BIN)/modelbench: $(BRINGUP_LIB)
+
 $(BIN)/logicbench: tools/logicbench.cpp tools/logic_checks.hpp $(MODEL_HDRS) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_CORE) $(MODEL_LOGIC) -pthread
 
