@@ -43,8 +43,10 @@ const double kPoll = 0.2e-6;
 // Cold lock is about 15 us; a failed search and its ACQUIRE time-out add about 30 us.
 const double kLockTimeout = 80e-6;
 const double kLorPeriods = 4;
-// With the pumps already off the flag is seen only at irq, behind the bus clock's two-flop synchroniser.
-const double kIrqSync = 3 * kPclk;
+// With the pumps already off the flag is seen only at irq, which rises on the third pclk edge after it
+// (two synchroniser flops, then the sticky flag). irq less two pclk periods is the first pclk edge that
+// saw the flag, so it is never earlier than the flag itself.
+const double kIrqSync = 2 * kPclk;
 const double kReferenceGap = 2e-6;
 
 std::string fmt(const char* f, ...) __attribute__((format(printf, 1, 2)));
@@ -435,11 +437,10 @@ void lor_at(Run& r, const LorPlan& plan) {
                  periods < 0 ? std::string("pumps not turned off after the reference stopped")
                              : fmt("pumps off %.2f reference periods after the first missing edge", periods));
     } else {
-        periods = logiccheck::flag_periods(t_irq, t_miss, r.tref);
-        double bound = kLorPeriods + kIrqSync / r.tref;
-        r.expect(periods >= 0 && periods <= bound,
-                 periods < 0 ? std::string("no irq after the reference stopped")
-                             : fmt("irq %.2f reference periods after the first missing edge (bound %.1f)", periods, bound));
+        periods = logiccheck::flag_periods(t_irq < 0 ? -1 : t_irq - kIrqSync, t_miss, r.tref);
+        r.expect(periods >= 0 && periods <= kLorPeriods,
+                 t_irq < 0 ? std::string("no irq after the reference stopped")
+                           : fmt("flag seen at pclk %.2f reference periods after the first missing edge", periods));
     }
     int st = r.read(kStatus), st2 = r.read(kStatus2);
     r.expect(st & kLor, fmt("sticky lor not set (STATUS 0x%02x)", st));
@@ -466,7 +467,7 @@ void lor_at(Run& r, const LorPlan& plan) {
         r.expect(moves == 0, fmt("band moved %d times before relock from ACQUIRE", moves));
         r.expect(Run::rises_between(r.preset, t_miss, r.now()) == 0, "a new search after loss of reference in lock");
     }
-    r.note(fmt("flag %.2f periods after the first missing edge (%s)", periods, pumps ? "en_pump" : "irq"));
+    r.note(fmt("flag %.2f periods after the first missing edge (%s)", periods, pumps ? "en_pump" : "irq less two pclk"));
 }
 
 // Loss of reference twice, the second while still in HOLDOVER.
