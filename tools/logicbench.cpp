@@ -462,7 +462,10 @@ void lor_at(Run& r, const LorPlan& plan) {
     r.expect(r.last.band == band_at_stop, fmt("band %d after the gap, %d at the stop", r.last.band, band_at_stop));
 
     if (!r.lock_at(plan.ratio, "after the reference returned")) return;
-    if (plan.keeps_band) {
+    if (!plan.keeps_band) {
+        r.expect(r.seen_state(kPreset, t_back, r.now()) && r.band_changes_between(t_back, r.now()) > 0,
+                 "no new search from PRESET after the reference returned");
+    } else {
         int moves = r.band_changes_between(t_miss, r.now());
         r.expect(moves == 0, fmt("band moved %d times before relock from ACQUIRE", moves));
         r.expect(Run::rises_between(r.preset, t_miss, r.now()) == 0, "a new search after loss of reference in lock");
