@@ -153,11 +153,33 @@ mallard_error mallard_set_ratio(mallard_device *device, unsigned ratio)
     return after == before ? MALLARD_ERR_RATIO_INVALID : MALLARD_ERR_RATIO_IGNORED;
 }
 
+static int searching(const mallard_device *device)
+{
+    return (device->last_status & MALLARD_STATUS_BUSY) != 0 ||
+           (device->last_state >= MALLARD_STATE_BIAS && device->last_state <= MALLARD_STATE_ACQUIRE);
+}
+
 mallard_error mallard_start(mallard_device *device)
 {
+    mallard_error error;
+    uint32_t i, n;
+
     if (!usable(device))
         return MALLARD_ERR_ARGUMENT;
-    return write_ctrl(device, MALLARD_CTRL_START);
+    error = write_ctrl(device, MALLARD_CTRL_START);
+    if (error != MALLARD_OK)
+        return error;
+
+    /* Wait for the search to show, so that a lock from before the start is never taken for the new one. */
+    n = polls(device, device->timeouts.start_us);
+    for (i = 0; i <= n; ++i) {
+        snapshot(device);
+        if (searching(device))
+            return MALLARD_OK;
+        if (i < n)
+            poll_wait(device);
+    }
+    return MALLARD_ERR_START_TIMEOUT;
 }
 
 mallard_error mallard_wait_lock(mallard_device *device)

@@ -61,7 +61,7 @@ typedef enum mallard_error {
     MALLARD_ERR_RATIO_INVALID,     /* the IP refused the ratio (pslverr and ratio_err) */
     MALLARD_ERR_RATIO_IGNORED,     /* an invalid ratio was not refused, or a refused one changed the ratio */
     MALLARD_ERR_OFF_TIMEOUT,       /* the sequencer did not reach OFF after enable was cleared */
-    MALLARD_ERR_START_TIMEOUT,     /* the sequencer did not leave OFF after enable */
+    MALLARD_ERR_START_TIMEOUT,     /* the sequencer did not leave OFF after enable, or a start showed no search */
     MALLARD_ERR_CAL_FAIL,          /* the band search found no band for the ratio */
     MALLARD_ERR_LOCK_TIMEOUT,      /* no lock within the time-out */
     MALLARD_ERR_RATIO_TIMEOUT,     /* the pending ratio was not taken within the time-out */
@@ -122,7 +122,7 @@ mallard_error mallard_reset(mallard_device *device);
 /* Writes RATIO. An invalid value is refused by the IP (MALLARD_ERR_RATIO_INVALID); ratio_err is left set. */
 mallard_error mallard_set_ratio(mallard_device *device, unsigned ratio);
 
-/* CTRL.start: a full band search from PRESET. */
+/* CTRL.start: a full band search from PRESET; returns once the sequencer shows it is busy. */
 mallard_error mallard_start(mallard_device *device);
 
 /* Waits for STATUS.locked; CAL_FAIL ends the wait at once. */

@@ -132,6 +132,29 @@ void test_timeouts() {
         mallard_init(&d, &p);
         check(mallard_reset(&d) == MALLARD_ERR_START_TIMEOUT, "reset: no start gives START_TIMEOUT");
     }
+    // start with enable off shows no search
+    {
+        Fake f;
+        f.on_write = well_behaved;
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        check(mallard_start(&d) == MALLARD_ERR_START_TIMEOUT, "start while disabled gives START_TIMEOUT");
+    }
+    // start while locked must not return before the search shows
+    {
+        Fake f;
+        f.on_write = well_behaved;
+        f.regs[MALLARD_REG_STATE] = MALLARD_STATE_LOCKED;
+        f.regs[MALLARD_REG_STATUS] = MALLARD_STATUS_LOCKED;
+        f.on_time = [](Fake& g) {
+            if (g.elapsed_us == 2) g.regs[MALLARD_REG_STATE] = MALLARD_STATE_PRESET;
+        };
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        d.ctrl = MALLARD_CTRL_ENABLE;
+        f.on_write = [](Fake& g, uint8_t a, uint8_t v) { g.regs[a] = v & 0x0d; return 0; };
+        check(mallard_start(&d) == MALLARD_OK && f.elapsed_us == 2, "start returns once PRESET is read");
+    }
     // never locks
     {
         Fake f;

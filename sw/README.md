@@ -30,7 +30,7 @@ waits for the reference to come back (STATUS2.lor clear), then for lock, and cle
 | `MALLARD_ERR_RATIO_INVALID` | the IP refused the ratio (outside 10..20) with `pslverr` and ratio_err; ratio_err is left set |
 | `MALLARD_ERR_RATIO_IGNORED` | an invalid ratio was accepted, or a refused one changed the ratio in use |
 | `MALLARD_ERR_OFF_TIMEOUT` | STATE did not read OFF after enable was cleared |
-| `MALLARD_ERR_START_TIMEOUT` | STATE stayed OFF after enable |
+| `MALLARD_ERR_START_TIMEOUT` | STATE stayed OFF after enable, or a start was not followed by a search (enable off) |
 | `MALLARD_ERR_CAL_FAIL` | the band search found no band for the ratio |
 | `MALLARD_ERR_LOCK_TIMEOUT` | no lock within `lock_us` |
 | `MALLARD_ERR_RATIO_TIMEOUT` | the pending ratio was not taken within `ratio_us` |
