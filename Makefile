@@ -1,7 +1,7 @@
 # mallard-clock build.
 #   make          build every C++ program (bench drivers, measurements, table generator, tests),
 #                 the Verilated logic, the C bring-up and the logic bench
-#   make test     unit tests of the measurements and of the C bring-up driver
+#   make test     unit tests of the measurements (loop and logic benches) and of the C bring-up driver
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
 #   make tables   regenerate the sizing tables in tables/ from the kit
@@ -39,7 +39,8 @@ test: $(BIN)/test_meas $(BIN)/test_bringup $(BIN)/test_logicbench
 	$(BIN)/test_bringup
 	$(BIN)/test_logicbench
 
-# C bring-up and the logic bench, on the model's objects and the Verilated logic (MODEL_CORE, MODEL_LOGIC)
+# C bring-up and the logic bench, on the model's objects and the Verilated logic (MODEL_CORE, MODEL_LOGIC).
+# Prerequisites expand as they are read, so this block stays after the model's.
 CC          ?= cc
 CFLAGS_SW   := -std=c99 -O2 -Wall -Wextra -pedantic
 SW_DIR      := build/sw
@@ -73,7 +74,6 @@ $(BIN)/test_logicbench: tests/test_logicbench.cpp tools/logic_checks.hpp | $(BIN
 
 $(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) -pthread
-
 
 # Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test
