@@ -139,19 +139,19 @@ public:
         }
     }
     bool wait_state(int s, double timeout) {
-        return poll([s](int st, int) { return st == s; }, timeout);
+        return poll([s](int state, int) { return state == s; }, timeout);
     }
     bool seen_state(int s, double t0, double t1) const {
-        for (const auto& [t, st] : states)
-            if (t >= t0 && t <= t1 && st == s) return true;
+        for (const auto& [t, state] : states)
+            if (t >= t0 && t <= t1 && state == s) return true;
         return false;
     }
     // A written ratio is in use and no longer pending.
     bool wait_taken(int ratio, double timeout) {
-        return poll([&](int, int ss) { return !(ss & kRatioPending) && (read(kRatio) & 0x1f) == ratio; }, timeout);
+        return poll([&](int, int status) { return !(status & kRatioPending) && (read(kRatio) & 0x1f) == ratio; }, timeout);
     }
     bool wait_locked(double timeout) {
-        return poll([](int st, int ss) { return st == kLockedState && (ss & kLocked); }, timeout);
+        return poll([](int state, int status) { return state == kLockedState && (status & kLocked); }, timeout);
     }
     std::string seen() const {
         return fmt("state %s, STATUS 0x%02x at %.1f us", state_name(last_state), last_status, us());
@@ -179,9 +179,9 @@ public:
         int r = read(kRatio) & 0x1f;
         expect(r == ratio, fmt("%s: RATIO reads %d, expected %d", what.c_str(), r, ratio));
         expect(last.ratio == ratio, fmt("%s: ratio output %d, expected %d", what.c_str(), last.ratio, ratio));
-        int st = read(kStatus);
-        expect((st & (kCalDone | kCalFail)) == kCalDone,
-               fmt("%s: STATUS 0x%02x in lock (cal_done set, cal_fail clear expected)", what.c_str(), st));
+        int status = read(kStatus);
+        expect((status & (kCalDone | kCalFail)) == kCalDone,
+               fmt("%s: STATUS 0x%02x in lock (cal_done set, cal_fail clear expected)", what.c_str(), status));
 
         double t0 = now();
         run(2e-6);
@@ -201,8 +201,8 @@ public:
 
     // No sticky loss of reference where the reference never went away.
     void check_no_lor(const std::string& what) {
-        int st = read(kStatus);
-        expect(!(st & kLor), fmt("%s: false loss of reference (STATUS 0x%02x)", what.c_str(), st));
+        int status = read(kStatus);
+        expect(!(status & kLor), fmt("%s: false loss of reference (STATUS 0x%02x)", what.c_str(), status));
     }
 
     // The ratio flops reset through a synchronised divclk-domain reset that is low from time zero, so
@@ -228,9 +228,9 @@ public:
                                               what.c_str(), c.t * 1e6, c.preset, c.en_pump));
             // PRESET lasts over 1 us after the move, so a read 0.2..0.8 us later still shows it.
             int after = -1;
-            for (const auto& [t, st] : states)
+            for (const auto& [t, state] : states)
                 if (t >= c.t + 0.2e-6 && t <= c.t + 0.8e-6) {
-                    after = st;
+                    after = state;
                     break;
                 }
             expect(after == kPreset, after < 0 ? fmt("%s: no STATE read after the ratio move at %.3f us", what.c_str(), c.t * 1e6)
@@ -261,29 +261,29 @@ struct Timeline {
 
 Timeline cold_timeline(const Params& p, int ratio) {
     Run r(p);
-    Timeline tl;
+    Timeline timeline;
     r.power_up(ratio);
-    tl.t_enable = r.now();
+    timeline.t_enable = r.now();
     bool locked = r.wait_locked(kLockTimeout);
-    tl.t_lock = r.now();
-    tl.t_bias = Run::first_edge_after(r.en_bias, true, tl.t_enable);
-    tl.t_preset = tl.t_bias + 80 * r.tref;
-    tl.t_close = Run::first_edge_after(r.en_pump, true, tl.t_enable);
+    timeline.t_lock = r.now();
+    timeline.t_bias = Run::first_edge_after(r.en_bias, true, timeline.t_enable);
+    timeline.t_preset = timeline.t_bias + 80 * r.tref;
+    timeline.t_close = Run::first_edge_after(r.en_pump, true, timeline.t_enable);
     for (double t : r.m.band_changes())
-        if (t > tl.t_preset && t < tl.t_close) tl.switches.push_back(t);
+        if (t > timeline.t_preset && t < timeline.t_close) timeline.switches.push_back(t);
     // BIAS is read up to the entry of PRESET (plus the status synchroniser) and never after it
     double last_bias = -1, first_search = -1;
-    for (const auto& [t, st] : r.states) {
-        if (st == kBias) last_bias = t;
-        if (st == kSearch && first_search < 0) first_search = t;
+    for (const auto& [t, state] : r.states) {
+        if (state == kBias) last_bias = t;
+        if (state == kSearch && first_search < 0) first_search = t;
     }
-    if (!locked) tl.why = "no lock";
-    else if (tl.t_bias < 0 || tl.t_close < 0) tl.why = "no en_bias or en_pump edge";
-    else if (!(last_bias > tl.t_preset - 0.5e-6 && last_bias < tl.t_preset + 0.3e-6))
-        tl.why = fmt("BIAS last read at %.3f us, PRESET expected from %.3f us", last_bias * 1e6, tl.t_preset * 1e6);
-    else if (tl.switches.empty() || first_search < 0) tl.why = "no band switch in the search";
-    tl.ok = tl.why.empty();
-    return tl;
+    if (!locked) timeline.why = "no lock";
+    else if (timeline.t_bias < 0 || timeline.t_close < 0) timeline.why = "no en_bias or en_pump edge";
+    else if (!(last_bias > timeline.t_preset - 0.5e-6 && last_bias < timeline.t_preset + 0.3e-6))
+        timeline.why = fmt("BIAS last read at %.3f us, PRESET expected from %.3f us", last_bias * 1e6, timeline.t_preset * 1e6);
+    else if (timeline.switches.empty() || first_search < 0) timeline.why = "no band switch in the search";
+    timeline.ok = timeline.why.empty();
+    return timeline;
 }
 
 // Band extremes of the fitted ring, for targets out of reach.
@@ -331,19 +331,19 @@ void calibration_fails(Run& r, int n, double drift) {
     r.m.set_drift(drift);
     r.power_up(n);
     bool seen_lock = false;
-    bool flagged = r.poll([&](int st, int ss) {
-        if ((ss & kLocked) || st == kLockedState) seen_lock = true;
-        return st == kCalFailState && (ss & kCalFail);
+    bool flagged = r.poll([&](int state, int status) {
+        if ((status & kLocked) || state == kLockedState) seen_lock = true;
+        return state == kCalFailState && (status & kCalFail);
     }, 2 * kLockTimeout);
     r.expect(flagged, fmt("CAL_FAIL not flagged (%s)", r.seen().c_str()));
     double t_flag = r.now();
-    r.poll([&](int st, int ss) {
-        if ((ss & kLocked) || st == kLockedState) seen_lock = true;
+    r.poll([&](int state, int status) {
+        if ((status & kLocked) || state == kLockedState) seen_lock = true;
         return false;
     }, 10e-6);
     r.expect(!seen_lock, "lock claimed with the target out of reach");
-    int st = r.read(kStatus);
-    r.expect((st & (kCalFail | kLocked)) == kCalFail, fmt("STATUS 0x%02x after CAL_FAIL", st));
+    int status = r.read(kStatus);
+    r.expect((status & (kCalFail | kLocked)) == kCalFail, fmt("STATUS 0x%02x after CAL_FAIL", status));
     r.expect(!r.last.en_pump, "pumps on in CAL_FAIL");
     r.expect(Run::rises_between(r.en_pump, t_flag - 0.5e-6, r.now()) == 0, "pumps turned on after CAL_FAIL");
     r.note(fmt("CAL_FAIL at %.1f us, drift x%.2f", t_flag * 1e6, drift));
@@ -372,8 +372,8 @@ void edge_sweep(Run& r, int n) {
     r.expect(lo < -100e-12 && hi > 100e-12, fmt("the sweep reached only %.0f..%.0f ps", lo * 1e12, hi * 1e12));
     double t_off = Run::first_edge_after(r.en_pump, false, t0);
     r.expect(t_off < 0, fmt("pumps turned off at %.3f us during the sweep", t_off * 1e6));
-    int st = r.read(kStatus), st2 = r.read(kStatus2);
-    r.expect(!(st & kLor) && !(st2 & kLorLive), fmt("false loss of reference in the sweep (STATUS 0x%02x, STATUS2 0x%02x)", st, st2));
+    int status = r.read(kStatus), status2 = r.read(kStatus2);
+    r.expect(!(status & kLor) && !(status2 & kLorLive), fmt("false loss of reference in the sweep (STATUS 0x%02x, STATUS2 0x%02x)", status, status2));
     r.expect(r.band_changes_between(t0, r.now()) == 0, "band moved during the sweep");
     r.lock_at(n, "after the sweep");
     r.note(fmt("phase error swept %.0f..%.0f ps", lo * 1e12, hi * 1e12));
@@ -396,13 +396,13 @@ void held_off(Run& r, double offset) {
     double t0 = r.now();
     r.run(1e-6);
     bool seen_lock = false;
-    r.poll([&](int st, int ss) {
-        if ((ss & kLocked) || st == kLockedState) seen_lock = true;
+    r.poll([&](int state, int status) {
+        if ((status & kLocked) || state == kLockedState) seen_lock = true;
         return false;
     }, 14e-6);
     r.expect(!seen_lock, fmt("lock reported with the loop held %+.0f%% off (vint %.3f V)", offset * 100, v));
-    int st = r.read(kStatus);
-    r.expect(st & kLol, fmt("no loss of lock with the loop held %+.0f%% off (STATUS 0x%02x)", offset * 100, st));
+    int status = r.read(kStatus);
+    r.expect(status & kLol, fmt("no loss of lock with the loop held %+.0f%% off (STATUS 0x%02x)", offset * 100, status));
     r.m.release_vint();
     r.note(fmt("vint held at %.3f V on band %d from %.1f us", v, band, t0 * 1e6));
 }
@@ -442,9 +442,9 @@ void lor_at(Run& r, const LorPlan& plan) {
                  t_irq < 0 ? std::string("no irq after the reference stopped")
                            : fmt("flag seen at pclk %.2f reference periods after the first missing edge", periods));
     }
-    int st = r.read(kStatus), st2 = r.read(kStatus2);
-    r.expect(st & kLor, fmt("sticky lor not set (STATUS 0x%02x)", st));
-    r.expect(st2 & kLorLive, fmt("live lor not set (STATUS2 0x%02x)", st2));
+    int status = r.read(kStatus), status2 = r.read(kStatus2);
+    r.expect(status & kLor, fmt("sticky lor not set (STATUS 0x%02x)", status));
+    r.expect(status2 & kLorLive, fmt("live lor not set (STATUS2 0x%02x)", status2));
 
     r.run_to(t_miss + kReferenceGap);
     double t_back = r.now();
@@ -483,8 +483,8 @@ void lor_in_holdover(Run& r) {
     r.m.stop_reference();
     double t_miss = r.m.first_missing_edge();
     r.run_to(t_miss + 1e-6);
-    int st2 = r.read(kStatus2);
-    r.expect(st2 & kLorLive, fmt("live lor not set in the first gap (STATUS2 0x%02x)", st2));
+    int status2 = r.read(kStatus2);
+    r.expect(status2 & kLorLive, fmt("live lor not set in the first gap (STATUS2 0x%02x)", status2));
 
     // four good edges, fewer than the eight that clear the flag
     r.m.restart_reference();
@@ -492,8 +492,8 @@ void lor_in_holdover(Run& r) {
     r.m.stop_reference();
     double t_miss2 = r.m.first_missing_edge();
     r.run_to(t_miss2 + 1e-6);
-    st2 = r.read(kStatus2);
-    r.expect(st2 & kLorLive, fmt("live lor cleared by four reference edges (STATUS2 0x%02x)", st2));
+    status2 = r.read(kStatus2);
+    r.expect(status2 & kLorLive, fmt("live lor cleared by four reference edges (STATUS2 0x%02x)", status2));
     r.expect(Run::rises_between(r.en_pump, t_miss, r.now()) == 0, "pumps turned on during HOLDOVER");
 
     r.m.restart_reference();
@@ -523,7 +523,7 @@ const char* at_name(At a) {
     return "?";
 }
 
-void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reach& reach) {
+void ratio_write(Run& r, At at, int from, int to, const Timeline& timeline, const Reach& reach) {
     double t_write = -1;
     bool expect_cal_fail = false;
     // Sticky flags from before are cleared, so that the checks below judge the write alone.
@@ -531,9 +531,9 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reac
         r.clear_flags();
         t_write = r.now();
         r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
-        int st = r.read(kStatus);
-        r.expect((st & kRatioPending) || (r.read(kRatio) & 0x1f) == to,
-                 fmt("ratio_pending not set after the write (STATUS 0x%02x)", st));
+        int status = r.read(kStatus);
+        r.expect((status & kRatioPending) || (r.read(kRatio) & 0x1f) == to,
+                 fmt("ratio_pending not set after the write (STATUS 0x%02x)", status));
     };
 
     switch (at) {
@@ -557,17 +557,17 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reac
     case At::SearchLast:
     case At::Close:
     case At::Acquire: {
-        if (!tl.ok) {
-            r.miss("no cold-start timeline to place the write: " + tl.why);
+        if (!timeline.ok) {
+            r.miss("no cold-start timeline to place the write: " + timeline.why);
             return;
         }
         r.power_up(from);
         double t = 0;
-        if (at == At::Preset) t = tl.t_preset + 0.5e-6;
-        if (at == At::SearchFirst) t = tl.switches[0] - 20 * r.tref;
-        if (at == At::SearchLast) t = tl.switches.back() + 2 * r.tref;
-        if (at == At::Close) t = tl.t_close + 0.1 * r.tref;
-        if (at == At::Acquire) t = 0.5 * (tl.t_close + tl.t_lock - kPoll);
+        if (at == At::Preset) t = timeline.t_preset + 0.5e-6;
+        if (at == At::SearchFirst) t = timeline.switches[0] - 20 * r.tref;
+        if (at == At::SearchLast) t = timeline.switches.back() + 2 * r.tref;
+        if (at == At::Close) t = timeline.t_close + 0.1 * r.tref;
+        if (at == At::Acquire) t = 0.5 * (timeline.t_close + timeline.t_lock - kPoll);
         r.run_to(t);
         write_ratio();
         break;
@@ -610,7 +610,7 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reac
     if (!r.wait_taken(to, 30e-6)) {
         r.miss(fmt("%s: ratio not taken within 30 us (%s)", what.c_str(), r.seen().c_str()));
     } else if (expect_cal_fail) {
-        bool failed = r.poll([](int st, int ss) { return st == kCalFailState && (ss & kCalFail); }, 2 * kLockTimeout);
+        bool failed = r.poll([](int state, int status) { return state == kCalFailState && (status & kCalFail); }, 2 * kLockTimeout);
         r.expect(failed, fmt("CAL_FAIL not reached again (%s)", r.seen().c_str()));
         r.expect(r.band_changes_between(t_write, r.now()) > 0, "no new search after the ratio write in CAL_FAIL");
     } else {
@@ -618,8 +618,8 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& tl, const Reac
         r.expect(r.band_changes_between(t_write, r.now()) > 0, "no search after the ratio write");
     }
     r.expect(r.seen_state(kPreset, t_write, r.now()), "no PRESET read after the ratio write");
-    int st = r.read(kStatus);
-    r.expect(!(st & kRatioPending), fmt("ratio_pending still set (STATUS 0x%02x)", st));
+    int status = r.read(kStatus);
+    r.expect(!(status & kRatioPending), fmt("ratio_pending still set (STATUS 0x%02x)", status));
     r.check_ratio_moves(t_write, from, to, what);
     if (at != At::Holdover) r.check_no_lor(what);
 }
@@ -669,8 +669,8 @@ void invalid_ratio(Run& r, int value) {
     r.expect(Run::first_edge_after(r.irq, true, t0) > 0, "no irq for ratio_err");
     r.clear_flags();
     r.run(0.2e-6);
-    int st = r.read(kStatus);
-    r.expect(!(st & kRatioErr), fmt("ratio_err not cleared (STATUS 0x%02x)", st));
+    int status = r.read(kStatus);
+    r.expect(!(status & kRatioErr), fmt("ratio_err not cleared (STATUS 0x%02x)", status));
 }
 
 // Writes to read-only and unknown addresses: pslverr, registers unchanged.
@@ -710,7 +710,7 @@ void vint_rail(Run& r, double volts) {
     bool searched = r.m.run_until([&] { return Run::rises_between(r.preset, t0, r.m.now()) > 0; }, 10e-6);
     double t_search = r.now();
     r.m.release_vint();
-    bool lol = r.poll([](int, int ss) { return ss & kLol; }, 1e-6);
+    bool lol = r.poll([](int, int status) { return status & kLol; }, 1e-6);
     r.expect(lol, fmt("no loss of lock with vint at %.2f V (%s)", volts, r.seen().c_str()));
     r.expect(searched, fmt("no new search within 10 us with vint at %.2f V", volts));
     if (searched) r.note(fmt("new search %.2f us after vint went to %.2f V", (t_search - t0) * 1e6, volts));
@@ -780,14 +780,14 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "logicbench: no nominal parameters: %s\n", e.what());
         return 1;
     }
-    const Reach rc = reach(p);
+    const Reach extremes = reach(p);
 
     std::vector<Case> cases;
     for (int n : {10, 15, 16, 20})
         cases.push_back({fmt("cold_start_n%d", n), [n](Run& r) { cold_start(r, n); }});
 
     // above every band at N = 20, below every band at N = 10
-    const double d_high = 0.9 * 20 * p.fref / rc.fmax, d_low = 1.1 * 10 * p.fref / rc.fmin;
+    const double d_high = 0.9 * 20 * p.fref / extremes.fmax, d_low = 1.1 * 10 * p.fref / extremes.fmin;
     cases.push_back({"cal_fail_above_bands", [d_high](Run& r) { calibration_fails(r, 20, d_high); }});
     cases.push_back({"cal_fail_below_bands", [d_low](Run& r) { calibration_fails(r, 10, d_low); }});
 
@@ -798,7 +798,7 @@ int main(int argc, char** argv) {
 
     std::map<int, Timeline> timelines;
     for (int n : {10, 15, 16, 20}) timelines[n] = cold_timeline(p, n);
-    const Timeline& tl = timelines[20];
+    const Timeline& timeline = timelines[20];
     auto lor_case = [&](const std::string& name, double t, bool pumps, bool keeps) {
         LorPlan plan{t, pumps, keeps, 20};
         cases.push_back({name, [plan](Run& r) {
@@ -806,23 +806,23 @@ int main(int argc, char** argv) {
                              lor_at(r, plan);
                          }});
     };
-    if (tl.ok) {
+    if (timeline.ok) {
         const double tr = 1.0 / p.fref;
         // the last edge seen is the one that ends BIAS
-        lor_case("lor_bias_end", tl.t_preset + 0.5 * tr, false, false);
-        lor_case("lor_preset", tl.t_preset + 0.5e-6, false, false);
+        lor_case("lor_bias_end", timeline.t_preset + 0.5 * tr, false, false);
+        lor_case("lor_preset", timeline.t_preset + 0.5e-6, false, false);
         // the first trial counts from the end of PRESET, with no band move before it
-        lor_case("lor_during_search_trial0", tl.switches[0] - 20 * tr, false, false);
-        for (std::size_t k = 0; k < tl.switches.size(); ++k) {
-            double next = k + 1 < tl.switches.size() ? tl.switches[k + 1] : tl.t_close;
-            lor_case(fmt("lor_during_search_switch%zu", k + 1), tl.switches[k] + 0.5 * tr, false, false);
-            lor_case(fmt("lor_during_search_trial%zu", k + 1), 0.5 * (tl.switches[k] + next), false, false);
+        lor_case("lor_during_search_trial0", timeline.switches[0] - 20 * tr, false, false);
+        for (std::size_t k = 0; k < timeline.switches.size(); ++k) {
+            double next = k + 1 < timeline.switches.size() ? timeline.switches[k + 1] : timeline.t_close;
+            lor_case(fmt("lor_during_search_switch%zu", k + 1), timeline.switches[k] + 0.5 * tr, false, false);
+            lor_case(fmt("lor_during_search_trial%zu", k + 1), 0.5 * (timeline.switches[k] + next), false, false);
         }
-        lor_case("lor_close", tl.t_close + 0.5 * tr, true, false);
-        lor_case("lor_acquire", 0.5 * (tl.t_close + tl.t_lock - kPoll), true, true);
-        lor_case("lor_locked", tl.t_lock + 3e-6, true, true);
+        lor_case("lor_close", timeline.t_close + 0.5 * tr, true, false);
+        lor_case("lor_acquire", 0.5 * (timeline.t_close + timeline.t_lock - kPoll), true, true);
+        lor_case("lor_locked", timeline.t_lock + 3e-6, true, true);
     } else {
-        std::string why = tl.why;
+        std::string why = timeline.why;
         cases.push_back({"lor_timeline", [why](Run& r) { r.miss("no timeline for the loss-of-reference cases: " + why); }});
     }
     cases.push_back({"lor_holdover", [](Run& r) { lor_in_holdover(r); }});
@@ -833,7 +833,7 @@ int main(int argc, char** argv) {
         for (auto [from, to] : pairs) {
             const Timeline* t = &timelines[from];
             cases.push_back({fmt("ratio_%s_%d_to_%d", at_name(at), from, to),
-                             [at, from, to, t, rc](Run& r) { ratio_write(r, at, from, to, *t, rc); }});
+                             [at, from, to, t, extremes](Run& r) { ratio_write(r, at, from, to, *t, extremes); }});
         }
     for (auto [from, to] : std::vector<std::pair<int, int>>{{10, 20}, {20, 10}, {15, 16}, {16, 15}})
         cases.push_back({fmt("ratio_jump_lor_%d_to_%d", from, to), [from, to](Run& r) { ratio_jump_lor(r, from, to); }});
