@@ -844,8 +844,13 @@ int main(int argc, char** argv) {
     const double vdd = p.vdd;
     cases.push_back({"vint_low_edge", [](Run& r) { vint_rail(r, 0.40); }});
     cases.push_back({"vint_high_edge", [vdd](Run& r) { vint_rail(r, vdd - 0.40); }});
-    cases.push_back({"drift_up_19pct", [](Run& r) { drift_ramp(r, {1.19}, 20); }});
-    cases.push_back({"drift_4pct_both_ways", [](Run& r) { drift_ramp(r, {1.04, 0.96, 1.0}, 20); }});
+    // calibrated cold and run hot, the reverse, and a small swing both ways, at both ends of the range
+    for (int n : {20, 10}) {
+        const std::string at = n == 20 ? "" : "_n10";
+        cases.push_back({"drift_up_19pct" + at, [n](Run& r) { drift_ramp(r, {1.19}, n); }});
+        cases.push_back({"drift_down_16pct" + at, [n](Run& r) { drift_ramp(r, {1 / 1.19}, n); }});
+        cases.push_back({"drift_4pct_both_ways" + at, [n](Run& r) { drift_ramp(r, {1.04, 0.96, 1.0}, n); }});
+    }
 
     int failures = 0, run_cases = 0;
     for (const Case& c : cases) {
