@@ -380,8 +380,7 @@ void edge_sweep(Run& r, int n) {
 }
 
 // DR-6: a loop held 2% off never reports lock and raises loss of lock.
-void held_off(Run& r, double offset) {
-    const int n = 20;
+void held_off(Run& r, double offset, int n) {
     r.power_up(n);
     if (!r.lock_at(n, "before holding the loop off")) return;
     r.set_ctrl(kEnable | kHold);
@@ -793,8 +792,11 @@ int main(int argc, char** argv) {
 
     for (int n : {20, 10})
         cases.push_back({fmt("edge_sweep_n%d", n), [n](Run& r) { edge_sweep(r, n); }});
-    cases.push_back({"held_2pct_fast", [](Run& r) { held_off(r, +0.02); }});
-    cases.push_back({"held_2pct_slow", [](Run& r) { held_off(r, -0.02); }});
+    for (int n : {20, 10}) {
+        const std::string at = n == 20 ? "" : "_n10";
+        cases.push_back({"held_2pct_fast" + at, [n](Run& r) { held_off(r, +0.02, n); }});
+        cases.push_back({"held_2pct_slow" + at, [n](Run& r) { held_off(r, -0.02, n); }});
+    }
 
     std::map<int, Timeline> timelines;
     for (int n : {10, 15, 16, 20}) timelines[n] = cold_timeline(p, n);
