@@ -46,9 +46,6 @@ CFLAGS_SW   := -std=c99 -O2 -Wall -Wextra -pedantic
 SW_DIR      := build/sw
 BRINGUP_LIB := build/lib/libmallard_bringup.a
 
-# Verilator's build makes its runtime library beside the model; parallel make must know that.
-$(LOGIC_DIR)/libverilated.a: $(LOGIC_DIR)/Vmallard_logic__ALL.a ;
-
 $(SW_DIR)/mallard.o: sw/mallard.c sw/mallard.h
 	@mkdir -p $(@D)
 	$(CC) $(CFLAGS_SW) -c -o $@ $<
