@@ -462,8 +462,11 @@ void lor_at(Run& r, const LorPlan& plan) {
 
     if (!r.lock_at(plan.ratio, "after the reference returned")) return;
     if (!plan.keeps_band) {
-        r.expect(r.seen_state(kPreset, t_back, r.now()) && r.band_changes_between(t_back, r.now()) > 0,
-                 "no new search from PRESET after the reference returned");
+        bool preset_read = r.seen_state(kPreset, t_back, r.now());
+        int moves = r.band_changes_between(t_back, r.now());
+        r.expect(preset_read && moves > 0,
+                 fmt("no new search from PRESET after the reference returned (PRESET %s, %d band moves before relock)",
+                     preset_read ? "read" : "never read", moves));
     } else {
         int moves = r.band_changes_between(t_miss, r.now());
         r.expect(moves == 0, fmt("band moved %d times before relock from ACQUIRE", moves));
