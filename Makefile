@@ -1,7 +1,7 @@
 # mallard-clock build.
 #   make          build every C++ program (bench drivers, measurements, table generator, tests),
-#                 the divider bench's Icarus image and the loop model
-#   make test     unit tests of the measurements and of the loop model
+#                 the divider bench's Icarus image, the loop model, the C bring-up and the logic bench
+#   make test     unit tests of the measurements, the loop model, the logic bench and the C bring-up driver
 #   make test-pfd known answers for the pfd bench's measurements (ngspice, kit)
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
@@ -12,7 +12,7 @@ BIN      := build/bin
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/divmeas $(BIN)/test_divcount \
-            $(BIN)/modelbench $(BIN)/test_model
+            $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench
 COSIM    := build/divider_cosim.vvp
 
 .PHONY: all test test-pfd check lock tables clean rtl-lint reset-test logic-smoke
@@ -49,10 +49,12 @@ $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
-test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model
+test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench
 	$(BIN)/test_meas
 	$(BIN)/test_divcount
 	$(BIN)/test_model
+	$(BIN)/test_bringup
+	$(BIN)/test_logicbench
 
 # Known answers for the pfd bench's own measurements: ngspice with the kit, about 8 minutes.
 test-pfd:
@@ -95,6 +97,39 @@ $(BIN)/modelbench: $(MODEL_DIR)/modelbench.o $(MODEL_CORE) $(MODEL_LOGIC) | $(BI
 
 $(BIN)/test_model: tests/model/test_model.cpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_CORE) -pthread
+
+# C bring-up and the logic bench, on the model's objects and the Verilated logic (MODEL_CORE, MODEL_LOGIC).
+# Prerequisites expand as they are read, so this block stays after the model's.
+CC          ?= cc
+CFLAGS_SW   := -std=c99 -O2 -Wall -Wextra -pedantic
+SW_DIR      := build/sw
+BRINGUP_LIB := build/lib/libmallard_bringup.a
+
+$(SW_DIR)/mallard.o: sw/mallard.c sw/mallard.h
+	@mkdir -p $(@D)
+	$(CC) $(CFLAGS_SW) -c -o $@ $<
+
+$(SW_DIR)/%.o: sw/host/%.cpp $(wildcard sw/host/*.hpp) sw/mallard.h $(MODEL_HDRS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -c -o $@ $<
+
+$(BRINGUP_LIB): $(SW_DIR)/mallard.o $(SW_DIR)/model_platform.o $(SW_DIR)/bringup.o
+	@mkdir -p $(@D)
+	rm -f $@
+	ar rcs $@ $^
+
+# The model bench prints bringup_failures from the bring-up library.
+$(MODEL_DIR)/modelbench.o: CXXFLAGS += -Isw -Isw/host
+$(BIN)/modelbench: $(BRINGUP_LIB)
+
+$(BIN)/logicbench: tools/logicbench.cpp tools/logic_checks.hpp $(MODEL_HDRS) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_CORE) $(MODEL_LOGIC) -pthread
+
+$(BIN)/test_logicbench: tests/test_logicbench.cpp tools/logic_checks.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $<
+
+$(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) -pthread
 
 # Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test
