@@ -131,9 +131,14 @@ $(BIN)/test_logicbench: tests/test_logicbench.cpp tools/logic_checks.hpp | $(BIN
 $(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) -pthread
 
-# Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
+# Each configuration is run whole, all at once (each in its own folder), then their reports are printed in
+# turn. The last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/check; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & done; wait; \
+	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/check/$$n.log; \
+	  [ "$$(cat build/check/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; exit $$rc
 
 # The closed loop at tt on transistors; progress (simulated time against stop time) comes from the
 # driver's own log, followed while signoff runs the bench.
