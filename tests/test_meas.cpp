@@ -301,6 +301,123 @@ void test_lock_worst_pick() {
     }
 }
 
+// Series with reference edges every 25 ns from 10 ns and the given errors (ps).
+std::vector<meas::PhasePoint> series_of(const std::vector<double>& err_ps) {
+    std::vector<meas::PhasePoint> s;
+    for (std::size_t k = 0; k < err_ps.size(); ++k) s.push_back({10 * ns + 25 * ns * k, err_ps[k] * ps});
+    return s;
+}
+
+void test_settle() {
+    // 100 ps for 10 cycles, then 20 ps: the end is settled with a 20 ps offset. With a 5 ps tolerance the
+    // window ending at pair 29 is the first one that stays settled (at pair 28 the older window still holds
+    // one 100 ps cycle: drift -8 ps); with 10 ps it is pair 28 (at 27: -16 ps).
+    {
+        std::vector<double> e(40, 20.0);
+        for (int k = 0; k < 10; ++k) e[k] = 100.0;
+        const auto s = series_of(e);
+        const auto r = meas::settling(s, 10, 5 * ps);
+        CHECK(r.settled);
+        CHECK_NEAR(r.drift / ps, 0.0, 1e-9);
+        CHECK_NEAR(r.offset / ps, 20.0, 1e-9);
+        CHECK_NEAR(r.t_settled / ns, s[29].t_ref / ns, 1e-9);
+        CHECK(r.pairs == 40);
+        CHECK_NEAR(meas::settling(s, 10, 10 * ps).t_settled / ns, s[28].t_ref / ns, 1e-9);
+    }
+    // A ramp of -2 ps a cycle drifts -20 ps between windows of 10 (and +20 ps the other way); not settled.
+    {
+        std::vector<double> down, up;
+        for (int k = 0; k < 30; ++k) down.push_back(-2.0 * k), up.push_back(2.0 * k);
+        const auto r = meas::settling(series_of(down), 10, 5 * ps);
+        CHECK(!r.settled);
+        CHECK_NEAR(r.drift / ps, -20.0, 1e-9);
+        CHECK_NEAR(r.offset / ps, -49.0, 1e-9);
+        CHECK_NEAR(r.t_settled, -1.0, 0.0);
+        const auto u = meas::settling(series_of(up), 10, 5 * ps);
+        CHECK_NEAR(u.drift / ps, 20.0, 1e-9);
+        CHECK(!u.settled);
+        // windows of 5 halve the drift and the ramp then passes a 15 ps tolerance
+        const auto h = meas::settling(series_of(up), 5, 15 * ps);
+        CHECK_NEAR(h.drift / ps, 10.0, 1e-9);
+        CHECK(h.settled);
+    }
+    // A drift just under and just over the tolerance, both signs.
+    {
+        std::vector<double> a(20, 0.0), b(20, 0.0);
+        for (int k = 10; k < 20; ++k) a[k] = 4.9, b[k] = -5.1;
+        CHECK(meas::settling(series_of(a), 10, 5 * ps).settled);
+        CHECK(!meas::settling(series_of(b), 10, 5 * ps).settled);
+    }
+    CHECK_THROWS(meas::settling(series_of(std::vector<double>(19, 0.0)), 10, 5 * ps), "19 phase comparisons, 20 needed");
+    CHECK_THROWS(meas::settling(series_of(std::vector<double>(30, 0.0)), 0, 5 * ps), "must be >= 1");
+    CHECK_THROWS(meas::settling(series_of(std::vector<double>(30, 0.0)), 10, 0.0), "tolerance must be > 0");
+    CHECK_THROWS(meas::settling({}, 10, 5 * ps), "0 phase comparisons");
+}
+
+void test_quiet() {
+    // 30 cycles; the step comes at pair 25, so pairs 5..24 are the 20 before it. Errors outside them
+    // (500 ps at pair 2, 1000 ps at pair 26) must not count.
+    auto make = [](double e7, double e15) {
+        std::vector<double> e(30, 0.0);
+        e[2] = 500, e[7] = e7, e[15] = e15, e[26] = 1000;
+        return series_of(e);
+    };
+    const auto s1 = make(12, -30);
+    const auto q1 = meas::quiet_before(s1, s1[25].t_ref, 20);
+    CHECK_NEAR(q1.mean / ps, -0.9, 1e-9);
+    CHECK_NEAR(q1.spread / ps, 29.1, 1e-9);
+    CHECK_NEAR(q1.worst / ps, -29.1, 1e-9);
+    CHECK_NEAR(q1.t_last / ns, s1[24].t_ref / ns, 1e-9);
+    const auto q2 = meas::quiet_before(make(-30, 12), s1[25].t_ref, 20);
+    CHECK_NEAR(q2.spread / ps, 29.1, 1e-9);
+    CHECK_NEAR(q2.worst / ps, -29.1, 1e-9);
+    const auto q3 = meas::quiet_before(make(30, -12), s1[25].t_ref, 20);
+    CHECK_NEAR(q3.mean / ps, 0.9, 1e-9);
+    CHECK_NEAR(q3.worst / ps, 29.1, 1e-9);
+    CHECK_THROWS(meas::quiet_before(s1, s1[10].t_ref, 20), "10 phase comparisons before");
+    CHECK_THROWS(meas::quiet_before(s1, s1[25].t_ref, 0), "must be >= 1");
+
+    const auto p = meas::pairs_from(s1, s1[25].t_ref, 5);
+    CHECK(p.size() == 5 && std::fabs(p.front().t_ref - s1[25].t_ref) < 1e-18);
+    CHECK_NEAR(p[1].err / ps, 1000.0, 1e-9);
+    CHECK_THROWS(meas::pairs_from(s1, s1[25].t_ref, 6), "5 phase comparisons from");
+}
+
+void test_step_compare() {
+    // Reference response 500, 400, 300, 200 ps above its -20 ps baseline; the other response from 0.
+    const std::vector<double> a = {480 * ps, 380 * ps, 280 * ps, 180 * ps};
+    {
+        const auto r = meas::step_compare(a, -20 * ps, {490 * ps, 330 * ps, 310 * ps, 200 * ps}, 0.0);
+        CHECK_NEAR(r.max_diff / ps, 70.0, 1e-9);
+        CHECK(r.at == 1);
+        CHECK_NEAR(r.peak / ps, 500.0, 1e-9);
+        CHECK(r.peak_at == 0);
+        CHECK_NEAR(r.pct, 14.0, 1e-9);
+    }
+    // The larger difference later and of the other sign.
+    {
+        const auto r = meas::step_compare(a, -20 * ps, {500 * ps, 410 * ps, 220 * ps, 200 * ps}, 0.0);
+        CHECK_NEAR(r.max_diff / ps, 80.0, 1e-9);
+        CHECK(r.at == 2);
+        CHECK_NEAR(r.pct, 16.0, 1e-9);
+    }
+    // Baselines count: the same response shifted by its own baseline matches exactly.
+    CHECK_NEAR(meas::step_compare(a, -20 * ps, {530 * ps, 430 * ps, 330 * ps, 230 * ps}, 30 * ps).pct, 0.0, 1e-9);
+    // The share is of the first response's peak: swapped, the peak is 600 ps.
+    {
+        const auto r = meas::step_compare({600 * ps, 300 * ps}, 0.0, {450 * ps, 300 * ps}, 0.0);
+        CHECK_NEAR(r.pct, 25.0, 1e-9);
+        const auto w = meas::step_compare({450 * ps, 300 * ps}, 0.0, {600 * ps, 300 * ps}, 0.0);
+        CHECK_NEAR(w.pct, 100.0 * 150.0 / 450.0, 1e-9);
+    }
+    // A negative response: the peak is its magnitude.
+    CHECK_NEAR(meas::step_compare({-100 * ps, -400 * ps}, 0.0, {-100 * ps, -300 * ps}, 0.0).pct, 25.0, 1e-9);
+    CHECK_THROWS(meas::step_compare({}, 0.0, {}, 0.0), "empty response");
+    CHECK_THROWS(meas::step_compare(a, 0.0, {1 * ps}, 0.0), "responses of 4 and 1 cycles");
+    CHECK_THROWS(meas::step_compare({5 * ps, 5 * ps}, 5 * ps, {1 * ps, 2 * ps}, 0.0), "never leaves its baseline");
+    CHECK_THROWS(meas::step_compare(a, 0.0, {1 * ps, NAN, 1 * ps, 1 * ps}, 0.0), "cycle 1 is not finite");
+}
+
 void test_freq(const std::string& tmp) {
     // 800 MHz, 40% duty (high 0.5 ns), 0.1 ns edges, over 100 ns; window 10..90 ns.
     const double P = 1.25 * ns, tend = 100 * ns;
@@ -450,6 +567,9 @@ int main(int argc, char** argv) {
         {"bad_inputs", [&] { test_bad_inputs(cases, tmp); }},
         {"phase", [&] { test_phase(tmp); }},
         {"lock_worst_pick", [] { test_lock_worst_pick(); }},
+        {"settle", [] { test_settle(); }},
+        {"quiet", [] { test_quiet(); }},
+        {"step_compare", [] { test_step_compare(); }},
         {"freq", [&] { test_freq(tmp); }},
         {"power", [&] { test_power(tmp); }},
         {"spur", [&] { test_spur(tmp); }},

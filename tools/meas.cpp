@@ -218,6 +218,85 @@ LockResult lock_error(const std::vector<PhasePoint>& series, std::size_t k) {
     return r;
 }
 
+SettleResult settling(const std::vector<PhasePoint>& series, std::size_t k, double tol) {
+    if (k == 0) throw Error("settle: the number of cycles must be >= 1");
+    if (!(tol > 0.0)) throw Error("settle: the tolerance must be > 0");
+    const std::size_t n = series.size();
+    if (n < 2 * k)
+        throw Error("settle: " + std::to_string(n) + " phase comparisons, " + std::to_string(2 * k) + " needed");
+    for (const auto& p : series)
+        if (!std::isfinite(p.err) || !std::isfinite(p.t_ref)) throw Error("settle: a phase comparison is not finite");
+
+    // running sums over the whole series
+    std::vector<double> sum(n + 1, 0.0);
+    for (std::size_t i = 0; i < n; ++i) sum[i + 1] = sum[i] + series[i].err;
+    const double kk = static_cast<double>(k);
+    auto drift_at = [&](std::size_t end) {  // end = one past the window's last pair
+        return (sum[end] - sum[end - k]) / kk - (sum[end - k] - sum[end - 2 * k]) / kk;
+    };
+
+    SettleResult r;
+    r.pairs = n;
+    r.drift = drift_at(n);
+    r.offset = (sum[n] - sum[n - k]) / kk;
+    r.settled = std::fabs(r.drift) < tol;
+    r.t_settled = -1.0;
+    if (r.settled) {
+        std::size_t end = n;
+        while (end > 2 * k && std::fabs(drift_at(end - 1)) < tol) --end;
+        r.t_settled = series[end - 1].t_ref;
+    }
+    return r;
+}
+
+QuietResult quiet_before(const std::vector<PhasePoint>& series, double t_end, std::size_t n) {
+    if (n == 0) throw Error("quiet: the number of cycles must be >= 1");
+    std::size_t last = 0;  // one past the last pair before t_end
+    while (last < series.size() && series[last].t_ref < t_end) ++last;
+    if (last < n)
+        throw Error("quiet: " + std::to_string(last) + " phase comparisons before " + num(t_end) + " s, " +
+                    std::to_string(n) + " needed");
+    QuietResult r{0.0, 0.0, 0.0, series[last - 1].t_ref};
+    for (std::size_t i = last - n; i < last; ++i) r.mean += series[i].err;
+    r.mean /= static_cast<double>(n);
+    for (std::size_t i = last - n; i < last; ++i) {
+        const double d = series[i].err - r.mean;
+        if (std::fabs(d) > r.spread) r.spread = std::fabs(d), r.worst = d;
+    }
+    if (!std::isfinite(r.mean)) throw Error("quiet: a phase comparison is not finite");
+    return r;
+}
+
+std::vector<PhasePoint> pairs_from(const std::vector<PhasePoint>& series, double t0, std::size_t n) {
+    if (n == 0) throw Error("pairs: the number of cycles must be >= 1");
+    std::vector<PhasePoint> out;
+    for (const auto& p : series)
+        if (p.t_ref >= t0 && out.size() < n) out.push_back(p);
+    if (out.size() < n)
+        throw Error("pairs: " + std::to_string(out.size()) + " phase comparisons from " + num(t0) + " s, " +
+                    std::to_string(n) + " needed");
+    return out;
+}
+
+StepCompare step_compare(const std::vector<double>& a, double a0, const std::vector<double>& b, double b0) {
+    if (a.empty() || b.empty()) throw Error("step: an empty response");
+    if (a.size() != b.size())
+        throw Error("step: responses of " + std::to_string(a.size()) + " and " + std::to_string(b.size()) +
+                    " cycles");
+    if (!std::isfinite(a0) || !std::isfinite(b0)) throw Error("step: a baseline is not finite");
+    StepCompare r{0.0, 0.0, 0.0, 0, 0};
+    for (std::size_t k = 0; k < a.size(); ++k) {
+        if (!std::isfinite(a[k]) || !std::isfinite(b[k]))
+            throw Error("step: cycle " + std::to_string(k) + " is not finite");
+        const double da = a[k] - a0, diff = std::fabs(da - (b[k] - b0));
+        if (diff > r.max_diff) r.max_diff = diff, r.at = k;
+        if (std::fabs(da) > r.peak) r.peak = std::fabs(da), r.peak_at = k;
+    }
+    if (!(r.peak > 0.0)) throw Error("step: the reference response never leaves its baseline");
+    r.pct = 100.0 * r.max_diff / r.peak;
+    return r;
+}
+
 FreqResult freq_duty(const std::vector<double>& t, const std::vector<double>& v, double th, double t0, double t1,
                      double hyst) {
     check_same_size(t, v, "freq");

@@ -1,5 +1,5 @@
-// Measurements on ngspice waveforms for mallard-clock: edges, phase error, lock error, period and
-// duty, supply power, reference spur. Product code; tests in tests/test_meas.cpp.
+// Measurements on ngspice waveforms for mallard-clock: edges, phase error, lock error, settling, step
+// response comparison, period and duty, supply power, reference spur. Product code; tests in tests/test_meas.cpp.
 //
 // Input format: what ngspice writes after `set wr_singlescale`, `set wr_vecnames` and
 // `wrdata FILE vec1 vec2 ...`: one line of column names (the first is `time`), then one row of
@@ -73,6 +73,45 @@ struct LockResult {
 };
 // Lock error over the last k reference cycles (k >= 1); throws if the series has fewer than k pairs.
 LockResult lock_error(const std::vector<PhasePoint>& series, std::size_t k = 10);
+
+// ---- Settling ----
+struct SettleResult {
+    double drift;         // mean err of the last k pairs minus the mean of the k before them (s, signed)
+    double offset;        // mean err of the last k pairs (s): the static offset once settled
+    bool settled;         // |drift| < tol
+    double t_settled;     // t_ref of the last pair of the earliest window from which |drift| stays below
+                          // tol to the end of the series (s); -1 when the end itself is not settled
+    std::size_t pairs;    // pairs in the series
+};
+// Settling over windows of k reference cycles (k >= 1, tol > 0): drift at a window ending with pair e is
+// mean(err[e-k+1..e]) - mean(err[e-2k+1..e-k]). Throws if the series has fewer than 2k pairs.
+SettleResult settling(const std::vector<PhasePoint>& series, std::size_t k, double tol);
+
+struct QuietResult {
+    double mean;          // mean err of the n pairs (s)
+    double spread;        // max |err - mean| over them (s, >= 0)
+    double worst;         // the signed err - mean that sets spread (s)
+    double t_last;        // t_ref of the last of them (s)
+};
+// The last n pairs (n >= 1) whose reference edge comes before t_end: how far the error strays from its
+// own mean there. Throws if fewer than n pairs come before t_end.
+QuietResult quiet_before(const std::vector<PhasePoint>& series, double t_end, std::size_t n);
+
+// The first n pairs (n >= 1) whose reference edge is at or after t0, in order. Throws if there are fewer.
+std::vector<PhasePoint> pairs_from(const std::vector<PhasePoint>& series, double t0, std::size_t n);
+
+// ---- Step response comparison ----
+struct StepCompare {
+    double max_diff;      // max_k |(a_k - a0) - (b_k - b0)| (s)
+    double peak;          // max_k |a_k - a0| (s)
+    double pct;           // 100 * max_diff / peak
+    std::size_t at;       // k of max_diff (first on a tie)
+    std::size_t peak_at;  // k of peak (first on a tie)
+};
+// Response b (with its own baseline b0) against the reference response a (baseline a0), cycle by cycle:
+// the largest difference as a share of a's peak. Both series must be non-empty, of equal length and
+// finite, and a's peak must be above zero.
+StepCompare step_compare(const std::vector<double>& a, double a0, const std::vector<double>& b, double b0);
 
 // ---- Period and duty ----
 struct FreqResult {
