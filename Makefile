@@ -3,6 +3,7 @@
 #   make test     unit tests of the measurements
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
+#   make loop-accuracy  the loop at typical again with its last 0.5 us rerun at a finer step (once, outside CI)
 #   make tables   regenerate the sizing tables in tables/ from the kit
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
@@ -11,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas
 
-.PHONY: all test check lock tables clean
+.PHONY: all test check lock loop-accuracy tables clean
 all: $(PROGRAMS)
 
 $(BIN):
@@ -23,9 +24,6 @@ $(BIN)/meas.o: tools/meas.cpp tools/meas.hpp | $(BIN)
 $(BIN)/pllmeas: tools/pllmeas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(BIN)/meas.o
 
-$(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $< $(BIN)/meas.o
-
 $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
@@ -34,6 +32,10 @@ $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 
 test: $(BIN)/test_meas
 	$(BIN)/test_meas
+
+# The loop bench links the model's core (fits and the seeded step run); it needs MODEL_CORE above it.
+$(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o tools/meas.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -pthread -o $@ $< $(BIN)/meas.o $(MODEL_CORE)
 
 # Each configuration is run whole; the last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test
@@ -48,6 +50,11 @@ lock: all
 	    f=$$(ls -t build/signoff/*/spec/loop/tt/progress.txt 2>/dev/null | head -1); \
 	    [ -n "$$f" ] && tail -n 1 "$$f"; done; \
 	  cat build/lock.out; rc=$$(cat build/lock.rc); rm -f build/lock.rc; exit $$rc
+
+# The rerun of the settled loop's last 0.5 us with the step halved, reltol 1e-4 and no bypass, against
+# the run itself (LR-8). It skips the step decks and takes about twice the loop bench's time.
+loop-accuracy: all
+	LOOP_ACCURACY=1 signoff sim signoff/mallard.toml loop --corner tt
 
 # Sizing tables: the decks of bench/tables/ run in ngspice in $(TABLES_RUN) (one at a time, one thread),
 # then mktables writes tables/. The kit path comes from $(PDK_ROOT): ngspice can't expand it in .lib, so

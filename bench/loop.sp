@@ -1,25 +1,21 @@
-* mallard-clock closed loop on transistors, N = 20, 40 MHz reference (body of the loop bench).
-* tools/loopbench writes the run deck: corner header, the cells, then .param lines for
-* bv3..bv0 (band bits, volts), vint0 (preset control voltage), ten (pumps enabled), tref0 (first
-* reference edge), tstop, tmax,
-* then this body, then its own .control block (what to save and write).
+* mallard-clock closed loop on transistors, N = 20, 40 MHz reference (body of the loop bench)
+* tools/loopbench adds the band bits (bv3..bv0), vint0, the sources ven and vref, tstep, tstop, tstart and
+* tmax, and its own .control block.
 .include cells/divider.spice
 .include cells/pll_core.spice
 
 vdd vdd 0 {vdd}
-* Static codes until the logic exists: N = 20 (10100), pump codes 2 (010), bias on, preset off.
+* Static codes: N = 20 (10100), pump codes 3 and 3 (011), bias on, preset off.
 * en_pump comes as the logic would give it (CLOSE): low at the operating point, so the detector starts
-* reset with both pumps off and vprop at vcm, then high from ten on, through a kit buffer.
-ven ensrc 0 pwl(0 0 {ten} 0 {ten + 0.1n} {vdd})
+* reset with both pumps off and vprop at vcm, then high once the driver's ven rises, through a kit buffer.
 xenbuf ensrc 0 0 vdd vdd en_pump sky130_fd_sc_hd__buf_2
 vb3 b3 0 {bv3}
 vb2 b2 0 {bv2}
 vb1 b1 0 {bv1}
 vb0 b0 0 {bv0}
-xcore refin clkout divclk late vdd 0 vdd 0 0 b3 b2 b1 b0 0 vdd 0 0 vdd 0 vdd en_pump 0 vdd 0 pll_core
+xcore refin clkout divclk late vdd 0 vdd 0 0 b3 b2 b1 b0 0 vdd vdd 0 vdd vdd vdd en_pump 0 vdd 0 pll_core
 
-* Reference: 40 MHz, 0.2 ns edges, through 200 Ohm.
-vref refsrc 0 pulse(0 {vdd} {tref0} 0.2n 0.2n 12.3n 25n)
+* Reference: vref is 40 MHz with 0.2 ns edges (and the step decks' phase or frequency step), through 200 Ohm.
 rref refsrc refin 200
 
 * ADC load: the sampling switch's gate (W = 40 um, L = 0.15 um, nf = 8), its channel to 1 pF held at
@@ -41,4 +37,4 @@ xlogicld divclk 0 0 vdd vdd ldout sky130_fd_sc_hd__buf_2
 * converge on the running state.
 .nodeset v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2} v(xcore.vprop)={vdd / 2}
 .options method=trap bypass=1 rshunt=1e9
-.tran 10p {tstop} 0 {tmax}
+.tran {tstep} {tstop} {tstart} {tmax}

@@ -1,36 +1,41 @@
 // loopbench: the transistor loop bench of mallard-clock (signoff command bench `loop`).
 //
-// Run by signoff from the project's root, once a corner, with SIGNOFF_HEADER (models, corner),
-// SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (run folder) and SIGNOFF_VDD set. Steps:
-//   1. preset: bench/osc.sp (every band at both ends of the pump's compliance) gives the band whose
-//      range holds N * fref nearest its middle, and a first vint0 on the straight line between its ends;
-//   2. short runs of the loop deck with the detector held reset and no reference edge refine vint0 by
-//      Newton steps on the band's slope (at most four runs; the nearest must be within 2 MHz of N * fref),
-//      check that the operating point is the running bias, and find the divided clock's first
-//      whole-count edge; the detector is enabled before it and the reference's first edge is placed
-//      kStartErr ahead of it (a phase error at start);
-//   3. the closed loop (bench/loop.sp) from that band and vint0, until tstop;
-//   4. measurements (tools/meas): phase error t(div) - t(ref) at the detector's flip-flop clock pins,
-//      the lock error over the last 10 reference cycles, the spur and the supply power over the last
-//      20 reference cycles.
-// Prints `name = number` lines; progress goes to SIGNOFF_DIR/progress.txt and stderr. Exits 1 when a
-// simulation fails or a figure can't be measured.
-// For development runs outside sign-off only: LOOP_PRESET="band vint" skips the tuning curves, and
-// LOOP_TSTOP sets the loop's stop time (default 2.5 us, the sign-off run).
+// Run by signoff from the project's root, once a corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+// SIGNOFF_DIR and SIGNOFF_VDD set. The preset comes from the tuning curves and a few short runs of the
+// loop deck. Three decks then run side by side from that preset and start: the closed loop until it has
+// settled, and the two step decks (0.5 ns reference phase step, +0.5% reference frequency step) that
+// settle first and record 40 reference cycles after the step. Prints `name = number` lines; progress goes
+// to SIGNOFF_DIR/progress.txt and stderr. Exits 1 when a simulation fails, a figure can't be measured,
+// the loop has not settled by its cap, or a step deck was not quiet before its step.
+// Development and one-off options (never set by sign-off): LOOP_PRESET="band vint" skips the tuning
+// curves, LOOP_STEPS=0 skips the step decks, LOOP_ACCURACY=1 adds the accuracy rerun of the last 0.5 us.
+#include "fit.hpp"
 #include "meas.hpp"
+#include "model.hpp"
 
+#include <algorithm>
 #include <chrono>
+#include <cerrno>
 #include <cmath>
+#include <csignal>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
+#include <exception>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <map>
+#include <mutex>
 #include <regex>
 #include <sstream>
 #include <string>
+#include <thread>
 #include <vector>
 
+#include <fcntl.h>
+#include <sys/stat.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 namespace {
@@ -39,18 +44,48 @@ struct Fail : std::runtime_error {
     explicit Fail(const std::string& w) : std::runtime_error(w) {}
 };
 
-const double kFref = 40e6;             // reference frequency (Hz)
-const int kN = 20;                     // ratio of the loop run
-const double kStartErr = 1.2e-9;       // reference leads the first divided edge by this (s)
+const double kFref = 40e6;
+const double kTref = 1 / kFref;
+const int kN = 20;
+const int kCodeInt = 3, kCodeProp = 3;   // pump codes tied in bench/loop.sp
+const double kStartErr = 1.2e-9;         // reference leads the first divided edge by this (s)
+const double kEdge = 0.2e-9;             // reference rise and fall time (s)
+
+// settling
+const std::size_t kWindow = 10;          // reference cycles a window
+const double kSettleTol = 5e-12;         // drift between two windows (s)
+const double kFirstCheck = 1.0e-6;       // first settling check (s)
+const double kChunk = 0.1e-6;            // checks after that (s)
+const double kCap = 4.0e-6;              // the loop must have settled by then (s)
+
+// steps
+const double kStepAt = 2.0e-6;           // the first stepped reference edge is the first at or after this
+const double kPhaseStep = 0.5e-9;        // reference edges delayed by this (s)
+const double kFreqStep = 0.005;          // reference frequency raised by this share
+const std::size_t kStepCycles = 40;      // cycles compared after the step
+const std::size_t kQuietCycles = 20;     // cycles before the step that must be quiet
+const double kQuietTol = 10e-12;         // largest distance from their mean (s)
+
+// accuracy rerun
+const double kRerun = 0.5e-6;
+const double kAccuracyTol = 10e-12;
+
 const std::string kRefCk = "v(xcore.xpfd.ckr)";  // detector flip-flop clock pins (after the
 const std::string kDivCk = "v(xcore.xpfd.ckd)";  // identical input buffers)
 const char* kLeafCells[] = {"pfd",  "chargepump", "loopfilter", "gm_int", "gm_prop", "ring",
                             "bias", "div23_tspc", "div23",      "divout", "outbuf"};
 
+std::mutex g_say;
+
 std::string env(const char* name) {
     const char* v = std::getenv(name);
     if (!v || !*v) throw Fail(std::string("environment variable ") + name + " is not set");
     return v;
+}
+
+bool env_is(const char* name, const char* value) {
+    const char* v = std::getenv(name);
+    return v && std::strcmp(v, value) == 0;
 }
 
 std::string slurp(const std::string& path) {
@@ -65,6 +100,12 @@ void write_file(const std::string& path, const std::string& text) {
     std::ofstream out(path);
     if (!out) throw Fail("cannot write " + path);
     out << text;
+}
+
+std::string fmt(const char* f, double x) {
+    char buf[64];
+    std::snprintf(buf, sizeof buf, f, x);
+    return buf;
 }
 
 // A bench body with the .include lines of leaf cells dropped (the netlist supplies them).
@@ -102,12 +143,138 @@ struct Ctx {
 };
 
 void say(Ctx& c, const std::string& msg) {
+    std::lock_guard<std::mutex> lock(g_say);
     c.progress << msg << std::endl;
     std::cerr << "loop " << c.corner << ": " << msg << std::endl;
 }
 
-// Runs ngspice on DIR/name.sp (interactive mode with no input, so that it reports the simulated time),
-// returns its output. Fails on a non-zero exit or an error line.
+double minutes_since(std::chrono::steady_clock::time_point t0) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count() / 60;
+}
+
+// An error line of ngspice's output, or "".
+std::string error_line(const std::string& out) {
+    std::istringstream in(out);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos ||
+            line.find("Timestep too small") != std::string::npos ||
+            line.find("simulation(s) aborted") != std::string::npos)
+            return line;
+    }
+    return "";
+}
+
+// ngspice on a deck file in the run folder, talked to through pipes (-p: commands on stdin, no prompt
+// wait). Output is read up to a marker echoed after each batch of commands; "Reference value" lines give
+// the progress.
+class Spice {
+public:
+    Spice(Ctx& c, const std::string& name, const std::string& deck, double tstop)
+        : c_(c), name_(name), tstop_(tstop), t0_(std::chrono::steady_clock::now()) {
+        write_file(c.dir + "/" + name + ".sp", deck);
+        // close-on-exec, so that ngspice runs started beside this one hold no end of these pipes
+        int in[2], out[2];
+        if (pipe2(in, O_CLOEXEC) != 0 || pipe2(out, O_CLOEXEC) != 0) throw Fail("cannot make pipes for ngspice");
+        pid_ = fork();
+        if (pid_ < 0) throw Fail("cannot fork ngspice");
+        if (pid_ == 0) {
+            dup2(in[0], 0);
+            dup2(out[1], 1);
+            dup2(out[1], 2);
+            close(in[0]), close(in[1]), close(out[0]), close(out[1]);
+            if (chdir(c.dir.c_str()) != 0) _exit(126);
+            std::string file = name + ".sp";
+            execlp("ngspice", "ngspice", "-p", file.c_str(), static_cast<char*>(nullptr));
+            _exit(127);
+        }
+        close(in[0]), close(out[1]);
+        to_ = fdopen(in[1], "w");
+        from_ = fdopen(out[0], "r");
+        if (!to_ || !from_) throw Fail("cannot open the pipes to ngspice");
+    }
+    ~Spice() {
+        if (pid_ > 0) {
+            if (to_) fclose(to_);
+            if (from_) fclose(from_);
+            kill(pid_, SIGTERM);
+            waitpid(pid_, nullptr, 0);
+        }
+    }
+
+    // Sends commands, then reads until they are done. Returns their output; fails on an error line.
+    std::string run(const std::string& commands) {
+        const std::string marker = "@@done" + std::to_string(++batch_);
+        std::fputs((commands + "echo " + marker + "\n").c_str(), to_);
+        std::fflush(to_);
+        std::string out, line;
+        int ch;
+        while ((ch = std::fgetc(from_)) != EOF) {
+            if (ch != '\r' && ch != '\n') {
+                line += static_cast<char>(ch);
+                continue;
+            }
+            if (line == marker) break;
+            if (line.find("Reference value") != std::string::npos) {
+                report(std::atof(line.substr(line.find(':') + 1).c_str()));
+            } else {
+                out += line + "\n";
+            }
+            line.clear();
+        }
+        log_ += out;
+        write_file(c_.dir + "/" + name_ + ".log", log_);
+        if (ch == EOF) throw Fail("ngspice " + name_ + ".sp ended early (see " + name_ + ".log)");
+        std::string err = error_line(out);
+        if (!err.empty()) throw Fail("ngspice " + name_ + ".sp: " + err);
+        return out;
+    }
+
+    void quit() {
+        std::fputs("quit\n", to_);
+        std::fclose(to_);
+        to_ = nullptr;
+        int ch;
+        std::string rest;
+        while ((ch = std::fgetc(from_)) != EOF) rest += static_cast<char>(ch);
+        std::fclose(from_);
+        from_ = nullptr;
+        int status = 0;
+        waitpid(pid_, &status, 0);
+        pid_ = -1;
+        log_ += rest;
+        write_file(c_.dir + "/" + name_ + ".log", log_);
+        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+            throw Fail("ngspice " + name_ + ".sp exited with status " + std::to_string(status));
+    }
+
+    double minutes() const { return minutes_since(t0_); }
+
+private:
+    void report(double t) {
+        double wall = minutes() * 60;
+        if (wall - last_report_ < 30) return;
+        last_report_ = wall;
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "%s: simulated %.3f of %.3f us (%.0f s)", name_.c_str(), t * 1e6,
+                      tstop_ * 1e6, wall);
+        say(c_, buf);
+    }
+
+    Ctx& c_;
+    std::string name_;
+    double tstop_;
+    std::chrono::steady_clock::time_point t0_;
+    pid_t pid_ = -1;
+    FILE* to_ = nullptr;
+    FILE* from_ = nullptr;
+    int batch_ = 0;
+    double last_report_ = -1e9;
+    std::string log_;
+};
+
+// A deck run start to end: its own .control block runs it and quits (interactive mode with no input, so
+// that ngspice reports the simulated time).
 std::string ngspice(Ctx& c, const std::string& name, const std::string& deck, double tstop) {
     write_file(c.dir + "/" + name + ".sp", deck);
     std::string cmd = "cd '" + c.dir + "' && ngspice " + name + ".sp < /dev/null 2>&1";
@@ -115,37 +282,33 @@ std::string ngspice(Ctx& c, const std::string& name, const std::string& deck, do
     if (!p) throw Fail("cannot start ngspice");
     std::string out, line;
     auto t0 = std::chrono::steady_clock::now();
-    double last_report = -1;
+    double last_report = -1e9;
     int ch;
     while ((ch = std::fgetc(p)) != EOF) {
-        if (ch == '\r' || ch == '\n') {
-            if (line.find("Reference value") != std::string::npos && tstop > 0) {
-                double t = std::atof(line.substr(line.find(':') + 1).c_str());
-                double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-                if (wall - last_report >= 15) {
-                    last_report = wall;
-                    char buf[160];
-                    std::snprintf(buf, sizeof buf, "%s: simulated %.3f of %.3f us (%.0f s)", name.c_str(),
-                                  t * 1e6, tstop * 1e6, wall);
-                    say(c, buf);
-                }
-            } else {
-                out += line + "\n";
-            }
-            line.clear();
-        } else {
+        if (ch != '\r' && ch != '\n') {
             line += static_cast<char>(ch);
+            continue;
         }
+        if (line.find("Reference value") != std::string::npos && tstop > 0) {
+            double t = std::atof(line.substr(line.find(':') + 1).c_str());
+            double wall = minutes_since(t0) * 60;
+            if (wall - last_report >= 30) {
+                last_report = wall;
+                char buf[160];
+                std::snprintf(buf, sizeof buf, "%s: simulated %.3f of %.3f us (%.0f s)", name.c_str(), t * 1e6,
+                              tstop * 1e6, wall);
+                say(c, buf);
+            }
+        } else {
+            out += line + "\n";
+        }
+        line.clear();
     }
     int rc = pclose(p);
     write_file(c.dir + "/" + name + ".log", out);
     if (rc != 0) throw Fail("ngspice " + name + ".sp exited with status " + std::to_string(rc) + " (see " + name + ".log)");
-    std::istringstream in(out);
-    while (std::getline(in, line)) {
-        if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos ||
-            line.find("Timestep too small") != std::string::npos || line.find("simulation(s) aborted") != std::string::npos)
-            throw Fail("ngspice " + name + ".sp: " + line);
-    }
+    std::string err = error_line(out);
+    if (!err.empty()) throw Fail("ngspice " + name + ".sp: " + err);
     return out;
 }
 
@@ -187,29 +350,28 @@ struct Preset {
     double slope;  // dF/dvint of the band (MHz/V), for the first refining step
 };
 
-// Step 1: band from the tuning curves, then vint by secant steps on that band.
+// Band from the tuning curves (as many bands as the osc bench prints), and a first vint on the straight
+// line between the band's two ends.
 Preset find_preset(Ctx& c) {
     const double target = kN * kFref / 1e6;  // MHz
     say(c, "preset: tuning curves of every band");
     auto f = figures(ngspice(c, "osc", deck_head(c, "tuning curves") + body_without_leaves(c.root + "/bench/osc.sp"), 0));
     const double vlo = 0.4, vhi = c.vdd - 0.45;
-    int best = -1;
+    int best = -1, bands = 0;
     double best_score = 1e9;
-    for (int b = 0; b < 16; ++b) {
-        double lo = need(f, "band" + std::to_string(b) + "_flo_mhz", "osc");
+    for (int b = 0; f.count("band" + std::to_string(b) + "_flo_mhz"); ++b, ++bands) {
+        double lo = f["band" + std::to_string(b) + "_flo_mhz"];
         double hi = need(f, "band" + std::to_string(b) + "_fhi_mhz", "osc");
         if (target < lo || target > hi) continue;
         double score = std::fabs(target - 0.5 * (lo + hi)) / (hi - lo);
         if (score < best_score) best_score = score, best = b;
     }
-    if (best < 0) throw Fail("no band reaches " + std::to_string(target) + " MHz");
+    if (bands == 0) throw Fail("osc printed no band figures");
+    if (best < 0) throw Fail("none of " + std::to_string(bands) + " bands reaches " + std::to_string(target) + " MHz");
     double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "osc");
     double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "osc");
-    // first guess: straight line between the band's two ends; refined in the loop's own configuration
     double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo);
-    char buf[160];
-    std::snprintf(buf, sizeof buf, "preset: band %d, first vint %.4f V", best, v);
-    say(c, buf);
+    say(c, "preset: band " + std::to_string(best) + ", first vint " + fmt("%.4f", v) + " V");
     return {best, v, 0.0, (fhi - flo) / (vhi - vlo)};
 }
 
@@ -222,24 +384,463 @@ const char* kStartRecipes[] = {
     ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n",
 };
 
-std::string loop_deck(Ctx& c, const Preset& p, double ten, double tref0, double tstop, const std::string& wr) {
+// Reference rising edges (start of each 0.2 ns ramp) and the period that follows each. A step deck's
+// seed edge is the first edge at or after kStepAt; as in the model's step run, the step starts with the
+// interval that follows it (the next edge 0.5 ns later, or every period from it on shorter by 0.5%).
+struct RefPlan {
+    enum Kind { None, Phase, Freq } kind = None;
+    double first = 0;          // first rising edge (s)
+    double seed_edge = -1;     // set by plan_edges (s)
+};
+
+struct RefEdge {
+    double rise, period;
+};
+
+std::vector<RefEdge> plan_edges(RefPlan& p, double tend) {
+    std::vector<RefEdge> e;
+    double t = p.first;
+    bool stepped = false;
+    while (t < tend + 2 * kTref) {
+        double period = kTref;
+        if (p.kind != RefPlan::None && !stepped && t >= kStepAt) {
+            stepped = true;
+            p.seed_edge = t;
+            if (p.kind == RefPlan::Phase) period += kPhaseStep;
+        }
+        if (stepped && p.kind == RefPlan::Freq) period = kTref / (1 + kFreqStep);
+        e.push_back({t, period});
+        t += period;
+    }
+    if (p.kind != RefPlan::None && !stepped) throw Fail("the run ends before its step");
+    return e;
+}
+
+// The reference source (0.2 ns edges, half a period high) as a PWL, seen from t_from on as time zero.
+std::string ref_source(Ctx& c, const std::vector<RefEdge>& edges, double t_from) {
+    std::vector<std::pair<double, double>> pts = {{0.0, 0.0}};
+    for (const auto& e : edges) {
+        pts.push_back({e.rise, 0.0});
+        pts.push_back({e.rise + kEdge, c.vdd});
+        pts.push_back({e.rise + e.period / 2, c.vdd});
+        pts.push_back({e.rise + e.period / 2 + kEdge, 0.0});
+    }
+    std::vector<std::pair<double, double>> shifted;
+    for (std::size_t k = 0; k < pts.size(); ++k) {
+        if (pts[k].first < t_from) continue;
+        if (shifted.empty() && pts[k].first > t_from && k > 0) {
+            const auto& a = pts[k - 1];
+            const auto& b = pts[k];
+            shifted.push_back({0.0, a.second + (b.second - a.second) * (t_from - a.first) / (b.first - a.first)});
+        }
+        shifted.push_back({pts[k].first - t_from, pts[k].second});
+    }
+    std::string s = "vref refsrc 0 pwl(";
+    for (std::size_t k = 0; k < shifted.size(); ++k) {
+        char buf[64];
+        std::snprintf(buf, sizeof buf, "%s%.6e %.4g", k % 6 == 0 ? "\n+ " : " ", shifted[k].first, shifted[k].second);
+        s += buf;
+    }
+    return s + ")\n";
+}
+
+struct Start {
+    double ten;    // detector enabled (s)
+    double tref0;  // first reference rising edge (s)
+};
+
+struct DeckOpts {
+    std::string title = "closed loop";
+    RefPlan ref;
+    double tstop = 0, tstart = 0, tstep = 10e-12, tmax = 25e-12;
+    double t_from = 0;            // rerun: this time of the original run is the deck's zero
+    std::string ic;               // rerun: .ic lines of every node (the body's own .ic and .nodeset go)
+    bool fine = false;            // rerun: reltol 1e-4 and no bypass
+    std::string control;          // .control block, without .control and .endc
+};
+
+const char* kSaved = " v(refin) v(divclk) v(clkout) v(vdd) i(vdd) v(xcore.xpfd.ckr) v(xcore.xpfd.ckd)"
+                     " v(xcore.vint) v(xcore.vprop) v(xcore.vcm)";
+
+std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
+    auto edges = plan_edges(o.ref, o.t_from + o.tstop);
     char buf[300];
-    std::snprintf(buf, sizeof buf, ".param vint0=%.5f ten=%.6g tref0=%.6g tstop=%.6g tmax=25p\n", p.vint, ten,
-                  tref0, tstop);
-    std::string s = deck_head(c, "closed loop") + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
-    s += body_without_leaves(c.root + "/bench/loop.sp");
-    s += kStartRecipes[c.recipe];
-    s += ".save v(refin) v(divclk) v(clkout) v(vdd) i(vdd) " + kRefCk + " " + kDivCk +
-         " v(xcore.vint) v(xcore.vprop) v(xcore.vcm)\n";
-    s += ".control\nset wr_singlescale\nset wr_vecnames\nrun\n";
-    s += "wrdata " + wr + " v(divclk) v(clkout) v(vdd) i(vdd) " + kRefCk + " " + kDivCk +
-         " v(xcore.vint) v(xcore.vprop) v(xcore.vcm)\nquit 0\n.endc\n.end\n";
+    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tstart=%.6g tmax=%.6g\n", p.vint,
+                  o.tstep, o.tstop, o.tstart, o.tmax);
+    std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
+    if (o.ic.empty()) {
+        std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.6e 0 %.6e %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
+    } else {
+        std::snprintf(buf, sizeof buf, "ven ensrc 0 dc %g\n", c.vdd);
+    }
+    s += buf;
+    s += ref_source(c, edges, o.t_from);
+
+    std::istringstream in(body_without_leaves(c.root + "/bench/loop.sp"));
+    std::string line;
+    bool have_options = false;
+    while (std::getline(in, line)) {
+        if (!o.ic.empty() && (line.rfind(".ic", 0) == 0 || line.rfind(".nodeset", 0) == 0)) continue;
+        if (line.rfind(".options", 0) == 0) {
+            have_options = true;
+            if (o.fine) {
+                if (line.find("bypass=1") == std::string::npos) throw Fail("bench/loop.sp: no bypass=1 in its .options");
+                line.replace(line.find("bypass=1"), 8, "bypass=0 reltol=1e-4");
+            }
+        }
+        s += line + "\n";
+    }
+    if (!have_options) throw Fail("bench/loop.sp has no .options line");
+    s += o.ic.empty() ? kStartRecipes[c.recipe] : o.ic;
+    if (o.tstart == 0) s += std::string(".save") + kSaved + "\n";
+    s += ".control\n" + o.control + ".endc\n.end\n";
     return s;
+}
+
+std::string write_control(const std::string& file) {
+    return std::string("set wr_singlescale\nset wr_vecnames\nrun\nwrdata ") + file + kSaved + "\nquit 0\n";
+}
+
+// Node voltages at the last point of an ascii rawfile, as .ic lines (device-internal nodes left out).
+std::string ic_from_raw(const std::string& path, double& t_last) {
+    std::istringstream in(slurp(path));
+    std::string line;
+    std::vector<std::string> names, types;
+    while (std::getline(in, line) && line.rfind("Variables:", 0) != 0) {}
+    while (std::getline(in, line) && line.rfind("Values:", 0) != 0) {
+        std::istringstream l(line);
+        std::string idx, name, type;
+        if (!(l >> idx >> name >> type)) throw Fail(path + ": unreadable variable line '" + line + "'");
+        names.push_back(name), types.push_back(type);
+    }
+    if (names.empty() || names[0] != "time") throw Fail(path + ": no variables, or the first is not time");
+    std::vector<double> vals;
+    std::string tok;
+    while (in >> tok) {
+        char* end = nullptr;
+        double x = std::strtod(tok.c_str(), &end);
+        if (*end != '\0' || !std::isfinite(x)) throw Fail(path + ": '" + tok + "' is not a number");
+        vals.push_back(x);
+    }
+    const std::size_t per = names.size() + 1;  // point index, then each variable
+    if (vals.empty() || vals.size() % per != 0) throw Fail(path + ": values do not come in whole points");
+    const double* last = vals.data() + vals.size() - per + 1;
+    t_last = last[0];
+    std::string ic;
+    int n = 0;
+    for (std::size_t k = 1; k < names.size(); ++k) {
+        if (types[k] != "voltage" || names[k].find('#') != std::string::npos) continue;
+        ic += ".ic " + names[k] + "=" + fmt("%.9g", last[k]) + "\n";
+        ++n;
+    }
+    if (n < 10) throw Fail(path + ": only " + std::to_string(n) + " node voltages");
+    return ic;
+}
+
+// ---- measurements on a record ----
+
+struct Record {
+    meas::Table w;
+    std::vector<double> ref, div;
+    std::vector<meas::PhasePoint> series;
+};
+
+Record read_record(Ctx& c, const std::string& path, double t_shift = 0) {
+    Record r;
+    r.w = meas::read_wrdata(path);
+    if (t_shift != 0)
+        for (double& t : r.w.cols[0]) t += t_shift;
+    const auto& t = r.w.time();
+    const double hy = 0.1 * c.vdd;
+    r.ref = meas::edges(t, r.w.col(kRefCk), c.vdd / 2, meas::Dir::Rising, hy);
+    r.div = meas::edges(t, r.w.col(kDivCk), c.vdd / 2, meas::Dir::Rising, hy);
+    r.series = meas::phase_series(r.ref, r.div, t.front(), t.back());
+    return r;
+}
+
+void write_series(const std::string& path, const std::vector<meas::PhasePoint>& s) {
+    std::ofstream out(path);
+    if (!out) throw Fail("cannot write " + path);
+    out << "t_ref_s err_ps\n";
+    for (const auto& q : s) out << q.t_ref << " " << q.err * 1e12 << "\n";
+}
+
+// ---- the runs ----
+
+struct MainResult {
+    Record rec;
+    meas::SettleResult settle;
+    double tend = 0, minutes = 0;
+    bool capped = false;
+};
+
+// The closed loop in chunks: a settling check at kFirstCheck, then every kChunk, until settled or kCap.
+MainResult run_main(Ctx& c, const Preset& p, const Start& st) {
+    DeckOpts o;
+    o.ref.first = st.tref0;
+    o.tstop = kCap;
+    o.control = "set wr_singlescale\nset wr_vecnames\n";
+    Spice s(c, "loop", loop_deck(c, p, st, o), kCap);
+    MainResult m;
+    s.run("");
+    double t = kFirstCheck;
+    for (bool first = true;; first = false) {
+        bool last = t >= kCap - 1e-12;
+        std::string cmd = first ? "" : "delete all\n";
+        if (!last) cmd += "stop when time > " + fmt("%.6e", t) + "\n";
+        cmd += first ? "run\n" : "resume\n";
+        cmd += "wrdata check.txt " + kRefCk + " " + kDivCk + "\n";
+        s.run(cmd);
+        Record r = read_record(c, c.dir + "/check.txt");
+        const double tend = r.w.time().back();
+        if (tend < std::min(t, kCap) - 1e-12) throw Fail("the loop run stopped at " + fmt("%.4g", tend) + " s");
+        auto st2 = meas::settling(r.series, kWindow, kSettleTol);
+        say(c, "loop: at " + fmt("%.3f", tend * 1e6) + " us drift " + fmt("%.2f", st2.drift * 1e12) + " ps, mean " +
+                   fmt("%.2f", st2.offset * 1e12) + " ps");
+        if (st2.settled || last) {
+            m.capped = !st2.settled;
+            m.tend = tend;
+            break;
+        }
+        t = std::min(t + kChunk, kCap);
+    }
+    s.run("wrdata loop.txt" + std::string(kSaved) + "\n");
+    s.quit();
+    m.minutes = s.minutes();
+    m.rec = read_record(c, c.dir + "/loop.txt");
+    m.settle = meas::settling(m.rec.series, kWindow, kSettleTol);
+    write_series(c.dir + "/phase.txt", m.rec.series);
+    return m;
+}
+
+struct StepResult {
+    std::string name;
+    RefPlan ref;
+    Record rec;
+    meas::QuietResult quiet{};
+    std::vector<meas::PhasePoint> after;
+    double t_seed = 0;  // the seed edge at the detector's pin (s)
+    double vint = 0, vprop = 0, vcm = 0, fvco = 0, err0 = 0, minutes = 0;
+};
+
+StepResult run_step(Ctx& c, const Preset& p, const Start& st, RefPlan::Kind kind) {
+    StepResult r;
+    r.name = kind == RefPlan::Phase ? "phase_step" : "freq_step";
+    r.ref.kind = kind;
+    r.ref.first = st.tref0;
+    plan_edges(r.ref, kStepAt + 2 * kTref);
+    DeckOpts o;
+    o.title = kind == RefPlan::Phase ? "closed loop, reference phase step" : "closed loop, reference frequency step";
+    o.ref = r.ref;
+    const double period = kind == RefPlan::Freq ? kTref / (1 + kFreqStep) : kTref;
+    o.tstop = r.ref.seed_edge + (kStepCycles + 1.5) * period + (kind == RefPlan::Phase ? kPhaseStep : 0);
+    o.control = write_control(r.name + ".txt");
+    auto t0 = std::chrono::steady_clock::now();
+    ngspice(c, r.name, loop_deck(c, p, st, o), o.tstop);
+    r.minutes = minutes_since(t0);
+    r.rec = read_record(c, c.dir + "/" + r.name + ".txt");
+    write_series(c.dir + "/" + r.name + "_phase.txt", r.rec.series);
+
+    // the seed: the comparison at the seed edge, the control voltages there, and the ring's frequency
+    // over the 10 ns before it (before the comparison's pump pulses)
+    const double between = r.ref.seed_edge + kTref / 2;
+    r.quiet = meas::quiet_before(r.rec.series, between, kQuietCycles);
+    const auto seed = meas::quiet_before(r.rec.series, between, 1);
+    r.err0 = seed.mean;
+    r.t_seed = seed.t_last;
+    if (std::fabs(r.t_seed - r.ref.seed_edge) > 2e-9)
+        throw Fail(r.name + ": no comparison at the seed edge " + fmt("%.4f", r.ref.seed_edge * 1e6) + " us");
+    const auto& t = r.rec.w.time();
+    r.vint = meas::interp(t, r.rec.w.col("v(xcore.vint)"), r.t_seed);
+    r.vprop = meas::interp(t, r.rec.w.col("v(xcore.vprop)"), r.t_seed);
+    r.vcm = meas::interp(t, r.rec.w.col("v(xcore.vcm)"), r.t_seed);
+    r.fvco = meas::freq_duty(t, r.rec.w.col("v(clkout)"), c.vdd / 2, r.t_seed - 10e-9, r.t_seed, 0.1 * c.vdd).freq;
+    r.after = meas::pairs_from(r.rec.series, between, kStepCycles);
+    return r;
+}
+
+// The model re-seeded from the transistors' state at the seed edge, over the same 40 cycles.
+struct Comparison {
+    std::vector<double> model;
+    meas::StepCompare cmp{};
+};
+
+Comparison compare_step(Ctx& c, const mallard::Params& params, const Preset& p, const StepResult& r) {
+    mallard::StepSeed seed;
+    seed.vint = r.vint, seed.vprop = r.vprop, seed.vcm = r.vcm;
+    seed.band = p.band, seed.n = kN, seed.code_int = kCodeInt, seed.code_prop = kCodeProp;
+    seed.phase_err = r.err0;
+    seed.fvco = r.fvco;
+    const bool phase = r.ref.kind == RefPlan::Phase;
+    Comparison out;
+    out.model = mallard::step_response(params, seed, phase ? mallard::StepKind::Phase : mallard::StepKind::Frequency,
+                                       phase ? kPhaseStep : kFreqStep, int(kStepCycles));
+    std::vector<double> tr;
+    for (const auto& q : r.after) tr.push_back(q.err);
+    // both responses from the seed's error, so the share is of the transistors' excursion from it
+    out.cmp = meas::step_compare(tr, r.err0, out.model, r.err0);
+    std::ofstream f(c.dir + "/" + r.name + "_compare.txt");
+    f << "cycle t_ref_s transistors_ps model_ps\n";
+    for (std::size_t k = 0; k < tr.size(); ++k)
+        f << k + 1 << " " << r.after[k].t_ref << " " << tr[k] * 1e12 << " " << out.model[k] * 1e12 << "\n";
+    return out;
+}
+
+// Runs the jobs side by side; returns each job's failure ("" when it ran through).
+std::vector<std::string> in_parallel(const std::vector<std::function<void()>>& jobs) {
+    std::vector<std::exception_ptr> errs(jobs.size());
+    std::vector<std::thread> th;
+    for (std::size_t k = 0; k < jobs.size(); ++k)
+        th.emplace_back([&, k] {
+            try {
+                jobs[k]();
+            } catch (...) {
+                errs[k] = std::current_exception();
+            }
+        });
+    for (auto& x : th) x.join();
+    std::vector<std::string> out(jobs.size());
+    for (std::size_t k = 0; k < jobs.size(); ++k) {
+        if (!errs[k]) continue;
+        try {
+            std::rethrow_exception(errs[k]);
+        } catch (const std::exception& e) {
+            out[k] = e.what();
+        } catch (...) {
+            out[k] = "unknown failure";
+        }
+    }
+    return out;
+}
+
+// The detector is enabled and the reference placed from short runs with the detector held reset. vint0
+// is refined by Newton steps on the band's slope (a secant through two close runs is thrown off by the
+// run-to-run spread of the operating point, up to about 3 MHz at tt); the run nearest the target is kept,
+// and it must be within 2 MHz (0.25%). The divider starts from its operating-point state, so its first
+// periods may be short: the first edge that ends a whole count (a period within 3% of N / f_preset) starts
+// the loop.
+Start find_start(Ctx& c, Preset& p) {
+    const double tpre = 150e-9;
+    const double target = kN * kFref;
+    meas::Table t1;
+    double best_err = 1e99, best_v = p.vint;
+    for (int it = 0; it < 4; ++it) {
+        say(c, "pre-run " + std::to_string(it) + ": vint " + fmt("%.5f", p.vint) + " V");
+        DeckOpts o;
+        o.title = "closed loop, detector held reset";
+        o.ref.first = 1e-6;
+        o.tstop = tpre;
+        o.control = write_control("first.txt");
+        ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
+        meas::Table t = meas::read_wrdata(c.dir + "/first.txt");
+        // the operating point must be the running bias: vcm at vdd / 2 (a dead bias leaves it low)
+        double vcm0 = t.col("v(xcore.vcm)").front();
+        if (std::fabs(vcm0 - c.vdd / 2) > 0.05 * c.vdd) {
+            say(c, "operating point recipe " + std::to_string(c.recipe) + ": off the running bias (vcm = " +
+                       fmt("%.3f", vcm0) + " V)");
+            if (++c.recipe >= int(sizeof kStartRecipes / sizeof kStartRecipes[0]))
+                throw Fail("operating point off the running bias with every recipe: vcm = " + fmt("%.3f", vcm0) +
+                           " V at t = 0");
+            --it;
+            continue;
+        }
+        double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
+        say(c, "pre-run " + std::to_string(it) + ": " + fmt("%.3f", f / 1e6) + " MHz");
+        if (std::fabs(f - target) < best_err) {
+            best_err = std::fabs(f - target), best_v = p.vint, p.fmhz = f / 1e6;
+            t1 = t;
+        }
+        if (best_err < 0.5e6) break;
+        p.vint += (target - f) / (p.slope * 1e6);
+        if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the preset left the pump's compliance");
+    }
+    p.vint = best_v;
+    if (best_err > 2e6) throw Fail("the preset came no nearer than " + fmt("%.3f", best_err / 1e6) + " MHz to N * fref");
+
+    auto de = meas::edges(t1.time(), t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, 0.1 * c.vdd);
+    const double tcount = kN / (p.fmhz * 1e6);
+    double tdiv = -1, tprev = -1;
+    for (std::size_t k = 1; k < de.size(); ++k)
+        if (std::fabs(de[k] - de[k - 1] - tcount) < 0.03 * tcount) {
+            tdiv = de[k], tprev = de[k - 1];
+            break;
+        }
+    if (tdiv < 0) throw Fail("no whole divided count within the first 150 ns");
+    Start st;
+    st.ten = tdiv - kStartErr - 1e-9;
+    if (st.ten < tprev + 0.2e-9) throw Fail("no room to enable the detector before the first whole count");
+    // the reference crosses mid-swing 0.1 ns after its ramp starts
+    st.tref0 = tdiv - kStartErr - kEdge / 2;
+    say(c, "first whole count ends at " + fmt("%.3f", tdiv * 1e9) + " ns; detector on at " + fmt("%.3f", st.ten * 1e9) +
+               " ns");
+    return st;
+}
+
+// LR-8: the last kRerun of the settled run again from its node voltages, once as before and once with the
+// time step halved, reltol 1e-4 and no bypass.
+void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& m) {
+    const double t1 = m.tend - kRerun;
+    {
+        DeckOpts o;
+        o.title = "closed loop to the rerun's start";
+        o.ref.first = st.tref0;
+        o.tstop = t1;
+        o.tstart = t1 - 50e-12;
+        o.control = "run\nset filetype=ascii\nwrite state.raw\nquit 0\n";
+        say(c, "accuracy: the loop again to " + fmt("%.3f", t1 * 1e6) + " us for its node voltages");
+        ngspice(c, "state", loop_deck(c, p, st, o), t1);
+    }
+    double t_state = 0;
+    std::string ic = ic_from_raw(c.dir + "/state.raw", t_state);
+    if (std::fabs(t_state - t1) > 1e-12) throw Fail("state.raw ends at " + fmt("%.6g", t_state) + " s");
+
+    auto rerun = [&](const std::string& name, bool fine) {
+        DeckOpts o;
+        o.title = fine ? "closed loop rerun, fine step" : "closed loop rerun, sign-off step";
+        o.ref.first = st.tref0;
+        o.t_from = t1;
+        o.tstop = m.tend - t1;
+        o.ic = ic;
+        o.fine = fine;
+        if (fine) o.tstep = 5e-12, o.tmax = 12.5e-12;
+        o.control = write_control(name + ".txt");
+        ngspice(c, name, loop_deck(c, p, st, o), o.tstop);
+    };
+    auto t0 = std::chrono::steady_clock::now();
+    for (const auto& e : in_parallel({[&] { rerun("rerun_fine", true); }, [&] { rerun("rerun_same", false); }}))
+        if (!e.empty()) throw Fail(e);
+    double minutes = minutes_since(t0);
+
+    Record fine = read_record(c, c.dir + "/rerun_fine.txt", t1);
+    Record same = read_record(c, c.dir + "/rerun_same.txt", t1);
+    auto lk_main = meas::lock_error(m.rec.series, kWindow);
+    auto lk_fine = meas::lock_error(fine.series, kWindow);
+    auto lk_same = meas::lock_error(same.series, kWindow);
+    // cycle by cycle over the last window, matched by reference edge
+    auto cycle_diff = [&](const Record& r) {
+        double worst = 0;
+        std::size_t n = 0;
+        for (std::size_t i = m.rec.series.size() - kWindow; i < m.rec.series.size(); ++i)
+            for (const auto& q : r.series)
+                if (std::fabs(q.t_ref - m.rec.series[i].t_ref) < 1e-9)
+                    worst = std::max(worst, std::fabs(q.err - m.rec.series[i].err)), ++n;
+        if (n != kWindow) throw Fail("the rerun's reference edges do not match the run's last window");
+        return worst;
+    };
+    double moved = std::fabs(lk_fine.lock_err - lk_main.lock_err);
+    std::printf("accuracy_from_us = %.4f\n", t1 * 1e6);
+    std::printf("accuracy_lock_err_ps = %.2f\n", lk_fine.lock_err * 1e12);
+    std::printf("accuracy_lock_moved_ps = %.2f\n", moved * 1e12);
+    std::printf("accuracy_cycle_diff_ps = %.2f\n", cycle_diff(fine) * 1e12);
+    std::printf("accuracy_restart_lock_err_ps = %.2f\n", lk_same.lock_err * 1e12);
+    std::printf("accuracy_restart_cycle_diff_ps = %.2f\n", cycle_diff(same) * 1e12);
+    std::printf("accuracy_run_min = %.2f\n", minutes);
+    if (!(moved < kAccuracyTol))
+        throw Fail("the fine rerun moved the lock error by " + fmt("%.2f", moved * 1e12) + " ps (limit 10 ps)");
 }
 
 int run() {
     Ctx c;
-    c.root = ".";
     c.dir = env("SIGNOFF_DIR");
     c.header = env("SIGNOFF_HEADER");
     c.netlist = env("SIGNOFF_NETLIST");
@@ -256,8 +857,43 @@ int run() {
                "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '" +
                    c.root + "' )\n");
     auto t_start = std::chrono::steady_clock::now();
+    const bool accuracy = env_is("LOOP_ACCURACY", "1");
+    const bool steps = !accuracy && !env_is("LOOP_STEPS", "0");
 
-    // LOOP_PRESET="band vint" skips the search (for development runs outside sign-off).
+    // the model's fit at this corner runs beside the preset and the decks
+    mallard::Params params;
+    std::string fit_err;
+    double fit_min = 0;
+    std::thread fit;
+    struct Joiner {
+        std::thread& t;
+        ~Joiner() {
+            if (t.joinable()) t.join();
+        }
+    } fit_joiner{fit};
+    if (steps) {
+        mallard::FitSetup fs;
+        fs.root = c.root;
+        fs.dir = c.dir + "/fit";
+        fs.header = c.header;
+        fs.netlist = c.netlist;
+        fs.corner = c.corner;
+        fs.vdd = c.vdd;
+        fs.jobs = 2;
+        fs.log = [&c](const std::string& m) { say(c, "model: " + m); };
+        if (mkdir(fs.dir.c_str(), 0755) != 0 && errno != EEXIST) throw Fail("cannot make " + fs.dir);
+        write_file(fs.dir + "/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n");
+        fit = std::thread([&params, &fit_err, &fit_min, fs] {
+            auto t0 = std::chrono::steady_clock::now();
+            try {
+                params = mallard::fit_params(fs);
+            } catch (const std::exception& e) {
+                fit_err = e.what();
+            }
+            fit_min = minutes_since(t0);
+        });
+    }
+
     Preset p;
     if (const char* fixed = std::getenv("LOOP_PRESET")) {
         std::istringstream in(fixed);
@@ -268,119 +904,109 @@ int run() {
     } else {
         p = find_preset(c);
     }
+    Start st = find_start(c, p);
+    const double preset_min = minutes_since(t_start);
 
-    // Step 2: runs with the detector held reset and no reference edge refine vint0 (below). The divider
-    // starts from its operating-point state, so its first periods may be short; the first edge that ends
-    // a whole count (a period within 3% of N / f_preset) starts the loop. The detector is enabled
-    // (en_pump, as the logic would) before it, and the reference's first edge is placed kStartErr ahead.
-    const double tpre = 150e-9;
-    const double target = kN * kFref;  // Hz
-    // Newton steps on the band's slope from the tuning curves (a secant through two close runs is
-    // thrown off by the run-to-run spread of the operating point, up to about 3 MHz at tt); the run nearest the
-    // target is kept, and it must be within 2 MHz (0.25%).
-    meas::Table t1;
-    {
-        double best_err = 1e99, best_v = p.vint;
-        for (int it = 0; it < 4; ++it) {
-            char buf[200];
-            std::snprintf(buf, sizeof buf, "pre-run %d: vint %.5f V", it, p.vint);
-            say(c, buf);
-            ngspice(c, "first", loop_deck(c, p, 1.0, 1e-6, tpre, "first.txt"), tpre);
-            meas::Table t = meas::read_wrdata(c.dir + "/first.txt");
-            // the operating point must be the running bias: vcm at vdd / 2 (a dead bias leaves it low)
-            double vcm0 = t.col("v(xcore.vcm)").front();
-            if (std::fabs(vcm0 - c.vdd / 2) > 0.05 * c.vdd) {
-                std::snprintf(buf, sizeof buf, "operating point recipe %d: off the running bias (vcm = %.3f V)",
-                              c.recipe, vcm0);
-                say(c, buf);
-                if (++c.recipe >= int(sizeof kStartRecipes / sizeof kStartRecipes[0]))
-                    throw Fail("operating point off the running bias with every recipe: vcm = " + std::to_string(vcm0) + " V at t = 0");
-                --it;
-                continue;
-            }
-            double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
-            std::snprintf(buf, sizeof buf, "pre-run %d: %.3f MHz", it, f / 1e6);
-            say(c, buf);
-            if (std::fabs(f - target) < best_err) {
-                best_err = std::fabs(f - target), best_v = p.vint, p.fmhz = f / 1e6;
-                t1 = t;
-            }
-            if (best_err < 0.5e6) break;
-            p.vint += (target - f) / (p.slope * 1e6);
-            if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the preset left the pump's compliance");
-        }
-        p.vint = best_v;
-        if (best_err > 2e6) throw Fail("the preset came no nearer than " + std::to_string(best_err / 1e6) + " MHz to N * fref");
+    MainResult m;
+    StepResult ph, fr;
+    std::vector<std::function<void()>> jobs = {[&] { m = run_main(c, p, st); }};
+    if (steps) {
+        jobs.push_back([&] { ph = run_step(c, p, st, RefPlan::Phase); });
+        jobs.push_back([&] { fr = run_step(c, p, st, RefPlan::Freq); });
     }
-    auto de = meas::edges(t1.time(), t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, 0.1 * c.vdd);
-    const double tcount = kN / (p.fmhz > 0 ? p.fmhz * 1e6 : kN * kFref);
-    double tdiv = -1, tprev = -1;
-    for (std::size_t k = 1; k < de.size(); ++k)
-        if (std::fabs(de[k] - de[k - 1] - tcount) < 0.03 * tcount) { tdiv = de[k], tprev = de[k - 1]; break; }
-    if (tdiv < 0) throw Fail("no whole divided count within the first 150 ns");
-    const double ten = tdiv - kStartErr - 1e-9;
-    if (ten < tprev + 0.2e-9) throw Fail("no room to enable the detector before the first whole count");
-    // the reference pulse crosses mid-swing 0.1 ns after its start (0.2 ns edge)
-    const double tref0 = tdiv - kStartErr - 0.1e-9;
-    {
-        char buf[160];
-        std::snprintf(buf, sizeof buf, "first whole count ends at %.3f ns; detector on at %.3f ns", tdiv * 1e9, ten * 1e9);
-        say(c, buf);
-    }
+    auto job_errs = in_parallel(jobs);
+    if (!job_errs[0].empty()) throw Fail(job_errs[0]);
 
-    // Step 3: the closed loop.
-    const double tstop = std::atof(std::getenv("LOOP_TSTOP") ? std::getenv("LOOP_TSTOP") : "2.5e-6");
-    auto t_loop = std::chrono::steady_clock::now();
-    ngspice(c, "loop", loop_deck(c, p, ten, tref0, tstop, "loop.txt"), tstop);
-    double loop_min = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_loop).count() / 60;
-
-    // Step 4: measurements.
-    meas::Table w = meas::read_wrdata(c.dir + "/loop.txt");
+    // closed loop
+    const auto& w = m.rec.w;
     const auto& tt = w.time();
-    double hy = 0.1 * c.vdd;
-    auto re = meas::edges(tt, w.col(kRefCk), c.vdd / 2, meas::Dir::Rising, hy);
-    auto dv = meas::edges(tt, w.col(kDivCk), c.vdd / 2, meas::Dir::Rising, hy);
-    auto series = meas::phase_series(re, dv, tt.front(), tt.back());
-    auto lock = meas::lock_error(series, 10);
-    {
-        std::ofstream ps(c.dir + "/phase.txt");
-        ps << "t_ref_s err_ps\n";
-        for (auto& q : series) ps << q.t_ref << " " << q.err * 1e12 << "\n";
-    }
-    // settle: the first reference edge after which |err| stays under 100 ps
-    double settle = -1;
-    for (std::size_t i = series.size(); i-- > 0;) {
-        if (std::fabs(series[i].err) >= 100e-12) break;
-        settle = series[i].t_ref;
-    }
-    std::size_t held = 0;
-    for (std::size_t i = series.size(); i-- > 0 && std::fabs(series[i].err) < 100e-12;) ++held;
-    // window: the last 20 whole reference periods before the record's end
-    double tend = re.back();
-    double tw0 = tend - 20 / kFref;
+    const double hy = 0.1 * c.vdd;
+    auto lock = meas::lock_error(m.rec.series, kWindow);
+    double tend = m.rec.ref.back();
+    double tw0 = tend - 20 * kTref;
     auto sp = meas::ref_spur(tt, w.col("v(clkout)"), kFref, tw0, tend, kN * kFref);
     double pw = meas::mean_power(tt, w.col("v(vdd)"), w.col("i(vdd)"), tw0, tend);
     auto fo = meas::freq_duty(tt, w.col("v(clkout)"), c.vdd / 2, tw0, tend, hy);
-    double total_min = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count() / 60;
 
     std::printf("preset_band = %d\n", p.band);
     std::printf("preset_vint_v = %.4f\n", p.vint);
     std::printf("preset_mhz = %.3f\n", p.fmhz);
+    std::printf("op_recipe = %d\n", c.recipe);
     std::printf("start_err_ps = %.2f\n", lock.start_err * 1e12);
+    std::printf("settle_drift_ps = %.2f\n", m.settle.drift * 1e12);
+    std::printf("static_offset_ps = %.2f\n", m.settle.offset * 1e12);
+    std::printf("settled_us = %.3f\n", m.settle.settled ? m.settle.t_settled * 1e6 : -1.0);
+    std::printf("run_end_us = %.3f\n", m.tend * 1e6);
     std::printf("lock_err_ps = %.2f\n", lock.lock_err * 1e12);
-    std::printf("settle_us = %.3f\n", settle < 0 ? tstop * 1e6 : settle * 1e6);
-    std::printf("locked_cycles = %zu\n", held);
     std::printf("fout_mhz = %.4f\n", fo.freq / 1e6);
     std::printf("duty_pct = %.2f\n", fo.duty * 100);
     std::printf("spur_dbc = %.2f\n", sp.spur_dbc);
     std::printf("spur_lo_dbc = %.2f\n", sp.lo_dbc);
     std::printf("spur_hi_dbc = %.2f\n", sp.hi_dbc);
     std::printf("power_mw = %.3f\n", pw * 1e3);
-    std::printf("op_recipe = %d\n", c.recipe);
-    std::printf("loop_run_min = %.2f\n", loop_min);
-    std::printf("bench_run_min = %.2f\n", total_min);
-    say(c, "done");
-    return 0;
+
+    std::vector<std::string> failures;
+    if (m.capped)
+        failures.push_back("the loop had not settled by its cap of " + fmt("%.2f", kCap * 1e6) + " us (drift " +
+                           fmt("%.2f", m.settle.drift * 1e12) + " ps)");
+
+    // step decks: the state the model is seeded from, and the transistors' response
+    for (std::size_t k = 1; k < job_errs.size(); ++k) {
+        StepResult* r = k == 1 ? &ph : &fr;
+        if (!job_errs[k].empty()) {
+            failures.push_back(job_errs[k]);
+            continue;
+        }
+        const std::string& n = r->name;
+        std::printf("%s_at_us = %.4f\n", n.c_str(), r->t_seed * 1e6);
+        std::printf("%s_quiet_ps = %.2f\n", n.c_str(), r->quiet.spread * 1e12);
+        std::printf("%s_seed_err_ps = %.2f\n", n.c_str(), r->err0 * 1e12);
+        std::printf("%s_seed_vint_v = %.5f\n", n.c_str(), r->vint);
+        std::printf("%s_seed_vprop_v = %.5f\n", n.c_str(), r->vprop);
+        std::printf("%s_seed_vcm_v = %.5f\n", n.c_str(), r->vcm);
+        std::printf("%s_seed_fvco_mhz = %.4f\n", n.c_str(), r->fvco / 1e6);
+        double peak = 0;
+        for (const auto& q : r->after) peak = std::max(peak, std::fabs(q.err - r->err0));
+        std::printf("%s_peak_ps = %.2f\n", n.c_str(), peak * 1e12);
+        std::printf("%s_run_min = %.2f\n", n.c_str(), r->minutes);
+        if (!(r->quiet.spread <= kQuietTol))
+            failures.push_back(n + ": the phase error strayed " + fmt("%.2f", r->quiet.spread * 1e12) +
+                               " ps from its mean in the 20 cycles before the step (limit 10 ps)");
+    }
+    if (steps) {
+        std::printf("seed_band = %d\nseed_n = %d\nseed_icp_int = %d\nseed_icp_prop = %d\n", p.band, kN, kCodeInt,
+                    kCodeProp);
+        std::fflush(stdout);
+        say(c, "waiting for the model's fit");
+        fit.join();
+        std::printf("fit_run_min = %.2f\n", fit_min);
+        if (!fit_err.empty()) failures.push_back("model fit: " + fit_err);
+        for (std::size_t k = 1; fit_err.empty() && k < job_errs.size(); ++k) {
+            if (!job_errs[k].empty()) continue;
+            const StepResult& r = k == 1 ? ph : fr;
+            const std::string n = k == 1 ? "phase" : "freq";
+            try {
+                Comparison cm = compare_step(c, params, p, r);
+                double model_peak = 0;
+                for (double e : cm.model) model_peak = std::max(model_peak, std::fabs(e - r.err0));
+                std::printf("%s_step_model_peak_ps = %.2f\n", n.c_str(), model_peak * 1e12);
+                std::printf("%s_step_worst_cycle = %zu\n", n.c_str(), cm.cmp.at + 1);
+                std::printf("%s_step_err_pct = %.2f\n", n.c_str(), cm.cmp.pct);
+            } catch (const std::exception& e) {
+                failures.push_back(n + " step comparison: " + e.what());
+            }
+        }
+    }
+
+    if (accuracy && !m.capped) accuracy_rerun(c, p, st, m);
+
+    std::printf("preset_min = %.2f\n", preset_min);
+    std::printf("loop_run_min = %.2f\n", m.minutes);
+    std::printf("bench_run_min = %.2f\n", minutes_since(t_start));
+    std::fflush(stdout);
+    for (const auto& f : failures) std::fprintf(stderr, "loopbench: error: %s\n", f.c_str());
+    say(c, failures.empty() ? "done" : "failed");
+    return failures.empty() ? 0 : 1;
 }
 
 }  // namespace
@@ -389,6 +1015,7 @@ int main() {
     try {
         return run();
     } catch (const std::exception& e) {
+        std::fflush(stdout);
         std::fprintf(stderr, "loopbench: error: %s\n", e.what());
         return 1;
     }
