@@ -1,6 +1,6 @@
 * mallard-clock closed loop on transistors, N = 20, 40 MHz reference (body of the loop bench)
-* tools/loopbench adds the band bits (bv3..bv0), vint0, the sources ven and vref, tstep, tstop, tstart and
-* tmax, and its own .control block.
+* tools/loopbench adds the band bits (bv3..bv0), vint0, the sources ven and vref, tstep, tstop and tmax,
+* and its own .control block.
 .include cells/divider.spice
 .include cells/pll_core.spice
 
@@ -37,4 +37,4 @@ xlogicld divclk 0 0 vdd vdd ldout sky130_fd_sc_hd__buf_2
 * converge on the running state.
 .nodeset v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2} v(xcore.vprop)={vdd / 2}
 .options method=trap bypass=1 rshunt=1e9
-.tran {tstep} {tstop} {tstart} {tmax}
+.tran {tstep} {tstop} 0 {tmax}

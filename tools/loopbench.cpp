@@ -1,14 +1,8 @@
-// loopbench: the transistor loop bench of mallard-clock (signoff command bench `loop`).
-//
-// Run by signoff from the project's root, once a corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-// SIGNOFF_DIR and SIGNOFF_VDD set. The preset comes from the tuning curves and a few short runs of the
-// loop deck. Three decks then run side by side from that preset and start: the closed loop until it has
-// settled, and the two step decks (0.5 ns reference phase step, +0.5% reference frequency step) that
-// settle first and record 40 reference cycles after the step. Prints `name = number` lines; progress goes
-// to SIGNOFF_DIR/progress.txt and stderr. Exits 1 when a simulation fails, a figure can't be measured,
-// the loop has not settled by its cap, or a step deck was not quiet before its step.
-// Development and one-off options (never set by sign-off): LOOP_PRESET="band vint" skips the tuning
-// curves, LOOP_STEPS=0 skips the step decks, LOOP_ACCURACY=1 adds the accuracy rerun of the last 0.5 us.
+// loopbench: the transistor loop bench (signoff command bench `loop`).
+// We find a preset, then run three decks side by side from it: the closed loop until its phase error has
+// settled, and two step decks that settle and then take a reference phase or frequency step. Meanwhile
+// the model is fitted at the same corner; it is re-seeded from the transistors at each step and compared
+// with them over the next 40 reference cycles.
 #include "fit.hpp"
 #include "meas.hpp"
 #include "model.hpp"
@@ -452,11 +446,12 @@ struct Start {
 struct DeckOpts {
     std::string title = "closed loop";
     RefPlan ref;
-    double tstop = 0, tstart = 0, tstep = 10e-12, tmax = 25e-12;
+    double tstop = 0, tstep = 10e-12, tmax = 25e-12;
     double t_from = 0;            // rerun: this time of the original run is the deck's zero
     std::string ic;               // rerun: .ic lines of every node (the body's own .ic and .nodeset go)
     bool fine = false;            // rerun: reltol 1e-4 and no bypass
     std::string control;          // .control block, without .control and .endc
+    bool save_all = false;        // every node (the accuracy rerun's start)
 };
 
 const char* kSaved = " v(refin) v(divclk) v(clkout) v(vdd) i(vdd) v(xcore.xpfd.ckr) v(xcore.xpfd.ckd)"
@@ -465,8 +460,8 @@ const char* kSaved = " v(refin) v(divclk) v(clkout) v(vdd) i(vdd) v(xcore.xpfd.c
 std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
     auto edges = plan_edges(o.ref, o.t_from + o.tstop);
     char buf[300];
-    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tstart=%.6g tmax=%.6g\n", p.vint,
-                  o.tstep, o.tstop, o.tstart, o.tmax);
+    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tmax=%.6g\n", p.vint, o.tstep, o.tstop,
+                  o.tmax);
     std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
     if (o.ic.empty()) {
         std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.6e 0 %.6e %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
@@ -492,49 +487,13 @@ std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
     }
     if (!have_options) throw Fail("bench/loop.sp has no .options line");
     s += o.ic.empty() ? kStartRecipes[c.recipe] : o.ic;
-    if (o.tstart == 0) s += std::string(".save") + kSaved + "\n";
+    if (!o.save_all) s += std::string(".save") + kSaved + "\n";
     s += ".control\n" + o.control + ".endc\n.end\n";
     return s;
 }
 
 std::string write_control(const std::string& file) {
     return std::string("set wr_singlescale\nset wr_vecnames\nrun\nwrdata ") + file + kSaved + "\nquit 0\n";
-}
-
-// Node voltages at the last point of an ascii rawfile, as .ic lines (device-internal nodes left out).
-std::string ic_from_raw(const std::string& path, double& t_last) {
-    std::istringstream in(slurp(path));
-    std::string line;
-    std::vector<std::string> names, types;
-    while (std::getline(in, line) && line.rfind("Variables:", 0) != 0) {}
-    while (std::getline(in, line) && line.rfind("Values:", 0) != 0) {
-        std::istringstream l(line);
-        std::string idx, name, type;
-        if (!(l >> idx >> name >> type)) throw Fail(path + ": unreadable variable line '" + line + "'");
-        names.push_back(name), types.push_back(type);
-    }
-    if (names.empty() || names[0] != "time") throw Fail(path + ": no variables, or the first is not time");
-    std::vector<double> vals;
-    std::string tok;
-    while (in >> tok) {
-        char* end = nullptr;
-        double x = std::strtod(tok.c_str(), &end);
-        if (*end != '\0' || !std::isfinite(x)) throw Fail(path + ": '" + tok + "' is not a number");
-        vals.push_back(x);
-    }
-    const std::size_t per = names.size() + 1;  // point index, then each variable
-    if (vals.empty() || vals.size() % per != 0) throw Fail(path + ": values do not come in whole points");
-    const double* last = vals.data() + vals.size() - per + 1;
-    t_last = last[0];
-    std::string ic;
-    int n = 0;
-    for (std::size_t k = 1; k < names.size(); ++k) {
-        if (types[k] != "voltage" || names[k].find('#') != std::string::npos) continue;
-        ic += ".ic " + names[k] + "=" + fmt("%.9g", last[k]) + "\n";
-        ++n;
-    }
-    if (n < 10) throw Fail(path + ": only " + std::to_string(n) + " node voltages");
-    return ic;
 }
 
 // ---- measurements on a record ----
@@ -572,13 +531,53 @@ struct MainResult {
     meas::SettleResult settle;
     double tend = 0, minutes = 0;
     bool capped = false;
+    std::string ic;     // with every node saved: .ic lines of the node voltages at t_ic
+    double t_ic = 0;
 };
 
+// Node voltages at row `row` of the run's record as .ic lines, read back with print (every node must have
+// been saved). Device-internal nodes are left out.
+std::string ic_at(Spice& s, std::size_t row, double& t_row) {
+    std::string out = s.run("display\n");
+    std::regex vec(R"(^\s+(\S+)\s+: voltage, real, \d+ long)");
+    std::vector<std::string> names;
+    std::istringstream in(out);
+    std::string line;
+    std::smatch mt;
+    while (std::getline(in, line))
+        if (std::regex_search(line, mt, vec) && mt[1].str().find('#') == std::string::npos) names.push_back(mt[1]);
+    if (names.size() < 10) throw Fail("the loop run lists only " + std::to_string(names.size()) + " node voltages");
+
+    std::string cmd = "set numdgt=12\nprint time[" + std::to_string(row) + "]\n";
+    for (std::size_t k = 0; k < names.size(); k += 16) {
+        cmd += "print";
+        for (std::size_t j = k; j < std::min(names.size(), k + 16); ++j)
+            cmd += " v(" + names[j] + ")[" + std::to_string(row) + "]";
+        cmd += "\n";
+    }
+    std::regex val(R"(^(\S+)\[\d+\] = (\S+)\s*$)");
+    std::map<std::string, double> got;
+    std::istringstream vals(s.run(cmd));
+    while (std::getline(vals, line))
+        if (std::regex_match(line, mt, val)) got[mt[1]] = std::stod(mt[2]);
+    if (!got.count("time")) throw Fail("the loop run printed no time at row " + std::to_string(row));
+    t_row = got["time"];
+    std::string ic;
+    for (const auto& n : names) {
+        auto it = got.find("v(" + n + ")");
+        if (it == got.end()) throw Fail("the loop run printed no value of " + n);
+        ic += ".ic v(" + n + ")=" + fmt("%.12g", it->second) + "\n";
+    }
+    return ic;
+}
+
 // The closed loop in chunks: a settling check at kFirstCheck, then every kChunk, until settled or kCap.
-MainResult run_main(Ctx& c, const Preset& p, const Start& st) {
+// With all_nodes, every node is saved and the node voltages kRerun before the end are kept as .ic lines.
+MainResult run_main(Ctx& c, const Preset& p, const Start& st, bool all_nodes) {
     DeckOpts o;
     o.ref.first = st.tref0;
     o.tstop = kCap;
+    o.save_all = all_nodes;
     o.control = "set wr_singlescale\nset wr_vecnames\n";
     Spice s(c, "loop", loop_deck(c, p, st, o), kCap);
     MainResult m;
@@ -605,9 +604,18 @@ MainResult run_main(Ctx& c, const Preset& p, const Start& st) {
         t = std::min(t + kChunk, kCap);
     }
     s.run("wrdata loop.txt" + std::string(kSaved) + "\n");
+    m.rec = read_record(c, c.dir + "/loop.txt");
+    if (all_nodes) {
+        const auto& t = m.rec.w.time();
+        std::size_t row = std::lower_bound(t.begin(), t.end(), m.tend - kRerun) - t.begin();
+        if (row == 0 || row >= t.size()) throw Fail("the loop run is shorter than the rerun");
+        m.ic = ic_at(s, row, m.t_ic);
+        if (std::fabs(m.t_ic - t[row]) > 1e-15 + 1e-9 * t[row])
+            throw Fail("the loop run's row " + std::to_string(row) + " is at " + fmt("%.9g", m.t_ic) + " s, not " +
+                       fmt("%.9g", t[row]) + " s");
+    }
     s.quit();
     m.minutes = s.minutes();
-    m.rec = read_record(c, c.dir + "/loop.txt");
     m.settle = meas::settling(m.rec.series, kWindow, kSettleTol);
     write_series(c.dir + "/phase.txt", m.rec.series);
     return m;
@@ -779,21 +787,9 @@ Start find_start(Ctx& c, Preset& p) {
 // LR-8: the last kRerun of the settled run again from its node voltages, once as before and once with the
 // time step halved, reltol 1e-4 and no bypass.
 void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& m) {
-    const double t1 = m.tend - kRerun;
-    {
-        DeckOpts o;
-        o.title = "closed loop to the rerun's start";
-        o.ref.first = st.tref0;
-        o.tstop = t1;
-        o.tstart = t1 - 50e-12;
-        o.control = "run\nset filetype=ascii\nwrite state.raw\nquit 0\n";
-        say(c, "accuracy: the loop again to " + fmt("%.3f", t1 * 1e6) + " us for its node voltages");
-        ngspice(c, "state", loop_deck(c, p, st, o), t1);
-    }
-    double t_state = 0;
-    std::string ic = ic_from_raw(c.dir + "/state.raw", t_state);
-    if (std::fabs(t_state - t1) > 1e-12) throw Fail("state.raw ends at " + fmt("%.6g", t_state) + " s");
-
+    const double t1 = m.t_ic;
+    const std::string& ic = m.ic;
+    if (ic.empty()) throw Fail("the loop run kept no node voltages for the rerun");
     auto rerun = [&](const std::string& name, bool fine) {
         DeckOpts o;
         o.title = fine ? "closed loop rerun, fine step" : "closed loop rerun, sign-off step";
@@ -857,6 +853,9 @@ int run() {
                "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '" +
                    c.root + "' )\n");
     auto t_start = std::chrono::steady_clock::now();
+    // Never set by sign-off: LOOP_ACCURACY=1 adds the rerun of the last 0.5 us (make loop-accuracy) and
+    // drops the step decks, LOOP_STEPS=0 drops them for development runs, and LOOP_PRESET="band vint"
+    // skips the tuning curves.
     const bool accuracy = env_is("LOOP_ACCURACY", "1");
     const bool steps = !accuracy && !env_is("LOOP_STEPS", "0");
 
@@ -909,7 +908,7 @@ int run() {
 
     MainResult m;
     StepResult ph, fr;
-    std::vector<std::function<void()>> jobs = {[&] { m = run_main(c, p, st); }};
+    std::vector<std::function<void()>> jobs = {[&] { m = run_main(c, p, st, accuracy); }};
     if (steps) {
         jobs.push_back([&] { ph = run_step(c, p, st, RefPlan::Phase); });
         jobs.push_back([&] { fr = run_step(c, p, st, RefPlan::Freq); });
