@@ -664,6 +664,9 @@ StepResult run_step(Ctx& c, const Preset& p, const Start& st, RefPlan::Kind kind
     r.vcm = meas::interp(t, r.rec.w.col("v(xcore.vcm)"), r.t_seed);
     r.fvco = meas::freq_duty(t, r.rec.w.col("v(clkout)"), c.vdd / 2, r.t_seed - 10e-9, r.t_seed, 0.1 * c.vdd).freq;
     r.after = meas::pairs_from(r.rec.series, between, kStepCycles);
+    std::ofstream out(c.dir + "/" + r.name + "_after.txt");
+    out << "cycle t_ref_s err_ps\n";
+    for (std::size_t k = 0; k < r.after.size(); ++k) out << k + 1 << " " << r.after[k].t_ref << " " << r.after[k].err * 1e12 << "\n";
     return r;
 }
 
