@@ -51,8 +51,8 @@ lock: all
 	    [ -n "$$f" ] && tail -n 1 "$$f"; done; \
 	  cat build/lock.out; rc=$$(cat build/lock.rc); rm -f build/lock.rc; exit $$rc
 
-# The rerun of the settled loop's last 0.5 us with the step halved, reltol 1e-4 and no bypass, against
-# the run itself (LR-8). It skips the step decks and takes about twice the loop bench's time.
+# The loop bench at tt, then the rerun of the settled loop's last 0.5 us with the step halved, reltol 1e-4
+# and no bypass, against the run itself (LR-8). The rerun adds about 20 minutes.
 loop-accuracy: all
 	LOOP_ACCURACY=1 signoff sim signoff/mallard.toml loop --corner tt
 

@@ -856,11 +856,11 @@ int run() {
                "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '" +
                    c.root + "' )\n");
     auto t_start = std::chrono::steady_clock::now();
-    // Never set by sign-off: LOOP_ACCURACY=1 adds the rerun of the last 0.5 us (make loop-accuracy) and
-    // drops the step decks, LOOP_STEPS=0 drops them for development runs, and LOOP_PRESET="band vint"
-    // skips the tuning curves.
+    // Never set by sign-off: LOOP_ACCURACY=1 adds the rerun of the last 0.5 us once the decks are done
+    // (make loop-accuracy), LOOP_STEPS=0 drops the step decks and the model for development runs, and
+    // LOOP_PRESET="band vint" skips the tuning curves.
     const bool accuracy = env_is("LOOP_ACCURACY", "1");
-    const bool steps = !accuracy && !env_is("LOOP_STEPS", "0");
+    const bool steps = !env_is("LOOP_STEPS", "0");
 
     // the model's fit at this corner runs beside the preset and the decks
     mallard::Params params;
@@ -1000,7 +1000,14 @@ int run() {
         }
     }
 
-    if (accuracy && !m.capped) accuracy_rerun(c, p, st, m);
+    if (accuracy && !m.capped) {
+        std::fflush(stdout);
+        try {
+            accuracy_rerun(c, p, st, m);
+        } catch (const std::exception& e) {
+            failures.push_back(std::string("accuracy rerun: ") + e.what());
+        }
+    }
 
     std::printf("preset_min = %.2f\n", preset_min);
     std::printf("loop_run_min = %.2f\n", m.minutes);
