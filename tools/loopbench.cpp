@@ -18,6 +18,7 @@
 #include <exception>
 #include <fstream>
 #include <functional>
+#include <future>
 #include <iostream>
 #include <map>
 #include <mutex>
@@ -53,7 +54,7 @@ const double kChunk = 0.1e-6;            // checks after that (s)
 const double kCap = 4.0e-6;              // the loop must have settled by then (s)
 
 // steps
-const double kStepAt = 2.0e-6;           // the first stepped reference edge is the first at or after this
+const double kStepAt = 2.5e-6;           // seed edge: the first reference edge at or after this (s)
 const double kPhaseStep = 0.5e-9;        // reference edges delayed by this (s)
 const double kFreqStep = 0.005;          // reference frequency raised by this share
 const std::size_t kStepCycles = 40;      // cycles compared after the step
@@ -787,8 +788,8 @@ Start find_start(Ctx& c, Preset& p) {
     return st;
 }
 
-// LR-8: the last kRerun of the settled run again from its node voltages, once as before and once with the
-// time step halved, reltol 1e-4 and no bypass.
+// LR-8: the last kRerun of the run again from its node voltages, once as before and once with the time
+// step halved, reltol 1e-4 and no bypass.
 void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& m) {
     const double t1 = m.t_ic;
     const std::string& ic = m.ic;
@@ -867,6 +868,8 @@ int run() {
     std::string fit_err;
     double fit_min = 0;
     std::thread fit;
+    std::promise<void> fit_done;
+    std::shared_future<void> fit_ready = fit_done.get_future().share();
     struct Joiner {
         std::thread& t;
         ~Joiner() {
@@ -881,11 +884,11 @@ int run() {
         fs.netlist = c.netlist;
         fs.corner = c.corner;
         fs.vdd = c.vdd;
-        fs.jobs = 2;
+        fs.jobs = 1;
         fs.log = [&c](const std::string& m) { say(c, "model: " + m); };
         if (mkdir(fs.dir.c_str(), 0755) != 0 && errno != EEXIST) throw Fail("cannot make " + fs.dir);
         write_file(fs.dir + "/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n");
-        fit = std::thread([&params, &fit_err, &fit_min, fs] {
+        fit = std::thread([&params, &fit_err, &fit_min, &fit_done, fs] {
             auto t0 = std::chrono::steady_clock::now();
             try {
                 params = mallard::fit_params(fs);
@@ -893,7 +896,10 @@ int run() {
                 fit_err = e.what();
             }
             fit_min = minutes_since(t0);
+            fit_done.set_value();
         });
+    } else {
+        fit_done.set_value();
     }
 
     Preset p;
@@ -912,9 +918,17 @@ int run() {
     MainResult m;
     StepResult ph, fr;
     std::vector<std::function<void()>> jobs = {[&] { m = run_main(c, p, st, accuracy); }};
+    // The step decks start once the fit is done, so that a corner never runs more than three ngspice
+    // processes at once.
     if (steps) {
-        jobs.push_back([&] { ph = run_step(c, p, st, RefPlan::Phase); });
-        jobs.push_back([&] { fr = run_step(c, p, st, RefPlan::Freq); });
+        jobs.push_back([&] {
+            fit_ready.wait();
+            ph = run_step(c, p, st, RefPlan::Phase);
+        });
+        jobs.push_back([&] {
+            fit_ready.wait();
+            fr = run_step(c, p, st, RefPlan::Freq);
+        });
     }
     auto job_errs = in_parallel(jobs);
     if (!job_errs[0].empty()) throw Fail(job_errs[0]);
@@ -1000,7 +1014,7 @@ int run() {
         }
     }
 
-    if (accuracy && !m.capped) {
+    if (accuracy) {
         std::fflush(stdout);
         try {
             accuracy_rerun(c, p, st, m);
