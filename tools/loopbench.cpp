@@ -540,7 +540,8 @@ struct MainResult {
 // been saved). Device-internal nodes are left out.
 std::string ic_at(Spice& s, std::size_t row, double& t_row) {
     std::string out = s.run("display\n");
-    std::regex vec(R"(^\s+(\S+)\s+: voltage, real, \d+ long)");
+    // a name of 20 characters or more runs straight into its colon
+    std::regex vec(R"(^\s+([^\s:]+)\s*: voltage, real, \d+ long)");
     std::vector<std::string> names;
     std::istringstream in(out);
     std::string line;
