@@ -128,6 +128,42 @@ otherwise; block figures come from development decks run at the named corner (tt
   gives it, through a kit buffer), the driver takes the second divided edge as the first whole count,
   enables the detector between the two, and places the reference's first edge 1.2 ns ahead of it.
 
+- **Lock was measured on a transient** (LR-1): the bench stopped at a fixed 2.5 µs, and at ss_hot the
+  error was still falling when it was measured. Fix: the loop bench runs the deck in chunks (ngspice paused
+  with `stop when time > t` and resumed over a pipe) and stops once the mean error of the last 10 reference
+  cycles is within 5 ps of the 10 before. It checks from 1 µs on every 0.1 µs and fails at a 4 µs cap. With
+  pump codes 3 and 3 on the cells of this branch, tt settled at 1.89 µs with a drift of 4.9 ps and a static
+  offset of -41 ps (loop bench driver at tt, preset band 3 at 0.92997 V as its own search had found it).
+  The 1.2 ns start error overshoots to -250 ps at 0.44 µs, and the 10-cycle mean still moved 85 ps a
+  window at 1.4 µs, so settling is set by the slow integral tail. At ss_hot (own preset search, no step
+  decks) the mean was -110 ps at 2.5 µs and still moving 27 ps a window.
+- **The loop bench outlived signoff's 30-minute limit** (`signoff sim signoff/mallard.toml loop --corner tt`,
+  steps at 2.0 µs): signoff stopped the command at 30 minutes with every deck at 1.3 µs. The machine ran
+  0.06 to 0.15 µs of loop a minute with 8 to 10 ngspice runs on its 8 cores, and the osc deck of the
+  preset search alone took 7 to 8 minutes. Cause: three whole-loop decks, the longest 3.55 µs, after the
+  preset search and the model's fit. No fix yet: at the CI rate of 0.13 µs a minute the step decks alone
+  take 27 minutes, so the bench needs the specification's two-run route or a longer limit.
+- **The step decks were not quiet before their step** (tt, seed edge at 2.515 µs): the error strayed
+  29.9 ps from the mean of the 20 cycles before the step (limit 10 ps). Between 1.9 and 2.5 µs it swung
+  from -26 to -82 ps in slow swings of about 0.3 µs, with no noise source in the deck. Not fixed; the step
+  needs a quiet loop first.
+- **A pause moves the trajectory.** The loop deck and both step decks are the same deck until the step,
+  and their phase errors agreed to 0.001 ps until 1.0 µs, the loop deck's first pause; after it they
+  differed by up to 30 ps (-67 against -95 ps at 1.24 µs). Cause: the pause cuts the time step, and the
+  locked loop carries that small numerical difference into tens of picoseconds within ten cycles. So a
+  single run's lock figures carry about ±30 ps of numerical spread at tmax 25 ps, reltol 1e-3 and
+  bypass=1 (LR-8).
+- **The accuracy rerun slipped the divider.** The first rerun of the last 0.5 µs from the run's node
+  voltages started with a -10 ns phase error. Cause: node names of 20 characters or more run straight
+  into their colon in ngspice's `display`, so the driver read only 177 of the 269 nodes and the divider's
+  inner latches started from the operating point. Fix: the name is read up to the colon.
+- **The model's step response is less damped than the transistors'** (tt, model fitted by its own decks
+  in the same run, re-seeded at the seed edge): after the 0.5 ns phase step the model overshoots to
+  +131 ps where the transistors reach +4 ps (largest difference 160 ps at cycle 20, 32.6% of the
+  transistors' 492 ps peak), and after the +0.5% frequency step its peak is 586 ps against 467 ps (24.0%
+  at cycle 14). Both miss the 20% of model_phase_step and model_freq_step. Not fixed; the model's loop
+  gains need checking against the transistors.
+
 ## Behavioural loop (development aid)
 
 - Pump charge error of ±5 ps a comparison at a 20 ps step with 10 ps ideal edges: the simulator never cut
