@@ -68,7 +68,7 @@ const double kAccuracyTol = 10e-12;
 const std::string kRefCk = "v(xcore.xpfd.ckr)";  // detector flip-flop clock pins (after the
 const std::string kDivCk = "v(xcore.xpfd.ckd)";  // identical input buffers)
 const char* kLeafCells[] = {"pfd",  "chargepump", "loopfilter", "gm_int", "gm_prop", "ring",
-                            "bias", "div23_tspc", "div23",      "divout", "outbuf"};
+                            "bias", "div23_tspc", "div23",      "divout", "outbuf", "vwin"};
 
 std::mutex g_say;
 
