@@ -135,8 +135,11 @@ otherwise; block figures come from development decks run at the named corner (tt
   pump codes 3 and 3 on the cells of this branch, tt settled at 1.89 µs with a drift of 4.9 ps and a static
   offset of -41 ps (loop bench driver at tt, preset band 3 at 0.92997 V as its own search had found it).
   The 1.2 ns start error overshoots to -250 ps at 0.44 µs, and the 10-cycle mean still moved 85 ps a
-  window at 1.4 µs, so settling is set by the slow integral tail. At ss_hot (own preset search, no step
-  decks) the mean was -110 ps at 2.5 µs and still moving 27 ps a window.
+  window at 1.4 µs, so settling is set by the slow integral tail. At ss_hot (own preset search, band 1 at
+  0.608 V, no step decks) it settled at 2.62 µs with a static offset of -108 ps.
+- **lock_corners missed at ss_hot** (the run above): 115.5 ps over the last 10 cycles, against 100 ps.
+  Cause: the static offset of -108 ps, the pump's net charge at zero skew (LR-10). The charge pump repair
+  on its own branch is meant to fix it; this branch's pump is the old one.
 - **The loop bench outlived signoff's 30-minute limit** (`signoff sim signoff/mallard.toml loop --corner tt`,
   steps at 2.0 µs): signoff stopped the command at 30 minutes with every deck at 1.3 µs. The machine ran
   0.06 to 0.15 µs of loop a minute with 8 to 10 ngspice runs on its 8 cores, and the osc deck of the
