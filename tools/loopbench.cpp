@@ -465,7 +465,7 @@ std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
                   o.tmax);
     std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
     if (o.ic.empty()) {
-        std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.6e 0 %.6e %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
+        std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.12g 0 %.12g %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
     } else {
         std::snprintf(buf, sizeof buf, "ven ensrc 0 dc %g\n", c.vdd);
     }
