@@ -156,6 +156,10 @@ otherwise; block figures come from development decks run at the named corner (tt
   locked loop carries that small numerical difference into tens of picoseconds within ten cycles. So a
   single run's lock figures carry about ±30 ps of numerical spread at tmax 25 ps, reltol 1e-3 and
   bypass=1 (LR-8).
+- **Operating point on the dead bias at ff_cold with codes 3 and 3** (loop bench driver, own preset
+  search: band 5 at 0.808 V, no step decks): vcm 0.686 V at t = 0 with both operating-point recipes, so
+  the bench stopped before the loop ran. The same deck with codes 2 and 2 and a pulse reference converged
+  with the second recipe. Cause not found yet; the run is listed, not mended.
 - **The accuracy rerun slipped the divider.** The first rerun of the last 0.5 µs from the run's node
   voltages started with a -10 ns phase error. Cause: node names of 20 characters or more run straight
   into their colon in ngspice's `display`, so the driver read only 177 of the 269 nodes and the divider's
