@@ -164,6 +164,15 @@ otherwise; block figures come from development decks run at the named corner (tt
   voltages started with a -10 ns phase error. Cause: node names of 20 characters or more run straight
   into their colon in ngspice's `display`, so the driver read only 177 of the 269 nodes and the divider's
   inner latches started from the operating point. Fix: the name is read up to the colon.
+- **The loop deck is not accurate enough** (LR-8; loop bench driver at tt with LOOP_ACCURACY=1, preset
+  band 3 at 0.92997 V, no step decks): from the node voltages at 1.40 µs, the rerun with the deck's own
+  settings ended with a lock error of 65.3 ps against the run's 48.9 ps (cycles up to 21.9 ps apart), and
+  the rerun with tmax 12.5 ps, reltol 1e-4 and no bypass started 80 ps off, ran away to +697 ps within
+  10 cycles at about 160 ps a cycle, and ended at 567 ps (lock error moved 649 ps, limit 10 ps). Cause:
+  the ring's frequency at the same control voltages differs by about 0.6% between the two settings, so
+  the finer run must re-lock; the deck's 25 ps step with bypass biases the ring. Not fixed: the loop
+  figures of this branch carry that bias, and the settings that remove it cost well over twice the
+  simulation time.
 - **The model's step response is less damped than the transistors'** (tt, model fitted by its own decks
   in the same run, re-seeded at the seed edge): after the 0.5 ns phase step the model overshoots to
   +131 ps where the transistors reach +4 ps (largest difference 160 ps at cycle 20, 32.6% of the
