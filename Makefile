@@ -5,6 +5,7 @@
 #   make test-pfd known answers for the pfd bench's measurements (ngspice, kit)
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
+#   make loop-accuracy  the loop at typical again with its last 0.5 us rerun at a finer step (once, outside CI)
 #   make tables   regenerate the sizing tables in tables/ from the kit
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
@@ -15,8 +16,9 @@ PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(B
             $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench
 COSIM    := build/divider_cosim.vvp
 
-.PHONY: all test test-pfd check lock tables clean rtl-lint reset-test logic-smoke
+.PHONY: all test test-pfd check lock loop-accuracy tables clean rtl-lint reset-test logic-smoke
 all: $(PROGRAMS) $(COSIM)
+
 
 $(BIN):
 	mkdir -p $@
@@ -25,9 +27,6 @@ $(BIN)/meas.o: tools/meas.cpp tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
 $(BIN)/pllmeas: tools/pllmeas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $< $(BIN)/meas.o
-
-$(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(BIN)/meas.o
 
 $(BIN)/divcount.o: tools/divcount.cpp tools/divcount.hpp tools/meas.hpp | $(BIN)
@@ -131,6 +130,10 @@ $(BIN)/test_logicbench: tests/test_logicbench.cpp tools/logic_checks.hpp | $(BIN
 $(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) -pthread
 
+# The loop bench links the model's core (fits and the seeded step run); it needs MODEL_CORE above it.
+$(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o tools/meas.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -pthread -o $@ $< $(BIN)/meas.o $(MODEL_CORE)
+
 # Each configuration is run whole, all at once (each in its own folder), then their reports are printed in
 # turn. The last line of each is its verdict, and only SIGNOFF PASS is signed off.
 check: all test
@@ -149,6 +152,11 @@ lock: all
 	    f=$$(ls -t build/signoff/*/spec/loop/tt/progress.txt 2>/dev/null | head -1); \
 	    [ -n "$$f" ] && tail -n 1 "$$f"; done; \
 	  cat build/lock.out; rc=$$(cat build/lock.rc); rm -f build/lock.rc; exit $$rc
+
+# The loop bench at tt, then the rerun of the settled loop's last 0.5 us with the step halved, reltol 1e-4
+# and no bypass, against the run itself (LR-8). The rerun adds about 20 minutes.
+loop-accuracy: all
+	LOOP_ACCURACY=1 signoff sim signoff/mallard.toml loop --corner tt
 
 # Sizing tables: the decks of bench/tables/ run in ngspice in $(TABLES_RUN) (one at a time, one thread),
 # then mktables writes tables/. The kit path comes from $(PDK_ROOT): ngspice can't expand it in .lib, so
