@@ -6,6 +6,7 @@
 #   make check    the test command: build, unit tests, then `signoff run` whole on each configuration
 #   make lock     the main job: the closed loop at typical on transistors, with progress
 #   make loop-accuracy  the loop at typical again with its last 0.5 us rerun at a finer step (once, outside CI)
+#   make loop-steps     the loop with the step decks and the model comparison (outside CI)
 #   make tables   regenerate the sizing tables in tables/ from the kit
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
@@ -16,7 +17,7 @@ PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(B
             $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench
 COSIM    := build/divider_cosim.vvp
 
-.PHONY: all test test-pfd check lock loop-accuracy tables clean rtl-lint reset-test logic-smoke
+.PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke
 all: $(PROGRAMS) $(COSIM)
 
 
@@ -157,6 +158,12 @@ lock: all
 # and no bypass, against the run itself (LR-8). The rerun adds about 20 minutes.
 loop-accuracy: all
 	LOOP_ACCURACY=1 signoff sim signoff/mallard.toml loop --corner tt
+
+# The loop at one corner (CORNER, default tt) with the phase and frequency step decks and the model fitted
+# at that corner, compared on both steps (DR-9). Outside CI: it takes about an hour under load.
+CORNER ?= tt
+loop-steps: all
+	LOOP_STEPS=1 signoff sim signoff/mallard.toml loop --corner $(CORNER)
 
 # Sizing tables: the decks of bench/tables/ run in ngspice in $(TABLES_RUN) (one at a time, one thread),
 # then mktables writes tables/. The kit path comes from $(PDK_ROOT): ngspice can't expand it in .lib, so
