@@ -1,14 +1,18 @@
 // Loss-of-reference detector in the divtap domain.
 // The reference advances a two-bit Gray count on each rising edge and toggles a flop on each
 // falling edge, and we sample all three bits on divtap. A run of `limit` divtap edges with no change
-// raises the flag, which clears again after 8 changes that each came within the limit.
+// raises the flag, which clears again after 8 changes that each came within the limit. The flag
+// latches whether the reference domain was keeping the band, so that HOLDOVER can tell a stop in
+// CLOSE from one in ACQUIRE even when the reference domain has moved on before it sees the flag.
 module lor_detector (
   input  logic       divtap,
   input  logic       rst_n,        // divtap-domain reset
   input  logic [2:0] ref_code,     // {falling-edge toggle, rising-edge Gray count}, reference-domain flops
   input  logic       armed,
   input  logic [4:0] limit,        // divtap edges, at least 1
-  output logic       lor
+  input  logic       keep_band,    // reference-domain level, synchronised on divtap
+  output logic       lor,
+  output logic       lor_keep      // band kept through this loss of reference, steady while lor is set
 );
   localparam int RECOVERY_CHANGES = 8;
 
@@ -35,6 +39,7 @@ module lor_detector (
       run         <= '0;
       good        <= '0;
       lor         <= 1'b0;
+      lor_keep    <= 1'b0;
     end else begin
       sample_last <= sample;
 
@@ -47,6 +52,7 @@ module lor_detector (
       end else if (!change && {1'b0, run} + 6'd1 >= {1'b0, limit_used}) begin
         lor  <= 1'b1;
         good <= '0;
+        if (!lor) lor_keep <= keep_band;
       end else if (change && lor) begin
         if (run >= limit_used) begin
           good <= '0;

@@ -99,6 +99,8 @@ module mallard_logic (
   logic [1:0] window_sync;
   logic       lor_flag;
   logic       lor_sync;
+  logic       lor_keep;
+  logic       lor_keep_sync;
   logic       ratio_ack;
   logic       ratio_ack_sync;
 
@@ -107,12 +109,16 @@ module mallard_logic (
     .clk(refclk), .rst_n(rst_ref_n), .d({vhi, vlo}), .q(window_sync)
   );
   sync_level #(.WIDTH(1)) lor_input (.clk(refclk), .rst_n(rst_ref_n), .d(lor_flag), .q(lor_sync));
+  sync_level #(.WIDTH(1)) lor_keep_input (
+    .clk(refclk), .rst_n(rst_ref_n), .d(lor_keep), .q(lor_keep_sync)
+  );
   sync_level #(.WIDTH(1)) ratio_ack_input (
     .clk(refclk), .rst_n(rst_ref_n), .d(ratio_ack), .q(ratio_ack_sync)
   );
 
   // Sequencer and moves
   logic       retune_busy, retune_fresh, retune_change, retune_closed, band_reset, armed;
+  logic       keep_band;
   logic       measure_restart;
   logic [3:0] retune_band_new;
   logic [4:0] retune_ratio_new;
@@ -131,12 +137,13 @@ module mallard_logic (
     .enable(ref_enable), .manual(ref_manual), .hold(ref_hold), .band_manual(ref_band_manual),
     .ratio_next(ref_ratio_next), .ratio_seq(ref_ratio_seq), .start_seq(ref_start_seq),
     .div_count(div_count), .late_sync(late_sync), .rail_sync(window_sync[1] || window_sync[0]),
-    .lor_sync(lor_sync),
+    .lor_sync(lor_sync), .lor_keep_sync(lor_keep_sync),
     .retune_busy(retune_busy), .retune_fresh(retune_fresh), .retune_band(band),
     .retune_ratio(ratio_ref), .limit_synced(limit_synced),
     .retune_change(retune_change), .retune_band_new(retune_band_new),
     .retune_ratio_new(retune_ratio_new), .retune_closed(retune_closed),
     .band_reset(band_reset), .measure_restart(measure_restart), .armed(armed),
+    .keep_band(keep_band),
     .en_bias(en_bias), .en_pump(seq_en_pump), .preset(preset),
     .state(state), .search_count(search_count), .cal_fail(cal_fail), .cal_done(cal_done),
     .busy(busy), .search_retry(search_retry), .lol_toggle(lol_toggle),
@@ -163,6 +170,7 @@ module mallard_logic (
   logic       ref_fall_toggle;
   logic       tap_armed;
   logic [4:0] tap_limit;
+  logic       keep_band_tap;
 
   gray_counter #(.WIDTH(2)) ref_counter (.clk(refclk), .rst_n(rst_ref_n), .gray(ref_gray));
 
@@ -175,9 +183,15 @@ module mallard_logic (
     .dst_clk(divtap), .dst_rst_n(rst_tap_n), .dst_data({tap_armed, tap_limit})
   );
 
+  // The flag latches this level as it rises. The reference domain reads the latched bit a cycle
+  // after it sees the flag, because both change on the same divtap edge.
+  sync_level #(.WIDTH(1)) keep_band_input (
+    .clk(divtap), .rst_n(rst_tap_n), .d(keep_band), .q(keep_band_tap)
+  );
+
   lor_detector reference_watch (
     .divtap(divtap), .rst_n(rst_tap_n), .ref_code({ref_fall_toggle, ref_gray}), .armed(tap_armed),
-    .limit(tap_limit), .lor(lor_flag)
+    .limit(tap_limit), .keep_band(keep_band_tap), .lor(lor_flag), .lor_keep(lor_keep)
   );
 
   // The flag turns the pumps off directly, because the reference domain has no clock to do it

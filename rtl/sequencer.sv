@@ -3,7 +3,9 @@
 // counted over 32 reference cycles per trial), then bands c and c+1 are counted over 64 cycles and
 // the nearer is kept. The loop then closes and is declared locked after 32 clean cycles. Loss of
 // lock returns to ACQUIRE, a railed control voltage or the ACQUIRE time-out to PRESET and a new
-// search, and loss of reference parks the loop in HOLDOVER until the reference is back.
+// search, and loss of reference parks the loop in HOLDOVER until the reference is back. Whether the
+// band is kept through it is judged by the divtap domain at the stop, because CLOSE can end before
+// the reference domain sees the flag.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -22,6 +24,7 @@ module sequencer (
   input  logic       late_sync,
   input  logic       rail_sync,
   input  logic       lor_sync,
+  input  logic       lor_keep_sync,
 
   // Band and ratio moves
   input  logic       retune_busy,
@@ -36,6 +39,7 @@ module sequencer (
   output logic       band_reset,
   output logic       measure_restart,
   output logic       armed,
+  output logic       keep_band,
 
   // Analog controls
   output logic       en_bias,
@@ -143,6 +147,7 @@ module sequencer (
     if (!rst_n) begin
       current          <= OFF;
       return_state     <= PRESET;
+      keep_band        <= 1'b0;
       step             <= MOVE;
       stage            <= TRIALS;
       timer            <= '0;
@@ -179,6 +184,7 @@ module sequencer (
       preset           <= 1'b1;
     end else begin : advance
       state_t next;
+      state_t return_next;
       logic   go_preset;
       logic   go_search;
       logic   count_done;
@@ -187,6 +193,7 @@ module sequencer (
       logic [3:0] code_kept;
 
       next            = current;
+      return_next     = return_state;
       go_preset       = 1'b0;
       go_search       = !manual;
       next_band_valid = 1'b0;
@@ -410,6 +417,7 @@ module sequencer (
 
         CAL_FAIL: timer <= '0;
 
+        // The detector's verdict settles one cycle after the flag and is steady until it clears
         HOLDOVER:
           if (!lor_sync) begin
             timer      <= '0;
@@ -421,6 +429,8 @@ module sequencer (
             end else begin
               next = return_state;
             end
+          end else if (return_state == ACQUIRE && !lor_keep_sync) begin
+            return_next = PRESET;
           end
 
         default: next = OFF;
@@ -432,9 +442,9 @@ module sequencer (
         lor_seen     <= 1'b1;
         next         = HOLDOVER;
         go_preset    = 1'b0;
-        if (current == ACQUIRE || current == LOCKED) return_state <= ACQUIRE;
-        else if (current == CAL_FAIL)                return_state <= CAL_FAIL;
-        else                                         return_state <= PRESET;
+        if (current == ACQUIRE || current == LOCKED) return_next = ACQUIRE;
+        else if (current == CAL_FAIL)                return_next = CAL_FAIL;
+        else                                         return_next = PRESET;
       end else if ((start_pending || ratio_pending) && active) begin
         go_preset = 1'b1;
         go_search = !manual;
@@ -480,7 +490,10 @@ module sequencer (
         ratio_pending  <= 1'b1;
       end
 
-      current <= next;
+      current      <= next;
+      return_state <= return_next;
+      keep_band    <= (next == ACQUIRE) || (next == LOCKED) ||
+                      (next == HOLDOVER && return_next == ACQUIRE);
       en_bias <= (next != OFF);
       en_pump <= (next == CLOSE) || (next == ACQUIRE) || (next == LOCKED);
       if (next != HOLDOVER)

@@ -375,8 +375,8 @@ ratios of one resistor type, and the resistance only moves the bias current.
 
 ## Logic
 
-Failures found by the Icarus testbenches around the ideal loop model (`tests/logic/`), not by the
-logic bench around the C++ model.
+Failures found by the Icarus testbenches around the ideal loop model (`tests/logic/`) and, where
+marked, by the logic bench around the C++ model.
 
 - **Loss of reference flagged late at N = 10..15** (sweep, in lock, ring slowed 145 MHz from the first
   missing edge): up to 4.6 reference periods. Cause: divtap is cell 3's output, which is the last cell for
@@ -396,6 +396,10 @@ logic bench around the C++ model.
   the state, and its message to the divtap domain needed reference edges after PRESET was entered.
   Fix: the detector is armed once BIAS has measured the ring, and BIAS ends only when the divtap domain has
   acknowledged it.
+- **New search skipped after a loss of reference in CLOSE** (logic bench, `lor_close`): CLOSE lasts one
+  reference cycle, and the reference domain saw the flag only after the returning reference had moved it
+  to ACQUIRE, so it kept the band. Fix: the detector latches, as the flag rises, a synchronised level that
+  is high in ACQUIRE and LOCKED, and HOLDOVER keeps the band only when that bit is set.
 
 ## Loop model
 

@@ -113,6 +113,11 @@ HOLDOVER. The flag clears after 8 changes that each came within the limit. From 
 sequencer returns to ACQUIRE with the held band, from CAL_FAIL to CAL_FAIL, and from PRESET, SEARCH or
 CLOSE it restarts at PRESET.
 
+CLOSE lasts one reference cycle, so the reference domain can reach ACQUIRE before it sees the flag. The
+detector therefore latches, as the flag rises, a level from the sequencer that is high in ACQUIRE and
+LOCKED, and HOLDOVER keeps the band only when that bit is set and the state that saw the flag was ACQUIRE
+or LOCKED.
+
 The detector is armed as soon as BIAS has measured the running ring over its second half, and BIAS ends
 only once the divtap domain has acknowledged the armed limit. Arming on the state change alone is not
 enough, because the message to the divtap domain needs reference edges that a stopped reference no longer
@@ -172,6 +177,8 @@ Reads of the reference-domain state lag by a few hundred nanoseconds, the time o
 | divtap | ref | divtap-edge count | 8-bit Gray count, two flops |
 | ref | divtap | reference edges | 2-bit Gray count and a falling-edge toggle, one flop on divtap rising, compared on divtap falling |
 | divtap | ref, pclk | loss-of-reference flag | two flops each; also gates en_pump directly |
+| ref | divtap | band kept on a loss of reference | two flops on divtap rising, latched with the flag |
+| divtap | ref | latched band-kept bit | two flops, changes only with the flag and is read a cycle after it |
 | async | ref | late | first flop on the falling reference edge |
 | async | ref, pclk | vlo, vhi | two flops each |
 | async | all | rst_n | asynchronous assertion, synchronous release |
@@ -185,7 +192,7 @@ at 1.4 GHz), which saves half a sample of latency at N = 10..15.
 |---|---|---|
 | Verilator lint, `-Wall` | `make rtl-lint` | clean; one waiver (unused handshake output, reason in the source) |
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
-| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3130 cells, 483 of them flops, no latches |
+| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3192 cells, 491 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
