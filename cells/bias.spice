@@ -1,11 +1,10 @@
 * bias: beta multiplier (res_high_po), start-up, reference currents out, vcm divider
-* ports: en ib_cpi ib_cpp ib_gmi ib_gmp imin vcm vdd vss
+.subckt bias en ib_cpi ib_cpp ib_gmi ib_gmp imin vcm vdd vss
 * Core runs I0 = 5 uA per branch; outputs are cascoded mirrors of it:
 *   ib_cpi 5 uA, ib_cpp/ib_gmi/ib_gmp 10 uA sourced (PMOS); imin ~86 uA sunk (NMOS),
 *   threshold-referenced (Vgs/R), falling with temperature.
 * I0 = dV/R with dV = Vgs(MN1) - Vgs(MN2), so currents scale as V/R of res_high_po.
 * en = 0: PMOS gates to vdd, NMOS gates to vss, divider open, vcm pulled to vss.
-.subckt bias en ib_cpi ib_cpp ib_gmi ib_gmp imin vcm vdd vss
 
 * enable inverter (minimum devices, no static current)
 XMiP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x N for midrail trip

@@ -1,11 +1,11 @@
 * div23: extended-range 2/3 cell (cells 2..4 of the mallard-clock divider).
+.subckt div23 clk modin ext p rst modout fo vdd vss
 * Same Vaucher cell as div23_tspc (four clocked-CMOS latches, logic merged), dynamic instead of the
 * architecture's static CMOS to cut simulation cost (34 MOSFET instances against 116): latch nodes hold
 * for at most one half period of this cell's clock, <= ~20 ns at 400 MHz VCO, far below leakage decay.
 * me = modin | ext (ext makes the cell last of a shortened chain). rst = 1 forces L1 low: fo, modout,
 * e2 go low within one clk period and stay (the clock keeps running); after release L1 opens in the
 * next clk low phase and the clk rising edge after it raises fo (a cycle start).
-.subckt div23 clk modin ext p rst modout fo vdd vss
 * ckb for the clocked-CMOS latches
 XMPIck ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock complement, drives 4 latch clock gates
 XMNIck ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clock complement, drives 4 latch clock gates

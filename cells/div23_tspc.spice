@@ -1,4 +1,5 @@
 * div23_tspc: first extended-range 2/3 cell of the mallard-clock divider, TSPC, clocked at the VCO rate.
+.subckt div23_tspc clk modin p modout fo vdd vss
 * True single-phase clock: no clock complement. Same function and timing as the Vaucher cells 2..4:
 *   FF1 (edge, clk rising):        fo+ = !(fo | e2)    divide by 2, or by 3 when e2 holds fo low once more
 *   P-latch (open while clk=0):    modout = modin & fo (window of one clk period, as in div23)
@@ -11,7 +12,6 @@
 * Dynamic nodes (x1, y1, fo, xm, modout, xe, e2) hold for at most half a clk period.
 * Inputs: modin (cell 2's modout) changes only while fo=0; p static.
 * 27 MOSFET instances.
-.subckt div23_tspc clk modin p modout fo vdd vss
 * FF1 stage 1: x1 = !(fo | e2) while clk=0; clock P at x1, e2 (settled half a period early) at vdd
 XMP1a x1_p1 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-stack pull-up 3x N: x1 must rise within the clk low phase
 XMP1b x1_p2 fo x1_p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-stack pull-up

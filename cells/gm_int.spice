@@ -1,9 +1,8 @@
 * gm_int: degenerated V-to-I from vint, sunk from ictl through two mirrors
-* ports: vint ictl ibias vdd vss
+.subckt gm_int vint ictl ibias vdd vss
 * I(ictl) = (vint - Vgs(M1)) / Rdeg, about 0 / 38 / 94 uA at vint = 0.4 / 0.9 / 1.35 V (tt). No offset:
 * the fixed part of ictl is the bias cell's threshold-referenced imin. M1 runs near its zero-temperature
 * bias at mid-range, so the middle of the curve moves little with temperature.
-.subckt gm_int vint ictl ibias vdd vss
 
 * ibias only terminates the bias cell's output
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ diode for 10 uA, 5 fingers 4/4

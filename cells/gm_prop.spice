@@ -1,11 +1,10 @@
 * gm_prop: degenerated differential pair on vprop - vcm, sinks from ictl
-* ports: vprop vcm ictl ibias vdd vss
+.subckt gm_prop vprop vcm ictl ibias vdd vss
 * I(ictl) = I1 - I2: pair drains I1 (vprop side) into ictl, I2 (vcm side) mirrored by
 * PMOS into ictl, so nothing at balance (no PTAT offset in ictl). Tails 2 x 25 uA, Rs between the sources:
 * I1 - I2 = (vprop - vcm)/(Rs/2 + 1/gm) ~150 uA/V; 45% steering at +-150 mV keeps it linear.
 * The vcm-side drain goes through a PMOS mirror (not to vdd) so both halves count: half the
 * steering for the same gain, and a common-mode step cancels in I1 - I2.
-.subckt gm_prop vprop vcm ictl ibias vdd vss
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ diode for ibias 10 uA, unit finger 4/2, gm/ID ~13
 XMT1 s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ tail 25 uA (5 fingers : 2), gm/ID ~13, Vdsat 0.13 V; Vds ~0.35 V (>0.2 V at vprop-vcm = -150 mV)
 XMT2 s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ tail 25 uA

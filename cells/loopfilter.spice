@@ -1,9 +1,9 @@
 * loopfilter: dual-path loop filter of the mallard-clock PLL
+.subckt loopfilter vint vprop vcm preset vdd vss
 * vint: integral pump into C1 (20 pF to vss). vprop: proportional pump into R || C2 to vcm
 * (4.7 kOhm, 3.2 pF: ripple pole ~10.6 MHz). C3 holds vcm (>= 10 pF; vcm's Thevenin <= 5 kOhm).
 * preset = 1 ties vint to vcm through a transmission gate (C1 + C3 through ~6 kOhm: 90% in ~0.5 us,
 * settled well inside the >= 1 us PRESET wait). MIM unit: 28.72 x 28.72 um = 1.667 pF (2 fF/um2).
-.subckt loopfilter vint vprop vcm preset vdd vss
 * C1 = 12 x 1.667 pF = 20.0 pF, vint to vss
 XC1_0 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ C1 unit 1.667 pF
 XC1_1 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ C1 unit

@@ -1,7 +1,7 @@
 * outbuf: differential-to-single-ended receiver on both ring phases (inp = p3, inn = n3), then a
+.subckt outbuf inp inn out divck vdd vss
 * tapered inverter chain into the ADC sampling switch; a separate small chain from the other receiver
 * side makes divck, so the ADC load never loads the divider. Wide devices: nf=1 fingers with mult = m.
-.subckt outbuf inp inn out divck vdd vss
 * receiver: an inverter on each phase (equal load on p3 and n3, no static current) and a weak
 * cross-coupled pair that makes ro/rb flip together at the inp/inn crossing: duty follows the
 * differential crossing (50%), not each phase's own threshold

@@ -1,9 +1,9 @@
 * ring: 3-stage pseudo-differential current-starved ring oscillator with a 4-bit band bank.
+.subckt ring ictl b3 b2 b1 b0 p1 n1 p2 n2 p3 n3 vdd vss
 * f rises with the current pulled out of ictl (PMOS diode from vdd, ~0.8 V below vdd at 125 uA);
 * each stage's header copies I_ctl, its footer copies it through an N mirror. b3..b0 = band,
 * higher code = more capacitance = slower (band 0 fastest). Sizing refs: tables/gmid_*_L0p3.csv, invdelay.csv.
 * Wide devices: 4 um (or narrower) nf=1 fingers with mult = m = fingers (ngspice bins nf>1 by total W).
-.subckt ring ictl b3 b2 b1 b0 p1 n1 p2 n2 p3 n3 vdd vss
 * bias
 Xmd ictl ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ ictl diode, L=0.3: |Vt| ~0.94 V at this L, so W is large: ~1 uA/um, gm/ID ~14 (gmid_pfet_01v8_L0p3), Vsg ~0.98 V, ictl ~0.8 V
 Xmpr nb ictl vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.3 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 mult=8 m=8 $ 0.25 x I_ctl into the N diode: small reference branch, same L and density as md
