@@ -1,8 +1,6 @@
-* mallard-clock output duty cycle at 800 MHz (buffer bench; stretch row duty_stretch, mismatch samples).
-* The oscillator assembly of the osc bench, band 1 with vint at 0.89 V (about 800 MHz at tt on the
-* schematic, osc bench gain point), output buffer into the ADC load. Prints duty_pct of clkout (high time at vdd/2
-* of the cycle that starts at the tenth rising edge, over the mean period of the next 8) and its frequency.
+* mallard-clock output duty cycle at 800 MHz (buffer bench)
 .include cells/chargepump.spice
+
 .include cells/loopfilter.spice
 .include cells/gm_int.spice
 .include cells/gm_prop.spice
@@ -11,6 +9,10 @@
 .include cells/outbuf.spice
 .include cells/div23_tspc.spice
 .include bench/osc_core.sp
+
+* The oscillator assembly of the osc bench, band 1 with vint at 0.89 V (about 800 MHz at tt on the
+* schematic, osc bench gain point), output buffer into the ADC load. Prints duty_pct of clkout (high time at vdd/2
+* of the cycle that starts at the tenth rising edge, over the mean period of the next 8) and its frequency.
 
 .save v(clkout) v(vdd)
 .control

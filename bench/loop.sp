@@ -1,8 +1,9 @@
-* mallard-clock closed loop on transistors, N = 20, 40 MHz reference (body of the loop bench)
-* tools/loopbench adds the band bits (bv3..bv0), vint0, the sources ven and vref, tstep, tstop and tmax,
-* and its own .control block.
+* mallard-clock closed loop on transistors, N = 20 (body of the loop bench)
 .include cells/divider.spice
 .include cells/pll_core.spice
+
+* tools/loopbench adds the band bits (bv3..bv0), vint0, the sources ven and vref, tstep, tstop and tmax,
+* and its own .control block.
 
 vdd vdd 0 {vdd}
 * Static codes: N = 20 (10100), pump codes 3 and 3 (011), bias on, preset off.

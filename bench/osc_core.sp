@@ -1,8 +1,9 @@
-* Oscillator assembly for the tuning benches (body, .included): bias, both pumps idle, loop filter,
-* gm_int, gm_prop, ring, output buffer with the ADC load, and the divider's first cell on divck
-* (its only load there; the rest of the chain runs at half the rate and is left out to keep runs short).
-* vint is held by vvint; vprop rests at vcm through R (pumps off); band bits come from vb3..vb0.
+* Oscillator assembly for the tuning benches (body, .included)
 vdd vdd 0 {vdd}
+
+* Bias, both pumps idle, loop filter, gm_int, gm_prop, ring, output buffer with the ADC load, and the
+* divider's first cell on divck. The rest of the chain runs at half the rate and is left out to keep runs
+* short. vint is held by vvint, vprop rests at vcm through R (pumps off), and band bits come from vb3..vb0.
 vvint vint 0 0.9
 vb3 b3 0 0
 vb2 b2 0 0

@@ -1,6 +1,4 @@
-// Tests of the divided-period count and pulse width (tools/divcount): known answers, worst picks in
-// both orders, swapped edges, and missing or garbled inputs that must fail.
-// Usage: test_divcount. Last line: "N passed, M failed"; exit status 1 on any failure.
+// Tests of the divided-period count and pulse width (tools/divcount)
 #include "divcount.hpp"
 
 #include <cmath>

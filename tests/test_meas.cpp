@@ -1,7 +1,4 @@
-// Tests of the measurements in tools/meas.{hpp,cpp}: signals with a known answer, worst picks in both
-// orders, and missing or garbled inputs that must fail.
-// Usage: test_meas [CASES_DIR]   (default tests/cases, run from the repository root)
-// Last line: "N passed, M failed"; exit status 1 on any failure.
+// Tests of the measurements in tools/meas (usage: test_meas [CASES_DIR])
 #include "meas.hpp"
 
 #include <algorithm>

@@ -1,11 +1,12 @@
-// loopbench: the transistor loop bench (signoff command bench `loop`).
-// We find a preset, then run three decks side by side from it: the closed loop until its phase error has
-// settled, and two step decks that settle and then take a reference phase or frequency step. Meanwhile
-// the model is fitted at the same corner; it is re-seeded from the transistors at each step and compared
-// with them over the next 40 reference cycles.
+// loopbench: the transistor loop bench (signoff command bench `loop`)
 #include "fit.hpp"
 #include "meas.hpp"
 #include "model.hpp"
+
+// We find a preset, then run the closed loop from it until its phase error has settled. On request
+// (LOOP_STEPS=1) two step decks run beside it, which settle and then take a reference phase or frequency
+// step, while the model is fitted at the same corner; the model is re-seeded from the transistors at each
+// step and compared with them over the next 40 reference cycles.
 
 #include <algorithm>
 #include <chrono>

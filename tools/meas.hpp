@@ -1,11 +1,10 @@
-// Measurements on ngspice waveforms for mallard-clock: edges, phase error, lock error, settling, step
-// response comparison, period and duty, supply power, reference spur. Product code; tests in tests/test_meas.cpp.
-//
+// Measurements on ngspice waveforms (product code; tests in tests/test_meas.cpp)
+#pragma once
+
 // Input format: what ngspice writes after `set wr_singlescale`, `set wr_vecnames` and
 // `wrdata FILE vec1 vec2 ...`: one line of column names (the first is `time`), then one row of
 // numbers per time point, separated by blanks. Time steps are non-uniform.
 // Every function throws meas::Error on bad input; nothing returns a stale or default figure.
-#pragma once
 
 #include <cstddef>
 #include <istream>
