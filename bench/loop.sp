@@ -6,7 +6,7 @@
 * and its own .control block.
 
 vdd vdd 0 {vdd}
-* Static codes: N = 20 (10100), pump codes 3 and 3 (011), bias on, preset off.
+* Static controls: N = 20 (10100), bias on, preset off.
 * en_pump comes as the logic would give it (CLOSE): low at the operating point, so the detector starts
 * reset with both pumps off and vprop at vcm, then high once the driver's ven rises, through a kit buffer.
 xenbuf ensrc 0 0 vdd vdd en_pump sky130_fd_sc_hd__buf_2
@@ -14,7 +14,25 @@ vb3 b3 0 {bv3}
 vb2 b2 0 {bv2}
 vb1 b1 0 {bv1}
 vb0 b0 0 {bv0}
-xcore refin clkout divclk divtap late vlo vhi vdd 0 vdd 0 0 b3 b2 b1 b0 0 vdd vdd 0 vdd vdd vdd en_pump 0 vdd 0 pll_core
+xcore refin clkout divclk divtap late vlo vhi vdd 0 vdd 0 0 b3 b2 b1 b0 ci2 ci1 ci0 cp2 cp1 cp0 vdd en_pump 0 vdd 0
++ pll_core
+
+* Pump codes, through kit buffers. The operating point is solved at codes 2 and 2, because at ff_cold the
+* default pair left Newton on a dead bias; the default codes follow 1 ns later, long before the detector
+* is enabled.
+.param code_int=3 code_prop=3
+vci2 ci2s 0 pwl(0 0 1n 0 1.1n {vdd * floor(code_int / 4)})
+vci1 ci1s 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd * (floor(code_int / 2) - 2 * floor(code_int / 4))})
+vci0 ci0s 0 pwl(0 0 1n 0 1.1n {vdd * (code_int - 2 * floor(code_int / 2))})
+vcp2 cp2s 0 pwl(0 0 1n 0 1.1n {vdd * floor(code_prop / 4)})
+vcp1 cp1s 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd * (floor(code_prop / 2) - 2 * floor(code_prop / 4))})
+vcp0 cp0s 0 pwl(0 0 1n 0 1.1n {vdd * (code_prop - 2 * floor(code_prop / 2))})
+xci2 ci2s 0 0 vdd vdd ci2 sky130_fd_sc_hd__buf_2
+xci1 ci1s 0 0 vdd vdd ci1 sky130_fd_sc_hd__buf_2
+xci0 ci0s 0 0 vdd vdd ci0 sky130_fd_sc_hd__buf_2
+xcp2 cp2s 0 0 vdd vdd cp2 sky130_fd_sc_hd__buf_2
+xcp1 cp1s 0 0 vdd vdd cp1 sky130_fd_sc_hd__buf_2
+xcp0 cp0s 0 0 vdd vdd cp0 sky130_fd_sc_hd__buf_2
 
 * Reference: vref is 40 MHz with 0.2 ns edges (and the step decks' phase or frequency step), through 200 Ohm.
 rref refsrc refin 200

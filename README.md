@@ -5,8 +5,10 @@ SKY130 1.8 V mixed-signal chip: 400 to 800 MHz in 40 MHz steps from a 40 MHz ref
 1.8 V ±5%, -40 to 125 °C. Its control has two paths: an integral charge pump onto a MIM capacitor and
 a proportional charge pump into a res_high_po resistor shunted by a small MIM capacitor, each through
 its own transconductor into the control current of a three-stage pseudo-differential current-starved
-ring with a 4-bit switched-capacitor band bank. Circuits are hand-written SPICE on the kit's devices;
-the bench drivers and measurements are C++.
+ring with a 4-bit switched-capacitor band bank. A small logic block brings the loop up, searches the
+band, watches lock, the control voltage and the reference, and holds the host's registers. Circuits are
+hand-written SPICE on the kit's devices, the logic is SystemVerilog, the loop model and the bench
+drivers are C++, and the bring-up is C.
 
 ## Block diagram
 
@@ -18,70 +20,53 @@ refin -> [pfd] --up/dn--> [chargepump I] --> vint ---[gm_int]--+          |
          [   ] --late-->        |          (R || C2 to vcm)   |                 | p3/n3
                           cp2..cp0        [loopfilter: C1,    +<-- imin         v
 [bias: beta multiplier, start-up] -> ib_*, imin, vcm          R || C2, C3,    [outbuf] --> clkout (ADC switch)
-                                                              preset switch]      |
+[vwin: vint window] --> vlo, vhi                              preset switch]      |
                                                                                   +--> divck
-divclk <-- [divider: div23_tspc -> div23 x3 -> divout (ratio latch, chain length, retiming)] <--+
-              ^ r4..r0 (ratio, from the logic; tied in the decks until the logic exists)
+divclk, divtap <-- [divider: div23_tspc -> div23 x3 -> divout (ratio register, chain length)] <--+
+     |                 ^ r4..r0
+     v                 |
+[logic: sequencer, band search, lock and loss of lock, loss of reference, ratio hand-off, registers]
 ```
 
 Cells (one leaf `.subckt` a file in `cells/`, sizes commented beside each device): `pfd`, `chargepump`
-(used twice), `loopfilter`, `gm_int`, `gm_prop`, `ring`, `bias`, `div23_tspc`, `div23`, `divout`,
-`outbuf`; the parents `divider.spice` and `pll_core.spice` are composition only.
+(used twice), `loopfilter`, `gm_int`, `gm_prop`, `ring`, `bias`, `vwin`, `div23_tspc`, `div23`, `divout`,
+`outbuf`; the parents `divider.spice` and `pll_core.spice` are composition only. The logic is in `rtl/`
+(top `mallard_logic`, described in `doc/logic.md`), the event-driven loop model with the Verilated logic
+inside in `model/`, and the C bring-up in `sw/` (`sw/README.md`).
+
+## Registers
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | CTRL | rw | [0] enable, [1] start (write 1: new search), [2] manual band, [3] hold band, [4] clear sticky flags (write 1) |
+| 1 | RATIO | rw | [4:0] N, 10..20, reset 20; another value is refused with pslverr and sets ratio_err |
+| 2 | BAND | rw | [3:0] manual band; reads the band in use |
+| 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset @ICP@ |
+| 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
+| 5 | STATE | ro | [3:0] OFF, BIAS, PRESET, SEARCH, CLOSE, ACQUIRE, LOCKED, CAL_FAIL, HOLDOVER (0..8) |
+| 6 | COUNT | ro | last search count |
+| 7 | STATUS2 | ro | [0] vint_rail, [1] lor (live), [2] second search running |
+
+A write to a read-only or unknown address answers pslverr. lol, lor and ratio_err are sticky until cleared.
 
 ## Results
 
-All figures are from the **schematic** (no layout is drawn yet), simulated in ngspice 45 on the kit's
-combined models. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff,
-1.89 V, -40 °C, low R and C). Rows not met, and parts not built yet (the logic, the model, the C bring-up,
-the layout, the four faults, the datasheet), are listed in `signoff/pending`.
-
-Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm with
-0.2 ns edges, ADC load on clkout, default pump codes 2 / 2, its own preset search, reference first edge
-1.2 ns ahead of the divided edge, 2.5 µs run):
-
-| figure | tt | ss_hot | ff_cold | row |
-|---|---|---|---|---|
-| start phase error (ps) | 1192 | 1201 | 1197 | |
-| lock error, last 10 reference cycles (ps) | 54.5 | 94.1 | 85.2 | lock_typical, lock_corners: ≤ 100 |
-| settled (error under 100 ps from, µs) | 1.44 | 2.14 | 1.17 | |
-| reference spur (dBc, larger sideband) | -55.6 | -62.4 | -61.2 | ref_spur (ss_hot): ≤ -35 |
-| supply power in lock (mW) | 2.37 | 2.11 | 2.65 | power (tt): ≤ 20 |
-| preset band / vint (V) | 3 / 0.930 | 1 / 0.608 | 5 / 0.843 | |
-| loop run time (min) / whole bench (min) | 9.1 / 12.4 | 8.7 / 12.3 | 10.4 / 16.1 | DR-8: ≤ 20 |
-
-Runs: `signoff sim signoff/mallard.toml loop --corner tt` (and `--corner ss_hot`, `--corner ff_cold`), one
-ngspice thread each, on the cells of this commit. At ff_cold the driver needed its second operating-point
-recipe (op_recipe = 1: the ring and buffer outputs held at logic levels for the operating point only).
-At the loop's speed at tt (about 0.27 µs simulated a
-minute, 2.5 µs in 9.1 minutes) a 0.5 µs full-loop run takes about 1.8 minutes (DR-8).
-
-Blocks (schematic):
-
-| bench | figure | tt | ss_hot | ff_cold | row |
-|---|---|---|---|---|---|
-| osc | lowest frequency, lowest band (MHz) | 323 | 269 | 411 | band_low: ≤ 400 (missed at ff_cold) |
-| osc | highest frequency, highest band (MHz) | 1180 | 1054 | 1374 | band_high: ≥ 800 |
-| osc | smallest adjacent overlap (%) | 19.1 | 8.2 | 25.4 | band_overlap: ≥ 3 |
-| osc | smallest tuning half-range of a band (%) | 13.2 | 10.2 | 15.4 | DR-11 target 15 (not met at tt, ss_hot) |
-| pumps | up/dn mismatch at 0.9 V, worst of both pumps, 10 mismatch samples (%) | 0.53..4.20 | | | pump_match: ≤ 5 |
-| pfd | offset at zero skew (ps) | 6.9 | 9.0 | 5.8 | DR-10 |
-| pfd | late at +3 ns / -3 ns / ±0.5 ns | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 0 | DR-6 |
-| buffer | output duty at about 800 MHz, 10 mismatch samples (%) | 48.7..51.0 | | | duty_stretch (stretch): 48..52 |
-
-The loop, osc, pumps and buffer figures were reproduced to the digit by `signoff run signoff/mallard.toml`
-inside `.ci/run` on a clean clone of the cells and benches as committed here (verdict SIGNOFF OPEN: every failure listed in
-`signoff/pending`); there the loop bench took 12.1, 11.9 and 15.2 minutes at tt, ss_hot and ff_cold
-(the loop run itself 8.2, 7.7 and 9.5). The pfd figures come from `signoff sim signoff/mallard.toml pfd
---corner C`; no row uses that bench, so `signoff run` does not run it.
-
+@RESULTS@
 
 ## Commands
 
-- `make lock`: the main job. Builds the C++ programs and runs the closed loop at the typical corner on
+- `make lock`: the main job. Builds everything and runs the closed loop at the typical corner on
   transistors (bench `loop` through `signoff sim`), showing the simulated time against the stop time while
   it runs, then its figures.
-- `make check`: the test command. Builds everything, runs the unit tests of the measurements, then
-  `signoff run` whole on each configuration in `signoff/`.
+- `make check`: the test command. Builds everything, runs the unit tests, then `signoff run` whole on each
+  configuration in `signoff/`, side by side.
+- `make test`: unit tests of the measurements, the loop model, the logic bench's checks and the C bring-up
+  driver. `make test-pfd`: known answers for the pfd bench's own measurements (ngspice, about 8 minutes).
+- `make rtl-lint`, `make reset-test`, `make logic-smoke`: Verilator lint and the Yosys read, the Icarus reset
+  test, and a directed Icarus test of the logic around an ideal loop.
+- `make loop-steps` (CORNER=tt) and `make loop-accuracy`: the loop with the phase and frequency step decks
+  and the model comparison, and the rerun of the settled loop's last 0.5 µs at a finer step. Both run
+  outside CI, and their results are recorded in `doc/design-notes.md`.
 - `make tables`: regenerates the sizing tables in `tables/` (gm/ID and inverter delay) from the kit.
 
 ## Sign-off
@@ -89,14 +74,18 @@ inside `.ci/run` on a clean clone of the cells and benches as committed here (ve
 The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`); it is
 the project's sign-off and the project writes no check of its own for what it checks. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
-`signoff/pending`, which CI prints at the end of every run; `signoff/mallard.limits.toml` is the locked
-copy of the specification's rows and is never edited.
+`signoff/pending`, which CI prints at the end of every run. `signoff/mallard.limits.toml` and
+`signoff/ring.limits.toml` are the locked copies of the specification's rows and are never edited.
+`signoff/mallard.toml` holds every row (kind models), `signoff/ring.toml` the ring on its own (kind
+analog), whose drawn layout does not exist yet.
 
-Other tools used: ngspice, g++ and make, and the SKY130 kit under `$PDK_ROOT`.
+Other tools used: ngspice (with its Icarus bridge for d_cosim), Verilator, Icarus Verilog, Yosys, g++ and
+make, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 `cells/` circuits, `bench/` ngspice decks (`bench/behavioural/` is a development aid with ideal blocks,
-never a sign-off bench), `tools/` C++ bench driver and measurements, `tests/` unit tests and their
-cases, `tables/` generated sizing tables, `signoff/` configuration and pending list, `docs/` design notes
-and the review table.
+never a sign-off bench), `rtl/` the logic, `model/` the loop model, `sw/` the C bring-up, `tools/` C++
+bench drivers and measurements, `tests/` unit tests, their cases, the logic's Icarus tests and the
+planted faults, `tables/` generated sizing tables, `signoff/` configurations and the pending list, `doc/`
+design notes, the review table and the logic's description.
