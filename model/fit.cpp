@@ -16,17 +16,16 @@ namespace mallard {
 namespace {
 
 const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
-// Ring fit steps. A vint step settles to 0.05% in 3 ns (ictl's pole). A vprop step settles far slower,
-// through gm_prop's PMOS mirror (a pole near 30 MHz): with 4 ns left out, points after one moved by
-// 0.5%. So vprop steps once a band, with a long settle, and every other step moves vint only.
-const double kSegFirst = 4e-9;   // extra time for the ring's start
-const double kSettle = 4e-9;     // left out of a vint step
-const double kSettleProp = 25e-9;  // left out of the vprop step
+// Ring fit points. Each point starts from its own operating point, where the slow nodes already sit at
+// their final values: gm_int's lvt mirrors and gm_prop's PMOS mirror settle over 20 to 30 ns after a
+// step, which stepped points of a few ns read as a gain two to five times too high. The ring runs at
+// its final frequency within a period of its start.
+double start_of(int band) { return band < 8 ? 3e-9 : 4e-9; }
 // Measured: at least 1.5 periods of the slowest band, so that a whole period between rising or between
 // falling edges always falls inside (the slow bands reach 270 MHz at ss_hot).
 double window_of(int band) { return band < 8 ? 5e-9 : 8e-9; }
 const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
-const int kRingPoints = 5;       // vint points over the pump's compliance
+const int kRingPoints = 6;       // vint points over the pump's compliance
 
 std::string slurp(const std::string& path) {
     std::ifstream in(path);
@@ -138,56 +137,33 @@ struct RingStep {
     double vint, vdiff;
 };
 
-// vint up through its points at vprop = vcm, then vprop steps at the top point, then vint steps back
-// to the second point with vprop held
+// vint points at vprop = vcm, then vprop - vcm = kVdiff at every other point from the second
 std::vector<RingStep> ring_steps(double vtop) {
     std::vector<RingStep> steps;
     auto point = [&](int k) { return 0.4 + k * (vtop - 0.4) / (kRingPoints - 1); };
     for (int k = 0; k < kRingPoints; ++k) steps.push_back({point(k), 0});
-    steps.push_back({point(kRingPoints - 1), kVdiff});
-    steps.push_back({point(1), kVdiff});
+    for (int k = 1; k < kRingPoints; k += 2) steps.push_back({point(k), kVdiff});
     return steps;
 }
 
-double settle_of(const std::vector<RingStep>& steps, std::size_t k) {
-    if (k == 0) return kSegFirst + kSettle;
-    return steps[k].vdiff != steps[k - 1].vdiff ? kSettleProp : kSettle;
+std::string ring_record(int band, std::size_t step) {
+    return "ring_band" + std::to_string(band) + "_" + std::to_string(step) + ".txt";
 }
 
-double step_start(const std::vector<RingStep>& steps, std::size_t k, double window) {
-    double t = 0;
-    for (std::size_t j = 0; j < k; ++j) t += settle_of(steps, j) + window;
-    return t;
-}
-
-double step_end(const std::vector<RingStep>& steps, std::size_t k, double window) {
-    return step_start(steps, k + 1, window);
-}
-
-std::string pwl(const std::vector<RingStep>& steps, bool vint, double window) {
-    std::string s = "pwl(0 " + fmt("%.5f", vint ? steps[0].vint : steps[0].vdiff);
-    for (std::size_t k = 1; k < steps.size(); ++k) {
-        double a = vint ? steps[k - 1].vint : steps[k - 1].vdiff;
-        double b = vint ? steps[k].vint : steps[k].vdiff;
-        double t = step_start(steps, k, window);
-        s += " " + fmt("%.4g", t) + " " + fmt("%.5f", a) + " " + fmt("%.4g", t + 0.1e-9) + " " + fmt("%.5f", b);
-    }
-    return s + ")";
-}
-
-// Bands b0..b1 share one stimulus, so they share one window.
+// one transient a point, each from its operating point
 std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingStep>& steps) {
-    const double window = window_of(b0);
-    if (window_of(b1) != window) throw FitError("ring deck: bands of two window lengths in one deck");
     std::string d = head(s, "ring frequency against vint and vprop - vcm, every band");
-    d += osc_core(s, "vvint vint 0 " + pwl(steps, true, window));
-    d += "vvd vprop vcm " + pwl(steps, false, window) + "\n";
+    d += osc_core(s, "vvint vint 0 dc 0.4");
+    d += "vvd vprop vcm dc 0\n";
     d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (int b = b0; b <= b1; ++b) {
         for (int k = 0; k < 4; ++k)
             d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
-        d += "tran 25p " + fmt("%.4g", step_end(steps, steps.size() - 1, window)) + " 0 25p\n";
-        d += "wrdata ring_band" + std::to_string(b) + ".txt v(clkout)\ndestroy all\n";
+        for (std::size_t k = 0; k < steps.size(); ++k) {
+            d += "alter vvint dc = " + fmt("%.5f", steps[k].vint) + "\nalter vvd dc = " + fmt("%.5f", steps[k].vdiff) + "\n";
+            d += "tran 25p " + fmt("%.4g", start_of(b) + window_of(b)) + " 0 25p\n";
+            d += "wrdata " + ring_record(b, k) + " v(clkout)\ndestroy all\n";
+        }
     }
     d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
     return d;
@@ -253,13 +229,18 @@ std::string pump_deck(const FitSetup& s) {
 
 // ---- detector: reset width, late window, zero-skew charge ----
 
-const double kPfdT0 = 10e-9, kPfdPeriod = 12.5e-9;
+// The detector is held in reset (en low) through the operating point, as in the pfd bench. With en high
+// the operating point may hold up or dn high; vx then starts away from out and the unity-gain buffers
+// take about 100 ns to bring it back, which read -4.3 fC at zero skew where the settled pumps give -0.17 fC.
+const double kPfdEn = 20e-9;
+const double kPfdT0 = 30e-9, kPfdPeriod = 12.5e-9;
 const std::vector<double> kPfdSkews = {0, 0, 0, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.3e-9, 1.5e-9, 1.7e-9};
 
 std::string pfd_deck(const FitSetup& s) {
     std::string d = head(s, "detector reset width, late window and zero-skew charge");
     d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads(s);
-    d += instance(s, "xpfd", "pfd", {{"refin", "refin"}, {"divin", "divin"}, {"en", "en"}, {"up", "up"}, {"upb", "upb"},
+    d += "venpfd enpfd 0 pwl(0 0 " + fmt("%.4g", kPfdEn) + " 0 " + fmt("%.4g", kPfdEn + 0.2e-9) + " {vdd})\n";
+    d += instance(s, "xpfd", "pfd", {{"refin", "refin"}, {"divin", "divin"}, {"en", "enpfd"}, {"up", "up"}, {"upb", "upb"},
                                      {"dn", "dn"}, {"dnb", "dnb"}, {"late", "late"}, {"vdd", "vdd"}, {"vss", "0"}});
     // default codes 3 / 3
     d += pump(s, "xcpi", "outi", "ib_cpi", "0", "vdd", "vdd") + pump(s, "xcpp", "outp", "ib_cpp", "0", "vdd", "vdd");
@@ -625,16 +606,15 @@ Params fit_params(const FitSetup& s) {
 
     // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at two vint points
     for (int b = 0; b < kBands; ++b) {
-        DataTable t = read_table(s.dir + "/ring_band" + std::to_string(b) + ".txt");
-        const auto& tm = t.cols[0];
-        const auto& v = t.col("v(clkout)");
         std::vector<double> fz, vz;
         std::vector<std::pair<double, double>> kvp;
         for (std::size_t k = 0; k < steps.size(); ++k) {
-            const double window = window_of(b), t1 = step_end(steps, k, window);
+            const double window = window_of(b), t1 = start_of(b) + window;
             double f;
             try {
-                f = mean_freq(tm, v, s.vdd / 2, t1 - window, t1);
+                DataTable t = read_table(s.dir + "/" + ring_record(b, k));
+                if (t.cols[0].back() < t1 - 1e-12) throw FitError("the record ends early");
+                f = mean_freq(t.cols[0], t.col("v(clkout)"), s.vdd / 2, t1 - window, t1);
             } catch (const FitError& e) {
                 throw FitError("ring fit, band " + std::to_string(b) + ", vint " + fmt("%.3f", steps[k].vint) +
                                " V, vprop - vcm " + fmt("%.3f", steps[k].vdiff) + " V: " + e.what());

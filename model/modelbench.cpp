@@ -148,6 +148,14 @@ int run() {
         }
 
     std::printf("bw_mhz = %.4f\n", lf.bw_hz / 1e6);
+    // pairs near the default, for the choice of codes (integral, proportional)
+    const std::pair<int, int> pairs[] = {{3, 3}, {3, 4}, {3, 5}, {2, 3}, {1, 3}};
+    for (auto [ci, cp] : pairs) {
+        LoopPoint q = operating_point(p, 800e6, ci, cp);
+        LoopFigures g = loop_figures(q.i_int, q.k_vi, q.i_prop, q.k_vp, p.r, p.c1, p.c2, 20, p.fref);
+        std::printf("bw_mhz_i%d_p%d = %.4f\n", ci, cp, g.bw_hz / 1e6);
+        std::printf("pm_deg_i%d_p%d = %.2f\n", ci, cp, g.pm_deg);
+    }
     std::printf("pm_deg = %.2f\n", lf.pm_deg);
     std::printf("fc_mhz = %.4f\n", lf.fc_hz / 1e6);
     std::printf("band_800 = %d\n", op.band);
