@@ -20,7 +20,7 @@ xcore refin clkout divclk divtap late vlo vhi vdd 0 vdd 0 0 b3 b2 b1 b0 ci2 ci1 
 * Pump codes, through kit buffers. The operating point is solved at codes 2 and 2, because at ff_cold the
 * default pair left Newton on a dead bias; the default codes follow 1 ns later, long before the detector
 * is enabled.
-.param code_int=3 code_prop=3
+.param code_int=3 code_prop=4
 vci2 ci2s 0 pwl(0 0 1n 0 1.1n {vdd * floor(code_int / 4)})
 vci1 ci1s 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd * (floor(code_int / 2) - 2 * floor(code_int / 4))})
 vci0 ci0s 0 pwl(0 0 1n 0 1.1n {vdd * (code_int - 2 * floor(code_int / 2))})

@@ -32,7 +32,7 @@ Rdiv divs divin 200
 
 Xpfd refin divin en up upb dn dnb late vddd 0 pfd
 
-* load: integral and proportional pumps at the default code 3, outs held at 0.9 V
+* load: integral and proportional pumps at the default codes 3 and 4, outs held at 0.9 V
 Iint vdd ibi 5u
 Iprop vdd ibp 10u
 * The 100 Ohm keeps trap integration from ringing on the source currents.
@@ -41,7 +41,7 @@ Vop op 0 0.9
 Roi oi outi 100
 Rop op outp 100
 Xint up upb dn dnb outi ibi 0 vdd vdd vdd 0 chargepump
-Xprop up upb dn dnb outp ibp 0 vdd vdd vdd 0 chargepump
+Xprop up upb dn dnb outp ibp vdd 0 0 vdd 0 chargepump
 
 .control
 set num_threads=1

@@ -12,6 +12,8 @@ namespace mallard {
 
 constexpr int kBands = 16;
 constexpr int kCodes = 8;
+// Pump codes after reset (the logic's ICP register)
+constexpr int kDefaultCodeInt = 3, kDefaultCodeProp = 4;
 
 // Piecewise-linear table y(x), x ascending; the end segments are extended beyond the table.
 struct Curve {
@@ -170,7 +172,7 @@ private:
 // starts at t0 from that state and the reference is stepped from the next edge on.
 struct StepSeed {
     double vint = 0, vprop = 0, vcm = 0;   // V
-    int band = 0, n = 20, code_int = 3, code_prop = 3;
+    int band = 0, n = 20, code_int = kDefaultCodeInt, code_prop = kDefaultCodeProp;
     double phase_err = 0;                  // s, t(div) - t(ref) at the first compared edge
     double fvco = 0;                       // Hz, used to trim the ring's fit at the seed
 };

@@ -131,8 +131,8 @@ int run() {
     const Params& p = b.p;
     double fit_min = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count() / 60;
 
-    // Linear loop at 800 MHz, N = 20, default codes
-    LoopPoint op = operating_point(p, 800e6, 3, 3);
+    // Linear loop at 800 MHz, N = 20, default codes (the logic's ICP reset value)
+    LoopPoint op = operating_point(p, 800e6, kDefaultCodeInt, kDefaultCodeProp);
     if (op.band < 0) throw std::runtime_error("no band reaches 800 MHz");
     LoopFigures lf = loop_figures(op.i_int, op.k_vi, op.i_prop, op.k_vp, p.r, p.c1, p.c2, 20, p.fref);
 

@@ -94,7 +94,7 @@ module registers (
       hold        <= 1'b0;
       band_manual <= 4'd8;
       icp_int     <= 3'd3;
-      icp_prop    <= 3'd3;
+      icp_prop    <= 3'd4;
       ratio_next  <= 5'd20;
       ratio_seq   <= '0;
       start_seq   <= '0;

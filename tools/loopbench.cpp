@@ -43,7 +43,7 @@ struct Fail : std::runtime_error {
 const double kFref = 40e6;
 const double kTref = 1 / kFref;
 const int kN = 20;
-const int kCodeInt = 3, kCodeProp = 3;   // pump codes tied in bench/loop.sp
+const int kCodeInt = mallard::kDefaultCodeInt, kCodeProp = mallard::kDefaultCodeProp;   // pump codes tied in bench/loop.sp
 const double kStartErr = 1.2e-9;         // reference leads the first divided edge by this (s)
 const double kEdge = 0.2e-9;             // reference rise and fall time (s)
 

@@ -190,6 +190,7 @@ void test_step() {
     StepSeed seed;
     seed.vint = lp.vint, seed.vprop = seed.vcm = p.vcm;
     seed.band = lp.band, seed.n = 20;
+    seed.code_int = 3, seed.code_prop = 3;  // the hand figures below are at codes 3 and 3
     seed.fvco = 800e6;
     seed.phase_err = 0;
     auto flat = step_response(p, seed, StepKind::Phase, 0, 40);
