@@ -399,6 +399,26 @@ ratios of one resistor type, and the resistance only moves the bias current.
   search: band 5 at 0.808 V, no step decks): vcm 0.686 V at t = 0 with both operating-point recipes, so
   the bench stopped before the loop ran. The same deck with codes 2 and 2 and a pulse reference converged
   with the second recipe. Cause not found yet; the run is listed, not mended.
+- **The same dead bias on the merged cells** (loop bench at ff_cold, codes 3 and 3, both recipes: vcm
+  0.689 V and 0.755 A from the supply at t = 0). A short run of the written deck converged at codes 2 and 2
+  (vcm 0.943 V, 0.92 mA) and failed at 3 and 3 with gmin stepping, source stepping and a smaller rshunt
+  alike, so it is Newton's path, not a second stable state of the cells. Fix: the code bits come from
+  sources through kit buffers that hold codes 2 and 2 for the operating point and move to the default codes
+  at 1 ns, long before the detector is enabled. The same short run then converged at ff_cold (vcm 0.943 V,
+  still there at 3 ns with the default codes).
+- **Default codes from the fitted gain.** With the reworked ring the model's fit (once its settling was
+  mended, see "Loop model") gives K_vI 0.58 and K_vP 0.76 GHz/V at tt. At codes 3 and 3 that is 2.19 MHz
+  and 51.7° (tt) and 2.28 MHz and 54.5° (ss_hot), so the phase margin row fails. The integral code stays 3
+  because the static offset (the pump's zero-skew charge over I_I) needs 20 µA to stay inside 40 ps at the
+  window edges, and the proportional code goes to 4: 2.59 MHz and 56.6° at tt, 2.77 MHz and 57.5° at
+  ss_hot (model bench, code pairs printed beside the default). The logic's ICP reset value, the loop deck
+  and the model use the same pair.
+- **The settling run is slow on the merged cells.** At tt the loop deck ran 0.08 µs of loop a minute with
+  five ngspice runs on the machine (0.8 µs in 610 s), against 0.27 µs a minute for the first loop. With
+  the preset search (about 6 minutes) a corner takes 30 to 35 minutes, so the bench's limit is 45 minutes
+  and the plan's 30-minute budget is not met. The step decks and the model comparison run outside CI
+  (`make loop-steps`). Not found yet: which of the reworked cells (the pump's buffers, the keepers, the
+  window detector, the new mirrors) costs the most time steps.
 - **The accuracy rerun slipped the divider.** The first rerun of the last 0.5 µs from the run's node
   voltages started with a -10 ns phase error. Cause: node names of 20 characters or more run straight
   into their colon in ngspice's `display`, so the driver read only 177 of the 269 nodes and the divider's
