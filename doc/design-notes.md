@@ -470,9 +470,9 @@ Every parameter is fitted at the bench's own corner by seven small decks, one ng
 
 | deck | gives |
 |---|---|
-| ring | F against vint at five points over the pump's compliance (0.4 V to VDD - 0.45 V) for every band, and K_vP (a 50 mV vprop step) at the second and fifth point, in the assembly of `bench/osc_core.sp` (imin and the transconductor offsets included) |
+| ring | F against vint at six points over the pump's compliance (0.4 V to VDD - 0.45 V) for every band, and K_vP (vprop - vcm at 50 mV) at the second, fourth and sixth point, in the assembly of `bench/osc_core.sp` (imin and the transconductor offsets included); each point is a transient from its own operating point |
 | pumps | up and dn current of both pumps at every code, output from 0.2 V to VDD - 0.2 V in 0.1 V steps; vcm and its source resistance |
-| pfd | reset width at zero skew, the late window (skews 0.3 to 1.7 ns), and each pump's net charge per comparison at zero skew (codes 3 and 3) |
+| pfd | reset width at zero skew, the late window (skews 0.3 to 1.7 ns), and each pump's net charge per comparison at zero skew (codes 3 and 3), with the detector held in reset through the operating point |
 | divider | delay from the clock's edge to divclk at N = 20 and 800 MHz, and a check that divclk is high for 16 of the 20 cycles |
 | bias | start-up time, from en to ictl's current within 5% of its end value |
 | filter | C1, R, C2 and C3 from small-signal admittances at 1 kHz and 2 MHz, and the preset switch's resistance at 0.1 V |
@@ -496,35 +496,37 @@ lock 2 µs after its lock flag leaves lor_ref_periods and lor_band_moves unprint
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bw_mhz | 1.835 | 2.532 | 1.690 |
-| pm_deg | 65.8 | 65.6 | 63.4 |
-| K_vI, K_vP at 800 MHz (GHz/V) | 0.244, 0.778 | 0.213, 0.790 | 0.263, 0.859 |
-| centring codes (integral, proportional) | 2, 3 | 1, 2 | 3, 3 |
-| lock_us (worst of N = 10..20) | 14.78 | 14.94 | 60 (N = 10 and 11 never lock) |
+| bw_mhz | 2.190 | 2.275 | 1.836 |
+| pm_deg | 51.7 | 54.5 | 42.1 |
+| band, vint at 800 MHz (V) | 1, 0.911 | 0, 1.079 | 6, 0.993 |
+| K_vI, K_vP at 800 MHz (GHz/V) | 0.584, 0.756 | 0.500, 0.620 | 0.555, 0.677 |
+| centring codes (integral, proportional) | 0, 3 | 0, 3 | 0, 5 |
+| lock_us (worst of N = 10..20) | 14.46 | 60 (N = 19 and 20 never lock, band 1) | 60 (N = 10 to 12 never lock, band 15) |
 | calfail_flag | 1 | 1 | 1 |
-| lor_ref_periods | 2.73 | 2.73 | not measured |
-| lor_band_moves | 0 | 0 | not measured |
-| zero-skew charge, integral and proportional pump (fC) | 0.46, 1.39 | 0.90, 1.31 | 0.04, 0.66 |
-| phase error 2 µs after the lock flag, mean at N = 20 (ps) | -20.6 | -87.6 | -2.2 |
-| fit time (min) | 6.9 | not kept (5.9 in an earlier run of the same decks) | 8.2 |
+| lor_ref_periods | 2.75 | not measured | not measured |
+| lor_band_moves | 0 | not measured | not measured |
+| zero-skew charge, integral and proportional pump (fC) | -0.17, -0.53 | -0.07, -0.59 | -0.24, -0.60 |
+| static offset at N = 20 (ps) | 8.4 | not locked | 11.9 |
+| bringup_failures | 0 | 0 | 0 |
+| fit time (min) | 8.2 | 6.9 | 10.9 |
 
-Every figure comes from `signoff sim signoff/mallard.toml model --corner CORNER` at commit 2164ec3 with
-the logic at 3ca8e21 (model, fitted on the schematic cells of that commit), run one at a time on a machine
-shared with other benches (load average 7 to 11). That bench stopped the reference at four points of a
-period at N = 10 and 20 only. The twelve-point set at N = 10, 15 and 20 reads 2.46 periods on the same tt
-parameters (nominal()), against 2.73 from the four points.
+Bandwidth and phase margin at 800 MHz, N = 20, for code pairs near the default (bw_mhz_iI_pP and
+pm_deg_iI_pP in the same runs):
 
-At ss_hot the default codes give 2.53 MHz, inside the row but in its upper part. Codes 1 and 2 would
-centre it at 1.70 MHz. The lock flag comes there while the phase error is still settling. In a
-development run of the model on an earlier ss_hot fit, the error at N = 20 read -194 ps 0.65 µs after the
-flag and reached its offset about 4 µs later. The integral pump's zero-skew charge at ss_hot (0.90 fC at
-code 3) sets a static offset of -q0 / I_I = -41 ps, just over the architecture's 40 ps target.
+| codes (integral, proportional) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 3, 3 | 2.19 MHz, 51.7° | 2.28 MHz, 54.5° | 1.84 MHz, 42.1° |
+| 3, 4 | 2.59 MHz, 56.6° | 2.77 MHz, 57.5° | 2.04 MHz, 49.4° |
+| 3, 5 | 3.07 MHz, 58.9° | 3.32 MHz, 58.2° | 2.29 MHz, 54.6° |
+| 2, 3 | 2.03 MHz, 56.9° | 2.14 MHz, 58.9° | 1.66 MHz, 48.0° |
+| 1, 3 | 1.86 MHz, 63.0° | 1.99 MHz, 63.9° | 1.47 MHz, 55.9° |
 
-At ff_cold, ratios 10 and 11 end in CAL_FAIL. Band 15, the slowest, runs at 484 MHz at the preset vint
-and 411 MHz at the lower compliance edge, so 400 MHz is out of reach and 440 MHz lies 9% from the preset,
-beyond the search's threshold of 4 counts in 64. This is the lowest band's shortfall in the cells of this
-commit (its bottom must reach 360 MHz). cold_lock misses there (60 µs is the bench's time-out), and both
-lor rows are unmeasured because N = 10 never locks.
+Every figure comes from `signoff sim signoff/mallard.toml model --corner tt,ss_hot,ff_cold -j 2` at commit
+0b9a86b (model, fitted on the schematic cells of that commit), on a machine shared with other benches
+(load average about 10). No pair with the integral code at 3 holds 55° at ff_cold within 1 to 3 MHz.
+At ss_hot, N = 19 and 20 end in band 1 (805 MHz at the upper compliance edge) and do not lock in 60 µs,
+so the loss-of-reference cases at N = 20 go unrun; the cause is not yet looked into. At ff_cold, N = 10 to
+12 end in band 15 and do not lock: the lowest band's shortfall ("Band ends short of the plan's room").
 
 - **A dc sweep of the pump deck took 12 s** (gmin stepping at every point), 8 minutes for the deck. Fix:
   operating points stepped by `alter`, 0.16 s each.
@@ -538,6 +540,22 @@ lor rows are unmeasured because N = 10 never locks.
   step settles to 0.05% in 3 ns, but a vprop step settles through the gm_prop mirror (about 0.1% still
   missing after 20 ns). Fix: vprop steps once a band with 25 ns left out, and every other step moves
   vint only. K_vP at 800 MHz rose from 0.67 to 0.78 GHz/V.
+- **Gains 2 to 3 times the osc bench's and zero-skew charge 25 times the pfd bench's** once gm_int ran
+  through lvt mirrors and the pump held vx with buffers (tt: K_vI 1.089 and K_vP 2.44 GHz/V, vint 1.036 V
+  at 800 MHz, q0_int -4.32 fC, against 597 and 778 MHz/V, 0.92 V and -0.18 fC). Causes: gm_int's mirrors
+  now take 10 to 20 ns to follow a vint step (more when gm_int starts from near zero), so stepped ring
+  points 4 ns apart were read while ictl still moved, and the last K_vP point, 4 ns after vint fell from
+  the top, read 4.4 GHz/V. In the pfd deck en was high at the operating point, which left up high and dn
+  half way, so vx started away from out and the first comparisons carried its 100 ns recovery. A development
+  deck at band 1 (osc_core, tt) agreed with the osc bench: from operating points 773.6 / 803.8 / 833.7 MHz at vint 0.87 /
+  0.92 / 0.97 V (601 MHz/V) and 764.2 / 842.6 MHz at vprop - vcm of -50 / +50 mV (782 MHz/V, the same
+  through a current in R or a source across it), and a stepped run gave the same values 20 ns after each
+  step. The pfd deck with the detector reset at the operating point read -0.169 fC from the first
+  comparison on. Fix: each ring point is its own transient from its operating point (3 ns, 4 ns for bands 8
+  to 15, before the window), at six vint points with K_vP at three; the detector's en rises at 20 ns and
+  the first comparison is at 30 ns. At tt the fit now gives K_vI 0.584 and K_vP 0.756 GHz/V, vint 0.911 V
+  and q0_int -0.170 fC. The fit took 8.2, 6.9 and 10.9 minutes at tt, ss_hot and ff_cold, two
+  benches at once on a loaded machine.
 - **Divided edges late by up to a stretch** (unit test against the closed-form phase): a divided edge
   found inside a stretch was queued after the stretch had run to its end. Fix: a stretch ends at every
   ring milestone.
