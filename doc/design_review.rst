@@ -1,0 +1,254 @@
+Design review
+=============
+
+The plan was reviewed three times, and the first closed loop once. Each row below is one fault that a
+review showed with a concrete case, what was done about it, and the run or test that covers it now.
+A result names its run and says whether it is schematic or model; unless another run is named, it
+comes from the clean-clone CI run at commit 74ceb62 (20 Dec). Rows whose part is not built yet say
+so, and the part stands in ``signoff/pending``.
+
+The reviews of the first closed loop and of revision 2 gave each finding its severity. The first review
+and the second review of the plan gave none, so theirs are assigned here: high where the IP would fail a
+row of the specification or hang, medium where a row would pass with no margin or on a transient.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 18 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - DR-1
+     - the search keeps the slowest band still faster than the target, up to a whole step off, so vint rails or CAL_FAIL is false
+     - high
+     - final step counts bands c and c+1 over 64 cycles and keeps the nearer; CAL_FAIL judged on that count (more than 4 off 64); band steps at most 11%, half-range at least 17%
+     - model cold lock at N = 10..20; logic bench cold starts and calibration failure; osc step and half-range rows
+     - model: cold lock 14.5 µs at tt at every ratio; at ss_hot N = 19 and 20 and at ff_cold N = 10 to 12 never lock (band ends, see RV-4 and LR-5); logic bench: cold starts at N = 10, 15, 16, 20 and both calibration failures pass
+   * - DR-2
+     - locked at 15, a write of 16 keeps a band that may not reach
+     - high
+     - a ratio accepted in any state after BIAS goes through PRESET and a full search
+     - logic bench ratio writes in every state; C bring-up 15 -> 16 -> 15 against the model
+     - met: logic bench ratio writes in every state, 10 <-> 20 and 15 <-> 16, each followed by a search and lock; C bring-up 15 -> 16 -> 15 against the model, bringup_failures 0 at every corner
+   * - DR-3
+     - 15 -> 16 starts cell 4 mid-cycle, giving a short divided period
+     - high
+     - divout holds cell 4 in reset while the chain is short and releases it on the end-of-count edge that loads e4
+     - divider bench through d_cosim, eight switches landing at each phase of cell 4, every corner
+     - met: bad_periods 0 and min_pulse_pct 73.5..73.7 at tt, ss_hot, ff_cold and both crossings (divider bench, schematic)
+   * - DR-4
+     - a loss-of-reference flop set by ref and cleared by div races the aligned edges in lock
+     - high
+     - the reference toggles a flop and a Gray count, sampled by two flops in the divtap domain
+     - logic bench edge sweep at N = 20 and 10
+     - met in the logic bench (no false loss of reference while the edges are swept ±800 ps at N = 20 and 10); the logic's own SystemVerilog sweep shows 5 false flags at N = 15, not explained yet (pending)
+   * - DR-5
+     - loss of reference flagged after 3.8 to 5.1 periods
+     - medium
+     - detector on divtap watching both reference edges, limit from the measured rate
+     - model lor_ref_periods at every corner; logic bench loss-of-reference cases
+     - model: 2.88 periods at tt; not measured at ss_hot and ff_cold (no lock at N = 20 and N = 10 there); logic bench (model at its tt fit): 0.68 to 2.49 periods in every state
+   * - DR-6
+     - a loop 2% fast is reported locked because late only sees a slow oscillator
+     - high
+     - late is a level per comparison for either sign; a count mismatch also drops lock
+     - pfd bench late_pos and late_neg; logic bench loop held 2% off at N = 20 and 10
+     - pfd bench: late 1 / 1 / 0 at +3 / -3 / ±0.5 ns at every corner; logic bench: met: the loop held 2% fast or slow at N = 20 and 10 never reports lock and raises loss of lock
+   * - DR-7
+     - bandwidth 2.35 MHz at the first plan's codes, over 3 MHz at +26% gain
+     - medium
+     - default codes from the measured gain
+     - model bandwidth and phase margin at every corner
+     - model at codes 3 and 4: 2.59 / 2.77 / 2.04 MHz and 56.6 / 57.5 / 49.4° at tt / ss_hot / ff_cold; the phase margin is missed at ff_cold (pending)
+   * - DR-8
+     - the transistor loop deck may pass 30 minutes a corner
+     - medium
+     - the loop runs until settled in chunks; the step decks run outside CI
+     - loop bench run times at every corner
+     - not met: 33.0 / 25.5 / 32.4 min at tt / ss_hot / ff_cold in CI (loop run 18 to 21 min); limit 45 min; the step decks moved out of CI
+   * - DR-9
+     - the model's 20% is spent before the steps
+     - medium
+     - step only after 20 quiet cycles, model re-seeded from the transistor state, 40 cycles compared
+     - make loop-steps (outside CI)
+     - not met: 32.6% (phase) and 24.0% (frequency) at tt, loop branch cells; the deck was not quiet before the step (30 ps against 10)
+   * - DR-10
+     - a buffer on the reference input only gives 150..300 ps of offset
+     - medium
+     - identical input buffers; phase error taken at the flip-flop clock pins
+     - pfd bench zero-skew charge and static offset; loop static offset
+     - pfd bench: static offset 4.0..14.4 ps at 0.9 V, at most 30.2 ps at the window edges, every corner and crossing; loop: loop static offset 48.7 / 35.8 / 35.4 ps at tt / ss_hot / ff_cold (the 40 ps plan missed at tt)
+   * - DR-11
+     - tuning narrows to ±9.5% at the slow corner
+     - high
+     - threshold-referenced imin, gm_int through mirrors over a wider span
+     - osc half-range rows at every corner and both temperature ends
+     - met: smallest half-range 27.7% tt, 27.1% ss_hot, 29.0% ff_cold, 22.3% at ss_hot -40 °C (osc, schematic)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 6 22 14 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - ratio_jump_lor
+     - 10 -> 20 while locked trips loss of reference on a good reference and freezes the old band
+     - high
+     - the detector's limit for the new ratio is acknowledged before the ratio moves; a ratio move never lowers the rate bound
+     - logic bench ratio_jump_lor cases
+     - met: logic bench, four ratio_jump_lor cases
+   * - drift_reacquire
+     - drift after calibration walks vint to a rail, and ACQUIRE has no way out
+     - high
+     - ACQUIRE time-out to PRESET and SEARCH, vint window detector, ring drift at most ±4% (temperature) and ±3% (supply)
+     - logic bench drift ramps +19%, -16%, ±4%; osc drift rows
+     - logic bench: +19%, -16% and ±4% drift ramps at N = 20 and 10 all end locked; osc drift rows met except the supply drift at ff_cold and 1.71 V (-3.01%)
+   * - ratio_write_search
+     - a ratio written during SEARCH or HOLDOVER finishes the search on the old target
+     - medium
+     - pending flag in every state, taken on entry to PRESET, always followed by a full search
+     - logic bench ratio_write_search cases
+     - met: logic bench ratio_write_search cases
+   * - lor_during_search
+     - loss of reference during start-up or search is never flagged
+     - high
+     - the detector is armed at the end of BIAS and watches divtap
+     - logic bench loss-of-reference cases at BIAS end, PRESET, every trial and each band switch
+     - met: logic bench loss-of-reference cases at the end of BIAS, PRESET, each trial and each band switch, CLOSE, ACQUIRE, LOCKED and HOLDOVER
+   * - late pulse
+     - late as a short pulse is missed for one sign of error
+     - medium
+     - late is a level captured once per comparison, sampled on the falling reference edge
+     - pfd bench late figures; logic bench loop held 2% off
+     - met: pfd bench at every corner; logic bench (loop held 2% fast or slow) met
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 18 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - LR-1
+     - ss_hot still falling at 2.5 µs, so lock_corners passed on a transient
+     - high
+     - the loop bench runs until the mean of the last 10 cycles is within 5 ps of the 10 before, and fails at its cap
+     - loop bench settle_drift_ps, settled_us at every corner
+     - met: settled at 1.79 / 1.62 / 1.67 µs with a last drift of -4.5 / 0.1 / 0.9 ps at tt / ss_hot / ff_cold; lock error 71.5 / 46.2 / 49.0 ps
+   * - LR-2
+     - bandwidth 1.31 MHz on the measured gain, near the 1 MHz floor
+     - high
+     - default codes chosen from the fitted gain
+     - model bw_mhz, pm_deg at every corner
+     - model: see DR-7; codes 3 and 4 chosen from the fitted gain
+   * - LR-3
+     - +19% over temperature at a fixed band against ±12% of tuning
+     - high
+     - threshold-referenced ictl (Vgs/R imin, no PTAT offsets)
+     - osc drift rows at -40 and 125 °C at every process
+     - met: -3.2..+0.3% against 27 °C at every point (osc, schematic)
+   * - LR-4
+     - half-range 13.2% tt, 10.2% ss_hot
+     - high
+     - gm_int span raised through mirrors
+     - osc half-range rows
+     - met: at least 22.3% everywhere (osc, schematic)
+   * - LR-5
+     - no headroom for the drawn ring
+     - medium
+     - wiring from the ring's layout plan (9 to 12 fF a node)
+     - osc_band0_top at ss_hot
+     - not met: 885 MHz at ss_hot against 1000 (osc, schematic); five attempts in the design notes
+   * - LR-6
+     - lowest band 411 MHz at ff_cold
+     - medium
+     - smaller band unit, threshold-referenced imin
+     - band_low and osc_bottom
+     - band_low met (387 MHz at ff_cold); osc_bottom (360 MHz) not met
+   * - LR-7
+     - divout's register outputs float beside VCO-rate nodes
+     - medium
+     - weak keepers on every register latch node
+     - divider bench at every corner
+     - met on the schematic (divider bench at every corner and both crossings); the coupling half needs the layout
+   * - LR-8
+     - numerical accuracy of the loop deck unproven
+     - medium
+     - make loop-accuracy reruns the last 0.5 µs finer
+     - one recorded run
+     - not met: the finer rerun moved the lock error by 648.5 ps at tt (loop branch cells); the ring runs 0.6% off under the finer settings and re-locks
+   * - LR-9
+     - reset pulse 151 ps at ff_cold; dead zone unmeasured
+     - medium
+     - pfd bench dead-zone sweep ±100 ps in 10 ps steps
+     - pfd rows deadzone_monotonic, deadzone_slope, reset_pulse
+     - met: monotonic at every corner and crossing, slope error at most 8.1%, reset 157.7..257.4 ps
+   * - LR-10
+     - static offset 40..55 ps from the pump's zero-skew charge
+     - medium
+     - dummy node vx held at out by unity-gain buffers, dummies the size of the switches, dn one stage after dnb
+     - pfd static offset rows; loop static_offset_ps
+     - pfd bench: met (above); loop: 48.7 ps at tt (missed), 35.8 ss_hot, 35.4 ff_cold
+
+Review of revision 2
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 18 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - RV-1
+     - the loss-of-reference limit is stale at a band switch
+     - medium
+     - before each band move the rate bound is scaled for the faster band and acknowledged
+     - logic bench loss of reference at each trial's band switch
+     - met: logic bench, reference stopped at each trial's band switch
+   * - RV-2
+     - a railed vint hides from the lock detector
+     - high
+     - vint window detector (vwin) into loss of lock and a new search
+     - vwin rows; logic bench vint at each compliance edge
+     - vwin: trips 0.461..0.509 V and 0.480..0.536 V below VDD at every corner and crossing; logic bench met: vint driven to each compliance edge while locked gives loss of lock and a new search
+   * - RV-3
+     - a ratio moved after the falling divclk edge mixes old and new bits
+     - medium
+     - the div domain moves the ratio only on a rising divclk edge
+     - divider bench; logic bench checks every ratio move happens with divclk high
+     - divider bench met at every corner; logic bench met (every ratio move seen with divclk high); the logic fault (ratio on the falling edge) is caught
+   * - RV-4
+     - no drift room at the 400 MHz end
+     - high
+     - end bands carry the drift budget outward
+     - osc_bottom, band_low at every corner and temperature end
+     - band_low met; osc_bottom not met (387 MHz at ff_cold against 360)
+   * - RV-5
+     - the drift budget left out the supply
+     - medium
+     - half-range at least 17%, steps at most 11%, drift ±4% (temperature) and ±3% (supply)
+     - osc rows
+     - met except the supply drift at ff_cold and 1.71 V (-3.07%)

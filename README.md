@@ -41,7 +41,7 @@ inside in `model/`, and the C bring-up in `sw/` (`sw/README.md`).
 | 0 | CTRL | rw | [0] enable, [1] start (write 1: new search), [2] manual band, [3] hold band, [4] clear sticky flags (write 1) |
 | 1 | RATIO | rw | [4:0] N, 10..20, reset 20; another value is refused with pslverr and sets ratio_err |
 | 2 | BAND | rw | [3:0] manual band; reads the band in use |
-| 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset @ICP@ |
+| 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 4 |
 | 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
 | 5 | STATE | ro | [3:0] OFF, BIAS, PRESET, SEARCH, CLOSE, ACQUIRE, LOCKED, CAL_FAIL, HOLDOVER (0..8) |
 | 6 | COUNT | ro | last search count |
@@ -51,7 +51,68 @@ A write to a read-only or unknown address answers pslverr. lol, lor and ratio_er
 
 ## Results
 
-@RESULTS@
+Every figure here is from the **schematic** (no layout is drawn yet) or from the **model** fitted to
+schematic block benches at the same corner, and comes from one run: `.ci/run` on a clean clone at commit
+74ceb62 (20 Dec), which runs `signoff run` on each configuration. Corners: tt (1.8 V, 27 °C), ss_hot (ss,
+1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C). The run took 38 minutes on 8
+cores, and its verdict was SIGNOFF FAIL on four model rows that were then added to `signoff/pending`
+(phase margin at ff_cold, cold lock and both loss-of-reference rows at ss_hot and ff_cold). Rows not met
+and parts not built yet are listed in `signoff/pending`.
+
+Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm
+with 0.2 ns edges, ADC load on clkout, pump codes 3 and 4, its own preset search, reference 1.2 ns ahead
+of the first whole divided count). The run stops once the mean phase error of the last 10 reference cycles
+is within 5 ps of the 10 before.
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| preset band / vint (V) | 1 / 0.909 | 0 / 1.071 | 6 / 0.990 | |
+| settled at (µs), last drift (ps) | 1.79, -4.5 | 1.62, 0.1 | 1.67, 0.9 | |
+| lock error, last 10 reference cycles (ps) | 71.5 | 46.2 | 49.0 | lock_typical, lock_corners: ≤ 100 |
+| static offset, mean of the last 10 (ps) | 48.7 | 35.8 | 35.4 | plan: ≤ 40 (missed at tt) |
+| reference spur, larger sideband (dBc) | -46.3 | -54.9 | -76.0 | ref_spur (ss_hot): ≤ -35 |
+| supply power in lock (mW) | 2.75 | 2.56 | 3.33 | power (tt): ≤ 20 |
+| bench time, of which the loop run (min) | 33.0, 20.6 | 25.5, 18.2 | 32.4, 20.6 | plan: ≤ 30 (missed) |
+
+Loop model (bench `model`, `model/`, fitted at each corner, Verilated logic inside):
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| K_vI, K_vP at 800 MHz (GHz/V) | 0.58, 0.76 | 0.50, 0.62 | 0.56, 0.68 | |
+| bandwidth (MHz) | 2.59 | 2.77 | 2.04 | bandwidth: 1..3 |
+| phase margin (deg) | 56.6 | 57.5 | 49.4 | phase_margin: ≥ 55 (missed at ff_cold) |
+| cold start to lock, worst of N = 10..20 (µs) | 14.5 | 60 (N = 19, 20 never lock) | 60 (N = 10..12 never lock) | cold_lock: ≤ 25 |
+| calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
+| loss of reference flagged after (periods), band moves | 2.88, 0 | not measured | not measured | lor_flag ≤ 4, lor_band_held 0 |
+| C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
+| fit time (min) | 9.5 | 8.4 | 11.3 | plan: ≤ 10 |
+
+Blocks:
+
+| bench | figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|---|
+| osc | lowest band's bottom, highest band's top (MHz) | 275, 1125 | 195, 885 | 386, 1450 | band_low ≤ 400, band_high ≥ 800; project: ≤ 360 (missed at ff_cold), ≥ 1000 (missed at ss_hot) |
+| osc | smallest overlap, largest step, smallest half-range (%) | 64.3, 8.0, 27.6 | 58.2, 10.3, 27.1 | 69.8, 7.2, 29.0 | band_overlap ≥ 3; project: step ≤ 11, half-range ≥ 17 |
+| osc | drift against 27 °C at -40 / 125 °C (%) | -1.43 / -2.07 | -3.06 / -1.41 | +0.27 / -2.62 | project: ±4 |
+| osc | drift against 1.8 V at 1.71 / 1.89 V (%) | -2.28 / +2.08 | -1.79 / +1.52 | -3.01 / +2.37 | project: ±3 (missed at ff_cold, 1.71 V) |
+| pfd | static offset from the zero-skew charge at vint 0.45 / 0.9 / VDD-0.5 V (ps) | -11.2 / 8.8 / 22.2 | -22.2 / 4.0 / 29.6 | -7.6 / 14.4 / 28.3 | project: ±40 |
+| pfd | dead zone ±100 ps: monotonic, slope error (%) | 1, 4.4 | 1, 7.1 | 1, 7.6 | project: 1, ≤ 20 |
+| pfd | reset pulse (ps) | 201 | 258 | 158 | project: 150..300 |
+| pumps | up/dn mismatch at 0.9 V, worst of both pumps at code 3, 10 samples (%) | 0.35..2.28 | | | pump_match ≤ 5 |
+| divider | periods not 15 or 16, shortest high pulse (%) over 8 switches | 0, 73.5 | 0, 73.6 | 0, 73.5 | ratio_count 0, ratio_pulse ≥ 40 |
+| vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
+| buffer | output duty at about 800 MHz, 10 samples (%) | 48.9..50.5 | | | duty_stretch (stretch): 48..52 |
+| logic | failed cases of 86, unknown outputs after reset | 0, 0 | | | logic_bench 0, logic_reset 0 |
+
+The logic fault (tests/faults/ratio_on_falling_divclk.patch, the ratio hand-off on the falling divclk edge)
+was caught in the same run (on a scratch copy with the patch, 47 of the 86 cases failed). The crossings of the corners (slow and
+cold, fast and hot at 1.71 V, passives against the devices) were run once outside CI for the osc, pfd,
+divider and vwin benches; `doc/design-notes.md` has their figures.
+
+Not in CI: the step decks and the model comparison (`make loop-steps`) gave 32.6% (phase step) and 24.0%
+(frequency step) against 20% at tt on the loop branch's earlier cells, and the accuracy rerun (`make
+loop-accuracy`) moved the lock error by 648.5 ps against 10 ps; both are recorded in `doc/design-notes.md`
+and listed in `signoff/pending`.
 
 ## Commands
 
