@@ -49,6 +49,10 @@ inside in `model/`, and the C bring-up in `sw/` (`sw/README.md`).
 
 A write to a read-only or unknown address answers pslverr. lol, lor and ratio_err are sticky until cleared.
 
+The reference must have a duty cycle of 37.5 to 62.5%, because the loss-of-reference detector watches both
+of its edges. Cold start to lock takes about 14.5 µs in the model at tt (see below), and the C driver in
+`sw/` bounds every wait.
+
 ## Results
 
 Every figure here is from the **schematic** (no layout is drawn yet) or from the **model** fitted to
