@@ -60,8 +60,10 @@ schematic block benches at the same corner, and comes from one run: `.ci/run` on
 74ceb62 (20 Dec), which runs `signoff run` on each configuration. Corners: tt (1.8 V, 27 °C), ss_hot (ss,
 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C). The run took 38 minutes on 8
 cores, and its verdict was SIGNOFF FAIL on four model rows that were then added to `signoff/pending`
-(phase margin at ff_cold, cold lock and both loss-of-reference rows at ss_hot and ff_cold). Rows not met
-and parts not built yet are listed in `signoff/pending`.
+(phase margin at ff_cold, cold lock and both loss-of-reference rows at ss_hot and ff_cold). A second
+clean-clone run at 930e2a2, which changed only `signoff/pending`, reproduced every figure to the digit and
+ended SIGNOFF OPEN on both configurations, exit 0, in 39 minutes. Rows not met and parts not built yet are
+listed in `signoff/pending`.
 
 Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm
 with 0.2 ns edges, ADC load on clkout, pump codes 3 and 4, its own preset search, reference 1.2 ns ahead
