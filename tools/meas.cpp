@@ -4,7 +4,9 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
+#include <exception>
 #include <fstream>
 #include <sstream>
 
@@ -435,6 +437,20 @@ SpurResult ref_spur(const std::vector<double>& t, const std::vector<double>& v, 
     out.samples = L;
     out.periods = M;
     return out;
+}
+
+int command_main(int argc, char** argv, const char* usage, int min_args, int (*run)(int, char**)) {
+    if (argc == 2 && (std::string(argv[1]) == "-h" || std::string(argv[1]) == "--help")) {
+        std::fputs(usage, stdout);
+        return 0;
+    }
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "error: %s\n", e.what());
+        if (argc < min_args) std::fputs(usage, stderr);
+        return 2;
+    }
 }
 
 }  // namespace meas

@@ -160,4 +160,8 @@ struct SpurResult {
 SpurResult ref_spur(const std::vector<double>& t, const std::vector<double>& v, double fref, double t0,
                     double t1, double fc = 0.0, double th = std::numeric_limits<double>::quiet_NaN());
 
+// Common main of the measurement commands: -h or --help prints the usage; an error is printed with the
+// usage (when fewer than min_args arguments came) and gives exit code 2.
+int command_main(int argc, char** argv, const char* usage, int min_args, int (*run)(int, char**));
+
 }  // namespace meas

@@ -135,16 +135,4 @@ int run(int argc, char** argv) {
 
 }  // namespace
 
-int main(int argc, char** argv) {
-    if (argc == 2 && (std::string(argv[1]) == "-h" || std::string(argv[1]) == "--help")) {
-        std::fputs(kUsage, stdout);
-        return 0;
-    }
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& e) {
-        std::fprintf(stderr, "error: %s\n", e.what());
-        if (argc < 3) std::fputs(kUsage, stderr);
-        return 2;
-    }
-}
+int main(int argc, char** argv) { return meas::command_main(argc, argv, kUsage, 3, run); }
