@@ -8,6 +8,8 @@
 #   make loop-accuracy  the loop at typical again with its last 0.5 us rerun at a finer step (once, outside CI)
 #   make loop-steps     the loop with the step decks and the model comparison (outside CI)
 #   make tables   regenerate the sizing tables in tables/ from the kit
+#   make layout   draw the ring into build/layout/ring.gds (gdstk)
+#   make layout-png  redraw doc/plots/ring_layout.png from that GDS (klayout module under $PYTHON_EXE)
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN      := build/bin
@@ -17,7 +19,7 @@ PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(B
             $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench
 COSIM    := build/divider_cosim.vvp
 
-.PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke
+.PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png
 all: $(PROGRAMS) $(COSIM)
 
 
@@ -135,9 +137,22 @@ $(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL
 $(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o tools/meas.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -Imodel -pthread -o $@ $< $(BIN)/meas.o $(MODEL_CORE)
 
+# Ring layout: gdstk under $(PYTHON) (.ci/run installs it), the picture with KLayout's own Python
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/ring.py $@
+
+layout-png: build/layout/ring.gds layout/plot.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: set PYTHON_EXE to a python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ring.gds doc/plots/ring_layout.png
+
 # Each configuration is run whole, all at once (each in its own folder), then their reports are printed in
 # turn. The last line of each is its verdict, and only SIGNOFF PASS is signed off.
-check: all test
+check: all test layout
 	@mkdir -p build/check; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  ( signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & done; wait; \

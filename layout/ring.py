@@ -166,13 +166,15 @@ BAND_N, BAND_P = 0.0, 5.4
 VSS_TOP = 10.8
 TN_BUS = (11.5, 11.8)
 N_TOP = 16.1
-Y_C, Y_B, Y_NB, Y_A = 16.55, 17.11, 17.67, 18.23
-P_BOT = 18.68
-TP_BUS = (22.95, 23.25)
-H_BOT, H_TOP = 23.55, 27.55
-ICTL_Y = 27.9
-VDD_Y = 28.5
-WRAP_P, WRAP_N = 24.2, 26.8
+Y_NB, Y_C, Y_B, Y_SHIELD, Y_A = 16.55, 17.11, 17.67, 18.23, 18.79
+P_BOT = Y_A + 0.45
+MPR_BUS = P_BOT + 4.08
+TP_BUS = (P_BOT + 4.27, P_BOT + 4.57)
+H_BOT, H_TOP = P_BOT + 4.87, P_BOT + 8.87
+H_VIA = H_BOT + 1.95
+ICTL_Y = H_TOP + 0.35
+VDD_Y = H_TOP + 0.95
+WRAP_P, WRAP_N, WRAP_SHIELD = H_BOT + 0.5, H_TOP - 0.3, H_BOT + 2.1
 
 
 def track(y, x0, x1):
@@ -198,9 +200,12 @@ label("met1", "vdd", 0.5, VDD_Y + 0.205)
 label("met1", "vss", 0.5, VSS_TOP + 0.205)
 
 # vss rails joined at the left end
-box("met2", 0.1, BAND_N, 0.42, VSS_TOP + 0.41)
+box("met2", 0.1, BAND_N, 0.42, Y_SHIELD + 0.13)
 for y in (BAND_N, BAND_P, VSS_TOP):
     via1(0.26, y + 0.205)
+
+# vss shield track between the p and n tracks
+track(Y_SHIELD, 0.1, WIDTH - 0.3)
 
 
 def header_row(x, tail):
@@ -210,8 +215,8 @@ def header_row(x, tail):
     for i, s in enumerate(row["sd"]):
         if i % 2 == 0:
             sd_met1(s, H_BOT, H_TOP)
-            via1(s, 25.5)
-            box("met2", s - 0.15, 25.5, s + 0.15, VDD_Y + 0.205)
+            via1(s, H_VIA)
+            box("met2", s - 0.15, H_VIA, s + 0.15, VDD_Y + 0.205)
             via1(s, VDD_Y + 0.205)
         else:
             sd_met1(s, H_BOT, H_TOP, lo=tail[0])
@@ -223,15 +228,15 @@ x0 = X[0] + 0.6
 md = header_row(x0, TP_BUS)
 box("met1", 0.1, TP_BUS[0], X[0] + 18.2, TP_BUS[1])
 box("met1", 0.1, TP_BUS[0], 0.42, ICTL_Y)
-mpr = mos(x0, P_BOT, 3.75, 0.3, 8, gate_hi=22.76)
-gate_bus(mpr, 0.3, 22.76, [x0 - 0.3, mpr["x1"] + 0.3])
+mpr = mos(x0, P_BOT, 3.75, 0.3, 8, gate_hi=MPR_BUS)
+gate_bus(mpr, 0.3, MPR_BUS, [x0 - 0.3, mpr["x1"] + 0.3])
 for xc in (x0 - 0.3, mpr["x1"] + 0.3):
-    box("met1", xc - 0.16, 22.6, xc + 0.16, TP_BUS[1])
+    box("met1", xc - 0.16, MPR_BUS - 0.16, xc + 0.16, TP_BUS[1])
 for i, s in enumerate(mpr["sd"]):
     if i % 2 == 0:
         sd_met1(s, P_BOT, P_BOT + 3.75)
-        via1(s, 20.5)
-        box("met2", s - 0.15, 20.5, s + 0.15, 25.5)
+        via1(s, P_BOT + 1.8)
+        box("met2", s - 0.15, P_BOT + 1.8, s + 0.15, H_VIA)
     else:
         sd_met1(s, P_BOT, P_BOT + 3.75, lo=Y_NB - 0.16)
         via1(s, Y_NB)
@@ -308,8 +313,8 @@ def stage(k):
         prow = mos(left, P_BOT, wp, 0.15, 1, gate_lo=N_TOP - wn - 0.13)
         nrow = mos(left, N_TOP - wn, wn, 0.15, 1, gate_hi=P_BOT + 0.13)
         src, drn = (prow["sd"][0], prow["sd"][1]) if side == "right" else (prow["sd"][1], prow["sd"][0])
-        sd_met1(src, P_BOT, P_BOT + wp, hi=TP_BUS[1])
-        sd_met1(src, N_TOP - wn, N_TOP, lo=TN_BUS[0])
+        sd_met1(src, P_BOT + wp - 0.45, P_BOT + wp, hi=TP_BUS[1])
+        sd_met1(src, N_TOP - wn, N_TOP - wn + 0.45, lo=TN_BUS[0])
         sd_met1(drn, P_BOT, P_BOT + wp)
         sd_met1(drn, N_TOP - wn, N_TOP)
         gx = prow["gate"][0]
@@ -330,7 +335,6 @@ def stage(k):
     # footer: 3 fingers of 4/0.3 um, gate bus to nb
     foot = mos(x + 7.0, N_TOP - 4.0, 4.0, 0.3, 3, gate_hi=16.4)
     gate_bus(foot, 0.3, 16.4, [foot["x1"] + 0.3])
-    box("met1", foot["x1"] + 0.14, 16.24, foot["x1"] + 0.46, Y_NB + 0.16)
     via1(foot["x1"] + 0.3, Y_NB)
     for i, s in enumerate(foot["sd"]):
         if i % 2 == 0:
@@ -371,6 +375,13 @@ met4_line(wp, Y_A, wp, WRAP_P)
 met4_line(wn, Y_B, wn, WRAP_N)
 stack(wp, Y_A, "met4")
 stack(wn, Y_B, "met4")
+
+# vdd shield between the two wrap lines, tied to the headers' source straps
+met4_line(wn + 0.9, WRAP_SHIELD, xs_n - 0.9, WRAP_SHIELD)
+for k in (1, 2, 3):
+    strap = X[k] + 0.3 + 0.145 + 0.59 * 6
+    via2(strap, WRAP_SHIELD)
+    via3(strap, WRAP_SHIELD)
 track(Y_A, wp - 0.2, X[1] + 2.0 + 0.365 - 0.25 + 0.16)
 track(Y_B, wn - 0.2, X[1] + 4.0 + 0.365 - 0.25 + 0.16)
 
