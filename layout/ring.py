@@ -154,27 +154,29 @@ def tap_rail(y0, x0, x1, kind):
     box("met1", x0, y0, x1, y0 + 0.41)
 
 
-# Floorplan (um). Rows from the bottom: two band rows (n nodes, then p nodes), the vss rail, the
-# tail bus, the N row (footers, N inverters, mnd), the gap with four met2 tracks, the P row
-# (P inverters, mpr), the tail bus, the header row (headers, md), the ictl line and the vdd rail.
-PITCH = 18.6
+# Floorplan (um). Rows from the bottom: the substrate rail, the band bank, the vss rail, the tail bus,
+# the N row (footers, N inverters, mnd), the gap with five met2 tracks, the P row (P inverters,
+# mpr), the tail bus, two header rows (headers, md) around the shared ictl line, and the vdd rail.
+PITCH = 10.4
 X = [0.0, PITCH, 2 * PITCH, 3 * PITCH]          # bias column, stages 1 to 3
-RIGHT = X[3] + PITCH + 0.2                       # band-bit jumpers
-WIDTH = RIGHT + 2.3
+WIDTH = X[3] + PITCH + 0.4
 
-BAND_N, BAND_P = 0.0, 5.4
-VSS_TOP = 10.8
-TN_BUS = (11.5, 11.8)
-N_TOP = 16.1
-Y_NB, Y_C, Y_B, Y_SHIELD, Y_A = 16.55, 17.11, 17.67, 18.23, 18.79
+MIM_GAP = 1.5
+MIM_BOTTOM = [1.55]
+for j in range(3):
+    MIM_BOTTOM.append(MIM_BOTTOM[j] + snap(MIM_SIDE[j]) + MIM_GAP)
+VSS_TOP = MIM_BOTTOM[3] + snap(MIM_SIDE[3]) + 0.52
+TN_BUS = (VSS_TOP + 0.7, VSS_TOP + 1.0)
+N_TOP = VSS_TOP + 5.3
+Y_NB, Y_C, Y_B, Y_SHIELD, Y_A = [N_TOP + 0.45 + 0.56 * i for i in range(5)]
 P_BOT = Y_A + 0.45
 MPR_BUS = P_BOT + 4.08
 TP_BUS = (P_BOT + 4.27, P_BOT + 4.57)
-H_BOT, H_TOP = P_BOT + 4.87, P_BOT + 8.87
-H_VIA = H_BOT + 1.95
-ICTL_Y = H_TOP + 0.35
-VDD_Y = H_TOP + 0.95
-WRAP_P, WRAP_N, WRAP_SHIELD = H_BOT + 0.5, H_TOP - 0.3, H_BOT + 2.1
+H_A = P_BOT + 4.87
+ICTL_Y = H_A + 4.32
+H_B = ICTL_Y + 0.33
+VDD_Y = H_B + 4.4
+WRAP_P, WRAP_N, WRAP_SHIELD = H_A + 1.0, H_B + 3.0, ICTL_Y
 
 
 def track(y, x0, x1):
@@ -186,47 +188,49 @@ def met4_line(x0, y0, x1, y1):
 
 
 # Rails, wells and implant strips
-tap_rail(BAND_N, 0.2, WIDTH - 0.2, "p")
-tap_rail(BAND_P, 0.2, WIDTH - 0.2, "p")
+tap_rail(0.0, 0.2, WIDTH - 0.2, "p")
 tap_rail(VSS_TOP, 0.2, WIDTH - 0.2, "p")
 tap_rail(VDD_Y, 0.2, WIDTH - 0.2, "n")
 box("nwell", 0.0, P_BOT - 0.18, WIDTH, VDD_Y + 0.41 + 0.19)
-box("nsdm", 0.2, 11.975, WIDTH - 0.2, N_TOP + 0.125)
-box("psdm", 0.2, P_BOT - 0.125, WIDTH - 0.2, H_TOP + 0.125)
+box("nsdm", 0.2, N_TOP - 4.125, WIDTH - 0.2, N_TOP + 0.125)
+box("psdm", 0.2, P_BOT - 0.125, WIDTH - 0.2, H_B + 4.125)
 box("npc", 0.2, N_TOP + 0.1, WIDTH - 0.2, P_BOT - 0.1)
 box("met1", 0.0, ICTL_Y - 0.17, WIDTH - 0.2, ICTL_Y + 0.17)
 label("met1", "ictl", 0.3, ICTL_Y)
 label("met1", "vdd", 0.5, VDD_Y + 0.205)
 label("met1", "vss", 0.5, VSS_TOP + 0.205)
 
-# vss rails joined at the left end
-box("met2", 0.1, BAND_N, 0.42, Y_SHIELD + 0.13)
-for y in (BAND_N, BAND_P, VSS_TOP):
+# vss rails joined at the left end, and a vss shield track between the p and n tracks
+box("met2", 0.1, 0.0, 0.42, Y_SHIELD + 0.13)
+for y in (0.0, VSS_TOP):
     via1(0.26, y + 0.205)
-
-# vss shield track between the p and n tracks
 track(Y_SHIELD, 0.1, WIDTH - 0.3)
 
 
-def header_row(x, tail):
-    # 30 fingers of 4/0.3 um on one strip: sources to vdd on met2, drains down to the tail bus
-    row = mos(x, H_BOT, 4.0, 0.3, 30, gate_hi=ICTL_Y)
-    gate_bus(row, 0.3, ICTL_Y, [], every_gate=True)
-    for i, s in enumerate(row["sd"]):
+def header_rows(x, tail):
+    # 30 fingers of 4/0.3 um in two rows of 15 on the shared ictl bus. Sources go to vdd on met2
+    # straps; row B's drains come down on met2 to row A's, which reach the tail bus on met1.
+    row_a = mos(x, H_A, 4.0, 0.3, 15, gate_hi=ICTL_Y)
+    row_b = mos(x, H_B, 4.0, 0.3, 15, gate_lo=ICTL_Y)
+    gate_bus(row_a, 0.3, ICTL_Y, [], every_gate=True)
+    for i, sd in enumerate(row_a["sd"]):
+        sd_met1(sd, H_B, H_B + 4.0)
+        via1(sd, H_A + 2.0)
+        via1(sd, H_B + 2.0)
         if i % 2 == 0:
-            sd_met1(s, H_BOT, H_TOP)
-            via1(s, H_VIA)
-            box("met2", s - 0.15, H_VIA, s + 0.15, VDD_Y + 0.205)
-            via1(s, VDD_Y + 0.205)
+            sd_met1(sd, H_A, H_A + 4.0)
+            box("met2", sd - 0.15, H_A + 2.0, sd + 0.15, VDD_Y + 0.205)
+            via1(sd, VDD_Y + 0.205)
         else:
-            sd_met1(s, H_BOT, H_TOP, lo=tail[0])
-    return row
+            sd_met1(sd, H_A, H_A + 4.0, lo=tail[0])
+            box("met2", sd - 0.15, H_A + 2.0, sd + 0.15, H_B + 2.0)
+    return row_a
 
 
 # Bias column: md (ictl diode), mpr (ictl to nb), mnd (nb diode)
 x0 = X[0] + 0.6
-md = header_row(x0, TP_BUS)
-box("met1", 0.1, TP_BUS[0], X[0] + 18.2, TP_BUS[1])
+md = header_rows(x0, TP_BUS)
+box("met1", 0.1, TP_BUS[0], X[0] + 9.7, TP_BUS[1])
 box("met1", 0.1, TP_BUS[0], 0.42, ICTL_Y)
 mpr = mos(x0, P_BOT, 3.75, 0.3, 8, gate_hi=MPR_BUS)
 gate_bus(mpr, 0.3, MPR_BUS, [x0 - 0.3, mpr["x1"] + 0.3])
@@ -236,7 +240,7 @@ for i, s in enumerate(mpr["sd"]):
     if i % 2 == 0:
         sd_met1(s, P_BOT, P_BOT + 3.75)
         via1(s, P_BOT + 1.8)
-        box("met2", s - 0.15, P_BOT + 1.8, s + 0.15, H_VIA)
+        box("met2", s - 0.15, P_BOT + 1.8, s + 0.15, H_A + 2.0)
     else:
         sd_met1(s, P_BOT, P_BOT + 3.75, lo=Y_NB - 0.16)
         via1(s, Y_NB)
@@ -248,46 +252,50 @@ via1(g - 0.25, Y_NB)
 sd_met1(mnd["sd"][0], mnd["y0"], N_TOP, lo=VSS_TOP + 0.05)
 sd_met1(mnd["sd"][1], mnd["y0"], N_TOP, hi=Y_NB + 0.16)
 via1(mnd["sd"][1], Y_NB)
-track(Y_NB, mpr["sd"][1] - 0.16, X[3] + 9.51)
+track(Y_NB, mpr["sd"][1] - 0.16, X[3] + 7.52)
 label("met2", "nb", mnd["sd"][1], Y_NB)
 
 
-# Band row: four MIMs on a node, each over its own lvt switch to vss, the switch gates on four
-# met2 bit lines. The switch drain climbs to the MIM's bottom plate through a tab left of the capm,
-# because via2 may not sit under the capm.
+# Band bank of one stage: two columns of four MIMs (p node left, n node right), each with its lvt
+# switch beside it and a vss strap between the columns. The drain climbs to the bottom plate through
+# a small tab, because via2 may not sit under the capm. Bit j runs on one met2 line under its units.
 
-def band_row(x, base, node_x, node_y, order):
-    cl = x + 1.3
-    strip_y = base + 4.1
+def bank(x, xs_p, xs_n):
+    right_p = x + 3.45
+    left_n = right_p + 2.8
+    strap = right_p + 1.4
+    box("met1", strap - 0.16, 0.0, strap + 0.16, VSS_TOP + 0.41)
     for j in range(4):
         side = snap(MIM_SIDE[j])
         w = SWITCH_W[j]
-        top = base + 4.6
-        box("capm", cl, top - side, cl + side, top)
-        box("met3", cl - 0.14, top - side - 0.14, cl + side + 0.14, top + 0.14)
-        drain = cl - 0.35
-        yd = base + 0.75 + w / 2
-        box("met3", cl - 0.6, yd - 0.2, cl, top + 0.14)
-        sw = mos(drain - 0.585, base + 0.75, w, 0.15, 1, gate_hi=base + 2.8 + 0.165)
-        box("nsdm", sw["x0"] - 0.125, sw["y0"] - 0.125, sw["x1"] + 0.125, sw["y1"] + 0.125)
-        box("lvtn", sw["x0"] - 0.18, sw["y0"] - 0.18, sw["x1"] + 0.18, sw["y1"] + 0.18)
-        source = sw["sd"][0]
-        box("li", source - 0.085, base + 0.2, source + 0.085, sw["y0"])
-        square("mcon", drain, yd, 0.17)
-        square("met1", drain, yd, 0.32)
-        via1(drain, yd)
-        via2(drain, yd)
-        gx = sw["gate"][0]
-        polycon(gx, base + 2.8)
-        line = base + 3.25 + 0.5 * order[j]
-        box("met1", gx - 0.16, base + 2.64, gx + 0.16, line + 0.16)
-        via1(gx, line)
-        square("via3", cl + side / 2, strip_y, 0.2)
-        if j == 0:
-            first = cl + side / 2
-        cl += side + 2.0
-    met4_line(first, strip_y, node_x, strip_y)
-    met4_line(node_x, strip_y, node_x, node_y)
+        bottom = MIM_BOTTOM[j]
+        yd = bottom + side / 2
+        for node, edge, sign in (("p", right_p, 1), ("n", left_n, -1)):
+            lo = edge - side if sign > 0 else edge
+            box("capm", lo, bottom, lo + side, bottom + side)
+            box("met3", lo - 0.14, bottom - 0.14, lo + side + 0.14, bottom + side + 0.14)
+            drain = edge + sign * 0.35
+            box("met3", edge, yd - 0.25, edge + sign * 0.6, yd + 0.25)
+            island = drain - 0.145 if sign > 0 else drain - 0.585
+            sw = mos(island, yd - w / 2, w, 0.15, 1, gate_lo=yd - w / 2 - 0.515)
+            box("nsdm", sw["x0"] - 0.125, sw["y0"] - 0.125, sw["x1"] + 0.125, sw["y1"] + 0.125)
+            box("lvtn", sw["x0"] - 0.18, sw["y0"] - 0.18, sw["x1"] + 0.18, sw["y1"] + 0.18)
+            source = sw["sd"][1] if sign > 0 else sw["sd"][0]
+            box("li", min(source, strap), yd - 0.085, max(source, strap), yd + 0.085)
+            mcon(strap, yd)
+            square("mcon", drain, yd, 0.17)
+            via1(drain, yd)
+            via2(drain, yd)
+            gx = sw["gate"][0]
+            yg = yd - w / 2 - 0.35
+            line = yg - 0.56
+            polycon(gx, yg)
+            box("met1", gx - 0.16, line - 0.16, gx + 0.16, yg + 0.16)
+            via1(gx, line)
+            xs = xs_p if node == "p" else xs_n
+            square("via3", xs, yd, 0.2)
+    met4_line(xs_p, MIM_BOTTOM[0] + snap(MIM_SIDE[0]) / 2, xs_p, Y_A)
+    met4_line(xs_n, MIM_BOTTOM[0] + snap(MIM_SIDE[0]) / 2, xs_n, Y_B)
 
 
 # Ring stages. Inverter columns c0..c3 (main p, latch to p, main n, latch to n), each a P device in
@@ -300,65 +308,68 @@ CORE = [  # (P width, N width, drain side, gate track)
 ]
 
 
+def core_pad(x, i):
+    # gate contact of core column i in the stage at x
+    gx = x + 0.4 + 1.0 * i + 0.365
+    return gx - 0.25 if CORE[i][2] == "right" else gx + 0.25
+
+
 def stage(k):
     x = X[k]
-    tail_p = (x + 0.8, x + 17.8)
-    box("met1", tail_p[0], TP_BUS[0], tail_p[1], TP_BUS[1])
-    header_row(x + 0.3, TP_BUS)
-    box("met1", x + 1.6, TN_BUS[0], x + 9.6, TN_BUS[1])
+    box("met1", x + 0.3, TP_BUS[0], x + 9.6, TP_BUS[1])
+    header_rows(x + 0.3, TP_BUS)
+    box("met1", x + 0.3, TN_BUS[0], x + 7.2, TN_BUS[1])
 
-    drains, gates = [], []
+    drains = []
     for i, (wp, wn, side, ytrack) in enumerate(CORE):
-        left = x + 2.0 + 1.0 * i
+        left = x + 0.4 + 1.0 * i
         prow = mos(left, P_BOT, wp, 0.15, 1, gate_lo=N_TOP - wn - 0.13)
-        nrow = mos(left, N_TOP - wn, wn, 0.15, 1, gate_hi=P_BOT + 0.13)
+        mos(left, N_TOP - wn, wn, 0.15, 1, gate_hi=P_BOT + 0.13)
         src, drn = (prow["sd"][0], prow["sd"][1]) if side == "right" else (prow["sd"][1], prow["sd"][0])
         sd_met1(src, P_BOT + wp - 0.45, P_BOT + wp, hi=TP_BUS[1])
         sd_met1(src, N_TOP - wn, N_TOP - wn + 0.45, lo=TN_BUS[0])
         sd_met1(drn, P_BOT, P_BOT + wp)
         sd_met1(drn, N_TOP - wn, N_TOP)
         gx = prow["gate"][0]
-        pad = gx - 0.25 if side == "right" else gx + 0.25
+        pad = core_pad(x, i)
         box("poly", min(gx, pad - 0.165), ytrack - 0.165, max(gx, pad + 0.165), ytrack + 0.165)
         polycon(pad, ytrack)
         via1(pad, ytrack)
         drains.append(drn)
-        gates.append(pad)
     # drain plates: p on c0/c1, n on c2/c3
     for a, b in ((0, 1), (2, 3)):
         box("met1", drains[a] - 0.16, N_TOP - 2.0, drains[b] + 0.16, P_BOT + 4.0)
     via1(drains[1], Y_A)
     via1(drains[3], Y_B)
     via1(drains[2], Y_C)
-    track(Y_C, gates[1] - 0.16, drains[2] + 0.16)
+    track(Y_C, core_pad(x, 1) - 0.16, drains[2] + 0.16)
 
     # footer: 3 fingers of 4/0.3 um, gate bus to nb
-    foot = mos(x + 7.0, N_TOP - 4.0, 4.0, 0.3, 3, gate_hi=16.4)
-    gate_bus(foot, 0.3, 16.4, [foot["x1"] + 0.3])
+    foot = mos(x + 5.0, N_TOP - 4.0, 4.0, 0.3, 3, gate_hi=N_TOP + 0.3)
+    gate_bus(foot, 0.3, N_TOP + 0.3, [foot["x1"] + 0.3])
     via1(foot["x1"] + 0.3, Y_NB)
     for i, s in enumerate(foot["sd"]):
         if i % 2 == 0:
             sd_met1(s, foot["y0"], N_TOP)
-            via1(s, 12.4)
-            box("met2", s - 0.15, VSS_TOP + 0.205, s + 0.15, 12.4)
+            via1(s, N_TOP - 3.7)
+            box("met2", s - 0.15, VSS_TOP + 0.205, s + 0.15, N_TOP - 3.7)
             via1(s, VSS_TOP + 0.205)
         else:
             sd_met1(s, foot["y0"], N_TOP, lo=TN_BUS[0])
 
-    # outputs: p on track A to the next stage's c0, n on track B to its c2
-    xs_p, xs_n = x + 15.0, x + 17.4
-    nxt = X[k + 1] if k < 3 else None
-    end_p = nxt + 2.0 + 0.365 - 0.25 + 0.16 if nxt is not None else xs_p + 0.2
-    end_n = nxt + 4.0 + 0.365 - 0.25 + 0.16 if nxt is not None else xs_n + 0.2
+    # outputs: p on track A to the next stage's c0, n on track B to its c2, each up to its MIM column
+    xs_p, xs_n = x + 3.45 - 0.465, x + 3.45 + 2.8 + 0.465
+    if k < 3:
+        end_p, end_n = core_pad(X[k + 1], 0) + 0.16, core_pad(X[k + 1], 2) + 0.16
+    else:
+        end_p, end_n = core_pad(x, 3) + 0.16, xs_n + 0.2
     track(Y_A, drains[1] - 0.16, end_p)
     track(Y_B, drains[3] - 0.16, end_n)
     stack(xs_p, Y_A, "met4")
     stack(xs_n, Y_B, "met4")
     label("met2", "p%d" % k, xs_p, Y_A)
     label("met2", "n%d" % k, xs_n, Y_B)
-
-    band_row(x, BAND_P, xs_p, Y_A, [0, 1, 2, 3])
-    band_row(x, BAND_N, xs_n, Y_B, [3, 2, 1, 0])
+    bank(x, xs_p, xs_n)
     return xs_p, xs_n
 
 
@@ -366,7 +377,7 @@ for k in (1, 2, 3):
     xs_p, xs_n = stage(k)
 
 # p3 and n3 back to stage 1 over the headers on met4
-wp, wn = X[1] + 1.1, X[1] - 1.2
+wp, wn = X[1] - 0.3, X[1] - 1.5
 met4_line(xs_p, Y_A, xs_p, WRAP_P)
 met4_line(xs_n, Y_B, xs_n, WRAP_N)
 met4_line(wp, WRAP_P, xs_p, WRAP_P)
@@ -375,6 +386,8 @@ met4_line(wp, Y_A, wp, WRAP_P)
 met4_line(wn, Y_B, wn, WRAP_N)
 stack(wp, Y_A, "met4")
 stack(wn, Y_B, "met4")
+track(Y_A, wp - 0.2, core_pad(X[1], 0) + 0.16)
+track(Y_B, wn - 0.2, core_pad(X[1], 2) + 0.16)
 
 # vdd shield between the two wrap lines, tied to the headers' source straps
 met4_line(wn + 0.9, WRAP_SHIELD, xs_n - 0.9, WRAP_SHIELD)
@@ -382,18 +395,13 @@ for k in (1, 2, 3):
     strap = X[k] + 0.3 + 0.145 + 0.59 * 6
     via2(strap, WRAP_SHIELD)
     via3(strap, WRAP_SHIELD)
-track(Y_A, wp - 0.2, X[1] + 2.0 + 0.365 - 0.25 + 0.16)
-track(Y_B, wn - 0.2, X[1] + 4.0 + 0.365 - 0.25 + 0.16)
 
-# Band bits: one line a bit in each band row, joined at the right end (nested, so none crosses)
+# band bits, one met2 line each under its units
 for j in range(4):
-    yn = BAND_N + 3.25 + 0.5 * (3 - j)
-    yp = BAND_P + 3.25 + 0.5 * j
-    xj = RIGHT + 0.6 * j
-    track(yn, X[1] - 0.4, xj + 0.15)
-    track(yp, X[1] - 0.4, xj + 0.15)
-    box("met2", xj - 0.15, yn - 0.13, xj + 0.15, yp + 0.13)
-    label("met2", "b%d" % j, X[1] - 0.3, yn)
+    w = SWITCH_W[j]
+    line = MIM_BOTTOM[j] + snap(MIM_SIDE[j]) / 2 - w / 2 - 0.91
+    track(line, X[1] - 0.4, WIDTH - 0.3)
+    label("met2", "b%d" % j, X[1] - 0.3, line)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ring.gds"
 lib = gdstk.Library("ring", unit=1e-6, precision=1e-9)
