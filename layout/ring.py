@@ -328,8 +328,8 @@ def stage(k):
         src, drn = (prow["sd"][0], prow["sd"][1]) if side == "right" else (prow["sd"][1], prow["sd"][0])
         sd_met1(src, P_BOT + wp - 0.45, P_BOT + wp, hi=TP_BUS[1])
         sd_met1(src, N_TOP - wn, N_TOP - wn + 0.45, lo=TN_BUS[0])
-        sd_met1(drn, P_BOT, P_BOT + wp)
-        sd_met1(drn, N_TOP - wn, N_TOP)
+        sd_met1(drn, P_BOT, P_BOT + 0.45)
+        sd_met1(drn, N_TOP - 0.45, N_TOP)
         gx = prow["gate"][0]
         pad = core_pad(x, i)
         box("poly", min(gx, pad - 0.165), ytrack - 0.165, max(gx, pad + 0.165), ytrack + 0.165)
@@ -338,7 +338,7 @@ def stage(k):
         drains.append(drn)
     # drain plates: p on c0/c1, n on c2/c3
     for a, b in ((0, 1), (2, 3)):
-        box("met1", drains[a] - 0.16, N_TOP - 2.0, drains[b] + 0.16, P_BOT + 4.0)
+        box("met1", drains[a] - 0.16, N_TOP - 0.4, drains[b] + 0.16, P_BOT + 0.4)
     via1(drains[1], Y_A)
     via1(drains[3], Y_B)
     via1(drains[2], Y_C)
