@@ -155,7 +155,7 @@ def tap_rail(y0, x0, x1, kind):
 
 
 # Floorplan (um). Rows from the bottom: the substrate rail, the band bank, the vss rail, the tail bus,
-# the N row (footers, N inverters, mnd), the gap with five met2 tracks, the P row (P inverters,
+# the N row (footers, N inverters, mnd), the gap with four met2 tracks, the P row (P inverters,
 # mpr), the tail bus, two header rows (headers, md) around the shared ictl line, and the vdd rail.
 PITCH = 10.4
 X = [0.0, PITCH, 2 * PITCH, 3 * PITCH]          # bias column, stages 1 to 3
@@ -168,7 +168,8 @@ for j in range(3):
 VSS_TOP = MIM_BOTTOM[3] + snap(MIM_SIDE[3]) + 0.52
 TN_BUS = (VSS_TOP + 0.7, VSS_TOP + 1.0)
 N_TOP = VSS_TOP + 5.3
-Y_NB, Y_C, Y_B, Y_SHIELD, Y_A = [N_TOP + 0.45 + 0.56 * i for i in range(5)]
+# the p track sits two pitches above the n track, to keep their coupling down
+Y_NB, Y_C, Y_B, Y_A = [N_TOP + 0.45 + 0.56 * i for i in (0, 1, 2, 4)]
 P_BOT = Y_A + 0.45
 MPR_BUS = P_BOT + 4.08
 TP_BUS = (P_BOT + 4.27, P_BOT + 4.57)
@@ -176,7 +177,7 @@ H_A = P_BOT + 4.87
 ICTL_Y = H_A + 4.32
 H_B = ICTL_Y + 0.33
 VDD_Y = H_B + 4.4
-WRAP_P, WRAP_N, WRAP_SHIELD = H_A + 1.0, H_B + 3.0, ICTL_Y
+WRAP_P, WRAP_N = P_BOT + 1.0, P_BOT + 3.5
 
 
 def track(y, x0, x1):
@@ -200,11 +201,10 @@ label("met1", "ictl", 0.3, ICTL_Y)
 label("met1", "vdd", 0.5, VDD_Y + 0.205)
 label("met1", "vss", 0.5, VSS_TOP + 0.205)
 
-# vss rails joined at the left end, and a vss shield track between the p and n tracks
-box("met2", 0.1, 0.0, 0.42, Y_SHIELD + 0.13)
+# vss rails joined at the left end
+box("met2", 0.1, 0.0, 0.42, VSS_TOP + 0.41)
 for y in (0.0, VSS_TOP):
     via1(0.26, y + 0.205)
-track(Y_SHIELD, 0.1, WIDTH - 0.3)
 
 
 def header_rows(x, tail):
@@ -376,7 +376,7 @@ def stage(k):
 for k in (1, 2, 3):
     xs_p, xs_n = stage(k)
 
-# p3 and n3 back to stage 1 over the headers on met4
+# p3 and n3 back to stage 1 over the P row on met4
 wp, wn = X[1] - 0.3, X[1] - 1.5
 met4_line(xs_p, Y_A, xs_p, WRAP_P)
 met4_line(xs_n, Y_B, xs_n, WRAP_N)
@@ -388,13 +388,6 @@ stack(wp, Y_A, "met4")
 stack(wn, Y_B, "met4")
 track(Y_A, wp - 0.2, core_pad(X[1], 0) + 0.16)
 track(Y_B, wn - 0.2, core_pad(X[1], 2) + 0.16)
-
-# vdd shield between the two wrap lines, tied to the headers' source straps
-met4_line(wn + 0.9, WRAP_SHIELD, xs_n - 0.9, WRAP_SHIELD)
-for k in (1, 2, 3):
-    strap = X[k] + 0.3 + 0.145 + 0.59 * 6
-    via2(strap, WRAP_SHIELD)
-    via3(strap, WRAP_SHIELD)
 
 # band bits, one met2 line each under its units
 for j in range(4):
