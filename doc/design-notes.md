@@ -114,6 +114,130 @@ pair that also reaches outbuf. The difference stands for the via stacks, the MIM
 crossings with the rails and ictl, which the line estimate leaves out. The drawn ring will replace these
 capacitors with its extraction.
 
+The drawing (next section) departs from this plan. The headers are two rows of 15 fingers, so a stage is
+10.4 µm wide instead of 15 µm. The MIMs sit in two columns under each stage, beside their own switches,
+and not over the inverters. p3 and n3 run back to stage 1 on met4 over the P row, and outbuf is not part
+of the cell.
+
+## Ring layout
+
+The ring with its band bank is drawn by `layout/ring.py` on gdstk, and `make layout` writes
+`build/layout/ring.gds`. The script draws this one cell from a few plain functions (a finger row, a gate
+bus, a via stack, a tap rail) and places every shape by hand. `make layout-png` redraws the picture below
+from that GDS with the klayout module.
+
+![Ring layout](plots/ring_layout.png)
+
+### Floorplan as drawn
+
+The cell is 42.0 µm wide and 36.6 µm tall. The bias column (md, mpr, mnd) is on the left, and stages 1
+to 3 follow at a pitch of 10.4 µm. The rows, from the bottom:
+
+| row | contents | height (µm) |
+|---|---|---:|
+| substrate rail | ptap with li and met1 (vss) | 0.4 |
+| band bank | two MIM columns a stage (p node left, n node right), each MIM with its lvt switch beside it and a vss strap between the columns; bit lines b0 to b3 on met2, each under its own units | 13.3 |
+| vss rail | ptap with li and met1 | 0.4 |
+| N row | N inverters, footers (3 fingers of 4/0.3 µm), mnd; the tn bus below on met1 | 5.3 |
+| gap | poly contacts of the inverter gates; met2 tracks nb, n (local), n, p | 3.1 |
+| P row | P inverters, mpr; the tp bus above on met1 (ictl in the bias column) | 4.9 |
+| headers | two rows of 15 fingers of 4/0.3 µm (md in the bias column) around the shared ictl line | 8.7 |
+| vdd rail | ntap with li and met1 | 0.4 |
+
+In each stage the four inverter columns (main to p, latch to p, main to n, latch to n) are one P device
+over one N device on a single poly line. Their drains meet on a short met1 bridge across the gap, and
+their sources and drains are li over the diffusion with met1 only at the ends. The output p leaves on
+the top track and n two pitches lower, so that the two phases stay 1.1 µm apart, and both run to the
+gates of the next stage. Each node climbs a via stack to met4 above its MIM column, and the met4 line
+runs down over the four top plates. p3 and n3 return to stage 1 on met4 over the P row, 2.5 µm apart.
+A switch drain reaches its MIM's bottom plate through a small met3 tab beside the capm, because via2 may
+not sit under the capm.
+
+The extraction is capacitance only (notes on the kit). The li under the inverter sources and drains
+(up to about 300 Ω along a 4 µm device) is therefore not in the simulated netlist.
+
+### Wiring capacitance
+
+`signoff run signoff/ring.toml --only drc,lvs,pex` gives CELL.wiring_fF = 310 fF for the whole cell.
+The ring nodes, summed over every capacitor on the node in the extracted netlist:
+
+| node | wiring (fF) | to vss, vdd | to the other phase | to the other ring nodes | to tp, tn | to its MIM bottom plates | in ring.spice before (fF) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| p1, p2 | 7.3, 7.2 | 2.6, 2.2 | 1.4 | 0.9, 1.1 | 0.9 | 1.0 | 9 |
+| n1, n2 | 7.6, 7.6 | 2.0, 2.0 | 1.4 | 1.4 | 0.8 | 1.1 | 9 |
+| p3 | 9.2 | 3.0 | 2.3 | 1.4 | 0.9 | 1.1 | 11 |
+| n3 | 11.0 | 4.3 | 2.3 | 1.1 | 0.9 | 1.1 | 11 |
+| ictl | 71.4 | 56.5 | | 0.4 | 4.6 (tp1), and as much to tp2 and tp3 | | 12 |
+
+The rest of a ring node's wiring goes to nb (0.2 to 0.7 fF) and the bit lines. tp carries 31 fF, mostly
+to vdd, and tn 4.9 fF. A MIM bottom plate carries 0.7 fF (unit) to 1.9 fF (eight units).
+
+### Frequencies, extracted against schematic
+
+Osc bench at each corner. Extracted: `signoff sim` on signoff/ring.toml with its layout key. Schematic:
+the same configuration with `layout = ""`, so ring.spice with its Cw_ wire capacitors as they were before
+the drawing. At ss_hot the extracted ring's band 0 runs at 2.1 ns a cycle at vint = 0.4 V, longer than the
+bench's first transient allows (14 ns for seven rising edges), so that run used a copy of the bench with
+the first period guess at 2.5 ns instead of 1.33 ns; the bench itself has to change for CI.
+
+| run | fmin (MHz) | fmax (MHz) | overlap (%) | half-range (%) | step (%) |
+|---|---:|---:|---:|---:|---:|
+| tt, extracted | 277.9 | 1052.1 | 65.7 | 27.6 | 7.5 |
+| tt, schematic | 275.0 | 1124.9 | 64.3 | 27.6 | 8.0 |
+| ss_hot, extracted | 196.5 | 827.4 | 61.7 | 27.2 | 8.6 |
+| ss_hot, schematic | 195.0 | 884.8 | 58.2 | 27.1 | 10.3 |
+| ff_cold, extracted | 392.2 | 1356.9 | 69.9 | 28.9 | 7.3 |
+| ff_cold, schematic | 385.9 | 1449.9 | 69.8 | 29.0 | 7.2 |
+
+ring_band_high is met on the extraction at every corner (827 MHz at ss_hot against 800). The top of band 0
+falls by 6.5% at tt and ss_hot and by 6.4% at ff_cold. With every MIM off, each bottom plate (0.7 to
+1.8 fF of its own) sits in series with its MIM, which the schematic did not have, and the two phases of a
+stage couple by 1.4 to 2.3 fF. The lowest band, with every MIM on, runs up to 1.6% faster than the
+schematic's, because its wiring is lighter than the layout plan's estimate. The largest step falls from
+10.3% to 8.6% at ss_hot for the same reason. Band by band (MHz, both ends of each band):
+
+| band | tt, extracted | tt, schematic | ss_hot, extracted | ss_hot, schematic | ff_cold, extracted | ff_cold, schematic |
+|---:|---|---|---|---|---|---|
+| 0 | 589..1052 | 634..1125 | 470..827 | 508..885 | 741..1357 | 797..1450 |
+| 1 | 554..990 | 590..1046 | 434..762 | 461..804 | 710..1299 | 756..1374 |
+| 2 | 517..920 | 546..968 | 400..702 | 422..738 | 668..1222 | 708..1287 |
+| 3 | 490..873 | 513..907 | 373..654 | 388..678 | 644..1177 | 674..1226 |
+| 4 | 458..813 | 479..846 | 348..608 | 363..634 | 602..1098 | 630..1146 |
+| 5 | 436..773 | 451..798 | 326..570 | 337..588 | 580..1059 | 602..1094 |
+| 6 | 412..729 | 424..750 | 305..535 | 314..549 | 553..1008 | 570..1037 |
+| 7 | 395..699 | 402..711 | 289..505 | 294..514 | 535..976 | 547..995 |
+| 8 | 372..657 | 379..671 | 276..481 | 282..492 | 499..909 | 510..928 |
+| 9 | 357..629 | 362..639 | 261..456 | 265..464 | 484..880 | 491..895 |
+| 10 | 338..598 | 344..607 | 247..431 | 250..438 | 463..842 | 469..853 |
+| 11 | 326..575 | 329..580 | 235..411 | 237..414 | 450..817 | 452..823 |
+| 12 | 311..549 | 312..552 | 225..393 | 226..396 | 429..779 | 431..783 |
+| 13 | 300..529 | 299..530 | 215..375 | 215..376 | 417..757 | 415..758 |
+| 14 | 287..507 | 286..507 | 204..358 | 205..359 | 402..729 | 399..727 |
+| 15 | 278..490 | 275..488 | 197..344 | 195..343 | 392..711 | 386..704 |
+
+### Layout failures
+
+- **MIM unit under the minimum width.** The unit of 0.931 µm fails capm.1 (minimum capm width 1.0 µm) in
+  both the KLayout deck and Magic. The unit is the band bank's size, which the drawing never changes, so
+  the drawn ring stays out of both configurations until the bank has a unit that can be drawn.
+- **met3 pads too small.** 0.4 µm met3 pads on the via stacks failed m3.6 (minimum area 0.24 µm²). Fix:
+  0.5 µm pads.
+- **Gate contacts too close to P diffusion.** The header and mpr gate buses put their licons 0.195 µm from
+  the P diffusion, and Magic's rule (licon.9 with psdm.5a) needs 0.235 µm. Fix: both buses moved up.
+- **Opens found by LVS.** The footers' gates lost nb when its track moved (no met1 riser), the stage's tp
+  bus started right of the first inverter's source, and stage 3's p3 track ended at its via stack, short of
+  the latch gate. Each was mended in the script.
+- **The first drawing ran at 0.75 of the schematic.** With one header row of 30 fingers (18.6 µm a stage),
+  the bit lines under the MIM plates and the wrap lines 0.4 µm apart, the extracted ring took 7.81 ns for
+  three cycles at ss_hot, band 0, vint 0.4 V, against 5.83 ns for the schematic with the plan's wiring and
+  3.65 ns without it (development deck: the osc bench's ss_hot netlist, 20 ns transient). Removing
+  capacitors from the extracted netlist in turn showed the cause: couplings between the ring nodes
+  (p3 to n3 alone 8.9 fF), to nb and to tp, and the bottom plates of the off MIMs; the same capacitance to
+  ground alone cost far less. Fixes in order, with the same deck: the wrap lines 2.6 µm apart with a vdd
+  shield and a vss track between p and n (7.78 ns); two header rows at 10.4 µm a stage, the bank in columns
+  with its bit lines clear of the plates (6.65 ns); the inverter drains on li with short met1 bridges
+  (6.41 ns); shields removed and the wrap moved over the P row (6.28 ns, 0.93 of the schematic).
+
 ## Oscillator figures
 
 Osc bench, schematic with the layout plan's wiring (`signoff sim signoff/mallard.toml osc --corner
