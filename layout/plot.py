@@ -43,4 +43,4 @@ for layer, datatype in ((68, 5), (69, 5)):
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 640)
+view.save_image(png, 820, 720)
