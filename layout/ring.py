@@ -177,7 +177,7 @@ H_A = P_BOT + 4.87
 ICTL_Y = H_A + 4.32
 H_B = ICTL_Y + 0.33
 VDD_Y = H_B + 4.4
-WRAP_P, WRAP_N = P_BOT + 1.0, P_BOT + 3.5
+WRAP_P, WRAP_N = P_BOT + 0.6, P_BOT + 4.0
 
 
 def track(y, x0, x1):
