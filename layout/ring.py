@@ -11,10 +11,10 @@ LAYERS = {
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# Band bank: MIM side (um) and switch width (um) for units 1, 2, 4, 8. The sides are the schematic's,
-# rounded to the 5 nm grid.
-MIM_SIDE = [0.931, 1.379, 2.012, 2.908]
-SWITCH_W = [0.42, 0.42, 0.84, 1.68]
+# Band bank of a node, bottom to top: (MIM side in um, its bit). b0 is two squares in series: the lower
+# one is switched, the upper one sits on the node, and their middle node floats.
+BANK = [(1.325, 0), (1.325, None), (1.32, 1), (1.97, 2), (2.90, 3)]
+SWITCH_W = 0.42
 
 cell = gdstk.Cell("ring")
 
@@ -161,11 +161,11 @@ PITCH = 10.4
 X = [0.0, PITCH, 2 * PITCH, 3 * PITCH]          # bias column, stages 1 to 3
 WIDTH = X[3] + PITCH + 0.4
 
-MIM_GAP = 1.5
+# The b0 pair is 2 um apart, for the tab that takes the upper square's bottom plate to met4.
 MIM_BOTTOM = [1.55]
-for j in range(3):
-    MIM_BOTTOM.append(MIM_BOTTOM[j] + snap(MIM_SIDE[j]) + MIM_GAP)
-VSS_TOP = MIM_BOTTOM[3] + snap(MIM_SIDE[3]) + 0.52
+for j in range(len(BANK) - 1):
+    MIM_BOTTOM.append(MIM_BOTTOM[j] + BANK[j][0] + (2.0 if j == 0 else 1.5))
+VSS_TOP = MIM_BOTTOM[-1] + BANK[-1][0] + 0.52
 TN_BUS = (VSS_TOP + 0.7, VSS_TOP + 1.0)
 N_TOP = VSS_TOP + 5.3
 # the p track sits two pitches above the n track, to keep their coupling down
@@ -256,28 +256,32 @@ track(Y_NB, mpr["sd"][1] - 0.16, X[3] + 7.52)
 label("met2", "nb", mnd["sd"][1], Y_NB)
 
 
-# Band bank of one stage: two columns of four MIMs (p node left, n node right), each with its lvt
-# switch beside it and a vss strap between the columns. The drain climbs to the bottom plate through
-# a small tab, because via2 may not sit under the capm. Bit j runs on one met2 line under its units.
+# Band bank of one stage: two columns of MIMs (p node left, n node right), each switched MIM with its
+# lvt switch beside it and a vss strap between the columns. The drain climbs to the bottom plate through
+# a small tab, because via2 may not sit under the capm. Each bit runs on one met2 line under its units.
 
 def bank(x, xs_p, xs_n):
     right_p = x + 3.45
     left_n = right_p + 2.8
     strap = right_p + 1.4
     box("met1", strap - 0.16, 0.0, strap + 0.16, VSS_TOP + 0.41)
-    for j in range(4):
-        side = snap(MIM_SIDE[j])
-        w = SWITCH_W[j]
-        bottom = MIM_BOTTOM[j]
-        yd = bottom + side / 2
-        for node, edge, sign in (("p", right_p, 1), ("n", left_n, -1)):
+    for (side, bit), bottom in zip(BANK, MIM_BOTTOM):
+        yd = snap(bottom + side / 2)
+        for edge, sign, xs in ((right_p, 1, xs_p), (left_n, -1, xs_n)):
             lo = edge - side if sign > 0 else edge
             box("capm", lo, bottom, lo + side, bottom + side)
             box("met3", lo - 0.14, bottom - 0.14, lo + side + 0.14, bottom + side + 0.14)
+            square("via3", xs, yd, 0.2)
+            if bit is None:
+                # upper square of b0: its bottom plate goes down on met4 to the lower square's top
+                box("met3", xs - 0.25, bottom - 0.6, xs + 0.25, bottom)
+                via3(xs, bottom - 0.35)
+                met4_line(xs, snap(MIM_BOTTOM[0] + BANK[0][0] / 2), xs, bottom - 0.35)
+                continue
             drain = edge + sign * 0.35
             box("met3", edge, yd - 0.25, edge + sign * 0.6, yd + 0.25)
             island = drain - 0.145 if sign > 0 else drain - 0.585
-            sw = mos(island, yd - w / 2, w, 0.15, 1, gate_lo=yd - w / 2 - 0.515)
+            sw = mos(island, yd - SWITCH_W / 2, SWITCH_W, 0.15, 1, gate_lo=yd - SWITCH_W / 2 - 0.515)
             box("nsdm", sw["x0"] - 0.125, sw["y0"] - 0.125, sw["x1"] + 0.125, sw["y1"] + 0.125)
             box("lvtn", sw["x0"] - 0.18, sw["y0"] - 0.18, sw["x1"] + 0.18, sw["y1"] + 0.18)
             source = sw["sd"][1] if sign > 0 else sw["sd"][0]
@@ -287,15 +291,18 @@ def bank(x, xs_p, xs_n):
             via1(drain, yd)
             via2(drain, yd)
             gx = sw["gate"][0]
-            yg = yd - w / 2 - 0.35
-            line = yg - 0.56
+            yg = yd - SWITCH_W / 2 - 0.35
             polycon(gx, yg)
-            box("met1", gx - 0.16, line - 0.16, gx + 0.16, yg + 0.16)
-            via1(gx, line)
-            xs = xs_p if node == "p" else xs_n
-            square("via3", xs, yd, 0.2)
-    met4_line(xs_p, MIM_BOTTOM[0] + snap(MIM_SIDE[0]) / 2, xs_p, Y_A)
-    met4_line(xs_n, MIM_BOTTOM[0] + snap(MIM_SIDE[0]) / 2, xs_n, Y_B)
+            box("met1", gx - 0.16, bit_line(bit) - 0.16, gx + 0.16, yg + 0.16)
+            via1(gx, bit_line(bit))
+    node_bottom = snap(MIM_BOTTOM[1] + BANK[1][0] / 2)
+    met4_line(xs_p, node_bottom, xs_p, Y_A)
+    met4_line(xs_n, node_bottom, xs_n, Y_B)
+
+
+def bit_line(bit):
+    j = [unit[1] for unit in BANK].index(bit)
+    return snap(MIM_BOTTOM[j] + BANK[j][0] / 2) - SWITCH_W / 2 - 0.91
 
 
 # Ring stages. Inverter columns c0..c3 (main p, latch to p, main n, latch to n), each a P device in
@@ -390,11 +397,9 @@ track(Y_A, wp - 0.2, core_pad(X[1], 0) + 0.16)
 track(Y_B, wn - 0.2, core_pad(X[1], 2) + 0.16)
 
 # band bits, one met2 line each under its units
-for j in range(4):
-    w = SWITCH_W[j]
-    line = MIM_BOTTOM[j] + snap(MIM_SIDE[j]) / 2 - w / 2 - 0.91
-    track(line, X[1] - 0.4, WIDTH - 0.3)
-    label("met2", "b%d" % j, X[1] - 0.3, line)
+for bit in range(4):
+    track(bit_line(bit), X[1] - 0.4, WIDTH - 0.3)
+    label("met2", "b%d" % bit, X[1] - 0.3, bit_line(bit))
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ring.gds"
 lib = gdstk.Library("ring", unit=1e-6, precision=1e-9)
