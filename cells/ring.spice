@@ -106,12 +106,4 @@ Xcn32 n3 kn32 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsn32 kn32 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn33 n3 kn33 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn33 kn33 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire loads from the layout plan (design notes, "Ring layout plan")
-Cw_p1 p1 vss 9f $ wire
-Cw_n1 n1 vss 9f $ wire
-Cw_p2 p2 vss 9f $ wire
-Cw_n2 n2 vss 9f $ wire
-Cw_p3 p3 vss 11f $ wire, also runs to outbuf
-Cw_n3 n3 vss 11f $ wire, also runs to outbuf
-Cw_ictl ictl vss 12f $ wire, along the three headers
 .ends ring
