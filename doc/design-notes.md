@@ -130,18 +130,18 @@ from that GDS with the klayout module.
 
 ### Floorplan as drawn
 
-The cell is 42.0 µm wide and 36.6 µm tall. The bias column (md, mpr, mnd) is on the left, and stages 1
-to 3 follow at a pitch of 10.4 µm. The rows, from the bottom:
+The cell is 42.0 µm wide and 40.2 µm tall (ring.area_um2 = 1701 µm²). The bias column (md, mpr, mnd) is
+on the left, and stages 1 to 3 follow at a pitch of 10.4 µm. The rows, from the bottom:
 
 | row | contents | height (µm) |
 |---|---|---:|
 | substrate rail | ptap with li and met1 (vss) | 0.4 |
-| band bank | two MIM columns a stage (p node left, n node right), each MIM with its lvt switch beside it and a vss strap between the columns; bit lines b0 to b3 on met2, each under its own units | 13.3 |
+| band bank | two MIM columns a stage (p node left, n node right), each switched MIM with its lvt switch beside it and a vss strap between the columns; bit lines b0 to b3 on met2, each under its own switches | 17.0 |
 | vss rail | ptap with li and met1 | 0.4 |
-| N row | N inverters, footers (3 fingers of 4/0.3 µm), mnd; the tn bus below on met1 | 5.3 |
+| N row | N inverters, footers (3 fingers of 4/0.3 µm), mnd; the tn bus below on met1 | 4.9 |
 | gap | poly contacts of the inverter gates; met2 tracks nb, n (local), n, p | 3.1 |
 | P row | P inverters, mpr; the tp bus above on met1 (ictl in the bias column) | 4.9 |
-| headers | two rows of 15 fingers of 4/0.3 µm (md in the bias column) around the shared ictl line | 8.7 |
+| headers | two rows of 15 fingers of 4/0.3 µm (md in the bias column) around the shared ictl line | 9.1 |
 | vdd rail | ntap with li and met1 | 0.4 |
 
 In each stage the four inverter columns (main to p, latch to p, main to n, latch to n) are one P device
@@ -149,36 +149,43 @@ over one N device on a single poly line. Their drains meet on a short met1 bridg
 their sources and drains are li over the diffusion with met1 only at the ends. The output p leaves on
 the top track and n two pitches lower, so that the two phases stay 1.1 µm apart, and both run to the
 gates of the next stage. Each node climbs a via stack to met4 above its MIM column, and the met4 line
-runs down over the four top plates. p3 and n3 return to stage 1 on met4 over the P row, 2.5 µm apart.
-A switch drain reaches its MIM's bottom plate through a small met3 tab beside the capm, because via2 may
-not sit under the capm.
+runs down over the top plates of b3, b2, b1 and the upper b0 square. p3 and n3 return to stage 1 on met4
+over the P row, 3.4 µm apart.
+A column holds, from the bottom, b0's two 1.325 µm squares in series, then b1, b2 and b3 (1.32, 1.97 and
+2.90 µm). The lower b0 square is switched; the upper one sits on the node, and a met3 tab under it takes
+its bottom plate up to met4 and down onto the lower square's top plate. A switch drain reaches its MIM's
+bottom plate through a small met3 tab beside the capm, because via2 may not sit under the capm.
 
 The extraction is capacitance only (notes on the kit). The li under the inverter sources and drains
 (up to about 300 Ω along a 4 µm device) is therefore not in the simulated netlist.
 
 ### Wiring capacitance
 
-`signoff run signoff/ring.toml --only drc,lvs,pex` gives CELL.wiring_fF = 310 fF for the whole cell.
+`signoff run signoff/ring.toml --only drc,lvs,pex` gives CELL.wiring_fF = 314 fF for the whole cell.
 The ring nodes, summed over every capacitor on the node in the extracted netlist:
 
-| node | wiring (fF) | to vss, vdd | to the other phase | to the other ring nodes | to tp, tn | to its MIM bottom plates | in ring.spice before (fF) |
+| node | wiring (fF) | to vss, vdd | to the other phase | to the other ring nodes | to tp, tn | to its bank's bottom plates | in ring.spice before (fF) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| p1, p2 | 7.3, 7.2 | 2.6, 2.2 | 1.4 | 0.9, 1.1 | 0.9 | 1.0 | 9 |
+| p1, p2 | 7.3, 7.2 | 2.6, 2.2 | 1.4 | 0.9, 1.2 | 0.9 | 1.1 | 9 |
 | n1, n2 | 7.6, 7.6 | 2.0, 2.0 | 1.4 | 1.4 | 0.8 | 1.1 | 9 |
-| p3 | 9.2 | 3.0 | 2.3 | 1.4 | 0.9 | 1.1 | 11 |
-| n3 | 11.0 | 4.3 | 2.3 | 1.1 | 0.9 | 1.1 | 11 |
-| ictl | 71.4 | 56.5 | | 0.4 | 4.6 (tp1), and as much to tp2 and tp3 | | 12 |
+| p3 | 9.1 | 3.0 | 2.0 | 1.4 | 0.9 | 1.1 | 11 |
+| n3 | 11.0 | 4.4 | 2.0 | 1.1 | 0.9 | 1.1 | 11 |
+| ictl | 71.5 | 56.5 | | 0.4 | 4.6 to each tp | | 12 |
 
 The rest of a ring node's wiring goes to nb (0.2 to 0.7 fF) and the bit lines. tp carries 31 fF, mostly
-to vdd, and tn 4.9 fF. A MIM bottom plate carries 0.7 fF (unit) to 1.9 fF (eight units).
+to vdd, and tn 4.9 fF. A switched bottom plate carries 0.8 fF (b0) to 1.8 fF (b3), and b0's floating
+middle node 0.9 fF.
 
 ### Frequencies, extracted against schematic
 
-Osc bench at each corner. Extracted: `signoff sim` on signoff/ring.toml with its layout key. Schematic:
-the same configuration with `layout = ""`, so ring.spice with its Cw_ wire capacitors as they were before
-the drawing. At ss_hot the extracted ring's band 0 runs at 2.1 ns a cycle at vint = 0.4 V, longer than the
-bench's first transient allows (14 ns for seven rising edges), so that run used a copy of the bench with
-the first period guess at 2.5 ns instead of 1.33 ns; the bench itself has to change for CI.
+Osc bench at each corner. Extracted: `signoff sim signoff/mallard.toml osc --corner tt` and `--corner
+ff_cold`, which simulate the ring's extraction now that the configuration carries its layout key. At ss_hot
+the extracted ring's band 0 takes 2.0 ns a cycle at vint = 0.4 V, so the bench's first transient (14 ns,
+for rising edges 3 to 7) ends too early and the bench stops with "clkout does not oscillate". That corner
+was run on signoff/ring.toml with a copy of the bench whose low-end transients last 16 periods instead of
+10.5, at the same step; the bench itself has to change before CI can measure ss_hot. Schematic: the same
+bench on signoff/ring.toml with `layout = ""` and the ring.spice of the band bank's branch, which has the
+same bank and still the layout plan's Cw_ capacitors.
 
 | run | fmin (MHz) | fmax (MHz) | overlap (%) | half-range (%) | step (%) |
 |---|---:|---:|---:|---:|---:|
@@ -217,9 +224,11 @@ schematic's, because its wiring is lighter than the layout plan's estimate. The 
 
 ### Layout failures
 
-- **MIM unit under the minimum width.** The unit of 0.931 µm fails capm.1 (minimum capm width 1.0 µm) in
-  both the KLayout deck and Magic. The unit is the band bank's size, which the drawing never changes, so
-  the drawn ring stays out of both configurations until the bank has a unit that can be drawn.
+- **MIM unit under the minimum width.** The unit of 0.931 µm failed capm.1 (minimum capm width 1.0 µm) in
+  both the KLayout deck and Magic. Fix (band bank, "Ring and output buffer"): b0 became two 1.325 µm
+  squares in series, and the drawing took the new bank lines unchanged.
+- **Contacts off the grid.** The centres of the 1.325 µm squares fall between 5 nm grid points, so the
+  contacts centred on them came out 0.165 µm wide (licon.1, mcon.1, li.1, via3.1). Fix: centres snapped.
 - **met3 pads too small.** 0.4 µm met3 pads on the via stacks failed m3.6 (minimum area 0.24 µm²). Fix:
   0.5 µm pads.
 - **Gate contacts too close to P diffusion.** The header and mpr gate buses put their licons 0.195 µm from
@@ -236,7 +245,9 @@ schematic's, because its wiring is lighter than the layout plan's estimate. The 
   ground alone cost far less. Fixes in order, with the same deck: the wrap lines 2.6 µm apart with a vdd
   shield and a vss track between p and n (7.78 ns); two header rows at 10.4 µm a stage, the bank in columns
   with its bit lines clear of the plates (6.65 ns); the inverter drains on li with short met1 bridges
-  (6.41 ns); shields removed and the wrap moved over the P row (6.28 ns, 0.93 of the schematic).
+  (6.41 ns); shields removed and the wrap moved over the P row (6.28 ns, 0.93 of the schematic); the
+  wrap lines 3.4 µm apart (6.24 ns). All of
+  these used the old bank with its 0.931 µm unit; the drawing with the new bank gives 6.06 ns there.
 
 ## Oscillator figures
 
