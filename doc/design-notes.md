@@ -179,48 +179,54 @@ middle node 0.9 fF.
 ### Frequencies, extracted against schematic
 
 Osc bench at each corner. Extracted: `signoff sim signoff/mallard.toml osc --corner tt` and `--corner
-ff_cold`, which simulate the ring's extraction now that the configuration carries its layout key. At ss_hot
-the extracted ring's band 0 takes 2.0 ns a cycle at vint = 0.4 V, so the bench's first transient (14 ns,
-for rising edges 3 to 7) ends too early and the bench stops with "clkout does not oscillate". That corner
-was run on signoff/ring.toml with a copy of the bench whose low-end transients last 16 periods instead of
-10.5, at the same step; the bench itself has to change before CI can measure ss_hot. Schematic: the same
-bench on signoff/ring.toml with `layout = ""` and the ring.spice of the band bank's branch, which has the
-same bank and still the layout plan's Cw_ capacitors.
+ff_cold`, which simulate the ring's extraction now that the configuration carries its layout key, and
+`signoff sim signoff/ring.toml osc --corner ss_hot`. Schematic: the same bench on signoff/ring.toml with
+`layout = ""` and the ring.spice of the band bank's branch, which has the same bank and still the layout
+plan's Cw_ capacitors.
 
 | run | fmin (MHz) | fmax (MHz) | overlap (%) | half-range (%) | step (%) |
 |---|---:|---:|---:|---:|---:|
-| tt, extracted | 277.9 | 1052.1 | 65.7 | 27.6 | 7.5 |
-| tt, schematic | 275.0 | 1124.9 | 64.3 | 27.6 | 8.0 |
-| ss_hot, extracted | 196.5 | 827.4 | 61.7 | 27.2 | 8.6 |
-| ss_hot, schematic | 195.0 | 884.8 | 58.2 | 27.1 | 10.3 |
-| ff_cold, extracted | 392.2 | 1356.9 | 69.9 | 28.9 | 7.3 |
-| ff_cold, schematic | 385.9 | 1449.9 | 69.8 | 29.0 | 7.2 |
+| tt, extracted | 283.8 | 1083.8 | 63.2 | 28.0 | 9.5 |
+| tt, schematic | 280.4 | 1173.5 | 64.0 | 27.8 | 9.0 |
+| ss_hot, extracted | 202.2 | 855.7 | 59.3 | 27.4 | 10.3 |
+| ss_hot, schematic | 200.7 | 927.8 | 59.4 | 27.1 | 9.4 |
+| ff_cold, extracted | 398.2 | 1391.6 | 67.3 | 29.1 | 10.4 |
+| ff_cold, schematic | 393.3 | 1504.6 | 67.8 | 29.0 | 10.1 |
 
-ring_band_high is met on the extraction at every corner (827 MHz at ss_hot against 800). The top of band 0
-falls by 6.5% at tt and ss_hot and by 6.4% at ff_cold. With every MIM off, each bottom plate (0.7 to
-1.8 fF of its own) sits in series with its MIM, which the schematic did not have, and the two phases of a
-stage couple by 1.4 to 2.3 fF. The lowest band, with every MIM on, runs up to 1.6% faster than the
-schematic's, because its wiring is lighter than the layout plan's estimate. The largest step falls from
-10.3% to 8.6% at ss_hot for the same reason. Band by band (MHz, both ends of each band):
+ring_band_high is met on the extraction at every corner (855.7 MHz at ss_hot against 800). The top of
+band 0 falls by 7.6% at tt, 7.8% at ss_hot and 7.5% at ff_cold. With every MIM off, each bottom plate
+(0.8 to 1.8 fF of its own) sits in series with its MIM, which the schematic did not have, and the two
+phases of a stage couple by 1.4 to 2.0 fF. The lowest band, with every MIM on, runs up to 1.3% faster than
+the schematic's, because its wiring is lighter than the layout plan's estimate. The same lighter wiring
+makes the largest step grow (10.3% against 9.4% at ss_hot, 10.4% against 10.1% at ff_cold), still under
+the project's 11%. The extracted tt run at -40 °C and 125 °C
+gave a drift of -1.80% and -1.32% (fmax 1075.2 and 1064.6 MHz); the other drift points were not run on
+the extraction.
+
+The bench's first transient (14 ns, for rising edges 3 to 7) holds band 0's bottom at ss_hot (2.05 ns a
+cycle) with little room. With the old bank the extracted ring took 2.1 ns there and the bench stopped
+with "clkout does not oscillate".
+
+Band by band (MHz, both ends of each band):
 
 | band | tt, extracted | tt, schematic | ss_hot, extracted | ss_hot, schematic | ff_cold, extracted | ff_cold, schematic |
 |---:|---|---|---|---|---|---|
-| 0 | 589..1052 | 634..1125 | 470..827 | 508..885 | 741..1357 | 797..1450 |
-| 1 | 554..990 | 590..1046 | 434..762 | 461..804 | 710..1299 | 756..1374 |
-| 2 | 517..920 | 546..968 | 400..702 | 422..738 | 668..1222 | 708..1287 |
-| 3 | 490..873 | 513..907 | 373..654 | 388..678 | 644..1177 | 674..1226 |
-| 4 | 458..813 | 479..846 | 348..608 | 363..634 | 602..1098 | 630..1146 |
-| 5 | 436..773 | 451..798 | 326..570 | 337..588 | 580..1059 | 602..1094 |
-| 6 | 412..729 | 424..750 | 305..535 | 314..549 | 553..1008 | 570..1037 |
-| 7 | 395..699 | 402..711 | 289..505 | 294..514 | 535..976 | 547..995 |
-| 8 | 372..657 | 379..671 | 276..481 | 282..492 | 499..909 | 510..928 |
-| 9 | 357..629 | 362..639 | 261..456 | 265..464 | 484..880 | 491..895 |
-| 10 | 338..598 | 344..607 | 247..431 | 250..438 | 463..842 | 469..853 |
-| 11 | 326..575 | 329..580 | 235..411 | 237..414 | 450..817 | 452..823 |
-| 12 | 311..549 | 312..552 | 225..393 | 226..396 | 429..779 | 431..783 |
-| 13 | 300..529 | 299..530 | 215..375 | 215..376 | 417..757 | 415..758 |
-| 14 | 287..507 | 286..507 | 204..358 | 205..359 | 402..729 | 399..727 |
-| 15 | 278..490 | 275..488 | 197..344 | 195..343 | 392..711 | 386..704 |
+| 0 | 607..1084 | 661..1174 | 488..856 | 533..928 | 763..1392 | 828..1505 |
+| 1 | 580..1035 | 616..1094 | 459..804 | 487..849 | 738..1348 | 784..1426 |
+| 2 | 536..954 | 573..1017 | 416..731 | 445..779 | 691..1261 | 739..1345 |
+| 3 | 515..916 | 539..955 | 394..693 | 412..720 | 672..1225 | 704..1279 |
+| 4 | 470..840 | 496..884 | 359..638 | 379..672 | 617..1127 | 650..1187 |
+| 5 | 454..808 | 470..835 | 343..606 | 354..625 | 600..1096 | 621..1134 |
+| 6 | 426..757 | 443..786 | 317..561 | 329..582 | 569..1039 | 593..1080 |
+| 7 | 412..732 | 421..746 | 304..536 | 310..546 | 556..1013 | 568..1036 |
+| 8 | 377..683 | 386..701 | 283..523 | 290..537 | 504..930 | 516..953 |
+| 9 | 365..660 | 368..667 | 271..498 | 274..503 | 492..906 | 497..917 |
+| 10 | 344..622 | 351..633 | 253..463 | 258..471 | 468..863 | 476..877 |
+| 11 | 335..603 | 335..605 | 244..444 | 245..446 | 459..844 | 460..849 |
+| 12 | 314..565 | 316..570 | 229..415 | 231..420 | 432..793 | 435..799 |
+| 13 | 305..549 | 304..547 | 221..399 | 220..399 | 422..776 | 421..773 |
+| 14 | 291..522 | 291..524 | 209..377 | 209..379 | 406..744 | 405..746 |
+| 15 | 284..509 | 280..504 | 202..364 | 201..362 | 398..730 | 393..722 |
 
 ### Layout failures
 
