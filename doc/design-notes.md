@@ -199,9 +199,8 @@ band 0 falls by 7.6% at tt, 7.8% at ss_hot and 7.5% at ff_cold. With every MIM o
 phases of a stage couple by 1.4 to 2.0 fF. The lowest band, with every MIM on, runs up to 1.3% faster than
 the schematic's, because its wiring is lighter than the layout plan's estimate. The same lighter wiring
 makes the largest step grow (10.3% against 9.4% at ss_hot, 10.4% against 10.1% at ff_cold), still under
-the project's 11%. The extracted tt run at -40 °C and 125 °C
-gave a drift of -1.80% and -1.32% (fmax 1075.2 and 1064.6 MHz); the other drift points were not run on
-the extraction.
+the project's 11%. The extracted tt runs at -40 °C and 125 °C gave a drift of -1.80% and -1.32% (fmax
+1075.2 and 1064.6 MHz); the other drift points were not run on the extraction.
 
 The bench's first transient (14 ns, for rising edges 3 to 7) holds band 0's bottom at ss_hot (2.05 ns a
 cycle) with little room. With the old bank the extracted ring took 2.1 ns there and the bench stopped
@@ -252,8 +251,8 @@ Band by band (MHz, both ends of each band):
   shield and a vss track between p and n (7.78 ns); two header rows at 10.4 µm a stage, the bank in columns
   with its bit lines clear of the plates (6.65 ns); the inverter drains on li with short met1 bridges
   (6.41 ns); shields removed and the wrap moved over the P row (6.28 ns, 0.93 of the schematic); the
-  wrap lines 3.4 µm apart (6.24 ns). All of
-  these used the old bank with its 0.931 µm unit; the drawing with the new bank gives 6.06 ns there.
+  wrap lines 3.4 µm apart (6.24 ns). All of these used the old bank with its 0.931 µm unit; the drawing
+  with the new bank gives 6.06 ns there.
 
 ## Oscillator figures
 
