@@ -211,7 +211,7 @@ def header_rows(x, tail):
     # 30 fingers of 4/0.3 um in two rows of 15 on the shared ictl bus. Sources go to vdd on met2
     # straps; row B's drains come down on met2 to row A's, which reach the tail bus on met1.
     row_a = mos(x, H_A, 4.0, 0.3, 15, gate_hi=ICTL_Y)
-    row_b = mos(x, H_B, 4.0, 0.3, 15, gate_lo=ICTL_Y)
+    mos(x, H_B, 4.0, 0.3, 15, gate_lo=ICTL_Y)
     gate_bus(row_a, 0.3, ICTL_Y, [], every_gate=True)
     for i, sd in enumerate(row_a["sd"]):
         sd_met1(sd, H_B, H_B + 4.0)
@@ -229,7 +229,7 @@ def header_rows(x, tail):
 
 # Bias column: md (ictl diode), mpr (ictl to nb), mnd (nb diode)
 x0 = X[0] + 0.6
-md = header_rows(x0, TP_BUS)
+header_rows(x0, TP_BUS)
 box("met1", 0.1, TP_BUS[0], X[0] + 9.7, TP_BUS[1])
 box("met1", 0.1, TP_BUS[0], 0.42, ICTL_Y)
 mpr = mos(x0, P_BOT, 3.75, 0.3, 8, gate_hi=MPR_BUS)
