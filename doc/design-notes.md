@@ -193,7 +193,9 @@ plan's Cw_ capacitors.
 | ff_cold, extracted | 398.2 | 1391.6 | 67.3 | 29.1 | 10.4 |
 | ff_cold, schematic | 393.3 | 1504.6 | 67.8 | 29.0 | 10.1 |
 
-ring_band_high is met on the extraction at every corner (855.7 MHz at ss_hot against 800). The top of
+ring_band_high is met on the extraction at every corner: a whole `signoff run signoff/ring.toml` measured
+1083.8, 855.7 and 1391.6 MHz at tt, ss_hot and ff_cold against 800, and passed drc, lvs, pex and the layout
+fault (an n-column switch row drawn without its gate contacts, caught by lvs). The top of
 band 0 falls by 7.6% at tt, 7.8% at ss_hot and 7.5% at ff_cold. With every MIM off, each bottom plate
 (0.8 to 1.8 fF of its own) sits in series with its MIM, which the schematic did not have, and the two
 phases of a stage couple by 1.4 to 2.0 fF. The lowest band, with every MIM on, runs up to 1.3% faster than
