@@ -195,7 +195,7 @@ plan's Cw_ capacitors.
 
 ring_band_high is met on the extraction at every corner: a whole `signoff run signoff/ring.toml` measured
 1083.8, 855.7 and 1391.6 MHz at tt, ss_hot and ff_cold against 800, and passed drc, lvs, pex and the layout
-fault (an n-column switch row drawn without its gate contacts, caught by lvs). The top of
+fault (the n-column switches drawn without their gate contacts, caught by lvs). The top of
 band 0 falls by 7.6% at tt, 7.8% at ss_hot and 7.5% at ff_cold. With every MIM off, each bottom plate
 (0.8 to 1.8 fF of its own) sits in series with its MIM, which the schematic did not have, and the two
 phases of a stage couple by 1.4 to 2.0 fF. The lowest band, with every MIM on, runs up to 1.3% faster than
