@@ -201,8 +201,17 @@ band 0 falls by 7.6% at tt, 7.8% at ss_hot and 7.5% at ff_cold. With every MIM o
 phases of a stage couple by 1.4 to 2.0 fF. The lowest band, with every MIM on, runs up to 1.3% faster than
 the schematic's, because its wiring is lighter than the layout plan's estimate. The same lighter wiring
 makes the largest step grow (10.3% against 9.4% at ss_hot, 10.4% against 10.1% at ff_cold), still under
-the project's 11%. The extracted tt runs at -40 °C and 125 °C gave a drift of -1.80% and -1.32% (fmax
-1075.2 and 1064.6 MHz); the other drift points were not run on the extraction.
+the project's 11%. The extraction was also run at the temperature ends that hold the step and drift
+rows (`signoff sim signoff/mallard.toml osc --corner CORNER --at temp=T`, at the corner's own supply):
+
+| run | fmin (MHz) | fmax (MHz) | half-range (%) | step (%) | drift T (%) |
+|---|---:|---:|---:|---:|---:|
+| tt, -40 °C | 289.7 | 1075.2 | 26.5 | 9.8 | -1.80 |
+| tt, 125 °C | 269.0 | 1064.6 | 29.4 | 9.6 | -1.32 |
+| ss_hot, -40 °C | 213.6 | 834.2 | 22.5 | 10.4 | -3.62 |
+| ff_cold, 125 °C | 372.0 | 1335.5 | 29.7 | 9.9 | -1.82 |
+
+The supply points (1.71 V and 1.89 V) were not run on the extraction.
 
 The bench's first transient (14 ns, for rising edges 3 to 7) holds band 0's bottom at ss_hot (2.05 ns a
 cycle) with little room. With the old bank the extracted ring took 2.1 ns there and the bench stopped
