@@ -182,7 +182,8 @@ Osc bench at each corner. Extracted: `signoff sim signoff/mallard.toml osc --cor
 ff_cold`, which simulate the ring's extraction now that the configuration carries its layout key, and
 `signoff sim signoff/ring.toml osc --corner ss_hot`. Schematic: the same bench on signoff/ring.toml with
 `layout = ""` and the ring.spice of the band bank's branch, which has the same bank and still the layout
-plan's Cw_ capacitors.
+plan's Cw_ capacitors. Every other cell is as on main (the bias cell without the band branch's later
+change to imin's mirror).
 
 | run | fmin (MHz) | fmax (MHz) | overlap (%) | half-range (%) | step (%) |
 |---|---:|---:|---:|---:|---:|
@@ -195,8 +196,8 @@ plan's Cw_ capacitors.
 
 ring_band_high is met on the extraction at every corner: a whole `signoff run signoff/ring.toml` measured
 1083.8, 855.7 and 1391.6 MHz at tt, ss_hot and ff_cold against 800, and passed drc, lvs, pex and the layout
-fault (the n-column switches drawn without their gate contacts, caught by lvs). The top of
-band 0 falls by 7.6% at tt, 7.8% at ss_hot and 7.5% at ff_cold. With every MIM off, each bottom plate
+fault (the n-column switches drawn without their gate contacts, caught by lvs). The top of band 0 falls
+by 7.6% at tt, 7.8% at ss_hot and 7.5% at ff_cold. With every MIM off, each bottom plate
 (0.8 to 1.8 fF of its own) sits in series with its MIM, which the schematic did not have, and the two
 phases of a stage couple by 1.4 to 2.0 fF. The lowest band, with every MIM on, runs up to 1.3% faster than
 the schematic's, because its wiring is lighter than the layout plan's estimate. The same lighter wiring
