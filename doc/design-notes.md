@@ -114,6 +114,158 @@ pair that also reaches outbuf. The difference stands for the via stacks, the MIM
 crossings with the rails and ictl, which the line estimate leaves out. The drawn ring will replace these
 capacitors with its extraction.
 
+The drawing (next section) departs from this plan. The headers are two rows of 15 fingers, so a stage is
+10.4 µm wide instead of 15 µm. The MIMs sit in two columns under each stage, beside their own switches,
+and not over the inverters. p3 and n3 run back to stage 1 on met4 over the P row, and outbuf is not part
+of the cell.
+
+## Ring layout
+
+The ring with its band bank is drawn by `layout/ring.py` on gdstk, and `make layout` writes
+`build/layout/ring.gds`. The script draws this one cell from a few plain functions (a finger row, a gate
+bus, a via stack, a tap rail) and places every shape by hand. `make layout-png` redraws the picture below
+from that GDS with the klayout module.
+
+![Ring layout](plots/ring_layout.png)
+
+### Floorplan as drawn
+
+The cell is 42.0 µm wide and 40.2 µm tall (ring.area_um2 = 1701 µm²). The bias column (md, mpr, mnd) is
+on the left, and stages 1 to 3 follow at a pitch of 10.4 µm. The rows, from the bottom:
+
+| row | contents | height (µm) |
+|---|---|---:|
+| substrate rail | ptap with li and met1 (vss) | 0.4 |
+| band bank | two MIM columns a stage (p node left, n node right), each switched MIM with its lvt switch beside it and a vss strap between the columns; bit lines b0 to b3 on met2, each under its own switches | 17.0 |
+| vss rail | ptap with li and met1 | 0.4 |
+| N row | N inverters, footers (3 fingers of 4/0.3 µm), mnd; the tn bus below on met1 | 4.9 |
+| gap | poly contacts of the inverter gates; met2 tracks nb, n (local), n, p | 3.1 |
+| P row | P inverters, mpr; the tp bus above on met1 (ictl in the bias column) | 4.9 |
+| headers | two rows of 15 fingers of 4/0.3 µm (md in the bias column) around the shared ictl line | 9.1 |
+| vdd rail | ntap with li and met1 | 0.4 |
+
+In each stage the four inverter columns (main to p, latch to p, main to n, latch to n) are one P device
+over one N device on a single poly line. Their drains meet on a short met1 bridge across the gap, and
+their sources and drains are li over the diffusion with met1 only at the ends. The output p leaves on
+the top track and n two pitches lower, so that the two phases stay 1.1 µm apart, and both run to the
+gates of the next stage. Each node climbs a via stack to met4 above its MIM column, and the met4 line
+runs down over the top plates of b3, b2, b1 and the upper b0 square. p3 and n3 return to stage 1 on met4
+over the P row, 3.4 µm apart.
+A column holds, from the bottom, b0's two 1.325 µm squares in series, then b1, b2 and b3 (1.32, 1.97 and
+2.90 µm). The lower b0 square is switched; the upper one sits on the node, and a met3 tab under it takes
+its bottom plate up to met4 and down onto the lower square's top plate. A switch drain reaches its MIM's
+bottom plate through a small met3 tab beside the capm, because via2 may not sit under the capm.
+
+The extraction is capacitance only (notes on the kit). The li under the inverter sources and drains
+(up to about 300 Ω along a 4 µm device) is therefore not in the simulated netlist.
+
+### Wiring capacitance
+
+`signoff run signoff/ring.toml --only drc,lvs,pex` gives CELL.wiring_fF = 314 fF for the whole cell.
+The ring nodes, summed over every capacitor on the node in the extracted netlist:
+
+| node | wiring (fF) | to vss, vdd | to the other phase | to the other ring nodes | to tp, tn | to its bank's bottom plates | in ring.spice before (fF) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| p1, p2 | 7.3, 7.2 | 2.6, 2.2 | 1.4 | 0.9, 1.2 | 0.9 | 1.1 | 9 |
+| n1, n2 | 7.6, 7.6 | 2.0, 2.0 | 1.4 | 1.4 | 0.8 | 1.1 | 9 |
+| p3 | 9.1 | 3.0 | 2.0 | 1.4 | 0.9 | 1.1 | 11 |
+| n3 | 11.0 | 4.4 | 2.0 | 1.1 | 0.9 | 1.1 | 11 |
+| ictl | 71.5 | 56.5 | | 0.4 | 4.6 to each tp | | 12 |
+
+The rest of a ring node's wiring goes to nb (0.2 to 0.7 fF) and the bit lines. tp carries 31 fF, mostly
+to vdd, and tn 4.9 fF. A switched bottom plate carries 0.8 fF (b0) to 1.8 fF (b3), and b0's floating
+middle node 0.9 fF.
+
+### Frequencies, extracted against schematic
+
+Osc bench at each corner. Extracted: `signoff sim signoff/mallard.toml osc --corner tt` and `--corner
+ff_cold`, which simulate the ring's extraction now that the configuration carries its layout key, and
+`signoff sim signoff/ring.toml osc --corner ss_hot`. Schematic: the same bench on signoff/ring.toml with
+`layout = ""` and the ring.spice of the band bank's branch, which has the same bank and still the layout
+plan's Cw_ capacitors. Every other cell is as on main (the bias cell without the band branch's later
+change to imin's mirror).
+
+| run | fmin (MHz) | fmax (MHz) | overlap (%) | half-range (%) | step (%) |
+|---|---:|---:|---:|---:|---:|
+| tt, extracted | 283.8 | 1083.8 | 63.2 | 28.0 | 9.5 |
+| tt, schematic | 280.4 | 1173.5 | 64.0 | 27.8 | 9.0 |
+| ss_hot, extracted | 202.2 | 855.7 | 59.3 | 27.4 | 10.3 |
+| ss_hot, schematic | 200.7 | 927.8 | 59.4 | 27.1 | 9.4 |
+| ff_cold, extracted | 398.2 | 1391.6 | 67.3 | 29.1 | 10.4 |
+| ff_cold, schematic | 393.3 | 1504.6 | 67.8 | 29.0 | 10.1 |
+
+ring_band_high is met on the extraction at every corner: a whole `signoff run signoff/ring.toml` measured
+1083.8, 855.7 and 1391.6 MHz at tt, ss_hot and ff_cold against 800, and passed drc, lvs, pex and the layout
+fault (the n-column switches drawn without their gate contacts, caught by lvs). The top of band 0 falls
+by 7.6% at tt, 7.8% at ss_hot and 7.5% at ff_cold. With every MIM off, each bottom plate
+(0.8 to 1.8 fF of its own) sits in series with its MIM, which the schematic did not have, and the two
+phases of a stage couple by 1.4 to 2.0 fF. The lowest band, with every MIM on, runs up to 1.3% faster than
+the schematic's, because its wiring is lighter than the layout plan's estimate. The same lighter wiring
+makes the largest step grow (10.3% against 9.4% at ss_hot, 10.4% against 10.1% at ff_cold), still under
+the project's 11%. The extraction was also run at the temperature ends that hold the step and drift
+rows (`signoff sim signoff/mallard.toml osc --corner CORNER --at temp=T`, at the corner's own supply):
+
+| run | fmin (MHz) | fmax (MHz) | half-range (%) | step (%) | drift T (%) |
+|---|---:|---:|---:|---:|---:|
+| tt, -40 °C | 289.7 | 1075.2 | 26.5 | 9.8 | -1.80 |
+| tt, 125 °C | 269.0 | 1064.6 | 29.4 | 9.6 | -1.32 |
+| ss_hot, -40 °C | 213.6 | 834.2 | 22.5 | 10.4 | -3.62 |
+| ff_cold, 125 °C | 372.0 | 1335.5 | 29.7 | 9.9 | -1.82 |
+
+The supply points (1.71 V and 1.89 V) were not run on the extraction.
+
+The bench's first transient (14 ns, for rising edges 3 to 7) holds band 0's bottom at ss_hot (2.05 ns a
+cycle) with little room. With the old bank the extracted ring took 2.1 ns there and the bench stopped
+with "clkout does not oscillate".
+
+Band by band (MHz, both ends of each band):
+
+| band | tt, extracted | tt, schematic | ss_hot, extracted | ss_hot, schematic | ff_cold, extracted | ff_cold, schematic |
+|---:|---|---|---|---|---|---|
+| 0 | 607..1084 | 661..1174 | 488..856 | 533..928 | 763..1392 | 828..1505 |
+| 1 | 580..1035 | 616..1094 | 459..804 | 487..849 | 738..1348 | 784..1426 |
+| 2 | 536..954 | 573..1017 | 416..731 | 445..779 | 691..1261 | 739..1345 |
+| 3 | 515..916 | 539..955 | 394..693 | 412..720 | 672..1225 | 704..1279 |
+| 4 | 470..840 | 496..884 | 359..638 | 379..672 | 617..1127 | 650..1187 |
+| 5 | 454..808 | 470..835 | 343..606 | 354..625 | 600..1096 | 621..1134 |
+| 6 | 426..757 | 443..786 | 317..561 | 329..582 | 569..1039 | 593..1080 |
+| 7 | 412..732 | 421..746 | 304..536 | 310..546 | 556..1013 | 568..1036 |
+| 8 | 377..683 | 386..701 | 283..523 | 290..537 | 504..930 | 516..953 |
+| 9 | 365..660 | 368..667 | 271..498 | 274..503 | 492..906 | 497..917 |
+| 10 | 344..622 | 351..633 | 253..463 | 258..471 | 468..863 | 476..877 |
+| 11 | 335..603 | 335..605 | 244..444 | 245..446 | 459..844 | 460..849 |
+| 12 | 314..565 | 316..570 | 229..415 | 231..420 | 432..793 | 435..799 |
+| 13 | 305..549 | 304..547 | 221..399 | 220..399 | 422..776 | 421..773 |
+| 14 | 291..522 | 291..524 | 209..377 | 209..379 | 406..744 | 405..746 |
+| 15 | 284..509 | 280..504 | 202..364 | 201..362 | 398..730 | 393..722 |
+
+### Layout failures
+
+- **MIM unit under the minimum width.** The unit of 0.931 µm failed capm.1 (minimum capm width 1.0 µm) in
+  both the KLayout deck and Magic. Fix (band bank, "Ring and output buffer"): b0 became two 1.325 µm
+  squares in series, and the drawing took the new bank lines unchanged.
+- **Contacts off the grid.** The centres of the 1.325 µm squares fall between 5 nm grid points, so the
+  contacts centred on them came out 0.165 µm wide (licon.1, mcon.1, li.1, via3.1). Fix: centres snapped.
+- **met3 pads too small.** 0.4 µm met3 pads on the via stacks failed m3.6 (minimum area 0.24 µm²). Fix:
+  0.5 µm pads.
+- **Gate contacts too close to P diffusion.** The header and mpr gate buses put their licons 0.195 µm from
+  the P diffusion, and Magic's rule (licon.9 with psdm.5a) needs 0.235 µm. Fix: both buses moved up.
+- **Opens found by LVS.** The footers' gates lost nb when its track moved (no met1 riser), the stage's tp
+  bus started right of the first inverter's source, and stage 3's p3 track ended at its via stack, short of
+  the latch gate. Each was mended in the script.
+- **The first drawing ran at 0.75 of the schematic.** With one header row of 30 fingers (18.6 µm a stage),
+  the bit lines under the MIM plates and the wrap lines 0.4 µm apart, the extracted ring took 7.81 ns for
+  three cycles at ss_hot, band 0, vint 0.4 V, against 5.83 ns for the schematic with the plan's wiring and
+  3.65 ns without it (development deck: the osc bench's ss_hot netlist, 20 ns transient). Removing
+  capacitors from the extracted netlist in turn showed the cause: couplings between the ring nodes
+  (p3 to n3 alone 8.9 fF), to nb and to tp, and the bottom plates of the off MIMs; the same capacitance to
+  ground alone cost far less. Fixes in order, with the same deck: the wrap lines 2.6 µm apart with a vdd
+  shield and a vss track between p and n (7.78 ns); two header rows at 10.4 µm a stage, the bank in columns
+  with its bit lines clear of the plates (6.65 ns); the inverter drains on li with short met1 bridges
+  (6.41 ns); shields removed and the wrap moved over the P row (6.28 ns, 0.93 of the schematic); the
+  wrap lines 3.4 µm apart (6.24 ns). All of these used the old bank with its 0.931 µm unit; the drawing
+  with the new bank gives 6.06 ns there.
+
 ## Oscillator figures
 
 Osc bench, schematic with the layout plan's wiring (`signoff sim signoff/mallard.toml osc --corner
