@@ -41,62 +41,70 @@ Xmlp3 n3 p3 tp3 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 
 Xmln3 n3 p3 tn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ latch N, 0.4 of main
 Xmlq3 p3 n3 tp3 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ latch P, other side
 Xmlm3 p3 n3 tn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ latch N, other side
-* band bank: on each of the six nodes, four MIM squares (b0..b3), each to vss through an lvt switch.
+* band bank: on each of the six nodes, four MIM bits (b0..b3), each to vss through an lvt switch.
 * MIM, not MOS caps: an nfet gate cap keeps its depletion charge to the body when switched off, and
 * the kit's varactor needs an n-well island per bit (see the design notes, "Ring and output buffer").
 * The MIM follows the capacitance corner, small squares most (the 0.15 um edge term moves +-0.095 um),
-* so the steps of the small bits are largest at ss and those of the large bits at ff. The sides are
-* set for at most 10% at either: 1 : 2.1 : 4.4 : 8.9 at nominal (2.1, 4.5, 9.3, 19.0 fF).
+* so the steps of the small bits are largest at ss and those of the large bits at ff. The sizes are
+* set for at most 10% at either: 1 : 2.0 : 4.1 : 8.6 at nominal (2.2, 4.3, 9.0, 18.6 fF).
+* b0 is two 1.325 um squares in series: one square of that value would be under capm.1 (1 um), and
+* the pair moves less with the corner than a small square would. Their top plates float at DC.
 * Every switch is the minimum device: an off switch's drain junction, in series with its MIM, loads
-* band 0: the wider b2/b3 switches cost 4.8% of band 0 at ss_hot. Ron is 3.7 kOhm there, so the
-* b3 square (22 fF) settles in 80 ps, 1.5% of band 15's period; band 15 runs 0.7% faster for it.
-Xcp10 p1 kp10 sky130_fd_pr__cap_mim_m3_1 w=0.88 l=0.88 $ 2.1 fF, LSB: 0-1 step 9.9% at ss, -40 C
+* band 0, and the 0.84 and 1.68 um b2/b3 switches cost 4.8% of band 0 at ss_hot. Ron is 3.7 kOhm
+* there, so the b3 square (22 fF) settles in 80 ps: band 15 runs 0.7% faster for it.
+Xcp10a p1 mp10 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
+Xcp10b mp10 kp10 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
 Xmsp10 kp10 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp11 p1 kp11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.5 fF
+Xcp11 p1 kp11 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsp11 kp11 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp12 p1 kp12 sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.3 fF
+Xcp12 p1 kp12 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsp12 kp12 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp13 p1 kp13 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19.0 fF
+Xcp13 p1 kp13 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp13 kp13 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn10 n1 kn10 sky130_fd_pr__cap_mim_m3_1 w=0.88 l=0.88 $ 2.1 fF, LSB: 0-1 step 9.9% at ss, -40 C
+Xcn10a n1 mn10 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
+Xcn10b mn10 kn10 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
 Xmsn10 kn10 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn11 n1 kn11 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.5 fF
+Xcn11 n1 kn11 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsn11 kn11 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn12 n1 kn12 sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.3 fF
+Xcn12 n1 kn12 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsn12 kn12 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn13 n1 kn13 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19.0 fF
+Xcn13 n1 kn13 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn13 kn13 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp20 p2 kp20 sky130_fd_pr__cap_mim_m3_1 w=0.88 l=0.88 $ 2.1 fF, LSB: 0-1 step 9.9% at ss, -40 C
+Xcp20a p2 mp20 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
+Xcp20b mp20 kp20 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
 Xmsp20 kp20 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp21 p2 kp21 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.5 fF
+Xcp21 p2 kp21 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsp21 kp21 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp22 p2 kp22 sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.3 fF
+Xcp22 p2 kp22 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsp22 kp22 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp23 p2 kp23 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19.0 fF
+Xcp23 p2 kp23 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp23 kp23 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn20 n2 kn20 sky130_fd_pr__cap_mim_m3_1 w=0.88 l=0.88 $ 2.1 fF, LSB: 0-1 step 9.9% at ss, -40 C
+Xcn20a n2 mn20 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
+Xcn20b mn20 kn20 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
 Xmsn20 kn20 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn21 n2 kn21 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.5 fF
+Xcn21 n2 kn21 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsn21 kn21 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn22 n2 kn22 sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.3 fF
+Xcn22 n2 kn22 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsn22 kn22 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn23 n2 kn23 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19.0 fF
+Xcn23 n2 kn23 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn23 kn23 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp30 p3 kp30 sky130_fd_pr__cap_mim_m3_1 w=0.88 l=0.88 $ 2.1 fF, LSB: 0-1 step 9.9% at ss, -40 C
+Xcp30a p3 mp30 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
+Xcp30b mp30 kp30 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
 Xmsp30 kp30 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp31 p3 kp31 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.5 fF
+Xcp31 p3 kp31 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsp31 kp31 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp32 p3 kp32 sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.3 fF
+Xcp32 p3 kp32 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsp32 kp32 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp33 p3 kp33 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19.0 fF
+Xcp33 p3 kp33 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp33 kp33 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn30 n3 kn30 sky130_fd_pr__cap_mim_m3_1 w=0.88 l=0.88 $ 2.1 fF, LSB: 0-1 step 9.9% at ss, -40 C
+Xcn30a n3 mn30 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
+Xcn30b mn30 kn30 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
 Xmsn30 kn30 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn31 n3 kn31 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ 4.5 fF
+Xcn31 n3 kn31 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsn31 kn31 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn32 n3 kn32 sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 $ 9.3 fF
+Xcn32 n3 kn32 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsn32 kn32 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn33 n3 kn33 sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19.0 fF
+Xcn33 n3 kn33 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn33 kn33 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire loads from the layout plan (design notes, "Ring layout plan")
 Cw_p1 p1 vss 9f $ wire
