@@ -53,8 +53,8 @@ XCQ y vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF dominant pole on y: loo
 XMQZ y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en = 0: MQ2 off
 XMKA na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt diode, W/L 20: MQ2 keeps 0.3 V of Vds at ss -40 C (no pfet_01v8_lvt table; Vsg ~0.85 V there from the operating point)
 XMKB nm na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 copy; L 4 because its Vsd follows vdd (ff -40 C, 1.8 to 1.71 V: band 15 -2.93% at L 2, -2.76% at L 4)
-XMK1 nm nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 8 at 21 uA: gm/ID ~12 (gmid_nfet_01v8_L1p0 at the same W/L)
-XMK2 imin nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 mult=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 fingers of MK1: imin = 4 x Vgs/RQ, needs only ~0.15 V at ictl; L 2 because ictl follows vdd
+XMK1 nm nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 8 at 21 uA as at L 2: gm/ID ~12 (gmid_nfet_01v8_L1p0 at the same W/L)
+XMK2 imin nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=8 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 x MK1: imin = 4 x Vgs/RQ, needs only ~0.15 V at ictl; L 4 because ictl follows vdd (ff -40 C, 1.8 to 1.71 V: band 15 -2.81% at L 2, -2.63% at L 4)
 
 * ---- vcm = vdd/2, Thevenin ~4.5k, switched off with en ----
 XMDP dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ switch, Ron ~70 Ohm << 9k, ~NMOS switch Ron
