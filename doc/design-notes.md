@@ -48,13 +48,13 @@ otherwise; block figures come from development decks run at the named corner (tt
   analysis at x0.61 gain).
 - **Tuning half-range 13.5%** per band in the osc bench at tt (vprop = vcm, so only gm_int moves I_ctl), below
   the plan's 15% target (DR-11). Fix: gm_int spans about 94 µA with no offset (see "Bias and
-  transconductors"): the smallest half-range of any band is 27.1% at ss_hot, 27.7% at tt and 29.0% at ff_cold, and 22.3% at ss and -40 °C (osc bench, schematic).
+  transconductors"): the smallest half-range of any band is 27.6% at ss_hot, 28.2% at tt and 29.4% at ff_cold, and 22.4% at ss and -40 °C (osc bench, schematic, "Oscillator figures").
 - **Frequency drift +19% from -40 to 125 °C** at a fixed band (tt band 2, vint = vprop = vcm). Cause: at a
   constant 133 µA the ring alone runs 11.4% faster at 125 °C than at -40 °C, and ictl itself rose 8.7%: the
   offsets in gm_prop (25 µA) and gm_int (8 µA) and part of imin were PTAT copies of the beta multiplier
   (development deck, tt). Fix: no PTAT current in ictl. imin is threshold-referenced (Vgs/R) and the offsets
-  are gone, so ictl falls about 12% from -40 to 125 °C and the ring holds its frequency: within -3.2..+0.3% of the same point at 27 °C at every corner and both
-  temperature ends, and -2.9..+1.8% from -40 to 125 °C (osc bench, "Oscillator figures").
+  are gone, so ictl falls about 12% from -40 to 125 °C and the ring holds its frequency: within -2.8..+0.5% of the same point at 27 °C at every corner and both
+  temperature ends, and -3.4..+3.1% from -40 to 125 °C (osc bench, "Oscillator figures").
 - **Low-threshold headers drift more.** To lift ictl we tried pfet_01v8_lvt headers (L 0.35 µm) and shorter
   pfet_01v8 headers (L 0.2 and 0.15 µm). At a constant 133 µA the ring then ran 23%, 25% and 80% faster at
   125 °C than at -40 °C, against 11.4% with L 0.3 µm (development deck, tt). The headers stay at L 0.3 µm, and
@@ -64,9 +64,9 @@ otherwise; block figures come from development decks run at the named corner (tt
   of a 1 µm square), while the device load of the node is not. Fix: the wiring of the layout plan (9..11 fF)
   and a 0.93 µm unit: 10.3% at ss_hot, 10.4% at ss and -40 °C, 8.0% at tt, 7.2% at ff_cold.
   A 0.96 µm unit gave 11.01% at ss and -40 °C, and a 0.94 µm unit 11.03% with ff devices against high
-  resistance and capacitance (crossing run below).
-- **Band ends short of the plan's room.** Band 0 tops out at 885 MHz at ss_hot (plan 1.0 GHz with the
-  layout plan's wiring) and the lowest band bottoms out at 387 MHz at ff_cold (plan 360 MHz, specification
+  resistance and capacitance (crossing run with that bank). That unit was since replaced (below).
+- **Band ends short of the plan's room.** Band 0 topped out at 885 MHz at ss_hot (plan 1.0 GHz with the
+  layout plan's wiring) and the lowest band bottomed out at 387 MHz at ff_cold (plan 360 MHz, specification
   400 MHz). Cause: the same band and control run 1.6 times (band 0) to 2.0 times (band 15) faster at ff_cold
   than at ss_hot. res_high_po moves ±14% and the MIM units -25..+31%, on top of the devices, and the control
   current now falls with temperature as the drift fix needs. A binary bank spans about 1 + 15 times its
@@ -74,7 +74,43 @@ otherwise; block figures come from development decks run at the named corner (tt
   ff_cold): layout-plan wiring with imin 4 Vgs/R and gm_int at 3 µm / 5.9 kΩ, 894 / 419 MHz (development deck of
   six band points); imin 15% lower and gm_int at 4 µm / 4.8 kΩ, 910 / 368 MHz, but an 11.6% step at ss_hot (same
   deck); 0.96 µm unit and L 2 µm mirrors, 891 / 374 MHz (osc bench); 0.94 µm unit, 885 / 382 MHz (osc bench);
-  as built (0.93 µm unit), 885 / 387 MHz (osc bench). Not met: both rows stand in the pending list.
+  0.93 µm unit, 885 / 387 MHz (osc bench). The bank that followed (below) reaches 922 / 388 MHz (osc
+  bench). With that bank, the bias was tried three ways (development deck): imin 8% lower (RQ 79 µm) with
+  gm_int's Rdeg 13% lower (14 to 12.2 µm), 937 / 364 MHz, but the slope of band 1 at tt from 628 to 700 MHz/V;
+  Rdeg 29% lower (10 µm), 997 MHz at ss_hot, with about 40% more integral gain (not measured); imin 10% lower
+  (RQ 81 µm), 902 / 357 MHz. None is kept: the first two move K_vI well past what the loop filter is designed
+  on, and the third gives up band 0 room that the drawn ring needs (ring_band_high). Not met: both rows stand
+  in the pending list.
+- **The off band switches loaded band 0 by 10%.** With the bank taken out, band 0 at ss_hot rose from 885 to
+  974 MHz (development deck). Cause: an off switch's drain junction sits in series with its MIM, and the
+  b2 and b3 switches were 0.84 and 1.68 µm wide. Fix: all 24 switches at the minimum lvt device (0.42 / 0.15 µm):
+  928 MHz. Its 3.7 kΩ at ss_hot with the b3 square (22 fF) makes 80 ps, so band 15 runs 0.7% faster and the
+  top of band 8 at ss_hot moves up to within 2% of band 7's (still monotonic).
+- **Bank unit under the kit's minimum MIM width.** The 0.93 µm unit broke capm.1 (1 µm), and a 1 µm square
+  (3.46 fF at high capacitance) would give a band 0 to 1 step near 12% at ss_hot (scaled from the
+  0.88 µm square's step). Fix: b0 is two 1.325 µm
+  squares in series (2.2 fF nominal, top plate of the first on the ring node, middle node floating at DC).
+  The pair moves +26 / -22% with the capacitance corner against +33 / -27% for a single 0.88 µm square.
+- **Bank range at ff against steps at ss.** Small squares move more with the corner than large ones (the
+  edge term), so at ss the steps of b0 and b1 are the largest and at ff those of b2 and b3 (the 3 to 4 and
+  7 to 8 transitions). Super-binary squares (0.90, 1.39, 2.11, 3.05 µm) brought band 15 at ff_cold to 369 MHz
+  but with steps of 10.9% at ss_hot and 11.2% at ff_cold (development deck). Fix: b1..b3 at 1.32, 1.97 and
+  2.90 µm (1 : 2.0 : 4.1 : 8.6 with b0 at nominal), largest step 9.3% at ss_hot, 9.6% at ss and -40 °C,
+  9.9% at ff_cold and 9.9% with ff devices against high resistance and capacitance (development deck).
+- **MOS caps in the bank.** The kit's MOS capacitors do not follow the capacitance corner, so a bank of them
+  could be sized for the step limit at every corner and reach lower at ff_cold. Tried in the development
+  deck: nfet_01v8 gate caps (1 x 0.5 µm unit, binary multiples, both diffusions on the switch) took band 0 at tt
+  from 1126 to 632 MHz, since the off gate keeps its depletion charge to the body. The lvt varactor
+  (cap_var_lvt, 1 x 0.18 µm unit, n-well on the switch) gave steps of 6.2% at ss_hot and 9.3% at ff_cold, band
+  15 down to 311 MHz at ff_cold, and band 0 at 889 MHz at ss_hot. Not used: its model keeps its charge on an
+  internal node that `rshunt = 1e9` shorts (every band then ran at band 0's frequency, with no error; it works
+  at 1e12), it loads band 0 4% more than the MIM bank, and each bit needs its own n-well island, whose junction
+  to the substrate is neither in the model nor in the extraction.
+- **cold_lock depends on the bands at the preset vint.** The search runs at vint = vcm and keeps a band only
+  within 4 counts of 64 (about 6%). At ss_hot band 0 runs at 715 MHz at vcm (N = 19 at 760 MHz is 3.8 counts
+  away, N = 20 is 11.8% off), and at ff_cold band 15 runs at 528 MHz at vcm (N = 12 at 480 MHz is 10% off),
+  so the band ends alone do not settle cold_lock. Closing both corners needs about 1.78 : 1 between those two
+  figures against 1.35 : 1 now (development deck, first MIM bank of this branch).
 - **Start-up from the symmetric operating point depends on numerical noise.** Fix: benches hold
   `v(p1) = 0, v(n1) = vdd` for the operating point only.
 
@@ -117,39 +153,43 @@ capacitors with its extraction.
 ## Oscillator figures
 
 Osc bench, schematic with the layout plan's wiring (`signoff sim signoff/mallard.toml osc --corner
-tt,ss_hot,ff_cold -j 2`, which runs every `at` point of the project's rows). Drift is against the same
-point at 27 °C (temperature) or at 1.8 V with vint held at 0.9 V (supply), worst of bands 0 and 15. The
-gains are taken at 800 MHz in the band whose centre is nearest 800 MHz.
+tt,ss_hot,ff_cold -j 2`, which runs every `at` point of the project's rows), cells of the band branch with
+the bank of "Ring and output buffer" and imin's mirrors at L 4 µm. Drift is against the same point at 27 °C
+(temperature) or at 1.8 V with vint held at 0.9 V (supply), worst of bands 0 and 15. The gains are taken at
+800 MHz in the band whose centre is nearest 800 MHz.
 
 | run | fmin (MHz) | fmax (MHz) | overlap (%) | half-range (%) | step (%) | drift T (%) | drift V (%) | band, vint (V) | K_vI, K_vP (MHz/V) |
 |---|---:|---:|---:|---:|---:|---:|---:|---|---|
-| tt | 275 | 1125 | 64.3 | 27.7 | 8.0 | 0 | 0 | 1, 0.92 | 597, 778 |
-| tt, -40 °C | 281 | 1128 | 60.0 | 26.3 | 8.1 | -1.48 | | 1, 0.92 | 607, 750 |
-| tt, 125 °C | 260 | 1098 | 70.1 | 29.3 | 8.0 | -2.07 | | 0, 0.85 | 616, 861 |
-| tt, 1.71 V | 269 | 1043 | 54.5 | 24.8 | 8.0 | | -2.38 | 0, 0.84 | 613, 838 |
-| tt, 1.89 V | 280 | 1203 | 72.7 | 30.0 | 8.0 | | +2.14 | 1, 0.90 | 606, 795 |
-| ss_hot (125 °C, 1.71 V) | 195 | 885 | 58.2 | 27.1 | 10.3 | -1.41 | -1.67 | 0, 1.08 | 500, 643 |
-| ss_hot, -40 °C | 206 | 880 | 43.2 | 22.3 | 10.4 | -3.16 | -3.84 | 0, 1.09 | 492, 571 |
-| ss_hot, 1.89 V | 201 | 1008 | 74.6 | 31.5 | 10.4 | -2.27 | +1.58 | 0, 1.04 | 553, 709 |
-| ff_cold (-40 °C, 1.89 V) | 387 | 1450 | 69.9 | 29.0 | 7.2 | +0.27 | +2.51 | 5, 0.92 | 595, 735 |
-| ff_cold, 125 °C | 358 | 1372 | 74.0 | 29.8 | 7.3 | -2.62 | +1.55 | 4, 0.90 | 557, 756 |
-| ff_cold, 1.71 V | 369 | 1248 | 51.4 | 23.7 | 7.3 | -1.53 | -3.07 | 3, 0.83 | 605, 802 |
+| tt | 277 | 1169 | 65.3 | 28.2 | 8.9 | 0 | 0 | 1, 0.87 | 629, 836 |
+| tt, -40 °C | 284 | 1174 | 59.9 | 26.7 | 9.3 | -1.10 |  | 1, 0.87 | 633, 813 |
+| tt, 125 °C | 260 | 1137 | 72.5 | 29.8 | 8.5 | -2.43 |  | 1, 0.90 | 609, 828 |
+| tt, 1.71 V | 273 | 1086 | 55.1 | 25.3 | 9.0 |  | -2.03 | 1, 0.89 | 600, 794 |
+| tt, 1.89 V | 281 | 1246 | 74.5 | 30.6 | 9.0 |  | +1.74 | 2, 0.95 | 597, 765 |
+| ss_hot (125 °C, 1.71 V) | 197 | 922 | 61.2 | 27.6 | 9.5 | -1.96 | -1.25 | 0, 1.02 | 545, 711 |
+| ss_hot, -40 °C | 212 | 924 | 44.1 | 22.4 | 9.6 | -2.81 | -3.27 | 0, 1.02 | 526, 631 |
+| ss_hot, 1.89 V | 202 | 1047 | 78.3 | 32.1 | 9.6 | -2.55 | +1.10 | 0, 0.99 | 586, 762 |
+| ff_cold (-40 °C, 1.89 V) | 388 | 1498 | 69.2 | 29.4 | 10.0 | +0.51 | +2.06 | 6, 0.95 | 590, 730 |
+| ff_cold, 125 °C | 356 | 1413 | 76.1 | 30.3 | 9.6 | -2.84 |  | 4, 0.87 | 578, 807 |
+| ff_cold, 1.71 V | 374 | 1295 | 49.8 | 24.0 | 10.2 | -1.46 | -2.48 | 4, 0.88 | 594, 758 |
 
 The ss_hot run at 125 °C and at 1.71 V, and the ff_cold run at -40 °C and at 1.89 V, repeat the corner's
 own point and give the same figures. The ss_hot run at -40 °C is also the slow and cold crossing; its supply
-drift (-3.8%) is not held by a row, because the supply row runs at each corner's own temperature.
+drift (-3.3%) is not held by a row, because the supply row runs at each corner's own temperature. From -40 to
+125 °C at vint = vcm, band 0 and band 15 move -2.4% and -0.1% at tt, -1.0% and +3.1% with ss devices, and
+-3.4% and -2.4% with ff devices.
 
-Crossings, run once outside CI with the same deck: ff devices at 125 °C and 1.71 V (`signoff sim
-signoff/mallard.toml osc --corner ff_cold --at temp=125 --at vdd=1.71`) gave fmin 345 MHz, fmax 1221 MHz,
-half-range 26.3%, step 7.1%, drift -2.08% (temperature) and -1.50% (supply), every row met. The corners
-of signoff cannot pair passives against the devices, so those two runs used the same deck with a
-hand-written model header. ff devices with high resistance and capacitance at -40 °C and 1.89 V gave fmin
-231 MHz, fmax 1197 MHz, half-range 31.5%, step 10.8%, drift -1.30% and +2.72% (with a 0.94 µm unit the step
-was 11.03%, so the unit went to 0.93 µm). ss devices with low resistance and capacitance at 125 °C and
-1.71 V gave fmin 324 MHz, fmax 1033 MHz, half-range 22.3%, step 7.1%, drift -1.50% and -2.20%.
+Against the previous bank (0.93 µm unit, wider switches) the top of band 0 at ss_hot rose from 885 to
+922 MHz and the largest step at ss_hot fell from 10.3% to 9.5%, while the bottom at ff_cold stayed at
+388 MHz (387 before). K_vI at 800 MHz rose from 597 to 629 MHz/V at tt and from 500 to 545 MHz/V at ss_hot,
+and K_vP from 778 to 836 and from 643 to 711 MHz/V, because 800 MHz now falls lower in band 1 at tt
+(vint 0.87 V against 0.92 V) and in band 0 at ss_hot (1.02 V against 1.08 V), where the sublinear curve is steeper.
 
-The buffer bench at tt with the new ring (band 1, vint 0.89 V, 10 mismatch samples) gave a duty cycle of
-48.7..51.0% at 749..818 MHz (`signoff sim signoff/mallard.toml buffer --corner tt`).
+Crossings of the bank, run once outside CI in a development deck (the osc assembly with one transient a
+point, both compliance ends of all 16 bands, signoff's model files in a hand-written header, since the
+corners of signoff cannot pair passives against the devices): ff devices with high resistance and
+capacitance at -40 °C and 1.89 V gave fmin 236 MHz, fmax 1244 MHz and a largest step of 9.9% (10.8% with the
+previous bank); ss devices with low resistance and capacitance at 125 °C and 1.71 V gave fmin 334 MHz, fmax
+1084 MHz and 8.7%. The supply and temperature drift of those two crossings was not rerun with this bank.
 
 ## Bias and transconductors
 
@@ -182,10 +222,15 @@ The buffer bench at tt with the new ring (band 1, vint 0.89 V, 10 mismatch sampl
   at ff_cold. Still -3.07% at ff and -40 °C from 1.8 to 1.71 V (osc bench, ff_cold at vdd = 1.71), against ±3%. Cause: the
   lvt PMOS mirrors in bias and gm_int copy 1.4% more for 90 mV because their output Vsd follows vdd
   while the diode's does not, and the ring itself runs about 2% faster for 90 mV when cold. A longer
-  gm_int input device (8/1 µm) did not move it (operating point, ff, -40 °C). Open: a cascode on those
-  mirrors needs headroom that ictl does not have at ss and -40 °C.
-- **The integral gain grew 2.7 times.** K_vI at 800 MHz is 597 (tt), 500 (ss_hot) and 595 (ff_cold) MHz/V
-  (osc bench) against the 0.22 GHz/V the loop was first designed on, because gm_int now spans about twice the current and the ring tunes harder at
+  gm_int input device (8/1 µm) did not move it (operating point, ff, -40 °C). A cascode on those
+  mirrors needs headroom that ictl does not have at ss and -40 °C. Fix, in part: imin's lvt PMOS mirror
+  (MKA, MKB) and its NMOS mirror into ictl (MK1, MK2) at L 4 µm with the same W/L. Band 15 at ff and -40 °C
+  from 1.8 to 1.71 V went from -2.93% to -2.76% with the PMOS pair and to -2.63% with both (development deck,
+  vint 0.9 V), and from 1.8 to 1.89 V from +2.23% to +2.13%. The osc bench then gave -2.48% at ff_cold and
+  1.71 V, +2.06% at ff_cold's own 1.89 V and -3.27% at ss, -40 °C and 1.71 V (no row holds the last). The same change in gm_int's mirrors added
+  nothing to the PMOS pair's share and would put a lower pole in the integral path, so gm_int keeps L 2 µm.
+- **The integral gain grew 2.7 times.** K_vI at 800 MHz was 597 (tt), 500 (ss_hot) and 595 (ff_cold) MHz/V
+  (osc bench; 629, 545 and 590 MHz/V with the bank of "Ring and output buffer") against the 0.22 GHz/V the loop was first designed on, because gm_int now spans about twice the current and the ring tunes harder at
   the top. The default integral pump code must be chosen on this figure.
 
 ## Detector, pumps, filter
