@@ -78,7 +78,8 @@ otherwise; block figures come from development decks run at the named corner (tt
   bench). With that bank, the bias was tried three ways (development deck): imin 8% lower (RQ 79 µm) with
   gm_int's Rdeg 13% lower (14 to 12.2 µm), 937 / 364 MHz, but the slope of band 1 at tt from 628 to 700 MHz/V;
   Rdeg 29% lower (10 µm), 997 MHz at ss_hot, with about 40% more integral gain (not measured); imin 10% lower
-  (RQ 81 µm), 902 / 357 MHz. None is kept: the first two move K_vI well past what the loop filter is designed
+  (RQ 81 µm), 902 / 357 MHz; Rdeg alone at 12.2 µm (present bank and bias), 951 MHz at ss_hot with the slope of
+  band 1 at tt from 628 to 684 MHz/V. None is kept: the first two move K_vI well past what the loop filter is designed
   on, and the third gives up band 0 room that the drawn ring needs (ring_band_high). Not met: both rows stand
   in the pending list.
 - **The off band switches loaded band 0 by 10%.** With the bank taken out, band 0 at ss_hot rose from 885 to
@@ -107,10 +108,12 @@ otherwise; block figures come from development decks run at the named corner (tt
   at 1e12), it loads band 0 4% more than the MIM bank, and each bit needs its own n-well island, whose junction
   to the substrate is neither in the model nor in the extraction.
 - **cold_lock depends on the bands at the preset vint.** The search runs at vint = vcm and keeps a band only
-  within 4 counts of 64 (about 6%). At ss_hot band 0 runs at 715 MHz at vcm (N = 19 at 760 MHz is 3.8 counts
-  away, N = 20 is 11.8% off), and at ff_cold band 15 runs at 528 MHz at vcm (N = 12 at 480 MHz is 10% off),
-  so the band ends alone do not settle cold_lock. Closing both corners needs about 1.78 : 1 between those two
-  figures against 1.35 : 1 now (development deck, first MIM bank of this branch).
+  within 4 counts of 64 (about 6%). At ss_hot band 0 runs at 708 MHz at vcm (N = 19 at 760 MHz is 4.4 counts
+  away, N = 20 is 13% off), and at ff_cold band 15 runs at 531 MHz at vcm (N = 12 at 480 MHz is 11% off), so
+  the band ends alone do not settle cold_lock. Closing both corners needs about 1.78 : 1 between those two
+  figures against 1.33 : 1 now (development deck, present cells). With the first bank of this branch and
+  imin's mirrors at L 2 µm band 0 ran at 715 MHz there (3.8 counts at N = 19): the L 4 µm mirrors lower imin
+  by about 1%.
 - **Start-up from the symmetric operating point depends on numerical noise.** Fix: benches hold
   `v(p1) = 0, v(n1) = vdd` for the operating point only.
 
@@ -190,6 +193,12 @@ corners of signoff cannot pair passives against the devices): ff devices with hi
 capacitance at -40 °C and 1.89 V gave fmin 236 MHz, fmax 1244 MHz and a largest step of 9.9% (10.8% with the
 previous bank); ss devices with low resistance and capacitance at 125 °C and 1.71 V gave fmin 334 MHz, fmax
 1084 MHz and 8.7%. The supply and temperature drift of those two crossings was not rerun with this bank.
+ff devices at 125 °C and 1.71 V (`signoff sim signoff/mallard.toml osc --corner ff_cold --at temp=125 --at
+vdd=1.71`) gave fmin 345 MHz, fmax 1259 MHz, half-range 26.8%, step 9.5%, drift -2.54% (temperature) and
+-1.18% (supply), every osc row met.
+
+The buffer bench at tt with this bank (band 1, vint 0.89 V, 10 mismatch samples) gave a duty cycle of
+49.3..50.9% at 791..851 MHz (`signoff sim signoff/mallard.toml buffer --corner tt -j 2`).
 
 ## Bias and transconductors
 
