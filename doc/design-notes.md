@@ -75,7 +75,7 @@ otherwise; block figures come from development decks run at the named corner (tt
   six band points); imin 15% lower and gm_int at 4 µm / 4.8 kΩ, 910 / 368 MHz, but an 11.6% step at ss_hot (same
   deck); 0.96 µm unit and L 2 µm mirrors, 891 / 374 MHz (osc bench); 0.94 µm unit, 885 / 382 MHz (osc bench);
   0.93 µm unit, 885 / 387 MHz (osc bench). The bank that followed (below) reaches 922 / 388 MHz (osc
-  bench). With that bank, the bias was tried three ways (development deck): imin 8% lower (RQ 79 µm) with
+  bench). With that bank, the bias was tried four ways (development deck): imin 8% lower (RQ 79 µm) with
   gm_int's Rdeg 13% lower (14 to 12.2 µm), 937 / 364 MHz, but the slope of band 1 at tt from 628 to 700 MHz/V;
   Rdeg 29% lower (10 µm), 997 MHz at ss_hot, with about 40% more integral gain (not measured); imin 10% lower
   (RQ 81 µm), 902 / 357 MHz; Rdeg alone at 12.2 µm (present bank and bias), 951 MHz at ss_hot with the slope of
