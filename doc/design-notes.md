@@ -79,8 +79,8 @@ otherwise; block figures come from development decks run at the named corner (tt
   gm_int's Rdeg 13% lower (14 to 12.2 µm), 937 / 364 MHz, but the slope of band 1 at tt from 628 to 700 MHz/V;
   Rdeg 29% lower (10 µm), 997 MHz at ss_hot, with about 40% more integral gain (not measured); imin 10% lower
   (RQ 81 µm), 902 / 357 MHz; Rdeg alone at 12.2 µm (present bank and bias), 951 MHz at ss_hot with the slope of
-  band 1 at tt from 628 to 684 MHz/V. None is kept: the first two move K_vI well past what the loop filter is designed
-  on, and the third gives up band 0 room that the drawn ring needs (ring_band_high). Not met: both rows stand
+  band 1 at tt from 628 to 684 MHz/V. None is kept: the first, second and fourth raise K_vI by 9 to 40% over what the loop
+  filter is designed on, and the third gives up band 0 room that the drawn ring needs (ring_band_high). Not met: both rows stand
   in the pending list.
 - **The off band switches loaded band 0 by 10%.** With the bank taken out, band 0 at ss_hot rose from 885 to
   974 MHz (development deck). Cause: an off switch's drain junction sits in series with its MIM, and the
@@ -89,8 +89,7 @@ otherwise; block figures come from development decks run at the named corner (tt
   top of band 8 at ss_hot moves up to within 2% of band 7's (still monotonic).
 - **Bank unit under the kit's minimum MIM width.** The 0.93 µm unit broke capm.1 (1 µm), and a 1 µm square
   (3.46 fF at high capacitance) would give a band 0 to 1 step near 12% at ss_hot (scaled from the
-  0.88 µm square's step). Fix: b0 is two 1.325 µm
-  squares in series (2.2 fF nominal, top plate of the first on the ring node, middle node floating at DC).
+  0.88 µm square's step). Fix: b0 is two 1.325 µm squares in series (2.2 fF nominal, top plate of the first on the ring node, middle node floating at DC).
   The pair moves +26 / -22% with the capacitance corner against +33 / -27% for a single 0.88 µm square.
 - **Bank range at ff against steps at ss.** Small squares move more with the corner than large ones (the
   edge term), so at ss the steps of b0 and b1 are the largest and at ff those of b2 and b3 (the 3 to 4 and
@@ -104,7 +103,7 @@ otherwise; block figures come from development decks run at the named corner (tt
   from 1126 to 632 MHz, since the off gate keeps its depletion charge to the body. The lvt varactor
   (cap_var_lvt, 1 x 0.18 µm unit, n-well on the switch) gave steps of 6.2% at ss_hot and 9.3% at ff_cold, band
   15 down to 311 MHz at ff_cold, and band 0 at 889 MHz at ss_hot. Not used: its model keeps its charge on an
-  internal node that `rshunt = 1e9` shorts (every band then ran at band 0's frequency, with no error; it works
+  internal node that `rshunt = 1e9` loads (every band then ran at band 0's frequency, with no error; it works
   at 1e12), it loads band 0 4% more than the MIM bank, and each bit needs its own n-well island, whose junction
   to the substrate is neither in the model nor in the extraction.
 - **cold_lock depends on the bands at the preset vint.** The search runs at vint = vcm and keeps a band only
