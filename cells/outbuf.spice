@@ -13,6 +13,8 @@ Xmr5 ro rb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 Xmr6 ro rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ cross-coupled P
 Xmr7 rb ro vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cross-coupled N (other side)
 Xmr8 rb ro vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ cross-coupled P (other side)
+Cw_inp inp vss 1f $ wire from the drawn ring's p3 (about 8 um of met2)
+Cw_inn inn vss 1f $ wire from n3
 Cw_ro ro vss 1f $ wire
 Cw_rb rb vss 1f $ wire
 Xmcn1 c1 ro vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ chain 1, taper x4: a fan-out-4 stage takes 97 ps at ss_hot, 1.71 V (invdelay.csv), so three stages fit well inside the 625 ps half period at 800 MHz

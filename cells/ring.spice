@@ -12,7 +12,7 @@ Xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 nf=1 ad=0.87 as=0.87 pd=6
 Xmh1 tp1 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf1 tn1 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
 Xmpa1 p1 p3 tp1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (invdelay.csv: rise ~ fall at 2:1)
-Xmna1 p1 p3 tn1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 9..11 fF of wiring, sets the band-0 to 1 step (unit 2.5 fF)
+Xmna1 p1 p3 tn1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
 Xmpb1 n1 n3 tp1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb1 n1 n3 tn1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
 Xmlp1 n1 p1 tp1 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ latch P, 0.4 of main: keeps p1/n1 opposite, too weak to stop the ring
@@ -23,7 +23,7 @@ Xmlm1 p1 n1 tn1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 Xmh2 tp2 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf2 tn2 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
 Xmpa2 p2 p1 tp2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (invdelay.csv: rise ~ fall at 2:1)
-Xmna2 p2 p1 tn2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 9..11 fF of wiring, sets the band-0 to 1 step (unit 2.5 fF)
+Xmna2 p2 p1 tn2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
 Xmpb2 n2 n1 tp2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb2 n2 n1 tn2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
 Xmlp2 n2 p2 tp2 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ latch P, 0.4 of main: keeps p2/n2 opposite, too weak to stop the ring
@@ -34,7 +34,7 @@ Xmlm2 p2 n2 tn2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 Xmh3 tp3 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf3 tn3 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
 Xmpa3 p3 p2 tp3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (invdelay.csv: rise ~ fall at 2:1)
-Xmna3 p3 p2 tn3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 9..11 fF of wiring, sets the band-0 to 1 step (unit 2.5 fF)
+Xmna3 p3 p2 tn3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
 Xmpb3 n3 n2 tp3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb3 n3 n2 tn3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
 Xmlp3 n3 p3 tp3 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ latch P, 0.4 of main: keeps p3/n3 opposite, too weak to stop the ring
