@@ -47,6 +47,7 @@ struct Model::Impl {
     double drift = 1.0;
     bool vint_forced = false;
     double vint_force = 0;
+    double q_trim_int = 0;     // C added to the integral path at every comparison (seeded step runs)
 
     // ring and divider
     double phase = 0;          // ring cycles since the last whole count

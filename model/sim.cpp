@@ -153,7 +153,7 @@ void Model::Impl::process_events() {
     if (t_reset_end >= 0 && t_reset_end <= due) {
         // zero-skew charge beyond the (up - dn) overlap, as an instant charge
         double vprop = fs.vcm + fs.vdiff;
-        double q_int = p.q0_int - pump_current(p.int_up, p.int_dn, out.icp_int, true, true, fs.vint) * p.t_reset;
+        double q_int = p.q0_int + q_trim_int - pump_current(p.int_up, p.int_dn, out.icp_int, true, true, fs.vint) * p.t_reset;
         double q_prop = p.q0_prop - pump_current(p.prop_up, p.prop_dn, out.icp_prop, true, true, vprop) * p.t_reset;
         if (!vint_forced) fs.vint += q_int / p.c1;
         fs.vdiff += q_prop / p.c2;
@@ -363,55 +363,90 @@ std::vector<double> step_response(const Params& p, const StepSeed& seed, StepKin
     o.icp_int = seed.code_int;
     o.icp_prop = seed.code_prop;
     o.ratio = seed.n;
-    Model::Impl m(p, std::make_unique<FixedLogic>(o));
-    m.out = o;
-    m.have_outputs = true;
-    m.ring_on = true;
-    m.fs = {seed.vint, seed.vprop - seed.vcm, seed.vcm};
-    m.count_len = m.next_len = seed.n;
-    m.high_cycles = high_cycles_of(seed.n);
-    m.tpclk = 1e-3;  // no bus in this run
-    m.t_pclk_next = kNever;
 
-    double f0 = ring_freq(p, seed.band, seed.vint, seed.vprop - seed.vcm);
+    const double f0 = ring_freq(p, seed.band, seed.vint, seed.vprop - seed.vcm);
     if (!(f0 > 0)) throw std::runtime_error("step run: the ring's fit gives no frequency at the seed");
-    if (seed.fvco > 0) m.drift = seed.fvco / f0;
-    const double f = m.drift * f0;
 
-    // start 2 ns before the earlier of the two edges; the count ends t_div before the divided edge
-    const double t0 = 0;
-    m.t = std::min(t0, t0 + seed.phase_err) - 2e-9;
-    m.t_ref_next = t0;
-    const double t_count_end = t0 + seed.phase_err - p.t_div;
-    m.phase = seed.n - f * (t_count_end - m.t);
-    m.divclk_fall_pending = false;
-    m.tap_phase = 0;
-    if (m.phase < 0) throw std::runtime_error("step run: phase error too large for the seed");
+    // The seed is a locked transistor loop, so its phase error is the loop's static offset. The model's
+    // own offset differs (the transistors' is not explained by the pumps' zero-skew charge, LR-10), so
+    // the integral path gets the charge per comparison that makes the seed's error its equilibrium.
+    const double err0 = seed.phase_err;
+    const int ci = std::clamp(seed.code_int, 0, kCodes - 1);
+    const double q_skew = err0 > 0 ? p.int_up[ci].at(seed.vint) * err0 : p.int_dn[ci].at(seed.vint) * err0;
+    const double q_trim = -(p.q0_int + q_skew);
 
-    m.run_for(t0 - m.t + 1e-12);
-    if (m.refs.empty()) throw std::runtime_error("step run: the seed's reference edge was not reached");
-    if (kind == StepKind::Phase) {
-        m.t_ref_next += amount;
-    } else {
-        m.tref /= (1.0 + amount);
-        m.t_ref_next = t0 + m.tref;
+    auto run = [&](double drift, double step, int count) {
+        Model::Impl m(p, std::make_unique<FixedLogic>(o));
+        m.out = o;
+        m.have_outputs = true;
+        m.ring_on = true;
+        m.q_trim_int = q_trim;
+        m.fs = {seed.vint, seed.vprop - seed.vcm, seed.vcm};
+        m.count_len = m.next_len = seed.n;
+        m.high_cycles = high_cycles_of(seed.n);
+        m.tpclk = 1e-3;  // no bus in this run
+        m.t_pclk_next = kNever;
+        m.drift = drift;
+        const double f = drift * f0;
+
+        // start 2 ns before the earlier of the two edges; the count ends t_div before the divided edge
+        const double t0 = 0;
+        m.t = std::min(t0, t0 + err0) - 2e-9;
+        m.t_ref_next = t0;
+        const double t_count_end = t0 + err0 - p.t_div;
+        m.phase = seed.n - f * (t_count_end - m.t);
+        m.divclk_fall_pending = false;
+        m.tap_phase = 0;
+        if (m.phase < 0) throw std::runtime_error("step run: phase error too large for the seed");
+
+        m.run_for(t0 - m.t + 1e-12);
+        if (m.refs.empty()) throw std::runtime_error("step run: the seed's reference edge was not reached");
+        if (kind == StepKind::Phase) {
+            m.t_ref_next += step;
+        } else {
+            m.tref /= (1.0 + step);
+            m.t_ref_next = t0 + m.tref;
+        }
+        m.run_for((count + 1.5) * m.tref);
+
+        std::vector<double> out;
+        for (double tr : m.refs) {
+            if (tr <= t0 + 1e-12) continue;
+            auto it = std::lower_bound(m.divs.begin(), m.divs.end(), tr);
+            double best = 0;
+            bool have = false;
+            if (it != m.divs.begin()) best = *(it - 1), have = true;
+            if (it != m.divs.end() && (!have || (*it - tr) < (tr - best))) best = *it, have = true;
+            if (!have) throw std::runtime_error("step run: no divided edge");
+            out.push_back(best - tr);
+            if (int(out.size()) == count) break;
+        }
+        if (int(out.size()) < count) throw std::runtime_error("step run: fewer reference edges than asked");
+        return out;
+    };
+
+    // Frequency trim: the locked loop's mean frequency is N fref, so the ring's fit is scaled until the
+    // model, left without a step, holds the seed's error. The transistors' frequency over a few ns before
+    // the seed is only the start: it is read over part of a period, and the proportional path's pulse
+    // moves the ring within one.
+    const int hold = 12;
+    auto wander = [&](double drift) {
+        auto e = run(drift, 0.0, hold);
+        double mean = 0;
+        for (int k = hold - 4; k < hold; ++k) mean += e[k] / 4;
+        return mean - err0;
+    };
+    double d0 = seed.fvco > 0 ? seed.fvco / f0 : 1.0, d1 = d0 * (1 + 1e-4);
+    double g0 = wander(d0), g1 = wander(d1);
+    for (int it = 0; it < 8 && std::fabs(g1) > 0.05e-12 && g1 != g0; ++it) {
+        double d2 = d1 - g1 * (d1 - d0) / (g1 - g0);
+        d0 = d1, g0 = g1;
+        d1 = d2, g1 = wander(d1);
     }
-    m.run_for((edges + 1.5) * m.tref);
+    if (!(std::fabs(g1) <= 1e-12))
+        throw std::runtime_error("step run: no ring trim holds the seed's phase error (" + std::to_string(g1 * 1e12) + " ps left)");
 
-    std::vector<double> out;
-    for (double tr : m.refs) {
-        if (tr <= t0 + 1e-12) continue;
-        auto it = std::lower_bound(m.divs.begin(), m.divs.end(), tr);
-        double best = 0;
-        bool have = false;
-        if (it != m.divs.begin()) best = *(it - 1), have = true;
-        if (it != m.divs.end() && (!have || (*it - tr) < (tr - best))) best = *it, have = true;
-        if (!have) throw std::runtime_error("step run: no divided edge");
-        out.push_back(best - tr);
-        if (int(out.size()) == edges) break;
-    }
-    if (int(out.size()) < edges) throw std::runtime_error("step run: fewer reference edges than asked");
-    return out;
+    return run(d1, amount, edges);
 }
 
 }  // namespace mallard
