@@ -198,23 +198,35 @@ void test_step() {
     for (double e : flat) worst = std::max(worst, std::fabs(e));
     near(worst, 0, 5e-12, "step run: no step keeps the phase error near zero");
 
-    // One comparison of |e0| = 0.3 ns moves the next divided edge back by
-    //   proportional: |e0| I_P R K_vP (1 - e^(-T / R C2)) / f = 0.3 ns x 0.188 x 0.810 = 45.7 ps
-    //   integral:     |e0| I_I / C1 x K_vI x T / f = 0.3 mV x 300 MHz/V x 25 ns / 800 MHz = 2.8 ps
-    // so the first edge reads 0.3 ns - 48.5 ps = 251.5 ps, with the seed's sign.
+    // The seed is the locked loop's equilibrium: its error is held without a step, either sign. This
+    // seed has vprop = vcm, where a loop locked 0.3 ns off carries the proportional pulse's tail, so
+    // the first cycles move by about 12 ps before they settle back.
     for (double e0 : {-0.3e-9, 0.3e-9}) {
         seed.phase_err = e0;
         auto r = step_response(p, seed, StepKind::Phase, 0, 40);
-        near(r.front(), e0 > 0 ? 251.5e-12 : -251.5e-12, 3e-12,
-             e0 < 0 ? "step run: a seed error of -0.3 ns, first edge after one correction"
-                    : "step run: a seed error of +0.3 ns, first edge after one correction");
-        check(std::fabs(r.back()) < 0.3 * std::fabs(e0), "step run: the seed error decays within 40 edges");
+        double off = 0;
+        for (double e : r) off = std::max(off, std::fabs(e - e0));
+        near(off, 0, 15e-12, e0 < 0 ? "step run: a seed error of -0.3 ns is held without a step"
+                                   : "step run: a seed error of +0.3 ns is held without a step");
     }
     seed.phase_err = 0;
 
+    // One comparison of 0.5 ns moves the next divided edge back by
+    //   proportional: 0.5 ns I_P R K_vP (1 - e^(-T / R C2)) / f = 0.5 ns x 0.188 x 0.810 = 76.1 ps
+    //   integral:     0.5 ns I_I / C1 x K_vI x T / f = 0.5 mV x 300 MHz/V x 25 ns / 800 MHz = 4.7 ps
+    // so the second edge after a 0.5 ns reference step reads -0.5 ns + 80.8 ps = -419.2 ps.
     auto ph = step_response(p, seed, StepKind::Phase, 0.5e-9, 40);
     near(ph.front(), -0.5e-9, 30e-12, "step run: reference 0.5 ns later reads -0.5 ns first");
+    near(ph[1], -419.2e-12, 5e-12, "step run: second edge after one correction of the 0.5 ns step");
     check(std::fabs(ph.back()) < 0.25 * std::fabs(ph.front()), "step run: phase step decays within 40 edges");
+
+    // the same step from a seed error of -0.3 ns moves about that error as it does about zero
+    seed.phase_err = -0.3e-9;
+    auto shifted = step_response(p, seed, StepKind::Phase, 0.5e-9, 40);
+    double apart = 0;
+    for (std::size_t k = 0; k < ph.size(); ++k) apart = std::max(apart, std::fabs((shifted[k] + 0.3e-9) - ph[k]));
+    near(apart, 0, 15e-12, "step run: a phase step from a seed of -0.3 ns follows the one from zero");
+    seed.phase_err = 0;
 
     auto fr = step_response(p, seed, StepKind::Frequency, 0.005, 40);
     near(fr[0], 0.005 / 1.005 * 25e-9, 2e-12, "step run: first edge of a +0.5% reference comes T (1 - 1/1.005) early");
