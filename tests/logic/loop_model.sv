@@ -48,23 +48,29 @@ module loop_model (
   realtime last_ref = 0.0;
   always @(posedge refclk) last_ref = $realtime;
 
+  // Edges are placed on an exact time line, so the rounding of each delay to the time precision
+  // never adds up and a locked VCO runs at exactly N times the reference
+  realtime next_edge = 0.0;
   always begin
-    if (!en_bias) #1 vco = 1'b0;
-    else if (locked_mode && en_pump && $realtime - last_ref > 26.0) #(500.0 / (vco_mhz - SLOWING_MHZ)) vco = ~vco;
-    else #(500.0 / vco_mhz) vco = ~vco;
+    if (en_bias !== 1'b1 || vco_mhz <= SLOWING_MHZ) begin
+      #1 vco = 1'b0;
+      next_edge = $realtime;
+    end else begin
+      if (locked_mode && en_pump && $realtime - last_ref > 26.0) next_edge += 500.0 / (vco_mhz - SLOWING_MHZ);
+      else next_edge += 500.0 / vco_mhz;
+      #(next_edge - $realtime) vco = ~vco;
+    end
   end
 
-  // In lock the divided phase is pulled onto the reference edge at 2% of frequency, then held
-  // there by snapping the count within one VCO cycle (the VCO's rounded period would walk it away)
+  // In lock the divided phase is pulled onto the reference edge at 2% of frequency until it is
+  // within one VCO cycle, then left there. The count is never moved: a jump of the count gives
+  // divtap a pulse one VCO cycle long that a real divider never makes, and at N = 10..15, where
+  // the loss-of-reference limit is one divtap edge, that pulse reads as a missing reference.
   always @(posedge vco) count = (count + 1) % length;
   always @(posedge refclk)
     if (!locked_mode) pull = 0;
-    else if (count == 0 || count == 1 || count == length - 1) begin
-      count = 0;
-      pull  = 0;
-    end else begin
-      pull = (count < length / 2) ? -1 : 1;
-    end
+    else if (count == 0 || count == 1 || count == length - 1) pull = 0;
+    else pull = (count < length / 2) ? -1 : 1;
 
   always_comb begin
     divclk = (count < (length * 3) / 5);
