@@ -3,6 +3,7 @@
 #include "model.hpp"
 
 #include <algorithm>
+#include <array>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -25,10 +26,15 @@ using namespace mallard;
 namespace {
 
 // registers
-enum { kCtrl = 0, kRatio = 1, kStatus = 4, kState = 5 };
+enum { kCtrl = 0, kRatio = 1, kStatus = 4, kState = 5, kCount = 6 };
 enum { kCtrlEnable = 1 };
 enum { kLocked = 1, kLor = 4, kCalFail = 8 };
 enum { kStateCalFail = 7, kStateHoldover = 8 };
+
+const char* state_name(int s) {
+    static const char* names[] = {"OFF", "BIAS", "PRESET", "SEARCH", "CLOSE", "ACQUIRE", "LOCKED", "CAL_FAIL", "HOLDOVER"};
+    return s >= 0 && s <= 8 ? names[s] : "unknown";
+}
 
 const double kLockTimeout = 60e-6;
 const double kPoll = 0.1e-6;
@@ -187,17 +193,24 @@ int run() {
     // Cold start over N = 10..20, band search included
     double worst = 0, worst_err = 0, offset_20 = 0;
     int no_lock = 0;
+    std::array<bool, 21> locked{};
     for (int n = 10; n <= 20; ++n) {
         Model m(p);
         double t = cold_start(m, n, kLockTimeout);
-        char buf[160];
+        char buf[200];
         if (t < 0) {
-            std::snprintf(buf, sizeof buf, "cold start N = %d: no lock in %.0f us, band %d", n, kLockTimeout * 1e6, m.outputs().band);
+            // the kept band's count tells a band that misses the target from a loop that never settles
+            int state = m.read(kState), count = m.read(kCount);
+            std::snprintf(buf, sizeof buf, "cold start N = %d: no lock in %.0f us, state %s, kept band's count %d of 64, band output %d",
+                          n, kLockTimeout * 1e6, state_name(state), count, m.outputs().band);
             b.say(buf);
+            std::printf("lock_us_n%d = %.3f\n", n, kLockTimeout * 1e6);
             ++no_lock;
             worst = kLockTimeout;
             continue;
         }
+        locked[n] = true;
+        std::printf("lock_us_n%d = %.3f\n", n, t * 1e6);
         // phase error over the last 10 reference cycles, 2 us after the lock flag
         m.run_for(2e-6);
         const auto& log = m.phase_log();
@@ -244,10 +257,29 @@ int run() {
     std::fflush(stdout);
 
     // Loss of reference while locked: N = 10, 15 and 20, the reference stopped at twelve points of a
-    // period, because the flag's latency depends on where the stop falls against divtap and divclk
+    // period, because the flag's latency depends on where the stop falls against divtap and divclk.
+    // Where the cold start at that ratio does not lock (its miss stands in lock_us), the cases run at the
+    // nearest ratio that does and that gives divtap the same rate: the last divider cell at N = 10..15,
+    // the third of four at N = 16..20.
     double lor_worst = 0;
     int moves = 0, not_held = 0, not_relocked = 0, missed = 0, not_run = 0;
-    for (int n : {10, 15, 20})
+    for (int wanted : {10, 15, 20}) {
+        const int lo = wanted <= 15 ? 10 : 16, hi = wanted <= 15 ? 15 : 20;
+        int n = -1;
+        for (int d = 0; d <= hi - lo && n < 0; ++d) {
+            if (wanted - d >= lo && locked[wanted - d]) n = wanted - d;
+            else if (wanted + d <= hi && locked[wanted + d]) n = wanted + d;
+        }
+        std::printf("lor_n_for_n%d = %d\n", wanted, n);
+        if (n < 0) {
+            b.say("loss of reference for N = " + std::to_string(wanted) + ": not run, no ratio from " + std::to_string(lo) +
+                  " to " + std::to_string(hi) + " locks from a cold start");
+            not_run += 12;
+            continue;
+        }
+        if (n != wanted)
+            b.say("loss of reference for N = " + std::to_string(wanted) + ": run at N = " + std::to_string(n) +
+                  ", the nearest ratio whose cold start locks");
         for (int k = 0; k < 12; ++k) {
             const double frac = (k + 0.5) / 12;
             LorCase c = lor_case(p, n, frac / p.fref);
@@ -267,6 +299,7 @@ int run() {
             not_held += !c.holdover;
             not_relocked += !c.relocked;
         }
+    }
     // a case that could not run leaves both rows unmeasured rather than judged on the others
     if (not_run == 0) {
         std::printf("lor_ref_periods = %.3f\n", lor_worst);
