@@ -342,6 +342,24 @@ std::string filter_deck(const FitSetup& s) {
     return d;
 }
 
+
+// ---- window detector: vint levels at which vlo and vhi trip ----
+
+std::string vwin_deck(const FitSetup& s) {
+    std::string d = head(s, "vint window detector trip levels");
+    d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvint vints 0 {vdd / 2}\nrint vints vint 10k\n";
+    d += instance(s, "xwin", "vwin", {{"vint", "vint"}, {"en", "en"}, {"vlo", "vlo"}, {"vhi", "vhi"}, {"vdd", "vdd"}, {"vss", "0"}});
+    // the logic's synchroniser inputs
+    d += "clo vlo 0 2f\nchi vhi 0 2f\n";
+    d += ".control\n";
+    d += "dc vint 0.2 " + fmt("%.4f", s.vdd - 0.2) + " 0.5m\n";
+    d += "let vlo_trip = -1\nlet vhi_trip = -1\n";
+    d += "meas dc vlo_trip when v(vlo)=" + fmt("%.4f", s.vdd / 2) + " fall=1\n";
+    d += "meas dc vhi_trip when v(vhi)=" + fmt("%.4f", s.vdd / 2) + " rise=1\n";
+    d += "echo vwin_lo_v = $&vlo_trip\necho vwin_hi_v = $&vhi_trip\n";
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
 }  // namespace
 
 // ---- shared helpers ----
@@ -568,7 +586,8 @@ Params fit_params(const FitSetup& s) {
     std::vector<std::pair<std::string, std::string>> decks = {
         {"ring_low", ring_deck(s, 0, 7, steps)}, {"ring_high", ring_deck(s, 8, 15, steps)},
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
-        {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)}};
+        {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
+        {"vwin", vwin_deck(s)}};
     std::map<std::string, std::string> outputs;
     std::vector<std::string> errors;
     std::mutex lock;
@@ -696,6 +715,15 @@ Params fit_params(const FitSetup& s) {
         p.r_preset = 0.1 / need(f, "preset_i", "filter");
         if (!(p.c1 > 0 && p.r > 0 && p.c2 > 0 && p.c3 > 0 && p.r_preset > 0)) throw FitError("filter fit: a value is not positive");
     }
+
+    // window detector; a failed measure leaves its preset -1
+    {
+        auto f = figures(outputs["vwin"]);
+        p.vwin_lo = need(f, "vwin_lo_v", "vwin");
+        p.vwin_hi = need(f, "vwin_hi_v", "vwin");
+        if (!(p.vwin_lo > 0.2 && p.vwin_lo < p.vwin_hi && p.vwin_hi < s.vdd - 0.2))
+            throw FitError("vwin fit: trip levels " + fmt("%.3f", p.vwin_lo) + " and " + fmt("%.3f", p.vwin_hi) + " V are not a window");
+    }
     return p;
 }
 
@@ -717,6 +745,7 @@ std::string params_as_code(const Params& p) {
     o << "    p.t_reset = " << p.t_reset << ";\n    p.t_late = " << p.t_late << ";\n";
     o << "    p.t_div = " << p.t_div << ";\n    p.t_bias = " << p.t_bias << ";\n";
     o << "    p.vint_lo = " << p.vint_lo << ";\n    p.vint_hi = " << p.vint_hi << ";\n";
+    o << "    p.vwin_lo = " << p.vwin_lo << ";\n    p.vwin_hi = " << p.vwin_hi << ";\n";
     for (int k = 0; k < kCodes; ++k) {
         curve("p.int_up[" + std::to_string(k) + "]", p.int_up[k]);
         curve("p.int_dn[" + std::to_string(k) + "]", p.int_dn[k]);

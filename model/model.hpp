@@ -51,6 +51,9 @@ struct Params {
     std::array<Curve, kBands> ring_f;   // Hz
     std::array<Curve, kBands> ring_kp;  // Hz/V
     double vint_lo = 0.4, vint_hi = 1.35;  // V, pump compliance over which the ring was fitted
+    // V, vint below which vlo and above which vhi is asserted; nominal() predates the window's fit and
+    // keeps the levels written into the model before it (0.45 V and VDD - 0.5 V)
+    double vwin_lo = 0.45, vwin_hi = 1.30;
 };
 
 // Typed-in parameters from a recorded tt fit (the run is named in Params::source).

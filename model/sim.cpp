@@ -12,8 +12,6 @@ namespace {
 
 const double kNever = std::numeric_limits<double>::infinity();
 const double kMaxSub = 0.5e-9;        // longest stretch of one quadrature
-const double kVwinLo = 0.45;          // vint window detector levels (below the pump's compliance
-const double kVwinHiDrop = 0.5;       // edges), V and V below vdd
 
 // 3-point Gauss-Legendre on [0, 1]
 const double kGx[3] = {0.5 - 0.5 * std::sqrt(0.6), 0.5, 0.5 + 0.5 * std::sqrt(0.6)};
@@ -128,8 +126,8 @@ void Model::Impl::sync_outputs() {
 void Model::Impl::eval_logic() {
     in.late = late;
     bool wen = out.vwin_en;
-    in.vlo = wen && fs.vint < kVwinLo;
-    in.vhi = wen && fs.vint > p.vdd - kVwinHiDrop;
+    in.vlo = wen && fs.vint < p.vwin_lo;
+    in.vhi = wen && fs.vint > p.vwin_hi;
     logic->eval(in);
     sync_outputs();
 }
