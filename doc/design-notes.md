@@ -468,6 +468,19 @@ marked, by the logic bench around the C++ model.
   the state, and its message to the divtap domain needed reference edges after PRESET was entered.
   Fix: the detector is armed once BIAS has measured the ring, and BIAS ends only when the divtap domain has
   acknowledged it.
+- **False loss-of-reference flags in the development sweep** (`lor_tb`, whole run, N = 15 in ACQUIRE
+  and LOCKED; 4 flags at this branch's start, 5 in an earlier run). The logic bench's edge sweep around the
+  C++ model saw none. Cause: the testbench, not the logic. Its ideal loop held lock by snapping the VCO
+  count to zero whenever it was one cycle off at a reference edge, and its VCO period, rounded to the
+  1 ps time step, walked a cycle every few microseconds. A snap from count 1 to 0 gave divtap a pulse one
+  VCO cycle long (1.66 ns at 600 MHz) that a divider never makes, and at N = 10..15 the limit of one divtap
+  edge read that short period as one without a reference edge. It showed only in the whole run because
+  the duty-cycle part inherits the divtap phase (tap_shift 6) left by the search part; alone it runs at
+  phase 0, where the snap does not move divtap. A divtap monitor in a scratch copy of the testbench put
+  every false flag on such a pulse. Fix: the loop model places its VCO edges on an exact time line and
+  never moves the count; it stops pulling once the divided edge is within one VCO cycle. The whole sweep
+  then printed false_flags = 0, worst 2.87 periods in lock and 2.85 in the search, and the smoke test
+  still ended with smoke_failures = 0. The logic was not changed, so no logic bench case was added.
 - **New search skipped after a loss of reference in CLOSE** (logic bench, `lor_close`): CLOSE lasts one
   reference cycle, and the reference domain saw the flag only after the returning reference had moved it
   to ACQUIRE, so it kept the band. Fix: the detector latches, as the flag rises, a synchronised level that

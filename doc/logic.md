@@ -201,19 +201,22 @@ address, and counts every output bit that was unknown at any check. With the res
 a scratch copy of `ratio_handoff.sv` it printed reset_unknown = 5.
 
 Two Icarus testbenches run the logic around an ideal loop written in SystemVerilog
-(`tests/logic/loop_model.sv`: bands at 1100 MHz x 0.935^band, instant lock inside a 17% half-range, the
-ring slowed by 145 MHz from the first missing reference edge while the pumps run). They are development
-aids, not the logic bench.
+(`tests/logic/loop_model.sv`: bands at 1100 MHz x 0.935^band, lock inside a 17% half-range reached by
+pulling the VCO 2% until the divided edge is within one VCO cycle, the ring slowed by 145 MHz from the
+first missing reference edge while the pumps run). The VCO's edges sit on an exact time line and its count
+never jumps, because a jump gives divtap a pulse one VCO cycle long that the divider never makes. They
+are development aids, not the logic bench.
 
     iverilog -g2012 -I tests/logic -s smoke_tb -o build/smoke.vvp rtl/*.sv tests/logic/loop_model.sv tests/logic/smoke_tb.sv
     iverilog -g2012 -I tests/logic -s lor_tb -o build/lor.vvp rtl/*.sv tests/logic/loop_model.sv tests/logic/lor_tb.sv
 
 The sweep (`+lock`, `+search` and `+duty` run its three parts alone) stops the reference low after a
 falling edge and measures the flag from the first missing rising edge. In lock it stops four times at
-every N from 10 to 20 at four divtap phases: worst 3.11 periods (N = 10). During start-up and search it
-stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 2.73 periods. No
-flag was raised on a running reference in any part, including cold starts and 10 µs of lock at 40% and
-60% reference duty, and the band never moved while the reference was stopped.
+every N from 10 to 20 at four divtap phases: worst 2.87 periods (N = 10). During start-up and search it
+stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 2.85 periods. The
+whole run (all three parts in one simulation) raised no flag on a running reference, including cold
+starts and 10 µs of lock at 40% and 60% reference duty, and the band never moved while the reference was
+stopped.
 
 The smoke test covers cold starts at N = 10, 15, 16 and 20 (locked 12.8 to 13.5 µs after the enable
 write), ratio changes 20, 15, 16, 15 with every ratio move while divclk was high, a lost reference in lock,
