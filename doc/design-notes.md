@@ -474,9 +474,9 @@ marked, by the logic bench around the C++ model.
   count to zero whenever it was one cycle off at a reference edge, and its VCO period, rounded to the
   1 ps time step, walked a cycle every few microseconds. A snap from count 1 to 0 gave divtap a pulse one
   VCO cycle long (1.66 ns at 600 MHz) that a divider never makes, and at N = 10..15 the limit of one divtap
-  edge read that short period as one without a reference edge. It showed only in the whole run because
-  the duty-cycle part inherits the divtap phase (tap_shift 6) left by the search part; alone it runs at
-  phase 0, where the snap does not move divtap. A divtap monitor in a scratch copy of the testbench put
+  edge read that short period as one without a reference edge. It showed in the whole run, where the duty-cycle
+  part runs 10 µs of lock with the divtap phase (tap_shift 6) left by the search part; run alone, that
+  part is at phase 0, where the snap does not move divtap. A divtap monitor in a scratch copy of the testbench put
   every false flag on such a pulse. Fix: the loop model places its VCO edges on an exact time line and
   never moves the count; it stops pulling once the divided edge is within one VCO cycle. The whole sweep
   then printed false_flags = 0, worst 2.87 periods in lock and 2.85 in the search, and the smoke test
