@@ -499,7 +499,7 @@ stretch is found by Newton steps on the same integral (within 10 fs of the close
 test). The Verilated `mallard_logic` is evaluated at every edge of its inputs, so the model runs the same
 sequencer, search and detectors as the chip.
 
-Every parameter is fitted at the bench's own corner by seven small decks, one ngspice run at a time.
+Every parameter is fitted at the bench's own corner by eight small decks, one ngspice run at a time.
 
 | deck | gives |
 |---|---|
@@ -509,12 +509,14 @@ Every parameter is fitted at the bench's own corner by seven small decks, one ng
 | divider | delay from the clock's edge to divclk at N = 20 and 800 MHz, and a check that divclk is high for 16 of the 20 cycles |
 | bias | start-up time, from en to ictl's current within 5% of its end value |
 | filter | C1, R, C2 and C3 from small-signal admittances at 1 kHz and 2 MHz, and the preset switch's resistance at 0.1 V |
+| vwin | vint at which vlo falls and vhi rises (dc sweep of vint from 0.2 V to VDD - 0.2 V, outputs at VDD/2) |
 
 A few parts are simplified. divtap is a square wave of 8 ring cycles (the cycles that cell 3 swallows once
 a count are left out). divclk is high for N - 4 - (N mod 4) cycles, which the divider deck checks at
 N = 20. The zero-skew charge is taken at the default codes and added at every comparison. The window
-detector's levels are fixed at 0.45 V and VDD - 0.5 V, because vwin is not yet among the fitted cells.
-The gm_prop mirror's pole (near 30 MHz) is left out of the loop. Below 0.4 V the ring's curve is held at
+detector trips exactly at its fitted levels, with no hysteresis or delay; the logic's four-cycle filter
+on vint_rail stays. nominal() predates the vwin fit and keeps the levels used before it, 0.45 V and
+VDD - 0.5 V. The gm_prop mirror's pole (near 30 MHz) is left out of the loop. Below 0.4 V the ring's curve is held at
 its lower end.
 
 The bench prints the linear loop at 800 MHz, N = 20 and codes 3 and 3 (the loop gain of the
@@ -523,9 +525,13 @@ bandwidth is nearest the geometric middle of 1 to 3 MHz with at least 55° of ma
 ratio from 10 to 20, calibration against a target 15% above band 0's top and one 15% below the slowest
 band's bottom (the reference frequency is moved to put N fref there), and the reference stopped at twelve
 points of a period in lock at N = 10, 15 and 20. The flag's latency depends on where the stop falls
-against divtap and divclk, so the points are spread evenly. A loss-of-reference case whose loop is not in
-lock 2 µs after its lock flag leaves lor_ref_periods and lor_band_moves unprinted, so their rows read
-"not measured".
+against divtap and divclk, so the points are spread evenly. Where the cold start at 10, 15 or 20 does not
+lock, those twelve cases run at the nearest ratio that does and that gives divtap the same rate (N = 10 to
+15, where cell 3 is the last cell, or N = 16 to 20); the bench prints the ratio used as lor_n_for_n10,
+lor_n_for_n15 and lor_n_for_n20, and the missed cold start stays in lock_us. Every case starts from a
+real lock, and one whose loop is not in lock 2 µs after its lock flag leaves lor_ref_periods and
+lor_band_moves unprinted, so their rows read "not measured". Each ratio's cold start is printed as
+lock_us_nN, and a miss is logged with the state it ended in and the kept band's count.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
