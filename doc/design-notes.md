@@ -563,9 +563,57 @@ pm_deg_iI_pP in the same runs):
 Every figure comes from `signoff sim signoff/mallard.toml model --corner tt,ss_hot,ff_cold -j 2` at commit
 0b9a86b (model, fitted on the schematic cells of that commit), on a machine shared with other benches
 (load average about 10). No pair with the integral code at 3 holds 55° at ff_cold within 1 to 3 MHz.
-At ss_hot, N = 19 and 20 end in band 1 (805 MHz at the upper compliance edge) and do not lock in 60 µs,
-so the loss-of-reference cases at N = 20 go unrun; the cause is not yet looked into. At ff_cold, N = 10 to
-12 end in band 15 and do not lock: the lowest band's shortfall ("Band ends short of the plan's room").
+At ss_hot N = 19 and 20, and at ff_cold N = 10 to 12, do not lock in 60 µs (see "Cold start at the
+band ends" below).
+
+### Cold start at the band ends
+
+The failing cold starts were traced in the model on the fits of `signoff sim signoff/mallard.toml model
+--corner ss_hot` and `--corner ff_cold` (this branch's cells, which are main's at 080c5b5), with a
+development driver that loads the fitted parameters the bench wrote and logs every band move, state,
+count and window trip. All five end the same way. The search runs with preset on, so every band is
+counted at vint = vcm (0.855 V at ss_hot, 0.943 V at ff_cold). It keeps the right band, the end band
+nearer the target, and 0.28 µs after its last count it enters CAL_FAIL, because that band's 64-cycle
+count is more than 4 away from 64. Neither window comparator trips, ACQUIRE is never entered, and there
+is no time-out or second search. The bench then waits out its 60 µs.
+
+| corner | N (target) | kept band, its frequency at vint = vcm | count | state |
+|---|---|---|---|---|
+| ss_hot | 19 (760 MHz) | 0, 686.8 MHz | 58 | CAL_FAIL |
+| ss_hot | 20 (800 MHz) | 0, 686.8 MHz | 55 | CAL_FAIL |
+| ff_cold | 10 (400 MHz) | 15, 524.5 MHz | 84 | CAL_FAIL |
+| ff_cold | 11 (440 MHz) | 15, 524.5 MHz | 76 | CAL_FAIL |
+| ff_cold | 12 (480 MHz) | 15, 524.5 MHz | 70 | CAL_FAIL |
+
+At ss_hot the band output reads 1 afterwards only because band 1 (c + 1) was counted last, and CAL_FAIL
+moves nothing. So the earlier reading, that the search ends in band 1, was wrong. Band 0 does reach
+800 MHz at ss_hot (885 MHz at the compliance edge, vint 1.08 V for 800 MHz). But the tuning curves are
+far from symmetric about vcm: band 0 spans -24% to +29% about its vcm frequency at ss_hot, and band 15
+spans -26% to +35% at ff_cold. The calibration threshold, 7.8% at vcm, assumes the plan's ±17% about
+vcm. The logic does what the architecture asks, and the model follows the fitted cells, so neither was
+changed. The cause is the end bands' frequency at vint = vcm.
+
+To find exactly how far the end bands must move, the same driver scaled the end band's whole curve (F
+and K_vP) in 0.25% steps until the cold start locked within 25 µs:
+
+| corner | N | end band at vint = vcm (now) | needed | same curve's end | lock |
+|---|---|---|---|---|---|
+| ss_hot | 19 | band 0, 686.8 MHz | at least 702.3 MHz (x 1.0225) | top 905 MHz at 1.26 V | 14.52 µs, count 60 |
+| ss_hot | 20 | band 0, 686.8 MHz | at least 740.1 MHz (x 1.0775) | top 954 MHz at 1.26 V | 14.20 µs, count 60 |
+| ff_cold | 12 | band 15, 524.5 MHz | at most 512.7 MHz (x 0.9775) | bottom 378 MHz at 0.4 V | 11.48 µs, count 68 |
+| ff_cold | 11 | band 15, 524.5 MHz | at most 470.7 MHz (x 0.8975) | bottom 347 MHz at 0.4 V | 11.48 µs, count 68 |
+| ff_cold | 10 | band 15, 524.5 MHz | at most 428.8 MHz (x 0.8175) | bottom 316 MHz at 0.4 V | 11.48 µs, count 68 |
+
+The rule behind every row is the count: the kept band at vint = vcm must run within 60/64 to 68/64 of
+the target, give or take the window's one count. Note that the project's oscillator rows would not be
+enough at ff_cold. Band 0's top of 1000 MHz at ss_hot (osc_band0_top) would put band 0 at about 776 MHz
+at vcm, which covers N = 19 and 20. But a lowest band whose bottom just meets osc_bottom (360 MHz) would
+still run at about 488 MHz at vcm, which leaves N = 10 and 11 flagged. Either the bands' rows should be
+written on the frequency at vint = vcm (band 0 at least 740 MHz at ss_hot, band 15 at most 429 MHz at
+ff_cold), or the search should count at a preset level nearer the middle of each band's frequency range.
+Both are changes to the band plan or the architecture and need their own review. This is recorded as
+the first attempt on cold_lock: the best figure stays 14.46 µs at tt and 60 µs (a CAL_FAIL) at ss_hot and
+ff_cold.
 
 - **A dc sweep of the pump deck took 12 s** (gmin stepping at every point), 8 minutes for the deck. Fix:
   operating points stepped by `alter`, 0.16 s each.
