@@ -566,6 +566,40 @@ Every figure comes from `signoff sim signoff/mallard.toml model --corner tt,ss_h
 At ss_hot N = 19 and 20, and at ff_cold N = 10 to 12, do not lock in 60 µs (see "Cold start at the
 band ends" below).
 
+### Step comparison against the transistors
+
+The loop bench's step decks (`make loop-steps`) seed the model from the transistors at one reference
+edge: vint, vprop and vcm, the phase error there, and the ring's frequency over the 10 ns before it. The
+model then takes the same 0.5 ns phase step or +0.5% frequency step, and the two phase errors are
+compared over 40 cycles.
+
+- **The seed was not a steady state of the model** (records of the first recorded attempt, tt, loop
+  branch cells at codes 3 and 3: 32.6% on the phase step and 24.0% on the frequency step). Left without a
+  step from that seed, the model's phase error moved from -53 ps to +76 ps within 10 cycles and settled
+  near +5 ps (nominal() parameters, development driver). Causes: the ring was trimmed to the
+  transistors' frequency over the last 10 ns (799.83 MHz), which is part of one period and catches the
+  tail of the proportional pulse, while a locked loop's mean is exactly N fref; and the transistors'
+  static offset (-53 ps there) is not the model's, whose pumps' zero-skew charge gives about +5 ps
+  (loop_static_offset). Fix: the step run now takes the seed as the loop's equilibrium. The integral path
+  gets a fixed charge at every comparison that cancels the pumps' net charge at the seed's error, and the
+  ring's trim is found by secant steps so that the model, left without a step, holds that error (mean of
+  cycles 9 to 12 within 0.05 ps). The 10 ns frequency is only the secant's start. Unit tests: a seed
+  error of ±0.3 ns is held within 15 ps without a step, the second edge after a 0.5 ns step reads
+  -419.2 ps from the hand figure, and a step from a seed of -0.3 ns follows the one from zero within
+  15 ps. On the first attempt's transistor records with nominal() parameters (fitted on other cells,
+  so a guide only) the phase step went from 43.2% to 20.3% and the frequency step from 42.2% to 54.7%.
+- **What the trims leave.** The transistors recover from the phase step with little overshoot and from
+  the frequency step slowly (113 ps of the 518 ps peak left after 40 cycles), where the model overshoots
+  and comes back within 25 cycles. Both point at less integral gain in the transistor loop than the
+  fitted K_vI I_I / C1: with the ring's slope about vint scaled by 0.6 the same offline comparison gave
+  14.7% and 29.6%. The pumps are not the cause, because the integral pump's charge against skew in the
+  fit's detector deck rises at 22.0 µA (code 3, 20.3 µA dc). The ring model is not far off on the fast
+  scale either: driven by the transistors' own vint and vprop - vcm, cycle by cycle, it follows the first
+  eight cycles after the step within about 10 ps a cycle. It does not follow the slow part: from 2.7 to
+  3.5 µs vint rose 2.3 mV while the phase error stayed flat, so the transistor ring ran slower at the same
+  controls as time went on, by about 1.2 MHz/µs. No scaling was put into the model, because the fits
+  give no reason for one.
+
 ### Cold start at the band ends
 
 The failing cold starts were traced in the model on the fits of `signoff sim signoff/mallard.toml model
