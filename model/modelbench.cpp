@@ -227,7 +227,9 @@ int run() {
     std::printf("lock_us = %.3f\n", worst * 1e6);
     std::printf("lock_misses = %d\n", no_lock);
     std::printf("locked_err_ps = %.2f\n", worst_err * 1e12);
-    std::printf("static_offset_ps = %.2f\n", offset_20 * 1e12);
+    // no offset is printed when N = 20 never locked
+    if (locked[20]) std::printf("static_offset_ps = %.2f\n", offset_20 * 1e12);
+    else b.say("static offset at N = 20 not measured: no lock");
     std::fflush(stdout);
 
     // Calibration that can't succeed: the reference moved so that N fref lies 15% above band 0's top
