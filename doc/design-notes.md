@@ -566,6 +566,28 @@ Every figure comes from `signoff sim signoff/mallard.toml model --corner tt,ss_h
 At ss_hot N = 19 and 20, and at ff_cold N = 10 to 12, do not lock in 60 µs (see "Cold start at the
 band ends" below).
 
+### Runs on this branch
+
+`signoff sim signoff/mallard.toml model --corner ss_hot` and `--corner ff_cold` (one ngspice run at a time,
+this branch's model with the vwin fit and the loss-of-reference ratios above; cells of main at 080c5b5)
+gave, beside the figures of the table above, which did not move:
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| vwin trips, vlo and vhi (V) | 0.461, 1.220 (VDD - 0.490) | 0.509, 1.354 (VDD - 0.536) |
+| lock_us (worst of N = 10..20) | 60: N = 19 and 20 end in CAL_FAIL (counts 58 and 55) | 60: N = 10, 11, 12 end in CAL_FAIL (counts 84, 76, 70) |
+| lock_us at the ratios that lock | 13.34 to 14.14 | 13.34 to 14.14 |
+| loss-of-reference ratios for N = 10, 15, 20 | 10, 15, 18 | 13, 15, 20 |
+| lor_ref_periods | 3.042 | 1.917 |
+| lor_band_moves | 0 | 0 |
+| static offset at N = 20 (ps) | not measured (no lock at N = 20) | 12.0 |
+| calfail_flag, bringup_failures | 1, 0 | 1, 0 |
+| fit time (min) | 9.2 | 10.8 |
+
+Both loss-of-reference rows are now measured at ss_hot and ff_cold, from a real lock, and are met there.
+cold_lock still misses at both corners for the reason given below. The tt run of this branch was not
+made; the CI run of 20 Dec gave 2.88 periods and 0 band moves there.
+
 ### Step comparison against the transistors
 
 The loop bench's step decks (`make loop-steps`) seed the model from the transistors at one reference
