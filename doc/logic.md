@@ -80,7 +80,13 @@ target (3.4 counts), which reads as at most 4 counts once the window's rounding 
 that meets its step limit never fails. A kept band is then at most 7.8% off, which leaves 9.2% of the 17%
 tuning half-range for temperature drift (4%), supply drift (3%) and margin (2%). A target that no band
 reaches within its half-range is always flagged. COUNT holds the kept band's 64-cycle count. CAL_FAIL
-keeps the pumps off and vint preset, and never claims lock.
+keeps the pumps off and vint preset, and never claims lock. It moves no band, so the band output (and
+BAND) keeps the last band counted, which is c + 1 when the final step kept c. For example, at ss_hot with
+N = 20 the model keeps band 0 with a count of 55 and then reads BAND = 1 in CAL_FAIL.
+
+Note that every band is counted at vint = vcm, where the ring's curves are not centred: at ss_hot band 0
+spans -24% to +29% about its vcm frequency. A target that the end band reaches inside the pump's
+compliance is still flagged when it is more than 7.8% from that band's vcm frequency.
 
 ## Lock and loss of lock
 
