@@ -622,6 +622,17 @@ compared over 40 cycles.
   controls as time went on, by about 1.2 MHz/µs. No scaling was put into the model, because the fits
   give no reason for one.
 
+- **The second attempt was stopped by the bench's limit** (`make loop-steps CORNER=tt`, this branch at
+  commit 57b8d2d, cells of main at 080c5b5, codes 3 and 4, started at 17:58). The preset search found
+  band 1 and the settling run settled at 1.8 µs (drift -4.51 ps, mean error 48.70 ps), but signoff ends
+  the loop bench at its 45 minutes, when both step decks stood at 2.05 of their 3.55 µs (about 0.04 µs
+  of loop a minute, with ten to twelve ngspice runs on the machine). No step figure came out. The target
+  runs the bench under signoff, so it cannot finish under the present limit. A direct run of the driver
+  (same environment, fit decks of the stopped run reused, LOOP_PRESET "1 0.8384") stopped at once with
+  "the preset left the pump's compliance": the preset's first step assumes 200 MHz/V and overshot. There
+  was no time left for a third run. model_phase_step and model_freq_step keep their first attempt's
+  figures (32.6% and 24.0%).
+
 ### Cold start at the band ends
 
 The failing cold starts were traced in the model on the fits of `signoff sim signoff/mallard.toml model
