@@ -568,25 +568,24 @@ band ends" below).
 
 ### Runs on this branch
 
-`signoff sim signoff/mallard.toml model --corner ss_hot` and `--corner ff_cold` (one ngspice run at a time,
-this branch's model with the vwin fit and the loss-of-reference ratios above; cells of main at 080c5b5)
-gave, beside the figures of the table above, which did not move:
+`signoff sim signoff/mallard.toml model --corner tt`, `--corner ss_hot` and `--corner ff_cold` (one ngspice
+run at a time, this branch's model with the vwin fit and the loss-of-reference ratios above; cells of
+main at 080c5b5) gave, beside the figures of the table above, which did not move:
 
-| figure | ss_hot | ff_cold |
-|---|---|---|
-| vwin trips, vlo and vhi (V) | 0.461, 1.220 (VDD - 0.490) | 0.509, 1.354 (VDD - 0.536) |
-| lock_us (worst of N = 10..20) | 60: N = 19 and 20 end in CAL_FAIL (counts 58 and 55) | 60: N = 10, 11, 12 end in CAL_FAIL (counts 84, 76, 70) |
-| lock_us at the ratios that lock | 13.34 to 14.14 | 13.34 to 14.14 |
-| loss-of-reference ratios for N = 10, 15, 20 | 10, 15, 18 | 13, 15, 20 |
-| lor_ref_periods | 3.042 | 1.917 |
-| lor_band_moves | 0 | 0 |
-| static offset at N = 20 (ps) | not measured (no lock at N = 20) | 12.0 |
-| calfail_flag, bringup_failures | 1, 0 | 1, 0 |
-| fit time (min) | 9.2 | 10.8 |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vwin trips, vlo and vhi (V) | 0.485, 1.286 (VDD - 0.514) | 0.461, 1.220 (VDD - 0.490) | 0.509, 1.354 (VDD - 0.536) |
+| lock_us (worst of N = 10..20) | 14.46 | 60: N = 19 and 20 end in CAL_FAIL (counts 58 and 55) | 60: N = 10, 11, 12 end in CAL_FAIL (counts 84, 76, 70) |
+| lock_us at the ratios that lock | up to 14.46 | 13.34 to 14.14 | 13.34 to 14.14 |
+| loss-of-reference ratios for N = 10, 15, 20 | 10, 15, 20 | 10, 15, 18 | 13, 15, 20 |
+| lor_ref_periods | 2.875 | 3.042 | 1.917 |
+| lor_band_moves | 0 | 0 | 0 |
+| static offset at N = 20 (ps) | 8.4 | not measured (no lock at N = 20) | 12.0 |
+| calfail_flag, bringup_failures | 1, 0 | 1, 0 | 1, 0 |
+| fit time (min) | 9.7 | 9.2 | 10.8 |
 
-Both loss-of-reference rows are now measured at ss_hot and ff_cold, from a real lock, and are met there.
-cold_lock still misses at both corners for the reason given below. The tt run of this branch was not
-made; the CI run of 20 Dec gave 2.88 periods and 0 band moves there.
+Both loss-of-reference rows are now measured at every corner, from a real lock, and are met. cold_lock
+still misses at ss_hot and ff_cold for the reason given below.
 
 ### Step comparison against the transistors
 
@@ -632,6 +631,21 @@ compared over 40 cycles.
   "the preset left the pump's compliance": the preset's first step assumes 200 MHz/V and overshot. There
   was no time left for a third run. model_phase_step and model_freq_step keep their first attempt's
   figures (32.6% and 24.0%).
+
+- **The ring's gain to vint droops over microseconds.** A development deck (the fit's ring assembly at
+  tt, band 1, vint held by a source at 0.90 V and stepped by +10 mV at 0.6 µs, 3.6 µs, tmax 25 ps, rshunt
+  1 GOhm as in every deck) ran at 790.9 MHz just after the operating point, 791.8 MHz from 0.3 µs on, and
+  797.80 MHz 20 ns after the step: a fast gain of 0.598 GHz/V, as the fit's 0.584. It then fell steadily,
+  to 797.24 MHz at 1.5 µs, 796.52 MHz at 3.0 µs and 796.34 MHz at 3.55 µs, still falling. An exponential
+  through those points gives a time constant of about 4 µs and a final gain near 0.33 GHz/V. Every ring
+  point of the fit is read within 10 ns of its own operating point, so the fit gives the fast gain only,
+  while the loop's integral tail lives on the slow one. This is the direction of the step comparison's
+  residue, and also a likely cause of the settled loop's slow vint ramp and part of its static offset
+  (loop_static_offset). The node behind it is not found yet; a floating bottom plate of an off band unit,
+  held only by its switch's leakage and by rshunt, would act this way. On the first attempt's records
+  the model with such a droop (45%, 4 µs) moved the comparison only to 19.6% and 51.7%, because 40
+  cycles are 1 µs, so the droop is not the whole difference either. It is not in the model; the fit
+  would need a step deck of several microseconds a corner.
 
 ### Cold start at the band ends
 
