@@ -540,7 +540,7 @@ lock_us_nN, and a miss is logged with the state it ended in and the kept band's 
 | band, vint at 800 MHz (V) | 1, 0.911 | 0, 1.079 | 6, 0.993 |
 | K_vI, K_vP at 800 MHz (GHz/V) | 0.584, 0.756 | 0.500, 0.620 | 0.555, 0.677 |
 | centring codes (integral, proportional) | 0, 3 | 0, 3 | 0, 5 |
-| lock_us (worst of N = 10..20) | 14.46 | 60 (N = 19 and 20 never lock, band 1) | 60 (N = 10 to 12 never lock, band 15) |
+| lock_us (worst of N = 10..20) | 14.46 | 60 (N = 19 and 20 end in CAL_FAIL, band 0 kept) | 60 (N = 10 to 12 end in CAL_FAIL, band 15 kept) |
 | calfail_flag | 1 | 1 | 1 |
 | lor_ref_periods | 2.75 | not measured | not measured |
 | lor_band_moves | 0 | not measured | not measured |
