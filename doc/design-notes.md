@@ -641,11 +641,20 @@ compared over 40 cycles.
   point of the fit is read within 10 ns of its own operating point, so the fit gives the fast gain only,
   while the loop's integral tail lives on the slow one. This is the direction of the step comparison's
   residue, and also a likely cause of the settled loop's slow vint ramp and part of its static offset
-  (loop_static_offset). The node behind it is not found yet; a floating bottom plate of an off band unit,
-  held only by its switch's leakage and by rshunt, would act this way. On the first attempt's records
-  the model with such a droop (45%, 4 µs) moved the comparison only to 19.6% and 51.7%, because 40
-  cycles are 1 µs, so the droop is not the whole difference either. It is not in the model; the fit
-  would need a step deck of several microseconds a corner.
+  (loop_static_offset). On the first attempt's records the model with such a droop (45%, 4 µs) moved
+  the comparison only to 19.6% and 51.7%, because 40 cycles are 1 µs, so the droop is not the whole
+  difference either.
+- **The droop is rshunt's.** The same deck with rshunt left out, and again with rshunt at 1e12 Ohm, both
+  reached their operating points and gave the opposite tail: 798.47 and 798.43 MHz 20 ns after the step,
+  then a slow rise to 798.99 and 798.97 MHz at 3.55 µs. Before the step they crept up too (791.2 MHz
+  after the operating point, 792.4 MHz at 0.56 µs). So with 1 GOhm from every node to ground some node of
+  the ring assembly settles over microseconds towards a level that the resistor sets, and the ring's
+  gain to vint and its frequency at fixed controls move with it. Which node it is was not found. Every
+  transistor deck of the loop uses rshunt = 1e9 to reach its operating point, so the loop bench's step
+  decks and settled offset carry this too. The model was not changed for it: the fit's ring points, read
+  10 ns after their operating points, agree with the fast gain either way (0.598 GHz/V with rshunt,
+  0.605 without). The loop deck should reach its operating point with rshunt and then run without it,
+  or with 1e12 Ohm, before the step comparison is run again.
 
 ### Cold start at the band ends
 
