@@ -620,9 +620,8 @@ compared over 40 cycles.
   3.5 µs vint rose 2.3 mV while the phase error stayed flat, so the transistor ring ran slower at the same
   controls as time went on, by about 1.2 MHz/µs. No scaling was put into the model, because the fits
   give no reason for one.
-
 - **The second attempt was stopped by the bench's limit** (`make loop-steps CORNER=tt`, this branch at
-  commit 57b8d2d, cells of main at 080c5b5, codes 3 and 4, started at 17:58). The preset search found
+  commit 57b8d2d, cells of main at 080c5b5, codes 3 and 4). The preset search found
   band 1 and the settling run settled at 1.8 µs (drift -4.51 ps, mean error 48.70 ps), but signoff ends
   the loop bench at its 45 minutes, when both step decks stood at 2.05 of their 3.55 µs (about 0.04 µs
   of loop a minute, with ten to twelve ngspice runs on the machine). No step figure came out. The target
@@ -631,7 +630,6 @@ compared over 40 cycles.
   "the preset left the pump's compliance": the preset's first step assumes 200 MHz/V and overshot. There
   was no time left for a third run. model_phase_step and model_freq_step keep their first attempt's
   figures (32.6% and 24.0%).
-
 - **The ring's gain to vint droops over microseconds.** A development deck (the fit's ring assembly at
   tt, band 1, vint held by a source at 0.90 V and stepped by +10 mV at 0.6 µs, 3.6 µs, tmax 25 ps, rshunt
   1 GOhm as in every deck) ran at 790.9 MHz just after the operating point, 791.8 MHz from 0.3 µs on, and
