@@ -673,6 +673,19 @@ marked, by the logic bench around the C++ model.
   the state, and its message to the divtap domain needed reference edges after PRESET was entered.
   Fix: the detector is armed once BIAS has measured the ring, and BIAS ends only when the divtap domain has
   acknowledged it.
+- **False loss-of-reference flags in the development sweep** (`lor_tb`, whole run, N = 15 in ACQUIRE
+  and LOCKED; 4 flags at this branch's start, 5 in an earlier run). The logic bench's edge sweep around the
+  C++ model saw none. Cause: the testbench, not the logic. Its ideal loop held lock by snapping the VCO
+  count to zero whenever it was one cycle off at a reference edge, and its VCO period, rounded to the
+  1 ps time step, walked a cycle every few microseconds. A snap from count 1 to 0 gave divtap a pulse one
+  VCO cycle long (1.66 ns at 600 MHz) that a divider never makes, and at N = 10..15 the limit of one divtap
+  edge read that short period as one without a reference edge. It showed in the whole run, where the duty-cycle
+  part runs 10 µs of lock with the divtap phase (tap_shift 6) left by the search part; run alone, that
+  part is at phase 0, where the snap does not move divtap. A divtap monitor in a scratch copy of the testbench put
+  every false flag on such a pulse. Fix: the loop model places its VCO edges on an exact time line and
+  never moves the count; it stops pulling once the divided edge is within one VCO cycle. The whole sweep
+  then printed false_flags = 0, worst 2.87 periods in lock and 2.85 in the search, and the smoke test
+  still ended with smoke_failures = 0. The logic was not changed, so no logic bench case was added.
 - **New search skipped after a loss of reference in CLOSE** (logic bench, `lor_close`): CLOSE lasts one
   reference cycle, and the reference domain saw the flag only after the returning reference had moved it
   to ACQUIRE, so it kept the band. Fix: the detector latches, as the flag rises, a synchronised level that
@@ -691,7 +704,7 @@ stretch is found by Newton steps on the same integral (within 10 fs of the close
 test). The Verilated `mallard_logic` is evaluated at every edge of its inputs, so the model runs the same
 sequencer, search and detectors as the chip.
 
-Every parameter is fitted at the bench's own corner by seven small decks, one ngspice run at a time.
+Every parameter is fitted at the bench's own corner by eight small decks, one ngspice run at a time.
 
 | deck | gives |
 |---|---|
@@ -701,12 +714,14 @@ Every parameter is fitted at the bench's own corner by seven small decks, one ng
 | divider | delay from the clock's edge to divclk at N = 20 and 800 MHz, and a check that divclk is high for 16 of the 20 cycles |
 | bias | start-up time, from en to ictl's current within 5% of its end value |
 | filter | C1, R, C2 and C3 from small-signal admittances at 1 kHz and 2 MHz, and the preset switch's resistance at 0.1 V |
+| vwin | vint at which vlo falls and vhi rises (dc sweep of vint from 0.2 V to VDD - 0.2 V, outputs at VDD/2) |
 
 A few parts are simplified. divtap is a square wave of 8 ring cycles (the cycles that cell 3 swallows once
 a count are left out). divclk is high for N - 4 - (N mod 4) cycles, which the divider deck checks at
 N = 20. The zero-skew charge is taken at the default codes and added at every comparison. The window
-detector's levels are fixed at 0.45 V and VDD - 0.5 V, because vwin is not yet among the fitted cells.
-The gm_prop mirror's pole (near 30 MHz) is left out of the loop. Below 0.4 V the ring's curve is held at
+detector trips exactly at its fitted levels, with no hysteresis or delay; the logic's four-cycle filter
+on vint_rail stays. nominal() predates the vwin fit and keeps the levels used before it, 0.45 V and
+VDD - 0.5 V. The gm_prop mirror's pole (near 30 MHz) is left out of the loop. Below 0.4 V the ring's curve is held at
 its lower end.
 
 The bench prints the linear loop at 800 MHz, N = 20 and codes 3 and 3 (the loop gain of the
@@ -715,9 +730,13 @@ bandwidth is nearest the geometric middle of 1 to 3 MHz with at least 55° of ma
 ratio from 10 to 20, calibration against a target 15% above band 0's top and one 15% below the slowest
 band's bottom (the reference frequency is moved to put N fref there), and the reference stopped at twelve
 points of a period in lock at N = 10, 15 and 20. The flag's latency depends on where the stop falls
-against divtap and divclk, so the points are spread evenly. A loss-of-reference case whose loop is not in
-lock 2 µs after its lock flag leaves lor_ref_periods and lor_band_moves unprinted, so their rows read
-"not measured".
+against divtap and divclk, so the points are spread evenly. Where the cold start at 10, 15 or 20 does not
+lock, those twelve cases run at the nearest ratio that does and that gives divtap the same rate (N = 10 to
+15, where cell 3 is the last cell, or N = 16 to 20); the bench prints the ratio used as lor_n_for_n10,
+lor_n_for_n15 and lor_n_for_n20, and the missed cold start stays in lock_us. Every case starts from a
+real lock, and one whose loop is not in lock 2 µs after its lock flag leaves lor_ref_periods and
+lor_band_moves unprinted, so their rows read "not measured". Each ratio's cold start is printed as
+lock_us_nN, and a miss is logged with the state it ended in and the kept band's count.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -726,7 +745,7 @@ lock 2 µs after its lock flag leaves lor_ref_periods and lor_band_moves unprint
 | band, vint at 800 MHz (V) | 1, 0.911 | 0, 1.079 | 6, 0.993 |
 | K_vI, K_vP at 800 MHz (GHz/V) | 0.584, 0.756 | 0.500, 0.620 | 0.555, 0.677 |
 | centring codes (integral, proportional) | 0, 3 | 0, 3 | 0, 5 |
-| lock_us (worst of N = 10..20) | 14.46 | 60 (N = 19 and 20 never lock, band 1) | 60 (N = 10 to 12 never lock, band 15) |
+| lock_us (worst of N = 10..20) | 14.46 | 60 (N = 19 and 20 end in CAL_FAIL, band 0 kept) | 60 (N = 10 to 12 end in CAL_FAIL, band 15 kept) |
 | calfail_flag | 1 | 1 | 1 |
 | lor_ref_periods | 2.75 | not measured | not measured |
 | lor_band_moves | 0 | not measured | not measured |
@@ -749,9 +768,145 @@ pm_deg_iI_pP in the same runs):
 Every figure comes from `signoff sim signoff/mallard.toml model --corner tt,ss_hot,ff_cold -j 2` at commit
 0b9a86b (model, fitted on the schematic cells of that commit), on a machine shared with other benches
 (load average about 10). No pair with the integral code at 3 holds 55° at ff_cold within 1 to 3 MHz.
-At ss_hot, N = 19 and 20 end in band 1 (805 MHz at the upper compliance edge) and do not lock in 60 µs,
-so the loss-of-reference cases at N = 20 go unrun; the cause is not yet looked into. At ff_cold, N = 10 to
-12 end in band 15 and do not lock: the lowest band's shortfall ("Band ends short of the plan's room").
+At ss_hot N = 19 and 20, and at ff_cold N = 10 to 12, do not lock in 60 µs (see "Cold start at the
+band ends" below).
+
+### Runs on this branch
+
+`signoff sim signoff/mallard.toml model --corner tt`, `--corner ss_hot` and `--corner ff_cold` (one ngspice
+run at a time, this branch's model with the vwin fit and the loss-of-reference ratios above; cells of
+main at 080c5b5) gave, beside the figures of the table above, which did not move:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vwin trips, vlo and vhi (V) | 0.485, 1.286 (VDD - 0.514) | 0.461, 1.220 (VDD - 0.490) | 0.509, 1.354 (VDD - 0.536) |
+| lock_us (worst of N = 10..20) | 14.46 | 60: N = 19 and 20 end in CAL_FAIL (counts 58 and 55) | 60: N = 10, 11, 12 end in CAL_FAIL (counts 84, 76, 70) |
+| lock_us at the ratios that lock | up to 14.46 | 13.34 to 14.14 | 13.34 to 14.14 |
+| loss-of-reference ratios for N = 10, 15, 20 | 10, 15, 20 | 10, 15, 18 | 13, 15, 20 |
+| lor_ref_periods | 2.875 | 3.042 | 1.917 |
+| lor_band_moves | 0 | 0 | 0 |
+| static offset at N = 20 (ps) | 8.4 | not measured (no lock at N = 20) | 12.0 |
+| calfail_flag, bringup_failures | 1, 0 | 1, 0 | 1, 0 |
+| fit time (min) | 9.7 | 9.2 | 10.8 |
+
+Both loss-of-reference rows are now measured at every corner, from a real lock, and are met. cold_lock
+still misses at ss_hot and ff_cold for the reason given below.
+
+### Step comparison against the transistors
+
+The loop bench's step decks (`make loop-steps`) seed the model from the transistors at one reference
+edge: vint, vprop and vcm, the phase error there, and the ring's frequency over the 10 ns before it. The
+model then takes the same 0.5 ns phase step or +0.5% frequency step, and the two phase errors are
+compared over 40 cycles.
+
+- **The seed was not a steady state of the model** (records of the first recorded attempt, tt, loop
+  branch cells at codes 3 and 3: 32.6% on the phase step and 24.0% on the frequency step). Left without a
+  step from that seed, the model's phase error moved from -53 ps to +76 ps within 10 cycles and settled
+  near +5 ps (nominal() parameters, development driver). Causes: the ring was trimmed to the
+  transistors' frequency over the last 10 ns (799.83 MHz), which is part of one period and catches the
+  tail of the proportional pulse, while a locked loop's mean is exactly N fref; and the transistors'
+  static offset (-53 ps there) is not the model's, whose pumps' zero-skew charge gives about +5 ps
+  (loop_static_offset). Fix: the step run now takes the seed as the loop's equilibrium. The integral path
+  gets a fixed charge at every comparison that cancels the pumps' net charge at the seed's error, and the
+  ring's trim is found by secant steps so that the model, left without a step, holds that error (mean of
+  cycles 9 to 12 within 0.05 ps). The 10 ns frequency is only the secant's start. Unit tests: a seed
+  error of ±0.3 ns is held within 15 ps without a step, the second edge after a 0.5 ns step reads
+  -419.2 ps from the hand figure, and a step from a seed of -0.3 ns follows the one from zero within
+  15 ps. On the first attempt's transistor records with nominal() parameters (fitted on other cells,
+  so a guide only) the phase step went from 43.2% to 20.3% and the frequency step from 42.2% to 54.7%.
+- **What the trims leave.** The transistors recover from the phase step with little overshoot and from
+  the frequency step slowly (113 ps of the 518 ps peak left after 40 cycles), where the model overshoots
+  and comes back within 25 cycles. Both point at less integral gain in the transistor loop than the
+  fitted K_vI I_I / C1: with the ring's slope about vint scaled by 0.6 the same offline comparison gave
+  14.7% and 29.6%. The pumps are not the cause, because the integral pump's charge against skew in the
+  fit's detector deck rises at 22.0 µA (code 3, 20.3 µA dc). The ring model is not far off on the fast
+  scale either: driven by the transistors' own vint and vprop - vcm, cycle by cycle, it follows the first
+  eight cycles after the step within about 10 ps a cycle. It does not follow the slow part: from 2.7 to
+  3.5 µs vint rose 2.3 mV while the phase error stayed flat, so the transistor ring ran slower at the same
+  controls as time went on, by about 1.2 MHz/µs. No scaling was put into the model, because the fits
+  give no reason for one.
+- **The second attempt was stopped by the bench's limit** (`make loop-steps CORNER=tt`, this branch at
+  commit 57b8d2d, cells of main at 080c5b5, codes 3 and 4). The preset search found
+  band 1 and the settling run settled at 1.8 µs (drift -4.51 ps, mean error 48.70 ps), but signoff ends
+  the loop bench at its 45 minutes, when both step decks stood at 2.05 of their 3.55 µs (about 0.04 µs
+  of loop a minute, with ten to twelve ngspice runs on the machine). No step figure came out. The target
+  runs the bench under signoff, so it cannot finish under the present limit. A direct run of the driver
+  (same environment, fit decks of the stopped run reused, LOOP_PRESET "1 0.8384") stopped at once with
+  "the preset left the pump's compliance": the preset's first step assumes 200 MHz/V and overshot. There
+  was no time left for a third run. model_phase_step and model_freq_step keep their first attempt's
+  figures (32.6% and 24.0%).
+- **The ring's gain to vint droops over microseconds.** A development deck (the fit's ring assembly at
+  tt, band 1, vint held by a source at 0.90 V and stepped by +10 mV at 0.6 µs, 3.6 µs, tmax 25 ps, rshunt
+  1 GOhm as in every deck) ran at 790.9 MHz just after the operating point, 791.8 MHz from 0.3 µs on, and
+  797.80 MHz 20 ns after the step: a fast gain of 0.598 GHz/V, as the fit's 0.584. It then fell steadily,
+  to 797.24 MHz at 1.5 µs, 796.52 MHz at 3.0 µs and 796.34 MHz at 3.55 µs, still falling. An exponential
+  through those points gives a time constant of about 4 µs and a final gain near 0.33 GHz/V. Every ring
+  point of the fit is read within 10 ns of its own operating point, so the fit gives the fast gain only,
+  while the loop's integral tail lives on the slow one. This is the direction of the step comparison's
+  residue, and also a likely cause of the settled loop's slow vint ramp and part of its static offset
+  (loop_static_offset). On the first attempt's records the model with such a droop (45%, 4 µs) moved
+  the comparison only to 19.6% and 51.7%, because 40 cycles are 1 µs, so the droop is not the whole
+  difference either.
+- **The droop is rshunt's.** The same deck with rshunt left out, and again with rshunt at 1e12 Ohm, both
+  reached their operating points and gave the opposite tail: 798.47 and 798.43 MHz 20 ns after the step,
+  then a slow rise to 798.99 and 798.97 MHz at 3.55 µs. Before the step they crept up too (791.2 MHz
+  after the operating point, 792.4 MHz at 0.56 µs). So with 1 GOhm from every node to ground some node of
+  the ring assembly settles over microseconds towards a level that the resistor sets, and the ring's
+  gain to vint and its frequency at fixed controls move with it. Which node it is was not found. Every
+  transistor deck of the loop uses rshunt = 1e9 to reach its operating point, so the loop bench's step
+  decks and settled offset carry this too. The model was not changed for it: the fit's ring points, read
+  10 ns after their operating points, agree with the fast gain either way (0.598 GHz/V with rshunt,
+  0.605 without). The loop deck should reach its operating point with rshunt and then run without it,
+  or with 1e12 Ohm, before the step comparison is run again.
+
+### Cold start at the band ends
+
+The failing cold starts were traced in the model on the fits of `signoff sim signoff/mallard.toml model
+--corner ss_hot` and `--corner ff_cold` (this branch's cells, which are main's at 080c5b5), with a
+development driver that loads the fitted parameters the bench wrote and logs every band move, state,
+count and window trip. All five end the same way. The search runs with preset on, so every band is
+counted at vint = vcm (0.855 V at ss_hot, 0.943 V at ff_cold). It keeps the right band, the end band
+nearer the target, and 0.28 µs after its last count it enters CAL_FAIL, because that band's 64-cycle
+count is more than 4 away from 64. Neither window comparator trips, ACQUIRE is never entered, and there
+is no time-out or second search. The bench then waits out its 60 µs.
+
+| corner | N (target) | kept band, its frequency at vint = vcm | count | state |
+|---|---|---|---|---|
+| ss_hot | 19 (760 MHz) | 0, 686.8 MHz | 58 | CAL_FAIL |
+| ss_hot | 20 (800 MHz) | 0, 686.8 MHz | 55 | CAL_FAIL |
+| ff_cold | 10 (400 MHz) | 15, 524.5 MHz | 84 | CAL_FAIL |
+| ff_cold | 11 (440 MHz) | 15, 524.5 MHz | 76 | CAL_FAIL |
+| ff_cold | 12 (480 MHz) | 15, 524.5 MHz | 70 | CAL_FAIL |
+
+At ss_hot the band output reads 1 afterwards only because band 1 (c + 1) was counted last, and CAL_FAIL
+moves nothing. So the earlier reading, that the search ends in band 1, was wrong. Band 0 does reach
+800 MHz at ss_hot (885 MHz at the compliance edge, vint 1.08 V for 800 MHz). But the tuning curves are
+far from symmetric about vcm: band 0 spans -24% to +29% about its vcm frequency at ss_hot, and band 15
+spans -26% to +35% at ff_cold. The calibration threshold, 7.8% at vcm, assumes the plan's ±17% about
+vcm. The logic does what the architecture asks, and the model follows the fitted cells, so neither was
+changed. The cause is the end bands' frequency at vint = vcm.
+
+To find exactly how far the end bands must move, the same driver scaled the end band's whole curve (F
+and K_vP) in 0.25% steps until the cold start locked within 25 µs:
+
+| corner | N | end band at vint = vcm (now) | needed | same curve's end | lock |
+|---|---|---|---|---|---|
+| ss_hot | 19 | band 0, 686.8 MHz | at least 702.3 MHz (x 1.0225) | top 905 MHz at 1.26 V | 14.52 µs, count 60 |
+| ss_hot | 20 | band 0, 686.8 MHz | at least 740.1 MHz (x 1.0775) | top 954 MHz at 1.26 V | 14.20 µs, count 60 |
+| ff_cold | 12 | band 15, 524.5 MHz | at most 512.7 MHz (x 0.9775) | bottom 378 MHz at 0.4 V | 11.48 µs, count 68 |
+| ff_cold | 11 | band 15, 524.5 MHz | at most 470.7 MHz (x 0.8975) | bottom 347 MHz at 0.4 V | 11.48 µs, count 68 |
+| ff_cold | 10 | band 15, 524.5 MHz | at most 428.8 MHz (x 0.8175) | bottom 316 MHz at 0.4 V | 11.48 µs, count 68 |
+
+The rule behind every row is the count: the kept band at vint = vcm must run within 60/64 to 68/64 of
+the target, give or take the window's one count. Note that the project's oscillator rows would not be
+enough at ff_cold. Band 0's top of 1000 MHz at ss_hot (osc_band0_top) would put band 0 at about 776 MHz
+at vcm, which covers N = 19 and 20. But a lowest band whose bottom just meets osc_bottom (360 MHz) would
+still run at about 488 MHz at vcm, which leaves N = 10 and 11 flagged. Either the bands' rows should be
+written on the frequency at vint = vcm (band 0 at least 740 MHz at ss_hot, band 15 at most 429 MHz at
+ff_cold), or the search should count at a preset level nearer the middle of each band's frequency range.
+Both are changes to the band plan or the architecture and need their own review. This is recorded as
+the first attempt on cold_lock: the best figure stays 14.46 µs at tt and 60 µs (a CAL_FAIL) at ss_hot and
+ff_cold.
 
 - **A dc sweep of the pump deck took 12 s** (gmin stepping at every point), 8 minutes for the deck. Fix:
   operating points stepped by `alter`, 0.16 s each.
