@@ -69,7 +69,7 @@ VERILATOR  ?= verilator
 VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 RTL        := $(wildcard rtl/*.sv)
 MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o $(MODEL_DIR)/nominal.o
-MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp
+MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp model/textfile.hpp
 
 $(MODEL_DIR):
 	mkdir -p $@

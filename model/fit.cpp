@@ -1,5 +1,6 @@
 // Block fits at one corner: ring, pumps, detector, divider, bias and filter decks.
 #include "fit.hpp"
+#include "textfile.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -27,25 +28,9 @@ double window_of(int band) { return band < 8 ? 5e-9 : 8e-9; }
 const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
 const int kRingPoints = 6;       // vint points over the pump's compliance
 
-std::string slurp(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw FitError("cannot read " + path);
-    std::stringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
-}
-
-void write_file(const std::string& path, const std::string& text) {
-    std::ofstream out(path);
-    if (!out) throw FitError("cannot write " + path);
-    out << text;
-}
-
-std::string fmt(const char* f, double a) {
-    char buf[64];
-    std::snprintf(buf, sizeof buf, f, a);
-    return buf;
-}
+using textfile::fmt;
+using textfile::slurp;
+using textfile::write_file;
 
 double meas_level(const std::vector<double>& t, const std::vector<double>& v, double x) {
     auto it = std::lower_bound(t.begin(), t.end(), x);

@@ -2,6 +2,7 @@
 #include "fit.hpp"
 #include "meas.hpp"
 #include "model.hpp"
+#include "textfile.hpp"
 
 // We find a preset, then run the closed loop from it until its phase error has settled. On request
 // (LOOP_STEPS=1) two step decks run beside it, which settle and then take a reference phase or frequency
@@ -43,7 +44,7 @@ struct Fail : std::runtime_error {
 const double kFref = 40e6;
 const double kTref = 1 / kFref;
 const int kN = 20;
-const int kCodeInt = mallard::kDefaultCodeInt, kCodeProp = mallard::kDefaultCodeProp;   // pump codes tied in bench/loop.sp
+const int kCodeInt = mallard::kDefaultCodeInt, kCodeProp = mallard::kDefaultCodeProp;   // written into the deck
 const double kStartErr = 1.2e-9;         // reference leads the first divided edge by this (s)
 const double kEdge = 0.2e-9;             // reference rise and fall time (s)
 
@@ -84,25 +85,9 @@ bool env_is(const char* name, const char* value) {
     return v && std::strcmp(v, value) == 0;
 }
 
-std::string slurp(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw Fail("cannot read " + path);
-    std::stringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
-}
-
-void write_file(const std::string& path, const std::string& text) {
-    std::ofstream out(path);
-    if (!out) throw Fail("cannot write " + path);
-    out << text;
-}
-
-std::string fmt(const char* f, double x) {
-    char buf[64];
-    std::snprintf(buf, sizeof buf, f, x);
-    return buf;
-}
+using mallard::textfile::fmt;
+using mallard::textfile::slurp;
+using mallard::textfile::write_file;
 
 // A bench body with the .include lines of leaf cells dropped (the netlist supplies them).
 std::string body_without_leaves(const std::string& path) {
@@ -462,8 +447,8 @@ const char* kSaved = " v(refin) v(divclk) v(clkout) v(vdd) i(vdd) v(xcore.xpfd.c
 std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
     auto edges = plan_edges(o.ref, o.t_from + o.tstop);
     char buf[300];
-    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tmax=%.6g\n", p.vint, o.tstep, o.tstop,
-                  o.tmax);
+    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tmax=%.6g code_int=%d code_prop=%d\n",
+                  p.vint, o.tstep, o.tstop, o.tmax, kCodeInt, kCodeProp);
     std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
     if (o.ic.empty()) {
         std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.12g 0 %.12g %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
