@@ -2,8 +2,8 @@
 .include cells/divider.spice
 .include cells/pll_core.spice
 
-* tools/loopbench adds the band bits (bv3..bv0), vint0, the sources ven and vref, tstep, tstop and tmax,
-* and its own .control block.
+* tools/loopbench adds the band bits (bv3..bv0), the pump codes (code_int, code_prop, the model's
+* defaults), vint0, the sources ven and vref, tstep, tstop and tmax, and its own .control block.
 
 vdd vdd 0 {vdd}
 * Static controls: N = 20 (10100), bias on, preset off.
@@ -20,7 +20,6 @@ xcore refin clkout divclk divtap late vlo vhi vdd 0 vdd 0 0 b3 b2 b1 b0 ci2 ci1 
 * Pump codes, through kit buffers. The operating point is solved at codes 2 and 2, because at ff_cold the
 * default pair left Newton on a dead bias; the default codes follow 1 ns later, long before the detector
 * is enabled.
-.param code_int=3 code_prop=4
 vci2 ci2s 0 pwl(0 0 1n 0 1.1n {vdd * floor(code_int / 4)})
 vci1 ci1s 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd * (floor(code_int / 2) - 2 * floor(code_int / 4))})
 vci0 ci0s 0 pwl(0 0 1n 0 1.1n {vdd * (code_int - 2 * floor(code_int / 2))})
