@@ -331,26 +331,27 @@ struct Preset {
     double slope;  // dF/dvint of the band (MHz/V), for the first refining step
 };
 
-// Band from the tuning curves (as many bands as the osc bench prints), and a first vint on the straight
-// line between the band's two ends.
+// Band from the ends of every band (bench/loop_preset.sp, the osc bench's tuning-curve runs without its
+// drift and gain runs), and a first vint on the straight line between the band's two ends.
 Preset find_preset(Ctx& c) {
     const double target = kN * kFref / 1e6;  // MHz
-    say(c, "preset: tuning curves of every band");
-    auto f = figures(ngspice(c, "osc", deck_head(c, "tuning curves") + body_without_leaves(c.root + "/bench/osc.sp"), 0));
+    say(c, "preset: both ends of every band");
+    auto f = figures(
+        ngspice(c, "preset", deck_head(c, "band ends") + body_without_leaves(c.root + "/bench/loop_preset.sp"), 0));
     const double vlo = 0.4, vhi = c.vdd - 0.45;
     int best = -1, bands = 0;
     double best_score = 1e9;
     for (int b = 0; f.count("band" + std::to_string(b) + "_flo_mhz"); ++b, ++bands) {
         double lo = f["band" + std::to_string(b) + "_flo_mhz"];
-        double hi = need(f, "band" + std::to_string(b) + "_fhi_mhz", "osc");
+        double hi = need(f, "band" + std::to_string(b) + "_fhi_mhz", "the preset deck");
         if (target < lo || target > hi) continue;
         double score = std::fabs(target - 0.5 * (lo + hi)) / (hi - lo);
         if (score < best_score) best_score = score, best = b;
     }
-    if (bands == 0) throw Fail("osc printed no band figures");
+    if (bands == 0) throw Fail("the preset deck printed no band figures");
     if (best < 0) throw Fail("none of " + std::to_string(bands) + " bands reaches " + std::to_string(target) + " MHz");
-    double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "osc");
-    double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "osc");
+    double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "the preset deck");
+    double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "the preset deck");
     double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo);
     say(c, "preset: band " + std::to_string(best) + ", first vint " + fmt("%.4f", v) + " V");
     return {best, v, 0.0, (fhi - flo) / (vhi - vlo)};
@@ -847,7 +848,7 @@ int run() {
     // Never set by sign-off: LOOP_STEPS=1 adds the two step decks and the model comparison (make
     // loop-steps; together they take about 40 minutes beyond the settling run, over the bench's budget),
     // LOOP_ACCURACY=1 adds the rerun of the last 0.5 us once the decks are done (make loop-accuracy), and
-    // LOOP_PRESET="band vint" skips the tuning curves.
+    // LOOP_PRESET="band vint" skips the band-end runs.
     const bool accuracy = env_is("LOOP_ACCURACY", "1");
     const bool steps = env_is("LOOP_STEPS", "1");
 
