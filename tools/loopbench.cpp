@@ -54,6 +54,7 @@ const double kSettleTol = 5e-12;         // drift between two windows (s)
 const double kFirstCheck = 1.0e-6;       // first settling check (s)
 const double kChunk = 0.1e-6;            // checks after that (s)
 const double kCap = 4.0e-6;              // the loop must have settled by then (s)
+const double kBiasCheck = 20e-9;         // the bias must be running by then (s)
 
 // steps
 const double kStepAt = 2.5e-6;           // seed edge: the first reference edge at or after this (s)
@@ -357,14 +358,18 @@ Preset find_preset(Ctx& c) {
     return {best, v, 0.0, (fhi - flo) / (vhi - vlo)};
 }
 
-// Operating-point recipes, tried in this order until the operating point is the running bias: the
-// detector, the dynamic divider latches and the buffer chains can leave Newton on a state with every
-// inverter at mid-rail and the bias dead (seen at ff_cold); holding the whole ring and both buffer
-// outputs at logic levels during the operating point only (released at t = 0) avoids it.
+// Operating-point recipes, tried in this order for every pre-run until the operating point is the running
+// bias: the detector, the dynamic divider latches and the buffer chains can leave Newton on a state with
+// every inverter at mid-rail and the bias dead (seen at ff_cold). Holding the whole ring and both buffer
+// outputs at logic levels during the operating point only (released at t = 0) avoids it for most vint0,
+// and holding the bias core and vcm at their running levels as well covers the rest.
 const char* kStartRecipes[] = {
     "",
     ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n",
+    ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n"
+    ".ic v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2}\n",
 };
+const int kRecipes = int(sizeof kStartRecipes / sizeof kStartRecipes[0]);
 
 // Reference rising edges (start of each 0.2 ns ramp) and the period that follows each. A step deck's
 // seed edge is the first edge at or after kStepAt; as in the model's step run, the step starts with the
@@ -724,6 +729,7 @@ Start find_start(Ctx& c, Preset& p) {
     const double target = kN * kFref;
     meas::Table t1;
     double best_err = 1e99, best_v = p.vint;
+    int best_recipe = 0;
     for (int it = 0; it < 4; ++it) {
         say(c, "pre-run " + std::to_string(it) + ": vint " + fmt("%.5f", p.vint) + " V");
         DeckOpts o;
@@ -731,29 +737,32 @@ Start find_start(Ctx& c, Preset& p) {
         o.ref.first = 1e-6;
         o.tstop = tpre;
         o.control = write_control("first.txt");
-        ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
-        meas::Table t = meas::read_wrdata(c.dir + "/first.txt");
-        // the operating point must be the running bias: vcm at vdd / 2 (a dead bias leaves it low)
-        double vcm0 = t.col("v(xcore.vcm)").front();
-        if (std::fabs(vcm0 - c.vdd / 2) > 0.05 * c.vdd) {
+        // The operating point must be the running bias: vcm near vdd / 2 once the recipe's holds are
+        // released (a dead bias leaves it low). Each pre-run tries the recipes from the first, because
+        // which one converges depends on vint0.
+        meas::Table t;
+        for (c.recipe = 0;; ++c.recipe) {
+            ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
+            t = meas::read_wrdata(c.dir + "/first.txt");
+            double vcm = meas::interp(t.time(), t.col("v(xcore.vcm)"), kBiasCheck);
+            if (std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd) break;
             say(c, "operating point recipe " + std::to_string(c.recipe) + ": off the running bias (vcm = " +
-                       fmt("%.3f", vcm0) + " V)");
-            if (++c.recipe >= int(sizeof kStartRecipes / sizeof kStartRecipes[0]))
-                throw Fail("operating point off the running bias with every recipe: vcm = " + fmt("%.3f", vcm0) +
-                           " V at t = 0");
-            --it;
-            continue;
+                       fmt("%.3f", vcm) + " V at " + fmt("%.0f", kBiasCheck * 1e9) + " ns)");
+            if (c.recipe + 1 >= kRecipes)
+                throw Fail("operating point off the running bias with every recipe: vcm = " + fmt("%.3f", vcm) +
+                           " V at " + fmt("%.0f", kBiasCheck * 1e9) + " ns, vint0 " + fmt("%.5f", p.vint) + " V");
         }
         double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
         say(c, "pre-run " + std::to_string(it) + ": " + fmt("%.3f", f / 1e6) + " MHz");
         if (std::fabs(f - target) < best_err) {
-            best_err = std::fabs(f - target), best_v = p.vint, p.fmhz = f / 1e6;
+            best_err = std::fabs(f - target), best_v = p.vint, best_recipe = c.recipe, p.fmhz = f / 1e6;
             t1 = t;
         }
         if (best_err < 0.5e6) break;
         p.vint += (target - f) / (p.slope * 1e6);
         if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the preset left the pump's compliance");
     }
+    c.recipe = best_recipe;
     p.vint = best_v;
     if (best_err > 2e6) throw Fail("the preset came no nearer than " + fmt("%.3f", best_err / 1e6) + " MHz to N * fref");
 
