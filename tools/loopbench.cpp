@@ -361,15 +361,14 @@ Preset find_preset(Ctx& c) {
 // Operating-point recipes, tried in this order for every pre-run until the operating point is the running
 // bias: the detector, the dynamic divider latches and the buffer chains can leave Newton on a state with
 // every inverter at mid-rail and the bias dead (seen at ff_cold). Holding the whole ring and both buffer
-// outputs at logic levels during the operating point only (released at t = 0) avoids it for most vint0,
-// and holding the bias core and vcm at their running levels as well covers the rest.
+// outputs at logic levels during the operating point only (released at t = 0) avoids it for most vint0.
+// Where neither converges, vint0 is moved by a millivolt or two (about 1 MHz), which changes Newton's path.
 const char* kStartRecipes[] = {
     "",
     ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n",
-    ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n"
-    ".ic v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2}\n",
 };
 const int kRecipes = int(sizeof kStartRecipes / sizeof kStartRecipes[0]);
+const double kNudges[] = {0, 1e-3, -1e-3, 2e-3};  // V
 
 // Reference rising edges (start of each 0.2 ns ramp) and the period that follows each. A step deck's
 // seed edge is the first edge at or after kStepAt; as in the model's step run, the step starts with the
@@ -738,20 +737,29 @@ Start find_start(Ctx& c, Preset& p) {
         o.tstop = tpre;
         o.control = write_control("first.txt");
         // The operating point must be the running bias: vcm near vdd / 2 once the recipe's holds are
-        // released (a dead bias leaves it low). Each pre-run tries the recipes from the first, because
-        // which one converges depends on vint0.
+        // released (a dead bias leaves it low). Which recipe converges depends on vint0, so every pre-run
+        // tries them from the first.
         meas::Table t;
-        for (c.recipe = 0;; ++c.recipe) {
+        auto running = [&] {
             ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
             t = meas::read_wrdata(c.dir + "/first.txt");
             double vcm = meas::interp(t.time(), t.col("v(xcore.vcm)"), kBiasCheck);
-            if (std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd) break;
-            say(c, "operating point recipe " + std::to_string(c.recipe) + ": off the running bias (vcm = " +
-                       fmt("%.3f", vcm) + " V at " + fmt("%.0f", kBiasCheck * 1e9) + " ns)");
-            if (c.recipe + 1 >= kRecipes)
-                throw Fail("operating point off the running bias with every recipe: vcm = " + fmt("%.3f", vcm) +
-                           " V at " + fmt("%.0f", kBiasCheck * 1e9) + " ns, vint0 " + fmt("%.5f", p.vint) + " V");
+            if (std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd) return true;
+            say(c, "operating point recipe " + std::to_string(c.recipe) + " at vint " + fmt("%.5f", p.vint) +
+                       " V: off the running bias (vcm = " + fmt("%.3f", vcm) + " V at " +
+                       fmt("%.0f", kBiasCheck * 1e9) + " ns)");
+            return false;
+        };
+        const double asked = p.vint;
+        bool started = false;
+        for (double nudge : kNudges) {
+            p.vint = asked + nudge;
+            for (c.recipe = 0; c.recipe < kRecipes; ++c.recipe)
+                if ((started = running())) break;
+            if (started) break;
         }
+        if (!started)
+            throw Fail("operating point off the running bias with every recipe near vint0 " + fmt("%.5f", asked) + " V");
         double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
         say(c, "pre-run " + std::to_string(it) + ": " + fmt("%.3f", f / 1e6) + " MHz");
         if (std::fabs(f - target) < best_err) {
