@@ -354,8 +354,41 @@ Preset find_preset(Ctx& c) {
     double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "the preset deck");
     double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "the preset deck");
     double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo);
-    say(c, "preset: band " + std::to_string(best) + ", first vint " + fmt("%.4f", v) + " V");
-    return {best, v, 0.0, (fhi - flo) / (vhi - vlo)};
+    say(c, "preset: band " + std::to_string(best) + ", vint " + fmt("%.4f", v) + " V on the line between its ends");
+    Preset p{best, v, 0.0, (fhi - flo) / (vhi - vlo)};
+
+    // The band's curve bends (gm_int leaves little current at the bottom of the range), so the line is up
+    // to 5% off. Seven points on the same small assembly around it place vint within a few MHz, which
+    // saves whole-loop pre-runs.
+    std::string body = body_without_leaves(c.root + "/bench/loop_preset.sp");
+    const std::size_t ctl = body.find("\n.control\n");
+    if (ctl == std::string::npos) throw Fail("bench/loop_preset.sp has no .control block");
+    std::string deck = deck_head(c, "band curve near the preset") + body.substr(0, ctl + 1) + ".control\n";
+    for (int k = 0; k < 4; ++k)
+        deck += "alter vb" + std::to_string(3 - k) + " dc = " + fmt("%g", ((best >> (3 - k)) & 1) * c.vdd) + "\n";
+    std::vector<double> vs;
+    for (int k = -3; k <= 3; ++k) vs.push_back(std::clamp(v + 0.04 * k, vlo, vhi));
+    for (std::size_t k = 0; k < vs.size(); ++k) {
+        deck += "alter vvint dc = " + fmt("%.5f", vs[k]) + "\ntran 20p 14n\nlet tper = -1\n";
+        deck += "meas tran tper trig v(clkout) val=" + fmt("%g", c.vdd / 2) + " rise=3 targ v(clkout) val=" +
+                fmt("%g", c.vdd / 2) + " rise=7\n";
+        deck += "if tper <= 0\n  echo \"error: clkout does not oscillate at vint " + fmt("%.5f", vs[k]) +
+                "\"\n  quit 1\nend\nlet fk = 4 / tper / 1e6\necho point" + std::to_string(k) +
+                "_mhz = $&fk\ndestroy $curplot\n";
+    }
+    deck += ".endc\n.end\n";
+    auto g = figures(ngspice(c, "preset_band", deck, 0));
+    std::vector<double> fs;
+    for (std::size_t k = 0; k < vs.size(); ++k) fs.push_back(need(g, "point" + std::to_string(k) + "_mhz", "the band deck"));
+    for (std::size_t k = 1; k < vs.size(); ++k)
+        if (fs[k - 1] <= target && target <= fs[k] && fs[k] > fs[k - 1] && vs[k] > vs[k - 1]) {
+            p.slope = (fs[k] - fs[k - 1]) / (vs[k] - vs[k - 1]);
+            p.vint = vs[k - 1] + (target - fs[k - 1]) / p.slope;
+            say(c, "preset: vint " + fmt("%.4f", p.vint) + " V from the band's curve (" + fmt("%.0f", p.slope) + " MHz/V)");
+            return p;
+        }
+    say(c, "preset: 800 MHz is not between two points of the band's curve, the line's vint stays");
+    return p;
 }
 
 // Operating-point recipes, tried in this order for every pre-run until the operating point is the running
@@ -735,16 +768,25 @@ Start find_start(Ctx& c, Preset& p) {
         o.title = "closed loop, detector held reset";
         o.ref.first = 1e-6;
         o.tstop = tpre;
-        o.control = write_control("first.txt");
+        o.control = "set wr_singlescale\nset wr_vecnames\n";
         // The operating point must be the running bias: vcm near vdd / 2 once the recipe's holds are
         // released (a dead bias leaves it low). Which recipe converges depends on vint0, so every pre-run
-        // tries them from the first.
+        // tries them from the first. The run pauses at the check, so a dead start costs 20 ns, not 150.
         meas::Table t;
         auto running = [&] {
-            ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
-            t = meas::read_wrdata(c.dir + "/first.txt");
-            double vcm = meas::interp(t.time(), t.col("v(xcore.vcm)"), kBiasCheck);
-            if (std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd) return true;
+            Spice s(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
+            s.run("");
+            s.run("stop when time > " + fmt("%.6e", kBiasCheck) + "\nrun\nwrdata check.txt v(xcore.vcm)\n");
+            meas::Table early = meas::read_wrdata(c.dir + "/check.txt");
+            if (early.time().back() < kBiasCheck) throw Fail("the pre-run stopped before its bias check");
+            double vcm = meas::interp(early.time(), early.col("v(xcore.vcm)"), kBiasCheck);
+            if (std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd) {
+                s.run("delete all\nresume\nwrdata first.txt" + std::string(kSaved) + "\n");
+                s.quit();
+                t = meas::read_wrdata(c.dir + "/first.txt");
+                if (t.time().back() < tpre * (1 - 1e-6)) throw Fail("the pre-run stopped at " + fmt("%.4g", t.time().back()) + " s");
+                return true;
+            }
             say(c, "operating point recipe " + std::to_string(c.recipe) + " at vint " + fmt("%.5f", p.vint) +
                        " V: off the running bias (vcm = " + fmt("%.3f", vcm) + " V at " +
                        fmt("%.0f", kBiasCheck * 1e9) + " ns)");
