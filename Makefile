@@ -14,7 +14,8 @@ BIN      := build/bin
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/divmeas $(BIN)/test_divcount \
-            $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench
+            $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench \
+            $(BIN)/test_balance
 COSIM    := build/divider_cosim.vvp
 
 .PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke
@@ -49,8 +50,10 @@ $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
-test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench
+test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench \
+      $(BIN)/test_balance
 	$(BIN)/test_meas
+	$(BIN)/test_balance
 	$(BIN)/test_divcount
 	$(BIN)/test_model
 	$(BIN)/test_bringup
@@ -132,8 +135,14 @@ $(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL
 	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) -pthread
 
 # The loop bench links the model's core (fits and the seeded step run); it needs MODEL_CORE above it.
-$(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o tools/meas.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools -Imodel -pthread -o $@ $< $(BIN)/meas.o $(MODEL_CORE)
+$(BIN)/balance.o: tools/balance.cpp tools/balance.hpp tools/meas.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+$(BIN)/test_balance: tests/test_balance.cpp $(BIN)/balance.o $(BIN)/meas.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/balance.o $(BIN)/meas.o
+
+$(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o $(BIN)/balance.o tools/meas.hpp tools/balance.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -pthread -o $@ $< $(BIN)/meas.o $(BIN)/balance.o $(MODEL_CORE)
 
 # Each configuration is run whole, all at once (each in its own folder), then their reports are printed in
 # turn. The last line of each is its verdict, and only SIGNOFF PASS is signed off.

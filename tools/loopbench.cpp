@@ -1,4 +1,5 @@
 // loopbench: the transistor loop bench (signoff command bench `loop`)
+#include "balance.hpp"
 #include "fit.hpp"
 #include "meas.hpp"
 #include "model.hpp"
@@ -55,6 +56,11 @@ const double kFirstCheck = 1.0e-6;       // first settling check (s)
 const double kChunk = 0.1e-6;            // checks after that (s)
 const double kCap = 4.0e-6;              // the loop must have settled by then (s)
 const double kBiasCheck = 20e-9;         // the bias must be running by then (s)
+
+// charge balance
+const double kQuiet = 3e-9;              // vint read this long before each reference edge (s)
+const double kBalanceFrom = 0.15e-6;     // comparisons from here on (s)
+const double kBalanceErr = 150e-12;      // with |error| up to this (s)
 
 // steps
 const double kStepAt = 2.5e-6;           // seed edge: the first reference edge at or after this (s)
@@ -1010,6 +1016,16 @@ int run() {
     std::printf("power_mw = %.3f\n", pw * 1e3);
 
     std::vector<std::string> failures;
+    // The static offset above is a mean over the last cycles and still carries the integral path's slow
+    // tail when the settling check passes; the charge balance on vint over the whole run is not.
+    try {
+        auto bal = balance::charge_balance(tt, w.col("v(xcore.vint)"), m.rec.series, kTref, kQuiet, kBalanceFrom,
+                                           kBalanceErr);
+        std::printf("balance_offset_ps = %.2f\n", bal.offset * 1e12);
+        std::printf("balance_pairs = %zu\n", bal.pairs);
+    } catch (const std::exception& e) {
+        failures.push_back(e.what());
+    }
     if (m.capped)
         failures.push_back("the loop had not settled by its cap of " + fmt("%.2f", kCap * 1e6) + " us (drift " +
                            fmt("%.2f", m.settle.drift * 1e12) + " ps)");
