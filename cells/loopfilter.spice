@@ -7,7 +7,7 @@
 * phase lag at the crossover; the spur has room (-35 dBc against about -45).
 * preset = 1 ties vint to vcm through a transmission gate (about 2 kOhm at tt): C1 + C3 settle with a
 * slow time constant of 0.2..0.4 us, set mostly by vcm's own source resistance, so a 0.45 V step is within
-* about 30 mV after the 1 us PRESET wait at ss_hot and within a few mV at tt.
+* about 30 mV after the 1 us PRESET wait at ss_hot and within 7 mV at tt.
 * MIM unit: 28.72 x 28.72 um = 1.667 pF (2 fF/um2).
 * C1 = 20 x 1.667 pF = 33.3 pF, vint to vss
 XC1_0 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ C1 unit 1.667 pF
