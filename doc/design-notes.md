@@ -269,6 +269,63 @@ front; the pumps bench is DC. The late window follows the window's R and C and t
 (1.03..2.18 ns); it has no row of its own. The up/dn mismatch at code 3 is 0.35..2.28% over the 10 samples
 (pumps bench, tt, `--samples 10`), where it was 0.53..4.20% at code 2 before the rework.
 
+### Loop filter and phase margin
+
+The loop has two paths into the ring, so its open-loop gain at 800 MHz is
+
+    L(s) = [I_I K_vI / (s C1) + I_P K_vP R / (1 + s R C2)] e^(-s T/2) / (N s)
+
+The integral path falls below the proportional one above f_z = I_I K_vI / (2π C1 I_P K_vP R), and the
+phase margin is close to 90° - atan(f_z / f_c) - atan(2π f_c R C2) - 180° f_c T, where f_c is the
+crossover and T the reference period. At f_c = 1.5 MHz the detector's sampling alone costs 6.8°, so the
+two filter terms share about 25° between them.
+
+- **Phase margin 49.4° at ff_cold** with C1 = 12 MIM units and C2 = 3.2 pF (model bench, codes 3 and 4;
+  56.6° at tt, 57.5° at ss_hot). Cause: the pump currents do not follow the kit's resistor corner (20.1
+  and 49.5 µA at ff_cold against 20.4 and 50.2 µA at tt), while R fell to 3.92 kΩ and C1 to 17.7 pF.
+  That raised f_z from 0.53 MHz at tt to 0.76 MHz and lowered f_c from 1.55 to 1.26 MHz, so f_z / f_c
+  rose from 0.34 to 0.60. The code pairs do not help: a larger proportional code pushes the bandwidth
+  over 3 MHz at tt and ss_hot first, and a smaller integral code doubles the static offset. Fix: C1 = 20
+  units (33.4 pF at tt), which lowers f_z by 1.67 at every corner, and C2 = 2 units of 24.3 µm (2.41 pF
+  at tt), which moves the ripple pole from 10.5 to 14.0 MHz at tt and gives back 1 to 2.6° at the
+  crossover. C1 alone at 20 units would give 63.6 / 63.1 / 59.1° (the model's loop formula on the fitted
+  values of the old run).
+- **The larger C1 slowed the preset.** C1 and C3 settle through the transmission gate into vcm's source
+  resistance (4.5 kΩ at tt, 5.4 kΩ at ss_hot), and the old 4 µm gate read 16.2 kΩ at ss_hot (model fit),
+  so a 0.45 V step on vint left 60 mV after the 1 µs PRESET wait with the old C1 and would leave 64 mV
+  with the new one (the filter's two-pole solution on the fitted values). Fix: a 16 µm gate, 3.94 kΩ at
+  ss_hot and 1.81 kΩ at tt in the model's fit: 32 mV at ss_hot and 7 mV at tt. vcm's own
+  resistance sets the floor (5.4 kΩ times 50.6 pF is 275 ns at ss_hot).
+
+The model bench on the filter of commit c7db676 (`signoff sim signoff/mallard.toml model`, one corner a
+run, schematic, codes 3 and 4; f_z and f_c from the printed gains and currents; "before" is the run at
+080c5b5's cells):
+
+| corner | f_z before / after (MHz) | f_c before / after (MHz) | bandwidth before / after (MHz) | phase margin before / after |
+|---|---|---|---|---|
+| tt | 0.53 / 0.32 | 1.55 / 1.48 | 2.59 / 2.25 | 56.6° / 65.5° |
+| ss_hot | 0.41 / 0.25 | 1.60 / 1.55 | 2.77 / 2.44 | 57.5° / 65.7° |
+| ff_cold | 0.76 / 0.46 | 1.26 / 1.15 | 2.04 / 1.72 | 49.4° / 60.0° |
+
+The ring's gain will move once the band bank changes and the ring is extracted. With both gains scaled by
+0.85 the same formula gives 65.3 / 66.5 / 58.3° and 1.88 / 2.01 / 1.49 MHz, and scaled by 1.15 it gives
+2.65 / 2.90 / 1.96 MHz, so a 15% move either way keeps both rows. The larger C1 slows the loop's integral
+tail: the model's largest error 2 µs after the lock flag over N = 10..18 grew from 4 to 31 ps at ss_hot,
+and the lock time at tt went from 14.46 to 14.62 µs.
+
+Bandwidth and phase margin for code pairs near the default (integral, proportional) in the same runs:
+
+| codes | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 3, 3 | 1.86 MHz, 62.0° | 1.95 MHz, 64.1° | 1.51 MHz, 53.3° |
+| 3, 4 | 2.25 MHz, 65.5° | 2.44 MHz, 65.7° | 1.72 MHz, 60.0° |
+| 3, 5 | 2.71 MHz, 66.6° | 3.00 MHz, 65.5° | 1.96 MHz, 64.2° |
+| 2, 3 | 1.75 MHz, 66.0° | 1.86 MHz, 67.3° | 1.39 MHz, 58.8° |
+| 1, 3 | 1.64 MHz, 70.4° | 1.77 MHz, 70.7° | 1.26 MHz, 65.6° |
+
+The default pair 3 and 4 stays: it is the pair the model picks as centring at ff_cold, and at tt and
+ss_hot its bandwidth is nearer the middle of 1 to 3 MHz than that of 3 and 5.
+
 ## Divider
 
 - **Retime slip at ss** near 0.95 GHz: the clk to mo3 latency reached one clock period, so the retiming
@@ -438,6 +495,68 @@ ratios of one resistor type, and the resistance only moves the bias current.
   transistors' 492 ps peak), and after the +0.5% frequency step its peak is 586 ps against 467 ps (24.0%
   at cycle 14). Both miss the 20% of model_phase_step and model_freq_step. Not fixed; the model's loop
   gains need checking against the transistors.
+
+- **Static offset 48.7 ps at tt** in the loop bench (CI run of 20 Dec, old filter), where the pfd bench
+  puts the integral pump's zero-skew charge at 8.8 ps (LR-10). Three parts were found, in the loop runs
+  below and in development decks of the detector and both pumps at tt:
+  1. The pump's balance point in the loop. The step of vint from one quiet point to the next (3 ns before
+     each reference edge) is the integral pump's net charge over C1, so a line fitted to it against the
+     phase error gives the error at which vint stops moving, whatever C1 is and however far the loop has
+     settled. It is 13.7 ps on the tt run (47 comparisons, slope 21.0 µA), 20.2 ps at ss_hot and 21.0 ps at
+     ff_cold. The loop bench now prints it (balance_offset_ps, `tools/balance.cpp`, tests in
+     `tests/test_balance.cpp`).
+  2. The loop deck's time step. The pfd bench's deck rerun with the loop deck's settings (10 ps step, 25 ps
+     cap, bypass=1) reads -0.31 fC and 13.7 ps at tt, against -0.18 fC and 8.8 ps at its own 2 ps step and
+     10 ps cap, so about 5 ps of the loop's figure is numerical (LR-8). With the divided edge through a
+     kit inverter and buffer and swept 5 ps a comparison past the reference, it read 16.2 ps with a pulse
+     source and 17.4 ps with a sine source (no breakpoints at the divided edge), both at the loop's
+     settings. The same sweep at the fine settings stopped on "timestep too small" and gave no figure.
+  3. The settling check passes on the integral path's slow tail. Over the last 10 cycles vint still gained
+     0.18 fC a comparison at tt, 0.12 fC at ss_hot and 0.42 fC at ff_cold, which 8, 6 and 20 ps of phase
+     error account for. At ff_cold the mean error rose through the balance point to a slow overshoot
+     (-52, 6, 32, 43, 43 ps at 1.0, 1.2, 1.4, 1.6 and 1.7 µs) and the check passed at its turning point,
+     where the drift between windows is smallest. The deck's cycle-to-cycle wander (±8 ps, see "A pause
+     moves the trajectory") comes on top.
+  The pump's own zero-skew charge also follows vint: at ss_hot the loop settles at 1.07 V, where the pfd
+  bench's figures (4.0 ps at 0.9 V, 29.6 ps at 1.21 V) put it near 18 ps. None of the three is a fault of
+  the pump, and every pfd row holds. With the new filter the loop's figure is 25.6 ps at tt and 27.4 ps at
+  ss_hot, and 43.0 ps at ff_cold, over the plan's 40 ps. Not mended: the numerical part needs the finer
+  settings of LR-8, and a settling check that also waits for vint to stop moving (the charge balance's
+  residual under 5 ps) would have run the ff_cold deck to an estimated 2.5 µs instead of 1.7, some 10 more
+  minutes of the bench; it is not built.
+- **Dead bias at ff_cold with the new filter** (loop bench, ff_cold, first run): the first pre-run's
+  operating point landed on the dead bias with recipe 0 (vcm 0.838 V at 20 ns), recipe 1 held, and at the
+  third pre-run (vint 0.98458 V) both recipes failed. The bench had kept the recipe index from one
+  pre-run to the next and stopped. A third recipe that also held the bias core and vcm at tt's levels
+  passed the check but ran the ring at 767 MHz where recipe 1 gave about 797 MHz at the same vint,
+  because the held bias was still relaxing when the frequency was read; it was dropped. Fix: every
+  pre-run tries the recipes from the first, and where none holds, vint0 moves by 1 or 2 mV (about
+  1 MHz), which changes Newton's path. The ff_cold run that followed needed recipe 1 and a 1 mV move at
+  its third pre-run, and its preset took 22 minutes, because each dead start still ran its full 150 ns.
+  A pre-run now pauses at 20 ns to check the bias, so a dead start costs 20 ns of simulation.
+- **The preset search took 7 to 12 minutes** of the bench (loop_budget), because it ran the whole osc deck
+  for 32 band ends. Fix: `bench/loop_preset.sp` runs only those 32 transients (1.4 minutes at ss_hot and
+  1.9 at tt, on a machine running 8 to 10 ngspice processes). The line between a band's ends put the
+  first pre-run 5% low at tt (759.6 MHz at 0.8384 V), because gm_int gives little current at the bottom of
+  the range, so each corner took four or five whole-loop pre-runs of about 1.5 minutes. Seven points of
+  the chosen band's curve on the same small assembly now place it at 803.4 MHz (0.9119 V), and one to
+  three pre-runs follow.
+
+The loop bench with the new filter (`signoff sim signoff/mallard.toml loop --corner C`, one corner a run,
+schematic, codes 3 and 4, three runs side by side with other benches on the machine; tt and ss_hot at
+bench commit 677f71a, ff_cold at 3f59d20, the charge balance of all three computed afterwards with
+`tools/balance.cpp` on their records):
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| preset band / vint (V) | 1 / 0.908 | 0 / 1.071 | 6 / 0.989 | |
+| settled at (µs), last drift (ps) | 1.67, 2.2 | 1.47, 3.3 | 1.69, 5.0 | |
+| lock error, last 10 reference cycles (ps) | 46.6 | 37.4 | 53.7 | lock_typical, lock_corners: ≤ 100 |
+| static offset, mean of the last 10 (ps) | 25.6 | 27.4 | 43.0 | plan: ≤ 40 (missed at ff_cold) |
+| charge balance of vint (ps) | 13.7 | 20.2 | 21.0 | |
+| reference spur, larger sideband (dBc) | -50.4 | -65.4 | -53.5 | ref_spur (ss_hot): ≤ -35 |
+| supply power in lock (mW) | 2.75 | 2.56 | 3.33 | power (tt): ≤ 20 |
+| bench, of which preset and loop run (min) | 28.8, 9.7, 19.1 | 20.4, 4.6, 15.8 | 44.3, 22.3, 22.1 | plan: ≤ 30 |
 
 ## Behavioural loop (development aid)
 
