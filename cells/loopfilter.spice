@@ -1,7 +1,7 @@
 * loopfilter: dual-path loop filter of the mallard-clock PLL
 .subckt loopfilter vint vprop vcm preset vdd vss
 * vint: integral pump into C1 (33.3 pF to vss). vprop: proportional pump into R || C2 to vcm
-* (4.7 kOhm, 2.4 pF: ripple pole ~14 MHz). C3 holds vcm (>= 10 pF; vcm's Thevenin <= 5 kOhm).
+* (4.7 kOhm, 2.4 pF: ripple pole ~14 MHz at tt). C3 holds vcm (>= 10 pF; vcm's Thevenin 3.8..5.4 kOhm).
 * C1 sets the stabilising zero I_I K_vI / (C1 I_P K_vP R): 0.32 MHz at tt and 0.46 MHz at ff_cold, where
 * R and C1 are both low, against a crossover of 1.1..1.5 MHz. C2 is small so that its pole adds little
 * phase lag at the crossover; the spur has room (-35 dBc against about -45).
