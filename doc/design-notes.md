@@ -502,28 +502,31 @@ ratios of one resistor type, and the resistance only moves the bias current.
   1. The pump's balance point in the loop. The step of vint from one quiet point to the next (3 ns before
      each reference edge) is the integral pump's net charge over C1, so a line fitted to it against the
      phase error gives the error at which vint stops moving, whatever C1 is and however far the loop has
-     settled. It is 13.7 ps on the tt run (47 comparisons, slope 21.0 µA), 20.2 ps at ss_hot and 21.0 ps at
-     ff_cold. The loop bench now prints it (balance_offset_ps, `tools/balance.cpp`, tests in
-     `tests/test_balance.cpp`).
+     settled. It is 13.7 ps on the first tt run (47 comparisons, slope 21.0 µA), 20.2 ps at ss_hot and
+     21.0 ps at ff_cold, and 14.0, 19.9 and 18.5 ps in the final runs. The loop bench now prints it
+     (balance_offset_ps, `tools/balance.cpp`, tests in `tests/test_balance.cpp`).
   2. The loop deck's time step. The pfd bench's deck rerun with the loop deck's settings (10 ps step, 25 ps
      cap, bypass=1) reads -0.31 fC and 13.7 ps at tt, against -0.18 fC and 8.8 ps at its own 2 ps step and
      10 ps cap, so about 5 ps of the loop's figure is numerical (LR-8). With the divided edge through a
      kit inverter and buffer and swept 5 ps a comparison past the reference, it read 16.2 ps with a pulse
      source and 17.4 ps with a sine source (no breakpoints at the divided edge), both at the loop's
      settings. The same sweep at the fine settings stopped on "timestep too small" and gave no figure.
-  3. The settling check passes on the integral path's slow tail. Over the last 10 cycles vint still gained
-     0.18 fC a comparison at tt, 0.12 fC at ss_hot and 0.42 fC at ff_cold, which 8, 6 and 20 ps of phase
-     error account for. At ff_cold the mean error rose through the balance point to a slow overshoot
-     (-52, 6, 32, 43, 43 ps at 1.0, 1.2, 1.4, 1.6 and 1.7 µs) and the check passed at its turning point,
-     where the drift between windows is smallest. The deck's cycle-to-cycle wander (±8 ps, see "A pause
-     moves the trajectory") comes on top.
+  3. The settling check passes on the integral path's slow tail. Over the last 10 cycles of the first
+     runs vint still gained 0.18 fC a comparison at tt, 0.12 fC at ss_hot and 0.42 fC at ff_cold, which
+     8, 6 and 20 ps of phase error account for. At ff_cold the mean error rose through the balance point
+     into a slow overshoot (-52, 6, 32, 43, 43 ps at 1.0, 1.2, 1.4, 1.6 and 1.7 µs in the first run; up to
+     55 ps at 1.8 µs in the second, with 0.69 fC a comparison still flowing) and the check passed at its
+     turning point, where the drift between windows is smallest. The deck's cycle-to-cycle wander (±8 ps,
+     see "A pause moves the trajectory") comes on top.
   The pump's own zero-skew charge also follows vint: at ss_hot the loop settles at 1.07 V, where the pfd
   bench's figures (4.0 ps at 0.9 V, 29.6 ps at 1.21 V) put it near 18 ps. None of the three is a fault of
-  the pump, and every pfd row holds. With the new filter the loop's figure is 25.6 ps at tt and 27.4 ps at
-  ss_hot, and 43.0 ps at ff_cold, over the plan's 40 ps. Not mended: the numerical part needs the finer
-  settings of LR-8, and a settling check that also waits for vint to stop moving (the charge balance's
-  residual under 5 ps) would have run the ff_cold deck to an estimated 2.5 µs instead of 1.7, some 10 more
-  minutes of the bench; it is not built.
+  the pump, and every pfd row holds. With the new filter the loop's figure is 23.4 to 25.6 ps at tt and
+  27.4 to 27.8 ps at ss_hot, but 43.0 and 55.0 ps at ff_cold in two runs, over the plan's 40 ps, while
+  the balance point there is 21.0 and 18.5 ps. Not mended: the numerical part needs the finer settings of
+  LR-8. A settling check that also waits for vint to stop moving (the charge balance's residual under
+  5 ps) would make the offset figure the settled one; it is not built, and the extra simulated time at
+  ff_cold is not known (the tail's time constant, 1 / (2π f_z), is about 0.35 µs there, so roughly 1 µs
+  or 13 minutes of the bench). The larger C1 that the phase margin needs is what slowed this tail.
 - **Dead bias at ff_cold with the new filter** (loop bench, ff_cold, first run): the first pre-run's
   operating point landed on the dead bias with recipe 0 (vcm 0.838 V at 20 ns), recipe 1 held, and at the
   third pre-run (vint 0.98458 V) both recipes failed. The bench had kept the recipe index from one
@@ -538,25 +541,34 @@ ratios of one resistor type, and the resistance only moves the bias current.
   for 32 band ends. Fix: `bench/loop_preset.sp` runs only those 32 transients (1.4 minutes at ss_hot and
   1.9 at tt, on a machine running 8 to 10 ngspice processes). The line between a band's ends put the
   first pre-run 5% low at tt (759.6 MHz at 0.8384 V), because gm_int gives little current at the bottom of
-  the range, so each corner took four or five whole-loop pre-runs of about 1.5 minutes. Seven points of
-  the chosen band's curve on the same small assembly now place it at 803.4 MHz (0.9119 V), and one to
-  three pre-runs follow.
+  the range, so each corner took four or five whole-loop pre-runs of 1.5 to 2.5 minutes. Seven points of
+  the chosen band's curve on the same small assembly (half a minute) now place the first pre-run at
+  803.4 MHz at tt and 802.4 MHz at ff_cold, where the line gave 759.6 and 758.5 MHz. At ss_hot the line
+  was already close (798.5 MHz) and the curve gave 803.9 MHz. The small assembly runs 0.3 to 0.5% slower
+  than the whole loop at the same vint, so two to four pre-runs still follow, since a pre-run stops the
+  search only within 0.5 MHz. The preset part of the bench took 12.7, 6.0 and 9.4 minutes at tt, ss_hot and
+  ff_cold in the final runs below, against 9.7, 4.6 and 22.3 in the first runs; the machine ran 8 to 11
+  ngspice processes throughout, so these times move by minutes from run to run. loop_budget stays open:
+  the settling run alone took 18 to 23 minutes a corner.
 
 The loop bench with the new filter (`signoff sim signoff/mallard.toml loop --corner C`, one corner a run,
-schematic, codes 3 and 4, three runs side by side with other benches on the machine; tt and ss_hot at
-bench commit 677f71a, ff_cold at 3f59d20, the charge balance of all three computed afterwards with
-`tools/balance.cpp` on their records):
+schematic, codes 3 and 4, three corners side by side with other benches on the machine). The final runs
+are at bench commit 118dea2; the first runs (tt and ss_hot at 677f71a, ff_cold at 3f59d20) differ only in
+how the preset was found, and their charge balance was computed afterwards with `tools/balance.cpp` on
+their records.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| preset band / vint (V) | 1 / 0.908 | 0 / 1.071 | 6 / 0.989 | |
-| settled at (µs), last drift (ps) | 1.67, 2.2 | 1.47, 3.3 | 1.69, 5.0 | |
-| lock error, last 10 reference cycles (ps) | 46.6 | 37.4 | 53.7 | lock_typical, lock_corners: ≤ 100 |
-| static offset, mean of the last 10 (ps) | 25.6 | 27.4 | 43.0 | plan: ≤ 40 (missed at ff_cold) |
-| charge balance of vint (ps) | 13.7 | 20.2 | 21.0 | |
-| reference spur, larger sideband (dBc) | -50.4 | -65.4 | -53.5 | ref_spur (ss_hot): ≤ -35 |
+| preset band / vint (V) | 1 / 0.906 | 0 / 1.071 | 6 / 0.989 | |
+| settled at (µs), last drift (ps) | 1.67, 4.3 | 1.52, 3.6 | 1.79, 4.6 | |
+| lock error, last 10 reference cycles (ps) | 48.5 | 56.6 | 65.4 | lock_typical, lock_corners: ≤ 100 |
+| static offset, mean of the last 10 (ps) | 23.4 | 27.8 | 55.0 | plan: ≤ 40 (missed at ff_cold) |
+| charge balance of vint (ps) | 14.0 | 19.9 | 18.5 | |
+| reference spur, larger sideband (dBc) | -49.9 | -55.9 | -68.8 | ref_spur (ss_hot): ≤ -35 |
 | supply power in lock (mW) | 2.75 | 2.56 | 3.33 | power (tt): ≤ 20 |
-| bench, of which preset and loop run (min) | 28.8, 9.7, 19.1 | 20.4, 4.6, 15.8 | 44.3, 22.3, 22.1 | plan: ≤ 30 |
+| bench, of which preset and loop run (min) | 35.3, 12.7, 22.6 | 25.4, 6.0, 19.4 | 27.6, 9.4, 18.2 | plan: ≤ 30 |
+| first runs: lock error, static offset, balance (ps) | 46.6, 25.6, 13.7 | 37.4, 27.4, 20.2 | 53.7, 43.0, 21.0 | |
+| first runs: spur (dBc), bench (min) | -50.4, 28.8 | -65.4, 20.4 | -53.5, 44.3 | |
 
 ## Behavioural loop (development aid)
 
