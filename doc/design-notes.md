@@ -277,8 +277,8 @@ The loop has two paths into the ring, so its open-loop gain at 800 MHz is
 
 The integral path falls below the proportional one above f_z = I_I K_vI / (2π C1 I_P K_vP R), and the
 phase margin is close to 90° - atan(f_z / f_c) - atan(2π f_c R C2) - 180° f_c T, where f_c is the
-crossover and T the reference period. At f_c = 1.5 MHz the detector's sampling alone costs 6.8°, so the
-two filter terms share about 25° between them.
+crossover and T the reference period. At f_c = 1.5 MHz the detector's sampling alone costs 6.8°, so for
+55° the two filter terms may take about 28° between them.
 
 - **Phase margin 49.4° at ff_cold** with C1 = 12 MIM units and C2 = 3.2 pF (model bench, codes 3 and 4;
   56.6° at tt, 57.5° at ss_hot). Cause: the pump currents do not follow the kit's resistor corner (20.1
@@ -286,7 +286,7 @@ two filter terms share about 25° between them.
   That raised f_z from 0.53 MHz at tt to 0.76 MHz and lowered f_c from 1.55 to 1.26 MHz, so f_z / f_c
   rose from 0.34 to 0.60. The code pairs do not help: a larger proportional code pushes the bandwidth
   over 3 MHz at tt and ss_hot first, and a smaller integral code doubles the static offset. Fix: C1 = 20
-  units (33.4 pF at tt), which lowers f_z by 1.67 at every corner, and C2 = 2 units of 24.3 µm (2.41 pF
+  units (33.4 pF at tt), which lowers f_z by a factor of 1.67 at every corner, and C2 = 2 units of 24.3 µm (2.41 pF
   at tt), which moves the ripple pole from 10.5 to 14.0 MHz at tt and gives back 1 to 2.6° at the
   crossover. C1 alone at 20 units would give 63.6 / 63.1 / 59.1° (the model's loop formula on the fitted
   values of the old run).
