@@ -286,10 +286,10 @@ crossover and T the reference period. At f_c = 1.5 MHz the detector's sampling a
   That raised f_z from 0.53 MHz at tt to 0.76 MHz and lowered f_c from 1.55 to 1.26 MHz, so f_z / f_c
   rose from 0.34 to 0.60. The code pairs do not help: a larger proportional code pushes the bandwidth
   over 3 MHz at tt and ss_hot first, and a smaller integral code doubles the static offset. Fix: C1 = 20
-  units (33.4 pF at tt), which lowers f_z by a factor of 1.67 at every corner, and C2 = 2 units of 24.3 µm (2.41 pF
-  at tt), which moves the ripple pole from 10.5 to 14.0 MHz at tt and gives back 1 to 2.6° at the
-  crossover. C1 alone at 20 units would give 63.6 / 63.1 / 59.1° (the model's loop formula on the fitted
-  values of the old run).
+  units (33.4 pF at tt), which lowers f_z by a factor of 1.67 at every corner, and C2 = 2 units of
+  24.3 µm (2.41 pF at tt), which moves the ripple pole from 10.5 to 14.0 MHz at tt and gives back 1 to
+  2.6° at the crossover. C1 alone at 20 units would give 63.6 / 63.1 / 59.1° (the model's loop formula on
+  the fitted values of the old run).
 - **The larger C1 slowed the preset.** C1 and C3 settle through the transmission gate into vcm's source
   resistance (4.5 kΩ at tt, 5.4 kΩ at ss_hot), and the old 4 µm gate read 16.2 kΩ at ss_hot (model fit),
   so a 0.45 V step on vint left 60 mV after the 1 µs PRESET wait with the old C1 and would leave 64 mV
