@@ -16,7 +16,8 @@ BIN      := build/bin
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/divmeas $(BIN)/test_divcount \
-            $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench
+            $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench \
+            $(BIN)/test_balance
 COSIM    := build/divider_cosim.vvp
 
 .PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png
@@ -51,8 +52,10 @@ $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 $(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
-test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench
+test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench \
+      $(BIN)/test_balance
 	$(BIN)/test_meas
+	$(BIN)/test_balance
 	$(BIN)/test_divcount
 	$(BIN)/test_model
 	$(BIN)/test_bringup
@@ -71,7 +74,7 @@ VERILATOR  ?= verilator
 VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 RTL        := $(wildcard rtl/*.sv)
 MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o $(MODEL_DIR)/nominal.o
-MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp
+MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp model/textfile.hpp
 
 $(MODEL_DIR):
 	mkdir -p $@
@@ -134,8 +137,14 @@ $(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL
 	$(CXX) $(CXXFLAGS) -Isw -Isw/host -Imodel -o $@ $< $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL_LOGIC) -pthread
 
 # The loop bench links the model's core (fits and the seeded step run); it needs MODEL_CORE above it.
-$(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o tools/meas.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools -Imodel -pthread -o $@ $< $(BIN)/meas.o $(MODEL_CORE)
+$(BIN)/balance.o: tools/balance.cpp tools/balance.hpp tools/meas.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+$(BIN)/test_balance: tests/test_balance.cpp $(BIN)/balance.o $(BIN)/meas.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/balance.o $(BIN)/meas.o
+
+$(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o $(BIN)/balance.o tools/meas.hpp tools/balance.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -Imodel -pthread -o $@ $< $(BIN)/meas.o $(BIN)/balance.o $(MODEL_CORE)
 
 # Ring layout: gdstk under $(PYTHON) (.ci/run installs it), the picture with KLayout's own Python
 PYTHON ?= python3

@@ -1,7 +1,9 @@
 // loopbench: the transistor loop bench (signoff command bench `loop`)
+#include "balance.hpp"
 #include "fit.hpp"
 #include "meas.hpp"
 #include "model.hpp"
+#include "textfile.hpp"
 
 // We find a preset, then run the closed loop from it until its phase error has settled. On request
 // (LOOP_STEPS=1) two step decks run beside it, which settle and then take a reference phase or frequency
@@ -43,7 +45,7 @@ struct Fail : std::runtime_error {
 const double kFref = 40e6;
 const double kTref = 1 / kFref;
 const int kN = 20;
-const int kCodeInt = mallard::kDefaultCodeInt, kCodeProp = mallard::kDefaultCodeProp;   // pump codes tied in bench/loop.sp
+const int kCodeInt = mallard::kDefaultCodeInt, kCodeProp = mallard::kDefaultCodeProp;   // written into the deck
 const double kStartErr = 1.2e-9;         // reference leads the first divided edge by this (s)
 const double kEdge = 0.2e-9;             // reference rise and fall time (s)
 
@@ -53,6 +55,12 @@ const double kSettleTol = 5e-12;         // drift between two windows (s)
 const double kFirstCheck = 1.0e-6;       // first settling check (s)
 const double kChunk = 0.1e-6;            // checks after that (s)
 const double kCap = 4.0e-6;              // the loop must have settled by then (s)
+const double kBiasCheck = 20e-9;         // the bias must be running by then (s)
+
+// charge balance
+const double kQuiet = 3e-9;              // vint read this long before each reference edge (s)
+const double kBalanceFrom = 0.15e-6;     // comparisons from here on (s)
+const double kBalanceErr = 150e-12;      // with |error| up to this (s)
 
 // steps
 const double kStepAt = 2.5e-6;           // seed edge: the first reference edge at or after this (s)
@@ -84,25 +92,9 @@ bool env_is(const char* name, const char* value) {
     return v && std::strcmp(v, value) == 0;
 }
 
-std::string slurp(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw Fail("cannot read " + path);
-    std::stringstream ss;
-    ss << in.rdbuf();
-    return ss.str();
-}
-
-void write_file(const std::string& path, const std::string& text) {
-    std::ofstream out(path);
-    if (!out) throw Fail("cannot write " + path);
-    out << text;
-}
-
-std::string fmt(const char* f, double x) {
-    char buf[64];
-    std::snprintf(buf, sizeof buf, f, x);
-    return buf;
-}
+using mallard::textfile::fmt;
+using mallard::textfile::slurp;
+using mallard::textfile::write_file;
 
 // A bench body with the .include lines of leaf cells dropped (the netlist supplies them).
 std::string body_without_leaves(const std::string& path) {
@@ -346,39 +338,76 @@ struct Preset {
     double slope;  // dF/dvint of the band (MHz/V), for the first refining step
 };
 
-// Band from the tuning curves (as many bands as the osc bench prints), and a first vint on the straight
-// line between the band's two ends.
+// Band from the ends of every band (bench/loop_preset.sp, the osc bench's tuning-curve runs without its
+// drift and gain runs), and a first vint on the straight line between the band's two ends.
 Preset find_preset(Ctx& c) {
     const double target = kN * kFref / 1e6;  // MHz
-    say(c, "preset: tuning curves of every band");
-    auto f = figures(ngspice(c, "osc", deck_head(c, "tuning curves") + body_without_leaves(c.root + "/bench/osc.sp"), 0));
+    say(c, "preset: both ends of every band");
+    auto f = figures(
+        ngspice(c, "preset", deck_head(c, "band ends") + body_without_leaves(c.root + "/bench/loop_preset.sp"), 0));
     const double vlo = 0.4, vhi = c.vdd - 0.45;
     int best = -1, bands = 0;
     double best_score = 1e9;
     for (int b = 0; f.count("band" + std::to_string(b) + "_flo_mhz"); ++b, ++bands) {
         double lo = f["band" + std::to_string(b) + "_flo_mhz"];
-        double hi = need(f, "band" + std::to_string(b) + "_fhi_mhz", "osc");
+        double hi = need(f, "band" + std::to_string(b) + "_fhi_mhz", "the preset deck");
         if (target < lo || target > hi) continue;
         double score = std::fabs(target - 0.5 * (lo + hi)) / (hi - lo);
         if (score < best_score) best_score = score, best = b;
     }
-    if (bands == 0) throw Fail("osc printed no band figures");
+    if (bands == 0) throw Fail("the preset deck printed no band figures");
     if (best < 0) throw Fail("none of " + std::to_string(bands) + " bands reaches " + std::to_string(target) + " MHz");
-    double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "osc");
-    double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "osc");
+    double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "the preset deck");
+    double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "the preset deck");
     double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo);
-    say(c, "preset: band " + std::to_string(best) + ", first vint " + fmt("%.4f", v) + " V");
-    return {best, v, 0.0, (fhi - flo) / (vhi - vlo)};
+    say(c, "preset: band " + std::to_string(best) + ", vint " + fmt("%.4f", v) + " V on the line between its ends");
+    Preset p{best, v, 0.0, (fhi - flo) / (vhi - vlo)};
+
+    // The band's curve bends (gm_int leaves little current at the bottom of the range), so the line is up
+    // to 5% off. Seven points on the same small assembly around it place vint within a few MHz, which
+    // saves whole-loop pre-runs.
+    std::string body = body_without_leaves(c.root + "/bench/loop_preset.sp");
+    const std::size_t ctl = body.find("\n.control\n");
+    if (ctl == std::string::npos) throw Fail("bench/loop_preset.sp has no .control block");
+    std::string deck = deck_head(c, "band curve near the preset") + body.substr(0, ctl + 1) + ".control\n";
+    for (int k = 0; k < 4; ++k)
+        deck += "alter vb" + std::to_string(3 - k) + " dc = " + fmt("%g", ((best >> (3 - k)) & 1) * c.vdd) + "\n";
+    std::vector<double> vs;
+    for (int k = -3; k <= 3; ++k) vs.push_back(std::clamp(v + 0.04 * k, vlo, vhi));
+    for (std::size_t k = 0; k < vs.size(); ++k) {
+        deck += "alter vvint dc = " + fmt("%.5f", vs[k]) + "\ntran 20p 14n\nlet tper = -1\n";
+        deck += "meas tran tper trig v(clkout) val=" + fmt("%g", c.vdd / 2) + " rise=3 targ v(clkout) val=" +
+                fmt("%g", c.vdd / 2) + " rise=7\n";
+        deck += "if tper <= 0\n  echo \"error: clkout does not oscillate at vint " + fmt("%.5f", vs[k]) +
+                "\"\n  quit 1\nend\nlet fk = 4 / tper / 1e6\necho point" + std::to_string(k) +
+                "_mhz = $&fk\ndestroy $curplot\n";
+    }
+    deck += ".endc\n.end\n";
+    auto g = figures(ngspice(c, "preset_band", deck, 0));
+    std::vector<double> fs;
+    for (std::size_t k = 0; k < vs.size(); ++k) fs.push_back(need(g, "point" + std::to_string(k) + "_mhz", "the band deck"));
+    for (std::size_t k = 1; k < vs.size(); ++k)
+        if (fs[k - 1] <= target && target <= fs[k] && fs[k] > fs[k - 1] && vs[k] > vs[k - 1]) {
+            p.slope = (fs[k] - fs[k - 1]) / (vs[k] - vs[k - 1]);
+            p.vint = vs[k - 1] + (target - fs[k - 1]) / p.slope;
+            say(c, "preset: vint " + fmt("%.4f", p.vint) + " V from the band's curve (" + fmt("%.0f", p.slope) + " MHz/V)");
+            return p;
+        }
+    say(c, "preset: 800 MHz is not between two points of the band's curve, the line's vint stays");
+    return p;
 }
 
-// Operating-point recipes, tried in this order until the operating point is the running bias: the
-// detector, the dynamic divider latches and the buffer chains can leave Newton on a state with every
-// inverter at mid-rail and the bias dead (seen at ff_cold); holding the whole ring and both buffer
-// outputs at logic levels during the operating point only (released at t = 0) avoids it.
+// Operating-point recipes, tried in this order for every pre-run until the operating point is the running
+// bias: the detector, the dynamic divider latches and the buffer chains can leave Newton on a state with
+// every inverter at mid-rail and the bias dead (seen at ff_cold). Holding the whole ring and both buffer
+// outputs at logic levels during the operating point only (released at t = 0) avoids it for most vint0.
+// Where neither converges, vint0 is moved by a millivolt or two (about 1 MHz), which changes Newton's path.
 const char* kStartRecipes[] = {
     "",
     ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n",
 };
+const int kRecipes = int(sizeof kStartRecipes / sizeof kStartRecipes[0]);
+const double kNudges[] = {0, 1e-3, -1e-3, 2e-3};  // V
 
 // Reference rising edges (start of each 0.2 ns ramp) and the period that follows each. A step deck's
 // seed edge is the first edge at or after kStepAt; as in the model's step run, the step starts with the
@@ -462,8 +491,8 @@ const char* kSaved = " v(refin) v(divclk) v(clkout) v(vdd) i(vdd) v(xcore.xpfd.c
 std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
     auto edges = plan_edges(o.ref, o.t_from + o.tstop);
     char buf[300];
-    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tmax=%.6g\n", p.vint, o.tstep, o.tstop,
-                  o.tmax);
+    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tmax=%.6g code_int=%d code_prop=%d\n",
+                  p.vint, o.tstep, o.tstop, o.tmax, kCodeInt, kCodeProp);
     std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
     if (o.ic.empty()) {
         std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.12g 0 %.12g %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
@@ -738,36 +767,58 @@ Start find_start(Ctx& c, Preset& p) {
     const double target = kN * kFref;
     meas::Table t1;
     double best_err = 1e99, best_v = p.vint;
+    int best_recipe = 0;
     for (int it = 0; it < 4; ++it) {
         say(c, "pre-run " + std::to_string(it) + ": vint " + fmt("%.5f", p.vint) + " V");
         DeckOpts o;
         o.title = "closed loop, detector held reset";
         o.ref.first = 1e-6;
         o.tstop = tpre;
-        o.control = write_control("first.txt");
-        ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
-        meas::Table t = meas::read_wrdata(c.dir + "/first.txt");
-        // the operating point must be the running bias: vcm at vdd / 2 (a dead bias leaves it low)
-        double vcm0 = t.col("v(xcore.vcm)").front();
-        if (std::fabs(vcm0 - c.vdd / 2) > 0.05 * c.vdd) {
-            say(c, "operating point recipe " + std::to_string(c.recipe) + ": off the running bias (vcm = " +
-                       fmt("%.3f", vcm0) + " V)");
-            if (++c.recipe >= int(sizeof kStartRecipes / sizeof kStartRecipes[0]))
-                throw Fail("operating point off the running bias with every recipe: vcm = " + fmt("%.3f", vcm0) +
-                           " V at t = 0");
-            --it;
-            continue;
+        o.control = "set wr_singlescale\nset wr_vecnames\n";
+        // The operating point must be the running bias: vcm near vdd / 2 once the recipe's holds are
+        // released (a dead bias leaves it low). Which recipe converges depends on vint0, so every pre-run
+        // tries them from the first. The run pauses at the check, so a dead start costs 20 ns, not 150.
+        meas::Table t;
+        auto running = [&] {
+            Spice s(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
+            s.run("");
+            s.run("stop when time > " + fmt("%.6e", kBiasCheck) + "\nrun\nwrdata check.txt v(xcore.vcm)\n");
+            meas::Table early = meas::read_wrdata(c.dir + "/check.txt");
+            if (early.time().back() < kBiasCheck) throw Fail("the pre-run stopped before its bias check");
+            double vcm = meas::interp(early.time(), early.col("v(xcore.vcm)"), kBiasCheck);
+            if (std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd) {
+                s.run("delete all\nresume\nwrdata first.txt" + std::string(kSaved) + "\n");
+                s.quit();
+                t = meas::read_wrdata(c.dir + "/first.txt");
+                if (t.time().back() < tpre * (1 - 1e-6)) throw Fail("the pre-run stopped at " + fmt("%.4g", t.time().back()) + " s");
+                return true;
+            }
+            say(c, "operating point recipe " + std::to_string(c.recipe) + " at vint " + fmt("%.5f", p.vint) +
+                       " V: off the running bias (vcm = " + fmt("%.3f", vcm) + " V at " +
+                       fmt("%.0f", kBiasCheck * 1e9) + " ns)");
+            return false;
+        };
+        const double asked = p.vint;
+        bool started = false;
+        for (double nudge : kNudges) {
+            p.vint = asked + nudge;
+            for (c.recipe = 0; c.recipe < kRecipes; ++c.recipe)
+                if ((started = running())) break;
+            if (started) break;
         }
+        if (!started)
+            throw Fail("operating point off the running bias with every recipe near vint0 " + fmt("%.5f", asked) + " V");
         double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
         say(c, "pre-run " + std::to_string(it) + ": " + fmt("%.3f", f / 1e6) + " MHz");
         if (std::fabs(f - target) < best_err) {
-            best_err = std::fabs(f - target), best_v = p.vint, p.fmhz = f / 1e6;
+            best_err = std::fabs(f - target), best_v = p.vint, best_recipe = c.recipe, p.fmhz = f / 1e6;
             t1 = t;
         }
         if (best_err < 0.5e6) break;
         p.vint += (target - f) / (p.slope * 1e6);
         if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the preset left the pump's compliance");
     }
+    c.recipe = best_recipe;
     p.vint = best_v;
     if (best_err > 2e6) throw Fail("the preset came no nearer than " + fmt("%.3f", best_err / 1e6) + " MHz to N * fref");
 
@@ -862,7 +913,7 @@ int run() {
     // Never set by sign-off: LOOP_STEPS=1 adds the two step decks and the model comparison (make
     // loop-steps; together they take about 40 minutes beyond the settling run, over the bench's budget),
     // LOOP_ACCURACY=1 adds the rerun of the last 0.5 us once the decks are done (make loop-accuracy), and
-    // LOOP_PRESET="band vint" skips the tuning curves.
+    // LOOP_PRESET="band vint" skips the band-end runs.
     const bool accuracy = env_is("LOOP_ACCURACY", "1");
     const bool steps = env_is("LOOP_STEPS", "1");
 
@@ -965,6 +1016,16 @@ int run() {
     std::printf("power_mw = %.3f\n", pw * 1e3);
 
     std::vector<std::string> failures;
+    // The static offset above is a mean over the last cycles and still carries the integral path's slow
+    // tail when the settling check passes; the charge balance on vint over the whole run is not.
+    try {
+        auto bal = balance::charge_balance(tt, w.col("v(xcore.vint)"), m.rec.series, kTref, kQuiet, kBalanceFrom,
+                                           kBalanceErr);
+        std::printf("balance_offset_ps = %.2f\n", bal.offset * 1e12);
+        std::printf("balance_pairs = %zu\n", bal.pairs);
+    } catch (const std::exception& e) {
+        failures.push_back(e.what());
+    }
     if (m.capped)
         failures.push_back("the loop had not settled by its cap of " + fmt("%.2f", kCap * 1e6) + " us (drift " +
                            fmt("%.2f", m.settle.drift * 1e12) + " ps)");
