@@ -37,6 +37,10 @@ while k < 16
       let vintv = 0.4
       let tstopv = 10.5 * tlow
       let tstepv = tlow / 45
+      * band 0's low end has no measured period yet: 24 ns reaches rising edge 7 of the drawn ring at ss_hot (2.05 ns a cycle) with room
+      if k = 0
+        let tstopv = 24e-9
+      end
     else
       let vintv = vtopv
       let tstopv = 8.5 * tlow
