@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed three times, and the first closed loop once. Each row below is one fault that a
-review showed with a concrete case, what was done about it, and the run or test that covers it now.
+The plan was reviewed three times, the first closed loop once, and one later change of the band search
+once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
+the run or test that covers it now.
 A result names its run and says whether it is schematic or model; unless another run is named, it
 comes from the clean-clone CI run at commit 74ceb62 (20 Dec). Rows whose part is not built yet say
 so, and the part stands in ``signoff/pending``.
@@ -252,3 +253,65 @@ Review of revision 2
      - half-range at least 17%, steps at most 11%, drift ±4% (temperature) and ±3% (supply)
      - osc rows
      - met except the supply drift at ff_cold and 1.71 V (-3.07%)
+
+Review of the end-band search change
+------------------------------------
+
+The cold starts that ended in CAL_FAIL at the bank's ends (ss_hot N = 19 and 20, ff_cold N = 10 to 12)
+led to a proposed change of the band search: an end band whose count lies beyond the 4-count limit in
+its own direction is kept, and ACQUIRE decides. It was built on a branch and, at the same time, reviewed
+on paper against the specification, the plan and the drawn ring's band table. On the branch the model
+(drawn ring extracted, other blocks schematic) locked every N from 10 to 20 at tt (14.30 µs) and at
+ss_hot (14.62 µs, N = 20 locked 49 mV below the vhi trip, about 2.7% of tuning), and two new logic bench
+cases that miss on the present search passed; the ff_cold runs stopped at the bench's time limit. The
+review showed that it could not reach N = 10 at ff_cold, would leave the end-band locks with a few
+percent of drift room, and opens an endless search loop, so the change was not merged and the search
+keeps the 4-count rule. cold_lock stands in ``signoff/pending``, and the fix is the ring's range at the
+window trips (ER-1, ER-2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 18 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - ER-1
+     - ss_hot N = 20 on band 0 locks at about 1.14 V, with 1.8 to 4.7% of tuning left before the vhi trip against a drift budget of 9%; ff_cold N = 11 on band 15 has 3.2% before the vlo trip
+     - high
+     - change not adopted; the end bands need about 917 MHz (band 0, ss_hot) and 343 MHz (band 15, ff_cold) at the compliance edges, so that the trips leave the drift budget, and the band plan states its end targets at the trips
+     - osc bench band ends; model cold lock at every corner
+     - open: band 0 reaches 856 MHz and band 15 398 MHz on the drawn ring (osc_band0_top, osc_bottom and cold_lock in the pending list)
+   * - ER-2
+     - ff_cold N = 10: 400 MHz lies 3.3 to 6.4% below band 15 at the vlo trip, so even an end-band lock rails vint and ends in CAL_FAIL after about 56 µs
+     - high
+     - as ER-1 (the ring, not the search)
+     - model cold start at ff_cold N = 10
+     - open (cold_lock); band_low is met at 398 MHz against 400 with 0.5% of margin
+   * - ER-3
+     - with the change, a final vint a few millivolts above the vhi trip lets LOCKED come first, then vint_rail starts a new search that keeps band 0 again, every 13 µs, never reaching CAL_FAIL (the retry count clears in LOCKED)
+     - high
+     - change not adopted; should an end-band path come back, the retry count must survive a vint_rail search and LOCKED must need vint inside an inner window
+     - logic bench case asserting vint_rail after each LOCKED, bounded time to CAL_FAIL
+     - not built (change not adopted)
+   * - ER-4
+     - the loss-of-reference limit is set from the divided rate at vcm; an end-band lock at ff_cold N = 11 moves that rate from 1.19 to 1.00, so a limit sized for 4 periods flags after 4.75
+     - medium
+     - change not adopted; under the 4-count rule the rate moves by at most 7.8%
+     - model loss of reference from a lock at every corner
+     - met under the 4-count rule: lor_flag at most 3.04 periods at every corner (model)
+   * - ER-5
+     - an out-of-reach end-band target takes about 56 to 60 µs to CAL_FAIL with the change, against about 11 µs
+     - low
+     - change not adopted
+     - model calfail_flag
+     - met under the 4-count rule (calfail_flag 1 at every corner)
+   * - ER-6
+     - BAND reads back c in one CAL_FAIL route and c + 1 in the other
+     - low
+     - change not adopted; the one route left reads c + 1, as the logic description says
+     - logic bench calibration failure cases
+     - met: one route

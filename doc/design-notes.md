@@ -110,7 +110,7 @@ otherwise; block figures come from development decks run at the named corner (tt
   within 4 counts of 64 (about 6%). At ss_hot band 0 runs at 708 MHz at vcm (N = 19 at 760 MHz is 4.4 counts
   away, N = 20 is 13% off), and at ff_cold band 15 runs at 531 MHz at vcm (N = 12 at 480 MHz is 11% off), so
   the band ends alone do not settle cold_lock. Closing both corners needs about 1.78 : 1 between those two
-  figures against 1.33 : 1 now (development deck, present cells). With the first bank of this branch and
+  figures against 1.33 : 1 now (development deck, present cells). With the first bank tried and
   imin's mirrors at L 2 µm band 0 ran at 715 MHz there (3.8 counts at N = 19): the L 4 µm mirrors lower imin
   by about 1%.
 - **Start-up from the symmetric operating point depends on numerical noise.** Fix: benches hold
@@ -633,14 +633,14 @@ ratios of one resistor type, and the resistance only moves the bias current.
   error was still falling when it was measured. Fix: the loop bench runs the deck in chunks (ngspice paused
   with `stop when time > t` and resumed over a pipe) and stops once the mean error of the last 10 reference
   cycles is within 5 ps of the 10 before. It checks from 1 µs on every 0.1 µs and fails at a 4 µs cap. With
-  pump codes 3 and 3 on the cells of this branch, tt settled at 1.89 µs with a drift of 4.9 ps and a static
+  pump codes 3 and 3 on the cells of the loop branch, tt settled at 1.89 µs with a drift of 4.9 ps and a static
   offset of -41 ps (loop bench driver at tt, preset band 3 at 0.92997 V as its own search had found it).
   The 1.2 ns start error overshoots to -250 ps at 0.44 µs, and the 10-cycle mean still moved 85 ps a
   window at 1.4 µs, so settling is set by the slow integral tail. At ss_hot (own preset search, band 1 at
   0.608 V, no step decks) it settled at 2.62 µs with a static offset of -108 ps.
 - **lock_corners missed at ss_hot** (the run above): 115.5 ps over the last 10 cycles, against 100 ps.
   Cause: the static offset of -108 ps, the pump's net charge at zero skew (LR-10). The charge pump repair
-  on its own branch is meant to fix it; this branch's pump is the old one.
+  on its own branch is meant to fix it; the loop branch's pump was the old one.
 - **The loop bench outlived signoff's 30-minute limit** (`signoff sim signoff/mallard.toml loop --corner tt`,
   steps at 2.0 µs): signoff stopped the command at 30 minutes with every deck at 1.3 µs. The machine ran
   0.06 to 0.15 µs of loop a minute with 8 to 10 ngspice runs on its 8 cores, and the osc deck of the
@@ -692,7 +692,7 @@ ratios of one resistor type, and the resistance only moves the bias current.
   10 cycles at about 160 ps a cycle, and ended at 567 ps (lock error moved 649 ps, limit 10 ps). Cause:
   the ring's frequency at the same control voltages differs by about 0.6% between the two settings, so
   the finer run must re-lock; the deck's 25 ps step with bypass biases the ring. Not fixed: the loop
-  figures of this branch carry that bias, and the settings that remove it cost well over twice the
+  figures of the loop branch carry that bias, and the settings that remove it cost well over twice the
   simulation time.
 - **The model's step response is less damped than the transistors'** (tt, model fitted by its own decks
   in the same run, re-seeded at the seed edge): after the 0.5 ns phase step the model overshoots to
@@ -805,7 +805,7 @@ marked, by the logic bench around the C++ model.
   Fix: the detector is armed once BIAS has measured the ring, and BIAS ends only when the divtap domain has
   acknowledged it.
 - **False loss-of-reference flags in the development sweep** (`lor_tb`, whole run, N = 15 in ACQUIRE
-  and LOCKED; 4 flags at this branch's start, 5 in an earlier run). The logic bench's edge sweep around the
+  and LOCKED; 4 flags before the fix, 5 in an earlier run). The logic bench's edge sweep around the
   C++ model saw none. Cause: the testbench, not the logic. Its ideal loop held lock by snapping the VCO
   count to zero whenever it was one cycle off at a reference edge, and its VCO period, rounded to the
   1 ps time step, walked a cycle every few microseconds. A snap from count 1 to 0 gave divtap a pulse one
@@ -902,10 +902,10 @@ Every figure comes from `signoff sim signoff/mallard.toml model --corner tt,ss_h
 At ss_hot N = 19 and 20, and at ff_cold N = 10 to 12, do not lock in 60 µs (see "Cold start at the
 band ends" below).
 
-### Runs on this branch
+### Runs with the fitted window levels
 
 `signoff sim signoff/mallard.toml model --corner tt`, `--corner ss_hot` and `--corner ff_cold` (one ngspice
-run at a time, this branch's model with the vwin fit and the loss-of-reference ratios above; cells of
+run at a time, the model with the vwin fit and the loss-of-reference ratios above; cells of
 main at 080c5b5) gave, beside the figures of the table above, which did not move:
 
 | figure | tt | ss_hot | ff_cold |
@@ -956,7 +956,7 @@ compared over 40 cycles.
   3.5 µs vint rose 2.3 mV while the phase error stayed flat, so the transistor ring ran slower at the same
   controls as time went on, by about 1.2 MHz/µs. No scaling was put into the model, because the fits
   give no reason for one.
-- **The second attempt was stopped by the bench's limit** (`make loop-steps CORNER=tt`, this branch at
+- **The second attempt was stopped by the bench's limit** (`make loop-steps CORNER=tt`, model at
   commit 57b8d2d, cells of main at 080c5b5, codes 3 and 4). The preset search found
   band 1 and the settling run settled at 1.8 µs (drift -4.51 ps, mean error 48.70 ps), but signoff ends
   the loop bench at its 45 minutes, when both step decks stood at 2.05 of their 3.55 µs (about 0.04 µs
@@ -993,7 +993,7 @@ compared over 40 cycles.
 ### Cold start at the band ends
 
 The failing cold starts were traced in the model on the fits of `signoff sim signoff/mallard.toml model
---corner ss_hot` and `--corner ff_cold` (this branch's cells, which are main's at 080c5b5), with a
+--corner ss_hot` and `--corner ff_cold` (the cells of commit 080c5b5), with a
 development driver that loads the fitted parameters the bench wrote and logs every band move, state,
 count and window trip. All five end the same way. The search runs with preset on, so every band is
 counted at vint = vcm (0.855 V at ss_hot, 0.943 V at ff_cold). It keeps the right band, the end band
@@ -1038,6 +1038,19 @@ ff_cold), or the search should count at a preset level nearer the middle of each
 Both are changes to the band plan or the architecture and need their own review. This is recorded as
 the first attempt on cold_lock: the best figure stays 14.46 µs at tt and 60 µs (a CAL_FAIL) at ss_hot and
 ff_cold.
+A second attempt tried the search change that this trace suggests: an end band whose count lies beyond
+the 4-count limit in its own direction (band 0 slow, band 15 fast) is kept and the loop closed, so that
+ACQUIRE decides. It was built on a branch (the sequencer, two logic bench cases, a longer cal-fail wait in
+the model bench) and run with the drawn ring's extraction: the model locked every N from 10 to 20 at tt
+(14.30 µs) and at ss_hot (14.62 µs), with calfail_flag = 1 at both, and the two logic bench cases that
+miss on the present search passed (88 cases, 0 failures). The ff_cold runs stopped at the bench's time
+limit during the fits. At ss_hot N = 20 locked at vint 1.171 V, 49 mV (about 2.7% of tuning) below the
+vhi trip. The change was reviewed on paper at the same time ("Review of the end-band search change" in
+the design review), which showed that 400 MHz at ff_cold lies below band 15 at the vlo trip, that the
+end-band locks keep far less than the 9% drift budget, and that a final vint just above a trip gives an
+endless round of lock, loss of lock and search. The change was therefore not merged: cold_lock stays
+open, and the fix is the ring's range at the window trips (band 0 at least about 917 MHz and band 15 at
+most about 343 MHz at the compliance edges).
 
 - **A dc sweep of the pump deck took 12 s** (gmin stepping at every point), 8 minutes for the deck. Fix:
   operating points stepped by `alter`, 0.16 s each.
