@@ -401,16 +401,16 @@ Preset find_preset(Ctx& c) {
 // bias: the detector, the dynamic divider latches and the buffer chains can leave Newton on a state with
 // every inverter at mid-rail and the bias dead (seen at ff_cold). Holding the whole ring and both buffer
 // outputs at logic levels during the operating point only (released at t = 0) avoids it for most vint0.
-// The drawn ring at ff_cold needed more: the same holds with vcm's running level as Newton's first guess,
-// in either ring phase.
+// The drawn ring at ff_cold needed more: with those holds alone Newton found the beta multiplier off
+// (pg at vdd) and the start-up node s held high by its pfet's leakage against rshunt, a state the
+// start-up circuit never leaves because s only falls while en is low. The third recipe also holds the
+// core near its running levels with s high, as after a real start-up.
 // Where neither converges, vint0 is moved by a millivolt or two (about 1 MHz), which changes Newton's path.
 const char* kStartRecipes[] = {
     "",
     ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n",
     ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n"
-    ".nodeset v(xcore.vcm)={vdd / 2}\n",
-    ".ic v(xcore.p2)=0 v(xcore.n2)={vdd} v(xcore.p3)={vdd} v(xcore.n3)=0 v(xcore.divck)=0 v(clkout)=0\n"
-    ".nodeset v(xcore.vcm)={vdd / 2}\n",
+    ".ic v(xcore.xbias.pg)={vdd - 1.15} v(xcore.xbias.nd)=0.6 v(xcore.xbias.s)={vdd}\n",
 };
 const int kRecipes = int(sizeof kStartRecipes / sizeof kStartRecipes[0]);
 const double kNudges[] = {0, 1e-3, -1e-3, 2e-3};  // V
