@@ -755,6 +755,22 @@ ratios of one resistor type, and the resistance only moves the bias current.
   ff_cold in the final runs below, against 9.7, 4.6 and 22.3 in the first runs; the machine ran 8 to 11
   ngspice processes throughout, so these times move by minutes from run to run. loop_budget stays open:
   the settling run alone took 18 to 23 minutes a corner.
+- **The drawn ring broke two first transients.** With the extraction at ss_hot, band 0 at the bottom of
+  its range takes 2.05 ns a cycle, and the first transient of the osc bench and of the loop's preset deck
+  (10.5 times a 1.33 ns guess) ended before its seventh rising edge, so both stopped with "clkout does
+  not oscillate" (osc bench on the drawn ring, and the loop bench at ss_hot in a clean-clone CI run of
+  20 Dec). Fix: band 0's low end runs for 24 ns in both decks.
+- **Dead bias at ff_cold on the drawn ring** (loop bench at ff_cold, the same CI run): recipes 0 and 1
+  failed at every nudge of vint0 (vcm 0.840 and 0.844 V at 20 ns). An operating point of that deck showed
+  the beta multiplier off (pg at 1.886 V, nd at 0.20 V) with the start-up node s at 1.29 V. s is charged
+  only by the core's own copy and discharged only while en is low, so with en high from the start the
+  leakage of its pfet against rshunt holds s high, the injector stays off, and the dead core is a
+  consistent solution, which a real start-up never reaches. Holding s low for the operating point did not
+  start the core within 2 ns. Holding the ring as in recipe 1 and the core near its running levels (pg at
+  VDD - 1.15 V, nd at 0.6 V) with s high gave vcm 0.943 V at 0 and 25 ns and 2 mA of supply current
+  (development runs of the deck at ff_cold). That hold is now the third recipe, tried after the other two;
+  the ff_cold pre-run then passed its bias check. Starting the deck from en_bias low, as the chip does,
+  would remove the guesswork but costs about 0.3 µs of simulation, and is not built.
 
 The loop bench with the new filter (`signoff sim signoff/mallard.toml loop --corner C`, one corner a run,
 schematic, codes 3 and 4, three corners side by side with other benches on the machine). The final runs
