@@ -918,6 +918,11 @@ Every figure comes from `signoff sim signoff/mallard.toml model --corner tt,ss_h
 At ss_hot N = 19 and 20, and at ff_cold N = 10 to 12, do not lock in 60 µs (see "Cold start at the
 band ends" below).
 
+The fits on the drawn ring's extraction outlived the bench's 15 minutes in the first clean-clone CI run
+with the layout (20 Dec): a ring transient takes 3 s on an idle core and up to 14 s when CI runs every
+bench at once, and there are 144 of them. The bench now has 30 minutes. The fitted figures with the
+drawn ring are in the README's results.
+
 ### Runs with the fitted window levels
 
 `signoff sim signoff/mallard.toml model --corner tt`, `--corner ss_hot` and `--corner ff_cold` (one ngspice
