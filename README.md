@@ -135,6 +135,8 @@ and listed in `signoff/pending`.
   and the model comparison, and the rerun of the settled loop's last 0.5 µs at a finer step. Both run
   outside CI, and their results are recorded in `doc/design-notes.md`.
 - `make tables`: regenerates the sizing tables in `tables/` (gm/ID and inverter delay) from the kit.
+- `make layout`: draws the ring with its band bank (`layout/ring.py`) into `build/layout/ring.gds`;
+  `make check` runs it first. `make layout-png` redraws `doc/plots/ring_layout.png` from that GDS.
 
 ## Sign-off
 
@@ -143,15 +145,17 @@ the project's sign-off and the project writes no check of its own for what it ch
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in
 `signoff/pending`, which CI prints at the end of every run. `signoff/mallard.limits.toml` and
 `signoff/ring.limits.toml` are the locked copies of the specification's rows and are never edited.
-`signoff/mallard.toml` holds every row (kind models), `signoff/ring.toml` the ring on its own (kind
-analog), whose drawn layout does not exist yet.
+`signoff/mallard.toml` holds every row (kind models), `signoff/ring.toml` the drawn ring on its own
+(kind analog: DRC, LVS, extraction, the locked ring_band_high row and the layout fault). Both give the ring
+its layout, so every bench that holds the ring simulates its extraction (capacitance only).
 
 Other tools used: ngspice (with its Icarus bridge for d_cosim), Verilator, Icarus Verilog, Yosys, g++ and
-make, and the SKY130 kit under `$PDK_ROOT`.
+make, gdstk from PyPI for the layout script (`.ci/run` installs it), the klayout Python module under
+`$PYTHON_EXE` for the layout picture, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
-`cells/` circuits, `bench/` ngspice decks (`bench/behavioural/` is a development aid with ideal blocks,
+`cells/` circuits, `layout/` the ring's layout script and its picture script, `bench/` ngspice decks (`bench/behavioural/` is a development aid with ideal blocks,
 never a sign-off bench), `rtl/` the logic, `model/` the loop model, `sw/` the C bring-up, `tools/` C++
 bench drivers and measurements, `tests/` unit tests, their cases, the logic's Icarus tests and the
 planted faults, `tables/` generated sizing tables, `signoff/` configurations and the pending list, `doc/`
