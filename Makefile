@@ -39,7 +39,7 @@ $(BIN)/divcount.o: tools/divcount.cpp tools/divcount.hpp tools/meas.hpp | $(BIN)
 $(BIN)/divmeas: tools/divmeas.cpp $(BIN)/divcount.o $(BIN)/meas.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(BIN)/divcount.o $(BIN)/meas.o
 
-$(BIN)/test_divcount: tests/test_divcount.cpp $(BIN)/divcount.o $(BIN)/meas.o | $(BIN)
+$(BIN)/test_divcount: tests/test_divcount.cpp tests/check.hpp $(BIN)/divcount.o $(BIN)/meas.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/divcount.o $(BIN)/meas.o
 
 # The divider bench's logic for d_cosim: the hand-off from rtl/ under the bench's request wrapper.
@@ -49,7 +49,7 @@ $(COSIM): bench/divider_cosim.sv $(wildcard rtl/*.sv) | $(BIN)
 $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-$(BIN)/test_meas: tests/test_meas.cpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
+$(BIN)/test_meas: tests/test_meas.cpp tests/check.hpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
 test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench \
@@ -140,7 +140,7 @@ $(BIN)/test_bringup: tests/test_bringup.cpp $(BRINGUP_LIB) $(MODEL_CORE) $(MODEL
 $(BIN)/balance.o: tools/balance.cpp tools/balance.hpp tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
-$(BIN)/test_balance: tests/test_balance.cpp $(BIN)/balance.o $(BIN)/meas.o | $(BIN)
+$(BIN)/test_balance: tests/test_balance.cpp tests/check.hpp $(BIN)/balance.o $(BIN)/meas.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/balance.o $(BIN)/meas.o
 
 $(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o $(BIN)/balance.o tools/meas.hpp tools/balance.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)

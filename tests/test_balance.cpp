@@ -1,5 +1,6 @@
 // Tests of the charge-balance measurement in tools/balance
 #include "balance.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -7,38 +8,6 @@
 #include <vector>
 
 namespace {
-
-int g_pass = 0, g_fail = 0;
-
-void report(bool ok, int line, const std::string& what) {
-    if (ok) {
-        ++g_pass;
-    } else {
-        ++g_fail;
-        std::printf("FAIL test_balance.cpp:%d: %s\n", line, what.c_str());
-    }
-}
-
-#define CHECK_NEAR(a, b, tol)                                                                         \
-    do {                                                                                              \
-        const double a_ = (a), b_ = (b);                                                              \
-        char m_[256];                                                                                 \
-        std::snprintf(m_, sizeof m_, "%s = %.9g, expected %.9g +- %.3g", #a, a_, b_, (double)(tol)); \
-        report(std::fabs(a_ - b_) <= (tol), __LINE__, m_);                                            \
-    } while (0)
-#define CHECK_THROWS(expr, needle)                                                        \
-    do {                                                                                  \
-        std::string got_ = "no exception";                                                \
-        bool ok_ = false;                                                                 \
-        try {                                                                             \
-            (void)(expr);                                                                 \
-        } catch (const meas::Error& e_) {                                                 \
-            got_ = e_.what();                                                             \
-            ok_ = got_.find(needle) != std::string::npos;                                 \
-        }                                                                                 \
-        report(ok_, __LINE__, std::string(#expr) + " should throw with '" + (needle) + \
-                                  "', got: " + got_);                                     \
-    } while (0)
 
 const double ps = 1e-12, ns = 1e-9, T = 25 * ns;
 
