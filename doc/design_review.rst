@@ -5,7 +5,7 @@ The plan was reviewed three times, the first closed loop once, and one later cha
 once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
 the run or test that covers it now.
 A result names its run and says whether it is schematic or model; unless another run is named, it
-comes from the clean-clone CI run at commit 74ceb62 (20 Dec). Rows whose part is not built yet say
+comes from the clean-clone CI run at commit 3fdb687 (20 Dec), or for rows on blocks not changed since, from the run at 74ceb62, which gave the same figures. Rows whose part is not built yet say
 so, and the part stands in ``signoff/pending``.
 
 The reviews of the first closed loop and of revision 2 gave each finding its severity. The first review
@@ -30,7 +30,7 @@ First review of the plan
      - high
      - final step counts bands c and c+1 over 64 cycles and keeps the nearer; CAL_FAIL judged on that count (more than 4 off 64); band steps at most 11%, half-range at least 17%
      - model cold lock at N = 10..20; logic bench cold starts and calibration failure; osc step and half-range rows
-     - model: cold lock 14.5 µs at tt at every ratio; at ss_hot N = 19 and 20 and at ff_cold N = 10 to 12 never lock (band ends, see RV-4 and LR-5); logic bench: cold starts at N = 10, 15, 16, 20 and both calibration failures pass
+     - model: cold lock 14.5 µs at tt at every ratio; at ss_hot N = 18 to 20 (drawn ring) and at ff_cold N = 10 to 12 end in CAL_FAIL, because the end bands at vint = vcm miss the 4-count limit (ER-1, ER-2); logic bench: cold starts at N = 10, 15, 16, 20 and both calibration failures pass
    * - DR-2
      - locked at 15, a write of 16 keeps a band that may not reach
      - high
@@ -48,13 +48,13 @@ First review of the plan
      - high
      - the reference toggles a flop and a Gray count, sampled by two flops in the divtap domain
      - logic bench edge sweep at N = 20 and 10
-     - met in the logic bench (no false loss of reference while the edges are swept ±800 ps at N = 20 and 10); the logic's own SystemVerilog sweep shows 5 false flags at N = 15, not explained yet (pending)
+     - met in the logic bench (no false loss of reference while the edges are swept ±800 ps at N = 20 and 10); the logic's own SystemVerilog sweep showed 5 false flags at N = 15, which came from its ideal loop (a one-cycle divtap pulse when its count snapped), and shows none since that testbench was mended
    * - DR-5
      - loss of reference flagged after 3.8 to 5.1 periods
      - medium
      - detector on divtap watching both reference edges, limit from the measured rate
      - model lor_ref_periods at every corner; logic bench loss-of-reference cases
-     - model: 2.88 periods at tt; not measured at ss_hot and ff_cold (no lock at N = 20 and N = 10 there); logic bench (model at its tt fit): 0.68 to 2.49 periods in every state
+     - model: 2.58 / 2.54 / 1.96 periods at tt / ss_hot / ff_cold, no band move; where N = 20 or 10 does not lock, the case starts from the nearest ratio that does (N = 17 at ss_hot, N = 13 at ff_cold); logic bench (model at its tt fit): 0.68 to 2.49 periods in every state
    * - DR-6
      - a loop 2% fast is reported locked because late only sees a slow oscillator
      - high
@@ -66,31 +66,31 @@ First review of the plan
      - medium
      - default codes from the measured gain
      - model bandwidth and phase margin at every corner
-     - model at codes 3 and 4: 2.59 / 2.77 / 2.04 MHz and 56.6 / 57.5 / 49.4° at tt / ss_hot / ff_cold; the phase margin is missed at ff_cold (pending)
+     - model at codes 3 and 4 with C1 at 33.4 pF: 2.19 / 2.22 / 1.69 MHz and 65.5 / 66.2 / 59.4° at tt / ss_hot / ff_cold (drawn ring extracted); met
    * - DR-8
      - the transistor loop deck may pass 30 minutes a corner
      - medium
      - the loop runs until settled in chunks; the step decks run outside CI
      - loop bench run times at every corner
-     - not met: 33.0 / 25.5 / 32.4 min at tt / ss_hot / ff_cold in CI (loop run 18 to 21 min); limit 45 min; the step decks moved out of CI
+     - not met: 37.7 min at ss_hot, and over 46 min at tt and ff_cold, in CI with the drawn ring and the larger C1; the bench limit is now 90 min; the step decks run outside CI
    * - DR-9
      - the model's 20% is spent before the steps
      - medium
      - step only after 20 quiet cycles, model re-seeded from the transistor state, 40 cycles compared
      - make loop-steps (outside CI)
-     - not met: 32.6% (phase) and 24.0% (frequency) at tt, loop branch cells; the deck was not quiet before the step (30 ps against 10)
+     - not met: 32.6% (phase) and 24.0% (frequency) at tt, loop branch cells, the deck not quiet before the step (30 ps against 10); a second run with the model seeded at the loop's equilibrium was stopped by the bench's time limit before the steps ended
    * - DR-10
      - a buffer on the reference input only gives 150..300 ps of offset
      - medium
      - identical input buffers; phase error taken at the flip-flop clock pins
      - pfd bench zero-skew charge and static offset; loop static offset
-     - pfd bench: static offset 4.0..14.4 ps at 0.9 V, at most 30.2 ps at the window edges, every corner and crossing; loop: loop static offset 48.7 / 35.8 / 35.4 ps at tt / ss_hot / ff_cold (the 40 ps plan missed at tt)
+     - pfd bench: static offset 4.0..14.4 ps at 0.9 V, at most 30.2 ps at the window edges, every corner and crossing; loop: -21.0 ps at ss_hot on the drawn ring; 23.4 / 27.8 / 55.0 ps on the schematic ring with the new filter (40 ps missed at ff_cold)
    * - DR-11
      - tuning narrows to ±9.5% at the slow corner
      - high
      - threshold-referenced imin, gm_int through mirrors over a wider span
      - osc half-range rows at every corner and both temperature ends
-     - met: smallest half-range 27.7% tt, 27.1% ss_hot, 29.0% ff_cold, 22.3% at ss_hot -40 °C (osc, schematic)
+     - met: smallest half-range 28.0% at ss_hot and 22.5% at ss_hot -40 °C, largest step 10.3% (osc, drawn ring extracted)
 
 Second review of the plan
 -------------------------
@@ -116,7 +116,7 @@ Second review of the plan
      - high
      - ACQUIRE time-out to PRESET and SEARCH, vint window detector, ring drift at most ±4% (temperature) and ±3% (supply)
      - logic bench drift ramps +19%, -16%, ±4%; osc drift rows
-     - logic bench: +19%, -16% and ±4% drift ramps at N = 20 and 10 all end locked; osc drift rows met except the supply drift at ff_cold and 1.71 V (-3.01%)
+     - logic bench: +19%, -16% and ±4% drift ramps at N = 20 and 10 all end locked; osc drift rows met at every corner and temperature and supply end (drawn ring extracted)
    * - ratio_write_search
      - a ratio written during SEARCH or HOLDOVER finishes the search on the old target
      - medium
@@ -154,7 +154,7 @@ Review of the first closed loop
      - high
      - the loop bench runs until the mean of the last 10 cycles is within 5 ps of the 10 before, and fails at its cap
      - loop bench settle_drift_ps, settled_us at every corner
-     - met: settled at 1.79 / 1.62 / 1.67 µs with a last drift of -4.5 / 0.1 / 0.9 ps at tt / ss_hot / ff_cold; lock error 71.5 / 46.2 / 49.0 ps
+     - met at ss_hot on the drawn ring (settled at 1.47 µs, drift 1.3 ps, lock error 28.3 ps); tt and ff_cold were still settling past 2.0 and 1.3 µs in that run; on the schematic ring with the same filter all three settled (1.67 / 1.52 / 1.79 µs, design notes)
    * - LR-2
      - bandwidth 1.31 MHz on the measured gain, near the 1 MHz floor
      - high
@@ -166,31 +166,31 @@ Review of the first closed loop
      - high
      - threshold-referenced ictl (Vgs/R imin, no PTAT offsets)
      - osc drift rows at -40 and 125 °C at every process
-     - met: -3.2..+0.3% against 27 °C at every point (osc, schematic)
+     - met: -3.0..0% against 27 °C at every point (osc, drawn ring extracted)
    * - LR-4
      - half-range 13.2% tt, 10.2% ss_hot
      - high
      - gm_int span raised through mirrors
      - osc half-range rows
-     - met: at least 22.3% everywhere (osc, schematic)
+     - met: at least 22.5% everywhere (osc, drawn ring extracted)
    * - LR-5
      - no headroom for the drawn ring
      - medium
-     - wiring from the ring's layout plan (9 to 12 fF a node)
-     - osc_band0_top at ss_hot
-     - not met: 885 MHz at ss_hot against 1000 (osc, schematic); five attempts in the design notes
+     - wiring from the ring's layout plan (9 to 12 fF a node), then the ring drawn and extracted
+     - osc_band0_top at ss_hot; ring_band_high on the extraction
+     - not met: 840 MHz at ss_hot against 1000 (osc, drawn ring extracted; 922 MHz on the schematic with the plan's wiring); ring_band_high met (840 MHz against 800); attempts in the design notes
    * - LR-6
      - lowest band 411 MHz at ff_cold
      - medium
      - smaller band unit, threshold-referenced imin
      - band_low and osc_bottom
-     - band_low met (387 MHz at ff_cold); osc_bottom (360 MHz) not met
+     - band_low met (390 MHz at ff_cold, drawn ring extracted); osc_bottom (360 MHz) not met
    * - LR-7
      - divout's register outputs float beside VCO-rate nodes
      - medium
      - weak keepers on every register latch node
      - divider bench at every corner
-     - met on the schematic (divider bench at every corner and both crossings); the coupling half needs the layout
+     - met on the schematic (divider bench at every corner and both crossings); the coupling half needs the divider's layout, which is not drawn
    * - LR-8
      - numerical accuracy of the loop deck unproven
      - medium
@@ -208,7 +208,7 @@ Review of the first closed loop
      - medium
      - dummy node vx held at out by unity-gain buffers, dummies the size of the switches, dn one stage after dnb
      - pfd static offset rows; loop static_offset_ps
-     - pfd bench: met (above); loop: 48.7 ps at tt (missed), 35.8 ss_hot, 35.4 ff_cold
+     - pfd bench: met (above); loop: as DR-10
 
 Review of revision 2
 --------------------
@@ -246,13 +246,13 @@ Review of revision 2
      - high
      - end bands carry the drift budget outward
      - osc_bottom, band_low at every corner and temperature end
-     - band_low met; osc_bottom not met (387 MHz at ff_cold against 360)
+     - band_low met; osc_bottom not met (390 MHz at ff_cold against 360, drawn ring extracted)
    * - RV-5
      - the drift budget left out the supply
      - medium
      - half-range at least 17%, steps at most 11%, drift ±4% (temperature) and ±3% (supply)
      - osc rows
-     - met except the supply drift at ff_cold and 1.71 V (-3.07%)
+     - met: supply drift -2.71% at ff_cold and 1.71 V after imin's mirrors went to L 4 µm (osc, drawn ring extracted)
 
 Review of the end-band search change
 ------------------------------------

@@ -55,70 +55,76 @@ of its edges. Cold start to lock takes about 14.5 µs in the model at tt (see be
 
 ## Results
 
-Every figure here is from the **schematic** (no layout is drawn yet) or from the **model** fitted to
-schematic block benches at the same corner, and comes from one run: `.ci/run` on a clean clone at commit
-74ceb62 (20 Dec), which runs `signoff run` on each configuration. Corners: tt (1.8 V, 27 °C), ss_hot (ss,
-1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C). The run took 38 minutes on 8
-cores, and its verdict was SIGNOFF FAIL on four model rows that were then added to `signoff/pending`
-(phase margin at ff_cold, cold lock and both loss-of-reference rows at ss_hot and ff_cold). A second
-clean-clone run at 930e2a2, which changed only `signoff/pending`, reproduced every figure to the digit and
-ended SIGNOFF OPEN on both configurations, exit 0, in 39 minutes. Rows not met and parts not built yet are
-listed in `signoff/pending`.
+The ring is drawn (`layout/ring.py`), so every figure of a bench that holds the ring (osc, buffer, loop
+and the model's fits) comes from the ring's **extracted layout** (capacitance only) with every other block
+on its **schematic**; the pfd, pumps, divider and vwin benches are **schematic**, and the loop model's
+figures are **model** figures fitted to those benches at the same corner. Every figure comes from one
+run: `.ci/run` on a clean clone at commit 3fdb687 (20 Dec), which runs `signoff run` on each
+configuration. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff,
+1.89 V, -40 °C, low R and C). The run was still going after 48 minutes, with only the loop bench at tt and ff_cold left, when this was written; everything below comes from the benches that had finished. `signoff run signoff/ring.toml` in the same run ended SIGNOFF PASS. Rows not
+met and parts not built yet are listed in `signoff/pending`.
 
 Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm
 with 0.2 ns edges, ADC load on clkout, pump codes 3 and 4, its own preset search, reference 1.2 ns ahead
 of the first whole divided count). The run stops once the mean phase error of the last 10 reference cycles
-is within 5 ps of the 10 before.
+is within 5 ps of the 10 before. In the run below ss_hot settled; at tt (mean error still rising from 3 to
+32 ps between 1.6 and 2.0 µs) and at ff_cold (still -157 ps at 1.3 µs) the loop was still settling after
+46 minutes, when this table was written, so those columns are empty. The last complete figures for them
+are on the schematic ring with the same filter (`doc/design-notes.md`, "Loop": lock error 48.5 and
+65.4 ps, static offset 23.4 and 55.0 ps).
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| preset band / vint (V) | 1 / 0.909 | 0 / 1.071 | 6 / 0.990 | |
-| settled at (µs), last drift (ps) | 1.79, -4.5 | 1.62, 0.1 | 1.67, 0.9 | |
-| lock error, last 10 reference cycles (ps) | 71.5 | 46.2 | 49.0 | lock_typical, lock_corners: ≤ 100 |
-| static offset, mean of the last 10 (ps) | 48.7 | 35.8 | 35.4 | plan: ≤ 40 (missed at tt) |
-| reference spur, larger sideband (dBc) | -46.3 | -54.9 | -76.0 | ref_spur (ss_hot): ≤ -35 |
-| supply power in lock (mW) | 2.75 | 2.56 | 3.33 | power (tt): ≤ 20 |
-| bench time, of which the loop run (min) | 33.0, 20.6 | 25.5, 18.2 | 32.4, 20.6 | plan: ≤ 30 (missed) |
+| preset band / vint (V) | not settled | 0 / 1.165 | not settled | |
+| settled at (µs), last drift (ps) | not settled | 1.47, 1.3 | not settled | |
+| lock error, last 10 reference cycles (ps) | not settled | 28.3 | not settled | lock_typical, lock_corners: ≤ 100 |
+| static offset, mean of the last 10 (ps) | not settled | -21.0 | not settled | plan: ≤ 40 |
+| charge balance of vint (ps) | not settled | 34.0 | not settled | |
+| reference spur, larger sideband (dBc) | not settled | -56.7 | not settled | ref_spur (ss_hot): ≤ -35 |
+| supply power in lock (mW) | not settled | 2.63 | not settled | power (tt): ≤ 20 |
+| bench time, of which the loop run (min) | not settled | 37.7, 24.2 | not settled | plan: ≤ 30 (missed) |
 
 Loop model (bench `model`, `model/`, fitted at each corner, Verilated logic inside):
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| K_vI, K_vP at 800 MHz (GHz/V) | 0.58, 0.76 | 0.50, 0.62 | 0.56, 0.68 | |
-| bandwidth (MHz) | 2.59 | 2.77 | 2.04 | bandwidth: 1..3 |
-| phase margin (deg) | 56.6 | 57.5 | 49.4 | phase_margin: ≥ 55 (missed at ff_cold) |
-| cold start to lock, worst of N = 10..20 (µs) | 14.5 | 60 (N = 19, 20 never lock) | 60 (N = 10..12 never lock) | cold_lock: ≤ 25 |
+| K_vI, K_vP at 800 MHz (GHz/V) | 0.57, 0.74 | 0.46, 0.57 | 0.55, 0.66 | |
+| bandwidth (MHz) | 2.19 | 2.22 | 1.69 | bandwidth: 1..3 |
+| phase margin (deg) | 65.5 | 66.2 | 59.4 | phase_margin: ≥ 55 |
+| cold start to lock, worst of N = 10..20 (µs) | 14.5 | 60 (N = 18..20 end in CAL_FAIL) | 60 (N = 10..12 end in CAL_FAIL) | cold_lock: ≤ 25 (missed) |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
-| loss of reference flagged after (periods), band moves | 2.88, 0 | not measured | not measured | lor_flag ≤ 4, lor_band_held 0 |
+| loss of reference flagged after (periods), band moves, from a lock at | 2.58, 0, N = 10, 15, 20 | 2.54, 0, N = 10, 15, 17 | 1.96, 0, N = 13, 15, 20 | lor_flag ≤ 4, lor_band_held 0 |
 | C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
-| fit time (min) | 9.5 | 8.4 | 11.3 | plan: ≤ 10 |
+| fit time under CI load (min) | 19.4 | 17.8 | 24.4 | plan: ≤ 10 (missed) |
 
 Blocks:
 
 | bench | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|---|
-| osc | lowest band's bottom, highest band's top (MHz) | 275, 1125 | 195, 885 | 386, 1450 | band_low ≤ 400, band_high ≥ 800; project: ≤ 360 (missed at ff_cold), ≥ 1000 (missed at ss_hot) |
-| osc | smallest overlap, largest step, smallest half-range (%) | 64.3, 8.0, 27.6 | 58.2, 10.3, 27.1 | 69.8, 7.2, 29.0 | band_overlap ≥ 3; project: step ≤ 11, half-range ≥ 17 |
-| osc | drift against 27 °C at -40 / 125 °C (%) | -1.43 / -2.07 | -3.06 / -1.41 | +0.27 / -2.62 | project: ±4 |
-| osc | drift against 1.8 V at 1.71 / 1.89 V (%) | -2.28 / +2.08 | -1.79 / +1.52 | -3.01 / +2.37 | project: ±3 (missed at ff_cold, 1.71 V) |
+| osc | lowest band's bottom, highest band's top (MHz) | 278, 1065 | 198, 840 | 390, 1367 | band_low ≤ 400, band_high ≥ 800; project: ≤ 360 (missed at ff_cold), ≥ 1000 (missed at ss_hot) |
+| osc | smallest overlap, largest step, smallest half-range (%) | 65.4, 9.5, 28.5 | 62.3, 10.1, 28.0 | 69.4, 10.1, 29.7 | band_overlap ≥ 3; project: step ≤ 11, half-range ≥ 17 |
+| osc | K_vI, K_vP at 800 MHz (MHz/V) | 625, 817 | 464, 590 | 597, 736 | |
+| osc | worst drift against 27 °C, against 1.8 V (%) | -3.00 (ss_hot at -40 °C), -2.71 (ff_cold at 1.71 V) | | | project: ±4, ±3 |
+| ring (own configuration) | ring_band_high on the extraction, DRC, LVS, PEX | 1064 MHz | 840 MHz | 1367 MHz | ring_band_high ≥ 800; area 1700.8 µm², wiring 313.7 fF |
 | pfd | static offset from the zero-skew charge at vint 0.45 / 0.9 / VDD-0.5 V (ps) | -11.2 / 8.8 / 22.2 | -22.2 / 4.0 / 29.6 | -7.6 / 14.4 / 28.3 | project: ±40 |
 | pfd | dead zone ±100 ps: monotonic, slope error (%) | 1, 4.4 | 1, 7.1 | 1, 7.6 | project: 1, ≤ 20 |
 | pfd | reset pulse (ps) | 201 | 258 | 158 | project: 150..300 |
 | pumps | up/dn mismatch at 0.9 V, worst of both pumps at code 3, 10 samples (%) | 0.35..2.28 | | | pump_match ≤ 5 |
 | divider | periods not 15 or 16, shortest high pulse (%) over 8 switches | 0, 73.5 | 0, 73.6 | 0, 73.5 | ratio_count 0, ratio_pulse ≥ 40 |
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
-| buffer | output duty at about 800 MHz, 10 samples (%) | 48.9..50.5 | | | duty_stretch (stretch): 48..52 |
+| buffer | output duty at 735..802 MHz, 10 samples (%) | 48.2..50.1 | | | duty_stretch (stretch): 48..52 |
 | logic | failed cases of 86, unknown outputs after reset | 0, 0 | | | logic_bench 0, logic_reset 0 |
 
-The logic fault (tests/faults/ratio_on_falling_divclk.patch, the ratio hand-off on the falling divclk edge)
-was caught in the same run (on a scratch copy with the patch, 47 of the 86 cases failed). The crossings of the corners (slow and
-cold, fast and hot at 1.71 V, passives against the devices) were run once outside CI for the osc, pfd,
-divider and vwin benches; `doc/design-notes.md` has their figures.
+Both faults are caught in the same run: the logic fault (tests/faults/ratio_on_falling_divclk.patch, the
+ratio hand-off on the falling divclk edge) by the logic bench, and the layout fault
+(tests/faults/band_switch_gate_contact.patch, band switches drawn without their gate contacts) by LVS. The
+crossings of the corners (slow and cold, fast and hot at 1.71 V, passives against the devices) were run
+once outside CI for the osc, pfd, divider and vwin benches; `doc/design-notes.md` has their figures.
 
 Not in CI: the step decks and the model comparison (`make loop-steps`) gave 32.6% (phase step) and 24.0%
-(frequency step) against 20% at tt on the loop branch's earlier cells, and the accuracy rerun (`make
-loop-accuracy`) moved the lock error by 648.5 ps against 10 ps; both are recorded in `doc/design-notes.md`
-and listed in `signoff/pending`.
+(frequency step) against 20% at tt on the loop branch's earlier cells, and a second run was stopped by the
+bench's time limit before the steps ended; the accuracy rerun (`make loop-accuracy`) moved the lock error
+by 648.5 ps against 10 ps. Both are recorded in `doc/design-notes.md` and listed in `signoff/pending`.
 
 ## Commands
 
