@@ -72,7 +72,7 @@ First review of the plan
      - medium
      - the loop runs until settled in chunks; the step decks run outside CI
      - loop bench run times at every corner
-     - not met: 37.7 min at ss_hot, and over 46 min at tt and ff_cold, in CI with the drawn ring and the larger C1; the bench limit is now 90 min; the step decks run outside CI
+     - not met: 52.2 / 37.7 / 47.7 min at tt / ss_hot / ff_cold in CI with the drawn ring and the larger C1; the bench limit is now 90 min; the step decks run outside CI
    * - DR-9
      - the model's 20% is spent before the steps
      - medium
@@ -84,7 +84,7 @@ First review of the plan
      - medium
      - identical input buffers; phase error taken at the flip-flop clock pins
      - pfd bench zero-skew charge and static offset; loop static offset
-     - pfd bench: static offset 4.0..14.4 ps at 0.9 V, at most 30.2 ps at the window edges, every corner and crossing; loop: -21.0 ps at ss_hot on the drawn ring; 23.4 / 27.8 / 55.0 ps on the schematic ring with the new filter (40 ps missed at ff_cold)
+     - pfd bench: static offset 4.0..14.4 ps at 0.9 V, at most 30.2 ps at the window edges, every corner and crossing; loop: 45.8 / -20.9 / 40.4 ps at tt / ss_hot / ff_cold on the drawn ring (the 40 ps plan missed at tt and ff_cold)
    * - DR-11
      - tuning narrows to ±9.5% at the slow corner
      - high
@@ -154,7 +154,7 @@ Review of the first closed loop
      - high
      - the loop bench runs until the mean of the last 10 cycles is within 5 ps of the 10 before, and fails at its cap
      - loop bench settle_drift_ps, settled_us at every corner
-     - met at ss_hot on the drawn ring (settled at 1.47 µs, drift 1.3 ps, lock error 28.3 ps); tt and ff_cold were still settling past 2.0 and 1.3 µs in that run; on the schematic ring with the same filter all three settled (1.67 / 1.52 / 1.79 µs, design notes)
+     - met: settled at 2.39 / 1.47 / 1.89 µs with a last drift of 3.3 / 1.3 / 3.5 ps at tt / ss_hot / ff_cold; lock error 62.2 / 28.3 / 67.1 ps (drawn ring extracted)
    * - LR-2
      - bandwidth 1.31 MHz on the measured gain, near the 1 MHz floor
      - high

@@ -61,28 +61,24 @@ on its **schematic**; the pfd, pumps, divider and vwin benches are **schematic**
 figures are **model** figures fitted to those benches at the same corner. Every figure comes from one
 run: `.ci/run` on a clean clone at commit 3fdb687 (20 Dec), which runs `signoff run` on each
 configuration. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff,
-1.89 V, -40 °C, low R and C). The run was still going after 48 minutes, with only the loop bench at tt and ff_cold left, when this was written; everything below comes from the benches that had finished. `signoff run signoff/ring.toml` in the same run ended SIGNOFF PASS. Rows not
+1.89 V, -40 °C, low R and C). The run took 57 minutes on 8 cores, over the 45-minute limit (`ci_time` in `signoff/pending`), and ended with exit 0: SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml. Rows not
 met and parts not built yet are listed in `signoff/pending`.
 
 Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm
 with 0.2 ns edges, ADC load on clkout, pump codes 3 and 4, its own preset search, reference 1.2 ns ahead
 of the first whole divided count). The run stops once the mean phase error of the last 10 reference cycles
-is within 5 ps of the 10 before. In the run below ss_hot settled; at tt (mean error still rising from 3 to
-32 ps between 1.6 and 2.0 µs) and at ff_cold (still -157 ps at 1.3 µs) the loop was still settling after
-46 minutes, when this table was written, so those columns are empty. The last complete figures for them
-are on the schematic ring with the same filter (`doc/design-notes.md`, "Loop": lock error 48.5 and
-65.4 ps, static offset 23.4 and 55.0 ps).
+is within 5 ps of the 10 before.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| preset band / vint (V) | not settled | 0 / 1.165 | not settled | |
-| settled at (µs), last drift (ps) | not settled | 1.47, 1.3 | not settled | |
-| lock error, last 10 reference cycles (ps) | not settled | 28.3 | not settled | lock_typical, lock_corners: ≤ 100 |
-| static offset, mean of the last 10 (ps) | not settled | -21.0 | not settled | plan: ≤ 40 |
-| charge balance of vint (ps) | not settled | 34.0 | not settled | |
-| reference spur, larger sideband (dBc) | not settled | -56.7 | not settled | ref_spur (ss_hot): ≤ -35 |
-| supply power in lock (mW) | not settled | 2.63 | not settled | power (tt): ≤ 20 |
-| bench time, of which the loop run (min) | not settled | 37.7, 24.2 | not settled | plan: ≤ 30 (missed) |
+| preset band / vint (V) | 1 / 0.957 | 0 / 1.165 | 6 / 1.040 | |
+| settled at (µs), last drift (ps) | 2.39, 3.3 | 1.47, 1.3 | 1.89, 3.5 | |
+| lock error, last 10 reference cycles (ps) | 62.2 | 28.3 | 67.1 | lock_typical, lock_corners: ≤ 100 |
+| static offset, mean of the last 10 (ps) | 45.8 | -20.9 | 40.4 | plan: ≤ 40 |
+| charge balance of vint (ps) | 18.6 | 34.0 | 17.2 | |
+| reference spur, larger sideband (dBc) | -57.7 | -56.7 | -52.2 | ref_spur (ss_hot): ≤ -35 |
+| supply power in lock (mW) | 2.8 | 2.6 | 3.4 | power (tt): ≤ 20 |
+| bench time, of which the loop run (min) | 52.2, 38.4 | 37.7, 24.2 | 47.7, 32.2 | plan: ≤ 30 (missed) |
 
 Loop model (bench `model`, `model/`, fitted at each corner, Verilated logic inside):
 
