@@ -406,11 +406,12 @@ Preset find_preset(Ctx& c) {
 // start-up circuit never leaves because s only falls while en is low. The third recipe also holds the
 // core near its running levels with s high, as after a real start-up.
 // Where neither converges, vint0 is moved by a millivolt or two (about 1 MHz), which changes Newton's path.
-const char* kStartRecipes[] = {
+const std::string kRingHold =
+    ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n";
+const std::string kStartRecipes[] = {
     "",
-    ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n",
-    ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n"
-    ".ic v(xcore.xbias.pg)={vdd - 1.15} v(xcore.xbias.nd)=0.6 v(xcore.xbias.s)={vdd}\n",
+    kRingHold,
+    kRingHold + ".ic v(xcore.xbias.pg)={vdd - 1.15} v(xcore.xbias.nd)=0.6 v(xcore.xbias.s)={vdd}\n",
 };
 const int kRecipes = int(sizeof kStartRecipes / sizeof kStartRecipes[0]);
 const double kNudges[] = {0, 1e-3, -1e-3, 2e-3};  // V
