@@ -249,9 +249,10 @@ int main(int argc, char** argv) {
   }
   const std::string run = argv[1], outdir = argv[2];
   try {
-    const std::vector<Dev> devs = {{"nfet_01v8", false, {"0p15", "0p3", "0p5", "1p0"}},
-                                   {"nfet_01v8_lvt", false, {"0p15", "0p3", "0p5"}},
-                                   {"pfet_01v8", true, {"0p15", "0p3", "0p5", "1p0"}}};
+    const std::vector<Dev> devs = {{"nfet_01v8", false, {"0p15", "0p3", "0p5", "0p7", "1p0", "2p0", "4p0"}},
+                                   {"nfet_01v8_lvt", false, {"0p15", "0p3", "0p5", "1p0"}},
+                                   {"pfet_01v8", true, {"0p15", "0p2", "0p3", "0p5", "1p0", "2p0", "4p0"}},
+                                   {"pfet_01v8_lvt", true, {"1p0", "2p0", "4p0"}}};
     const std::vector<Run> runs = {{"tt", 27, 1.71, "1.71", {1, 2, 4, 8}, "tt"},
                                    {"tt", 27, 1.80, "1.8", {1, 2, 4, 8}, "tt"},
                                    {"tt", 27, 1.89, "1.89", {1, 2, 4, 8}, "tt"},
@@ -286,19 +287,37 @@ int main(int argc, char** argv) {
           "kit sky130A combined models, tt, 27 C unless a row says otherwise; do not edit -->\n\n";
     md << "# Sizing tables (schematic, kit sky130A combined models)\n\n";
     md << "Made by `make tables`: the decks in `bench/tables/` run in ngspice (one thread) and "
-          "`tools/mktables.cpp` turns their data into these files. Figures are schematic (no layout parasitics).\n\n";
+          "`tools/mktables.cpp` turns their data into these files. Figures are schematic (no layout parasitics). "
+          "Every file here is generated and committed as `make tables` wrote it: CI does not run it, so it is rerun "
+          "by hand after a change to a deck or to the tool (about 3 minutes of one ngspice thread).\n\n";
     md << "## gm/ID tables\n\n";
     md << "Decks: `bench/tables/gmid.sp`, tt, 27 C. One finger W = 5 um (ad/as/pd/ps as the project writes them), "
           "|VDS| = 0.9 V, |VGS| swept 0..1.8 V in 5 mV steps, bulk tied to source. Full sweeps (|VGS| >= 0.05 V): "
-          "`tables/gmid_<device>_L<len>.csv`. For the pfet, vgs is VSG and vov = VSG - |vth|.\n\n";
+          "`tables/gmid_<device>_L<len>.csv`. For the pfets, vgs is VSG and vov = VSG - |vth|.\n\n";
+    md << "They cover every device and length that the cells use for analog sizing:\n\n";
+    md << "| device | L (um) |\n|---|---|\n";
+    for (const auto& d : devs) {
+      md << "| " << d.name << " | ";
+      for (size_t i = 0; i < d.lens.size(); ++i) {
+        std::string l = d.lens[i];
+        for (auto& ch : l)
+          if (ch == 'p') ch = '.';
+        md << (i ? ", " : "") << l;
+      }
+      md << " |\n";
+    }
+    md << '\n';
     md << "- vth: the model's threshold at the bias point (ngspice `@m.<inst>.m<model>[vth]`); vov = vgs - vth.\n"
           "- ft_ghz = gm / (2 pi (cgg + cgso + cgdo)): ngspice's BSIM4 cgg is intrinsic only, so the overlap "
           "capacitances are added back; gm_ro = gm / gds.\n"
           "- The grid below interpolates each sweep on its strong-inversion side of the gm/ID peak; "
           "`-` marks a gm/ID the device does not reach.\n"
-          "- pfet_01v8: the model's gm/ID has a shoulder near 15..17 /V (VSG ~0.65..0.95 V), so pfet rows above it "
-          "sit in deep weak inversion (ID/W well under 0.1 uA/um). At L = 0.15 um gm/ID turns up again below "
-          "VSG ~0.4 V on a sub-nA current; the grid stops at the peak of the channel's own branch.\n\n";
+          "- pfet_01v8: the model's gm/ID has a shoulder near 15..18 /V (VSG ~0.65..1.05 V, higher at longer L), so "
+          "pfet_01v8 rows above it sit in deep weak inversion (ID/W well under 0.1 uA/um). At L = 0.15 and 0.2 um "
+          "gm/ID turns up again below VSG ~0.4 and ~0.65 V, on under 0.04 uA/um; the grid stops at the peak of the "
+          "channel's own branch.\n"
+          "- pfet_01v8_lvt has no such shoulder, and its |vth| is about 0.44 V against about 1 V for pfet_01v8 at "
+          "the same L, so the same current needs about 0.5 V less VSG.\n\n";
     for (const auto& cd : curves) {
       const Curve& c = cd.first;
       const Pt& pk = c.pts[branch_peak(c)];

@@ -2,16 +2,26 @@
 
 # Sizing tables (schematic, kit sky130A combined models)
 
-Made by `make tables`: the decks in `bench/tables/` run in ngspice (one thread) and `tools/mktables.cpp` turns their data into these files. Figures are schematic (no layout parasitics).
+Made by `make tables`: the decks in `bench/tables/` run in ngspice (one thread) and `tools/mktables.cpp` turns their data into these files. Figures are schematic (no layout parasitics). Every file here is generated and committed as `make tables` wrote it: CI does not run it, so it is rerun by hand after a change to a deck or to the tool (about 3 minutes of one ngspice thread).
 
 ## gm/ID tables
 
-Decks: `bench/tables/gmid.sp`, tt, 27 C. One finger W = 5 um (ad/as/pd/ps as the project writes them), |VDS| = 0.9 V, |VGS| swept 0..1.8 V in 5 mV steps, bulk tied to source. Full sweeps (|VGS| >= 0.05 V): `tables/gmid_<device>_L<len>.csv`. For the pfet, vgs is VSG and vov = VSG - |vth|.
+Decks: `bench/tables/gmid.sp`, tt, 27 C. One finger W = 5 um (ad/as/pd/ps as the project writes them), |VDS| = 0.9 V, |VGS| swept 0..1.8 V in 5 mV steps, bulk tied to source. Full sweeps (|VGS| >= 0.05 V): `tables/gmid_<device>_L<len>.csv`. For the pfets, vgs is VSG and vov = VSG - |vth|.
+
+They cover every device and length that the cells use for analog sizing:
+
+| device | L (um) |
+|---|---|
+| nfet_01v8 | 0.15, 0.3, 0.5, 0.7, 1.0, 2.0, 4.0 |
+| nfet_01v8_lvt | 0.15, 0.3, 0.5, 1.0 |
+| pfet_01v8 | 0.15, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0 |
+| pfet_01v8_lvt | 1.0, 2.0, 4.0 |
 
 - vth: the model's threshold at the bias point (ngspice `@m.<inst>.m<model>[vth]`); vov = vgs - vth.
 - ft_ghz = gm / (2 pi (cgg + cgso + cgdo)): ngspice's BSIM4 cgg is intrinsic only, so the overlap capacitances are added back; gm_ro = gm / gds.
 - The grid below interpolates each sweep on its strong-inversion side of the gm/ID peak; `-` marks a gm/ID the device does not reach.
-- pfet_01v8: the model's gm/ID has a shoulder near 15..17 /V (VSG ~0.65..0.95 V), so pfet rows above it sit in deep weak inversion (ID/W well under 0.1 uA/um). At L = 0.15 um gm/ID turns up again below VSG ~0.4 V on a sub-nA current; the grid stops at the peak of the channel's own branch.
+- pfet_01v8: the model's gm/ID has a shoulder near 15..18 /V (VSG ~0.65..1.05 V, higher at longer L), so pfet_01v8 rows above it sit in deep weak inversion (ID/W well under 0.1 uA/um). At L = 0.15 and 0.2 um gm/ID turns up again below VSG ~0.4 and ~0.65 V, on under 0.04 uA/um; the grid stops at the peak of the channel's own branch.
+- pfet_01v8_lvt has no such shoulder, and its |vth| is about 0.44 V against about 1 V for pfet_01v8 at the same L, so the same current needs about 0.5 V less VSG.
 
 ### nfet_01v8, L = 0.15 um (branch peak gm/ID 24.4 /V at vgs 0.050 V)
 
@@ -55,6 +65,20 @@ Decks: `bench/tables/gmid.sp`, tt, 27 C. One finger W = 5 um (ad/as/pd/ps as the
 | 22 | 0.574 | -0.054 | 0.224 | 0.304 | 128 |
 | 25 | 0.450 | -0.178 | 0.012 | 0.0234 | 128 |
 
+### nfet_01v8, L = 0.7 um (branch peak gm/ID 27.2 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 0.970 | 0.362 | 23.3 | 4.08 | 88.3 |
+| 8 | 0.835 | 0.227 | 10 | 2.9 | 132 |
+| 10 | 0.784 | 0.176 | 6.34 | 2.34 | 153 |
+| 12 | 0.744 | 0.136 | 4.13 | 1.86 | 168 |
+| 15 | 0.696 | 0.088 | 2.16 | 1.26 | 181 |
+| 18 | 0.650 | 0.042 | 1.02 | 0.741 | 182 |
+| 20 | 0.616 | 0.008 | 0.527 | 0.442 | 175 |
+| 22 | 0.567 | -0.041 | 0.187 | 0.185 | 161 |
+| 25 | 0.449 | -0.159 | 0.0116 | 0.0161 | 153 |
+
 ### nfet_01v8, L = 1.0 um (branch peak gm/ID 27.4 /V at vgs 0.050 V)
 
 | gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
@@ -68,6 +92,34 @@ Decks: `bench/tables/gmid.sp`, tt, 27 C. One finger W = 5 um (ad/as/pd/ps as the
 | 20 | 0.603 | 0.014 | 0.387 | 0.232 | 162 |
 | 22 | 0.557 | -0.033 | 0.145 | 0.102 | 147 |
 | 25 | 0.443 | -0.146 | 0.00996 | 0.00974 | 136 |
+
+### nfet_01v8, L = 2.0 um (branch peak gm/ID 26.8 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 0.929 | 0.379 | 8.58 | 0.568 | 120 |
+| 8 | 0.798 | 0.248 | 3.78 | 0.413 | 165 |
+| 10 | 0.750 | 0.200 | 2.46 | 0.342 | 183 |
+| 12 | 0.713 | 0.164 | 1.65 | 0.28 | 195 |
+| 15 | 0.668 | 0.119 | 0.902 | 0.196 | 202 |
+| 18 | 0.626 | 0.077 | 0.454 | 0.122 | 197 |
+| 20 | 0.595 | 0.046 | 0.251 | 0.0774 | 185 |
+| 22 | 0.551 | 0.002 | 0.0991 | 0.0354 | 165 |
+| 25 | 0.411 | -0.138 | 0.00363 | 0.00187 | 143 |
+
+### nfet_01v8, L = 4.0 um (branch peak gm/ID 27.2 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 0.917 | 0.381 | 4.25 | 0.143 | 197 |
+| 8 | 0.781 | 0.245 | 1.81 | 0.101 | 265 |
+| 10 | 0.732 | 0.196 | 1.17 | 0.0825 | 291 |
+| 12 | 0.695 | 0.158 | 0.776 | 0.0671 | 308 |
+| 15 | 0.650 | 0.113 | 0.423 | 0.047 | 317 |
+| 18 | 0.609 | 0.072 | 0.214 | 0.0296 | 307 |
+| 20 | 0.579 | 0.042 | 0.121 | 0.0191 | 289 |
+| 22 | 0.538 | 0.002 | 0.0517 | 0.00943 | 258 |
+| 25 | 0.408 | -0.128 | 0.0024 | 0.000626 | 216 |
 
 ### nfet_01v8_lvt, L = 0.15 um (branch peak gm/ID 25.7 /V at vgs 0.050 V)
 
@@ -111,6 +163,20 @@ Decks: `bench/tables/gmid.sp`, tt, 27 C. One finger W = 5 um (ad/as/pd/ps as the
 | 22 | 0.490 | -0.028 | 0.387 | 0.517 | 84.2 |
 | 25 | 0.403 | -0.114 | 0.0501 | 0.0861 | 80.8 |
 
+### nfet_01v8_lvt, L = 1.0 um (branch peak gm/ID 30.4 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 0.849 | 0.366 | 18.2 | 2.35 | 67.2 |
+| 8 | 0.707 | 0.224 | 7.45 | 1.6 | 83 |
+| 10 | 0.654 | 0.171 | 4.66 | 1.28 | 88.6 |
+| 12 | 0.615 | 0.132 | 3.03 | 1.02 | 91.8 |
+| 15 | 0.567 | 0.084 | 1.6 | 0.7 | 92.9 |
+| 18 | 0.525 | 0.042 | 0.797 | 0.434 | 90.2 |
+| 20 | 0.495 | 0.012 | 0.454 | 0.283 | 86.6 |
+| 22 | 0.461 | -0.022 | 0.221 | 0.159 | 82.1 |
+| 25 | 0.397 | -0.086 | 0.0489 | 0.0441 | 78.4 |
+
 ### pfet_01v8, L = 0.15 um (branch peak gm/ID 15.3 /V at vgs 0.635 V)
 
 | gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
@@ -120,6 +186,20 @@ Decks: `bench/tables/gmid.sp`, tt, 27 C. One finger W = 5 um (ad/as/pd/ps as the
 | 10 | 0.841 | 0.145 | 5.18 | 7.82 | 8.7 |
 | 12 | 0.785 | 0.089 | 2.83 | 5.29 | 8.73 |
 | 15 | 0.681 | -0.015 | 0.686 | 1.74 | 8.73 |
+| 18 | - | - | - | - | - |
+| 20 | - | - | - | - | - |
+| 22 | - | - | - | - | - |
+| 25 | - | - | - | - | - |
+
+### pfet_01v8, L = 0.2 um (branch peak gm/ID 15.6 /V at vgs 0.780 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 1.210 | 0.357 | 21.8 | 12.5 | 17.9 |
+| 8 | 1.057 | 0.205 | 8.51 | 8.14 | 22.4 |
+| 10 | 0.994 | 0.142 | 4.89 | 6.02 | 24 |
+| 12 | 0.941 | 0.089 | 2.75 | 4.21 | 24.9 |
+| 15 | 0.848 | -0.003 | 0.78 | 1.63 | 25.2 |
 | 18 | - | - | - | - | - |
 | 20 | - | - | - | - | - |
 | 22 | - | - | - | - | - |
@@ -166,6 +246,76 @@ Decks: `bench/tables/gmid.sp`, tt, 27 C. One finger W = 5 um (ad/as/pd/ps as the
 | 20 | 0.797 | -0.225 | 0.003 | 0.00345 | 542 |
 | 22 | 0.756 | -0.266 | 0.00127 | 0.00173 | 589 |
 | 25 | 0.700 | -0.322 | 0.000336 | 0.000566 | 661 |
+
+### pfet_01v8, L = 2.0 um (branch peak gm/ID 31.7 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 1.404 | 0.369 | 2.52 | 0.177 | 231 |
+| 8 | 1.251 | 0.215 | 0.961 | 0.114 | 407 |
+| 10 | 1.192 | 0.156 | 0.568 | 0.0879 | 510 |
+| 12 | 1.146 | 0.110 | 0.342 | 0.0663 | 601 |
+| 15 | 1.082 | 0.047 | 0.145 | 0.0381 | 704 |
+| 18 | 0.847 | -0.188 | 0.00254 | 0.00135 | 619 |
+| 20 | 0.781 | -0.254 | 0.000735 | 0.000502 | 675 |
+| 22 | 0.743 | -0.293 | 0.000326 | 0.000263 | 739 |
+| 25 | 0.693 | -0.343 | 0.000102 | 0.000101 | 838 |
+
+### pfet_01v8, L = 4.0 um (branch peak gm/ID 30.9 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 1.412 | 0.368 | 1.26 | 0.0453 | 581 |
+| 8 | 1.258 | 0.214 | 0.478 | 0.0292 | 1.09e+03 |
+| 10 | 1.199 | 0.154 | 0.28 | 0.0224 | 1.4e+03 |
+| 12 | 1.151 | 0.107 | 0.167 | 0.0167 | 1.69e+03 |
+| 15 | 1.085 | 0.041 | 0.0682 | 0.00933 | 2.05e+03 |
+| 18 | 0.839 | -0.205 | 0.00104 | 0.000299 | 1.97e+03 |
+| 20 | 0.780 | -0.264 | 0.000344 | 0.000125 | 2.16e+03 |
+| 22 | 0.742 | -0.302 | 0.000153 | 6.57e-05 | 2.37e+03 |
+| 25 | 0.690 | -0.354 | 4.5e-05 | 2.37e-05 | 2.68e+03 |
+
+### pfet_01v8_lvt, L = 1.0 um (branch peak gm/ID 26.9 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 0.875 | 0.431 | 4.91 | 0.665 | 56.3 |
+| 8 | 0.677 | 0.233 | 1.42 | 0.376 | 64.6 |
+| 10 | 0.604 | 0.160 | 0.743 | 0.29 | 65.1 |
+| 12 | 0.547 | 0.103 | 0.398 | 0.22 | 63.4 |
+| 15 | 0.467 | 0.023 | 0.134 | 0.118 | 57.2 |
+| 18 | 0.369 | -0.075 | 0.0266 | 0.0342 | 49.2 |
+| 20 | 0.310 | -0.134 | 0.00873 | 0.0132 | 49.1 |
+| 22 | 0.260 | -0.184 | 0.00308 | 0.00522 | 51.7 |
+| 25 | 0.175 | -0.269 | 0.000414 | 0.000796 | 57.4 |
+
+### pfet_01v8_lvt, L = 2.0 um (branch peak gm/ID 26.9 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 0.888 | 0.452 | 2.27 | 0.154 | 134 |
+| 8 | 0.681 | 0.245 | 0.624 | 0.0817 | 160 |
+| 10 | 0.608 | 0.172 | 0.325 | 0.0623 | 161 |
+| 12 | 0.553 | 0.116 | 0.176 | 0.0476 | 157 |
+| 15 | 0.478 | 0.042 | 0.0648 | 0.0275 | 140 |
+| 18 | 0.386 | -0.050 | 0.014 | 0.00883 | 112 |
+| 20 | 0.314 | -0.123 | 0.00354 | 0.00271 | 102 |
+| 22 | 0.257 | -0.179 | 0.00109 | 0.000938 | 104 |
+| 25 | 0.169 | -0.268 | 0.000134 | 0.000132 | 115 |
+
+### pfet_01v8_lvt, L = 4.0 um (branch peak gm/ID 26.9 /V at vgs 0.050 V)
+
+| gm/ID (1/V) | vgs (V) | vov (V) | ID/W (uA/um) | fT (GHz) | gm ro |
+|---:|---:|---:|---:|---:|---:|
+| 5 | 0.893 | 0.454 | 1.1 | 0.0379 | 277 |
+| 8 | 0.686 | 0.248 | 0.302 | 0.02 | 339 |
+| 10 | 0.614 | 0.175 | 0.158 | 0.0152 | 343 |
+| 12 | 0.559 | 0.120 | 0.0863 | 0.0117 | 335 |
+| 15 | 0.487 | 0.048 | 0.0328 | 0.00692 | 301 |
+| 18 | 0.400 | -0.038 | 0.00776 | 0.00243 | 239 |
+| 20 | 0.323 | -0.116 | 0.00178 | 0.000687 | 206 |
+| 22 | 0.262 | -0.177 | 0.0005 | 0.000218 | 206 |
+| 25 | 0.171 | -0.267 | 5.92e-05 | 2.94e-05 | 226 |
 
 ## Inverter delay
 
