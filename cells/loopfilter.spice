@@ -46,8 +46,8 @@ XC3_6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ C3 unit
 * preset: own inverter, then a transmission gate vint <-> vcm
 XMPI presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset inverter
 XMNI presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ preset inverter
-XMNT vint preset vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ TG n: 16 um for the larger C1 (about 4 kOhm at ss_hot, where 8 um gave 7.9); L = 0.5 for low off leakage
-XMPT vint presetb vcm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ TG p: conducts near the top of vint's range
+XMNT vint preset vcm vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ TG n: 16 um for the larger C1 (about 4 kOhm at ss_hot, where 8 um gave 7.9); L = 0.5 for low off leakage, 0.29 against 1.3 pA/um at L = 0.15 (nfet_01v8 L = 0.5 and 0.15 tables at VGS 0.05 V, their lowest point)
+XMPT vint presetb vcm vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ TG p: conducts near the top of vint's range; L = 0.5 leaks about 1e-5 against 26 pA/um at L = 0.15 (pfet_01v8 L = 0.5 and 0.15 tables at VSG 0.05 V)
 Cw_vint vint vss 20f $ wire
 Cw_vprop vprop vss 20f $ wire
 .ends loopfilter

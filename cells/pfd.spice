@@ -1,9 +1,12 @@
 * pfd: tri-state phase-frequency detector with a lateness flag
 .subckt pfd refin divin en up upb dn dnb late vdd vss
+* Driver delays are read from the inverter delay table (tt, 27 C, 1.8 V: 26.9 / 41.6 / 70.8 ps at fan-out
+* 1 / 2 / 4). Fan-out is the gate width loading a node, at L = 0.15 um, over the driver's own; 10 fF of
+* wire counts as 8 um (about 1.2 fF/um of gate from fT, gm/ID and ID/W in the L = 0.15 tables).
 * ---- refin side: input buffer (identical on both inputs), TSPC flip-flop, drivers
-XMPB1r bir refin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input buffer, stage 1 (same on both inputs)
+XMPB1r bir refin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input buffer, stage 1 (same on both inputs), fan-out 3: about 56 ps
 XMNB1r bir refin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input buffer, stage 1 (same on both inputs)
-XMPB2r ckr bir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input buffer, stage 2: drives the flip-flop clock
+XMPB2r ckr bir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input buffer, stage 2: drives the flip-flop clock, fan-out 1: about 27 ps
 XMNB2r ckr bir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input buffer, stage 2: drives the flip-flop clock
 XMPF1r f1r rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge cut while reset
 XMPF2r xu ckr f1r vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge x while clock low
@@ -13,14 +16,14 @@ XMNF2r qbu ckr f2r vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 XMNF3r f2r xu vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series with the clock device
 XMPKr qbu up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper: holds qb while the clock is low
 XMNKr qbu up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XMPQr up qbu vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ up driver: two pump switch gates + wire + reset/late logic
+XMPQr up qbu vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ up driver: two pump dummy gates + upb stage + keeper + wire, fan-out 2.6: about 51 ps
 XMNQr up qbu vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up driver
-XMPQBr upb up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ upb driver: two pump switch gates + wire
+XMPQBr upb up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ upb driver: two pump switch gates + reset/late logic + wire, fan-out 2.7: about 51 ps
 XMNQBr upb up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ upb driver
 * ---- divin side: input buffer (identical on both inputs), TSPC flip-flop, drivers
-XMPB1d bid divin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input buffer, stage 1 (same on both inputs)
+XMPB1d bid divin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input buffer, stage 1 (same on both inputs), fan-out 3: about 56 ps
 XMNB1d bid divin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input buffer, stage 1 (same on both inputs)
-XMPB2d ckd bid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input buffer, stage 2: drives the flip-flop clock
+XMPB2d ckd bid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input buffer, stage 2: drives the flip-flop clock, fan-out 1: about 27 ps
 XMNB2d ckd bid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input buffer, stage 2: drives the flip-flop clock
 XMPF1d f1d rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge cut while reset
 XMPF2d xd ckd f1d vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge x while clock low
@@ -32,11 +35,11 @@ XMPKd qbd dni vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XMNKd qbd dni vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 * dn is taken one stage after dnb, as upb is one stage after up. Each pump's steering switch then moves
 * after its dummy on both sides, and the P and N legs lose or keep the same charge at the edges.
-XMPQd dni qbd vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ first stage: dnb driver + keeper
+XMPQd dni qbd vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ first stage: dnb driver + keeper, fan-out 1.3: about 32 ps
 XMNQd dni qbd vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=0.15 ad=0.9976 as=0.9976 pd=7.46 ps=7.46
-XMPQBd dnb dni vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dnb driver: two dummy gates + wire + reset/late logic + dn stage
+XMPQBd dnb dni vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dnb driver: two dummy gates + wire + reset/late logic + dn stage, fan-out 3.1: about 58 ps
 XMNQBd dnb dni vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPQ3d dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ dn driver: two switch gates + wire; the wider P shortens the dn switch's late close at low out
+XMPQ3d dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ dn driver: two switch gates + wire, fan-out 1.7: about 37 ps; the wider P shortens the dn switch's late close at low out
 XMNQ3d dn dnb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ---- reset: rst = NOT((upb OR dnb) AND en), one OAI21: rst = 1 when up and dn are both high or
 * en = 0. Loop qb -> up -> upb -> rst -> x -> qb sets the reset pulse (~0.17..0.29 ns).
