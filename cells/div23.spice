@@ -7,7 +7,7 @@
 * e2 go low within one clk period and stay (the clock keeps running); after release L1 opens in the
 * next clk low phase and the clk rising edge after it raises fo (a cycle start).
 * Devices sit near minimum width: these cells see at most 400 MHz (1.25 ns half period), while a
-* minimum fan-out-4 inverter takes 97 ps at ss_hot, 1.71 V (invdelay.csv), and the 4-stack at twice
+* minimum fan-out-4 inverter takes 97 ps at ss_hot, 1.71 V (inverter delay table), and the 4-stack at twice
 * the width has about twice its resistance.
 * ckb for the clocked-CMOS latches
 XMPIck ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock complement, drives 4 latch clock gates

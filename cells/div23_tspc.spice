@@ -13,7 +13,7 @@
 * Inputs: modin (cell 2's modout) changes only while fo=0; p static.
 * 27 MOSFET instances.
 * FF1 stage 1: x1 = !(fo | e2) while clk=0; clock P at x1, e2 (settled half a period early) at vdd
-XMP1a x1_p1 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-stack pull-up 3x N: x1 must rise within the clk low phase (625 ps at 800 MHz); the stack has about twice the pull-up resistance of the table inverter's 0.84 um pfet, so about 2 x 97 ps at fan-out 4, ss_hot, 1.71 V (invdelay.csv)
+XMP1a x1_p1 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-stack pull-up 3x N: x1 must rise within the clk low phase (625 ps at 800 MHz); the stack has about twice the pull-up resistance of the table inverter's 0.84 um pfet, so about 2 x 97 ps at fan-out 4, ss_hot, 1.71 V (inverter delay table)
 XMP1b x1_p2 fo x1_p1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3-stack pull-up
 XMP1c x1 clk x1_p2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clocked pull-up, open while clk=0 (clk load)
 XMN1a x1 fo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down fo, min: x1 may fall any time while clk=1

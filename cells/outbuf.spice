@@ -17,8 +17,8 @@ Cw_inp inp vss 1f $ wire from the drawn ring's p3 (about 8 um of met2)
 Cw_inn inn vss 1f $ wire from n3
 Cw_ro ro vss 1f $ wire
 Cw_rb rb vss 1f $ wire
-Xmcn1 c1 ro vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ chain 1, taper x4: a fan-out-4 stage takes 97 ps at ss_hot, 1.71 V (invdelay.csv), so three stages fit well inside the 625 ps half period at 800 MHz
-Xmcp1 c1 ro vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ P 2x N: fan-out-4 rise and fall within 7% at tt (invdelay.csv, 79.2 / 74.3 ps at 1.71 V)
+Xmcn1 c1 ro vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ chain 1, taper x4: a fan-out-4 stage takes 97 ps at ss_hot, 1.71 V (inverter delay table), so three stages fit well inside the 625 ps half period at 800 MHz
+Xmcp1 c1 ro vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ P 2x N: fan-out-4 rise and fall within 7% at tt (the inverter delay table, 79.2 / 74.3 ps at 1.71 V)
 Xmcn2 c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ chain 2, taper x4 (fan-out ~4)
 Xmcp2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 mult=2 m=2 $ P ~2x N: equal edges for 50% duty
 Xmcn3 out c2 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 mult=4 m=4 $ chain 3, taper x4 (fan-out ~4); drives the ~0.1 pF ADC gate + 50 fF wire

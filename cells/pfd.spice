@@ -60,7 +60,7 @@ XMPD c p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XMND rn p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ p high: c discharges through R
 XRD c rn vss sky130_fd_pr__res_high_po w=0.5 l=21 $ window resistor
 XCD c vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ window capacitor, ~100 fF
-XMPLC cd c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ window threshold ~0.75 V (P 4x N): cd = 1 once c fell below it
+XMPLC cd c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ window inverter, P 4x N: trips near 0.88 V (L = 0.15 tables), so cd = 1 once c fell below that
 XMNLC cd c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ window threshold
 * late latch: cross-coupled inverters written while rst = 1 (end of comparison, p still high) by
 * two NMOS stacks: c high (p short) pulls late low, cd high (p long) pulls lb low. Held until the

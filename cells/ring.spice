@@ -2,16 +2,16 @@
 .subckt ring ictl b3 b2 b1 b0 p1 n1 p2 n2 p3 n3 vdd vss
 * f rises with the current pulled out of ictl (PMOS diode from vdd, ~0.8 V below vdd at 125 uA);
 * each stage's header copies I_ctl, its footer copies it through an N mirror. b3..b0 = band,
-* higher code = more capacitance = slower (band 0 fastest). Sizing refs: tables/gmid_*_L0p3.csv, invdelay.csv.
+* higher code = more capacitance = slower (band 0 fastest). Sizing from the L = 0.3 gm/ID tables and the inverter delay table.
 * Wide devices: 4 um (or narrower) nf=1 fingers with mult = m = fingers (ngspice bins nf>1 by total W).
 * bias
-Xmd ictl ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ ictl diode, L=0.3: |Vt| ~0.94 V at this L, so W is large: ~1 uA/um, gm/ID ~14 (gmid_pfet_01v8_L0p3), Vsg ~0.98 V, ictl ~0.8 V
+Xmd ictl ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ ictl diode, L=0.3: |Vt| ~0.94 V at this L, so W is large: ~1 uA/um, gm/ID ~14 (pfet_01v8 L = 0.3 table), Vsg ~0.98 V, ictl ~0.8 V
 Xmpr nb ictl vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.3 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 mult=8 m=8 $ 0.25 x I_ctl into the N diode: small reference branch, same L and density as md
-Xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ N diode, ~10 uA/um at 125 uA: gm/ID ~12 (gmid_nfet_01v8_L0p3), Vov ~0.13 V for mirror matching
+Xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ N diode, ~10 uA/um at 125 uA: gm/ID ~12 (nfet_01v8 L = 0.3 table), Vov ~0.13 V for mirror matching
 * stage 1: p3->p1, n3->n1; latch p1<->n1; all four inverters share the starved rails tp1/tn1
 Xmh1 tp1 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf1 tn1 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
-Xmpa1 p1 p3 tp1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (invdelay.csv: rise ~ fall at 2:1)
+Xmpa1 p1 p3 tp1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (inverter delay table: rise ~ fall at 2:1)
 Xmna1 p1 p3 tn1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
 Xmpb1 n1 n3 tp1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb1 n1 n3 tn1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
@@ -22,7 +22,7 @@ Xmlm1 p1 n1 tn1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 * stage 2: p1->p2, n1->n2; latch p2<->n2; all four inverters share the starved rails tp2/tn2
 Xmh2 tp2 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf2 tn2 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
-Xmpa2 p2 p1 tp2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (invdelay.csv: rise ~ fall at 2:1)
+Xmpa2 p2 p1 tp2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (inverter delay table: rise ~ fall at 2:1)
 Xmna2 p2 p1 tn2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
 Xmpb2 n2 n1 tp2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb2 n2 n1 tn2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
@@ -33,7 +33,7 @@ Xmlm2 p2 n2 tn2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 * stage 3: p2->p3, n2->n3; latch p3<->n3; all four inverters share the starved rails tp3/tn3
 Xmh3 tp3 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf3 tn3 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
-Xmpa3 p3 p2 tp3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (invdelay.csv: rise ~ fall at 2:1)
+Xmpa3 p3 p2 tp3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (inverter delay table: rise ~ fall at 2:1)
 Xmna3 p3 p2 tn3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
 Xmpb3 n3 n2 tp3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb3 n3 n2 tn3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
