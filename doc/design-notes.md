@@ -31,6 +31,14 @@ otherwise; block figures come from development decks run at the named corner (tt
   `bypass=1` (57 s to 44 s for 40 ns of the loop at tt) and a 25 ps maximum step (50 points a cycle at
   800 MHz), and the oscillator benches load divck with the divider's first cell only.
 
+- **Two sizing reasons did not hold against the tables.** When the tables were extended to every length
+  and device type the cells use (nfet_01v8 and pfet_01v8 at L = 2 and 4 µm, pfet_01v8_lvt, a few odd
+  lengths) and the cells' comments were rewritten from them at the tt operating point, two reasons failed.
+  The detector's window inverter (P 2 µm over N 0.5 µm) trips near 0.88 V, not 0.75 V, and gm_prop's
+  pair at L = 1 µm has about the gm·ro it would have at L = 0.5 µm at its 0.31 µA/µm (84 against 83, tables
+  at Vds 0.9 V). Neither moves a figure: the late window is measured by the pfd bench at every corner, and
+  gm_prop's gain is fitted by the model. Fix: the comments now give the tables' values.
+
 ## Ring and output buffer
 
 - **ictl at 0.35 V** (Vsg 1.45 V at 125 µA) with a 4/0.3 µm PMOS diode. Cause: pfet_01v8 at L = 0.3 µm has
