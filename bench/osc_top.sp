@@ -23,7 +23,8 @@ let vhalf = vddv / 2
 * the period that the top's time step and stop time follow. Band 1 only confirms that band 0 is the
 * highest band.
 let ftop = vector(2)
-let tlow = 1
+let tlow = 0
+let tfour = 0
 let k = 0
 while k < 3
   let band = 0
@@ -48,13 +49,13 @@ while k < 3
     echo "error: band $&band vint $&vintv: clkout does not oscillate"
     quit 1
   end
-  let const.tper = tper
+  let const.tfour = tper
   destroy $curplot
   setplot const
   if k = 0
-    let tlow = tper / 4
+    let tlow = tfour / 4
   else
-    let ftop[k - 1] = 4 / tper / 1e6
+    let ftop[k - 1] = 4 / tfour / 1e6
   end
   let k = k + 1
 end
