@@ -227,54 +227,43 @@ echo "gain_f_mhz = $&f800"
 echo "kvi_mhz_per_v = $&kvi"
 echo "kvp_mhz_per_v = $&kvp"
 
-* drift at fixed bands: this run against 27 C at its own supply (vint = vcm), and against 1.8 V at its
-* own temperature with vint held at 0.9 V, since C1 holds vint to vss when the supply moves
+* drift at fixed bands 0 and 15. Temperature: this run against 27 C at its own supply, vint = vcm.
+* Supply: 1.71, 1.8 and 1.89 V at this run's temperature with vint held at 0.9 V, since C1 holds vint to
+* vss when the supply moves. Each supply point is a fresh netlist (alterparam and reset), so the source,
+* the nodesets and the kick follow that supply as in a run at it.
 let dband = vector(2)
 let dband[0] = 0
 let dband[1] = 15
 let fown = vector(2)
-let fvown = vector(2)
+let fsup = vector(6)
 let dtemp = 0
 let dvdd = 0
 let dotemp = 0
-let dovdd = 0
 if abs(tempv - 27) gt 0.5
   let dotemp = 1
 end
-if abs(vddv - 1.8) gt 0.005
-  let dovdd = 1
-end
 let pass = 0
-while pass < 4
-  let runit = 0
+while pass < 5
+  let runit = 1
+  let vintv = 0.9
+  let bref = vddv
   if pass = 0
     let runit = dotemp
     let vintv = vhalf
   end
-  if pass = 1
-    let runit = dovdd
-    let vintv = 0.9
-  end
-  if pass = 2
-    let runit = dovdd
-    let vintv = 0.9
-    if dovdd = 1
-      alter vdd dc = 1.8
+  if pass gt 0
+    if pass lt 4
+      let bref = 1.71 + 0.09 * (pass - 1)
+      alterparam vdd = $&bref
+      reset
     end
   end
-  if pass = 3
+  if pass = 4
     let runit = dotemp
     let vintv = vhalf
-    if dovdd = 1
-      alter vdd dc = $&vddv
-    end
-    if dotemp = 1
-      option temp = 27
-    end
-  end
-  let bref = vddv
-  if pass = 2
-    let bref = 1.8
+    alterparam vdd = $&vddv
+    reset
+    option temp = 27
   end
   let d = 0
   while d < 2
@@ -306,18 +295,13 @@ while pass < 4
       if pass = 0
         let fown[d] = fpoint
       end
-      if pass = 1
-        let fvown[d] = fpoint
-      end
-      if pass = 2
-        let dv = 100 * (fvown[d] / fpoint - 1)
-        let fa = fvown[d]
-        echo "band $&band at vint 0.9 V: $&fa MHz, $&fpoint MHz at 1.8 V"
-        if abs(dv) gt abs(dvdd)
-          let dvdd = dv
+      if pass gt 0
+        if pass lt 4
+          let isup = 3 * d + pass - 1
+          let fsup[isup] = fpoint
         end
       end
-      if pass = 3
+      if pass = 4
         let dt = 100 * (fown[d] / fpoint - 1)
         let fa = fown[d]
         echo "band $&band with vint at vcm: $&fa MHz, $&fpoint MHz at 27 C"
@@ -329,6 +313,25 @@ while pass < 4
     let d = d + 1
   end
   let pass = pass + 1
+end
+
+* supply drift, worst of both bands at both ends
+let d = 0
+while d < 2
+  let band = dband[d]
+  let fa = fsup[3 * d]
+  let fb = fsup[3 * d + 1]
+  let fc = fsup[3 * d + 2]
+  echo "band $&band at vint 0.9 V: $&fa MHz at 1.71 V, $&fb MHz at 1.8 V, $&fc MHz at 1.89 V"
+  let dlo = 100 * (fa / fb - 1)
+  let dhi = 100 * (fc / fb - 1)
+  if abs(dlo) gt abs(dvdd)
+    let dvdd = dlo
+  end
+  if abs(dhi) gt abs(dvdd)
+    let dvdd = dhi
+  end
+  let d = d + 1
 end
 echo "drift_temp_pct = $&dtemp"
 echo "drift_vdd_pct = $&dvdd"
