@@ -120,23 +120,33 @@ std::string osc_core(const FitSetup& s, const std::string& vint_source) {
 
 struct RingStep {
     double vint, vdiff;
+    std::size_t record;  // ring_band<b>_<record>.txt
 };
 
+// K_vP is measured at all three of its points only on the bands at either end of each half of the bank
+// (0 and 7 with the top bit off, 8 and 15 with it on), and at the middle point on every band. A band
+// in between takes its own middle value and the shape against vint of its half's end bands, interpolated
+// by band (ring fit below). The shape differs by a few percent between a half's ends, while the MSB
+// moves it by up to 5% at ss_hot, so each half keeps its own ends.
+const int kMidPoint = 3;
+bool full_kvp_band(int band) { return band == 0 || band == 7 || band == 8 || band == 15; }
+
 // vint points at vprop = vcm, then vprop - vcm = kVdiff at every other point from the second
-std::vector<RingStep> ring_steps(double vtop) {
+std::vector<RingStep> ring_steps(double vtop, int band) {
     std::vector<RingStep> steps;
     auto point = [&](int k) { return 0.4 + k * (vtop - 0.4) / (kRingPoints - 1); };
-    for (int k = 0; k < kRingPoints; ++k) steps.push_back({point(k), 0});
-    for (int k = 1; k < kRingPoints; k += 2) steps.push_back({point(k), kVdiff});
+    for (int k = 0; k < kRingPoints; ++k) steps.push_back({point(k), 0, std::size_t(k)});
+    for (int k = 1; k < kRingPoints; k += 2)
+        if (full_kvp_band(band) || k == kMidPoint) steps.push_back({point(k), kVdiff, std::size_t(kRingPoints + k / 2)});
     return steps;
 }
 
-std::string ring_record(int band, std::size_t step) {
-    return "ring_band" + std::to_string(band) + "_" + std::to_string(step) + ".txt";
+std::string ring_record(int band, std::size_t record) {
+    return "ring_band" + std::to_string(band) + "_" + std::to_string(record) + ".txt";
 }
 
 // one transient a point, each from its operating point
-std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingStep>& steps) {
+std::string ring_deck(const FitSetup& s, int b0, int b1, double vtop) {
     std::string d = head(s, "ring frequency against vint and vprop - vcm, every band");
     d += osc_core(s, "vvint vint 0 dc 0.4");
     d += "vvd vprop vcm dc 0\n";
@@ -144,10 +154,10 @@ std::string ring_deck(const FitSetup& s, int b0, int b1, const std::vector<RingS
     for (int b = b0; b <= b1; ++b) {
         for (int k = 0; k < 4; ++k)
             d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
-        for (std::size_t k = 0; k < steps.size(); ++k) {
-            d += "alter vvint dc = " + fmt("%.5f", steps[k].vint) + "\nalter vvd dc = " + fmt("%.5f", steps[k].vdiff) + "\n";
+        for (const RingStep& step : ring_steps(vtop, b)) {
+            d += "alter vvint dc = " + fmt("%.5f", step.vint) + "\nalter vvd dc = " + fmt("%.5f", step.vdiff) + "\n";
             d += "tran 25p " + fmt("%.4g", start_of(b) + window_of(b)) + " 0 25p\n";
-            d += "wrdata " + ring_record(b, k) + " v(clkout)\ndestroy all\n";
+            d += "wrdata " + ring_record(b, step.record) + " v(clkout)\ndestroy all\n";
         }
     }
     d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
@@ -567,9 +577,8 @@ Params fit_params(const FitSetup& s) {
     auto say = [&](const std::string& m) { if (s.log) s.log(m); };
 
     // decks, run two at a time
-    const auto steps = ring_steps(p.vint_hi);
     std::vector<std::pair<std::string, std::string>> decks = {
-        {"ring_low", ring_deck(s, 0, 7, steps)}, {"ring_high", ring_deck(s, 8, 15, steps)},
+        {"ring_low", ring_deck(s, 0, 7, p.vint_hi)}, {"ring_high", ring_deck(s, 8, 15, p.vint_hi)},
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
         {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
@@ -608,40 +617,62 @@ Params fit_params(const FitSetup& s) {
     for (auto& th : pool) th.join();
     if (!errors.empty()) throw FitError(errors.front());
 
-    // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at two vint points
+    // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at the K points
+    std::array<std::map<std::size_t, double>, kBands> kp_at;  // K_vP by vint point
     for (int b = 0; b < kBands; ++b) {
         std::vector<double> fz, vz;
-        std::vector<std::pair<double, double>> kvp;
-        for (std::size_t k = 0; k < steps.size(); ++k) {
+        for (const RingStep& step : ring_steps(p.vint_hi, b)) {
             const double window = window_of(b), t1 = start_of(b) + window;
             double f;
             try {
-                DataTable t = read_table(s.dir + "/" + ring_record(b, k));
+                DataTable t = read_table(s.dir + "/" + ring_record(b, step.record));
                 if (t.cols[0].back() < t1 - 1e-12) throw FitError("the record ends early");
                 f = mean_freq(t.cols[0], t.col("v(clkout)"), s.vdd / 2, t1 - window, t1);
             } catch (const FitError& e) {
-                throw FitError("ring fit, band " + std::to_string(b) + ", vint " + fmt("%.3f", steps[k].vint) +
-                               " V, vprop - vcm " + fmt("%.3f", steps[k].vdiff) + " V: " + e.what());
+                throw FitError("ring fit, band " + std::to_string(b) + ", vint " + fmt("%.3f", step.vint) +
+                               " V, vprop - vcm " + fmt("%.3f", step.vdiff) + " V: " + e.what());
             }
-            if (steps[k].vdiff == 0) {
-                vz.push_back(steps[k].vint), fz.push_back(f);
+            if (step.vdiff == 0) {
+                vz.push_back(step.vint), fz.push_back(f);
                 continue;
             }
-            auto at = std::find(vz.begin(), vz.end(), steps[k].vint);
+            auto at = std::find(vz.begin(), vz.end(), step.vint);
             if (at == vz.end()) throw FitError("ring fit: a vprop step before its vint point");
-            kvp.push_back({steps[k].vint, (f - fz[at - vz.begin()]) / steps[k].vdiff});
+            kp_at[b][std::size_t(at - vz.begin())] = (f - fz[at - vz.begin()]) / step.vdiff;
         }
-        std::sort(kvp.begin(), kvp.end());
-        std::vector<double> vk, kp;
-        for (auto& q : kvp) vk.push_back(q.first), kp.push_back(q.second);
         // a flat stretch is real (gm_int off at the bottom of the range) and reads a little up or down;
         // a fall of over 1% between points is not
         for (std::size_t k = 1; k < fz.size(); ++k)
             if (fz[k] < 0.99 * fz[k - 1]) throw FitError("ring fit: band " + std::to_string(b) + " falls with vint");
         if (!(fz.back() > fz.front())) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vint");
+        p.ring_f[b] = {vz, fz};
+    }
+
+    // K_vP / F at each K point against the middle one, on the bands that have all three
+    auto shape = [&](int b, std::size_t k) {
+        const auto& f = p.ring_f[b].y;
+        return (kp_at[b].at(k) / f[k]) / (kp_at[b].at(kMidPoint) / f[kMidPoint]);
+    };
+    std::string shapes;
+    for (int b = 0; b < kBands; ++b)
+        if (full_kvp_band(b)) shapes += " " + std::to_string(b) + ":" + fmt(" %.3f", shape(b, 1)) + fmt(" %.3f", shape(b, kRingPoints - 1));
+    say("ring fit: K_vP / F against the middle point, low and top, by band:" + shapes);
+
+    for (int b = 0; b < kBands; ++b) {
+        if (!full_kvp_band(b)) {
+            int lo = b, hi = b;
+            while (!full_kvp_band(lo)) --lo;
+            while (!full_kvp_band(hi)) ++hi;
+            const double w = double(b - lo) / (hi - lo);
+            const auto& f = p.ring_f[b].y;
+            for (std::size_t k = 1; k < std::size_t(kRingPoints); k += 2)
+                if (k != std::size_t(kMidPoint))
+                    kp_at[b][k] = kp_at[b].at(kMidPoint) / f[kMidPoint] * f[k] * ((1 - w) * shape(lo, k) + w * shape(hi, k));
+        }
+        std::vector<double> vk, kp;
+        for (const auto& [k, value] : kp_at[b]) vk.push_back(p.ring_f[b].x[k]), kp.push_back(value);
         for (double k : kp)
             if (!(k > 0)) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vprop");
-        p.ring_f[b] = {vz, fz};
         p.ring_kp[b] = {vk, kp};
     }
 
