@@ -24,9 +24,11 @@ Xpfd 0 divclk 0 up upb dn dnb late vdd 0 pfd
 Xdivld divclk 0 0 vdd vdd divclk_logic sky130_fd_sc_hd__buf_2
 Xtapld divtap 0 0 vdd vdd divtap_logic sky130_fd_sc_hd__buf_2
 
-* Hand-off logic in Icarus. The reference only clocks the request side of the bench.
+* Hand-off logic in Icarus. refsrc only paces the bench's requests, so it runs at 100 MHz rather than
+* the chip's 40 MHz reference: the requests come about twice as often and the run is 0.6 us shorter.
+* The hand-off sees only the toggles of req, which it takes into the divclk domain as before.
 Vrst rstsrc 0 pwl(0 0 5n 0 5.1n {vdd})
-Vref refsrc 0 pulse(0 {vdd} 7n 0.2n 0.2n 12.3n 25n)
+Vref refsrc 0 pulse(0 {vdd} 7n 0.2n 0.2n 4.8n 10n)
 Aadc [rstsrc refsrc divclk_logic] [d_rst d_ref d_divclk] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 Alogic [d_rst d_ref d_divclk] [d_done d_window d_r4 d_r3 d_r2 d_r1 d_r0] handoff
@@ -48,10 +50,10 @@ Xb0 r0s 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(divck) v(divclk) v(window) v(done) v(vdd) v(r4) v(r0)
-tran 10p 1.62u 0 20p
+tran 10p 1.0u 0 20p
 let tdone = -1
 meas tran tdone when v(done)=0.9 rise=1
-if (tdone < 0) | (tdone gt 1.58u)
+if (tdone < 0) | (tdone gt 0.96u)
   echo "ERROR: the ratio sequence did not finish 40 ns before the end"
   quit 2
 end
