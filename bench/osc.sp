@@ -261,9 +261,11 @@ while pass < 5
   if pass = 4
     let runit = dotemp
     let vintv = vhalf
-    alterparam vdd = $&vddv
-    reset
-    option temp = 27
+    if dotemp = 1
+      alterparam vdd = $&vddv
+      reset
+      option temp = 27
+    end
   end
   let d = 0
   while d < 2
