@@ -177,8 +177,8 @@ Review of the first closed loop
      - no headroom for the drawn ring
      - medium
      - wiring from the ring's layout plan (9 to 12 fF a node), then the ring drawn and extracted
-     - osc_band0_top at ss_hot; ring_band_high on the extraction
-     - not met: 840 MHz at ss_hot against 1000 (osc, drawn ring extracted; 922 MHz on the schematic with the plan's wiring); ring_band_high met (840 MHz against 800); attempts in the design notes
+     - osc_band0_top at ss_hot; ring_band_high on the extraction (signoff/ring.toml, its own deck bench/osc_top.sp: band 0's low end and top run as in the osc bench, and band 1's top to confirm the order)
+     - not met: 840 MHz at ss_hot against 1000 (osc, drawn ring extracted; 922 MHz on the schematic with the plan's wiring); ring_band_high met: 1064.57 / 840.23 / 1367.41 MHz, the same as the osc bench's fmax in the CI run at 3fdb687 (ring.toml, drawn ring extracted); attempts in the design notes
    * - LR-6
      - lowest band 411 MHz at ff_cold
      - medium
@@ -251,8 +251,8 @@ Review of revision 2
      - the drift budget left out the supply
      - medium
      - half-range at least 17%, steps at most 11%, drift ±4% (temperature) and ±3% (supply)
-     - osc rows
-     - met: supply drift -2.71% at ff_cold and 1.71 V after imin's mirrors went to L 4 µm (osc, drawn ring extracted)
+     - osc rows; osc_drift_vdd at every corner, each run stepping its supply through 1.71, 1.8 and 1.89 V; osc_drift_vdd_cold and _hot at the temperature crossings
+     - met at the corners: -2.35% tt, -1.23% ss_hot, -2.73% ff_cold (osc, drawn ring extracted, trim branch runs); open at -40 °C: -3.23% (tt) and -3.53% (ss), 1.71 against 1.8 V
 
 Review of the end-band search change
 ------------------------------------

@@ -335,8 +335,17 @@ the bank of "Ring and output buffer" and imin's mirrors at L 4 µm. Drift is aga
 | ff_cold, 1.71 V | 374 | 1295 | 49.8 | 24.0 | 10.2 | -1.46 | -2.48 | 4, 0.88 | 594, 758 |
 
 The ss_hot run at 125 °C and at 1.71 V, and the ff_cold run at -40 °C and at 1.89 V, repeat the corner's
-own point and give the same figures. The ss_hot run at -40 °C is also the slow and cold crossing; its supply
-drift (-3.3%) is not held by a row, because the supply row runs at each corner's own temperature. From -40 to
+own point and give the same figures. The ss_hot run at -40 °C is also the slow and cold crossing.
+
+Each osc run now steps its own supply through 1.71, 1.8 and 1.89 V at its own temperature, with vint held
+at 0.9 V and each point a fresh netlist, so the supply row holds at every corner without a crossing of its
+own (osc bench, drawn ring extracted, trim branch runs of 21 Dec: -2.35% at tt, -1.23% at ss_hot, -2.73%
+at ff_cold). Against the crossings of the run at 3fdb687, every frequency at 1.71 and 1.89 V agrees within
+0.1% and the 1.8 V reference within 0.2% (the old crossings reached 1.8 V by altering the supply of a 1.71
+or 1.89 V netlist, and their two references for one point differed by up to 0.15%). The temperature
+crossings now print the supply drift too, and rows hold it there (osc_drift_vdd_cold and _hot): -3.23% at
+tt and -40 °C and -3.53% at ss and -40 °C, both 1.71 against 1.8 V, miss the ±3%; 125 °C gives +1.27% (tt)
+and +1.57% (ff). Not mended yet, listed in the pending list. From -40 to
 125 °C at vint = vcm, band 0 and band 15 move -2.4% and -0.1% at tt, -1.0% and +3.1% with ss devices, and
 -3.4% and -2.4% with ff devices.
 
@@ -585,8 +594,10 @@ ss_hot its bandwidth is nearer the middle of 1 to 3 MHz than that of 3 and 5.
 The divider bench (`bench/divider.sp`) drives the transistor divider at 800 MHz from both ring phases
 through 200 Ohm into the output buffer, which carries its ADC load. divclk loads the detector and a kit
 buffer, divtap another, and the ratio bits come through kit buffers from the logic's `ratio_handoff`
-running in Icarus through d_cosim. A small wrapper (`bench/divider_cosim.sv`) on a 40 MHz reference asks
-for 15, then 16 and 15 four times each. tools/divmeas counts input edges in each divided period from the
+running in Icarus through d_cosim. A small wrapper (`bench/divider_cosim.sv`) on a 100 MHz request clock
+(faster than the chip's 40 MHz reference, which only paces the requests here) asks for 15, then 16 and 15
+four times each, so the run is 1.0 µs (626 s of CPU at tt, against 957 s for the 1.62 µs run on a 40 MHz
+clock). At tt the runs were then 5, 6, 5 and 6 periods at 16 and 5, 4 and 5 at 15. tools/divmeas counts input edges in each divided period from the
 first whole count at 15. At tt the runs at each ratio were 8, 11, 8 and 10 periods at 16 and 10, 7 and
 9 at 15 (8, 10, 9, 10 and 10, 7, 10 at ss_hot and ff_cold), so the switches fall after both odd and even
 runs, where a free-running cell 4 would sit at either of its phases. A run takes 17 to 24 minutes on
@@ -595,6 +606,7 @@ this machine while other benches run beside it.
 | run (divider bench, schematic) | bad_periods | min_pulse_pct | periods (15 / 16) | switches |
 |---|---|---|---|---|
 | tt | 0 | 73.54 | 37 / 37 | 8 |
+| tt, 100 MHz requests (trim branch, 21 Dec) | 0 | 73.54 | 20 / 22 | 8 |
 | ss_hot | 0 | 73.63 | 37 / 37 | 8 |
 | ff_cold | 0 | 73.48 | 37 / 37 | 8 |
 | ss, 1.71 V, -40 C (ss_hot at temp = -40) | 0 | 73.49 | 37 / 37 | 8 |
@@ -928,7 +940,14 @@ band ends" below).
 
 The fits on the drawn ring's extraction outlived the bench's 15 minutes in the first clean-clone CI run
 with the layout (20 Dec): a ring transient takes 3 s on an idle core and up to 14 s when CI runs every
-bench at once, and there are 144 of them. The bench now has 30 minutes. The fitted figures with the
+bench at once, and there were 144 of them. The bench now has 45 minutes. The ring deck now measures
+K_vP at the second, fourth and sixth point on bands 0, 7, 8 and 15 and at the fourth on the others; a
+middle band scales its own middle value by the shape of its half's end bands, interpolated by band, so
+the fit takes 120 transients. On the same records as the full fit (the CI run at 3fdb687), bw and pm
+moved by at most 0.07% at tt, ss_hot and ff_cold, and lock_us, cal_fail, lor and bring-up not at all;
+the derived points moved by about the full fit's own band-to-band scatter (1.3% and 0.5% mean at tt for
+the low and top points). Fitting only bands 0 and 15 in full moved the ss_hot lock error by 15%, so
+that variant was not used. The fitted figures with the
 drawn ring are in the README's results.
 
 ### Runs with the fitted window levels
