@@ -744,4 +744,91 @@ std::string params_as_code(const Params& p) {
     return o.str();
 }
 
+// ---- behavioural oscillator and divider for the loop bench's settling run ----
+
+std::string band_fit_deck(const FitSetup& s, int band, const std::vector<double>& vints,
+                          const std::vector<double>& kvp_vints, double vdiff) {
+    const double start = band < 8 ? 3e-9 : 4e-9, window = band < 8 ? 5e-9 : 8e-9;
+    std::string d = head(s, "ring frequency against vint and vprop - vcm, band " + std::to_string(band));
+    d += osc_core(s, "vvint vint 0 dc 0.4");
+    d += "vvd vprop vcm dc 0\n";
+    d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
+    for (int k = 0; k < 4; ++k)
+        d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((band >> (3 - k)) & 1) * s.vdd) + "\n";
+    auto point = [&](const std::string& name, double vint, double dv) {
+        d += "alter vvint dc = " + fmt("%.5f", vint) + "\nalter vvd dc = " + fmt("%.5f", dv) + "\n";
+        d += "tran 25p " + fmt("%.4g", start + window) + " 0 25p\n";
+        d += "wrdata " + name + " v(clkout)\ndestroy all\n";
+    };
+    for (std::size_t k = 0; k < vints.size(); ++k) point("band_f" + std::to_string(k) + ".txt", vints[k], 0);
+    for (std::size_t k = 0; k < kvp_vints.size(); ++k) {
+        point("band_k" + std::to_string(k) + "a.txt", kvp_vints[k], 0);
+        point("band_k" + std::to_string(k) + "b.txt", kvp_vints[k], vdiff);
+    }
+    d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
+BandFit band_fit(const FitSetup& s, int band, const std::vector<double>& vints, const std::vector<double>& kvp_vints,
+                 double vdiff) {
+    if (vints.size() < 2 || !(vdiff > 0)) throw FitError("band fit: fewer than two vint points or no vprop step");
+    run_ngspice(s, "band_fit", band_fit_deck(s, band, vints, kvp_vints, vdiff));
+    const double start = band < 8 ? 3e-9 : 4e-9, window = band < 8 ? 5e-9 : 8e-9, t1 = start + window;
+    auto freq = [&](const std::string& name) {
+        DataTable t = read_table(s.dir + "/" + name);
+        if (t.cols[0].back() < t1 - 1e-12) throw FitError("band fit: " + name + " ends early");
+        return mean_freq(t.cols[0], t.col("v(clkout)"), s.vdd / 2, t1 - window, t1) / 1e6;
+    };
+    BandFit out;
+    out.band = band;
+    std::vector<std::pair<double, double>> pts;
+    for (std::size_t k = 0; k < vints.size(); ++k) pts.push_back({vints[k], freq("band_f" + std::to_string(k) + ".txt")});
+    std::sort(pts.begin(), pts.end());
+    for (std::size_t k = 0; k < pts.size(); ++k) {
+        if (k > 0 && !(pts[k].first > pts[k - 1].first)) throw FitError("band fit: two points at one vint");
+        out.vint.push_back(pts[k].first), out.mhz.push_back(pts[k].second);
+    }
+    if (!(out.mhz.back() > out.mhz.front())) throw FitError("band fit: band " + std::to_string(band) + " does not rise with vint");
+    for (std::size_t k = 0; k < kvp_vints.size(); ++k) {
+        double g = (freq("band_k" + std::to_string(k) + "b.txt") - freq("band_k" + std::to_string(k) + "a.txt")) / vdiff;
+        if (!(g > 0)) throw FitError("band fit: band " + std::to_string(band) + " does not rise with vprop at vint " +
+                                     fmt("%.3f", kvp_vints[k]) + " V");
+        out.kvp_vint.push_back(kvp_vints[k]), out.kvp.push_back(g);
+    }
+    return out;
+}
+
+void divclk_edges(const DataTable& t, double vdd, double t_skip, double& rise, double& fall) {
+    const auto& tm = t.cols[0];
+    const auto& v = t.col("v(divclk)");
+    double sum[2] = {0, 0};
+    int n[2] = {0, 0};
+    for (int dir = 0; dir < 2; ++dir) {
+        const bool up = dir == 0;
+        auto lo = crossings(tm, v, 0.2 * vdd, up, 0.05 * vdd);
+        auto hi = crossings(tm, v, 0.8 * vdd, up, 0.05 * vdd);
+        // each edge from its first level to the nearest later crossing of the other
+        const auto& first = up ? lo : hi;
+        const auto& second = up ? hi : lo;
+        for (double a : first) {
+            if (a < t_skip) continue;
+            auto it = std::upper_bound(second.begin(), second.end(), a);
+            if (it == second.end()) continue;
+            if (*it - a > 1e-9) throw FitError("divider fit: a divclk edge slower than 1 ns");
+            sum[dir] += *it - a, ++n[dir];
+        }
+    }
+    if (n[0] < 2 || n[1] < 2) throw FitError("divider fit: fewer than two divclk edges of each kind");
+    rise = sum[0] / n[0], fall = sum[1] / n[1];
+}
+
+DividerFit divider_fit(const FitSetup& s) {
+    run_ngspice(s, "divider", divider_deck(s));
+    DataTable t = read_table(s.dir + "/divider.txt");
+    DividerFit out;
+    out.figures = divider_figures(t, s.vdd, kDivClk, 40e-9);
+    divclk_edges(t, s.vdd, 40e-9, out.rise, out.fall);
+    return out;
+}
+
 }  // namespace mallard

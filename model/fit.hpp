@@ -76,4 +76,28 @@ std::string run_ngspice(const FitSetup& setup, const std::string& name, const st
 // Writes a parameter set as C++ (for nominal()).
 std::string params_as_code(const Params& p);
 
+// ---- behavioural oscillator and divider for the loop bench's settling run ----
+
+// One band of the ring in the osc_core assembly: the frequency at each vint with vprop = vcm, and the
+// gain to vprop - vcm from a step of vdiff at each of kvp_vints (each point its own transient from its
+// operating point, as in the ring fit).
+struct BandFit {
+    int band = 0;
+    std::vector<double> vint, mhz;      // sorted by vint
+    std::vector<double> kvp_vint, kvp;  // MHz/V
+};
+std::string band_fit_deck(const FitSetup& setup, int band, const std::vector<double>& vints,
+                          const std::vector<double>& kvp_vints, double vdiff);
+BandFit band_fit(const FitSetup& setup, int band, const std::vector<double>& vints,
+                 const std::vector<double>& kvp_vints, double vdiff = 0.05);
+
+// The divider at N = 20 (the model's divider deck): delay, high time, and divclk's 20-80% edge times.
+struct DividerFit {
+    DividerFigures figures;
+    double rise = 0, fall = 0;  // s
+};
+// 20-80% rise and fall times of divclk after t_skip, averaged; throws with fewer than two of each.
+void divclk_edges(const DataTable& t, double vdd, double t_skip, double& rise, double& fall);
+DividerFit divider_fit(const FitSetup& setup);
+
 }  // namespace mallard

@@ -1,4 +1,4 @@
-// Tests of the charge-balance measurement in tools/balance
+// Tests of the loop record measurements in tools/balance
 #include "balance.hpp"
 #include "check.hpp"
 
@@ -28,6 +28,53 @@ Record make(double offset, double gain, int cycles = 40) {
         r.t.push_back(x), r.v.push_back(level);
     }
     return r;
+}
+
+struct Lcg {
+    unsigned long long s = 4242;
+    double next() {  // uniform in [-1, 1)
+        s = s * 6364136223846793005ULL + 1442695040888963407ULL;
+        return 2.0 * static_cast<double>(s >> 11) / 9007199254740992.0 - 1.0;
+    }
+};
+
+// Ten comparisons from 10 ns with errors from `first` falling by `fall` a cycle, and a held voltage that
+// steps by gain * err + q (plus up to `noise` volts) 1 ns after each edge, sampled every 0.5 ns.
+
+Record ramp(double gain, double first, double fall, double noise = 0, int cycles = 11) {
+    Record r;
+    for (int k = 0; k < cycles; ++k) r.series.push_back({10 * ns + k * T, first - fall * k});
+    Lcg rnd;
+    double level = 0.9;
+    std::size_t next = 0;
+    for (double x = 0; x < 10 * ns + cycles * T; x += 0.5 * ns) {
+        while (next < r.series.size() && x >= r.series[next].t_ref + 1 * ns)
+            level += gain * r.series[next++].err + 2e-6 + noise * rnd.next();
+        r.t.push_back(x), r.v.push_back(level);
+    }
+    return r;
+}
+
+balance::Correction fit(const Record& r, double min_range = 10 * ps) {
+    return balance::correction_slope(r.t, r.v, r.series, T, 3 * ns, 0, 1e-6, min_range, 4);
+}
+
+// Clock edges every tclk from 1 ns, and divided edges every `ratio` of them.
+struct Clocks {
+    std::vector<double> clk, rise;
+};
+
+Clocks clocks(double tclk, const std::vector<int>& ratios) {
+    Clocks c;
+    double t = 1 * ns;
+    for (int k = 0; k < 2000; ++k) c.clk.push_back(t + k * tclk);
+    std::size_t at = 5;
+    for (int r : ratios) {
+        c.rise.push_back(c.clk[at] + 0.2 * ns);
+        at += r;
+    }
+    c.rise.push_back(c.clk[at] + 0.2 * ns);
+    return c;
 }
 
 }  // namespace
@@ -78,6 +125,79 @@ int main() {
         for (auto& p : flat) p.err = 5 * ps;
         CHECK_THROWS(balance::charge_balance(r.t, r.v, flat, T, 3 * ns, 0, 150 * ps), "does not vary");
         CHECK_THROWS(balance::charge_balance(r.t, r.v, r.series, T, 0, 0, 150 * ps), "bad period");
+    }
+    // known answer: 0.8 uV/ps over 40 ps of error; half or twice the gain would be far outside
+    {
+        Record r = ramp(0.8e6, 30 * ps, 4 * ps);
+        auto c = fit(r);
+        CHECK_NEAR(c.slope, 0.8e6, 1);
+        CHECK_NEAR(c.err_range, 36 * ps, 0.01 * ps);
+        CHECK_NEAR(double(c.pairs), 10, 0);
+    }
+    {
+        Record r = ramp(0.4e6, -10 * ps, -3 * ps, 0.5e-6);
+        auto c = fit(r);
+        CHECK_NEAR(c.slope, 0.4e6, 0.05e6);
+        CHECK(c.slope_sigma > 0);
+    }
+    // a swapped pump (or swapped edges) is decided as a negative slope
+    {
+        Record r = ramp(-0.8e6, 30 * ps, 4 * ps, 0.5e-6);
+        CHECK(fit(r).slope < 0);
+    }
+    // too small a range, or too much noise, is undecided and throws
+    {
+        Record r = ramp(0.8e6, 5 * ps, 0.5 * ps);
+        CHECK_THROWS(fit(r), "needed to decide");
+        Record flat = ramp(0.8e6, 5 * ps, 0);
+        CHECK_THROWS(fit(flat), "needed to decide");
+        Record noisy = ramp(0.8e6, 30 * ps, 4 * ps, 40e-6);
+        CHECK_THROWS(fit(noisy), "too noisy");
+    }
+    // missing or garbled input
+    {
+        Record r = ramp(0.8e6, 30 * ps, 4 * ps);
+        std::vector<double> shorter(r.v.begin(), r.v.end() - 1);
+        CHECK_THROWS(balance::correction_slope(r.t, shorter, r.series, T, 3 * ns, 0, 1e-6, 10 * ps, 4), "differ in length");
+        CHECK_THROWS(balance::correction_slope({}, {}, r.series, T, 3 * ns, 0, 1e-6, 10 * ps, 4), "fewer than two samples");
+        CHECK_THROWS(balance::correction_slope(r.t, r.v, {}, T, 3 * ns, 0, 1e-6, 10 * ps, 4), "fewer than 5");
+        auto gap = r.series;
+        gap.erase(gap.begin() + 4);
+        CHECK_THROWS(balance::correction_slope(r.t, r.v, gap, T, 3 * ns, 0, 1e-6, 10 * ps, 4), "not one period later");
+        auto early = r.series;
+        for (auto& p : early) p.t_ref -= 8 * ns;
+        CHECK_THROWS(balance::correction_slope(r.t, r.v, early, T, 3 * ns, 0, 1e-6, 10 * ps, 4), "outside the record");
+        auto nan = r.series;
+        nan[3].err = std::nan("");
+        CHECK_THROWS(balance::correction_slope(r.t, r.v, nan, T, 3 * ns, 0, 1e-6, 10 * ps, 4), "not a number");
+        CHECK_THROWS(balance::correction_slope(r.t, r.v, r.series, T, 0, 0, 1e-6, 10 * ps, 4), "bad period");
+    }
+
+    // the loop's count: 20 ring cycles in every divided period; a short or long period, a divided clock
+    // read on the wrong edge of a 10-cycle count, or missing edges are caught
+    {
+        const double tclk = 1.25 * ns;
+        Clocks good = clocks(tclk, std::vector<int>(12, 20));
+        auto r = balance::ring_count(good.clk, good.rise, 0, 1, 20, 10);
+        CHECK_NEAR(double(r.periods), 12, 0);
+        CHECK_NEAR(double(r.wrong), 0, 0);
+        CHECK_NEAR(double(r.lowest), 20, 0);
+        std::vector<int> mixed(12, 20);
+        mixed[4] = 10, mixed[9] = 40;
+        Clocks bad = clocks(tclk, mixed);
+        auto rb = balance::ring_count(bad.clk, bad.rise, 0, 1, 20, 10);
+        CHECK_NEAR(double(rb.wrong), 2, 0);
+        CHECK_NEAR(double(rb.lowest), 10, 0);
+        CHECK_NEAR(double(rb.highest), 40, 0);
+        Clocks half = clocks(tclk, std::vector<int>(24, 10));
+        std::vector<double> both;
+        for (std::size_t k = 0; k < half.rise.size(); ++k) both.push_back(half.rise[k]);
+        CHECK_NEAR(double(balance::ring_count(half.clk, both, 0, 1, 20, 10).wrong), 24, 0);
+        CHECK_THROWS(balance::ring_count(good.clk, {}, 0, 1, 20, 10), "fewer than 10");
+        CHECK_THROWS(balance::ring_count(good.clk, good.rise, 0, 100 * ns, 20, 10), "fewer than 10");
+        CHECK_THROWS(balance::ring_count({}, good.rise, 0, 1, 20, 10), "do not cover");
+        std::vector<double> late(good.clk.begin() + 10, good.clk.end());
+        CHECK_THROWS(balance::ring_count(late, good.rise, 0, 1, 20, 10), "do not cover");
     }
     std::printf("%d passed, %d failed\n", g_pass, g_fail);
     return g_fail == 0 ? 0 : 1;

@@ -1,6 +1,7 @@
-// Charge balance of the integral path in a loop record
+// Charge balance, correction sign and ring count in a loop record
 #include "balance.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <string>
 
@@ -34,6 +35,77 @@ Result charge_balance(const std::vector<double>& t, const std::vector<double>& v
     if (!(slope > 0)) throw meas::Error("charge balance: the held voltage does not rise with the phase error");
     const double intercept = (sd - slope * se) / n;
     return {-intercept / slope, slope, static_cast<std::size_t>(n)};
+}
+
+Correction correction_slope(const std::vector<double>& t, const std::vector<double>& v,
+                        const std::vector<meas::PhasePoint>& series, double period, double quiet, double t_from,
+                        double t_to, double min_range, double sigmas) {
+    if (t.size() != v.size()) throw meas::Error("correction: time and voltage columns differ in length");
+    if (t.size() < 2) throw meas::Error("correction: the record has fewer than two samples");
+    if (!(period > 0) || !(quiet > 0) || quiet >= period) throw meas::Error("correction: bad period or quiet time");
+    if (!(min_range > 0) || !(sigmas > 0)) throw meas::Error("correction: bad decision limits");
+
+    std::vector<double> err, step;
+    for (std::size_t k = 0; k + 1 < series.size(); ++k) {
+        const auto& p = series[k];
+        if (p.t_ref < t_from || p.t_ref > t_to) continue;
+        const double next = series[k + 1].t_ref;
+        if (std::fabs(next - p.t_ref - period) > 0.1 * period)
+            throw meas::Error("correction: the reference edge after " + std::to_string(p.t_ref) +
+                              " s is not one period later");
+        const double a = p.t_ref - quiet, b = next - quiet;
+        if (a < t.front() || b > t.back()) throw meas::Error("correction: a quiet sample lies outside the record");
+        if (!std::isfinite(p.err)) throw meas::Error("correction: a phase error is not a number");
+        err.push_back(p.err);
+        step.push_back(meas::interp(t, v, b) - meas::interp(t, v, a));
+    }
+    const std::size_t n = err.size();
+    if (n < 5) throw meas::Error("correction: fewer than 5 comparisons to fit");
+
+    // least-squares line step = a + b err
+    double me = 0, ms = 0;
+    for (std::size_t k = 0; k < n; ++k) me += err[k], ms += step[k];
+    me /= n, ms /= n;
+    double see = 0, ses = 0;
+    for (std::size_t k = 0; k < n; ++k) see += (err[k] - me) * (err[k] - me), ses += (err[k] - me) * (step[k] - ms);
+    const double range = *std::max_element(err.begin(), err.end()) - *std::min_element(err.begin(), err.end());
+    if (!(range >= min_range) || !(see > 0))
+        throw meas::Error("correction: the phase error spans " + std::to_string(range * 1e12) + " ps, under the " +
+                          std::to_string(min_range * 1e12) + " ps needed to decide");
+    const double slope = ses / see, intercept = ms - slope * me;
+    double rss = 0;
+    for (std::size_t k = 0; k < n; ++k) {
+        const double r = step[k] - intercept - slope * err[k];
+        rss += r * r;
+    }
+    const double sigma = std::sqrt(rss / (n - 2) / see);
+    if (!(std::fabs(slope) >= sigmas * sigma))
+        throw meas::Error("correction: the slope is within " + std::to_string(sigmas) +
+                          " standard errors of zero, too noisy to decide");
+    return {slope, sigma, range, n};
+}
+
+Count ring_count(const std::vector<double>& clk_rising, const std::vector<double>& div_rising, double t0,
+                 double t1, int expected, std::size_t min_periods) {
+    std::vector<double> div;
+    for (double e : div_rising)
+        if (e >= t0 && e <= t1) div.push_back(e);
+    if (div.size() < min_periods + 1 || div.size() < 2)
+        throw meas::Error("ring count: " + std::to_string(div.size() < 1 ? 0 : div.size() - 1) +
+                          " divided periods, fewer than " + std::to_string(min_periods));
+    if (clk_rising.empty() || clk_rising.front() >= div.front() || clk_rising.back() < div.back())
+        throw meas::Error("ring count: the clock's edges do not cover the divided periods");
+    Count out{0, 0, 1 << 30, -1};
+    for (std::size_t k = 0; k + 1 < div.size(); ++k) {
+        if (!(div[k + 1] > div[k])) throw meas::Error("ring count: divided edges out of order");
+        auto a = std::upper_bound(clk_rising.begin(), clk_rising.end(), div[k]);
+        auto b = std::upper_bound(clk_rising.begin(), clk_rising.end(), div[k + 1]);
+        const int n = int(b - a);
+        ++out.periods;
+        if (n != expected) ++out.wrong;
+        out.lowest = std::min(out.lowest, n), out.highest = std::max(out.highest, n);
+    }
+    return out;
 }
 
 }  // namespace balance

@@ -1,4 +1,4 @@
-// Charge balance of the integral path in a loop record (product code; tests in tests/test_balance.cpp)
+// Charge balance, correction sign and ring count in a loop record (product code; tests in tests/test_balance.cpp)
 #pragma once
 
 #include "meas.hpp"
@@ -24,5 +24,36 @@ struct Result {
 Result charge_balance(const std::vector<double>& t, const std::vector<double>& v,
                       const std::vector<meas::PhasePoint>& series, double period, double quiet, double t_from,
                       double max_err);
+
+
+struct Correction {
+    double slope;         // step of the held voltage per comparison against the phase error (V/s)
+    double slope_sigma;   // its standard error from the fit's residuals (V/s)
+    double err_range;     // largest minus smallest phase error fitted (s)
+    std::size_t pairs;    // comparisons fitted
+};
+
+// The integral pump's net charge in each comparison of the series is read as the step of C1's voltage v
+// between samples taken `quiet` before that reference edge and before the next, as in the charge
+// balance. The step is fitted against the phase error by least squares over the comparisons with
+// t_from <= t_ref <= t_to. The fit only decides when the errors spread over at least min_range and the
+// slope is at least `sigmas` standard errors from zero; otherwise, as on fewer than 5 comparisons, a
+// next edge not one period (10% either way) later, a sample outside the record or columns of unequal
+// length, it throws meas::Error. A decided negative slope is returned as it is: the caller judges it.
+Correction correction_slope(const std::vector<double>& t, const std::vector<double>& v,
+                        const std::vector<meas::PhasePoint>& series, double period, double quiet, double t_from,
+                        double t_to, double min_range, double sigmas);
+
+// Ring cycles in each divided period: the clock's rising edges t with start < t <= end between
+// neighbouring rising divided edges, over the divided edges inside [t0, t1].
+struct Count {
+    std::size_t periods;  // divided periods judged
+    std::size_t wrong;    // periods whose count is not `expected`
+    int lowest, highest;  // smallest and largest count seen
+};
+// Throws meas::Error on fewer than `min_periods` divided periods, or a clock whose rising edges do not
+// reach from before the first divided edge to the last.
+Count ring_count(const std::vector<double>& clk_rising, const std::vector<double>& div_rising, double t0,
+                 double t1, int expected, std::size_t min_periods);
 
 }  // namespace balance
