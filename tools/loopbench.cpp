@@ -5,10 +5,13 @@
 #include "model.hpp"
 #include "textfile.hpp"
 
-// We find a preset, then run the closed loop from it until its phase error has settled. On request
-// (LOOP_STEPS=1) two step decks run beside it, which settle and then take a reference phase or frequency
-// step, while the model is fitted at the same corner; the model is re-seeded from the transistors at each
-// step and compared with them over the next 40 reference cycles.
+// We find a preset and fit the preset band's ring and the divider at this corner, then settle the loop
+// with those as a behavioural oscillator and divider around the transistor detector, pumps, filter and
+// bias. From the settled state, the whole transistor loop runs 20 reference cycles in lock and six more
+// after a small reference delay, which show the count and the sign of the correction. On request
+// (LOOP_STEPS=1) two step decks start from the same state and take a reference phase or frequency step,
+// while the model is fitted at the same corner; the model is re-seeded from the transistors at each step
+// and compared with them over the next 40 reference cycles.
 
 #include <algorithm>
 #include <chrono>
@@ -32,6 +35,7 @@
 #include <vector>
 
 #include <fcntl.h>
+#include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -56,14 +60,26 @@ const double kFirstCheck = 1.0e-6;       // first settling check (s)
 const double kChunk = 0.1e-6;            // checks after that (s)
 const double kCap = 4.0e-6;              // the loop must have settled by then (s)
 const double kBiasCheck = 20e-9;         // the bias must be running by then (s)
+// The settling run's largest time step (s). At tt, 50 ps ran it about twice as fast as the transistor
+// decks' 25 ps with 4.2 ps of cycle-to-cycle noise in the phase error against 2.8 ps (rms of the second
+// difference over 0.5..1.0 us); 100 ps ran three times as fast with 6 ps, and its window means wandered
+// by 5 ps after settling.
+const double kSettleMaxStep = 50e-12;
 
 // charge balance
 const double kQuiet = 3e-9;              // vint read this long before each reference edge (s)
 const double kBalanceFrom = 0.15e-6;     // comparisons from here on (s)
 const double kBalanceErr = 150e-12;      // with |error| up to this (s)
 
+// in lock on transistors
+const std::size_t kLockCycles = 20;      // comparisons from the in-lock start (the spur needs 20 periods)
+const std::size_t kProbeCycles = 6;      // comparisons after the probe
+const double kProbe = 50e-12;            // reference edges delayed by this after the in-lock cycles (s)
+const double kSignRange = 20e-12;        // phase error spread the correction's fit needs (s)
+const double kSignSigmas = 4;            // and its slope's distance from zero in standard errors
+const double kFreqTol = 0.15e6;          // ring frequency against the fitted one, held reset (Hz)
+
 // steps
-const double kStepAt = 2.5e-6;           // seed edge: the first reference edge at or after this (s)
 const double kPhaseStep = 0.5e-9;        // reference edges delayed by this (s)
 const double kFreqStep = 0.005;          // reference frequency raised by this share
 const std::size_t kStepCycles = 40;      // cycles compared after the step
@@ -332,96 +348,205 @@ std::string band_params(Ctx& c, int band) {
     return buf;
 }
 
+std::vector<std::string> in_parallel(const std::vector<std::function<void()>>& jobs);
+
 struct Preset {
     int band;
     double vint, fmhz;
     double slope;  // dF/dvint of the band (MHz/V), for the first refining step
 };
 
-// Band from the ends of every band (bench/loop_preset.sp, the osc bench's tuning-curve runs without its
-// drift and gain runs), and a first vint on the straight line between the band's two ends.
-Preset find_preset(Ctx& c) {
-    const double target = kN * kFref / 1e6;  // MHz
-    say(c, "preset: both ends of every band");
-    auto f = figures(
-        ngspice(c, "preset", deck_head(c, "band ends") + body_without_leaves(c.root + "/bench/loop_preset.sp"), 0));
-    const double vlo = 0.4, vhi = c.vdd - 0.45;
-    int best = -1, bands = 0;
-    double best_score = 1e9;
-    for (int b = 0; f.count("band" + std::to_string(b) + "_flo_mhz"); ++b, ++bands) {
-        double lo = f["band" + std::to_string(b) + "_flo_mhz"];
-        double hi = need(f, "band" + std::to_string(b) + "_fhi_mhz", "the preset deck");
-        if (target < lo || target > hi) continue;
-        double score = std::fabs(target - 0.5 * (lo + hi)) / (hi - lo);
-        if (score < best_score) best_score = score, best = b;
-    }
-    if (bands == 0) throw Fail("the preset deck printed no band figures");
-    if (best < 0) throw Fail("none of " + std::to_string(bands) + " bands reaches " + std::to_string(target) + " MHz");
-    double flo = need(f, "band" + std::to_string(best) + "_flo_mhz", "the preset deck");
-    double fhi = need(f, "band" + std::to_string(best) + "_fhi_mhz", "the preset deck");
-    double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo);
-    say(c, "preset: band " + std::to_string(best) + ", vint " + fmt("%.4f", v) + " V on the line between its ends");
-    Preset p{best, v, 0.0, (fhi - flo) / (vhi - vlo)};
-
-    // The band's curve bends (gm_int leaves little current at the bottom of the range), so the line is up
-    // to 5% off. Seven points on the same small assembly around it place vint within a few MHz, which
-    // saves whole-loop pre-runs.
+// Frequency of the osc_core assembly (bench/loop_preset.sp without its control block) at each (band,
+// vint) point, one transient from its own operating point each.
+std::vector<double> band_points(Ctx& c, const std::string& name, const std::vector<std::pair<int, double>>& pts) {
     std::string body = body_without_leaves(c.root + "/bench/loop_preset.sp");
     const std::size_t ctl = body.find("\n.control\n");
     if (ctl == std::string::npos) throw Fail("bench/loop_preset.sp has no .control block");
-    std::string deck = deck_head(c, "band curve near the preset") + body.substr(0, ctl + 1) + ".control\n";
-    for (int k = 0; k < 4; ++k)
-        deck += "alter vb" + std::to_string(3 - k) + " dc = " + fmt("%g", ((best >> (3 - k)) & 1) * c.vdd) + "\n";
-    std::vector<double> vs;
-    for (int k = -3; k <= 3; ++k) vs.push_back(std::clamp(v + 0.04 * k, vlo, vhi));
-    for (std::size_t k = 0; k < vs.size(); ++k) {
-        deck += "alter vvint dc = " + fmt("%.5f", vs[k]) + "\ntran 20p 14n\nlet tper = -1\n";
+    std::string deck = deck_head(c, "band points for the preset") + body.substr(0, ctl + 1) + ".control\n";
+    for (std::size_t k = 0; k < pts.size(); ++k) {
+        const int band = pts[k].first;
+        for (int j = 0; j < 4; ++j)
+            deck += "alter vb" + std::to_string(3 - j) + " dc = " + fmt("%g", ((band >> (3 - j)) & 1) * c.vdd) + "\n";
+        deck += "alter vvint dc = " + fmt("%.5f", pts[k].second) + "\ntran 25p 30n\nlet tper = -1\n";
         deck += "meas tran tper trig v(clkout) val=" + fmt("%g", c.vdd / 2) + " rise=3 targ v(clkout) val=" +
                 fmt("%g", c.vdd / 2) + " rise=7\n";
-        deck += "if tper <= 0\n  echo \"error: clkout does not oscillate at vint " + fmt("%.5f", vs[k]) +
-                "\"\n  quit 1\nend\nlet fk = 4 / tper / 1e6\necho point" + std::to_string(k) +
-                "_mhz = $&fk\ndestroy $curplot\n";
+        deck += "if tper <= 0\n  echo \"error: clkout does not oscillate in band " + std::to_string(band) + " at vint " +
+                fmt("%.5f", pts[k].second) + "\"\n  quit 1\nend\nlet fk = 4 / tper / 1e6\necho point" +
+                std::to_string(k) + "_mhz = $&fk\ndestroy $curplot\n";
     }
-    deck += ".endc\n.end\n";
-    auto g = figures(ngspice(c, "preset_band", deck, 0));
+    deck += "quit 0\n.endc\n.end\n";
+    auto g = figures(ngspice(c, name, deck, 0));
     std::vector<double> fs;
-    for (std::size_t k = 0; k < vs.size(); ++k) fs.push_back(need(g, "point" + std::to_string(k) + "_mhz", "the band deck"));
-    for (std::size_t k = 1; k < vs.size(); ++k)
-        if (fs[k - 1] <= target && target <= fs[k] && fs[k] > fs[k - 1] && vs[k] > vs[k - 1]) {
-            p.slope = (fs[k] - fs[k - 1]) / (vs[k] - vs[k - 1]);
-            p.vint = vs[k - 1] + (target - fs[k - 1]) / p.slope;
-            say(c, "preset: vint " + fmt("%.4f", p.vint) + " V from the band's curve (" + fmt("%.0f", p.slope) + " MHz/V)");
-            return p;
-        }
-    say(c, "preset: 800 MHz is not between two points of the band's curve, the line's vint stays");
-    return p;
+    for (std::size_t k = 0; k < pts.size(); ++k) fs.push_back(need(g, "point" + std::to_string(k) + "_mhz", name + ".sp"));
+    return fs;
 }
 
-// Operating-point recipes, tried in this order for every pre-run until the operating point is the running
-// bias: the detector, the dynamic divider latches and the buffer chains can leave Newton on a state with
-// every inverter at mid-rail and the bias dead (seen at ff_cold). Holding the whole ring and both buffer
-// outputs at logic levels during the operating point only (released at t = 0) avoids it for most vint0.
-// The drawn ring at ff_cold needed more: with those holds alone Newton found the beta multiplier off
-// (pg at vdd) and the start-up node s held high by its pfet's leakage against rshunt, a state the
-// start-up circuit never leaves because s only falls while en is low. The third recipe also holds the
-// core near its running levels with s high, as after a real start-up.
-// Where neither converges, vint0 is moved by a millivolt or two (about 1 MHz), which changes Newton's path.
+// The band: bands 0 and 15 at mid-range first. 1/f is close to linear in the band code (the bank adds
+// binary-weighted capacitors), which names the band that should reach N * fref at mid-range; both ends
+// of it and of its neighbours are then measured, and more neighbours only when none of those reaches the
+// target. Of the bands measured, the one whose range is centred best on the target is chosen once both
+// its neighbours are measured too, as the sweep of every band would choose it. A first vint lies on the
+// line between its two ends.
+Preset find_preset(Ctx& c, std::ostringstream& notes) {
+    const double target = kN * kFref / 1e6;  // MHz
+    const double vlo = 0.4, vhi = c.vdd - 0.45, vmid = 0.5 * (vlo + vhi);
+    say(c, "preset: bands 0 and 15 at mid-range");
+    auto pair = band_points(c, "preset_pair", {{0, vmid}, {15, vmid}});
+    if (!(pair[0] > pair[1])) throw Fail("band 0 does not run faster than band 15 at mid-range");
+    const double g0 = 1 / pair[0], g15 = 1 / pair[1];
+    const int guess = std::clamp(int(std::lround((1 / target - g0) / ((g15 - g0) / 15))), 0, 15);
+    notes << "preset_band0_mid_mhz = " << fmt("%.3f", pair[0]) << "\npreset_band15_mid_mhz = " << fmt("%.3f", pair[1])
+          << "\npreset_guess_band = " << guess << "\n";
+
+    std::map<int, std::pair<double, double>> ends;
+    int lo_band = std::max(0, guess - 1), hi_band = std::min(15, guess + 1);
+    for (int round = 0;; ++round) {
+        std::vector<std::pair<int, double>> pts;
+        for (int b = lo_band; b <= hi_band; ++b)
+            if (!ends.count(b)) pts.push_back({b, vlo}), pts.push_back({b, vhi});
+        say(c, "preset: both ends of bands " + std::to_string(lo_band) + " to " + std::to_string(hi_band));
+        auto f = band_points(c, "preset_ends" + std::to_string(round), pts);
+        for (std::size_t k = 0; k < pts.size(); k += 2) ends[pts[k].first] = {f[k], f[k + 1]};
+        int best = -1;
+        double best_score = 1e9;
+        bool faster = false, slower = false;  // a band is needed beyond the measured ones
+        for (const auto& [b, e] : ends) {
+            if (!(e.second > e.first)) throw Fail("band " + std::to_string(b) + " does not rise with vint");
+            if (target < e.first || target > e.second) continue;
+            double score = std::fabs(target - 0.5 * (e.first + e.second)) / (e.second - e.first);
+            if (score < best_score) best_score = score, best = b;
+        }
+        // a band beside the best one that was not measured might be centred better
+        if (best >= 0 && best == lo_band && lo_band > 0) {
+            --lo_band;
+            continue;
+        }
+        if (best >= 0 && best == hi_band && hi_band < 15) {
+            ++hi_band;
+            continue;
+        }
+        if (best >= 0) {
+            const auto [flo, fhi] = ends[best];
+            double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo);
+            for (const auto& [b, e] : ends)
+                notes << "band" << b << "_flo_mhz = " << fmt("%.3f", e.first) << "\nband" << b << "_fhi_mhz = "
+                      << fmt("%.3f", e.second) << "\n";
+            notes << "preset_bands_measured = " << ends.size() << "\n";
+            say(c, "preset: band " + std::to_string(best) + ", vint " + fmt("%.4f", v) + " V on the line between its ends");
+            return Preset{best, v, 0.0, (fhi - flo) / (vhi - vlo)};
+        }
+        faster = ends.begin()->second.second < target;     // the fastest measured band tops out below
+        slower = ends.rbegin()->second.first > target;     // the slowest measured band starts above
+        if (!faster && !slower) faster = slower = true;    // the target falls between two measured bands
+        bool grew = false;
+        if (faster && lo_band > 0) --lo_band, grew = true;
+        if (slower && hi_band < 15) ++hi_band, grew = true;
+        if (!grew) throw Fail("none of bands " + std::to_string(lo_band) + " to " + std::to_string(hi_band) + " reaches " +
+                              fmt("%.1f", target) + " MHz");
+    }
+}
+
+// ---- the behavioural oscillator and divider ----
+
+struct Behaviour {
+    mallard::BandFit band;
+    mallard::DividerFit div;
+    double kvp = 0;   // MHz/V at the preset
+};
+
+double curve_at(const std::vector<double>& x, const std::vector<double>& y, double v) {
+    if (x.size() < 2) throw Fail("a curve of fewer than two points");
+    std::size_t k = std::upper_bound(x.begin(), x.end(), v) - x.begin();
+    k = std::clamp<std::size_t>(k, 1, x.size() - 1);
+    return y[k - 1] + (y[k] - y[k - 1]) * (v - x[k - 1]) / (x[k] - x[k - 1]);
+}
+
+// The preset band's curve at the model's six points over the pump's compliance and at seven points
+// 40 mV apart around the line's vint, K_vP at that vint, and the divider at N = 20, side by side.
+Behaviour fit_behaviour(Ctx& c, Preset& p) {
+    mallard::FitSetup fs;
+    fs.root = c.root;
+    fs.dir = c.dir + "/behaviour";
+    fs.header = c.header;
+    fs.netlist = c.netlist;
+    fs.corner = c.corner;
+    fs.vdd = c.vdd;
+    fs.jobs = 1;
+    if (mkdir(fs.dir.c_str(), 0755) != 0 && errno != EEXIST) throw Fail("cannot make " + fs.dir);
+    write_file(fs.dir + "/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n");
+    const double vlo = 0.4, vhi = c.vdd - 0.45;
+    std::vector<double> vs;
+    for (int k = 0; k < 6; ++k) vs.push_back(vlo + k * (vhi - vlo) / 5);
+    for (int k = -3; k <= 3; ++k) {
+        double v = std::clamp(p.vint + 0.04 * k, vlo, vhi);
+        bool near = false;
+        for (double x : vs) near = near || std::fabs(x - v) < 5e-3;
+        if (!near) vs.push_back(v);
+    }
+    Behaviour b;
+    say(c, "fits: band " + std::to_string(p.band) + " at " + std::to_string(vs.size()) + " points, and the divider");
+    auto errs = in_parallel({[&] { b.band = mallard::band_fit(fs, p.band, vs, {p.vint}); },
+                             [&] { b.div = mallard::divider_fit(fs); }});
+    for (const auto& e : errs)
+        if (!e.empty()) throw Fail("behavioural fit: " + e);
+    b.kvp = b.band.kvp.at(0);
+    const auto& x = b.band.vint;
+    const auto& y = b.band.mhz;
+    const double target = kN * kFref / 1e6;
+    for (std::size_t k = 1; k < x.size(); ++k)
+        if (y[k - 1] <= target && target <= y[k] && y[k] > y[k - 1]) {
+            p.slope = (y[k] - y[k - 1]) / (x[k] - x[k - 1]);
+            p.vint = x[k - 1] + (target - y[k - 1]) / p.slope;
+            p.fmhz = target;
+            say(c, "preset: vint " + fmt("%.4f", p.vint) + " V from the fitted curve (" + fmt("%.0f", p.slope) + " MHz/V)");
+            return b;
+        }
+    throw Fail("the fitted curve of band " + std::to_string(p.band) + " does not reach " + fmt("%.1f", target) + " MHz");
+}
+
+// The fitted ring and divider as one subcircuit: a control of F(vint) + K_vP (vprop - vcm) in MHz as
+// volts into an XSPICE oscillator (0..2000 -> 0..2 GHz), a divide-by-20 with the divider's high count and
+// delay, and a bridge with divclk's edge times.
+std::string osc_behav(Ctx& c, const Behaviour& b) {
+    std::string table;
+    for (std::size_t k = 0; k < b.band.vint.size(); ++k)
+        table += ", " + fmt("%.6g", b.band.vint[k]) + ", " + fmt("%.6g", b.band.mhz[k]);
+    // the bridge's ramp spans the whole swing: 20-80% is 0.6 of it
+    std::string s = ".subckt osc_behav vint vprop vcm divclk vdd vss\n";
+    s += "bctl ctl vss v = pwl(v(vint)" + table + ") + " + fmt("%.6g", b.kvp) + " * (v(vprop) - v(vcm))\n";
+    s += "aosc ctl osc mosc\n";
+    s += ".model mosc d_osc(cntl_array=[0 2000] freq_array=[0 2e9] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 "
+         "fall_delay=1e-12)\n";
+    s += "adiv osc divd mdiv\n";
+    s += ".model mdiv d_fdiv(div_factor=" + std::to_string(kN) + " high_cycles=" +
+         std::to_string(int(std::lround(b.div.figures.high_cycles))) + " i_count=0 rise_delay=" +
+         fmt("%.5g", b.div.figures.t_div) + " fall_delay=" + fmt("%.5g", b.div.figures.t_div) + ")\n";
+    s += "abr [divd] [divclk] mdac\n";
+    s += ".model mdac dac_bridge(out_low=0 out_high=" + fmt("%g", c.vdd) + " out_undef=" + fmt("%g", c.vdd / 2) +
+         " input_load=1e-15 t_rise=" + fmt("%.5g", b.div.rise / 0.6) + " t_fall=" + fmt("%.5g", b.div.fall / 0.6) + ")\n";
+    return s + ".ends osc_behav\n";
+}
+
+// Operating-point recipes of the transistor decks, tried in this order until the operating point is the
+// running bias: the detector, the dynamic divider latches and the buffer chains can leave Newton on a
+// state with every inverter at mid-rail and the bias dead (seen at ff_cold). Holding the whole ring and
+// both buffer outputs at logic levels during the operating point only (released at t = 0) avoids it.
+// The bias core itself starts from the settling run's node voltages.
 const std::string kRingHold =
     ".ic v(xcore.p2)={vdd} v(xcore.n2)=0 v(xcore.p3)=0 v(xcore.n3)={vdd} v(xcore.divck)=0 v(clkout)=0\n";
-const std::string kStartRecipes[] = {
-    "",
-    kRingHold,
-    kRingHold + ".ic v(xcore.xbias.pg)={vdd - 1.15} v(xcore.xbias.nd)=0.6 v(xcore.xbias.s)={vdd}\n",
-};
+const std::string kStartRecipes[] = {"", kRingHold};
 const int kRecipes = int(sizeof kStartRecipes / sizeof kStartRecipes[0]);
-const double kNudges[] = {0, 1e-3, -1e-3, 2e-3};  // V
 
 // Reference rising edges (start of each 0.2 ns ramp) and the period that follows each. A step deck's
-// seed edge is the first edge at or after kStepAt; as in the model's step run, the step starts with the
+// seed edge is the first edge at or after step_at; as in the model's step run, the step starts with the
 // interval that follows it (the next edge 0.5 ns later, or every period from it on shorter by 0.5%).
+// The in-lock run delays every edge after probe_at by probe, so that the correction can be seen.
 struct RefPlan {
     enum Kind { None, Phase, Freq } kind = None;
     double first = 0;          // first rising edge (s)
+    double step_at = 0;        // (s)
+    double probe_at = -1;      // (s)
+    double probe = 0;          // (s)
     double seed_edge = -1;     // set by plan_edges (s)
 };
 
@@ -432,10 +557,14 @@ struct RefEdge {
 std::vector<RefEdge> plan_edges(RefPlan& p, double tend) {
     std::vector<RefEdge> e;
     double t = p.first;
-    bool stepped = false;
+    bool stepped = false, probed = false;
     while (t < tend + 2 * kTref) {
         double period = kTref;
-        if (p.kind != RefPlan::None && !stepped && t >= kStepAt) {
+        if (p.probe_at >= 0 && !probed && t >= p.probe_at) {
+            probed = true;
+            period += p.probe;
+        }
+        if (p.kind != RefPlan::None && !stepped && t >= p.step_at) {
             stepped = true;
             p.seed_edge = t;
             if (p.kind == RefPlan::Phase) period += kPhaseStep;
@@ -487,13 +616,14 @@ struct DeckOpts {
     double tstop = 0, tstep = 10e-12, tmax = 25e-12;
     double t_from = 0;            // rerun: this time of the original run is the deck's zero
     std::string ic;               // rerun: .ic lines of every node (the body's own .ic and .nodeset go)
+    std::string state;            // in lock: .ic lines of the settling run's end, beside the recipe's
     bool fine = false;            // rerun: reltol 1e-4 and no bypass
     std::string control;          // .control block, without .control and .endc
     bool save_all = false;        // every node (the accuracy rerun's start)
 };
 
 const char* kSaved = " v(refin) v(divclk) v(clkout) v(vdd) i(vdd) v(xcore.xpfd.ckr) v(xcore.xpfd.ckd)"
-                     " v(xcore.vint) v(xcore.vprop) v(xcore.vcm)";
+                     " v(xcore.vint) v(xcore.vprop) v(xcore.vcm) v(xcore.divck)";
 
 std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
     auto edges = plan_edges(o.ref, o.t_from + o.tstop);
@@ -524,7 +654,7 @@ std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
         s += line + "\n";
     }
     if (!have_options) throw Fail("bench/loop.sp has no .options line");
-    s += o.ic.empty() ? kStartRecipes[c.recipe] : o.ic;
+    s += o.ic.empty() ? kStartRecipes[c.recipe] + o.state : o.ic;
     if (!o.save_all) s += std::string(".save") + kSaved + "\n";
     s += ".control\n" + o.control + ".endc\n.end\n";
     return s;
@@ -566,9 +696,8 @@ void write_series(const std::string& path, const std::vector<meas::PhasePoint>& 
 
 struct MainResult {
     Record rec;
-    meas::SettleResult settle;
+    RefPlan plan;
     double tend = 0, minutes = 0;
-    bool capped = false;
     std::string ic;     // with every node saved: .ic lines of the node voltages at t_ic
     double t_ic = 0;
 };
@@ -610,40 +739,305 @@ std::string ic_at(Spice& s, std::size_t row, double& t_row) {
     return ic;
 }
 
-// The closed loop in chunks: a settling check at kFirstCheck, then every kChunk, until settled or kCap.
-// With all_nodes, every node is saved and the node voltages kRerun before the end are kept as .ic lines.
-MainResult run_main(Ctx& c, const Preset& p, const Start& st, bool all_nodes) {
+// ---- the settling run: behavioural oscillator and divider ----
+
+const char* kSettleSaved =
+    " v(refin) v(divclk) v(xcore.xpfd.ckr) v(xcore.xpfd.ckd) v(xcore.vint) v(xcore.vprop) v(xcore.vcm)";
+// With the drawn ring at ff_cold Newton found the beta multiplier off (pg at vdd) and the start-up node s
+// held high by its pfet's leakage against rshunt, a state the start-up circuit never leaves because s
+// only falls while en is low. Where the settling deck lands there, the bias core is held near its running
+// levels with s high for the operating point, as after a real start-up.
+const std::string kBiasHold = ".ic v(xcore.xbias.pg)={vdd - 1.15} v(xcore.xbias.nd)=0.6 v(xcore.xbias.s)={vdd}\n";
+
+std::string settle_deck(Ctx& c, const Preset& p, const Behaviour& b, const Start& st, DeckOpts o,
+                        const std::string& hold, const std::string& saved = "") {
+    auto edges = plan_edges(o.ref, o.tstop);
+    char buf[300];
+    std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tmax=%.6g code_int=%d code_prop=%d\n",
+                  p.vint, o.tstep, o.tstop, o.tmax, kCodeInt, kCodeProp);
+    std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + osc_behav(c, b) + buf;
+    std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.12g 0 %.12g %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
+    s += buf;
+    s += ref_source(c, edges, 0);
+    s += body_without_leaves(c.root + "/bench/loop_settle.sp");
+    s += hold;
+    if (!o.save_all) s += std::string(".save") + kSettleSaved + saved + "\n";
+    return s + ".control\n" + o.control + ".endc\n.end\n";
+}
+
+// The detector enabled and the reference placed `lead` before the divided edge that ends the first
+// whole count (a period within 3% of N / f): the divider starts from its operating-point state, so its
+// first periods may be short.
+Start align(Ctx& c, const meas::Table& t, double fmhz, double lead, double& tdiv) {
+    auto de = meas::edges(t.time(), t.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, 0.1 * c.vdd);
+    const double tcount = kN / (fmhz * 1e6);
+    double tprev = -1;
+    tdiv = -1;
+    for (std::size_t k = 1; k < de.size(); ++k)
+        if (std::fabs(de[k] - de[k - 1] - tcount) < 0.03 * tcount) {
+            tdiv = de[k], tprev = de[k - 1];
+            break;
+        }
+    if (tdiv < 0) throw Fail("no whole divided count in the pre-run");
+    Start st;
+    st.tref0 = tdiv - lead;
+    st.ten = std::min(tdiv, st.tref0 + kEdge / 2) - 1e-9;
+    if (st.ten < tprev + 0.2e-9) throw Fail("no room to enable the detector before the first whole count");
+    say(c, "first whole count ends at " + fmt("%.3f", tdiv * 1e9) + " ns; detector on at " + fmt("%.3f", st.ten * 1e9) +
+               " ns");
+    return st;
+}
+
+// The cells and nets that the transistor loop deck shares with the settling deck. The detector starts
+// reset in both and is left out; vint goes by vint0.
+bool carried(const std::string& name) {
+    static const char* cells[] = {"xcore.xbias.", "xcore.xcpi.", "xcore.xcpp.", "xcore.xlf.", "xcore.xwin."};
+    static const char* nets[] = {"xcore.vprop", "xcore.vcm", "xcore.ib_cpi", "xcore.ib_cpp", "xcore.ib_gmi", "xcore.ib_gmp"};
+    bool keep = false;
+    for (const char* p : cells) keep = keep || name.rfind(p, 0) == 0;
+    for (const char* n : nets) keep = keep || name == n;
+    return keep && name.find('#') == std::string::npos;
+}
+
+// A short run with the detector held reset: the bias must be running (vcm near vdd / 2 at kBiasCheck),
+// else the bias hold is tried.
+Start settle_start(Ctx& c, const Preset& p, const Behaviour& b, std::string& hold, std::string& saved) {
+    const double tpre = 150e-9;
+    for (const std::string& h : {std::string(), kBiasHold}) {
+        DeckOpts o;
+        o.title = "closed loop, behavioural oscillator, detector held reset";
+        o.ref.first = 1e-6;
+        o.tstop = tpre;
+        o.save_all = true;
+        o.control = "set wr_singlescale\nset wr_vecnames\nrun\nwrdata settle_first.txt v(divclk) v(xcore.vcm)\n"
+                    "display\nquit 0\n";
+        std::string out = ngspice(c, "settle_first", settle_deck(c, p, b, {1.0, 1e-6}, o, h), tpre);
+        meas::Table t = meas::read_wrdata(c.dir + "/settle_first.txt");
+        if (t.time().back() < tpre * (1 - 1e-6)) throw Fail("the settling pre-run stopped early");
+        double vcm = meas::interp(t.time(), t.col("v(xcore.vcm)"), kBiasCheck);
+        if (std::fabs(vcm - c.vdd / 2) > 0.05 * c.vdd) {
+            say(c, "settling pre-run: bias off (vcm = " + fmt("%.3f", vcm) + " V)");
+            continue;
+        }
+        hold = h;
+        // the node voltages to carry over, so that the long run saves only those
+        std::regex vec(R"(^\s+([^\s:]+)\s*: voltage, real, \d+ long)");
+        std::istringstream in(out);
+        std::string line, names;
+        std::smatch mt;
+        std::size_t n = 0;
+        while (std::getline(in, line))
+            if (std::regex_search(line, mt, vec) && carried(mt[1])) names += " v(" + mt[1].str() + ")", ++n;
+        if (n < 20) throw Fail("only " + std::to_string(n) + " nodes of the settling deck carry over");
+        saved = names;
+        double tdiv;
+        return align(c, t, p.fmhz, kStartErr + kEdge / 2, tdiv);
+    }
+    throw Fail("the settling run's operating point is off the running bias with and without the bias hold");
+}
+
+struct SettleRun {
+    Record rec;
+    meas::SettleResult settle{};
+    bool capped = false;
+    double tend = 0, t_state = 0, minutes = 0;
+    std::string state;      // .ic lines of the cells both decks share, at t_state
+    std::size_t carried = 0;
+    double vint = 0;        // at t_state
+    double dv = 0;          // mean vprop - vcm over the last window
+    double d_ref = 0;       // reference ramp start to the detector's clock pin
+};
+
+std::string carry_over(const std::string& ic, std::size_t& kept) {
+    std::istringstream in(ic);
+    std::string line, out;
+    kept = 0;
+    while (std::getline(in, line)) {
+        auto a = line.find("v("), b = line.find(")=");
+        if (a == std::string::npos || b == std::string::npos) throw Fail("an unreadable state line: " + line);
+        if (carried(line.substr(a + 2, b - a - 2))) out += line + "\n", ++kept;
+    }
+    return out;
+}
+
+// The behavioural loop from the 1.2 ns start, checked as the transistor loop was: at kFirstCheck, then
+// every kChunk, until the mean error of the last window is within kSettleTol of the one before, or kCap.
+// It then runs on to kQuiet before the next reference edge, where the pumps are off, and keeps the node
+// voltages there.
+SettleRun run_settle(Ctx& c, const Preset& p, const Behaviour& b, const Start& st, const std::string& hold,
+                     const std::string& saved) {
     DeckOpts o;
+    o.title = "closed loop, behavioural oscillator and divider";
     o.ref.first = st.tref0;
-    o.tstop = kCap;
-    o.save_all = all_nodes;
+    o.tstop = kCap + 2 * kTref;
+    o.tmax = kSettleMaxStep;
     o.control = "set wr_singlescale\nset wr_vecnames\n";
-    Spice s(c, "loop", loop_deck(c, p, st, o), kCap);
-    MainResult m;
+    Spice s(c, "settle", settle_deck(c, p, b, st, o, hold, saved), kCap);
+    SettleRun r;
     s.run("");
     double t = kFirstCheck;
     for (bool first = true;; first = false) {
         bool last = t >= kCap - 1e-12;
         std::string cmd = first ? "" : "delete all\n";
-        if (!last) cmd += "stop when time > " + fmt("%.6e", t) + "\n";
+        cmd += "stop when time > " + fmt("%.6e", t) + "\n";
         cmd += first ? "run\n" : "resume\n";
-        cmd += "wrdata check.txt " + kRefCk + " " + kDivCk + "\n";
+        cmd += "wrdata settle_check.txt " + kRefCk + " " + kDivCk + "\n";
         s.run(cmd);
-        Record r = read_record(c, c.dir + "/check.txt");
-        const double tend = r.w.time().back();
-        if (tend < std::min(t, kCap) - 1e-12) throw Fail("the loop run stopped at " + fmt("%.4g", tend) + " s");
-        auto st2 = meas::settling(r.series, kWindow, kSettleTol);
-        say(c, "loop: at " + fmt("%.3f", tend * 1e6) + " us drift " + fmt("%.2f", st2.drift * 1e12) + " ps, mean " +
-                   fmt("%.2f", st2.offset * 1e12) + " ps");
+        Record rc = read_record(c, c.dir + "/settle_check.txt");
+        const double tend = rc.w.time().back();
+        if (tend < t - 1e-12) throw Fail("the settling run stopped at " + fmt("%.4g", tend) + " s");
+        auto st2 = meas::settling(rc.series, kWindow, kSettleTol);
+        say(c, "settling run: at " + fmt("%.3f", tend * 1e6) + " us drift " + fmt("%.2f", st2.drift * 1e12) +
+                   " ps, mean " + fmt("%.2f", st2.offset * 1e12) + " ps");
         if (st2.settled || last) {
-            m.capped = !st2.settled;
-            m.tend = tend;
+            r.capped = !st2.settled;
+            r.tend = tend;
             break;
         }
         t = std::min(t + kChunk, kCap);
     }
-    s.run("wrdata loop.txt" + std::string(kSaved) + "\n");
+    RefPlan plan = o.ref;
+    auto edges = plan_edges(plan, o.tstop);
+    double t_quiet = -1;
+    for (const auto& e : edges)
+        if (e.rise - kQuiet > r.tend) {
+            t_quiet = e.rise - kQuiet;
+            break;
+        }
+    if (t_quiet < 0) throw Fail("no reference edge after the settling run's end");
+    s.run("delete all\nstop when time > " + fmt("%.6e", t_quiet) + "\nresume\nwrdata settle.txt" +
+          std::string(kSettleSaved) + "\n");
+    r.rec = read_record(c, c.dir + "/settle.txt");
+    const auto& tm = r.rec.w.time();
+    if (tm.back() < t_quiet) throw Fail("the settling run stopped before its quiet point");
+    std::string all = ic_at(s, r.rec.w.rows() - 1, r.t_state);
+    s.quit();
+    r.minutes = s.minutes();
+    r.state = carry_over(all, r.carried);
+    if (r.carried < 20) throw Fail("only " + std::to_string(r.carried) + " node voltages carry over from the settling run");
+    r.settle = meas::settling(r.rec.series, kWindow, kSettleTol);
+    r.vint = meas::interp(tm, r.rec.w.col("v(xcore.vint)"), r.t_state);
+    write_series(c.dir + "/settle_phase.txt", r.rec.series);
+
+    // mean vprop - vcm over the last window, on a 50 ps grid
+    const double w1 = r.rec.series.back().t_ref, w0 = w1 - kWindow * kTref;
+    double sum = 0;
+    int n = 0;
+    for (double x = w0; x < w1; x += 50e-12, ++n)
+        sum += meas::interp(tm, r.rec.w.col("v(xcore.vprop)"), x) - meas::interp(tm, r.rec.w.col("v(xcore.vcm)"), x);
+    r.dv = sum / n;
+
+    // the reference's own delay to the detector pin, from the source's ramp start
+    double dsum = 0;
+    int dn = 0;
+    for (double e : r.rec.ref) {
+        double best = -1;
+        for (const auto& x : edges)
+            if (x.rise <= e && e - x.rise < 2e-9) best = x.rise;
+        if (best >= 0) dsum += e - best, ++dn;
+    }
+    if (dn < 10) throw Fail("the settling run's reference edges do not match its source");
+    r.d_ref = dsum / dn;
+    return r;
+}
+
+// ---- the in-lock transistor run ----
+
+struct LockStart {
+    Start st;
+    double tdiv = 0;
+    double f_target = 0, f_first = 0, f_best = 0;   // Hz
+    double d_div = 0;   // divclk to the detector's clock pin (s)
+    int runs = 0;
+};
+
+// Short transistor runs with the detector held reset from the settling run's end state. The ring runs
+// slightly off its fitted curve, so vint is moved by Newton steps on the band's slope until the ring runs
+// within kFreqTol of the behavioural oscillator's frequency at the settled vint (vprop = vcm). The
+// reference is then placed so that the first comparison sees the settled phase error at the detector's
+// clock pins.
+LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun& sr) {
+    const double tpre = 100e-9;
+    LockStart ls;
+    ls.f_target = curve_at(b.band.vint, b.band.mhz, sr.vint) * 1e6;
+    p.vint = sr.vint;
+    meas::Table t1;
+    double best_err = 1e99, best_v = p.vint;
+    int best_recipe = 0;
+    for (int it = 0; it < 4; ++it) {
+        say(c, "in-lock pre-run " + std::to_string(it) + ": vint " + fmt("%.5f", p.vint) + " V");
+        DeckOpts o;
+        o.title = "closed loop from the settling run's state, detector held reset";
+        o.ref.first = 1e-6;
+        o.tstop = tpre;
+        o.state = sr.state;
+        o.control = "set wr_singlescale\nset wr_vecnames\nrun\nwrdata first.txt" + std::string(kSaved) + "\nquit 0\n";
+        meas::Table t;
+        bool started = false;
+        for (c.recipe = 0; c.recipe < kRecipes && !started; ++c.recipe) {
+            ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
+            ++ls.runs;
+            t = meas::read_wrdata(c.dir + "/first.txt");
+            if (t.time().back() < tpre * (1 - 1e-6)) throw Fail("the in-lock pre-run stopped early");
+            double vcm = meas::interp(t.time(), t.col("v(xcore.vcm)"), kBiasCheck);
+            started = std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd;
+            if (!started) say(c, "in-lock pre-run: recipe " + std::to_string(c.recipe) + " off the running bias");
+        }
+        if (!started) throw Fail("the in-lock pre-run is off the running bias with both ring holds");
+        --c.recipe;
+        double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 40e-9, tpre, 0.1 * c.vdd).freq;
+        if (it == 0) ls.f_first = f;
+        say(c, "in-lock pre-run " + std::to_string(it) + ": " + fmt("%.3f", f / 1e6) + " MHz against " +
+                   fmt("%.3f", ls.f_target / 1e6) + " MHz fitted");
+        if (std::fabs(f - ls.f_target) < best_err) {
+            best_err = std::fabs(f - ls.f_target), best_v = p.vint, best_recipe = c.recipe, ls.f_best = f;
+            t1 = t;
+        }
+        if (best_err < kFreqTol) break;
+        p.vint += (ls.f_target - f) / (p.slope * 1e6);
+        if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the in-lock vint left the pump's compliance");
+    }
+    c.recipe = best_recipe;
+    p.vint = best_v;
+    if (best_err > 1e6) throw Fail("the ring came no nearer than " + fmt("%.3f", best_err / 1e6) + " MHz to its fitted frequency");
+
+    // divclk to ckd, over the pre-run's divided edges
+    const double hy = 0.1 * c.vdd;
+    auto dc = meas::edges(t1.time(), t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, hy);
+    auto dk = meas::edges(t1.time(), t1.col(kDivCk), c.vdd / 2, meas::Dir::Rising, hy);
+    double dsum = 0;
+    int dn = 0;
+    for (double e : dc) {
+        auto it = std::lower_bound(dk.begin(), dk.end(), e);
+        if (it != dk.end() && *it - e < 1e-9) dsum += *it - e, ++dn;
+    }
+    if (dn < 2) throw Fail("the in-lock pre-run's divided edges do not reach the detector's pin");
+    ls.d_div = dsum / dn;
+    ls.st = align(c, t1, ls.f_best / 1e6, sr.settle.offset + sr.d_ref - ls.d_div, ls.tdiv);
+    return ls;
+}
+
+// kLockCycles comparisons from the in-lock start, then kProbeCycles more after the reference is
+// delayed by kProbe. With all_nodes, every node is saved and the node voltages kRerun before the end
+// are kept as .ic lines.
+MainResult run_lock(Ctx& c, const Preset& p, const Start& st, const std::string& state, bool all_nodes) {
+    DeckOpts o;
+    o.title = "closed loop on transistors, started in lock";
+    o.ref.first = st.tref0;
+    o.ref.probe_at = st.tref0 + (kLockCycles - 1.5) * kTref;
+    o.tstop = st.tref0 + (kLockCycles + kProbeCycles) * kTref + kProbe + 5e-9;
+    o.state = state;
+    o.save_all = all_nodes;
+    o.control = "set wr_singlescale\nset wr_vecnames\n";
+    o.ref.probe = kProbe;
+    Spice s(c, "loop", loop_deck(c, p, st, o), o.tstop);
+    MainResult m;
+    m.plan = o.ref;
+    s.run("");
+    s.run("run\nwrdata loop.txt" + std::string(kSaved) + "\n");
     m.rec = read_record(c, c.dir + "/loop.txt");
+    m.tend = m.rec.w.time().back();
+    if (m.tend < o.tstop * (1 - 1e-9)) throw Fail("the in-lock run stopped at " + fmt("%.4g", m.tend) + " s");
     if (all_nodes) {
         const auto& t = m.rec.w.time();
         std::size_t row = std::lower_bound(t.begin(), t.end(), m.tend - kRerun) - t.begin();
@@ -655,7 +1049,6 @@ MainResult run_main(Ctx& c, const Preset& p, const Start& st, bool all_nodes) {
     }
     s.quit();
     m.minutes = s.minutes();
-    m.settle = meas::settling(m.rec.series, kWindow, kSettleTol);
     write_series(c.dir + "/phase.txt", m.rec.series);
     return m;
 }
@@ -670,13 +1063,16 @@ struct StepResult {
     double vint = 0, vprop = 0, vcm = 0, fvco = 0, err0 = 0, minutes = 0;
 };
 
-StepResult run_step(Ctx& c, const Preset& p, const Start& st, RefPlan::Kind kind) {
+// From the same in-lock start as the in-lock run; the step comes after kQuietCycles + 2 comparisons.
+StepResult run_step(Ctx& c, const Preset& p, const Start& st, const std::string& state, RefPlan::Kind kind) {
     StepResult r;
     r.name = kind == RefPlan::Phase ? "phase_step" : "freq_step";
     r.ref.kind = kind;
     r.ref.first = st.tref0;
-    plan_edges(r.ref, kStepAt + 2 * kTref);
+    r.ref.step_at = st.tref0 + (kQuietCycles + 1.5) * kTref;
+    plan_edges(r.ref, r.ref.step_at + 2 * kTref);
     DeckOpts o;
+    o.state = state;
     o.title = kind == RefPlan::Phase ? "closed loop, reference phase step" : "closed loop, reference frequency step";
     o.ref = r.ref;
     const double period = kind == RefPlan::Freq ? kTref / (1 + kFreqStep) : kTref;
@@ -763,91 +1159,6 @@ std::vector<std::string> in_parallel(const std::vector<std::function<void()>>& j
     return out;
 }
 
-// The detector is enabled and the reference placed from short runs with the detector held reset. vint0
-// is refined by Newton steps on the band's slope (a secant through two close runs is thrown off by the
-// run-to-run spread of the operating point, up to about 3 MHz at tt); the run nearest the target is kept,
-// and it must be within 2 MHz (0.25%). The divider starts from its operating-point state, so its first
-// periods may be short: the first edge that ends a whole count (a period within 3% of N / f_preset) starts
-// the loop.
-Start find_start(Ctx& c, Preset& p) {
-    const double tpre = 150e-9;
-    const double target = kN * kFref;
-    meas::Table t1;
-    double best_err = 1e99, best_v = p.vint;
-    int best_recipe = 0;
-    for (int it = 0; it < 4; ++it) {
-        say(c, "pre-run " + std::to_string(it) + ": vint " + fmt("%.5f", p.vint) + " V");
-        DeckOpts o;
-        o.title = "closed loop, detector held reset";
-        o.ref.first = 1e-6;
-        o.tstop = tpre;
-        o.control = "set wr_singlescale\nset wr_vecnames\n";
-        // The operating point must be the running bias: vcm near vdd / 2 once the recipe's holds are
-        // released (a dead bias leaves it low). Which recipe converges depends on vint0, so every pre-run
-        // tries them from the first. The run pauses at the check, so a dead start costs 20 ns, not 150.
-        meas::Table t;
-        auto running = [&] {
-            Spice s(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
-            s.run("");
-            s.run("stop when time > " + fmt("%.6e", kBiasCheck) + "\nrun\nwrdata check.txt v(xcore.vcm)\n");
-            meas::Table early = meas::read_wrdata(c.dir + "/check.txt");
-            if (early.time().back() < kBiasCheck) throw Fail("the pre-run stopped before its bias check");
-            double vcm = meas::interp(early.time(), early.col("v(xcore.vcm)"), kBiasCheck);
-            if (std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd) {
-                s.run("delete all\nresume\nwrdata first.txt" + std::string(kSaved) + "\n");
-                s.quit();
-                t = meas::read_wrdata(c.dir + "/first.txt");
-                if (t.time().back() < tpre * (1 - 1e-6)) throw Fail("the pre-run stopped at " + fmt("%.4g", t.time().back()) + " s");
-                return true;
-            }
-            say(c, "operating point recipe " + std::to_string(c.recipe) + " at vint " + fmt("%.5f", p.vint) +
-                       " V: off the running bias (vcm = " + fmt("%.3f", vcm) + " V at " +
-                       fmt("%.0f", kBiasCheck * 1e9) + " ns)");
-            return false;
-        };
-        const double asked = p.vint;
-        bool started = false;
-        for (double nudge : kNudges) {
-            p.vint = asked + nudge;
-            for (c.recipe = 0; c.recipe < kRecipes; ++c.recipe)
-                if ((started = running())) break;
-            if (started) break;
-        }
-        if (!started)
-            throw Fail("operating point off the running bias with every recipe near vint0 " + fmt("%.5f", asked) + " V");
-        double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 50e-9, tpre, 0.1 * c.vdd).freq;
-        say(c, "pre-run " + std::to_string(it) + ": " + fmt("%.3f", f / 1e6) + " MHz");
-        if (std::fabs(f - target) < best_err) {
-            best_err = std::fabs(f - target), best_v = p.vint, best_recipe = c.recipe, p.fmhz = f / 1e6;
-            t1 = t;
-        }
-        if (best_err < 0.5e6) break;
-        p.vint += (target - f) / (p.slope * 1e6);
-        if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the preset left the pump's compliance");
-    }
-    c.recipe = best_recipe;
-    p.vint = best_v;
-    if (best_err > 2e6) throw Fail("the preset came no nearer than " + fmt("%.3f", best_err / 1e6) + " MHz to N * fref");
-
-    auto de = meas::edges(t1.time(), t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, 0.1 * c.vdd);
-    const double tcount = kN / (p.fmhz * 1e6);
-    double tdiv = -1, tprev = -1;
-    for (std::size_t k = 1; k < de.size(); ++k)
-        if (std::fabs(de[k] - de[k - 1] - tcount) < 0.03 * tcount) {
-            tdiv = de[k], tprev = de[k - 1];
-            break;
-        }
-    if (tdiv < 0) throw Fail("no whole divided count within the first 150 ns");
-    Start st;
-    st.ten = tdiv - kStartErr - 1e-9;
-    if (st.ten < tprev + 0.2e-9) throw Fail("no room to enable the detector before the first whole count");
-    // the reference crosses mid-swing 0.1 ns after its ramp starts
-    st.tref0 = tdiv - kStartErr - kEdge / 2;
-    say(c, "first whole count ends at " + fmt("%.3f", tdiv * 1e9) + " ns; detector on at " + fmt("%.3f", st.ten * 1e9) +
-               " ns");
-    return st;
-}
-
 // LR-8: the last kRerun of the run again from its node voltages, once as before and once with the time
 // step halved, reltol 1e-4 and no bypass.
 void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& m) {
@@ -857,7 +1168,7 @@ void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& 
     auto rerun = [&](const std::string& name, bool fine) {
         DeckOpts o;
         o.title = fine ? "closed loop rerun, fine step" : "closed loop rerun, sign-off step";
-        o.ref.first = st.tref0;
+        o.ref = m.plan;
         o.t_from = t1;
         o.tstop = m.tend - t1;
         o.ic = ic;
@@ -899,6 +1210,12 @@ void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& 
         throw Fail("the fine rerun moved the lock error by " + fmt("%.2f", moved * 1e12) + " ps (limit 10 ps)");
 }
 
+double cpu_minutes() {
+    struct rusage u;
+    if (getrusage(RUSAGE_CHILDREN, &u) != 0) throw Fail("getrusage failed");
+    return (u.ru_utime.tv_sec + u.ru_stime.tv_sec + 1e-6 * (u.ru_utime.tv_usec + u.ru_stime.tv_usec)) / 60;
+}
+
 int run() {
     Ctx c;
     c.dir = env("SIGNOFF_DIR");
@@ -918,9 +1235,8 @@ int run() {
                    c.root + "' )\n");
     auto t_start = std::chrono::steady_clock::now();
     // Never set by sign-off: LOOP_STEPS=1 adds the two step decks and the model comparison (make
-    // loop-steps; together they take about 40 minutes beyond the settling run, over the bench's budget),
-    // LOOP_ACCURACY=1 adds the rerun of the last 0.5 us once the decks are done (make loop-accuracy), and
-    // LOOP_PRESET="band vint" skips the band-end runs.
+    // loop-steps; together they take about 20 CPU-minutes a corner, over the bench's budget), and
+    // LOOP_ACCURACY=1 adds the rerun of the last 0.5 us once the decks are done (make loop-accuracy).
     const bool accuracy = env_is("LOOP_ACCURACY", "1");
     const bool steps = env_is("LOOP_STEPS", "1");
 
@@ -963,58 +1279,131 @@ int run() {
         fit_done.set_value();
     }
 
-    Preset p;
-    if (const char* fixed = std::getenv("LOOP_PRESET")) {
-        std::istringstream in(fixed);
-        if (!(in >> p.band >> p.vint) || p.band < 0 || p.band > 15) throw Fail("LOOP_PRESET is not \"band vint\"");
-        p.fmhz = 0;
-        p.slope = 200;  // MHz/V, a typical band's slope, for the first refining step
-        say(c, "preset given by LOOP_PRESET");
-    } else {
-        p = find_preset(c);
+    // Stage CPU time is that of the ngspice processes ended within the stage; with LOOP_STEPS the
+    // model's fit runs beside the stages and falls into whichever stage it ends in.
+    double cpu0 = cpu_minutes();
+    auto stage_cpu = [&cpu0] {
+        double now = cpu_minutes(), d = now - cpu0;
+        cpu0 = now;
+        return d;
+    };
+
+    // preset and fits
+    std::ostringstream preset_notes;
+    Preset p = find_preset(c, preset_notes);
+    const double cpu_preset = stage_cpu();
+    Behaviour beh = fit_behaviour(c, p);
+    const double cpu_fits = stage_cpu();
+
+    // settling run
+    std::string hold, saved;
+    Start sst = settle_start(c, p, beh, hold, saved);
+    SettleRun sr = run_settle(c, p, beh, sst, hold, saved);
+    const double cpu_settle = stage_cpu();
+    balance::Result sbal{};
+    std::string sbal_err;
+    try {
+        sbal = balance::charge_balance(sr.rec.w.time(), sr.rec.w.col("v(xcore.vint)"), sr.rec.series, kTref, kQuiet,
+                                       kBalanceFrom, kBalanceErr);
+    } catch (const std::exception& e) {
+        sbal_err = e.what();
     }
-    Start st = find_start(c, p);
-    const double preset_min = minutes_since(t_start);
+
+    // in-lock start on transistors
+    LockStart ls = find_lock_start(c, p, beh, sr);
+    const double cpu_start = stage_cpu();
 
     MainResult m;
     StepResult ph, fr;
-    std::vector<std::function<void()>> jobs = {[&] { m = run_main(c, p, st, accuracy); }};
+    std::vector<std::function<void()>> jobs = {[&] { m = run_lock(c, p, ls.st, sr.state, accuracy); }};
     // The step decks start once the fit is done, so that a corner never runs more than three ngspice
     // processes at once.
     if (steps) {
         jobs.push_back([&] {
             fit_ready.wait();
-            ph = run_step(c, p, st, RefPlan::Phase);
+            ph = run_step(c, p, ls.st, sr.state, RefPlan::Phase);
         });
         jobs.push_back([&] {
             fit_ready.wait();
-            fr = run_step(c, p, st, RefPlan::Freq);
+            fr = run_step(c, p, ls.st, sr.state, RefPlan::Freq);
         });
     }
     auto job_errs = in_parallel(jobs);
     if (!job_errs[0].empty()) throw Fail(job_errs[0]);
+    const double cpu_lock = stage_cpu();
 
-    // closed loop
+    std::vector<std::string> failures;
+
+    // preset and fits
+    std::printf("%s", preset_notes.str().c_str());
+    std::printf("preset_band = %d\n", p.band);
+    std::printf("preset_vint_v = %.4f\n", p.vint);
+    std::printf("fit_points = %zu\n", beh.band.vint.size());
+    std::printf("fit_kvp_mhz_per_v = %.2f\n", beh.kvp);
+    std::printf("fit_slope_mhz_per_v = %.2f\n", p.slope);
+    std::printf("fit_div_delay_ps = %.2f\n", beh.div.figures.t_div * 1e12);
+    std::printf("fit_div_high_cycles = %.3f\n", beh.div.figures.high_cycles);
+    std::printf("fit_divclk_rise_ps = %.2f\n", beh.div.rise * 1e12);
+    std::printf("fit_divclk_fall_ps = %.2f\n", beh.div.fall * 1e12);
+
+    // settling run (behavioural oscillator and divider)
+    std::printf("settle_bias_hold = %d\n", hold.empty() ? 0 : 1);
+    std::printf("settle_start_err_ps = %.2f\n", sr.rec.series.front().err * 1e12);
+    std::printf("settle_us = %.3f\n", sr.settle.settled ? sr.settle.t_settled * 1e6 : -1.0);
+    std::printf("settle_end_us = %.3f\n", sr.tend * 1e6);
+    std::printf("settle_drift_ps = %.2f\n", sr.settle.drift * 1e12);
+    std::printf("settle_offset_ps = %.2f\n", sr.settle.offset * 1e12);
+    std::printf("settle_vint_v = %.5f\n", sr.vint);
+    std::printf("settle_vprop_mv = %.3f\n", sr.dv * 1e3);
+    std::printf("settle_state_nodes = %zu\n", sr.carried);
+    if (sbal_err.empty()) {
+        std::printf("settle_balance_offset_ps = %.2f\n", sbal.offset * 1e12);
+        std::printf("settle_balance_slope_uv_per_ps = %.4f\n", sbal.slope * 1e-6 * 1e-12 * 1e12);
+    } else {
+        failures.push_back("settling run charge balance: " + sbal_err);
+    }
+    if (sr.capped)
+        failures.push_back("the settling run had not settled by its cap of " + fmt("%.2f", kCap * 1e6) + " us (drift " +
+                           fmt("%.2f", sr.settle.drift * 1e12) + " ps)");
+
+    // in-lock start
+    std::printf("lock_fit_mhz = %.4f\n", ls.f_target / 1e6);
+    std::printf("lock_first_mhz = %.4f\n", ls.f_first / 1e6);
+    std::printf("lock_start_mhz = %.4f\n", ls.f_best / 1e6);
+    std::printf("lock_vint_v = %.5f\n", p.vint);
+    std::printf("lock_vint_shift_mv = %.3f\n", (p.vint - sr.vint) * 1e3);
+    std::printf("lock_pre_runs = %d\n", ls.runs);
+    std::printf("op_recipe = %d\n", c.recipe);
+
+    // transistor run: the in-lock cycles, then the probe
     const auto& w = m.rec.w;
     const auto& tt = w.time();
     const double hy = 0.1 * c.vdd;
-    auto lock = meas::lock_error(m.rec.series, kWindow);
-    double tend = m.rec.ref.back();
-    double tw0 = tend - 20 * kTref;
-    auto sp = meas::ref_spur(tt, w.col("v(clkout)"), kFref, tw0, tend, kN * kFref);
-    double pw = meas::mean_power(tt, w.col("v(vdd)"), w.col("i(vdd)"), tw0, tend);
-    auto fo = meas::freq_duty(tt, w.col("v(clkout)"), c.vdd / 2, tw0, tend, hy);
+    RefPlan plan = m.plan;
+    auto edges = plan_edges(plan, m.tend);
+    if (edges.size() < kLockCycles + 1) throw Fail("the in-lock run's plan has too few reference edges");
+    const double t_probe = edges[kLockCycles].rise;     // the first delayed edge
+    std::vector<meas::PhasePoint> in_lock;
+    for (const auto& q : m.rec.series)
+        if (q.t_ref > ls.st.tref0 - 1e-9 && q.t_ref < t_probe) in_lock.push_back(q);
+    if (in_lock.size() != kLockCycles)
+        throw Fail("the in-lock run has " + std::to_string(in_lock.size()) + " comparisons before the probe, not " +
+                   std::to_string(kLockCycles));
+    auto lock = meas::lock_error(in_lock, kLockCycles);
+    auto last = meas::lock_error(in_lock, kWindow);
+    double mean = 0;
+    for (const auto& q : in_lock) mean += q.err;
+    mean /= in_lock.size();
+    const double tw0 = ls.st.tref0 + kEdge / 2, tw1 = tw0 + kLockCycles * kTref;
+    auto sp = meas::ref_spur(tt, w.col("v(clkout)"), kFref, tw0, tw1, kN * kFref);
+    double pw = meas::mean_power(tt, w.col("v(vdd)"), w.col("i(vdd)"), tw0, tw1);
+    auto fo = meas::freq_duty(tt, w.col("v(clkout)"), c.vdd / 2, tw0, tw1, hy);
 
-    std::printf("preset_band = %d\n", p.band);
-    std::printf("preset_vint_v = %.4f\n", p.vint);
-    std::printf("preset_mhz = %.3f\n", p.fmhz);
-    std::printf("op_recipe = %d\n", c.recipe);
     std::printf("start_err_ps = %.2f\n", lock.start_err * 1e12);
-    std::printf("settle_drift_ps = %.2f\n", m.settle.drift * 1e12);
-    std::printf("static_offset_ps = %.2f\n", m.settle.offset * 1e12);
-    std::printf("settled_us = %.3f\n", m.settle.settled ? m.settle.t_settled * 1e6 : -1.0);
-    std::printf("run_end_us = %.3f\n", m.tend * 1e6);
+    std::printf("lock_cycles = %zu\n", in_lock.size());
     std::printf("lock_err_ps = %.2f\n", lock.lock_err * 1e12);
+    std::printf("lock_err_last10_ps = %.2f\n", last.lock_err * 1e12);
+    std::printf("static_offset_ps = %.2f\n", mean * 1e12);
     std::printf("fout_mhz = %.4f\n", fo.freq / 1e6);
     std::printf("duty_pct = %.2f\n", fo.duty * 100);
     std::printf("spur_dbc = %.2f\n", sp.spur_dbc);
@@ -1022,20 +1411,50 @@ int run() {
     std::printf("spur_hi_dbc = %.2f\n", sp.hi_dbc);
     std::printf("power_mw = %.3f\n", pw * 1e3);
 
-    std::vector<std::string> failures;
-    // The static offset above is a mean over the last cycles and still carries the integral path's slow
-    // tail when the settling check passes; the charge balance on vint over the whole run is not.
+    // the count: ring cycles (the divider's clock) in every divided period from the first whole count
     try {
-        auto bal = balance::charge_balance(tt, w.col("v(xcore.vint)"), m.rec.series, kTref, kQuiet, kBalanceFrom,
+        auto ring = meas::edges(tt, w.col("v(xcore.divck)"), c.vdd / 2, meas::Dir::Rising, hy);
+        auto div = meas::edges(tt, w.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, hy);
+        auto cnt = balance::ring_count(ring, div, ls.tdiv - 0.5e-9, m.tend, kN, kLockCycles);
+        std::printf("count_periods = %zu\n", cnt.periods);
+        std::printf("count_wrong = %zu\n", cnt.wrong);
+        std::printf("count_ok = %d\n", cnt.wrong == 0 ? 1 : 0);
+        if (cnt.wrong != 0)
+            failures.push_back(std::to_string(cnt.wrong) + " divided periods hold other than " + std::to_string(kN) +
+                               " ring cycles (" + std::to_string(cnt.lowest) + " to " + std::to_string(cnt.highest) + ")");
+    } catch (const std::exception& e) {
+        std::printf("count_ok = 0\n");
+        failures.push_back(std::string("ring count: ") + e.what());
+    }
+
+    // the correction: each comparison's step of vint against its phase error, from the in-lock start
+    // through the probe, against the same slope over the settling run (the same pumps and filter)
+    try {
+        auto cs = balance::correction_slope(tt, w.col("v(xcore.vint)"), m.rec.series, kTref, kQuiet, ls.st.tref0 - 1e-9,
+                                            m.tend, kSignRange, kSignSigmas);
+        const double ratio = sbal_err.empty() ? cs.slope / sbal.slope : std::nan("");
+        const bool ok = cs.slope > 0 && ratio >= 0.5 && ratio <= 2.0;
+        std::printf("correction_pairs = %zu\n", cs.pairs);
+        std::printf("correction_range_ps = %.2f\n", cs.err_range * 1e12);
+        std::printf("correction_slope_uv_per_ps = %.4f\n", cs.slope * 1e-6);
+        std::printf("correction_sigma_uv_per_ps = %.4f\n", cs.slope_sigma * 1e-6);
+        std::printf("correction_ratio = %.3f\n", ratio);
+        std::printf("correction_ok = %d\n", ok ? 1 : 0);
+        if (!ok)
+            failures.push_back("the correction's slope is " + fmt("%.4f", cs.slope * 1e-6) + " uV/ps, " +
+                               fmt("%.3f", ratio) + " of the settling run's (0.5 to 2 needed)");
+    } catch (const std::exception& e) {
+        std::printf("correction_ok = 0\n");
+        failures.push_back(std::string("correction sign: ") + e.what());
+    }
+    try {
+        auto bal = balance::charge_balance(tt, w.col("v(xcore.vint)"), m.rec.series, kTref, kQuiet, ls.st.tref0 - 1e-9,
                                            kBalanceErr);
         std::printf("balance_offset_ps = %.2f\n", bal.offset * 1e12);
         std::printf("balance_pairs = %zu\n", bal.pairs);
     } catch (const std::exception& e) {
         failures.push_back(e.what());
     }
-    if (m.capped)
-        failures.push_back("the loop had not settled by its cap of " + fmt("%.2f", kCap * 1e6) + " us (drift " +
-                           fmt("%.2f", m.settle.drift * 1e12) + " ps)");
 
     // step decks: the state the model is seeded from, and the transistors' response
     for (std::size_t k = 1; k < job_errs.size(); ++k) {
@@ -1088,14 +1507,20 @@ int run() {
     if (accuracy) {
         std::fflush(stdout);
         try {
-            accuracy_rerun(c, p, st, m);
+            accuracy_rerun(c, p, ls.st, m);
         } catch (const std::exception& e) {
             failures.push_back(std::string("accuracy rerun: ") + e.what());
         }
     }
 
-    std::printf("preset_min = %.2f\n", preset_min);
+    std::printf("preset_cpu_min = %.2f\n", cpu_preset);
+    std::printf("fit_cpu_min = %.2f\n", cpu_fits);
+    std::printf("settle_cpu_min = %.2f\n", cpu_settle);
+    std::printf("lock_start_cpu_min = %.2f\n", cpu_start);
+    std::printf("lock_cpu_min = %.2f\n", cpu_lock);
+    std::printf("settle_run_min = %.2f\n", sr.minutes);
     std::printf("loop_run_min = %.2f\n", m.minutes);
+    std::printf("bench_cpu_min = %.2f\n", cpu_minutes());
     std::printf("bench_run_min = %.2f\n", minutes_since(t_start));
     std::fflush(stdout);
     for (const auto& f : failures) std::fprintf(stderr, "loopbench: error: %s\n", f.c_str());
