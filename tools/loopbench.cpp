@@ -77,7 +77,7 @@ const std::size_t kProbeCycles = 6;      // comparisons after the probe
 const double kProbe = 50e-12;            // reference edges delayed by this after the in-lock cycles (s)
 const double kSignRange = 20e-12;        // phase error spread the correction's fit needs (s)
 const double kSignSigmas = 4;            // and its slope's distance from zero in standard errors
-const double kFreqTol = 0.15e6;          // ring frequency against the fitted one, held reset (Hz)
+const double kFreqTol = 0.25e6;          // ring frequency against the fitted one, held reset (Hz)
 
 // steps
 const double kPhaseStep = 0.5e-9;        // reference edges delayed by this (s)
@@ -952,18 +952,19 @@ struct LockStart {
 };
 
 // Short transistor runs with the detector held reset from the settling run's end state. The ring runs
-// slightly off its fitted curve, so vint is moved by Newton steps on the band's slope until the ring runs
-// within kFreqTol of the behavioural oscillator's frequency at the settled vint (vprop = vcm). The
-// reference is then placed so that the first comparison sees the settled phase error at the detector's
-// clock pins.
+// slightly off its fitted curve, so vint is moved until the ring runs within kFreqTol of the behavioural
+// oscillator's frequency at the settled vint (vprop = vcm). A 100 ns run reads the frequency only to
+// about 0.5 MHz (the ring's period moves with the simulator's steps), so each new vint comes from the
+// fitted slope through the mean offset of every run so far. The reference is then placed so that the
+// first comparison sees the settled phase error at the detector's clock pins.
 LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun& sr) {
     const double tpre = 100e-9;
     LockStart ls;
     ls.f_target = curve_at(b.band.vint, b.band.mhz, sr.vint) * 1e6;
     p.vint = sr.vint;
     meas::Table t1;
-    double best_err = 1e99, best_v = p.vint;
-    int best_recipe = 0;
+    double offset_sum = 0;   // sum of f - slope * vint over the runs (Hz)
+    double err = 1e99;
     for (int it = 0; it < 4; ++it) {
         say(c, "in-lock pre-run " + std::to_string(it) + ": vint " + fmt("%.5f", p.vint) + " V");
         DeckOpts o;
@@ -972,34 +973,31 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
         o.tstop = tpre;
         o.state = sr.state;
         o.control = "set wr_singlescale\nset wr_vecnames\nrun\nwrdata first.txt" + std::string(kSaved) + "\nquit 0\n";
-        meas::Table t;
         bool started = false;
         for (c.recipe = 0; c.recipe < kRecipes && !started; ++c.recipe) {
             ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
             ++ls.runs;
-            t = meas::read_wrdata(c.dir + "/first.txt");
-            if (t.time().back() < tpre * (1 - 1e-6)) throw Fail("the in-lock pre-run stopped early");
-            double vcm = meas::interp(t.time(), t.col("v(xcore.vcm)"), kBiasCheck);
+            t1 = meas::read_wrdata(c.dir + "/first.txt");
+            if (t1.time().back() < tpre * (1 - 1e-6)) throw Fail("the in-lock pre-run stopped early");
+            double vcm = meas::interp(t1.time(), t1.col("v(xcore.vcm)"), kBiasCheck);
             started = std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd;
             if (!started) say(c, "in-lock pre-run: recipe " + std::to_string(c.recipe) + " off the running bias");
         }
         if (!started) throw Fail("the in-lock pre-run is off the running bias with both ring holds");
         --c.recipe;
-        double f = meas::freq_duty(t.time(), t.col("v(clkout)"), c.vdd / 2, 40e-9, tpre, 0.1 * c.vdd).freq;
+        double f = meas::freq_duty(t1.time(), t1.col("v(clkout)"), c.vdd / 2, 40e-9, tpre, 0.1 * c.vdd).freq;
         if (it == 0) ls.f_first = f;
+        ls.f_best = f;
+        err = std::fabs(f - ls.f_target);
         say(c, "in-lock pre-run " + std::to_string(it) + ": " + fmt("%.3f", f / 1e6) + " MHz against " +
                    fmt("%.3f", ls.f_target / 1e6) + " MHz fitted");
-        if (std::fabs(f - ls.f_target) < best_err) {
-            best_err = std::fabs(f - ls.f_target), best_v = p.vint, best_recipe = c.recipe, ls.f_best = f;
-            t1 = t;
-        }
-        if (best_err < kFreqTol) break;
-        p.vint += (ls.f_target - f) / (p.slope * 1e6);
+        if (err < kFreqTol) break;
+        if (it == 3) break;
+        offset_sum += f - p.slope * 1e6 * p.vint;
+        p.vint = (ls.f_target - offset_sum / (it + 1)) / (p.slope * 1e6);
         if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the in-lock vint left the pump's compliance");
     }
-    c.recipe = best_recipe;
-    p.vint = best_v;
-    if (best_err > 1e6) throw Fail("the ring came no nearer than " + fmt("%.3f", best_err / 1e6) + " MHz to its fitted frequency");
+    if (err > 1e6) throw Fail("the ring came no nearer than " + fmt("%.3f", err / 1e6) + " MHz to its fitted frequency");
 
     // divclk to ckd, over the pre-run's divided edges
     const double hy = 0.1 * c.vdd;
@@ -1037,7 +1035,7 @@ MainResult run_lock(Ctx& c, const Preset& p, const Start& st, const std::string&
     s.run("run\nwrdata loop.txt" + std::string(kSaved) + "\n");
     m.rec = read_record(c, c.dir + "/loop.txt");
     m.tend = m.rec.w.time().back();
-    if (m.tend < o.tstop * (1 - 1e-9)) throw Fail("the in-lock run stopped at " + fmt("%.4g", m.tend) + " s");
+    if (m.tend < o.tstop - 0.1e-9) throw Fail("the in-lock run stopped at " + fmt("%.6g", m.tend) + " s");
     if (all_nodes) {
         const auto& t = m.rec.w.time();
         std::size_t row = std::lower_bound(t.begin(), t.end(), m.tend - kRerun) - t.begin();
