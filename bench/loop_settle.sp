@@ -54,5 +54,5 @@ xhild vhi 0 0 vdd vdd hiout sky130_fd_sc_hd__buf_2
 
 .ic v(xcore.vint)={vint0}
 .nodeset v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2} v(xcore.vprop)={vdd / 2}
-.options method=trap bypass=1 rshunt=1e9
+.options method=trap bypass=1 rshunt=1e9 klu
 .tran {tstep} {tstop} 0 {tmax}

@@ -462,7 +462,7 @@ double curve_at(const std::vector<double>& x, const std::vector<double>& y, doub
 }
 
 // The preset band's curve at the model's six points over the pump's compliance and at seven points
-// 40 mV apart around the line's vint, K_vP at that vint, and the divider at N = 20, side by side.
+// 40 mV apart around the line's vint, K_vP at that vint, and the divider at N = 20.
 Behaviour fit_behaviour(Ctx& c, Preset& p) {
     mallard::FitSetup fs;
     fs.root = c.root;
@@ -485,10 +485,13 @@ Behaviour fit_behaviour(Ctx& c, Preset& p) {
     }
     Behaviour b;
     say(c, "fits: band " + std::to_string(p.band) + " at " + std::to_string(vs.size()) + " points, and the divider");
-    auto errs = in_parallel({[&] { b.band = mallard::band_fit(fs, p.band, vs, {p.vint}); },
-                             [&] { b.div = mallard::divider_fit(fs); }});
-    for (const auto& e : errs)
-        if (!e.empty()) throw Fail("behavioural fit: " + e);
+    // one after the other, so that three corners at once never run more than three ngspice processes
+    try {
+        b.band = mallard::band_fit(fs, p.band, vs, {p.vint});
+        b.div = mallard::divider_fit(fs);
+    } catch (const std::exception& e) {
+        throw Fail(std::string("behavioural fit: ") + e.what());
+    }
     b.kvp = b.band.kvp.at(0);
     const auto& x = b.band.vint;
     const auto& y = b.band.mhz;
@@ -697,6 +700,7 @@ void write_series(const std::string& path, const std::vector<meas::PhasePoint>& 
 struct MainResult {
     Record rec;
     RefPlan plan;
+    bool probed = false;
     double tend = 0, minutes = 0;
     std::string ic;     // with every node saved: .ic lines of the node voltages at t_ic
     double t_ic = 0;
@@ -1015,27 +1019,41 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
     return ls;
 }
 
-// kLockCycles comparisons from the in-lock start, then kProbeCycles more after the reference is
-// delayed by kProbe. With all_nodes, every node is saved and the node voltages kRerun before the end
-// are kept as .ic lines.
+// kLockCycles comparisons from the in-lock start. Where they leave the correction's sign undecided (too
+// little spread of the phase error), the run goes on for kProbeCycles more after the reference is delayed
+// by kProbe. With all_nodes, every node is saved and the node voltages kRerun before the end are kept as
+// .ic lines.
 MainResult run_lock(Ctx& c, const Preset& p, const Start& st, const std::string& state, bool all_nodes) {
     DeckOpts o;
     o.title = "closed loop on transistors, started in lock";
     o.ref.first = st.tref0;
     o.ref.probe_at = st.tref0 + (kLockCycles - 1.5) * kTref;
+    o.ref.probe = kProbe;
     o.tstop = st.tref0 + (kLockCycles + kProbeCycles) * kTref + kProbe + 5e-9;
     o.state = state;
     o.save_all = all_nodes;
     o.control = "set wr_singlescale\nset wr_vecnames\n";
-    o.ref.probe = kProbe;
+    RefPlan plan = o.ref;
+    const double t_probe = plan_edges(plan, o.tstop).at(kLockCycles).rise;
+    const double t_first = t_probe + 2e-9;
     Spice s(c, "loop", loop_deck(c, p, st, o), o.tstop);
     MainResult m;
     m.plan = o.ref;
     s.run("");
-    s.run("run\nwrdata loop.txt" + std::string(kSaved) + "\n");
+    s.run("stop when time > " + fmt("%.6e", t_first) + "\nrun\nwrdata loop.txt" + std::string(kSaved) + "\n");
     m.rec = read_record(c, c.dir + "/loop.txt");
+    try {
+        balance::correction_slope(m.rec.w.time(), m.rec.w.col("v(xcore.vint)"), m.rec.series, kTref, kQuiet,
+                                  st.tref0 - 1e-9, t_probe - 1e-9, kSignRange, kSignSigmas);
+    } catch (const meas::Error& e) {
+        say(c, "in-lock run: " + std::string(e.what()) + "; the probe follows");
+        m.probed = true;
+        s.run("delete all\nresume\nwrdata loop.txt" + std::string(kSaved) + "\n");
+        m.rec = read_record(c, c.dir + "/loop.txt");
+    }
+    const double t_end = m.probed ? o.tstop : t_first;
     m.tend = m.rec.w.time().back();
-    if (m.tend < o.tstop - 0.1e-9) throw Fail("the in-lock run stopped at " + fmt("%.6g", m.tend) + " s");
+    if (m.tend < t_end - 0.1e-9) throw Fail("the in-lock run stopped at " + fmt("%.6g", m.tend) + " s");
     if (all_nodes) {
         const auto& t = m.rec.w.time();
         std::size_t row = std::lower_bound(t.begin(), t.end(), m.tend - kRerun) - t.begin();
@@ -1399,6 +1417,7 @@ int run() {
 
     std::printf("start_err_ps = %.2f\n", lock.start_err * 1e12);
     std::printf("lock_cycles = %zu\n", in_lock.size());
+    std::printf("probe_used = %d\n", m.probed ? 1 : 0);
     std::printf("lock_err_ps = %.2f\n", lock.lock_err * 1e12);
     std::printf("lock_err_last10_ps = %.2f\n", last.lock_err * 1e12);
     std::printf("static_offset_ps = %.2f\n", mean * 1e12);
