@@ -1051,6 +1051,12 @@ MainResult run_lock(Ctx& c, const Preset& p, const Start& st, const std::string&
         s.run("delete all\nresume\nwrdata loop.txt" + std::string(kSaved) + "\n");
         m.rec = read_record(c, c.dir + "/loop.txt");
     }
+    // without the probe, its first delayed comparison is left out
+    if (!m.probed) {
+        auto& s2 = m.rec.series;
+        s2.erase(std::remove_if(s2.begin(), s2.end(), [&](const meas::PhasePoint& q) { return q.t_ref >= t_probe; }),
+                 s2.end());
+    }
     const double t_end = m.probed ? o.tstop : t_first;
     m.tend = m.rec.w.time().back();
     if (m.tend < t_end - 0.1e-9) throw Fail("the in-lock run stopped at " + fmt("%.6g", m.tend) + " s");
@@ -1200,6 +1206,12 @@ void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& 
 
     Record fine = read_record(c, c.dir + "/rerun_fine.txt", t1);
     Record same = read_record(c, c.dir + "/rerun_same.txt", t1);
+    // the same comparisons as the run's own record
+    const double last = m.rec.series.back().t_ref + 1e-9;
+    for (Record* r : {&fine, &same})
+        r->series.erase(std::remove_if(r->series.begin(), r->series.end(),
+                                       [&](const meas::PhasePoint& q) { return q.t_ref > last; }),
+                        r->series.end());
     auto lk_main = meas::lock_error(m.rec.series, kWindow);
     auto lk_fine = meas::lock_error(fine.series, kWindow);
     auto lk_same = meas::lock_error(same.series, kWindow);
@@ -1251,7 +1263,8 @@ int run() {
                    c.root + "' )\n");
     auto t_start = std::chrono::steady_clock::now();
     // Never set by sign-off: LOOP_STEPS=1 adds the two step decks and the model comparison (make
-    // loop-steps; together they take about 20 CPU-minutes a corner, over the bench's budget), and
+    // loop-steps; about 1.6 us of the transistor loop each, near 40 CPU-minutes together, beside the
+    // model's fit), and
     // LOOP_ACCURACY=1 adds the rerun of the last 0.5 us once the decks are done (make loop-accuracy).
     const bool accuracy = env_is("LOOP_ACCURACY", "1");
     const bool steps = env_is("LOOP_STEPS", "1");
