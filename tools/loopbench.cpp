@@ -1323,6 +1323,7 @@ int run() {
     const double cpu_preset = stage_cpu();
     Behaviour beh = fit_behaviour(c, p);
     const double cpu_fits = stage_cpu();
+    const double preset_vint = p.vint;
 
     // settling run
     std::string hold, saved;
@@ -1366,7 +1367,7 @@ int run() {
     // preset and fits
     std::printf("%s", preset_notes.str().c_str());
     std::printf("preset_band = %d\n", p.band);
-    std::printf("preset_vint_v = %.4f\n", p.vint);
+    std::printf("preset_vint_v = %.4f\n", preset_vint);
     std::printf("fit_points = %zu\n", beh.band.vint.size());
     std::printf("fit_kvp_mhz_per_v = %.2f\n", beh.kvp);
     std::printf("fit_slope_mhz_per_v = %.2f\n", p.slope);
