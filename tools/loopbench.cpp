@@ -356,13 +356,13 @@ struct Preset {
     double slope;  // dF/dvint of the band (MHz/V), for the first refining step
 };
 
-// Frequency of the osc_core assembly (bench/loop_preset.sp without its control block) at each (band,
+// Frequency of the osc_core assembly (bench/loop_preset.sp) at each (band,
 // vint) point, one transient from its own operating point each.
 std::vector<double> band_points(Ctx& c, const std::string& name, const std::vector<std::pair<int, double>>& pts) {
     std::string body = body_without_leaves(c.root + "/bench/loop_preset.sp");
-    const std::size_t ctl = body.find("\n.control\n");
-    if (ctl == std::string::npos) throw Fail("bench/loop_preset.sp has no .control block");
-    std::string deck = deck_head(c, "band points for the preset") + body.substr(0, ctl + 1) + ".control\n";
+    const std::size_t end = body.find("\n.end\n");
+    if (end == std::string::npos) throw Fail("bench/loop_preset.sp has no .end line");
+    std::string deck = deck_head(c, "band points for the preset") + body.substr(0, end + 1) + ".control\n";
     for (std::size_t k = 0; k < pts.size(); ++k) {
         const int band = pts[k].first;
         for (int j = 0; j < 4; ++j)
