@@ -178,13 +178,14 @@ lock: all
 	    [ -n "$$f" ] && tail -n 1 "$$f"; done; \
 	  cat build/lock.out; rc=$$(cat build/lock.rc); rm -f build/lock.rc; exit $$rc
 
-# The loop bench at tt, then the rerun of the settled loop's last 0.5 us with the step halved, reltol 1e-4
+# The loop bench at tt, then the rerun of the in-lock run's last 0.5 us with the step halved, reltol 1e-4
 # and no bypass, against the run itself (LR-8). The rerun adds about 20 minutes.
 loop-accuracy: all
 	LOOP_ACCURACY=1 signoff sim signoff/mallard.toml loop --corner tt
 
 # The loop at one corner (CORNER, default tt) with the phase and frequency step decks and the model fitted
-# at that corner, compared on both steps (DR-9). Outside CI: it takes about an hour under load.
+# at that corner, compared on both steps (DR-9), from the in-lock transistor start. Outside CI: about
+# 70 CPU-minutes (two step decks of about 18 and the model's fits of about 15, beside the bench itself).
 CORNER ?= tt
 loop-steps: all
 	LOOP_STEPS=1 signoff sim signoff/mallard.toml loop --corner $(CORNER)
