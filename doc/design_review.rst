@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed three times, the first closed loop once, and one later change of the band search
-once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
+The plan was reviewed three times, the first closed loop once, one later change of the band search
+once, and the loop bench's change to two runs once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
 the run or test that covers it now.
 A result names its run and says whether it is schematic or model; unless another run is named, it
 comes from the clean-clone CI run at commit 3fdb687 (20 Dec), or for rows on blocks not changed since, from the run at 74ceb62, which gave the same figures. Rows whose part is not built yet say
@@ -315,3 +315,81 @@ window trips (ER-1, ER-2).
      - change not adopted; the one route left reads c + 1, as the logic description says
      - logic bench calibration failure cases
      - met: one route
+
+Review of the loop bench as two runs
+------------------------------------
+
+The whole transistor loop settled from its 1.2 ns start in 1.5 to 2.4 µs of loop, 38 to 52 minutes a
+corner under CI load, so CI took 57 minutes. The specification lets two runs serve in its place where the
+settling would take over 30 minutes a corner: a settling run with the oscillator and divider behavioural,
+fitted at that corner, and ten or more reference cycles on transistors alone, started in lock. The plan of
+that change (preset, fits of the preset band and the divider, a settling run with XSPICE ``d_osc`` and
+``d_fdiv`` behind the transistor detector, pumps, filter, bias and window detector, then the transistor
+loop from the settled state) was reviewed on paper by a reviewer who had no part in it, while the bench
+was being built. TR-1 to TR-9 are that review's findings; the results come from the loop bench runs on
+the loop2 branch (21 Dec, drawn ring extracted, other blocks schematic), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 18 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - TR-1
+     - the settled vint comes from the fitted curve, so a fit error of 0.1% at that vint ramps the transistor run's phase error by about 25 ps a cycle (0.2% peaks near 107 ps)
+     - high
+     - up to four open-loop transistor pre-runs from the settled state, with the detector held in reset, move vint through the mean offset of all pre-runs so far, until the ring is within 0.25 MHz of the fitted frequency
+     - in-lock pre-run lines of the loop bench at every corner
+     - partly met: the ring started 0.57 / 0.07 / 0.24 MHz from the fitted frequency at tt / ss_hot / ff_cold (the review asked for 0.04 MHz); the ring's frequency is not smooth in vint below 1 MHz in the deck, which limits the trim (design notes, "Loop bench as two runs")
+   * - TR-2
+     - a lock figure from ten cycles that start at the settled mean is partly set by construction and can't see a microsecond tail
+     - high
+     - lock_err_ps is the largest error of all 20 transistor cycles, from their first; the settling run must settle by the unchanged rule before the transistor run starts
+     - lock_typical, lock_corners
+     - met: 82.7 / 41.3 / 82.2 ps at tt / ss_hot / ff_cold against 100 (transistor run), after settling at 1.85 / 2.00 / 1.65 µs (settling run)
+   * - TR-3
+     - the detector and pump states at the transistor run's start: UP held high until the first aligned edge would push vprop by about 0.14 V
+     - high
+     - as before the change: en_pump is low at the operating point and the detector stays reset until the driver's enable, placed by the first-count alignment, so no pump acts before the first aligned comparison
+     - first-count alignment lines (detector on about 1 ns before the first whole count ends)
+     - met at every corner
+   * - TR-4
+     - in lock the error spreads about 1 ps, so a pump-charge slope over ten cycles is noise
+     - medium
+     - the sign comes from vint's step per comparison against the phase error; it fails unless the errors spread at least 20 ps and the slope lies at least 4 standard errors from zero, and its ratio to the settling run's slope must be 0.5 to 2; where it can't decide, a 50 ps reference delay and six more cycles follow
+     - correction_ok at every corner; tests/test_balance.cpp (a factor of 2, a swapped sign, a flat or noisy series, missing input)
+     - met: spread 79.9 / 62.7 / 102.5 ps, ratio 1.022 / 0.982 / 0.999; the probe was not needed at any corner
+   * - TR-5
+     - adjacent 0.1 µs windows pass whenever the drift is below 50 ps/µs, so an overshooting tail passes near its turning point up to about 40 ps from its final value
+     - medium
+     - none yet: the settling rule is unchanged from the transistor bench
+     - settling run lines
+     - open; the transistor run's 20 cycles carry any remaining tail into lock_err_ps
+   * - TR-6
+     - dac_bridge has no delay parameter, and XSPICE's default 1 ns delays and ramps would move divclk by about 1 ns
+     - medium
+     - the fitted divider delay is d_fdiv's rise and fall delay, d_osc's delays are 1 ps, and the bridge's ramp is set from divclk's fitted 20-80% edges
+     - divider fit lines (533 / 713 / 411 ps)
+     - met; the driver does not yet fail on ngspice's 'unrecognized parameter' line
+   * - TR-7
+     - d_osc applies each control value back to its previous edge, so each proportional kick is over-credited by up to about 5%
+     - low
+     - none: the transistor run and the step decks are transistors
+     - none
+     - accepted (settling run only)
+   * - TR-8
+     - the model's step comparison may never run, and a 0.1% hand-off error alone is about the 20% budget of the frequency step
+     - medium
+     - the step decks start from the same in-lock transistor start, after the TR-1 trim; they stay outside CI (about 70 CPU-minutes a corner)
+     - make loop-steps at tt
+     - open: 11.10% (phase) and 24.97% (frequency) at tt, both invalid because the error strayed 39.2 ps before the step against the 10 ps quiet limit
+   * - TR-9
+     - ten cycles give 4 MHz bins, and a rectangular window leaks the carrier to about -34 dBc at the sideband
+     - medium
+     - the spur is taken over the 20 in-lock reference periods, a whole number of them, with a Hann window, and power over the same cycles
+     - ref_spur, power
+     - met: spur -60.8 dBc at ss_hot, power 2.80 mW at tt
