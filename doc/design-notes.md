@@ -811,6 +811,60 @@ their records.
 | first runs: lock error, static offset, balance (ps) | 46.6, 25.6, 13.7 | 37.4, 27.4, 20.2 | 53.7, 43.0, 21.0 | |
 | first runs: spur (dBc), bench (min) | -50.4, 28.8 | -65.4, 20.4 | -53.5, 44.3 | |
 
+### Loop bench as two runs
+
+The whole transistor loop settled from its 1.2 ns start over 1.5 to 2.4 µs, at about 0.06 µs of loop a
+CPU-minute with the drawn ring, so the bench took 38 to 52 minutes a corner and CI 57 minutes. The bench
+now runs the specification's two runs. After the preset, it fits the preset band (the model's six points,
+seven more 40 mV apart around the preset, and K_vP from a 50 mV step of vprop - vcm) and the divider (delay,
+high count and divclk's edges), all in the oscillator assembly on transistors at the corner. The settling
+run (`bench/loop_settle.sp`) keeps the bias, detector, pumps, filter, window detector and both
+transconductors as transistors, with ictl held at VDD - 0.8 V, and replaces the ring and divider by
+XSPICE: a B-source control F(vint) + K_vP (vprop - vcm) into `d_osc`, `d_fdiv` with the fitted delay and
+high count, and a `dac_bridge` with divclk's fitted edges into the detector's real divclk load. The
+transistor run then starts the whole loop deck from the settled filter and bias nodes, places the
+reference at the settled phase error by the first-count alignment, and runs 20 reference cycles, from
+which come lock_err_ps, the ring count per divided period, the correction's sign, spur and power.
+
+The behavioural run leaves out the ring's noise (neither deck has any), its supply and temperature
+coupling within the run, the transconductors' output dynamics (their 20 to 30 ns settling), K_vP's
+dependence on vint and step size, the divider's cells and the output buffer with its ADC load. The
+transistor run has all of them.
+
+- **The fitted ring ran 0.3 to 2.1 MHz off the loop deck's ring** (held in reset at the settled vint: tt
+  801.54 against 800.02 MHz, ss_hot 801.99 against 799.92). Cause: the fit's fixed 25 ps step against the
+  loop deck's steps with bypass, the same step bias that the accuracy rerun found. With 0.84 MHz left,
+  the in-lock error rose from 17 to 78 ps in five cycles. Fix: up to four 100 ns pre-runs move vint by the
+  fitted slope through the mean offset of all runs so far. tt still kept 0.57 MHz after four.
+- **The ring's frequency is not smooth in vint below 1 MHz** in the loop deck (tt: 801.40, 801.07, 800.01
+  and 799.18 MHz at 0.95942, 0.95712, 0.95614 and 0.95549 V, each repeated within 0.1 MHz), with local
+  slopes of 143 and 1080 MHz/V against 601 fitted. A secant between two pre-runs is therefore unreliable,
+  and the mean-offset step is used instead.
+- **Settling-run time step.** 25 ps took 7.5 CPU-minutes at tt; 50 ps about half that, with 4.2 ps rms
+  cycle-to-cycle noise against 2.8 ps; 100 ps a third, with 6.0 ps noise and window means that wandered
+  5 ps after settling. The bench uses 50 ps. Saving every node of the run took 860 MB by 1.9 µs, so only
+  the nodes carried over and measured are saved.
+- **The behavioural settled offset is not the transistor loop's.** It settled at 8.6 / 19.3 / 17.8 ps
+  (tt / ss_hot / ff_cold) against in-lock means of 39.2 / -10.0 / -37.8 ps, which wander over 60 to 100 ps
+  from cycle to cycle. The charge-balance points agree within 3 ps (16.1 / 31.4 / 19.3 against 17.2 /
+  30.5 / 22.5 ps), so the wander comes from the ring's remaining offset and the deck's numerical spread,
+  not from the pumps.
+- **The step decks are not quiet 22 cycles after the in-lock start** (error stray 39.2 ps against the
+  10 ps quiet limit at tt), so the third step comparison (11.10% phase, 24.97% frequency) is not valid.
+  Not mended.
+- **KLU in the loop decks.** A 100 ns pre-run took 96 CPU-seconds with the default solver and 70 with KLU,
+  and the ring ran 0.73 MHz apart between the two; the fits and the in-lock trim use the same deck, so
+  the offset is trimmed out with the rest.
+
+| stage (loop bench, CPU-minutes, three corners and other benches at once) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| preset (bands measured) | 1.64 (3) | 1.08 (2) | 2.83 (5) |
+| fits | 1.42 | 1.39 | 1.63 |
+| settling run | 2.44 | 2.70 | 2.81 |
+| in-lock pre-runs | 5.60 | 5.17 | 3.58 |
+| transistor run, 20 cycles | 6.91 | 6.48 | 7.55 |
+| whole bench | 18.02 | 16.82 | 18.41 |
+
 ## Behavioural loop (development aid)
 
 - Pump charge error of ±5 ps a comparison at a 20 ps step with 10 ps ideal edges: the simulator never cut
