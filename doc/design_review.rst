@@ -374,7 +374,7 @@ the loop2 branch (21 Dec, drawn ring extracted, other blocks schematic), unless 
      - medium
      - the fitted divider delay is d_fdiv's rise and fall delay, d_osc's delays are 1 ps, and the bridge's ramp is set from divclk's fitted 20-80% edges
      - divider fit lines (533 / 713 / 411 ps)
-     - met; the driver does not yet fail on ngspice's 'unrecognized parameter' line
+     - met; the driver fails a run on ngspice's 'unrecognized parameter' line, as on its error lines
    * - TR-7
      - d_osc applies each control value back to its previous edge, so each proportional kick is over-credited by up to about 5%
      - low

@@ -163,6 +163,7 @@ std::string error_line(const std::string& out) {
     while (std::getline(in, line)) {
         if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos ||
             line.find("Timestep too small") != std::string::npos ||
+            line.find("unrecognized parameter") != std::string::npos ||
             line.find("simulation(s) aborted") != std::string::npos)
             return line;
     }
