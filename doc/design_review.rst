@@ -5,7 +5,7 @@ The plan was reviewed three times, the first closed loop once, one later change 
 once, and the loop bench's change to two runs once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
 the run or test that covers it now.
 A result names its run and says whether it is schematic or model; unless another run is named, it
-comes from the clean-clone CI run at commit 3fdb687 (20 Dec), or for rows on blocks not changed since, from the run at 74ceb62, which gave the same figures. Rows whose part is not built yet say
+comes from the clean-clone CI run at commit 3fdb687 (20 Dec), or for rows on blocks not changed since, from the run at 74ceb62, which gave the same figures. The loop bench's rows of the two-run change and the oscillator's supply rows name their own runs; the clean-clone CI run at 3d6ec59 (21 Dec) gave the same figures for them. Rows whose part is not built yet say
 so, and the part stands in ``signoff/pending``.
 
 The reviews of the first closed loop and of revision 2 gave each finding its severity. The first review

@@ -59,26 +59,32 @@ The ring is drawn (`layout/ring.py`), so every figure of a bench that holds the 
 and the model's fits) comes from the ring's **extracted layout** (capacitance only) with every other block
 on its **schematic**; the pfd, pumps, divider and vwin benches are **schematic**, and the loop model's
 figures are **model** figures fitted to those benches at the same corner. Every figure comes from one
-run: `.ci/run` on a clean clone at commit 3fdb687 (20 Dec), which runs `signoff run` on each
+run: `.ci/run` on a clean clone at commit 3d6ec59 (21 Dec), which runs `signoff run` on each
 configuration. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff,
-1.89 V, -40 °C, low R and C). The run took 57 minutes on 8 cores, over the 45-minute limit (`ci_time` in `signoff/pending`), and ended with exit 0: SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml. Rows not
+1.89 V, -40 °C, low R and C). The run took 32 minutes (1924 s) on this machine's 8 cores, against the 45-minute limit, and ended with exit 0: SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml. Rows not
 met and parts not built yet are listed in `signoff/pending`.
 
-Closed loop on transistors (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm
-with 0.2 ns edges, ADC load on clkout, pump codes 3 and 4, its own preset search, reference 1.2 ns ahead
-of the first whole divided count). The run stops once the mean phase error of the last 10 reference cycles
-is within 5 ps of the 10 before.
+Closed loop (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm with 0.2 ns
+edges, ADC load on clkout, pump codes 3 and 4), as the specification's two runs. The bench finds its own
+preset and fits the preset band and the divider on transistors at the corner. The **settling run** keeps
+the bias, detector, pumps, filter, window detector and transconductors as transistors, with the ring and
+divider behavioural (XSPICE, fitted), starts with the reference 1.2 ns ahead of the first whole divided
+count, and stops once the mean phase error of the last 10 reference cycles is within 5 ps of the 10
+before. The **transistor run** then starts the whole transistor loop in lock from that state and runs
+20 reference cycles, which give the lock error, the count, the correction's sign, spur and power.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| preset band / vint (V) | 1 / 0.957 | 0 / 1.165 | 6 / 1.040 | |
-| settled at (µs), last drift (ps) | 2.39, 3.3 | 1.47, 1.3 | 1.89, 3.5 | |
-| lock error, last 10 reference cycles (ps) | 62.2 | 28.3 | 67.1 | lock_typical, lock_corners: ≤ 100 |
-| static offset, mean of the last 10 (ps) | 45.8 | -20.9 | 40.4 | plan: ≤ 40 |
-| charge balance of vint (ps) | 18.6 | 34.0 | 17.2 | |
-| reference spur, larger sideband (dBc) | -57.7 | -56.7 | -52.2 | ref_spur (ss_hot): ≤ -35 |
+| preset band / vint (V) | 1 / 0.959 | 0 / 1.169 | 6 / 1.020 | |
+| settling run: settled at (µs), mean error (ps) | 1.85, 8.6 | 2.00, 19.3 | 1.65, 17.8 | |
+| transistor run: ring at the start against the fit (MHz) | 800.59 / 800.02 | 799.85 / 799.92 | 800.20 / 799.96 | |
+| transistor run: lock error, all 20 reference cycles (ps) | 82.7 | 41.3 | 82.2 | lock_typical, lock_corners: ≤ 100 |
+| transistor run: ring cycles in every divided period, correction's sign | 20, right | 20, right | 20, right | |
+| transistor run: mean error of the 20 cycles (ps) | 39.2 | -10.0 | -37.8 | plan: ≤ 40 |
+| charge balance of vint, settling / transistor run (ps) | 16.1 / 16.8 | 31.4 / 33.0 | 19.3 / 22.3 | |
+| reference spur, larger sideband (dBc) | -52.8 | -60.8 | -49.7 | ref_spur (ss_hot): ≤ -35 |
 | supply power in lock (mW) | 2.8 | 2.6 | 3.4 | power (tt): ≤ 20 |
-| bench time, of which the loop run (min) | 52.2, 38.4 | 37.7, 24.2 | 47.7, 32.2 | plan: ≤ 30 (missed) |
+| bench time under CI load (min) | 22.6 | 20.5 | 21.9 | plan: ≤ 30 |
 
 Loop model (bench `model`, `model/`, fitted at each corner, Verilated logic inside):
 
@@ -91,7 +97,7 @@ Loop model (bench `model`, `model/`, fitted at each corner, Verilated logic insi
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
 | loss of reference flagged after (periods), band moves, from a lock at | 2.58, 0, N = 10, 15, 20 | 2.54, 0, N = 10, 15, 17 | 1.96, 0, N = 13, 15, 20 | lor_flag ≤ 4, lor_band_held 0 |
 | C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
-| fit time under CI load (min) | 19.4 | 17.8 | 24.4 | plan: ≤ 10 (missed) |
+| fit time under CI load (min) | 16.8 | 15.0 | 22.8 | plan: ≤ 10 (missed) |
 
 Blocks:
 
@@ -100,7 +106,8 @@ Blocks:
 | osc | lowest band's bottom, highest band's top (MHz) | 278, 1065 | 198, 840 | 390, 1367 | band_low ≤ 400, band_high ≥ 800; project: ≤ 360 (missed at ff_cold), ≥ 1000 (missed at ss_hot) |
 | osc | smallest overlap, largest step, smallest half-range (%) | 65.4, 9.5, 28.5 | 62.3, 10.1, 28.0 | 69.4, 10.1, 29.7 | band_overlap ≥ 3; project: step ≤ 11, half-range ≥ 17 |
 | osc | K_vI, K_vP at 800 MHz (MHz/V) | 625, 817 | 464, 590 | 597, 736 | |
-| osc | worst drift against 27 °C, against 1.8 V (%) | -3.00 (ss_hot at -40 °C), -2.71 (ff_cold at 1.71 V) | | | project: ±4, ±3 |
+| osc | worst drift against 27 °C (%) | -3.00 (ss_hot at -40 °C) | | | project: ±4 |
+| osc | worst drift from 1.71 to 1.89 V against 1.8 V (%) | -2.35 (-3.23 at -40 °C, +1.27 at 125 °C) | -1.23 (-3.53 at -40 °C) | -2.73 (+1.57 at 125 °C) | project: ±3 (missed at -40 °C) |
 | ring (own configuration) | ring_band_high on the extraction, DRC, LVS, PEX | 1064 MHz | 840 MHz | 1367 MHz | ring_band_high ≥ 800; area 1700.8 µm², wiring 313.7 fF |
 | pfd | static offset from the zero-skew charge at vint 0.45 / 0.9 / VDD-0.5 V (ps) | -11.2 / 8.8 / 22.2 | -22.2 / 4.0 / 29.6 | -7.6 / 14.4 / 28.3 | project: ±40 |
 | pfd | dead zone ±100 ps: monotonic, slope error (%) | 1, 4.4 | 1, 7.1 | 1, 7.6 | project: 1, ≤ 20 |
@@ -117,10 +124,13 @@ ratio hand-off on the falling divclk edge) by the logic bench, and the layout fa
 crossings of the corners (slow and cold, fast and hot at 1.71 V, passives against the devices) were run
 once outside CI for the osc, pfd, divider and vwin benches; `doc/design-notes.md` has their figures.
 
-Not in CI: the step decks and the model comparison (`make loop-steps`) gave 32.6% (phase step) and 24.0%
-(frequency step) against 20% at tt on the loop branch's earlier cells, and a second run was stopped by the
-bench's time limit before the steps ended; the accuracy rerun (`make loop-accuracy`) moved the lock error
-by 648.5 ps against 10 ps. Both are recorded in `doc/design-notes.md` and listed in `signoff/pending`.
+Not in CI: the step decks and the model comparison (`make loop-steps`, about 70 CPU-minutes a corner).
+Three attempts at tt: 32.6% (phase step) and 24.0% (frequency step) against 20% on the loop branch's
+earlier cells; a second run stopped by the bench's time limit before the steps ended; and from the
+two-run bench's in-lock start, 11.10% and 24.97%, both invalid because the error strayed 39.2 ps before
+the step against the 10 ps quiet limit. The accuracy rerun (`make loop-accuracy`) moved the lock error
+by 648.5 ps against 10 ps on the earlier one-run bench, and has not been run on the two-run bench. Both
+are recorded in `doc/design-notes.md` and listed in `signoff/pending`.
 
 ## Commands
 
@@ -134,9 +144,10 @@ by 648.5 ps against 10 ps. Both are recorded in `doc/design-notes.md` and listed
 - `make rtl-lint`, `make reset-test`, `make logic-smoke`: Verilator lint and the Yosys read, the Icarus reset
   test, and a directed Icarus test of the logic around an ideal loop.
 - `make loop-steps` (CORNER=tt) and `make loop-accuracy`: the loop with the phase and frequency step decks
-  and the model comparison, and the rerun of the settled loop's last 0.5 µs at a finer step. Both run
+  and the model comparison, and the rerun of the in-lock run's last 0.5 µs at a finer step. Both run
   outside CI, and their results are recorded in `doc/design-notes.md`.
-- `make tables`: regenerates the sizing tables in `tables/` (gm/ID and inverter delay) from the kit.
+- `make tables`: regenerates the sizing tables in `tables/` (gm/ID for every device type and length the
+  cells size with, and inverter delay) from the kit; the cells' sizing comments cite them.
 - `make layout`: draws the ring with its band bank (`layout/ring.py`) into `build/layout/ring.gds`;
   `make check` runs it first. `make layout-png` redraws `doc/plots/ring_layout.png` from that GDS.
 
