@@ -5,7 +5,7 @@ The plan was reviewed three times, the first closed loop once, one later change 
 once, and the loop bench's change to two runs once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
 the run or test that covers it now.
 A result names its run and says whether it is schematic or model; unless another run is named, it
-comes from the clean-clone CI run at commit 3fdb687 (20 Dec), or for rows on blocks not changed since, from the run at 74ceb62, which gave the same figures. The loop bench's rows of the two-run change and the oscillator's supply rows name their own runs; the clean-clone CI run at 3d6ec59 (21 Dec) gave the same figures for them. Rows whose part is not built yet say
+comes from the clean-clone CI run at commit 3fdb687 (20 Dec), or for rows on blocks not changed since, from the run at 74ceb62, which gave the same figures. The loop bench's rows of the two-run change and the oscillator's supply rows name their own runs; the clean-clone CI run at 3d6ec59 (21 Dec) repeated the lock, settling, spur and power figures exactly and the others within a few percent (its figures are in the README). Rows whose part is not built yet say
 so, and the part stands in ``signoff/pending``.
 
 The reviews of the first closed loop and of revision 2 gave each finding its severity. The first review
@@ -362,7 +362,7 @@ the loop2 branch (21 Dec, drawn ring extracted, other blocks schematic), unless 
      - medium
      - the sign comes from vint's step per comparison against the phase error; it fails unless the errors spread at least 20 ps and the slope lies at least 4 standard errors from zero, and its ratio to the settling run's slope must be 0.5 to 2; where it can't decide, a 50 ps reference delay and six more cycles follow
      - correction_ok at every corner; tests/test_balance.cpp (a factor of 2, a swapped sign, a flat or noisy series, missing input)
-     - met: spread 79.9 / 62.7 / 102.5 ps, ratio 1.022 / 0.982 / 0.999; the probe was not needed at any corner
+     - met: spread 79.9 / 49.4 / 102.5 ps, ratio 1.032 / 0.915 / 1.007 (clean-clone CI run at 3d6ec59); the probe was not needed at any corner
    * - TR-5
      - adjacent 0.1 µs windows pass whenever the drift is below 50 ps/µs, so an overshooting tail passes near its turning point up to about 40 ps from its final value
      - medium
