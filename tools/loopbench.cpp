@@ -464,10 +464,11 @@ double curve_at(const std::vector<double>& x, const std::vector<double>& y, doub
 
 // The preset band's curve at the model's six points over the pump's compliance and at seven points
 // 40 mV apart around the line's vint, K_vP at that vint, and the divider at N = 20.
-Behaviour fit_behaviour(Ctx& c, Preset& p) {
+// The model's fit decks at this corner, one ngspice at a time, in their own folder of the run.
+mallard::FitSetup fit_setup(Ctx& c, const std::string& sub) {
     mallard::FitSetup fs;
     fs.root = c.root;
-    fs.dir = c.dir + "/behaviour";
+    fs.dir = c.dir + "/" + sub;
     fs.header = c.header;
     fs.netlist = c.netlist;
     fs.corner = c.corner;
@@ -475,6 +476,11 @@ Behaviour fit_behaviour(Ctx& c, Preset& p) {
     fs.jobs = 1;
     if (mkdir(fs.dir.c_str(), 0755) != 0 && errno != EEXIST) throw Fail("cannot make " + fs.dir);
     write_file(fs.dir + "/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n");
+    return fs;
+}
+
+Behaviour fit_behaviour(Ctx& c, Preset& p) {
+    mallard::FitSetup fs = fit_setup(c, "behaviour");
     const double vlo = 0.4, vhi = c.vdd - 0.45;
     std::vector<double> vs;
     for (int k = 0; k < 6; ++k) vs.push_back(vlo + k * (vhi - vlo) / 5);
@@ -1284,17 +1290,8 @@ int run() {
         }
     } fit_joiner{fit};
     if (steps) {
-        mallard::FitSetup fs;
-        fs.root = c.root;
-        fs.dir = c.dir + "/fit";
-        fs.header = c.header;
-        fs.netlist = c.netlist;
-        fs.corner = c.corner;
-        fs.vdd = c.vdd;
-        fs.jobs = 1;
+        mallard::FitSetup fs = fit_setup(c, "fit");
         fs.log = [&c](const std::string& m) { say(c, "model: " + m); };
-        if (mkdir(fs.dir.c_str(), 0755) != 0 && errno != EEXIST) throw Fail("cannot make " + fs.dir);
-        write_file(fs.dir + "/.spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n");
         fit = std::thread([&params, &fit_err, &fit_min, &fit_done, fs] {
             auto t0 = std::chrono::steady_clock::now();
             try {
