@@ -7,82 +7,90 @@
 
 namespace balance {
 
+namespace {
+
+// The step of v over each comparison kept by `keep` (from `quiet` before its reference edge to `quiet`
+// before the next), beside its phase error.
+template <class Keep>
+void comparisons(const std::vector<double>& t, const std::vector<double>& v,
+                 const std::vector<meas::PhasePoint>& series, double period, double quiet, const std::string& what,
+                 Keep keep, std::vector<double>& err, std::vector<double>& step) {
+    if (t.size() != v.size()) throw meas::Error(what + ": time and voltage columns differ in length");
+    if (t.size() < 2) throw meas::Error(what + ": the record has fewer than two samples");
+    if (!(period > 0) || !(quiet > 0) || quiet >= period) throw meas::Error(what + ": bad period or quiet time");
+    for (std::size_t k = 0; k + 1 < series.size(); ++k) {
+        const auto& p = series[k];
+        if (!keep(p)) continue;
+        const double next = series[k + 1].t_ref;
+        if (std::fabs(next - p.t_ref - period) > 0.1 * period)
+            throw meas::Error(what + ": the reference edge after " + std::to_string(p.t_ref) +
+                              " s is not one period later");
+        const double a = p.t_ref - quiet, b = next - quiet;
+        if (a < t.front() || b > t.back()) throw meas::Error(what + ": a quiet sample lies outside the record");
+        if (!std::isfinite(p.err)) throw meas::Error(what + ": a phase error is not a number");
+        err.push_back(p.err);
+        step.push_back(meas::interp(t, v, b) - meas::interp(t, v, a));
+    }
+}
+
+// least-squares line step = intercept + slope err; see is the spread of err about its mean
+struct Line {
+    double intercept, slope, see, mean_err;
+};
+Line fit_line(const std::vector<double>& err, const std::vector<double>& step) {
+    const double n = static_cast<double>(err.size());
+    double me = 0, ms = 0;
+    for (std::size_t k = 0; k < err.size(); ++k) me += err[k], ms += step[k];
+    me /= n, ms /= n;
+    double see = 0, ses = 0;
+    for (std::size_t k = 0; k < err.size(); ++k) see += (err[k] - me) * (err[k] - me), ses += (err[k] - me) * (step[k] - ms);
+    const double slope = see > 0 ? ses / see : 0.0;
+    return {ms - slope * me, slope, see, me};
+}
+
+}  // namespace
+
 Result charge_balance(const std::vector<double>& t, const std::vector<double>& v,
                       const std::vector<meas::PhasePoint>& series, double period, double quiet, double t_from,
                       double max_err) {
-    if (t.size() != v.size()) throw meas::Error("charge balance: time and voltage columns differ in length");
-    if (t.size() < 2) throw meas::Error("charge balance: the record has fewer than two samples");
-    if (!(period > 0) || !(quiet > 0) || quiet >= period) throw meas::Error("charge balance: bad period or quiet time");
-
-    // sums for the least-squares line step = a + b err
-    double n = 0, se = 0, sd = 0, see = 0, sed = 0;
-    for (std::size_t k = 0; k + 1 < series.size(); ++k) {
-        const auto& p = series[k];
-        if (p.t_ref < t_from || std::fabs(p.err) > max_err) continue;
-        const double next = series[k + 1].t_ref;
-        if (std::fabs(next - p.t_ref - period) > 0.1 * period)
-            throw meas::Error("charge balance: the reference edge after " + std::to_string(p.t_ref) +
-                              " s is not one period later");
-        const double a = p.t_ref - quiet, b = next - quiet;
-        if (a < t.front() || b > t.back()) throw meas::Error("charge balance: a quiet sample lies outside the record");
-        const double step = meas::interp(t, v, b) - meas::interp(t, v, a);
-        n += 1, se += p.err, sd += step, see += p.err * p.err, sed += p.err * step;
-    }
-    if (n < 10) throw meas::Error("charge balance: fewer than 10 comparisons to fit");
-    const double var = see - se * se / n;
-    if (!(var > 0)) throw meas::Error("charge balance: the phase error does not vary over the comparisons");
-    const double slope = (sed - se * sd / n) / var;
-    if (!(slope > 0)) throw meas::Error("charge balance: the held voltage does not rise with the phase error");
-    const double intercept = (sd - slope * se) / n;
-    return {-intercept / slope, slope, static_cast<std::size_t>(n)};
+    std::vector<double> err, step;
+    comparisons(t, v, series, period, quiet, "charge balance",
+                [&](const meas::PhasePoint& p) { return p.t_ref >= t_from && std::fabs(p.err) <= max_err; }, err,
+                step);
+    if (err.size() < 10) throw meas::Error("charge balance: fewer than 10 comparisons to fit");
+    const Line l = fit_line(err, step);
+    const auto [lo, hi] = std::minmax_element(err.begin(), err.end());
+    if (!(*hi > *lo) || !(l.see > 0))
+        throw meas::Error("charge balance: the phase error does not vary over the comparisons");
+    if (!(l.slope > 0)) throw meas::Error("charge balance: the held voltage does not rise with the phase error");
+    return {-l.intercept / l.slope, l.slope, err.size()};
 }
 
 Correction correction_slope(const std::vector<double>& t, const std::vector<double>& v,
                         const std::vector<meas::PhasePoint>& series, double period, double quiet, double t_from,
                         double t_to, double min_range, double sigmas) {
-    if (t.size() != v.size()) throw meas::Error("correction: time and voltage columns differ in length");
-    if (t.size() < 2) throw meas::Error("correction: the record has fewer than two samples");
-    if (!(period > 0) || !(quiet > 0) || quiet >= period) throw meas::Error("correction: bad period or quiet time");
     if (!(min_range > 0) || !(sigmas > 0)) throw meas::Error("correction: bad decision limits");
-
     std::vector<double> err, step;
-    for (std::size_t k = 0; k + 1 < series.size(); ++k) {
-        const auto& p = series[k];
-        if (p.t_ref < t_from || p.t_ref > t_to) continue;
-        const double next = series[k + 1].t_ref;
-        if (std::fabs(next - p.t_ref - period) > 0.1 * period)
-            throw meas::Error("correction: the reference edge after " + std::to_string(p.t_ref) +
-                              " s is not one period later");
-        const double a = p.t_ref - quiet, b = next - quiet;
-        if (a < t.front() || b > t.back()) throw meas::Error("correction: a quiet sample lies outside the record");
-        if (!std::isfinite(p.err)) throw meas::Error("correction: a phase error is not a number");
-        err.push_back(p.err);
-        step.push_back(meas::interp(t, v, b) - meas::interp(t, v, a));
-    }
+    comparisons(t, v, series, period, quiet, "correction",
+                [&](const meas::PhasePoint& p) { return p.t_ref >= t_from && p.t_ref <= t_to; }, err, step);
     const std::size_t n = err.size();
     if (n < 5) throw meas::Error("correction: fewer than 5 comparisons to fit");
 
-    // least-squares line step = a + b err
-    double me = 0, ms = 0;
-    for (std::size_t k = 0; k < n; ++k) me += err[k], ms += step[k];
-    me /= n, ms /= n;
-    double see = 0, ses = 0;
-    for (std::size_t k = 0; k < n; ++k) see += (err[k] - me) * (err[k] - me), ses += (err[k] - me) * (step[k] - ms);
+    const Line l = fit_line(err, step);
     const double range = *std::max_element(err.begin(), err.end()) - *std::min_element(err.begin(), err.end());
-    if (!(range >= min_range) || !(see > 0))
+    if (!(range >= min_range) || !(l.see > 0))
         throw meas::Error("correction: the phase error spans " + std::to_string(range * 1e12) + " ps, under the " +
                           std::to_string(min_range * 1e12) + " ps needed to decide");
-    const double slope = ses / see, intercept = ms - slope * me;
     double rss = 0;
     for (std::size_t k = 0; k < n; ++k) {
-        const double r = step[k] - intercept - slope * err[k];
+        const double r = step[k] - l.intercept - l.slope * err[k];
         rss += r * r;
     }
-    const double sigma = std::sqrt(rss / (n - 2) / see);
-    if (!(std::fabs(slope) >= sigmas * sigma))
+    const double sigma = std::sqrt(rss / (n - 2) / l.see);
+    if (!(std::fabs(l.slope) >= sigmas * sigma))
         throw meas::Error("correction: the slope is within " + std::to_string(sigmas) +
                           " standard errors of zero, too noisy to decide");
-    return {slope, sigma, range, n};
+    return {l.slope, sigma, range, n};
 }
 
 Count ring_count(const std::vector<double>& clk_rising, const std::vector<double>& div_rising, double t0,
