@@ -31,6 +31,14 @@ otherwise; block figures come from development decks run at the named corner (tt
   `bypass=1` (57 s to 44 s for 40 ns of the loop at tt) and a 25 ps maximum step (50 points a cycle at
   800 MHz), and the oscillator benches load divck with the divider's first cell only.
 
+- **CI ran 57 minutes against its 45** once every ring bench simulated the drawn ring's extraction (clean-clone
+  run at 3fdb687). Cause: the transistor loop's settling run (38 to 52 minutes a corner), the model's 144
+  ring transients, four osc runs that existed only for the supply drift, the whole osc bench run again for
+  the ring's own configuration, and a divider run longer than its eight ratio changes need. Fix: the loop
+  bench as the specification's two runs (below, "Loop bench as two runs"), the supply drift inside each
+  osc run, a light deck for ring_band_high (`bench/osc_top.sp`: band 0's low end and top as the osc bench
+  runs them, and band 1's top to confirm the order), divider requests at 100 MHz, and K_vP measured in full
+  on four bands only. The clean-clone run at 3d6ec59 took 32 minutes.
 - **Two sizing reasons did not hold against the tables.** When the tables were extended to every length
   and device type the cells use (nfet_01v8 and pfet_01v8 at L = 2 and 4 µm, pfet_01v8_lvt, a few odd
   lengths) and the cells' comments were rewritten from them at the tt operating point, two reasons failed.
