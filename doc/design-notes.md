@@ -352,8 +352,10 @@ at ff_cold). Against the crossings of the run at 3fdb687, every frequency at 1.7
 0.1% and the 1.8 V reference within 0.2% (the old crossings reached 1.8 V by altering the supply of a 1.71
 or 1.89 V netlist, and their two references for one point differed by up to 0.15%). The temperature
 crossings now print the supply drift too, and rows hold it there (osc_drift_vdd_cold and _hot): -3.23% at
-tt and -40 °C and -3.53% at ss and -40 °C, both 1.71 against 1.8 V, miss the ±3%; 125 °C gives +1.27% (tt)
-and +1.57% (ff). Not mended yet, listed in the pending list. From -40 to
+tt and -40 °C and -3.53% at ss and -40 °C, both 1.71 against 1.8 V, missed the ±3%, and 125 °C gave +1.27%
+(tt) and +1.57% (ff). After the fix in "Bias and transconductors" (supply drift at -40 °C) the osc bench
+gives -2.39% at tt and -2.55% at ss at -40 °C, +0.95% (tt) and +1.33% (ff) at 125 °C, and -1.55%, -1.01%
+and -2.04% at tt, ss_hot and ff_cold (drift branch runs of 21 Dec, drawn ring extracted). From -40 to
 125 °C at vint = vcm, band 0 and band 15 move -2.4% and -0.1% at tt, -1.0% and +3.1% with ss devices, and
 -3.4% and -2.4% with ff devices.
 
@@ -417,6 +419,27 @@ The buffer bench at tt with this bank (band 1, vint 0.89 V, 10 mismatch samples)
 - **The integral gain grew 2.7 times.** K_vI at 800 MHz was 597 (tt), 500 (ss_hot) and 595 (ff_cold) MHz/V
   (osc bench; 629, 545 and 590 MHz/V with the bank of "Ring and output buffer") against the 0.22 GHz/V the loop was first designed on, because gm_int now spans about twice the current and the ring tunes harder at
   the top. The default integral pump code must be chosen on this figure.
+
+- **Supply drift -3.5% at ss and -40 °C** (band 15, 1.71 against 1.8 V, vint held at 0.9 V; -3.2% at tt and
+  -40 °C). A development deck (the osc assembly with signoff's models and the extracted ring, ictl split
+  into one branch per sink) showed two parts. The drawn ring runs 2.8% slower on band 15 and 1.7% slower
+  on band 0 at a fixed control current, because its footer reference is an L 0.3 µm PMOS whose Vsd follows
+  vdd. The sinks lost another 1.1% of their current: imin 0.9%, mostly through MK2's drain on ictl, and
+  gm_int 1.8% through NB's drain on ictl, PB's Vsd and M1's drain on da. The ring is drawn, so the sinks
+  make up for it. Three attempts, in the development deck: self-cascoded NMOS mirrors gave -3.29% at ss
+  and -2.80% at tt, with band 0 at ss_hot down to 837 MHz; the same with the input cascodes on the
+  supply-following na and da gave -2.25% and -2.34%, but the outputs sat at 0.13 V of Vds, so imin fell
+  5.7% and band 0 at ss_hot fell to 772 MHz. The fix: the output cascodes are biased from nodes that don't
+  follow the supply (ncas in the bias cell, and an ibias lifted by 26 kΩ in gm_int), so no mirror into
+  ictl sees ictl's voltage. In the bias cell only, MK1's cascode takes its gate from na, so imin rises
+  0.77% at 1.71 V against the ring's own drift; MK1 and MK2 are at L 2 for that term (-2.70% at L 4,
+  -2.35% at L 2), and RQ is 4.4% shorter to keep imin. The osc bench then gives -2.39% at tt and -2.55% at
+  ss at -40 °C (drift branch runs of 21 Dec, drawn ring extracted). The cost is in temperature: MK1's Vds
+  rises with temperature faster than MK2's, so the ss_hot temperature drift goes from -1.38% to -2.49%,
+  while ss at -40 °C improves from -3.00% to -1.71%. Overlap lost 0.5 to 1.8 points and half-range 0.2
+  to 0.5 points, all still met; band 0's top at ss_hot moved 840.2 to 840.9 MHz and band 15's bottom at
+  ff_cold 390.4 to 389.2 MHz. The model's bias start-up stays at 0.90 to 0.99 µs (its bias deck with the
+  new cells).
 
 ## Detector, pumps, filter
 
