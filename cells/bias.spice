@@ -47,22 +47,16 @@ XMC4 ib_gmp pc a4 a4 sky130_fd_pr__pfet_01v8 w=80 l=1 nf=2 ad=23.2 as=23.2 pd=16
 *      ring speeds up at constant current, so the ring holds its frequency (f ~ 1/(R C)) ----
 * The Vgs/R loop runs in its own branch and reaches ictl through two mirrors: at ss and -40 C ictl
 * sits at 0.6 V, too low for a follower sitting on Vgs(MQ1).
-* The NMOS mirror is cascoded on both sides. MK2's cascode holds its drain near 0.2..0.4 V whatever
-* ictl does. MK1's cascode takes its gate from na, which follows vdd, so MK1's Vds falls with the
-* supply and imin rises about 0.7% from 1.8 to 1.71 V. That works against the ring's own supply drift
-* (its footer reference copies less at low vdd: -2.8% for band 15 at ss and -40 C at a fixed ictl).
 XMQB y pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1 unit: 5 uA biases MQ1
 XMQ1 y x vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=6 m=6 $ 0.042 uA/um, weak inversion: gm/ID about 23.5, Vgs about 0.50 V (nfet_01v8 L = 1.0 table); -0.77 mV/K from -40 to 125 C at tt from the operating point
 XMQ2 na y x vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ follower, 1.0 uA/um: gm/ID about 19 (nfet_01v8 L = 0.5 table)
-XRQ x vss vss sky130_fd_pr__res_high_po w=1 l=69.8 $ ~22k: Vgs(MQ1)/RQ ~22 uA at tt 27 C; 4.4% shorter than without the cascodes, since MK2 runs at a lower Vds than MK1
+XRQ x vss vss sky130_fd_pr__res_high_po w=1 l=73 $ ~23k: Vgs(MQ1)/RQ ~21 uA at tt 27 C
 XCQ y vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ ~0.5 pF dominant pole on y: loop MQ1-MQ2 stable
 XMQZ y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ en = 0: MQ2 off
 XMKA na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt diode, W/L 20, 0.26 uA/um: Vsg about 0.67 V (pfet_01v8_lvt L = 4.0 table) against about 1.19 V for pfet_01v8 (L = 4.0 table), so MQ2 keeps 0.3 V of Vds at ss -40 C (Vsg 0.86 V there from the operating point)
 XMKB nm na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 copy; L 4 because its Vsd follows vdd, gm ro about 340 (pfet_01v8_lvt L = 4.0 table) (ff -40 C, 1.8 to 1.71 V: band 15 -2.93% at L 2, -2.76% at L 4)
-XMK1 k1 nm vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 4 a finger at 21 uA, 1.3 uA/um: gm/ID about 14, Vgs about 0.69 V (nfet_01v8 L = 2.0 table); L 2 so that MK1's Vds moves imin (band 15 at ss -40 C, 1.8 to 1.71 V: -2.70% at L 4, -2.35% at L 2, development deck)
-XMK1C nm na k1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt so that k1 = na - Vgs stays above MK1's Vdsat at 1.71 V (0.24 V at ss -40 C, 0.52 V at tt from the operating point)
-XMK2 k2 nm vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 mult=8 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 x MK1: imin = 4 x Vgs/RQ (85 uA at tt); Vds 0.19 V at ss -40 C against Vdsat 0.14 V, from the operating point
-XMK2C imin ncas k2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 mult=8 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gate on the core's ncas (nd + 0.3 V, supply-independent), same device type as MN1 so k2 tracks it; imin then needs about 0.3 V at ictl at ss -40 C (ictl 0.57 V there at 1.71 V and the top of the compliance) and 0.5 V at ss_hot (ictl 0.88 V)
+XMK1 nm nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 8 at 21 uA, 0.66 uA/um: gm/ID about 13, Vgs about 0.68 V (nfet_01v8 L = 4.0 table)
+XMK2 imin nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=8 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 x MK1: imin = 4 x Vgs/RQ (84 uA at tt) needs only ~0.15 V at ictl (Vdsat 0.14 V from the operating point); L 4 because ictl follows vdd, gm ro about 310 (nfet_01v8 L = 4.0 table) (ff -40 C, 1.8 to 1.71 V: band 15 -2.81% at L 2, -2.63% at L 4)
 
 * ---- vcm = vdd/2, Thevenin ~4.5k, switched off with en ----
 XMDP dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ switch, Ron 95 Ohm << 9k from the operating point, near the NMOS switch
