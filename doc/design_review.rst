@@ -252,7 +252,7 @@ Review of revision 2
      - medium
      - half-range at least 17%, steps at most 11%, drift ±4% (temperature) and ±3% (supply)
      - osc rows; osc_drift_vdd at every corner, each run stepping its supply through 1.71, 1.8 and 1.89 V; osc_drift_vdd_cold and _hot at the temperature crossings
-     - met: -1.55% tt, -1.01% ss_hot, -2.04% ff_cold, and at -40 °C -2.39% (tt) and -2.55% (ss), after the cascoded sinks into ictl (osc, drawn ring extracted, drift branch runs; -3.23% and -3.53% at -40 °C before)
+     - met at the corners: -2.35% tt, -1.23% ss_hot, -2.73% ff_cold (osc, drawn ring extracted, clean-clone CI run at 3d6ec59); open at -40 °C: -3.23% (tt) and -3.53% (ss), 1.71 against 1.8 V, after three attempts (the third met it in the osc bench and was reverted because it broke the loop bench's in-lock start at tt)
 
 Review of the end-band search change
 ------------------------------------

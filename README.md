@@ -106,8 +106,8 @@ Blocks:
 | osc | lowest band's bottom, highest band's top (MHz) | 278, 1065 | 198, 840 | 390, 1367 | band_low ≤ 400, band_high ≥ 800; project: ≤ 360 (missed at ff_cold), ≥ 1000 (missed at ss_hot) |
 | osc | smallest overlap, largest step, smallest half-range (%) | 65.4, 9.5, 28.5 | 62.3, 10.1, 28.0 | 69.4, 10.1, 29.7 | band_overlap ≥ 3; project: step ≤ 11, half-range ≥ 17 |
 | osc | K_vI, K_vP at 800 MHz (MHz/V) | 625, 817 | 464, 590 | 597, 736 | |
-| osc | worst drift against 27 °C (%) | -2.49 (ss_hot) | | | project: ±4 |
-| osc | worst drift from 1.71 to 1.89 V against 1.8 V (%) | -1.55 (-2.39 at -40 °C, +0.95 at 125 °C) | -1.01 (-2.55 at -40 °C) | -2.04 (+1.33 at 125 °C) | project: ±3 |
+| osc | worst drift against 27 °C (%) | -3.00 (ss_hot at -40 °C) | | | project: ±4 |
+| osc | worst drift from 1.71 to 1.89 V against 1.8 V (%) | -2.35 (-3.23 at -40 °C, +1.27 at 125 °C) | -1.23 (-3.53 at -40 °C) | -2.73 (+1.57 at 125 °C) | project: ±3 (missed at -40 °C) |
 | ring (own configuration) | ring_band_high on the extraction, DRC, LVS, PEX | 1064 MHz | 840 MHz | 1367 MHz | ring_band_high ≥ 800; area 1700.8 µm², wiring 313.7 fF |
 | pfd | static offset from the zero-skew charge at vint 0.45 / 0.9 / VDD-0.5 V (ps) | -11.2 / 8.8 / 22.2 | -22.2 / 4.0 / 29.6 | -7.6 / 14.4 / 28.3 | project: ±40 |
 | pfd | dead zone ±100 ps: monotonic, slope error (%) | 1, 4.4 | 1, 7.1 | 1, 7.6 | project: 1, ≤ 20 |

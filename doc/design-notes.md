@@ -353,9 +353,8 @@ at ff_cold). Against the crossings of the run at 3fdb687, every frequency at 1.7
 or 1.89 V netlist, and their two references for one point differed by up to 0.15%). The temperature
 crossings now print the supply drift too, and rows hold it there (osc_drift_vdd_cold and _hot): -3.23% at
 tt and -40 °C and -3.53% at ss and -40 °C, both 1.71 against 1.8 V, missed the ±3%, and 125 °C gave +1.27%
-(tt) and +1.57% (ff). After the fix in "Bias and transconductors" (supply drift at -40 °C) the osc bench
-gives -2.39% at tt and -2.55% at ss at -40 °C, +0.95% (tt) and +1.33% (ff) at 125 °C, and -1.55%, -1.01%
-and -2.04% at tt, ss_hot and ff_cold (drift branch runs of 21 Dec, drawn ring extracted). From -40 to
+(tt) and +1.57% (ff). The fix tried in "Bias and transconductors" (supply drift at -40 °C) met them in the
+osc bench but broke the loop bench, so it was reverted and the row stands in the pending list. From -40 to
 125 °C at vint = vcm, band 0 and band 15 move -2.4% and -0.1% at tt, -1.0% and +3.1% with ss devices, and
 -3.4% and -2.4% with ff devices.
 
@@ -439,7 +438,12 @@ The buffer bench at tt with this bank (band 1, vint 0.89 V, 10 mismatch samples)
   while ss at -40 °C improves from -3.00% to -1.71%. Overlap lost 0.5 to 1.8 points and half-range 0.2
   to 0.5 points, all still met; band 0's top at ss_hot moved 840.2 to 840.9 MHz and band 15's bottom at
   ff_cold 390.4 to 389.2 MHz. The model's bias start-up stays at 0.90 to 0.99 µs (its bias deck with the
-  new cells).
+  new cells). The clean-clone CI run with these cells (at c46f55a) then failed the loop bench at tt: the
+  in-lock pre-runs moved the ring 803.4, 799.2, 798.9 and 801.3 MHz at vint 0.95696, 0.95124, 0.95192 and
+  0.95251 V, never within 0.25 MHz of the fitted 800.01 MHz, and ss_hot locked with 94.9 ps of error
+  against 41.3 ps before. The likely cause is the new cascode nodes of gm_int and the bias cell, which the
+  settling run's hand-off does not carry, settling inside the 100 ns pre-runs; this was not checked. The
+  change was reverted, and the drift at -40 °C stays open with these three attempts.
 
 ## Detector, pumps, filter
 
