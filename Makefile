@@ -10,6 +10,7 @@
 #   make tables   regenerate the sizing tables in tables/ from the kit
 #   make layout   draw the ring into build/layout/ring.gds (gdstk)
 #   make layout-png  redraw doc/plots/ring_layout.png from that GDS (klayout module under $PYTHON_EXE)
+#   make plots    redraw the datasheet's plots in doc/plots/ from the run folders of a finished make check
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN      := build/bin
@@ -20,7 +21,8 @@ PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(B
             $(BIN)/test_balance
 COSIM    := build/divider_cosim.vvp
 
-.PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png
+.PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png \
+        plots
 all: $(PROGRAMS) $(COSIM)
 
 
@@ -60,6 +62,7 @@ test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringu
 	$(BIN)/test_model
 	$(BIN)/test_bringup
 	$(BIN)/test_logicbench
+	$(PYTHON) tests/test_plots.py
 
 # Known answers for the pfd bench's own measurements: ngspice with the kit, about 8 minutes.
 test-pfd:
@@ -158,6 +161,15 @@ build/layout/ring.gds: layout/ring.py
 layout-png: build/layout/ring.gds layout/plot.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout-png: set PYTHON_EXE to a python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ring.gds doc/plots/ring_layout.png
+
+# Tuning curves, lock transient and phase noise from the run folders that make check leaves in
+# PLOTS_RUN (a clean clone's run can be named there); PLOTS picks some of them. The ring's picture is
+# layout-png's.
+PLOTS_RUN ?= build/signoff/mallard
+PLOTS     ?= tuning,lock,noise
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib==3.11.2
+	$(PYTHON) tools/plots.py $(PLOTS_RUN) --out doc/plots --only $(PLOTS)
 
 # Each configuration is run whole, all at once (each in its own folder), then their reports are printed in
 # turn. The last line of each is its verdict, and only SIGNOFF PASS is signed off.

@@ -27,7 +27,7 @@ let vddv = op1.vdd_op
 let tempv = op1.temp_op
 let vhalf = vddv / 2
 
-* tuning curves: both ends of every band
+* tuning curves: both ends of every band, also written to tuning.txt in the run folder for the plots
 * The time step and stop time follow the period last measured at a band's low end (about 45 points a
 * cycle). Results are kept in the const plot because each transient's plot is destroyed.
 let band = 0
@@ -38,6 +38,7 @@ let tstepv = 20e-12
 let tlow = 1.33e-9
 let flo = vector(16)
 let fhi = vector(16)
+echo "band vint_v freq_mhz" > tuning.txt
 let k = 0
 while k < 16
   let j = 0
@@ -83,6 +84,7 @@ while k < 16
     else
       let fhi[k] = fpoint
     end
+    echo "$&k $&vintv $&fpoint" >> tuning.txt
     let j = j + 1
   end
   let k = k + 1

@@ -20,3 +20,7 @@ directory (`test_meas.XXXXXX` under `$TMPDIR` or /tmp), with the same layout, an
 
 tests/test_divcount.cpp builds its clock edges in memory and writes its divider waveforms (input clock,
 divclk, gate, supply) at run time into `test_divcount.XXXXXX` in the same way; it keeps no file here.
+
+tests/test_plots.py writes small run folders (the osc bench's tuning table and log, the loop bench's phase
+series, waveforms and log, the model bench's phase noise table) at run time into `test_plots.*` under
+`$TMPDIR` or /tmp, and removes them afterwards. It keeps no file here either.
