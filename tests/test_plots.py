@@ -38,6 +38,20 @@ def osc_run(build, corner="tt", skip_band=None, figure_scale=1.0):
     write(os.path.join(folder, "run.log"), "\n".join(log) + "\n")
 
 
+def model_params(build, corner="tt", skip_band=None, garble_band=None):
+    lines = ["    p.corner = \"tt\";", "    p.int_up[0] = {{0.2, 0.3}, {1e-06, 1.1e-06}};"]
+    for band in range(16):
+        flo, fhi = band_ends(band)
+        vint = [0.4 + 0.19 * k for k in range(6)]
+        freq = [f"{(flo + (fhi - flo) * k / 5) * 1e6:.6g}" for k in range(6)]
+        if band == garble_band:
+            freq[2] = "5.1e+08O"
+        if band != skip_band:
+            lines.append(f"    p.ring_f[{band}] = {{{{{', '.join(f'{v:g}' for v in vint)}}}, {{{', '.join(freq)}}}}};")
+        lines.append(f"    p.ring_kp[{band}] = {{{{0.59, 0.97, 1.35}}, {{7e+08, 7.5e+08, 8e+08}}}};")
+    write(os.path.join(build, "spec", "model", corner, "params.cpp"), "\n".join(lines) + "\n")
+
+
 def noise_table(path, first=3.0, last=8.0, columns=plots.NOISE_COLUMNS):
     rows = [" ".join(columns)]
     points = int(round((last - first) * 10)) + 1
@@ -144,6 +158,25 @@ class Benches(unittest.TestCase):
         with self.assertRaisesRegex(plots.InputError, "bench osc at ss_hot"):
             plots.tuning_data(self.build, "ss_hot")
 
+    def test_fit_curves(self):
+        model_params(self.build)
+        curves = plots.fit_curves(self.build, "tt")
+        self.assertEqual(len(curves), 16)
+        band, vint, freq = curves[3]
+        self.assertEqual(band, 3)
+        self.assertEqual(len(vint), 6)
+        self.assertAlmostEqual(vint[5], 1.35)
+        self.assertAlmostEqual(freq[0], band_ends(3)[0], delta=1e-3)
+        self.assertAlmostEqual(freq[5], band_ends(3)[1], delta=1e-3)
+
+    def test_fit_curves_bad(self):
+        model_params(self.build, skip_band=9)
+        with self.assertRaisesRegex(plots.InputError, "no p.ring_f of band 9"):
+            plots.fit_curves(self.build, "tt")
+        model_params(self.build, garble_band=4)
+        with self.assertRaisesRegex(plots.InputError, r"params.cpp:\d+: p.ring_f\[4\] holds something"):
+            plots.fit_curves(self.build, "tt")
+
     def test_noise(self):
         path = os.path.join(self.build, "spec", "model", "tt", "phase_noise.txt")
         noise_table(path)
@@ -187,7 +220,7 @@ class Benches(unittest.TestCase):
         with redirect_stderr(stderr):
             rc = plots.main([self.build, "--out", out, "--corners", "tt", "--run", "test"])
         self.assertEqual(rc, 1)
-        self.assertIn("spec/loop/tt: no run folder", stderr.getvalue())
+        self.assertIn("spec/model/tt: no run folder", stderr.getvalue())
         self.assertFalse(os.path.exists(out))
 
 

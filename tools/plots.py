@@ -24,6 +24,7 @@ NOISE_LABELS = {"ring": "ring", "pump_int": "integral pump", "pump_prop": "propo
 NOISE_BAND = (10e3, 20e6)          # integration band marked on the phase noise plot (Hz)
 PHASE_COLUMNS = ["t_ref_s", "err_ps"]
 WAVE_COLUMNS = ["time", "v(xcore.vint)", "v(xcore.vprop)", "v(xcore.vcm)"]
+RING_CURVE = re.compile(r"^\s*p\.ring_f\[(\d+)\]\s*=\s*\{\{([^{}]*)\},\s*\{([^{}]*)\}\};\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -135,6 +136,39 @@ def tuning_data(build, corner):
     return curves
 
 
+def fit_curves(build, corner):
+    """Every band's frequency against vint at vprop = vcm, as the model bench fitted it at the corner
+    (its params.cpp): [(band, [vint...], [MHz...])]."""
+    path = os.path.join(run_folder(build, "model", corner), "params.cpp")
+    if not os.path.isfile(path):
+        raise InputError(f"{path}: no such file")
+    curves = {}
+    with open(path) as stream:
+        for number, line in enumerate(stream, start=1):
+            match = RING_CURVE.match(line)
+            if not match:
+                continue
+            band = int(match.group(1))
+            try:
+                vint = [float(x) for x in match.group(2).split(",")]
+                freq = [float(y) / 1e6 for y in match.group(3).split(",")]
+            except ValueError:
+                raise InputError(f"{path}:{number}: p.ring_f[{band}] holds something other than numbers") from None
+            if band in curves or not 0 <= band < BANDS:
+                raise InputError(f"{path}:{number}: p.ring_f[{band}] is repeated or not a band")
+            if len(vint) != len(freq) or len(vint) < 2:
+                raise InputError(f"{path}:{number}: p.ring_f[{band}] has {len(vint)} vint and {len(freq)} "
+                                 "frequency points")
+            if not all(math.isfinite(v) for v in vint + freq) or min(freq) <= 0:
+                raise InputError(f"{path}:{number}: p.ring_f[{band}] holds a value that is not a frequency")
+            increasing(f"{path}:{number}", vint, f"vint of p.ring_f[{band}]")
+            curves[band] = (band, vint, freq)
+    missing = [b for b in range(BANDS) if b not in curves]
+    if missing:
+        raise InputError(f"{path}: no p.ring_f of band {', '.join(map(str, missing))}")
+    return [curves[b] for b in range(BANDS)]
+
+
 def phase_series(path):
     table = read_table(path, PHASE_COLUMNS)
     increasing(path, table["t_ref_s"], "t_ref_s")
@@ -204,13 +238,20 @@ def save(plt, fig, path, caption, run):
 
 def draw_tuning(plt, curves, path, run):
     from matplotlib import cm
-    fig, axes = plt.subplots(1, len(curves), figsize=(10, 4.0), sharey=True, squeeze=False)
-    colours = cm.viridis
-    for ax, (corner, bands) in zip(axes[0], curves.items()):
-        for band, vint, freq in bands:
-            ax.plot(vint, freq, "-o", color=colours(band / (BANDS - 1)), markersize=2.5)
-            ax.annotate(str(band), (vint[-1], freq[-1]), xytext=(3, 0), textcoords="offset points", fontsize=6,
-                        va="center")
+    fig, axes = plt.subplots(1, len(curves), figsize=(10, 4.2), sharey=True, squeeze=False)
+    for ax, (corner, (ends, fits)) in zip(axes[0], curves.items()):
+        worst = 0
+        for (band, vint, freq), (_, fit_vint, fit_freq) in zip(ends, fits):
+            colour = cm.viridis(band / (BANDS - 1))
+            ax.plot(fit_vint, fit_freq, "-", marker=".", color=colour, markersize=3)
+            ax.plot(vint, freq, "o", color=colour, markersize=5, markerfacecolor="none")
+            ax.annotate(str(band), (fit_vint[-1], fit_freq[-1]), xytext=(6, 0), textcoords="offset points",
+                        fontsize=6, va="center")
+            for v, f in zip(vint, freq):
+                nearest = min(range(len(fit_vint)), key=lambda k: abs(fit_vint[k] - v))
+                if abs(fit_vint[nearest] - v) < 1e-3:
+                    worst = max(worst, abs(fit_freq[nearest] / f - 1))
+        print(f"plots: {corner}: the model's fit and the osc bench differ by up to {100 * worst:.2f}% at the band ends")
         for f in (400, 800):
             ax.axhline(f, color="0.4", linestyle="--", linewidth=0.7)
         ax.set_title(CORNER_LABELS[corner])
@@ -218,11 +259,12 @@ def draw_tuning(plt, curves, path, run):
         ax.grid(True, linewidth=0.3)
         ax.margins(x=0.12)
     axes[0][0].set_ylabel("ring frequency at clkout (MHz)")
-    fig.suptitle("Tuning curves, every band (0 fastest, 15 slowest), osc bench")
-    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    fig.suptitle("Tuning curves of every band (0 fastest, 15 slowest)")
+    fig.tight_layout(rect=(0, 0.08, 1, 1))
     save(plt, fig, path,
-         "Ring extracted layout (capacitance only), other blocks schematic. Each band is measured at its two "
-         "ends, vint = 0.4 V and VDD - 0.45 V, joined by a straight line. Dashed: 400 and 800 MHz.", run)
+         "Ring extracted layout (capacitance only), other blocks schematic, in the oscillator assembly with "
+         "the ADC load. Lines: the model bench's ring fit, six points from vint = 0.4 V to VDD - 0.45 V. "
+         "Circles: the osc bench's band ends. Dashed: 400 and 800 MHz.", run)
 
 
 def draw_lock(plt, runs, path, run):
@@ -321,7 +363,8 @@ def main(argv):
 
     try:
         # every input is read and checked before anything is drawn
-        tuning = {c: tuning_data(args.build, c) for c in corners} if "tuning" in only else None
+        tuning = {c: (tuning_data(args.build, c), fit_curves(args.build, c)) for c in corners} \
+            if "tuning" in only else None
         lock = {c: lock_data(args.build, c) for c in corners} if "lock" in only else None
         noise = noise_data(args.build) if "noise" in only else None
         run = args.run or describe_run(args.build)
