@@ -229,10 +229,18 @@ def figure_setup():
 
 
 def save(plt, fig, path, caption, run):
+    import io
+    from PIL import Image, PngImagePlugin
     fig.text(0.01, 0.005, f"{caption} Run: {run}. Drawn by tools/plots.py.", fontsize=7, ha="left", va="bottom",
              wrap=True)
-    fig.savefig(path, dpi=100, metadata={"Software": None, "Description": f"tools/plots.py from {run}"})
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=100)
     plt.close(fig)
+    # a 128-colour palette keeps line plots at a third of their size with no visible change
+    image = Image.open(buffer).convert("RGB").quantize(colors=128, dither=Image.Dither.NONE)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Description", f"Drawn by tools/plots.py from {run}")
+    image.save(path, optimize=True, pnginfo=info)
     print(f"plots: wrote {path} ({os.path.getsize(path) / 1000:.0f} kB)")
 
 
