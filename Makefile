@@ -163,13 +163,14 @@ layout-png: build/layout/ring.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ring.gds doc/plots/ring_layout.png
 
 # Tuning curves, lock transient and phase noise from the run folders that make check leaves in
-# PLOTS_RUN (a clean clone's run can be named there); PLOTS picks some of them. The ring's picture is
-# layout-png's.
-PLOTS_RUN ?= build/signoff/mallard
-PLOTS     ?= tuning,lock,noise
+# PLOTS_RUN (a clean clone's run can be named there). PLOTS and PLOTS_CORNERS pick some of them. The
+# ring's picture is layout-png's.
+PLOTS_RUN     ?= build/signoff/mallard
+PLOTS         ?= tuning,lock,noise
+PLOTS_CORNERS ?= tt,ss_hot,ff_cold
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib==3.11.2
-	$(PYTHON) tools/plots.py $(PLOTS_RUN) --out doc/plots --only $(PLOTS)
+	$(PYTHON) tools/plots.py $(PLOTS_RUN) --out doc/plots --only $(PLOTS) --corners $(PLOTS_CORNERS)
 
 # Each configuration is run whole, all at once (each in its own folder), then their reports are printed in
 # turn. The last line of each is its verdict, and only SIGNOFF PASS is signed off.
