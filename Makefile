@@ -10,6 +10,7 @@
 #   make tables   regenerate the sizing tables in tables/ from the kit
 #   make layout   draw the ring into build/layout/ring.gds (gdstk)
 #   make layout-png  redraw doc/plots/ring_layout.png from that GDS (klayout module under $PYTHON_EXE)
+#   make flow     the logic through the stock OpenROAD flow on sky130hd (flow/run.sh), into build/flow
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN      := build/bin
@@ -17,10 +18,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/divmeas $(BIN)/test_divcount \
             $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench \
-            $(BIN)/test_balance
+            $(BIN)/test_balance $(BIN)/flowfigures $(BIN)/test_flowreport
 COSIM    := build/divider_cosim.vvp
 
-.PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png
+.PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png flow
 all: $(PROGRAMS) $(COSIM)
 
 
@@ -53,8 +54,9 @@ $(BIN)/test_meas: tests/test_meas.cpp tests/check.hpp $(BIN)/meas.o tools/meas.h
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
 test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench \
-      $(BIN)/test_balance
+      $(BIN)/test_balance $(BIN)/test_flowreport
 	$(BIN)/test_meas
+	$(BIN)/test_flowreport
 	$(BIN)/test_balance
 	$(BIN)/test_divcount
 	$(BIN)/test_model
@@ -145,6 +147,19 @@ $(BIN)/test_balance: tests/test_balance.cpp tests/check.hpp $(BIN)/balance.o $(B
 
 $(BIN)/loopbench: tools/loopbench.cpp $(BIN)/meas.o $(BIN)/balance.o tools/meas.hpp tools/balance.hpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -Imodel -pthread -o $@ $< $(BIN)/meas.o $(BIN)/balance.o $(MODEL_CORE)
+
+# Logic through the stock OpenROAD flow: report readers, their tests and the run itself
+$(BIN)/flowreport.o: tools/flowreport.cpp tools/flowreport.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+$(BIN)/flowfigures: tools/flowfigures.cpp $(BIN)/flowreport.o tools/flowreport.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(BIN)/flowreport.o
+
+$(BIN)/test_flowreport: tests/test_flowreport.cpp tests/check.hpp $(BIN)/flowreport.o tools/flowreport.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/flowreport.o
+
+flow: $(BIN)/flowfigures
+	flow/run.sh
 
 # Ring layout: gdstk under $(PYTHON) (.ci/run installs it), the picture with KLayout's own Python
 PYTHON ?= python3

@@ -20,3 +20,24 @@ directory (`test_meas.XXXXXX` under `$TMPDIR` or /tmp), with the same layout, an
 
 tests/test_divcount.cpp builds its clock edges in memory and writes its divider waveforms (input clock,
 divclk, gate, supply) at run time into `test_divcount.XXXXXX` in the same way; it keeps no file here.
+
+## Flow reports (tests/test_flowreport.cpp)
+
+The per-corner slack report has the layout that flow/final_corners.tcl writes (`corner NAME`, then
+`worst slack max X` and `worst slack min X`). The route files are flat metrics JSON with the detailed
+router's `detailedroute__route__drc_errors`. All are hand-written. The fixtures `flow_6_corner_slack.rpt`
+and `flow_5_2_route.json` in tests/fixtures are excerpts of a real run of flow/run.sh.
+
+| file | content | expected |
+|---|---|---|
+| flow_slack.rpt | slow 1.25 / 0.30 ns, fast 4.10 / 0.05 ns (setup / hold) | setup 1.25 (slow), hold 0.05 (fast) |
+| flow_slack_fast_first.rpt | fast listed first: fast -0.40 / 0.20, slow 3.00 / 0.02 | setup -0.40 (fast), hold 0.02 (slow) |
+| flow_slack_no_fast.rpt | slow only | error: corner fast is missing |
+| flow_slack_no_min.rpt | fast has no min line | error: fast has no hold slack |
+| flow_slack_garbled.rpt | line 3 has `0.3O00` (letter O) | error naming flow_slack_garbled.rpt:3 |
+| flow_slack_unconstrained.rpt | fast setup slack 1e+30 | error: no constrained path |
+| flow_slack_empty.rpt | nothing | error: no corner |
+| flow_route_seven.json | drc_errors 7 among other keys | 7 |
+| flow_route_garbled.json | drc_errors `7x` | error: garbled violation count |
+| flow_route_missing.json | no drc_errors key | error |
+| flow_route_empty.json | nothing | error: empty file |
