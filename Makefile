@@ -17,7 +17,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/divmeas $(BIN)/test_divcount \
             $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench \
-            $(BIN)/test_balance
+            $(BIN)/test_balance $(BIN)/test_jitter
 COSIM    := build/divider_cosim.vvp
 
 .PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png
@@ -49,12 +49,19 @@ $(COSIM): bench/divider_cosim.sv $(wildcard rtl/*.sv) | $(BIN)
 $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+$(BIN)/jitter.o: tools/jitter.cpp tools/jitter.hpp tools/meas.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
+
+$(BIN)/test_jitter: tests/test_jitter.cpp tests/check.hpp $(BIN)/jitter.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/jitter.o
+
 $(BIN)/test_meas: tests/test_meas.cpp tests/check.hpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
 test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench \
-      $(BIN)/test_balance
+      $(BIN)/test_balance $(BIN)/test_jitter
 	$(BIN)/test_meas
+	$(BIN)/test_jitter
 	$(BIN)/test_balance
 	$(BIN)/test_divcount
 	$(BIN)/test_model
@@ -73,8 +80,8 @@ LOGIC_DIR  := $(MODEL_DIR)/logic
 VERILATOR  ?= verilator
 VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 RTL        := $(wildcard rtl/*.sv)
-MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o $(MODEL_DIR)/nominal.o
-MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp model/textfile.hpp
+MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o $(MODEL_DIR)/nominal.o $(MODEL_DIR)/noise.o
+MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp model/noise.hpp model/textfile.hpp
 
 $(MODEL_DIR):
 	mkdir -p $@
@@ -97,7 +104,7 @@ $(LOGIC_DIR)/libverilated.a: $(LOGIC_DIR)/Vmallard_logic__ALL.a ;
 
 MODEL_LOGIC := $(MODEL_DIR)/model_logic.o $(LOGIC_DIR)/Vmallard_logic__ALL.a $(LOGIC_DIR)/libverilated.a
 
-$(BIN)/modelbench: $(MODEL_DIR)/modelbench.o $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)
+$(BIN)/modelbench: $(MODEL_DIR)/modelbench.o $(MODEL_CORE) $(MODEL_LOGIC) $(BIN)/jitter.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
 $(BIN)/test_model: tests/model/test_model.cpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
@@ -123,8 +130,9 @@ $(BRINGUP_LIB): $(SW_DIR)/mallard.o $(SW_DIR)/model_platform.o $(SW_DIR)/bringup
 	rm -f $@
 	ar rcs $@ $^
 
-# The model bench prints bringup_failures from the bring-up library.
-$(MODEL_DIR)/modelbench.o: CXXFLAGS += -Isw -Isw/host
+# The model bench prints bringup_failures from the bring-up library, and its jitter from tools/jitter.
+$(MODEL_DIR)/modelbench.o: CXXFLAGS += -Isw -Isw/host -Itools
+$(MODEL_DIR)/modelbench.o: tools/jitter.hpp tools/meas.hpp
 $(BIN)/modelbench: $(BRINGUP_LIB)
 
 $(BIN)/logicbench: tools/logicbench.cpp tools/logic_checks.hpp $(MODEL_HDRS) $(MODEL_CORE) $(MODEL_LOGIC) | $(BIN)

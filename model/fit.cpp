@@ -853,6 +853,17 @@ void divclk_edges(const DataTable& t, double vdd, double t_skip, double& rise, d
     rise = sum[0] / n[0], fall = sum[1] / n[1];
 }
 
+std::string deck_head(const FitSetup& s, const std::string& title) { return head(s, title); }
+
+std::string osc_assembly(const FitSetup& s, const std::string& vint_source) { return osc_core(s, vint_source); }
+
+std::string cell_instance(const FitSetup& s, const std::string& name, const std::string& cell,
+                          const std::map<std::string, std::string>& nets) {
+    return instance(s, name, cell, nets);
+}
+
+std::map<std::string, double> deck_figures(const std::string& out) { return figures(out); }
+
 DividerFit divider_fit(const FitSetup& s) {
     run_ngspice(s, "divider", divider_deck(s));
     DataTable t = read_table(s.dir + "/divider.txt");

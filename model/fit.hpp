@@ -73,6 +73,15 @@ double bias_start(const DataTable& t, const std::string& column, double t_en);
 // Runs ngspice on dir/name.sp; returns its output, throws on a failed run or an error line.
 std::string run_ngspice(const FitSetup& setup, const std::string& name, const std::string& deck);
 
+// Deck pieces for the noise decks (noise.cpp): the title line with the kit header and the netlist,
+// bench/osc_core.sp with its vint source replaced, a cell instance with ports by name, and the
+// `name = value` lines of a run's output.
+std::string deck_head(const FitSetup& setup, const std::string& title);
+std::string osc_assembly(const FitSetup& setup, const std::string& vint_source);
+std::string cell_instance(const FitSetup& setup, const std::string& name, const std::string& cell,
+                          const std::map<std::string, std::string>& nets);
+std::map<std::string, double> deck_figures(const std::string& output);
+
 // Writes a parameter set as C++ (for nominal()).
 std::string params_as_code(const Params& p);
 

@@ -85,15 +85,18 @@ LoopPoint operating_point(const Params& p, double fout, int code_int, int code_p
 // with I in A, K in Hz/V: a phase error theta gives a mean current I theta / 2 pi, and the ring's
 // phase is 2 pi K v / s, so the 2 pi cancel. The detector samples once a period: e^(-s T/2) stands for
 // its zero-order hold. Closed loop H = L / (1 + L); bw is the highest frequency with |H| >= 1/sqrt 2.
+std::complex<double> open_loop(double f, double i_int, double k_vi, double i_prop, double k_vp, double r, double c1,
+                               double c2, int n, double fref) {
+    using cd = std::complex<double>;
+    cd s(0, 2 * M_PI * f);
+    cd z = i_int * k_vi / (s * c1) + i_prop * k_vp * r / (1.0 + s * r * c2);
+    return z * std::exp(-s / (2.0 * fref)) / (double(n) * s);
+}
+
 LoopFigures loop_figures(double i_int, double k_vi, double i_prop, double k_vp, double r, double c1,
                          double c2, int n, double fref) {
     using cd = std::complex<double>;
-    const double tref = 1.0 / fref;
-    auto open = [&](double f) {
-        cd s(0, 2 * M_PI * f);
-        cd z = i_int * k_vi / (s * c1) + i_prop * k_vp * r / (1.0 + s * r * c2);
-        return z * std::exp(-s * tref / 2.0) / (double(n) * s);
-    };
+    auto open = [&](double f) { return open_loop(f, i_int, k_vi, i_prop, k_vp, r, c1, c2, n, fref); };
 
     LoopFigures out;
     // unity gain: |L| falls monotonically over the band of interest; bisection on log f

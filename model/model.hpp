@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <complex>
 #include <cstdint>
 #include <functional>
 #include <memory>
@@ -82,7 +83,9 @@ struct LoopFigures {
 // Band nearest its middle for fout, and vint on it; band < 0 when no band reaches.
 LoopPoint operating_point(const Params& p, double fout, int code_int, int code_prop);
 
-// L(s) = [I_I K_vI / (s C1) + I_P K_vP R / (1 + s R C2)] e^(-s T_ref/2) / (N s)
+// L(s) = [I_I K_vI / (s C1) + I_P K_vP R / (1 + s R C2)] e^(-s T_ref/2) / (N s), at s = j 2 pi f
+std::complex<double> open_loop(double f, double i_int, double k_vi, double i_prop, double k_vp, double r, double c1,
+                               double c2, int n, double fref);
 LoopFigures loop_figures(double i_int, double k_vi, double i_prop, double k_vp, double r, double c1,
                          double c2, int n, double fref);
 

@@ -1,6 +1,8 @@
 // modelbench: the loop model's sign-off bench (command bench `model`).
 #include "fit.hpp"
+#include "jitter.hpp"
 #include "model.hpp"
+#include "noise.hpp"
 
 #include <algorithm>
 #include <array>
@@ -12,6 +14,7 @@
 #include <iostream>
 #include <mutex>
 #include <string>
+#include <sys/resource.h>
 #include <unistd.h>
 
 // The C bring-up (sw/) is linked in when its host harness is on the include path; without it the bench
@@ -107,30 +110,82 @@ LorCase lor_case(const Params& p, int n, double offset) {
     return c;
 }
 
+double cpu_seconds() {
+    double sum = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage u{};
+        getrusage(who, &u);
+        sum += u.ru_utime.tv_sec + u.ru_stime.tv_sec + 1e-6 * (u.ru_utime.tv_usec + u.ru_stime.tv_usec);
+    }
+    return sum;
+}
+
+// Random-jitter estimate at 800 MHz, N = 20, at tt only (the row's corner): phase noise by source into
+// phase_noise.txt, then the same table integrated 10 kHz..20 MHz. A failed deck throws.
+int jitter(Bench& b, const FitSetup& s, const LoopPoint& op) {
+    if (s.corner != "tt") {
+        b.say("jitter: estimated at tt only");
+        return 0;
+    }
+    const double cpu0 = cpu_seconds();
+    PhaseNoise pn = phase_noise(s, b.p, op, 800e6, 20, kDefaultCodeInt, kDefaultCodeProp);
+    const std::string path = s.dir + "/phase_noise.txt";
+    std::ofstream(path) << phase_noise_table(pn);
+    meas::PhaseNoiseTable t = meas::read_phase_noise(path);
+
+    const double sigma = meas::rms_jitter(t.freq(), t.col("total"), 800e6);
+    if (!(sigma > 0)) throw std::runtime_error("jitter: no integrated jitter");
+    std::printf("jitter_ps = %.3f\n", sigma * 1e12);
+    for (const auto& name : kNoiseSources)
+        std::printf("jitter_%s_ps = %.3f\n", name.c_str(), meas::rms_jitter(t.freq(), t.col(name), 800e6) * 1e12);
+
+    // 1 MHz is a row of the table (10 a decade from 1 kHz)
+    const auto& f = t.freq();
+    std::size_t k1 = 0;
+    while (k1 < f.size() && std::fabs(f[k1] / 1e6 - 1) > 1e-6) ++k1;
+    if (k1 == f.size()) throw std::runtime_error("jitter: no 1 MHz row in phase_noise.txt");
+    std::printf("pn_1mhz_dbc = %.2f\n", t.col("total")[k1]);
+    std::printf("pn_ring_free_1mhz_dbc = %.2f\n", 10 * std::log10(pn.ring_free[k1] / 2));
+    std::printf("isf_gamma_rms_rad_per_fc = %.4f\n", pn.gamma_rms * 1e-15);
+    std::printf("isf_gamma_dc_rad_per_fc = %.5f\n", pn.gamma_dc * 1e-15);
+    std::printf("isf_linearity_pct = %.2f\n", 100 * pn.isf_linearity);
+    std::printf("isf_symmetry_pct = %.2f\n", 100 * pn.isf_symmetry);
+    std::printf("k_ictl_mhz_per_ua = %.4f\n", pn.k_i_hz_per_a * 1e-12);
+    for (const auto& [deck, sec] : pn.deck_seconds) std::printf("%s_s = %.1f\n", deck.c_str(), sec);
+    std::printf("jitter_min = %.2f\n", (cpu_seconds() - cpu0) / 60);
+    std::fflush(stdout);
+    return 0;
+}
+
 int run() {
     Bench b;
     std::string dir = env("SIGNOFF_DIR");
     b.progress.open(dir + "/progress.txt");
     auto t_start = std::chrono::steady_clock::now();
 
-    // Fits at this corner. MODEL_NOMINAL=1 takes nominal() instead (development runs outside sign-off).
+    FitSetup s;
+    char cwd[4096];
+    if (!getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
+    s.root = cwd;
+    s.dir = dir;
+    s.header = env("SIGNOFF_HEADER");
+    s.netlist = env("SIGNOFF_NETLIST");
+    s.corner = env("SIGNOFF_CORNER");
+    s.vdd = std::atof(env("SIGNOFF_VDD").c_str());
+    if (!(s.vdd > 1.0 && s.vdd < 2.5)) throw std::runtime_error("SIGNOFF_VDD out of range");
+    std::ofstream(dir + "/.spiceinit") << "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
+    s.jobs = 1;
+    s.log = [&](const std::string& m) { b.say(m); };
+    s.keep_earlier = std::getenv("MODEL_KEEP_FITS") != nullptr;
+
+    // Fits at this corner. MODEL_NOMINAL=1 takes nominal() instead, and MODEL_JITTER_ONLY=1 skips the
+    // cold starts, calibration and loss of reference, and MODEL_KEEP_FITS=1 reuses the fit decks'
+    // finished runs in the run folder (development runs outside sign-off).
+    const bool jitter_only = std::getenv("MODEL_JITTER_ONLY") != nullptr;
     if (std::getenv("MODEL_NOMINAL")) {
         b.p = nominal();
         b.say("parameters from nominal(): " + b.p.source);
     } else {
-        FitSetup s;
-        char cwd[4096];
-        if (!getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
-        s.root = cwd;
-        s.dir = dir;
-        s.header = env("SIGNOFF_HEADER");
-        s.netlist = env("SIGNOFF_NETLIST");
-        s.corner = env("SIGNOFF_CORNER");
-        s.vdd = std::atof(env("SIGNOFF_VDD").c_str());
-        if (!(s.vdd > 1.0 && s.vdd < 2.5)) throw std::runtime_error("SIGNOFF_VDD out of range");
-        std::ofstream(dir + "/.spiceinit") << "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
-        s.jobs = 1;
-        s.log = [&](const std::string& m) { b.say(m); };
         b.p = fit_params(s);
         std::ofstream(dir + "/params.cpp") << params_as_code(b.p);
     }
@@ -189,6 +244,10 @@ int run() {
         b.say("no code pair keeps the phase margin at 55 deg");
     }
     std::fflush(stdout);
+    if (jitter_only) {
+        b.say("development run: cold starts, calibration and loss of reference skipped");
+        return jitter(b, s, op);
+    }
 
     // Cold start over N = 10..20, band search included
     double worst = 0, worst_err = 0, offset_20 = 0;
@@ -315,6 +374,8 @@ int run() {
 #ifdef MODELBENCH_BRINGUP
     std::printf("bringup_failures = %d\n", bringup_failures(p));
 #endif
+
+    if (int rc = jitter(b, s, op)) return rc;
 
     std::printf("fit_min = %.2f\n", fit_min);
     std::printf("bench_min = %.2f\n", std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count() / 60);

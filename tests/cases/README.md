@@ -20,3 +20,21 @@ directory (`test_meas.XXXXXX` under `$TMPDIR` or /tmp), with the same layout, an
 
 tests/test_divcount.cpp builds its clock edges in memory and writes its divider waveforms (input clock,
 divclk, gate, supply) at run time into `test_divcount.XXXXXX` in the same way; it keeps no file here.
+
+## Phase-noise tables (tests/test_jitter.cpp)
+
+The layout of `phase_noise.txt` from the model bench: a header line starting with `freq_hz`, then one
+row per offset frequency with L(f) in dBc/Hz, single sideband. Hand-written, none from a simulation.
+
+| file | content | expected |
+|---|---|---|
+| pn_flat.txt | total -100 dBc/Hz, ring -101 dBc/Hz, 1 kHz..100 MHz a decade apart | 12.579 ps at 800 MHz; ring 10^-0.05 of it |
+| pn_slope.txt | -60 dBc/Hz at 1 kHz, falling 20 dB a decade to 100 MHz | 2.8128 ps at 800 MHz, twice that at 400 MHz |
+| pn_narrow.txt | rows up to 10 MHz only | error: does not cover 10 kHz..20 MHz |
+| pn_backwards.txt | frequency falls at line 4 | error naming pn_backwards.txt:4 |
+| pn_nan.txt | line 3 has `nan` | error naming pn_nan.txt:3 |
+| pn_garbled.txt | line 3 has `-1OO` (letters O) | error naming pn_garbled.txt:3 |
+| pn_short_row.txt | line 3 has one field, header two | error naming pn_short_row.txt:3 |
+| pn_empty.txt | nothing | error: empty file |
+
+A missing column is asked of pn_slope.txt (`ring`), and a missing file (`pn_missing.txt`) must fail too.
