@@ -99,43 +99,6 @@ double last_before(const std::vector<double>& e, double x) {
     return *(it - 1);
 }
 
-// Least squares of edge times around one kick: t = a_pol + b m + D [after], m the edge's index among
-// its own polarity. D is the kick's delay of the edges (s), b the local period.
-struct Shift {
-    double delay = 0, period = 0;
-};
-
-Shift edge_shift(const std::vector<double>& rise, const std::vector<double>& fall, double tc, double period) {
-    double a[4][5] = {};
-    int used[2] = {0, 0};
-    for (int pol = 0; pol < 2; ++pol) {
-        const auto& e = pol == 0 ? rise : fall;
-        for (std::size_t m = 0; m < e.size(); ++m) {
-            const double x = (e[m] - tc) / period;
-            bool before = x > -kWindow - 0.1 && x < -0.1, after = x > kSettleAfter && x < kSettleAfter + kWindow;
-            if (!before && !after) continue;
-            double row[5] = {pol == 0 ? 1.0 : 0.0, pol == 1 ? 1.0 : 0.0, double(m), after ? 1.0 : 0.0, e[m]};
-            for (int i = 0; i < 4; ++i)
-                for (int j = 0; j < 5; ++j) a[i][j] += row[i] * row[j];
-            used[after]++;
-        }
-    }
-    if (used[0] < 3 || used[1] < 3) throw FitError("ISF: fewer than three edges on a side of a kick at " + fmt("%.4g", tc) + " s");
-    for (int c = 0; c < 4; ++c) {
-        int piv = c;
-        for (int r = c + 1; r < 4; ++r)
-            if (std::fabs(a[r][c]) > std::fabs(a[piv][c])) piv = r;
-        std::swap(a[c], a[piv]);
-        if (std::fabs(a[c][c]) < 1e-30) throw FitError("ISF: singular edge fit");
-        for (int r = 0; r < 4; ++r) {
-            if (r == c) continue;
-            const double f = a[r][c] / a[c][c];
-            for (int j = c; j < 5; ++j) a[r][j] -= f * a[c][j];
-        }
-    }
-    return {a[3][4] / a[3][3], a[2][4] / a[2][2]};
-}
-
 // periodic linear interpolation of y(x), x in [0, 1) sorted
 double periodic_at(const std::vector<std::pair<double, double>>& pts, double x) {
     x -= std::floor(x);
@@ -160,17 +123,9 @@ double spectrum_at(const std::vector<double>& f, const std::vector<double>& s, d
     return std::exp(std::log(s[k - 1]) + w * (std::log(s[k]) - std::log(s[k - 1])));
 }
 
-// one noise run's density (A/sqrt(Hz) through a 1 Ohm sense), squared
-struct Spectrum {
-    std::vector<double> f, s;
-    double at(double x) const { return spectrum_at(f, s, x); }
-    // the white floor: the spectrum at the top of the sweep, where flicker has died out
-    double white() const { return s.back(); }
-};
-
-Spectrum read_spectrum(const std::string& path, const std::string& column) {
+NoiseSpectrum read_spectrum(const std::string& path, const std::string& column) {
     DataTable t = read_table(path);
-    Spectrum out;
+    NoiseSpectrum out;
     out.f = t.cols[0];
     for (double v : t.col(column)) {
         if (!(v > 0)) throw FitError(path + ": a noise density that is not positive");
@@ -296,16 +251,52 @@ std::string buffer_deck(const FitSetup& s, const std::vector<std::array<double, 
     return d + "echo fit_done = 1\nquit 0\n.endc\n.end\n";
 }
 
-// Sources of a per-device noise table grouped by instance. A device's total is the column with no
-// other column as its prefix plus '_' or '.': the others are its parts (MOSFETs onoise.m.x.m.id,
-// resistors onoise_r.x.r_thermal).
-std::map<std::string, Spectrum> group_devices(const std::string& path, const std::map<std::string, std::string>& groups) {
+}  // namespace
+
+double NoiseSpectrum::at(double x) const { return spectrum_at(f, s, x); }
+
+KickShift kick_shift(const std::vector<double>& rise, const std::vector<double>& fall, double tc, double period) {
+    // unknowns: a_rise, a_fall, b, c (a period drifting linearly), D
+    const int n = 5;
+    double a[n][n + 1] = {};
+    int used[2] = {0, 0};
+    for (int pol = 0; pol < 2; ++pol) {
+        const auto& e = pol == 0 ? rise : fall;
+        for (std::size_t m = 0; m < e.size(); ++m) {
+            const double x = (e[m] - tc) / period;
+            bool before = x > -kWindow - 0.1 && x < -0.1, after = x > kSettleAfter && x < kSettleAfter + kWindow;
+            if (!before && !after) continue;
+            // periods from the kick and times from tc keep the normal equations well scaled
+            const double mm = std::round(x);
+            double row[n + 1] = {pol == 0 ? 1.0 : 0.0, pol == 1 ? 1.0 : 0.0, mm, mm * mm, after ? 1.0 : 0.0, e[m] - tc};
+            for (int i = 0; i < n; ++i)
+                for (int j = 0; j <= n; ++j) a[i][j] += row[i] * row[j];
+            used[after]++;
+        }
+    }
+    if (used[0] < 3 || used[1] < 3) throw FitError("ISF: fewer than three edges on a side of a kick at " + fmt("%.4g", tc) + " s");
+    for (int c = 0; c < n; ++c) {
+        int piv = c;
+        for (int r = c + 1; r < n; ++r)
+            if (std::fabs(a[r][c]) > std::fabs(a[piv][c])) piv = r;
+        std::swap(a[c], a[piv]);
+        if (std::fabs(a[c][c]) < 1e-30) throw FitError("ISF: singular edge fit");
+        for (int r = 0; r < n; ++r) {
+            if (r == c) continue;
+            const double f = a[r][c] / a[c][c];
+            for (int j = c; j <= n; ++j) a[r][j] -= f * a[c][j];
+        }
+    }
+    return {a[4][n] / a[4][4], a[2][n] / a[2][2]};
+}
+
+std::map<std::string, NoiseSpectrum> noise_by_instance(const std::string& path, const std::map<std::string, std::string>& groups) {
     DataTable t = read_table(path);
     std::vector<std::string> devices;
     for (const auto& n : t.names)
         if (n.rfind("onoise", 0) == 0 && n != "onoise_spectrum") devices.push_back(n);
     std::sort(devices.begin(), devices.end());
-    std::map<std::string, Spectrum> out;
+    std::map<std::string, NoiseSpectrum> out;
     for (const auto& g : groups) out[g.second] = {t.cols[0], std::vector<double>(t.cols[0].size(), 0.0)};
     std::vector<double> sum(t.cols[0].size(), 0.0);
     for (const auto& n : devices) {
@@ -330,8 +321,6 @@ std::map<std::string, Spectrum> group_devices(const std::string& path, const std
             throw FitError(path + ": the devices' noise does not add up to the total at " + fmt("%.3g", t.cols[0][k]) + " Hz");
     return out;
 }
-
-}  // namespace
 
 PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, double fout, int n, int code_int,
                        int code_prop) {
@@ -382,7 +371,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
     std::string points = "node x gamma_rad_per_fc q_fc\n";
     for (std::size_t k = 0; k < ks.size(); ++k) {
         const double tc = ks[k].t + kKickWidth / 2;
-        Shift sh = edge_shift(out_rise, out_fall, tc, period);
+        KickShift sh = kick_shift(out_rise, out_fall, tc, period);
         const double gamma = -2 * M_PI * sh.delay / sh.period / ks[k].q;
         double x = (tc - last_before(p1_rise, tc - 0.2 * period)) / sh.period;
         x -= std::floor(x);
@@ -486,7 +475,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
     // white noise down. The three stages are taken as alike (p2, p3 as p1; n2, n3 as n1), their noise
     // independent. Flicker into a stage's p and n node is taken as fully correlated: it is for the
     // shared starved rails, and it bounds the inverters' own devices from above.
-    std::vector<Spectrum> sp_p, sp_n;
+    std::vector<NoiseSpectrum> sp_p, sp_n;
     for (int k = 0; k < kPhases; ++k) {
         sp_p.push_back(read_spectrum(s.dir + "/ring_noise_p1_" + std::to_string(k) + ".txt", "noise1.onoise_spectrum"));
         sp_n.push_back(read_spectrum(s.dir + "/ring_noise_n1_" + std::to_string(k) + ".txt", "noise1.onoise_spectrum"));
@@ -509,7 +498,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
 
     // ictl current noise by block: S_phi(f) = K_I^2 S_i(f) / f^2 (2 pi K_I i / s in phase). The ring's
     // own ictl diode belongs to the ring.
-    auto ictl_src = group_devices(s.dir + "/ictl_noise.txt",
+    auto ictl_src = noise_by_instance(s.dir + "/ictl_noise.txt",
                                   {{"xgmi", "gm_int"}, {"xgmp", "gm_prop"}, {"xbias", "bias"}, {"xring", "ring"}});
     for (std::size_t i = 0; i < nf; ++i) {
         const double f = out.freq[i], k2 = std::pow(out.k_i_hz_per_a / f, 2);
@@ -532,12 +521,12 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
     // The pumps run only for the reset pulse each reference period (duty d = t_reset fref): their white
     // noise counts d times, their flicker d^2 times (the baseband of the switching waveform). R's noise
     // is the current into the held vprop (4kT/R and the resistor's flicker).
-    const Spectrum pint = read_spectrum(s.dir + "/pump_int_noise.txt", "noise1.onoise_spectrum");
-    const Spectrum pprop = read_spectrum(s.dir + "/pump_prop_noise.txt", "noise1.onoise_spectrum");
-    const Spectrum res = read_spectrum(s.dir + "/res_noise.txt", "noise1.onoise_spectrum");
+    const NoiseSpectrum pint = read_spectrum(s.dir + "/pump_int_noise.txt", "noise1.onoise_spectrum");
+    const NoiseSpectrum pprop = read_spectrum(s.dir + "/pump_prop_noise.txt", "noise1.onoise_spectrum");
+    const NoiseSpectrum res = read_spectrum(s.dir + "/res_noise.txt", "noise1.onoise_spectrum");
     const double duty = p.t_reset * p.fref;
     if (!(duty > 0 && duty < 0.5)) throw FitError("noise: the pumps' duty from t_reset is out of range");
-    auto switched = [&](const Spectrum& sp, double f) { return duty * sp.white() + duty * duty * std::max(sp.at(f) - sp.white(), 0.0); };
+    auto switched = [&](const NoiseSpectrum& sp, double f) { return duty * sp.white() + duty * duty * std::max(sp.at(f) - sp.white(), 0.0); };
     for (std::size_t i = 0; i < nf; ++i) {
         const double f = out.freq[i];
         const std::complex<double> sj(0, 2 * M_PI * f);
@@ -559,7 +548,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
     // receiver shared with divck is taken as outside too: no loop shaping (the larger estimate).
     auto fb = deck_figures(buf_log);
     for (int k = 0; k < 4; ++k) {
-        const Spectrum sp = read_spectrum(s.dir + "/buffer_noise_" + std::to_string(k) + ".txt", "noise1.onoise_spectrum");
+        const NoiseSpectrum sp = read_spectrum(s.dir + "/buffer_noise_" + std::to_string(k) + ".txt", "noise1.onoise_spectrum");
         const double ib = std::fabs(need(fb, "buffer_i" + std::to_string(k)));
         if (!(ib > 1e-6)) throw FitError(std::string("buffer: no charging current at ") + kStages[k].node + "'s crossing");
         const double tau = buf_window[k], w0 = std::pow(2 * M_PI * fout, 2);

@@ -4,6 +4,7 @@
 #include "fit.hpp"
 #include "model.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -22,6 +23,29 @@ struct PhaseNoise {
     double gamma_rms = 0, gamma_dc = 0;       // rad/C at p1
     std::vector<std::pair<std::string, double>> deck_seconds;
 };
+
+// One noise run's density squared (A^2/Hz through a 1 Ohm sense), with log-log interpolation clamped
+// at the ends; white() is the level at the top of the sweep (1 GHz), where flicker has died out.
+struct NoiseSpectrum {
+    std::vector<double> f, s;
+    double at(double x) const;
+    double white() const { return s.back(); }
+};
+
+// Per-device noise table (wrdata of the density plot after `noise ... 1`) summed by instance: a
+// device counts for the first group whose instance name (".x<name>.") it holds. Throws when the
+// devices do not add up to onoise_spectrum within 2%.
+std::map<std::string, NoiseSpectrum> noise_by_instance(const std::string& path,
+                                                       const std::map<std::string, std::string>& groups);
+
+// A kick's effect on the edges around its centre tc: least squares of t = a_pol + b m + c m^2 + D [after]
+// over the rising and falling edges from 1.9 periods before to 0.1 before, and from 2 to 3.8 periods
+// after (m the edge's period count from the kick, a_pol one for each polarity, c a drifting period).
+// D > 0 is a later edge, a phase lag; period is b at the kick.
+struct KickShift {
+    double delay = 0, period = 0;  // s
+};
+KickShift kick_shift(const std::vector<double>& rise, const std::vector<double>& fall, double tc, double period);
 
 // Runs the noise decks at the locked point (band, vint; vprop = vcm) for output frequency fout and
 // ratio n, and shapes every source by the loop. Throws FitError when a deck fails or a figure is missing.

@@ -1,6 +1,7 @@
-// Unit tests of the model's pure parts: RC steps, ring phase, loop figures, fit measurements.
+// Unit tests of the model's pure parts: RC steps, ring phase, loop figures, fit and noise measurements.
 #include "engine.hpp"
 #include "fit.hpp"
+#include "noise.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -351,6 +352,60 @@ void test_fit_measurements() {
 
 }  // namespace
 
+// Edges of a 1.25 ns clock whose period grows by 0.5 ps a cycle (a ring still settling), rising at
+// whole periods and falling 0.6 ns later, every edge from tc on moved by `delay`
+void kicked_edges(double tc, double delay, std::vector<double>& rise, std::vector<double>& fall) {
+    double t = 0, period = 1.25e-9;
+    for (int k = 0; k < 60; ++k) {
+        rise.push_back(t + (t >= tc ? delay : 0));
+        fall.push_back(t + 0.6e-9 + (t + 0.6e-9 >= tc ? delay : 0));
+        t += period;
+        period += 0.5e-12;
+    }
+}
+
+void test_noise_measurements() {
+    for (double delay : {5e-12, -3e-12}) {
+        std::vector<double> rise, fall;
+        const double tc = 30.3e-9;
+        kicked_edges(tc, delay, rise, fall);
+        KickShift sh = kick_shift(rise, fall, tc, 1.25e-9);
+        near(sh.delay * 1e12, delay * 1e12, 0.02, "noise: a kick's edge delay read through a drifting period");
+        near(sh.period * 1e12, 1250 + 0.5 * 24, 1.0, "noise: the local period around the kick");
+    }
+    {
+        std::vector<double> rise, fall;
+        kicked_edges(1e-9, 5e-12, rise, fall);
+        check(throws([&] { kick_shift(rise, fall, 1e-9, 1.25e-9); }), "noise: a kick with too few edges before it throws");
+    }
+
+    // one MOSFET (parts after '.') and one resistor (parts after '_'): 3 and 4 make a total of 5
+    const std::string dir = "build/test_model";
+    std::system(("mkdir -p " + dir).c_str());
+    auto write = [&](const std::string& name, double total) {
+        std::ofstream o(dir + "/" + name);
+        o << "frequency frequency inoise_spectrum onoise.m.xa.xm1.mn onoise.m.xa.xm1.mn.id onoise.m.xa.xm1.mn.1overf "
+             "onoise_r.xb.xr.rbody onoise_r.xb.xr.rbody_thermal onoise_spectrum\n";
+        for (double f : {1e3, 1e6, 1e9}) o << f << " " << f << " 1 3e-12 2e-12 2.236e-12 4e-12 4e-12 " << total << "\n";
+    };
+    write("noise_devices.txt", 5e-12);
+    write("noise_devices_bad.txt", 6e-12);
+    auto g = noise_by_instance(dir + "/noise_devices.txt", {{"xa", "a"}, {"xb", "b"}});
+    near(g["a"].at(1e6) * 1e24, 9, 1e-9, "noise: a MOSFET's total, not its parts, goes to its instance");
+    near(g["b"].at(1e6) * 1e24, 16, 1e-9, "noise: a resistor's total goes to its instance");
+    near(g["b"].at(3e4) * 1e24, 16, 1e-9, "noise: interpolated between sweep points");
+    check(throws([&] { noise_by_instance(dir + "/noise_devices_bad.txt", {{"xa", "a"}}); }),
+          "noise: devices that do not add up to the total throw");
+
+    // L = S_phi / 2 in dBc/Hz, total first
+    PhaseNoise pn;
+    pn.freq = {1e3, 1e6};
+    for (std::size_t k = 0; k < kNoiseSources.size(); ++k) pn.s_phi.push_back({2e-10, k == 0 ? 2e-8 : 2e-12});
+    std::string table = phase_noise_table(pn);
+    check(table.rfind("freq_hz total ring pump_int pump_prop res gm_int gm_prop bias buffer\n", 0) == 0, "noise: table header");
+    check(table.find("1.000000e+06 -79.997 -80.000 -120.000") != std::string::npos, "noise: table row in dBc/Hz, single sideband");
+}
+
 int main() {
     test_curve();
     test_filter();
@@ -360,6 +415,7 @@ int main() {
     test_step();
     test_measurements();
     test_fit_measurements();
+    test_noise_measurements();
     std::printf("%d failure(s)\n", failures);
     return failures ? 1 : 0;
 }
