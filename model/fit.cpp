@@ -441,7 +441,8 @@ std::string run_ngspice(const FitSetup& s, const std::string& name, const std::s
     std::istringstream in(out);
     std::string line;
     while (std::getline(in, line))
-        if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos ||
+        // control commands print their errors after the analysis' progress on the same line
+        if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos || line.find("Error:") != std::string::npos ||
             line.find("Timestep too small") != std::string::npos || line.find("aborted") != std::string::npos)
             throw FitError("ngspice " + name + ".sp: " + line);
     if (figures(out).count("fit_done") == 0) throw FitError("ngspice " + name + ".sp stopped before its end (see " + name + ".log)");
