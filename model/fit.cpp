@@ -441,7 +441,8 @@ std::string run_ngspice(const FitSetup& s, const std::string& name, const std::s
     std::istringstream in(out);
     std::string line;
     while (std::getline(in, line))
-        if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos ||
+        // control commands print their errors after the analysis' progress on the same line
+        if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos || line.find("Error:") != std::string::npos ||
             line.find("Timestep too small") != std::string::npos || line.find("aborted") != std::string::npos)
             throw FitError("ngspice " + name + ".sp: " + line);
     if (figures(out).count("fit_done") == 0) throw FitError("ngspice " + name + ".sp stopped before its end (see " + name + ".log)");
@@ -852,6 +853,17 @@ void divclk_edges(const DataTable& t, double vdd, double t_skip, double& rise, d
     if (n[0] < 2 || n[1] < 2) throw FitError("divider fit: fewer than two divclk edges of each kind");
     rise = sum[0] / n[0], fall = sum[1] / n[1];
 }
+
+std::string deck_head(const FitSetup& s, const std::string& title) { return head(s, title); }
+
+std::string osc_assembly(const FitSetup& s, const std::string& vint_source) { return osc_core(s, vint_source); }
+
+std::string cell_instance(const FitSetup& s, const std::string& name, const std::string& cell,
+                          const std::map<std::string, std::string>& nets) {
+    return instance(s, name, cell, nets);
+}
+
+std::map<std::string, double> deck_figures(const std::string& out) { return figures(out); }
 
 DividerFit divider_fit(const FitSetup& s) {
     run_ngspice(s, "divider", divider_deck(s));
