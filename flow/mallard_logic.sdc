@@ -17,9 +17,7 @@ create_clock -name refclk -period 22.0 [get_ports refclk]
 create_clock -name divclk -period 6.0 [get_ports divclk]
 
 # divtap: for N = 16..20 it runs at an eighth to a tenth of the ring, so 171 MHz (5.85 ns) at
-# 1.37 GHz, with each phase at least one fo2 period (four ring cycles, 2.9 ns). The detector
-# compares on the falling edge what it sampled on the rising one, so the 2.5 ns half period is the
-# budget that matters; it covers a ring up to 1.6 GHz.
+# 1.37 GHz. Every divtap flop is on the rising edge, and 5 ns covers a ring up to 1.6 GHz.
 create_clock -name divtap -period 5.0 -waveform {0 2.5} [get_ports divtap]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]

@@ -107,7 +107,11 @@ LoopFigures loop_figures(double i_int, double k_vi, double i_prop, double k_vp, 
         (std::abs(open(m)) > 1 ? lo : hi) = m;
     }
     out.fc_hz = std::sqrt(lo * hi);
-    out.pm_deg = 180.0 + std::arg(open(out.fc_hz)) * 180.0 / M_PI;
+    // Phase summed by parts, because arg(L) wraps past -180 degrees and would pass an unstable loop
+    // with a margin near 360. The filter term lies between -90 and 0 degrees, then 1/s and the delay.
+    const cd s_c(0, 2 * M_PI * out.fc_hz);
+    const cd filter = i_int * k_vi / (s_c * c1) + i_prop * k_vp * r / (1.0 + s_c * r * c2);
+    out.pm_deg = 180.0 + std::arg(filter) * 180.0 / M_PI - 90.0 - 180.0 * out.fc_hz / fref;
 
     // -3 dB of the closed loop: scan up in fine log steps, then bisect the last crossing
     auto closed = [&](double f) { cd l = open(f); return std::abs(l / (1.0 + l)); };

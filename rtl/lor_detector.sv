@@ -23,9 +23,9 @@ module lor_detector (
   logic [2:0] good;
   logic [4:0] limit_used;
 
-  // The sample is compared on the falling edge, half a divtap period after it was taken, which
-  // is its only resolution time. The half period saved keeps the flag inside 4 reference periods
-  // at N = 10..15, where divtap runs at the reference rate and the ring slows once dn is stuck.
+  // The sample is compared on the next rising edge, a whole divtap period after it was taken, which
+  // is its resolution time. A compare on the falling edge would save half a sample of latency, but
+  // at the slow corner its logic does not fit in half a divtap period once the ring runs above 1 GHz.
   always_ff @(posedge divtap or negedge rst_n)
     if (!rst_n) sample <= '0;
     else        sample <= ref_code;
@@ -33,7 +33,7 @@ module lor_detector (
   assign change     = (sample != sample_last);
   assign limit_used = (limit == 5'd0) ? 5'd1 : limit;
 
-  always_ff @(negedge divtap or negedge rst_n)
+  always_ff @(posedge divtap or negedge rst_n)
     if (!rst_n) begin
       sample_last <= '0;
       run         <= '0;

@@ -173,6 +173,12 @@ void test_loop_figures() {
     LoopFigures c = loop_figures(20e-6, 0.22e9, 40e-6, 0.77e9, 4.7e3, 20e-12, 3.2e-12, 20, 40e6);
     near(c.bw_hz, 1.76e6, 0.05 * 1.76e6, "loop: dual-path example bandwidth");
     near(c.pm_deg, 67, 3, "loop: dual-path example phase margin");
+    // integral path alone with the delay: -180 deg from the double integration, so the margin is
+    // -180 fc / fref and negative; a wrapped phase would read about 357 deg
+    const double fc2 = std::sqrt(20e-6 * 0.5e9 / (33e-12 * 20)) / (2 * M_PI);
+    LoopFigures d = loop_figures(20e-6, 0.5e9, 0, 0, 4.7e3, 33e-12, 2.4e-12, 20, 40e6);
+    near(d.fc_hz, fc2, fc2 * 1e-3, "loop: crossover of the integral path alone (619 kHz)");
+    near(d.pm_deg, -180 * fc2 / 40e6, 0.01, "loop: negative margin of the integral path alone (-2.79 deg)");
 }
 
 void test_operating_point() {

@@ -109,7 +109,7 @@ set while the second attempt runs.
 
 The reference advances a 2-bit Gray count on its rising edges and toggles a flop on its falling edges.
 The detector samples these three bits on divtap's rising edge and compares each sample with the previous
-one on divtap's falling edge. A run of `limit` divtap edges with no change sets the flag. No flop is set by
+one on the next rising edge. A run of `limit` divtap edges with no change sets the flag. No flop is set by
 the reference and cleared by the divided clock, so aligned edges in lock only delay a change by one sample
 and never lose one.
 
@@ -181,7 +181,7 @@ Reads of the reference-domain state lag by a few hundred nanoseconds, the time o
 | ref | div | ratio | value held, request toggle, two flops on divclk, acknowledgement toggle back through two flops |
 | div | ref | divided-edge count | 8-bit Gray count, first flop on the falling reference edge |
 | divtap | ref | divtap-edge count | 8-bit Gray count, two flops |
-| ref | divtap | reference edges | 2-bit Gray count and a falling-edge toggle, one flop on divtap rising, compared on divtap falling |
+| ref | divtap | reference edges | 2-bit Gray count and a falling-edge toggle, one flop on divtap rising, compared on the next rising edge |
 | divtap | ref, pclk | loss-of-reference flag | two flops each; also gates en_pump directly |
 | ref | divtap | band kept on a loss of reference | two flops on divtap rising, latched with the flag |
 | divtap | ref | latched band-kept bit | two flops, changes only with the flag and is read a cycle after it |
@@ -189,8 +189,9 @@ Reads of the reference-domain state lag by a few hundred nanoseconds, the time o
 | async | ref, pclk | vlo, vhi | two flops each |
 | async | all | rst_n | asynchronous assertion, synchronous release |
 
-The divtap-domain comparison has half a divtap period to resolve (at least one fo2 period, about 2.9 ns
-at 1.4 GHz), which saves half a sample of latency at N = 10..15.
+The divtap-domain sample has a whole divtap period to resolve (at least two fo2 periods, about 5.8 ns
+at 1.4 GHz). An earlier version compared on the falling edge to save half a sample of latency at
+N = 10..15, but that comparison missed setup by 2.9 ns at the slow Liberty corner in the stock flow.
 
 ## Checks
 
