@@ -22,10 +22,15 @@ module lor_detector (
   logic [4:0] run;
   logic [2:0] good;
   logic [4:0] limit_used;
+  logic       expiring;       // run + 1 >= limit, for the run now held
+  logic       overrun;        // run >= limit, for the run now held
 
   // The sample is compared on the next rising edge, a whole divtap period after it was taken, which
   // is its resolution time. A compare on the falling edge would save half a sample of latency, but
   // at the slow corner its logic does not fit in half a divtap period once the ring runs above 1 GHz.
+  // The run's two comparisons with the limit are made a cycle ahead and registered, so the limit's
+  // adder is off the flag's path. The limit moves only under the retune handshake, ahead of the
+  // band or ratio that needs it, so it is read a divtap cycle late.
   always_ff @(posedge divtap or negedge rst_n)
     if (!rst_n) sample <= '0;
     else        sample <= ref_code;
@@ -37,6 +42,8 @@ module lor_detector (
     if (!rst_n) begin
       sample_last <= '0;
       run         <= '0;
+      expiring    <= 1'b0;
+      overrun     <= 1'b0;
       good        <= '0;
       lor         <= 1'b0;
       lor_keep    <= 1'b0;
@@ -46,15 +53,19 @@ module lor_detector (
       if (change)             run <= '0;
       else if (run != 5'd31)  run <= run + 1'b1;
 
+      // comparisons for the next run: 0 after a change, else run + 1 (31 stays 31)
+      expiring <= change ? (limit_used == 5'd1) : ({1'b0, run} + 6'd2 >= {1'b0, limit_used});
+      overrun  <= !change && ({1'b0, run} + 6'd1 >= {1'b0, limit_used});
+
       if (!armed) begin
         lor  <= 1'b0;
         good <= '0;
-      end else if (!change && {1'b0, run} + 6'd1 >= {1'b0, limit_used}) begin
+      end else if (!change && expiring) begin
         lor  <= 1'b1;
         good <= '0;
         if (!lor) lor_keep <= keep_band;
       end else if (change && lor) begin
-        if (run >= limit_used) begin
+        if (overrun) begin
           good <= '0;
         end else if (good == 3'(RECOVERY_CHANGES - 1)) begin
           lor  <= 1'b0;
