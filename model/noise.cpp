@@ -48,12 +48,12 @@ struct Kick {
     double t, q;
 };
 
-std::vector<Kick> kicks(double period) {
+std::vector<Kick> kicks(double period, double spacing) {
     std::vector<Kick> out;
     // p1 and n1 in turn, then one kick of twice the charge into p1 for linearity
     for (int k = 0; k < kKicksP + kKicksN + 1; ++k) {
         const bool twice = k == kKicksP + kKicksN;
-        out.push_back({k % 2 == 0 || twice ? "p1" : "n1", kSettle + k * kSpacing * period, twice ? 2 * kKickQ : kKickQ});
+        out.push_back({k % 2 == 0 || twice ? "p1" : "n1", kSettle + k * spacing * period, twice ? 2 * kKickQ : kKickQ});
     }
     return out;
 }
@@ -72,7 +72,8 @@ std::string pwl(const std::vector<Kick>& ks, const std::string& node) {
 const char* kIsfSignals = "v(clkout) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(ictl) v(xbuf.ro) v(xbuf.rb) v(xbuf.c1) "
                           "v(xbuf.c2) v(xbuf.d1) v(divck)";
 
-std::string isf_deck(const FitSetup& s, int band, double vint, double period, const std::vector<Kick>& ks, double t_end) {
+std::string isf_deck(const FitSetup& s, int band, double vint, double period, const std::vector<Kick>& ks, double t_end,
+                     const std::string& file) {
     std::string d = deck_head(s, "ring impulse sensitivity: charge kicks into p1 and n1 at the locked point");
     d += osc_assembly(s, "vvint vint 0 dc " + fmt("%.5f", vint));
     d += "ikp 0 p1 " + pwl(ks, "p1") + "\n";
@@ -82,7 +83,7 @@ std::string isf_deck(const FitSetup& s, int band, double vint, double period, co
     // 200 steps a period
     const std::string step = fmt("%.4g", period / 200);
     d += "tran " + step + " " + fmt("%.9g", t_end) + " 0 " + step + "\n";
-    d += std::string("wrdata isf.txt ") + kIsfSignals + "\necho fit_done = 1\nquit 0\n.endc\n.end\n";
+    d += "wrdata " + file + " " + kIsfSignals + "\necho fit_done = 1\nquit 0\n.endc\n.end\n";
     return d;
 }
 
@@ -255,6 +256,17 @@ std::string buffer_deck(const FitSetup& s, const std::vector<std::array<double, 
 
 double NoiseSpectrum::at(double x) const { return spectrum_at(f, s, x); }
 
+double respaced_kicks(const std::vector<double>& x, double spacing) {
+    if (x.size() < 2) throw FitError("ISF: fewer than two kicks to respace");
+    const double step = spacing - std::floor(spacing);
+    double walk = 0;
+    for (std::size_t k = 1; k < x.size(); ++k) {
+        double d = x[k] - x[k - 1] - step;
+        walk += d - std::round(d);
+    }
+    return spacing - walk / double(x.size() - 1);
+}
+
 KickShift kick_shift(const std::vector<double>& rise, const std::vector<double>& fall, double tc, double period) {
     // unknowns: a_rise, a_fall, b, c (a period drifting linearly), D
     const int n = 5;
@@ -262,12 +274,18 @@ KickShift kick_shift(const std::vector<double>& rise, const std::vector<double>&
     int used[2] = {0, 0};
     for (int pol = 0; pol < 2; ++pol) {
         const auto& e = pol == 0 ? rise : fall;
+        // Edges are counted in whole periods from this polarity's last edge before the kick. Rounding x
+        // itself would miscount by one period where the edges sit near half a period from the kick and
+        // the kick or the drift carries the later ones across.
+        double ref = 0;
+        for (double t : e)
+            if ((t - tc) / period < -0.1) ref = (t - tc) / period;
         for (std::size_t m = 0; m < e.size(); ++m) {
             const double x = (e[m] - tc) / period;
             bool before = x > -kWindow - 0.1 && x < -0.1, after = x > kSettleAfter && x < kSettleAfter + kWindow;
             if (!before && !after) continue;
             // periods from the kick and times from tc keep the normal equations well scaled
-            const double mm = std::round(x);
+            const double mm = std::round(ref) + std::round(x - ref);
             double row[n + 1] = {pol == 0 ? 1.0 : 0.0, pol == 1 ? 1.0 : 0.0, mm, mm * mm, after ? 1.0 : 0.0, e[m] - tc};
             for (int i = 0; i < n; ++i)
                 for (int j = 0; j <= n; ++j) a[i][j] += row[i] * row[j];
@@ -345,51 +363,69 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
     const double t_est = 1.0 / ring_freq(p, op.band, op.vint, 0);
 
     // ---- ISF: phase shift per charge kick ----
-    const auto ks = kicks(t_est);
-    const double t_end = ks.back().t + (kSettleAfter + kWindow + 1.5) * t_est;
-    timed("noise_isf", isf_deck(s, op.band, op.vint, t_est, ks, t_end));
-    DataTable rec = read_table(s.dir + "/isf.txt");
-    const auto& tm = rec.cols[0];
-    if (tm.back() < t_end - 0.5 * t_est) throw FitError("ISF: the record ends early");
-    const double th = s.vdd / 2, hy = 0.1 * s.vdd;
-    const auto out_rise = crossings(tm, rec.col("v(clkout)"), th, true, hy);
-    const auto out_fall = crossings(tm, rec.col("v(clkout)"), th, false, hy);
-    const auto p1_rise = crossings(tm, rec.col("v(p1)"), th, true, hy);
-
-    // the unkicked period just before the first kick
-    std::vector<double> quiet;
-    for (double e : out_rise)
-        if (e > kSettle - 4 * t_est && e < kSettle) quiet.push_back(e);
-    if (quiet.size() < 3) throw FitError("ISF: fewer than three edges before the first kick");
-    const double period = (quiet.back() - quiet.front()) / (quiet.size() - 1);
-    if (std::fabs(period * fout - 1) > 0.03)
-        say("ISF: the ring runs at " + fmt("%.1f", 1e-6 / period) + " MHz at the locked point, not " + fmt("%.1f", fout / 1e6) + " MHz");
-
-    // Gamma(x) = dphi / q, dphi = -2 pi D / T (a later edge is a phase lag), x from p1's rising crossing
+    // The kicks' own phase shifts (the ISF's mean) walk the phases they land on. Where that leaves a
+    // gap, the train is run once more with its spacing corrected for the walk seen in the first run.
+    double spacing = kSpacing;
+    DataTable rec;
+    std::vector<double> out_rise, out_fall, p1_rise;
+    double period = 0, lin_x = 0, lin_gamma = 0, gmax = 0;
     std::vector<std::pair<double, double>> gp, gn;
-    double lin_x = 0, lin_gamma = 0;
-    std::string points = "node x gamma_rad_per_fc q_fc\n";
-    for (std::size_t k = 0; k < ks.size(); ++k) {
-        const double tc = ks[k].t + kKickWidth / 2;
-        KickShift sh = kick_shift(out_rise, out_fall, tc, period);
-        const double gamma = -2 * M_PI * sh.delay / sh.period / ks[k].q;
-        double x = (tc - last_before(p1_rise, tc - 0.2 * period)) / sh.period;
-        x -= std::floor(x);
-        points += ks[k].node + fmt(" %.4f", x) + fmt(" %.6f", gamma * 1e-15) + fmt(" %.2f\n", ks[k].q * 1e15);
-        if (ks[k].node == "n1") gn.push_back({x, gamma});
-        else if (ks[k].q > kKickQ) lin_x = x, lin_gamma = gamma;
-        else gp.push_back({x, gamma});
-    }
-    textfile::write_file(s.dir + "/isf_points.txt", points);
-    double gmax = 0;
-    for (auto* g : {&gp, &gn}) {
-        std::sort(g->begin(), g->end());
-        for (std::size_t k = 0; k < g->size(); ++k) {
-            const double gap = (k + 1 < g->size() ? (*g)[k + 1].first : (*g)[0].first + 1) - (*g)[k].first;
-            if (gap > 0.15) throw FitError("ISF: the kicks leave a gap of " + fmt("%.2f", gap) + " of a period");
-            gmax = std::max(gmax, std::fabs((*g)[k].second));
+    for (int pass = 0;; ++pass) {
+        const auto ks = kicks(t_est, spacing);
+        const double t_end = ks.back().t + (kSettleAfter + kWindow + 1.5) * t_est;
+        const std::string file = pass == 0 ? "isf.txt" : "isf_respaced.txt";
+        timed(pass == 0 ? "noise_isf" : "noise_isf_respaced", isf_deck(s, op.band, op.vint, t_est, ks, t_end, file));
+        rec = read_table(s.dir + "/" + file);
+        const auto& tm = rec.cols[0];
+        if (tm.back() < t_end - 0.5 * t_est) throw FitError("ISF: the record ends early");
+        const double th = s.vdd / 2, hy = 0.1 * s.vdd;
+        out_rise = crossings(tm, rec.col("v(clkout)"), th, true, hy);
+        out_fall = crossings(tm, rec.col("v(clkout)"), th, false, hy);
+        p1_rise = crossings(tm, rec.col("v(p1)"), th, true, hy);
+
+        // the unkicked period just before the first kick
+        std::vector<double> quiet;
+        for (double e : out_rise)
+            if (e > kSettle - 4 * t_est && e < kSettle) quiet.push_back(e);
+        if (quiet.size() < 3) throw FitError("ISF: fewer than three edges before the first kick");
+        period = (quiet.back() - quiet.front()) / (quiet.size() - 1);
+        if (std::fabs(period * fout - 1) > 0.03)
+            say("ISF: the ring runs at " + fmt("%.1f", 1e-6 / period) + " MHz at the locked point, not " + fmt("%.1f", fout / 1e6) + " MHz");
+
+        // Gamma(x) = dphi / q, dphi = -2 pi D / T (a later edge is a phase lag), x from p1's rising crossing
+        gp.clear(), gn.clear();
+        std::vector<double> x_order;
+        std::string points = "node x gamma_rad_per_fc q_fc\n";
+        for (std::size_t k = 0; k < ks.size(); ++k) {
+            const double tc = ks[k].t + kKickWidth / 2;
+            KickShift sh = kick_shift(out_rise, out_fall, tc, period);
+            const double gamma = -2 * M_PI * sh.delay / sh.period / ks[k].q;
+            double x = (tc - last_before(p1_rise, tc - 0.2 * period)) / sh.period;
+            x -= std::floor(x);
+            x_order.push_back(x);
+            points += ks[k].node + fmt(" %.4f", x) + fmt(" %.6f", gamma * 1e-15) + fmt(" %.2f\n", ks[k].q * 1e15);
+            if (ks[k].node == "n1") gn.push_back({x, gamma});
+            else if (ks[k].q > kKickQ) lin_x = x, lin_gamma = gamma;
+            else gp.push_back({x, gamma});
         }
+        textfile::write_file(s.dir + "/isf_points.txt", points);
+        double widest = 0;
+        gmax = 0;
+        for (auto* g : {&gp, &gn}) {
+            std::sort(g->begin(), g->end());
+            for (std::size_t k = 0; k < g->size(); ++k) {
+                widest = std::max(widest, (k + 1 < g->size() ? (*g)[k + 1].first : (*g)[0].first + 1) - (*g)[k].first);
+                gmax = std::max(gmax, std::fabs((*g)[k].second));
+            }
+        }
+        if (widest <= 0.15) break;
+        if (pass > 0) throw FitError("ISF: the kicks leave a gap of " + fmt("%.2f", widest) + " of a period");
+        spacing = respaced_kicks(x_order, spacing);
+        say("ISF: the kicks leave a gap of " + fmt("%.2f", widest) + " of a period; run again " + fmt("%.4f", spacing) +
+            " periods apart");
     }
+    const auto& tm = rec.cols[0];
+    const double th = s.vdd / 2, hy = 0.1 * s.vdd;
     out.isf_linearity = (lin_gamma - periodic_at(gp, lin_x)) / gmax;
     {
         double d2 = 0, r2 = 0;

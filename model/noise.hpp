@@ -47,6 +47,10 @@ struct KickShift {
 };
 KickShift kick_shift(const std::vector<double>& rise, const std::vector<double>& fall, double tc, double period);
 
+// Kick spacing (periods) that brings the phase step between successive kicks back to the fractional
+// part of `spacing`: x holds each kick's phase in [0, 1) in the order they were given, one spacing apart.
+double respaced_kicks(const std::vector<double>& x, double spacing);
+
 // Runs the noise decks at the locked point (band, vint; vprop = vcm) for output frequency fout and
 // ratio n, and shapes every source by the loop. Throws FitError when a deck fails or a figure is missing.
 PhaseNoise phase_noise(const FitSetup& setup, const Params& p, const LoopPoint& op, double fout, int n,

@@ -379,11 +379,32 @@ void test_noise_measurements() {
         near(sh.delay * 1e12, delay * 1e12, 0.02, "noise: a kick's edge delay read through a drifting period");
         near(sh.period * 1e12, 1250 + 0.5 * 24, 1.0, "noise: the local period around the kick");
     }
+    // rising edges half a period either side of the kick, the later ones pushed across by the delay
+    for (double delay : {15e-12, -15e-12}) {
+        std::vector<double> rise, fall;
+        const double period = 1.25e-9, tc = (10.5 + (delay > 0 ? 0.005 : -0.005)) * period;
+        for (int k = 0; k < 30; ++k) {
+            rise.push_back(k * period + (k * period >= tc ? delay : 0));
+            fall.push_back(k * period + 0.6e-9 + (k * period + 0.6e-9 >= tc ? delay : 0));
+        }
+        near(kick_shift(rise, fall, tc, period).delay * 1e12, delay * 1e12, 0.02, "noise: edges half a period from the kick");
+    }
     {
         std::vector<double> rise, fall;
         kicked_edges(1e-9, 5e-12, rise, fall);
         check(throws([&] { kick_shift(rise, fall, 1e-9, 1.25e-9); }), "noise: a kick with too few edges before it throws");
     }
+
+    // kicks that walk by w a kick, over the wrap of [0, 1): the new spacing takes w back out
+    for (double walk : {-0.0065, 0.011}) {
+        std::vector<double> x;
+        for (int k = 0; k < 41; ++k) {
+            double v = 0.93 + k * (0.382 + walk);
+            x.push_back(v - std::floor(v));
+        }
+        near(respaced_kicks(x, 4.382), 4.382 - walk, 1e-9, "noise: respaced kicks cancel the walk");
+    }
+    check(throws([&] { respaced_kicks({0.2}, 4.382); }), "noise: one kick cannot be respaced");
 
     // one MOSFET (parts after '.') and one resistor (parts after '_'): 3 and 4 make a total of 5
     const std::string dir = "build/test_model";
