@@ -4,7 +4,7 @@
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$root/build/flow"
-cores="${FLOW_CORES:-2}"
+cores="${FLOW_CORES:-4}"
 
 for v in FLOW_HOME PDK_ROOT; do
   [ -n "${!v:-}" ] || { echo "flow: $v is not set" >&2; exit 2; }

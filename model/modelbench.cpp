@@ -174,7 +174,9 @@ int run() {
     s.vdd = std::atof(env("SIGNOFF_VDD").c_str());
     if (!(s.vdd > 1.0 && s.vdd < 2.5)) throw std::runtime_error("SIGNOFF_VDD out of range");
     std::ofstream(dir + "/.spiceinit") << "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
-    s.jobs = 1;
+    // Three fit decks at a time, one thread each: the planted faults rerun this bench after every
+    // other bench has ended, when most cores are idle.
+    s.jobs = 3;
     s.log = [&](const std::string& m) { b.say(m); };
     s.keep_earlier = std::getenv("MODEL_KEEP_FITS") != nullptr;
 

@@ -1234,3 +1234,175 @@ most about 343 MHz at the compliance edges).
   got a figure. Fix: such a case is logged as not run and leaves only the two lor rows unmeasured.
 - **The detector deck's last comparison was refused** as "past the record's end" by a float comparison
   at the exact stop time. Fix: late is read 1 ns before the next comparison, and only that is checked.
+
+## Logic through the stock flow
+
+`flow/run.sh` takes `rtl/` through the stock OpenROAD flow for sky130hd with the SystemVerilog front end
+(`SYNTH_HDL_FRONTEND = slang`), both Liberty corners in one run (`CORNERS = slow fast`, ss 100 °C 1.60 V
+and ff -40 °C 1.95 V) and a 5% derate on cells and nets, early and late, in `flow/mallard_logic.sdc`.
+The tree is built without repair, then `flow/post_cts.tcl` reads the SDC again with the tree in place and
+repairs timing, so that the port budgets count from the clocks' mean arrival at the registers. The design
+has four clocks, all entering at ports, timed as asynchronous groups because every crossing goes through
+the synchronisers described in `doc/logic.md`.
+
+| clock | period (ns) | why |
+|---|---|---|
+| pclk | 16 | 50 MHz bus, plus 25% |
+| refclk | 22 | 40 MHz reference plus margin; half-period transfers get 1.9 ns more setup uncertainty for a 37.5% phase |
+| divclk | 6 | the ring reaches 1.37 GHz at ff_cold on band 0, 137 MHz at N = 10 |
+| divtap | 5 | an eighth of that ring at N = 16..20, 171 MHz |
+
+With `CORE_UTILIZATION` 35 the routed block is 300.5 µm square with 3104 cells and 491 flops. The run
+takes about 10 minutes on two threads, most of it in pin access, which runs in global routing, in
+detailed routing and again after any antenna repair.
+
+- **refclk missed setup by 4.0 ns at 16 ns.** The band's rate bound in `retune.sv` goes through a shared
+  multiplier (band, step factor, a 15 x 8 product, saturation), about 21 ns at the slow corner. Fix: the
+  reference is constrained at 22 ns, still faster than 40 MHz, with the duty-cycle limit applied as extra
+  uncertainty on half-period transfers.
+- **The route figure was refused.** The router's metrics repeat `detailedroute__route__drc_errors` once
+  for each pass, because it routes again after an antenna repair. Fix: the reader takes the last value.
+- **One run took 12.5 minutes** because pin access ran a third time after a post-route antenna repair.
+  Fix: utilisation 40% to 35%; later runs needed no antenna re-route.
+- **Stale hold budgets after the SDC was read again.** `set_input_delay -min ... -add_delay` kept the
+  earlier, smaller minimum. Fix: minimum delays are set without `-add_delay`.
+- **The loss-of-reference detector missed setup by 2.91 ns at the slow corner.** It took its sample on
+  the rising divtap edge and compared it on the falling edge, and at 171 MHz the comparison with the
+  limit needs about 4.8 ns against a 2.5 ns half period. Fix, in two steps: the comparison moved to the
+  next rising edge (slack -0.80 ns, now on the limit's adder and the run comparison), then both
+  comparisons of the run with the limit are made a cycle ahead and registered, so the flag's path holds
+  only the change test. Setup slack is +0.28 ns at the slow corner and hold +0.09 ns at the fast one
+  (`signoff sim` of the flow bench at tt, 21 Dec). The flag comes half a divtap period later than
+  before: the model's worst at tt went from 2.58 to 3.21 reference periods (limit 4), and the logic
+  bench's cases now flag within 0.92 to 3.05 periods.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter
+is an estimate, made by the model bench at tt (`model/noise.cpp`, integration in `tools/jitter.cpp`).
+The reference is assumed noiseless. The ring is run open loop at the band and vint that the model keeps
+for 800 MHz at N = 20, in the oscillator assembly (bias, idle pumps, filter, both transconductors, the
+drawn ring's extraction, the buffer with the ADC load and the first divider cell).
+
+- **Impulse sensitivity.** One transient with 41 charge kicks of 3 fC, into p1 and into n1, spread over
+  the cycle at a constant 4.382 periods apart. Each kick's edge delay D comes from a least-squares fit of
+  clkout's edges before and after it (quadratic in the period count), and Γ = -2πD / (T q). A kick of
+  twice the charge lands within 0.12% of the largest value, so the kicks are linear.
+- **Ring device noise.** `.noise` at 24 frozen points of the cycle (the six ring nodes and ictl held at
+  their transient values) gives the white and flicker current noise into p1 and n1 at each phase. The
+  white part adds as the cyclostationary sum, the flicker part through the mean of Γ times its modulation:
+  S_φ = 3 [⟨Γ_p² S_w,p + Γ_n² S_w,n⟩ + (⟨Γ_p √S_fl,p⟩ + ⟨Γ_n √S_fl,n⟩)²] / (2πf)².
+  The stages 2 and 3 are taken equal to stage 1, and each stage's p and n flicker as fully correlated,
+  which is an upper bound (uncorrelated, the ring gives -81.9 instead of -79.7 dBc/Hz at 1 MHz).
+- **Other sources.** Noise currents into ictl from gm_int, gm_prop and the bias act through the ring's
+  current gain (4.68 MHz/µA on transistors), K_I² S_i / f². Pump noise is weighted by the detector's
+  duty (reset pulse times the reference rate) and reaches the output through the loop filter, as does
+  the filter resistor's. The buffer's noise gives edge jitter per stage and is not shaped by the loop.
+- **Loop shaping.** Every source but the buffer is multiplied by |1/(1+L)|² with the same L(s) as the
+  bandwidth and phase margin, from the parameters fitted at tt. L(f) = S_φ/2 and
+  σ_t = √(2∫L df) / (2π f0) from 10 kHz to 20 MHz.
+
+At tt the estimate is 39.37 ps against the specification's 12 ps (`signoff sim` of the model bench,
+21 Dec, drawn ring extracted, other blocks schematic), with -80.7 dBc/Hz at 1 MHz after the loop and
+-79.6 dBc/Hz for the free-running ring, whose white part alone is -93.2 dBc/Hz.
+
+| source | jitter (ps rms) |
+|---|---|
+| ring | 32.21 |
+| bias (imin mirror) | 19.47 |
+| gm_int | 9.66 |
+| gm_prop | 6.09 |
+| filter resistor | 1.47 |
+| proportional pump | 0.48 |
+| integral pump | 0.30 |
+| buffer | 0.05 |
+
+Failures on the way:
+
+- **The wrong noise plot was read.** ngspice numbers its plots across a whole run, so `setplot noise1`
+  picked an earlier analysis without a word, and the error that followed came after a progress line,
+  where the log check missed it. Fix: `destroy all` before each noise run, and the log check catches
+  `Error:` anywhere on a line.
+- **Per-device noise was missing.** It is listed only with a trailing 1 on the `.noise` line, and MOSFET
+  contributions are named with "." while resistors use "_". A check that the parts sum to the total
+  catches a wrong grouping.
+- **The kick record looked short** because the stop time was printed to 5 digits. Fix: 9 digits.
+- **Kick windows overlapped** with a varying spacing. Fix: a constant 4.382 periods.
+- **A drifting period read as a kick.** A straight-line fit of the edges read 1.7 ps of shift when the
+  period drifted 0.5 ps a cycle (unit test). Fix: a quadratic term.
+- **The p1 and n1 impulse sensitivities differ by 153% rms** (peaks 0.0145 and 0.036 rad/fC) although
+  the two waveforms are nearly equal. A rerun at half the charge gave the same, and each kick refitted
+  from p3, n3, p1 and n1 gave the same shift as from clkout. The cause is the drawn ring's uneven wiring
+  (11.0 fF on n3 against 9.05 fF on p3, and 0.3 to 0.4 fF more on n1 and n2 than on p1 and p2): n1 rises
+  0.513 of a period after p1 instead of 0.500, so the two falling edges get different help from the
+  latch. On the ring's schematic the two differ by 3.5%. Both are measured and used, but stages 2 and 3
+  are still taken as copies of stage 1, which the uneven p3 and n3 loads do not bear out.
+- **A kick read 1.42 rad/fC on the ring's schematic** (against 0.036 elsewhere, 165.6 ps of jitter). The
+  kick fit rounded each edge's time from the kick to whole periods, and edges near half a period from the
+  kick slipped by one count. Fix: edges are counted from each polarity's last edge before the kick (unit
+  test). The extracted ring's figure did not change (39.37 ps).
+- **A gap in the kick train.** The kicks' own shifts walk the phases they land on, which left 0.16 of a
+  period without a kick on the schematic ring. Fix: such a train is run once more with its spacing
+  corrected for the walk seen in the first run.
+
+### Jitter attempts
+
+Five design attempts, each measured with the same estimate at tt (`MODEL_JITTER_ONLY` runs of the model
+bench, 21 Dec, other blocks schematic). The ring's schematic (`signoff sim --schematic`) stood in where
+the drawn ring would have to be redrawn, and gives 38.75 ps before any change (ring 30.8, bias 20.4,
+gm_int 9.6 ps), close to the extracted ring's 39.37 ps.
+
+| attempt | change and reason | ring | jitter (ps) | largest sources (ps) | 1 MHz (dBc/Hz) |
+|---|---|---|---|---|---|
+| 1 | RC filter (500 kΩ, about 9 pF of MOS capacitor) on the imin mirror's gate, with a switch that bypasses the resistor during start-up | extracted | 34.82 | ring 31.6, gm_int 9.7, bias 8.8 | -81.8 |
+| 2 | the ring's footers and their diode at L 1.2 µm, W four times, 16 times the gate area, because the diode's flicker is copied into every footer | schematic | 26.22 | bias 20.7, gm_int 10.6, ring 10.1 | -84.7 |
+| 3 | gm_int's output mirror at L 4 µm with the same W/L | extracted | 39.17 | ring 32.3, bias 19.5, gm_int 8.5 | -80.8 |
+| 4 | 1, 2 and 3 together | schematic | 18.09 | ring 10.4, gm_int 9.5, bias 9.2 | -88.2 |
+| 5 | 4 and a 4 kΩ source resistor on each device of gm_int's output mirror | schematic | 16.10 | ring 9.8, bias 9.5, gm_prop 6.7 | -89.7 |
+
+None was adopted, for these reasons.
+
+- **Attempt 1 moves the oscillator.** A plain RC fast enough for the 2 µs BIAS state made the bias worse
+  (21 to 25 ps against 19.6), because the resistor's own noise reaches ictl through the mirror below the
+  corner, so the corner is slow and bypassed during start-up, which then takes 1.30 µs instead of 0.96.
+  In the osc bench at tt the bands ran 0.3 to 0.9% slower and the supply drift at 125 °C went from +1.27
+  to -1.29%. Part of it is the benches' rshunt: 1 GΩ from the gate to ground through 500 kΩ pulls the
+  gate 0.72 mV low, so imin reads 0.9% low. A filter resistor of that size needs the benches' floating
+  nodes given their own DC paths first, and the drift change is not explained yet.
+- **Attempt 2 needs the ring redrawn.** The layout would no longer match the schematic, so LVS would
+  fail. On the schematic the ring also runs faster (band 0 at vint = vcm from 1340 to 1590 MHz, band 15
+  from 457 to 499 MHz), because the larger footer drains hold charge on the tn rails, and the ISF's mean
+  falls to about zero. A first try with only the mirror's input at L 1.2 µm stalled band 15, because the
+  two sides of a mirror must share their L.
+- **Attempt 3 gains 0.2 ps.** Near the loop bandwidth gm_int's mirror noise is mostly thermal, so area
+  barely helps; attempt 5's degeneration does.
+- **Attempt 5 costs 0.15 V of headroom at ictl**, which was not checked at ss and -40 °C.
+
+Two code pairs were also tried on top of attempts 4 and 5 (3/5 gives 2.89 MHz and 16.66 ps, 4/4 gives
+2.74 MHz and 15.97 ps); the reset codes were left at 3 and 4. Reaching 12 ps would take the ring redrawn
+with the larger footers (about 7 to 8 ps), the bias near 3 to 5 ps (the output mirror's own noise is the
+floor once its gate is filtered; source resistors of 8 kΩ and 2 kΩ gave about 3.4 ps in a quick .noise
+run but cost 10 µA of imin), gm_prop degenerated to about 4 ps and the loop near 2.7 to 2.9 MHz, about
+11 ps by root-sum-square. None of that is measured yet.
+
+## Circuit faults
+
+Two faults in circuits are planted by `signoff run`, each a slip a designer could make:
+
+| fault | slip | row that catches it | figures, clean and with the fault (tt / ss_hot / ff_cold) |
+|---|---|---|---|
+| `pump_code_bits_swapped.patch` | the pump's code bits c0 and c2 on each other's leg switches | phase_margin (model) | 65.5 / 66.2 / 59.3° to 29.9 / 34.2 / 20.7° |
+| `vwin_high_on_low_tap.patch` | the upper window comparator's reference on the lower ladder tap | vwin_high_trip | 0.514 / 0.490 / 0.536 V to 1.326 / 1.256 / 1.394 V below VDD |
+
+The figures come from `signoff sim` of the model and vwin benches in a patched copy, 21 Dec (model
+figures fitted on the drawn ring's extraction, vwin schematic). With c0 and c2 swapped the reset codes
+give 7 and 2 units instead of 4 and 5, so the loop's zero moves from 0.32 to 1.37 MHz, above the new
+crossover of 0.99 MHz. The bandwidth stays at 1.46 to 1.59 MHz, inside its row, so the fault is aimed at
+the phase margin.
+
+- **The phase margin could wrap.** `loop_figures` took 180° plus arg L(fc), and arg wraps below -180°:
+  with R ten times larger the tt fit's true margin is -2.1° and the bench printed 357.9°, which passes
+  the row (the bandwidth row would still fail). Fix: the phase is summed by parts (filter term, -90° for
+  the integrator, the detector's delay), with a unit test whose true margin is -2.79°.
+- **A c0 and c1 swap is caught by no row.** At the reset codes 3 and 4 it gives the same currents, and
+  no row judges the other code pairs that the model prints. It stays uncaught.
