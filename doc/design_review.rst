@@ -54,7 +54,7 @@ First review of the plan
      - medium
      - detector on divtap watching both reference edges, limit from the measured rate
      - model lor_ref_periods at every corner; logic bench loss-of-reference cases
-     - model: 2.58 / 2.54 / 1.96 periods at tt / ss_hot / ff_cold, no band move; where N = 20 or 10 does not lock, the case starts from the nearest ratio that does (N = 17 at ss_hot, N = 13 at ff_cold); logic bench (model at its tt fit): 0.68 to 2.49 periods in every state
+     - model: 3.21 / 3.17 / 2.33 periods at tt / ss_hot / ff_cold, no band move (2.58 / 2.54 / 1.96 before the comparison moved from the falling to the next rising divtap edge for the flow's slow-corner timing); where N = 20 or 10 does not lock, the case starts from the nearest ratio that does (N = 17 at ss_hot, N = 13 at ff_cold); logic bench (model at its tt fit): 0.92 to 3.05 periods in every state (clean-clone CI run at 9217731)
    * - DR-6
      - a loop 2% fast is reported locked because late only sees a slow oscillator
      - high

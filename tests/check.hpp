@@ -29,14 +29,14 @@ void report(bool ok, const char* file, int line, const std::string& what) {
         std::snprintf(m_, sizeof m_, "%s = %.9g, expected %.9g +- %.3g", #a, a_, b_, (double)(tol)); \
         report(std::fabs(a_ - b_) <= (tol), __FILE__, __LINE__, m_);                                  \
     } while (0)
-// The expression must throw meas::Error whose message contains `needle`.
-#define CHECK_THROWS(expr, needle)                                                                   \
+// The expression must throw Type whose message contains `needle`.
+#define CHECK_THROWS_AS(expr, Type, needle)                                                          \
     do {                                                                                             \
         std::string got_ = "no exception";                                                           \
         bool ok_ = false;                                                                            \
         try {                                                                                        \
             (void)(expr);                                                                            \
-        } catch (const meas::Error& e_) {                                                            \
+        } catch (const Type& e_) {                                                                   \
             got_ = e_.what();                                                                        \
             ok_ = got_.find(needle) != std::string::npos;                                            \
         } catch (const std::exception& e_) {                                                         \
@@ -45,3 +45,4 @@ void report(bool ok, const char* file, int line, const std::string& what) {
         report(ok_, __FILE__, __LINE__, std::string(#expr) + " should throw with '" + (needle) +    \
                                             "', got: " + got_);                                      \
     } while (0)
+#define CHECK_THROWS(expr, needle) CHECK_THROWS_AS(expr, meas::Error, needle)

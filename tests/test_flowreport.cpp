@@ -12,22 +12,7 @@ namespace {
 const std::string cases = "tests/cases/";
 const std::string fixtures = "tests/fixtures/";
 
-// The expression must throw flowreport::Error whose message contains `needle`.
-#define CHECK_FLOW_THROWS(expr, needle)                                                           \
-    do {                                                                                          \
-        std::string got_ = "no exception";                                                        \
-        bool ok_ = false;                                                                         \
-        try {                                                                                     \
-            (void)(expr);                                                                         \
-        } catch (const flowreport::Error& e_) {                                                   \
-            got_ = e_.what();                                                                     \
-            ok_ = got_.find(needle) != std::string::npos;                                         \
-        } catch (const std::exception& e_) {                                                      \
-            got_ = std::string("wrong exception type: ") + e_.what();                             \
-        }                                                                                         \
-        report(ok_, __FILE__, __LINE__, std::string(#expr) + " should throw with '" + (needle) + \
-                                            "', got: " + got_);                                   \
-    } while (0)
+#define CHECK_FLOW_THROWS(expr, needle) CHECK_THROWS_AS(expr, flowreport::Error, needle)
 
 flowreport::CornerSlack worst_in(const std::string& text) {
     std::istringstream in(text);
