@@ -1252,9 +1252,10 @@ the synchronisers described in `doc/logic.md`.
 | divclk | 6 | the ring reaches 1.37 GHz at ff_cold on band 0, 137 MHz at N = 10 |
 | divtap | 5 | an eighth of that ring at N = 16..20, 171 MHz |
 
-With `CORE_UTILIZATION` 35 the routed block is 300.5 µm square with 3104 cells and 491 flops. The run
-takes about 10 minutes on two threads, most of it in pin access, which runs in global routing, in
-detailed routing and again after any antenna repair.
+With `CORE_UTILIZATION` 35 the routed block has 3204 cells, 493 of them flops, on a die of 91,870 µm²,
+and ends at 40% utilisation once the tree and repair buffers are in (clean-clone CI run at 0cb5f4e). The
+run takes about 9 minutes on four threads (21 CPU-minutes), most of it in pin access, which runs in global
+routing, in detailed routing and again after any antenna repair.
 
 - **refclk missed setup by 4.0 ns at 16 ns.** The band's rate bound in `retune.sv` goes through a shared
   multiplier (band, step factor, a 15 x 8 product, saturation), about 21 ns at the slow corner. Fix: the

@@ -1,0 +1,208 @@
+# mallard-clock datasheet
+
+mallard-clock is an integer-N charge-pump PLL that clocks the sampling switch of a pipelined ADC on a
+SKY130 1.8 V chip. From a 40 MHz reference it makes 400 to 800 MHz in 40 MHz steps (N = 10 to 20). The
+loop has two control paths: an integral pump onto a MIM capacitor and a proportional pump into a
+res_high_po resistor shunted by a small MIM capacitor, each with its own transconductor into the control
+current of a three-stage pseudo-differential current-starved ring. A 4-bit switched-capacitor bank sets
+the ring's band. A small logic block brings the loop up, searches the band, watches lock, the control
+voltage and the reference, and holds the host's registers. A C driver brings the IP up over the
+register bus.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.71 | 1.8 | 1.89 | V |
+| junction temperature | -40 | 27 | 125 | °C |
+| reference frequency | | 40 | | MHz |
+| reference duty cycle | 37.5 | 50 | 62.5 | % |
+| reference edges (as simulated) | | 0.2 ns through 200 Ohm | | |
+| divide ratio N | 10 | | 20 | |
+| output frequency (N x 40 MHz) | 400 | | 800 | MHz |
+| output load (as simulated) | | ADC sampling switch, nfet W 40 µm L 0.15 µm, 1 pF held at 0.9 V through 50 Ohm, 50 fF of wire | | |
+
+The reference must have a duty cycle of 37.5 to 62.5% because the loss-of-reference detector watches
+both of its edges.
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| refin | in | 40 MHz reference, CMOS levels |
+| clkout | out | output clock into the ADC's sampling switch |
+| vdd, vss | supply | 1.8 V supply and ground |
+| rst_n | in | power-on reset of the logic, active low, asynchronous |
+| pclk | in | register bus clock |
+| psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | register bus, two-cycle APB-style transfers |
+| prdata[7:0], pready, pslverr | out | read data, always ready, error response |
+| irq | out | STATUS.locked rising or a sticky flag set, held until cleared |
+
+The analog core (`pll_core`) and the logic (`mallard_logic`) are joined inside the IP by these nets.
+
+| net | from | to | meaning |
+|---|---|---|---|
+| divclk | divider | logic | divided clock, N output cycles a period |
+| divtap | divider | logic | divider cell 3 output, clocks the loss-of-reference detector |
+| late | detector | logic | a detector pulse outlasted its window, a level for each comparison |
+| vlo, vhi | window detector | logic | vint below the lower or above the upper window trip |
+| en_bias, en_pump, preset, vwin_en | logic | core | bias on, detector and pumps on, filter preset, window detector on |
+| b3..b0 | logic | ring | band code |
+| ci2..ci0, cp2..cp0 | logic | pumps | integral and proportional pump codes |
+| r4..r0 | logic | divider | divide ratio, moved only on a rising divclk edge |
+
+## Registers
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0 | CTRL | rw | [0] enable, [1] start (write 1: new search), [2] manual band, [3] hold band, [4] clear sticky flags (write 1) |
+| 1 | RATIO | rw | [4:0] N, 10..20, reset 20; another value is refused with pslverr and sets ratio_err |
+| 2 | BAND | rw | [3:0] manual band; reads the band in use |
+| 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 4 |
+| 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
+| 5 | STATE | ro | [3:0] OFF, BIAS, PRESET, SEARCH, CLOSE, ACQUIRE, LOCKED, CAL_FAIL, HOLDOVER (0..8) |
+| 6 | COUNT | ro | last search count |
+| 7 | STATUS2 | ro | [0] vint_rail, [1] lor (live), [2] second search running |
+
+A write to a read-only or unknown address answers pslverr and changes nothing. lol, lor and ratio_err
+are sticky until cleared. The pump currents are (code + 1) x 5 µA on the integral path and (code + 1) x
+10 µA on the proportional path.
+
+## Start-up
+
+After enable the sequencer runs the bias for 2 µs, presets the filter, searches the band (successive
+approximation over the band code, then the nearer of two neighbours over 64 reference cycles), closes
+the loop and reports lock after 32 clean reference cycles. A target that no band reaches ends in
+CAL_FAIL with the pumps off. A new ratio is taken only at the start of a new search and reaches the
+divider only at the end of a divided count. When the reference stops, the pumps go off, the band is
+held and STATUS.lor is set; lock returns once the reference does. The C driver in `sw/` runs this
+sequence and bounds every wait (see its README).
+
+## Performance
+
+Every figure names where it comes from. **Schematic** is a transistor bench on the blocks' schematics
+with estimated wire loads. **Extracted** means that the drawn ring is simulated from its extracted
+layout (capacitance only) with every other block on its schematic. **Model** is the event-driven loop
+model with the Verilated logic inside, fitted at each corner to transistor decks that hold the drawn
+ring's extraction. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C) and ff_cold
+(ff, 1.89 V, -40 °C, low R and C).
+
+Every figure below comes from one run, `.ci/run` on a clean clone at commit 0cb5f4e (21 Dec), unless
+another run is named. The specification's rows come first. A row marked **missed** is not met, and it
+stands in `signoff/pending` with its best figure and the attempts made.
+
+### Frequency and tuning
+
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| lowest band's bottom (MHz), band_low | ≤ 400 | 278.1 | 197.8 | 390.4 | osc bench, extracted |
+| highest band's top (MHz), band_high | ≥ 800 | 1064.6 | 840.2 | 1367.4 | osc bench, extracted |
+| smallest overlap of adjacent bands (%), band_overlap | ≥ 3 | 65.4 | 62.3 | 69.4 | osc bench, extracted |
+| top of band 0 with its own signed-off configuration (MHz), ring_band_high | ≥ 800 | 1064 | 840 | 1367 | ring configuration, extracted |
+
+The osc bench holds the ring with both transconductors, the bias and the buffer with the ADC load, and
+sweeps vint over the pump's compliance (0.4 V to VDD - 0.45 V) with vprop at vcm.
+
+### Loop dynamics and calibration
+
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| bandwidth at 800 MHz (MHz) | 1..3 | 2.19 | 2.22 | 1.69 | model |
+| phase margin at 800 MHz (deg) | ≥ 55 | 65.5 | 66.2 | 59.3 | model |
+| cold start to lock, worst of N = 10..20 (µs), cold_lock | ≤ 25 | 14.5 | 60, **missed** | 60, **missed** | model |
+| calibration failure flagged above and below every band | 1 | 1 | 1 | 1 | model |
+| loss of reference flagged after (reference periods) | ≤ 4 | 3.21 | 3.17 | 2.33 | model |
+| band code changes while the reference is lost | 0 | 0 | 0 | 0 | model |
+| C bring-up steps that fail | 0 | 0 | 0 | 0 | model |
+
+At ss_hot the cold starts at N = 18..20, and at ff_cold those at N = 10..12, end in CAL_FAIL, because the
+band search counts each band at vint = vcm and the bank's end bands there miss the target by more than
+its 4-count limit. Every other ratio locks within 14.5 µs. The model is fitted at each corner to
+transistor decks that hold the drawn ring's extraction. The loss of reference is measured from a lock
+at N = 10, 15 and 20, or at the nearest ratio that locks from a cold start (N = 17 at ss_hot, N = 13 at
+ff_cold).
+
+### Noise and spurs
+
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| integrated random jitter, 10 kHz..20 MHz at 800 MHz (ps rms), jitter | ≤ 12 | 39.4, **missed** | | | model estimate |
+| the same, stretch row | ≤ 9 | 39.4, missed | | | model estimate |
+| reference spur, larger sideband (dBc) | ≤ -35 at ss_hot | -52.8 | -60.8 | -49.7 | transistor run, extracted |
+
+The jitter is an estimate from `.noise` and the ring's impulse sensitivity, with the reference assumed
+noiseless, because ngspice has no periodic noise analysis. The phase noise is -80.7 dBc/Hz at 1 MHz in
+the loop (-79.6 dBc/Hz for the free-running ring). The ring's flicker gives 32.2 ps of the total, the
+bias 19.5 ps, gm_int 9.7 ps and gm_prop 6.1 ps (`doc/plots/phase_noise.png`). Five design attempts,
+recorded in the design notes, reached 16.1 ps on the ring's schematic, and none was adopted.
+
+### Closed loop on transistors
+
+The loop runs at N = 20 as two runs: a settling run with the ring and divider behavioural (fitted at the
+corner) around the transistor bias, detector, pumps, filter, window detector and transconductors, then 20
+reference cycles of the whole transistor loop started in lock from its end state.
+
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| largest phase error over the last cycles in lock (ps), lock_typical and lock_corners | ≤ 100 | 82.7 | 41.3 | 82.2 | transistor run, extracted |
+| mean phase error in lock (ps) | | 39.2 | -10.0 | -37.8 | transistor run, extracted |
+| settled after a 1.2 ns start error (µs) | | 1.85 | 2.00 | 1.65 | settling run |
+| supply power in lock at 800 MHz (mW) | ≤ 20 at tt | 2.80 | 2.64 | 3.37 | transistor run, extracted |
+| model against transistors on a phase step (%), model_phase_step | ≤ 20 | **missed** (not run in CI) | | | loop steps, outside CI |
+| model against transistors on a frequency step (%), model_freq_step | ≤ 20 | **missed** (not run in CI) | | | loop steps, outside CI |
+
+The step comparison runs only outside CI (`make loop-steps`). Its three recorded attempts at tt gave
+32.6% and 24.0% on earlier cells, no figure once, and 11.1% and 25.0% from the transistor run's in-lock
+start, the last two invalid because the error strayed 39.2 ps before the step.
+
+### Divider, matching and buffer
+
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| divided periods not 15 or 16 cycles through 15 to 16 and back | 0 | 0 | 0 | 0 | divider bench with the logic, schematic |
+| shortest divided-clock high pulse (% of the period) | ≥ 40 | 73.5 | 73.6 | 73.5 | divider bench with the logic, schematic |
+| pump up/down mismatch at mid-compliance, 10 samples (%) | ≤ 5 | 0.35..2.28 | | | pumps bench, schematic |
+| untrimmed output duty cycle at 800 MHz, 10 samples (%), stretch | 48..52 | 48.2..50.1 | | | buffer bench, extracted |
+
+### Logic
+
+| row | limit | figure | source |
+|---|---|---|---|
+| failed checks of the logic bench around the model (86 cases) | 0 | 0 | logic bench |
+| outputs unknown after reset | 0 | 0 | Icarus reset test |
+| routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.28 | routed and extracted logic |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.09 | routed and extracted logic |
+
+### The project's own rows
+
+These rows hold margins that the plan asks for beyond the specification's rows.
+
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| band 0's top (MHz), osc_band0_top | ≥ 1000 | 1064.6 | 840.2, **missed** | 1367.4 | osc bench, extracted |
+| lowest band's bottom (MHz), osc_bottom | ≤ 360 | 278.1 | 197.8 | 390.4, **missed** | osc bench, extracted |
+| largest step between adjacent bands (%) | ≤ 11 | 9.5 | 10.1 | 10.1 | osc bench, extracted |
+| smallest tuning half-range (%) | ≥ 17 | 28.5 | 28.0 | 29.7 | osc bench, extracted |
+| drift over temperature against 27 °C, worst (%) | ±4 | -1.7 | -3.0 | -2.2 | osc bench, extracted |
+| drift from 1.71 or 1.89 V against 1.8 V, worst at the corner's temperature (%) | ±3 | -2.35 | -1.23 | -2.73 | osc bench, extracted |
+| the same at -40 °C (%), osc_drift_vdd_cold | ±3 | -3.23, **missed** | -3.53, **missed** | | osc bench, extracted |
+| detector static offset at vint 0.45 / 0.9 / VDD - 0.5 V (ps) | ±40 | -11.2 / 8.8 / 22.2 | -22.2 / 4.0 / 29.6 | -7.6 / 14.4 / 28.3 | pfd bench, schematic |
+| detector reset pulse (ps) | 150..300 | 201 | 258 | 158 | pfd bench, schematic |
+| dead zone ±100 ps: monotonic, slope error (%) | 1, ≤ 20 | 1, 4.4 | 1, 7.1 | 1, 7.6 | pfd bench, schematic |
+| vint window trips: vlo, and vhi below VDD (V) | 0.42..0.55, 0.47..0.60 | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | vwin bench, schematic |
+
+The drift over temperature is taken at bands 0 and 15 with vint and vprop at vcm, at -40 °C and 125 °C
+against the same point at 27 °C. ss_hot's entry is its -40 °C point and ff_cold's its 125 °C point.
+
+## Plots
+
+| plot | what it shows |
+|---|---|
+| `plots/tuning_curves.png` | every band's frequency against vint at each corner (extracted ring) |
+| `plots/lock_transient.png` | phase error, vint and vprop - vcm in the settling run and the transistor run at each corner |
+| `plots/phase_noise.png` | phase noise by source at tt after the loop (model estimate) |
+| `plots/ring_layout.png` | the drawn ring with its band bank |
+
+`make plots` redraws the first three from a finished `make check`, and each names its run in its
+caption. `make layout-png` redraws the layout.
