@@ -58,11 +58,18 @@ of its edges. Cold start to lock takes about 14.5 µs in the model at tt (see be
 The ring is drawn (`layout/ring.py`), so every figure of a bench that holds the ring (osc, buffer, loop
 and the model's fits) comes from the ring's **extracted layout** (capacitance only) with every other block
 on its **schematic**; the pfd, pumps, divider and vwin benches are **schematic**, and the loop model's
-figures are **model** figures fitted to those benches at the same corner. Every figure comes from one
-run: `.ci/run` on a clean clone at commit 3d6ec59 (21 Dec), which runs `signoff run` on each
-configuration. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff,
-1.89 V, -40 °C, low R and C). The run took 32 minutes (1924 s) on this machine's 8 cores, against the 45-minute limit, and ended with exit 0: SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml. Rows not
-met and parts not built yet are listed in `signoff/pending`.
+figures are **model** figures fitted to those benches at the same corner. The logic's flow figures come
+from its routed and extracted layout. Every figure comes from one run: `.ci/run` on a clean clone at
+commit 0cb5f4e (21 Dec), which runs `signoff run` on each configuration. Corners: tt (1.8 V, 27 °C),
+ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C). The run took 30
+minutes (08:38 to 09:08) on this machine's 8 cores, against the 45-minute limit: 21 minutes of benches,
+then 8 of planted faults. It ended with exit 0, SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on
+signoff/ring.toml. Every figure matched, to the printed digit, the earlier clean-clone run at 9217731,
+which took 54 minutes with other simulations sharing the machine, the model's fit decks run one at a time
+and the flow on two threads. Rows not met are
+listed in `signoff/pending`; every part of the specification is built. The datasheet (`doc/datasheet.md`)
+states every figure with its limit and source, and `doc/plots/` has the tuning curves, the lock transient,
+the phase noise by source and the ring's layout (`make plots`, `make layout-png`).
 
 Closed loop (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm with 0.2 ns
 edges, ADC load on clkout, pump codes 3 and 4), as the specification's two runs. The bench finds its own
@@ -84,7 +91,7 @@ before. The **transistor run** then starts the whole transistor loop in lock fro
 | charge balance of vint, settling / transistor run (ps) | 16.1 / 16.8 | 31.4 / 33.0 | 19.3 / 22.3 | |
 | reference spur, larger sideband (dBc) | -52.8 | -60.8 | -49.7 | ref_spur (ss_hot): ≤ -35 |
 | supply power in lock (mW) | 2.8 | 2.6 | 3.4 | power (tt): ≤ 20 |
-| bench time under CI load (min) | 22.6 | 20.5 | 21.9 | plan: ≤ 30 |
+| bench time under CI load (min) | 14.6 | 13.4 | 12.1 | plan: ≤ 30 |
 
 Loop model (bench `model`, `model/`, fitted at each corner, Verilated logic inside):
 
@@ -95,9 +102,21 @@ Loop model (bench `model`, `model/`, fitted at each corner, Verilated logic insi
 | phase margin (deg) | 65.5 | 66.2 | 59.4 | phase_margin: ≥ 55 |
 | cold start to lock, worst of N = 10..20 (µs) | 14.5 | 60 (N = 18..20 end in CAL_FAIL) | 60 (N = 10..12 end in CAL_FAIL) | cold_lock: ≤ 25 (missed) |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
-| loss of reference flagged after (periods), band moves, from a lock at | 2.58, 0, N = 10, 15, 20 | 2.54, 0, N = 10, 15, 17 | 1.96, 0, N = 13, 15, 20 | lor_flag ≤ 4, lor_band_held 0 |
+| loss of reference flagged after (periods), band moves, from a lock at | 3.21, 0, N = 10, 15, 20 | 3.17, 0, N = 10, 15, 17 | 2.33, 0, N = 13, 15, 20 | lor_flag ≤ 4, lor_band_held 0 |
 | C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
-| fit time under CI load (min) | 16.8 | 15.0 | 22.8 | plan: ≤ 10 (missed) |
+| random jitter estimate, 10 kHz..20 MHz at 800 MHz (ps rms) | 39.4 | | | jitter ≤ 12 (missed), stretch ≤ 9 |
+| phase noise at 1 MHz, in the loop and of the free ring (dBc/Hz) | -80.7, -79.6 | | | |
+| fit time under CI load, three decks at once (min) | 6.4 | 6.1 | 8.0 | plan: ≤ 10 |
+
+The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
+transient. At tt the model bench measures the ring's impulse sensitivity with 41 small charge kicks in one
+transient, takes the ring's device noise from `.noise` at 24 frozen points of its cycle and the noise of
+the pumps, filter resistor, transconductors, bias and buffer from `.noise` at the locked bias, shapes each
+with the loop fitted at tt, and integrates the phase noise from 10 kHz to 20 MHz (`model/noise.cpp`,
+`tools/jitter.cpp`). The reference is assumed noiseless. By source: ring 32.2 ps (its flicker dominates up
+to 20 MHz), bias 19.5, gm_int 9.7, gm_prop 6.1, filter resistor 1.5, pumps under 0.5, buffer 0.05 ps. The
+row is missed. Five design attempts, recorded in `doc/design-notes.md` ("Jitter attempts"), reached 16.1 ps
+on the ring's schematic, and the largest step needs the ring redrawn with larger footers.
 
 Blocks:
 
@@ -117,10 +136,19 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 735..802 MHz, 10 samples (%) | 48.2..50.1 | | | duty_stretch (stretch): 48..52 |
 | logic | failed cases of 86, unknown outputs after reset | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns) | 0, 0.28 / 0.09 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
-Both faults are caught in the same run: the logic fault (tests/faults/ratio_on_falling_divclk.patch, the
-ratio hand-off on the falling divclk edge) by the logic bench, and the layout fault
-(tests/faults/band_switch_gate_contact.patch, band switches drawn without their gate contacts) by LVS. The
+The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
+Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the
+fastest each can run at any corner (pclk 16 ns, refclk 22 ns, divclk 6 ns, divtap 5 ns). It routes to 3204
+cells, 493 of them flops, on a die of 91,870 µm² (about 303 µm square) at 40% utilisation.
+
+All four faults are caught in the same run: the pump fault (tests/faults/pump_code_bits_swapped.patch, the
+pump's code bits c0 and c2 on each other's legs) by the model's phase margin, the window fault
+(tests/faults/vwin_high_on_low_tap.patch, the upper comparator's reference on the lower tap) by
+vwin_high_trip, the logic fault (tests/faults/ratio_on_falling_divclk.patch, the ratio hand-off on the
+falling divclk edge) by the logic bench, and the layout fault (tests/faults/band_switch_gate_contact.patch,
+band switches drawn without their gate contacts) by LVS. The
 crossings of the corners (slow and cold, fast and hot at 1.71 V, passives against the devices) were run
 once outside CI for the osc, pfd, divider and vwin benches; `doc/design-notes.md` has their figures.
 
@@ -150,6 +178,10 @@ are recorded in `doc/design-notes.md` and listed in `signoff/pending`.
   cells size with, and inverter delay) from the kit; the cells' sizing comments cite them.
 - `make layout`: draws the ring with its band bank (`layout/ring.py`) into `build/layout/ring.gds`;
   `make check` runs it first. `make layout-png` redraws `doc/plots/ring_layout.png` from that GDS.
+- `make flow`: the logic through the stock OpenROAD flow (`flow/run.sh`) into `build/flow`, then its
+  routing violations and worst slacks.
+- `make plots`: redraws `doc/plots/tuning_curves.png`, `lock_transient.png` and `phase_noise.png` from
+  the run folders of a finished `make check` (`PLOTS_RUN=` names another run, such as a clean clone's).
 
 ## Sign-off
 
@@ -162,14 +194,25 @@ verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failu
 (kind analog: DRC, LVS, extraction, the locked ring_band_high row and the layout fault). Both give the ring
 its layout, so every bench that holds the ring simulates its extraction (capacitance only).
 
+`signoff run --release` was run on each configuration at commit 0cb5f4e (21 Dec). signoff/ring.toml
+ended SIGNOFF PASS, so the drawn ring with its band bank stands on its own. signoff/mallard.toml ended
+SIGNOFF FAIL, because a release allows no open row, and seven rows stand open: jitter (39.4 ps against
+12), cold_lock (60 µs at ss_hot and ff_cold), model_phase_step and model_freq_step (not measured in CI),
+and the project's osc_band0_top, osc_bottom and osc_drift_vdd_cold. Every other row passed, and the
+four faults were caught. A locked row can stand at a release only once the specification's owner marks it
+out of reach after three recorded attempts, so no release is cut.
+
 Other tools used: ngspice (with its Icarus bridge for d_cosim), Verilator, Icarus Verilog, Yosys, g++ and
-make, gdstk from PyPI for the layout script (`.ci/run` installs it), the klayout Python module under
-`$PYTHON_EXE` for the layout picture, and the SKY130 kit under `$PDK_ROOT`.
+make, gdstk from PyPI for the layout script (`.ci/run` installs it), OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, matplotlib from PyPI for the plots
+(`make plots` installs it), the klayout Python module under `$PYTHON_EXE` for the layout picture, and the
+SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
-`cells/` circuits, `layout/` the ring's layout script and its picture script, `bench/` ngspice decks (`bench/behavioural/` is a development aid with ideal blocks,
+`cells/` circuits, `layout/` the ring's layout script and its picture script, `flow/` the logic's flow
+script and constraints, `bench/` ngspice decks (`bench/behavioural/` is a development aid with ideal blocks,
 never a sign-off bench), `rtl/` the logic, `model/` the loop model, `sw/` the C bring-up, `tools/` C++
 bench drivers and measurements, `tests/` unit tests, their cases, the logic's Icarus tests and the
 planted faults, `tables/` generated sizing tables, `signoff/` configurations and the pending list, `doc/`
-design notes, the review table and the logic's description.
+the datasheet and its plots, design notes, the review table and the logic's description.
