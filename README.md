@@ -99,7 +99,7 @@ Loop model (bench `model`, `model/`, fitted at each corner, Verilated logic insi
 |---|---|---|---|---|
 | K_vI, K_vP at 800 MHz (GHz/V) | 0.57, 0.74 | 0.46, 0.57 | 0.55, 0.66 | |
 | bandwidth (MHz) | 2.19 | 2.22 | 1.69 | bandwidth: 1..3 |
-| phase margin (deg) | 65.5 | 66.2 | 59.4 | phase_margin: ≥ 55 |
+| phase margin (deg) | 65.5 | 66.2 | 59.3 | phase_margin: ≥ 55 |
 | cold start to lock, worst of N = 10..20 (µs) | 14.5 | 60 (N = 18..20 end in CAL_FAIL) | 60 (N = 10..12 end in CAL_FAIL) | cold_lock: ≤ 25 (missed) |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
 | loss of reference flagged after (periods), band moves, from a lock at | 3.21, 0, N = 10, 15, 20 | 3.17, 0, N = 10, 15, 17 | 2.33, 0, N = 13, 15, 20 | lor_flag ≤ 4, lor_band_held 0 |
