@@ -55,8 +55,8 @@ $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 $(BIN)/jitter.o: tools/jitter.cpp tools/jitter.hpp tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
-$(BIN)/test_jitter: tests/test_jitter.cpp tests/check.hpp $(BIN)/jitter.o | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/jitter.o
+$(BIN)/test_jitter: tests/test_jitter.cpp tests/check.hpp $(BIN)/jitter.o $(BIN)/meas.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/jitter.o $(BIN)/meas.o
 
 $(BIN)/test_meas: tests/test_meas.cpp tests/check.hpp $(BIN)/meas.o tools/meas.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
@@ -109,7 +109,7 @@ $(LOGIC_DIR)/libverilated.a: $(LOGIC_DIR)/Vmallard_logic__ALL.a ;
 
 MODEL_LOGIC := $(MODEL_DIR)/model_logic.o $(LOGIC_DIR)/Vmallard_logic__ALL.a $(LOGIC_DIR)/libverilated.a
 
-$(BIN)/modelbench: $(MODEL_DIR)/modelbench.o $(MODEL_CORE) $(MODEL_LOGIC) $(BIN)/jitter.o | $(BIN)
+$(BIN)/modelbench: $(MODEL_DIR)/modelbench.o $(MODEL_CORE) $(MODEL_LOGIC) $(BIN)/jitter.o $(BIN)/meas.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
 $(BIN)/test_model: tests/model/test_model.cpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)

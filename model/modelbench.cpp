@@ -133,14 +133,14 @@ int jitter(Bench& b, const FitSetup& s, const LoopPoint& op) {
     std::ofstream(path) << phase_noise_table(pn);
     meas::PhaseNoiseTable t = meas::read_phase_noise(path);
 
-    const double sigma = meas::rms_jitter(t.freq(), t.col("total"), 800e6);
+    const double sigma = meas::rms_jitter(t.col("freq_hz"), t.col("total"), 800e6);
     if (!(sigma > 0)) throw std::runtime_error("jitter: no integrated jitter");
     std::printf("jitter_ps = %.3f\n", sigma * 1e12);
     for (const auto& name : kNoiseSources)
-        std::printf("jitter_%s_ps = %.3f\n", name.c_str(), meas::rms_jitter(t.freq(), t.col(name), 800e6) * 1e12);
+        std::printf("jitter_%s_ps = %.3f\n", name.c_str(), meas::rms_jitter(t.col("freq_hz"), t.col(name), 800e6) * 1e12);
 
     // 1 MHz is a row of the table (10 a decade from 1 kHz)
-    const auto& f = t.freq();
+    const auto& f = t.col("freq_hz");
     std::size_t k1 = 0;
     while (k1 < f.size() && std::fabs(f[k1] / 1e6 - 1) > 1e-6) ++k1;
     if (k1 == f.size()) throw std::runtime_error("jitter: no 1 MHz row in phase_noise.txt");

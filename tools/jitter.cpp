@@ -3,20 +3,8 @@
 
 #include <cmath>
 #include <fstream>
-#include <sstream>
 
 namespace meas {
-
-const std::vector<double>& PhaseNoiseTable::col(const std::string& name) const {
-    int found = -1;
-    for (std::size_t k = 0; k < names.size(); ++k)
-        if (names[k] == name) {
-            if (found >= 0) throw Error(source + ": column " + name + " appears twice");
-            found = int(k);
-        }
-    if (found < 0) throw Error(source + ": no column " + name);
-    return cols[std::size_t(found)];
-}
 
 PhaseNoiseTable read_phase_noise(const std::string& path) {
     std::ifstream in(path);
@@ -25,37 +13,10 @@ PhaseNoiseTable read_phase_noise(const std::string& path) {
 }
 
 PhaseNoiseTable parse_phase_noise(std::istream& in, const std::string& source) {
-    PhaseNoiseTable t;
-    t.source = source;
-    std::string line;
-    if (!std::getline(in, line)) throw Error(source + ": empty file");
-    std::istringstream hs(line);
-    for (std::string name; hs >> name;) t.names.push_back(name);
-    if (t.names.empty()) throw Error(source + ": empty file");
-    if (t.names[0] != "freq_hz") throw Error(source + ":1: header expected, first column freq_hz");
-    if (t.names.size() < 2) throw Error(source + ":1: no phase-noise column");
-    t.cols.resize(t.names.size());
-
-    int row = 1;
-    while (std::getline(in, line)) {
-        ++row;
-        const std::string at = source + ":" + std::to_string(row);
-        if (line.find_first_not_of(" \t\r") == std::string::npos) throw Error(at + ": blank line");
-        std::istringstream ls(line);
-        std::size_t k = 0;
-        for (std::string field; ls >> field; ++k) {
-            if (k >= t.names.size()) throw Error(at + ": more fields than the header");
-            char* end = nullptr;
-            const double v = std::strtod(field.c_str(), &end);
-            if (end == field.c_str() || *end || !std::isfinite(v)) throw Error(at + ": not a finite number: " + field);
-            t.cols[k].push_back(v);
-        }
-        if (k != t.names.size()) throw Error(at + ": fewer fields than the header");
-        const auto& f = t.cols[0];
-        if (!(f.back() > 0)) throw Error(at + ": frequency not positive");
-        if (f.size() > 1 && !(f.back() > f[f.size() - 2])) throw Error(at + ": frequencies not ascending");
-    }
-    if (t.cols[0].empty()) throw Error(source + ": no data rows");
+    PhaseNoiseTable t = parse_columns(in, source, "freq_hz", [](double before, double now) {
+        return now > before ? std::string() : std::string("frequencies not ascending");
+    });
+    if (!(t.cols[0].front() > 0)) throw Error(source + ": frequency not positive");
     return t;
 }
 

@@ -13,14 +13,9 @@
 
 namespace meas {
 
-struct PhaseNoiseTable {
-    std::string source;
-    std::vector<std::string> names;          // names[0] == "freq_hz"
-    std::vector<std::vector<double>> cols;   // cols[k][row]
-    const std::vector<double>& freq() const { return cols.at(0); }
-    // Column by exact name; throws if it is absent or appears twice.
-    const std::vector<double>& col(const std::string& name) const;
-};
+// A phase-noise table is read as a wrdata table whose first column is freq_hz (meas::parse_columns),
+// with frequencies positive and strictly ascending.
+using PhaseNoiseTable = Table;
 
 PhaseNoiseTable read_phase_noise(const std::string& path);
 PhaseNoiseTable parse_phase_noise(std::istream& in, const std::string& source);

@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <exception>
 #include <fstream>
+#include <functional>
 #include <sstream>
 
 namespace meas {
@@ -79,6 +80,13 @@ const std::vector<double>& Table::col(const std::string& name) const {
 }
 
 Table parse_wrdata(std::istream& in, const std::string& source) {
+    return parse_columns(in, source, "time", [](double before, double now) {
+        return now < before ? "time goes backwards (" + num(before) + " then " + num(now) + ")" : std::string();
+    });
+}
+
+Table parse_columns(std::istream& in, const std::string& source, const std::string& first,
+                    const std::function<std::string(double, double)>& out_of_order) {
     Table tab;
     tab.source = source;
     std::string line;
@@ -95,10 +103,10 @@ Table parse_wrdata(std::istream& in, const std::string& source) {
             }
             if (blank_at != 0)
                 throw Error(source + ":" + std::to_string(blank_at) + ": blank line before the header");
-            if (tok[0] != "time")
-                throw Error(source + ":" + std::to_string(lineno) +
-                            ": header expected with first column 'time' (wrdata with wr_vecnames and "
-                            "wr_singlescale), found '" + tok[0] + "'");
+            if (tok[0] != first)
+                throw Error(source + ":" + std::to_string(lineno) + ": header expected with first column '" + first +
+                            "'" + (first == "time" ? " (wrdata with wr_vecnames and wr_singlescale)" : "") +
+                            ", found '" + tok[0] + "'");
             if (tok.size() < 2) throw Error(source + ":" + std::to_string(lineno) + ": header has no data column");
             tab.names = tok;
             tab.cols.assign(tok.size(), {});
@@ -122,9 +130,10 @@ Table parse_wrdata(std::istream& in, const std::string& source) {
             tab.cols[k].push_back(x);
         }
         const auto& t = tab.cols[0];
-        if (t.size() >= 2 && t[t.size() - 1] < t[t.size() - 2])
-            throw Error(source + ":" + std::to_string(lineno) + ": time goes backwards (" + num(t[t.size() - 2]) +
-                        " then " + num(t.back()) + ")");
+        if (t.size() >= 2) {
+            const std::string why = out_of_order(t[t.size() - 2], t.back());
+            if (!why.empty()) throw Error(source + ":" + std::to_string(lineno) + ": " + why);
+        }
     }
     if (in.bad()) throw Error(source + ": read error");
     if (!have_header) throw Error(source + ": empty file (no header, no data)");

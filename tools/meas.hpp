@@ -7,6 +7,7 @@
 // Every function throws meas::Error on bad input; nothing returns a stale or default figure.
 
 #include <cstddef>
+#include <functional>
 #include <istream>
 #include <limits>
 #include <stdexcept>
@@ -36,6 +37,11 @@ struct Table {
 // is not a finite number, time going backwards, a blank line followed by more data.
 Table read_wrdata(const std::string& path);
 Table parse_wrdata(std::istream& in, const std::string& source);
+
+// The same reader for any such table whose first column is named `first`: out_of_order(before, now)
+// judges each first-column value against the row before and returns why it is refused ("" when it is not).
+Table parse_columns(std::istream& in, const std::string& source, const std::string& first,
+                    const std::function<std::string(double, double)>& out_of_order);
 
 // ---- Edges ----
 enum class Dir { Rising, Falling };
