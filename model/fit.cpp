@@ -14,9 +14,10 @@
 
 namespace mallard {
 
+const char* const kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
+
 namespace {
 
-const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
 // Ring fit points. Each point starts from its own operating point, where the slow nodes already sit at
 // their final values: gm_int's lvt mirrors and gm_prop's PMOS mirror settle over 20 to 30 ns after a
 // step, which stepped points of a few ns read as a gain two to five times too high. The ring runs at
@@ -32,6 +33,8 @@ using textfile::fmt;
 using textfile::slurp;
 using textfile::write_file;
 
+}  // namespace
+
 double meas_level(const std::vector<double>& t, const std::vector<double>& v, double x) {
     auto it = std::lower_bound(t.begin(), t.end(), x);
     if (it == t.begin() || it == t.end()) throw FitError("a sample time outside the record");
@@ -39,7 +42,7 @@ double meas_level(const std::vector<double>& t, const std::vector<double>& v, do
     return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1]);
 }
 
-std::map<std::string, double> figures(const std::string& out) {
+std::map<std::string, double> deck_figures(const std::string& out) {
     std::map<std::string, double> f;
     std::regex re(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$)");
     std::istringstream in(out);
@@ -50,20 +53,20 @@ std::map<std::string, double> figures(const std::string& out) {
     return f;
 }
 
-double need(const std::map<std::string, double>& f, const std::string& key, const std::string& deck) {
+double need_figure(const std::map<std::string, double>& f, const std::string& key, const std::string& deck) {
     auto it = f.find(key);
     if (it == f.end() || !std::isfinite(it->second)) throw FitError(deck + " printed no " + key);
     return it->second;
 }
 
-std::string head(const FitSetup& s, const std::string& title) {
+std::string deck_head(const FitSetup& s, const std::string& title) {
     return "* " + title + " (written by the model's fits)\n" + slurp(s.header) + "\n" + slurp(s.netlist) + "\n";
 }
 
 // An instance of a leaf cell with its ports connected by name, in the order of the cell's .subckt line in
 // the netlist. Cells gain ports as the design moves; a port the deck has no net for stops the fit with
 // its name instead of a silently shifted connection.
-std::string instance(const FitSetup& s, const std::string& name, const std::string& cell,
+std::string cell_instance(const FitSetup& s, const std::string& name, const std::string& cell,
                      const std::map<std::string, std::string>& nets) {
     auto lower = [](std::string x) {
         for (auto& ch : x) ch = char(std::tolower(static_cast<unsigned char>(ch)));
@@ -98,7 +101,7 @@ std::string instance(const FitSetup& s, const std::string& name, const std::stri
 }
 
 // bench/osc_core.sp with its vint and band sources replaced; fails if one is missing.
-std::string osc_core(const FitSetup& s, const std::string& vint_source) {
+std::string osc_assembly(const FitSetup& s, const std::string& vint_source) {
     std::istringstream in(slurp(s.root + "/bench/osc_core.sp"));
     std::string line, out;
     int found = 0;
@@ -115,6 +118,8 @@ std::string osc_core(const FitSetup& s, const std::string& vint_source) {
     if (found != 5) throw FitError("bench/osc_core.sp: vvint or a band source vb3..vb0 is missing");
     return out;
 }
+
+namespace {
 
 // ---- ring ----
 
@@ -147,8 +152,8 @@ std::string ring_record(int band, std::size_t record) {
 
 // one transient a point, each from its operating point
 std::string ring_deck(const FitSetup& s, int b0, int b1, double vtop) {
-    std::string d = head(s, "ring frequency against vint and vprop - vcm, every band");
-    d += osc_core(s, "vvint vint 0 dc 0.4");
+    std::string d = deck_head(s, "ring frequency against vint and vprop - vcm, every band");
+    d += osc_assembly(s, "vvint vint 0 dc 0.4");
     d += "vvd vprop vcm dc 0\n";
     d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (int b = b0; b <= b1; ++b) {
@@ -168,17 +173,17 @@ std::string ring_deck(const FitSetup& s, int b0, int b1, double vtop) {
 
 std::string bias_loads(const FitSetup& s) {
     // the bias's other outputs loaded as in the loop: transconductors into a held ictl, vcm into gm_prop
-    return instance(s, "xbias", "bias", {{"en", "en"}, {"ib_cpi", "ib_cpi"}, {"ib_cpp", "ib_cpp"}, {"ib_gmi", "ib_gmi"},
+    return cell_instance(s, "xbias", "bias", {{"en", "en"}, {"ib_cpi", "ib_cpi"}, {"ib_cpp", "ib_cpp"}, {"ib_gmi", "ib_gmi"},
                                          {"ib_gmp", "ib_gmp"}, {"imin", "ictl"}, {"vcm", "vcm"}, {"vdd", "vdd"}, {"vss", "0"}}) +
            "vict ictl 0 {vdd - 0.8}\nvgi vgi 0 0.9\n" +
-           instance(s, "xgmi", "gm_int", {{"vint", "vgi"}, {"ictl", "ictl"}, {"ibias", "ib_gmi"}, {"vdd", "vdd"}, {"vss", "0"}}) +
-           instance(s, "xgmp", "gm_prop", {{"vprop", "vcm"}, {"vcm", "vcm"}, {"ictl", "ictl"}, {"ibias", "ib_gmp"}, {"vdd", "vdd"}, {"vss", "0"}}) +
+           cell_instance(s, "xgmi", "gm_int", {{"vint", "vgi"}, {"ictl", "ictl"}, {"ibias", "ib_gmi"}, {"vdd", "vdd"}, {"vss", "0"}}) +
+           cell_instance(s, "xgmp", "gm_prop", {{"vprop", "vcm"}, {"vcm", "vcm"}, {"ictl", "ictl"}, {"ibias", "ib_gmp"}, {"vdd", "vdd"}, {"vss", "0"}}) +
            "iinj 0 vcm dc 0\n";
 }
 
 std::string pump(const FitSetup& s, const std::string& name, const std::string& out, const std::string& ibias,
                  const std::string& c2, const std::string& c1, const std::string& c0) {
-    return instance(s, name, "chargepump", {{"up", "up"}, {"upb", "upb"}, {"dn", "dn"}, {"dnb", "dnb"}, {"out", out},
+    return cell_instance(s, name, "chargepump", {{"up", "up"}, {"upb", "upb"}, {"dn", "dn"}, {"dnb", "dnb"}, {"out", out},
                                             {"ibias", ibias}, {"c2", c2}, {"c1", c1}, {"c0", c0}, {"vdd", "vdd"}, {"vss", "0"}});
 }
 
@@ -189,7 +194,7 @@ std::vector<double> pump_grid(double vdd) {
 }
 
 std::string pump_deck(const FitSetup& s) {
-    std::string d = head(s, "pump currents per code against output voltage");
+    std::string d = deck_head(s, "pump currents per code against output voltage");
     d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads(s);
     d += "vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n";
     d += "vc2 c2 0 0\nvc1 c1 0 0\nvc0 c0 0 0\n";
@@ -232,10 +237,10 @@ const double kPfdT0 = 30e-9, kPfdPeriod = 12.5e-9;
 const std::vector<double> kPfdSkews = {0, 0, 0, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.3e-9, 1.5e-9, 1.7e-9};
 
 std::string pfd_deck(const FitSetup& s) {
-    std::string d = head(s, "detector reset width, late window and zero-skew charge");
+    std::string d = deck_head(s, "detector reset width, late window and zero-skew charge");
     d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n" + bias_loads(s);
     d += "venpfd enpfd 0 pwl(0 0 " + fmt("%.4g", kPfdEn) + " 0 " + fmt("%.4g", kPfdEn + 0.2e-9) + " {vdd})\n";
-    d += instance(s, "xpfd", "pfd", {{"refin", "refin"}, {"divin", "divin"}, {"en", "enpfd"}, {"up", "up"}, {"upb", "upb"},
+    d += cell_instance(s, "xpfd", "pfd", {{"refin", "refin"}, {"divin", "divin"}, {"en", "enpfd"}, {"up", "up"}, {"upb", "upb"},
                                      {"dn", "dn"}, {"dnb", "dnb"}, {"late", "late"}, {"vdd", "vdd"}, {"vss", "0"}});
     // default codes 3 / 3
     d += pump(s, "xcpi", "outi", "ib_cpi", "0", "vdd", "vdd") + pump(s, "xcpp", "outp", "ib_cpp", "0", "vdd", "vdd");
@@ -264,7 +269,7 @@ std::string pfd_deck(const FitSetup& s) {
 const double kDivClk = 800e6;
 
 std::string divider_deck(const FitSetup& s) {
-    std::string d = head(s, "divider delay and duty at N = 20");
+    std::string d = deck_head(s, "divider delay and duty at N = 20");
     d += "vdd vdd 0 {vdd}\n";
     d += "vr4 r4 0 {vdd}\nvr3 r3 0 0\nvr2 r2 0 {vdd}\nvr1 r1 0 0\nvr0 r0 0 0\n";
     d += "vck cs 0 pulse(0 {vdd} 1n 60p 60p " + fmt("%.4g", 0.5 / kDivClk - 60e-12) + " " + fmt("%.4g", 1 / kDivClk) + ")\n";
@@ -272,10 +277,10 @@ std::string divider_deck(const FitSetup& s) {
     // the chain as cells/divider.spice composes it
     auto cell23 = [&](const std::string& name, const std::string& clk, const std::string& modin, const std::string& ext,
                       const std::string& pbit, const std::string& rst, const std::string& modout, const std::string& fo) {
-        return instance(s, name, "div23", {{"clk", clk}, {"modin", modin}, {"ext", ext}, {"p", pbit}, {"rst", rst},
+        return cell_instance(s, name, "div23", {{"clk", clk}, {"modin", modin}, {"ext", ext}, {"p", pbit}, {"rst", rst},
                                            {"modout", modout}, {"fo", fo}, {"vdd", "vdd"}, {"vss", "0"}});
     };
-    d += instance(s, "xc1", "div23_tspc", {{"clk", "clk"}, {"modin", "mo2"}, {"p", "p0"}, {"modout", "mo1"}, {"fo", "fo1"},
+    d += cell_instance(s, "xc1", "div23_tspc", {{"clk", "clk"}, {"modin", "mo2"}, {"p", "p0"}, {"modout", "mo1"}, {"fo", "fo1"},
                                            {"vdd", "vdd"}, {"vss", "0"}});
     d += cell23("xc2", "fo1", "mo3", "0", "p1", "0", "mo2", "fo2");
     d += cell23("xc3", "fo2", "mo4", "rst4", "p2", "0", "mo3", "fo3");
@@ -284,7 +289,7 @@ std::string divider_deck(const FitSetup& s) {
                                                    {"e4", "e4"}, {"rst4", "rst4"}, {"divclk", "divclk"},
                                                    {"divtap", "divtap"}, {"vdd", "vdd"}, {"vss", "0"}};
     for (const char* n : {"r4", "r3", "r2", "r1", "r0", "p0", "p1", "p2", "p3"}) out_nets[n] = n;
-    d += instance(s, "xout", "divout", out_nets);
+    d += cell_instance(s, "xout", "divout", out_nets);
     // the logic's input flip-flop on divclk
     d += "cdivld divclk 0 3f\n";
     d += ".options method=trap rshunt=1e9\n";
@@ -298,7 +303,7 @@ std::string divider_deck(const FitSetup& s) {
 const double kBiasEn = 20e-9;
 
 std::string bias_deck(const FitSetup& s) {
-    std::string d = head(s, "bias start-up");
+    std::string d = deck_head(s, "bias start-up");
     d += "vdd vdd 0 {vdd}\nven en 0 pwl(0 0 " + fmt("%.4g", kBiasEn) + " 0 " + fmt("%.4g", kBiasEn + 0.2e-9) + " {vdd})\n";
     d += bias_loads(s);
     d += "vcpi ib_cpi 0 0.7\nvcpp ib_cpp 0 0.7\n";
@@ -310,12 +315,12 @@ std::string bias_deck(const FitSetup& s) {
 // ---- loop filter: C1, R, C2, C3 by small-signal admittance; preset switch resistance ----
 
 std::string filter_deck(const FitSetup& s) {
-    std::string d = head(s, "loop filter as simulated");
+    std::string d = deck_head(s, "loop filter as simulated");
     d += "vdd vdd 0 {vdd}\n";
     // C1: admittance at vint, vprop and vcm held
     auto filter = [&](const std::string& name, const std::string& vint, const std::string& vprop, const std::string& vcm,
                       const std::string& preset) {
-        return instance(s, name, "loopfilter", {{"vint", vint}, {"vprop", vprop}, {"vcm", vcm}, {"preset", preset},
+        return cell_instance(s, name, "loopfilter", {{"vint", vint}, {"vprop", vprop}, {"vcm", vcm}, {"preset", preset},
                                                 {"vdd", "vdd"}, {"vss", "0"}});
     };
     d += filter("xa", "va", "vpa", "vca", "0") + "vpa vpa 0 0.9\nvca vca 0 0.9\nvaa va 0 dc 0.9 ac 1\n";
@@ -341,9 +346,9 @@ std::string filter_deck(const FitSetup& s) {
 // ---- window detector: vint levels at which vlo and vhi trip ----
 
 std::string vwin_deck(const FitSetup& s) {
-    std::string d = head(s, "vint window detector trip levels");
+    std::string d = deck_head(s, "vint window detector trip levels");
     d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvint vints 0 {vdd / 2}\nrint vints vint 10k\n";
-    d += instance(s, "xwin", "vwin", {{"vint", "vint"}, {"en", "en"}, {"vlo", "vlo"}, {"vhi", "vhi"}, {"vdd", "vdd"}, {"vss", "0"}});
+    d += cell_instance(s, "xwin", "vwin", {{"vint", "vint"}, {"en", "en"}, {"vlo", "vlo"}, {"vhi", "vhi"}, {"vdd", "vdd"}, {"vss", "0"}});
     // the logic's synchroniser inputs
     d += "clo vlo 0 2f\nchi vhi 0 2f\n";
     d += ".control\n";
@@ -445,8 +450,18 @@ std::string run_ngspice(const FitSetup& s, const std::string& name, const std::s
         if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos || line.find("Error:") != std::string::npos ||
             line.find("Timestep too small") != std::string::npos || line.find("aborted") != std::string::npos)
             throw FitError("ngspice " + name + ".sp: " + line);
-    if (figures(out).count("fit_done") == 0) throw FitError("ngspice " + name + ".sp stopped before its end (see " + name + ".log)");
+    if (deck_figures(out).count("fit_done") == 0) throw FitError("ngspice " + name + ".sp stopped before its end (see " + name + ".log)");
     return out;
+}
+
+std::string run_deck(const FitSetup& s, const std::string& name, const std::string& deck) {
+    if (s.keep_earlier) {
+        std::ifstream old(s.dir + "/" + name + ".log");
+        std::stringstream ss;
+        ss << old.rdbuf();
+        if (deck_figures(ss.str()).count("fit_done")) return ss.str();
+    }
+    return run_ngspice(s, name, deck);
 }
 
 // ---- measurements on the fit decks' records ----
@@ -597,14 +612,7 @@ Params fit_params(const FitSetup& s) {
             }
             say("fit deck " + decks[k].first);
             try {
-                std::string out;
-                if (s.keep_earlier) {
-                    std::ifstream old(s.dir + "/" + decks[k].first + ".log");
-                    std::stringstream ss;
-                    ss << old.rdbuf();
-                    if (figures(ss.str()).count("fit_done")) out = ss.str();
-                }
-                if (out.empty()) out = run_ngspice(s, decks[k].first, decks[k].second);
+                std::string out = run_deck(s, decks[k].first, decks[k].second);
                 std::lock_guard<std::mutex> g(lock);
                 outputs[decks[k].first] = out;
             } catch (const std::exception& e) {
@@ -679,7 +687,7 @@ Params fit_params(const FitSetup& s) {
 
     // pumps
     {
-        auto f = figures(outputs["pumps"]);
+        auto f = deck_figures(outputs["pumps"]);
         const auto grid = pump_grid(s.vdd);
         for (int code = 0; code < kCodes; ++code)
             for (int which = 0; which < 2; ++which)
@@ -690,7 +698,7 @@ Params fit_params(const FitSetup& s) {
                     c.x = grid;
                     // a sourced current enters the held output's source at its + node: i > 0 for up
                     for (std::size_t k = 0; k < grid.size(); ++k) {
-                        double i = need(f, tag + "_" + std::to_string(k), "pumps");
+                        double i = need_figure(f, tag + "_" + std::to_string(k), "pumps");
                         c.y.push_back(dir == 0 ? i : -i);
                     }
                     if (!(c.at(s.vdd / 2) > 0)) throw FitError("pump fit: " + tag + " has the wrong sign");
@@ -699,9 +707,9 @@ Params fit_params(const FitSetup& s) {
                 }
     }
     {
-        auto f = figures(outputs["pumps"]);
-        p.vcm = need(f, "vcm_v", "pumps");
-        p.r_vcm = (need(f, "vcm_inj_v", "pumps") - p.vcm) / 1e-6;
+        auto f = deck_figures(outputs["pumps"]);
+        p.vcm = need_figure(f, "vcm_v", "pumps");
+        p.r_vcm = (need_figure(f, "vcm_inj_v", "pumps") - p.vcm) / 1e-6;
         if (!(p.r_vcm > 0)) throw FitError("pump deck: vcm does not rise with injected current");
     }
 
@@ -724,20 +732,20 @@ Params fit_params(const FitSetup& s) {
 
     // filter
     {
-        auto f = figures(outputs["filter"]);
-        p.c1 = need(f, "c1_f", "filter");
-        p.r = need(f, "r_ohm", "filter");
-        p.c2 = need(f, "c2_f", "filter");
-        p.c3 = need(f, "c3_f", "filter");
-        p.r_preset = 0.1 / need(f, "preset_i", "filter");
+        auto f = deck_figures(outputs["filter"]);
+        p.c1 = need_figure(f, "c1_f", "filter");
+        p.r = need_figure(f, "r_ohm", "filter");
+        p.c2 = need_figure(f, "c2_f", "filter");
+        p.c3 = need_figure(f, "c3_f", "filter");
+        p.r_preset = 0.1 / need_figure(f, "preset_i", "filter");
         if (!(p.c1 > 0 && p.r > 0 && p.c2 > 0 && p.c3 > 0 && p.r_preset > 0)) throw FitError("filter fit: a value is not positive");
     }
 
     // window detector; a failed measure leaves its preset -1
     {
-        auto f = figures(outputs["vwin"]);
-        p.vwin_lo = need(f, "vwin_lo_v", "vwin");
-        p.vwin_hi = need(f, "vwin_hi_v", "vwin");
+        auto f = deck_figures(outputs["vwin"]);
+        p.vwin_lo = need_figure(f, "vwin_lo_v", "vwin");
+        p.vwin_hi = need_figure(f, "vwin_hi_v", "vwin");
         if (!(p.vwin_lo > 0.2 && p.vwin_lo < p.vwin_hi && p.vwin_hi < s.vdd - 0.2))
             throw FitError("vwin fit: trip levels " + fmt("%.3f", p.vwin_lo) + " and " + fmt("%.3f", p.vwin_hi) + " V are not a window");
     }
@@ -781,8 +789,8 @@ std::string params_as_code(const Params& p) {
 std::string band_fit_deck(const FitSetup& s, int band, const std::vector<double>& vints,
                           const std::vector<double>& kvp_vints, double vdiff) {
     const double start = band < 8 ? 3e-9 : 4e-9, window = band < 8 ? 5e-9 : 8e-9;
-    std::string d = head(s, "ring frequency against vint and vprop - vcm, band " + std::to_string(band));
-    d += osc_core(s, "vvint vint 0 dc 0.4");
+    std::string d = deck_head(s, "ring frequency against vint and vprop - vcm, band " + std::to_string(band));
+    d += osc_assembly(s, "vvint vint 0 dc 0.4");
     d += "vvd vprop vcm dc 0\n";
     d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (int k = 0; k < 4; ++k)
@@ -853,17 +861,6 @@ void divclk_edges(const DataTable& t, double vdd, double t_skip, double& rise, d
     if (n[0] < 2 || n[1] < 2) throw FitError("divider fit: fewer than two divclk edges of each kind");
     rise = sum[0] / n[0], fall = sum[1] / n[1];
 }
-
-std::string deck_head(const FitSetup& s, const std::string& title) { return head(s, title); }
-
-std::string osc_assembly(const FitSetup& s, const std::string& vint_source) { return osc_core(s, vint_source); }
-
-std::string cell_instance(const FitSetup& s, const std::string& name, const std::string& cell,
-                          const std::map<std::string, std::string>& nets) {
-    return instance(s, name, cell, nets);
-}
-
-std::map<std::string, double> deck_figures(const std::string& out) { return figures(out); }
 
 DividerFit divider_fit(const FitSetup& s) {
     run_ngspice(s, "divider", divider_deck(s));

@@ -72,6 +72,8 @@ double bias_start(const DataTable& t, const std::string& column, double t_en);
 
 // Runs ngspice on dir/name.sp; returns its output, throws on a failed run or an error line.
 std::string run_ngspice(const FitSetup& setup, const std::string& name, const std::string& deck);
+// The same, except that with setup.keep_earlier a finished run's log in dir is taken instead.
+std::string run_deck(const FitSetup& setup, const std::string& name, const std::string& deck);
 
 // Deck pieces for the noise decks (noise.cpp): the title line with the kit header and the netlist,
 // bench/osc_core.sp with its vint source replaced, a cell instance with ports by name, and the
@@ -81,6 +83,12 @@ std::string osc_assembly(const FitSetup& setup, const std::string& vint_source);
 std::string cell_instance(const FitSetup& setup, const std::string& name, const std::string& cell,
                           const std::map<std::string, std::string>& nets);
 std::map<std::string, double> deck_figures(const std::string& output);
+// One figure of a run's output; throws FitError naming the deck when it is missing or not finite.
+double need_figure(const std::map<std::string, double>& figures, const std::string& key, const std::string& deck);
+// Band sources of bench/osc_core.sp, b3 first.
+extern const char* const kBandSources[4];
+// v at x by linear interpolation inside the record (t ascending); throws FitError outside it.
+double meas_level(const std::vector<double>& t, const std::vector<double>& v, double x);
 
 // Writes a parameter set as C++ (for nominal()).
 std::string params_as_code(const Params& p);

@@ -24,7 +24,6 @@ namespace {
 
 using textfile::fmt;
 
-const char* kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
 const char* kRingNodes[6] = {"p1", "n1", "p2", "n2", "p3", "n3"};
 
 // kicks
@@ -85,13 +84,6 @@ std::string isf_deck(const FitSetup& s, int band, double vint, double period, co
     d += "tran " + step + " " + fmt("%.9g", t_end) + " 0 " + step + "\n";
     d += "wrdata " + file + " " + kIsfSignals + "\necho fit_done = 1\nquit 0\n.endc\n.end\n";
     return d;
-}
-
-double sample(const std::vector<double>& t, const std::vector<double>& v, double x) {
-    auto it = std::lower_bound(t.begin(), t.end(), x);
-    if (it == t.begin() || it == t.end()) throw FitError("noise: a sample time outside the record");
-    std::size_t k = std::size_t(it - t.begin());
-    return v[k - 1] + (v[k] - v[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1]);
 }
 
 double last_before(const std::vector<double>& e, double x) {
@@ -346,14 +338,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
     PhaseNoise out;
     auto timed = [&](const std::string& name, const std::string& deck) {
         auto t0 = std::chrono::steady_clock::now();
-        std::string log;
-        if (s.keep_earlier) {
-            std::ifstream old(s.dir + "/" + name + ".log");
-            std::stringstream ss;
-            ss << old.rdbuf();
-            if (deck_figures(ss.str()).count("fit_done")) log = ss.str();
-        }
-        if (log.empty()) log = run_ngspice(s, name, deck);
+        std::string log = run_deck(s, name, deck);
         double sec = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         out.deck_seconds.push_back({name, sec});
         say("noise deck " + name + ": " + fmt("%.1f", sec) + " s");
@@ -445,8 +430,8 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
     double ictl = 0;
     for (int k = 0; k < kPhases; ++k) {
         const double x = double(k) / kPhases, t = e0 + x * period;
-        for (int j = 0; j < 6; ++j) ring_v[k][j] = sample(tm, rec.col(std::string("v(") + kRingNodes[j] + ")"), t);
-        ictl += sample(tm, rec.col("v(ictl)"), t) / kPhases;
+        for (int j = 0; j < 6; ++j) ring_v[k][j] = meas_level(tm, rec.col(std::string("v(") + kRingNodes[j] + ")"), t);
+        ictl += meas_level(tm, rec.col("v(ictl)"), t) / kPhases;
         gamma_p[k] = periodic_at(gp, x);
         gamma_n[k] = periodic_at(gn, x);
         out.gamma_rms += (gamma_p[k] * gamma_p[k] + gamma_n[k] * gamma_n[k]) / (2 * kPhases);
@@ -464,7 +449,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
             auto e = crossings(tm, v, th, kStages[k].rising, hy);
             const double tk = last_before(e, t_out + 1e-15);
             if (t_out - tk > period / 2) throw FitError(std::string("buffer: no crossing of ") + kStages[k].node + " before clkout's edge");
-            for (int j = 0; j < 9; ++j) buf_v[k][j] = sample(tm, rec.col(std::string("v(") + kBufNodes[j] + ")"), tk);
+            for (int j = 0; j < 9; ++j) buf_v[k][j] = meas_level(tm, rec.col(std::string("v(") + kBufNodes[j] + ")"), tk);
             // noise counts while the node travels from its rail to mid-swing: half its 20-80% time over 0.6
             auto lo = crossings(tm, v, 0.2 * s.vdd, kStages[k].rising, 0.05 * s.vdd);
             auto hi = crossings(tm, v, 0.8 * s.vdd, kStages[k].rising, 0.05 * s.vdd);
@@ -484,13 +469,8 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
 
     // ring gain to ictl current: K_I = K_vI / G_int, G_int the short-circuit transconductance into ictl
     auto fi = deck_figures(ictl_log);
-    auto need = [](const std::map<std::string, double>& f, const std::string& key) {
-        auto it = f.find(key);
-        if (it == f.end() || !std::isfinite(it->second)) throw FitError("noise deck printed no " + key);
-        return it->second;
-    };
-    const double g_int = std::fabs(need(fi, "ictl_i_vint") - need(fi, "ictl_i0")) / 0.01;
-    const double g_prop = std::fabs(need(fi, "ictl_i_vprop") - need(fi, "ictl_i0")) / 0.01;
+    const double g_int = std::fabs(need_figure(fi, "ictl_i_vint", "noise_ictl") - need_figure(fi, "ictl_i0", "noise_ictl")) / 0.01;
+    const double g_prop = std::fabs(need_figure(fi, "ictl_i_vprop", "noise_ictl") - need_figure(fi, "ictl_i0", "noise_ictl")) / 0.01;
     if (!(g_int > 0 && g_prop > 0)) throw FitError("noise: no transconductance into ictl");
     out.k_i_hz_per_a = op.k_vi / g_int;
     say("ring gain to ictl: K_vI / G_int = " + fmt("%.4g", out.k_i_hz_per_a * 1e-12) + " MHz/uA, K_vP / G_prop = " +
@@ -585,7 +565,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
     auto fb = deck_figures(buf_log);
     for (int k = 0; k < 4; ++k) {
         const NoiseSpectrum sp = read_spectrum(s.dir + "/buffer_noise_" + std::to_string(k) + ".txt", "noise1.onoise_spectrum");
-        const double ib = std::fabs(need(fb, "buffer_i" + std::to_string(k)));
+        const double ib = std::fabs(need_figure(fb, "buffer_i" + std::to_string(k), "noise_buffer"));
         if (!(ib > 1e-6)) throw FitError(std::string("buffer: no charging current at ") + kStages[k].node + "'s crossing");
         const double tau = buf_window[k], w0 = std::pow(2 * M_PI * fout, 2);
         const double sigma2 = sp.white() * tau / (2 * ib * ib);
