@@ -66,7 +66,10 @@ minutes (08:38 to 09:08) on this machine's 8 cores, against the 45-minute limit:
 then 8 of planted faults. It ended with exit 0, SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on
 signoff/ring.toml. Every figure matched, to the printed digit, the earlier clean-clone run at 9217731,
 which took 54 minutes with other simulations sharing the machine, the model's fit decks run one at a time
-and the flow on two threads. Rows not met are
+and the flow on two threads. A third clean-clone run at ae6732a, after the model's noise decks and the
+phase-noise reader were made to share the fits' and the measurements' own code, took 30 minutes and
+about 188 core-minutes (the machine's user and system CPU time across the run, with nothing else running),
+ended the same way and repeated every figure. Rows not met are
 listed in `signoff/pending`; every part of the specification is built. The datasheet (`doc/datasheet.md`)
 states every figure with its limit and source, and `doc/plots/` has the tuning curves, the lock transient,
 the phase noise by source and the ring's layout (`make plots`, `make layout-png`).
