@@ -201,7 +201,7 @@ N = 10..15, but that comparison missed setup by 2.9 ns at the slow Liberty corne
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
 | Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3183 cells, 493 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
-| Stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate | `make flow` (bench `flow`) | no routing violation, worst setup slack +0.28 ns (slow), worst hold slack +0.09 ns (fast) |
+| Stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate | `make flow` (bench `flow`) | no routing violation, worst setup slack +0.28 ns (slow), worst hold slack +0.09 ns (fast), routed and extracted logic (clean-clone CI run at 0cb5f4e) |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
 pclk 50 MHz, divclk and divtap from a counter on an 800 MHz clock), then releases it and reads every
@@ -220,7 +220,7 @@ are development aids, not the logic bench.
 
 The sweep (`+lock`, `+search` and `+duty` run its three parts alone) stops the reference low after a
 falling edge and measures the flag from the first missing rising edge. In lock it stops four times at
-every N from 10 to 20 at four divtap phases: worst 3.73 periods (N = 10), against 2.87 before the
+every N from 10 to 20 at four divtap phases: worst 3.73 periods (N = 10, Icarus run on 21 Dec), against 2.87 before the
 detector's comparison moved to the rising edge. During start-up and search it stops at 60 points 137.5 ns
 apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.23 periods (2.85 before). The
 whole run (all three parts in one simulation) raised no flag on a running reference, including cold
