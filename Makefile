@@ -172,13 +172,17 @@ $(BIN)/test_flowreport: tests/test_flowreport.cpp tests/check.hpp $(BIN)/flowrep
 flow: $(BIN)/flowfigures
 	flow/run.sh
 
-# Ring layout: gdstk under $(PYTHON) (.ci/run installs it), the picture with KLayout's own Python
+# Ring layout: gdstk under $(PYTHON), installed here on a machine without it (the version .ci/run
+# installs), the picture with KLayout's own Python
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+GDSTK_VERSION = 1.0.2
 layout: build/layout/ring.gds
 
 build/layout/ring.gds: layout/ring.py
 	@mkdir -p $(@D)
+	@$(PYTHON) -c 'import gdstk' 2>/dev/null || { echo "layout: installing gdstk $(GDSTK_VERSION)"; \
+	  $(PYTHON) -m pip install --quiet gdstk==$(GDSTK_VERSION); }
 	$(PYTHON) layout/ring.py $@
 
 layout-png: build/layout/ring.gds layout/plot.py
@@ -204,15 +208,20 @@ check: all test layout
 	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/check/$$n.log; \
 	  [ "$$(cat build/check/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; exit $$rc
 
-# The closed loop at tt on transistors; progress (simulated time against stop time) comes from the
-# driver's own log, followed while signoff runs the bench.
-lock: all
-	@mkdir -p build; rm -f build/lock.rc
+# The closed loop at tt on transistors, with the ring drawn first. Each new line of the driver's own
+# progress is shown once while signoff runs the bench. The target passes when signoff reports
+# lock_typical met, whatever the bench's other rows at tt say (the step rows are not measured there).
+lock: all build/layout/ring.gds
+	@mkdir -p build; rm -f build/lock.rc build/signoff/mallard.sim.loop/spec/loop/tt/progress.txt
+	@echo "lock: the loop bench at tt (about 10 minutes on an idle core)"
 	@( signoff sim signoff/mallard.toml loop --corner tt > build/lock.out 2>&1; echo $$? > build/lock.rc ) & \
-	  while [ ! -f build/lock.rc ]; do sleep 10; \
-	    f=$$(ls -t build/signoff/*/spec/loop/tt/progress.txt 2>/dev/null | head -1); \
-	    [ -n "$$f" ] && tail -n 1 "$$f"; done; \
-	  cat build/lock.out; rc=$$(cat build/lock.rc); rm -f build/lock.rc; exit $$rc
+	  last=""; while [ ! -f build/lock.rc ]; do sleep 5; \
+	    f=build/signoff/mallard.sim.loop/spec/loop/tt/progress.txt; \
+	    line=$$(tail -n 1 "$$f" 2>/dev/null); \
+	    if [ -n "$$line" ] && [ "$$line" != "$$last" ]; then echo "lock: $$line"; last="$$line"; fi; done; \
+	  cat build/lock.out; rc=$$(cat build/lock.rc); rm -f build/lock.rc; \
+	  if grep -q "^row lock_typical, met" build/lock.out; then echo "lock: lock_typical met"; exit 0; fi; \
+	  echo "lock: lock_typical not met (signoff sim exit $$rc, output above)" >&2; exit 1
 
 # The loop bench at tt, then the rerun of the in-lock run's last 0.5 us with the step halved, reltol 1e-4
 # and no bypass, against the run itself (LR-8). The rerun adds about 20 minutes.
