@@ -320,6 +320,70 @@ Band by band (MHz, both ends of each band):
   wrap lines 3.4 µm apart (6.24 ns). All of these used the old bank with its 0.931 µm unit; the drawing
   with the new bank gives 6.06 ns there.
 
+### Bank plates
+
+Until now b0's two MIMs in series left their middle node with no DC path, and every off switch left its
+plate to junction leakage; the loop decks' rshunt of 1 GΩ was the only path, and it set the 4 µs droop of
+the ring's gain. Every plate now has a path, and no resistor is used. An off switch no longer has its
+gate at 0 V: it rests at a replica level vw, set by a diode-connected copy of the switch (lvt, 0.42 /
+0.15 µm) fed by a 0.42 / 8 µm pfet with its gate at vss, so the off switch sinks a small fixed current
+from its plate and turns on hard if the plate dips below vss. Three levels serve the bits by their
+capacitance: vw1 (20 replica fingers, about 70 nA) for b0 and b1, vw2 (11 fingers, 0.13 µA) for b2 and
+b0's middle nodes, and vw3 (4 fingers, 0.35 µA) for b3, 12 to 17 nA per fF of plate at tt. Each of b0's
+six middle nodes has its own lvt device to vss on vw2. Four inverter pairs drive the switch gates, their
+pull-downs on the vw levels, so b3..b0 see only the first inverters. The paths add about 4 µA at tt, and
+the drawn ring grew from 1700.8 to 1706.7 µm² with its wiring from 313.7 to 355.8 fF.
+
+The path is a current sink with a clamp, not a resistor, so it is given here as the resistor R_eq that
+would dissipate the same power at the plate's measured swing (extracted ring, band 0 at vint 0.4 V, no
+rshunt, development decks, bank-paths branch at fe40f8c). The plan asks for R·C of 8..50 ns and at least
+20 times the plate's reactance at 400 MHz.
+
+| plate | C (fF) tt / ss_hot / ff_cold | R_eq·C (ns) | ω R_eq C at 400 MHz | swing (V) |
+|---|---|---|---|---|
+| b0, switch side | 3.7 / 4.4 / 3.2 | 15.0 / 25.6 / 8.8 | 38 / 64 / 22 | -0.12..0.81 |
+| b0, middle, b0 off | 7.0 / 8.3 / 5.9 | 16.3 / 28.2 / 9.6 | 41 / 71 / 24 | -0.14..0.98 |
+| b0, middle, b0 on | 11.1 / 13.6 / 9.0 | 24.6 / 41.1 / 13.6 | 62 / 103 / 34 | -0.11..0.61 |
+| b1 | 5.5 / 6.7 / 4.5 | 21.9 / 39.6 / 12.7 | 55 / 99 / 32 | -0.14..1.19 |
+| b2 | 10.5 / 12.5 / 8.8 | 23.9 / 42.7 / 14.3 | 60 / 107 / 36 | -0.15..1.28 |
+| b3 | 20.7 / 24.1 / 17.6 | 17.8 / 31.6 / 10.9 | 45 / 79 / 27 | -0.17..1.31 |
+
+Two departures from the plan are kept. The plates swing 0.09 to 0.17 V below vss, not around mid-rail:
+there the switch's own channel conducts, well before its drain junction would (about 0.5 V). And at the
+top of the swing the path's plain V/I gives R·C above 50 ns at ss_hot for b1, b2 and b3 (about 72 ns for
+b3), since the b3 path carries 188, 353 and 589 nA at 0.1, 0.6 and 1.2 V (tt). What the 50 ns was for, the
+ring's frequency after a band switch, settles within 0.004% at 0.25 µs (below and "Oscillator figures").
+Mismatch between a replica and its switches was not simulated.
+
+- **No resistor path fits.** By estimate (not simulated), 1 MΩ of res_xhigh_po is 175 µm long with about 17
+  fF of its own capacitance, so at 400 MHz its input impedance is about 150 kΩ, under 20 times a plate's
+  reactance; a long-channel MOS at 1 MΩ needs about 50 µm of gate. Fix: the replica-biased switch, which
+  adds no capacitance to the switched plates.
+- **b0's step grew** once the middle node had a device: about 0.4 fF more on that node (wiring 0.9 to 1.30
+  fF, 0.2 fF of it from the vw2 line under the met3 hop) narrowed b0's own step, so band 1 to 2 reached
+  10.87% at ss_hot. Fix: the line moved below the hop (1.23 fF) and the b0 squares from 1.325 to 1.395 µm
+  (2.2 to 2.4 fF): 10.32%.
+- **A longer device does not weaken the path.** At the same gate level an lvt 0.42 µm device carries 1.7
+  times (L 0.2 µm) to 4 times (L 0.35..0.5 µm) the current of L 0.15 µm (reverse short-channel effect).
+  Fix: weaker paths come from the replica's finger count.
+- **b0's plates too lightly isolated at ff_cold.** At about 20 nA per fF the b0 plates' ratio was 14 to 15
+  at ff_cold. Fix: currents cut by about 0.7. The middle node sees 7 fF with b0 off and 11 fF at half the
+  swing with b0 on, which confines its current to 1.25..1.9 times vw1's, hence vw2 at 1.6 times vw1.
+- **At ff_cold band 1's top rose over band 0's** in the fast range (1494.5 against 1475.8 MHz) with the
+  first drawing of the paths, and osc_top stopped with an error. At fe40f8c the order holds by 0.10%; the
+  osc bench prints the smallest band step (step_min_pct) so that an inverted pair shows.
+
+rshunt. Every deck now reaches its operating point with rshunt at 1 TΩ or without it. The 1 GΩ of before
+served three things: b0's middle nodes, which had no other path (now their own devices); the bias core's
+zero-current state together with a nodeset (the nodeset alone holds it, and the loop decks found the running
+bias with their first recipe at every corner); and the dynamic nodes of the divider, which float at DC
+while the clocks rest. The oscillator assembly, the loop decks and the model's decks keep 1 TΩ, and the
+divider bench starts its nine dynamic nodes from .ic at a state the divider can be in and has no rshunt.
+At 1 GΩ the plates settled over microseconds in the transient as well, which is where the loop deck's
+1.2 MHz/µs creep came from: the unchanged ring with rshunt at 1 TΩ already moves less than 0.04% from 0.25
+to 2 µs after a band switch (development decks of both branches, tt and ss_hot), because its plates then
+keep their operating-point charge.
+
 ## Oscillator figures
 
 Osc bench, schematic with the layout plan's wiring (`signoff sim signoff/mallard.toml osc --corner
@@ -444,6 +508,56 @@ The buffer bench at tt with this bank (band 1, vint 0.89 V, 10 mismatch samples)
   against 41.3 ps before. The likely cause is the new cascode nodes of gm_int and the bias cell, which the
   settling run's hand-off does not carry, settling inside the 100 ns pre-runs; this was not checked. The
   change was reverted, and the drift at -40 °C stays open with these three attempts.
+
+### Current range
+
+The search counts every band at vint = vcm and keeps a band only within 60/64..68/64 of the target, so at
+ss_hot band 0 must reach 750 MHz at vcm and at ff_cold band 15 must come down to 425 MHz. A 4-bit bank
+cannot span both inside its 11% step limit, so range[1:0] scales the ring's fixed current imin: 0 slow,
+1 nominal (reset), 2 fast. The nominal range keeps the 8 imin units of before (5 always on, and a 3-unit
+leg that only the slow range turns off), so imin at nominal stays at 84.3 µA (tt). Fast adds 3 imin units
+(MK4, its gate switched onto nm only in that range) and two copies of the core current I0 (MN3); slow
+feeds two small I0 copies (MO5) back into imin through two series PMOS switches. Range 3 runs as range 2;
+the logic never drives it. The transconductors' bias does not follow the range.
+
+| imin (µA) | slow | nominal | fast |
+|---|---:|---:|---:|
+| tt | 41 | 84 | 126 |
+| ss_hot | 27 | 62 | 96 |
+| ff_cold | 56 | 109 | 160 |
+
+At vint = vprop = vcm (development decks on the drawn ring's extraction, range-bias branch, 21 Dec) the
+fast range runs band 0 at ss_hot 1.264 times faster than nominal (810.5 against 641.0 MHz), and the slow
+range runs band 15 at ff_cold at 0.715 of nominal (380.0 against 531.7 MHz). The ends need 1.17 and 0.80 in
+absolute terms, since the drawn ring now gives 641.0 and 531.7 MHz at nominal rather than the 686.8 and
+524.5 MHz of the plan.
+
+The loop gains at 800 MHz, K_vI / K_vP in MHz/V in the band whose centre is nearest 800 MHz, from the same
+decks:
+
+| corner | slow | nominal | fast |
+|---|---|---|---|
+| tt | 680 / 818 (band 0) | 625 / 815 (band 0) | 404 / 517 (band 4) |
+| ss_hot | no band reaches 800 MHz (top 674) | 464 / 590 (band 0) | 415 / 590 (band 0) |
+| ff_cold | 845 / 1003 (band 0) | 592 / 733 (band 5) | 421 / 506 (band 10) |
+
+The search keeps the nominal range for 800 MHz at tt and ff_cold and the fast range at ss_hot, where band 0
+at nominal reaches 800 MHz only at the top of its tuning (see "Oscillator figures"). There the fast range's
+gains are 0.895 (K_vI) and 1.00 (K_vP) of nominal, inside the 0.85..1.15 window in which the model's loop
+formula keeps 1..3 MHz and 55° at every corner. The model still fits the nominal range only.
+
+- **Legs of imin alone broke the temperature drift.** Halving imin moved tt to -5.1% at -40 °C, and 1.5
+  times imin gave -4.1% at 125 °C (ff_cold -4.8% at 125 °C), because gm_int's share of the control current
+  has no threshold term and its weight changes with the range. Fix: each leg also carries a share of I0, so
+  every range drifts like the nominal one (worst -3.15%, ss_hot, fast range, band 15 at -40 °C).
+- **The legs' gate area slowed the bias start-up** from 0.916 to 0.996 µs at ff_cold. Fix: MK4's gate is
+  switched, and MO5 is at L = 1 µm: 0.934 µs at ff_cold and 0.978 µs at tt (the old cell gives 0.956 µs in
+  the same deck).
+- **MK4 at L = 2 µm broke the fast range's temperature drift** (ss_hot, band 15, -40 °C: -4.12%). Fix: L = 4
+  µm with the gate switch.
+- **A slower start-up found a logic fault.** With the new start-up time the model's cal_fail case read 0 at
+  every corner: when loss of reference flagged at BIAS's end with the reference 15% slow, the pending
+  RATIO write was lost (see "Logic").
 
 ## Detector, pumps, filter
 
@@ -583,6 +697,60 @@ Bandwidth and phase margin for code pairs near the default (integral, proportion
 The default pair 3 and 4 stays: it is the pair the model picks as centring at ff_cold, and at tt and
 ss_hot its bandwidth is nearer the middle of 1 to 3 MHz than that of 3 and 5.
 
+### Over the current ranges
+
+The osc bench now runs every band in each of the three ranges at vint = 0.4 V, vcm and VDD - 0.45 V, each
+point a transient of its own from its own operating point with a 25 ps step, and reruns bands 0 and 15 in
+every range for the supply drift (1.71, 1.8 and 1.89 V at vint 0.9 V) and the temperature drift (against
+27 °C at vcm). Every row is judged worst over the ranges, fmin in the slow range and fmax in the fast
+one. The loop gains left the bench, since the model bench fits them. A second bench, osc_switch, switches
+band 7 to 8 and back (every bit toggles) in the nominal range at vcm and compares 64 periods from 0.25 µs
+after each switch with 64 periods from 2 µs after.
+
+Figures by range, slow / nominal / fast (signoff sim of each bench at each corner, osc-ranges branch at
+e4efe04 with the bias at ee0632b and the ring at 0bccf83, 21 Dec, drawn ring extracted):
+
+| figure | tt | ss_hot | ff_cold | tt, -40 °C |
+|---|---|---|---|---|
+| lowest bottom (MHz) | 150.5 / 276.4 / 384.3 | 99.8 / 196.2 / 280.2 | 220.8 / 387.7 / 532.7 | 159.9 / 283.9 / 388.5 |
+| band 0 top (MHz) | 859.5 / 1052.5 / 1205.0 | 672.2 / 815.9 / 953.3 | 1117.0 / 1350.8 / 1497.4 | 851.5 / 1047.9 / 1203.4 |
+| band 0 at vcm (MHz) | 547 / 789 / 989 | 429 / 631 / 799 | 709 / 994 / 1236 | 536 / 781 / 984 |
+| band 15 at vcm (MHz) | 260 / 374 / 469 | 180 / 267 / 343 | 378 / 528 / 657 | 256 / 368 / 462 |
+| overlap (%) | 149 / 66.6 / 36.5 | 158 / 63.5 / 31.9 | 146 / 69.6 / 41.4 | 132 / 59.9 / 33.5 |
+| largest step (%) | 9.83 / 9.27 / 9.16 | 10.23 / 9.88 / 9.96 | 10.24 / 10.11 / 9.68 | 9.76 / 9.55 / 9.22 |
+| smallest half-range (%) | 45.9 / 28.6 / 19.3 | 47.6 / 27.8 / 18.2 | 45.8 / 29.8 / 21.0 | 42.9 / 27.0 / 18.5 |
+| temperature drift (%) |  | -0.49 / -1.56 / +1.12 | -1.55 / -0.14 / +0.29 | -1.50 / -1.30 / -1.48 |
+| supply drift (%) | +1.84 / -2.24 / -2.76 | +1.68 / -1.36 / -1.75 | +2.30 / -2.85 / -3.47 | -2.45 / -3.23 / -3.71 |
+| band switch 7 to 8 / 8 to 7 (%) | +0.0041 / -0.0093 | -0.0019 / -0.0025 | -0.0051 / -0.0194 |  |
+
+The search's reach now holds at both ends: band 0 at vcm runs 799 MHz in the fast range at ss_hot, and
+band 15 at vcm 378 MHz in the slow range at ff_cold. The bottom of the lowest band (osc_bottom) is met in
+the slow range at every corner; band 0's top in the fast range at ss_hot is 953.3 MHz against the
+project's 1000.
+
+- **Short starts read low-current points fast.** The model's ring fits measure 3 to 4 ns after the
+  operating point, where tt band 0 at 0.4 V reads 2% fast (0.2% at 12 ns), and more in the slow range: the
+  ring's starved rails and its off plates settle over tens of ns at low current. Fix in the osc bench: a
+  start per compliance point (20, 8 and 5 ns at the low end, vcm and the top); slow-range band 0 at 0.4 V at
+  ss_hot still reads 0.7% fast at 27 ns. The model's fits keep their start.
+- **An .ic kick settled a few ns late.** Holding p1 and n1 apart with .ic for the operating point left the
+  ring 0.1% fast 30 ns on (band 8 at tt). Fix: a 50 ps charge pulse into p1.
+- **The idle pumps cost a third of every step.** With vint held they moved band 0 at vcm by 0.006%, but they
+  sent most operating points into gmin stepping (645 against about 50 Newton iterations). Fix: they are no
+  longer in the oscillator assembly, which the model's ring fits, the buffer bench and the loop bench's
+  preset points include too.
+- **One deck holds one netlist.** ngspice's .if stops with the kit's models loaded ("Undefined parameter"),
+  so the band switch, which needs a smaller assembly for its 4.45 µs, is a bench of its own (osc_switch).
+- **A coarse step hid the band switch.** A 100 ps or error-controlled step gave ±0.15% of noise over 16
+  periods. Fix: a 50 ps step and 64 periods (about ±0.01%).
+- **The fast range lost the supply drift.** Band 15 at 1.71 V moved -3.47% at ff_cold and -3.71% at tt and
+  -40 °C in the fast range, against -2.85% and -3.23% in the nominal range (see "Current range").
+- **Cost.** The old bench ran 2.7 to 3.9 minutes a run on this machine under load, about 24 CPU-minutes for
+  CI's seven runs. The new one takes 6.9 to 8.0 minutes a run (about 53 CPU-minutes for seven) and the band
+  switch 5.9 to 15.3 minutes a corner (about 30), mostly in the settling time that low-current points need.
+  A step of 1/48 of the period instead of 25 ps moved single points by up to 2% and the supply drift by
+  0.5 points, so it was not kept.
+
 ## Divider
 
 - **Retime slip at ss** near 0.95 GHz: the clk to mo3 latency reached one clock period, so the retiming
@@ -647,6 +815,17 @@ this machine while other benches run beside it.
 | ss, 1.71 V, -40 C (ss_hot at temp = -40) | 0 | 73.49 | 37 / 37 | 8 |
 | ff, 1.71 V, 125 C (ff_cold at temp = 125, vdd = 1.71) | 0 | 73.65 | 38 / 36 | 8 |
 
+- **The divider bench's operating point without rshunt.** With the clocks at rest only leakage holds the
+  dynamic nodes (fo1, which cell 1 holds while divck is low, and n1, n2, n3 and e2 in cells 2 to 4). With
+  no rshunt, or at 1 TΩ, the operating point needed gmin stepping, and under bypass = 1 it then converged
+  falsely, every node near 0.85 V and 92 mA from the supply at tt; with bypass = 0 it converged with fo1 at
+  1.57 V. Even at 1 GΩ the old deck left six dynamic nodes at 0.56..0.80 V at ss_hot. Fix: the deck starts
+  nine dynamic nodes from .ic at a state the divider can be in (divck and fo3 low, fo2 high) and has no
+  rshunt: the supply then draws 0.016 / 0.278 / 0.003 µA at the operating point (tt / ss_hot / ff_cold),
+  the first divided periods match the old deck's within 0.5 ps at tt, and the full bench at tt gave
+  bad_periods 0 and min_pulse_pct 73.54 (vwin-mc branch at 2f5f624, 21 Dec, schematic). Note that bypass can
+  report convergence at a false point: a kit buffer with its input at 0 V had its output at 0.85 V there.
+
 The two crossings were run once, outside CI, and nothing needed mending. Passives at the opposite
 extreme to the devices was not run for the divider, which has no resistor and only wire capacitors.
 
@@ -676,6 +855,13 @@ Outputs sat at the rails away from the trips and both stayed low with en = 0 in 
 (bad_levels = 0). Passives at the opposite extreme to the devices was not run: the trip points are
 ratios of one resistor type, and the resistance only moves the bias current.
 ## Loop
+
+The trips also hold in every one of 10 mismatch samples at 1.71 and 1.89 V (project rows
+vwin_low_trip_mismatch and vwin_high_trip_mismatch, tt, schematic, vwin-mc branch at e017673), so the cell
+was not changed. At 1.71 V the vlo trip spans 0.440..0.473 V against its 0.42 V bound and VDD minus the vhi
+trip 0.484..0.508 V against 0.47 V; at 1.89 V they span 0.489..0.521 V and 0.534..0.558 V. The samples'
+spread is about 9.5 mV (vlo) and 8.2 mV (vhi), so a 3-sigma estimate of the high margin at 1.71 V, about
+0.465 V, falls under its bound: ten samples pass, a larger count could find a miss.
 
 - **The loop started with a cycle slip** (loop bench driver, tt, 0.8 µs): vprop fell 100 mV in the first
   30 ns. Cause: the detector's flip-flops came out of the operating point in an arbitrary state, and the
