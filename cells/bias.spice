@@ -1,8 +1,10 @@
 * bias: beta multiplier (res_high_po), start-up, reference currents out, vcm divider
-.subckt bias en ib_cpi ib_cpp ib_gmi ib_gmp imin vcm vdd vss
+.subckt bias en range1 range0 ib_cpi ib_cpp ib_gmi ib_gmp imin vcm vdd vss
 * Core runs I0 = 5 uA per branch; outputs are cascoded mirrors of it:
 *   ib_cpi 5 uA, ib_cpp/ib_gmi/ib_gmp 10 uA sourced (PMOS); imin ~86 uA sunk (NMOS),
-*   threshold-referenced (Vgs/R), falling with temperature.
+*   threshold-referenced (Vgs/R), falling with temperature, in the nominal range.
+* range[1:0] sets the ring's current range through switched legs on imin: 0 slow, 1 nominal, 2 fast.
+*   Range 3 is never driven by the logic; the cell then runs as in range 2.
 * I0 = dV/R with dV = Vgs(MN1) - Vgs(MN2), so currents scale as V/R of res_high_po.
 * en = 0: PMOS gates to vdd, NMOS gates to vss, divider open, vcm pulled to vss.
 * Device figures: ID/W from the operating point at tt, 27 C, 1.8 V with vint = vprop = vcm, and
@@ -56,7 +58,22 @@ XMQZ y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMKA na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt diode, W/L 20, 0.26 uA/um: Vsg about 0.67 V (pfet_01v8_lvt L = 4.0 table) against about 1.19 V for pfet_01v8 (L = 4.0 table), so MQ2 keeps 0.3 V of Vds at ss -40 C (Vsg 0.86 V there from the operating point)
 XMKB nm na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 mult=4 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 copy; L 4 because its Vsd follows vdd, gm ro about 340 (pfet_01v8_lvt L = 4.0 table) (ff -40 C, 1.8 to 1.71 V: band 15 -2.93% at L 2, -2.76% at L 4)
 XMK1 nm nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 8 at 21 uA, 0.66 uA/um: gm/ID about 13, Vgs about 0.68 V (nfet_01v8 L = 4.0 table)
-XMK2 imin nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=8 m=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 x MK1: imin = 4 x Vgs/RQ (84 uA at tt) needs only ~0.15 V at ictl (Vdsat 0.14 V from the operating point); L 4 because ictl follows vdd, gm ro about 310 (nfet_01v8 L = 4.0 table) (ff -40 C, 1.8 to 1.71 V: band 15 -2.81% at L 2, -2.63% at L 4)
+XMK2 imin nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=5 m=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ always on; with MK3, 4 x MK1: imin = 4 x Vgs/RQ (84 uA at tt) needs only ~0.15 V at ictl (Vdsat 0.14 V from the operating point); L 4 because ictl follows vdd, gm ro about 310 (nfet_01v8 L = 4.0 table) (ff -40 C, 1.8 to 1.71 V: band 15 -2.81% at L 2, -2.63% at L 4)
+XMK3 la nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=3 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 units of MK2 (32 uA at tt), off in the slow range
+XSA1 imin range1 la vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch in the drain, so its drop takes only Vds from MK3
+XSA0 imin range0 la vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ parallel to SA1: MK3 is on unless both bits are low
+
+* ---- range legs ----
+* A leg of imin alone shifts the mix of imin and gm_int's current, which has no threshold term, so the
+* drift rows fail at the ends (tt: -5.1% at -40 C with imin halved, -4.1% at 125 C with imin x1.5).
+* We give each leg a share of I0 (PTAT over R, rising with temperature) so that it drifts like the
+* ring's whole current at vcm: added in the fast range, and sourced back into imin in the slow range.
+XMK4 lb nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=3 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast: 3 units of MK2 (32 uA at tt)
+XMN3 lb nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fast: 2 copies of MN1, 2 x I0 (10 uA at tt)
+XSB imin range1 lb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch as SA1
+XSS1 sa range1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switches at full Vsg: a few mV off the mirror's Vsg
+XSS0 sb range0 sa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in series with SS1: on only in range 0
+XMO5 imin pg sb vdd sky130_fd_pr__pfet_01v8 w=40 l=2 mult=2 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ slow: 2 units of MP2, 2 x I0 (10 uA at tt) sourced into imin
 
 * ---- vcm = vdd/2, Thevenin ~4.5k, switched off with en ----
 XMDP dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ switch, Ron 95 Ohm << 9k from the operating point, near the NMOS switch
