@@ -14,8 +14,13 @@ vb3 b3 0 {bv3}
 vb2 b2 0 {bv2}
 vb1 b1 0 {bv1}
 vb0 b0 0 {bv0}
-xcore refin clkout divclk divtap late vlo vhi vdd 0 vdd 0 0 b3 b2 b1 b0 ci2 ci1 ci0 cp2 cp1 cp0 vdd en_pump 0 vdd 0
-+ pll_core
+* nominal current range (range = 1), as after the logic's reset
+vr1 r1s 0 0
+vr0 r0s 0 {vdd}
+xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
+xr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
+xcore refin clkout divclk divtap late vlo vhi vdd 0 vdd 0 0 b3 b2 b1 b0 ci2 ci1 ci0 cp2 cp1 cp0 vdd en_pump 0
++ range1 range0 vdd 0 pll_core
 
 * Pump codes, through kit buffers. The operating point is solved at codes 2 and 2, because at ff_cold the
 * default pair left Newton on a dead bias; the default codes follow 1 ns later, long before the detector
@@ -53,9 +58,9 @@ xhild vhi 0 0 vdd vdd hiout sky130_fd_sc_hd__buf_2
 * a kick so that the ring leaves its symmetric operating point at once (held for the operating point only)
 .ic v(xcore.p1)=0 v(xcore.n1)={vdd}
 * Operating point: the dynamic divider latches float at DC and the beta multiplier has a zero-current
-* state, so plain Newton and gmin stepping can land on a dead bias. rshunt (1 GOhm from every node to
-* ground; it moves vint by about 1.5 fs of phase a cycle) and a nodeset near the running bias make it
-* converge on the running state.
+* state, so plain Newton and gmin stepping can land on a dead bias. rshunt (1 TOhm from every node to
+* ground) gives the latches a DC level without loading the loop's nodes, and a nodeset near the running
+* bias makes it converge on the running state.
 .nodeset v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2} v(xcore.vprop)={vdd / 2}
-.options method=trap bypass=1 rshunt=1e9 klu
+.options method=trap bypass=1 rshunt=1e12 klu
 .tran {tstep} {tstop} 0 {tmax}

@@ -12,8 +12,8 @@
 
 * The detector, both pumps, the loop filter, the bias and the window detector are the cells, under the
 * instance names of pll_core, so that their node voltages carry over to the transistor loop deck.
-.subckt pll_settle refin divclk late vlo vhi ci2 ci1 ci0 cp2 cp1 cp0 en_bias en_pump preset vdd vss
-xbias en_bias ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd vss bias
+.subckt pll_settle refin divclk late vlo vhi ci2 ci1 ci0 cp2 cp1 cp0 en_bias en_pump preset range1 range0 vdd vss
+xbias en_bias range1 range0 ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd vss bias
 xpfd  refin divclk en_pump up upb dn dnb late vdd vss pfd
 xcpi  up upb dn dnb vint ib_cpi ci2 ci1 ci0 vdd vss chargepump
 xcpp  up upb dn dnb vprop ib_cpp cp2 cp1 cp0 vdd vss chargepump
@@ -30,7 +30,12 @@ xosc  vint vprop vcm divclk vdd vss osc_behav
 vdd vdd 0 {vdd}
 * en_pump as in the transistor loop deck: low at the operating point, then high through a kit buffer
 xenbuf ensrc 0 0 vdd vdd en_pump sky130_fd_sc_hd__buf_2
-xcore refin divclk late vlo vhi ci2 ci1 ci0 cp2 cp1 cp0 vdd en_pump 0 vdd 0 pll_settle
+* nominal current range, as in the transistor loop deck
+vr1 r1s 0 0
+vr0 r0s 0 {vdd}
+xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
+xr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
+xcore refin divclk late vlo vhi ci2 ci1 ci0 cp2 cp1 cp0 vdd en_pump 0 range1 range0 vdd 0 pll_settle
 
 * Pump codes, through kit buffers, as in the transistor loop deck.
 vci2 ci2s 0 pwl(0 0 1n 0 1.1n {vdd * floor(code_int / 4)})
@@ -54,5 +59,5 @@ xhild vhi 0 0 vdd vdd hiout sky130_fd_sc_hd__buf_2
 
 .ic v(xcore.vint)={vint0}
 .nodeset v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2} v(xcore.vprop)={vdd / 2}
-.options method=trap bypass=1 rshunt=1e9 klu
+.options method=trap bypass=1 rshunt=1e12 klu
 .tran {tstep} {tstop} 0 {tmax}

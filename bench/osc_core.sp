@@ -12,7 +12,11 @@ vb0 b0 0 0
 * vtop = the pump's upper compliance (VDD - 0.45 V), read by the control block.
 vtop ntop 0 {vdd - 0.45}
 
-xbias vdd ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
+vr1 r1s 0 0
+vr0 r0s 0 {vdd}
+xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
+xr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
+xbias vdd range1 range0 ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
 * pumps idle (up = dn = 0): they load the bias and the filter as in the loop
 xcpi 0 vdd 0 vdd vint ib_cpi 0 vdd 0 vdd 0 chargepump
 xcpp 0 vdd 0 vdd vprop ib_cpp 0 vdd 0 vdd 0 chargepump

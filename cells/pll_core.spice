@@ -1,7 +1,7 @@
 * pll_core: the analog part of mallard-clock (composition only, needs cells/divider.spice)
 .subckt pll_core refin clkout divclk divtap late vlo vhi r4 r3 r2 r1 r0 b3 b2 b1 b0
-+ ci2 ci1 ci0 cp2 cp1 cp0 en_bias en_pump preset vdd vss
-xbias en_bias ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd vss bias
++ ci2 ci1 ci0 cp2 cp1 cp0 en_bias en_pump preset range1 range0 vdd vss
+xbias en_bias range1 range0 ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd vss bias
 xpfd  refin divclk en_pump up upb dn dnb late vdd vss pfd
 * integral path: pump onto C1 (vint), then gm_int into the ring's control current
 xcpi  up upb dn dnb vint ib_cpi ci2 ci1 ci0 vdd vss chargepump

@@ -6,6 +6,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <mutex>
 #include <regex>
@@ -15,6 +16,9 @@
 namespace mallard {
 
 const char* const kBandSources[4] = {"vb3", "vb2", "vb1", "vb0"};
+const char* const kNominalRange =
+    "vr1 r1s 0 0\nvr0 r0s 0 {vdd}\n"
+    "xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2\nxr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2\n";
 
 namespace {
 
@@ -59,8 +63,25 @@ double need_figure(const std::map<std::string, double>& f, const std::string& ke
     return it->second;
 }
 
+std::string kit_subckt(const std::string& name) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw FitError("environment variable PDK_ROOT is not set");
+    const std::string lib = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+    std::istringstream in(slurp(lib));
+    std::string line, out;
+    bool on = false;
+    while (std::getline(in, line)) {
+        if (line.rfind(".subckt " + name + " ", 0) == 0) on = true;
+        if (on) out += line + "\n";
+        if (on && line.rfind(".ends", 0) == 0) return out;
+    }
+    throw FitError("kit cell " + name + " not found in " + lib);
+}
+
+// Every deck gets the kit buffer, which drives the bias's range inputs in bench/osc_core.sp and here.
 std::string deck_head(const FitSetup& s, const std::string& title) {
-    return "* " + title + " (written by the model's fits)\n" + slurp(s.header) + "\n" + slurp(s.netlist) + "\n";
+    return "* " + title + " (written by the model's fits)\n" + slurp(s.header) + "\n" + slurp(s.netlist) + "\n" +
+           kit_subckt("sky130_fd_sc_hd__buf_2");
 }
 
 // An instance of a leaf cell with its ports connected by name, in the order of the cell's .subckt line in
@@ -173,8 +194,10 @@ std::string ring_deck(const FitSetup& s, int b0, int b1, double vtop) {
 
 std::string bias_loads(const FitSetup& s) {
     // the bias's other outputs loaded as in the loop: transconductors into a held ictl, vcm into gm_prop
-    return cell_instance(s, "xbias", "bias", {{"en", "en"}, {"ib_cpi", "ib_cpi"}, {"ib_cpp", "ib_cpp"}, {"ib_gmi", "ib_gmi"},
-                                         {"ib_gmp", "ib_gmp"}, {"imin", "ictl"}, {"vcm", "vcm"}, {"vdd", "vdd"}, {"vss", "0"}}) +
+    return std::string(kNominalRange) +
+           cell_instance(s, "xbias", "bias", {{"en", "en"}, {"range1", "range1"}, {"range0", "range0"}, {"ib_cpi", "ib_cpi"},
+                                              {"ib_cpp", "ib_cpp"}, {"ib_gmi", "ib_gmi"}, {"ib_gmp", "ib_gmp"}, {"imin", "ictl"},
+                                              {"vcm", "vcm"}, {"vdd", "vdd"}, {"vss", "0"}}) +
            "vict ictl 0 {vdd - 0.8}\nvgi vgi 0 0.9\n" +
            cell_instance(s, "xgmi", "gm_int", {{"vint", "vgi"}, {"ictl", "ictl"}, {"ibias", "ib_gmi"}, {"vdd", "vdd"}, {"vss", "0"}}) +
            cell_instance(s, "xgmp", "gm_prop", {{"vprop", "vcm"}, {"vcm", "vcm"}, {"ictl", "ictl"}, {"ibias", "ib_gmp"}, {"vdd", "vdd"}, {"vss", "0"}}) +
@@ -200,7 +223,7 @@ std::string pump_deck(const FitSetup& s) {
     d += "vc2 c2 0 0\nvc1 c1 0 0\nvc0 c0 0 0\n";
     d += pump(s, "xcpi", "outi", "ib_cpi", "c2", "c1", "c0") + pump(s, "xcpp", "outp", "ib_cpp", "c2", "c1", "c0");
     d += "voi outi 0 0.9\nvop outp 0 0.9\n";
-    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e9\n";
+    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e12\n";
     d += ".control\nset wr_singlescale\nset wr_vecnames\n";
     d += "op\nlet vcm0 = v(vcm)\necho vcm_v = $&vcm0\n";
     d += "alter iinj dc = 1u\nop\nlet vcm1 = v(vcm)\necho vcm_inj_v = $&vcm1\nalter iinj dc = 0\n";
@@ -256,7 +279,7 @@ std::string pfd_deck(const FitSetup& s) {
     d += "vdiv ds 0 " + p + ")\nrdiv ds divin 200\n";
     // the detector's next stage on late: a kit buffer's input stands for the logic
     d += "clate late 0 2f\n";
-    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e9 method=trap\n";
+    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e12 method=trap\n";
     d += ".control\nset wr_singlescale\nset wr_vecnames\n";
     d += "tran 5p " + fmt("%.4g", kPfdT0 + kPfdSkews.size() * kPfdPeriod) + " 0 10p\n";
     d += "wrdata pfd.txt v(up) v(dn) v(late) i(voi) i(vop) v(xpfd.ckr) v(xpfd.ckd)\n";
@@ -292,7 +315,7 @@ std::string divider_deck(const FitSetup& s) {
     d += cell_instance(s, "xout", "divout", out_nets);
     // the logic's input flip-flop on divclk
     d += "cdivld divclk 0 3f\n";
-    d += ".options method=trap rshunt=1e9\n";
+    d += ".options method=trap rshunt=1e12\n";
     d += ".control\nset wr_singlescale\nset wr_vecnames\ntran 5p 95n 0 10p\n";
     d += "wrdata divider.txt v(clk) v(divclk)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
     return d;

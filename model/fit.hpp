@@ -75,13 +75,17 @@ std::string run_ngspice(const FitSetup& setup, const std::string& name, const st
 // The same, except that with setup.keep_earlier a finished run's log in dir is taken instead.
 std::string run_deck(const FitSetup& setup, const std::string& name, const std::string& deck);
 
-// Deck pieces for the noise decks (noise.cpp): the title line with the kit header and the netlist,
-// bench/osc_core.sp with its vint source replaced, a cell instance with ports by name, and the
-// `name = value` lines of a run's output.
+// Deck pieces for the noise decks (noise.cpp): the title line with the kit header, the netlist and the
+// kit buffer, bench/osc_core.sp with its vint source replaced, a cell instance with ports by name, the
+// bias's range inputs held at nominal, and the `name = value` lines of a run's output.
 std::string deck_head(const FitSetup& setup, const std::string& title);
 std::string osc_assembly(const FitSetup& setup, const std::string& vint_source);
 std::string cell_instance(const FitSetup& setup, const std::string& name, const std::string& cell,
                           const std::map<std::string, std::string>& nets);
+// Nets range1 and range0 at the nominal range (1), each through a kit buffer as the logic drives them.
+extern const char* const kNominalRange;
+// A cell of the kit's standard-cell library, copied out of its SPICE file under $PDK_ROOT.
+std::string kit_subckt(const std::string& name);
 std::map<std::string, double> deck_figures(const std::string& output);
 // One figure of a run's output; throws FitError naming the deck when it is missing or not finite.
 double need_figure(const std::map<std::string, double>& figures, const std::string& key, const std::string& deck);

@@ -188,8 +188,10 @@ std::string ictl_deck(const FitSetup& s, int band, double vint, double ictl) {
 std::string pump_deck(const FitSetup& s, double vint, double vcm, int code_int, int code_prop) {
     std::string d = deck_head(s, "pump and filter resistor noise at the locked bias");
     d += "vdd vdd 0 {vdd}\nven en 0 {vdd}\n";
-    d += cell_instance(s, "xbias", "bias", {{"en", "en"}, {"ib_cpi", "ib_cpi"}, {"ib_cpp", "ib_cpp"}, {"ib_gmi", "ib_gmi"},
-                                           {"ib_gmp", "ib_gmp"}, {"imin", "ictl"}, {"vcm", "vcm"}, {"vdd", "vdd"}, {"vss", "0"}});
+    d += kNominalRange;
+    d += cell_instance(s, "xbias", "bias", {{"en", "en"}, {"range1", "range1"}, {"range0", "range0"}, {"ib_cpi", "ib_cpi"},
+                                           {"ib_cpp", "ib_cpp"}, {"ib_gmi", "ib_gmi"}, {"ib_gmp", "ib_gmp"}, {"imin", "ictl"},
+                                           {"vcm", "vcm"}, {"vdd", "vdd"}, {"vss", "0"}});
     d += "vict ictl 0 {vdd - 0.8}\nvgi vgi 0 " + fmt("%.5f", vint) + "\n";
     d += cell_instance(s, "xgmi", "gm_int", {{"vint", "vgi"}, {"ictl", "ictl"}, {"ibias", "ib_gmi"}, {"vdd", "vdd"}, {"vss", "0"}});
     d += cell_instance(s, "xgmp", "gm_prop", {{"vprop", "vcm"}, {"vcm", "vcm"}, {"ictl", "ictl"}, {"ibias", "ib_gmp"}, {"vdd", "vdd"}, {"vss", "0"}});
@@ -205,7 +207,7 @@ std::string pump_deck(const FitSetup& s, double vint, double vcm, int code_int, 
                                                {"vdd", "vdd"}, {"vss", "0"}});
     d += "vfint fint 0 dc " + fmt("%.5f", vint) + "\nvfcm fcm 0 dc " + fmt("%.5f", vcm) + "\n" + hold("res", "fprop", vcm);
     d += "vnin nin 0 dc 0 ac 1\nrnin nin 0 1k\n";
-    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e9\n";
+    d += ".nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2}\n.options rshunt=1e12\n";
     d += ".control\nset wr_singlescale\nset wr_vecnames\n";
     d += noise_cmd("sint", "vnin", "pump_int_noise.txt", false);
     d += noise_cmd("sprop", "vnin", "pump_prop_noise.txt", false);

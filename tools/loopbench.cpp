@@ -363,7 +363,8 @@ std::vector<double> band_points(Ctx& c, const std::string& name, const std::vect
     std::string body = body_without_leaves(c.root + "/bench/loop_preset.sp");
     const std::size_t end = body.find("\n.end\n");
     if (end == std::string::npos) throw Fail("bench/loop_preset.sp has no .end line");
-    std::string deck = deck_head(c, "band points for the preset") + body.substr(0, end + 1) + ".control\n";
+    std::string deck = deck_head(c, "band points for the preset") + kit_subckt("sky130_fd_sc_hd__buf_2") +
+                       body.substr(0, end + 1) + ".control\n";
     for (std::size_t k = 0; k < pts.size(); ++k) {
         const int band = pts[k].first;
         for (int j = 0; j < 4; ++j)
