@@ -68,10 +68,12 @@ XSA0 imin range0 la vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * drift rows fail at the ends (tt: -5.1% at -40 C with imin halved, -4.1% at 125 C with imin x1.5).
 * We give each leg a share of I0 (PTAT over R, rising with temperature) so that it drifts like the
 * ring's whole current at vcm: added in the fast range, and sourced back into imin in the slow range.
+* imin from the operating point at vint = vcm, slow / nominal / fast: 44 / 84 / 126 uA (tt),
+* 29 / 62 / 96 uA (ss_hot), 60 / 109 / 160 uA (ff_cold).
 XMK4 lb nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=3 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast: 3 units of MK2 (32 uA at tt)
 XMN3 lb nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fast: 2 copies of MN1, 2 x I0 (10 uA at tt)
 XSB imin range1 lb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch as SA1
-XSS1 sa range1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switches at full Vsg: a few mV off the mirror's Vsg
+XSS1 sa range1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switches at full Vsg: 6 to 9 mV off MO5's Vsg from the operating point
 XSS0 sb range0 sa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in series with SS1: on only in range 0
 XMO5 imin pg sb vdd sky130_fd_pr__pfet_01v8 w=40 l=2 mult=2 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ slow: 2 units of MP2, 2 x I0 (10 uA at tt) sourced into imin
 
