@@ -316,7 +316,9 @@ std::string divider_deck(const FitSetup& s) {
     // the logic's input flip-flop on divclk
     d += "cdivld divclk 0 3f\n";
     d += ".options method=trap rshunt=1e12\n";
-    d += ".control\nset wr_singlescale\nset wr_vecnames\ntran 5p 95n 0 10p\n";
+    // 120 ns holds two rising divclk edges and their high phases after the 40 ns skip wherever the first
+    // count ends, which the latches' power-up state sets (95 ns held only one at ff_cold with rshunt 1e12)
+    d += ".control\nset wr_singlescale\nset wr_vecnames\ntran 5p 120n 0 10p\n";
     d += "wrdata divider.txt v(clk) v(divclk)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
     return d;
 }
