@@ -258,7 +258,8 @@ label("met2", "nb", mnd["sd"][1], Y_NB)
 
 # Band bank of one stage: two columns of MIMs (p node left, n node right), each switched MIM with its
 # lvt switch beside it and a vss strap between the columns. The drain climbs to the bottom plate through
-# a small tab, because via2 may not sit under the capm. Each bit runs on one met2 line under its units.
+# a small tab, because via2 may not sit under the capm. Each gate line (g0..g3, and vw2 for the device
+# on b0's middle node) runs on met2 under its units.
 
 def bank(x, xs_p, xs_n):
     right_p = x + 3.45
@@ -277,7 +278,6 @@ def bank(x, xs_p, xs_n):
                 box("met3", xs - 0.25, bottom - 0.6, xs + 0.25, bottom)
                 via3(xs, bottom - 0.35)
                 met4_line(xs, snap(MIM_BOTTOM[0] + BANK[0][0] / 2), xs, bottom - 0.35)
-                continue
             drain = edge + sign * 0.35
             box("met3", edge, yd - 0.25, edge + sign * 0.6, yd + 0.25)
             island = drain - 0.145 if sign > 0 else drain - 0.585
@@ -380,6 +380,110 @@ def stage(k):
     return xs_p, xs_n
 
 
+# Plate bias under the bias column: the four gate drivers (inverter pairs, P row over N row as in the
+# stages), then the three replica levels vw1..vw3 (long pfets from vdd into lvt diodes). vdd comes down
+# on met3 from the bias column's header strap; vss is the met2 strap at the left edge.
+DRV_N, DRV_P = 1.5, 4.35
+VW_TRACK = [2.25, 2.75, 3.25]
+DRV_PAD = 3.85
+NTAP_Y = 5.1
+PFET_Y = [5.85, 6.6, 7.35]
+RISER_X = [8.9, 9.35, 9.8]
+DRIVER_LEVEL = [0, 0, 1, 2]
+VDD_X = 0.8
+GATE_X = [2.485 + 2.0 * k for k in range(4)]
+
+
+def plate_bias():
+    # gate drivers: column 2k is bk to ck, column 2k + 1 is ck to gk with its low level on vw
+    box("nsdm", 0.775, DRV_N - 0.125, 8.755, DRV_N + 0.545)
+    box("psdm", 0.775, DRV_P - 0.125, 8.755, DRV_P + 0.545)
+    for i in range(8):
+        k, second = divmod(i, 2)
+        left = 0.9 + 1.0 * i
+        mos(left, DRV_P, 0.42, 0.15, 1, gate_lo=DRV_N - 0.13)
+        row = mos(left, DRV_N, 0.42, 0.15, 1, gate_hi=DRV_P + 0.13)
+        src, drn, gx = row["sd"][0], row["sd"][1], row["gate"][0]
+        pad = gx - 0.25
+        box("poly", pad - 0.165, DRV_PAD - 0.165, gx, DRV_PAD + 0.165)
+        polycon(pad, DRV_PAD)
+        sd_met1(src, DRV_P, DRV_P + 0.42, hi=NTAP_Y + 0.2)
+        if second:
+            level = DRIVER_LEVEL[k]
+            sd_met1(src, DRV_N, DRV_N + 0.42, hi=VW_TRACK[level] + 0.16)
+            via1(src, VW_TRACK[level])
+        else:
+            sd_met1(src, DRV_N, DRV_N + 0.42, lo=0.05)
+            label("met1", "b%d" % k, pad, DRV_PAD)
+        sd_met1(drn, DRV_N, DRV_N + 0.42)
+        sd_met1(drn, DRV_P, DRV_P + 0.42)
+        box("met1", drn - 0.115, DRV_N + 0.1, drn + 0.115, DRV_P + 0.32)
+        if second:
+            # gk up or down on met3 to its line
+            via1(drn, DRV_PAD)
+            via2(drn, DRV_PAD)
+            y = bit_line(k)
+            box("met3", drn - 0.15, min(y, DRV_PAD), drn + 0.15, max(y, DRV_PAD))
+            via2(drn, y)
+        else:
+            box("met1", drn, DRV_PAD - 0.16, drn + 0.53, DRV_PAD + 0.16)
+    for level, y in enumerate(VW_TRACK):
+        first = [2 * k + 1 for k in range(4) if DRIVER_LEVEL[k] == level][0]
+        track(y, 0.9 + first + 0.145 - 0.16, RISER_X[level] + 0.16)
+        via1(RISER_X[level], y)
+
+    # vdd strap with the n-tap, n-well over the driver pfets and the replica pfets
+    tap_rail(NTAP_Y, 0.5, 8.6, "n")
+    box("nwell", 0.285, DRV_P - 0.18, 10.125, PFET_Y[-1] + 0.42 + 0.18)
+    via1(VDD_X, NTAP_Y + 0.205)
+    via2(VDD_X, NTAP_Y + 0.205)
+    box("met3", VDD_X - 0.15, NTAP_Y + 0.205, VDD_X + 0.15, H_A + 3.3)
+    via2(VDD_X, H_A + 3.3)
+
+    # replica pfets: 0.42 / 8 um, staggered so that each drain has its own riser; gates joined to vss
+    for level, y in enumerate(PFET_Y):
+        x0 = RISER_X[level] - 8.435
+        row = mos(x0, y, 0.42, 8.0, 1)
+        sd_met1(row["sd"][0], y, y + 0.42, lo=NTAP_Y + 0.05)
+    box("psdm", RISER_X[0] - 8.56, PFET_Y[0] - 0.125, RISER_X[2] + 0.27, PFET_Y[2] + 0.545)
+    box("poly", RISER_X[1] - 8.145, PFET_Y[0] - 0.13, RISER_X[0] - 0.145, PFET_Y[1] + 0.55)
+    box("poly", RISER_X[2] - 8.145, PFET_Y[1] - 0.13, RISER_X[1] - 0.145, PFET_Y[2] + 0.55)
+    box("poly", 5.335, PFET_Y[2] + 0.5, 5.665, 8.25)
+    polycon(5.5, 8.25)
+    box("met1", 5.0, 8.1, 5.5, 8.4)
+
+    # lvt replica diodes: 9 + 9 fingers on vw1, 9 on vw2, 5 on vw3, each row with its gate bus above
+    # and its sources down to a vss strap from the left edge
+    for y, fingers, level in ((8.9, 9, 0), (10.9, 9, 0), (12.9, 9, 1), (14.9, 5, 2)):
+        row = mos(0.9, y, 0.42, 0.15, fingers, gate_hi=y + 0.77)
+        ybus = y + 0.77
+        end = row["x1"] + 0.3
+        gate_bus(row, 0.15, ybus, [end])
+        box("li", row["gate"][0] - 0.3, ybus - 0.085, row["gate"][0], ybus + 0.085)
+        box("nsdm", row["x0"] - 0.125, y - 0.125, row["x1"] + 0.125, y + 0.545)
+        box("lvtn", row["x0"] - 0.18, y - 0.18, row["x1"] + 0.18, y + 0.6)
+        strap = y - 0.65
+        box("met1", 0.1, strap - 0.15, row["x1"], strap + 0.15)
+        via1(0.26, strap)
+        for i, sd in enumerate(row["sd"]):
+            if i % 2 == 0:
+                sd_met1(sd, y, y + 0.42, lo=strap - 0.15)
+            else:
+                box("li", sd - 0.085, y + 0.3, sd + 0.085, ybus)
+        box("met1", end - 0.16, ybus - 0.16, RISER_X[level] + 0.115, ybus + 0.16)
+    tops = [10.9 + 0.77 + 0.16, 12.9 + 0.77 + 0.16, 14.9 + 0.77 + 0.16]
+    bottoms = [VW_TRACK[0] - 0.16, VW_TRACK[1] - 0.16, VW_TRACK[2] - 0.16]
+    for level in range(3):
+        xr = RISER_X[level]
+        box("met1", xr - 0.115, bottoms[level], xr + 0.115, tops[level])
+        square("mcon", xr, PFET_Y[level] + 0.21, 0.17)
+        label("met1", "vw%d" % (level + 1), xr, PFET_Y[level] + 0.21)
+    via1(RISER_X[1], bit_line(None))
+
+
+plate_bias()
+
+
 for k in (1, 2, 3):
     xs_p, xs_n = stage(k)
 
@@ -396,10 +500,11 @@ stack(wn, Y_B, "met4")
 track(Y_A, wp - 0.2, core_pad(X[1], 0) + 0.16)
 track(Y_B, wn - 0.2, core_pad(X[1], 2) + 0.16)
 
-# band bits, one met2 line each under its units
+# switch gate lines, one met2 line each under its units, and vw2 for the b0 middle nodes
 for bit in range(4):
-    track(bit_line(bit), X[1] - 0.4, WIDTH - 0.3)
-    label("met2", "b%d" % bit, X[1] - 0.3, bit_line(bit))
+    track(bit_line(bit), GATE_X[bit], WIDTH - 0.3)
+    label("met2", "g%d" % bit, X[1] - 0.3, bit_line(bit))
+track(bit_line(None), RISER_X[1], WIDTH - 0.3)
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ring.gds"
 lib = gdstk.Library("ring", unit=1e-6, precision=1e-9)
