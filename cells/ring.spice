@@ -12,7 +12,7 @@ Xmnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 nf=1 ad=0.87 as=0.87 pd=6
 Xmh1 tp1 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf1 tn1 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
 Xmpa1 p1 p3 tp1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (inverter delay table: rise ~ fall at 2:1)
-Xmna1 p1 p3 tn1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
+Xmna1 p1 p3 tn1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.4 fF)
 Xmpb1 n1 n3 tp1 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb1 n1 n3 tn1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
 Xmlp1 n1 p1 tp1 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ latch P, 0.4 of main: keeps p1/n1 opposite, too weak to stop the ring
@@ -23,7 +23,7 @@ Xmlm1 p1 n1 tn1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 Xmh2 tp2 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf2 tn2 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
 Xmpa2 p2 p1 tp2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (inverter delay table: rise ~ fall at 2:1)
-Xmna2 p2 p1 tn2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
+Xmna2 p2 p1 tn2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.4 fF)
 Xmpb2 n2 n1 tp2 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb2 n2 n1 tn2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
 Xmlp2 n2 p2 tp2 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ latch P, 0.4 of main: keeps p2/n2 opposite, too weak to stop the ring
@@ -34,7 +34,7 @@ Xmlm2 p2 n2 tn2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 Xmh3 tp3 ictl vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=30 m=30 $ header, same W and L as md: charges the rising node; averages 0.72..0.84 I_ctl (tp sits 0.15..0.35 V below vdd)
 Xmf3 tn3 nb vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3 $ footer = 4 x mnd: discharges the falling node with the same current
 Xmpa3 p3 p2 tp3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, 2x N (inverter delay table: rise ~ fall at 2:1)
-Xmna3 p3 p2 tn3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.2 fF)
+Xmna3 p3 p2 tn3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N: about 16 fF of device load a node, plus 7..11 fF of drawn wiring, sets the band-0 to 1 step (b0 2.4 fF)
 Xmpb3 n3 n2 tp3 vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ main P, other phase
 Xmnb3 n3 n2 tn3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ main N, other phase
 Xmlp3 n3 p3 tp3 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ latch P, 0.4 of main: keeps p3/n3 opposite, too weak to stop the ring
@@ -47,15 +47,16 @@ Xmlm3 p3 n3 tn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 * the kit's varactor needs an n-well island per bit (see the design notes, "Ring and output buffer").
 * The MIM follows the capacitance corner, small squares most (the 0.15 um edge term moves +-0.095 um),
 * so the steps of the small bits are largest at ss and those of the large bits at ff. The sizes are
-* set for at most 10% at either: 1 : 2.0 : 4.1 : 8.6 at nominal (2.2, 4.3, 9.0, 18.6 fF).
-* b0 is two 1.325 um squares in series: one square of that value would be under capm.1 (1 um), and
+* set for at most 10% at either: 1 : 1.8 : 3.75 : 7.75 at nominal (2.4, 4.3, 9.0, 18.6 fF). b0 was
+* 2.2 fF until its middle node got a device, whose 0.5 fF there narrows b0's own step.
+* b0 is two 1.395 um squares in series: one square of that value would be under capm.1 (1 um), and
 * the pair moves less with the corner than a small square would. Their middle node has its own
 * weak lvt device to vss (Xmm..), biased like an off b2 switch, because it has no switch.
 * Every switch is the minimum device: an off switch's drain junction, in series with its MIM, loads
 * band 0, and the 0.84 and 1.68 um b2/b3 switches cost 4.8% of band 0 at ss_hot. Ron is 3.7 kOhm
 * there, so the b3 square (22 fF) settles in 80 ps: band 15 runs 0.7% faster for it.
-Xcp10a p1 mp10 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
-Xcp10b mp10 kp10 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
+Xcp10a p1 mp10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
+Xcp10b mp10 kp10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
 Xmmp10 mp10 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the middle plate of b0 like an off switch on vw2
 Xmsp10 kp10 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp11 p1 kp11 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
@@ -64,8 +65,8 @@ Xcp12 p1 kp12 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsp12 kp12 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp13 p1 kp13 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp13 kp13 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn10a n1 mn10 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
-Xcn10b mn10 kn10 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
+Xcn10a n1 mn10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
+Xcn10b mn10 kn10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
 Xmmn10 mn10 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsn10 kn10 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn11 n1 kn11 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
@@ -74,8 +75,8 @@ Xcn12 n1 kn12 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsn12 kn12 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn13 n1 kn13 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn13 kn13 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp20a p2 mp20 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
-Xcp20b mp20 kp20 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
+Xcp20a p2 mp20 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
+Xcp20b mp20 kp20 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
 Xmmp20 mp20 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsp20 kp20 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp21 p2 kp21 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
@@ -84,8 +85,8 @@ Xcp22 p2 kp22 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsp22 kp22 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp23 p2 kp23 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp23 kp23 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn20a n2 mn20 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
-Xcn20b mn20 kn20 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
+Xcn20a n2 mn20 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
+Xcn20b mn20 kn20 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
 Xmmn20 mn20 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsn20 kn20 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn21 n2 kn21 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
@@ -94,8 +95,8 @@ Xcn22 n2 kn22 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsn22 kn22 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn23 n2 kn23 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn23 kn23 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcp30a p3 mp30 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
-Xcp30b mp30 kp30 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
+Xcp30a p3 mp30 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
+Xcp30b mp30 kp30 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
 Xmmp30 mp30 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsp30 kp30 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp31 p3 kp31 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
@@ -104,8 +105,8 @@ Xcp32 p3 kp32 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsp32 kp32 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp33 p3 kp33 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp33 kp33 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcn30a n3 mn30 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325 $ 2.2 fF in series with the next
-Xcn30b mn30 kn30 sky130_fd_pr__cap_mim_m3_1 w=1.325 l=1.325
+Xcn30a n3 mn30 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
+Xcn30b mn30 kn30 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
 Xmmn30 mn30 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsn30 kn30 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn31 n3 kn31 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
@@ -114,20 +115,17 @@ Xcn32 n3 kn32 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97 $ 9.0 fF
 Xmsn32 kn32 g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn33 n3 kn33 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn33 kn33 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* plate bias. An off switch is not cut off: its gate sits at vw, a level copied from a diode-connected
-* replica of the switch, so it sinks a fixed small current from its plate while the plate is above vss
-* and conducts hard once the plate dips below it. Every plate left by an off bit therefore settles with
-* the low end of its swing a few tens of mV below vss, and the rest of the swing (about 1.3 V) stays
-* inside the rails. The current is about 15 nA for each fF of plate (three levels), which settles a
-* whole-swing error in tens of ns and costs the plate no more than a 20 x reactance resistor would.
-* A resistor of a few MOhm per plate, in poly or as a long channel, would add far more capacitance to
-* the plates than band 0 can afford; see the design notes ("Band bank plates").
+* plate bias: an off switch is held at vw, copied from a diode-connected replica of itself, instead of
+* vss. It then sinks a fixed small current from its plate and conducts hard once the plate dips below
+* vss, so each plate swings from just under vss up to about 1.3 V with a DC path of its own. The
+* current is about 20 nA for each fF of plate. A resistor of some MOhm a plate, in poly or as a long
+* channel, would load the plates with more capacitance than band 0 can give up.
 Xmw1 vw1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.4 uA at tt (1.0 ss_hot, 2.0 ff_cold): Vsg = vdd, gate at vss, long L for a small current
 Xmw2 vw2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmw3 vw3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmr1 vw1 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=18 m=18 $ replica of the switch: 1/18 of mw1 a finger, 77 nA for the 5 fF plates of b0 and b1
-Xmr2 vw2 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=9 m=9 $ 155 nA for the 10 fF plates of b2 and the b0 middle nodes
-Xmr3 vw3 vw3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=5 m=5 $ 280 nA for the 20 fF plates of b3
+Xmr1 vw1 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 $ replica of the switch: 1/13 of mw1 a finger, 0.11 uA for the 5 fF plates of b0 and b1
+Xmr2 vw2 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 $ 0.23 uA for the 10 fF plates of b2 and the b0 middle nodes
+Xmr3 vw3 vw3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 $ 0.46 uA for the 20 fF plates of b3
 * gate drivers: gk = bk, with vwK as its low level
 Xmip0 c0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, bit to its complement
 Xmin0 c0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

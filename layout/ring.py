@@ -13,7 +13,7 @@ TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4"
 
 # Band bank of a node, bottom to top: (MIM side in um, its bit). b0 is two squares in series: the lower
 # one is switched, the upper one sits on the node, and their middle node floats.
-BANK = [(1.325, 0), (1.325, None), (1.32, 1), (1.97, 2), (2.90, 3)]
+BANK = [(1.395, 0), (1.395, None), (1.32, 1), (1.97, 2), (2.90, 3)]
 SWITCH_W = 0.42
 
 cell = gdstk.Cell("ring")
@@ -301,6 +301,9 @@ def bank(x, xs_p, xs_n):
 
 
 def bit_line(bit):
+    # the vw2 line of b0's middle node runs below the met3 hop of the upper square, not under it
+    if bit is None:
+        return 3.75
     j = [unit[1] for unit in BANK].index(bit)
     return snap(MIM_BOTTOM[j] + BANK[j][0] / 2) - SWITCH_W / 2 - 0.91
 
@@ -450,11 +453,11 @@ def plate_bias():
     box("poly", RISER_X[2] - 8.145, PFET_Y[1] - 0.13, RISER_X[1] - 0.145, PFET_Y[2] + 0.55)
     box("poly", 5.335, PFET_Y[2] + 0.5, 5.665, 8.25)
     polycon(5.5, 8.25)
-    box("met1", 5.0, 8.1, 5.5, 8.4)
+    box("met1", 3.9, 8.1, 5.5, 8.4)
 
-    # lvt replica diodes: 9 + 9 fingers on vw1, 9 on vw2, 5 on vw3, each row with its gate bus above
+    # lvt replica diodes: 7 + 6 fingers on vw1, 6 on vw2, 3 on vw3, each row with its gate bus above
     # and its sources down to a vss strap from the left edge
-    for y, fingers, level in ((8.9, 9, 0), (10.9, 9, 0), (12.9, 9, 1), (14.9, 5, 2)):
+    for y, fingers, level in ((8.9, 7, 0), (10.9, 6, 0), (12.9, 6, 1), (14.9, 3, 2)):
         row = mos(0.9, y, 0.42, 0.15, fingers, gate_hi=y + 0.77)
         ybus = y + 0.77
         end = row["x1"] + 0.3
