@@ -51,13 +51,13 @@ Xmlm3 p3 n3 tn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 * 2.2 fF until its middle node got a device, whose 0.5 fF there narrows b0's own step.
 * b0 is two 1.395 um squares in series: one square of that value would be under capm.1 (1 um), and
 * the pair moves less with the corner than a small square would. Their middle node has its own
-* weak lvt device to vss (Xmm..), biased like an off b1 switch, because it has no switch.
+* weak lvt device to vss (Xmm..), biased like an off b2 switch, because it has no switch.
 * Every switch is the minimum device: an off switch's drain junction, in series with its MIM, loads
 * band 0, and the 0.84 and 1.68 um b2/b3 switches cost 4.8% of band 0 at ss_hot. Ron is 3.7 kOhm
 * there, so the b3 square (22 fF) settles in 80 ps: band 15 runs 0.7% faster for it.
 Xcp10a p1 mp10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
 Xcp10b mp10 kp10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
-Xmmp10 mp10 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the middle node of b0 like an off b1 switch
+Xmmp10 mp10 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the middle node of b0 like an off b2 switch
 Xmsp10 kp10 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp11 p1 kp11 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsp11 kp11 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,7 +67,7 @@ Xcp13 p1 kp13 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp13 kp13 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn10a n1 mn10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
 Xcn10b mn10 kn10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
-Xmmn10 mn10 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmmn10 mn10 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsn10 kn10 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn11 n1 kn11 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsn11 kn11 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -77,7 +77,7 @@ Xcn13 n1 kn13 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn13 kn13 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp20a p2 mp20 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
 Xcp20b mp20 kp20 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
-Xmmp20 mp20 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmmp20 mp20 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsp20 kp20 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp21 p2 kp21 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsp21 kp21 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -87,7 +87,7 @@ Xcp23 p2 kp23 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp23 kp23 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn20a n2 mn20 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
 Xcn20b mn20 kn20 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
-Xmmn20 mn20 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmmn20 mn20 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsn20 kn20 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn21 n2 kn21 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsn21 kn21 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -97,7 +97,7 @@ Xcn23 n2 kn23 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsn23 kn23 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp30a p3 mp30 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
 Xcp30b mp30 kp30 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
-Xmmp30 mp30 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmmp30 mp30 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsp30 kp30 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp31 p3 kp31 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsp31 kp31 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -107,7 +107,7 @@ Xcp33 p3 kp33 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18.6 fF
 Xmsp33 kp33 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn30a n3 mn30 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
 Xcn30b mn30 kn30 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
-Xmmn30 mn30 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmmn30 mn30 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmsn30 kn30 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcn31 n3 kn31 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsn31 kn31 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,13 +118,13 @@ Xmsn33 kn33 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 
 * plate bias: an off switch is held at vw, copied from a diode-connected replica of itself, instead of
 * vss. It then sinks a fixed small current from its plate and conducts hard once the plate dips below
 * vss, so each plate swings from just under vss up to about 1.3 V with a DC path of its own. The
-* current is about 15 nA for each fF of plate. A resistor of some MOhm a plate, in poly or as a long
+* current is 12 to 17 nA for each fF of plate. A resistor of some MOhm a plate, in poly or as a long
 * channel, would load the plates with more capacitance than band 0 can give up.
 Xmw1 vw1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.4 uA at tt (1.0 ss_hot, 2.0 ff_cold): Vsg = vdd, gate at vss, long L for a small current
 Xmw2 vw2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmw3 vw3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmr1 vw1 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=18 m=18 $ replica of the switch: 1/18 of mw1 a finger, 80 nA for b1, b0 and b0's middle node
-Xmr2 vw2 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8 $ 0.18 uA for the 10 fF plates of b2
+Xmr1 vw1 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=20 m=20 $ replica of the switch: 1/20 of mw1 a finger, 70 nA for the 4..6 fF plates of b0 and b1
+Xmr2 vw2 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=11 m=11 $ 0.13 uA for b2 (10 fF) and b0's middle node (7 fF with b0 off, 11 fF on)
 Xmr3 vw3 vw3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 0.35 uA for the 20 fF plates of b3
 * gate drivers: gk follows bk, with a replica level (vw1 for b0 and b1) as its low level
 Xmip0 c0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, bit to its complement

@@ -258,7 +258,7 @@ label("met2", "nb", mnd["sd"][1], Y_NB)
 
 # Band bank of one stage: two columns of MIMs (p node left, n node right), each switched MIM with its
 # lvt switch beside it and a vss strap between the columns. The drain climbs to the bottom plate through
-# a small tab, because via2 may not sit under the capm. Each gate line (g0..g3, and vw1 for the device
+# a small tab, because via2 may not sit under the capm. Each gate line (g0..g3, and vw2 for the device
 # on b0's middle node) runs on met2 under its units.
 
 def bank(x, xs_p, xs_n):
@@ -301,7 +301,7 @@ def bank(x, xs_p, xs_n):
 
 
 def bit_line(bit):
-    # the vw1 line of b0's middle node runs below the met3 hop of the upper square, not under it
+    # the vw2 line of b0's middle node runs below the met3 hop of the upper square, not under it
     if bit is None:
         return 3.75
     j = [unit[1] for unit in BANK].index(bit)
@@ -392,8 +392,8 @@ DRV_PAD = 3.85
 NTAP_Y = 5.1
 PFET_Y = [5.85, 6.6, 7.35]
 RISER_X = [8.9, 9.35, 9.8]
-DRIVER_LEVEL = [1, 1, 0, 2]
-LEVEL_NAME = ["vw2", "vw1", "vw3"]
+DRIVER_LEVEL = [0, 0, 1, 2]
+LEVEL_NAME = ["vw1", "vw2", "vw3"]
 VDD_X = 0.8
 GATE_X = [2.485 + 2.0 * k for k in range(4)]
 
@@ -456,9 +456,9 @@ def plate_bias():
     polycon(5.5, 8.25)
     box("met1", 3.9, 8.1, 5.5, 8.4)
 
-    # lvt replica diodes: 8 fingers on vw2, 9 + 9 on vw1, 4 on vw3, each row with its gate bus above
+    # lvt replica diodes: 10 + 10 fingers on vw1, 11 on vw2, 4 on vw3, each row with its gate bus above
     # and its sources down to a vss strap from the left edge
-    for y, fingers, level in ((8.9, 8, 0), (10.9, 9, 1), (12.9, 9, 1), (14.9, 4, 2)):
+    for y, fingers, level in ((8.9, 10, 0), (10.9, 10, 0), (12.9, 11, 1), (14.9, 4, 2)):
         row = mos(0.9, y, 0.42, 0.15, fingers, gate_hi=y + 0.77)
         ybus = y + 0.77
         end = row["x1"] + 0.3
@@ -475,7 +475,7 @@ def plate_bias():
             else:
                 box("li", sd - 0.085, y + 0.3, sd + 0.085, ybus)
         box("met1", end - 0.16, ybus - 0.16, RISER_X[level] + 0.115, ybus + 0.16)
-    tops = [8.9 + 0.77 + 0.16, 12.9 + 0.77 + 0.16, 14.9 + 0.77 + 0.16]
+    tops = [10.9 + 0.77 + 0.16, 12.9 + 0.77 + 0.16, 14.9 + 0.77 + 0.16]
     bottoms = [VW_TRACK[0] - 0.16, VW_TRACK[1] - 0.16, VW_TRACK[2] - 0.16]
     for level in range(3):
         xr = RISER_X[level]
@@ -504,7 +504,7 @@ stack(wn, Y_B, "met4")
 track(Y_A, wp - 0.2, core_pad(X[1], 0) + 0.16)
 track(Y_B, wn - 0.2, core_pad(X[1], 2) + 0.16)
 
-# switch gate lines, one met2 line each under its units, and vw1 for the b0 middle nodes
+# switch gate lines, one met2 line each under its units, and vw2 for the b0 middle nodes
 for bit in range(4):
     track(bit_line(bit), GATE_X[bit], WIDTH - 0.3)
     label("met2", "g%d" % bit, X[1] - 0.3, bit_line(bit))
