@@ -11,6 +11,11 @@ vb1 b1 0 0
 vb0 b0 0 0
 * vtop = the pump's upper compliance (VDD - 0.45 V), read by the control block.
 vtop ntop 0 {vdd - 0.45}
+* range[1:0] held at nominal (1) through kit buffers, as the logic drives it
+vr1 r1s 0 0
+vr0 r0s 0 {vdd}
+xr1buf r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
+xr0buf r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
 
 xbias vdd ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
 * pumps idle (up = dn = 0): they load the bias and the filter as in the loop
@@ -31,10 +36,21 @@ radc adcin sd 50
 xsw sd clkout cs 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=49.16 ps=55.305
 csamp cs 0 1p
 cwire clkout 0 50f
-* a kick so that the ring leaves its symmetric operating point at once (held for the operating point only)
-.ic v(p1)=0 v(n1)={vdd}
-* Operating point: the dynamic divider latch floats at DC and the beta multiplier has a zero-current
-* state; rshunt (1 GOhm from every node to ground) and a nodeset near the running bias make it converge
-* on the running state.
+* A kick so that the ring leaves its symmetric operating point at once. We use a short charge rather
+* than an .ic, because the latched state that an .ic holds in the operating point settled a few ns later
+* and still ran 0.1% fast 30 ns on (band 8 at tt), likely through the bank's floating plates.
+ikick 0 p1 pulse(0 200u 0 10p 10p 50p)
+* Operating point: the beta multiplier has a zero-current state, so a nodeset near the running bias
+* makes it converge on the running state. rshunt (1 TOhm from every node to ground) gives the divider's
+* dynamic latch and the bank's series plates a DC level. At 1 GOhm it drooped the ring's gain over
+* microseconds.
 .nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2} v(vprop)={vdd / 2}
-.options method=trap rshunt=1e9
+* The idle pumps' buffers and replicas near their mid-compliance operating point: without these the
+* operating point falls back to gmin stepping, ten times the Newton iterations at every point.
+.nodeset v(xcpi.vbp)=0.75 v(xcpi.vcp)=0.7 v(xcpi.vcn)=0.93 v(xcpi.vgn)=0.57 v(xcpi.pd1)={vdd - 0.25} v(xcpi.pc1)={vdd - 0.27}
++ v(xcpi.nd1)=0.11 v(xcpi.bp)=0.61 v(xcpi.sp)={vdd - 0.21} v(xcpi.sn)=0.12 v(xcpi.pc)={vdd - 0.7} v(xcpi.nc)=0.77
++ v(xcpi.an)={vdd - 0.6} v(xcpi.ap)=0.67 v(xcpi.tn)=0.33 v(xcpi.tp)={vdd - 0.3}
++ v(xcpp.vbp)=0.75 v(xcpp.vcp)=0.7 v(xcpp.vcn)=0.93 v(xcpp.vgn)=0.57 v(xcpp.pd1)={vdd - 0.25} v(xcpp.pc1)={vdd - 0.27}
++ v(xcpp.nd1)=0.11 v(xcpp.bp)=0.61 v(xcpp.sp)={vdd - 0.21} v(xcpp.sn)=0.12 v(xcpp.pc)={vdd - 0.7} v(xcpp.nc)=0.77
++ v(xcpp.an)={vdd - 0.6} v(xcpp.ap)=0.67 v(xcpp.tn)=0.33 v(xcpp.tp)={vdd - 0.3}
+.options method=trap rshunt=1e12

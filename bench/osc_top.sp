@@ -1,4 +1,4 @@
-* mallard-clock oscillator: top of the highest band (ring sign-off)
+* mallard-clock oscillator: top of the highest band in the fast range (ring sign-off)
 .include cells/chargepump.spice
 .include cells/loopfilter.spice
 .include cells/gm_int.spice
@@ -9,6 +9,7 @@
 .include cells/div23_tspc.spice
 .include bench/osc_core.sp
 
+.options klu
 .save v(clkout) v(ntop) v(vdd)
 .control
 op
@@ -18,51 +19,43 @@ setplot const
 let vtopv = op1.vtop_op
 let vddv = op1.vdd_op
 let vhalf = vddv / 2
+destroy op1
 
-* Band 0 at both ends and band 1 at the top, with the osc bench's transients: the low end of band 0 sets
-* the period that the top's time step and stop time follow. Band 1 only confirms that band 0 is the
-* highest band.
+* Band 0 and band 1 at the pump's top in the fast range (range1 = 1, range0 = 0), measured as in
+* bench/osc.sp: the first whole period after 3 ns, from each point's own operating point. A period of
+* up to 2 ns fits the stop time. Band 1 only confirms that band 0 is the highest band.
+alter vr1 dc = $&vddv
+alter vr0 dc = 0
+alter vvint dc = $&vtopv
 let ftop = vector(2)
-let tlow = 0
-let tfour = 0
-let k = 0
-while k < 3
-  let band = 0
-  let vintv = vtopv
-  let tstopv = 8.5 * tlow
-  let tstepv = tlow / 65
-  if k = 0
-    let vintv = 0.4
-    let tstopv = 24e-9
-    let tstepv = 1.33e-9 / 45
-  end
-  if k = 2
-    let band = 1
-  end
+let tnext = 0
+let band = 0
+while band lt 2
   let bv0 = band * vddv
   alter vb0 dc = $&bv0
-  alter vvint dc = $&vintv
-  tran $&tstepv $&tstopv
-  let tper = -1
-  meas tran tper trig v(clkout) val=$&vhalf rise=3 targ v(clkout) val=$&vhalf rise=7
-  if tper <= 0
-    echo "error: band $&band vint $&vintv: clkout does not oscillate"
-    quit 1
+  tran 25p 6.2n 0 25p
+  let c1 = -1
+  let c3 = -1
+  meas tran c1 when v(clkout)=$&vhalf cross=1 td=3n
+  meas tran c3 when v(clkout)=$&vhalf cross=3 td=3n
+  let tper = c3 - c1
+  if c1 le 0
+    let tper = -1
   end
-  let const.tfour = tper
+  let const.tnext = tper
   destroy $curplot
   setplot const
-  if k = 0
-    let tlow = tfour / 4
-  else
-    let ftop[k - 1] = 4 / tfour / 1e6
+  if tnext le 0
+    echo "error: band $&band at vint $&vtopv V: no whole period"
+    quit 1
   end
-  let k = k + 1
+  let ftop[band] = 1e-6 / tnext
+  let band = band + 1
 end
 
 let fa = ftop[0]
 let fb = ftop[1]
-echo "band 0 top: $&fa MHz, band 1 top: $&fb MHz"
+echo "band 0 top: $&fa MHz, band 1 top: $&fb MHz (fast range)"
 if fb ge fa
   echo "error: band 1 tops band 0, so band 0 is not the highest band"
   quit 1

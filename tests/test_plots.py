@@ -19,21 +19,25 @@ def write(path, text):
         stream.write(text)
 
 
-def band_ends(band):
-    # 1/f linear in the band code, as the bank makes it
-    flo = 1 / (1 / 600 + band * 1.0e-4)
-    return flo, flo * 1.4
+def band_points(band, rng=1):
+    # 1/f linear in the band code, as the bank makes it, and each range 15% apart
+    flo = 1 / (1 / 600 + band * 1.0e-4) * 1.15 ** (rng - 1)
+    return flo, flo * 1.2, flo * 1.4
 
 
-def osc_run(build, corner="tt", skip_band=None, figure_scale=1.0):
+def osc_run(build, corner="tt", skip_band=None, figure_scale=1.0, bad_range=None):
     folder = os.path.join(build, "spec", "osc", corner)
-    rows, log = ["band vint_v freq_mhz"], ["Circuit: * run at tt", "band 0 at vint 0.9 V: 512 MHz at 1.71 V"]
-    for band in range(16):
-        flo, fhi = band_ends(band)
-        if band != skip_band:
-            rows += [f"{band} 0.4 {flo:.6g}", f"{band} 1.35 {fhi:.6g}"]
-        log += [f"band{band}_flo_mhz = {flo * figure_scale:.6g}", f"band{band}_fhi_mhz = {fhi:.6g}",
-                f"band{band}_halfrange_pct = 16.6"]
+    rows, log = ["range band vint_v freq_mhz"], ["Circuit: * run at tt", "range 1 band 0 at vint 0.9 V: 512 MHz at 1.71 V"]
+    for rng in range(3):
+        for band in range(16):
+            freqs = band_points(band, rng)
+            if not (band == skip_band and rng == 1):
+                rows += [f"{rng} {band} {vint} {f:.6g}" for vint, f in zip((0.4, 0.9, 1.35), freqs)]
+            for end, f in zip(("flo", "vcm", "fhi"), freqs):
+                scale = figure_scale if end == "flo" else 1.0
+                log.append(f"range{rng}_band{band}_{end}_mhz = {f * scale:.6g}")
+    if bad_range is not None:
+        rows.append(f"{bad_range} 3 0.4 500")
     write(os.path.join(folder, "tuning.txt"), "\n".join(rows) + "\n")
     write(os.path.join(folder, "run.log"), "\n".join(log) + "\n")
 
@@ -41,7 +45,7 @@ def osc_run(build, corner="tt", skip_band=None, figure_scale=1.0):
 def model_params(build, corner="tt", skip_band=None, garble_band=None):
     lines = ["    p.corner = \"tt\";", "    p.int_up[0] = {{0.2, 0.3}, {1e-06, 1.1e-06}};"]
     for band in range(16):
-        flo, fhi = band_ends(band)
+        flo, _, fhi = band_points(band)
         vint = [0.4 + 0.19 * k for k in range(6)]
         freq = [f"{(flo + (fhi - flo) * k / 5) * 1e6:.6g}" for k in range(6)]
         if band == garble_band:
@@ -139,18 +143,32 @@ class Benches(unittest.TestCase):
         curves = plots.tuning_data(self.build, "tt")
         self.assertEqual([c[0] for c in curves], list(range(16)))
         band, vint, freq = curves[15]
-        self.assertEqual(vint, [0.4, 1.35])
-        self.assertAlmostEqual(freq[0], band_ends(15)[0], delta=1e-3)
-        self.assertAlmostEqual(freq[1], band_ends(15)[1], delta=1e-3)
+        self.assertEqual(vint, [0.4, 0.9, 1.35])
+        for got, want in zip(freq, band_points(15)):
+            self.assertAlmostEqual(got, want, delta=1e-3)
 
     def test_tuning_against_printed_figures(self):
         osc_run(self.build, figure_scale=1.01)
-        with self.assertRaisesRegex(plots.InputError, "band0_flo_mhz"):
+        with self.assertRaisesRegex(plots.InputError, "range1_band0_flo_mhz"):
             plots.tuning_data(self.build, "tt")
 
     def test_tuning_missing_band(self):
         osc_run(self.build, skip_band=7)
-        with self.assertRaisesRegex(plots.InputError, "band 7 has 0 points"):
+        with self.assertRaisesRegex(plots.InputError, "band 7 has 0 points in range 1"):
+            plots.tuning_data(self.build, "tt")
+
+    def test_tuning_bad_range(self):
+        for bad in (3, -1, 1.5):
+            with self.subTest(range=bad):
+                osc_run(self.build, bad_range=bad)
+                with self.assertRaisesRegex(plots.InputError, "is not one of 0..2"):
+                    plots.tuning_data(self.build, "tt")
+
+    def test_tuning_old_table(self):
+        folder = os.path.join(self.build, "spec", "osc", "tt")
+        write(os.path.join(folder, "tuning.txt"), "band vint_v freq_mhz\n0 0.4 600\n")
+        write(os.path.join(folder, "run.log"), "range1_band0_flo_mhz = 600\n")
+        with self.assertRaisesRegex(plots.InputError, "no column range"):
             plots.tuning_data(self.build, "tt")
 
     def test_tuning_missing_corner(self):
@@ -166,8 +184,8 @@ class Benches(unittest.TestCase):
         self.assertEqual(band, 3)
         self.assertEqual(len(vint), 6)
         self.assertAlmostEqual(vint[5], 1.35)
-        self.assertAlmostEqual(freq[0], band_ends(3)[0], delta=1e-3)
-        self.assertAlmostEqual(freq[5], band_ends(3)[1], delta=1e-3)
+        self.assertAlmostEqual(freq[0], band_points(3)[0], delta=1e-3)
+        self.assertAlmostEqual(freq[5], band_points(3)[2], delta=1e-3)
 
     def test_fit_curves_bad(self):
         model_params(self.build, skip_band=9)

@@ -17,6 +17,8 @@ CORNER_COLOURS = {"tt": "#1f5fbf", "ss_hot": "#c0392b", "ff_cold": "#1e8449"}
 PLOTS = ["tuning", "lock", "noise"]
 BANDS = 16
 VINT_LOW = 0.4                     # the osc bench's low end of every band (V)
+RANGES = 3                         # range[1:0]: 0 slow, 1 nominal, 2 fast
+NOMINAL = 1                        # the range that the model bench fits
 NOISE_COLUMNS = ["freq_hz", "total", "ring", "pump_int", "pump_prop", "res", "gm_int", "gm_prop", "bias", "buffer"]
 NOISE_LABELS = {"ring": "ring", "pump_int": "integral pump", "pump_prop": "proportional pump",
                 "res": "filter resistor", "gm_int": "gm_int", "gm_prop": "gm_prop", "bias": "bias",
@@ -105,34 +107,39 @@ def increasing(path, values, what):
 
 
 def tuning_data(build, corner):
-    """Both measured ends of every band: [(band, [vint...], [MHz...])], checked against the figures
-    that the run printed for them."""
+    """The nominal range's points of every band, at its low end, at vcm and at its top:
+    [(band, [vint...], [MHz...])], checked against the figures that the run printed for them."""
     folder = run_folder(build, "osc", corner)
     path = os.path.join(folder, "tuning.txt")
-    table = read_table(path, ["band", "vint_v", "freq_mhz"])
-    names = [f"band{b}_{end}_mhz" for b in range(BANDS) for end in ("flo", "fhi")]
+    table = read_table(path, ["range", "band", "vint_v", "freq_mhz"])
+    ends = ("flo", "vcm", "fhi")
+    names = [f"range{NOMINAL}_band{b}_{end}_mhz" for b in range(BANDS) for end in ends]
     printed = read_figures(os.path.join(folder, "run.log"), names)
     points = {}
-    for band, vint, freq in zip(table["band"], table["vint_v"], table["freq_mhz"]):
+    for rng, band, vint, freq in zip(table["range"], table["band"], table["vint_v"], table["freq_mhz"]):
+        if rng != int(rng) or not 0 <= rng < RANGES:
+            raise InputError(f"{path}: range {rng:g} is not one of 0..{RANGES - 1}")
         if band != int(band) or not 0 <= band < BANDS:
             raise InputError(f"{path}: band {band:g} is not one of 0..{BANDS - 1}")
         if freq <= 0:
-            raise InputError(f"{path}: band {int(band)} at {vint:g} V has {freq:g} MHz")
-        points.setdefault(int(band), []).append((vint, freq))
+            raise InputError(f"{path}: range {int(rng)} band {int(band)} at {vint:g} V has {freq:g} MHz")
+        if rng == NOMINAL:
+            points.setdefault(int(band), []).append((vint, freq))
     curves = []
     for band in range(BANDS):
         got = sorted(points.get(band, []))
-        if len(got) != 2:
-            raise InputError(f"{path}: band {band} has {len(got)} points, 2 expected")
-        if abs(got[0][0] - VINT_LOW) > 1e-6 or not got[1][0] > got[0][0]:
-            raise InputError(f"{path}: band {band} is at vint {got[0][0]:g} and {got[1][0]:g} V, "
-                             f"not at {VINT_LOW:g} V and above")
-        for (vint, freq), end in zip(got, ("flo", "fhi")):
-            figure = printed[f"band{band}_{end}_mhz"]
+        if len(got) != len(ends):
+            raise InputError(f"{path}: band {band} has {len(got)} points in range {NOMINAL}, {len(ends)} expected")
+        vints = [p[0] for p in got]
+        if abs(vints[0] - VINT_LOW) > 1e-6 or not vints[0] < vints[1] < vints[2]:
+            raise InputError(f"{path}: band {band} is at vint {', '.join(f'{v:g}' for v in vints)} V, "
+                             f"not at {VINT_LOW:g} V and two points above")
+        for (vint, freq), end in zip(got, ends):
+            figure = printed[f"range{NOMINAL}_band{band}_{end}_mhz"]
             if abs(freq - figure) > 1e-4 * abs(figure):
                 raise InputError(f"{path}: band {band} at {vint:g} V has {freq:g} MHz where run.log printed "
-                                 f"band{band}_{end}_mhz = {figure:g}")
-        curves.append((band, [p[0] for p in got], [p[1] for p in got]))
+                                 f"range{NOMINAL}_band{band}_{end}_mhz = {figure:g}")
+        curves.append((band, vints, [p[1] for p in got]))
     return curves
 
 
@@ -259,7 +266,7 @@ def draw_tuning(plt, curves, path, run):
                 nearest = min(range(len(fit_vint)), key=lambda k: abs(fit_vint[k] - v))
                 if abs(fit_vint[nearest] - v) < 1e-3:
                     worst = max(worst, abs(fit_freq[nearest] / f - 1))
-        print(f"plots: {corner}: the model's fit and the osc bench differ by up to {100 * worst:.2f}% at the band ends")
+        print(f"plots: {corner}: the model's fit and the osc bench differ by up to {100 * worst:.2f}% where both have a point")
         for f in (400, 800):
             ax.axhline(f, color="0.4", linestyle="--", linewidth=0.7)
         ax.set_title(CORNER_LABELS[corner])
@@ -272,7 +279,7 @@ def draw_tuning(plt, curves, path, run):
     save(plt, fig, path,
          "Ring extracted layout (capacitance only), other blocks schematic, in the oscillator assembly with "
          "the ADC load. Lines: the model bench's ring fit, six points from vint = 0.4 V to VDD - 0.45 V. "
-         "Circles: the osc bench's band ends. Dashed: 400 and 800 MHz.", run)
+         "Circles: the osc bench's nominal range at each band's ends and at vcm. Dashed: 400 and 800 MHz.", run)
 
 
 def draw_lock(plt, runs, path, run):
