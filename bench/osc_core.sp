@@ -14,10 +14,10 @@ vtop ntop 0 {vdd - 0.45}
 * range[1:0] held at nominal (1) through kit buffers, as the logic drives it
 vr1 r1s 0 0
 vr0 r0s 0 {vdd}
-xr1buf r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
-xr0buf r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
+xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
+xr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
 
-xbias vdd ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
+xbias vdd range1 range0 ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
 * pumps idle (up = dn = 0): they load the bias and the filter as in the loop
 xcpi 0 vdd 0 vdd vint ib_cpi 0 vdd 0 vdd 0 chargepump
 xcpp 0 vdd 0 vdd vprop ib_cpp 0 vdd 0 vdd 0 chargepump

@@ -12,8 +12,8 @@ vdd vdd 0 {vdd}
 vvint vint 0 {vdd / 2}
 vr1 r1s 0 0
 vr0 r0s 0 {vdd}
-xr1buf r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
-xr0buf r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
+xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
+xr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
 
 * band 7 -> 8 at 5 ns and 8 -> 7 at 2.205 us, so every bit toggles both ways
 vsw3 s3 0 pwl(0 0 5n 0 5.05n {vdd} 2.205u {vdd} 2.20505u 0)
@@ -23,7 +23,7 @@ xb2buf s2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 xb1buf s2 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 xb0buf s2 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
 
-xbias vdd ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
+xbias vdd range1 range0 ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
 xgmi vint ictl ib_gmi vdd 0 gm_int
 xgmp vcm vcm ictl ib_gmp vdd 0 gm_prop
 xring ictl b3 b2 b1 b0 p1 n1 p2 n2 p3 n3 vdd 0 ring
