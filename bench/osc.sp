@@ -1,5 +1,4 @@
 * mallard-clock oscillator over its current ranges: tuning curves, band frequencies at vcm and drift (osc bench)
-.include cells/chargepump.spice
 .include cells/loopfilter.spice
 .include cells/gm_int.spice
 .include cells/gm_prop.spice
@@ -29,24 +28,22 @@ let vcmv = op1.vcm_op
 let vhalf = vddv / 2
 destroy op1
 
-* Every point is its own transient from its own operating point, with a 25 ps step. Its frequency is
+* Every point is its own transient from its own operating point, with a 25 ps step (a step of 1/48 of
+* the period moved single points by up to 2% and the supply drift by 0.5%, tt). Its frequency is
 * the first whole period between crossings of either direction after the start (tsettle, or 0.8 periods
-* if longer). The ring's starved rails leave the operating point slowly where the control current is
-* low: band 0 at vint = 0.4 V ran 2% fast at 3 ns and 0.2% at 10 ns (tt), where its top was within 0.03%
-* at 3 ns. The stop time follows the period of the neighbouring point: the same end of the band before,
-* or band 0 of the range before (slower).
-* Pass 0 is every band of every range (0 slow, 1 nominal, 2 fast) at vint = 0.4 V, vcm and the pump's
-* top. Passes 1 to 3 rerun bands 0 and 15 at 1.71, 1.8 and 1.89 V with vint held at 0.9 V, since C1
-* holds vint to vss when the supply moves, and pass 4 reruns them at vcm at 27 C. Each of those is a
-* fresh netlist (alterparam and reset), so the sources, nodesets and kick follow the supply.
+* if longer). Where the control current is low the ring leaves its operating point slowly, because its
+* starved rails and the plates of its off bits settle over tens of ns: band 0 at vint = 0.4 V in the slow
+* range ran 2.2% fast at 19 ns and 0.7% at 27 ns (ss_hot), where every top was within 0.4% at 6 ns.
+* The stop time follows the period of the neighbouring point: the same end of the band before, or band 0
+* of the range before (slower).
 let npass0 = 144
 let per = vector(144)
 let pdrift = vector(24)
 let pinit = 5e-9
 let tsettle = vector(3)
-let tsettle[0] = 10e-9
-let tsettle[1] = 4e-9
-let tsettle[2] = 3e-9
+let tsettle[0] = 20e-9
+let tsettle[1] = 8e-9
+let tsettle[2] = 5e-9
 let tnext = 0
 echo "range band vint_v freq_mhz" > tuning.txt
 let dotemp = 0

@@ -1,9 +1,11 @@
 * Oscillator assembly for the tuning benches (body, .included)
 vdd vdd 0 {vdd}
 
-* Bias, both pumps idle, loop filter, gm_int, gm_prop, ring, output buffer with the ADC load, and the
-* divider's first cell on divck. The rest of the chain runs at half the rate and is left out to keep runs
-* short. vint is held by vvint, vprop rests at vcm through R (pumps off), and band bits come from vb3..vb0.
+* Bias, loop filter, gm_int, gm_prop, ring, output buffer with the ADC load, and the divider's first
+* cell on divck. The rest of the chain runs at half the rate and is left out to keep runs short. vint is
+* held by vvint, vprop rests at vcm through R, and band bits come from vb3..vb0. The idle pumps are left
+* out too: with vint held they moved band 0 at vcm by under 0.01% (tt), and they cost a third of every
+* time step and a gmin-stepped operating point.
 vvint vint 0 0.9
 vb3 b3 0 0
 vb2 b2 0 0
@@ -18,9 +20,6 @@ xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
 xr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
 
 xbias vdd range1 range0 ib_cpi ib_cpp ib_gmi ib_gmp ictl vcm vdd 0 bias
-* pumps idle (up = dn = 0): they load the bias and the filter as in the loop
-xcpi 0 vdd 0 vdd vint ib_cpi 0 vdd 0 vdd 0 chargepump
-xcpp 0 vdd 0 vdd vprop ib_cpp 0 vdd 0 vdd 0 chargepump
 xlf vint vprop vcm 0 vdd 0 loopfilter
 xgmi vint ictl ib_gmi vdd 0 gm_int
 xgmp vprop vcm ictl ib_gmp vdd 0 gm_prop
@@ -42,15 +41,6 @@ cwire clkout 0 50f
 ikick 0 p1 pulse(0 200u 0 10p 10p 50p)
 * Operating point: the beta multiplier has a zero-current state, so a nodeset near the running bias
 * makes it converge on the running state. rshunt (1 TOhm from every node to ground) gives the divider's
-* dynamic latch and the bank's series plates a DC level. At 1 GOhm it drooped the ring's gain over
-* microseconds.
+* dynamic latch a DC level. At 1 GOhm it drooped the ring's gain over microseconds.
 .nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2} v(vprop)={vdd / 2}
-* The idle pumps' buffers and replicas near their mid-compliance operating point: without these the
-* operating point falls back to gmin stepping, ten times the Newton iterations at every point.
-.nodeset v(xcpi.vbp)=0.75 v(xcpi.vcp)=0.7 v(xcpi.vcn)=0.93 v(xcpi.vgn)=0.57 v(xcpi.pd1)={vdd - 0.25} v(xcpi.pc1)={vdd - 0.27}
-+ v(xcpi.nd1)=0.11 v(xcpi.bp)=0.61 v(xcpi.sp)={vdd - 0.21} v(xcpi.sn)=0.12 v(xcpi.pc)={vdd - 0.7} v(xcpi.nc)=0.77
-+ v(xcpi.an)={vdd - 0.6} v(xcpi.ap)=0.67 v(xcpi.tn)=0.33 v(xcpi.tp)={vdd - 0.3}
-+ v(xcpp.vbp)=0.75 v(xcpp.vcp)=0.7 v(xcpp.vcn)=0.93 v(xcpp.vgn)=0.57 v(xcpp.pd1)={vdd - 0.25} v(xcpp.pc1)={vdd - 0.27}
-+ v(xcpp.nd1)=0.11 v(xcpp.bp)=0.61 v(xcpp.sp)={vdd - 0.21} v(xcpp.sn)=0.12 v(xcpp.pc)={vdd - 0.7} v(xcpp.nc)=0.77
-+ v(xcpp.an)={vdd - 0.6} v(xcpp.ap)=0.67 v(xcpp.tn)=0.33 v(xcpp.tp)={vdd - 0.3}
 .options method=trap rshunt=1e12

@@ -1,5 +1,4 @@
 * mallard-clock oscillator: top of the highest band in the fast range (ring sign-off)
-.include cells/chargepump.spice
 .include cells/loopfilter.spice
 .include cells/gm_int.spice
 .include cells/gm_prop.spice
