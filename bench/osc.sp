@@ -162,6 +162,7 @@ end
 let ovmin = 1e9
 let hrmin = 1e9
 let stepmax = -1e9
+let stepmin = 1e9
 let fmin = 1e9
 let fmax = -1e9
 let f0vcm = -1e9
@@ -171,6 +172,7 @@ while rng lt 3
   let rov = 1e9
   let rhr = 1e9
   let rstep = -1e9
+  let rstepmin = 1e9
   let k = 0
   while k lt 16
     let i0 = 48 * rng + 3 * k
@@ -214,11 +216,18 @@ while rng lt 3
       if stephi gt rstep
         let rstep = stephi
       end
+      if steplo lt rstepmin
+        let rstepmin = steplo
+      end
+      if stephi lt rstepmin
+        let rstepmin = stephi
+      end
     end
     let k = k + 1
   end
   echo range{$&rng}_overlap_pct = $&rov
   echo range{$&rng}_step_max_pct = $&rstep
+  echo range{$&rng}_step_min_pct = $&rstepmin
   echo range{$&rng}_halfrange_min_pct = $&rhr
   if rov lt ovmin
     let ovmin = rov
@@ -229,6 +238,9 @@ while rng lt 3
   if rstep gt stepmax
     let stepmax = rstep
   end
+  if rstepmin lt stepmin
+    let stepmin = rstepmin
+  end
   let rng = rng + 1
 end
 echo "fmin_mhz = $&fmin"
@@ -236,6 +248,8 @@ echo "fmax_mhz = $&fmax"
 echo "overlap_pct = $&ovmin"
 echo "halfrange_min_pct = $&hrmin"
 echo "step_max_pct = $&stepmax"
+* a negative step is a band that runs faster than the band below it
+echo "step_min_pct = $&stepmin"
 echo "band0_vcm_max_mhz = $&f0vcm"
 echo "band15_vcm_min_mhz = $&f15vcm"
 

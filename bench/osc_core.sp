@@ -41,6 +41,7 @@ cwire clkout 0 50f
 ikick 0 p1 pulse(0 200u 0 10p 10p 50p)
 * Operating point: the beta multiplier has a zero-current state, so a nodeset near the running bias
 * makes it converge on the running state. rshunt (1 TOhm from every node to ground) gives the divider's
-* dynamic latch a DC level. At 1 GOhm it drooped the ring's gain over microseconds.
+* dynamic latch a DC level, though the operating point converges without it too at all three corners.
+* At 1 GOhm it drooped the ring's gain over microseconds.
 .nodeset v(xbias.pg)={vdd - 1.09} v(xbias.nd)=0.63 v(vcm)={vdd / 2} v(vprop)={vdd / 2}
 .options method=trap rshunt=1e12

@@ -21,7 +21,7 @@ let vhalf = vddv / 2
 destroy op1
 
 * Band 0 and band 1 at the pump's top in the fast range (range1 = 1, range0 = 0), measured as in
-* bench/osc.sp: the first whole period after 3 ns, from each point's own operating point. A period of
+* bench/osc.sp: the first whole period after 5 ns, from each point's own operating point. A period of
 * up to 2 ns fits the stop time. Band 1 only confirms that band 0 is the highest band.
 alter vr1 dc = $&vddv
 alter vr0 dc = 0
@@ -32,11 +32,11 @@ let band = 0
 while band lt 2
   let bv0 = band * vddv
   alter vb0 dc = $&bv0
-  tran 25p 6.2n 0 25p
+  tran 25p 8.2n 0 25p
   let c1 = -1
   let c3 = -1
-  meas tran c1 when v(clkout)=$&vhalf cross=1 td=3n
-  meas tran c3 when v(clkout)=$&vhalf cross=3 td=3n
+  meas tran c1 when v(clkout)=$&vhalf cross=1 td=5n
+  meas tran c3 when v(clkout)=$&vhalf cross=3 td=5n
   let tper = c3 - c1
   if c1 le 0
     let tper = -1
