@@ -6,8 +6,8 @@
 .include cells/outbuf.spice
 
 * The smallest assembly that the bank sees: bias, both transconductors with vint held at vcm and vprop
-* on vcm, ring, output buffer and the ADC load, in the nominal range. The pumps, filter and divider are
-* left out because the run is over 4 us long.
+* on vcm, ring, output buffer and the ADC load, in the nominal range. It is bench/osc_core.sp without the
+* loop filter and the divider's first cell, because the run is over 4 us long.
 vdd vdd 0 {vdd}
 vvint vint 0 {vdd / 2}
 vr1 r1s 0 0
