@@ -57,7 +57,7 @@ Xmlm3 p3 n3 tn3 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 
 * there, so the b3 square (22 fF) settles in 80 ps: band 15 runs 0.7% faster for it.
 Xcp10a p1 mp10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395 $ 2.4 fF in series with the next
 Xcp10b mp10 kp10 sky130_fd_pr__cap_mim_m3_1 w=1.395 l=1.395
-Xmmp10 mp10 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the middle plate of b0 like an off switch on vw2
+Xmmp10 mp10 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the middle node of b0 like an off b2 switch
 Xmsp10 kp10 g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp11 p1 kp11 sky130_fd_pr__cap_mim_m3_1 w=1.32 l=1.32 $ 4.3 fF
 Xmsp11 kp11 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,15 +118,15 @@ Xmsn33 kn33 g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 
 * plate bias: an off switch is held at vw, copied from a diode-connected replica of itself, instead of
 * vss. It then sinks a fixed small current from its plate and conducts hard once the plate dips below
 * vss, so each plate swings from just under vss up to about 1.3 V with a DC path of its own. The
-* current is about 20 nA for each fF of plate. A resistor of some MOhm a plate, in poly or as a long
+* current is 12 to 17 nA for each fF of plate. A resistor of some MOhm a plate, in poly or as a long
 * channel, would load the plates with more capacitance than band 0 can give up.
 Xmw1 vw1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.4 uA at tt (1.0 ss_hot, 2.0 ff_cold): Vsg = vdd, gate at vss, long L for a small current
 Xmw2 vw2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmw3 vw3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmr1 vw1 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 $ replica of the switch: 1/13 of mw1 a finger, 0.11 uA for the 5 fF plates of b0 and b1
-Xmr2 vw2 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 $ 0.23 uA for the 10 fF plates of b2 and the b0 middle nodes
-Xmr3 vw3 vw3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 $ 0.46 uA for the 20 fF plates of b3
-* gate drivers: gk = bk, with vwK as its low level
+Xmr1 vw1 vw1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=20 m=20 $ replica of the switch: 1/20 of mw1 a finger, 70 nA for the 4..6 fF plates of b0 and b1
+Xmr2 vw2 vw2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=11 m=11 $ 0.13 uA for b2 (10 fF) and b0's middle node (7 fF with b0 off, 11 fF on)
+Xmr3 vw3 vw3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 $ 0.35 uA for the 20 fF plates of b3
+* gate drivers: gk follows bk, with a replica level (vw1 for b0 and b1) as its low level
 Xmip0 c0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, bit to its complement
 Xmin0 c0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmgp0 g0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the six switch gates to vdd (about 8 fF with the line)

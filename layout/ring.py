@@ -393,6 +393,7 @@ NTAP_Y = 5.1
 PFET_Y = [5.85, 6.6, 7.35]
 RISER_X = [8.9, 9.35, 9.8]
 DRIVER_LEVEL = [0, 0, 1, 2]
+LEVEL_NAME = ["vw1", "vw2", "vw3"]
 VDD_X = 0.8
 GATE_X = [2.485 + 2.0 * k for k in range(4)]
 
@@ -455,9 +456,9 @@ def plate_bias():
     polycon(5.5, 8.25)
     box("met1", 3.9, 8.1, 5.5, 8.4)
 
-    # lvt replica diodes: 7 + 6 fingers on vw1, 6 on vw2, 3 on vw3, each row with its gate bus above
+    # lvt replica diodes: 10 + 10 fingers on vw1, 11 on vw2, 4 on vw3, each row with its gate bus above
     # and its sources down to a vss strap from the left edge
-    for y, fingers, level in ((8.9, 7, 0), (10.9, 6, 0), (12.9, 6, 1), (14.9, 3, 2)):
+    for y, fingers, level in ((8.9, 10, 0), (10.9, 10, 0), (12.9, 11, 1), (14.9, 4, 2)):
         row = mos(0.9, y, 0.42, 0.15, fingers, gate_hi=y + 0.77)
         ybus = y + 0.77
         end = row["x1"] + 0.3
@@ -480,7 +481,7 @@ def plate_bias():
         xr = RISER_X[level]
         box("met1", xr - 0.115, bottoms[level], xr + 0.115, tops[level])
         square("mcon", xr, PFET_Y[level] + 0.21, 0.17)
-        label("met1", "vw%d" % (level + 1), xr, PFET_Y[level] + 0.21)
+        label("met1", LEVEL_NAME[level], xr, PFET_Y[level] + 0.21)
     via1(RISER_X[1], bit_line(None))
 
 
