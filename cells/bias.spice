@@ -68,8 +68,8 @@ XSA0 imin range0 la vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * drift rows fail at the ends (tt: -5.1% at -40 C with imin halved, -4.1% at 125 C with imin x1.5).
 * We give each leg a share of I0 (PTAT over R, rising with temperature) so that it drifts like the
 * ring's whole current at vcm: added in the fast range, and sourced back into imin in the slow range.
-* imin from the operating point at vint = vcm, slow / nominal / fast: 44 / 84 / 126 uA (tt),
-* 29 / 62 / 96 uA (ss_hot), 60 / 109 / 160 uA (ff_cold).
+* imin from the operating point at vint = vcm, slow / nominal / fast: 41 / 84 / 126 uA (tt),
+* 27 / 62 / 96 uA (ss_hot), 56 / 109 / 160 uA (ff_cold).
 XMK4 lb gk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=3 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast: 3 units of MK2 (32 uA at tt)
 * MK4's gate joins nm only in the fast range: on nm its 1.5 pF slowed the start-up by 26 ns in every range.
 XPK gk range1 nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass, no DC current; nm is under 0.7 V, so an NMOS alone passes it
@@ -78,9 +78,9 @@ XRIP r1b range1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XRIN r1b range1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMN3 lb nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fast: 2 copies of MN1, 2 x I0 (10 uA at tt)
 XSB imin range1 lb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain switch as SA1
-XSS1 sa range1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switches at full Vsg: 6 to 9 mV off MO5's Vsg from the operating point
+XSS1 sa range1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switches at full Vsg: 8 to 11 mV off MO5's Vsg from the operating point
 XSS0 sb range0 sa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in series with SS1: on only in range 0
-XMO5 imin pg sb vdd sky130_fd_pr__pfet_01v8 w=20 l=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ slow: W/L 20 as MP2 at a quarter of its gate area, 2 x I0 sourced into imin; at L 2 its gate on pg slowed the start-up by 50 ns
+XMO5 imin pg sb vdd sky130_fd_pr__pfet_01v8 w=20 l=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ slow: W/L 20 as MP2 at a quarter of its gate area, sources about 12 uA into imin at tt; at L 2 its gate on pg slowed the start-up by 50 ns
 
 * ---- vcm = vdd/2, Thevenin ~4.5k, switched off with en ----
 XMDP dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ switch, Ron 95 Ohm << 9k from the operating point, near the NMOS switch
