@@ -12,7 +12,7 @@ LAYERS = {
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # Band bank of a node, bottom to top: (MIM side in um, its bit). b0 is two squares in series: the lower
-# one is switched, the upper one sits on the node, and their middle node floats.
+# one is switched, the upper one sits on the node, and their middle node has a weak device of its own.
 BANK = [(1.395, 0), (1.395, None), (1.32, 1), (1.97, 2), (2.90, 3)]
 SWITCH_W = 0.42
 
@@ -458,7 +458,8 @@ def plate_bias():
 
     # lvt replica diodes: 10 + 10 fingers on vw1, 11 on vw2, 4 on vw3, each row with its gate bus above
     # and its sources down to a vss strap from the left edge
-    for y, fingers, level in ((8.9, 10, 0), (10.9, 10, 0), (12.9, 11, 1), (14.9, 4, 2)):
+    rows = ((8.9, 10, 0), (10.9, 10, 0), (12.9, 11, 1), (14.9, 4, 2))
+    for y, fingers, level in rows:
         row = mos(0.9, y, 0.42, 0.15, fingers, gate_hi=y + 0.77)
         ybus = y + 0.77
         end = row["x1"] + 0.3
@@ -475,11 +476,12 @@ def plate_bias():
             else:
                 box("li", sd - 0.085, y + 0.3, sd + 0.085, ybus)
         box("met1", end - 0.16, ybus - 0.16, RISER_X[level] + 0.115, ybus + 0.16)
-    tops = [10.9 + 0.77 + 0.16, 12.9 + 0.77 + 0.16, 14.9 + 0.77 + 0.16]
-    bottoms = [VW_TRACK[0] - 0.16, VW_TRACK[1] - 0.16, VW_TRACK[2] - 0.16]
+
+    # vw risers: from the driver track up past the pfet drain to the level's highest diode bus
     for level in range(3):
         xr = RISER_X[level]
-        box("met1", xr - 0.115, bottoms[level], xr + 0.115, tops[level])
+        top = max(y for y, _, row_level in rows if row_level == level) + 0.77 + 0.16
+        box("met1", xr - 0.115, VW_TRACK[level] - 0.16, xr + 0.115, top)
         square("mcon", xr, PFET_Y[level] + 0.21, 0.17)
         label("met1", LEVEL_NAME[level], xr, PFET_Y[level] + 0.21)
     via1(RISER_X[1], bit_line(None))
