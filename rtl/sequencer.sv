@@ -104,6 +104,8 @@ module sequencer (
   logic [7:0]  window_base;
   logic [7:0]  count_low;
   logic        search_mode;
+  // The ratio taken at the last PRESET entry is kept here, not read back from retune, because a loss
+  // of reference can leave PRESET before its move reaches retune and the next entry must send it again
   logic [4:0]  preset_ratio;
   logic [1:0]  failures;
   logic [5:0]  lock_count;
@@ -462,7 +464,7 @@ module sequencer (
         stage         <= TRIALS;
         timer         <= '0;
         search_mode   <= go_search;
-        preset_ratio  <= ratio_pending ? ratio_target : retune_ratio;
+        if (ratio_pending) preset_ratio <= ratio_target;
         ratio_pending <= 1'b0;
         start_pending <= 1'b0;
         cal_done      <= 1'b0;
