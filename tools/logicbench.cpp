@@ -506,6 +506,30 @@ void lor_in_holdover(Run& r) {
     r.expect(r.last.band == band, fmt("band %d after relock, %d before", r.last.band, band));
 }
 
+// A ratio written while OFF is still pending at the end of BIAS when the reference stops there. The
+// flag can then be up on the cycle PRESET is entered, and the ratio must still be taken after HOLDOVER.
+void lor_ratio_pending(Run& r, double t_preset, int cycles, int n) {
+    r.power_up(n);
+    r.run_to(t_preset - (cycles - 0.5) * r.tref);
+    int state = r.state();
+    r.m.stop_reference();
+    double t_miss = r.m.first_missing_edge();
+    r.run_to(t_miss + kReferenceGap);
+    r.m.restart_reference();
+    r.run(12 * r.tref);
+    int status = r.read(kStatus);
+    r.expect(status & kLor, fmt("no loss of reference for a stop in %s (STATUS 0x%02x)", state_name(state), status));
+
+    if (!r.wait_taken(n, 30e-6)) {
+        r.miss(fmt("ratio %d not taken within 30 us of the reference's return (%s, RATIO %d)", n, r.seen().c_str(),
+                   r.read(kRatio) & 0x1f));
+        return;
+    }
+    if (!r.lock_at(n, "after the reference returned")) return;
+    r.check_ratio_moves(r.t_reset, 20, n, "ratio pending through the loss of reference");
+    r.note(fmt("reference stopped %d cycle%s before PRESET, flag seen, ratio %d taken", cycles, cycles == 1 ? "" : "s", n));
+}
+
 // Ratio written in one state; the new ratio must be taken in PRESET after a rising divclk edge and locked.
 enum class At { Off, Bias, Preset, SearchFirst, SearchLast, Close, Acquire, Locked, Holdover, CalFail };
 
@@ -831,6 +855,19 @@ int main(int argc, char** argv) {
         cases.push_back({"lor_timeline", [why](Run& r) { r.miss("no timeline for the loss-of-reference cases: " + why); }});
     }
     cases.push_back({"lor_holdover", [](Run& r) { lor_in_holdover(r); }});
+
+    // Ratio 10 pending from OFF, the reference stopped one to four cycles before PRESET. Earlier stops
+    // fall before the detector is armed and raise no flag.
+    const Timeline& timeline_10 = timelines[10];
+    if (timeline_10.ok) {
+        const double t_preset = timeline_10.t_preset;
+        for (int k = 1; k <= 4; ++k)
+            cases.push_back({fmt("lor_bias_end_ratio_pending_%d", k),
+                             [t_preset, k](Run& r) { lor_ratio_pending(r, t_preset, k, 10); }});
+    } else {
+        std::string why = timeline_10.why;
+        cases.push_back({"lor_bias_end_ratio_pending", [why](Run& r) { r.miss("no timeline at N = 10: " + why); }});
+    }
 
     const std::vector<std::pair<int, int>> pairs = {{10, 20}, {20, 10}, {15, 16}, {16, 15}};
     for (At at : {At::Off, At::Bias, At::Preset, At::SearchFirst, At::SearchLast, At::Close, At::Acquire,
