@@ -349,6 +349,40 @@ void calibration_fails(Run& r, int n, double drift) {
     r.note(fmt("CAL_FAIL at %.1f us, drift x%.2f", t_flag * 1e6, drift));
 }
 
+// The model bench's targets beyond every band, reached by moving the reference, over bias start-up
+// times of 0.90 to 1.00 us in 2 ns steps. With the reference 15% slow the loss-of-reference flag can
+// rise at the end of BIAS while the ratio written before enable is still pending.
+void cal_fail_bias_sweep(Run& r, const Reach& extremes) {
+    Params p = r.p;
+    struct Target {
+        int n;
+        double fout;
+    };
+    int runs = 0;
+    for (int k = 0; k <= 50; ++k) {
+        p.t_bias = 0.90e-6 + k * 2e-9;
+        for (Target target : {Target{20, 1.15 * extremes.fmax}, Target{10, 0.85 * extremes.fmin}}) {
+            Model m(p);
+            m.frequency_step(target.fout / target.n / p.fref);
+            m.reset();
+            r.expect(m.write(kRatio, target.n), fmt("RATIO write %d refused", target.n));
+            m.write(kCtrl, kEnable);
+            const double t0 = m.now();
+            bool locked = false;
+            while (m.now() - t0 < kLockTimeout && !locked) {
+                m.run_for(kPoll);
+                locked = m.read(kStatus) & kLocked;
+            }
+            int status = m.read(kStatus), state = m.read(kState) & 0xf, ratio = m.read(kRatio) & 0x1f;
+            r.expect(!locked && (status & kCalFail) && state == kCalFailState,
+                     fmt("start-up %.0f ns, %.1f MHz at N = %d: state %s, STATUS 0x%02x, RATIO %d", p.t_bias * 1e9,
+                         target.fout / 1e6, target.n, state_name(state), status, ratio));
+            ++runs;
+        }
+    }
+    r.note(fmt("%d cold starts, bias start-up 900..1000 ns", runs));
+}
+
 // DR-4: reference and divided edges swept through each other in lock, no loss of reference.
 void edge_sweep(Run& r, int n) {
     r.power_up(n);
@@ -816,6 +850,7 @@ int main(int argc, char** argv) {
     const double d_high = 0.9 * 20 * p.fref / extremes.fmax, d_low = 1.1 * 10 * p.fref / extremes.fmin;
     cases.push_back({"cal_fail_above_bands", [d_high](Run& r) { calibration_fails(r, 20, d_high); }});
     cases.push_back({"cal_fail_below_bands", [d_low](Run& r) { calibration_fails(r, 10, d_low); }});
+    cases.push_back({"cal_fail_bias_startup_sweep", [extremes](Run& r) { cal_fail_bias_sweep(r, extremes); }});
 
     for (int n : {20, 10})
         cases.push_back({fmt("edge_sweep_n%d", n), [n](Run& r) { edge_sweep(r, n); }});
