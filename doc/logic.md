@@ -61,6 +61,8 @@ once from every state after BIAS, so a pending ratio is taken only on entry to P
 followed by a full search. With CTRL.manual set PRESET loads the BAND register and skips the search.
 
 Entry to PRESET moves the band to 8 (the search's first trial) and the ratio to the pending value. The
+sequencer keeps the ratio it took until the next valid write, because a loss of reference on the entry
+cycle can end PRESET before its move reaches retune, and the entry after HOLDOVER must send it again. The
 moves go through retune, which first sends the loss-of-reference detector a limit for the new setting
 and waits for its acknowledgement (see below). PRESET then waits for one clean 32-cycle measurement of the
 divtap rate before the search starts.
