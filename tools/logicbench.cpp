@@ -349,6 +349,40 @@ void calibration_fails(Run& r, int n, double drift) {
     r.note(fmt("CAL_FAIL at %.1f us, drift x%.2f", t_flag * 1e6, drift));
 }
 
+// The model bench's targets beyond every band, reached by moving the reference, over bias start-up
+// times of 0.90 to 1.00 us in 2 ns steps. With the reference 15% slow the loss-of-reference flag can
+// rise at the end of BIAS while the ratio written before enable is still pending.
+void cal_fail_bias_sweep(Run& r, const Reach& extremes) {
+    Params p = r.p;
+    struct Target {
+        int n;
+        double fout;
+    };
+    int runs = 0;
+    for (int k = 0; k <= 50; ++k) {
+        p.t_bias = 0.90e-6 + k * 2e-9;
+        for (Target target : {Target{20, 1.15 * extremes.fmax}, Target{10, 0.85 * extremes.fmin}}) {
+            Model m(p);
+            m.frequency_step(target.fout / target.n / p.fref);
+            m.reset();
+            r.expect(m.write(kRatio, target.n), fmt("RATIO write %d refused", target.n));
+            m.write(kCtrl, kEnable);
+            const double t0 = m.now();
+            bool locked = false;
+            while (m.now() - t0 < kLockTimeout && !locked) {
+                m.run_for(kPoll);
+                locked = m.read(kStatus) & kLocked;
+            }
+            int status = m.read(kStatus), state = m.read(kState) & 0xf, ratio = m.read(kRatio) & 0x1f;
+            r.expect(!locked && (status & kCalFail) && state == kCalFailState,
+                     fmt("start-up %.0f ns, %.1f MHz at N = %d: state %s, STATUS 0x%02x, RATIO %d", p.t_bias * 1e9,
+                         target.fout / 1e6, target.n, state_name(state), status, ratio));
+            ++runs;
+        }
+    }
+    r.note(fmt("%d cold starts, bias start-up 900..1000 ns", runs));
+}
+
 // DR-4: reference and divided edges swept through each other in lock, no loss of reference.
 void edge_sweep(Run& r, int n) {
     r.power_up(n);
@@ -504,6 +538,30 @@ void lor_in_holdover(Run& r) {
     r.expect(r.band_changes_between(t_miss, t_held) == 0, "band moved while the reference came and went");
     if (!r.lock_at(n, "after the reference returned")) return;
     r.expect(r.last.band == band, fmt("band %d after relock, %d before", r.last.band, band));
+}
+
+// A ratio written while OFF is still pending at the end of BIAS when the reference stops there. The
+// flag can then be up on the cycle PRESET is entered, and the ratio must still be taken after HOLDOVER.
+void lor_ratio_pending(Run& r, double t_preset, int cycles, int n) {
+    r.power_up(n);
+    r.run_to(t_preset - (cycles - 0.5) * r.tref);
+    int state = r.state();
+    r.m.stop_reference();
+    double t_miss = r.m.first_missing_edge();
+    r.run_to(t_miss + kReferenceGap);
+    r.m.restart_reference();
+    r.run(12 * r.tref);
+    int status = r.read(kStatus);
+    r.expect(status & kLor, fmt("no loss of reference for a stop in %s (STATUS 0x%02x)", state_name(state), status));
+
+    if (!r.wait_taken(n, 30e-6)) {
+        r.miss(fmt("ratio %d not taken within 30 us of the reference's return (%s, RATIO %d)", n, r.seen().c_str(),
+                   r.read(kRatio) & 0x1f));
+        return;
+    }
+    if (!r.lock_at(n, "after the reference returned")) return;
+    r.check_ratio_moves(r.t_reset, 20, n, "ratio pending through the loss of reference");
+    r.note(fmt("reference stopped %d cycle%s before PRESET, flag seen, ratio %d taken", cycles, cycles == 1 ? "" : "s", n));
 }
 
 // Ratio written in one state; the new ratio must be taken in PRESET after a rising divclk edge and locked.
@@ -792,6 +850,7 @@ int main(int argc, char** argv) {
     const double d_high = 0.9 * 20 * p.fref / extremes.fmax, d_low = 1.1 * 10 * p.fref / extremes.fmin;
     cases.push_back({"cal_fail_above_bands", [d_high](Run& r) { calibration_fails(r, 20, d_high); }});
     cases.push_back({"cal_fail_below_bands", [d_low](Run& r) { calibration_fails(r, 10, d_low); }});
+    cases.push_back({"cal_fail_bias_startup_sweep", [extremes](Run& r) { cal_fail_bias_sweep(r, extremes); }});
 
     for (int n : {20, 10})
         cases.push_back({fmt("edge_sweep_n%d", n), [n](Run& r) { edge_sweep(r, n); }});
@@ -831,6 +890,19 @@ int main(int argc, char** argv) {
         cases.push_back({"lor_timeline", [why](Run& r) { r.miss("no timeline for the loss-of-reference cases: " + why); }});
     }
     cases.push_back({"lor_holdover", [](Run& r) { lor_in_holdover(r); }});
+
+    // Ratio 10 pending from OFF, the reference stopped one to four cycles before PRESET. Earlier stops
+    // fall before the detector is armed and raise no flag.
+    const Timeline& timeline_10 = timelines[10];
+    if (timeline_10.ok) {
+        const double t_preset = timeline_10.t_preset;
+        for (int k = 1; k <= 4; ++k)
+            cases.push_back({fmt("lor_bias_end_ratio_pending_%d", k),
+                             [t_preset, k](Run& r) { lor_ratio_pending(r, t_preset, k, 10); }});
+    } else {
+        std::string why = timeline_10.why;
+        cases.push_back({"lor_bias_end_ratio_pending", [why](Run& r) { r.miss("no timeline at N = 10: " + why); }});
+    }
 
     const std::vector<std::pair<int, int>> pairs = {{10, 20}, {20, 10}, {15, 16}, {16, 15}};
     for (At at : {At::Off, At::Bias, At::Preset, At::SearchFirst, At::SearchLast, At::Close, At::Acquire,
