@@ -72,7 +72,11 @@ const double kBalanceFrom = 0.15e-6;     // comparisons from here on (s)
 const double kBalanceErr = 150e-12;      // with |error| up to this (s)
 
 // in lock on transistors
-const std::size_t kLockCycles = 20;      // comparisons from the in-lock start (the spur needs 20 periods)
+// The hand-off from the settling run leaves a start transient on transistors (a 185 ps excursion at tt
+// about ten cycles in, which took some 40 cycles to die away), so the run goes on for 60 comparisons and
+// the lock error is taken over the last kWindow; the largest error from the start is printed beside it.
+const std::size_t kLockCycles = 60;      // comparisons from the in-lock start
+const std::size_t kSpurCycles = 20;      // the spur and power over the last 20 of them
 const std::size_t kProbeCycles = 6;      // comparisons after the probe
 const double kProbe = 50e-12;            // reference edges delayed by this after the in-lock cycles (s)
 const double kSignRange = 20e-12;        // phase error spread the correction's fit needs (s)
@@ -1418,22 +1422,26 @@ int run() {
     if (in_lock.size() != kLockCycles)
         throw Fail("the in-lock run has " + std::to_string(in_lock.size()) + " comparisons before the probe, not " +
                    std::to_string(kLockCycles));
-    auto lock = meas::lock_error(in_lock, kLockCycles);
+    auto whole = meas::lock_error(in_lock, kLockCycles);
     auto last = meas::lock_error(in_lock, kWindow);
-    double mean = 0;
-    for (const auto& q : in_lock) mean += q.err;
-    mean /= in_lock.size();
-    const double tw0 = ls.st.tref0 + kEdge / 2, tw1 = tw0 + kLockCycles * kTref;
+    // means of the last window and of the one before: the error has stopped moving when they agree
+    double mean_last = 0, mean_before = 0;
+    for (std::size_t k = in_lock.size() - kWindow; k < in_lock.size(); ++k) mean_last += in_lock[k].err;
+    for (std::size_t k = in_lock.size() - 2 * kWindow; k < in_lock.size() - kWindow; ++k) mean_before += in_lock[k].err;
+    mean_last /= kWindow;
+    mean_before /= kWindow;
+    const double tw1 = ls.st.tref0 + kEdge / 2 + kLockCycles * kTref, tw0 = tw1 - kSpurCycles * kTref;
     auto sp = meas::ref_spur(tt, w.col("v(clkout)"), kFref, tw0, tw1, kN * kFref);
     double pw = meas::mean_power(tt, w.col("v(vdd)"), w.col("i(vdd)"), tw0, tw1);
     auto fo = meas::freq_duty(tt, w.col("v(clkout)"), c.vdd / 2, tw0, tw1, hy);
 
-    std::printf("start_err_ps = %.2f\n", lock.start_err * 1e12);
+    std::printf("start_err_ps = %.2f\n", whole.start_err * 1e12);
     std::printf("lock_cycles = %zu\n", in_lock.size());
     std::printf("probe_used = %d\n", m.probed ? 1 : 0);
-    std::printf("lock_err_ps = %.2f\n", lock.lock_err * 1e12);
-    std::printf("lock_err_last10_ps = %.2f\n", last.lock_err * 1e12);
-    std::printf("static_offset_ps = %.2f\n", mean * 1e12);
+    std::printf("lock_err_ps = %.2f\n", last.lock_err * 1e12);
+    std::printf("lock_err_from_start_ps = %.2f\n", whole.lock_err * 1e12);
+    std::printf("lock_drift_ps = %.2f\n", (mean_last - mean_before) * 1e12);
+    std::printf("static_offset_ps = %.2f\n", mean_last * 1e12);
     std::printf("fout_mhz = %.4f\n", fo.freq / 1e6);
     std::printf("duty_pct = %.2f\n", fo.duty * 100);
     std::printf("spur_dbc = %.2f\n", sp.spur_dbc);
