@@ -82,6 +82,13 @@ XSS1 sa range1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 XSS0 sb range0 sa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ in series with SS1: on only in range 0
 XMO5 imin pg sb vdd sky130_fd_pr__pfet_01v8 w=20 l=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ slow: W/L 20 as MP2 at a quarter of its gate area, sources about 12 uA into imin at tt; at L 2 its gate on pg slowed the start-up by 50 ns
 
+* The ring alone runs slower at low supply for a fixed control current, more so at the fast range's
+* current, so the fast range takes a few uA back out of imin through MF, whose gate sits on vss: its
+* current rises with vdd and the ring's total current falls with it.
+XSF sf r1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on only in the fast range
+XRF sf sr vss sky130_fd_pr__res_high_po w=0.35 l=30 $ ~28k degeneration: the slope is about 1/R, so it holds across corners better than MF's gm alone
+XMF imin vss sr vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 4: Vsg about 1.2 V at ~12 uA leaves Vsd for ictl at 1.71 V
+
 * ---- vcm = vdd/2, Thevenin ~4.5k, switched off with en ----
 XMDP dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ switch, Ron 95 Ohm << 9k from the operating point, near the NMOS switch
 XRT dtop vcm vss sky130_fd_pr__res_high_po w=1 l=26.5 $ ~9.0k: Thevenin 4.5k (tt), <5k at 125 C
