@@ -68,8 +68,8 @@ XSA0 imin range0 la vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * drift rows fail at the ends (tt: -5.1% at -40 C with imin halved, -4.1% at 125 C with imin x1.5).
 * We give each leg a share of I0 (PTAT over R, rising with temperature) so that it drifts like the
 * ring's whole current at vcm: added in the fast range, and sourced back into imin in the slow range.
-* imin from the operating point at vint = vcm, slow / nominal / fast: 41 / 84 / 126 uA (tt),
-* 27 / 62 / 96 uA (ss_hot), 56 / 109 / 160 uA (ff_cold).
+* imin from the operating point at vint = vcm, slow / nominal / fast: 41 / 84 / 115 uA (tt),
+* 27 / 62 / 86 uA (ss_hot), 56 / 109 / 148 uA (ff_cold).
 XMK4 lb gk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 mult=3 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast: 3 units of MK2 (32 uA at tt)
 * MK4's gate joins nm only in the fast range: on nm its 1.5 pF slowed the start-up by 26 ns in every range.
 XPK gk range1 nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass, no DC current; nm is under 0.7 V, so an NMOS alone passes it
@@ -86,8 +86,8 @@ XMO5 imin pg sb vdd sky130_fd_pr__pfet_01v8 w=20 l=1 mult=2 m=2 ad=5.8 as=5.8 pd
 * current, so the fast range takes a few uA back out of imin through MF, whose gate sits on vss: its
 * current rises with vdd and the ring's total current falls with it.
 XSF sf r1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on only in the fast range
-XRF sf sr vss sky130_fd_pr__res_high_po w=0.35 l=30 $ ~28k degeneration: the slope is about 1/R, so it holds across corners better than MF's gm alone
-XMF imin vss sr vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 4: Vsg about 1.2 V at ~12 uA leaves Vsd for ictl at 1.71 V
+XRF sf sr vss sky130_fd_pr__res_high_po w=0.35 l=36 $ ~34k degeneration: the slope is about 1/R, so it holds across corners better than MF's gm alone
+XMF imin vss sr vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11 uA at tt, 9.2 / 10.7 / 12.2 uA at 1.71 / 1.8 / 1.89 V from the operating point
 
 * ---- vcm = vdd/2, Thevenin ~4.5k, switched off with en ----
 XMDP dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ switch, Ron 95 Ohm << 9k from the operating point, near the NMOS switch
