@@ -171,6 +171,11 @@ std::string ictl_deck(const FitSetup& s, int band, double vint, double ictl) {
     d += osc_assembly(s, "vvint vint 0 dc " + fmt("%.5f", vint));
     d += "vvd vprop vcm dc 0\n";
     d += hold("ctl", "ictl", ictl);
+    // The ring's own operating point is its unstable balance at mid-rail, which gmin and source stepping
+    // miss without rshunt's 1 GOhm; from mid-rail Newton lands on it at once.
+    d += ".nodeset";
+    for (const char* n : kRingNodes) d += std::string(" v(") + n + ")={vdd / 2}";
+    d += "\n";
     d += "vnin nin 0 dc 0 ac 1\nrnin nin 0 1k\n";
     d += ".control\nset wr_singlescale\nset wr_vecnames\n";
     for (int k = 0; k < 4; ++k) d += "alter " + std::string(kBandSources[k]) + " dc = " + level(s, band, k) + "\n";
