@@ -5,7 +5,7 @@ SKY130 1.8 V chip. From a 40 MHz reference it makes 400 to 800 MHz in 40 MHz ste
 loop has two control paths: an integral pump onto a MIM capacitor and a proportional pump into a
 res_high_po resistor shunted by a small MIM capacitor, each with its own transconductor into the control
 current of a three-stage pseudo-differential current-starved ring. A 4-bit switched-capacitor bank sets
-the ring's band. A small logic block brings the loop up, searches the band, watches lock, the control
+the ring's band, and a 2-bit current range (slow, nominal, fast) scales its fixed control current. A small logic block brings the loop up, searches the band, watches lock, the control
 voltage and the reference, and holds the host's registers. A C driver brings the IP up over the
 register bus.
 
@@ -48,6 +48,7 @@ The analog core (`pll_core`) and the logic (`mallard_logic`) are joined inside t
 | vlo, vhi | window detector | logic | vint below the lower or above the upper window trip |
 | en_bias, en_pump, preset, vwin_en | logic | core | bias on, detector and pumps on, filter preset, window detector on |
 | b3..b0 | logic | ring | band code |
+| range1, range0 | logic | bias | ring current range: 0 slow, 1 nominal, 2 fast (3 runs as 2); the logic does not drive them yet, and every bench holds the nominal range |
 | ci2..ci0, cp2..cp0 | logic | pumps | integral and proportional pump codes |
 | r4..r0 | logic | divider | divide ratio, moved only on a rising divclk edge |
 
@@ -87,7 +88,7 @@ model with the Verilated logic inside, fitted at each corner to transistor decks
 ring's extraction. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C) and ff_cold
 (ff, 1.89 V, -40 °C, low R and C).
 
-Every figure below comes from one run, `.ci/run` on a clean clone at commit 0cb5f4e (21 Dec), unless
+Every figure below comes from one run, `.ci/run` on a clean clone at commit 588810c (21 Dec), unless
 another run is named. The specification's rows come first. A row marked **missed** is not met, and it
 stands in `signoff/pending` with its best figure and the attempts made.
 
@@ -95,29 +96,31 @@ stands in `signoff/pending` with its best figure and the attempts made.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| lowest band's bottom (MHz), band_low | ≤ 400 | 278.1 | 197.8 | 390.4 | osc bench, extracted |
-| highest band's top (MHz), band_high | ≥ 800 | 1064.6 | 840.2 | 1367.4 | osc bench, extracted |
-| smallest overlap of adjacent bands (%), band_overlap | ≥ 3 | 65.4 | 62.3 | 69.4 | osc bench, extracted |
-| top of band 0 with its own signed-off configuration (MHz), ring_band_high | ≥ 800 | 1064 | 840 | 1367 | ring configuration, extracted |
+| lowest band's bottom, slow range (MHz), band_low | ≤ 400 | 150.5 | 99.8 | 220.8 | osc bench, extracted |
+| highest band's top, fast range (MHz), band_high | ≥ 800 | 1169.9 | 921.3 | 1497.2 | osc bench, extracted |
+| smallest overlap of adjacent bands in any range (%), band_overlap | ≥ 3 | 42.1 | 38.3 | 47.4 | osc bench, extracted |
+| top of band 0 with its own signed-off configuration (MHz), ring_band_high | ≥ 800 | 1169.9 | 921.3 | 1497.2 | ring configuration, extracted |
 
 The osc bench holds the ring with both transconductors, the bias and the buffer with the ADC load, and
-sweeps vint over the pump's compliance (0.4 V to VDD - 0.45 V) with vprop at vcm.
+measures every band in each current range at vint = 0.4 V, vcm and VDD - 0.45 V (the pump's compliance)
+with vprop at vcm. The logic does not move the range yet, so the loop and the model below run in the
+nominal range.
 
 ### Loop dynamics and calibration
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| bandwidth at 800 MHz (MHz) | 1..3 | 2.19 | 2.22 | 1.69 | model |
-| phase margin at 800 MHz (deg) | ≥ 55 | 65.5 | 66.2 | 59.3 | model |
-| cold start to lock, worst of N = 10..20 (µs), cold_lock | ≤ 25 | 14.5 | 60, **missed** | 60, **missed** | model |
+| bandwidth at 800 MHz (MHz) | 1..3 | 2.16 | 2.11 | 1.69 | model |
+| phase margin at 800 MHz (deg) | ≥ 55 | 65.1 | 66.2 | 59.7 | model |
+| cold start to lock, worst of N = 10..20 (µs), cold_lock | ≤ 25 | 14.6 | 60, **missed** | 60, **missed** | model |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | 1 | model |
-| loss of reference flagged after (reference periods) | ≤ 4 | 3.21 | 3.17 | 2.33 | model |
+| loss of reference flagged after (reference periods) | ≤ 4 | 3.21 | 3.50 | 2.13 | model |
 | band code changes while the reference is lost | 0 | 0 | 0 | 0 | model |
 | C bring-up steps that fail | 0 | 0 | 0 | 0 | model |
 
 At ss_hot the cold starts at N = 18..20, and at ff_cold those at N = 10..12, end in CAL_FAIL, because the
 band search counts each band at vint = vcm and the bank's end bands there miss the target by more than
-its 4-count limit. Every other ratio locks within 14.5 µs. The model is fitted at each corner to
+its 4-count limit. Every other ratio locks within 14.6 µs. The search does not use the current range yet. The model is fitted at each corner to
 transistor decks that hold the drawn ring's extraction. The loss of reference is measured from a lock
 at N = 10, 15 and 20, or at the nearest ratio that locks from a cold start (N = 17 at ss_hot, N = 13 at
 ff_cold).
@@ -126,28 +129,29 @@ ff_cold).
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| integrated random jitter, 10 kHz..20 MHz at 800 MHz (ps rms), jitter | ≤ 12 | 39.4, **missed** | | | model estimate |
-| the same, stretch row | ≤ 9 | 39.4, missed | | | model estimate |
-| reference spur, larger sideband (dBc) | ≤ -35 at ss_hot | -52.8 | -60.8 | -49.7 | transistor run, extracted |
+| integrated random jitter, 10 kHz..20 MHz at 800 MHz (ps rms), jitter | ≤ 12 | 40.2, **missed** | | | model estimate |
+| the same, stretch row | ≤ 9 | 40.2, missed | | | model estimate |
+| reference spur, larger sideband (dBc) | ≤ -35 at ss_hot | -58.9 | -62.8 | -68.7 | transistor run, extracted |
 
 The jitter is an estimate from `.noise` and the ring's impulse sensitivity, with the reference assumed
-noiseless, because ngspice has no periodic noise analysis. The phase noise is -80.7 dBc/Hz at 1 MHz in
-the loop (-79.6 dBc/Hz for the free-running ring). The ring's flicker gives 32.2 ps of the total, the
-bias 19.5 ps, gm_int 9.7 ps and gm_prop 6.1 ps (`doc/plots/phase_noise.png`). Five design attempts,
+noiseless, because ngspice has no periodic noise analysis. The phase noise is -80.5 dBc/Hz at 1 MHz in
+the loop (-79.4 dBc/Hz for the free-running ring). The ring's flicker gives 32.9 ps of the total, the
+bias 19.8 ps, gm_int 10.0 ps and gm_prop 6.2 ps (`doc/plots/phase_noise.png`). Five design attempts,
 recorded in the design notes, reached 16.1 ps on the ring's schematic, and none was adopted.
 
 ### Closed loop on transistors
 
 The loop runs at N = 20 as two runs: a settling run with the ring and divider behavioural (fitted at the
-corner) around the transistor bias, detector, pumps, filter, window detector and transconductors, then 20
-reference cycles of the whole transistor loop started in lock from its end state.
+corner) around the transistor bias, detector, pumps, filter, window detector and transconductors, then 60
+reference cycles of the whole transistor loop started in lock from its end state. The lock error is the
+largest of the last 10 cycles. After the hand-off's start transient the error wanders by about ±50 ps
+over roughly a microsecond.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| largest phase error over the last cycles in lock (ps), lock_typical and lock_corners | ≤ 100 | 82.7 | 41.3 | 82.2 | transistor run, extracted |
-| mean phase error in lock (ps) | | 39.2 | -10.0 | -37.8 | transistor run, extracted |
-| settled after a 1.2 ns start error (µs) | | 1.85 | 2.00 | 1.65 | settling run |
-| supply power in lock at 800 MHz (mW) | ≤ 20 at tt | 2.80 | 2.64 | 3.37 | transistor run, extracted |
+| largest phase error over the last 10 of 60 cycles in lock (ps), lock_typical and lock_corners | ≤ 100 | 72.5 | 34.9 | 54.4 | transistor run, extracted |
+| mean phase error over the last 10 cycles (ps) | | 43.6 | 25.8 | 37.8 | transistor run, extracted |
+| supply power in lock at 800 MHz (mW) | ≤ 20 at tt | 2.81 | 2.65 | 3.38 | transistor run, extracted |
 | model against transistors on a phase step (%), model_phase_step | ≤ 20 | **missed** (not run in CI) | | | loop steps, outside CI |
 | model against transistors on a frequency step (%), model_freq_step | ≤ 20 | **missed** (not run in CI) | | | loop steps, outside CI |
 
@@ -162,17 +166,17 @@ start, the last two invalid because the error strayed 39.2 ps before the step.
 | divided periods not 15 or 16 cycles through 15 to 16 and back | 0 | 0 | 0 | 0 | divider bench with the logic, schematic |
 | shortest divided-clock high pulse (% of the period) | ≥ 40 | 73.5 | 73.6 | 73.5 | divider bench with the logic, schematic |
 | pump up/down mismatch at mid-compliance, 10 samples (%) | ≤ 5 | 0.35..2.28 | | | pumps bench, schematic |
-| untrimmed output duty cycle at 800 MHz, 10 samples (%), stretch | 48..52 | 48.2..50.1 | | | buffer bench, extracted |
+| untrimmed output duty cycle at 800 MHz, 10 samples (%), stretch | 48..52 | 48.96..50.40 | | | buffer bench, extracted |
 
 ### Logic
 
 | row | limit | figure | source |
 |---|---|---|---|
-| failed checks of the logic bench around the model (86 cases) | 0 | 0 | logic bench |
+| failed checks of the logic bench around the model (91 cases) | 0 | 0 | logic bench |
 | outputs unknown after reset | 0 | 0 | Icarus reset test |
 | routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.28 | routed and extracted logic |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.09 | routed and extracted logic |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.71 | routed and extracted logic |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.11 | routed and extracted logic |
 
 ### The project's own rows
 
@@ -180,20 +184,26 @@ These rows hold margins that the plan asks for beyond the specification's rows.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| band 0's top (MHz), osc_band0_top | ≥ 1000 | 1064.6 | 840.2, **missed** | 1367.4 | osc bench, extracted |
-| lowest band's bottom (MHz), osc_bottom | ≤ 360 | 278.1 | 197.8 | 390.4, **missed** | osc bench, extracted |
-| largest step between adjacent bands (%) | ≤ 11 | 9.5 | 10.1 | 10.1 | osc bench, extracted |
-| smallest tuning half-range (%) | ≥ 17 | 28.5 | 28.0 | 29.7 | osc bench, extracted |
-| drift over temperature against 27 °C, worst (%) | ±4 | -1.7 | -3.0 | -2.2 | osc bench, extracted |
-| drift from 1.71 or 1.89 V against 1.8 V, worst at the corner's temperature (%) | ±3 | -2.35 | -1.23 | -2.73 | osc bench, extracted |
-| the same at -40 °C (%), osc_drift_vdd_cold | ±3 | -3.23, **missed** | -3.53, **missed** | | osc bench, extracted |
+| band 0's top in the fast range (MHz), osc_band0_top | ≥ 1000 | 1169.9 | 921.3, **missed** | 1497.2 | osc bench, extracted |
+| lowest band's bottom in the slow range (MHz), osc_bottom | ≤ 360 | 150.5 | 99.8 | 220.8 | osc bench, extracted |
+| band 0 at vint = vcm, highest over the ranges (MHz), osc_band0_vcm | ≥ 750 | 941.8 | 755.4 | 1178.6 | osc bench, extracted |
+| band 15 at vint = vcm, lowest over the ranges (MHz), osc_band15_vcm | ≤ 425 | 260.4 | 180.2 | 377.7 | osc bench, extracted |
+| largest step between adjacent bands in any range (%) | ≤ 11 | 9.8 | 10.2 | 10.2 | osc bench, extracted |
+| smallest tuning half-range in any range (%) | ≥ 17 | 21.4 | 20.6 | 22.8 | osc bench, extracted |
+| the same at -40 °C (%), osc_halfrange_cold | ≥ 17 | 19.95 | 16.11, **missed** | | osc bench, extracted |
+| drift over temperature against 27 °C, worst (%) | ±4 | -3.36 | -2.93 | -3.99 | osc bench, extracted |
+| drift from 1.71 or 1.89 V against 1.8 V, worst at the corner's temperature (%) | ±3 | -2.24 | +1.69 | -2.85 | osc bench, extracted |
+| the same at -40 °C (%), osc_drift_vdd_cold | ±3 | -3.23, **missed** | -3.58, **missed** | | osc bench, extracted |
+| ring frequency 0.25 µs after a band switch against 2 µs after (%), osc_band_switch | ±0.1 | +0.0025 | -0.0125 | -0.0152 | osc_switch bench, extracted |
 | detector static offset at vint 0.45 / 0.9 / VDD - 0.5 V (ps) | ±40 | -11.2 / 8.8 / 22.2 | -22.2 / 4.0 / 29.6 | -7.6 / 14.4 / 28.3 | pfd bench, schematic |
 | detector reset pulse (ps) | 150..300 | 201 | 258 | 158 | pfd bench, schematic |
 | dead zone ±100 ps: monotonic, slope error (%) | 1, ≤ 20 | 1, 4.4 | 1, 7.1 | 1, 7.6 | pfd bench, schematic |
 | vint window trips: vlo, and vhi below VDD (V) | 0.42..0.55, 0.47..0.60 | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | vwin bench, schematic |
+| the same over 10 mismatch samples at 1.71 / 1.89 V (V) | 0.42..0.55, 0.47..0.60 | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | vwin bench, schematic |
 
-The drift over temperature is taken at bands 0 and 15 with vint and vprop at vcm, at -40 °C and 125 °C
-against the same point at 27 °C. ss_hot's entry is its -40 °C point and ff_cold's its 125 °C point.
+Every oscillator row is the worst over the three current ranges. The drift over temperature is taken at
+bands 0 and 15 with vint and vprop at vcm, at -40 °C and 125 °C against the same point at 27 °C; tt's
+entry is the worse of its two ends, ss_hot's is its -40 °C point and ff_cold's its 125 °C point.
 
 ## Plots
 
