@@ -61,7 +61,15 @@ every other block on its **schematic**; the pfd, pumps, divider and vwin benches
 the loop model's figures are **model** figures fitted to those benches at the same corner. The logic's
 flow figures come from its routed and extracted layout. Every figure comes from one run: `.ci/run` on a
 clean clone at commit 588810c (21 Dec), which runs `signoff run` on each configuration. Corners: tt (1.8 V,
-27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C). CI_TIME
+27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C). The run started at 15:11 and had
+every bench of its spec phase done by about 15:55 except the band switch at ff_cold (the longest single
+run, about 14 minutes, started last because its row comes last), with the planted faults still to run
+after it, so it took over 45 minutes. It used about 245 core-minutes by
+then (the machine's user and system CPU time, less about 20 for a `make lock` run on a fresh clone that
+shared the machine), against about 188 before this issue: the three ranges in the osc bench (about 53
+CPU-minutes for its seven runs against 24), the band switch bench (about 30) and the 60-cycle transistor
+run (5 to 10 a corner) cost more than the removed duplicates (the loop gains, the idle pumps) saved, so
+the issue's CPU budget is not met.
 Rows not met are listed in `signoff/pending`; every part of the specification is built, and the ring's
 current range is built in the circuits and benches while the logic and the model still use the nominal
 range. The datasheet (`doc/datasheet.md`) states every figure with its limit and source, and
