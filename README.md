@@ -64,7 +64,7 @@ clean clone at commit 588810c (21 Dec), which runs `signoff run` on each configu
 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C). The run started at 15:11 and had
 every bench of its spec phase done by about 15:55 except the band switch at ff_cold (the longest single
 run, about 14 minutes, started last because its row comes last), then the planted faults, and ended at
-16:03 with exit 0, SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml: 52 minutes,
+16:01 with exit 0, SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml: 49 minutes,
 over the 45-minute limit. It used about 245 core-minutes by
 then (the machine's user and system CPU time, less about 20 for a `make lock` run on a fresh clone that
 shared the machine), against about 188 before this issue: the three ranges in the osc bench (about 53
