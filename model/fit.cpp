@@ -1,5 +1,6 @@
 // Block fits at one corner: ring, pumps, detector, divider, bias and filter decks.
 #include "fit.hpp"
+#include "store.hpp"
 #include "textfile.hpp"
 
 #include <algorithm>
@@ -486,7 +487,14 @@ std::string run_deck(const FitSetup& s, const std::string& name, const std::stri
         ss << old.rdbuf();
         if (deck_figures(ss.str()).count("fit_done")) return ss.str();
     }
-    return run_ngspice(s, name, deck);
+    const std::string pruned = prune_subckts(deck);
+    if (s.store_dir.empty()) return run_ngspice(s, name, pruned);
+    std::string init;
+    if (std::ifstream(s.dir + "/.spiceinit")) init = slurp(s.dir + "/.spiceinit");
+    StoreRun r = run_stored(s.store_dir, s.dir, name, pruned, deck_context(pruned, init),
+                            [&](const std::string& d) { return run_ngspice(s, name, d); });
+    if (r.stored && s.log) s.log("deck " + name + " read back from the store (" + s.store_dir + ")");
+    return r.output;
 }
 
 // ---- measurements on the fit decks' records ----

@@ -26,6 +26,8 @@ struct FitSetup {
     std::function<void(const std::string&)> log;  // progress lines
     // Development runs only: a deck whose log in dir shows a finished run is not run again.
     bool keep_earlier = false;
+    // Deck store (store.hpp): a deck whose text was simulated before is read back from here; empty: none.
+    std::string store_dir;
 };
 
 // Every fit below, run as decks in setup.dir; throws FitError when a run fails or a figure is missing.
@@ -72,7 +74,8 @@ double bias_start(const DataTable& t, const std::string& column, double t_en);
 
 // Runs ngspice on dir/name.sp; returns its output, throws on a failed run or an error line.
 std::string run_ngspice(const FitSetup& setup, const std::string& name, const std::string& deck);
-// The same, except that with setup.keep_earlier a finished run's log in dir is taken instead.
+// The same, on the deck without the subcircuits it does not reach, through the deck store when
+// setup.store_dir is set; with setup.keep_earlier a finished run's log in dir is taken instead.
 std::string run_deck(const FitSetup& setup, const std::string& name, const std::string& deck);
 
 // Deck pieces for the noise decks (noise.cpp): the title line with the kit header, the netlist and the

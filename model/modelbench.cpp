@@ -179,6 +179,9 @@ int run() {
     s.jobs = 3;
     s.log = [&](const std::string& m) { b.say(m); };
     s.keep_earlier = std::getenv("MODEL_KEEP_FITS") != nullptr;
+    // Every deck goes through the deck store (model/store.hpp) unless MODEL_NO_STORE=1: the planted
+    // pump fault reruns this bench in a copy of the project, and only its decks that hold the pumps run again.
+    if (!std::getenv("MODEL_NO_STORE")) s.store_dir = s.root + "/build/store";
 
     // Fits at this corner. MODEL_NOMINAL=1 takes nominal() instead, and MODEL_JITTER_ONLY=1 skips the
     // cold starts, calibration and loss of reference, and MODEL_KEEP_FITS=1 reuses the fit decks'

@@ -1456,6 +1456,22 @@ most about 343 MHz at the compliance edges).
 - **The detector deck's last comparison was refused** as "past the record's end" by a float comparison
   at the exact stop time. Fix: late is read 1 ns before the next comparison, and only that is checked.
 
+### Deck store
+
+The model's fit and noise decks go through a store in `build/store` (`model/store.cpp`). A deck first loses
+the subcircuits that its instances never reach, so the ring fit holds no pump and the pump fit no ring.
+Its key is that text, the run folder's `.spiceinit`, and the size and time of ngspice and of each model file
+it includes. A deck whose text and context match a finished entry is read back with every file it wrote;
+anything else runs and replaces the entry, and a failed run leaves none. The planted pump fault reruns this
+bench at three corners in a copy of the project, which holds the store's small files, so only the decks
+that hold the pumps run again (the pump and detector fits, the pump noise deck) and the ISF transient at
+tt, whose 9 MB record the copy leaves behind.
+
+On an idle machine at tt, 21 Dec: the model bench took 340 s and 9.6 CPU-minutes from an empty store, and
+4 s on a second run, with every figure the same to the last printed digit; in a copy with the pump fault
+patched in, 48 s and 1.3 CPU-minutes, phase margin 29.1° (caught). The pruned decks gave the same figures
+as the whole netlist had in the clean-clone run at 588810c. `MODEL_NO_STORE=1` runs every deck afresh.
+
 ## Logic through the stock flow
 
 `flow/run.sh` takes `rtl/` through the stock OpenROAD flow for sky130hd with the SystemVerilog front end
