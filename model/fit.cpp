@@ -122,15 +122,24 @@ std::string cell_instance(const FitSetup& s, const std::string& name, const std:
     return out + " " + cell + "\n";
 }
 
-// bench/osc_core.sp with its vint and band sources replaced; fails if one is missing.
-std::string osc_assembly(const FitSetup& s, const std::string& vint_source) {
+// bench/osc_core.sp with its vint and range sources replaced; fails if one of them or a band source is
+// missing.
+std::string osc_assembly(const FitSetup& s, const std::string& vint_source, int range) {
+    if (range < 0 || range >= kRanges) throw FitError("osc assembly: no range " + std::to_string(range));
+    const std::string hi = fmt("%g", s.vdd);
     std::istringstream in(slurp(s.root + "/bench/osc_core.sp"));
     std::string line, out;
-    int found = 0;
+    int found = 0, ranges = 0;
     while (std::getline(in, line)) {
         if (line.rfind("vvint ", 0) == 0) {
             out += vint_source + "\n";
             ++found;
+            continue;
+        }
+        if (line.rfind("vr1 ", 0) == 0 || line.rfind("vr0 ", 0) == 0) {
+            const bool msb = line[2] == '1';
+            out += std::string(msb ? "vr1 r1s 0 " : "vr0 r0s 0 ") + ((range >> (msb ? 1 : 0)) & 1 ? hi : "0") + "\n";
+            ++ranges;
             continue;
         }
         for (const char* b : kBandSources)
@@ -138,6 +147,7 @@ std::string osc_assembly(const FitSetup& s, const std::string& vint_source) {
         out += line + "\n";
     }
     if (found != 5) throw FitError("bench/osc_core.sp: vvint or a band source vb3..vb0 is missing");
+    if (ranges != 2) throw FitError("bench/osc_core.sp: a range source vr1 or vr0 is missing");
     return out;
 }
 
@@ -168,14 +178,14 @@ std::vector<RingStep> ring_steps(double vtop, int band) {
     return steps;
 }
 
-std::string ring_record(int band, std::size_t record) {
-    return "ring_band" + std::to_string(band) + "_" + std::to_string(record) + ".txt";
+std::string ring_record(int range, int band, std::size_t record) {
+    return "ring" + std::to_string(range) + "_band" + std::to_string(band) + "_" + std::to_string(record) + ".txt";
 }
 
 // one transient a point, each from its operating point
-std::string ring_deck(const FitSetup& s, int b0, int b1, double vtop) {
+std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop) {
     std::string d = deck_head(s, "ring frequency against vint and vprop - vcm, every band");
-    d += osc_assembly(s, "vvint vint 0 dc 0.4");
+    d += osc_assembly(s, "vvint vint 0 dc 0.4", range);
     d += "vvd vprop vcm dc 0\n";
     d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
     for (int b = b0; b <= b1; ++b) {
@@ -184,7 +194,7 @@ std::string ring_deck(const FitSetup& s, int b0, int b1, double vtop) {
         for (const RingStep& step : ring_steps(vtop, b)) {
             d += "alter vvint dc = " + fmt("%.5f", step.vint) + "\nalter vvd dc = " + fmt("%.5f", step.vdiff) + "\n";
             d += "tran 25p " + fmt("%.4g", start_of(b) + window_of(b)) + " 0 25p\n";
-            d += "wrdata " + ring_record(b, step.record) + " v(clkout)\ndestroy all\n";
+            d += "wrdata " + ring_record(range, b, step.record) + " v(clkout)\ndestroy all\n";
         }
     }
     d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
@@ -627,7 +637,7 @@ Params fit_params(const FitSetup& s) {
 
     // decks, run two at a time
     std::vector<std::pair<std::string, std::string>> decks = {
-        {"ring_low", ring_deck(s, 0, 7, p.vint_hi)}, {"ring_high", ring_deck(s, 8, 15, p.vint_hi)},
+        {"ring1_low", ring_deck(s, kResetRange, 0, 7, p.vint_hi)}, {"ring1_high", ring_deck(s, kResetRange, 8, 15, p.vint_hi)},
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
         {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
@@ -659,64 +669,67 @@ Params fit_params(const FitSetup& s) {
     for (auto& th : pool) th.join();
     if (!errors.empty()) throw FitError(errors.front());
 
-    // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at the K points
-    std::array<std::map<std::size_t, double>, kBands> kp_at;  // K_vP by vint point
-    for (int b = 0; b < kBands; ++b) {
-        std::vector<double> fz, vz;
-        for (const RingStep& step : ring_steps(p.vint_hi, b)) {
-            const double window = window_of(b), t1 = start_of(b) + window;
-            double f;
-            try {
-                DataTable t = read_table(s.dir + "/" + ring_record(b, step.record));
-                if (t.cols[0].back() < t1 - 1e-12) throw FitError("the record ends early");
-                f = mean_freq(t.cols[0], t.col("v(clkout)"), s.vdd / 2, t1 - window, t1);
-            } catch (const FitError& e) {
-                throw FitError("ring fit, band " + std::to_string(b) + ", vint " + fmt("%.3f", step.vint) +
-                               " V, vprop - vcm " + fmt("%.3f", step.vdiff) + " V: " + e.what());
+    auto fit_ring = [&](int range) {
+        // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at the K points
+        std::array<std::map<std::size_t, double>, kBands> kp_at;  // K_vP by vint point
+        for (int b = 0; b < kBands; ++b) {
+            std::vector<double> fz, vz;
+            for (const RingStep& step : ring_steps(p.vint_hi, b)) {
+                const double window = window_of(b), t1 = start_of(b) + window;
+                double f;
+                try {
+                    DataTable t = read_table(s.dir + "/" + ring_record(range, b, step.record));
+                    if (t.cols[0].back() < t1 - 1e-12) throw FitError("the record ends early");
+                    f = mean_freq(t.cols[0], t.col("v(clkout)"), s.vdd / 2, t1 - window, t1);
+                } catch (const FitError& e) {
+                    throw FitError("ring fit, range " + std::to_string(range) + ", band " + std::to_string(b) + ", vint " + fmt("%.3f", step.vint) +
+                                   " V, vprop - vcm " + fmt("%.3f", step.vdiff) + " V: " + e.what());
+                }
+                if (step.vdiff == 0) {
+                    vz.push_back(step.vint), fz.push_back(f);
+                    continue;
+                }
+                auto at = std::find(vz.begin(), vz.end(), step.vint);
+                if (at == vz.end()) throw FitError("ring fit: a vprop step before its vint point");
+                kp_at[b][std::size_t(at - vz.begin())] = (f - fz[at - vz.begin()]) / step.vdiff;
             }
-            if (step.vdiff == 0) {
-                vz.push_back(step.vint), fz.push_back(f);
-                continue;
-            }
-            auto at = std::find(vz.begin(), vz.end(), step.vint);
-            if (at == vz.end()) throw FitError("ring fit: a vprop step before its vint point");
-            kp_at[b][std::size_t(at - vz.begin())] = (f - fz[at - vz.begin()]) / step.vdiff;
+            // a flat stretch is real (gm_int off at the bottom of the range) and reads a little up or down;
+            // a fall of over 1% between points is not
+            for (std::size_t k = 1; k < fz.size(); ++k)
+                if (fz[k] < 0.99 * fz[k - 1]) throw FitError("ring fit, range " + std::to_string(range) + ": band " + std::to_string(b) + " falls with vint");
+            if (!(fz.back() > fz.front())) throw FitError("ring fit, range " + std::to_string(range) + ": band " + std::to_string(b) + " does not rise with vint");
+            p.ring_f[range][b] = {vz, fz};
         }
-        // a flat stretch is real (gm_int off at the bottom of the range) and reads a little up or down;
-        // a fall of over 1% between points is not
-        for (std::size_t k = 1; k < fz.size(); ++k)
-            if (fz[k] < 0.99 * fz[k - 1]) throw FitError("ring fit: band " + std::to_string(b) + " falls with vint");
-        if (!(fz.back() > fz.front())) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vint");
-        p.ring_f[b] = {vz, fz};
-    }
 
-    // K_vP / F at each K point against the middle one, on the bands that have all three
-    auto shape = [&](int b, std::size_t k) {
-        const auto& f = p.ring_f[b].y;
-        return (kp_at[b].at(k) / f[k]) / (kp_at[b].at(kMidPoint) / f[kMidPoint]);
+        // K_vP / F at each K point against the middle one, on the bands that have all three
+        auto shape = [&](int b, std::size_t k) {
+            const auto& f = p.ring_f[range][b].y;
+            return (kp_at[b].at(k) / f[k]) / (kp_at[b].at(kMidPoint) / f[kMidPoint]);
+        };
+        std::string shapes;
+        for (int b = 0; b < kBands; ++b)
+            if (full_kvp_band(b)) shapes += " " + std::to_string(b) + ":" + fmt(" %.3f", shape(b, 1)) + fmt(" %.3f", shape(b, kRingPoints - 1));
+        say("ring fit, range " + std::to_string(range) + ": K_vP / F against the middle point, low and top, by band:" + shapes);
+
+        for (int b = 0; b < kBands; ++b) {
+            if (!full_kvp_band(b)) {
+                int lo = b, hi = b;
+                while (!full_kvp_band(lo)) --lo;
+                while (!full_kvp_band(hi)) ++hi;
+                const double w = double(b - lo) / (hi - lo);
+                const auto& f = p.ring_f[range][b].y;
+                for (std::size_t k = 1; k < std::size_t(kRingPoints); k += 2)
+                    if (k != std::size_t(kMidPoint))
+                        kp_at[b][k] = kp_at[b].at(kMidPoint) / f[kMidPoint] * f[k] * ((1 - w) * shape(lo, k) + w * shape(hi, k));
+            }
+            std::vector<double> vk, kp;
+            for (const auto& [k, value] : kp_at[b]) vk.push_back(p.ring_f[range][b].x[k]), kp.push_back(value);
+            for (double k : kp)
+                if (!(k > 0)) throw FitError("ring fit, range " + std::to_string(range) + ": band " + std::to_string(b) + " does not rise with vprop");
+            p.ring_kp[range][b] = {vk, kp};
+        }
     };
-    std::string shapes;
-    for (int b = 0; b < kBands; ++b)
-        if (full_kvp_band(b)) shapes += " " + std::to_string(b) + ":" + fmt(" %.3f", shape(b, 1)) + fmt(" %.3f", shape(b, kRingPoints - 1));
-    say("ring fit: K_vP / F against the middle point, low and top, by band:" + shapes);
-
-    for (int b = 0; b < kBands; ++b) {
-        if (!full_kvp_band(b)) {
-            int lo = b, hi = b;
-            while (!full_kvp_band(lo)) --lo;
-            while (!full_kvp_band(hi)) ++hi;
-            const double w = double(b - lo) / (hi - lo);
-            const auto& f = p.ring_f[b].y;
-            for (std::size_t k = 1; k < std::size_t(kRingPoints); k += 2)
-                if (k != std::size_t(kMidPoint))
-                    kp_at[b][k] = kp_at[b].at(kMidPoint) / f[kMidPoint] * f[k] * ((1 - w) * shape(lo, k) + w * shape(hi, k));
-        }
-        std::vector<double> vk, kp;
-        for (const auto& [k, value] : kp_at[b]) vk.push_back(p.ring_f[b].x[k]), kp.push_back(value);
-        for (double k : kp)
-            if (!(k > 0)) throw FitError("ring fit: band " + std::to_string(b) + " does not rise with vprop");
-        p.ring_kp[b] = {vk, kp};
-    }
+    fit_ring(kResetRange);
 
     // pumps
     {
@@ -810,9 +823,13 @@ std::string params_as_code(const Params& p) {
         curve("p.prop_up[" + std::to_string(k) + "]", p.prop_up[k]);
         curve("p.prop_dn[" + std::to_string(k) + "]", p.prop_dn[k]);
     }
-    for (int b = 0; b < kBands; ++b) {
-        curve("p.ring_f[" + std::to_string(b) + "]", p.ring_f[b]);
-        curve("p.ring_kp[" + std::to_string(b) + "]", p.ring_kp[b]);
+    for (int r = 0; r < kRanges; ++r) {
+        if (!p.range_fitted(r)) continue;
+        for (int b = 0; b < kBands; ++b) {
+            const std::string at = "[" + std::to_string(r) + "][" + std::to_string(b) + "]";
+            curve("p.ring_f" + at, p.ring_f[r][b]);
+            curve("p.ring_kp" + at, p.ring_kp[r][b]);
+        }
     }
     return o.str();
 }

@@ -80,9 +80,10 @@ std::string run_deck(const FitSetup& setup, const std::string& name, const std::
 
 // Deck pieces for the noise decks (noise.cpp): the title line with the kit header, the netlist and the
 // kit buffer, bench/osc_core.sp with its vint source replaced, a cell instance with ports by name, the
-// bias's range inputs held at nominal, and the `name = value` lines of a run's output.
+// bias's range inputs held at nominal, and the `name = value` lines of a run's output. The assembly's
+// range sources vr1 and vr0 are set for `range`.
 std::string deck_head(const FitSetup& setup, const std::string& title);
-std::string osc_assembly(const FitSetup& setup, const std::string& vint_source);
+std::string osc_assembly(const FitSetup& setup, const std::string& vint_source, int range = kResetRange);
 std::string cell_instance(const FitSetup& setup, const std::string& name, const std::string& cell,
                           const std::map<std::string, std::string>& nets);
 // Nets range1 and range0 at the nominal range (1), each through a kit buffer as the logic drives them.

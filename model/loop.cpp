@@ -33,10 +33,12 @@ double Curve::slope(double v) const {
 // f = F_b(vint) + K_vP,b(vint) (vprop - vcm), never below zero. Below the fitted range the curves are
 // held at their lower end instead of extended, because gm_int's current falls away there and a
 // straight line would stop the ring (seen during BIAS, when vint still sits near ground).
-double ring_freq(const Params& p, int band, double vint, double vdiff) {
+double ring_freq(const Params& p, int range, int band, double vint, double vdiff) {
+    if (!p.range_fitted(range))
+        throw std::runtime_error("ring: range " + std::to_string(range) + " was not fitted at corner " + p.corner);
     band = std::clamp(band, 0, kBands - 1);
     vint = std::max(vint, p.vint_lo);
-    double f = p.ring_f[band].at(vint) + p.ring_kp[band].at(vint) * vdiff;
+    double f = p.ring_f[range][band].at(vint) + p.ring_kp[range][band].at(vint) * vdiff;
     return std::max(f, 0.0);
 }
 
@@ -49,32 +51,49 @@ double pump_current(const std::array<Curve, kCodes>& up, const std::array<Curve,
     return i;
 }
 
-LoopPoint operating_point(const Params& p, double fout, int code_int, int code_prop) {
-    LoopPoint lp;
+LoopPoint operating_point(const Params& p, int range, double fout, int code_int, int code_prop) {
+    if (!p.range_fitted(range))
+        throw std::runtime_error("operating point: range " + std::to_string(range) + " was not fitted at corner " + p.corner);
+    int band = -1;
     double best = 1e9;
     for (int b = 0; b < kBands; ++b) {
-        double lo = p.ring_f[b].at(p.vint_lo), hi = p.ring_f[b].at(p.vint_hi);
+        double lo = p.ring_f[range][b].at(p.vint_lo), hi = p.ring_f[range][b].at(p.vint_hi);
         if (fout < lo || fout > hi) continue;
         double score = std::fabs(fout - 0.5 * (lo + hi)) / (hi - lo);
-        if (score < best) best = score, lp.band = b;
+        if (score < best) best = score, band = b;
     }
-    if (lp.band < 0) return lp;
+    if (band < 0) {
+        LoopPoint lp;
+        lp.range = range;
+        return lp;
+    }
+    return operating_point_at(p, range, band, fout, code_int, code_prop);
+}
+
+LoopPoint operating_point_at(const Params& p, int range, int band, double fout, int code_int, int code_prop) {
+    if (!p.range_fitted(range))
+        throw std::runtime_error("operating point: range " + std::to_string(range) + " was not fitted at corner " + p.corner);
+    LoopPoint lp;
+    lp.range = range;
+    const Curve& f = p.ring_f[range][band];
+    if (fout < f.at(p.vint_lo) || fout > f.at(p.vint_hi)) return lp;
+    lp.band = band;
 
     // vint on the band by bisection, from the top down: the curve may be flat or dip slightly at the
     // bottom of the range, and the loop settles on its rising part
     double a = p.vint_lo, b = p.vint_hi;
     for (double v = p.vint_hi; v >= p.vint_lo; v -= 0.01)
-        if (p.ring_f[lp.band].at(v) < fout) {
+        if (f.at(v) < fout) {
             a = v;
             break;
         }
     for (int i = 0; i < 60; ++i) {
         double m = 0.5 * (a + b);
-        (p.ring_f[lp.band].at(m) < fout ? a : b) = m;
+        (f.at(m) < fout ? a : b) = m;
     }
     lp.vint = 0.5 * (a + b);
-    lp.k_vi = p.ring_f[lp.band].slope(lp.vint);
-    lp.k_vp = p.ring_kp[lp.band].at(lp.vint);
+    lp.k_vi = f.slope(lp.vint);
+    lp.k_vp = p.ring_kp[range][band].at(lp.vint);
     lp.i_int = 0.5 * (p.int_up[code_int].at(lp.vint) + p.int_dn[code_int].at(lp.vint));
     lp.i_prop = 0.5 * (p.prop_up[code_prop].at(p.vcm) + p.prop_dn[code_prop].at(p.vcm));
     return lp;

@@ -13,6 +13,9 @@ namespace mallard {
 
 constexpr int kBands = 16;
 constexpr int kCodes = 8;
+// Ring current ranges: 0 slow, 1 nominal (after reset), 2 fast
+constexpr int kRanges = 3;
+constexpr int kResetRange = 1;
 // Pump codes after reset (the logic's ICP register)
 constexpr int kDefaultCodeInt = 3, kDefaultCodeProp = 4;
 
@@ -48,9 +51,11 @@ struct Params {
     double t_div = 0;              // s, divider delay from the ring's edge to divclk
     double t_bias = 0;             // s, en_bias to running currents
 
-    // Ring: frequency at vprop = vcm against vint, and K_vP = df/d(vprop - vcm) against vint
-    std::array<Curve, kBands> ring_f;   // Hz
-    std::array<Curve, kBands> ring_kp;  // Hz/V
+    // Ring, per current range: frequency at vprop = vcm against vint, and K_vP = df/d(vprop - vcm)
+    // against vint. A range that was not fitted at the corner has no curves.
+    std::array<std::array<Curve, kBands>, kRanges> ring_f;   // Hz
+    std::array<std::array<Curve, kBands>, kRanges> ring_kp;  // Hz/V
+    bool range_fitted(int range) const { return range >= 0 && range < kRanges && !ring_f[range][0].empty(); }
     double vint_lo = 0.4, vint_hi = 1.35;  // V, pump compliance over which the ring was fitted
     // V, vint below which vlo and above which vhi is asserted; nominal() predates the window's fit and
     // keeps the levels written into the model before it (0.45 V and VDD - 0.5 V)
@@ -60,8 +65,8 @@ struct Params {
 // Typed-in parameters from a recorded tt fit (the run is named in Params::source).
 Params nominal();
 
-// Ring frequency (Hz) at a band, vint and vprop - vcm.
-double ring_freq(const Params& p, int band, double vint, double vdiff);
+// Ring frequency (Hz) at a range, band, vint and vprop - vcm; throws for a range without a fit.
+double ring_freq(const Params& p, int range, int band, double vint, double vdiff);
 
 // Pump current into the node (A): +up - dn at output voltage v, pump code 0..7.
 double pump_current(const std::array<Curve, kCodes>& up, const std::array<Curve, kCodes>& dn, int code,
@@ -69,6 +74,7 @@ double pump_current(const std::array<Curve, kCodes>& up, const std::array<Curve,
 
 // Linear loop at one operating point.
 struct LoopPoint {
+    int range = kResetRange;
     int band = -1;
     double vint = 0;               // V where the band gives the target
     double k_vi = 0, k_vp = 0;     // Hz/V
@@ -80,8 +86,10 @@ struct LoopFigures {
     double fc_hz = 0;              // unity-gain frequency of the open loop
 };
 
-// Band nearest its middle for fout, and vint on it; band < 0 when no band reaches.
-LoopPoint operating_point(const Params& p, double fout, int code_int, int code_prop);
+// Band of the range nearest its middle for fout, and vint on it; band < 0 when no band reaches.
+LoopPoint operating_point(const Params& p, int range, double fout, int code_int, int code_prop);
+// The same at the kept band: vint where it gives fout; band < 0 when the band does not reach.
+LoopPoint operating_point_at(const Params& p, int range, int band, double fout, int code_int, int code_prop);
 
 // L(s) = [I_I K_vI / (s C1) + I_P K_vP R / (1 + s R C2)] e^(-s T_ref/2) / (N s), at s = j 2 pi f
 std::complex<double> open_loop(double f, double i_int, double k_vi, double i_prop, double k_vp, double r, double c1,
@@ -103,7 +111,7 @@ FilterState filter_step(const Params& p, const FilterState& s, const FilterInput
 // What the logic drives, after each evaluation.
 struct LogicOutputs {
     bool en_bias = false, en_pump = false, preset = false, vwin_en = false, irq = false;
-    int band = 0, icp_int = 0, icp_prop = 0, ratio = 20;
+    int range = kResetRange, band = 0, icp_int = 0, icp_prop = 0, ratio = 20;
     bool pslverr = false;
 };
 
@@ -118,7 +126,7 @@ struct RatioChange {
 };
 struct Sample {
     double t, vint, vprop, vcm, fvco;
-    int band;
+    int range, band;
     LogicOutputs out;
 };
 
@@ -164,7 +172,7 @@ public:
     const std::vector<RatioChange>& ratio_log() const;
     const std::vector<double>& ref_edges() const;
     const std::vector<double>& div_edges() const;
-    std::vector<double> band_changes() const;   // s, times the band code moved
+    std::vector<double> band_changes() const;   // s, times the band or range code moved
     // Called at every event with the model's state; nullptr turns it off.
     void on_event(std::function<void(const Sample&)> observer);
 
@@ -178,7 +186,7 @@ private:
 // starts at t0 from that state and the reference is stepped from the next edge on.
 struct StepSeed {
     double vint = 0, vprop = 0, vcm = 0;   // V
-    int band = 0, n = 20, code_int = kDefaultCodeInt, code_prop = kDefaultCodeProp;
+    int range = kResetRange, band = 0, n = 20, code_int = kDefaultCodeInt, code_prop = kDefaultCodeProp;
     double phase_err = 0;                  // s, t(div) - t(ref) at the first compared edge
     double fvco = 0;                       // Hz, used to trim the ring's fit at the seed
 };

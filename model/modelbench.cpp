@@ -198,7 +198,7 @@ int run() {
     double fit_min = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count() / 60;
 
     // Linear loop at 800 MHz, N = 20, default codes (the logic's ICP reset value)
-    LoopPoint op = operating_point(p, 800e6, kDefaultCodeInt, kDefaultCodeProp);
+    LoopPoint op = operating_point(p, kResetRange, 800e6, kDefaultCodeInt, kDefaultCodeProp);
     if (op.band < 0) throw std::runtime_error("no band reaches 800 MHz");
     LoopFigures lf = loop_figures(op.i_int, op.k_vi, op.i_prop, op.k_vp, p.r, p.c1, p.c2, 20, p.fref);
 
@@ -207,7 +207,7 @@ int run() {
     double best = 1e99, bw_centre = 0, pm_centre = 0;
     for (int ci = 0; ci < kCodes; ++ci)
         for (int cp = 0; cp < kCodes; ++cp) {
-            LoopPoint q = operating_point(p, 800e6, ci, cp);
+            LoopPoint q = operating_point(p, kResetRange, 800e6, ci, cp);
             LoopFigures g = loop_figures(q.i_int, q.k_vi, q.i_prop, q.k_vp, p.r, p.c1, p.c2, 20, p.fref);
             double score = std::fabs(std::log(g.bw_hz / std::sqrt(1e6 * 3e6)));
             if (g.pm_deg >= 55 && score < best) best = score, ci_best = ci, cp_best = cp, bw_centre = g.bw_hz, pm_centre = g.pm_deg;
@@ -217,7 +217,7 @@ int run() {
     // pairs near the default, for the choice of codes (integral, proportional)
     const std::pair<int, int> pairs[] = {{3, 3}, {3, 4}, {3, 5}, {2, 3}, {1, 3}};
     for (auto [ci, cp] : pairs) {
-        LoopPoint q = operating_point(p, 800e6, ci, cp);
+        LoopPoint q = operating_point(p, kResetRange, 800e6, ci, cp);
         LoopFigures g = loop_figures(q.i_int, q.k_vi, q.i_prop, q.k_vp, p.r, p.c1, p.c2, 20, p.fref);
         std::printf("bw_mhz_i%d_p%d = %.4f\n", ci, cp, g.bw_hz / 1e6);
         std::printf("pm_deg_i%d_p%d = %.2f\n", ci, cp, g.pm_deg);
@@ -301,10 +301,12 @@ int run() {
     int flagged = 0;
     {
         double top = 0, bottom = 1e99;
-        for (int k = 0; k < kBands; ++k) {
-            top = std::max(top, p.ring_f[k].at(p.vint_hi));
-            bottom = std::min(bottom, p.ring_f[k].at(p.vint_lo));
-        }
+        for (int r = 0; r < kRanges; ++r)
+            if (p.range_fitted(r))
+                for (int k = 0; k < kBands; ++k) {
+                    top = std::max(top, p.ring_f[r][k].at(p.vint_hi));
+                    bottom = std::min(bottom, p.ring_f[r][k].at(p.vint_lo));
+                }
         struct Target { int n; double fout; const char* name; };
         for (Target tg : {Target{20, 1.15 * top, "above"}, Target{10, 0.85 * bottom, "below"}}) {
             Model m(p);

@@ -71,10 +71,10 @@ std::string pwl(const std::vector<Kick>& ks, const std::string& node) {
 const char* kIsfSignals = "v(clkout) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(ictl) v(xbuf.ro) v(xbuf.rb) v(xbuf.c1) "
                           "v(xbuf.c2) v(xbuf.d1) v(divck)";
 
-std::string isf_deck(const FitSetup& s, int band, double vint, double period, const std::vector<Kick>& ks, double t_end,
+std::string isf_deck(const FitSetup& s, int range, int band, double vint, double period, const std::vector<Kick>& ks, double t_end,
                      const std::string& file) {
     std::string d = deck_head(s, "ring impulse sensitivity: charge kicks into p1 and n1 at the locked point");
-    d += osc_assembly(s, "vvint vint 0 dc " + fmt("%.5f", vint));
+    d += osc_assembly(s, "vvint vint 0 dc " + fmt("%.5f", vint), range);
     d += "ikp 0 p1 " + pwl(ks, "p1") + "\n";
     d += "ikn 0 n1 " + pwl(ks, "n1") + "\n";
     d += std::string(".save ") + kIsfSignals + "\n.control\nset wr_singlescale\nset wr_vecnames\n";
@@ -166,9 +166,9 @@ std::string ring_deck(const FitSetup& s, int band, double ictl, const std::vecto
 
 // ---- ictl: the assembly with ictl held at its running mean; every device's share ----
 
-std::string ictl_deck(const FitSetup& s, int band, double vint, double ictl) {
+std::string ictl_deck(const FitSetup& s, int range, int band, double vint, double ictl) {
     std::string d = deck_head(s, "current noise into ictl at the locked bias, by device");
-    d += osc_assembly(s, "vvint vint 0 dc " + fmt("%.5f", vint));
+    d += osc_assembly(s, "vvint vint 0 dc " + fmt("%.5f", vint), range);
     d += "vvd vprop vcm dc 0\n";
     d += hold("ctl", "ictl", ictl);
     // The ring's own operating point is its unstable balance at mid-rail, which gmin and source stepping
@@ -352,7 +352,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
         return log;
     };
     const double vcm = p.vcm;
-    const double t_est = 1.0 / ring_freq(p, op.band, op.vint, 0);
+    const double t_est = 1.0 / ring_freq(p, op.range, op.band, op.vint, 0);
 
     // ---- ISF: phase shift per charge kick ----
     // The kicks' own phase shifts (the ISF's mean) walk the phases they land on. Where that leaves a
@@ -366,7 +366,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
         const auto ks = kicks(t_est, spacing);
         const double t_end = ks.back().t + (kSettleAfter + kWindow + 1.5) * t_est;
         const std::string file = pass == 0 ? "isf.txt" : "isf_respaced.txt";
-        timed(pass == 0 ? "noise_isf" : "noise_isf_respaced", isf_deck(s, op.band, op.vint, t_est, ks, t_end, file));
+        timed(pass == 0 ? "noise_isf" : "noise_isf_respaced", isf_deck(s, op.range, op.band, op.vint, t_est, ks, t_end, file));
         rec = read_table(s.dir + "/" + file);
         const auto& tm = rec.cols[0];
         if (tm.back() < t_end - 0.5 * t_est) throw FitError("ISF: the record ends early");
@@ -470,7 +470,7 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
 
     // ---- noise decks ----
     timed("noise_ring", ring_deck(s, op.band, ictl, ring_v));
-    std::string ictl_log = timed("noise_ictl", ictl_deck(s, op.band, op.vint, ictl));
+    std::string ictl_log = timed("noise_ictl", ictl_deck(s, op.range, op.band, op.vint, ictl));
     timed("noise_pumps", pump_deck(s, op.vint, vcm, code_int, code_prop));
     std::string buf_log = timed("noise_buffer", buffer_deck(s, buf_v));
 

@@ -33,7 +33,7 @@ Model::Impl::Impl(const Params& params, std::unique_ptr<Logic> l) : p(params), l
 
 double Model::Impl::freq_at(const FilterState& s) const {
     if (!ring_on) return 0;
-    return drift * ring_freq(p, out.band, s.vint, s.vdiff);
+    return drift * ring_freq(p, out.range, out.band, s.vint, s.vdiff);
 }
 
 // Phase of the ring between events. The filter's state is exact at any time (filter_step); the
@@ -114,7 +114,7 @@ void Model::Impl::sync_outputs() {
     bool bias_rise = o.en_bias && !out.en_bias;
     bool bias_fall = !o.en_bias && out.en_bias;
     bool pump_fall = !o.en_pump && out.en_pump;
-    if (have_outputs && o.band != out.band) bands.push_back(t);
+    if (have_outputs && (o.band != out.band || o.range != out.range)) bands.push_back(t);
     if (have_outputs && o.ratio != out.ratio) ratios.push_back({t, out.ratio, o.ratio, in.divclk});
     have_outputs = true;
     out = o;
@@ -224,7 +224,7 @@ void Model::Impl::process_events() {
         eval_logic();
     }
 
-    if (observer) observer({t, fs.vint, fs.vcm + fs.vdiff, fs.vcm, freq_at(fs), out.band, out});
+    if (observer) observer({t, fs.vint, fs.vcm + fs.vdiff, fs.vcm, freq_at(fs), out.range, out.band, out});
 }
 
 void Model::Impl::run_for(double dt) {
@@ -357,12 +357,13 @@ std::vector<double> step_response(const Params& p, const StepSeed& seed, StepKin
     LogicOutputs o;
     o.en_bias = o.en_pump = true;
     o.preset = false;
+    o.range = seed.range;
     o.band = seed.band;
     o.icp_int = seed.code_int;
     o.icp_prop = seed.code_prop;
     o.ratio = seed.n;
 
-    const double f0 = ring_freq(p, seed.band, seed.vint, seed.vprop - seed.vcm);
+    const double f0 = ring_freq(p, seed.range, seed.band, seed.vint, seed.vprop - seed.vcm);
     if (!(f0 > 0)) throw std::runtime_error("step run: the ring's fit gives no frequency at the seed");
 
     // The seed is a locked transistor loop, so its phase error is the loop's static offset. The model's

@@ -292,20 +292,22 @@ struct Reach {
 };
 Reach reach(const Params& p) {
     Reach r;
-    for (int b = 0; b < kBands; ++b) {
-        r.fmax = std::max(r.fmax, ring_freq(p, b, p.vint_hi, 0));
-        r.fmin = std::min(r.fmin, ring_freq(p, b, p.vint_lo, 0));
-    }
+    for (int range = 0; range < kRanges; ++range)
+        if (p.range_fitted(range))
+            for (int b = 0; b < kBands; ++b) {
+                r.fmax = std::max(r.fmax, ring_freq(p, range, b, p.vint_hi, 0));
+                r.fmin = std::min(r.fmin, ring_freq(p, range, b, p.vint_lo, 0));
+            }
     return r;
 }
 
-// vint at which a band runs at f (ring rises with vint); < 0 outside the fitted range.
-double vint_for(const Params& p, int band, double f) {
+// vint at which a band of a range runs at f (ring rises with vint); < 0 outside the fitted range.
+double vint_for(const Params& p, int range, int band, double f) {
     double a = p.vint_lo, b = p.vint_hi;
-    if (ring_freq(p, band, a, 0) > f || ring_freq(p, band, b, 0) < f) return -1;
+    if (ring_freq(p, range, band, a, 0) > f || ring_freq(p, range, band, b, 0) < f) return -1;
     for (int i = 0; i < 60; ++i) {
         double mid = 0.5 * (a + b);
-        (ring_freq(p, band, mid, 0) < f ? a : b) = mid;
+        (ring_freq(p, range, band, mid, 0) < f ? a : b) = mid;
     }
     return 0.5 * (a + b);
 }
@@ -419,7 +421,7 @@ void held_off(Run& r, double offset, int n) {
     if (!r.lock_at(n, "before holding the loop off")) return;
     r.set_ctrl(kEnable | kHold);
     int band = r.last.band;
-    double v = vint_for(r.p, band, (1 + offset) * n * r.p.fref);
+    double v = vint_for(r.p, r.last.range, band, (1 + offset) * n * r.p.fref);
     if (v < 0) {
         r.miss(fmt("band %d cannot run %.0f%% off within the fitted vint range", band, offset * 100));
         return;

@@ -52,8 +52,8 @@ Params test_params() {
     }
     for (int b = 0; b < kBands; ++b) {
         double f0 = 950e6 * (1 - 0.06 * b);
-        p.ring_f[b] = {{0.4, 1.35}, {f0, f0 + 300e6 * 0.95}};
-        p.ring_kp[b] = {{0.4, 1.35}, {0.8e9, 0.8e9}};
+        p.ring_f[kResetRange][b] = {{0.4, 1.35}, {f0, f0 + 300e6 * 0.95}};
+        p.ring_kp[kResetRange][b] = {{0.4, 1.35}, {0.8e9, 0.8e9}};
     }
     p.t_reset = 0.2e-9, p.t_late = 1.5e-9, p.t_div = 0.55e-9, p.t_bias = 0.3e-6;
     p.vint_lo = 0.4, p.vint_hi = 1.35;
@@ -126,8 +126,8 @@ void test_phase() {
     p.c3 = 1e-6;
     const double f0 = 500e6, k = 300e6;
     for (int b = 0; b < kBands; ++b) {
-        p.ring_f[b] = {{0.4, 1.4}, {f0, f0 + k}};
-        p.ring_kp[b] = {{0.4, 1.4}, {0, 0}};
+        p.ring_f[kResetRange][b] = {{0.4, 1.4}, {f0, f0 + k}};
+        p.ring_kp[kResetRange][b] = {{0.4, 1.4}, {0, 0}};
     }
     p.t_div = 0.5e-9;
     LogicOutputs o;
@@ -183,17 +183,17 @@ void test_loop_figures() {
 
 void test_operating_point() {
     Params p = test_params();
-    LoopPoint lp = operating_point(p, 800e6, 3, 3);
+    LoopPoint lp = operating_point(p, kResetRange, 800e6, 3, 3);
     check(lp.band >= 0, "operating point: a band reaches 800 MHz");
-    near(ring_freq(p, lp.band, lp.vint, 0), 800e6, 1e3, "operating point: vint gives 800 MHz");
+    near(ring_freq(p, lp.range, lp.band, lp.vint, 0), 800e6, 1e3, "operating point: vint gives 800 MHz");
     near(lp.i_int, 20e-6, 1e-12, "operating point: integral current at code 3");
     near(lp.i_prop, 40e-6, 1e-12, "operating point: proportional current at code 3");
-    check(operating_point(p, 2e9, 3, 3).band < 0, "operating point: none above every band");
+    check(operating_point(p, kResetRange, 2e9, 3, 3).band < 0, "operating point: none above every band");
 }
 
 void test_step() {
     Params p = test_params();
-    LoopPoint lp = operating_point(p, 800e6, 3, 3);
+    LoopPoint lp = operating_point(p, kResetRange, 800e6, 3, 3);
     StepSeed seed;
     seed.vint = lp.vint, seed.vprop = seed.vcm = p.vcm;
     seed.band = lp.band, seed.n = 20;
