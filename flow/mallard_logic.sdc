@@ -79,7 +79,7 @@ set_input_budget pclk [get_ports {psel penable pwrite paddr[*] pwdata[*]}] 4.8 0
 set_output_budget pclk [get_ports {prdata[*] pready pslverr irq}] 4.8 0.0
 
 # Analog controls from the reference domain, 30% of the period outside
-set_output_budget refclk [get_ports {en_bias en_pump preset band[*] icp_int[*] icp_prop[*] vwin_en}] 6.6 0.0
+set_output_budget refclk [get_ports {en_bias en_pump preset band[*] range[*] icp_int[*] icp_prop[*] vwin_en}] 6.6 0.0
 
 # en_pump is also cleared directly by the loss-of-reference flag from the divtap domain
 set_output_budget divtap [get_ports en_pump] 1.5 0.0 -add_delay

@@ -42,6 +42,7 @@ public:
         o.vwin_en = top_->vwin_en;
         o.irq = top_->irq;
         o.band = top_->band;
+        o.range = top_->range;
         o.icp_int = top_->icp_int;
         o.icp_prop = top_->icp_prop;
         o.ratio = top_->ratio;

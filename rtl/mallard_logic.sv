@@ -23,14 +23,15 @@ module mallard_logic (
   output logic       en_pump,
   output logic       preset,
   output logic [3:0] band,
+  output logic [1:0] range,
   output logic [2:0] icp_int,
   output logic [2:0] icp_prop,
   output logic [4:0] ratio,
   output logic       vwin_en,
   output logic       irq
 );
-  localparam int CONFIG_BITS = 24;
-  localparam int STATUS_BITS = 32;
+  localparam int CONFIG_BITS = 26;
+  localparam int STATUS_BITS = 34;
 
   // Domain resets
   logic rst_pclk_n;
@@ -46,12 +47,14 @@ module mallard_logic (
   // Configuration, pclk to ref
   logic       cfg_enable, cfg_manual, cfg_hold;
   logic [3:0] cfg_band;
+  logic [1:0] cfg_range;
   logic [2:0] cfg_icp_int, cfg_icp_prop;
   logic [4:0] cfg_ratio;
   logic [3:0] cfg_ratio_seq;
   logic [1:0] cfg_start_seq;
   logic       ref_enable, ref_manual, ref_hold;
   logic [3:0] ref_band_manual;
+  logic [1:0] ref_range_manual;
   logic [4:0] ref_ratio_next;
   logic [3:0] ref_ratio_seq;
   logic [1:0] ref_start_seq;
@@ -60,14 +63,14 @@ module mallard_logic (
   /* verilator lint_off PINCONNECTEMPTY */
   bus_sync #(
     .WIDTH(CONFIG_BITS),
-    .RESET({1'b0, 1'b0, 1'b0, 4'd8, 3'd3, 3'd3, 5'd20, 4'd0, 2'd0})
+    .RESET({1'b0, 1'b0, 1'b0, 4'd8, 2'd1, 3'd3, 3'd3, 5'd20, 4'd0, 2'd0})
   ) config_sync (
     .src_clk(pclk), .src_rst_n(rst_pclk_n),
-    .src_data({cfg_enable, cfg_manual, cfg_hold, cfg_band, cfg_icp_int, cfg_icp_prop,
+    .src_data({cfg_enable, cfg_manual, cfg_hold, cfg_band, cfg_range, cfg_icp_int, cfg_icp_prop,
                cfg_ratio, cfg_ratio_seq, cfg_start_seq}),
     .src_synced(),
     .dst_clk(refclk), .dst_rst_n(rst_ref_n),
-    .dst_data({ref_enable, ref_manual, ref_hold, ref_band_manual, icp_int, icp_prop,
+    .dst_data({ref_enable, ref_manual, ref_hold, ref_band_manual, ref_range_manual, icp_int, icp_prop,
                ref_ratio_next, ref_ratio_seq, ref_start_seq})
   );
   /* verilator lint_on PINCONNECTEMPTY */
@@ -121,6 +124,7 @@ module mallard_logic (
   logic       keep_band;
   logic       measure_restart;
   logic [3:0] retune_band_new;
+  logic [1:0] retune_range_new;
   logic [4:0] retune_ratio_new;
   logic [4:0] ratio_ref;
   logic       ratio_req;
@@ -135,13 +139,15 @@ module mallard_logic (
   sequencer sequence_control (
     .clk(refclk), .rst_n(rst_ref_n),
     .enable(ref_enable), .manual(ref_manual), .hold(ref_hold), .band_manual(ref_band_manual),
+    .range_manual(ref_range_manual),
     .ratio_next(ref_ratio_next), .ratio_seq(ref_ratio_seq), .start_seq(ref_start_seq),
     .div_count(div_count), .late_sync(late_sync), .rail_sync(window_sync[1] || window_sync[0]),
     .lor_sync(lor_sync), .lor_keep_sync(lor_keep_sync),
     .retune_busy(retune_busy), .retune_fresh(retune_fresh), .retune_band(band),
-    .retune_ratio(ratio_ref), .limit_synced(limit_synced),
+    .retune_range(range), .retune_ratio(ratio_ref), .limit_synced(limit_synced),
     .retune_change(retune_change), .retune_band_new(retune_band_new),
-    .retune_ratio_new(retune_ratio_new), .retune_closed(retune_closed),
+    .retune_range_new(retune_range_new), .retune_ratio_new(retune_ratio_new),
+    .retune_closed(retune_closed),
     .band_reset(band_reset), .measure_restart(measure_restart), .armed(armed),
     .keep_band(keep_band),
     .en_bias(en_bias), .en_pump(seq_en_pump), .preset(preset),
@@ -153,10 +159,11 @@ module mallard_logic (
   retune band_ratio_moves (
     .clk(refclk), .rst_n(rst_ref_n),
     .armed(armed), .change(retune_change), .band_new(retune_band_new),
-    .ratio_new(retune_ratio_new), .closed_loop(retune_closed), .band_reset(band_reset),
+    .range_new(retune_range_new), .ratio_new(retune_ratio_new), .closed_loop(retune_closed),
+    .band_reset(band_reset),
     .measure_restart(measure_restart),
     .tap_count(tap_count), .limit_synced(limit_synced), .ratio_ack(ratio_ack_sync),
-    .band(band), .ratio(ratio_ref), .ratio_req(ratio_req), .limit_word(limit_word),
+    .band(band), .range(range), .ratio(ratio_ref), .ratio_req(ratio_req), .limit_word(limit_word),
     .busy(retune_busy), .fresh(retune_fresh)
   );
 
@@ -200,6 +207,7 @@ module mallard_logic (
 
   // Status, ref to pclk
   logic [3:0] snap_state, snap_band;
+  logic [1:0] snap_range;
   logic [7:0] snap_count;
   logic [4:0] snap_ratio;
   logic       snap_cal_fail, snap_cal_done, snap_busy, snap_retry, snap_lol, snap_pending;
@@ -209,14 +217,14 @@ module mallard_logic (
   /* verilator lint_off PINCONNECTEMPTY */
   bus_sync #(
     .WIDTH(STATUS_BITS),
-    .RESET({4'd0, 4'd8, 8'd0, 5'd20, 6'd0, 4'd0, 1'b0})
+    .RESET({4'd0, 4'd8, 2'd1, 8'd0, 5'd20, 6'd0, 4'd0, 1'b0})
   ) status_sync (
     .src_clk(refclk), .src_rst_n(rst_ref_n),
-    .src_data({state, band, search_count, ratio_ref, cal_fail, cal_done, busy, search_retry,
+    .src_data({state, band, range, search_count, ratio_ref, cal_fail, cal_done, busy, search_retry,
                lol_toggle, ratio_pending_ref, ratio_seq_seen, armed}),
     .src_synced(),
     .dst_clk(pclk), .dst_rst_n(rst_pclk_n),
-    .dst_data({snap_state, snap_band, snap_count, snap_ratio, snap_cal_fail, snap_cal_done,
+    .dst_data({snap_state, snap_band, snap_range, snap_count, snap_ratio, snap_cal_fail, snap_cal_done,
                snap_busy, snap_retry, snap_lol, snap_pending, snap_seq, snap_armed})
   );
   /* verilator lint_on PINCONNECTEMPTY */
@@ -226,9 +234,11 @@ module mallard_logic (
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .pslverr(pslverr), .irq(irq),
     .enable(cfg_enable), .manual(cfg_manual), .hold(cfg_hold), .band_manual(cfg_band),
+    .range_manual(cfg_range),
     .icp_int(cfg_icp_int), .icp_prop(cfg_icp_prop), .ratio_next(cfg_ratio),
     .ratio_seq(cfg_ratio_seq), .start_seq(cfg_start_seq),
-    .state(snap_state), .band(snap_band), .search_count(snap_count), .ratio(snap_ratio),
+    .state(snap_state), .band(snap_band), .range(snap_range), .search_count(snap_count),
+    .ratio(snap_ratio),
     .cal_fail(snap_cal_fail), .cal_done(snap_cal_done), .busy(snap_busy),
     .search_retry(snap_retry), .lol_toggle(snap_lol), .ratio_pending_ref(snap_pending),
     .ratio_seq_seen(snap_seq), .armed(snap_armed),

@@ -17,6 +17,7 @@ module registers (
   output logic       manual,
   output logic       hold,
   output logic [3:0] band_manual,
+  output logic [1:0] range_manual,
   output logic [2:0] icp_int,
   output logic [2:0] icp_prop,
   output logic [4:0] ratio_next,
@@ -26,6 +27,7 @@ module registers (
   // Snapshot of the reference domain
   input  logic [3:0] state,
   input  logic [3:0] band,
+  input  logic [1:0] range,
   input  logic [7:0] search_count,
   input  logic [4:0] ratio,
   input  logic       cal_fail,
@@ -55,9 +57,11 @@ module registers (
   localparam logic [3:0] STATE_HOLDOVER = 4'd8;
   localparam logic [7:0] RATIO_MIN      = 8'd10;
   localparam logic [7:0] RATIO_MAX      = 8'd20;
+  localparam logic [1:0] RANGE_REFUSED  = 2'd3;
 
   logic       write;
   logic       ratio_valid;
+  logic       range_valid;
   logic [2:0] live;
   logic       lor_live;
   logic       vint_rail;
@@ -81,8 +85,10 @@ module registers (
 
   assign write       = psel && penable && pwrite;
   assign ratio_valid = (pwdata >= RATIO_MIN) && (pwdata <= RATIO_MAX);
+  assign range_valid = (pwdata[5:4] != RANGE_REFUSED);
   assign pready      = 1'b1;
-  assign pslverr     = write && (paddr > ADDR_ICP || (paddr == ADDR_RATIO && !ratio_valid));
+  assign pslverr     = write && (paddr > ADDR_ICP || (paddr == ADDR_RATIO && !ratio_valid) ||
+                                 (paddr == ADDR_BAND && !range_valid));
 
   assign ratio_pending = (ratio_seq != ratio_seq_seen) || ratio_pending_ref;
   assign irq           = lock_event || lol_sticky || lor_sticky || ratio_err;
@@ -93,6 +99,7 @@ module registers (
       manual      <= 1'b0;
       hold        <= 1'b0;
       band_manual <= 4'd8;
+      range_manual <= 2'd1;
       icp_int     <= 3'd3;
       icp_prop    <= 3'd4;
       ratio_next  <= 5'd20;
@@ -134,7 +141,11 @@ module registers (
             end else begin
               ratio_err <= 1'b1;
             end
-          ADDR_BAND: band_manual <= pwdata[3:0];
+          ADDR_BAND:
+            if (range_valid) begin
+              band_manual  <= pwdata[3:0];
+              range_manual <= pwdata[5:4];
+            end
           ADDR_ICP: begin
             icp_int  <= pwdata[2:0];
             icp_prop <= pwdata[6:4];
@@ -147,7 +158,7 @@ module registers (
     case (paddr)
       ADDR_CTRL:    prdata = {4'b0, hold, manual, 1'b0, enable};
       ADDR_RATIO:   prdata = {3'b0, ratio};
-      ADDR_BAND:    prdata = {4'b0, band};
+      ADDR_BAND:    prdata = {2'b0, range, band};
       ADDR_ICP:     prdata = {1'b0, icp_prop, 1'b0, icp_int};
       ADDR_STATUS:  prdata = {ratio_pending, ratio_err, busy, cal_done, cal_fail,
                               lor_sticky, lol_sticky, locked};

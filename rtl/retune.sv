@@ -1,14 +1,15 @@
-// Band and ratio changes with the loss-of-reference limit set first.
+// Band, range and ratio changes with the loss-of-reference limit set first.
 // We keep an upper bound of the divtap rate (divtap edges per 32 reference cycles), measured over
-// 32-cycle blocks whenever nothing is moving. Before a band or ratio move the bound is scaled to the
-// fastest the new setting can run, the matching limit is sent to the detector and acknowledged, and
-// only then does the band or the ratio move. The next clean block tightens the bound again.
+// 32-cycle blocks whenever nothing is moving. Before a move the bound is scaled to the fastest the
+// new setting can run, the matching limit is sent to the detector and acknowledged, and only then
+// do the range, band or ratio move. The next clean block tightens the bound again.
 module retune (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       armed,
   input  logic       change,        // taken only while idle
   input  logic [3:0] band_new,
+  input  logic [1:0] range_new,
   input  logic [4:0] ratio_new,
   input  logic       closed_loop,   // the pumps run after this change
   input  logic       band_reset,
@@ -17,6 +18,7 @@ module retune (
   input  logic       limit_synced,
   input  logic       ratio_ack,     // synchronised
   output logic [3:0] band,
+  output logic [1:0] range,
   output logic [4:0] ratio,
   output logic       ratio_req,
   output logic [5:0] limit_word,    // {armed, limit}
@@ -24,20 +26,22 @@ module retune (
   output logic       fresh
 );
   localparam logic [3:0] BAND_RESET  = 4'd8;
+  localparam logic [1:0] RANGE_RESET = 2'd1;
   localparam logic [4:0] RATIO_RESET = 5'd20;
   localparam int         BLOCK       = 32;
   localparam logic [1:0] SKIP        = 2'd3;   // synchroniser delay plus one cycle for the band to land
   localparam logic [5:0] WAIT_MAX    = 6'd63;  // a dead divider must not hang the sequencer
   localparam logic [9:0] RATE_MAX    = 10'h3ff;  // limit 20 edges, beyond any band
 
-  typedef enum logic [2:0] {
-    IDLE, SCALE_BAND, SCALE_VCO, SCALE_RATIO, SCALE_MARGIN, WAIT_LIMIT, APPLY, WAIT_RATIO
+  typedef enum logic [3:0] {
+    IDLE, SCALE_RANGE, SCALE_BAND, SCALE_VCO, SCALE_RATIO, SCALE_MARGIN, WAIT_LIMIT, APPLY, WAIT_RATIO
   } step_t;
 
   step_t       step;
   logic [9:0]  rate_bound;
   logic        margin_closed;
   logic [3:0]  target_band;
+  logic [1:0]  target_range;
   logic [4:0]  target_ratio;
   logic        target_closed;
   logic [5:0]  wait_count;
@@ -69,6 +73,16 @@ module retune (
     endcase
   endfunction
 
+  // The fast range runs the ring up to 1.31 times the nominal one (osc bench, bottom of the bands),
+  // so a step up is taken as 1.375: 16 * 1.375^steps, rounded up
+  function automatic logic [6:0] range_factor(input logic [1:0] steps);
+    case (steps)
+      2'd0:    range_factor = 7'd16;
+      2'd1:    range_factor = 7'd22;
+      default: range_factor = 7'd31;
+    endcase
+  endfunction
+
   // divtap periods per VCO period, times 1024, rounded up. divtap is the last cell's output for
   // N = 10..15 (one period per divided period) and cell 3 of four for N = 16..20 (two).
   function automatic logic [7:0] tap_per_vco(input logic [4:0] n);
@@ -93,6 +107,7 @@ module retune (
 
   // Scaling steps share one multiplier
   logic [3:0]  faster_steps;
+  logic [1:0]  range_steps;
   logic [14:0] vco_bound;        // VCO periods per reference period, times 32
   logic [14:0] factor_a;
   logic [7:0]  factor_b;
@@ -103,11 +118,14 @@ module retune (
   logic [10:0] margin_sum;
 
   assign faster_steps = (band > target_band) ? band - target_band : 4'd0;
+  assign range_steps  = (target_range > range) ? target_range - range : 2'd0;
 
   always_comb begin
     factor_a = {5'b0, rate_bound};
     factor_b = {1'b0, step_factor(faster_steps)};
-    if (step == SCALE_VCO) begin
+    if (step == SCALE_RANGE) begin
+      factor_b = {1'b0, range_factor(range_steps)};
+    end else if (step == SCALE_VCO) begin
       factor_b = {3'b0, ratio};
     end else if (step == SCALE_RATIO) begin
       factor_a = vco_bound;
@@ -145,11 +163,13 @@ module retune (
       rate_bound    <= RATE_MAX;
       margin_closed <= 1'b0;
       target_band   <= BAND_RESET;
+      target_range  <= RANGE_RESET;
       target_ratio  <= RATIO_RESET;
       target_closed <= 1'b0;
       wait_count    <= '0;
       vco_bound     <= '0;
       band          <= BAND_RESET;
+      range         <= RANGE_RESET;
       ratio         <= RATIO_RESET;
       ratio_req     <= 1'b0;
       fresh         <= 1'b0;
@@ -165,13 +185,21 @@ module retune (
         IDLE:
           if (change && !band_reset) begin
             target_band   <= band_new;
+            target_range  <= range_new;
             target_ratio  <= ratio_new;
             target_closed <= closed_loop;
-            step          <= SCALE_BAND;
+            if (range_new != range) step <= SCALE_RANGE;
+            else                    step <= SCALE_BAND;
           end
+        SCALE_RANGE: begin
+          rate_bound <= saturate(band_scaled);
+          step       <= SCALE_BAND;
+        end
+        // the ratio's two steps only run when it moves
         SCALE_BAND: begin
           rate_bound <= saturate(band_scaled);
-          step       <= SCALE_VCO;
+          if (target_ratio != ratio) step <= SCALE_VCO;
+          else                       step <= SCALE_MARGIN;
         end
         SCALE_VCO: begin
           vco_bound <= vco_scaled;
@@ -197,17 +225,19 @@ module retune (
             step <= APPLY;
         end
         APPLY: begin
-          band <= target_band;
+          band  <= target_band;
+          range <= target_range;
           if (target_ratio != ratio) begin
             ratio     <= target_ratio;
             ratio_req <= ~ratio_req;
           end
-          if (target_band != band || target_ratio != ratio) begin
+          if (target_band != band || target_range != range || target_ratio != ratio) begin
             fresh   <= 1'b0;
             restart <= 1'b1;
           end
           wait_count <= '0;
-          step       <= WAIT_RATIO;
+          if (target_ratio != ratio) step <= WAIT_RATIO;
+          else                       step <= IDLE;
         end
         WAIT_RATIO: begin
           wait_count <= wait_count + 1'b1;

@@ -1,7 +1,9 @@
 // Start-up sequencer, band search and lock detector in the reference domain.
 // After BIAS and PRESET the band is found by successive approximation (MSB first, divided edges
-// counted over 32 reference cycles per trial), then bands c and c+1 are counted over 64 cycles and
-// the nearer is kept. The loop then closes and is declared locked after 32 clean cycles. Loss of
+// counted over 16 reference cycles per trial), then bands c and c+1 are counted over 64 cycles and
+// the nearer is kept. An end band that misses by more than 2 counts moves the ring's current range
+// one step that way, if one is left, and the search runs again; a range never moves back within
+// one calibration. The loop then closes and is declared locked after 32 clean cycles. Loss of
 // lock returns to ACQUIRE, a railed control voltage or the ACQUIRE time-out to PRESET and a new
 // search, and loss of reference parks the loop in HOLDOVER until the reference is back. Whether the
 // band is kept through it is judged by the divtap domain at the stop, because CLOSE can end before
@@ -15,6 +17,7 @@ module sequencer (
   input  logic       manual,
   input  logic       hold,
   input  logic [3:0] band_manual,
+  input  logic [1:0] range_manual,
   input  logic [4:0] ratio_next,
   input  logic [3:0] ratio_seq,
   input  logic [1:0] start_seq,
@@ -30,10 +33,12 @@ module sequencer (
   input  logic       retune_busy,
   input  logic       retune_fresh,
   input  logic [3:0] retune_band,
+  input  logic [1:0] retune_range,
   input  logic [4:0] retune_ratio,
   input  logic       limit_synced,
   output logic       retune_change,
   output logic [3:0] retune_band_new,
+  output logic [1:0] retune_range_new,
   output logic [4:0] retune_ratio_new,
   output logic       retune_closed,
   output logic       band_reset,
@@ -62,8 +67,10 @@ module sequencer (
   localparam int BIAS_MEASURE    = 40;    // divtap rate block restarted here, ring running
   localparam int PRESET_CYCLES   = 40;    // 1 us for vint to settle on vcm
   localparam int PRESET_LIMIT    = 400;   // a dead divtap must end in a failed search, not a hang
-  localparam int SETTLE_CYCLES   = 10;
-  localparam int TRIAL_WINDOW    = 32;
+  localparam int SETTLE_CYCLES   = 10;    // before the final counts
+  localparam int TRIAL_SETTLE    = 4;     // a trial resolves 1/16, far coarser than what is left to settle
+  localparam int RANGE_SETTLE    = 20;    // the bias legs' settling after a range switch is not measured
+  localparam int TRIAL_WINDOW    = 16;    // two searches fit in the cold lock's 20 us
   localparam int FINAL_WINDOW    = 64;
   localparam int ACQUIRE_TIMEOUT = 800;   // 20 us
   localparam int LOCK_CYCLES     = 32;
@@ -77,6 +84,12 @@ module sequencer (
   // A kept band is then at most 7.8% off and leaves 9.2% of the 17% tuning half-range for
   // temperature (4%), supply (3%) and margin (2%).
   localparam logic [7:0] CAL_FAIL_COUNTS = 8'd4;
+
+  // An end band that misses by more than this moves the range, so that it is never kept up to 8.5%
+  // off where the next range would centre the target
+  localparam logic [7:0] RANGE_MOVE_COUNTS = 8'd2;
+  localparam logic [1:0] RANGE_SLOW        = 2'd0;
+  localparam logic [1:0] RANGE_FAST        = 2'd2;
 
   localparam logic [3:0] SEARCH_START_BAND = 4'd8;
 
@@ -104,6 +117,9 @@ module sequencer (
   logic [7:0]  window_base;
   logic [7:0]  count_low;
   logic        search_mode;
+  logic        moved_faster;
+  logic        moved_slower;
+  logic        range_settle;
   // The ratio taken at the last PRESET entry is kept here, not read back from retune, because a loss
   // of reference can leave PRESET before its move reaches retune and the next entry must send it again
   logic [4:0]  preset_ratio;
@@ -128,6 +144,20 @@ module sequencer (
   assign cycle_edges  = div_count - div_last;
   assign slip_sum     = 9'(slip) + $signed({1'b0, cycle_edges}) - 9'sd1;
   assign slip_ok      = (slip_sum >= -9'sd1) && (slip_sum <= 9'sd1);
+
+  logic [9:0] settle_last;
+
+  assign settle_last = range_settle     ? 10'(RANGE_SETTLE - 1) :
+                       (stage == TRIALS) ? 10'(TRIAL_SETTLE - 1) : 10'(SETTLE_CYCLES - 1);
+
+  // Range moves at the end of a search
+  logic range_faster;
+  logic range_slower;
+
+  assign range_faster = (code == 4'd0) && (search_count < 8'(FINAL_WINDOW) - RANGE_MOVE_COUNTS) &&
+                        (retune_range < RANGE_FAST) && !moved_slower;
+  assign range_slower = (code == 4'd15) && (search_count > 8'(FINAL_WINDOW) + RANGE_MOVE_COUNTS) &&
+                        (retune_range > RANGE_SLOW) && !moved_faster;
 
   function automatic logic [7:0] distance(input logic [7:0] count, input logic [7:0] target);
     distance = (count >= target) ? count - target : target - count;
@@ -159,6 +189,9 @@ module sequencer (
       window_base      <= '0;
       count_low        <= '0;
       search_mode      <= 1'b1;
+      moved_faster     <= 1'b0;
+      moved_slower     <= 1'b0;
+      range_settle     <= 1'b0;
       preset_ratio     <= 5'd20;
       failures         <= '0;
       lock_count       <= '0;
@@ -177,6 +210,7 @@ module sequencer (
       lol_toggle       <= 1'b0;
       retune_change    <= 1'b0;
       retune_band_new  <= SEARCH_START_BAND;
+      retune_range_new <= 2'd1;
       retune_ratio_new <= 5'd20;
       retune_closed    <= 1'b0;
       band_reset       <= 1'b0;
@@ -230,6 +264,7 @@ module sequencer (
                 retune_change    <= 1'b1;
                 retune_band_new  <= search_mode ? SEARCH_START_BAND :
                                     (manual ? band_manual : retune_band);
+                retune_range_new <= (!search_mode && manual) ? range_manual : retune_range;
                 retune_ratio_new <= preset_ratio;
                 retune_closed    <= 1'b0;
                 step             <= LAUNCH;
@@ -259,6 +294,7 @@ module sequencer (
               if (!retune_busy && !retune_change) begin
                 retune_change    <= 1'b1;
                 retune_band_new  <= retune_band;
+                retune_range_new <= retune_range;
                 retune_ratio_new <= retune_ratio;
                 retune_closed    <= 1'b1;
                 stage            <= KEEP;
@@ -323,12 +359,29 @@ module sequencer (
 
             MOVE:
               if (stage == KEEP) begin
-                if (distance(search_count, 8'(FINAL_WINDOW)) > CAL_FAIL_COUNTS) begin
+                if (range_faster || range_slower) begin
+                  // the search runs again from its first trial in the next range
+                  if (!retune_busy && !retune_change) begin
+                    retune_change    <= 1'b1;
+                    retune_band_new  <= SEARCH_START_BAND;
+                    retune_range_new <= range_faster ? retune_range + 1'b1 : retune_range - 1'b1;
+                    retune_ratio_new <= retune_ratio;
+                    retune_closed    <= 1'b0;
+                    moved_faster     <= moved_faster || range_faster;
+                    moved_slower     <= moved_slower || range_slower;
+                    range_settle     <= 1'b1;
+                    stage            <= TRIALS;
+                    code             <= '0;
+                    trial_bit        <= 4'b1000;
+                    step             <= LAUNCH;
+                  end
+                end else if (distance(search_count, 8'(FINAL_WINDOW)) > CAL_FAIL_COUNTS) begin
                   next = CAL_FAIL;
                 end else if (!retune_busy && !retune_change) begin
                   cal_done         <= 1'b1;
                   retune_change    <= 1'b1;
                   retune_band_new  <= code;
+                  retune_range_new <= retune_range;
                   retune_ratio_new <= retune_ratio;
                   retune_closed    <= 1'b1;
                   step             <= LAUNCH;
@@ -336,6 +389,7 @@ module sequencer (
               end else if (!retune_busy && !retune_change) begin
                 retune_change    <= 1'b1;
                 retune_band_new  <= move_band;
+                retune_range_new <= retune_range;
                 retune_ratio_new <= retune_ratio;
                 retune_closed    <= 1'b0;
                 step             <= LAUNCH;
@@ -351,10 +405,11 @@ module sequencer (
               end
 
             SETTLE:
-              if (timer == 10'(SETTLE_CYCLES - 1)) begin
-                step        <= COUNT;
-                timer       <= '0;
-                window_base <= div_count;
+              if (timer == settle_last) begin
+                step         <= COUNT;
+                timer        <= '0;
+                window_base  <= div_count;
+                range_settle <= 1'b0;
               end
 
             default: step <= MOVE;
@@ -464,6 +519,9 @@ module sequencer (
         stage         <= TRIALS;
         timer         <= '0;
         search_mode   <= go_search;
+        moved_faster  <= 1'b0;
+        moved_slower  <= 1'b0;
+        range_settle  <= 1'b0;
         if (ratio_pending) preset_ratio <= ratio_target;
         ratio_pending <= 1'b0;
         start_pending <= 1'b0;

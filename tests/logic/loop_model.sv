@@ -1,4 +1,4 @@
-// Ideal loop stand-in for the smoke test: a band-dependent ring, a divider and an instant lock
+// Ideal loop stand-in for the smoke test: a ring set by range and band, a divider and an instant lock
 `timescale 1ns / 1ps
 module loop_model (
   input  logic       refclk,
@@ -6,6 +6,7 @@ module loop_model (
   input  logic       en_pump,
   input  logic       preset,
   input  logic [3:0] band,
+  input  logic [1:0] range,
   input  logic [4:0] ratio,
   input  real        band_scale,    // multiplies every band's frequency
   input  int         tap_shift,     // VCO cycles between the count wrap and divtap's rising edge
@@ -20,6 +21,8 @@ module loop_model (
   localparam real BAND0_MHZ  = 1100.0;
   localparam real BAND_RATIO = 0.935;   // 6.5% steps, band 15 near 400 MHz
   localparam real HALF_RANGE = 0.17;
+  localparam real SLOW_SCALE = 0.7;     // current ranges against the nominal one
+  localparam real FAST_SCALE = 1.25;
   localparam real SLOWING_MHZ = 145.0;  // proportional path with dn held high, once a reference edge is missed
 
   logic vco = 1'b0;
@@ -33,7 +36,8 @@ module loop_model (
   int   length;
 
   always_comb begin
-    band_mhz    = band_scale * BAND0_MHZ * (BAND_RATIO ** band);
+    band_mhz    = band_scale * BAND0_MHZ * (BAND_RATIO ** band) *
+                  ((range == 2'd0) ? SLOW_SCALE : (range == 2'd1) ? 1.0 : FAST_SCALE);
     length      = (ratio >= 10 && ratio <= 20) ? int'(ratio) : 20;
     target_mhz  = 40.0 * length;
     reachable   = (band_mhz / target_mhz < 1.0 + HALF_RANGE) &&

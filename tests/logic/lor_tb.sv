@@ -14,6 +14,7 @@ module lor_tb;
   logic [7:0] prdata;
   logic       pready, pslverr, en_bias, en_pump, preset, vwin_en, irq;
   logic [3:0] band;
+  logic [1:0] range;
   logic [2:0] icp_int, icp_prop;
   logic [4:0] ratio;
 
@@ -33,8 +34,8 @@ module lor_tb;
 
   loop_model loop (
     .refclk(refclk), .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
-    .ratio(ratio), .band_scale(1.0), .tap_shift(tap_shift), .force_late(1'b0), .force_rail(1'b0),
-    .divclk(divclk), .divtap(divtap),
+    .range(range), .ratio(ratio), .band_scale(1.0), .tap_shift(tap_shift), .force_late(1'b0),
+    .force_rail(1'b0), .divclk(divclk), .divtap(divtap),
     .late(late), .vlo(vlo), .vhi(vhi)
   );
 
@@ -42,7 +43,7 @@ module lor_tb;
     .rst_n(rst_n), .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .refclk(refclk), .divclk(divclk), .divtap(divtap), .late(late), .vlo(vlo), .vhi(vhi),
-    .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
+    .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band), .range(range),
     .icp_int(icp_int), .icp_prop(icp_prop), .ratio(ratio), .vwin_en(vwin_en), .irq(irq)
   );
 

@@ -12,6 +12,7 @@ module reset_tb;
   logic [7:0] prdata;
   logic       pready, pslverr, en_bias, en_pump, preset, vwin_en, irq;
   logic [3:0] band;
+  logic [1:0] range;
   logic [2:0] icp_int, icp_prop;
   logic [4:0] ratio;
 
@@ -25,15 +26,15 @@ module reset_tb;
     .rst_n(rst_n), .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .refclk(refclk), .divclk(divclk), .divtap(divtap), .late(late), .vlo(vlo), .vhi(vhi),
-    .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
+    .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band), .range(range),
     .icp_int(icp_int), .icp_prop(icp_prop), .ratio(ratio), .vwin_en(vwin_en), .irq(irq)
   );
 
   // Output bits in port order
-  localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 1 + 1 + 4 + 3 + 3 + 5 + 1 + 1;
+  localparam int OUTPUT_BITS = 8 + 1 + 1 + 1 + 1 + 1 + 4 + 2 + 3 + 3 + 5 + 1 + 1;
   logic [OUTPUT_BITS-1:0] outputs;
-  assign outputs = {prdata, pready, pslverr, en_bias, en_pump, preset, band, icp_int, icp_prop,
-                    ratio, vwin_en, irq};
+  assign outputs = {prdata, pready, pslverr, en_bias, en_pump, preset, band, range, icp_int,
+                    icp_prop, ratio, vwin_en, irq};
 
   logic [OUTPUT_BITS-1:0] unknown_mask = '0;
 

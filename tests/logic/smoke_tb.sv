@@ -15,6 +15,7 @@ module smoke_tb;
   logic [7:0] prdata;
   logic       pready, pslverr, en_bias, en_pump, preset, vwin_en, irq;
   logic [3:0] band;
+  logic [1:0] range;
   logic [2:0] icp_int, icp_prop;
   logic [4:0] ratio;
 
@@ -30,7 +31,7 @@ module smoke_tb;
 
   loop_model loop (
     .refclk(refclk), .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
-    .ratio(ratio), .band_scale(band_scale), .tap_shift(0), .force_late(force_late),
+    .range(range), .ratio(ratio), .band_scale(band_scale), .tap_shift(0), .force_late(force_late),
     .force_rail(force_rail), .divclk(divclk), .divtap(divtap), .late(late),
     .vlo(vlo), .vhi(vhi)
   );
@@ -39,7 +40,7 @@ module smoke_tb;
     .rst_n(rst_n), .pclk(pclk), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .refclk(refclk), .divclk(divclk), .divtap(divtap), .late(late), .vlo(vlo), .vhi(vhi),
-    .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band),
+    .en_bias(en_bias), .en_pump(en_pump), .preset(preset), .band(band), .range(range),
     .icp_int(icp_int), .icp_prop(icp_prop), .ratio(ratio), .vwin_en(vwin_en), .irq(irq)
   );
 
@@ -158,8 +159,8 @@ module smoke_tb;
     check(ratio_moves_low == 0, $sformatf("%0d of %0d ratio moves while divclk was low",
                                           ratio_moves_low, ratio_moves));
 
-    // Manual band: no search
-    write_register(4'd2, 8'd11);
+    // Manual band in the nominal range: no search
+    write_register(4'd2, 8'h1b);
     write_register(4'd0, 8'h07);
     wait_state(4'd2, 1.0, took);
     wait_state(4'd6, 10.0, took);
@@ -175,6 +176,47 @@ module smoke_tb;
     read_register(4'd5, value);
     check(value[3:0] == 4'd7, $sformatf("two failed searches end in CAL_FAIL (state %0d)", value[3:0]));
     force_late = 1'b0;
+
+    // Targets beyond the nominal range's end bands: one range move each way, then lock
+    band_scale = 0.68;
+    restart(20);
+    wait_state(4'd6, 40.0, took);
+    read_register(4'd2, value);
+    check(took > 0.0 && range == 2'd2 && value == {2'b0, range, band},
+          $sformatf("band 0 too slow moves to the fast range, locked after %0.2f us (BAND 0x%02h)",
+                    took, value));
+    band_scale = 1.3;
+    restart(10);
+    wait_state(4'd6, 40.0, took);
+    read_register(4'd2, value);
+    check(took > 0.0 && range == 2'd0 && value == {2'b0, range, band},
+          $sformatf("band 15 too fast moves to the slow range, locked after %0.2f us (BAND 0x%02h)",
+                    took, value));
+
+    // Manual range and band, and range 3 refused with nothing changed
+    band_scale = 1.0;
+    restart(20);
+    wait_state(4'd6, 40.0, took);
+    write_register(4'd2, 8'h28);
+    write_register(4'd0, 8'h07);
+    wait_state(4'd2, 1.0, took);
+    wait_state(4'd6, 10.0, took);
+    read_register(4'd2, value);
+    check(took > 0.0 && range == 2'd2 && band == 4'd8 && value == 8'h28,
+          $sformatf("manual range 2, band 8 locks without a search (BAND 0x%02h)", value));
+    @(posedge pclk);
+    psel <= 1'b1; penable <= 1'b0; pwrite <= 1'b1; paddr <= 4'd2; pwdata <= 8'h35;
+    @(posedge pclk);
+    penable <= 1'b1;
+    #1 check(pslverr == 1'b1, "pslverr on BAND = 0x35 (range 3)");
+    @(posedge pclk);
+    psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0;
+    write_register(4'd0, 8'h07);
+    #2000;
+    read_register(4'd2, value);
+    check(range == 2'd2 && band == 4'd8 && value == 8'h28,
+          $sformatf("refused write left range 2, band 8 in use (BAND 0x%02h)", value));
+    write_register(4'd0, 8'h01);
 
     // Calibration that cannot succeed: target above every band, then below
     band_scale = 0.5;
