@@ -64,6 +64,7 @@ struct RatioMove {
     int from, to;
     bool preset, en_pump;
 };
+using RangeMove = RatioMove;
 
 // One model with its output history and the checks made on it.
 class Run {
@@ -82,6 +83,7 @@ public:
 
     std::vector<Level> en_pump, preset, irq, en_bias;
     std::vector<RatioMove> ratio_moves;
+    std::vector<RangeMove> range_moves;
     LogicOutputs last;
     bool have = false;
     int ctrl = 0;
@@ -100,6 +102,7 @@ public:
         edge(irq, o.irq, last.irq);
         edge(en_bias, o.en_bias, last.en_bias);
         if (have && o.ratio != last.ratio) ratio_moves.push_back({s.t, last.ratio, o.ratio, o.preset, o.en_pump});
+        if (have && o.range != last.range) range_moves.push_back({s.t, last.range, o.range, o.preset, o.en_pump});
         last = o;
         have = true;
     }
@@ -240,6 +243,19 @@ public:
         expect(moves == (from == to ? 0 : 1), fmt("%s: ratio moved %d times after the write", what.c_str(), moves));
     }
 
+    // Every range move of the case, checked after its body: pumps off and preset on, range 0..2.
+    void check_range_moves() {
+        for (const RangeMove& c : range_moves) {
+            expect(c.preset && !c.en_pump, fmt("range moved %d -> %d at %.3f us with preset %d, en_pump %d", c.from, c.to,
+                                              c.t * 1e6, c.preset, c.en_pump));
+            expect(c.to >= 0 && c.to < kRanges, fmt("range %d driven at %.3f us", c.to, c.t * 1e6));
+        }
+    }
+    int range_moves_between(double t0, double t1) const {
+        return int(std::count_if(range_moves.begin(), range_moves.end(),
+                                 [&](const RangeMove& c) { return c.t >= t0 && c.t <= t1; }));
+    }
+
     int band_changes_between(double t0, double t1) const { return logiccheck::count_between(m.band_changes(), t0, t1); }
     static int rises_between(const std::vector<Level>& v, double t0, double t1) {
         return logiccheck::rises_between(v, t0, t1);
@@ -254,14 +270,16 @@ public:
 // STATE reads HOLDOVER over any other state while the loss-of-reference flag is up.
 struct Timeline {
     double t_enable = 0, t_bias = -1, t_preset = -1, t_close = -1, t_lock = -1;
+    double t_range = -1;            // the range move, when the ring's drift asks for one
     std::vector<double> switches;   // band changes during the search
     bool ok = false;
     std::string why;
 };
 
-Timeline cold_timeline(const Params& p, int ratio) {
+Timeline cold_timeline(const Params& p, int ratio, double drift = 1.0) {
     Run r(p);
     Timeline timeline;
+    r.m.set_drift(drift);
     r.power_up(ratio);
     timeline.t_enable = r.now();
     bool locked = r.wait_locked(kLockTimeout);
@@ -271,6 +289,7 @@ Timeline cold_timeline(const Params& p, int ratio) {
     timeline.t_close = Run::first_edge_after(r.en_pump, true, timeline.t_enable);
     for (double t : r.m.band_changes())
         if (t > timeline.t_preset && t < timeline.t_close) timeline.switches.push_back(t);
+    if (!r.range_moves.empty()) timeline.t_range = r.range_moves.front().t;
     // BIAS is read up to the entry of PRESET (plus the status synchroniser) and never after it
     double last_bias = -1, first_search = -1;
     for (const auto& [t, state] : r.states) {
@@ -323,13 +342,15 @@ struct Case {
 void cold_start(Run& r, int n) {
     r.power_up(n);
     double t0 = r.now();
-    if (r.lock_at(n, "cold start")) r.note(fmt("LOCKED read %.1f us after enable", (r.t_locked - t0) * 1e6));
+    if (r.lock_at(n, "cold start"))
+        r.note(fmt("LOCKED read %.1f us after enable, range %d, band %d", (r.t_locked - t0) * 1e6, r.last.range,
+                   r.last.band));
     r.check_no_lor("cold start");
     r.check_ratio_moves(r.t_reset, 20, n, "cold start");
 }
 
-// A target out of reach: CAL_FAIL flagged, never locked, pumps off from then on.
-void calibration_fails(Run& r, int n, double drift) {
+// A target out of reach: one range move towards it, then CAL_FAIL flagged, never locked, pumps off from then on.
+void calibration_fails(Run& r, int n, double drift, int last_range) {
     r.m.set_drift(drift);
     r.power_up(n);
     bool seen_lock = false;
@@ -348,7 +369,10 @@ void calibration_fails(Run& r, int n, double drift) {
     r.expect((status & (kCalFail | kLocked)) == kCalFail, fmt("STATUS 0x%02x after CAL_FAIL", status));
     r.expect(!r.last.en_pump, "pumps on in CAL_FAIL");
     r.expect(Run::rises_between(r.en_pump, t_flag - 0.5e-6, r.now()) == 0, "pumps turned on after CAL_FAIL");
-    r.note(fmt("CAL_FAIL at %.1f us, drift x%.2f", t_flag * 1e6, drift));
+    int moves = r.range_moves_between(r.t_reset, r.now());
+    r.expect(moves == 1 && r.last.range == last_range,
+             fmt("range %d after %d range moves, expected %d after one", r.last.range, moves, last_range));
+    r.note(fmt("CAL_FAIL at %.1f us, drift x%.2f, range %d", t_flag * 1e6, drift, r.last.range));
 }
 
 // The model bench's targets beyond every band, reached by moving the reference, over bias start-up
@@ -799,6 +823,211 @@ void drift_ramp(Run& r, const std::vector<double>& points, int n) {
     r.check_no_lor("drift");
 }
 
+// ---- current range ----
+
+// Cold lock with one range move, against the 20 us that the sequencer's timing is laid out for
+const double kRangeLockTarget = 20e-6;
+
+// Ring drift that runs an end band of the nominal range 10% off the target at vint = vcm (band 0 slow
+// for a move to the fast range, band 15 fast for the slow one), so the search keeps it about 6 counts off.
+double end_band_drift(const Params& p, int n, bool faster) {
+    const int band = faster ? 0 : kBands - 1;
+    return (faster ? 0.9 : 1.1) * n * p.fref / ring_freq(p, kResetRange, band, p.vcm, 0);
+}
+
+// The band of a range whose 64-cycle count at vint = vcm comes nearest 64, and that count.
+struct Placement {
+    int band = -1;
+    double count = 0;
+};
+Placement placement(const Params& p, int range, int n, double drift) {
+    Placement best;
+    for (int b = 0; b < kBands; ++b) {
+        double count = 64 * drift * ring_freq(p, range, b, p.vcm, 0) / (n * p.fref);
+        if (best.band < 0 || std::fabs(count - 64) < std::fabs(best.count - 64)) best = {b, count};
+    }
+    return best;
+}
+
+// A target that a range reaches is set up, or the case misses with the reason.
+bool placed(Run& r, int range, int n, double drift) {
+    Placement at = placement(r.p, range, n, drift);
+    if (std::fabs(at.count - 64) <= 3) return true;
+    r.miss(fmt("case not set up: range %d has no band within 3 counts at N = %d, drift x%.3f (band %d, %.1f counts)",
+               range, n, drift, at.band, at.count));
+    return false;
+}
+
+// BAND reads the range and band in use, and COUNT is within 4 of 64.
+void check_kept(Run& r, const std::string& what) {
+    int band = r.read(kBand), count = r.read(kCount);
+    r.expect(band == (r.last.range << 4 | r.last.band),
+             fmt("%s: BAND reads 0x%02x with range %d, band %d in use", what.c_str(), band, r.last.range, r.last.band));
+    r.expect(std::abs(count - 64) <= 4, fmt("%s: COUNT %d", what.c_str(), count));
+}
+
+// The nominal range's end band misses by about 6 counts: one move towards the target and lock.
+void range_move_cold_start(Run& r, int n, bool faster) {
+    const int to = kResetRange + (faster ? 1 : -1);
+    const double drift = end_band_drift(r.p, n, faster);
+    if (!placed(r, to, n, drift)) return;
+    r.m.set_drift(drift);
+    r.power_up(n);
+    const double t0 = r.now();
+    if (!r.lock_at(n, "after the range move")) return;
+    const double took = r.t_locked - t0;
+    r.expect(took <= kRangeLockTarget, fmt("LOCKED read %.1f us after enable, over %.0f us", took * 1e6, kRangeLockTarget * 1e6));
+    int moves = r.range_moves_between(t0, r.now());
+    r.expect(moves == 1 && r.last.range == to,
+             fmt("%d range moves, range %d in lock, expected one move to %d", moves, r.last.range, to));
+    check_kept(r, "after the range move");
+    r.check_no_lor("range move");
+    r.check_ratio_moves(r.t_reset, 20, n, "range move");
+    r.note(fmt("drift x%.3f: range %d, band %d, COUNT %d, LOCKED read %.1f us after enable", drift, r.last.range,
+               r.last.band, r.read(kCount), took * 1e6));
+}
+
+// A calibration starts in the range the last one kept: CTRL.start at the same drift moves no range.
+void range_kept_for_start(Run& r) {
+    const int n = 20;
+    const double drift = end_band_drift(r.p, n, true);
+    if (!placed(r, kResetRange + 1, n, drift)) return;
+    r.m.set_drift(drift);
+    r.power_up(n);
+    if (!r.lock_at(n, "before the start")) return;
+    const int range = r.last.range;
+    r.expect(range == kResetRange + 1, fmt("range %d in lock before the start", range));
+    const double t0 = r.now();
+    r.set_ctrl(kEnable | kStart);
+    r.expect(r.wait_state(kSearch, 5e-6), fmt("no search after CTRL.start (%s)", r.seen().c_str()));
+    if (!r.lock_at(n, "after the start")) return;
+    r.expect(r.band_changes_between(t0, r.now()) > 0, "no band moved in the search after CTRL.start");
+    int moves = r.range_moves_between(t0, r.now());
+    r.expect(moves == 0 && r.last.range == range, fmt("%d range moves after the start, range %d", moves, r.last.range));
+    check_kept(r, "after the start");
+    r.note(fmt("searched and locked again in range %d, band %d", r.last.range, r.last.band));
+}
+
+// Calibrated in the fast range at N = 20, then at N = 10 with the ring 10% fast on the fast range's band 15:
+// the new search starts in the fast range and moves once, to the nominal one.
+void range_left_then_slower(Run& r) {
+    const int from = 20, to = 10, fast = kResetRange + 1;
+    const double drift = end_band_drift(r.p, from, true);
+    const double drift_after = 1.1 * to * r.p.fref / ring_freq(r.p, fast, kBands - 1, r.p.vcm, 0);
+    if (!placed(r, fast, from, drift) || !placed(r, kResetRange, to, drift_after)) return;
+    r.m.set_drift(drift);
+    r.power_up(from);
+    if (!r.lock_at(from, "before the write")) return;
+    r.expect(r.last.range == fast, fmt("range %d in lock before the write", r.last.range));
+    r.m.set_drift(drift_after);
+    const double t_write = r.now();
+    r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
+    if (!r.wait_taken(to, 30e-6)) {
+        r.miss(fmt("ratio %d not taken within 30 us (%s)", to, r.seen().c_str()));
+        return;
+    }
+    if (!r.lock_at(to, "after the write")) return;
+    std::vector<RangeMove> after;
+    for (const RangeMove& c : r.range_moves)
+        if (c.t > t_write) after.push_back(c);
+    r.expect(after.size() == 1 && after[0].from == fast && after[0].to == kResetRange,
+             fmt("%zu range moves after the write, range %d in lock, expected one from %d to %d", after.size(), r.last.range,
+                 fast, kResetRange));
+    if (!after.empty())
+        r.expect(r.band_changes_between(t_write, after[0].t - 1e-9) > 0, "no band counted in the fast range before the move");
+    check_kept(r, "after the write");
+    r.check_ratio_moves(t_write, from, to, "range left from N = 20");
+    r.check_no_lor("range left from N = 20");
+    r.note(fmt("drift x%.3f then x%.3f: locked at N = %d in range %d, band %d", drift, drift_after, to, r.last.range,
+               r.last.band));
+}
+
+// A RATIO write during the search in the fast range restarts at PRESET, in the range in use.
+void ratio_in_second_search(Run& r, const Timeline& timeline, double drift) {
+    const int from = 20, to = 15;
+    if (!timeline.ok || timeline.t_range < 0) {
+        r.miss("no range move in the timeline: " + timeline.why);
+        return;
+    }
+    r.m.set_drift(drift);
+    r.power_up(from);
+    r.run_to(0.5 * (timeline.t_range + timeline.t_close));
+    r.expect(r.last.range == kResetRange + 1 && r.last.preset && !r.last.en_pump,
+             fmt("range %d, preset %d, en_pump %d at the write", r.last.range, r.last.preset, r.last.en_pump));
+    const double t_write = r.now();
+    r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
+    if (!r.wait_taken(to, 30e-6)) {
+        r.miss(fmt("ratio %d not taken within 30 us (%s)", to, r.seen().c_str()));
+        return;
+    }
+    if (!r.lock_at(to, "after the write")) return;
+    r.expect(r.seen_state(kPreset, t_write, r.now()), "no PRESET read after the write");
+    r.expect(r.band_changes_between(t_write, r.now()) > 0, "no search after the write");
+    check_kept(r, "after the write");
+    r.check_ratio_moves(t_write, from, to, "write in the second search");
+    r.check_no_lor("write in the second search");
+    r.note(fmt("written %.2f us after the range move, locked at N = %d in range %d, band %d",
+               (t_write - timeline.t_range) * 1e6, to, r.last.range, r.last.band));
+}
+
+// Manual mode runs no search, so it never sets cal_done: lock is LOCKED read and held for 2 us.
+bool manual_lock(Run& r, const std::string& what) {
+    if (!r.wait_locked(kLockTimeout)) {
+        r.miss(fmt("%s: no lock within %.0f us (%s)", what.c_str(), kLockTimeout * 1e6, r.seen().c_str()));
+        return false;
+    }
+    r.run(2e-6);
+    int state = r.state();
+    r.expect(state == kLockedState, fmt("%s: lock did not hold for 2 us (state %s)", what.c_str(), state_name(state)));
+    return state == kLockedState;
+}
+
+// Manual range and band in one BAND write, then a write of range 3 refused with nothing changed.
+void manual_range_band(Run& r) {
+    const int n = 20, range = kResetRange + 1;
+    const LoopPoint op = operating_point(r.p, range, n * r.p.fref, kDefaultCodeInt, kDefaultCodeProp);
+    if (op.band < 0) {
+        r.miss(fmt("case not set up: no band of range %d reaches %d MHz", range, n * 40));
+        return;
+    }
+    const int value = range << 4 | op.band;
+    r.expect(r.write(kBand, value), fmt("BAND write 0x%02x refused", value));
+    r.set_ctrl(kEnable | kManual);
+    const double t0 = r.now();
+    if (!manual_lock(r, "manual range and band")) return;
+    r.expect(r.last.range == range && r.last.band == op.band,
+             fmt("range %d, band %d in lock, written %d and %d", r.last.range, r.last.band, range, op.band));
+    int band_reg = r.read(kBand);
+    r.expect(band_reg == value, fmt("BAND reads 0x%02x, written 0x%02x", band_reg, value));
+    int moves = r.band_changes_between(t0, r.now());
+    r.expect(moves == 1, fmt("%d band or range moves in manual mode, expected the one in PRESET", moves));
+
+    r.clear_flags();
+    r.run(0.5e-6);
+    std::array<int, 8> before{};
+    for (int a = 0; a < 8; ++a) before[a] = r.read(a);
+    const LogicOutputs out_before = r.last;
+    const int refused = 3 << 4 | ((op.band + 1) % kBands);
+    const double t_refused = r.now();
+    r.expect(!r.write(kBand, refused), fmt("BAND write 0x%02x gave no pslverr", refused));
+    r.run(2e-6);
+    for (int a = 0; a < 8; ++a) {
+        int v = r.read(a);
+        r.expect(v == before[a], fmt("register %d moved 0x%02x -> 0x%02x after the refused write", a, before[a], v));
+    }
+    r.expect(r.last.range == out_before.range && r.last.band == out_before.band && r.last.en_pump == out_before.en_pump,
+             "logic outputs moved after the refused write");
+    r.expect(r.band_changes_between(t_refused, r.now()) == 0, "band or range moved after the refused write");
+
+    // a new manual start loads the BAND register, which the refused write left alone
+    r.set_ctrl(kEnable | kManual | kStart);
+    r.expect(r.wait_state(kPreset, 2e-6), fmt("no PRESET after CTRL.start (%s)", r.seen().c_str()));
+    if (!manual_lock(r, "manual start after the refused write")) return;
+    r.expect(r.last.range == range && r.last.band == op.band,
+             fmt("range %d, band %d after the manual start, expected %d and %d", r.last.range, r.last.band, range, op.band));
+    r.note(fmt("range %d, band %d written and locked; 0x%02x refused", range, op.band, refused));
+}
+
 // ---- reset test ----
 
 // Runs the logic's Icarus reset test; its one `reset_unknown = N` line is the figure.
@@ -842,6 +1071,16 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "logicbench: no nominal parameters: %s\n", e.what());
         return 1;
     }
+    // DEVELOPMENT ONLY, removed once nominal() has its three ranges
+    if (!p.range_fitted(0))
+        for (int b = 0; b < kBands; ++b)
+            for (int range : {0, 2}) {
+                const double scale = range == 0 ? 0.70 : 1.19;
+                p.ring_f[range][b] = p.ring_f[1][b];
+                p.ring_kp[range][b] = p.ring_kp[1][b];
+                for (double& y : p.ring_f[range][b].y) y *= scale;
+                for (double& y : p.ring_kp[range][b].y) y *= scale;
+            }
     const Reach extremes = reach(p);
 
     std::vector<Case> cases;
@@ -850,8 +1089,8 @@ int main(int argc, char** argv) {
 
     // above every band at N = 20, below every band at N = 10
     const double d_high = 0.9 * 20 * p.fref / extremes.fmax, d_low = 1.1 * 10 * p.fref / extremes.fmin;
-    cases.push_back({"cal_fail_above_bands", [d_high](Run& r) { calibration_fails(r, 20, d_high); }});
-    cases.push_back({"cal_fail_below_bands", [d_low](Run& r) { calibration_fails(r, 10, d_low); }});
+    cases.push_back({"cal_fail_above_bands", [d_high](Run& r) { calibration_fails(r, 20, d_high, kResetRange + 1); }});
+    cases.push_back({"cal_fail_below_bands", [d_low](Run& r) { calibration_fails(r, 10, d_low, kResetRange - 1); }});
     cases.push_back({"cal_fail_bias_startup_sweep", [extremes](Run& r) { cal_fail_bias_sweep(r, extremes); }});
 
     for (int n : {20, 10})
@@ -892,6 +1131,42 @@ int main(int argc, char** argv) {
         cases.push_back({"lor_timeline", [why](Run& r) { r.miss("no timeline for the loss-of-reference cases: " + why); }});
     }
     cases.push_back({"lor_holdover", [](Run& r) { lor_in_holdover(r); }});
+
+    // Current range: a move each way, then the reference lost at the move and in the search after it
+    cases.push_back({"range_move_faster_n20", [](Run& r) { range_move_cold_start(r, 20, true); }});
+    cases.push_back({"range_move_slower_n10", [](Run& r) { range_move_cold_start(r, 10, false); }});
+    cases.push_back({"range_kept_for_start", [](Run& r) { range_kept_for_start(r); }});
+    cases.push_back({"range_left_then_slower", [](Run& r) { range_left_then_slower(r); }});
+    cases.push_back({"manual_range_band", [](Run& r) { manual_range_band(r); }});
+    for (bool faster : {true, false}) {
+        const int n = faster ? 20 : 10;
+        const double drift = end_band_drift(p, n, faster);
+        const Timeline moved = cold_timeline(p, n, drift);
+        const std::string way = faster ? "faster" : "slower";
+        auto lor_range_case = [&](const std::string& name, double t) {
+            LorPlan plan{t, false, false, n};
+            cases.push_back({name, [plan, drift](Run& r) {
+                                 r.m.set_drift(drift);
+                                 r.power_up(plan.ratio);
+                                 lor_at(r, plan);
+                             }});
+        };
+        std::vector<double> after;
+        for (double t : moved.switches)
+            if (t > moved.t_range) after.push_back(t);
+        if (!moved.ok || moved.t_range < 0 || after.size() < 2) {
+            std::string why = moved.ok ? fmt("%zu band switches after the range move", after.size()) : moved.why;
+            cases.push_back({"lor_range_move_" + way, [why](Run& r) { r.miss("no range move in the timeline: " + why); }});
+            continue;
+        }
+        const double tr = 1.0 / p.fref;
+        lor_range_case("lor_range_move_" + way, moved.t_range + 0.5 * tr);
+        lor_range_case("lor_second_search_trial_" + way, 0.5 * (after[0] + after[1]));
+        lor_range_case("lor_second_search_final_" + way, 0.5 * (after.back() + moved.t_close));
+        if (faster)
+            cases.push_back({"ratio_write_second_search_20_to_15",
+                             [moved, drift](Run& r) { ratio_in_second_search(r, moved, drift); }});
+    }
 
     // Ratio 10 pending from OFF, the reference stopped one to four cycles before PRESET. Earlier stops
     // fall before the detector is armed and raise no flag.
@@ -941,6 +1216,7 @@ int main(int argc, char** argv) {
         } catch (const std::exception& e) {
             r.miss(std::string("model error: ") + e.what());
         }
+        r.check_range_moves();
         if (r.misses.empty()) {
             std::string notes;
             for (const std::string& n : r.notes) notes += (notes.empty() ? "" : "; ") + n;
