@@ -304,6 +304,70 @@ mallard_error mallard_recover_reference(mallard_device *device)
     return error;
 }
 
+mallard_error mallard_read_tuning(mallard_device *device, mallard_tuning *tuning)
+{
+    uint8_t value;
+
+    if (!usable(device) || tuning == NULL)
+        return MALLARD_ERR_ARGUMENT;
+    value = reg_read(device, MALLARD_REG_BAND);
+    tuning->range = (uint8_t)((value & MALLARD_BAND_RANGE_MASK) >> MALLARD_BAND_RANGE_SHIFT);
+    tuning->band = (uint8_t)(value & MALLARD_BAND_BAND_MASK);
+    return MALLARD_OK;
+}
+
+/* As with the ratio, the IP judges the range; the driver reads its answer. */
+static mallard_error write_tuning(mallard_device *device, unsigned range, unsigned band)
+{
+    uint8_t before, after;
+    int refused;
+
+    before = reg_read(device, MALLARD_REG_BAND);
+    refused = reg_write(device, MALLARD_REG_BAND, (uint8_t)((range << MALLARD_BAND_RANGE_SHIFT) | band)) != 0;
+    if (range <= MALLARD_RANGE_FAST)
+        return refused ? MALLARD_ERR_BUS : MALLARD_OK;
+    if (!refused)
+        return MALLARD_ERR_RANGE_IGNORED;
+    after = reg_read(device, MALLARD_REG_BAND);
+    return after == before ? MALLARD_ERR_RANGE_INVALID : MALLARD_ERR_RANGE_IGNORED;
+}
+
+mallard_error mallard_set_manual(mallard_device *device, unsigned range, unsigned band)
+{
+    mallard_error error;
+    mallard_tuning in_use;
+
+    if (!usable(device) || range > (MALLARD_BAND_RANGE_MASK >> MALLARD_BAND_RANGE_SHIFT) || band > MALLARD_BAND_MAX)
+        return MALLARD_ERR_ARGUMENT;
+    error = write_tuning(device, range, band);
+    if (error != MALLARD_OK)
+        return error;
+
+    device->ctrl |= MALLARD_CTRL_MANUAL;
+    error = mallard_start(device);
+    if (error == MALLARD_OK)
+        error = mallard_wait_lock(device);
+    if (error != MALLARD_OK)
+        return error;
+    mallard_read_tuning(device, &in_use);
+    if (in_use.range != range || in_use.band != band)
+        return MALLARD_ERR_TUNING_MISMATCH;
+    return MALLARD_OK;
+}
+
+mallard_error mallard_set_automatic(mallard_device *device)
+{
+    mallard_error error;
+
+    if (!usable(device))
+        return MALLARD_ERR_ARGUMENT;
+    device->ctrl &= (uint8_t)~MALLARD_CTRL_MANUAL;
+    error = mallard_start(device);
+    if (error != MALLARD_OK)
+        return error;
+    return mallard_wait_lock(device);
+}
+
 mallard_error mallard_bringup(mallard_device *device, unsigned ratio)
 {
     mallard_error error;
@@ -338,6 +402,9 @@ const char *mallard_error_name(mallard_error error)
     case MALLARD_ERR_REF_TIMEOUT: return "time-out waiting for the reference to return";
     case MALLARD_ERR_RELOCK_TIMEOUT: return "time-out waiting for lock after the reference returned";
     case MALLARD_ERR_CLEAR: return "sticky flags did not clear";
+    case MALLARD_ERR_RANGE_INVALID: return "range refused";
+    case MALLARD_ERR_RANGE_IGNORED: return "range 3 not refused, or the pair in use moved";
+    case MALLARD_ERR_TUNING_MISMATCH: return "range and band in use differ from those written";
     }
     return "unknown error";
 }

@@ -34,6 +34,10 @@ extern "C" {
 #define MALLARD_STATUS_RATIO_ERR     (1u << 6)
 #define MALLARD_STATUS_RATIO_PENDING (1u << 7)
 
+#define MALLARD_BAND_BAND_MASK   0x0fu
+#define MALLARD_BAND_RANGE_MASK  0x30u
+#define MALLARD_BAND_RANGE_SHIFT 4
+
 #define MALLARD_STATUS2_VINT_RAIL    (1u << 0)
 #define MALLARD_STATUS2_LOR          (1u << 1)
 #define MALLARD_STATUS2_SEARCH_RETRY (1u << 2)
@@ -53,6 +57,14 @@ enum mallard_state {
 #define MALLARD_RATIO_MIN 10
 #define MALLARD_RATIO_MAX 20
 
+/* The ring's current range; the IP refuses range 3. */
+enum mallard_range {
+    MALLARD_RANGE_SLOW = 0,
+    MALLARD_RANGE_NOMINAL = 1,
+    MALLARD_RANGE_FAST = 2
+};
+#define MALLARD_BAND_MAX 15
+
 /* Every call returns one of these; each wait that runs out has its own code. */
 typedef enum mallard_error {
     MALLARD_OK = 0,
@@ -69,7 +81,10 @@ typedef enum mallard_error {
     MALLARD_ERR_LOR_TIMEOUT,       /* loss of reference was expected and not flagged in time */
     MALLARD_ERR_REF_TIMEOUT,       /* the reference did not come back within the time-out */
     MALLARD_ERR_RELOCK_TIMEOUT,    /* the reference came back but lock did not return in time */
-    MALLARD_ERR_CLEAR              /* sticky flags still set after a clear */
+    MALLARD_ERR_CLEAR,             /* sticky flags still set after a clear */
+    MALLARD_ERR_RANGE_INVALID,     /* the IP refused the range (pslverr on BAND) and kept the pair in use */
+    MALLARD_ERR_RANGE_IGNORED,     /* range 3 was not refused, or a refused write changed the pair in use */
+    MALLARD_ERR_TUNING_MISMATCH    /* the range and band in use are not the ones written */
 } mallard_error;
 
 /*
@@ -95,6 +110,12 @@ typedef struct mallard_timeouts {
     uint32_t relock_us;
     uint32_t poll_us;
 } mallard_timeouts;
+
+/* The ring's range and band, as BAND holds them */
+typedef struct mallard_tuning {
+    uint8_t range;
+    uint8_t band;
+} mallard_tuning;
 
 typedef struct mallard_device {
     const mallard_platform *platform;
@@ -136,6 +157,18 @@ mallard_error mallard_wait_reference_loss(mallard_device *device);
 
 /* After a loss of reference: waits for the live flag to clear and lock to return, then clears the flags. */
 mallard_error mallard_recover_reference(mallard_device *device);
+
+/* Reads BAND: the range and band in use. */
+mallard_error mallard_read_tuning(mallard_device *device, mallard_tuning *tuning);
+
+/*
+ * Manual mode: writes the range and band, sets CTRL.manual, starts and waits for lock, then checks the
+ * pair in use. Range 3 fits the field and is passed on: the IP refuses it (MALLARD_ERR_RANGE_INVALID).
+ */
+mallard_error mallard_set_manual(mallard_device *device, unsigned range, unsigned band);
+
+/* Clears CTRL.manual, starts a full search and waits for lock. */
+mallard_error mallard_set_automatic(mallard_device *device);
 
 /* CTRL.clear: sticky lol, lor and ratio_err. */
 mallard_error mallard_clear_flags(mallard_device *device);

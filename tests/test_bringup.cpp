@@ -68,6 +68,7 @@ int well_behaved(Fake& f, uint8_t a, uint8_t v) {
         f.regs[a] = v;
         return 0;
     }
+    if (a == MALLARD_REG_BAND && (v & MALLARD_BAND_RANGE_MASK) == MALLARD_BAND_RANGE_MASK) return 1;
     return a >= 4 ? 1 : (f.regs[a] = v, 0);
 }
 
@@ -264,10 +265,101 @@ void test_ratio_answers() {
     }
 }
 
+void test_tuning() {
+    mallard_device d;
+    mallard_tuning t{};
+    {
+        Fake f;
+        f.regs[MALLARD_REG_BAND] = 0x25;
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        check(mallard_read_tuning(&d, &t) == MALLARD_OK && t.range == 2 && t.band == 5, "read_tuning: 0x25 is range 2, band 5");
+        f.regs[MALLARD_REG_BAND] = 0x0f;
+        check(mallard_read_tuning(&d, &t) == MALLARD_OK && t.range == 0 && t.band == 15, "read_tuning: 0x0f is range 0, band 15");
+        check(mallard_read_tuning(&d, nullptr) == MALLARD_ERR_ARGUMENT, "read_tuning: null result");
+        check(mallard_set_manual(&d, 4, 0) == MALLARD_ERR_ARGUMENT, "set_manual: range wider than its field");
+        check(mallard_set_manual(&d, 1, 16) == MALLARD_ERR_ARGUMENT, "set_manual: band wider than its field");
+        check(f.writes == 0, "set_manual: nothing written for arguments that do not fit");
+    }
+    // manual pair written, locked and read back, then back to the search
+    {
+        Fake f;
+        f.on_write = well_behaved;
+        lock_after(f, 3);
+        f.regs[MALLARD_REG_BAND] = 0x11;
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        d.ctrl = MALLARD_CTRL_ENABLE;
+        mallard_error e = mallard_set_manual(&d, 2, 5);
+        check(e == MALLARD_OK, std::string("set_manual 2, 5: ") + mallard_error_name(e));
+        check(f.regs[MALLARD_REG_BAND] == 0x25, "set_manual: BAND written 0x25");
+        check(f.regs[MALLARD_REG_CTRL] & MALLARD_CTRL_MANUAL, "set_manual: CTRL.manual set");
+        e = mallard_set_automatic(&d);
+        check(e == MALLARD_OK, std::string("set_automatic: ") + mallard_error_name(e));
+        check(!(f.regs[MALLARD_REG_CTRL] & MALLARD_CTRL_MANUAL) && (f.regs[MALLARD_REG_CTRL] & MALLARD_CTRL_ENABLE),
+              "set_automatic: CTRL.manual clear, enable kept");
+    }
+    // range 3 refused by the IP, nothing moved
+    {
+        Fake f;
+        f.on_write = well_behaved;
+        f.regs[MALLARD_REG_BAND] = 0x11;
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        check(mallard_set_manual(&d, 3, 5) == MALLARD_ERR_RANGE_INVALID, "set_manual 3, 5: refused by the IP");
+        check(f.regs[MALLARD_REG_BAND] == 0x11 && !(f.regs[MALLARD_REG_CTRL] & MALLARD_CTRL_MANUAL),
+              "set_manual 3, 5: BAND and CTRL left alone");
+    }
+    // an IP that takes range 3
+    {
+        Fake f;
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        check(mallard_set_manual(&d, 3, 5) == MALLARD_ERR_RANGE_IGNORED, "set_manual 3, 5 accepted: RANGE_IGNORED");
+    }
+    // an IP that refuses range 3 yet moves the pair in use
+    {
+        Fake f;
+        f.on_write = [](Fake& g, uint8_t a, uint8_t v) {
+            if (a == MALLARD_REG_BAND) g.regs[a] = v & 0x1f;
+            return 1;
+        };
+        f.regs[MALLARD_REG_BAND] = 0x11;
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        check(mallard_set_manual(&d, 3, 5) == MALLARD_ERR_RANGE_IGNORED, "set_manual 3, 5 refused yet moved: RANGE_IGNORED");
+    }
+    // an IP that refuses a valid pair
+    {
+        Fake f;
+        f.on_write = [](Fake&, uint8_t, uint8_t) { return 1; };
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        check(mallard_set_manual(&d, 0, 7) == MALLARD_ERR_BUS, "set_manual 0, 7 refused: BUS");
+    }
+    // locked, but on another pair than the one written
+    {
+        Fake f;
+        f.on_write = well_behaved;
+        f.on_time = [](Fake& g) {
+            if (g.regs[MALLARD_REG_STATE] != MALLARD_STATE_OFF && g.elapsed_us >= 3) {
+                g.regs[MALLARD_REG_STATE] = MALLARD_STATE_LOCKED;
+                g.regs[MALLARD_REG_STATUS] |= MALLARD_STATUS_LOCKED;
+                g.regs[MALLARD_REG_BAND] = 0x14;
+            }
+        };
+        mallard_platform p = f.platform();
+        mallard_init(&d, &p);
+        d.ctrl = MALLARD_CTRL_ENABLE;
+        check(mallard_set_manual(&d, 1, 5) == MALLARD_ERR_TUNING_MISMATCH, "set_manual 1, 5 locked on 1, 4: TUNING_MISMATCH");
+    }
+}
+
 void test_names() {
     std::set<std::string> names;
-    for (int e = MALLARD_OK; e <= MALLARD_ERR_CLEAR; ++e) names.insert(mallard_error_name(static_cast<mallard_error>(e)));
-    check(names.size() == MALLARD_ERR_CLEAR + 1, "every error code has its own name");
+    for (int e = MALLARD_OK; e <= MALLARD_ERR_TUNING_MISMATCH; ++e)
+        names.insert(mallard_error_name(static_cast<mallard_error>(e)));
+    check(names.size() == MALLARD_ERR_TUNING_MISMATCH + 1, "every error code has its own name");
     check(std::strcmp(mallard_error_name(static_cast<mallard_error>(99)), "unknown error") == 0, "unknown code named");
 }
 
@@ -278,6 +370,7 @@ int main() {
     test_happy_path();
     test_timeouts();
     test_ratio_answers();
+    test_tuning();
     test_names();
     std::printf("test_bringup: driver tests, %d failed\n", failed);
 
@@ -285,7 +378,8 @@ int main() {
     try {
         int misses = 0;
         for (const mallard::BringupStep& s : mallard::run_bringup(mallard::nominal())) {
-            std::printf("  %-20s %-4s %s (%.1f us)\n", s.name.c_str(), s.passed ? "ok" : "MISS", s.result.c_str(), s.t_us);
+            std::printf("  %-20s %-4s %s (%.1f us)%s%s\n", s.name.c_str(), s.passed ? "ok" : "MISS", s.result.c_str(), s.t_us,
+                        s.detail.empty() ? "" : ": ", s.detail.c_str());
             if (!s.passed) ++misses;
         }
         std::printf("test_bringup: bring-up on nominal(), %d failed steps (reported, not gating)\n", misses);

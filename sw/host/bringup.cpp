@@ -4,6 +4,7 @@
 #include "mallard.h"
 #include "model_platform.hpp"
 
+#include <cstdio>
 #include <functional>
 
 namespace mallard {
@@ -21,12 +22,16 @@ std::vector<BringupStep> run_bringup(const Params& params) {
     ModelPlatform host(model);
     mallard_device device;
     std::vector<BringupStep> steps;
+    mallard_tuning tuning{};
+    std::string detail;
 
     auto step = [&](const std::string& name, mallard_error expected, const std::function<mallard_error()>& body) {
+        detail.clear();
         mallard_error got = body();
         host.check();
         BringupStep s;
         s.name = name;
+        s.detail = detail;
         s.passed = got == expected;
         s.result = mallard_error_name(got);
         s.t_us = model.now() * 1e6;
@@ -44,6 +49,16 @@ std::vector<BringupStep> run_bringup(const Params& params) {
         if (e == MALLARD_OK && (model.read(MALLARD_REG_RATIO) & 0x1f) != 15) e = MALLARD_ERR_RATIO_MISMATCH;
         return e;
     });
+    step("tuning_read", MALLARD_OK, [&] {
+        mallard_error e = mallard_read_tuning(&device, &tuning);
+        char text[40];
+        std::snprintf(text, sizeof text, "range %u, band %u", unsigned(tuning.range), unsigned(tuning.band));
+        detail = text;
+        return e;
+    });
+    step("manual_same_pair", MALLARD_OK, [&] { return mallard_set_manual(&device, tuning.range, tuning.band); });
+    step("range_3_refused", MALLARD_ERR_RANGE_INVALID, [&] { return mallard_set_manual(&device, 3, tuning.band); });
+    step("automatic_lock", MALLARD_OK, [&] { return mallard_set_automatic(&device); });
     step("ratio_16_lock", MALLARD_OK, [&] { return mallard_change_ratio(&device, 16); });
     step("ratio_15_lock", MALLARD_OK, [&] { return mallard_change_ratio(&device, 15); });
     step("reference_lost", MALLARD_OK, [&] {
