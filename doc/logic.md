@@ -1,7 +1,7 @@
 # Control logic
 
-The logic brings the loop up, finds the oscillator band, watches lock and the reference, and gives the
-host a small register bank. It is synthesisable SystemVerilog in `rtl/` (top `mallard_logic`), written
+The logic brings the loop up, finds the oscillator's current range and band, watches lock and the
+reference, and gives the host a small register bank. It is synthesisable SystemVerilog in `rtl/` (top `mallard_logic`), written
 for the sky130_fd_sc_hd cells: every flop has an asynchronous reset, there are no latches, and nothing
 in `rtl/` uses `initial` or delays.
 
@@ -15,7 +15,7 @@ released by a two-flop synchroniser in each domain.
 |---|---|
 | mallard_logic.sv | top, domain resets, crossings |
 | sequencer.sv | state machine, band search, lock detector |
-| retune.sv | band and ratio moves, divtap rate bound, detector limit |
+| retune.sv | range, band and ratio moves, divtap rate bound, detector limit |
 | lor_detector.sv | loss-of-reference detector (divtap domain) |
 | ratio_handoff.sv | ratio register in the divclk domain |
 | registers.sv | APB-style register bank |
@@ -33,7 +33,7 @@ released by a two-flop synchroniser in each domain.
 | divtap | in | 1 | | divider cell 3 output |
 | late | in | 1 | async | detector pulse longer than its window, a level per comparison |
 | vlo, vhi | in | 1 | async | vint window comparators |
-| en_bias, preset, band[3:0], icp_int[2:0], icp_prop[2:0], vwin_en | out | | ref | analog controls |
+| en_bias, preset, band[3:0], range[1:0], icp_int[2:0], icp_prop[2:0], vwin_en | out | | ref | analog controls; range is 0 slow, 1 nominal (reset), 2 fast and never 3 |
 | en_pump | out | 1 | ref | detector and pumps on, also cleared directly by the loss-of-reference flag |
 | ratio[4:0] | out | 5 | div | divide ratio, reset 20, moves only on a rising divclk edge |
 | irq | out | 1 | pclk | STATUS.locked rising or a sticky flag set, held until cleared |
@@ -48,7 +48,7 @@ is the last cell and divtap runs at the divided rate, one period per reference p
 |---|---|---|---|---|---|
 | 0 | OFF | 0 | 1 | 0 | CTRL.enable is set |
 | 1 | BIAS | 1 | 1 | 0 | after 80 reference cycles (2 µs), once the loss-of-reference detector is armed |
-| 2 | PRESET | 1 | 1 | 0 | after at least 40 cycles, once the band and ratio have moved and the divtap rate was measured |
+| 2 | PRESET | 1 | 1 | 0 | after at least 40 cycles, once the range, band and ratio have moved and the divtap rate was measured |
 | 3 | SEARCH | 1 | 1 | 0 | a band is kept, or the kept band misses the target |
 | 4 | CLOSE | 1 | 0 | 1 | after one cycle |
 | 5 | ACQUIRE | 1 | 0 | 1 | 32 clean cycles, or the 800-cycle time-out |
@@ -58,9 +58,11 @@ is the last cell and divtap runs at the divided rate, one period per reference p
 
 Clearing CTRL.enable goes to OFF from every state. CTRL.start and a valid RATIO write go to PRESET at
 once from every state after BIAS, so a pending ratio is taken only on entry to PRESET and is always
-followed by a full search. With CTRL.manual set PRESET loads the BAND register and skips the search.
+followed by a full search. With CTRL.manual set PRESET loads the range and band from the BAND register
+and skips the search.
 
-Entry to PRESET moves the band to 8 (the search's first trial) and the ratio to the pending value. The
+Entry to PRESET moves the band to 8 (the search's first trial) in the range in use, and the ratio to the
+pending value. The
 sequencer keeps the ratio it took until the next valid write, because a loss of reference on the entry
 cycle can end PRESET before its move reaches retune, and the entry after HOLDOVER must send it again. The
 moves go through retune, which first sends the loss-of-reference detector a limit for the new setting
@@ -69,12 +71,18 @@ divtap rate before the search starts.
 
 ## Band search
 
-The search is a successive approximation over the 4-bit band code, MSB first. Each trial band settles for
-10 reference cycles, then the divided edges are counted over 32 cycles. A count above 32 means the band
-is faster than the target, so the bit is kept (a higher code is slower). After four trials the code c is
-the slowest band still faster than the target, or 0. The final step counts bands c and c+1 over 64
-cycles each and keeps the one whose count is nearer 64 (band 15 alone when c = 15). When no band moves,
-the settle is skipped.
+The search is a successive approximation over the 4-bit band code, MSB first, in the range in use. Each
+trial band settles for 4 reference cycles, then the divided edges are counted over 16 cycles. A count
+above 16 means the band is faster than the target, so the bit is kept (a higher code is slower). After
+four trials the code c is the slowest band still faster than the target, or 0. The final step counts
+bands c and c+1 over 64 cycles each, after a settle of 10 cycles (0.25 µs, the time at which the osc
+bench's band switch row is measured), and keeps the one whose count is nearer 64 (band 15 alone when
+c = 15). When no band moves, the settle is skipped.
+
+The trials are short so that two searches fit the cold lock's 20 µs. A trial only decides one bit at a
+resolution of 1/16 (6%), far coarser than what a band is still settling by after 0.1 µs, and a bit
+decided wrongly next to the target leaves the target between c and c+1 or at one of them, where the
+final step still finds the nearer band. The final counts keep their 64 cycles and their settle.
 
 The kept band fails calibration when its 64-cycle count is more than 4 away from 64, that is from 5/64 =
 7.8% off the target. With adjacent bands at most 11% apart the nearer of c and c+1 is within 5.4% of the
@@ -83,12 +91,31 @@ that meets its step limit never fails. A kept band is then at most 7.8% off, whi
 tuning half-range for temperature drift (4%), supply drift (3%) and margin (2%). A target that no band
 reaches within its half-range is always flagged. COUNT holds the kept band's 64-cycle count. CAL_FAIL
 keeps the pumps off and vint preset, and never claims lock. It moves no band, so the band output (and
-BAND) keeps the last band counted, which is c + 1 when the final step kept c. For example, at ss_hot with
-N = 20 the model keeps band 0 with a count of 55 and then reads BAND = 1 in CAL_FAIL.
+BAND) keeps the last range and band counted, which is c + 1 when the final step kept c.
 
 Note that every band is counted at vint = vcm, where the ring's curves are not centred: at ss_hot band 0
 spans -24% to +29% about its vcm frequency. A target that the end band reaches inside the pump's
 compliance is still flagged when it is more than 7.8% from that band's vcm frequency.
+
+## Current range
+
+The ring's fixed current has three ranges (0 slow, 1 nominal, 2 fast), because no 4-bit bank within
+its step limit spans both ends of the ratio range at the slow and fast corners. Every calibration
+starts in the range in use, which is nominal after reset and otherwise the range the last calibration
+kept, also through OFF. When the search keeps band 0 with a count under 62, or band 15 with a count over
+66, and a range is left in that direction, the range moves one step that way and the search runs again
+from its first trial. The 2-count threshold is tighter than CAL_FAIL's 4 counts, so that an end band is
+never kept up to 8.5% off where the next range would centre the target. A range never moves back within
+one calibration, so at most two more searches run, and a miss of more than 4 counts with no range left
+is CAL_FAIL. Every entry to PRESET starts a new calibration.
+
+A range move keeps the pumps off and vint preset, goes through retune like a band move (the detector's
+limit first), and moves the band to 8 with the range. The first trial after it settles for 20 cycles
+(0.5 µs) instead of 4, because the settling of the bias cell's range legs has not been measured. The
+range output therefore moves only in PRESET and SEARCH, like the band. In manual mode PRESET loads the
+range and band written to BAND together.
+
+RANGE_TIMES
 
 ## Lock and loss of lock
 
@@ -139,9 +166,10 @@ period, so
 
     limit = floor(5/8 * r / 32) + 1 divtap edges.
 
-Before any move the bound is scaled to the fastest the new setting can run: by 1.11 per band step towards
-a faster band, and by the divtap-per-VCO ratio of the new N against the old one, never lower than before
-(the old rate can last into the first divided period). The new limit is acknowledged by the divtap domain
+Before any move the bound is scaled to the fastest the new setting can run: by 1.375 per range step
+towards the fast range (the osc bench gives at most 1.31, at the bottom of the bands), by 1.11 per band
+step towards a faster band, and by the divtap-per-VCO ratio of the new N against the old one, never
+lower than before (the old rate can last into the first divided period). The new limit is acknowledged by the divtap domain
 before the band or ratio moves. The next clean block lowers the bound again.
 
 For example, locked at N = 10 divtap runs at the reference rate, S is 32, r is 34 * 1.25 = 43 and the
@@ -163,22 +191,23 @@ acknowledgement toggles back to the reference domain.
 |---|---|---|---|
 | 0 | CTRL | rw | [0] enable, [1] start (write 1, reads 0), [2] manual, [3] hold, [4] clear sticky flags and the lock interrupt (write 1, reads 0) |
 | 1 | RATIO | rw | [4:0] N, 10..20, reset 20; reads the ratio in use |
-| 2 | BAND | rw | [3:0] writes the manual band (reset 8), reads the band in use |
-| 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 3 |
+| 2 | BAND | rw | [3:0] band, [5:4] range; writes the manual pair (reset band 8, range 1), reads the pair in use; range 3 is refused with pslverr and changes nothing |
+| 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 4 |
 | 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
 | 5 | STATE | ro | [3:0] state code; reads 8 while the loss-of-reference flag is set, even before the reference domain has a clock to enter HOLDOVER |
 | 6 | COUNT | ro | kept band's 64-cycle count |
 | 7 | STATUS2 | ro | [0] vint_rail (live), [1] lor (live), [2] search_retry |
 
-lol, lor and ratio_err are sticky until CTRL.clear. A write to addresses 4..15 answers with pslverr.
+lol, lor and ratio_err are sticky until CTRL.clear. A write to addresses 4..15, a RATIO outside 10..20
+and a BAND write of range 3 answer with pslverr.
 Reads of the reference-domain state lag by a few hundred nanoseconds, the time of one handshake.
 
 ## Clock-domain crossings
 
 | from | to | signals | method |
 |---|---|---|---|
-| pclk | ref | enable, manual, hold, band, ICP codes, ratio and its sequence number, start count | held bundle, toggle handshake (`bus_sync`) |
-| ref | pclk | state, band, count, ratio in use, flags, lol toggle | held bundle, toggle handshake |
+| pclk | ref | enable, manual, hold, manual range and band, ICP codes, ratio and its sequence number, start count | held bundle, toggle handshake (`bus_sync`) |
+| ref | pclk | state, range and band, count, ratio in use, flags, lol toggle | held bundle, toggle handshake |
 | ref | divtap | detector armed and limit | held bundle, toggle handshake; retune waits for it before a move |
 | ref | div | ratio | value held, request toggle, two flops on divclk, acknowledgement toggle back through two flops |
 | div | ref | divided-edge count | 8-bit Gray count, first flop on the falling reference edge |
@@ -201,7 +230,7 @@ N = 10..15, but that comparison missed setup by 2.9 ns at the slow Liberty corne
 |---|---|---|
 | Verilator lint, `-Wall` | `make rtl-lint` | clean; one waiver (unused handshake output, reason in the source) |
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
-| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3183 cells, 493 of them flops, no latches |
+| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3435 cells, 513 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
 | Stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate | `make flow` (bench `flow`) | no routing violation, worst setup slack +0.28 ns (slow), worst hold slack +0.09 ns (fast), routed and extracted logic (clean-clone CI run at 0cb5f4e) |
 
@@ -222,15 +251,20 @@ are development aids, not the logic bench.
 
 The sweep (`+lock`, `+search` and `+duty` run its three parts alone) stops the reference low after a
 falling edge and measures the flag from the first missing rising edge. In lock it stops four times at
-every N from 10 to 20 at four divtap phases: worst 3.73 periods (N = 10, Icarus run on 21 Dec), against 2.87 before the
-detector's comparison moved to the rising edge. During start-up and search it stops at 60 points 137.5 ns
-apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.23 periods (2.85 before). The
+every N from 10 to 20 at four divtap phases: worst 3.82 periods (N = 10). During start-up and search it
+stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.74 periods (N = 15).
+Both come from the Icarus run of 21 Dec with the 16-cycle trials, against 3.73 and 3.23 with the 32-cycle
+trials, because a trial now ends before retune has measured the divtap rate again, so the limit stays
+at the bound scaled for the move. The
 whole run (all three parts in one simulation) raised no flag on a running reference, including cold
 starts and 10 µs of lock at 40% and 60% reference duty, and the band never moved while the reference was
 stopped.
 
-The smoke test covers cold starts at N = 10, 15, 16 and 20 (locked 12.8 to 13.5 µs after the enable
+The smoke test covers cold starts at N = 10, 15, 16 and 20 (locked 11.1 to 11.6 µs after the enable
 write), ratio changes 20, 15, 16, 15 with every ratio move while divclk was high, a lost reference in lock,
 vint railed in lock, pump codes, an invalid ratio, a ratio written during the search, a manual band, a loop
-that never settles (two time-outs, then CAL_FAIL) and targets above and below every band (CAL_FAIL). It
-runs with `make logic-smoke` and ends with smoke_failures = 0.
+that never settles (two time-outs, then CAL_FAIL), a range move to the fast range at N = 20 and to the
+slow one at N = 10 (locked 18.5 and 15.9 µs after the enable write), a manual range and band, a BAND
+write of range 3 refused, and targets above and below every band in every range (CAL_FAIL). Its ideal
+ring runs the slow and fast ranges at 0.7 and 1.25 times the nominal one. It runs with `make logic-smoke`
+and ends with smoke_failures = 0.
