@@ -23,6 +23,12 @@ if (error != MALLARD_OK)
 for the new one after the band search. After an interrupt with STATUS.lor set, `mallard_recover_reference`
 waits for the reference to come back (STATUS2.lor clear), then for lock, and clears the sticky flags.
 
+`mallard_read_tuning` reads the ring's current range (0 slow, 1 nominal, 2 fast) and band in use from
+BAND. `mallard_set_manual` writes a range and band to BAND, sets CTRL.manual, starts and waits for lock,
+then checks that the pair in use is the one written. Range 3 fits the register's field, so the driver
+passes it on and the IP refuses it: the call then returns `MALLARD_ERR_RANGE_INVALID` and leaves CTRL
+alone. `mallard_set_automatic` clears CTRL.manual and runs a full search to lock.
+
 | code | meaning |
 |---|---|
 | `MALLARD_ERR_ARGUMENT` | null device or platform, a missing platform function, or a value wider than its register |
@@ -39,6 +45,9 @@ waits for the reference to come back (STATUS2.lor clear), then for lock, and cle
 | `MALLARD_ERR_REF_TIMEOUT` | the reference did not come back within `reference_us` |
 | `MALLARD_ERR_RELOCK_TIMEOUT` | the reference came back but lock did not return within `relock_us` |
 | `MALLARD_ERR_CLEAR` | the sticky flags did not clear |
+| `MALLARD_ERR_RANGE_INVALID` | the IP refused range 3 with `pslverr`, and the pair in use did not move |
+| `MALLARD_ERR_RANGE_IGNORED` | range 3 was accepted, or a refused write moved the pair in use |
+| `MALLARD_ERR_TUNING_MISMATCH` | lock came on another range or band than the one written |
 
 The default time-outs are in `mallard.h`. The lock time-out (100 µs) covers two full band searches and
 their ACQUIRE time-outs, and the reference time-out (1 ms) is only a bound on a wait for the board.
@@ -47,7 +56,8 @@ their ACQUIRE time-outs, and the reference time-out (1 ms) is only a bound on a 
 
 `host/model_platform.cpp` binds the platform to the loop model: a register access is a two-cycle bus
 transfer at 50 MHz in model time, and a delay runs the model. `host/bringup.cpp` runs the whole sequence
-against a model at given parameters (reset, ratio 21 refused, ratio 15, search and lock, 15 to 16 to 15
-with lock each time, the reference stopped for 3 µs and recovered) and counts the steps that fail:
+against a model at given parameters (reset, ratio 21 refused, ratio 15, search and lock, the range and
+band read and written back in manual mode to lock again, range 3 refused, a search back in automatic
+mode, 15 to 16 to 15 with lock each time, the reference stopped for 3 µs and recovered) and counts the steps that fail:
 `mallard::bringup_failures(params)` gives the model bench's `bringup_failures`. `make test` runs the
 driver's own tests against a register-file stand-in and prints the sequence on `nominal()`.
