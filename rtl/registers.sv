@@ -95,22 +95,22 @@ module registers (
 
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
-      enable      <= 1'b0;
-      manual      <= 1'b0;
-      hold        <= 1'b0;
-      band_manual <= 4'd8;
+      enable       <= 1'b0;
+      manual       <= 1'b0;
+      hold         <= 1'b0;
+      band_manual  <= 4'd8;
       range_manual <= 2'd1;
-      icp_int     <= 3'd3;
-      icp_prop    <= 3'd4;
-      ratio_next  <= 5'd20;
-      ratio_seq   <= '0;
-      start_seq   <= '0;
-      locked_last <= 1'b0;
-      lol_seen    <= 1'b0;
-      lock_event  <= 1'b0;
-      lol_sticky  <= 1'b0;
-      lor_sticky  <= 1'b0;
-      ratio_err   <= 1'b0;
+      icp_int      <= 3'd3;
+      icp_prop     <= 3'd4;
+      ratio_next   <= 5'd20;
+      ratio_seq    <= '0;
+      start_seq    <= '0;
+      locked_last  <= 1'b0;
+      lol_seen     <= 1'b0;
+      lock_event   <= 1'b0;
+      lol_sticky   <= 1'b0;
+      lor_sticky   <= 1'b0;
+      ratio_err    <= 1'b0;
     end else begin
       // Status events
       locked_last <= locked;
