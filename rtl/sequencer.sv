@@ -1,7 +1,7 @@
 // Start-up sequencer, band search and lock detector in the reference domain.
 // After BIAS and PRESET the band is found by successive approximation (MSB first, divided edges
-// counted over 16 reference cycles per trial), then bands c and c+1 are counted over 64 cycles and
-// the nearer is kept. An end band that misses by more than 2 counts moves the ring's current range
+// counted over 16 reference cycles per trial). Band c+1 is then counted over 64 cycles, then its
+// neighbour on the target's side, and the nearer is kept. An end band that misses by more than 2 counts moves the ring's current range
 // one step that way, if one is left, and the search runs again; a range never moves back within
 // one calibration. The loop then closes and is declared locked after 32 clean cycles. Loss of
 // lock returns to ACQUIRE, a railed control voltage or the ACQUIRE time-out to PRESET and a new
@@ -103,7 +103,7 @@ module sequencer (
   } step_t;
 
   typedef enum logic [1:0] {
-    TRIALS, FINAL_LOW, FINAL_HIGH, KEEP
+    TRIALS, FINAL_FIRST, FINAL_SECOND, KEEP
   } stage_t;
 
   state_t      current;
@@ -115,7 +115,7 @@ module sequencer (
   logic [3:0]  trial_bit;
   logic [3:0]  move_band;
   logic [7:0]  window_base;
-  logic [7:0]  count_low;
+  logic [7:0]  count_first;
   logic        search_mode;
   logic        moved_faster;
   logic        moved_slower;
@@ -187,7 +187,7 @@ module sequencer (
       trial_bit        <= 4'b1000;
       move_band        <= SEARCH_START_BAND;
       window_base      <= '0;
-      count_low        <= '0;
+      count_first      <= '0;
       search_mode      <= 1'b1;
       moved_faster     <= 1'b0;
       moved_slower     <= 1'b0;
@@ -314,30 +314,41 @@ module sequencer (
                     if (window_count > 8'(TRIAL_WINDOW)) code_kept = code | trial_bit;
                     code <= code_kept;
                     if (trial_bit == 4'b0001) begin
-                      stage     <= FINAL_LOW;
-                      next_band = code_kept;
+                      stage     <= FINAL_FIRST;
+                      next_band = (code_kept == 4'd15) ? code_kept : code_kept + 1'b1;
                     end else begin
                       trial_bit <= trial_bit >> 1;
                       next_band = code_kept | (trial_bit >> 1);
                     end
                     next_band_valid = 1'b1;
                   end
-                  FINAL_LOW: begin
-                    count_low <= window_count;
+                  // A trial misjudges a band up to 1/16 faster than the target, which can leave c one
+                  // band too fast. So the second count is taken on the side of c+1 where the target
+                  // lies: c when c+1 is slower, c+2 when c+1 is still faster.
+                  FINAL_FIRST: begin
+                    count_first <= window_count;
                     if (code == 4'd15) begin
                       search_count <= window_count;
                       stage        <= KEEP;
+                    end else if (code == 4'd14 && window_count > 8'(FINAL_WINDOW)) begin
+                      search_count <= window_count;
+                      code         <= 4'd15;
+                      stage        <= KEEP;
                     end else begin
-                      stage           <= FINAL_HIGH;
-                      next_band       = code + 1'b1;
+                      stage           <= FINAL_SECOND;
+                      next_band       = (window_count > 8'(FINAL_WINDOW)) ? code + 4'd2 : code;
                       next_band_valid = 1'b1;
                     end
                   end
+                  // the nearer of the two, the faster on a tie
                   default: begin
-                    if (distance(count_low, 8'(FINAL_WINDOW)) <= distance(window_count, 8'(FINAL_WINDOW))) begin
-                      search_count <= count_low;
-                    end else begin
+                    if (distance(window_count, 8'(FINAL_WINDOW)) < distance(count_first, 8'(FINAL_WINDOW)) ||
+                        (distance(window_count, 8'(FINAL_WINDOW)) == distance(count_first, 8'(FINAL_WINDOW)) &&
+                         retune_band == code)) begin
                       search_count <= window_count;
+                      code         <= retune_band;
+                    end else begin
+                      search_count <= count_first;
                       code         <= code + 1'b1;
                     end
                     stage <= KEEP;

@@ -970,6 +970,43 @@ void ratio_in_second_search(Run& r, const Timeline& timeline, double drift) {
                (t_write - timeline.t_range) * 1e6, to, r.last.range, r.last.band));
 }
 
+// Cold starts at N = 15 over a fine sweep of the ring's drift. At vint = vcm the target lies between the
+// slowest band still faster than it and the next band: the kept band is one of those two, it is the
+// nearer within the rounding of the two 64-cycle counts (one count each), and COUNT is its count.
+void search_nearest_band(Run& r) {
+    const int n = 15, points = 41;
+    double worst = 0;
+    for (int k = 0; k < points; ++k) {
+        const double drift = 0.90 + 0.20 * k / (points - 1);
+        Model m(r.p);
+        m.set_drift(drift);
+        m.reset();
+        m.write(kRatio, n);
+        m.write(kCtrl, kEnable);
+        const double t0 = m.now();
+        int state = 0;
+        while (m.now() - t0 < kLockTimeout && state != kLockedState && state != kCalFailState) {
+            m.run_for(kPoll);
+            state = m.read(kState) & 0xf;
+        }
+        auto predicted = [&](int band) { return 64 * drift * ring_freq(r.p, kResetRange, band, r.p.vcm, 0) / (n * r.p.fref); };
+        int faster = 0;
+        while (faster < kBands - 1 && predicted(faster + 1) >= 64) ++faster;
+        const int kept = m.outputs().band, range = m.outputs().range, count = m.read(kCount);
+        const double excess = std::fabs(predicted(kept) - 64) -
+                              std::min(std::fabs(predicted(faster) - 64), std::fabs(predicted(faster + 1) - 64));
+        worst = std::max(worst, excess);
+        r.expect(state == kLockedState && range == kResetRange && (kept == faster || kept == faster + 1) && excess < 2 &&
+                     std::fabs(count - predicted(kept)) < 1,
+                 fmt("drift x%.3f: state %s, range %d, band %d kept (%.1f counts, COUNT %d), target between bands %d and %d "
+                     "(%.1f and %.1f counts)",
+                     drift, state_name(state), range, kept, predicted(kept), count, faster, faster + 1,
+                     predicted(faster), predicted(faster + 1)));
+    }
+    r.note(fmt("%d cold starts at drift x0.90..1.10, kept band at most %.2f counts further off than the nearer of the pair",
+               points, worst));
+}
+
 // Manual mode runs no search, so it never sets cal_done: lock is LOCKED read and held for 2 us.
 bool manual_lock(Run& r, const std::string& what) {
     if (!r.wait_locked(kLockTimeout)) {
@@ -1138,6 +1175,7 @@ int main(int argc, char** argv) {
     cases.push_back({"range_kept_for_start", [](Run& r) { range_kept_for_start(r); }});
     cases.push_back({"range_left_then_slower", [](Run& r) { range_left_then_slower(r); }});
     cases.push_back({"manual_range_band", [](Run& r) { manual_range_band(r); }});
+    cases.push_back({"search_nearest_band", [](Run& r) { search_nearest_band(r); }});
     for (bool faster : {true, false}) {
         const int n = faster ? 20 : 10;
         const double drift = end_band_drift(p, n, faster);

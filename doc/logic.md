@@ -75,14 +75,17 @@ The search is a successive approximation over the 4-bit band code, MSB first, in
 trial band settles for 4 reference cycles, then the divided edges are counted over 16 cycles. A count
 above 16 means the band is faster than the target, so the bit is kept (a higher code is slower). After
 four trials the code c is the slowest band still faster than the target, or 0. The final step counts
-bands c and c+1 over 64 cycles each, after a settle of 10 cycles (0.25 µs, the time at which the osc
-bench's band switch row is measured), and keeps the one whose count is nearer 64 (band 15 alone when
-c = 15). When no band moves, the settle is skipped.
+band c+1 over 64 cycles, then its neighbour on the target's side (c when c+1 counts 64 or less, c+2
+when it counts more), each after a settle of 10 cycles (0.25 µs, the time at which the osc bench's band
+switch row is measured), and keeps the one whose count is nearer 64, the faster on a tie. Band 15 is
+counted alone when c = 15, and kept alone when c = 14 and band 15 counts more than 64. When no band
+moves, the settle is skipped.
 
-The trials are short so that two searches fit the cold lock's 20 µs. A trial only decides one bit at a
-resolution of 1/16 (6%), far coarser than what a band is still settling by after 0.1 µs, and a bit
-decided wrongly next to the target leaves the target between c and c+1 or at one of them, where the
-final step still finds the nearer band. The final counts keep their 64 cycles and their settle.
+The trials are short so that two searches fit the cold lock's 20 µs. A trial decides one bit at a
+resolution of 1/16, far coarser than what a band is still settling by after 0.1 µs. It reads a band up
+to 1/16 faster than the target as not faster, which can leave c one band too fast, with c+1 itself
+faster than the target. The second final count then goes to c+2, so the two counted bands always
+bracket the target. The final counts keep their 64 cycles and their settle.
 
 The kept band fails calibration when its 64-cycle count is more than 4 away from 64, that is from 5/64 =
 7.8% off the target. With adjacent bands at most 11% apart the nearer of c and c+1 is within 5.4% of the
