@@ -254,11 +254,11 @@ are development aids, not the logic bench.
 
 The sweep (`+lock`, `+search` and `+duty` run its three parts alone) stops the reference low after a
 falling edge and measures the flag from the first missing rising edge. In lock it stops four times at
-every N from 10 to 20 at four divtap phases: worst 3.82 periods (N = 10). During start-up and search it
-stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.74 periods (N = 15).
-Both come from the Icarus run of 21 Dec with the 16-cycle trials, against 3.73 and 3.23 with the 32-cycle
-trials, because a trial now ends before retune has measured the divtap rate again, so the limit stays
-at the bound scaled for the move. The
+every N from 10 to 20 at four divtap phases: worst 3.73 periods (N = 10). During start-up and search it
+stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.88 periods (N = 10),
+against 3.23 with the 32-cycle trials (Icarus runs of 21 Dec). The worst stops now fall where the
+detector's limit is already one divtap edge, at N = 10 in ACQUIRE and at N = 15 early in PRESET, so
+they come from the divtap phase at the stop rather than from a stale limit. The
 whole run (all three parts in one simulation) raised no flag on a running reference, including cold
 starts and 10 µs of lock at 40% and 60% reference duty, and the band never moved while the reference was
 stopped.
