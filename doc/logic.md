@@ -256,9 +256,9 @@ The sweep (`+lock`, `+search` and `+duty` run its three parts alone) stops the r
 falling edge and measures the flag from the first missing rising edge. In lock it stops four times at
 every N from 10 to 20 at four divtap phases: worst 3.73 periods (N = 10). During start-up and search it
 stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.88 periods (N = 10),
-against 3.23 with the 32-cycle trials (Icarus runs of 21 Dec). The worst stops now fall where the
-detector's limit is already one divtap edge, at N = 10 in ACQUIRE and at N = 15 early in PRESET, so
-they come from the divtap phase at the stop rather than from a stale limit. The
+against 3.23 with the 32-cycle trials (Icarus runs of 21 Dec). In a run of the search part alone the
+worst stop (3.93 periods, N = 10) fell in ACQUIRE, where the limit is already one divtap edge, so it
+comes from the divtap phase at the stop rather than from a stale limit. The
 whole run (all three parts in one simulation) raised no flag on a running reference, including cold
 starts and 10 µs of lock at 40% and 60% reference duty, and the band never moved while the reference was
 stopped.
