@@ -47,6 +47,30 @@ void test_worst() {
     check(worst_recent({}, 10) == 0, "none");
 }
 
+void test_bracket() {
+    Bracket b = bracket({70, 66, 62, 58}, 64);
+    check(b.ok && b.faster == 1 && b.slower == 2, "bracket between bands 1 and 2");
+    b = bracket({70, 68}, 64);
+    check(b.ok && b.faster == 1 && b.slower == 1, "every band faster: the last band twice");
+    b = bracket({60, 55}, 64);
+    check(b.ok && b.faster == 0 && b.slower == 1, "every band slower: bands 0 and 1");
+    b = bracket({70, 64, 60}, 64);
+    check(b.ok && b.faster == 1 && b.slower == 2, "a band on the target counts as the faster one");
+    check(!bracket({}, 64).ok, "no counts fail");
+    check(!bracket({70, std::nan(""), 60}, 64).ok, "a garbled count fails");
+
+    const std::vector<double> counts = {70, 67, 62.5, 58};
+    b = bracket(counts, 64);
+    check(std::fabs(bracket_excess(counts, b, 1, 64) - 1.5) < 1e-12, "band 1 kept, 1.5 counts further off than band 2");
+    check(std::fabs(bracket_excess(counts, b, 2, 64)) < 1e-12, "band 2 kept, the nearer one");
+    check(std::fabs(bracket_excess(counts, b, 0, 64) - 4.5) < 1e-12, "band 0 kept, outside the bracket");
+    const std::vector<double> other = {70, 65.5, 61, 58};
+    b = bracket(other, 64);
+    check(std::fabs(bracket_excess(other, b, 2, 64) - 1.5) < 1e-12, "other order: band 2 kept, 1.5 further off than band 1");
+    check(std::isnan(bracket_excess(other, b, 4, 64)), "a kept band beyond the counts fails");
+    check(std::isnan(bracket_excess(other, Bracket{}, 1, 64)), "a bracket that is not ok fails");
+}
+
 void test_reset_output() {
     ResetResult r = parse_reset_test("compiling\nreset_unknown = 0\n", 0);
     check(r.ok && r.unknown == 0, "clean reset test");
@@ -68,6 +92,7 @@ int main() {
     test_edges();
     test_flag_periods();
     test_worst();
+    test_bracket();
     test_reset_output();
     std::printf("test_logicbench: %d failed\n", failed);
     return failed == 0 ? 0 : 1;

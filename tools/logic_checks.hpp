@@ -47,6 +47,35 @@ inline double worst_recent(const std::vector<double>& values, std::size_t n) {
     return worst;
 }
 
+// The two bands that bracket a target, from each band's count against it (counts fall as the band
+// code rises): the slowest band counting at least the target, or band 0 when none does, and the band
+// after it (the last band twice when every band counts more). Empty or non-finite counts give ok false.
+struct Bracket {
+    bool ok = false;
+    int faster = -1, slower = -1;
+};
+
+inline Bracket bracket(const std::vector<double>& counts, double target) {
+    Bracket b;
+    if (counts.empty() || !std::isfinite(target)) return b;
+    for (double c : counts)
+        if (!std::isfinite(c)) return b;
+    const int last = int(counts.size()) - 1;
+    b.faster = 0;
+    while (b.faster < last && counts[b.faster + 1] >= target) ++b.faster;
+    b.slower = std::min(b.faster + 1, last);
+    b.ok = true;
+    return b;
+}
+
+// How much further from the target the kept band counts than the nearer band of the bracket; negative
+// when the kept band is outside the bracket and nearer still, NaN for a bracket that is not ok.
+inline double bracket_excess(const std::vector<double>& counts, const Bracket& b, int kept, double target) {
+    if (!b.ok || kept < 0 || kept >= int(counts.size())) return std::nan("");
+    const double nearer = std::min(std::fabs(counts[b.faster] - target), std::fabs(counts[b.slower] - target));
+    return std::fabs(counts[kept] - target) - nearer;
+}
+
 // The Icarus reset test prints exactly one `reset_unknown = N` line. A missing, repeated or garbled
 // line fails, and so does a failed run that claims no unknown output.
 struct ResetResult {

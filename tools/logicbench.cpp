@@ -989,19 +989,19 @@ void search_nearest_band(Run& r) {
             m.run_for(kPoll);
             state = m.read(kState) & 0xf;
         }
-        auto predicted = [&](int band) { return 64 * drift * ring_freq(r.p, kResetRange, band, r.p.vcm, 0) / (n * r.p.fref); };
-        int faster = 0;
-        while (faster < kBands - 1 && predicted(faster + 1) >= 64) ++faster;
+        std::vector<double> counts;
+        for (int b = 0; b < kBands; ++b)
+            counts.push_back(64 * drift * ring_freq(r.p, kResetRange, b, r.p.vcm, 0) / (n * r.p.fref));
+        const logiccheck::Bracket pair = logiccheck::bracket(counts, 64);
         const int kept = m.outputs().band, range = m.outputs().range, count = m.read(kCount);
-        const double excess = std::fabs(predicted(kept) - 64) -
-                              std::min(std::fabs(predicted(faster) - 64), std::fabs(predicted(faster + 1) - 64));
-        worst = std::max(worst, excess);
-        r.expect(state == kLockedState && range == kResetRange && (kept == faster || kept == faster + 1) && excess < 2 &&
-                     std::fabs(count - predicted(kept)) < 1,
+        const double excess = logiccheck::bracket_excess(counts, pair, kept, 64);
+        const bool in_pair = kept == pair.faster || kept == pair.slower;
+        if (in_pair) worst = std::max(worst, excess);
+        r.expect(state == kLockedState && range == kResetRange && in_pair && excess < 2 && std::fabs(count - counts[kept]) < 1,
                  fmt("drift x%.3f: state %s, range %d, band %d kept (%.1f counts, COUNT %d), target between bands %d and %d "
                      "(%.1f and %.1f counts)",
-                     drift, state_name(state), range, kept, predicted(kept), count, faster, faster + 1,
-                     predicted(faster), predicted(faster + 1)));
+                     drift, state_name(state), range, kept, counts[kept], count, pair.faster, pair.slower,
+                     counts[pair.faster], counts[pair.slower]));
     }
     r.note(fmt("%d cold starts at drift x0.90..1.10, kept band at most %.2f counts further off than the nearer of the pair",
                points, worst));
