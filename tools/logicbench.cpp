@@ -942,6 +942,59 @@ void range_left_then_slower(Run& r) {
                r.last.band));
 }
 
+// Left in the slow range by a calibration at N = 10, a calibration at N = 20 with band 0 of the nominal
+// range 10% slow moves twice, through the nominal range to the fast one, and locks.
+void range_two_moves(Run& r) {
+    const int from = 10, to = 20;
+    const double drift = end_band_drift(r.p, from, false);
+    const double drift_after = end_band_drift(r.p, to, true);
+    if (!placed(r, kResetRange - 1, from, drift) || !placed(r, kResetRange + 1, to, drift_after)) return;
+    r.m.set_drift(drift);
+    r.power_up(from);
+    if (!r.lock_at(from, "before the write")) return;
+    r.expect(r.last.range == kResetRange - 1, fmt("range %d in lock before the write", r.last.range));
+    r.m.set_drift(drift_after);
+    const double t_write = r.now();
+    r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
+    if (!r.wait_taken(to, 30e-6)) {
+        r.miss(fmt("ratio %d not taken within 30 us (%s)", to, r.seen().c_str()));
+        return;
+    }
+    if (!r.lock_at(to, "after the write")) return;
+    std::string path = fmt("%d", kResetRange - 1);
+    for (const RangeMove& c : r.range_moves)
+        if (c.t > t_write) path += fmt(" -> %d", c.to);
+    r.expect(path == fmt("%d -> %d -> %d", kResetRange - 1, kResetRange, kResetRange + 1),
+             "ranges after the write " + path + ", expected one step at a time to the fast range");
+    check_kept(r, "after two moves");
+    r.check_no_lor("two range moves");
+    r.note(fmt("ranges %s, locked at N = %d on band %d", path.c_str(), to, r.last.band));
+}
+
+// Moved to the fast range, the ring then runs band 15 of the fast range 12.5% fast during the second
+// search: the range never moves back within the calibration, which ends in CAL_FAIL.
+void range_never_back(Run& r, const Timeline& timeline, double drift) {
+    const int n = 20, fast = kResetRange + 1;
+    if (!timeline.ok || timeline.t_range < 0) {
+        r.miss("no range move in the timeline: " + timeline.why);
+        return;
+    }
+    const double drift_after = 1.125 * n * r.p.fref / ring_freq(r.p, fast, kBands - 1, r.p.vcm, 0);
+    r.m.set_drift(drift);
+    r.power_up(n);
+    r.run_to(timeline.t_range + 2 * r.tref);
+    r.expect(r.last.range == fast, fmt("range %d after the move", r.last.range));
+    r.m.set_drift(drift_after);
+    const double t_change = r.now();
+    bool failed = r.poll([](int state, int status) { return state == kCalFailState && (status & kCalFail); }, kLockTimeout);
+    r.expect(failed, fmt("no CAL_FAIL with the fast range's band 15 12.5%% fast (%s)", r.seen().c_str()));
+    int moves = r.range_moves_between(t_change, r.now());
+    r.expect(moves == 0 && r.last.range == fast, fmt("%d range moves after the move to the fast range, range %d", moves, r.last.range));
+    r.expect(r.last.band == kBands - 1, fmt("band %d at CAL_FAIL, band 15 expected", r.last.band));
+    r.note(fmt("drift x%.3f then x%.3f: CAL_FAIL in range %d, band %d, COUNT %d", drift, drift_after, r.last.range,
+               r.last.band, r.read(kCount)));
+}
+
 // A RATIO write during the search in the fast range restarts at PRESET, in the range in use.
 void ratio_in_second_search(Run& r, const Timeline& timeline, double drift) {
     const int from = 20, to = 15;
@@ -1174,6 +1227,7 @@ int main(int argc, char** argv) {
     cases.push_back({"range_move_slower_n10", [](Run& r) { range_move_cold_start(r, 10, false); }});
     cases.push_back({"range_kept_for_start", [](Run& r) { range_kept_for_start(r); }});
     cases.push_back({"range_left_then_slower", [](Run& r) { range_left_then_slower(r); }});
+    cases.push_back({"range_two_moves_up", [](Run& r) { range_two_moves(r); }});
     cases.push_back({"manual_range_band", [](Run& r) { manual_range_band(r); }});
     cases.push_back({"search_nearest_band", [](Run& r) { search_nearest_band(r); }});
     for (bool faster : {true, false}) {
@@ -1201,9 +1255,11 @@ int main(int argc, char** argv) {
         lor_range_case("lor_range_move_" + way, moved.t_range + 0.5 * tr);
         lor_range_case("lor_second_search_trial_" + way, 0.5 * (after[0] + after[1]));
         lor_range_case("lor_second_search_final_" + way, 0.5 * (after.back() + moved.t_close));
-        if (faster)
+        if (faster) {
             cases.push_back({"ratio_write_second_search_20_to_15",
                              [moved, drift](Run& r) { ratio_in_second_search(r, moved, drift); }});
+            cases.push_back({"range_never_back", [moved, drift](Run& r) { range_never_back(r, moved, drift); }});
+        }
     }
 
     // Ratio 10 pending from OFF, the reference stopped one to four cycles before PRESET. Earlier stops
