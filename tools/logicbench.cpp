@@ -828,13 +828,6 @@ void drift_ramp(Run& r, const std::vector<double>& points, int n) {
 // Cold lock with one range move, against the 20 us that the sequencer's timing is laid out for
 const double kRangeLockTarget = 20e-6;
 
-// Ring drift that runs an end band of the nominal range 10% off the target at vint = vcm (band 0 slow
-// for a move to the fast range, band 15 fast for the slow one), so the search keeps it about 6 counts off.
-double end_band_drift(const Params& p, int n, bool faster) {
-    const int band = faster ? 0 : kBands - 1;
-    return (faster ? 0.9 : 1.1) * n * p.fref / ring_freq(p, kResetRange, band, p.vcm, 0);
-}
-
 // The band of a range whose 64-cycle count at vint = vcm comes nearest 64, and that count.
 struct Placement {
     int band = -1;
@@ -849,11 +842,30 @@ Placement placement(const Params& p, int range, int n, double drift) {
     return best;
 }
 
-// A target that a range reaches is set up, or the case misses with the reason.
+// Ring drift that runs an end band of a range 7 to 16% off the target at vint = vcm (band 0 slow, band 15
+// fast), the first that leaves a band of the next range that way within 2 counts. The search then keeps
+// the end band at least 4 counts off, moves the range once and finds the target there. 0 when none fits.
+double end_band_drift(const Params& p, int n, int range, bool faster) {
+    const int band = faster ? 0 : kBands - 1, next = range + (faster ? 1 : -1);
+    if (!p.range_fitted(range) || !p.range_fitted(next)) return 0;
+    const double f = ring_freq(p, range, band, p.vcm, 0);
+    for (int k = 0; k <= 45; ++k) {
+        const double off = 0.07 + 0.002 * k;
+        const double drift = (faster ? 1 - off : 1 + off) * n * p.fref / f;
+        if (std::fabs(placement(p, next, n, drift).count - 64) <= 2) return drift;
+    }
+    return 0;
+}
+
+// A drift that places the target within 2 counts of a band of the range, or the case misses with the reason.
 bool placed(Run& r, int range, int n, double drift) {
+    if (drift <= 0) {
+        r.miss(fmt("case not set up: no drift moves the range towards range %d at N = %d", range, n));
+        return false;
+    }
     Placement at = placement(r.p, range, n, drift);
-    if (std::fabs(at.count - 64) <= 3) return true;
-    r.miss(fmt("case not set up: range %d has no band within 3 counts at N = %d, drift x%.3f (band %d, %.1f counts)",
+    if (std::fabs(at.count - 64) <= 2) return true;
+    r.miss(fmt("case not set up: range %d has no band within 2 counts at N = %d, drift x%.3f (band %d, %.1f counts)",
                range, n, drift, at.band, at.count));
     return false;
 }
@@ -869,7 +881,7 @@ void check_kept(Run& r, const std::string& what) {
 // The nominal range's end band misses by about 6 counts: one move towards the target and lock.
 void range_move_cold_start(Run& r, int n, bool faster) {
     const int to = kResetRange + (faster ? 1 : -1);
-    const double drift = end_band_drift(r.p, n, faster);
+    const double drift = end_band_drift(r.p, n, kResetRange, faster);
     if (!placed(r, to, n, drift)) return;
     r.m.set_drift(drift);
     r.power_up(n);
@@ -890,7 +902,7 @@ void range_move_cold_start(Run& r, int n, bool faster) {
 // A calibration starts in the range the last one kept: CTRL.start at the same drift moves no range.
 void range_kept_for_start(Run& r) {
     const int n = 20;
-    const double drift = end_band_drift(r.p, n, true);
+    const double drift = end_band_drift(r.p, n, kResetRange, true);
     if (!placed(r, kResetRange + 1, n, drift)) return;
     r.m.set_drift(drift);
     r.power_up(n);
@@ -908,12 +920,12 @@ void range_kept_for_start(Run& r) {
     r.note(fmt("searched and locked again in range %d, band %d", r.last.range, r.last.band));
 }
 
-// Calibrated in the fast range at N = 20, then at N = 10 with the ring 10% fast on the fast range's band 15:
-// the new search starts in the fast range and moves once, to the nominal one.
+// Calibrated in the fast range at N = 20, then at N = 10 with the fast range's band 15 7 to 16% fast: the
+// new search starts in the fast range and moves once, to the nominal one.
 void range_left_then_slower(Run& r) {
     const int from = 20, to = 10, fast = kResetRange + 1;
-    const double drift = end_band_drift(r.p, from, true);
-    const double drift_after = 1.1 * to * r.p.fref / ring_freq(r.p, fast, kBands - 1, r.p.vcm, 0);
+    const double drift = end_band_drift(r.p, from, kResetRange, true);
+    const double drift_after = end_band_drift(r.p, to, fast, false);
     if (!placed(r, fast, from, drift) || !placed(r, kResetRange, to, drift_after)) return;
     r.m.set_drift(drift);
     r.power_up(from);
@@ -946,8 +958,8 @@ void range_left_then_slower(Run& r) {
 // range 10% slow moves twice, through the nominal range to the fast one, and locks.
 void range_two_moves(Run& r) {
     const int from = 10, to = 20;
-    const double drift = end_band_drift(r.p, from, false);
-    const double drift_after = end_band_drift(r.p, to, true);
+    const double drift = end_band_drift(r.p, from, kResetRange, false);
+    const double drift_after = end_band_drift(r.p, to, kResetRange, true);
     if (!placed(r, kResetRange - 1, from, drift) || !placed(r, kResetRange + 1, to, drift_after)) return;
     r.m.set_drift(drift);
     r.power_up(from);
@@ -1232,8 +1244,8 @@ int main(int argc, char** argv) {
     cases.push_back({"search_nearest_band", [](Run& r) { search_nearest_band(r); }});
     for (bool faster : {true, false}) {
         const int n = faster ? 20 : 10;
-        const double drift = end_band_drift(p, n, faster);
-        const Timeline moved = cold_timeline(p, n, drift);
+        const double drift = end_band_drift(p, n, kResetRange, faster);
+        const Timeline moved = cold_timeline(p, n, drift > 0 ? drift : 1.0);
         const std::string way = faster ? "faster" : "slower";
         auto lor_range_case = [&](const std::string& name, double t) {
             LorPlan plan{t, false, false, n};
