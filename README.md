@@ -60,17 +60,31 @@ buffer, loop and the model's fits) comes from the ring's **extracted layout** (c
 every other block on its **schematic**; the pfd, pumps, divider and vwin benches are **schematic**, and
 the loop model's figures are **model** figures fitted to those benches at the same corner. The logic's
 flow figures come from its routed and extracted layout. Every figure comes from one run: `.ci/run` on a
-clean clone at commit 588810c (21 Dec), which runs `signoff run` on each configuration. Corners: tt (1.8 V,
-27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C). The run started at 15:11 and had
-every bench of its spec phase done by about 15:55 except the band switch at ff_cold (the longest single
-run, about 14 minutes, started last because its row comes last), then the planted faults, and ended at
-16:01 with exit 0, SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml: 49 minutes,
-over the 45-minute limit. It used about 245 core-minutes by
-then (the machine's user and system CPU time, less about 20 for a `make lock` run on a fresh clone that
-shared the machine), against about 188 before this issue: the three ranges in the osc bench (about 53
-CPU-minutes for its seven runs against 24), the band switch bench (about 30) and the 60-cycle transistor
-run (5 to 10 a corner) cost more than the removed duplicates (the loop gains, the idle pumps) saved, so
-the issue's CPU budget is not met.
+clean clone at commit 588810c (21 Dec), which runs `signoff run` on each configuration. The clean-clone run
+at 901e008 (21 Dec, the same circuits, with the model's deck store and the band switch row moved first)
+printed every figure of the spec phase to the last digit the same. Corners: tt (1.8 V,
+27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C).
+
+CI time, from that run at 901e008 on 8 cores with an empty HOME: 35.1 minutes from start to exit 0
+(17:16 to 17:51), SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml, and 245
+core-minutes (user and system CPU time of `.ci/run` and everything it started). The spec phase took 33
+minutes and the planted faults 81 s. By bench, the sum of each run's wall time on the loaded machine:
+
+| bench | runs | wall-minutes, summed | CPU-minutes |
+|---|---|---|---|
+| loop | 3 | 74.6 | 60.8 (the bench's own count) |
+| osc | 7 | 71.0 | not counted (one ngspice thread a run) |
+| osc_switch | 3 | 36.3 | not counted (one thread a run) |
+| model | 3 | 25.3 | not counted (three ngspice runs at once) |
+| divider | 3 | 18.1 | not counted |
+| flow | 1 | 11.0 | about 22 (four threads) |
+| pfd, vwin, pumps, buffer, logic | 47 | 15.8 | not counted |
+
+The 245 core-minutes are over the 188 of the clean-clone run before the current range: the osc bench
+sweeps three ranges (its seven runs take about 53 CPU-minutes against 24), the band switch bench is new
+(about 30) and the transistor loop runs 60 cycles (5 to 10 a corner more). The deck store took the pump
+fault's model reruns from about 6 minutes to 81 s. The CPU budget of 188 is therefore not met.
+
 Rows not met are listed in `signoff/pending`; every part of the specification is built, and the ring's
 current range is built in the circuits and benches while the logic and the model still use the nominal
 range. The datasheet (`doc/datasheet.md`) states every figure with its limit and source, and
