@@ -424,7 +424,7 @@ here; BR-1 (the search over the ranges), BR-3 and BR-4 (the steps in CI and the 
      - medium
      - the idle pumps left the oscillator assembly (a third of every time step of the osc bench, the model's ring fits and the loop's preset points); the osc bench dropped the loop gains, which the model fits; each osc point is a short transient from its own operating point
      - CI time on a clean clone in the README
-     - not met in this step: the clean-clone CI run at 588810c took over 45 minutes and about 245 core-minutes against about 188 before, because the ranges' osc sweeps (about 53 CPU-minutes for seven runs against 24), the band switch bench (about 30) and the 60-cycle transistor run cost more than the duplicates removed saved (README); CI time stays open for the step that brings the steps into CI and sets 200 core-minutes
+     - time met, CPU not: the clean-clone CI run at 901e008 took 35.1 minutes on 8 cores and 245 core-minutes against about 188 before (README), after the model's deck store cut the pump fault's reruns from about 6 minutes to 81 s and the band switch row moved first; the ranges' osc sweeps (about 53 CPU-minutes for seven runs against 24), the band switch bench (about 30) and the 60-cycle transistor run cost more than the duplicates removed saved, so the CPU budget stays open for the step that brings the steps into CI and sets 200 core-minutes
 
 Review of revision 3
 --------------------
