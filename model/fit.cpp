@@ -27,10 +27,20 @@ namespace {
 // their final values: gm_int's lvt mirrors and gm_prop's PMOS mirror settle over 20 to 30 ns after a
 // step, which stepped points of a few ns read as a gain two to five times too high. The ring runs at
 // its final frequency within a period of its start.
-double start_of(int band) { return band < 8 ? 3e-9 : 4e-9; }
+// In the slow range the lowest vint point needs far longer: there the ring's starved rails and its off
+// plates settle over tens of ns (the osc bench's band 0 in the slow range ran 2.2% fast after 19 ns and
+// 0.7% after 27 ns at ss_hot).
+double start_of(int range, int band, double vint) {
+    if (range == 0 && vint < 0.45) return 24e-9;
+    return band < 8 ? 3e-9 : 4e-9;
+}
 // Measured: at least 1.5 periods of the slowest band, so that a whole period between rising or between
-// falling edges always falls inside (the slow bands reach 270 MHz at ss_hot).
-double window_of(int band) { return band < 8 ? 5e-9 : 8e-9; }
+// falling edges always falls inside (the slow bands reach 270 MHz at ss_hot in the nominal range, and
+// 100 MHz in the slow range).
+double window_of(int range, int band) {
+    if (range == 0) return band < 8 ? 12e-9 : 16e-9;
+    return band < 8 ? 5e-9 : 8e-9;
+}
 const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
 const int kRingPoints = 6;       // vint points over the pump's compliance
 
@@ -193,7 +203,7 @@ std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop)
             d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
         for (const RingStep& step : ring_steps(vtop, b)) {
             d += "alter vvint dc = " + fmt("%.5f", step.vint) + "\nalter vvd dc = " + fmt("%.5f", step.vdiff) + "\n";
-            d += "tran 25p " + fmt("%.4g", start_of(b) + window_of(b)) + " 0 25p\n";
+            d += "tran 25p " + fmt("%.4g", start_of(range, b, step.vint) + window_of(range, b)) + " 0 25p\n";
             d += "wrdata " + ring_record(range, b, step.record) + " v(clkout)\ndestroy all\n";
         }
     }
@@ -635,9 +645,11 @@ Params fit_params(const FitSetup& s) {
     p.vint_hi = s.vdd - 0.45;
     auto say = [&](const std::string& m) { if (s.log) s.log(m); };
 
-    // decks, run two at a time
+    // decks, s.jobs at a time, the longest first
     std::vector<std::pair<std::string, std::string>> decks = {
-        {"ring1_low", ring_deck(s, kResetRange, 0, 7, p.vint_hi)}, {"ring1_high", ring_deck(s, kResetRange, 8, 15, p.vint_hi)},
+        {"ring0_high", ring_deck(s, 0, 8, 15, p.vint_hi)}, {"ring0_low", ring_deck(s, 0, 0, 7, p.vint_hi)},
+        {"ring1_low", ring_deck(s, 1, 0, 7, p.vint_hi)}, {"ring1_high", ring_deck(s, 1, 8, 15, p.vint_hi)},
+        {"ring2_low", ring_deck(s, 2, 0, 7, p.vint_hi)}, {"ring2_high", ring_deck(s, 2, 8, 15, p.vint_hi)},
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
         {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
@@ -675,7 +687,7 @@ Params fit_params(const FitSetup& s) {
         for (int b = 0; b < kBands; ++b) {
             std::vector<double> fz, vz;
             for (const RingStep& step : ring_steps(p.vint_hi, b)) {
-                const double window = window_of(b), t1 = start_of(b) + window;
+                const double window = window_of(range, b), t1 = start_of(range, b, step.vint) + window;
                 double f;
                 try {
                     DataTable t = read_table(s.dir + "/" + ring_record(range, b, step.record));
@@ -729,7 +741,7 @@ Params fit_params(const FitSetup& s) {
             p.ring_kp[range][b] = {vk, kp};
         }
     };
-    fit_ring(kResetRange);
+    for (int r = 0; r < kRanges; ++r) fit_ring(r);
 
     // pumps
     {

@@ -72,6 +72,36 @@ double cold_start(Model& m, int n, double timeout) {
     return -1;
 }
 
+// The cold start at ratio n again, with every change of range, band, pump enable or preset written to
+// path (time from the enable write, vint, ring frequency); returns the number of range moves.
+int cold_start_trace(const Params& p, int n, const std::string& path) {
+    Model m(p);
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "t_us range band en_pump preset vint_v fvco_mhz\n";
+    double t0 = -1;
+    int moves = 0, last_range = -1, last_band = -1;
+    bool last_pump = false, last_preset = false;
+    m.on_event([&](const Sample& s) {
+        if (t0 < 0) return;
+        const auto& o = s.out;
+        if (o.range == last_range && o.band == last_band && o.en_pump == last_pump && o.preset == last_preset) return;
+        if (last_range >= 0 && o.range != last_range) ++moves;
+        last_range = o.range, last_band = o.band, last_pump = o.en_pump, last_preset = o.preset;
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "%.3f %d %d %d %d %.4f %.2f\n", (s.t - t0) * 1e6, o.range, o.band, o.en_pump ? 1 : 0,
+                      o.preset ? 1 : 0, s.vint, s.fvco / 1e6);
+        out << buf;
+    });
+    m.reset();
+    if (!m.write(kRatio, n)) throw std::runtime_error("RATIO write refused for N = " + std::to_string(n));
+    t0 = m.now();
+    m.write(kCtrl, kCtrlEnable);
+    while (m.now() - t0 < kLockTimeout && !(m.read(kStatus) & kLocked)) m.run_for(kPoll);
+    m.on_event(nullptr);
+    return moves;
+}
+
 struct LorCase {
     bool ran = false;      // false when the loop was not in lock when the reference stopped
     double periods = -1;   // from the first missing edge to the flag
@@ -197,9 +227,21 @@ int run() {
     const Params& p = b.p;
     double fit_min = std::chrono::duration<double>(std::chrono::steady_clock::now() - t_start).count() / 60;
 
-    // Linear loop at 800 MHz, N = 20, default codes (the logic's ICP reset value)
-    LoopPoint op = operating_point(p, kResetRange, 800e6, kDefaultCodeInt, kDefaultCodeProp);
-    if (op.band < 0) throw std::runtime_error("no band reaches 800 MHz");
+    // Linear loop at 800 MHz, N = 20, default codes (the logic's ICP reset value), at the range and band
+    // that the search keeps in a cold start; without a lock there, the nominal range's middle band
+    int range_800 = kResetRange, band_800 = -1;
+    {
+        Model m(p);
+        if (cold_start(m, 20, kLockTimeout) >= 0) {
+            range_800 = m.outputs().range;
+            band_800 = m.outputs().band;
+        } else {
+            b.say("no lock at N = 20: the loop figures are taken at the nominal range's band nearest its middle");
+        }
+    }
+    LoopPoint op = band_800 >= 0 ? operating_point_at(p, range_800, band_800, 800e6, kDefaultCodeInt, kDefaultCodeProp)
+                                 : operating_point(p, kResetRange, 800e6, kDefaultCodeInt, kDefaultCodeProp);
+    if (op.band < 0) throw std::runtime_error("no band of range " + std::to_string(op.range) + " reaches 800 MHz");
     LoopFigures lf = loop_figures(op.i_int, op.k_vi, op.i_prop, op.k_vp, p.r, p.c1, p.c2, 20, p.fref);
 
     // the code pair whose bandwidth is nearest the middle of 1..3 MHz (geometric), phase margin >= 55
@@ -207,7 +249,7 @@ int run() {
     double best = 1e99, bw_centre = 0, pm_centre = 0;
     for (int ci = 0; ci < kCodes; ++ci)
         for (int cp = 0; cp < kCodes; ++cp) {
-            LoopPoint q = operating_point(p, kResetRange, 800e6, ci, cp);
+            LoopPoint q = operating_point_at(p, op.range, op.band, 800e6, ci, cp);
             LoopFigures g = loop_figures(q.i_int, q.k_vi, q.i_prop, q.k_vp, p.r, p.c1, p.c2, 20, p.fref);
             double score = std::fabs(std::log(g.bw_hz / std::sqrt(1e6 * 3e6)));
             if (g.pm_deg >= 55 && score < best) best = score, ci_best = ci, cp_best = cp, bw_centre = g.bw_hz, pm_centre = g.pm_deg;
@@ -217,13 +259,14 @@ int run() {
     // pairs near the default, for the choice of codes (integral, proportional)
     const std::pair<int, int> pairs[] = {{3, 3}, {3, 4}, {3, 5}, {2, 3}, {1, 3}};
     for (auto [ci, cp] : pairs) {
-        LoopPoint q = operating_point(p, kResetRange, 800e6, ci, cp);
+        LoopPoint q = operating_point_at(p, op.range, op.band, 800e6, ci, cp);
         LoopFigures g = loop_figures(q.i_int, q.k_vi, q.i_prop, q.k_vp, p.r, p.c1, p.c2, 20, p.fref);
         std::printf("bw_mhz_i%d_p%d = %.4f\n", ci, cp, g.bw_hz / 1e6);
         std::printf("pm_deg_i%d_p%d = %.2f\n", ci, cp, g.pm_deg);
     }
     std::printf("pm_deg = %.2f\n", lf.pm_deg);
     std::printf("fc_mhz = %.4f\n", lf.fc_hz / 1e6);
+    std::printf("range_800 = %d\n", op.range);
     std::printf("band_800 = %d\n", op.band);
     std::printf("vint_800_v = %.4f\n", op.vint);
     std::printf("k_vi_ghz_per_v = %.4f\n", op.k_vi / 1e9);
@@ -254,9 +297,10 @@ int run() {
         return jitter(b, s, op);
     }
 
-    // Cold start over N = 10..20, band search included
-    double worst = 0, worst_err = 0, offset_20 = 0;
-    int no_lock = 0;
+    // Cold start over N = 10..20, band search included. At lock, the room from the locked vint to each
+    // window trip, as frequency on the kept range and band (lock_room).
+    double worst = 0, worst_err = 0, offset_20 = 0, room = 1e9;
+    int no_lock = 0, worst_n = 10;
     std::array<bool, 21> locked{};
     for (int n = 10; n <= 20; ++n) {
         Model m(p);
@@ -265,12 +309,13 @@ int run() {
         if (t < 0) {
             // the kept band's count tells a band that misses the target from a loop that never settles
             int state = m.read(kState), count = m.read(kCount);
-            std::snprintf(buf, sizeof buf, "cold start N = %d: no lock in %.0f us, state %s, kept band's count %d of 64, band output %d",
-                          n, kLockTimeout * 1e6, state_name(state), count, m.outputs().band);
+            std::snprintf(buf, sizeof buf, "cold start N = %d: no lock in %.0f us, state %s, kept band's count %d of 64, range %d, band %d",
+                          n, kLockTimeout * 1e6, state_name(state), count, m.outputs().range, m.outputs().band);
             b.say(buf);
             std::printf("lock_us_n%d = %.3f\n", n, kLockTimeout * 1e6);
             ++no_lock;
             worst = kLockTimeout;
+            worst_n = n;
             continue;
         }
         locked[n] = true;
@@ -281,16 +326,31 @@ int run() {
         if (log.size() < 10) throw std::runtime_error("fewer than 10 phase comparisons after lock");
         double err = 0, mean = 0;
         for (std::size_t k = log.size() - 10; k < log.size(); ++k) err = std::max(err, std::fabs(log[k].err)), mean += log[k].err / 10;
-        std::snprintf(buf, sizeof buf, "cold start N = %d: locked after %.2f us, band %d, error %.1f ps (mean %.1f ps) 2 us later",
-                      n, t * 1e6, m.outputs().band, err * 1e12, mean * 1e12);
+        const int range = m.outputs().range, band = m.outputs().band;
+        const double vint = m.filter().vint;
+        const double f_lock = ring_freq(p, range, band, vint, 0);
+        const double room_lo = 100 * (f_lock - ring_freq(p, range, band, p.vwin_lo, 0)) / f_lock;
+        const double room_hi = 100 * (ring_freq(p, range, band, p.vwin_hi, 0) - f_lock) / f_lock;
+        room = std::min({room, room_lo, room_hi});
+        std::printf("lock_room_lo_pct_n%d = %.2f\nlock_room_hi_pct_n%d = %.2f\n", n, room_lo, n, room_hi);
+        std::snprintf(buf, sizeof buf, "cold start N = %d: locked after %.2f us, range %d, band %d, vint %.3f V, error %.1f ps (mean %.1f ps) 2 us later; room to the window trips %.1f%% down, %.1f%% up",
+                      n, t * 1e6, range, band, vint, err * 1e12, mean * 1e12, room_lo, room_hi);
         b.say(buf);
-        worst = std::max(worst, t);
+        if (t > worst) worst = t, worst_n = n;
         worst_err = std::max(worst_err, err);
         if (n == 20) offset_20 = mean;
     }
     std::printf("lock_us = %.3f\n", worst * 1e6);
+    {
+        const int moves = cold_start_trace(p, worst_n, dir + "/cold_start_trace.txt");
+        b.say("cold start trace at N = " + std::to_string(worst_n) + " (the slowest): " + std::to_string(moves) +
+              " range moves, written to cold_start_trace.txt");
+    }
     std::printf("lock_misses = %d\n", no_lock);
     std::printf("locked_err_ps = %.2f\n", worst_err * 1e12);
+    // the room is judged only when every ratio locked
+    if (no_lock == 0) std::printf("lock_room_pct = %.2f\n", room);
+    else b.say("lock room not judged: " + std::to_string(no_lock) + " ratios did not lock");
     // no offset is printed when N = 20 never locked
     if (locked[20]) std::printf("static_offset_ps = %.2f\n", offset_20 * 1e12);
     else b.say("static offset at N = 20 not measured: no lock");
