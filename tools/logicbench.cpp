@@ -1173,16 +1173,6 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "logicbench: no nominal parameters: %s\n", e.what());
         return 1;
     }
-    // DEVELOPMENT ONLY, removed once nominal() has its three ranges
-    if (!p.range_fitted(0))
-        for (int b = 0; b < kBands; ++b)
-            for (int range : {0, 2}) {
-                const double scale = range == 0 ? 0.70 : 1.19;
-                p.ring_f[range][b] = p.ring_f[1][b];
-                p.ring_kp[range][b] = p.ring_kp[1][b];
-                for (double& y : p.ring_f[range][b].y) y *= scale;
-                for (double& y : p.ring_kp[range][b].y) y *= scale;
-            }
     const Reach extremes = reach(p);
 
     std::vector<Case> cases;
