@@ -118,7 +118,15 @@ limit first), and moves the band to 8 with the range. The first trial after it s
 range output therefore moves only in PRESET and SEARCH, like the band. In manual mode PRESET loads the
 range and band written to BAND together.
 
-RANGE_TIMES
+The logic bench gives the time from the enable write to the first LOCKED read (polled every 0.2 µs)
+around the model at nominal() (tt fit in all three ranges), with the ring's drift set so that the end
+band of the nominal range misses by 4 counts or more where a range move is wanted.
+
+| cold start | range, band kept | to LOCKED (µs) |
+|---|---|---|
+| N = 10, 15, 16, 20, no drift | nominal, 13, 4, 4, 0 | 11.0, 11.6, 12.0, 11.3 |
+| N = 20, ring x0.938, one move to the fast range | fast, 2 | 19.0 |
+| N = 10, ring x1.145, one move to the slow range | slow, 8 | 16.8 |
 
 ## Lock and loss of lock
 
