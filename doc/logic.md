@@ -88,13 +88,13 @@ faster than the target. The second final count then goes to c+2, so the two coun
 bracket the target. The final counts keep their 64 cycles and their settle.
 
 The kept band fails calibration when its 64-cycle count is more than 4 away from 64, that is from 5/64 =
-7.8% off the target. With adjacent bands at most 11% apart the nearer of c and c+1 is within 5.4% of the
-target (3.4 counts), which reads as at most 4 counts once the window's rounding is added, so a band plan
+7.8% off the target. With adjacent bands at most 11% apart the nearer of the two counted bands is within
+5.4% of the target (3.4 counts), which reads as at most 4 counts once the window's rounding is added, so a band plan
 that meets its step limit never fails. A kept band is then at most 7.8% off, which leaves 9.2% of the 17%
 tuning half-range for temperature drift (4%), supply drift (3%) and margin (2%). A target that no band
 reaches within its half-range is always flagged. COUNT holds the kept band's 64-cycle count. CAL_FAIL
 keeps the pumps off and vint preset, and never claims lock. It moves no band, so the band output (and
-BAND) keeps the last range and band counted, which is c + 1 when the final step kept c.
+BAND) keeps the last range and band counted, the final step's second band when it kept the first.
 
 Note that every band is counted at vint = vcm, where the ring's curves are not centred: at ss_hot band 0
 spans -24% to +29% about its vcm frequency. A target that the end band reaches inside the pump's
@@ -114,8 +114,8 @@ is CAL_FAIL. Every entry to PRESET starts a new calibration.
 
 A range move keeps the pumps off and vint preset, goes through retune like a band move (the detector's
 limit first), and moves the band to 8 with the range. The first trial after it settles for 20 cycles
-(0.5 µs) instead of 4, because the settling of the bias cell's range legs has not been measured. The
-range output therefore moves only in PRESET and SEARCH, like the band. In manual mode PRESET loads the
+(0.5 µs) instead of 4, because the settling of the bias cell's range legs has not been measured. So the
+range output moves only in PRESET and SEARCH, like the band. In manual mode PRESET loads the
 range and band written to BAND together.
 
 The logic bench gives the time from the enable write to the first LOCKED read (polled every 0.2 µs)
