@@ -320,6 +320,18 @@ Reach reach(const Params& p) {
     return r;
 }
 
+// What the search can find: it counts every band at vint = vcm, in every range it can move to.
+Reach search_reach(const Params& p) {
+    Reach r;
+    for (int range = 0; range < kRanges; ++range)
+        if (p.range_fitted(range))
+            for (int b = 0; b < kBands; ++b) {
+                r.fmax = std::max(r.fmax, ring_freq(p, range, b, p.vcm, 0));
+                r.fmin = std::min(r.fmin, ring_freq(p, range, b, p.vcm, 0));
+            }
+    return r;
+}
+
 // vint at which a band of a range runs at f (ring rises with vint); < 0 outside the fitted range.
 double vint_for(const Params& p, int range, int band, double f) {
     double a = p.vint_lo, b = p.vint_hi;
@@ -609,7 +621,7 @@ const char* at_name(At a) {
     return "?";
 }
 
-void ratio_write(Run& r, At at, int from, int to, const Timeline& timeline, const Reach& reach) {
+void ratio_write(Run& r, At at, int from, int to, const Timeline& timeline) {
     double t_write = -1;
     bool expect_cal_fail = false;
     // Sticky flags from before are cleared, so that the checks below judge the write alone.
@@ -673,12 +685,16 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& timeline, cons
         r.m.restart_reference();
         break;
     case At::CalFail: {
-        // Drift puts the old target out of reach. Between 10 and 20 the new one is then in reach; between
-        // 15 and 16 both are out of reach, and the new ratio must still be taken by a new search.
+        // Drift puts the old target out of the search's reach. Between 10 and 20 the new one is then in
+        // reach; between 15 and 16 both are out of reach, and the new ratio must still be taken by a new
+        // search. The reach is that of the search, every range's bands at vint = vcm within the 4-count
+        // limit: the ends of the compliance reach further, and with the slow and fast ranges a drift set
+        // from them put both targets out of the search's reach.
+        const Reach found = search_reach(r.p);
         double f_from = from * r.p.fref, f_to = to * r.p.fref, mid = 0.5 * (f_from + f_to);
-        double drift = f_from > f_to ? mid / reach.fmax : mid / reach.fmin;
-        if (std::abs(from - to) == 1) drift = 0.9 * std::min(f_from, f_to) / reach.fmax;
-        bool to_reachable = drift * reach.fmin < f_to && f_to < drift * reach.fmax;
+        double drift = f_from > f_to ? mid / found.fmax : mid / found.fmin;
+        if (std::abs(from - to) == 1) drift = 0.9 * std::min(f_from, f_to) / found.fmax;
+        bool to_reachable = drift * found.fmin * 64 / 68 < f_to && f_to < drift * found.fmax * 64 / 60;
         expect_cal_fail = !to_reachable;
         r.m.set_drift(drift);
         r.power_up(from);
@@ -1283,7 +1299,7 @@ int main(int argc, char** argv) {
         for (auto [from, to] : pairs) {
             const Timeline* t = &timelines[from];
             cases.push_back({fmt("ratio_%s_%d_to_%d", at_name(at), from, to),
-                             [at, from, to, t, extremes](Run& r) { ratio_write(r, at, from, to, *t, extremes); }});
+                             [at, from, to, t](Run& r) { ratio_write(r, at, from, to, *t); }});
         }
     for (auto [from, to] : std::vector<std::pair<int, int>>{{10, 20}, {20, 10}, {15, 16}, {16, 15}})
         cases.push_back({fmt("ratio_jump_lor_%d_to_%d", from, to), [from, to](Run& r) { ratio_jump_lor(r, from, to); }});

@@ -38,14 +38,14 @@ inside in `model/`, and the C bring-up in `sw/` (`sw/README.md`).
 
 | addr | name | access | bits |
 |---|---|---|---|
-| 0 | CTRL | rw | [0] enable, [1] start (write 1: new search), [2] manual band, [3] hold band, [4] clear sticky flags (write 1) |
+| 0 | CTRL | rw | [0] enable, [1] start (write 1: new search), [2] manual range and band, [3] hold range and band, [4] clear sticky flags (write 1) |
 | 1 | RATIO | rw | [4:0] N, 10..20, reset 20; another value is refused with pslverr and sets ratio_err |
-| 2 | BAND | rw | [3:0] manual band; reads the band in use |
+| 2 | BAND | rw | [3:0] band, [5:4] current range (0 slow, 1 nominal, 2 fast); writes the manual pair (reset band 8, range 1) and reads the pair in use; range 3 is refused with pslverr and changes nothing |
 | 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 4 |
 | 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
 | 5 | STATE | ro | [3:0] OFF, BIAS, PRESET, SEARCH, CLOSE, ACQUIRE, LOCKED, CAL_FAIL, HOLDOVER (0..8) |
 | 6 | COUNT | ro | last search count |
-| 7 | STATUS2 | ro | [0] vint_rail, [1] lor (live), [2] second search running |
+| 7 | STATUS2 | ro | [0] vint_rail, [1] lor (live), [2] search retried after an ACQUIRE time-out |
 
 A write to a read-only or unknown address answers pslverr. lol, lor and ratio_err are sticky until cleared.
 
@@ -85,9 +85,8 @@ sweeps three ranges (its seven runs take about 53 CPU-minutes against 24), the b
 (about 30) and the transistor loop runs 60 cycles (5 to 10 a corner more). The deck store took the pump
 fault's model reruns from about 6 minutes to 81 s. The CPU budget of 188 is therefore not met.
 
-Rows not met are listed in `signoff/pending`; every part of the specification is built, and the ring's
-current range is built in the circuits and benches while the logic and the model still use the nominal
-range. The datasheet (`doc/datasheet.md`) states every figure with its limit and source, and
+Rows not met are listed in `signoff/pending`; every part of the specification is built, and the logic's
+search moves the ring's current range where an end band misses. The datasheet (`doc/datasheet.md`) states every figure with its limit and source, and
 `doc/plots/` has the tuning curves, the lock transient, the phase noise by source and the ring's layout
 (`make plots`, `make layout-png`).
 

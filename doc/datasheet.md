@@ -48,7 +48,7 @@ The analog core (`pll_core`) and the logic (`mallard_logic`) are joined inside t
 | vlo, vhi | window detector | logic | vint below the lower or above the upper window trip |
 | en_bias, en_pump, preset, vwin_en | logic | core | bias on, detector and pumps on, filter preset, window detector on |
 | b3..b0 | logic | ring | band code |
-| range1, range0 | logic | bias | ring current range: 0 slow, 1 nominal, 2 fast (3 runs as 2); the logic does not drive them yet, and every bench holds the nominal range |
+| range1, range0 | logic | bias | ring current range: 0 slow, 1 nominal (reset), 2 fast; the logic never drives 3 (the cell runs it as 2); the transistor benches hold the nominal range |
 | ci2..ci0, cp2..cp0 | logic | pumps | integral and proportional pump codes |
 | r4..r0 | logic | divider | divide ratio, moved only on a rising divclk edge |
 
@@ -56,14 +56,14 @@ The analog core (`pll_core`) and the logic (`mallard_logic`) are joined inside t
 
 | addr | name | access | bits |
 |---|---|---|---|
-| 0 | CTRL | rw | [0] enable, [1] start (write 1: new search), [2] manual band, [3] hold band, [4] clear sticky flags (write 1) |
+| 0 | CTRL | rw | [0] enable, [1] start (write 1: new search), [2] manual range and band, [3] hold range and band, [4] clear sticky flags (write 1) |
 | 1 | RATIO | rw | [4:0] N, 10..20, reset 20; another value is refused with pslverr and sets ratio_err |
-| 2 | BAND | rw | [3:0] manual band; reads the band in use |
+| 2 | BAND | rw | [3:0] band, [5:4] current range (0 slow, 1 nominal, 2 fast); writes the manual pair (reset band 8, range 1) and reads the pair in use; range 3 is refused with pslverr and changes nothing |
 | 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 4 |
 | 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
 | 5 | STATE | ro | [3:0] OFF, BIAS, PRESET, SEARCH, CLOSE, ACQUIRE, LOCKED, CAL_FAIL, HOLDOVER (0..8) |
 | 6 | COUNT | ro | last search count |
-| 7 | STATUS2 | ro | [0] vint_rail, [1] lor (live), [2] second search running |
+| 7 | STATUS2 | ro | [0] vint_rail, [1] lor (live), [2] search retried after an ACQUIRE time-out |
 
 A write to a read-only or unknown address answers pslverr and changes nothing. lol, lor and ratio_err
 are sticky until cleared. The pump currents are (code + 1) x 5 µA on the integral path and (code + 1) x

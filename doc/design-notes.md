@@ -1456,6 +1456,41 @@ most about 343 MHz at the compliance edges).
 - **The detector deck's last comparison was refused** as "past the record's end" by a float comparison
   at the exact stop time. Fix: late is read 1 ns before the next comparison, and only that is checked.
 
+### Calibration over the current ranges
+
+The model fits the ring in all three current ranges at every corner, each range from its own transistor
+decks (`ring0_low` to `ring2_high`), because the calibration-failure cases drive the search into the
+end ranges at every corner. In the slow range the lowest vint point starts its window 24 ns after the
+operating point, and the windows are 12 and 16 ns, because the slowest bands run near 100 MHz there at
+ss_hot. The three ranges took the model bench from 9.6 to 19.7 CPU-minutes at tt (jitter included), and
+to 18 at ss_hot and 25 at ff_cold, on a machine shared with other runs.
+
+The search moves the range as the logic description says. The loop's figures are taken where the search
+keeps 800 MHz: range 1, band 0 at tt (2.29 MHz, 65.2°), range 2, band 0 at ss_hot (2.13 MHz, 67.0°), and
+range 1, band 5 at ff_cold (1.80 MHz, 60.7°). The cold starts, on the range-logic branch (ec6427a) with the
+fits of the drawn ring at each corner:
+
+| corner | N | range moves | lock, worst | lock room, worst |
+|---|---|---|---|---|
+| tt | 10 to 20 | none | 12.38 µs (N = 18) | 20.5% |
+| ss_hot | 17 to 20 | 1 to 2 | 18.78 µs (N = 17 and 20) | 13.4% (N = 20, towards vhi) |
+| ss_hot | 10 to 16 | none | 11.42 µs | 21.6% |
+| ff_cold | 10 to 12 | 1 to 0 | 16.54 µs (N = 11 and 12) | 37.8% |
+| ff_cold | 13 to 20 | none | 12.06 µs | 22.9% |
+
+Each corner's slowest cold start, with every change of range, band or pump enable (`cold_start_trace.txt`
+in the model's run folder; vint is held at vcm until the loop closes):
+
+| corner, N | trace (µs: range, band) |
+|---|---|
+| tt, 18 | 0.01: 1, 8; 4.16: 1, 4; 4.84: 1, 2; 5.59: 1, 1; 6.26 to 10.31: final pair 2 and 1, band 2 kept; pumps on at 10.34; lock at 12.38 |
+| ss_hot, 17 | 0.01: 1, 8; 4.01: 1, 4; 4.69: 1, 2; 5.36: 1, 1; 7.64: 1, 0 (count too low); 9.69: 2, 8; 10.84: 2, 4; 11.51: 2, 2; 12.26: 2, 1; 14.54: 2, 2 kept; pumps on at 16.59; lock at 18.78 |
+| ff_cold, 11 | 0.01: 1, 8; 3.91: 1, 12; 4.59: 1, 14; 5.26: 1, 15 (count too high); 7.64: 0, 8; 8.71: 0, 12; 9.49: 0, 10; 10.16: 0, 9; 10.84 to 15.06: final pair 10 and 9, band 10 kept; pumps on at 15.09; lock at 16.54 |
+
+The transistor loop bench still holds the nominal range at every corner, so at ss_hot it locks 800 MHz on
+band 0 of the nominal range near the top of its compliance, where the search would have moved to the fast
+range.
+
 ### Deck store
 
 The model's fit and noise decks go through a store in `build/store` (`model/store.cpp`). A deck first loses
