@@ -1167,6 +1167,27 @@ marked, by the logic bench around the C++ model.
   reference cycle, and the reference domain saw the flag only after the returning reference had moved it
   to ACQUIRE, so it kept the band. Fix: the detector latches, as the flag rises, a synchronised level that
   is high in ACQUIRE and LOCKED, and HOLDOVER keeps the band only when that bit is set.
+- **Two searches did not fit in 20 µs** (logic bench at nominal()): one search took 8.9 µs at tt (four
+  trials of 10 + 32 cycles, two 64-cycle counts and about 10 cycles of hand-off a move), so a cold start
+  with a range move came near 23 µs. Fix: trials count 16 cycles after a 4-cycle settle, and retune skips
+  its ratio steps when the ratio stays. A search now takes 6.9 µs; the final 64-cycle counts and their
+  settle are unchanged.
+- **16-cycle trials misjudge a band by up to 1/16**, which can leave band c one band fast with c + 1
+  also faster than the target; the old final pair c, c + 1 then kept a band 67 to 68 counts off beside a
+  63-count band (2 of 41 points of a drift sweep). Fix: the final step counts c + 1 first, then c or c + 2
+  on the target's side. The sweep case `search_nearest_band` passes and misses with the old pairing.
+- **The first trial after a range move** settles 20 cycles (0.5 µs), because no bench has measured how
+  the bias cell's range legs settle. A bias deck for that settle is still to be written.
+- **The smoke test's manual band write of 11 became range 0** under the new BAND layout and never locked.
+  Fix: it writes 0x1b (range 1, band 11).
+- **`ratio_cal_fail_10_to_20` failed once the model had three ranges** (logic bench at the new nominal()):
+  the case set its drift from the ring's reach at the compliance ends over every range (the slow range's
+  bottom, 150.5 MHz, gave x3.99), which put both the old and the new target out of the search's reach,
+  so CAL_FAIL was right and the case's expectation wrong. Fix: the case takes the search's reach, every
+  range's bands at vint = vcm within the 4-count limit (x2.30); it passes, and the logic is unchanged.
+- **Loss of reference with the range search**: the Icarus sweep's worst rose from 3.23 to 3.88 periods in
+  the search (3.73 in lock), still under 4, with no false flag. Icarus 13 refuses an enum assigned from a
+  ternary without a cast, so those are written as if/else.
 
 ## Loop model
 
