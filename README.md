@@ -50,7 +50,7 @@ inside in `model/`, and the C bring-up in `sw/` (`sw/README.md`).
 A write to a read-only or unknown address answers pslverr. lol, lor and ratio_err are sticky until cleared.
 
 The reference must have a duty cycle of 37.5 to 62.5%, because the loss-of-reference detector watches both
-of its edges. Cold start to lock takes about 14.5 µs in the model at tt (see below), and the C driver in
+of its edges. Cold start to lock takes about 12.4 µs in the model at tt (see below), and the C driver in
 `sw/` bounds every wait.
 
 ## Results
@@ -116,28 +116,32 @@ over roughly a microsecond, so the last two 10-cycle means still differ by 25 to
 | reference spur, larger sideband (dBc) | -58.9 | -62.8 | -68.7 | ref_spur (ss_hot): ≤ -35 |
 | supply power in lock (mW) | 2.81 | 2.65 | 3.38 | power (tt): ≤ 20 |
 
-Loop model (bench `model`, `model/`, fitted at each corner in the nominal range, Verilated logic inside):
+Loop model (bench `model`, `model/`, fitted at each corner in all three current ranges, Verilated logic
+inside; clean-clone CI run at f8d6445, 21 Dec):
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| K_vI, K_vP at 800 MHz (GHz/V) | 0.58, 0.72 | 0.45, 0.55 | 0.55, 0.66 | |
-| bandwidth (MHz) | 2.16 | 2.11 | 1.69 | bandwidth: 1..3 |
-| phase margin (deg) | 65.1 | 66.2 | 59.7 | phase_margin: ≥ 55 |
-| cold start to lock, worst of N = 10..20 (µs) | 14.6 | 60 (N = 18..20 end in CAL_FAIL) | 60 (N = 10..12 end in CAL_FAIL) | cold_lock: ≤ 25 (missed) |
+| range and band the search keeps for 800 MHz | 1, 0 | 2, 0 | 1, 5 | |
+| K_vI, K_vP there (GHz/V) | 0.60, 0.77 | 0.42, 0.56 | 0.58, 0.71 | |
+| bandwidth (MHz) | 2.29 | 2.13 | 1.80 | bandwidth: 1..3 |
+| phase margin (deg) | 65.2 | 67.0 | 60.7 | phase_margin: ≥ 55 |
+| cold start to lock, worst of N = 10..20 (µs) | 12.38 | 18.78 (N = 17..20 move to the fast range) | 16.54 (N = 10..12 move to the slow range) | cold_lock: ≤ 25 |
+| room from the locked vint to the nearer window trip, worst of N = 10..20 (%) | 20.5 | 13.4 | 22.9 | lock_room: ≥ 9 |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
-| loss of reference flagged after (periods), band moves | 3.21, 0 | 3.50, 0 | 2.13, 0 | lor_flag ≤ 4, lor_band_held 0 |
+| loss of reference flagged after (periods), band moves | 3.46, 0 | 3.50, 0 | 3.75, 0 | lor_flag ≤ 4, lor_band_held 0 |
 | C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
-| random jitter estimate, 10 kHz..20 MHz at 800 MHz (ps rms) | 40.2 | | | jitter ≤ 12 (missed), stretch ≤ 9 |
+| random jitter estimate, 10 kHz..20 MHz at 800 MHz (ps rms) | 39.7 | | | jitter ≤ 12 (missed), stretch ≤ 9 |
 
-The model's cold starts still run the search in the nominal range, so the ends of the ratio range at
-ss_hot and ff_cold end in CAL_FAIL; the range search is the next step. The jitter is an estimate, because
+The search moves the current range one step when the kept end band misses by more than 2 counts, and
+runs again; the slowest cold start at each corner is traced in the design notes ("Calibration over the
+current ranges"). The jitter is an estimate, because
 ngspice has no periodic noise analysis and its devices are silent in a transient. At tt the model bench
 measures the ring's impulse sensitivity with 41 small charge kicks in one transient, takes the ring's
 device noise from `.noise` at 24 frozen points of its cycle and the noise of the pumps, filter resistor,
 transconductors, bias and buffer from `.noise` at the locked bias, shapes each with the loop fitted at tt,
 and integrates the phase noise from 10 kHz to 20 MHz (`model/noise.cpp`, `tools/jitter.cpp`). The
-reference is assumed noiseless. By source: ring 32.9 ps (its flicker dominates up to 20 MHz), bias 19.8, gm_int 10.0, gm_prop 6.2, filter
-resistor 1.5, pumps under 0.5, buffer 0.05 ps; the phase noise is -80.5 dBc/Hz at 1 MHz in the loop and
+reference is assumed noiseless. By source: ring 31.9 ps (its flicker dominates up to 20 MHz), bias 20.5, gm_int 9.6, gm_prop 6.5, filter
+resistor 1.5, pumps under 0.5, buffer 0.05 ps; the phase noise is -80.7 dBc/Hz at 1 MHz in the loop and
 -79.4 dBc/Hz for the free ring. The row is missed. Five design attempts, recorded in `doc/design-notes.md`
 ("Jitter attempts"), reached 16.1 ps on the ring's schematic, and the largest step needs the ring redrawn
 with larger footers.

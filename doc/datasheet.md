@@ -89,7 +89,8 @@ ring's extraction. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, hig
 (ff, 1.89 V, -40 °C, low R and C).
 
 Every figure below comes from one run, `.ci/run` on a clean clone at commit 588810c (21 Dec), unless
-another run is named. The specification's rows come first. A row marked **missed** is not met, and it
+another run is named; the loop model's figures (loop dynamics, calibration, jitter) come from the
+clean-clone run at f8d6445 (21 Dec), where the logic's search moves the current range. The specification's rows come first. A row marked **missed** is not met, and it
 stands in `signoff/pending` with its best figure and the attempts made.
 
 ### Frequency and tuning
@@ -103,24 +104,27 @@ stands in `signoff/pending` with its best figure and the attempts made.
 
 The osc bench holds the ring with both transconductors, the bias and the buffer with the ADC load, and
 measures every band in each current range at vint = 0.4 V, vcm and VDD - 0.45 V (the pump's compliance)
-with vprop at vcm. The logic does not move the range yet, so the loop and the model below run in the
-nominal range.
+with vprop at vcm. The logic's search moves the range where an end band misses (model below); the
+transistor loop bench holds the nominal range at every corner.
 
 ### Loop dynamics and calibration
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| bandwidth at 800 MHz (MHz) | 1..3 | 2.16 | 2.11 | 1.69 | model |
-| phase margin at 800 MHz (deg) | ≥ 55 | 65.1 | 66.2 | 59.7 | model |
-| cold start to lock, worst of N = 10..20 (µs), cold_lock | ≤ 25 | 14.6 | 60, **missed** | 60, **missed** | model |
+| bandwidth at 800 MHz (MHz), at the kept range and band | 1..3 | 2.29 | 2.13 | 1.80 | model |
+| phase margin at 800 MHz (deg), at the kept range and band | ≥ 55 | 65.2 | 67.0 | 60.7 | model |
+| range and band kept for 800 MHz | | 1, 0 | 2, 0 | 1, 5 | model |
+| cold start to lock, worst of N = 10..20 (µs), cold_lock | ≤ 25 | 12.4 | 18.8 | 16.5 | model |
+| room from the locked vint to the nearer window trip, worst of N = 10..20 (%), lock_room | ≥ 9 | 20.5 | 13.4 | 22.9 | model |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | 1 | model |
-| loss of reference flagged after (reference periods) | ≤ 4 | 3.21 | 3.50 | 2.13 | model |
+| loss of reference flagged after (reference periods) | ≤ 4 | 3.46 | 3.50 | 3.75 | model |
 | band code changes while the reference is lost | 0 | 0 | 0 | 0 | model |
 | C bring-up steps that fail | 0 | 0 | 0 | 0 | model |
 
-At ss_hot the cold starts at N = 18..20, and at ff_cold those at N = 10..12, end in CAL_FAIL, because the
-band search counts each band at vint = vcm and the bank's end bands there miss the target by more than
-its 4-count limit. Every other ratio locks within 14.6 µs. The search does not use the current range yet. The model is fitted at each corner to
+Every ratio locks at every corner. At ss_hot the cold starts at N = 17..20 move to the fast range and
+lock within 18.8 µs, and at ff_cold those at N = 10..12 move to the slow range and lock within 16.5 µs;
+every other ratio locks in the nominal range within 12.4 µs. The model is fitted at each corner, in all
+three ranges, to
 transistor decks that hold the drawn ring's extraction. The loss of reference is measured from a lock
 at N = 10, 15 and 20, or at the nearest ratio that locks from a cold start (N = 17 at ss_hot, N = 13 at
 ff_cold).
@@ -129,14 +133,15 @@ ff_cold).
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| integrated random jitter, 10 kHz..20 MHz at 800 MHz (ps rms), jitter | ≤ 12 | 40.2, **missed** | | | model estimate |
-| the same, stretch row | ≤ 9 | 40.2, missed | | | model estimate |
+| integrated random jitter, 10 kHz..20 MHz at 800 MHz (ps rms), jitter | ≤ 12 | 39.7, **missed** | | | model estimate |
+| the same, stretch row | ≤ 9 | 39.7, missed | | | model estimate |
 | reference spur, larger sideband (dBc) | ≤ -35 at ss_hot | -58.9 | -62.8 | -68.7 | transistor run, extracted |
 
 The jitter is an estimate from `.noise` and the ring's impulse sensitivity, with the reference assumed
-noiseless, because ngspice has no periodic noise analysis. The phase noise is -80.5 dBc/Hz at 1 MHz in
-the loop (-79.4 dBc/Hz for the free-running ring). The ring's flicker gives 32.9 ps of the total, the
-bias 19.8 ps, gm_int 10.0 ps and gm_prop 6.2 ps (`doc/plots/phase_noise.png`). Five design attempts,
+noiseless, because ngspice has no periodic noise analysis. It is taken where the search keeps 800 MHz at
+tt (nominal range, band 0). The phase noise is -80.7 dBc/Hz at 1 MHz in the loop (-79.4 dBc/Hz for
+the free-running ring). The ring's flicker gives 31.9 ps of the total, the bias 20.5 ps, gm_int 9.6 ps
+and gm_prop 6.5 ps (`doc/plots/phase_noise.png`, drawn from the run at 588810c, band 1). Five design attempts,
 recorded in the design notes, reached 16.1 ps on the ring's schematic, and none was adopted.
 
 ### Closed loop on transistors
