@@ -178,6 +178,19 @@ struct RingStep {
 const int kMidPoint = 3;
 bool full_kvp_band(int band) { return band == 0 || band == 7 || band == 8 || band == 15; }
 
+// A range that the search only passes through is measured where the search counts: two points around
+// vcm (VDD / 2), with vprop at vcm. The slow range's band 15 adds the bottom of the compliance and the
+// fast range's band 0 its top, so that the ring's extremes are measured in every range.
+const double kSearchLo = 0.45, kSearchHi = 0.55;  // of VDD
+std::vector<RingStep> search_steps(double vdd, double vtop, int range, int band) {
+    std::vector<RingStep> steps;
+    if (range == 0 && band == kBands - 1) steps.push_back({0.4, 0, 2});
+    steps.push_back({kSearchLo * vdd, 0, 0});
+    steps.push_back({kSearchHi * vdd, 0, 1});
+    if (range == 2 && band == 0) steps.push_back({vtop, 0, 2});
+    return steps;
+}
+
 // vint points at vprop = vcm, then vprop - vcm = kVdiff at every other point from the second
 std::vector<RingStep> ring_steps(double vtop, int band) {
     std::vector<RingStep> steps;
@@ -193,7 +206,7 @@ std::string ring_record(int range, int band, std::size_t record) {
 }
 
 // one transient a point, each from its operating point
-std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop) {
+std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop, bool full) {
     std::string d = deck_head(s, "ring frequency against vint and vprop - vcm, every band");
     d += osc_assembly(s, "vvint vint 0 dc 0.4", range);
     d += "vvd vprop vcm dc 0\n";
@@ -201,7 +214,7 @@ std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop)
     for (int b = b0; b <= b1; ++b) {
         for (int k = 0; k < 4; ++k)
             d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
-        for (const RingStep& step : ring_steps(vtop, b)) {
+        for (const RingStep& step : full ? ring_steps(vtop, b) : search_steps(s.vdd, vtop, range, b)) {
             d += "alter vvint dc = " + fmt("%.5f", step.vint) + "\nalter vvd dc = " + fmt("%.5f", step.vdiff) + "\n";
             d += "tran 25p " + fmt("%.4g", start_of(range, b, step.vint) + window_of(range, b)) + " 0 25p\n";
             d += "wrdata " + ring_record(range, b, step.record) + " v(clkout)\ndestroy all\n";
@@ -647,12 +660,19 @@ Params fit_params(const FitSetup& s) {
 
     // decks, s.jobs at a time, the longest first
     std::vector<std::pair<std::string, std::string>> decks = {
-        {"ring0_high", ring_deck(s, 0, 8, 15, p.vint_hi)}, {"ring0_low", ring_deck(s, 0, 0, 7, p.vint_hi)},
-        {"ring1_low", ring_deck(s, 1, 0, 7, p.vint_hi)}, {"ring1_high", ring_deck(s, 1, 8, 15, p.vint_hi)},
-        {"ring2_low", ring_deck(s, 2, 0, 7, p.vint_hi)}, {"ring2_high", ring_deck(s, 2, 8, 15, p.vint_hi)},
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
         {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
+    // the ring's decks first, the slow range's (the longest) at the head
+    for (int r : {1, 2, 0}) {
+        const bool full = s.full_ranges[r] || r == kResetRange;
+        const std::string tag = "ring" + std::to_string(r);
+        if (full)
+            decks.insert(decks.begin(), {{tag + "_high", ring_deck(s, r, 8, 15, p.vint_hi, true)},
+                                         {tag + "_low", ring_deck(s, r, 0, 7, p.vint_hi, true)}});
+        else
+            decks.insert(decks.begin(), {tag + "_search", ring_deck(s, r, 0, 15, p.vint_hi, false)});
+    }
     std::map<std::string, std::string> outputs;
     std::vector<std::string> errors;
     std::mutex lock;
@@ -682,11 +702,13 @@ Params fit_params(const FitSetup& s) {
     if (!errors.empty()) throw FitError(errors.front());
 
     auto fit_ring = [&](int range) {
+        const bool full = s.full_ranges[range] || range == kResetRange;
+        p.ring_full[range] = full;
         // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at the K points
         std::array<std::map<std::size_t, double>, kBands> kp_at;  // K_vP by vint point
         for (int b = 0; b < kBands; ++b) {
             std::vector<double> fz, vz;
-            for (const RingStep& step : ring_steps(p.vint_hi, b)) {
+            for (const RingStep& step : full ? ring_steps(p.vint_hi, b) : search_steps(s.vdd, p.vint_hi, range, b)) {
                 const double window = window_of(range, b), t1 = start_of(range, b, step.vint) + window;
                 double f;
                 try {
@@ -711,6 +733,12 @@ Params fit_params(const FitSetup& s) {
                 if (fz[k] < 0.99 * fz[k - 1]) throw FitError("ring fit, range " + std::to_string(range) + ": band " + std::to_string(b) + " falls with vint");
             if (!(fz.back() > fz.front())) throw FitError("ring fit, range " + std::to_string(range) + ": band " + std::to_string(b) + " does not rise with vint");
             p.ring_f[range][b] = {vz, fz};
+            if (!full) p.ring_kp[range][b] = {vz, std::vector<double>(vz.size(), 0.0)};
+        }
+        if (!full) {
+            say("ring fit, range " + std::to_string(range) + ": at the search's points only (" + fmt("%.3f", p.ring_f[range][0].x.front()) +
+                " and " + fmt("%.3f", p.ring_f[range][0].x.back()) + " V), no K_vP");
+            return;
         }
 
         // K_vP / F at each K point against the middle one, on the bands that have all three
@@ -835,6 +863,7 @@ std::string params_as_code(const Params& p) {
         curve("p.prop_up[" + std::to_string(k) + "]", p.prop_up[k]);
         curve("p.prop_dn[" + std::to_string(k) + "]", p.prop_dn[k]);
     }
+    o << "    p.ring_full = {" << p.ring_full[0] << ", " << p.ring_full[1] << ", " << p.ring_full[2] << "};\n";
     for (int r = 0; r < kRanges; ++r) {
         if (!p.range_fitted(r)) continue;
         for (int b = 0; b < kBands; ++b) {

@@ -28,6 +28,8 @@ struct FitSetup {
     bool keep_earlier = false;
     // Deck store (store.hpp): a deck whose text was simulated before is read back from here; empty: none.
     std::string store_dir;
+    // Ring ranges fitted in full; the others only at the search's two points around vcm.
+    std::array<bool, kRanges> full_ranges = {true, true, true};
 };
 
 // Every fit below, run as decks in setup.dir; throws FitError when a run fails or a figure is missing.

@@ -56,6 +56,9 @@ struct Params {
     std::array<std::array<Curve, kBands>, kRanges> ring_f;   // Hz
     std::array<std::array<Curve, kBands>, kRanges> ring_kp;  // Hz/V
     bool range_fitted(int range) const { return range >= 0 && range < kRanges && !ring_f[range][0].empty(); }
+    // A range fitted only at the search's two points around vcm (K_vP not measured) is not full; the loop
+    // may search in it but must not lock there.
+    std::array<bool, kRanges> ring_full{};
     double vint_lo = 0.4, vint_hi = 1.35;  // V, pump compliance over which the ring was fitted
     // V, vint below which vlo and above which vhi is asserted; nominal() predates the window's fit and
     // keeps the levels written into the model before it (0.45 V and VDD - 0.5 V)

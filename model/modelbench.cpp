@@ -102,6 +102,24 @@ int cold_start_trace(const Params& p, int n, const std::string& path) {
     return moves;
 }
 
+// The range each cold start's search keeps, N = 10..20; a range fitted only at the search's points
+// serves to find them.
+std::array<bool, kRanges> kept_ranges(const Params& p) {
+    std::array<bool, kRanges> kept{};
+    for (int n = 10; n <= 20; ++n) {
+        Model m(p);
+        cold_start(m, n, kLockTimeout);
+        kept[std::clamp(m.outputs().range, 0, kRanges - 1)] = true;
+    }
+    return kept;
+}
+
+// A lock in a range fitted only at the search's points would rest on a curve without K_vP.
+void need_full(const Params& p, int range, const std::string& what) {
+    if (!p.ring_full[std::clamp(range, 0, kRanges - 1)])
+        throw std::runtime_error(what + " locked in range " + std::to_string(range) + ", which was fitted only at the search's points");
+}
+
 struct LorCase {
     bool ran = false;      // false when the loop was not in lock when the reference stopped
     double periods = -1;   // from the first missing edge to the flag
@@ -221,7 +239,18 @@ int run() {
         b.p = nominal();
         b.say("parameters from nominal(): " + b.p.source);
     } else {
+        // The nominal range in full and the others at the search's points first; the cold starts then
+        // name the ranges that the search keeps, and those are fitted in full (the deck store reads the
+        // rest back).
+        s.full_ranges = {false, true, false};
         b.p = fit_params(s);
+        const auto kept = kept_ranges(b.p);
+        if (kept[0] || kept[2]) {
+            s.full_ranges = {kept[0], true, kept[2]};
+            b.say(std::string("the search keeps") + (kept[0] ? " the slow range" : "") + (kept[0] && kept[2] ? " and" : "") +
+                  (kept[2] ? " the fast range" : "") + " at some ratio: fitted in full");
+            b.p = fit_params(s);
+        }
         std::ofstream(dir + "/params.cpp") << params_as_code(b.p);
     }
     const Params& p = b.p;
@@ -233,6 +262,7 @@ int run() {
     {
         Model m(p);
         if (cold_start(m, 20, kLockTimeout) >= 0) {
+            need_full(p, m.outputs().range, "the cold start at N = 20");
             range_800 = m.outputs().range;
             band_800 = m.outputs().band;
         } else {
@@ -327,6 +357,7 @@ int run() {
         double err = 0, mean = 0;
         for (std::size_t k = log.size() - 10; k < log.size(); ++k) err = std::max(err, std::fabs(log[k].err)), mean += log[k].err / 10;
         const int range = m.outputs().range, band = m.outputs().band;
+        need_full(p, range, "the cold start at N = " + std::to_string(n));
         const double vint = m.filter().vint;
         const double f_lock = ring_freq(p, range, band, vint, 0);
         const double room_lo = 100 * (f_lock - ring_freq(p, range, band, p.vwin_lo, 0)) / f_lock;
@@ -356,17 +387,16 @@ int run() {
     else b.say("static offset at N = 20 not measured: no lock");
     std::fflush(stdout);
 
-    // Calibration that can't succeed: the reference moved so that N fref lies 15% above band 0's top
-    // (N = 20) or 15% below the slowest band's bottom (N = 10)
+    // Calibration that can't succeed: the reference moved so that N fref lies 15% above band 0's top in
+    // the fast range (N = 20) or 15% below band 15's bottom in the slow range (N = 10)
     int flagged = 0;
     {
         double top = 0, bottom = 1e99;
+        // the measured points only: a range fitted at the search's points carries its extreme band's end
         for (int r = 0; r < kRanges; ++r)
             if (p.range_fitted(r))
-                for (int k = 0; k < kBands; ++k) {
-                    top = std::max(top, p.ring_f[r][k].at(p.vint_hi));
-                    bottom = std::min(bottom, p.ring_f[r][k].at(p.vint_lo));
-                }
+                for (int k = 0; k < kBands; ++k)
+                    for (double f : p.ring_f[r][k].y) top = std::max(top, f), bottom = std::min(bottom, f);
         struct Target { int n; double fout; const char* name; };
         for (Target tg : {Target{20, 1.15 * top, "above"}, Target{10, 0.85 * bottom, "below"}}) {
             Model m(p);

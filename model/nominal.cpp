@@ -1,6 +1,7 @@
 // Parameters typed in from a recorded tt fit: `signoff sim signoff/mallard.toml model --corner tt` at
 // commit ff7210e (drawn ring extracted, other cells schematic, all three current ranges). The body is the
-// params.cpp that modelbench wrote in its run folder (params_as_code in fit.cpp), pasted unchanged.
+// params.cpp that modelbench wrote in its run folder (params_as_code in fit.cpp), pasted unchanged but
+// for the ring_full line, which params_as_code writes since.
 #include "model.hpp"
 
 namespace mallard {
@@ -26,6 +27,7 @@ Params nominal() {
     p.t_bias = 9.77646e-07;
     p.vint_lo = 0.4;
     p.vint_hi = 1.35;
+    p.ring_full = {1, 1, 1};
     p.vwin_lo = 0.485206;
     p.vwin_hi = 1.28557;
     p.int_up[0] = {{0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6}, {5.14359e-06, 5.14331e-06, 5.14302e-06, 5.14272e-06, 5.14241e-06, 5.14209e-06, 5.14173e-06, 5.14107e-06, 5.13953e-06, 5.13724e-06, 5.13447e-06, 5.13131e-06, 5.12765e-06, 5.12158e-06, 5.09345e-06}};

@@ -1479,12 +1479,18 @@ most about 343 MHz at the compliance edges).
 
 ### Calibration over the current ranges
 
-The model fits the ring in all three current ranges at every corner, each range from its own transistor
-decks (`ring0_low` to `ring2_high`), because the calibration-failure cases drive the search into the
-end ranges at every corner. In the slow range the lowest vint point starts its window 24 ns after the
-operating point, and the windows are 12 and 16 ns, because the slowest bands run near 100 MHz there at
-ss_hot. The three ranges took the model bench from 9.6 to 19.7 CPU-minutes at tt (jitter included), and
-to 18 at ss_hot and 25 at ff_cold, on a machine shared with other runs.
+The model fits the ring in every current range at every corner, each range from its own transistor decks
+and never scaled from another. The nominal range is fitted in full (six vint points, K_vP). The slow and
+fast ranges are first measured only where the search counts, every band at 0.45 and 0.55 VDD around vcm,
+with the slow range's band 15 at the bottom of the compliance and the fast range's band 0 at its top, so
+that the calibration-failure targets lie beyond the ring's measured extremes. The cold starts N = 10..20
+on those fits name the ranges that the search keeps, and those ranges are fitted in full before every
+figure is taken; a lock in a range measured only at the search's points stops the bench. At ss_hot the
+fast range and at ff_cold the slow range is fitted in full. In the slow range the lowest vint point starts
+its window 24 ns after the operating point, and the windows are 12 and 16 ns, because the slowest bands
+run near 100 MHz there at ss_hot. Fitting all three ranges in full had taken the model bench from 9.6 to
+19.7 CPU-minutes at tt (jitter included), and to 18 at ss_hot and 25 at ff_cold, and the clean-clone run
+at f8d6445 from 245 to 298 core-minutes.
 
 The search moves the range as the logic description says. The loop's figures are taken where the search
 keeps 800 MHz: range 1, band 0 at tt (2.29 MHz, 65.2°), range 2, band 0 at ss_hot (2.13 MHz, 67.0°), and
