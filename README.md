@@ -116,8 +116,9 @@ over roughly a microsecond, so the last two 10-cycle means still differ by 25 to
 | reference spur, larger sideband (dBc) | -58.9 | -62.8 | -68.7 | ref_spur (ss_hot): ≤ -35 |
 | supply power in lock (mW) | 2.81 | 2.65 | 3.38 | power (tt): ≤ 20 |
 
-Loop model (bench `model`, `model/`, fitted at each corner in all three current ranges, Verilated logic
-inside; clean-clone CI run at f8d6445, 21 Dec):
+Loop model (bench `model`, `model/`, fitted at each corner in every current range, Verilated logic
+inside; clean-clone CI run at f8d6445, 21 Dec, where every range was fitted in full; the run at 1ab4119,
+which fits in full only the ranges that the search keeps, printed the same figures):
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|

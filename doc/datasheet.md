@@ -123,11 +123,10 @@ transistor loop bench holds the nominal range at every corner.
 
 Every ratio locks at every corner. At ss_hot the cold starts at N = 17..20 move to the fast range and
 lock within 18.8 µs, and at ff_cold those at N = 10..12 move to the slow range and lock within 16.5 µs;
-every other ratio locks in the nominal range within 12.4 µs. The model is fitted at each corner, in all
-three ranges, to
-transistor decks that hold the drawn ring's extraction. The loss of reference is measured from a lock
-at N = 10, 15 and 20, or at the nearest ratio that locks from a cold start (N = 17 at ss_hot, N = 13 at
-ff_cold).
+every other ratio locks in the nominal range within 12.4 µs. The model is fitted at each corner to
+transistor decks that hold the drawn ring's extraction, in every range: in full in the nominal range and
+in a range that the search keeps, and elsewhere where the search counts. The loss of reference is
+measured from a lock at N = 10, 15 and 20.
 
 ### Noise and spurs
 

@@ -1176,8 +1176,13 @@ marked, by the logic bench around the C++ model.
   also faster than the target; the old final pair c, c + 1 then kept a band 67 to 68 counts off beside a
   63-count band (2 of 41 points of a drift sweep). Fix: the final step counts c + 1 first, then c or c + 2
   on the target's side. The sweep case `search_nearest_band` passes and misses with the old pairing.
-- **The first trial after a range move** settles 20 cycles (0.5 µs), because no bench has measured how
-  the bias cell's range legs settle. A bias deck for that settle is still to be written.
+- **The first trial after a range move** settles 20 cycles (0.5 µs). A development deck then measured
+  the settle: the bias with both transconductors into ictl held at VDD - 0.8 V (the model's bias deck),
+  range moved 1 to 2 and 1 to 0 through the kit buffers after 3 µs, at each corner (schematic, 21 Dec).
+  The current into ictl, as its mean over 0.1 µs, is within 0.13% of its final value 0.1 µs after the
+  move (0.81% for 1 to 2 at ss_hot), within 0.06% after 0.2 µs and within 0.03% after 0.5 µs. Sampled
+  point by point it seemed to drift by several percent for 10 µs, but that was the trapezoidal rule
+  ringing on the held source's current (14 µA from step to step at tt), which the mean removes.
 - **The smoke test's manual band write of 11 became range 0** under the new BAND layout and never locked.
   Fix: it writes 0x1b (range 1, band 11).
 - **`ratio_cal_fail_10_to_20` failed once the model had three ranges** (logic bench at the new nominal()):
