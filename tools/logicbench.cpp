@@ -309,28 +309,21 @@ Timeline cold_timeline(const Params& p, int ratio, double drift = 1.0) {
 struct Reach {
     double fmax = 0, fmin = 1e30;
 };
-Reach reach(const Params& p) {
+// Fastest band at v_top and slowest at v_bottom, over every fitted range.
+Reach band_reach(const Params& p, double v_top, double v_bottom) {
     Reach r;
     for (int range = 0; range < kRanges; ++range)
         if (p.range_fitted(range))
             for (int b = 0; b < kBands; ++b) {
-                r.fmax = std::max(r.fmax, ring_freq(p, range, b, p.vint_hi, 0));
-                r.fmin = std::min(r.fmin, ring_freq(p, range, b, p.vint_lo, 0));
+                r.fmax = std::max(r.fmax, ring_freq(p, range, b, v_top, 0));
+                r.fmin = std::min(r.fmin, ring_freq(p, range, b, v_bottom, 0));
             }
     return r;
 }
+Reach reach(const Params& p) { return band_reach(p, p.vint_hi, p.vint_lo); }
 
 // What the search can find: it counts every band at vint = vcm, in every range it can move to.
-Reach search_reach(const Params& p) {
-    Reach r;
-    for (int range = 0; range < kRanges; ++range)
-        if (p.range_fitted(range))
-            for (int b = 0; b < kBands; ++b) {
-                r.fmax = std::max(r.fmax, ring_freq(p, range, b, p.vcm, 0));
-                r.fmin = std::min(r.fmin, ring_freq(p, range, b, p.vcm, 0));
-            }
-    return r;
-}
+Reach search_reach(const Params& p) { return band_reach(p, p.vcm, p.vcm); }
 
 // vint at which a band of a range runs at f (ring rises with vint); < 0 outside the fitted range.
 double vint_for(const Params& p, int range, int band, double f) {
@@ -936,6 +929,23 @@ void range_kept_for_start(Run& r) {
     r.note(fmt("searched and locked again in range %d, band %d", r.last.range, r.last.band));
 }
 
+// Locks at `from` with the ring scaled by `drift` and checks the range in lock, then scales the ring by
+// `drift_after`, writes `to` and waits for the new lock; false, with a miss, when a step does not come.
+bool lock_then_write(Run& r, int from, int to, double drift, double drift_after, int range_in_lock, double& t_write) {
+    r.m.set_drift(drift);
+    r.power_up(from);
+    if (!r.lock_at(from, "before the write")) return false;
+    r.expect(r.last.range == range_in_lock, fmt("range %d in lock before the write", r.last.range));
+    r.m.set_drift(drift_after);
+    t_write = r.now();
+    r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
+    if (!r.wait_taken(to, 30e-6)) {
+        r.miss(fmt("ratio %d not taken within 30 us (%s)", to, r.seen().c_str()));
+        return false;
+    }
+    return r.lock_at(to, "after the write");
+}
+
 // Calibrated in the fast range at N = 20, then at N = 10 with the fast range's band 15 7 to 16% fast: the
 // new search starts in the fast range and moves once, to the nominal one.
 void range_left_then_slower(Run& r) {
@@ -943,18 +953,8 @@ void range_left_then_slower(Run& r) {
     const double drift = end_band_drift(r.p, from, kResetRange, true);
     const double drift_after = end_band_drift(r.p, to, fast, false);
     if (!placed(r, fast, from, drift) || !placed(r, kResetRange, to, drift_after)) return;
-    r.m.set_drift(drift);
-    r.power_up(from);
-    if (!r.lock_at(from, "before the write")) return;
-    r.expect(r.last.range == fast, fmt("range %d in lock before the write", r.last.range));
-    r.m.set_drift(drift_after);
-    const double t_write = r.now();
-    r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
-    if (!r.wait_taken(to, 30e-6)) {
-        r.miss(fmt("ratio %d not taken within 30 us (%s)", to, r.seen().c_str()));
-        return;
-    }
-    if (!r.lock_at(to, "after the write")) return;
+    double t_write = 0;
+    if (!lock_then_write(r, from, to, drift, drift_after, fast, t_write)) return;
     std::vector<RangeMove> after;
     for (const RangeMove& c : r.range_moves)
         if (c.t > t_write) after.push_back(c);
@@ -977,18 +977,8 @@ void range_two_moves(Run& r) {
     const double drift = end_band_drift(r.p, from, kResetRange, false);
     const double drift_after = end_band_drift(r.p, to, kResetRange, true);
     if (!placed(r, kResetRange - 1, from, drift) || !placed(r, kResetRange + 1, to, drift_after)) return;
-    r.m.set_drift(drift);
-    r.power_up(from);
-    if (!r.lock_at(from, "before the write")) return;
-    r.expect(r.last.range == kResetRange - 1, fmt("range %d in lock before the write", r.last.range));
-    r.m.set_drift(drift_after);
-    const double t_write = r.now();
-    r.expect(r.write(kRatio, to), fmt("RATIO write %d refused", to));
-    if (!r.wait_taken(to, 30e-6)) {
-        r.miss(fmt("ratio %d not taken within 30 us (%s)", to, r.seen().c_str()));
-        return;
-    }
-    if (!r.lock_at(to, "after the write")) return;
+    double t_write = 0;
+    if (!lock_then_write(r, from, to, drift, drift_after, kResetRange - 1, t_write)) return;
     std::string path = fmt("%d", kResetRange - 1);
     for (const RangeMove& c : r.range_moves)
         if (c.t > t_write) path += fmt(" -> %d", c.to);
