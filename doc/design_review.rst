@@ -424,13 +424,13 @@ their parts are built.
      - medium
      - the idle pumps left the oscillator assembly (a third of every time step of the osc bench, the model's ring fits and the loop's preset points); the osc bench dropped the loop gains, which the model fits; each osc point is a short transient from its own operating point
      - CI time on a clean clone in the README
-     - time met, CPU not: the clean-clone CI run at 901e008 took 35.1 minutes on 8 cores and 245 core-minutes against about 188 before (README), after the model's deck store cut the pump fault's reruns from about 6 minutes to 81 s and the band switch row moved first; the ranges' osc sweeps (about 53 CPU-minutes for seven runs against 24), the band switch bench (about 30) and the 60-cycle transistor run cost more than the duplicates removed saved, so the CPU budget stays open for the step that brings the steps into CI and sets 200 core-minutes
+     - time met, CPU not: the clean-clone CI run at 901e008 took 35.1 minutes on 8 cores and 245 core-minutes against about 188 before (README), after the model's deck store cut the pump fault's reruns from about 6 minutes to 81 s and the band switch row moved first; the ranges' osc sweeps (about 53 CPU-minutes for seven runs against 24), the band switch bench (about 30) and the 60-cycle transistor run cost more than the duplicates removed saved, so the CPU budget stays open for the step that brings the steps into CI and sets 200 core-minutes; with the range search the clean-clone run at 1ab4119 took 40.1 minutes and 286 core-minutes
    * - BR-1
      - the search cannot reach the ends of the range at the slow and fast corners: in the nominal range band 0 runs 686.8 MHz at vcm at ss_hot and band 15 524.5 MHz at ff_cold, so ss_hot N = 18..20 and ff_cold N = 10..12 ended in CAL_FAIL
      - high
      - the ring's current range (bias legs, range[1:0]) is calibrated with the band: when the kept band is band 0 more than 2 counts under 64 or band 15 more than 2 over and a range remains that way, the range moves one step with the pumps off and the search runs again, never back within one calibration; trials count 16 cycles so that two searches fit in 20 µs; the model fits the ring in every range at every corner
      - model bench cold_lock and lock_room at every corner, N = 10..20; logic bench cases for each range move, CAL_FAIL with no range left, loss of reference at a move and in the second search, a ratio write in the second search, a calibration from a range left by the last, manual {range, band}
-     - met (model, drawn ring extracted, range-logic branch at ec6427a): every N locks at every corner; worst 12.38 µs at tt (no move), 18.78 µs at ss_hot (N = 17..20 move to the fast range), 16.54 µs at ff_cold (N = 10..12 move to the slow range); lock room at least 20.5 / 13.4 / 22.9%; logic bench 104 cases, 0 failures
+     - met (model, drawn ring extracted, clean-clone CI run at 1ab4119; the range-logic branch at ec6427a gave the same): every N locks at every corner; worst 12.38 µs at tt (no move), 18.78 µs at ss_hot (N = 17..20 move to the fast range), 16.54 µs at ff_cold (N = 10..12 move to the slow range); lock room at least 20.5 / 13.4 / 22.9%; logic bench 104 cases, 0 failures
 
 Review of revision 3
 --------------------
@@ -453,13 +453,13 @@ here; RV3-1 and RV3-2 belong to the steps in CI, which are not built yet.
      - high
      - the plan's table restated as built; the bandwidth and phase-margin rows are computed at the range and band that the search keeps for 800 MHz in a cold start at N = 20
      - model bandwidth and phase_margin at every corner
-     - met (model, range-logic branch at ec6427a): range 1 band 0 at tt, 2.29 MHz and 65.2°; range 2 band 0 at ss_hot, 2.13 MHz and 67.0°; range 1 band 5 at ff_cold, 1.80 MHz and 60.7°
+     - met (model, clean-clone CI run at 1ab4119): range 1 band 0 at tt, 2.29 MHz and 65.2°; range 2 band 0 at ss_hot, 2.13 MHz and 67.0°; range 1 band 5 at ff_cold, 1.80 MHz and 60.7°
    * - RV3-4
      - an end band kept at 60 counts can be a true 59.01: vint must add 8.5%, plus 9% of drift room, against a 15..17% floor
      - medium
      - the range moves at a miss of more than 2 counts, CAL_FAIL stays at 4; project row lock_room, the frequency room from the locked vint to the nearer window trip on the kept range and band, at least 9%
      - model lock_room at every corner, N = 10..20
-     - met (model, range-logic branch at ec6427a): worst 20.5% at tt, 13.4% at ss_hot (N = 20, fast range band 0, towards vhi) and 22.9% at ff_cold
+     - met (model, clean-clone CI run at 1ab4119): worst 20.5% at tt, 13.4% at ss_hot (N = 20, fast range band 0, towards vhi) and 22.9% at ff_cold
    * - RV3-5
      - the window's trips are ratiometric, so at 1.71 V their room to the pump's compliance is tens of mV, the size of a comparator's offset; a sample whose offset puts a trip past the compliance edge lets the pump's currents part before vint_rail asserts
      - medium

@@ -65,25 +65,30 @@ at 901e008 (21 Dec, the same circuits, with the model's deck store and the band 
 printed every figure of the spec phase to the last digit the same. Corners: tt (1.8 V,
 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
-CI time, from that run at 901e008 on 8 cores with an empty HOME: 35.1 minutes from start to exit 0
-(17:16 to 17:51), SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on signoff/ring.toml, and 245
-core-minutes (user and system CPU time of `.ci/run` and everything it started). The spec phase took 33
-minutes and the planted faults 81 s. By bench, the sum of each run's wall time on the loaded machine:
+CI time, from the clean-clone run at 1ab4119 (21 Dec) on 8 cores with an empty HOME: 40.1 minutes from
+start to exit 0 (19:37 to 20:17), SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on
+signoff/ring.toml, and 286 core-minutes (user and system CPU time of `.ci/run` and everything it started).
+The spec phase took 38 minutes and the planted faults 99 s. By bench, the sum of each run's wall time on
+the loaded machine:
 
 | bench | runs | wall-minutes, summed | CPU-minutes |
 |---|---|---|---|
-| loop | 3 | 74.6 | 60.8 (the bench's own count) |
-| osc | 7 | 71.0 | not counted (one ngspice thread a run) |
-| osc_switch | 3 | 36.3 | not counted (one thread a run) |
-| model | 3 | 25.3 | not counted (three ngspice runs at once) |
-| divider | 3 | 18.1 | not counted |
-| flow | 1 | 11.0 | about 22 (four threads) |
-| pfd, vwin, pumps, buffer, logic | 47 | 15.8 | not counted |
+| osc | 7 | 78.1 | not counted (one ngspice thread a run) |
+| loop | 3 | 77.5 | 63.4 (the bench's own count) |
+| model | 3 | 40.9 | not counted (three ngspice runs at once) |
+| osc_switch | 3 | 37.4 | not counted (one thread a run) |
+| divider | 3 | 18.9 | not counted |
+| flow | 1 | 9.4 | 18.3 (four threads) |
+| pfd, vwin, pumps, buffer, logic | 47 | 18.9 | not counted |
 
-The 245 core-minutes are over the 188 of the clean-clone run before the current range: the osc bench
-sweeps three ranges (its seven runs take about 53 CPU-minutes against 24), the band switch bench is new
-(about 30) and the transistor loop runs 60 cycles (5 to 10 a corner more). The deck store took the pump
-fault's model reruns from about 6 minutes to 81 s. The CPU budget of 188 is therefore not met.
+The run before the range search (901e008, the same circuits) took 35.1 minutes and 245 core-minutes; the
+model's fits in the slow and fast ranges added the rest. Fitting every range in full (f8d6445) had taken
+41.8 minutes and 298 core-minutes; the run at 1ab4119 fits in full only the ranges that the search keeps
+and printed every figure the same. Both are over the 188 core-minutes of the run before the current
+range: the osc bench sweeps three ranges (its seven runs take about 53 CPU-minutes against 24), the band
+switch bench is new (about 30), the transistor loop runs 60 cycles (5 to 10 a corner more) and the model
+fits the ring in more than one range. The deck store keeps the pump fault's model reruns to under 2
+minutes. The CPU budget of 188 is therefore not met.
 
 Rows not met are listed in `signoff/pending`; every part of the specification is built, and the logic's
 search moves the ring's current range where an end band misses. The datasheet (`doc/datasheet.md`) states every figure with its limit and source, and
@@ -182,14 +187,14 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
-| logic | failed cases of 91, unknown outputs after reset | 0, 0 | | | logic_bench 0, logic_reset 0 |
-| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns) | 0, 0.71 / 0.11 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
+| logic | failed cases of 104, unknown outputs after reset (run at 1ab4119) | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), run at 1ab4119 | 0, 0.45 / 0.09 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
 Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the
 fastest each can run at any corner (pclk 16 ns, refclk 22 ns, divclk 6 ns, divtap 5 ns). In the run at
-588810c it routes to 34,857 µm² of cells at 40% utilisation (3204 cells, 493 of them flops, on a die of
-91,870 µm² in the run at 0cb5f4e, before the sequencer's one-line ratio fix).
+1ab4119, with the range search, it routes to 35,473 µm² of cells at 40% utilisation (34,857 µm² in the run
+at 588810c, before it).
 
 All four faults are caught in the same run: the pump fault (tests/faults/pump_code_bits_swapped.patch, the
 pump's code bits c0 and c2 on each other's legs) by the model's phase margin, the window fault

@@ -176,11 +176,11 @@ start, the last two invalid because the error strayed 39.2 ps before the step.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| failed checks of the logic bench around the model (91 cases) | 0 | 0 | logic bench |
+| failed checks of the logic bench around the model (104 cases) | 0 | 0 | logic bench, run at 1ab4119 |
 | outputs unknown after reset | 0 | 0 | Icarus reset test |
 | routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.71 | routed and extracted logic |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.11 | routed and extracted logic |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.45 | routed and extracted logic, run at 1ab4119 |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.09 | routed and extracted logic, run at 1ab4119 |
 
 ### The project's own rows
 

@@ -1499,8 +1499,8 @@ at f8d6445 from 245 to 298 core-minutes.
 
 The search moves the range as the logic description says. The loop's figures are taken where the search
 keeps 800 MHz: range 1, band 0 at tt (2.29 MHz, 65.2°), range 2, band 0 at ss_hot (2.13 MHz, 67.0°), and
-range 1, band 5 at ff_cold (1.80 MHz, 60.7°). The cold starts, on the range-logic branch (ec6427a) with the
-fits of the drawn ring at each corner:
+range 1, band 5 at ff_cold (1.80 MHz, 60.7°). The cold starts, from the clean-clone CI run at 1ab4119 (the range-logic branch at ec6427a gave the
+same) with the fits of the drawn ring at each corner:
 
 | corner | N | range moves | lock, worst | lock room, worst |
 |---|---|---|---|---|
