@@ -424,7 +424,7 @@ their parts are built.
      - medium
      - the idle pumps left the oscillator assembly (a third of every time step of the osc bench, the model's ring fits and the loop's preset points); the osc bench dropped the loop gains, which the model fits; each osc point is a short transient from its own operating point
      - CI time on a clean clone in the README
-     - time met, CPU not: the clean-clone CI run at 901e008 took 35.1 minutes on 8 cores and 245 core-minutes against about 188 before (README), after the model's deck store cut the pump fault's reruns from about 6 minutes to 81 s and the band switch row moved first; the ranges' osc sweeps (about 53 CPU-minutes for seven runs against 24), the band switch bench (about 30) and the 60-cycle transistor run cost more than the duplicates removed saved, so the CPU budget stays open for the step that brings the steps into CI and sets 200 core-minutes; with the range search the clean-clone run at 1ab4119 took 40.1 minutes and 286 core-minutes
+     - time met, CPU not: the clean-clone CI run at 901e008 took 35.1 minutes on 8 cores and 245 core-minutes against about 188 before (README), after the model's deck store cut the pump fault's reruns from about 6 minutes to 81 s and the band switch row moved first; the ranges' osc sweeps (about 53 CPU-minutes for seven runs against 24), the band switch bench (about 30) and the 60-cycle transistor run cost more than the duplicates removed saved, so the CPU budget stays open for the step that brings the steps into CI and sets 200 core-minutes; with the range search the clean-clone run at fab1b46, alone on the machine, took 32.3 minutes and 234 core-minutes
    * - BR-1
      - the search cannot reach the ends of the range at the slow and fast corners: in the nominal range band 0 runs 686.8 MHz at vcm at ss_hot and band 15 524.5 MHz at ff_cold, so ss_hot N = 18..20 and ff_cold N = 10..12 ended in CAL_FAIL
      - high

@@ -65,30 +65,31 @@ at 901e008 (21 Dec, the same circuits, with the model's deck store and the band 
 printed every figure of the spec phase to the last digit the same. Corners: tt (1.8 V,
 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
-CI time, from the clean-clone run at 1ab4119 (21 Dec) on 8 cores with an empty HOME: 40.1 minutes from
-start to exit 0 (19:37 to 20:17), SIGNOFF OPEN on signoff/mallard.toml and SIGNOFF PASS on
-signoff/ring.toml, and 286 core-minutes (user and system CPU time of `.ci/run` and everything it started).
-The spec phase took 38 minutes and the planted faults 99 s. By bench, the sum of each run's wall time on
-the loaded machine:
+CI time, from the clean-clone run at fab1b46 (21 Dec) on 8 cores with an empty HOME and nothing else on
+the machine: 32.3 minutes from start to exit 0 (20:19 to 20:52), SIGNOFF OPEN on signoff/mallard.toml and
+SIGNOFF PASS on signoff/ring.toml, and 234 core-minutes (user and system CPU time of `.ci/run` and
+everything it started; the machine's own count over the run agrees). The spec phase took 31 minutes and
+the planted faults 66 s. By bench, the sum of each run's wall time:
 
 | bench | runs | wall-minutes, summed | CPU-minutes |
 |---|---|---|---|
-| osc | 7 | 78.1 | not counted (one ngspice thread a run) |
-| loop | 3 | 77.5 | 63.4 (the bench's own count) |
-| model | 3 | 40.9 | not counted (three ngspice runs at once) |
-| osc_switch | 3 | 37.4 | not counted (one thread a run) |
-| divider | 3 | 18.9 | not counted |
-| flow | 1 | 9.4 | 18.3 (four threads) |
-| pfd, vwin, pumps, buffer, logic | 47 | 18.9 | not counted |
+| osc | 7 | 64.7 | not counted (one ngspice thread a run) |
+| loop | 3 | 60.2 | 49.2 (the bench's own count) |
+| model | 3 | 39.1 | not counted (three ngspice runs at once) |
+| osc_switch | 3 | 25.4 | not counted (one thread a run) |
+| divider | 3 | 17.6 | not counted |
+| flow | 1 | 7.2 | 14.1 (four threads) |
+| pfd, vwin, pumps, buffer, logic | 47 | 14.8 | not counted |
 
-The run before the range search (901e008, the same circuits) took 35.1 minutes and 245 core-minutes; the
-model's fits in the slow and fast ranges added the rest. Fitting every range in full (f8d6445) had taken
-41.8 minutes and 298 core-minutes; the run at 1ab4119 fits in full only the ranges that the search keeps
-and printed every figure the same. Both are over the 188 core-minutes of the run before the current
-range: the osc bench sweeps three ranges (its seven runs take about 53 CPU-minutes against 24), the band
-switch bench is new (about 30), the transistor loop runs 60 cycles (5 to 10 a corner more) and the model
-fits the ring in more than one range. The deck store keeps the pump fault's model reruns to under 2
-minutes. The CPU budget of 188 is therefore not met.
+The figures are those of the run at 1ab4119 (every row's value the same), which took 40.1 minutes and
+286 core-minutes because development decks shared the machine during its first minutes. The run before
+the range search (901e008) took 35.1 minutes and 245 core-minutes, with a helper's builds on the machine;
+fitting every range in full (f8d6445) had taken 41.8 minutes and 298 core-minutes, so the model now fits
+in full only the ranges that the search keeps. All are over the 188 core-minutes of the run before the
+current range: the osc bench sweeps three ranges (its seven runs take about 53 CPU-minutes against 24),
+the band switch bench is new (about 30) and the transistor loop runs 60 cycles (5 to 10 a corner more).
+The deck store keeps the pump fault's model reruns to about a minute. The CPU budget of 188 is therefore
+not met.
 
 Rows not met are listed in `signoff/pending`; every part of the specification is built, and the logic's
 search moves the ring's current range where an end band misses. The datasheet (`doc/datasheet.md`) states every figure with its limit and source, and
@@ -187,7 +188,7 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
-| logic | failed cases of 104, unknown outputs after reset (run at 1ab4119) | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| logic | failed cases of 104, unknown outputs after reset (runs at 1ab4119 and fab1b46) | 0, 0 | | | logic_bench 0, logic_reset 0 |
 | flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), run at 1ab4119 | 0, 0.45 / 0.09 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
