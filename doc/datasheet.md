@@ -48,7 +48,7 @@ The analog core (`pll_core`) and the logic (`mallard_logic`) are joined inside t
 | vlo, vhi | window detector | logic | vint below the lower or above the upper window trip |
 | en_bias, en_pump, preset, vwin_en | logic | core | bias on, detector and pumps on, filter preset, window detector on |
 | b3..b0 | logic | ring | band code |
-| range1, range0 | logic | bias | ring current range: 0 slow, 1 nominal (reset), 2 fast; the logic never drives 3 (the cell runs it as 2); the transistor benches hold the nominal range |
+| range1, range0 | logic | bias | ring current range: 0 slow, 1 nominal (reset), 2 fast; the logic never drives 3 (the cell runs it as 2); the osc bench steps every range, and the transistor loop bench holds the nominal one |
 | ci2..ci0, cp2..cp0 | logic | pumps | integral and proportional pump codes |
 | r4..r0 | logic | divider | divide ratio, moved only on a rising divclk edge |
 
