@@ -664,8 +664,9 @@ Params fit_params(const FitSetup& s) {
         {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
     // the ring's decks first, the slow range's (the longest) at the head
+    auto full_range = [&](int r) { return s.full_ranges[r] || r == kResetRange; };
     for (int r : {1, 2, 0}) {
-        const bool full = s.full_ranges[r] || r == kResetRange;
+        const bool full = full_range(r);
         const std::string tag = "ring" + std::to_string(r);
         if (full)
             decks.insert(decks.begin(), {{tag + "_high", ring_deck(s, r, 8, 15, p.vint_hi, true)},
@@ -702,7 +703,7 @@ Params fit_params(const FitSetup& s) {
     if (!errors.empty()) throw FitError(errors.front());
 
     auto fit_ring = [&](int range) {
-        const bool full = s.full_ranges[range] || range == kResetRange;
+        const bool full = full_range(range);
         p.ring_full[range] = full;
         // ring: F_b(vint) at vprop = vcm, K_vP = (f(vint, +dv) - f(vint, 0)) / dv at the K points
         std::array<std::map<std::size_t, double>, kBands> kp_at;  // K_vP by vint point

@@ -24,7 +24,8 @@ struct FitSetup {
     double vdd = 1.8;
     int jobs = 2;           // ngspice runs at once (one thread each)
     std::function<void(const std::string&)> log;  // progress lines
-    // Development runs only: a deck whose log in dir shows a finished run is not run again.
+    // A deck whose log in dir shows a finished run is not run again (development runs, and the model
+    // bench's second fit pass over decks of the same text).
     bool keep_earlier = false;
     // Deck store (store.hpp): a deck whose text was simulated before is read back from here; empty: none.
     std::string store_dir;

@@ -59,11 +59,13 @@ struct Bench {
     }
 };
 
-// Enable with ratio n from reset; returns the time from the enable write to STATUS.locked, or -1.
-double cold_start(Model& m, int n, double timeout) {
+// Enable with ratio n from reset; returns the time from the enable write to STATUS.locked, or -1. The
+// enable write's time goes to t_enable when given.
+double cold_start(Model& m, int n, double timeout, double* t_enable = nullptr) {
     m.reset();
     if (!m.write(kRatio, n)) throw std::runtime_error("RATIO write refused for N = " + std::to_string(n));
     double t0 = m.now();
+    if (t_enable) *t_enable = t0;
     m.write(kCtrl, kCtrlEnable);
     while (m.now() - t0 < timeout) {
         m.run_for(kPoll);
@@ -79,26 +81,28 @@ int cold_start_trace(const Params& p, int n, const std::string& path) {
     std::ofstream out(path);
     if (!out) throw std::runtime_error("cannot write " + path);
     out << "t_us range band en_pump preset vint_v fvco_mhz\n";
-    double t0 = -1;
-    int moves = 0, last_range = -1, last_band = -1;
-    bool last_pump = false, last_preset = false;
+    std::vector<Sample> changes;
+    double t0 = -1;  // set by cold_start before its enable write
     m.on_event([&](const Sample& s) {
         if (t0 < 0) return;
         const auto& o = s.out;
-        if (o.range == last_range && o.band == last_band && o.en_pump == last_pump && o.preset == last_preset) return;
-        if (last_range >= 0 && o.range != last_range) ++moves;
-        last_range = o.range, last_band = o.band, last_pump = o.en_pump, last_preset = o.preset;
-        char buf[160];
-        std::snprintf(buf, sizeof buf, "%.3f %d %d %d %d %.4f %.2f\n", (s.t - t0) * 1e6, o.range, o.band, o.en_pump ? 1 : 0,
-                      o.preset ? 1 : 0, s.vint, s.fvco / 1e6);
-        out << buf;
+        if (!changes.empty()) {
+            const auto& q = changes.back().out;
+            if (o.range == q.range && o.band == q.band && o.en_pump == q.en_pump && o.preset == q.preset) return;
+        }
+        changes.push_back(s);
     });
-    m.reset();
-    if (!m.write(kRatio, n)) throw std::runtime_error("RATIO write refused for N = " + std::to_string(n));
-    t0 = m.now();
-    m.write(kCtrl, kCtrlEnable);
-    while (m.now() - t0 < kLockTimeout && !(m.read(kStatus) & kLocked)) m.run_for(kPoll);
+    cold_start(m, n, kLockTimeout, &t0);
     m.on_event(nullptr);
+    int moves = 0, last_range = -1;
+    for (const Sample& s : changes) {
+        if (last_range >= 0 && s.out.range != last_range) ++moves;
+        last_range = s.out.range;
+        char buf[160];
+        std::snprintf(buf, sizeof buf, "%.3f %d %d %d %d %.4f %.2f\n", (s.t - t0) * 1e6, s.out.range, s.out.band,
+                      s.out.en_pump ? 1 : 0, s.out.preset ? 1 : 0, s.vint, s.fvco / 1e6);
+        out << buf;
+    }
     return moves;
 }
 
@@ -249,7 +253,11 @@ int run() {
             s.full_ranges = {kept[0], true, kept[2]};
             b.say(std::string("the search keeps") + (kept[0] ? " the slow range" : "") + (kept[0] && kept[2] ? " and" : "") +
                   (kept[2] ? " the fast range" : "") + " at some ratio: fitted in full");
+            // The first pass's decks of the same name have the same text, so their runs in the folder are
+            // taken as they are, with or without the deck store.
+            s.keep_earlier = true;
             b.p = fit_params(s);
+            s.keep_earlier = std::getenv("MODEL_KEEP_FITS") != nullptr;
         }
         std::ofstream(dir + "/params.cpp") << params_as_code(b.p);
     }
