@@ -65,10 +65,13 @@ at 901e008 (21 Dec, the same circuits, with the model's deck store and the band 
 printed every figure of the spec phase to the last digit the same. Corners: tt (1.8 V,
 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
-CI time, from the clean-clone run at fab1b46 (21 Dec) on 8 cores with an empty HOME and nothing else on
-the machine: 32.3 minutes from start to exit 0 (20:19 to 20:52), SIGNOFF OPEN on signoff/mallard.toml and
-SIGNOFF PASS on signoff/ring.toml, and 234 core-minutes (user and system CPU time of `.ci/run` and
-everything it started; the machine's own count over the run agrees). The spec phase took 31 minutes and
+CI time, from the clean-clone run at 2eca1dc (21 Dec) on 8 cores with an empty HOME and nothing else on
+the machine: 25.5 minutes from start to exit 0 (21:03 to 21:29), SIGNOFF OPEN on signoff/mallard.toml and
+SIGNOFF PASS on signoff/ring.toml, and 180 core-minutes (user and system CPU time of `.ci/run` and
+everything it started; the machine's own count over the run agrees), every row's value the same as at
+1ab4119. The run at fab1b46 before it, with the same circuits and benches, took 32.3 minutes and 234
+core-minutes, so the count moves by tens of core-minutes from run to run on this machine. The table below
+is from the run at fab1b46. The spec phase took 31 minutes and
 the planted faults 66 s. By bench, the sum of each run's wall time:
 
 | bench | runs | wall-minutes, summed | CPU-minutes |
@@ -86,10 +89,9 @@ The figures are those of the run at 1ab4119 (every row's value the same), which 
 the range search (901e008) took 35.1 minutes and 245 core-minutes, with a helper's builds on the machine;
 fitting every range in full (f8d6445) had taken 41.8 minutes and 298 core-minutes, so the model now fits
 in full only the ranges that the search keeps. All are over the 188 core-minutes of the run before the
-current range: the osc bench sweeps three ranges (its seven runs take about 53 CPU-minutes against 24),
+current range at fab1b46 and earlier (the run at 2eca1dc is under it): the osc bench sweeps three ranges (its seven runs take about 53 CPU-minutes against 24),
 the band switch bench is new (about 30) and the transistor loop runs 60 cycles (5 to 10 a corner more).
-The deck store keeps the pump fault's model reruns to about a minute. The CPU budget of 188 is therefore
-not met.
+The deck store keeps the pump fault's model reruns to about a minute. The CPU budget of 188 was met only in the run at 2eca1dc.
 
 Rows not met are listed in `signoff/pending`; every part of the specification is built, and the logic's
 search moves the ring's current range where an end band misses. The datasheet (`doc/datasheet.md`) states every figure with its limit and source, and
