@@ -88,8 +88,9 @@ The figures are those of the run at 1ab4119 (every row's value the same), which 
 286 core-minutes because development decks shared the machine during its first minutes. The run before
 the range search (901e008) took 35.1 minutes and 245 core-minutes, with a helper's builds on the machine;
 fitting every range in full (f8d6445) had taken 41.8 minutes and 298 core-minutes, so the model now fits
-in full only the ranges that the search keeps. All are over the 188 core-minutes of the run before the
-current range at fab1b46 and earlier (the run at 2eca1dc is under it): the osc bench sweeps three ranges (its seven runs take about 53 CPU-minutes against 24),
+in full only the ranges that the search keeps. The runs up to fab1b46 are over the 188 core-minutes of
+the run before the current range, and the run at 2eca1dc is under it. The osc bench sweeps three ranges
+(its seven runs take about 53 CPU-minutes against 24),
 the band switch bench is new (about 30) and the transistor loop runs 60 cycles (5 to 10 a corner more).
 The deck store keeps the pump fault's model reruns to about a minute. The CPU budget of 188 was met only in the run at 2eca1dc.
 
