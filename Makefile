@@ -8,6 +8,7 @@
 #   make loop-accuracy  the loop at typical again with its last 0.5 us rerun at a finer step (once, outside CI)
 #   make loop-steps     the loop with the step decks and the model comparison (outside CI)
 #   make tables   regenerate the sizing tables in tables/ from the kit
+#   make venv     the Python packages of the layout and the plots, in build/venv
 #   make layout   draw the ring into build/layout/ring.gds (gdstk)
 #   make layout-png  redraw doc/plots/ring_layout.png from that GDS (klayout module under $PYTHON_EXE)
 #   make plots    redraw the datasheet's plots in doc/plots/ from the run folders of a finished make check
@@ -17,13 +18,21 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN      := build/bin
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Python packages for the layout and the plots live in a virtual environment under build/, because a
+# distribution's python3 refuses pip outside one (PEP 668). HOST_PYTHON makes it; PYTHON runs from it.
+HOST_PYTHON ?= python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PY_PACKAGES := gdstk==1.0.2 matplotlib==3.11.2
+
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/divmeas $(BIN)/test_divcount \
             $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench \
             $(BIN)/test_balance $(BIN)/flowfigures $(BIN)/test_flowreport $(BIN)/test_jitter $(BIN)/test_store
 COSIM    := build/divider_cosim.vvp
 
 .PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png \
-        plots flow
+        plots flow venv
 all: $(PROGRAMS) $(COSIM)
 
 
@@ -62,7 +71,7 @@ $(BIN)/test_meas: tests/test_meas.cpp tests/check.hpp $(BIN)/meas.o tools/meas.h
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
 test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench \
-      $(BIN)/test_balance $(BIN)/test_flowreport $(BIN)/test_jitter $(BIN)/test_store
+      $(BIN)/test_balance $(BIN)/test_flowreport $(BIN)/test_jitter $(BIN)/test_store $(VENV)/.installed
 	$(BIN)/test_meas
 	$(BIN)/test_store
 	$(BIN)/test_flowreport
@@ -177,17 +186,19 @@ $(BIN)/test_flowreport: tests/test_flowreport.cpp tests/check.hpp $(BIN)/flowrep
 flow: $(BIN)/flowfigures
 	flow/run.sh
 
-# Ring layout: gdstk under $(PYTHON), installed here on a machine without it (the version .ci/run
-# installs), the picture with KLayout's own Python
-PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-GDSTK_VERSION = 1.0.2
+$(VENV)/.installed:
+	@rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV) || { echo "venv: $(HOST_PYTHON) -m venv failed (Debian: apt-get install python3-venv)" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet $(PY_PACKAGES)
+	@touch $@
+
+venv: $(VENV)/.installed
+
+# Ring layout
 layout: build/layout/ring.gds
 
-build/layout/ring.gds: layout/ring.py
+build/layout/ring.gds: layout/ring.py $(VENV)/.installed
 	@mkdir -p $(@D)
-	@$(PYTHON) -c 'import gdstk' 2>/dev/null || { echo "layout: installing gdstk $(GDSTK_VERSION)"; \
-	  $(PYTHON) -m pip install --quiet gdstk==$(GDSTK_VERSION); }
 	$(PYTHON) layout/ring.py $@
 
 layout-png: build/layout/ring.gds layout/plot.py
@@ -200,8 +211,7 @@ layout-png: build/layout/ring.gds layout/plot.py
 PLOTS_RUN     ?= build/signoff/mallard
 PLOTS         ?= tuning,lock,noise
 PLOTS_CORNERS ?= tt,ss_hot,ff_cold
-plots:
-	$(PYTHON) -m pip install --quiet matplotlib==3.11.2
+plots: $(VENV)/.installed
 	$(PYTHON) tools/plots.py $(PLOTS_RUN) --out doc/plots --only $(PLOTS) --corners $(PLOTS_CORNERS)
 
 # Each configuration is run whole, all at once (each in its own folder), then their reports are printed in
