@@ -220,7 +220,7 @@ are recorded in `doc/design-notes.md` and listed in `signoff/pending`.
 
 ## Commands
 
-- `make lock`: the main job. Builds everything, draws the ring (installing gdstk where it is missing) and
+- `make lock`: the main job. Builds everything, draws the ring (gdstk from `build/venv`, see below) and
   runs the closed loop at the typical corner on transistors (bench `loop` through `signoff sim`, about 10
   minutes on an idle core). Each new line of the bench's progress is shown once, then its figures; the
   target exits 0 when signoff reports lock_typical met, whatever the bench's other rows at tt say.
@@ -238,6 +238,10 @@ are recorded in `doc/design-notes.md` and listed in `signoff/pending`.
   them all; `make clean` empties the store).
 - `make tables`: regenerates the sizing tables in `tables/` (gm/ID for every device type and length the
   cells size with, and inverter delay) from the kit; the cells' sizing comments cite them.
+- `make venv`: a virtual environment in `build/venv` with gdstk and matplotlib from PyPI, made by the
+  first `python3` in `PATH` (`HOST_PYTHON=` names another). A distribution's python3 refuses `pip install`
+  outside a virtual environment, and on Debian `python3 -m venv` needs the python3-venv package, which
+  `.ci/run` installs where it is missing. The layout, the plots and the plots' unit test run from it.
 - `make layout`: draws the ring with its band bank (`layout/ring.py`) into `build/layout/ring.gds`;
   `make check` runs it first. `make layout-png` redraws `doc/plots/ring_layout.png` from that GDS.
 - `make flow`: the logic through the stock OpenROAD flow (`flow/run.sh`) into `build/flow`, then its
@@ -266,9 +270,9 @@ out of reach after three recorded attempts, so no release is cut. The release ru
 the cells with the current range and the bank's paths.
 
 Other tools used: ngspice (with its Icarus bridge for d_cosim), Verilator, Icarus Verilog, Yosys, g++ and
-make, gdstk from PyPI for the layout script (`.ci/run` installs it), OpenROAD with the stock
-OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, matplotlib from PyPI for the plots
-(`make plots` installs it), the klayout Python module under `$PYTHON_EXE` for the layout picture, and the
+make, gdstk from PyPI for the layout script and matplotlib from PyPI for the plots (both in
+`build/venv`, `make venv`), OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME` for the
+logic's flow, the klayout Python module under `$PYTHON_EXE` for the layout picture, and the
 SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
