@@ -43,14 +43,12 @@ Xb2 r2s 0 0 vdd vdd r2 sky130_fd_sc_hd__buf_2
 Xb1 r1s 0 0 vdd vdd r1 sky130_fd_sc_hd__buf_2
 Xb0 r0s 0 0 vdd vdd r0 sky130_fd_sc_hd__buf_2
 
-* With the clocks at rest only leakage holds the divider's dynamic nodes. Without rshunt the operating
-* point then needed gmin stepping, and under bypass it converged falsely with every node near mid-rail,
-* so we start those nodes in a state the divider can be in (divck and fo3 low, fo2 high). bypass cuts
-* the run by a quarter.
+* With the clocks at rest only leakage holds the divider's dynamic nodes, and without rshunt the
+* operating point needed gmin stepping. So we start those nodes in a state the divider can be in
+* (divck and fo3 low, fo2 high).
 .ic v(xdiv.fo1)=0 v(xdiv.xcell1.e2)=0 v(xdiv.xcell1.xe)={vdd}
 .ic v(xdiv.xcell2.n2)=0 v(xdiv.xcell2.e2)=0 v(xdiv.xcell3.n1)=0 v(xdiv.xcell3.n3)=0
 .ic v(xdiv.xcell4.n2)=0 v(xdiv.xcell4.e2)=0
-.options bypass=1
 
 .control
 set num_threads=1
