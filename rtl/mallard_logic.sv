@@ -31,7 +31,7 @@ module mallard_logic (
   output logic       irq
 );
   localparam int CONFIG_BITS = 26;
-  localparam int STATUS_BITS = 34;
+  localparam int STATUS_BITS = 36;
 
   // Domain resets
   logic rst_pclk_n;
@@ -201,6 +201,19 @@ module mallard_logic (
     .limit(tap_limit), .keep_band(keep_band_tap), .lor(lor_flag), .lor_keep(lor_keep)
   );
 
+  // Flags the reference domain has seen, for the register block's lock mask
+  logic       lor_sync_last;
+  logic [1:0] lor_count;
+
+  always_ff @(posedge refclk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      lor_sync_last <= 1'b0;
+      lor_count     <= '0;
+    end else begin
+      lor_sync_last <= lor_sync;
+      if (lor_sync && !lor_sync_last) lor_count <= lor_count + 1'b1;
+    end
+
   // The flag turns the pumps off directly, because the reference domain has no clock to do it
   assign en_pump = seq_en_pump && !lor_flag;
   assign vwin_en = en_bias;
@@ -213,19 +226,20 @@ module mallard_logic (
   logic       snap_cal_fail, snap_cal_done, snap_busy, snap_retry, snap_lol, snap_pending;
   logic [3:0] snap_seq;
   logic       snap_armed;
+  logic [1:0] snap_lor_count;
 
   /* verilator lint_off PINCONNECTEMPTY */
   bus_sync #(
     .WIDTH(STATUS_BITS),
-    .RESET({4'd0, 4'd8, 2'd1, 8'd0, 5'd20, 6'd0, 4'd0, 1'b0})
+    .RESET({4'd0, 4'd8, 2'd1, 8'd0, 5'd20, 6'd0, 4'd0, 1'b0, 2'd0})
   ) status_sync (
     .src_clk(refclk), .src_rst_n(rst_ref_n),
     .src_data({state, band, range, search_count, ratio_ref, cal_fail, cal_done, busy, search_retry,
-               lol_toggle, ratio_pending_ref, ratio_seq_seen, armed}),
+               lol_toggle, ratio_pending_ref, ratio_seq_seen, armed, lor_count}),
     .src_synced(),
     .dst_clk(pclk), .dst_rst_n(rst_pclk_n),
     .dst_data({snap_state, snap_band, snap_range, snap_count, snap_ratio, snap_cal_fail, snap_cal_done,
-               snap_busy, snap_retry, snap_lol, snap_pending, snap_seq, snap_armed})
+               snap_busy, snap_retry, snap_lol, snap_pending, snap_seq, snap_armed, snap_lor_count})
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
@@ -241,7 +255,7 @@ module mallard_logic (
     .ratio(snap_ratio),
     .cal_fail(snap_cal_fail), .cal_done(snap_cal_done), .busy(snap_busy),
     .search_retry(snap_retry), .lol_toggle(snap_lol), .ratio_pending_ref(snap_pending),
-    .ratio_seq_seen(snap_seq), .armed(snap_armed),
+    .ratio_seq_seen(snap_seq), .armed(snap_armed), .lor_count(snap_lor_count),
     .lor_flag(lor_flag), .vlo(vlo), .vhi(vhi)
   );
 

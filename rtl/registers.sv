@@ -38,6 +38,7 @@ module registers (
   input  logic       ratio_pending_ref,
   input  logic [3:0] ratio_seq_seen,
   input  logic       armed,
+  input  logic [1:0] lor_count,      // flags the reference domain has seen
 
   // Asynchronous levels
   input  logic       lor_flag,       // divtap-domain flop
@@ -64,6 +65,8 @@ module registers (
   logic       range_valid;
   logic [2:0] live;
   logic       lor_live;
+  logic       lor_stale;
+  logic [1:0] lor_mark;
   logic       vint_rail;
   logic       locked;
   logic       locked_last;
@@ -81,7 +84,13 @@ module registers (
   // The detector flag can stay set while the ring is off, so it only counts once armed
   assign lor_live  = live[2] && armed;
   assign vint_rail = live[1] || live[0];
-  assign locked    = (state == STATE_LOCKED);
+
+  // The lock bit comes from the reference domain, which has no clock while the reference is away, so
+  // it is masked from the flag on. The mask holds until the snapshot's flag count has moved, because
+  // until the sequencer has seen the flag its state can be stale. The flag can clear here before that
+  // snapshot arrives, and in its first cycles after the return the sequencer can still finish a lock
+  // count on stale divided counts.
+  assign locked    = (state == STATE_LOCKED) && !lor_live && !lor_stale;
 
   assign write       = psel && penable && pwrite;
   assign ratio_valid = (pwdata >= RATIO_MIN) && (pwdata <= RATIO_MAX);
@@ -105,6 +114,8 @@ module registers (
       ratio_next   <= 5'd20;
       ratio_seq    <= '0;
       start_seq    <= '0;
+      lor_stale    <= 1'b0;
+      lor_mark     <= '0;
       locked_last  <= 1'b0;
       lol_seen     <= 1'b0;
       lock_event   <= 1'b0;
@@ -113,6 +124,12 @@ module registers (
       ratio_err    <= 1'b0;
     end else begin
       // Status events
+      if (lor_live && !lor_stale) begin
+        lor_stale <= 1'b1;
+        lor_mark  <= lor_count;
+      end else if (!lor_live && lor_count != lor_mark) begin
+        lor_stale <= 1'b0;
+      end
       locked_last <= locked;
       lol_seen    <= lol_toggle;
       if (locked && !locked_last) lock_event <= 1'b1;
@@ -162,7 +179,7 @@ module registers (
       ADDR_ICP:     prdata = {1'b0, icp_prop, 1'b0, icp_int};
       ADDR_STATUS:  prdata = {ratio_pending, ratio_err, busy, cal_done, cal_fail,
                               lor_sticky, lol_sticky, locked};
-      ADDR_STATE:   prdata = {4'b0, lor_live ? STATE_HOLDOVER : state};
+      ADDR_STATE:   prdata = {4'b0, (lor_live || lor_stale) ? STATE_HOLDOVER : state};
       ADDR_COUNT:   prdata = search_count;
       ADDR_STATUS2: prdata = {5'b0, search_retry, lor_live, vint_rail};
       default:      prdata = 8'd0;

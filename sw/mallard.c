@@ -254,14 +254,18 @@ mallard_error mallard_change_ratio(mallard_device *device, unsigned ratio)
 mallard_error mallard_wait_reference_loss(mallard_device *device)
 {
     uint32_t i, n;
+    int live;
 
     if (!usable(device))
         return MALLARD_ERR_ARGUMENT;
     n = polls(device, device->timeouts.lor_us);
     for (i = 0; i <= n; ++i) {
         device->last_status = reg_read(device, MALLARD_REG_STATUS);
-        if ((device->last_status & MALLARD_STATUS_LOR) != 0)
-            return MALLARD_OK;
+        if ((device->last_status & MALLARD_STATUS_LOR) != 0) {
+            live = (reg_read(device, MALLARD_REG_STATUS2) & MALLARD_STATUS2_LOR) != 0;
+            if (!live || (device->last_status & MALLARD_STATUS_LOCKED) == 0)
+                return MALLARD_OK;
+        }
         if (i < n)
             poll_wait(device);
     }

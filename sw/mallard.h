@@ -25,7 +25,7 @@ extern "C" {
 #define MALLARD_CTRL_HOLD   (1u << 3)
 #define MALLARD_CTRL_CLEAR  (1u << 4)
 
-#define MALLARD_STATUS_LOCKED        (1u << 0)
+#define MALLARD_STATUS_LOCKED        (1u << 0)   /* 0 from the live lor flag until the next lock */
 #define MALLARD_STATUS_LOL           (1u << 1)
 #define MALLARD_STATUS_LOR           (1u << 2)
 #define MALLARD_STATUS_CAL_FAIL      (1u << 3)
@@ -152,7 +152,10 @@ mallard_error mallard_wait_lock(mallard_device *device);
 /* Valid ratio, wait until it is taken, wait for lock, check the ratio in use. */
 mallard_error mallard_change_ratio(mallard_device *device, unsigned ratio);
 
-/* Waits until the sticky lor flag is seen. */
+/*
+ * Waits until the sticky lor flag is seen. While the live flag (STATUS2.lor) is set the ring runs
+ * open-loop and STATUS.locked must read 0, so a lock bit beside the live flag keeps the wait going.
+ */
 mallard_error mallard_wait_reference_loss(mallard_device *device);
 
 /* After a loss of reference: waits for the live flag to clear and lock to return, then clears the flags. */

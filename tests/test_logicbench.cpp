@@ -71,6 +71,45 @@ void test_bracket() {
     check(std::isnan(bracket_excess(other, Bracket{}, 1, 64)), "a bracket that is not ok fails");
 }
 
+void test_lock_through_lor() {
+    // flag read at 1 and 2, reference back at 3, flag down at 3.5, locked again at 5
+    const std::vector<LockRead> good = {{0.5, true, false}, {1.0, false, true}, {2.0, false, true},
+                                        {3.2, false, true}, {3.5, false, false}, {5.0, true, false}};
+    LockThroughLor r = lock_through_lor(good, 3.0);
+    check(r.ok && r.gap_reads == 2 && r.gap_locked == 0 && r.locked_with_flag == 0, "clean loss of reference");
+    check(r.flag_down == 3.5 && r.relock == 5.0, "flag down at 3.5, locked again at 5");
+    check(std::fabs(r.relock - 3.0 - 2.0) < 1e-12, "relock 2 after the return, not 2.5 or 1.5");
+
+    // locked read beside the flag in the gap, and again before the flag clears
+    std::vector<LockRead> stale = good;
+    stale[2].locked = true;
+    stale[3].locked = true;
+    r = lock_through_lor(stale, 3.0);
+    check(r.ok && r.gap_locked == 1 && r.locked_with_flag == 2 && r.relock == 3.2, "stale lock in the gap and after it");
+
+    // a locked read before the flag is not in the gap
+    r = lock_through_lor(good, 3.0);
+    check(r.gap_reads == 2, "the read at 0.5 is before the flag");
+
+    // locked after the return with the flag already down counts only as the relock
+    std::vector<LockRead> early = good;
+    early[4].locked = true;
+    r = lock_through_lor(early, 3.0);
+    check(r.ok && r.locked_with_flag == 0 && r.relock == 3.5, "early relock at 3.5");
+
+    check(!lock_through_lor({}, 3.0).ok, "no reads fail");
+    std::vector<LockRead> swapped = good;
+    std::swap(swapped[1], swapped[2]);
+    check(!lock_through_lor(swapped, 3.0).ok, "reads out of order fail");
+    std::vector<LockRead> no_flag = {{1.0, true, false}, {4.0, true, false}};
+    check(!lock_through_lor(no_flag, 3.0).ok, "no flag before the return fails");
+    std::vector<LockRead> no_after(good.begin(), good.begin() + 3);
+    check(!lock_through_lor(no_after, 3.0).ok, "no read after the return fails");
+    std::vector<LockRead> garbled = good;
+    garbled[3].t = std::nan("");
+    check(!lock_through_lor(garbled, 3.0).ok, "a garbled time fails");
+}
+
 void test_reset_output() {
     ResetResult r = parse_reset_test("compiling\nreset_unknown = 0\n", 0);
     check(r.ok && r.unknown == 0, "clean reset test");
@@ -93,6 +132,7 @@ int main() {
     test_flag_periods();
     test_worst();
     test_bracket();
+    test_lock_through_lor();
     test_reset_output();
     std::printf("test_logicbench: %d failed\n", failed);
     return failed == 0 ? 0 : 1;

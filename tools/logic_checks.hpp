@@ -47,6 +47,63 @@ inline double worst_recent(const std::vector<double>& values, std::size_t n) {
     return worst;
 }
 
+// One read of STATUS.locked, with the live loss-of-reference flag as STATUS2 read just before it.
+struct LockRead {
+    double t;
+    bool locked;
+    bool lor_live;
+};
+
+// STATUS.locked through one loss of reference, from reads in time order and the time the reference
+// came back. The gap runs from the first read with the flag up to the return.
+struct LockThroughLor {
+    bool ok = false;
+    std::string why;
+    int gap_reads = 0;
+    int gap_locked = 0;
+    int locked_with_flag = 0;   // reads anywhere with both bits set
+    double flag_down = -1;      // first read after the return with the flag down
+    double relock = -1;         // first locked read after the return
+};
+
+// No reads, reads out of order, no flag before the return or no read after it give ok false.
+inline LockThroughLor lock_through_lor(const std::vector<LockRead>& reads, double t_back) {
+    LockThroughLor r;
+    if (reads.empty() || !std::isfinite(t_back)) {
+        r.why = "no STATUS reads";
+        return r;
+    }
+    double t_flag = -1, last = -1e300;
+    for (const LockRead& read : reads) {
+        if (!std::isfinite(read.t) || read.t <= last) {
+            r.why = "STATUS reads out of time order";
+            return r;
+        }
+        last = read.t;
+        if (read.locked && read.lor_live) ++r.locked_with_flag;
+        if (read.t < t_back) {
+            if (read.lor_live && t_flag < 0) t_flag = read.t;
+            if (t_flag >= 0) {
+                ++r.gap_reads;
+                if (read.locked) ++r.gap_locked;
+            }
+        } else {
+            if (!read.lor_live && r.flag_down < 0) r.flag_down = read.t;
+            if (read.locked && r.relock < 0) r.relock = read.t;
+        }
+    }
+    if (t_flag < 0) {
+        r.why = "the live flag was never read before the reference returned";
+        return r;
+    }
+    if (last < t_back) {
+        r.why = "no STATUS read after the reference returned";
+        return r;
+    }
+    r.ok = true;
+    return r;
+}
+
 // The two bands that bracket a target, from each band's count against it (counts fall as the band
 // code rises): the slowest band counting at least the target, or band 0 when none does, and the band
 // after it (the last band twice when every band counts more). Empty or non-finite counts give ok false.

@@ -508,6 +508,7 @@ void lor_at(Run& r, const LorPlan& plan) {
     }
     int status = r.read(kStatus), status2 = r.read(kStatus2);
     r.expect(status & kLor, fmt("sticky lor not set (STATUS 0x%02x)", status));
+    r.expect(!(status & kLocked), fmt("locked set with the reference away (STATUS 0x%02x)", status));
     r.expect(status2 & kLorLive, fmt("live lor not set (STATUS2 0x%02x)", status2));
 
     r.run_to(t_miss + kReferenceGap);
@@ -569,6 +570,124 @@ void lor_in_holdover(Run& r) {
     r.expect(r.band_changes_between(t_miss, t_held) == 0, "band moved while the reference came and went");
     if (!r.lock_at(n, "after the reference returned")) return;
     r.expect(r.last.band == band, fmt("band %d after relock, %d before", r.last.band, band));
+}
+
+// STATUS.locked through a loss of reference (CR-5). The reference stays away 5 us, as long as it took
+// the open ring to drift 1.2 to 2% off. A new lock needs at least the flag's 4 recovery cycles and the
+// detector's 32 clean ones after the return.
+const double kStatusGap = 5e-6;
+const int kRelockCycles = 4 + 32;
+
+struct StatusThroughLor {
+    int status_in_gap = -1;
+    double t_back = 0;
+    logiccheck::LockThroughLor reads;
+};
+
+// Reads STATUS2 and STATUS in turn until t_end, or until locked reads 1 when until_locked.
+void read_lock(Run& r, std::vector<logiccheck::LockRead>& reads, double t_end, bool until_locked) {
+    while (r.now() < t_end) {
+        bool live = r.read(kStatus2) & kLorLive;
+        double t = r.now();
+        bool locked = r.read(kStatus) & kLocked;
+        reads.push_back({t, locked, live});
+        if (until_locked && locked) return;
+    }
+}
+
+StatusThroughLor status_through_lor(Run& r, int n, const std::string& what) {
+    StatusThroughLor result;
+    std::vector<logiccheck::LockRead> reads;
+    r.m.stop_reference();
+    const double t_miss = r.m.first_missing_edge();
+    read_lock(r, reads, t_miss + kStatusGap - 2 * kPclk, false);
+    r.run_to(t_miss + kStatusGap);
+    result.status_in_gap = r.read(kStatus);
+    r.expect((result.status_in_gap & (kLor | kLocked)) == kLor,
+             fmt("%s: STATUS 0x%02x %.0f us after the stop (lor set, locked clear expected)", what.c_str(),
+                 result.status_in_gap, kStatusGap * 1e6));
+
+    const double t_back = r.now();
+    result.t_back = t_back;
+    r.m.restart_reference();
+    read_lock(r, reads, t_back + kLockTimeout, true);
+    result.reads = logiccheck::lock_through_lor(reads, t_back);
+    const logiccheck::LockThroughLor& s = result.reads;
+    if (!s.ok) {
+        r.miss(fmt("%s: %s", what.c_str(), s.why.c_str()));
+        return result;
+    }
+    r.expect(s.gap_locked == 0, fmt("%s: locked read in %d of %d reads with the reference away", what.c_str(),
+                                    s.gap_locked, s.gap_reads));
+    r.expect(s.locked_with_flag == 0, fmt("%s: locked read beside the live flag %d times", what.c_str(), s.locked_with_flag));
+    r.expect(s.relock >= t_back + kRelockCycles * r.tref,
+             s.relock < 0 ? fmt("%s: locked not read within %.0f us of the return", what.c_str(), kLockTimeout * 1e6)
+                          : fmt("%s: locked read %.0f ns after the return, a new lock takes at least %d cycles",
+                                what.c_str(), (s.relock - t_back) * 1e9, kRelockCycles));
+    if (s.relock < 0) return result;
+    const int state = r.state();
+    r.expect(state == kLockedState, fmt("%s: STATE %s beside the first locked read", what.c_str(), state_name(state)));
+    r.t_locked = r.now();
+    r.check_lock(n, what);
+    return result;
+}
+
+// In lock: STATUS.locked clears with the flag and comes back with the new lock.
+void lor_status_locked(Run& r) {
+    const int n = 20;
+    r.power_up(n);
+    if (!r.lock_at(n, "before the loss of reference")) return;
+    r.run(3e-6);
+    r.clear_flags();
+    StatusThroughLor s = status_through_lor(r, n, "after the reference returned");
+    if (r.misses.empty())
+        r.note(fmt("STATUS 0x%02x %.0f us after the stop; flag read down %.0f ns and locked %.2f us after the return",
+                   s.status_in_gap, kStatusGap * 1e6, (s.reads.flag_down - s.t_back) * 1e9,
+                   (s.reads.relock - s.t_back) * 1e6));
+}
+
+// The last edges of ACQUIRE: the reference stopped after each reference edge from 10 before the first
+// LOCKED read to that read. On some the sequencer has entered LOCKED while STATE still reads ACQUIRE,
+// and the snapshot carries LOCKED across during the gap or just after the return.
+void lor_status_acquire_end(Run& r) {
+    const int n = 20;
+    Run probe(r.p);
+    probe.power_up(n);
+    probe.m.run_until([&] { return probe.last.en_pump; }, kLockTimeout);
+    double t_seen = -1;
+    while (probe.now() < kLockTimeout && t_seen < 0)
+        if (probe.state() == kLockedState) t_seen = probe.now();
+    if (t_seen < 0) {
+        r.miss(fmt("case not set up: no lock at N = %d within %.0f us", n, kLockTimeout * 1e6));
+        return;
+    }
+    std::vector<double> stops;
+    for (double edge : probe.m.ref_edges())
+        if (edge > t_seen - 10.5 * r.tref && edge < t_seen) stops.push_back(edge + 0.25 * r.tref);
+
+    int read_acquire = 0;
+    double earliest_relock = 1;
+    for (double t_stop : stops) {
+        Run run(r.p);
+        run.power_up(n);
+        run.run_to(t_stop - 6 * kPclk);
+        run.clear_flags();
+        const int state = run.state();
+        if (run.now() > t_stop) {
+            r.miss(fmt("case not set up: the reads before the stop at %.3f us ran to %.3f us", t_stop * 1e6, run.now() * 1e6));
+            continue;
+        }
+        run.run_to(t_stop);
+        if (state == kAcquire) ++read_acquire;
+        const std::string what = fmt("stop at %.3f us (STATE %s)", t_stop * 1e6, state_name(state));
+        StatusThroughLor s = status_through_lor(run, n, what);
+        for (const std::string& m : run.misses) r.miss(m);
+        if (run.misses.empty()) earliest_relock = std::min(earliest_relock, s.reads.relock - s.t_back);
+    }
+    r.expect(read_acquire > 0, "no stop with STATE reading ACQUIRE");
+    if (r.misses.empty())
+        r.note(fmt("%zu stops, %d with STATE reading ACQUIRE; locked read again %.2f us after the return at the earliest",
+                   stops.size(), read_acquire, earliest_relock * 1e6));
 }
 
 // A ratio written while OFF is still pending at the end of BIAS when the reference stops there. The
@@ -1229,6 +1348,8 @@ int main(int argc, char** argv) {
         cases.push_back({"lor_timeline", [why](Run& r) { r.miss("no timeline for the loss-of-reference cases: " + why); }});
     }
     cases.push_back({"lor_holdover", [](Run& r) { lor_in_holdover(r); }});
+    cases.push_back({"lor_status_locked", [](Run& r) { lor_status_locked(r); }});
+    cases.push_back({"lor_status_acquire_end", [](Run& r) { lor_status_acquire_end(r); }});
 
     // Current range: a move each way, then the reference lost at the move and in the search after it
     cases.push_back({"range_move_faster_n20", [](Run& r) { range_move_cold_start(r, 20, true); }});

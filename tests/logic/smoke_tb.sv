@@ -23,7 +23,9 @@ module smoke_tb;
   int ratio_moves = 0;
   int ratio_moves_low = 0;
 
-  always #10 pclk = ~pclk;
+  real pclk_half = 10.0;   // ns
+  real pclk_halves[4] = '{10.0, 62.5, 100.0, 125.0};
+  always #(pclk_half) pclk = ~pclk;
   always begin
     #12.5;
     if (ref_run) refclk = ~refclk;
@@ -49,6 +51,14 @@ module smoke_tb;
     ratio_moves++;
     if (divclk !== 1'b1) ratio_moves_low++;
   end
+
+  // STATUS.locked must never be set beside the live flag, nor ahead of the sequencer's own LOCKED
+  logic watch_lock = 1'b0;
+  int   locked_wrong = 0;
+  always @(posedge pclk)
+    if (watch_lock && dut.register_block.locked &&
+        (dut.register_block.lor_live || dut.sequence_control.current != 4'd6))
+      locked_wrong++;
 
   `include "bus_tasks.svh"
 
@@ -104,6 +114,8 @@ module smoke_tb;
     last_rise = $realtime - 12.5;
     held_band = band;
     ref_run   = 1'b0;
+    locked_wrong = 0;
+    watch_lock   = 1'b1;
     @(negedge en_pump or posedge loop.late);
     flag_time = $realtime;
     $display("info  pumps off %0.2f reference periods after the first missing edge",
@@ -112,10 +124,13 @@ module smoke_tb;
     #2000;
     check(band == held_band, "band held while the reference is away");
     read_register(4'd4, value);
-    check(value[2] == 1'b1, "sticky lor set");
+    check(value[2] == 1'b1 && value[0] == 1'b0, $sformatf("sticky lor set, locked clear (STATUS 0x%02h)", value));
     ref_run = 1'b1;
     wait_state(4'd6, 20.0, took);
+    watch_lock = 1'b0;
     check(took > 0.0 && band == held_band, $sformatf("locked again %0.2f us after the reference returned", took));
+    check(locked_wrong == 0, $sformatf("locked set on %0d pclk edges beside the flag or ahead of the sequencer",
+                                       locked_wrong));
 
     // vint pinned at a compliance edge while locked: loss of lock and a new search
     read_register(4'd4, value);
@@ -229,6 +244,34 @@ module smoke_tb;
     wait_state(4'd7, 40.0, took);
     read_register(4'd4, value);
     check(took > 0.0 && value[3], $sformatf("target below every band ends in CAL_FAIL (band %0d)", band));
+
+    // Reference lost on the last edges of ACQUIRE and the first of LOCKED, with pclk at 50, 8, 5 and 4 MHz.
+    // Stopped two edges or one before LOCKED, the sequencer completes its lock count on its stale
+    // counts after the return and enters LOCKED before it sees the flag. Stopped on the edge that
+    // enters LOCKED, the snapshot still holds ACQUIRE and sends LOCKED once the reference is back.
+    band_scale = 1.0;
+    foreach (pclk_halves[rate])
+      for (int shift = -2; shift < 2; shift++) begin
+        pclk_half = pclk_halves[rate];
+        restart(20);
+        if (shift < 0) wait (dut.sequence_control.current == 4'd5 && dut.sequence_control.lock_count == 6'(32 + shift));
+        else          wait (dut.sequence_control.current == 4'd6);
+        repeat (shift > 0 ? shift : 0) @(posedge refclk);
+        ref_run      = 1'b0;
+        locked_wrong = 0;
+        watch_lock   = 1'b1;
+        #5000;
+        read_register(4'd4, value);
+        check(value[2] && !value[0], $sformatf("pclk %0.0f MHz, stop %0d edges from LOCKED: STATUS 0x%02h after 5 us",
+                                               500.0 / pclk_half, shift, value));
+        ref_run = 1'b1;
+        wait_state(4'd6, 20.0, took);
+        watch_lock = 1'b0;
+        check(took > 0.0 && locked_wrong == 0,
+              $sformatf("pclk %0.0f MHz, stop %0d edges from LOCKED: locked again after %0.2f us, %0d pclk edges wrong",
+                        500.0 / pclk_half, shift, took, locked_wrong));
+      end
+    pclk_half = 10.0;
 
     $display("smoke_failures = %0d", failures);
     $finish;

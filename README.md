@@ -42,8 +42,8 @@ inside in `model/`, and the C bring-up in `sw/` (`sw/README.md`).
 | 1 | RATIO | rw | [4:0] N, 10..20, reset 20; another value is refused with pslverr and sets ratio_err |
 | 2 | BAND | rw | [3:0] band, [5:4] current range (0 slow, 1 nominal, 2 fast); writes the manual pair (reset band 8, range 1) and reads the pair in use; range 3 is refused with pslverr and changes nothing |
 | 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 4 |
-| 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
-| 5 | STATE | ro | [3:0] OFF, BIAS, PRESET, SEARCH, CLOSE, ACQUIRE, LOCKED, CAL_FAIL, HOLDOVER (0..8) |
+| 4 | STATUS | ro | [0] locked (0 from the live lor flag until the loop has locked again), [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
+| 5 | STATE | ro | [3:0] OFF, BIAS, PRESET, SEARCH, CLOSE, ACQUIRE, LOCKED, CAL_FAIL, HOLDOVER (0..8); HOLDOVER while the live lor flag is set |
 | 6 | COUNT | ro | last search count |
 | 7 | STATUS2 | ro | [0] vint_rail, [1] lor (live), [2] search retried after an ACQUIRE time-out |
 

@@ -114,8 +114,10 @@ is CAL_FAIL. Every entry to PRESET starts a new calibration.
 
 A range move keeps the pumps off and vint preset, goes through retune like a band move (the detector's
 limit first), and moves the band to 8 with the range. The first trial after it settles for 20 cycles
-(0.5 µs) instead of 4, because the settling of the bias cell's range legs has not been measured. So the
-range output moves only in PRESET and SEARCH, like the band. In manual mode PRESET loads the
+(0.5 µs) instead of 4. The bias cell's current into ictl was simulated through range moves at every
+corner (schematic): 0.5 µs after the move it is within 0.03% of its final value, while after 0.1 µs a
+move from range 1 to 2 at ss_hot is still 0.81% off. The range output moves only in PRESET and SEARCH,
+like the band. In manual mode PRESET loads the
 range and band written to BAND together.
 
 The logic bench gives the time from the enable write to the first LOCKED read (polled every 0.2 µs)
@@ -158,6 +160,23 @@ holds because its register is in the reference domain. Once the reference return
 HOLDOVER. The flag clears after 8 changes that each came within the limit. From ACQUIRE or LOCKED the
 sequencer returns to ACQUIRE with the held band, from CAL_FAIL to CAL_FAIL, and from PRESET, SEARCH or
 CLOSE it restarts at PRESET.
+
+STATUS.locked is the sequencer's LOCKED as the status snapshot carries it, and that snapshot stops with
+the reference. Left alone, STATUS read 0x15 (locked beside lor) 5 µs after the reference stopped at
+N = 20 in lock, while the open ring had drifted 1.2 to 2% off 800 MHz. So the register block masks
+locked from the moment it sees the live flag, and STATE reads HOLDOVER meanwhile. The mask must outlast
+the flag. When the reference returns, the flag can clear in pclk before the snapshot shows HOLDOVER,
+and in its first two or three cycles back the sequencer still works on counts from before the gap,
+where it can finish a lock count and enter LOCKED before it sees the flag. The reference domain
+therefore counts the flags it has seen (two bits, carried in the snapshot), and the mask holds until
+that count differs from its value when the mask was set. Every state the snapshot shows after that
+comes from a sequencer that has seen the flag, so locked returns only with a new lock, at least 36
+reference cycles after the return, and irq's lock event with it. A mask that cleared as soon as the
+snapshot left LOCKED still let locked through at a pclk of 4 or 5 MHz in the smoke test, and a mask
+on the live flag alone did so at 50 MHz. The count wraps after four flags. A reference that comes and
+goes four times within one status transfer can leave it where it started, and locked then stays low
+until the next flag. A flag takes at least five reference cycles to rise and clear, so at a pclk of
+8 MHz or more a transfer (three pclk and three reference cycles) is shorter than four of them.
 
 CLOSE lasts one reference cycle, so the reference domain can reach ACQUIRE before it sees the flag. The
 detector therefore latches, as the flag rises, a level from the sequencer that is high in ACQUIRE and
@@ -204,8 +223,8 @@ acknowledgement toggles back to the reference domain.
 | 1 | RATIO | rw | [4:0] N, 10..20, reset 20; reads the ratio in use |
 | 2 | BAND | rw | [3:0] band, [5:4] range; writes the manual pair (reset band 8, range 1), reads the pair in use; range 3 is refused with pslverr and changes nothing |
 | 3 | ICP | rw | [2:0] integral code, [6:4] proportional code, reset 3 and 4 |
-| 4 | STATUS | ro | [0] locked, [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
-| 5 | STATE | ro | [3:0] state code; reads 8 while the loss-of-reference flag is set, even before the reference domain has a clock to enter HOLDOVER |
+| 4 | STATUS | ro | [0] locked (0 from the live lor flag until the loop has locked again), [1] lol, [2] lor, [3] cal_fail, [4] cal_done, [5] busy, [6] ratio_err, [7] ratio_pending |
+| 5 | STATE | ro | [3:0] state code; reads 8 (HOLDOVER) wherever STATUS.locked is held low for a loss of reference, even before the reference domain has a clock to enter HOLDOVER |
 | 6 | COUNT | ro | kept band's 64-cycle count |
 | 7 | STATUS2 | ro | [0] vint_rail (live), [1] lor (live), [2] search_retry |
 
@@ -218,7 +237,7 @@ Reads of the reference-domain state lag by a few hundred nanoseconds, the time o
 | from | to | signals | method |
 |---|---|---|---|
 | pclk | ref | enable, manual, hold, manual range and band, ICP codes, ratio and its sequence number, start count | held bundle, toggle handshake (`bus_sync`) |
-| ref | pclk | state, range and band, count, ratio in use, flags, lol toggle | held bundle, toggle handshake |
+| ref | pclk | state, range and band, count, ratio in use, flags, lol toggle, count of loss-of-reference flags seen | held bundle, toggle handshake |
 | ref | divtap | detector armed and limit | held bundle, toggle handshake; retune waits for it before a move |
 | ref | div | ratio | value held, request toggle, two flops on divclk, acknowledgement toggle back through two flops |
 | div | ref | divided-edge count | 8-bit Gray count, first flop on the falling reference edge |
@@ -241,8 +260,9 @@ N = 10..15, but that comparison missed setup by 2.9 ns at the slow Liberty corne
 |---|---|---|
 | Verilator lint, `-Wall` | `make rtl-lint` | clean; one waiver (unused handshake output, reason in the source) |
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
-| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3435 cells, 513 of them flops, no latches |
+| Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3479 cells, 523 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
+| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 106 cases, 0 failures (21 Dec) |
 | Stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate | `make flow` (bench `flow`) | no routing violation, worst setup slack +0.45 ns (slow), worst hold slack +0.09 ns (fast), routed and extracted logic with the range search, 35,473 µm² of cells at 40% utilisation on a die of 94,556 µm² (`FLOW_CORES=2 signoff sim signoff/mallard.toml flow` at ecf8448, 10 minutes) |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
@@ -276,6 +296,9 @@ write), ratio changes 20, 15, 16, 15 with every ratio move while divclk was high
 vint railed in lock, pump codes, an invalid ratio, a ratio written during the search, a manual band, a loop
 that never settles (two time-outs, then CAL_FAIL), a range move to the fast range at N = 20 and to the
 slow one at N = 10 (locked 18.5 and 15.9 µs after the enable write), a manual range and band, a BAND
-write of range 3 refused, and targets above and below every band in every range (CAL_FAIL). Its ideal
-ring runs the slow and fast ranges at 0.7 and 1.25 times the nominal one. It runs with `make logic-smoke`
+write of range 3 refused, and targets above and below every band in every range (CAL_FAIL). It also
+stops the reference two and one edges before the sequencer enters LOCKED, on that edge and one edge
+after it, each at a pclk of 50, 8, 5 and 4 MHz, and checks STATUS.locked on every pclk edge against the
+live flag and the sequencer's own state from the stop to the new lock. Its ideal ring runs the slow and
+fast ranges at 0.7 and 1.25 times the nominal one. It runs with `make logic-smoke`
 and ends with smoke_failures = 0.

@@ -22,6 +22,9 @@ if (error != MALLARD_OK)
 `mallard_change_ratio`, which waits for the new ratio to be taken in PRESET, for the old lock to go and
 for the new one after the band search. After an interrupt with STATUS.lor set, `mallard_recover_reference`
 waits for the reference to come back (STATUS2.lor clear), then for lock, and clears the sticky flags.
+STATUS.locked reads 0 from the moment the register block sees the live flag (within 4 reference periods
+of the first missing edge, plus two pclk cycles) until the loop has locked again, so a host that polls
+STATUS.locked alone stops trusting the clock as soon as the ring runs open-loop.
 
 `mallard_read_tuning` reads the ring's current range (0 slow, 1 nominal, 2 fast) and band in use from
 BAND. `mallard_set_manual` writes a range and band to BAND, sets CTRL.manual, starts and waits for lock,
@@ -41,7 +44,7 @@ alone. `mallard_set_automatic` clears CTRL.manual and runs a full search to lock
 | `MALLARD_ERR_LOCK_TIMEOUT` | no lock within `lock_us` |
 | `MALLARD_ERR_RATIO_TIMEOUT` | the pending ratio was not taken within `ratio_us` |
 | `MALLARD_ERR_RATIO_MISMATCH` | the ratio in use is not the one written |
-| `MALLARD_ERR_LOR_TIMEOUT` | a loss of reference was expected and not flagged within `lor_us` |
+| `MALLARD_ERR_LOR_TIMEOUT` | a loss of reference was expected and not flagged within `lor_us`, or STATUS.locked stayed set beside the live flag |
 | `MALLARD_ERR_REF_TIMEOUT` | the reference did not come back within `reference_us` |
 | `MALLARD_ERR_RELOCK_TIMEOUT` | the reference came back but lock did not return within `relock_us` |
 | `MALLARD_ERR_CLEAR` | the sticky flags did not clear |
