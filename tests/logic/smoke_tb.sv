@@ -246,9 +246,9 @@ module smoke_tb;
     check(took > 0.0 && value[3], $sformatf("target below every band ends in CAL_FAIL (band %0d)", band));
 
     // Reference lost on the last edges of ACQUIRE and the first of LOCKED, with pclk at 50, 8, 5 and 4 MHz.
-    // Stopped two edges or one before LOCKED, the sequencer completes its lock count on its stale
-    // counts after the return and enters LOCKED before it sees the flag. Stopped on the edge that
-    // enters LOCKED, the snapshot still holds ACQUIRE and sends LOCKED once the reference is back.
+    // Stopped just before LOCKED, the sequencer can finish its lock count on stale counts after the
+    // return and enter LOCKED before it sees the flag. Stopped on the edge that enters LOCKED, the
+    // snapshot still holds ACQUIRE and sends LOCKED once the reference is back.
     band_scale = 1.0;
     foreach (pclk_halves[rate])
       for (int shift = -2; shift < 2; shift++) begin
