@@ -1193,6 +1193,25 @@ marked, by the logic bench around the C++ model.
 - **Loss of reference with the range search**: the Icarus sweep's worst rose from 3.23 to 3.88 periods in
   the search (3.73 in lock), still under 4, with no false flag. Icarus 13 refuses an enum assigned from a
   ternary without a cast, so those are written as if/else.
+- **STATUS.locked set while the reference was lost** (model at every corner, N = 20: STATUS read 0x15, locked
+  beside lor, 5 µs after the reference stopped, with the ring 1.2 to 2% off 800 MHz). The lock bit lives in
+  the reference domain, which has no clock then. A mask on the live flag alone was the first fix and was
+  not enough: after the reference returns, the flag clears in the pclk domain before the sequencer's
+  HOLDOVER reaches the status snapshot, so the logic bench's `lor_status_acquire_end` still read locked 180 ns
+  after the return, and the smoke test failed at pclk of 50, 8, 5 and 4 MHz. A second try held the mask
+  until the snapshot left LOCKED. It passed the logic bench, but at 5 and 4 MHz pclk the smoke test still
+  read locked for one or two pclk edges. Fix: the reference domain counts the flags it has seen (2 bits,
+  carried in the status snapshot), and the register block keeps the mask until that count differs from
+  its value when the mask was set. STATE reads HOLDOVER while the mask holds, and irq's lock event follows
+  the masked bit. The count wraps only if four flags come within one status transfer, which cannot happen
+  at a pclk of 8 MHz or more. The logic bench has 106 cases with 0 failures; on the old registers 7 of them
+  fail (`lor_status_locked`, `lor_status_acquire_end`, `lor_locked` and the four `ratio_jump_lor` cases,
+  the last five on the new check that locked is clear while lor is live). The smoke test ends with 0
+  failures from pclk half-periods of 7.3 to 500 ns, and 15 on the old registers (logic branch, 22 Dec).
+- **The sequencer can pass through LOCKED on stale counts.** When the reference stops one or two edges
+  before LOCKED, the sequencer finishes its lock count on divided counts taken before the stop, in its
+  first cycles back, and enters LOCKED before it sees the flag. The register mask above hides it from the
+  host. The sequencer itself is unchanged, and whether it also sets a spurious sticky lol was not checked.
 
 ## Loop model
 
