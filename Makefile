@@ -28,7 +28,7 @@ PY_PACKAGES := gdstk==1.0.2 matplotlib==3.11.2
 
 PROGRAMS := $(BIN)/pllmeas $(BIN)/loopbench $(BIN)/mktables $(BIN)/test_meas $(BIN)/divmeas $(BIN)/test_divcount \
             $(BIN)/modelbench $(BIN)/test_model $(BIN)/logicbench $(BIN)/test_bringup $(BIN)/test_logicbench \
-            $(BIN)/test_balance $(BIN)/flowfigures $(BIN)/test_flowreport $(BIN)/test_jitter $(BIN)/test_store
+            $(BIN)/test_balance $(BIN)/flowfigures $(BIN)/test_flowreport $(BIN)/test_jitter
 COSIM    := build/divider_cosim.vvp
 
 .PHONY: all test test-pfd check lock loop-accuracy loop-steps tables clean rtl-lint reset-test logic-smoke layout layout-png \
@@ -71,9 +71,8 @@ $(BIN)/test_meas: tests/test_meas.cpp tests/check.hpp $(BIN)/meas.o tools/meas.h
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/meas.o
 
 test: $(BIN)/test_meas $(BIN)/test_divcount $(BIN)/test_model $(BIN)/test_bringup $(BIN)/test_logicbench \
-      $(BIN)/test_balance $(BIN)/test_flowreport $(BIN)/test_jitter $(BIN)/test_store $(VENV)/.installed
+      $(BIN)/test_balance $(BIN)/test_flowreport $(BIN)/test_jitter $(VENV)/.installed
 	$(BIN)/test_meas
-	$(BIN)/test_store
 	$(BIN)/test_flowreport
 	$(BIN)/test_jitter
 	$(BIN)/test_balance
@@ -95,9 +94,8 @@ LOGIC_DIR  := $(MODEL_DIR)/logic
 VERILATOR  ?= verilator
 VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 RTL        := $(wildcard rtl/*.sv)
-MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o $(MODEL_DIR)/nominal.o $(MODEL_DIR)/noise.o \
-              $(MODEL_DIR)/store.o
-MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp model/noise.hpp model/textfile.hpp model/store.hpp
+MODEL_CORE := $(MODEL_DIR)/loop.o $(MODEL_DIR)/sim.o $(MODEL_DIR)/fit.o $(MODEL_DIR)/nominal.o $(MODEL_DIR)/noise.o
+MODEL_HDRS := model/model.hpp model/engine.hpp model/fit.hpp model/noise.hpp model/textfile.hpp
 
 $(MODEL_DIR):
 	mkdir -p $@
@@ -122,9 +120,6 @@ MODEL_LOGIC := $(MODEL_DIR)/model_logic.o $(LOGIC_DIR)/Vmallard_logic__ALL.a $(L
 
 $(BIN)/modelbench: $(MODEL_DIR)/modelbench.o $(MODEL_CORE) $(MODEL_LOGIC) $(BIN)/jitter.o $(BIN)/meas.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
-
-$(BIN)/test_store: tests/test_store.cpp tests/check.hpp $(MODEL_DIR)/store.o model/store.hpp model/textfile.hpp | $(BIN)
-	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_DIR)/store.o
 
 $(BIN)/test_model: tests/model/test_model.cpp $(MODEL_CORE) $(MODEL_HDRS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ $< $(MODEL_CORE) -pthread

@@ -1,6 +1,5 @@
 // Block fits at one corner: ring, pumps, detector, divider, bias and filter decks.
 #include "fit.hpp"
-#include "store.hpp"
 #include "textfile.hpp"
 
 #include <algorithm>
@@ -11,6 +10,7 @@
 #include <fstream>
 #include <mutex>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -201,8 +201,11 @@ std::vector<RingStep> ring_steps(double vtop, int band) {
     return steps;
 }
 
-std::string ring_record(int range, int band, std::size_t record) {
-    return "ring" + std::to_string(range) + "_band" + std::to_string(band) + "_" + std::to_string(record) + ".txt";
+// A range's search points and its full fit write records of their own names, so that neither deck's
+// files can stand in for the other's.
+std::string ring_record(int range, int band, std::size_t record, bool full) {
+    return "ring" + std::to_string(range) + (full ? "" : "_search") + "_band" + std::to_string(band) + "_" +
+           std::to_string(record) + ".txt";
 }
 
 // one transient a point, each from its operating point
@@ -217,7 +220,7 @@ std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop,
         for (const RingStep& step : full ? ring_steps(vtop, b) : search_steps(s.vdd, vtop, range, b)) {
             d += "alter vvint dc = " + fmt("%.5f", step.vint) + "\nalter vvd dc = " + fmt("%.5f", step.vdiff) + "\n";
             d += "tran 25p " + fmt("%.4g", start_of(range, b, step.vint) + window_of(range, b)) + " 0 25p\n";
-            d += "wrdata " + ring_record(range, b, step.record) + " v(clkout)\ndestroy all\n";
+            d += "wrdata " + ring_record(range, b, step.record, full) + " v(clkout)\ndestroy all\n";
         }
     }
     d += "echo fit_done = 1\nquit 0\n.endc\n.end\n";
@@ -513,21 +516,130 @@ std::string run_ngspice(const FitSetup& s, const std::string& name, const std::s
     return out;
 }
 
-std::string run_deck(const FitSetup& s, const std::string& name, const std::string& deck) {
-    if (s.keep_earlier) {
-        std::ifstream old(s.dir + "/" + name + ".log");
-        std::stringstream ss;
-        ss << old.rdbuf();
-        if (deck_figures(ss.str()).count("fit_done")) return ss.str();
+namespace {
+
+std::string lower(std::string x) {
+    for (auto& c : x) c = char(std::tolower(static_cast<unsigned char>(c)));
+    return x;
+}
+
+std::vector<std::string> words(const std::string& line) {
+    std::istringstream in(line);
+    std::vector<std::string> w;
+    std::string x;
+    while (in >> x) w.push_back(x);
+    return w;
+}
+
+// logical lines: a line and its '+' continuations, with the physical lines kept for output.
+struct Logical {
+    std::string text;                  // joined, for parsing
+    std::vector<std::string> physical;
+};
+
+std::vector<Logical> logical_lines(const std::string& deck) {
+    std::vector<Logical> out;
+    std::istringstream in(deck);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (!line.empty() && line[0] == '+' && !out.empty()) {
+            out.back().text += " " + line.substr(1);
+            out.back().physical.push_back(line);
+        } else {
+            out.push_back({line, {line}});
+        }
     }
+    return out;
+}
+
+// The subcircuit an instance line calls: the last word before the first parameter (name=value).
+std::string called(const std::string& text) {
+    auto w = words(text);
+    std::string last;
+    for (std::size_t k = 1; k < w.size(); ++k) {
+        if (w[k].find('=') != std::string::npos) break;
+        last = w[k];
+    }
+    return lower(last);
+}
+
+// Decks that this process has run, by folder and name: the text that ran and its output.
+std::mutex g_runs_lock;
+std::map<std::string, std::pair<std::string, std::string>> g_runs;
+
+}  // namespace
+
+std::string prune_subckts(const std::string& deck) {
+    auto lines = logical_lines(deck);
+    // blocks by name, and the calls of each block and of the top level
+    std::map<std::string, std::set<std::string>> calls;
+    std::set<std::string> top;
+    std::vector<std::string> owner(lines.size());  // subckt name, or "" at the top level
+    std::string in_block;
+    bool in_control = false;
+    for (std::size_t k = 0; k < lines.size(); ++k) {
+        std::string l = lower(lines[k].text);
+        std::size_t s = l.find_first_not_of(" \t");
+        std::string t = s == std::string::npos ? "" : l.substr(s);
+        if (t.rfind(".control", 0) == 0) in_control = true;
+        if (t.rfind(".subckt ", 0) == 0 && !in_control) {
+            auto w = words(t);
+            if (w.size() < 2) throw FitError("prune: a .subckt line without a name");
+            if (!in_block.empty()) throw FitError("prune: .subckt " + w[1] + " inside " + in_block);
+            in_block = w[1];
+            calls[in_block];
+            owner[k] = in_block;
+            continue;
+        }
+        owner[k] = in_block;
+        if (t.rfind(".ends", 0) == 0 && !in_control) {
+            if (in_block.empty()) throw FitError("prune: .ends outside a subcircuit");
+            in_block.clear();
+            continue;
+        }
+        if (t.rfind(".endc", 0) == 0) in_control = false;
+        if (!in_control && !t.empty() && t[0] == 'x') (in_block.empty() ? top : calls[in_block]).insert(called(t));
+    }
+    if (!in_block.empty()) throw FitError("prune: .subckt " + in_block + " has no .ends");
+
+    std::set<std::string> keep;
+    std::vector<std::string> todo(top.begin(), top.end());
+    while (!todo.empty()) {
+        std::string n = todo.back();
+        todo.pop_back();
+        if (!keep.insert(n).second) continue;
+        auto it = calls.find(n);
+        if (it != calls.end()) todo.insert(todo.end(), it->second.begin(), it->second.end());
+    }
+    std::string out;
+    for (std::size_t k = 0; k < lines.size(); ++k) {
+        if (!owner[k].empty() && !keep.count(owner[k])) continue;
+        for (const auto& p : lines[k].physical) out += p + "\n";
+    }
+    return out;
+}
+
+std::string run_deck(const FitSetup& s, const std::string& name, const std::string& deck) {
     const std::string pruned = prune_subckts(deck);
-    if (s.store_dir.empty()) return run_ngspice(s, name, pruned);
-    std::string init;
-    if (std::ifstream(s.dir + "/.spiceinit")) init = slurp(s.dir + "/.spiceinit");
-    StoreRun r = run_stored(s.store_dir, s.dir, name, pruned, deck_context(pruned, init),
-                            [&](const std::string& d) { return run_ngspice(s, name, d); });
-    if (r.stored && s.log) s.log("deck " + name + " read back from the store (" + s.store_dir + ")");
-    return r.output;
+    const std::string key = s.dir + "/" + name;
+    {
+        // the deck file still holding this text means no other deck has run under its name since
+        std::lock_guard<std::mutex> g(g_runs_lock);
+        auto it = g_runs.find(key);
+        if (it != g_runs.end() && it->second.first == pruned) {
+            std::ifstream in(key + ".sp");
+            std::stringstream text;
+            text << in.rdbuf();
+            if (in && text.str() == pruned) {
+                if (s.log) s.log("deck " + name + ": this run's earlier result, same text");
+                return it->second.second;
+            }
+        }
+    }
+    std::string out = run_ngspice(s, name, pruned);
+    std::lock_guard<std::mutex> g(g_runs_lock);
+    g_runs[key] = {pruned, out};
+    return out;
 }
 
 // ---- measurements on the fit decks' records ----
@@ -713,7 +825,7 @@ Params fit_params(const FitSetup& s) {
                 const double window = window_of(range, b), t1 = start_of(range, b, step.vint) + window;
                 double f;
                 try {
-                    DataTable t = read_table(s.dir + "/" + ring_record(range, b, step.record));
+                    DataTable t = read_table(s.dir + "/" + ring_record(range, b, step.record, full));
                     if (t.cols[0].back() < t1 - 1e-12) throw FitError("the record ends early");
                     f = mean_freq(t.cols[0], t.col("v(clkout)"), s.vdd / 2, t1 - window, t1);
                 } catch (const FitError& e) {

@@ -24,11 +24,6 @@ struct FitSetup {
     double vdd = 1.8;
     int jobs = 2;           // ngspice runs at once (one thread each)
     std::function<void(const std::string&)> log;  // progress lines
-    // A deck whose log in dir shows a finished run is not run again (development runs, and the model
-    // bench's second fit pass over decks of the same text).
-    bool keep_earlier = false;
-    // Deck store (store.hpp): a deck whose text was simulated before is read back from here; empty: none.
-    std::string store_dir;
     // Ring ranges fitted in full; the others only at the search's two points around vcm.
     std::array<bool, kRanges> full_ranges = {true, true, true};
 };
@@ -77,9 +72,14 @@ double bias_start(const DataTable& t, const std::string& column, double t_en);
 
 // Runs ngspice on dir/name.sp; returns its output, throws on a failed run or an error line.
 std::string run_ngspice(const FitSetup& setup, const std::string& name, const std::string& deck);
-// The same, on the deck without the subcircuits it does not reach, through the deck store when
-// setup.store_dir is set; with setup.keep_earlier a finished run's log in dir is taken instead.
+// The same, on the deck without the subcircuits it does not reach. A deck that this process has already
+// run under the same name and text in setup.dir is not run again: its output and files are taken as
+// they are (the model bench's second fit pass). Nothing is kept beyond the process.
 std::string run_deck(const FitSetup& setup, const std::string& name, const std::string& deck);
+
+// The deck without the .subckt blocks that no instance reaches (from the top level, through the kept
+// blocks); every other line unchanged and in order. Throws FitError on an unbalanced .subckt or .ends.
+std::string prune_subckts(const std::string& deck);
 
 // Deck pieces for the noise decks (noise.cpp): the title line with the kit header, the netlist and the
 // kit buffer, bench/osc_core.sp with its vint source replaced, a cell instance with ports by name, the

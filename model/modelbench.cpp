@@ -230,22 +230,17 @@ int run() {
     // other bench has ended, when most cores are idle.
     s.jobs = 3;
     s.log = [&](const std::string& m) { b.say(m); };
-    s.keep_earlier = std::getenv("MODEL_KEEP_FITS") != nullptr;
-    // Every deck goes through the deck store (model/store.hpp) unless MODEL_NO_STORE=1: the planted
-    // pump fault reruns this bench in a copy of the project, and only its decks that hold the pumps run again.
-    if (!std::getenv("MODEL_NO_STORE")) s.store_dir = s.root + "/build/store";
 
     // Fits at this corner. MODEL_NOMINAL=1 takes nominal() instead, and MODEL_JITTER_ONLY=1 skips the
-    // cold starts, calibration and loss of reference, and MODEL_KEEP_FITS=1 reuses the fit decks'
-    // finished runs in the run folder (development runs outside sign-off).
+    // cold starts, calibration and loss of reference (development runs outside sign-off).
     const bool jitter_only = std::getenv("MODEL_JITTER_ONLY") != nullptr;
     if (std::getenv("MODEL_NOMINAL")) {
         b.p = nominal();
         b.say("parameters from nominal(): " + b.p.source);
     } else {
-        // The nominal range in full and the others at the search's points first; the cold starts then
-        // name the ranges that the search keeps, and those are fitted in full (the deck store reads the
-        // rest back).
+        // The nominal range in full and the others at the search's points first. The cold starts then
+        // name the ranges that the search keeps, and those are fitted in full. The second pass runs only
+        // the new decks and takes the first pass's runs of the others (run_deck).
         s.full_ranges = {false, true, false};
         b.p = fit_params(s);
         const auto kept = kept_ranges(b.p);
@@ -253,11 +248,7 @@ int run() {
             s.full_ranges = {kept[0], true, kept[2]};
             b.say(std::string("the search keeps") + (kept[0] ? " the slow range" : "") + (kept[0] && kept[2] ? " and" : "") +
                   (kept[2] ? " the fast range" : "") + " at some ratio: fitted in full");
-            // The first pass's decks of the same name have the same text, so their runs in the folder are
-            // taken as they are, with or without the deck store.
-            s.keep_earlier = true;
             b.p = fit_params(s);
-            s.keep_earlier = std::getenv("MODEL_KEEP_FITS") != nullptr;
         }
         std::ofstream(dir + "/params.cpp") << params_as_code(b.p);
     }

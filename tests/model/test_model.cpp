@@ -8,6 +8,9 @@
 #include <fstream>
 #include <functional>
 #include <string>
+#include <unistd.h>
+#include <stdexcept>
+#include <cstdlib>
 
 using namespace mallard;
 
@@ -370,6 +373,83 @@ void kicked_edges(double tc, double delay, std::vector<double>& rise, std::vecto
     }
 }
 
+void test_pruning() {
+    const std::string deck =
+        "* title\n"
+        ".subckt used a b\n"
+        "xinner a b\n"
+        "+ inner\n"
+        ".ends\n"
+        ".subckt inner a b\n"
+        "r1 a b 1k\n"
+        ".ends\n"
+        ".subckt unused a b\n"
+        "+ w=1\n"
+        "r2 a b 2k\n"
+        ".ends\n"
+        ".SUBCKT KitCell a y vdd\n"
+        "r3 a y 3k\n"
+        ".ENDS\n"
+        "x1 n1 0 used\n"
+        "x2 n1 n2 vdd KITCELL w=2\n"
+        ".control\n"
+        "tran 1n 10n\n"
+        "wrdata wave.txt v(n1)\n"
+        ".endc\n"
+        ".end\n";
+    const std::string p = prune_subckts(deck);
+    auto has = [&](const std::string& part) { return p.find(part) != std::string::npos; };
+    check(has(".subckt inner a b\n"), "prune: a block reached through a kept block's continuation line stays");
+    check(has(".SUBCKT KitCell a y vdd\n"), "prune: names compare without case, parameters after the name");
+    check(!has("unused") && !has("+ w=1"), "prune: an unreached block goes with its continuation lines");
+
+    // every other line kept, in order
+    std::string want = deck;
+    const std::string dropped = ".subckt unused a b\n+ w=1\nr2 a b 2k\n.ends\n";
+    want.erase(want.find(dropped), dropped.size());
+    check(p == want, "prune: the deck less the unreached block");
+    check(prune_subckts(p) == p, "prune: a pruned deck is unchanged");
+    check(throws([] { prune_subckts(".subckt open a\nr1 a 0 1\n"); }), "prune: a block without .ends throws");
+    check(throws([] { prune_subckts(".ends\n"); }), "prune: .ends outside a block throws");
+    check(throws([] { prune_subckts(".subckt a x\n.subckt b y\n.ends\n.ends\n"); }), "prune: a block inside a block throws");
+}
+
+// run_deck with a stand-in ngspice that counts its runs in the folder
+void test_run_once() {
+    const std::string dir = "build/test_model/run_once";
+    std::system(("rm -rf " + dir + " && mkdir -p " + dir + "/bin").c_str());
+    {
+        std::ofstream sim(dir + "/bin/ngspice");
+        sim << "#!/bin/sh\necho run >> runs.txt\necho 'fit_done = 1'\n";
+    }
+    std::system(("chmod +x " + dir + "/bin/ngspice").c_str());
+    char cwd[4096];
+    if (!getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
+    const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    setenv("PATH", (std::string(cwd) + "/" + dir + "/bin:" + path).c_str(), 1);
+    auto runs = [&] {
+        std::ifstream in(dir + "/runs.txt");
+        int n = 0;
+        std::string line;
+        while (std::getline(in, line)) ++n;
+        return n;
+    };
+
+    FitSetup fs;
+    fs.dir = dir;
+    const std::string deck = "* a\nr1 a 0 1k\n.end\n";
+    run_deck(fs, "d", deck);
+    run_deck(fs, "d", deck);
+    check(runs() == 1, "run once: the same deck twice in one process runs once");
+    run_deck(fs, "d", deck + "* changed\n");
+    check(runs() == 2, "run once: a changed text runs again");
+    run_deck(fs, "d", deck);
+    check(runs() == 3, "run once: a deck whose file another text has replaced runs again");
+    run_deck(fs, "e", deck);
+    check(runs() == 4, "run once: the same text under another name runs");
+    setenv("PATH", path.c_str(), 1);
+}
+
 void test_noise_measurements() {
     for (double delay : {5e-12, -3e-12}) {
         std::vector<double> rise, fall;
@@ -442,6 +522,8 @@ int main() {
     test_step();
     test_measurements();
     test_fit_measurements();
+    test_pruning();
+    test_run_once();
     test_noise_measurements();
     std::printf("%d failure(s)\n", failures);
     return failures ? 1 : 0;
