@@ -36,9 +36,14 @@ double start_of(int range, int band, double vint) {
 }
 // Measured: at least 1.5 periods of the slowest band, so that a whole period between rising or between
 // falling edges always falls inside (the slow bands reach 270 MHz at ss_hot in the nominal range, and
-// 100 MHz in the slow range).
-double window_of(int range, int band) {
-    if (range == 0) return band < 8 ? 12e-9 : 16e-9;
+// 100 MHz in the slow range at the bottom of the compliance).
+// The search's points at 0.45 and 0.55 VDD take shorter windows. Their frequencies only steer the search
+// through a range that is never kept, and a kept range is fitted again in full. At tt, windows of 8 and
+// 11 ns there in the slow range and 4 and 6 ns in the fast range left every printed figure unchanged,
+// and the slow range's band 15 runs about 1.5 times faster there than at 0.4 V.
+double window_of(int range, int band, bool search = false) {
+    if (range == 0) return search ? (band < 8 ? 8e-9 : 11e-9) : (band < 8 ? 12e-9 : 16e-9);
+    if (search) return band < 8 ? 4e-9 : 6e-9;
     return band < 8 ? 5e-9 : 8e-9;
 }
 const double kVdiff = 0.05;      // vprop - vcm step for K_vP (V)
@@ -191,6 +196,9 @@ std::vector<RingStep> search_steps(double vdd, double vtop, int range, int band)
     return steps;
 }
 
+// the two points around vcm, not the range's extremes
+bool search_point(const RingStep& step, bool full) { return !full && step.record < 2; }
+
 // vint points at vprop = vcm, then vprop - vcm = kVdiff at every other point from the second
 std::vector<RingStep> ring_steps(double vtop, int band) {
     std::vector<RingStep> steps;
@@ -219,7 +227,7 @@ std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop,
             d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((b >> (3 - k)) & 1) * s.vdd) + "\n";
         for (const RingStep& step : full ? ring_steps(vtop, b) : search_steps(s.vdd, vtop, range, b)) {
             d += "alter vvint dc = " + fmt("%.5f", step.vint) + "\nalter vvd dc = " + fmt("%.5f", step.vdiff) + "\n";
-            d += "tran 25p " + fmt("%.4g", start_of(range, b, step.vint) + window_of(range, b)) + " 0 25p\n";
+            d += "tran 25p " + fmt("%.4g", start_of(range, b, step.vint) + window_of(range, b, search_point(step, full))) + " 0 25p\n";
             d += "wrdata " + ring_record(range, b, step.record, full) + " v(clkout)\ndestroy all\n";
         }
     }
@@ -775,16 +783,17 @@ Params fit_params(const FitSetup& s) {
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
         {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
-    // the ring's decks first, the slow range's (the longest) at the head
+    // The ring's decks first, the slow range's (the longest) at the head. A range in full goes as four
+    // decks of four bands, so that the second pass's one or two new ranges still keep every job busy.
     auto full_range = [&](int r) { return s.full_ranges[r] || r == kResetRange; };
     for (int r : {1, 2, 0}) {
-        const bool full = full_range(r);
         const std::string tag = "ring" + std::to_string(r);
-        if (full)
-            decks.insert(decks.begin(), {{tag + "_high", ring_deck(s, r, 8, 15, p.vint_hi, true)},
-                                         {tag + "_low", ring_deck(s, r, 0, 7, p.vint_hi, true)}});
-        else
+        if (full_range(r)) {
+            for (int b0 : {0, 4, 8, 12})
+                decks.insert(decks.begin(), {tag + "_bands" + std::to_string(b0), ring_deck(s, r, b0, b0 + 3, p.vint_hi, true)});
+        } else {
             decks.insert(decks.begin(), {tag + "_search", ring_deck(s, r, 0, 15, p.vint_hi, false)});
+        }
     }
     std::map<std::string, std::string> outputs;
     std::vector<std::string> errors;
@@ -822,7 +831,8 @@ Params fit_params(const FitSetup& s) {
         for (int b = 0; b < kBands; ++b) {
             std::vector<double> fz, vz;
             for (const RingStep& step : full ? ring_steps(p.vint_hi, b) : search_steps(s.vdd, p.vint_hi, range, b)) {
-                const double window = window_of(range, b), t1 = start_of(range, b, step.vint) + window;
+                const double window = window_of(range, b, search_point(step, full));
+                const double t1 = start_of(range, b, step.vint) + window;
                 double f;
                 try {
                     DataTable t = read_table(s.dir + "/" + ring_record(range, b, step.record, full));
