@@ -226,8 +226,9 @@ int run() {
     s.vdd = std::atof(env("SIGNOFF_VDD").c_str());
     if (!(s.vdd > 1.0 && s.vdd < 2.5)) throw std::runtime_error("SIGNOFF_VDD out of range");
     std::ofstream(dir + "/.spiceinit") << "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
-    // Three fit decks at a time, one thread each: the planted faults rerun this bench after every
-    // other bench has ended, when most cores are idle.
+    // Three decks at a time, one thread each (the fits, and at tt the 2q kick train beside the noise
+    // decks). The planted faults rerun this bench after every other bench has ended, when most cores
+    // are idle.
     s.jobs = 3;
     s.log = [&](const std::string& m) { b.say(m); };
 

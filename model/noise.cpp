@@ -14,6 +14,8 @@
 #include <fstream>
 #include <map>
 #include <sstream>
+#include <thread>
+#include <mutex>
 
 namespace mallard {
 
@@ -31,6 +33,7 @@ const double kSettle = 10e-9;     // s before the first kick: bias, vprop and th
 const double kKickQ = 3e-15;      // C, about 5% of a node's swing charge
 const double kKickWidth = 10e-12; // s, triangle
 const int kKicksP = 20, kKicksN = 20;
+const int kSegments2q = 3;        // transients of the 2q train, side by side
 // Kicks are 4 + 0.382 periods apart, so their phases step by the golden ratio's fraction and spread
 // evenly over the cycle for any small error in the period estimate. A kick's shift is read from 2
 // periods on, when the ring's swing has recovered.
@@ -47,12 +50,12 @@ struct Kick {
     double t, q;
 };
 
-std::vector<Kick> kicks(double period, double spacing) {
+// p1 and n1 in turn, each `delays[k]` later than its place in the train
+std::vector<Kick> kicks(double period, double spacing, double q, const std::vector<double>& delays = {}) {
     std::vector<Kick> out;
-    // p1 and n1 in turn, then one kick of twice the charge into p1 for linearity
-    for (int k = 0; k < kKicksP + kKicksN + 1; ++k) {
-        const bool twice = k == kKicksP + kKicksN;
-        out.push_back({k % 2 == 0 || twice ? "p1" : "n1", kSettle + k * spacing * period, twice ? 2 * kKickQ : kKickQ});
+    for (int k = 0; k < kKicksP + kKicksN; ++k) {
+        const double late = k < int(delays.size()) ? delays[k] : 0.0;
+        out.push_back({k % 2 == 0 ? "p1" : "n1", kSettle + k * spacing * period + late, q});
     }
     return out;
 }
@@ -266,6 +269,39 @@ double respaced_kicks(const std::vector<double>& x, double spacing) {
     return spacing - walk / double(x.size() - 1);
 }
 
+KickLinearity kick_linearity(const std::vector<KickPoint>& once, const std::vector<KickPoint>& twice, double rms,
+                             double max_dx) {
+    if (!(rms > 0) || !std::isfinite(rms)) throw FitError("ISF linearity: the 1q ISF's rms is not positive");
+    if (once.size() != twice.size()) throw FitError("ISF linearity: the 1q and 2q trains differ in length");
+    if (once.size() < 3) throw FitError("ISF linearity: fewer than three kicks");
+    std::map<std::string, std::vector<std::pair<double, double>>> curve;
+    for (const auto* train : {&once, &twice})
+        for (const KickPoint& k : *train)
+            if (!std::isfinite(k.gamma) || !(k.x >= 0 && k.x < 1))
+                throw FitError("ISF linearity: a kick at x = " + fmt("%.4g", k.x) + " with Gamma " + fmt("%.4g", k.gamma));
+    for (const KickPoint& k : once) curve[k.node].push_back({k.x, k.gamma});
+    for (auto& [node, c] : curve) {
+        if (c.size() < 3) throw FitError("ISF linearity: fewer than three 1q kicks into " + node);
+        std::sort(c.begin(), c.end());
+    }
+
+    KickLinearity out;
+    double worst = -1;
+    for (std::size_t k = 0; k < once.size(); ++k) {
+        const KickPoint &a = once[k], &b = twice[k];
+        if (a.node != b.node) throw FitError("ISF linearity: kick " + std::to_string(k) + " went into " + a.node + " and " + b.node);
+        const double dx = b.x - a.x - std::round(b.x - a.x);
+        if (std::fabs(dx) > max_dx)
+            throw FitError("ISF linearity: kick " + std::to_string(k) + " landed " + fmt("%.3f", dx) + " of a period from its 1q pair");
+        const auto& c = curve.at(a.node);
+        const double at_b = a.gamma + periodic_at(c, b.x) - periodic_at(c, a.x);
+        const double d = std::fabs(b.gamma - at_b);
+        if (d > worst) worst = d, out.worst = k;
+    }
+    out.share = worst / rms;
+    return out;
+}
+
 KickShift kick_shift(const std::vector<double>& rise, const std::vector<double>& fall, double tc, double period) {
     // unknowns: a_rise, a_fall, b, c (a period drifting linearly), D
     const int n = 5;
@@ -343,64 +379,118 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
                        int code_prop) {
     auto say = [&](const std::string& m) { if (s.log) s.log(m); };
     PhaseNoise out;
+    std::mutex lock;
     auto timed = [&](const std::string& name, const std::string& deck) {
         auto t0 = std::chrono::steady_clock::now();
         std::string log = run_deck(s, name, deck);
         double sec = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+        std::lock_guard<std::mutex> g(lock);
         out.deck_seconds.push_back({name, sec});
         say("noise deck " + name + ": " + fmt("%.1f", sec) + " s");
         return log;
+    };
+    // decks s.jobs at a time, in the order given; the logs by name
+    auto run_all = [&](const std::vector<std::pair<std::string, std::string>>& decks) {
+        std::map<std::string, std::string> logs;
+        std::vector<std::string> errors;
+        std::size_t next = 0;
+        auto worker = [&] {
+            for (;;) {
+                std::size_t k;
+                {
+                    std::lock_guard<std::mutex> g(lock);
+                    if (next >= decks.size() || !errors.empty()) return;
+                    k = next++;
+                }
+                try {
+                    std::string log = timed(decks[k].first, decks[k].second);
+                    std::lock_guard<std::mutex> g(lock);
+                    logs[decks[k].first] = log;
+                } catch (const std::exception& e) {
+                    std::lock_guard<std::mutex> g(lock);
+                    errors.push_back(e.what());
+                }
+            }
+        };
+        std::vector<std::thread> pool;
+        for (int j = 0; j < std::max(1, s.jobs); ++j) pool.emplace_back(worker);
+        for (auto& th : pool) th.join();
+        if (!errors.empty()) throw FitError(errors.front());
+        return logs;
     };
     const double vcm = p.vcm;
     const double t_est = 1.0 / ring_freq(p, op.range, op.band, op.vint, 0);
 
     // ---- ISF: phase shift per charge kick ----
-    // The kicks' own phase shifts (the ISF's mean) walk the phases they land on. Where that leaves a
-    // gap, the train is run once more with its spacing corrected for the walk seen in the first run.
-    double spacing = kSpacing;
-    DataTable rec;
-    std::vector<double> out_rise, out_fall, p1_rise;
-    double period = 0, lin_x = 0, lin_gamma = 0, gmax = 0;
-    std::vector<std::pair<double, double>> gp, gn;
-    for (int pass = 0;; ++pass) {
-        const auto ks = kicks(t_est, spacing);
+    // One kick transient: its edges, the unkicked period before the first kick, and each kick's phase,
+    // Gamma and edge delay
+    struct Train {
+        DataTable rec;
+        std::vector<double> rise, fall, p1_rise;
+        double period = 0;
+        std::vector<KickPoint> points;
+        std::vector<double> delays, periods;
+    };
+    const double th = s.vdd / 2, hy = 0.1 * s.vdd;
+    auto train_deck = [&](const std::string& name, const std::vector<Kick>& ks) {
         const double t_end = ks.back().t + (kSettleAfter + kWindow + 1.5) * t_est;
-        const std::string file = pass == 0 ? "isf.txt" : "isf_respaced.txt";
-        timed(pass == 0 ? "noise_isf" : "noise_isf_respaced", isf_deck(s, op.range, op.band, op.vint, t_est, ks, t_end, file));
-        rec = read_table(s.dir + "/" + file);
-        const auto& tm = rec.cols[0];
-        if (tm.back() < t_end - 0.5 * t_est) throw FitError("ISF: the record ends early");
-        const double th = s.vdd / 2, hy = 0.1 * s.vdd;
-        out_rise = crossings(tm, rec.col("v(clkout)"), th, true, hy);
-        out_fall = crossings(tm, rec.col("v(clkout)"), th, false, hy);
-        p1_rise = crossings(tm, rec.col("v(p1)"), th, true, hy);
+        return isf_deck(s, op.range, op.band, op.vint, t_est, ks, t_end, name + ".txt");
+    };
+    auto read_train = [&](const std::string& name, const std::vector<Kick>& ks) {
+        Train tr;
+        const double t_end = ks.back().t + (kSettleAfter + kWindow + 1.5) * t_est;
+        tr.rec = read_table(s.dir + "/" + name + ".txt");
+        const auto& tm = tr.rec.cols[0];
+        if (tm.back() < t_end - 0.5 * t_est) throw FitError("ISF: the record of " + name + " ends early");
+        tr.rise = crossings(tm, tr.rec.col("v(clkout)"), th, true, hy);
+        tr.fall = crossings(tm, tr.rec.col("v(clkout)"), th, false, hy);
+        tr.p1_rise = crossings(tm, tr.rec.col("v(p1)"), th, true, hy);
 
         // the unkicked period just before the first kick
         std::vector<double> quiet;
-        for (double e : out_rise)
+        for (double e : tr.rise)
             if (e > kSettle - 4 * t_est && e < kSettle) quiet.push_back(e);
         if (quiet.size() < 3) throw FitError("ISF: fewer than three edges before the first kick");
-        period = (quiet.back() - quiet.front()) / (quiet.size() - 1);
-        if (std::fabs(period * fout - 1) > 0.03)
-            say("ISF: the ring runs at " + fmt("%.1f", 1e-6 / period) + " MHz at the locked point, not " + fmt("%.1f", fout / 1e6) + " MHz");
+        tr.period = (quiet.back() - quiet.front()) / (quiet.size() - 1);
 
         // Gamma(x) = dphi / q, dphi = -2 pi D / T (a later edge is a phase lag), x from p1's rising crossing
+        for (const Kick& k : ks) {
+            const double tc = k.t + kKickWidth / 2;
+            KickShift sh = kick_shift(tr.rise, tr.fall, tc, tr.period);
+            double x = (tc - last_before(tr.p1_rise, tc - 0.2 * tr.period)) / sh.period;
+            x -= std::floor(x);
+            tr.points.push_back({k.node, x, -2 * M_PI * sh.delay / sh.period / k.q});
+            tr.delays.push_back(sh.delay);
+            tr.periods.push_back(sh.period);
+        }
+        return tr;
+    };
+    auto run_train = [&](const std::string& name, const std::vector<Kick>& ks) {
+        timed(name, train_deck(name, ks));
+        return read_train(name, ks);
+    };
+    auto point_lines = [](const Train& tr, double q) {
+        std::string lines;
+        for (const KickPoint& k : tr.points)
+            lines += k.node + fmt(" %.4f", k.x) + fmt(" %.6f", k.gamma * 1e-15) + fmt(" %.2f\n", q * 1e15);
+        return lines;
+    };
+
+    // The kicks' own phase shifts (the ISF's mean) walk the phases they land on. Where that leaves a
+    // gap, the train is run once more with its spacing corrected for the walk seen in the first run.
+    double spacing = kSpacing, gmax = 0;
+    Train once;
+    std::vector<std::pair<double, double>> gp, gn;
+    for (int pass = 0;; ++pass) {
+        once = run_train(pass == 0 ? "noise_isf" : "noise_isf_respaced", kicks(t_est, spacing, kKickQ));
+        if (std::fabs(once.period * fout - 1) > 0.03)
+            say("ISF: the ring runs at " + fmt("%.1f", 1e-6 / once.period) + " MHz at the locked point, not " + fmt("%.1f", fout / 1e6) + " MHz");
         gp.clear(), gn.clear();
         std::vector<double> x_order;
-        std::string points = "node x gamma_rad_per_fc q_fc\n";
-        for (std::size_t k = 0; k < ks.size(); ++k) {
-            const double tc = ks[k].t + kKickWidth / 2;
-            KickShift sh = kick_shift(out_rise, out_fall, tc, period);
-            const double gamma = -2 * M_PI * sh.delay / sh.period / ks[k].q;
-            double x = (tc - last_before(p1_rise, tc - 0.2 * period)) / sh.period;
-            x -= std::floor(x);
-            x_order.push_back(x);
-            points += ks[k].node + fmt(" %.4f", x) + fmt(" %.6f", gamma * 1e-15) + fmt(" %.2f\n", ks[k].q * 1e15);
-            if (ks[k].node == "n1") gn.push_back({x, gamma});
-            else if (ks[k].q > kKickQ) lin_x = x, lin_gamma = gamma;
-            else gp.push_back({x, gamma});
+        for (const KickPoint& k : once.points) {
+            x_order.push_back(k.x);
+            (k.node == "n1" ? gn : gp).push_back({k.x, k.gamma});
         }
-        textfile::write_file(s.dir + "/isf_points.txt", points);
         double widest = 0;
         gmax = 0;
         for (auto* g : {&gp, &gn}) {
@@ -416,19 +506,40 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
         say("ISF: the kicks leave a gap of " + fmt("%.2f", widest) + " of a period; run again " + fmt("%.4f", spacing) +
             " periods apart");
     }
+
+    // The 2q train for linearity, in segments that run beside the noise decks below. Each segment starts
+    // from the same unkicked ring as the 1q train, so its first kick goes within a period of the 1q
+    // train's first kick, moved by their phase difference at the local period there. Every later kick
+    // is delayed by the 1q shifts before it in the segment, because the 2q kicks walk the ring twice as
+    // far and would otherwise land at other phases.
+    std::vector<std::pair<std::string, std::vector<Kick>>> segments;
+    {
+        const auto ks = kicks(t_est, spacing, kKickQ);
+        for (int g = 0; g < kSegments2q; ++g) {
+            const std::size_t k0 = ks.size() * g / kSegments2q, k1 = ks.size() * (g + 1) / kSegments2q;
+            const double dx = once.points[k0].x - once.points[0].x;
+            const double t0 = ks[0].t + (dx - std::floor(dx)) * once.periods[0];
+            std::vector<Kick> seg;
+            double late = 0;
+            for (std::size_t k = k0; k < k1; ++k) {
+                seg.push_back({ks[k].node, t0 + ks[k].t - ks[k0].t + late, 2 * kKickQ});
+                late += once.delays[k];
+            }
+            segments.push_back({"noise_isf_2q_" + std::to_string(g), seg});
+        }
+    }
+
+    const DataTable& rec = once.rec;
     const auto& tm = rec.cols[0];
-    const double th = s.vdd / 2, hy = 0.1 * s.vdd;
-    out.isf_linearity = (lin_gamma - periodic_at(gp, lin_x)) / gmax;
+    const auto& out_rise = once.rise;
+    const auto& p1_rise = once.p1_rise;
+    const double period = once.period;
     {
         double d2 = 0, r2 = 0;
         for (const auto& g : gn) d2 += std::pow(g.second - periodic_at(gp, g.first + 0.5), 2);
         for (const auto& g : gp) r2 += g.second * g.second;
         out.isf_symmetry = std::sqrt(d2 / gn.size()) / std::sqrt(r2 / gp.size());
     }
-    say("ISF: " + std::to_string(gp.size()) + " kicks into p1 and " + std::to_string(gn.size()) + " into n1 of " +
-        fmt("%.1f", kKickQ * 1e15) + " fC, largest " + fmt("%.4f", gmax * 1e-15) + " rad/fC; the 2q kick at x = " +
-        fmt("%.2f", lin_x) + " is off by " + fmt("%.1f", 100 * out.isf_linearity) + "% of the largest; n1 against p1 half a period on differs by " +
-        fmt("%.0f", 100 * out.isf_symmetry) + "% rms");
 
     // frozen points: one unkicked cycle from a p1 rising crossing
     const double e0 = last_before(p1_rise, kSettle - 1.2 * period);
@@ -445,6 +556,11 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
         out.gamma_dc += (gamma_p[k] + gamma_n[k]) / (2 * kPhases);
     }
     out.gamma_rms = std::sqrt(out.gamma_rms);
+
+    say("ISF: " + std::to_string(gp.size()) + " kicks into p1 and " + std::to_string(gn.size()) + " into n1 of " +
+        fmt("%.1f", kKickQ * 1e15) + " fC, largest " + fmt("%.4f", gmax * 1e-15) + " rad/fC, rms " +
+        fmt("%.4f", out.gamma_rms * 1e-15) + " rad/fC; n1 against p1 half a period on differs by " +
+        fmt("%.0f", 100 * out.isf_symmetry) + "% rms");
 
     // buffer: each stage's crossing on the way to the last clkout rising edge before the kicks
     std::vector<std::array<double, 9>> buf_v(4);
@@ -468,11 +584,32 @@ PhaseNoise phase_noise(const FitSetup& s, const Params& p, const LoopPoint& op, 
         }
     }
 
-    // ---- noise decks ----
-    timed("noise_ring", ring_deck(s, op.band, ictl, ring_v));
-    std::string ictl_log = timed("noise_ictl", ictl_deck(s, op.range, op.band, op.vint, ictl));
-    timed("noise_pumps", pump_deck(s, op.vint, vcm, code_int, code_prop));
-    std::string buf_log = timed("noise_buffer", buffer_deck(s, buf_v));
+    // ---- 2q segments and noise decks ----
+    std::vector<std::pair<std::string, std::string>> decks;
+    for (const auto& [name, seg] : segments) decks.push_back({name, train_deck(name, seg)});
+    decks.push_back({"noise_ring", ring_deck(s, op.band, ictl, ring_v)});
+    decks.push_back({"noise_ictl", ictl_deck(s, op.range, op.band, op.vint, ictl)});
+    decks.push_back({"noise_pumps", pump_deck(s, op.vint, vcm, code_int, code_prop)});
+    decks.push_back({"noise_buffer", buffer_deck(s, buf_v)});
+    auto logs = run_all(decks);
+    const std::string ictl_log = logs.at("noise_ictl"), buf_log = logs.at("noise_buffer");
+
+    // kick linearity against the rms of the 1q ISF
+    {
+        Train twice;
+        for (const auto& [name, seg] : segments) {
+            Train part = read_train(name, seg);
+            twice.points.insert(twice.points.end(), part.points.begin(), part.points.end());
+        }
+        textfile::write_file(s.dir + "/isf_points.txt",
+                             "node x gamma_rad_per_fc q_fc\n" + point_lines(once, kKickQ) + point_lines(twice, 2 * kKickQ));
+        const KickLinearity lin = kick_linearity(once.points, twice.points, out.gamma_rms);
+        out.isf_linearity = lin.share;
+        const KickPoint &a = once.points[lin.worst], &b = twice.points[lin.worst];
+        say("ISF linearity: the 2q train against the 1q train differs by at most " + fmt("%.2f", 100 * lin.share) +
+            "% of the rms, at the " + a.node + " kick " + std::to_string(lin.worst) + " (x = " + fmt("%.3f", a.x) + " and " +
+            fmt("%.3f", b.x) + ", " + fmt("%.5f", a.gamma * 1e-15) + " and " + fmt("%.5f", b.gamma * 1e-15) + " rad/fC)");
+    }
 
     // ring gain to ictl current: K_I = K_vI / G_int, G_int the short-circuit transconductance into ictl
     auto fi = deck_figures(ictl_log);

@@ -18,7 +18,7 @@ struct PhaseNoise {
     std::vector<std::vector<double>> s_phi;   // rad^2/Hz at the output, after the loop, by source
     std::vector<double> ring_free;            // rad^2/Hz, the free-running ring (ring column before the loop)
     double k_i_hz_per_a = 0;                  // ring gain to a current into ictl
-    double isf_linearity = 0;                 // 2q kick against twice the 1q sensitivity there, minus 1
+    double isf_linearity = 0;                 // largest 2q/1q difference over the 1q ISF's rms (kick_linearity)
     double isf_symmetry = 0;                  // rms of Gamma_n1(x) - Gamma_p1(x + 1/2) over rms Gamma_p1
     double gamma_rms = 0, gamma_dc = 0;       // rad/C at p1
     std::vector<std::pair<std::string, double>> deck_seconds;
@@ -50,6 +50,25 @@ KickShift kick_shift(const std::vector<double>& rise, const std::vector<double>&
 // Kick spacing (periods) that brings the phase step between successive kicks back to the fractional
 // part of `spacing`: x holds each kick's phase in [0, 1) in the order they were given, one spacing apart.
 double respaced_kicks(const std::vector<double>& x, double spacing);
+
+// One kick's result: the node it went into, its phase x in [0, 1) and Gamma = dphi / q (rad/C).
+struct KickPoint {
+    std::string node;
+    double x = 0, gamma = 0;
+};
+
+// Linearity of the kicks: the 2q train lands at the 1q train's phases, and each 2q kick's Gamma (its
+// phase shift halved) is set against its 1q pair's. The 1q value is carried to the 2q kick's phase
+// along its node's 1q curve (periodic, linear between kicks), so a small walk between the trains does
+// not count. share = the largest |Gamma_2q - Gamma_1q| over rms, at pair `worst`. Throws FitError
+// when the trains differ in length or node order, a pair's phases differ by more than max_dx, a value
+// is not finite, x is outside [0, 1), a node has fewer than three kicks, or rms is not positive.
+struct KickLinearity {
+    double share = 0;
+    std::size_t worst = 0;
+};
+KickLinearity kick_linearity(const std::vector<KickPoint>& once, const std::vector<KickPoint>& twice, double rms,
+                             double max_dx = 0.03);
 
 // Runs the noise decks at the locked point (band, vint; vprop = vcm) for output frequency fout and
 // ratio n, and shapes every source by the loop. Throws FitError when a deck fails or a figure is missing.

@@ -3,6 +3,7 @@
 #include "fit.hpp"
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -485,6 +486,69 @@ void test_noise_measurements() {
         near(respaced_kicks(x, 4.382), 4.382 - walk, 1e-9, "noise: respaced kicks cancel the walk");
     }
     check(throws([&] { respaced_kicks({0.2}, 4.382); }), "noise: one kick cannot be respaced");
+
+    // kick linearity: 1q kicks at golden-ratio phases on a sine, the 2q train at the same phases
+    {
+        std::vector<KickPoint> once;
+        for (int k = 0; k < 40; ++k) {
+            const double x = std::fmod(0.1 + 0.382 * k, 1.0);
+            once.push_back({k % 2 ? "n1" : "p1", x, std::sin(2 * M_PI * x) + (k % 2 ? 0.2 : 0.0)});
+        }
+        const double rms = 0.5;
+        auto twice = once;
+        twice[7].gamma += 0.03;
+        twice[30].gamma -= 0.01;
+        KickLinearity lin = kick_linearity(once, twice, rms);
+        near(lin.share, 0.06, 1e-12, "linearity: one 2q kick 0.03 off reads 6% of an rms of 0.5");
+        check(lin.worst == 7, "linearity: the worst pair is named");
+
+        // a worst at either end of the train, and a negative one, is found
+        for (std::size_t at : {std::size_t(0), std::size_t(39)}) {
+            auto t = once;
+            t[at].gamma -= 0.04;
+            t[20].gamma += 0.02;
+            lin = kick_linearity(once, t, rms);
+            near(lin.share, 0.08, 1e-12, "linearity: the larger of two differences, either order");
+            check(lin.worst == at, "linearity: the larger difference's pair");
+        }
+
+        // 2q responses not halved: every difference is Gamma itself
+        auto doubled = once;
+        double largest = 0;
+        for (auto& k : doubled) k.gamma *= 2;
+        for (const auto& k : once) largest = std::max(largest, std::fabs(k.gamma));
+        near(kick_linearity(once, doubled, rms).share, largest / rms, 1e-12, "linearity: a factor of 2 reads the whole ISF");
+        near(kick_linearity(once, once, rms).share, 0, 1e-15, "linearity: equal trains read 0");
+
+        // a 2q kick 0.004 later than its pair on a straight stretch of its node's 1q curve counts nothing
+        std::vector<KickPoint> line, moved;
+        for (int k = 0; k < 5; ++k) line.push_back({"p1", 0.1 + 0.2 * k, 1.0 + 2.0 * k});
+        moved = line;
+        moved[1].x += 0.004;
+        moved[1].gamma += 0.004 * 10;
+        near(kick_linearity(line, moved, 1.0).share, 0, 1e-12, "linearity: a small walk along the 1q curve counts nothing");
+        moved[1].gamma -= 0.004 * 10;
+        near(kick_linearity(line, moved, 1.0).share, 0.04, 1e-12, "linearity: the same walk without the curve's slope");
+
+        // missing, garbled or misaligned input throws
+        auto shorter = twice;
+        shorter.pop_back();
+        check(throws([&] { kick_linearity(once, shorter, rms); }), "linearity: trains of unequal length throw");
+        check(throws([&] { kick_linearity({}, {}, rms); }), "linearity: empty trains throw");
+        auto bad = twice;
+        bad[3].gamma = std::nan("");
+        check(throws([&] { kick_linearity(once, bad, rms); }), "linearity: a Gamma that is not a number throws");
+        bad = twice;
+        bad[3].x = 1.2;
+        check(throws([&] { kick_linearity(once, bad, rms); }), "linearity: a phase outside [0, 1) throws");
+        bad = twice;
+        bad[3].x = std::fmod(bad[3].x + 0.05, 1.0);
+        check(throws([&] { kick_linearity(once, bad, rms); }), "linearity: a 2q kick 0.05 of a period from its pair throws");
+        bad = twice;
+        std::swap(bad[3], bad[4]);
+        check(throws([&] { kick_linearity(once, bad, rms); }), "linearity: trains in another node order throw");
+        check(throws([&] { kick_linearity(once, twice, 0); }), "linearity: an rms of 0 throws");
+    }
 
     // one MOSFET (parts after '.') and one resistor (parts after '_'): 3 and 4 make a total of 5
     const std::string dir = "build/test_model";
