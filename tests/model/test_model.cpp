@@ -3,11 +3,15 @@
 #include "fit.hpp"
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
 #include <string>
+#include <unistd.h>
+#include <stdexcept>
+#include <cstdlib>
 
 using namespace mallard;
 
@@ -370,6 +374,83 @@ void kicked_edges(double tc, double delay, std::vector<double>& rise, std::vecto
     }
 }
 
+void test_pruning() {
+    const std::string deck =
+        "* title\n"
+        ".subckt used a b\n"
+        "xinner a b\n"
+        "+ inner\n"
+        ".ends\n"
+        ".subckt inner a b\n"
+        "r1 a b 1k\n"
+        ".ends\n"
+        ".subckt unused a b\n"
+        "+ w=1\n"
+        "r2 a b 2k\n"
+        ".ends\n"
+        ".SUBCKT KitCell a y vdd\n"
+        "r3 a y 3k\n"
+        ".ENDS\n"
+        "x1 n1 0 used\n"
+        "x2 n1 n2 vdd KITCELL w=2\n"
+        ".control\n"
+        "tran 1n 10n\n"
+        "wrdata wave.txt v(n1)\n"
+        ".endc\n"
+        ".end\n";
+    const std::string p = prune_subckts(deck);
+    auto has = [&](const std::string& part) { return p.find(part) != std::string::npos; };
+    check(has(".subckt inner a b\n"), "prune: a block reached through a kept block's continuation line stays");
+    check(has(".SUBCKT KitCell a y vdd\n"), "prune: names compare without case, parameters after the name");
+    check(!has("unused") && !has("+ w=1"), "prune: an unreached block goes with its continuation lines");
+
+    // every other line kept, in order
+    std::string want = deck;
+    const std::string dropped = ".subckt unused a b\n+ w=1\nr2 a b 2k\n.ends\n";
+    want.erase(want.find(dropped), dropped.size());
+    check(p == want, "prune: the deck less the unreached block");
+    check(prune_subckts(p) == p, "prune: a pruned deck is unchanged");
+    check(throws([] { prune_subckts(".subckt open a\nr1 a 0 1\n"); }), "prune: a block without .ends throws");
+    check(throws([] { prune_subckts(".ends\n"); }), "prune: .ends outside a block throws");
+    check(throws([] { prune_subckts(".subckt a x\n.subckt b y\n.ends\n.ends\n"); }), "prune: a block inside a block throws");
+}
+
+// run_deck with a stand-in ngspice that counts its runs in the folder
+void test_run_once() {
+    const std::string dir = "build/test_model/run_once";
+    std::system(("rm -rf " + dir + " && mkdir -p " + dir + "/bin").c_str());
+    {
+        std::ofstream sim(dir + "/bin/ngspice");
+        sim << "#!/bin/sh\necho run >> runs.txt\necho 'fit_done = 1'\n";
+    }
+    std::system(("chmod +x " + dir + "/bin/ngspice").c_str());
+    char cwd[4096];
+    if (!getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
+    const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    setenv("PATH", (std::string(cwd) + "/" + dir + "/bin:" + path).c_str(), 1);
+    auto runs = [&] {
+        std::ifstream in(dir + "/runs.txt");
+        int n = 0;
+        std::string line;
+        while (std::getline(in, line)) ++n;
+        return n;
+    };
+
+    FitSetup fs;
+    fs.dir = dir;
+    const std::string deck = "* a\nr1 a 0 1k\n.end\n";
+    run_deck(fs, "d", deck);
+    run_deck(fs, "d", deck);
+    check(runs() == 1, "run once: the same deck twice in one process runs once");
+    run_deck(fs, "d", deck + "* changed\n");
+    check(runs() == 2, "run once: a changed text runs again");
+    run_deck(fs, "d", deck);
+    check(runs() == 3, "run once: a deck whose file another text has replaced runs again");
+    run_deck(fs, "e", deck);
+    check(runs() == 4, "run once: the same text under another name runs");
+    setenv("PATH", path.c_str(), 1);
+}
+
 void test_noise_measurements() {
     for (double delay : {5e-12, -3e-12}) {
         std::vector<double> rise, fall;
@@ -405,6 +486,69 @@ void test_noise_measurements() {
         near(respaced_kicks(x, 4.382), 4.382 - walk, 1e-9, "noise: respaced kicks cancel the walk");
     }
     check(throws([&] { respaced_kicks({0.2}, 4.382); }), "noise: one kick cannot be respaced");
+
+    // kick linearity: 1q kicks at golden-ratio phases on a sine, the 2q train at the same phases
+    {
+        std::vector<KickPoint> once;
+        for (int k = 0; k < 40; ++k) {
+            const double x = std::fmod(0.1 + 0.382 * k, 1.0);
+            once.push_back({k % 2 ? "n1" : "p1", x, std::sin(2 * M_PI * x) + (k % 2 ? 0.2 : 0.0)});
+        }
+        const double rms = 0.5;
+        auto twice = once;
+        twice[7].gamma += 0.03;
+        twice[30].gamma -= 0.01;
+        KickLinearity lin = kick_linearity(once, twice, rms);
+        near(lin.share, 0.06, 1e-12, "linearity: one 2q kick 0.03 off reads 6% of an rms of 0.5");
+        check(lin.worst == 7, "linearity: the worst pair is named");
+
+        // a worst at either end of the train, and a negative one, is found
+        for (std::size_t at : {std::size_t(0), std::size_t(39)}) {
+            auto t = once;
+            t[at].gamma -= 0.04;
+            t[20].gamma += 0.02;
+            lin = kick_linearity(once, t, rms);
+            near(lin.share, 0.08, 1e-12, "linearity: the larger of two differences, either order");
+            check(lin.worst == at, "linearity: the larger difference's pair");
+        }
+
+        // 2q responses not halved: every difference is Gamma itself
+        auto doubled = once;
+        double largest = 0;
+        for (auto& k : doubled) k.gamma *= 2;
+        for (const auto& k : once) largest = std::max(largest, std::fabs(k.gamma));
+        near(kick_linearity(once, doubled, rms).share, largest / rms, 1e-12, "linearity: a factor of 2 reads the whole ISF");
+        near(kick_linearity(once, once, rms).share, 0, 1e-15, "linearity: equal trains read 0");
+
+        // a 2q kick 0.004 later than its pair on a straight stretch of its node's 1q curve counts nothing
+        std::vector<KickPoint> line, moved;
+        for (int k = 0; k < 5; ++k) line.push_back({"p1", 0.1 + 0.2 * k, 1.0 + 2.0 * k});
+        moved = line;
+        moved[1].x += 0.004;
+        moved[1].gamma += 0.004 * 10;
+        near(kick_linearity(line, moved, 1.0).share, 0, 1e-12, "linearity: a small walk along the 1q curve counts nothing");
+        moved[1].gamma -= 0.004 * 10;
+        near(kick_linearity(line, moved, 1.0).share, 0.04, 1e-12, "linearity: the same walk without the curve's slope");
+
+        // missing, garbled or misaligned input throws
+        auto shorter = twice;
+        shorter.pop_back();
+        check(throws([&] { kick_linearity(once, shorter, rms); }), "linearity: trains of unequal length throw");
+        check(throws([&] { kick_linearity({}, {}, rms); }), "linearity: empty trains throw");
+        auto bad = twice;
+        bad[3].gamma = std::nan("");
+        check(throws([&] { kick_linearity(once, bad, rms); }), "linearity: a Gamma that is not a number throws");
+        bad = twice;
+        bad[3].x = 1.2;
+        check(throws([&] { kick_linearity(once, bad, rms); }), "linearity: a phase outside [0, 1) throws");
+        bad = twice;
+        bad[3].x = std::fmod(bad[3].x + 0.05, 1.0);
+        check(throws([&] { kick_linearity(once, bad, rms); }), "linearity: a 2q kick 0.05 of a period from its pair throws");
+        bad = twice;
+        std::swap(bad[3], bad[4]);
+        check(throws([&] { kick_linearity(once, bad, rms); }), "linearity: trains in another node order throw");
+        check(throws([&] { kick_linearity(once, twice, 0); }), "linearity: an rms of 0 throws");
+    }
 
     // one MOSFET (parts after '.') and one resistor (parts after '_'): 3 and 4 make a total of 5
     const std::string dir = "build/test_model";
@@ -442,6 +586,8 @@ int main() {
     test_step();
     test_measurements();
     test_fit_measurements();
+    test_pruning();
+    test_run_once();
     test_noise_measurements();
     std::printf("%d failure(s)\n", failures);
     return failures ? 1 : 0;
