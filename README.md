@@ -233,9 +233,6 @@ are recorded in `doc/design-notes.md` and listed in `signoff/pending`.
 - `make loop-steps` (CORNER=tt) and `make loop-accuracy`: the loop with the phase and frequency step decks
   and the model comparison, and the rerun of the in-lock run's last 0.5 µs at a finer step. Both run
   outside CI, and their results are recorded in `doc/design-notes.md`.
-- The model bench keeps every fit and noise deck's output in `build/store` under the deck's text, and reads
-  a deck back instead of running it again when nothing it depends on has changed (`MODEL_NO_STORE=1` runs
-  them all; `make clean` empties the store).
 - `make tables`: regenerates the sizing tables in `tables/` (gm/ID for every device type and length the
   cells size with, and inverter delay) from the kit; the cells' sizing comments cite them.
 - `make venv`: a virtual environment in `build/venv` with gdstk and matplotlib from PyPI, made by the

@@ -1542,21 +1542,26 @@ The transistor loop bench still holds the nominal range at every corner, so at s
 band 0 of the nominal range near the top of its compliance, where the search would have moved to the fast
 range.
 
-### Deck store
+### No deck store
 
-The model's fit and noise decks go through a store in `build/store` (`model/store.cpp`). A deck first loses
-the subcircuits that its instances never reach, so the ring fit holds no pump and the pump fit no ring.
-Its key is that text, the run folder's `.spiceinit`, and the size and time of ngspice and of each model file
-it includes. A deck whose text and context match a finished entry is read back with every file it wrote;
-anything else runs and replaces the entry, and a failed run leaves none. The planted pump fault reruns this
-bench at three corners in a copy of the project, which holds the store's small files, so only the decks
-that hold the pumps run again (the pump and detector fits, the pump noise deck) and the ISF transient at
-tt, whose 9 MB record the copy leaves behind.
+Until 22 Dec the model's fit and noise decks went through a store in `build/store` that a later run read
+back, so the planted pump fault's reruns simulated only the decks that hold the pumps (48 s instead of
+about 6 minutes at tt). That is a cache between runs, and a fault's rerun must be a rerun, so the store is
+gone. Within one run of the bench a deck of the same text is still simulated once: the second fit pass
+(the ranges that the search keeps, fitted in full) takes the first pass's runs made in the same process,
+and nothing outlives the process. A deck still loses the subcircuits that its instances never reach, so
+the ring fit holds no pump and the pump fit no ring.
 
-On an idle machine at tt, 21 Dec: the model bench took 340 s and 9.6 CPU-minutes from an empty store, and
-4 s on a second run, with every figure the same to the last printed digit; in a copy with the pump fault
-patched in, 48 s and 1.3 CPU-minutes, phase margin 29.1° (caught). The pruned decks gave the same figures
-as the whole netlist had in the clean-clone run at 588810c. `MODEL_NO_STORE=1` runs every deck afresh.
+To pay for the fault's whole rerun, the two search points of a range fitted only there (0.45 and 0.55
+VDD) count over shorter windows, 8 and 11 ns instead of 12 and 16 in the slow range and 4 and 6 ns instead
+of 5 and 8 in the fast range, and a range fitted in full runs as four decks of four bands so that the
+second pass keeps all three jobs busy. Shorter windows in the nominal range were tried on the tt records
+and moved K_vP by 2.7% and the bandwidth by 2.6%, so they were not taken. Every printed figure of the
+model bench stayed the same to the last digit at tt, ss_hot and ff_cold (model branch at 28c9a9a against
+dd59ed5, 22 Dec, drawn ring extracted). The bench then took 9.0 / 8.4 / 15.6 wall-minutes and 20.2 / 22.6
+/ 39.3 CPU-minutes at tt / ss_hot / ff_cold on a machine shared with other simulations (13.0 / 8.9 / 16.1
+and 26.3 / 21.8 / 36.7 before). ff_cold costs most, because its slow range is fitted in full (2428 ns of
+ring transients).
 
 ## Logic through the stock flow
 
@@ -1610,8 +1615,19 @@ drawn ring's extraction, the buffer with the ADC load and the first divider cell
 
 - **Impulse sensitivity.** One transient with 41 charge kicks of 3 fC, into p1 and into n1, spread over
   the cycle at a constant 4.382 periods apart. Each kick's edge delay D comes from a least-squares fit of
-  clkout's edges before and after it (quadratic in the period count), and Γ = -2πD / (T q). A kick of
-  twice the charge lands within 0.12% of the largest value, so the kicks are linear.
+  clkout's edges before and after it (quadratic in the period count), and Γ = -2πD / (T q).
+- **Kick linearity.** A second train of 6 fC kicks at the 3 fC train's phases (three transients beside
+  the `.noise` decks, each kick placed within 0.0025 of a period of its pair) gives Γ again, and the row
+  isf_linearity takes the largest difference over the 40 phases as a share of the 3 fC Γ's rms. It reads
+  56.80% at tt against 5%, missed (model branch at 28c9a9a, 22 Dec, drawn ring extracted): every
+  difference has the same sign (mean -12.1% of the rms, spread 11.2%), worst at n1 near x = 0.98 (-0.0302
+  against -0.0357 rad/fC). Two development runs on the same fits show why. 1.5 fC against 3 fC reads
+  22.67% (mean -6.7%), so the difference halves with the charge and the 3 fC kicks are not small enough:
+  the 3 fC train overstates Γ, and at 1.5 fC the estimate reads 37.42 ps instead of 39.69. The 3 fC train
+  repeated at the same phases reads 8.25% (mean -0.3%), which is the deck's own numerical floor, and it
+  grows as the kicks shrink, so no kick size meets 5% with this deck. The earlier check (one 6 fC kick
+  at x = 0.56, which the design notes gave as 0.12% and the clean-clone run at a047d7b printed as -16.02%)
+  compared one point and held nothing.
 - **Ring device noise.** `.noise` at 24 frozen points of the cycle (the six ring nodes and ictl held at
   their transient values) gives the white and flicker current noise into p1 and n1 at each phase. The
   white part adds as the cyclostationary sum, the flicker part through the mean of Γ times its modulation:
