@@ -2,7 +2,7 @@
 .include cells/divider.spice
 .include cells/pll_core.spice
 
-* tools/loopbench adds the band bits (bv3..bv0), the pump codes (code_int, code_prop, the model's
+* tools/loopbench adds the band and range bits (bv3..bv0, rv1 and rv0), the pump codes (code_int, code_prop, the model's
 * defaults), vint0, the sources ven and vref, tstep, tstop and tmax, and its own .control block.
 
 vdd vdd 0 {vdd}
@@ -14,9 +14,9 @@ vb3 b3 0 {bv3}
 vb2 b2 0 {bv2}
 vb1 b1 0 {bv1}
 vb0 b0 0 {bv0}
-* nominal current range (range = 1), as after the logic's reset
-vr1 r1s 0 0
-vr0 r0s 0 {vdd}
+* current range from the bench's band search (rv1, rv0), through kit buffers as the logic drives it
+vr1 r1s 0 {rv1}
+vr0 r0s 0 {rv0}
 xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
 xr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
 xcore refin clkout divclk divtap late vlo vhi vdd 0 vdd 0 0 b3 b2 b1 b0 ci2 ci1 ci0 cp2 cp1 cp0 vdd en_pump 0
@@ -62,5 +62,5 @@ xhild vhi 0 0 vdd vdd hiout sky130_fd_sc_hd__buf_2
 * ground) gives the latches a DC level without loading the loop's nodes, and a nodeset near the running
 * bias makes it converge on the running state.
 .nodeset v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2} v(xcore.vprop)={vdd / 2}
-.options method=trap bypass=1 rshunt=1e12 klu
+.options method=trap rshunt=1e12 klu
 .tran {tstep} {tstop} 0 {tmax}

@@ -7,7 +7,7 @@
 .include cells/bias.spice
 .include cells/vwin.spice
 
-* tools/loopbench adds the subcircuit osc_behav (the fitted ring and divider), the pump codes, vint0, the
+* tools/loopbench adds the subcircuit osc_behav (the fitted ring and divider), the range bits, the pump codes, vint0, the
 * sources ven and vref, tstep, tstop and tmax, and its own .control block.
 
 * The detector, both pumps, the loop filter, the bias and the window detector are the cells, under the
@@ -30,9 +30,9 @@ xosc  vint vprop vcm divclk vdd vss osc_behav
 vdd vdd 0 {vdd}
 * en_pump as in the transistor loop deck: low at the operating point, then high through a kit buffer
 xenbuf ensrc 0 0 vdd vdd en_pump sky130_fd_sc_hd__buf_2
-* nominal current range, as in the transistor loop deck
-vr1 r1s 0 0
-vr0 r0s 0 {vdd}
+* current range as in the transistor loop deck
+vr1 r1s 0 {rv1}
+vr0 r0s 0 {rv0}
 xr1 r1s 0 0 vdd vdd range1 sky130_fd_sc_hd__buf_2
 xr0 r0s 0 0 vdd vdd range0 sky130_fd_sc_hd__buf_2
 xcore refin divclk late vlo vhi ci2 ci1 ci0 cp2 cp1 cp0 vdd en_pump 0 range1 range0 vdd 0 pll_settle
@@ -59,5 +59,5 @@ xhild vhi 0 0 vdd vdd hiout sky130_fd_sc_hd__buf_2
 
 .ic v(xcore.vint)={vint0}
 .nodeset v(xcore.xbias.pg)={vdd - 1.09} v(xcore.xbias.nd)=0.63 v(xcore.vcm)={vdd / 2} v(xcore.vprop)={vdd / 2}
-.options method=trap bypass=1 rshunt=1e12 klu
+.options method=trap rshunt=1e12 klu
 .tran {tstep} {tstop} 0 {tmax}

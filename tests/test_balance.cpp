@@ -173,6 +173,44 @@ int main() {
         CHECK_THROWS(balance::correction_slope(r.t, r.v, r.series, T, 0, 0, 1e-6, 10 * ps, 4), "bad period");
     }
 
+    // drift: a held voltage rising 5 uV a cycle under the pumps' steps, read only where they are off
+    {
+        Record r = make(0, 1e6, 30);
+        for (std::size_t k = 0; k < r.t.size(); ++k) r.v[k] += 5e-6 * (r.t[k] - 10 * ns) / T;
+        const double end = r.series[25].t_ref;
+        Record flat = make(0, 0, 30);
+        for (std::size_t k = 0; k < flat.t.size(); ++k) flat.v[k] += 5e-6 * (flat.t[k] - 10 * ns) / T;
+        auto d = balance::held_drift(flat.t, flat.v, flat.series, T, 3 * ns, end, 20);
+        CHECK_NEAR(d.slope, 5e-6, 1e-12);
+        CHECK_NEAR(double(d.samples), 20, 0);
+        CHECK_NEAR(d.mean, 0.9 + 5e-6 * (14.5 - 3 * ns / T), 1e-12);
+        Record down = make(0, 0, 30);
+        for (std::size_t k = 0; k < down.t.size(); ++k) down.v[k] -= 12e-6 * (down.t[k] - 10 * ns) / T;
+        CHECK_NEAR(balance::held_drift(down.t, down.v, down.series, T, 3 * ns, end, 20).slope, -12e-6, 1e-12);
+        // the pumps' own steps read as they are: the quiet samples see each step once
+        auto dr = balance::held_drift(r.t, r.v, r.series, T, 3 * ns, end, 20);
+        double sx = 0, sy = 0, sxx = 0, sxy = 0, level = 0.9;
+        for (int k = 0; k < 25; ++k) {
+            if (k > 0) level += 1e6 * r.series[k - 1].err;
+            if (k < 5) continue;
+            const double x = k - 5, y = level + 5e-6 * (k - 3 * ns / T);
+            sx += x, sy += y, sxx += x * x, sxy += x * y;
+        }
+        CHECK_NEAR(dr.slope, (20 * sxy - sx * sy) / (20 * sxx - sx * sx), 1e-12);
+        std::vector<double> shorter(r.v.begin(), r.v.end() - 1);
+        CHECK_THROWS(balance::held_drift(r.t, shorter, r.series, T, 3 * ns, end, 20), "differ in length");
+        CHECK_THROWS(balance::held_drift({}, {}, r.series, T, 3 * ns, end, 20), "fewer than two samples");
+        CHECK_THROWS(balance::held_drift(r.t, r.v, r.series, T, 3 * ns, r.series[10].t_ref, 20), "20 needed");
+        CHECK_THROWS(balance::held_drift(r.t, r.v, {}, T, 3 * ns, end, 20), "20 needed");
+        CHECK_THROWS(balance::held_drift(r.t, r.v, r.series, T, 3 * ns, end, 2), "must be >= 3");
+        auto gap = r.series;
+        gap.erase(gap.begin() + 12);
+        CHECK_THROWS(balance::held_drift(r.t, r.v, gap, T, 3 * ns, end, 20), "not one period later");
+        std::vector<double> t_late(r.t.begin() + 400, r.t.end()), v_late(r.v.begin() + 400, r.v.end());
+        CHECK_THROWS(balance::held_drift(t_late, v_late, r.series, T, 3 * ns, end, 20), "outside the record");
+        CHECK_THROWS(balance::held_drift(r.t, r.v, r.series, T, 0, end, 20), "bad period");
+    }
+
     // the loop's count: 20 ring cycles in every divided period; a short or long period, a divided clock
     // read on the wrong edge of a 10-cycle count, or missing edges are caught
     {

@@ -345,6 +345,31 @@ void test_quiet() {
     CHECK_THROWS(meas::pairs_from(s1, s1[25].t_ref, 6), "5 phase comparisons from");
 }
 
+void test_spread() {
+    // 30 cycles, the last 20 before pair 25 alternate 10 ps above and below a 5 ps mean; pairs outside
+    // them (500 ps at pair 2, 1000 ps at pair 26) must not count
+    std::vector<double> e(30, 0.0);
+    for (int k = 5; k < 25; ++k) e[k] = k % 2 ? 15 : -5;
+    e[2] = 500, e[26] = 1000;
+    const auto s = series_of(e);
+    const auto r = meas::spread_before(s, s[25].t_ref, 20);
+    CHECK_NEAR(r.mean / ps, 5.0, 1e-9);
+    CHECK_NEAR(r.rms / ps, 10.0, 1e-9);
+    CHECK_NEAR(r.t_first / ns, s[5].t_ref / ns, 1e-9);
+    // a single 40 ps excursion in 20 cycles: rms 40 * sqrt(19) / 20
+    std::vector<double> one(20, 0.0);
+    one[7] = 40;
+    CHECK_NEAR(meas::spread_before(series_of(one), 1, 20).rms / ps, 40 * std::sqrt(19.0) / 20, 1e-9);
+    one[7] = -40;
+    CHECK_NEAR(meas::spread_before(series_of(one), 1, 20).rms / ps, 40 * std::sqrt(19.0) / 20, 1e-9);
+    CHECK_THROWS(meas::spread_before(s, s[10].t_ref, 20), "10 phase comparisons before");
+    CHECK_THROWS(meas::spread_before(s, s[25].t_ref, 1), "must be >= 2");
+    CHECK_THROWS(meas::spread_before({}, 1, 20), "0 phase comparisons");
+    auto bad = s;
+    bad[12].err = std::nan("");
+    CHECK_THROWS(meas::spread_before(bad, s[25].t_ref, 20), "not finite");
+}
+
 void test_step_compare() {
     // Reference response 500, 400, 300, 200 ps above its -20 ps baseline; the other response from 0.
     const std::vector<double> a = {480 * ps, 380 * ps, 280 * ps, 180 * ps};
@@ -531,6 +556,7 @@ int main(int argc, char** argv) {
         {"lock_worst_pick", [] { test_lock_worst_pick(); }},
         {"settle", [] { test_settle(); }},
         {"quiet", [] { test_quiet(); }},
+        {"spread", [] { test_spread(); }},
         {"step_compare", [] { test_step_compare(); }},
         {"freq", [&] { test_freq(tmp); }},
         {"power", [&] { test_power(tmp); }},

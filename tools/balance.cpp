@@ -93,6 +93,34 @@ Correction correction_slope(const std::vector<double>& t, const std::vector<doub
     return {l.slope, sigma, range, n};
 }
 
+Drift held_drift(const std::vector<double>& t, const std::vector<double>& v,
+                 const std::vector<meas::PhasePoint>& series, double period, double quiet, double t_end,
+                 std::size_t n) {
+    if (t.size() != v.size()) throw meas::Error("drift: time and voltage columns differ in length");
+    if (t.size() < 2) throw meas::Error("drift: the record has fewer than two samples");
+    if (!(period > 0) || !(quiet > 0) || quiet >= period) throw meas::Error("drift: bad period or quiet time");
+    if (n < 3) throw meas::Error("drift: the number of cycles must be >= 3");
+    std::size_t last = 0;
+    while (last < series.size() && series[last].t_ref < t_end) ++last;
+    if (last < n)
+        throw meas::Error("drift: " + std::to_string(last) + " reference edges before the end, " + std::to_string(n) +
+                          " needed");
+    std::vector<double> x, y;
+    const double t0 = series[last - n].t_ref;
+    for (std::size_t k = last - n; k < last; ++k) {
+        const double at = series[k].t_ref - quiet;
+        if (k > last - n && std::fabs(series[k].t_ref - series[k - 1].t_ref - period) > 0.1 * period)
+            throw meas::Error("drift: the reference edge after " + std::to_string(series[k - 1].t_ref) +
+                              " s is not one period later");
+        if (at < t.front() || at > t.back()) throw meas::Error("drift: a quiet sample lies outside the record");
+        x.push_back((series[k].t_ref - t0) / period);
+        y.push_back(meas::interp(t, v, at));
+    }
+    const Line l = fit_line(x, y);
+    if (!(l.see > 0) || !std::isfinite(l.slope)) throw meas::Error("drift: the samples do not span a cycle");
+    return {l.slope, l.intercept + l.slope * l.mean_err, n};
+}
+
 Count ring_count(const std::vector<double>& clk_rising, const std::vector<double>& div_rising, double t0,
                  double t1, int expected, std::size_t min_periods) {
     std::vector<double> div;

@@ -44,6 +44,20 @@ Correction correction_slope(const std::vector<double>& t, const std::vector<doub
                         const std::vector<meas::PhasePoint>& series, double period, double quiet, double t_from,
                         double t_to, double min_range, double sigmas);
 
+struct Drift {
+    double slope;         // least-squares slope of the held voltage per reference cycle (V)
+    double mean;          // mean of the samples (V)
+    std::size_t samples;
+};
+
+// C1's voltage v sampled `quiet` before each of the last n reference edges of the series that come
+// before t_end, where the pumps are off, and its least-squares slope against the edge's time in
+// reference periods. Throws meas::Error on n < 3, fewer than n edges, neighbouring edges not one period
+// (10% either way) apart, a sample outside the record or columns of unequal length.
+Drift held_drift(const std::vector<double>& t, const std::vector<double>& v,
+                 const std::vector<meas::PhasePoint>& series, double period, double quiet, double t_end,
+                 std::size_t n);
+
 // Ring cycles in each divided period: the clock's rising edges t with start < t <= end between
 // neighbouring rising divided edges, over the divided edges inside [t0, t1].
 struct Count {

@@ -5,10 +5,11 @@
 #include "model.hpp"
 #include "textfile.hpp"
 
-// We find a preset and fit the preset band's ring and the divider at this corner, then settle the loop
-// with those as a behavioural oscillator and divider around the transistor detector, pumps, filter and
-// bias. From the settled state, the whole transistor loop runs 20 reference cycles in lock and six more
-// after a small reference delay, which show the count and the sign of the correction. On request
+// We pick the range and band as the logic's search would, fit that band's ring and the divider at this
+// corner, then settle the loop with those as a behavioural oscillator and divider around the transistor
+// detector, pumps, filter and bias. Pre-runs on transistors trim vint, and from the last one's node
+// voltages the whole transistor loop runs 40 reference cycles in lock and six more after a small
+// reference delay, which show the count and the sign of the correction. On request
 // (LOOP_STEPS=1) two step decks start from the same state and take a reference phase or frequency step,
 // while the model is fitted at the same corner; the model is re-seeded from the transistors at each step
 // and compared with them over the next 40 reference cycles.
@@ -27,6 +28,7 @@
 #include <future>
 #include <iostream>
 #include <map>
+#include <memory>
 #include <mutex>
 #include <regex>
 #include <sstream>
@@ -72,16 +74,23 @@ const double kBalanceFrom = 0.15e-6;     // comparisons from here on (s)
 const double kBalanceErr = 150e-12;      // with |error| up to this (s)
 
 // in lock on transistors
-// The hand-off from the settling run leaves a start transient on transistors (a 185 ps excursion at tt
-// about ten cycles in, which took some 40 cycles to die away), so the run goes on for 60 comparisons and
-// the lock error is taken over the last kWindow; the largest error from the start is printed beside it.
-const std::size_t kLockCycles = 60;      // comparisons from the in-lock start
-const std::size_t kSpurCycles = 20;      // the spur and power over the last 20 of them
+// 20 comparisons of start, then 20 that must show the loop settled: their spread about their mean and
+// vint's drift. The lock error is taken over the last kWindow, the spur and power over the last 20.
+const std::size_t kLockCycles = 40;      // comparisons from the in-lock start
+const std::size_t kSettledCycles = 20;   // the settled figures over the last 20 of them
+const std::size_t kSpurCycles = 20;
 const std::size_t kProbeCycles = 6;      // comparisons after the probe
 const double kProbe = 50e-12;            // reference edges delayed by this after the in-lock cycles (s)
 const double kSignRange = 20e-12;        // phase error spread the correction's fit needs (s)
 const double kSignSigmas = 4;            // and its slope's distance from zero in standard errors
-const double kFreqTol = 0.25e6;          // ring frequency against the fitted one, held reset (Hz)
+const double kFreqTol = 0.05e6;          // ring frequency against the fitted one, held reset (Hz)
+const double kPreRun = 120e-9;           // each pre-run (s)
+const double kPreFreqFrom = 50e-9;       // its frequency from here to its end (s)
+
+// band search, as the logic counts: divided edges over 64 reference cycles at vint = vprop = vcm
+const double kCountWindow = 64;
+const double kCountTol = 4;              // a band is acceptable within this many counts
+const double kRangeMove = 2;             // an end band further off than this moves the range
 
 // steps
 const double kPhaseStep = 0.5e-9;        // reference edges delayed by this (s)
@@ -346,38 +355,62 @@ std::string deck_head(Ctx& c, const std::string& title) {
     return s;
 }
 
-std::string band_params(Ctx& c, int band) {
+std::string band_params(Ctx& c, int range, int band) {
     char buf[200];
-    std::snprintf(buf, sizeof buf, ".param bv3=%g bv2=%g bv1=%g bv0=%g\n", (band >> 3 & 1) * c.vdd,
-                  (band >> 2 & 1) * c.vdd, (band >> 1 & 1) * c.vdd, (band & 1) * c.vdd);
+    std::snprintf(buf, sizeof buf, ".param bv3=%g bv2=%g bv1=%g bv0=%g rv1=%g rv0=%g\n", (band >> 3 & 1) * c.vdd,
+                  (band >> 2 & 1) * c.vdd, (band >> 1 & 1) * c.vdd, (band & 1) * c.vdd, (range >> 1 & 1) * c.vdd,
+                  (range & 1) * c.vdd);
     return buf;
 }
 
 std::vector<std::string> in_parallel(const std::vector<std::function<void()>>& jobs);
 
 struct Preset {
-    int band;
-    double vint, fmhz;
-    double slope;  // dF/dvint of the band (MHz/V), for the first refining step
+    int range = mallard::kResetRange, band = 0;
+    double vint = 0, fmhz = 0;
+    double slope = 0;  // dF/dvint of the band (MHz/V), for the first refining step
+    double vcm_mhz = 0, count = 0;
+    bool found = false;  // the search's rule found an acceptable band
 };
 
-// Frequency of the osc_core assembly (bench/loop_preset.sp) at each (band,
-// vint) point, one transient from its own operating point each.
-std::vector<double> band_points(Ctx& c, const std::string& name, const std::vector<std::pair<int, double>>& pts) {
+// One point of the osc_core assembly (bench/loop_preset.sp): range, band, and vint (below zero: at vcm,
+// read from an operating point of the assembly in that range).
+struct BandPoint {
+    int range, band;
+    double vint;
+};
+
+// Frequency at each point (MHz), one transient from its own operating point each.
+std::vector<double> band_points(Ctx& c, const std::string& name, const std::vector<BandPoint>& pts) {
     std::string body = body_without_leaves(c.root + "/bench/loop_preset.sp");
     const std::size_t end = body.find("\n.end\n");
     if (end == std::string::npos) throw Fail("bench/loop_preset.sp has no .end line");
     std::string deck = deck_head(c, "band points for the preset") + kit_subckt("sky130_fd_sc_hd__buf_2") +
-                       body.substr(0, end + 1) + ".control\n";
+                       body.substr(0, end + 1) + ".save v(vcm)\n.control\n";
+    int range_at_op = -1;
     for (std::size_t k = 0; k < pts.size(); ++k) {
-        const int band = pts[k].first;
+        const int band = pts[k].band, range = pts[k].range;
+        deck += "alter vr1 dc = " + fmt("%g", ((range >> 1) & 1) * c.vdd) + "\nalter vr0 dc = " +
+                fmt("%g", (range & 1) * c.vdd) + "\n";
         for (int j = 0; j < 4; ++j)
             deck += "alter vb" + std::to_string(3 - j) + " dc = " + fmt("%g", ((band >> (3 - j)) & 1) * c.vdd) + "\n";
-        deck += "alter vvint dc = " + fmt("%.5f", pts[k].second) + "\ntran 25p 30n\nlet tper = -1\n";
+        std::string where = "vint " + fmt("%.5f", pts[k].vint);
+        if (pts[k].vint < 0) {
+            where = "vint = vcm";
+            if (range != range_at_op) {
+                deck += "op\nlet vcm_op = v(vcm)\necho range" + std::to_string(range) + "_vcm = $&vcm_op\n"
+                        "set vcm_now = $&vcm_op\ndestroy $curplot\n";
+                range_at_op = range;
+            }
+            deck += "alter vvint dc = $vcm_now\n";
+        } else {
+            deck += "alter vvint dc = " + fmt("%.5f", pts[k].vint) + "\n";
+        }
+        deck += "tran 25p 30n\nlet tper = -1\n";
         deck += "meas tran tper trig v(clkout) val=" + fmt("%g", c.vdd / 2) + " rise=3 targ v(clkout) val=" +
                 fmt("%g", c.vdd / 2) + " rise=7\n";
-        deck += "if tper <= 0\n  echo \"error: clkout does not oscillate in band " + std::to_string(band) + " at vint " +
-                fmt("%.5f", pts[k].second) + "\"\n  quit 1\nend\nlet fk = 4 / tper / 1e6\necho point" +
+        deck += "if tper <= 0\n  echo \"error: clkout does not oscillate in range " + std::to_string(range) + " band " +
+                std::to_string(band) + " at " + where + "\"\n  quit 1\nend\nlet fk = 4 / tper / 1e6\necho point" +
                 std::to_string(k) + "_mhz = $&fk\ndestroy $curplot\n";
     }
     deck += "quit 0\n.endc\n.end\n";
@@ -387,69 +420,76 @@ std::vector<double> band_points(Ctx& c, const std::string& name, const std::vect
     return fs;
 }
 
-// The band: bands 0 and 15 at mid-range first. 1/f is close to linear in the band code (the bank adds
-// binary-weighted capacitors), which names the band that should reach N * fref at mid-range; both ends
-// of it and of its neighbours are then measured, and more neighbours only when none of those reaches the
-// target. Of the bands measured, the one whose range is centred best on the target is chosen once both
-// its neighbours are measured too, as the sweep of every band would choose it. A first vint lies on the
-// line between its two ends.
+// The range and band as the logic's search keeps them: every band counted at vint = vprop = vcm, from
+// the nominal range, and the band nearest the target kept. Bands are measured around the one that 1/f
+// (close to linear in the band code) names, until both neighbours of the nearest are measured. An end
+// band more than kRangeMove counts off moves the range one step that way, once, and the search runs
+// again there. Where no band comes within kCountTol counts, the nearest one is run and the miss printed.
+// Both ends of the kept band then give a first vint, on the line between them.
 Preset find_preset(Ctx& c, std::ostringstream& notes) {
     const double target = kN * kFref / 1e6;  // MHz
-    const double vlo = 0.4, vhi = c.vdd - 0.45, vmid = 0.5 * (vlo + vhi);
-    say(c, "preset: bands 0 and 15 at mid-range");
-    auto pair = band_points(c, "preset_pair", {{0, vmid}, {15, vmid}});
-    if (!(pair[0] > pair[1])) throw Fail("band 0 does not run faster than band 15 at mid-range");
-    const double g0 = 1 / pair[0], g15 = 1 / pair[1];
-    const int guess = std::clamp(int(std::lround((1 / target - g0) / ((g15 - g0) / 15))), 0, 15);
-    notes << "preset_band0_mid_mhz = " << fmt("%.3f", pair[0]) << "\npreset_band15_mid_mhz = " << fmt("%.3f", pair[1])
-          << "\npreset_guess_band = " << guess << "\n";
+    const double vlo = 0.4, vhi = c.vdd - 0.45;
+    auto count_of = [&](double mhz) { return kCountWindow * mhz / target; };
 
-    std::map<int, std::pair<double, double>> ends;
-    int lo_band = std::max(0, guess - 1), hi_band = std::min(15, guess + 1);
-    for (int round = 0;; ++round) {
-        std::vector<std::pair<int, double>> pts;
-        for (int b = lo_band; b <= hi_band; ++b)
-            if (!ends.count(b)) pts.push_back({b, vlo}), pts.push_back({b, vhi});
-        say(c, "preset: both ends of bands " + std::to_string(lo_band) + " to " + std::to_string(hi_band));
-        auto f = band_points(c, "preset_ends" + std::to_string(round), pts);
-        for (std::size_t k = 0; k < pts.size(); k += 2) ends[pts[k].first] = {f[k], f[k + 1]};
-        int best = -1;
-        double best_score = 1e9;
-        bool faster = false, slower = false;  // a band is needed beyond the measured ones
-        for (const auto& [b, e] : ends) {
-            if (!(e.second > e.first)) throw Fail("band " + std::to_string(b) + " does not rise with vint");
-            if (target < e.first || target > e.second) continue;
-            double score = std::fabs(target - 0.5 * (e.first + e.second)) / (e.second - e.first);
-            if (score < best_score) best_score = score, best = b;
+    Preset p;
+    int range = mallard::kResetRange;
+    bool moved_faster = false, moved_slower = false;
+    for (int pass = 0;; ++pass) {
+        std::map<int, double> f;
+        const std::string tag = "range" + std::to_string(range);
+        say(c, "band search, range " + std::to_string(range) + ": bands 0 and 15 at vcm");
+        auto pair = band_points(c, "search_" + tag, {{range, 0, -1}, {range, 15, -1}});
+        f[0] = pair[0], f[15] = pair[1];
+        if (!(f[0] > f[15])) throw Fail("band 0 does not run faster than band 15 at vcm in range " + std::to_string(range));
+        const double g0 = 1 / f[0], g15 = 1 / f[15];
+        const int guess = std::clamp(int(std::lround((1 / target - g0) / ((g15 - g0) / 15))), 0, 15);
+        std::vector<int> want = {guess};
+        for (int round = 0;; ++round) {
+            std::vector<BandPoint> pts;
+            for (int b : want)
+                if (!f.count(b)) pts.push_back({range, b, -1});
+            if (!pts.empty()) {
+                auto got = band_points(c, "search_" + tag + "_" + std::to_string(round), pts);
+                for (std::size_t k = 0; k < pts.size(); ++k) f[pts[k].band] = got[k];
+            }
+            int best = -1;
+            for (const auto& [b, mhz] : f)
+                if (best < 0 || std::fabs(mhz - target) < std::fabs(f[best] - target)) best = b;
+            want.clear();
+            if (best > 0 && !f.count(best - 1)) want.push_back(best - 1);
+            if (best < 15 && !f.count(best + 1)) want.push_back(best + 1);
+            if (want.empty()) {
+                p.range = range, p.band = best, p.vcm_mhz = f[best], p.count = count_of(f[best]);
+                break;
+            }
         }
-        // a band beside the best one that was not measured might be centred better
-        if (best >= 0 && best == lo_band && lo_band > 0) {
-            --lo_band;
-            continue;
-        }
-        if (best >= 0 && best == hi_band && hi_band < 15) {
-            ++hi_band;
-            continue;
-        }
-        if (best >= 0) {
-            const auto [flo, fhi] = ends[best];
-            double v = vlo + (target - flo) * (vhi - vlo) / (fhi - flo);
-            for (const auto& [b, e] : ends)
-                notes << "band" << b << "_flo_mhz = " << fmt("%.3f", e.first) << "\nband" << b << "_fhi_mhz = "
-                      << fmt("%.3f", e.second) << "\n";
-            notes << "preset_bands_measured = " << ends.size() << "\n";
-            say(c, "preset: band " + std::to_string(best) + ", vint " + fmt("%.4f", v) + " V on the line between its ends");
-            return Preset{best, v, 0.0, (fhi - flo) / (vhi - vlo)};
-        }
-        faster = ends.begin()->second.second < target;     // the fastest measured band tops out below
-        slower = ends.rbegin()->second.first > target;     // the slowest measured band starts above
-        if (!faster && !slower) faster = slower = true;    // the target falls between two measured bands
-        bool grew = false;
-        if (faster && lo_band > 0) --lo_band, grew = true;
-        if (slower && hi_band < 15) ++hi_band, grew = true;
-        if (!grew) throw Fail("none of bands " + std::to_string(lo_band) + " to " + std::to_string(hi_band) + " reaches " +
-                              fmt("%.1f", target) + " MHz");
+        for (const auto& [b, mhz] : f) notes << tag << "_band" << b << "_vcm_mhz = " << fmt("%.3f", mhz) << "\n";
+        const bool faster = p.band == 0 && p.count < kCountWindow - kRangeMove && range < mallard::kRanges - 1 &&
+                            !moved_slower;
+        const bool slower = p.band == 15 && p.count > kCountWindow + kRangeMove && range > 0 && !moved_faster;
+        if (!faster && !slower) break;
+        say(c, "band search: band " + std::to_string(p.band) + " of range " + std::to_string(range) + " counts " +
+                   fmt("%.2f", p.count) + ", so the range moves " + (faster ? "up" : "down"));
+        range += faster ? 1 : -1;
+        moved_faster = moved_faster || faster;
+        moved_slower = moved_slower || slower;
     }
+    p.found = std::fabs(p.count - kCountWindow) <= kCountTol;
+    if (!p.found)
+        say(c, "band search: no band within " + fmt("%.0f", kCountTol) + " counts of 64; band " + std::to_string(p.band) +
+                   " of range " + std::to_string(p.range) + " counts " + fmt("%.2f", p.count) + " and is run");
+
+    auto ends = band_points(c, "preset_ends", {{p.range, p.band, vlo}, {p.range, p.band, vhi}});
+    notes << "preset_flo_mhz = " << fmt("%.3f", ends[0]) << "\npreset_fhi_mhz = " << fmt("%.3f", ends[1]) << "\n";
+    if (!(ends[1] > ends[0])) throw Fail("band " + std::to_string(p.band) + " does not rise with vint");
+    if (target < ends[0] || target > ends[1])
+        throw Fail("band " + std::to_string(p.band) + " of range " + std::to_string(p.range) + " spans " +
+                   fmt("%.1f", ends[0]) + " to " + fmt("%.1f", ends[1]) + " MHz and misses " + fmt("%.1f", target) + " MHz");
+    p.slope = (ends[1] - ends[0]) / (vhi - vlo);
+    p.vint = vlo + (target - ends[0]) / p.slope;
+    say(c, "preset: range " + std::to_string(p.range) + " band " + std::to_string(p.band) + " (" + fmt("%.1f", p.vcm_mhz) +
+               " MHz at vcm), vint " + fmt("%.4f", p.vint) + " V on the line between its ends");
+    return p;
 }
 
 // ---- the behavioural oscillator and divider ----
@@ -484,6 +524,41 @@ mallard::FitSetup fit_setup(Ctx& c, const std::string& sub) {
     return fs;
 }
 
+// mallard::band_fit holds the nominal range, so we run its deck with the range sources set and read its
+// records the same way: the mean frequency over the same window of every point.
+mallard::BandFit band_fit_in_range(const mallard::FitSetup& fs, int range, int band, const std::vector<double>& vints,
+                                   const std::vector<double>& kvp_vints) {
+    const double vdiff = 0.05;
+    std::string deck = mallard::band_fit_deck(fs, band, vints, kvp_vints, vdiff);
+    const std::size_t at = deck.find("\n.control\n");
+    if (at == std::string::npos) throw Fail("the band fit's deck has no .control block");
+    deck.insert(at + 10, "alter vr1 dc = " + fmt("%g", ((range >> 1) & 1) * fs.vdd) + "\nalter vr0 dc = " +
+                             fmt("%g", (range & 1) * fs.vdd) + "\n");
+    mallard::run_ngspice(fs, "band_fit", deck);
+    const double start = band < 8 ? 3e-9 : 4e-9, window = band < 8 ? 5e-9 : 8e-9, t1 = start + window;
+    auto freq = [&](const std::string& name) {
+        mallard::DataTable t = mallard::read_table(fs.dir + "/" + name);
+        if (t.cols[0].back() < t1 - 1e-12) throw Fail("band fit: " + name + " ends early");
+        return mallard::mean_freq(t.cols[0], t.col("v(clkout)"), fs.vdd / 2, t1 - window, t1) / 1e6;
+    };
+    mallard::BandFit out;
+    out.band = band;
+    std::vector<std::pair<double, double>> pts;
+    for (std::size_t k = 0; k < vints.size(); ++k) pts.push_back({vints[k], freq("band_f" + std::to_string(k) + ".txt")});
+    std::sort(pts.begin(), pts.end());
+    for (std::size_t k = 0; k < pts.size(); ++k) {
+        if (k > 0 && !(pts[k].first > pts[k - 1].first)) throw Fail("band fit: two points at one vint");
+        out.vint.push_back(pts[k].first), out.mhz.push_back(pts[k].second);
+    }
+    if (!(out.mhz.back() > out.mhz.front())) throw Fail("band fit: band " + std::to_string(band) + " does not rise with vint");
+    for (std::size_t k = 0; k < kvp_vints.size(); ++k) {
+        const double g = (freq("band_k" + std::to_string(k) + "b.txt") - freq("band_k" + std::to_string(k) + "a.txt")) / vdiff;
+        if (!(g > 0)) throw Fail("band fit: band " + std::to_string(band) + " does not rise with vprop");
+        out.kvp_vint.push_back(kvp_vints[k]), out.kvp.push_back(g);
+    }
+    return out;
+}
+
 Behaviour fit_behaviour(Ctx& c, Preset& p) {
     mallard::FitSetup fs = fit_setup(c, "behaviour");
     const double vlo = 0.4, vhi = c.vdd - 0.45;
@@ -496,10 +571,11 @@ Behaviour fit_behaviour(Ctx& c, Preset& p) {
         if (!near) vs.push_back(v);
     }
     Behaviour b;
-    say(c, "fits: band " + std::to_string(p.band) + " at " + std::to_string(vs.size()) + " points, and the divider");
+    say(c, "fits: range " + std::to_string(p.range) + " band " + std::to_string(p.band) + " at " +
+               std::to_string(vs.size()) + " points, and the divider");
     // one after the other, so that three corners at once never run more than three ngspice processes
     try {
-        b.band = mallard::band_fit(fs, p.band, vs, {p.vint});
+        b.band = band_fit_in_range(fs, p.range, p.band, vs, {p.vint});
         b.div = mallard::divider_fit(fs);
     } catch (const std::exception& e) {
         throw Fail(std::string("behavioural fit: ") + e.what());
@@ -630,9 +706,10 @@ struct DeckOpts {
     RefPlan ref;
     double tstop = 0, tstep = 10e-12, tmax = 25e-12;
     double t_from = 0;            // rerun: this time of the original run is the deck's zero
-    std::string ic;               // rerun: .ic lines of every node (the body's own .ic and .nodeset go)
-    std::string state;            // in lock: .ic lines of the settling run's end, beside the recipe's
-    bool fine = false;            // rerun: reltol 1e-4 and no bypass
+    std::string ic;               // .ic lines of every node (the body's own .ic and .nodeset go)
+    bool enabled = false;         // rerun: the detector enabled from the start
+    std::string state;            // pre-runs: .ic lines of the settling run's end, beside the recipe's
+    bool fine = false;            // rerun: reltol 1e-4
     std::string control;          // .control block, without .control and .endc
     bool save_all = false;        // every node (the accuracy rerun's start)
 };
@@ -645,8 +722,8 @@ std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
     char buf[300];
     std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tmax=%.6g code_int=%d code_prop=%d\n",
                   p.vint, o.tstep, o.tstop, o.tmax, kCodeInt, kCodeProp);
-    std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.band) + buf;
-    if (o.ic.empty()) {
+    std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + band_params(c, p.range, p.band) + buf;
+    if (!o.enabled) {
         std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.12g 0 %.12g %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
     } else {
         std::snprintf(buf, sizeof buf, "ven ensrc 0 dc %g\n", c.vdd);
@@ -661,10 +738,8 @@ std::string loop_deck(Ctx& c, const Preset& p, const Start& st, DeckOpts o) {
         if (!o.ic.empty() && (line.rfind(".ic", 0) == 0 || line.rfind(".nodeset", 0) == 0)) continue;
         if (line.rfind(".options", 0) == 0) {
             have_options = true;
-            if (o.fine) {
-                if (line.find("bypass=1") == std::string::npos) throw Fail("bench/loop.sp: no bypass=1 in its .options");
-                line.replace(line.find("bypass=1"), 8, "bypass=0 reltol=1e-4");
-            }
+            if (line.find("bypass") != std::string::npos) throw Fail("bench/loop.sp sets bypass in its .options");
+            if (o.fine) line += " reltol=1e-4";
         }
         s += line + "\n";
     }
@@ -771,11 +846,14 @@ std::string settle_deck(Ctx& c, const Preset& p, const Behaviour& b, const Start
     char buf[300];
     std::snprintf(buf, sizeof buf, ".param vint0=%.5f tstep=%.6g tstop=%.6g tmax=%.6g code_int=%d code_prop=%d\n",
                   p.vint, o.tstep, o.tstop, o.tmax, kCodeInt, kCodeProp);
-    std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + osc_behav(c, b) + buf;
+    std::string s = deck_head(c, o.title) + kit_subckt("sky130_fd_sc_hd__buf_2") + osc_behav(c, b) +
+                    band_params(c, p.range, p.band) + buf;
     std::snprintf(buf, sizeof buf, "ven ensrc 0 pwl(0 0 %.12g 0 %.12g %g)\n", st.ten, st.ten + 0.1e-9, c.vdd);
     s += buf;
     s += ref_source(c, edges, 0);
-    s += body_without_leaves(c.root + "/bench/loop_settle.sp");
+    const std::string body = body_without_leaves(c.root + "/bench/loop_settle.sp");
+    if (body.find("bypass") != std::string::npos) throw Fail("bench/loop_settle.sp sets bypass");
+    s += body;
     s += hold;
     if (!o.save_all) s += std::string(".save") + kSettleSaved + saved + "\n";
     return s + ".control\n" + o.control + ".endc\n.end\n";
@@ -960,8 +1038,10 @@ SettleRun run_settle(Ctx& c, const Preset& p, const Behaviour& b, const Start& s
 // ---- the in-lock transistor run ----
 
 struct LockStart {
-    Start st;
-    double tdiv = 0;
+    Start st;                 // in the in-lock deck's time
+    double tdiv = 0;          // the divided edge of the first comparison, in the in-lock deck's time (s)
+    double t_cut = 0;         // the last pre-run's time that is the in-lock deck's zero (s)
+    std::string ic;           // every node of the last pre-run at t_cut
     double f_target = 0, f_first = 0, f_best = 0;   // Hz
     double d_div = 0;   // divclk to the detector's clock pin (s)
     int runs = 0;
@@ -969,16 +1049,18 @@ struct LockStart {
 
 // Short transistor runs with the detector held reset from the settling run's end state. The ring runs
 // slightly off its fitted curve, so vint is moved until the ring runs within kFreqTol of the behavioural
-// oscillator's frequency at the settled vint (vprop = vcm). A 100 ns run reads the frequency only to
-// about 0.5 MHz (the ring's period moves with the simulator's steps), so each new vint comes from the
-// fitted slope through the mean offset of every run so far. The reference is then placed so that the
-// first comparison sees the settled phase error at the detector's clock pins.
+// oscillator's frequency at the settled vint (vprop = vcm), each new vint from the fitted slope through
+// the mean offset of every run so far. The in-lock run then starts from every node of the last pre-run,
+// one divided period before its last whole count, so that it does not repeat the pre-run's own start
+// (the ring and the transconductors' outputs settling from their operating point). The reference is
+// placed so that the first comparison, at that count's divided edge, sees the settled phase error at
+// the detector's clock pins.
 LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun& sr) {
-    const double tpre = 100e-9;
     LockStart ls;
     ls.f_target = curve_at(b.band.vint, b.band.mhz, sr.vint) * 1e6;
     p.vint = sr.vint;
     meas::Table t1;
+    std::unique_ptr<Spice> run;
     double offset_sum = 0;   // sum of f - slope * vint over the runs (Hz)
     double err = 1e99;
     for (int it = 0; it < 4; ++it) {
@@ -986,27 +1068,31 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
         DeckOpts o;
         o.title = "closed loop from the settling run's state, detector held reset";
         o.ref.first = 1e-6;
-        o.tstop = tpre;
+        o.tstop = kPreRun;
         o.state = sr.state;
-        o.control = "set wr_singlescale\nset wr_vecnames\nrun\nwrdata first.txt" + std::string(kSaved) + "\nquit 0\n";
+        o.save_all = true;
+        o.control = "set wr_singlescale\nset wr_vecnames\n";
         bool started = false;
         for (c.recipe = 0; c.recipe < kRecipes && !started; ++c.recipe) {
-            ngspice(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), tpre);
+            run.reset();
+            run = std::make_unique<Spice>(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), kPreRun);
+            run->run("");
+            run->run("run\nwrdata first.txt" + std::string(kSaved) + "\n");
             ++ls.runs;
             t1 = meas::read_wrdata(c.dir + "/first.txt");
-            if (t1.time().back() < tpre * (1 - 1e-6)) throw Fail("the in-lock pre-run stopped early");
+            if (t1.time().back() < kPreRun * (1 - 1e-6)) throw Fail("the in-lock pre-run stopped early");
             double vcm = meas::interp(t1.time(), t1.col("v(xcore.vcm)"), kBiasCheck);
             started = std::fabs(vcm - c.vdd / 2) <= 0.05 * c.vdd;
             if (!started) say(c, "in-lock pre-run: recipe " + std::to_string(c.recipe) + " off the running bias");
         }
         if (!started) throw Fail("the in-lock pre-run is off the running bias with both ring holds");
         --c.recipe;
-        double f = meas::freq_duty(t1.time(), t1.col("v(clkout)"), c.vdd / 2, 40e-9, tpre, 0.1 * c.vdd).freq;
+        double f = meas::freq_duty(t1.time(), t1.col("v(clkout)"), c.vdd / 2, kPreFreqFrom, kPreRun, 0.1 * c.vdd).freq;
         if (it == 0) ls.f_first = f;
         ls.f_best = f;
         err = std::fabs(f - ls.f_target);
-        say(c, "in-lock pre-run " + std::to_string(it) + ": " + fmt("%.3f", f / 1e6) + " MHz against " +
-                   fmt("%.3f", ls.f_target / 1e6) + " MHz fitted");
+        say(c, "in-lock pre-run " + std::to_string(it) + ": " + fmt("%.4f", f / 1e6) + " MHz against " +
+                   fmt("%.4f", ls.f_target / 1e6) + " MHz fitted");
         if (err < kFreqTol) break;
         if (it == 3) break;
         offset_sum += f - p.slope * 1e6 * p.vint;
@@ -1017,8 +1103,9 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
 
     // divclk to ckd, over the pre-run's divided edges
     const double hy = 0.1 * c.vdd;
-    auto dc = meas::edges(t1.time(), t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, hy);
-    auto dk = meas::edges(t1.time(), t1.col(kDivCk), c.vdd / 2, meas::Dir::Rising, hy);
+    const auto& tm = t1.time();
+    auto dc = meas::edges(tm, t1.col("v(divclk)"), c.vdd / 2, meas::Dir::Rising, hy);
+    auto dk = meas::edges(tm, t1.col(kDivCk), c.vdd / 2, meas::Dir::Rising, hy);
     double dsum = 0;
     int dn = 0;
     for (double e : dc) {
@@ -1027,7 +1114,29 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
     }
     if (dn < 2) throw Fail("the in-lock pre-run's divided edges do not reach the detector's pin");
     ls.d_div = dsum / dn;
-    ls.st = align(c, t1, ls.f_best / 1e6, sr.settle.offset + sr.d_ref - ls.d_div, ls.tdiv);
+
+    // the last divided edge with room after it, and the cut 1 ns after the one before
+    const double tcount = kN / ls.f_best;
+    std::size_t k = dc.size();
+    while (k > 1 && dc[k - 1] > kPreRun - 3e-9) --k;
+    if (k < 2 || std::fabs(dc[k - 1] - dc[k - 2] - tcount) > 0.03 * tcount)
+        throw Fail("no whole divided count at the end of the in-lock pre-run");
+    const double tdiv = dc[k - 1], tprev = dc[k - 2];
+    const std::size_t row = std::lower_bound(tm.begin(), tm.end(), tprev + 1e-9) - tm.begin();
+    if (row == 0 || row >= tm.size()) throw Fail("the in-lock pre-run has no row after its divided edge");
+    ls.ic = ic_at(*run, row, ls.t_cut);
+    if (std::fabs(ls.t_cut - tm[row]) > 1e-15 + 1e-9 * tm[row])
+        throw Fail("the in-lock pre-run's row " + std::to_string(row) + " is at " + fmt("%.9g", ls.t_cut) + " s, not " +
+                   fmt("%.9g", tm[row]) + " s");
+    run->quit();
+
+    const double lead = sr.settle.offset + sr.d_ref - ls.d_div;
+    ls.tdiv = tdiv - ls.t_cut;
+    ls.st.tref0 = ls.tdiv - lead;
+    ls.st.ten = std::min(ls.tdiv, ls.st.tref0 + kEdge / 2) - 1e-9;
+    if (ls.st.ten < 0.2e-9) throw Fail("no room to enable the detector before the first comparison");
+    say(c, "in-lock start: the pre-run's nodes at " + fmt("%.3f", ls.t_cut * 1e9) + " ns; first divided edge at " +
+               fmt("%.3f", ls.tdiv * 1e9) + " ns, detector on at " + fmt("%.3f", ls.st.ten * 1e9) + " ns");
     return ls;
 }
 
@@ -1035,14 +1144,14 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
 // little spread of the phase error), the run goes on for kProbeCycles more after the reference is delayed
 // by kProbe. With all_nodes, every node is saved and the node voltages kRerun before the end are kept as
 // .ic lines.
-MainResult run_lock(Ctx& c, const Preset& p, const Start& st, const std::string& state, bool all_nodes) {
+MainResult run_lock(Ctx& c, const Preset& p, const Start& st, const std::string& ic, bool all_nodes) {
     DeckOpts o;
     o.title = "closed loop on transistors, started in lock";
     o.ref.first = st.tref0;
     o.ref.probe_at = st.tref0 + (kLockCycles - 1.5) * kTref;
     o.ref.probe = kProbe;
     o.tstop = st.tref0 + (kLockCycles + kProbeCycles) * kTref + kProbe + 5e-9;
-    o.state = state;
+    o.ic = ic;
     o.save_all = all_nodes;
     o.control = "set wr_singlescale\nset wr_vecnames\n";
     RefPlan plan = o.ref;
@@ -1098,7 +1207,7 @@ struct StepResult {
 };
 
 // From the same in-lock start as the in-lock run; the step comes after kQuietCycles + 2 comparisons.
-StepResult run_step(Ctx& c, const Preset& p, const Start& st, const std::string& state, RefPlan::Kind kind) {
+StepResult run_step(Ctx& c, const Preset& p, const Start& st, const std::string& ic, RefPlan::Kind kind) {
     StepResult r;
     r.name = kind == RefPlan::Phase ? "phase_step" : "freq_step";
     r.ref.kind = kind;
@@ -1106,7 +1215,7 @@ StepResult run_step(Ctx& c, const Preset& p, const Start& st, const std::string&
     r.ref.step_at = st.tref0 + (kQuietCycles + 1.5) * kTref;
     plan_edges(r.ref, r.ref.step_at + 2 * kTref);
     DeckOpts o;
-    o.state = state;
+    o.ic = ic;
     o.title = kind == RefPlan::Phase ? "closed loop, reference phase step" : "closed loop, reference frequency step";
     o.ref = r.ref;
     const double period = kind == RefPlan::Freq ? kTref / (1 + kFreqStep) : kTref;
@@ -1148,7 +1257,7 @@ struct Comparison {
 Comparison compare_step(Ctx& c, const mallard::Params& params, const Preset& p, const StepResult& r) {
     mallard::StepSeed seed;
     seed.vint = r.vint, seed.vprop = r.vprop, seed.vcm = r.vcm;
-    seed.band = p.band, seed.n = kN, seed.code_int = kCodeInt, seed.code_prop = kCodeProp;
+    seed.range = p.range, seed.band = p.band, seed.n = kN, seed.code_int = kCodeInt, seed.code_prop = kCodeProp;
     seed.phase_err = r.err0;
     seed.fvco = r.fvco;
     const bool phase = r.ref.kind == RefPlan::Phase;
@@ -1206,6 +1315,7 @@ void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& 
         o.t_from = t1;
         o.tstop = m.tend - t1;
         o.ic = ic;
+        o.enabled = true;
         o.fine = fine;
         if (fine) o.tstep = 5e-12, o.tmax = 12.5e-12;
         o.control = write_control(name + ".txt");
@@ -1348,17 +1458,17 @@ int run() {
 
     MainResult m;
     StepResult ph, fr;
-    std::vector<std::function<void()>> jobs = {[&] { m = run_lock(c, p, ls.st, sr.state, accuracy); }};
+    std::vector<std::function<void()>> jobs = {[&] { m = run_lock(c, p, ls.st, ls.ic, accuracy); }};
     // The step decks start once the fit is done, so that a corner never runs more than three ngspice
     // processes at once.
     if (steps) {
         jobs.push_back([&] {
             fit_ready.wait();
-            ph = run_step(c, p, ls.st, sr.state, RefPlan::Phase);
+            ph = run_step(c, p, ls.st, ls.ic, RefPlan::Phase);
         });
         jobs.push_back([&] {
             fit_ready.wait();
-            fr = run_step(c, p, ls.st, sr.state, RefPlan::Freq);
+            fr = run_step(c, p, ls.st, ls.ic, RefPlan::Freq);
         });
     }
     auto job_errs = in_parallel(jobs);
@@ -1369,7 +1479,11 @@ int run() {
 
     // preset and fits
     std::printf("%s", preset_notes.str().c_str());
+    std::printf("preset_range = %d\n", p.range);
     std::printf("preset_band = %d\n", p.band);
+    std::printf("band_vcm_mhz = %.3f\n", p.vcm_mhz);
+    std::printf("band_count = %.2f\n", p.count);
+    std::printf("band_found = %d\n", p.found ? 1 : 0);
     std::printf("preset_vint_v = %.4f\n", preset_vint);
     std::printf("fit_points = %zu\n", beh.band.vint.size());
     std::printf("fit_kvp_mhz_per_v = %.2f\n", beh.kvp);
@@ -1406,6 +1520,7 @@ int run() {
     std::printf("lock_vint_v = %.5f\n", p.vint);
     std::printf("lock_vint_shift_mv = %.3f\n", (p.vint - sr.vint) * 1e3);
     std::printf("lock_pre_runs = %d\n", ls.runs);
+    std::printf("lock_cut_ns = %.3f\n", ls.t_cut * 1e9);
     std::printf("op_recipe = %d\n", c.recipe);
 
     // transistor run: the in-lock cycles, then the probe
@@ -1434,6 +1549,44 @@ int run() {
     auto sp = meas::ref_spur(tt, w.col("v(clkout)"), kFref, tw0, tw1, kN * kFref);
     double pw = meas::mean_power(tt, w.col("v(vdd)"), w.col("i(vdd)"), tw0, tw1);
     auto fo = meas::freq_duty(tt, w.col("v(clkout)"), c.vdd / 2, tw0, tw1, hy);
+
+    // settled: the last kSettledCycles before the probe
+    try {
+        auto sp20 = meas::spread_before(in_lock, t_probe, kSettledCycles);
+        auto sp_start = meas::spread_before(in_lock, in_lock[kLockCycles - kSettledCycles].t_ref, kLockCycles - kSettledCycles);
+        std::printf("start_spread_ps = %.2f\n", sp_start.rms * 1e12);
+        std::printf("settled_mean_ps = %.2f\n", sp20.mean * 1e12);
+        std::printf("settled_spread_ps = %.2f\n", sp20.rms * 1e12);
+    } catch (const std::exception& e) {
+        failures.push_back(std::string("settled spread: ") + e.what());
+    }
+    try {
+        auto d = balance::held_drift(tt, w.col("v(xcore.vint)"), in_lock, kTref, kQuiet, t_probe, kSettledCycles);
+        std::printf("settled_vint_v = %.5f\n", d.mean);
+        std::printf("vint_drift_uv = %.3f\n", d.slope * 1e6);
+    } catch (const std::exception& e) {
+        failures.push_back(std::string("vint drift: ") + e.what());
+    }
+
+    // the start: the first reference cycle against the pre-run, and the output's cycle-to-cycle move
+    {
+        const double a = ls.st.tref0, b = a + kTref;
+        auto f1 = meas::freq_duty(tt, w.col("v(clkout)"), c.vdd / 2, a, b, hy);
+        double dvp = 0;
+        int n = 0;
+        for (double x = a; x < b; x += 50e-12, ++n)
+            dvp += meas::interp(tt, w.col("v(xcore.vprop)"), x) - meas::interp(tt, w.col("v(xcore.vcm)"), x);
+        std::printf("first_cycle_mhz = %.4f\n", f1.freq / 1e6);
+        std::printf("first_cycle_vprop_mv = %.3f\n", dvp / n * 1e3);
+        double move = 0, prev = -1;
+        for (std::size_t k = 0; k < kSettledCycles; ++k) {
+            const double x0 = tw0 + k * kTref;
+            const double f = meas::freq_duty(tt, w.col("v(clkout)"), c.vdd / 2, x0, x0 + kTref, hy).freq;
+            if (prev > 0) move = std::max(move, std::fabs(f - prev));
+            prev = f;
+        }
+        std::printf("fout_cycle_move_mhz = %.4f\n", move / 1e6);
+    }
 
     std::printf("start_err_ps = %.2f\n", whole.start_err * 1e12);
     std::printf("lock_cycles = %zu\n", in_lock.size());

@@ -278,6 +278,25 @@ QuietResult quiet_before(const std::vector<PhasePoint>& series, double t_end, st
     return r;
 }
 
+SpreadResult spread_before(const std::vector<PhasePoint>& series, double t_end, std::size_t n) {
+    if (n < 2) throw Error("spread: the number of cycles must be >= 2");
+    std::size_t last = 0;
+    while (last < series.size() && series[last].t_ref < t_end) ++last;
+    if (last < n)
+        throw Error("spread: " + std::to_string(last) + " phase comparisons before " + num(t_end) + " s, " +
+                    std::to_string(n) + " needed");
+    SpreadResult r{0.0, 0.0, series[last - n].t_ref};
+    for (std::size_t i = last - n; i < last; ++i) {
+        if (!std::isfinite(series[i].err)) throw Error("spread: a phase comparison is not finite");
+        r.mean += series[i].err;
+    }
+    r.mean /= static_cast<double>(n);
+    double sum = 0;
+    for (std::size_t i = last - n; i < last; ++i) sum += (series[i].err - r.mean) * (series[i].err - r.mean);
+    r.rms = std::sqrt(sum / static_cast<double>(n));
+    return r;
+}
+
 std::vector<PhasePoint> pairs_from(const std::vector<PhasePoint>& series, double t0, std::size_t n) {
     if (n == 0) throw Error("pairs: the number of cycles must be >= 1");
     std::vector<PhasePoint> out;

@@ -102,6 +102,15 @@ struct QuietResult {
 // own mean there. Throws if fewer than n pairs come before t_end.
 QuietResult quiet_before(const std::vector<PhasePoint>& series, double t_end, std::size_t n);
 
+struct SpreadResult {
+    double mean;          // mean err of the n pairs (s)
+    double rms;           // rms of err - mean over them (s, >= 0)
+    double t_first;       // t_ref of the first of them (s)
+};
+// The last n pairs (n >= 2) whose reference edge comes before t_end: the rms spread of the error about
+// its own mean there. Throws if fewer than n pairs come before t_end or an error is not finite.
+SpreadResult spread_before(const std::vector<PhasePoint>& series, double t_end, std::size_t n);
+
 // The first n pairs (n >= 1) whose reference edge is at or after t0, in order. Throws if there are fewer.
 std::vector<PhasePoint> pairs_from(const std::vector<PhasePoint>& series, double t0, std::size_t n);
 
