@@ -2,8 +2,9 @@
 .include cells/divider.spice
 .include cells/pll_core.spice
 
-* tools/loopbench adds the band and range bits (bv3..bv0, rv1 and rv0), the pump codes (code_int, code_prop, the model's
-* defaults), vint0, the sources ven and vref, tstep, tstop and tmax, and its own .control block.
+* tools/loopbench adds the band and range bits (bv3..bv0, rv1 and rv0), the pump codes (code_int,
+* code_prop, the model's defaults), vint0, the sources ven and vref, tstep, tstop and tmax, and its own
+* .control block.
 
 vdd vdd 0 {vdd}
 * Static controls: N = 20 (10100), bias on, preset off.

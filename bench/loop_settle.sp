@@ -7,8 +7,8 @@
 .include cells/bias.spice
 .include cells/vwin.spice
 
-* tools/loopbench adds the subcircuit osc_behav (the fitted ring and divider), the range bits, the pump codes, vint0, the
-* sources ven and vref, tstep, tstop and tmax, and its own .control block.
+* tools/loopbench adds the subcircuit osc_behav (the fitted ring and divider), the range bits, the pump
+* codes, vint0, the sources ven and vref, tstep, tstop and tmax, and its own .control block.
 
 * The detector, both pumps, the loop filter, the bias and the window detector are the cells, under the
 * instance names of pll_core, so that their node voltages carry over to the transistor loop deck.

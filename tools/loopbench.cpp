@@ -1037,6 +1037,23 @@ SettleRun run_settle(Ctx& c, const Preset& p, const Behaviour& b, const Start& s
 
 // ---- the in-lock transistor run ----
 
+// The operating point of a transistor loop deck as .ic lines of every node. Without device bypass, Newton,
+// gmin and source stepping all fail on the whole loop at tt and ff_cold, and ngspice's transient
+// operating point then ran for over 8 minutes. We solve it with bypass in a deck that takes a single
+// 1 ps step (op itself would ignore the deck's .ic lines), and start the real deck from every node of it.
+std::string op_state(Ctx& c, const std::string& name, std::string deck) {
+    const std::size_t at = deck.find("\n.options ");
+    if (at == std::string::npos) throw Fail("the loop deck has no .options line");
+    deck.insert(deck.find('\n', at + 1), " bypass=1");
+    Spice s(c, name, deck, 0);
+    s.run("");
+    s.run("tran 1p 2p\n");
+    double t;
+    std::string ic = ic_at(s, 0, t);
+    s.quit();
+    return ic;
+}
+
 struct LockStart {
     Start st;                 // in the in-lock deck's time
     double tdiv = 0;          // the divided edge of the first comparison, in the in-lock deck's time (s)
@@ -1049,8 +1066,7 @@ struct LockStart {
 
 // Short transistor runs with the detector held reset from the settling run's end state. The ring runs
 // slightly off its fitted curve, so vint is moved until the ring runs within kFreqTol of the behavioural
-// oscillator's frequency at the settled vint (vprop = vcm), each new vint from the fitted slope through
-// the mean offset of every run so far. The in-lock run then starts from every node of the last pre-run,
+// oscillator's frequency at the settled vint (vprop = vcm). The in-lock run then starts from every node of the last pre-run,
 // one divided period before its last whole count, so that it does not repeat the pre-run's own start
 // (the ring and the transconductors' outputs settling from their operating point). The reference is
 // placed so that the first comparison, at that count's divided edge, sees the settled phase error at
@@ -1061,7 +1077,7 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
     p.vint = sr.vint;
     meas::Table t1;
     std::unique_ptr<Spice> run;
-    double offset_sum = 0;   // sum of f - slope * vint over the runs (Hz)
+    double f_last = 0, v_last = 0;
     double err = 1e99;
     for (int it = 0; it < 4; ++it) {
         say(c, "in-lock pre-run " + std::to_string(it) + ": vint " + fmt("%.5f", p.vint) + " V");
@@ -1075,6 +1091,10 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
         bool started = false;
         for (c.recipe = 0; c.recipe < kRecipes && !started; ++c.recipe) {
             run.reset();
+            DeckOpts op = o;
+            op.ic.clear();
+            op.title = "operating point of the pre-run";
+            o.ic = op_state(c, "first_op", loop_deck(c, p, {1.0, 1e-6}, op));
             run = std::make_unique<Spice>(c, "first", loop_deck(c, p, {1.0, 1e-6}, o), kPreRun);
             run->run("");
             run->run("run\nwrdata first.txt" + std::string(kSaved) + "\n");
@@ -1095,8 +1115,12 @@ LockStart find_lock_start(Ctx& c, Preset& p, const Behaviour& b, const SettleRun
                    fmt("%.4f", ls.f_target / 1e6) + " MHz fitted");
         if (err < kFreqTol) break;
         if (it == 3) break;
-        offset_sum += f - p.slope * 1e6 * p.vint;
-        p.vint = (ls.f_target - offset_sum / (it + 1)) / (p.slope * 1e6);
+        // the fitted slope first, then the secant through the last two runs
+        double slope = p.slope * 1e6;
+        if (it > 0 && std::fabs(p.vint - v_last) > 1e-5 && (f - f_last) / (p.vint - v_last) > 0)
+            slope = (f - f_last) / (p.vint - v_last);
+        f_last = f, v_last = p.vint;
+        p.vint += (ls.f_target - f) / slope;
         if (p.vint < 0.4 || p.vint > c.vdd - 0.45) throw Fail("the in-lock vint left the pump's compliance");
     }
     if (err > 1e6) throw Fail("the ring came no nearer than " + fmt("%.3f", err / 1e6) + " MHz to its fitted frequency");
