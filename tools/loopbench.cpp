@@ -1352,23 +1352,27 @@ void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& 
 
     Record fine = read_record(c, c.dir + "/rerun_fine.txt", t1);
     Record same = read_record(c, c.dir + "/rerun_same.txt", t1);
-    // the same comparisons as the run's own record
-    const double last = m.rec.series.back().t_ref + 1e-9;
-    for (Record* r : {&fine, &same})
+    // the in-lock comparisons before the probe, as the lock error row takes them
+    RefPlan plan = m.plan;
+    const double t_probe = plan_edges(plan, m.tend).at(kLockCycles).rise - 1e-9;
+    Record main = m.rec;
+    for (Record* r : {&main, &fine, &same})
         r->series.erase(std::remove_if(r->series.begin(), r->series.end(),
-                                       [&](const meas::PhasePoint& q) { return q.t_ref > last; }),
+                                       [&](const meas::PhasePoint& q) { return q.t_ref > t_probe; }),
                         r->series.end());
-    auto lk_main = meas::lock_error(m.rec.series, kWindow);
+    auto lk_main = meas::lock_error(main.series, kWindow);
     auto lk_fine = meas::lock_error(fine.series, kWindow);
     auto lk_same = meas::lock_error(same.series, kWindow);
+    auto mean_main = meas::quiet_before(main.series, t_probe, kWindow).mean;
+    auto mean_fine = meas::quiet_before(fine.series, t_probe, kWindow).mean;
     // cycle by cycle over the last window, matched by reference edge
     auto cycle_diff = [&](const Record& r) {
         double worst = 0;
         std::size_t n = 0;
-        for (std::size_t i = m.rec.series.size() - kWindow; i < m.rec.series.size(); ++i)
+        for (std::size_t i = main.series.size() - kWindow; i < main.series.size(); ++i)
             for (const auto& q : r.series)
-                if (std::fabs(q.t_ref - m.rec.series[i].t_ref) < 1e-9)
-                    worst = std::max(worst, std::fabs(q.err - m.rec.series[i].err)), ++n;
+                if (std::fabs(q.t_ref - main.series[i].t_ref) < 1e-9)
+                    worst = std::max(worst, std::fabs(q.err - main.series[i].err)), ++n;
         if (n != kWindow) throw Fail("the rerun's reference edges do not match the run's last window");
         return worst;
     };
@@ -1376,6 +1380,8 @@ void accuracy_rerun(Ctx& c, const Preset& p, const Start& st, const MainResult& 
     std::printf("accuracy_from_us = %.4f\n", t1 * 1e6);
     std::printf("accuracy_lock_err_ps = %.2f\n", lk_fine.lock_err * 1e12);
     std::printf("accuracy_lock_moved_ps = %.2f\n", moved * 1e12);
+    std::printf("accuracy_offset_ps = %.2f\n", mean_fine * 1e12);
+    std::printf("accuracy_offset_moved_ps = %.2f\n", (mean_fine - mean_main) * 1e12);
     std::printf("accuracy_cycle_diff_ps = %.2f\n", cycle_diff(fine) * 1e12);
     std::printf("accuracy_restart_lock_err_ps = %.2f\n", lk_same.lock_err * 1e12);
     std::printf("accuracy_restart_cycle_diff_ps = %.2f\n", cycle_diff(same) * 1e12);
