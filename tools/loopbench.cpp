@@ -420,8 +420,8 @@ std::vector<double> band_points(Ctx& c, const std::string& name, const std::vect
     return fs;
 }
 
-// The range and band as the logic's search keeps them: every band counted at vint = vprop = vcm, from
-// the nominal range, and the band nearest the target kept. Bands are measured around the one that 1/f
+// The range and band as the logic's search keeps them: bands are counted at vint = vprop = vcm from the
+// nominal range, and the band nearest the target is kept. Bands are measured around the one that 1/f
 // (close to linear in the band code) names, until both neighbours of the nearest are measured. An end
 // band more than kRangeMove counts off moves the range one step that way, once, and the search runs
 // again there. Where no band comes within kCountTol counts, the nearest one is run and the miss printed.
@@ -434,7 +434,7 @@ Preset find_preset(Ctx& c, std::ostringstream& notes) {
     Preset p;
     int range = mallard::kResetRange;
     bool moved_faster = false, moved_slower = false;
-    for (int pass = 0;; ++pass) {
+    for (;;) {
         std::map<int, double> f;
         const std::string tag = "range" + std::to_string(range);
         say(c, "band search, range " + std::to_string(range) + ": bands 0 and 15 at vcm");
