@@ -226,10 +226,10 @@ int run() {
     s.vdd = std::atof(env("SIGNOFF_VDD").c_str());
     if (!(s.vdd > 1.0 && s.vdd < 2.5)) throw std::runtime_error("SIGNOFF_VDD out of range");
     std::ofstream(dir + "/.spiceinit") << "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
-    // Three decks at a time, one thread each (the fits, and at tt the 2q kick train beside the noise
-    // decks). The planted faults rerun this bench after every other bench has ended, when most cores
-    // are idle.
-    s.jobs = 3;
+    // Four decks at a time, one thread each (the fits, and at tt the 2q kick train beside the noise
+    // decks). The planted pump fault reruns this bench at three corners after every other bench has
+    // ended, when most cores are idle, and the ff_cold rerun is then the last to end.
+    s.jobs = 4;
     s.log = [&](const std::string& m) { b.say(m); };
 
     // Fits at this corner. MODEL_NOMINAL=1 takes nominal() instead, and MODEL_JITTER_ONLY=1 skips the
