@@ -1110,6 +1110,81 @@ transistor run has all of them.
 | transistor run, 20 cycles | 6.91 | 6.48 | 7.55 |
 | whole bench | 18.02 | 16.82 | 18.41 |
 
+### Loop bench without bypass, settled, at the calibrated band
+
+Device bypass made the transistor loop's error wander. The in-lock run's spread grew over its 60 cycles
+(20.7, 31.7 and 36.5 ps rms over its thirds at tt) and the output moved ±0.5 MHz from one reference cycle to
+the next. The model's ISF deck shows the same without any loop. We ran it at tt, 300 ns free-running with
+its kicks removed (range 1, band 0, vint 0.9105 V, edges from 20 ns on, five windows of about 55 ns;
+development run on the model branch, 22 Dec, drawn ring extracted):
+
+| deck setting | frequency (MHz) | against no bypass at 6.25 ps | edge wander from a fixed period, peak to peak (ps) | spread between windows | CPU (s) |
+|---|---|---|---|---|---|
+| no bypass, 6.25 ps | 794.66 | | 1.63 | 0.003% | 263 |
+| bypass, 6.25 ps | 803.08 | +1.06% | 19.00 | 0.042% | 237 |
+| no bypass, 25 ps | 793.35 | -0.17% | 3.19 | 0.006% | 91 |
+| bypass, 25 ps | 799.03 | +0.55% | 27.52 | 0.060% | 75 |
+
+So no deck of the loop bench uses bypass now, and the bench stops with an error if bench/loop.sp or
+bench/loop_settle.sp sets it. The transistor decks keep their 25 ps step and the behavioural settling run
+its 50 ps. The divider bench dropped its bypass too. Its 42 divided periods kept their counts, their start
+times moved by at most 0.2 ps and their high times by 0.3 ps, for 1.23 times the CPU at tt (logic branch,
+21 Dec). ngspice-45 runs without bypass unless a deck sets it (a ring deck gives the same edges with no
+option and with bypass=0), so the other decks needed no change.
+
+- **No operating point without bypass.** Newton, gmin stepping and source stepping all failed on the whole
+  transistor loop deck at tt and ff_cold, and ngspice's transient operating point then ran for over 8
+  CPU-minutes without an end. The pre-run's operating point is now solved in a deck of its own with
+  bypass, which takes one 1 ps step (`op` ignores the deck's `.ic` lines, which first left vint at 1.27 V),
+  and the pre-run starts from every node of it without bypass. That deck resolves no timing. Giving the
+  failing nodes a DC path in the cells was not tried.
+- **The start transient was the in-lock run's own operating point.** Each pre-run and the in-lock run
+  started again from an operating point with only the bias, pumps, filter and window detector carried
+  over from the settling run, so the in-lock run repeated the pre-run's start: the ring, the bank's plates
+  and the transconductors' outputs settling. In its first reference cycle vprop - vcm was 6 to 8 mV off and
+  the ring ran 4 to 6% slow at tt and ff_cold. Fix: the in-lock run starts from every node of the last
+  pre-run, one divided period before its last whole count, with the reference placed so that the first
+  comparison sees the settling run's error. In the first reference cycle vprop - vcm is now -0.16 / -0.18
+  / -0.005 mV and the ring runs 799.97 / 800.16 / 800.07 MHz (tt / ss_hot / ff_cold). The first 20
+  cycles' spread is 2.6 / 7.2 / 2.2 ps, so the run is 40 cycles, 20 to settle and 20 to measure.
+- **The vint trim.** Without bypass a 120 ns pre-run reads the ring's frequency to a few tens of kHz, so
+  vint is trimmed by a secant through the last two pre-runs to within 0.05 MHz of the fit at the settled
+  vint. At ss_hot the reading moves about ±0.1 MHz for 0.16 mV of vint, the trim stopped at 0.072 MHz after
+  four pre-runs, and the best run is used.
+- **Range and band by the search's rule.** The bench counts each band at vint = vprop = vcm in the nominal
+  range, keeps the band nearest 800 MHz, and moves the range one step when an end band misses by more than
+  2 counts of 64, as the logic does. It keeps range 1 band 0 at tt (790.28 MHz at vcm, 63.22 counts),
+  range 2 band 0 at ss_hot (band 0 of range 1 counted 50.7; in range 2 757.46 MHz, 60.60 counts, just
+  inside the 4-count window) and range 1 band 5 at ff_cold (790.34 MHz, 63.23 counts), the pairs the
+  model's search keeps. Where the rule finds no band, the bench would run the nearest one and print the
+  miss.
+- **Static offset.** The in-lock mean over the last 10 cycles is 11.75 / 7.49 / 10.39 ps and sits just
+  below the integral pump's zero-charge point in the same run (13.95 / 8.23 / 12.88 ps), while vint still
+  falls about 1.8 µV a cycle, about 3 ps below balance at the integral path's 0.6 µV/ps. The pfd bench's
+  static offset at 0.9 V is 8.80 / 4.03 / 14.40 ps. The settling run's offset (1.8 / -5.5 / 11.4 ps) only
+  sets where the approach starts: at ss_hot two runs with different trims ended at -0.74 and 7.49 ps. The
+  ring fit's error at the lock point (-0.83 / -0.56 / -0.18%) is trimmed out by the pre-runs, and the deck
+  restarted from its own node voltages repeats its cycles within 0.46 ps.
+- **Accuracy rerun, unmet.** The in-lock run's last 0.5 µs rerun from its node voltages with the step
+  halved and reltol 1e-4 moved the lock error by 88.7 ps against 10 ps at tt (12.28 to 101.02 ps). From the
+  same node voltages the ring runs 801.10 MHz at the finer settings against 799.95 MHz at the bench's
+  (+0.14%), so the rerun takes a frequency step of its own, and its error is still coming back (-61 ps)
+  20 cycles later. The same-settings restart gives 11.92 ps and agrees within 0.46 ps a cycle. Meeting it
+  needs the fits and pre-runs at the finer settings too, about three times the CPU, which was not tried
+  (`make loop-accuracy`, loop branch at 65a19f6, 22 Dec).
+
+Loop bench at the loop branch's cf246a9 (22 Dec, three corners side by side with other simulations on the
+machine, drawn ring extracted, other blocks schematic):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock error, last 10 of 40 cycles (ps) | 12.28 | 7.68 | 12.97 |
+| spread of the last 20 cycles about their mean (ps rms) | 0.92 | 1.06 | 1.82 |
+| vint drift over the last 20 cycles (µV a cycle) | -1.79 | -0.90 | -1.73 |
+| largest cycle-to-cycle move of the output over the last 20 cycles (MHz) | 0.030 | 0.0052 | 0.0996 |
+| CPU-minutes: band search, fits, settling run, pre-runs, in-lock run (tt) | 1.0, 1.8, 4.3, 8.0, 18.6 | | |
+| CPU-minutes of the bench | 33.8 | 32.5 | 27.4 |
+
 ## Behavioural loop (development aid)
 
 - Pump charge error of ±5 ps a comparison at a 20 ps step with 10 ps ideal edges: the simulator never cut
