@@ -466,3 +466,88 @@ here; RV3-1 and RV3-2 belong to the steps in CI, which are not built yet.
      - none needed in the cell: the project rows vwin_low_trip_mismatch and vwin_high_trip_mismatch hold both trips in every one of 10 mismatch samples at 1.71 and 1.89 V
      - vwin bench, 10 samples at tt, vdd 1.71 and 1.89 V (schematic)
      - met: at 1.71 V the vlo trip spans 0.440..0.473 V (bound 0.42) and VDD minus the vhi trip 0.484..0.508 V (bound 0.47), at 1.89 V 0.489..0.521 and 0.534..0.558 V (clean-clone CI run at 588810c); with a spread of about 8 mV, a 3-sigma estimate of the high margin at 1.71 V (about 0.465 V) falls under its bound, so a larger sample count could find a miss
+
+Review of the current range and the range search
+------------------------------------------------
+
+This review read the landed project at a047d7b (circuits, benches, logic, design notes), the decks,
+phase series and waveforms of a clean-clone CI run at each corner, a run of the main job from a fresh
+clone, a free-running run of the model's ISF deck at four numerical settings, and the model at each
+corner's fitted parameters. Revision 4 of the plan carries its fixes. CR-7 (the jitter) belongs to the
+noise plan and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 18 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - CR-1
+     - the transistor loop's wander is the simulator's device bypass, and the lock rows count it: in-lock error ±55 ps at tt with its spread growing 20.7, 31.7, 36.5 ps rms over the run's thirds, output ±0.5 MHz from one reference cycle to the next
+     - high
+     - no deck of the loop bench or the divider bench uses bypass; the pre-run's operating point comes from a one-step deck with bypass that resolves no timing; the in-lock run starts from every node of the last pre-run, so it no longer repeats an operating point's start; 40 in-lock cycles, 20 to settle and 20 measured
+     - project rows loop_settled_spread (≤ 10 ps rms over the last 20 cycles) and loop_vint_drift (±20 µV a cycle), loop bench at every corner; the ISF deck at four settings (design notes, "Loop bench without bypass, settled, at the calibrated band"); divider bench with and without bypass
+     - met (loop branch at cf246a9, 22 Dec, drawn ring extracted): spread 0.92 / 1.06 / 1.82 ps, drift -1.79 / -0.90 / -1.73 µV a cycle, lock error 12.28 / 7.68 / 12.97 ps (tt / ss_hot / ff_cold). ISF deck: edges wander 1.63 ps without and 19.00 ps with bypass at 6.25 ps. Divider: every period's count the same, edges within 0.3 ps. The accuracy rerun is unmet (88.7 ps against 10 ps, ``loop_accuracy`` in ``signoff/pending``)
+   * - CR-2
+     - the model's deck store is a cache that the pump fault's reruns read, so the fault simulated only the decks that hold the pumps
+     - high
+     - no store: a deck of the same text runs once within one process, and nothing outlives it; the pump fault reruns the model bench whole; the search points of a range fitted only there count over shorter windows, a range fitted in full runs as four decks, and four decks run at a time
+     - clean-clone CI with the fault rerunning the bench whole, its time and core-minutes in the README
+     - every model figure the same to the last digit at the three corners (model branch at 28c9a9a against dd59ed5); CI time in the README
+   * - CR-3
+     - the loop bench holds the nominal range at every corner and band 1 at tt, while the search keeps range 1 band 0, range 2 band 0 and range 1 band 5; at ss_hot it locked 30 mV under the upper window trip
+     - medium
+     - the bench picks range and band from its own band runs by the search's rule (count at vcm, nearest band within 4 counts, the range moved one step at an end band more than 2 counts off), and runs the nearest band with the miss printed where the rule finds none
+     - loop bench at every corner: range, band and their count printed, the lock, spur and power rows there
+     - met (loop branch at cf246a9): range 1 band 0 at tt (63.22 counts), range 2 band 0 at ss_hot (60.60), range 1 band 5 at ff_cold (63.23); spur -67.9 / -70.7 / -65.2 dBc, power 2.77 / 2.60 / 3.30 mW
+   * - CR-4
+     - with Debian's python3 first in PATH, ``.ci/run`` stops at ``pip install gdstk`` with "externally-managed-environment"
+     - medium
+     - gdstk and matplotlib in ``build/venv`` (``make venv``), python3-venv from apt where the system's python3 lacks ensurepip
+     - ``.ci/run`` on a clean clone with ``/usr/bin/python3`` first in PATH
+     - met: the clean-clone run in the README
+   * - CR-5
+     - STATUS reads 0x15 (locked beside lor) 5 µs after the reference stops, with the ring 1.2 to 2% off 800 MHz
+     - medium
+     - STATUS.locked is masked from the live flag until the reference domain has counted a new flag, so a stale lock never shows; STATE reads HOLDOVER meanwhile; irq and the C driver follow
+     - logic bench cases ``lor_status_locked`` and ``lor_status_acquire_end`` (10 stops over the end of ACQUIRE) and the locked check in every loss-of-reference case; smoke test at pclk half-periods from 7.3 to 500 ns
+     - met (logic branch at 33b8c9d, 22 Dec): 106 cases, 0 failures; 7 fail on the old registers; smoke test 0 failures, 15 on the old registers
+   * - CR-6
+     - isf_linearity_pct read -16.02 at tt (one 2q kick against the 1q train), the design notes said 0.12%, and nothing held it
+     - medium
+     - a 6 fC train at the 3 fC train's 40 phases; the largest difference as a share of the 3 fC impulse sensitivity's rms; project row isf_linearity, at most 5%, at tt
+     - model bench at tt
+     - missed (model branch at 28c9a9a): 56.80%, every difference of one sign; 1.5 against 3 fC reads 22.67%, so the 3 fC kicks are too large, and the 3 fC train repeated reads 8.25%, the deck's own floor; in ``signoff/pending``
+
+Review of revision 4
+--------------------
+
+This review read the specification, revision 4 and the cells as built. RV4-3 and RV4-4 are answered
+here; RV4-1, RV4-2 and RV4-5 belong to the noise plan, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 18 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - RV4-3
+     - without bypass and without the store, CI takes 36 to 63 minutes and 265 to 280 core-minutes
+     - medium
+     - the settling run keeps its 50 ps step; the start transient removed, so the in-lock run is 40 cycles instead of 60; the model bench cheaper and four decks at a time
+     - clean-clone CI time and core-minutes in the README
+     - see the README's CI time
+   * - RV4-4
+     - at ss_hot band 0 of the fast range runs 755.4 MHz at vcm against the search's 750, so the bench's rule may find no band
+     - medium
+     - the bench runs the nearest band and prints the miss where its rule finds none; the 765 MHz margin comes with the ring's redesign
+     - loop bench at ss_hot
+     - the rule found range 2 band 0 at 757.46 MHz (60.60 counts) in the bench's own assembly (loop branch at cf246a9), 0.6 counts inside the window; the margin stays for the noise plan
