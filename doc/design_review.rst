@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed three times, the first closed loop once, one later change of the band search
-once, the loop bench's change to two runs once, the landed project with the drawn ring once, and
-revision 3 of the plan once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
+once, the loop bench's change to two runs once, the landed project with the drawn ring once,
+revision 3 of the plan once, the landed current range and range search once, and revision 4 once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
 the run or test that covers it now.
 A result names its run and says whether it is schematic or model; unless another run is named, it
 comes from the clean-clone CI run at commit 3fdb687 (20 Dec), or for rows on blocks not changed since, from the run at 74ceb62, which gave the same figures. The loop bench's rows of the two-run change and the oscillator's supply rows name their own runs; the clean-clone CI run at 3d6ec59 (21 Dec) repeated the lock, settling, spur and power figures exactly and the others within a few percent (its figures are in the README). Rows whose part is not built yet say
