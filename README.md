@@ -100,30 +100,34 @@ search moves the ring's current range where an end band misses. The datasheet (`
 (`make plots`, `make layout-png`).
 
 Closed loop (bench `loop`, `tools/loopbench`, N = 20, 40 MHz reference through 200 Ohm with 0.2 ns
-edges, ADC load on clkout, pump codes 3 and 4, nominal current range), as the specification's two runs.
-The bench finds its own preset and fits the preset band and the divider on transistors at the corner. The
-**settling run** keeps the bias, detector, pumps, filter, window detector and transconductors as
-transistors, with the ring and divider behavioural (XSPICE, fitted), starts with the reference 1.2 ns
-ahead of the first whole divided count, and stops once the mean phase error of the last 10 reference
-cycles is within 5 ps of the 10 before. The **transistor run** then starts the whole transistor loop in
-lock from that state and runs 60 reference cycles: the lock error is the largest of the last 10, and the
-spur and power come from the last 20. The hand-off leaves a start transient (up to 185 ps at tt in one
-development run) that takes some 40 cycles to die away, and after it the error wanders by about ±50 ps
-over roughly a microsecond, so the last two 10-cycle means still differ by 25 to 47 ps (lock_drift_ps).
+edges, ADC load on clkout, pump codes 3 and 4), as the specification's two runs, with no device bypass in
+any deck. The bench picks the current range and band by the search's own rule from its own band runs
+(each band counted at vint = vcm, the range moved one step where an end band misses by more than 2
+counts of 64), and fits that band's ring and the divider on transistors at the corner. The **settling
+run** keeps the bias, detector, pumps, filter, window detector and transconductors as transistors, with
+the ring and divider behavioural (XSPICE, fitted), starts with the reference 1.2 ns ahead of the first
+whole divided count, and stops once the mean phase error of the last 10 reference cycles is within 5 ps
+of the 10 before. Short transistor pre-runs with the detector held reset then trim vint until the ring
+runs within 0.05 MHz of the fit, and the **transistor run** starts the whole transistor loop in lock from
+every node of the last pre-run. It runs 40 reference cycles: the first 20 are allowed to settle, and the
+last 20 give the spread, vint's drift, the spur and the power, the last 10 the lock error and the static
+offset. Figures from the clean-clone CI run at bd4a248 (22 Dec); the ring is the drawn ring's
+extraction and every other block its schematic.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| preset band / vint (V) | 1 / 0.969 | 0 / 1.188 | 6 / 1.032 | |
-| settling run: mean error at its end (ps) | 5.8 | 19.4 | 14.7 | |
-| transistor run: ring at the start against the fit (MHz) | 799.96 / 800.05 | 799.92 / 799.95 | 799.93 / 799.98 | |
-| transistor run: lock error, last 10 of 60 reference cycles (ps) | 72.5 | 34.9 | 54.4 | lock_typical, lock_corners: ≤ 100 |
-| transistor run: largest error from the start (ps) | 72.5 | 34.9 | 54.4 | |
-| transistor run: mean of the last 10 against the 10 before (ps) | 46.9 | 25.4 | 32.3 | |
+| range, band (frequency at vcm, MHz) | 1, 0 (790.28) | 2, 0 (757.46) | 1, 5 (790.34) | |
+| settling run: settled after (µs), mean error at its end (ps) | 1.90, 1.80 | 2.15, -5.48 | 1.73, 11.43 | |
+| transistor run: ring at the start against the fit (MHz) | 800.10 / 800.09 | 800.20 / 800.13 | 800.07 / 800.03 | |
+| transistor run: lock error, largest of the last 10 of 40 cycles (ps) | 12.28 | 7.68 | 12.97 | lock_typical, lock_corners: ≤ 100 |
+| transistor run: largest error from the start (ps) | 12.28 | 17.95 | 15.22 | |
+| transistor run: spread of the last 20 cycles about their mean (ps rms) | 0.92 | 1.06 | 1.82 | project loop_settled_spread: ≤ 10 |
+| transistor run: vint drift over the last 20 cycles (µV a cycle) | -1.79 | -0.90 | -1.73 | project loop_vint_drift: ±20 |
+| transistor run: mean error of the last 10 cycles (ps) | 11.75 | 7.49 | 10.39 | project loop_static_offset: ±40 |
 | transistor run: ring cycles in every divided period, correction's sign | 20, right | 20, right | 20, right | |
-| transistor run: mean error of the last 10 cycles (ps) | 43.6 | 25.8 | 37.8 | plan: ≤ 40 |
-| charge balance of vint, settling / transistor run (ps) | 10.2 / 17.2 | 28.5 / 28.3 | 14.4 / 14.4 | |
-| reference spur, larger sideband (dBc) | -58.9 | -62.8 | -68.7 | ref_spur (ss_hot): ≤ -35 |
-| supply power in lock (mW) | 2.81 | 2.65 | 3.38 | power (tt): ≤ 20 |
+| reference spur, larger sideband (dBc) | -67.9 | -70.7 | -65.2 | ref_spur (ss_hot): ≤ -35 |
+| supply power in lock (mW) | 2.77 | 2.60 | 3.30 | power (tt): ≤ 20 |
+| bench CPU-minutes (of which the transistor run) | 33.1 (17.9) | 32.0 (14.2) | 31.4 (18.7) | |
 
 Loop model (bench `model`, `model/`, fitted at each corner in every current range, Verilated logic
 inside; clean-clone CI run at f8d6445, 21 Dec, where every range was fitted in full; the run at 1ab4119,
@@ -214,9 +218,11 @@ Not in CI: the step decks and the model comparison (`make loop-steps`, about 70 
 Three attempts at tt: 32.6% (phase step) and 24.0% (frequency step) against 20% on the loop branch's
 earlier cells; a second run stopped by the bench's time limit before the steps ended; and from the
 two-run bench's in-lock start, 11.10% and 24.97%, both invalid because the error strayed 39.2 ps before
-the step against the 10 ps quiet limit. The accuracy rerun (`make loop-accuracy`) moved the lock error
-by 648.5 ps against 10 ps on the earlier one-run bench, and has not been run on the two-run bench. Both
-are recorded in `doc/design-notes.md` and listed in `signoff/pending`.
+the step against the 10 ps quiet limit. They have not been run on the bench without bypass. The accuracy
+rerun (`make loop-accuracy`, the in-lock run's last 0.5 µs from its node voltages with the step halved and
+reltol 1e-4) moved the lock error by 88.7 ps against 10 ps at tt on the bench without bypass, because the
+ring runs 0.14% faster at the finer settings from the same node voltages. Both are recorded in
+`doc/design-notes.md` and listed in `signoff/pending`.
 
 ## Commands
 
