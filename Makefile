@@ -54,9 +54,13 @@ $(BIN)/divmeas: tools/divmeas.cpp $(BIN)/divcount.o $(BIN)/meas.o | $(BIN)
 $(BIN)/test_divcount: tests/test_divcount.cpp tests/check.hpp $(BIN)/divcount.o $(BIN)/meas.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools -o $@ $< $(BIN)/divcount.o $(BIN)/meas.o
 
-# The divider bench's logic for d_cosim: the hand-off from rtl/ under the bench's request wrapper.
+# The divider bench's logic for d_cosim: the hand-off from rtl/ under the bench's request wrapper. The
+# image must come from the Icarus whose vvp runtime ngspice's d_cosim loads, so we take the iverilog
+# installed beside ngspice: with /usr/bin ahead in PATH, Debian's Icarus 12 wrote an image that the
+# runtime of 13 refused.
+COSIM_IVERILOG ?= $(firstword $(wildcard $(dir $(shell command -v ngspice))iverilog) iverilog)
 $(COSIM): bench/divider_cosim.sv $(wildcard rtl/*.sv) | $(BIN)
-	iverilog -g2012 -s divider_cosim -o $@ bench/divider_cosim.sv $(wildcard rtl/*.sv)
+	$(COSIM_IVERILOG) -g2012 -s divider_cosim -o $@ bench/divider_cosim.sv $(wildcard rtl/*.sv)
 
 $(BIN)/mktables: tools/mktables.cpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
