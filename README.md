@@ -59,40 +59,38 @@ The ring is drawn (`layout/ring.py`), so every figure of a bench that holds the 
 buffer, loop and the model's fits) comes from the ring's **extracted layout** (capacitance only) with
 every other block on its **schematic**; the pfd, pumps, divider and vwin benches are **schematic**, and
 the loop model's figures are **model** figures fitted to those benches at the same corner. The logic's
-flow figures come from its routed and extracted layout. Every figure comes from one run: `.ci/run` on a
-clean clone at commit 588810c (21 Dec), which runs `signoff run` on each configuration. The clean-clone run
-at 901e008 (21 Dec, the same circuits, with the model's deck store and the band switch row moved first)
-printed every figure of the spec phase to the last digit the same. Corners: tt (1.8 V,
-27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C), ff_cold (ff, 1.89 V, -40 °C, low R and C).
+flow figures come from its routed and extracted layout. The oscillator, detector, pump, window, buffer
+and ring figures come from `.ci/run` on a clean clone at commit 588810c (21 Dec), and the clean-clone run
+at bd4a248 (22 Dec) printed them again to the last digit. The loop, model and logic figures come from the
+run at bd4a248 and name it. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C),
+ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
-CI time, from the clean-clone run at 2eca1dc (21 Dec) on 8 cores with an empty HOME and nothing else on
-the machine: 25.5 minutes from start to exit 0 (21:03 to 21:29), SIGNOFF OPEN on signoff/mallard.toml and
-SIGNOFF PASS on signoff/ring.toml, and 180 core-minutes (user and system CPU time of `.ci/run` and
-everything it started; the machine's own count over the run agrees), every row's value the same as at
-1ab4119. The run at fab1b46 before it, with the same circuits and benches, took 32.3 minutes and 234
-core-minutes, so the count moves by tens of core-minutes from run to run on this machine. The table below
-is from the run at fab1b46. The spec phase took 31 minutes and
-the planted faults 66 s. By bench, the sum of each run's wall time:
+CI time is over the project's 45 minutes. The clean-clone run at bd4a248 (22 Dec), on 8 cores with an
+empty HOME and Debian's python3 first in PATH, took 69.6 minutes and 482 core-minutes (user and system
+CPU time of `.ci/run` and everything it started), against 25.5 minutes and 180 core-minutes at 2eca1dc
+(21 Dec). The spec phase took about 54 minutes and the planted faults 15.8. The run ended SIGNOFF FAIL on
+signoff/mallard.toml only because the divider bench could not start: with /usr/bin ahead of /usr/local/bin
+in PATH, Debian's Icarus 12 compiled the divider's d_cosim image, which ngspice's Icarus 13 runtime
+refused. The Makefile now takes the iverilog installed beside ngspice. Every other failure was listed in
+`signoff/pending`, all three faults were caught, and signoff/ring.toml ended SIGNOFF PASS. A `make lock`
+in another clean clone ran beside it for its last 33 minutes. By bench, the sum of each run's wall time:
 
 | bench | runs | wall-minutes, summed | CPU-minutes |
 |---|---|---|---|
-| osc | 7 | 64.7 | not counted (one ngspice thread a run) |
-| loop | 3 | 60.2 | 49.2 (the bench's own count) |
-| model | 3 | 39.1 | not counted (three ngspice runs at once) |
-| osc_switch | 3 | 25.4 | not counted (one thread a run) |
-| divider | 3 | 17.6 | not counted |
-| flow | 1 | 7.2 | 14.1 (four threads) |
-| pfd, vwin, pumps, buffer, logic | 47 | 14.8 | not counted |
+| loop | 3 | 126.2 | 96.5 (the bench's own count) |
+| osc | 7 | 125.0 | not counted (one ngspice thread a run) |
+| osc_switch | 3 | 55.4 | not counted (one thread a run) |
+| model | 3 | 54.4 | not counted (four ngspice runs at once) |
+| model, the pump fault's rerun | 3 | about 40 | not counted |
+| flow | 1 | 17.3 | not counted (four threads) |
+| pfd, vwin, pumps, buffer, logic | 47 | 27.6 | not counted |
 
-The figures are those of the run at 1ab4119 (every row's value the same), which took 40.1 minutes and
-286 core-minutes because development decks shared the machine during its first minutes. The run before
-the range search (901e008) took 35.1 minutes and 245 core-minutes, with a helper's builds on the machine;
-fitting every range in full (f8d6445) had taken 41.8 minutes and 298 core-minutes, so the model now fits
-in full only the ranges that the search keeps. The runs up to fab1b46 are over the 188 core-minutes of
-the run before the current range, and the run at 2eca1dc is under it. The osc bench sweeps three ranges
-(its seven runs take about 53 CPU-minutes against 24),
-the band switch bench is new (about 30) and the transistor loop runs 60 cycles (5 to 10 a corner more).
-The deck store keeps the pump fault's model reruns to about a minute. The CPU budget of 188 was met only in the run at 2eca1dc.
+Three changes account for the growth. The transistor loop runs without device bypass, which makes every
+transistor deck about 1.3 times longer, and its in-lock run, pre-runs and settling run take 18, 7 and 4
+CPU-minutes a corner. The model's deck store is gone, so the pump fault reruns the whole model bench at
+three corners. The machine was loaded to 10 to 16 runnable processes on 8 cores for most of the spec
+phase, so every bench's wall time about doubled. The figures of the runs before are in the design notes
+("Loop bench as two runs" and "No deck store").
 
 Rows not met are listed in `signoff/pending`; every part of the specification is built, and the logic's
 search moves the ring's current range where an end band misses. The datasheet (`doc/datasheet.md`) states every figure with its limit and source, and
