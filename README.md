@@ -61,7 +61,7 @@ every other block on its **schematic**; the pfd, pumps, divider and vwin benches
 the loop model's figures are **model** figures fitted to those benches at the same corner. The logic's
 flow figures come from its routed and extracted layout. The oscillator, detector, pump, window, buffer
 and ring figures come from `.ci/run` on a clean clone at commit 588810c (21 Dec), and the clean-clone run
-at bd4a248 (22 Dec) printed them again to the last digit. The loop, model and logic figures come from the
+at bd4a248 (22 Dec) printed them again, the same in every digit given here. The loop, model and logic figures come from the
 run at bd4a248 and name it. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C),
 ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
@@ -128,8 +128,9 @@ extraction and every other block its schematic.
 | bench CPU-minutes (of which the transistor run) | 33.1 (17.9) | 32.0 (14.2) | 31.4 (18.7) | |
 
 Loop model (bench `model`, `model/`, fitted at each corner in every current range, Verilated logic
-inside; clean-clone CI run at f8d6445, 21 Dec, where every range was fitted in full; the run at 1ab4119,
-which fits in full only the ranges that the search keeps, printed the same figures):
+inside; clean-clone CI run at f8d6445, 21 Dec, where every range was fitted in full; the runs at 1ab4119
+and bd4a248, which fit in full only the ranges that the search keeps, bd4a248 without the deck store,
+printed the same figures):
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
@@ -193,13 +194,14 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
-| logic | failed cases of 104, unknown outputs after reset (runs at 1ab4119 and fab1b46) | 0, 0 | | | logic_bench 0, logic_reset 0 |
-| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), run at 1ab4119 | 0, 0.45 / 0.09 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
+| logic | failed cases of 106, unknown outputs after reset (run at bd4a248) | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), run at bd4a248 | 0, 0.288 / 0.077 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
 Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the
 fastest each can run at any corner (pclk 16 ns, refclk 22 ns, divclk 6 ns, divtap 5 ns). In the run at
-1ab4119, with the range search, it routes to 35,473 µm² of cells at 40% utilisation (34,857 µm² in the run
+1ab4119, with the range search, it routes to 35,473 µm² of cells at 40% utilisation (36,481 µm² with the
+lock mask on the logic branch at 33b8c9d, 22 Dec; 34,857 µm² in the run
 at 588810c, before it).
 
 All four faults are caught in the same run: the pump fault (tests/faults/pump_code_bits_swapped.patch, the

@@ -76,7 +76,8 @@ approximation over the band code, then the nearer of two neighbours over 64 refe
 the loop and reports lock after 32 clean reference cycles. A target that no band reaches ends in
 CAL_FAIL with the pumps off. A new ratio is taken only at the start of a new search and reaches the
 divider only at the end of a divided count. When the reference stops, the pumps go off, the band is
-held and STATUS.lor is set; lock returns once the reference does. The C driver in `sw/` runs this
+held and STATUS.lor is set. STATUS.locked reads 0 from then until the loop locks again after the
+reference returns. The C driver in `sw/` runs this
 sequence and bounds every wait (see its README).
 
 ## Performance
@@ -134,7 +135,7 @@ measured from a lock at N = 10, 15 and 20.
 |---|---|---|---|---|---|
 | integrated random jitter, 10 kHz..20 MHz at 800 MHz (ps rms), jitter | ≤ 12 | 39.7, **missed** | | | model estimate |
 | the same, stretch row | ≤ 9 | 39.7, missed | | | model estimate |
-| reference spur, larger sideband (dBc) | ≤ -35 at ss_hot | -58.9 | -62.8 | -68.7 | transistor run, extracted |
+| reference spur, larger sideband (dBc) | ≤ -35 at ss_hot | -67.9 | -70.7 | -65.2 | transistor run, extracted, run at bd4a248 |
 
 The jitter is an estimate from `.noise` and the ring's impulse sensitivity, with the reference assumed
 noiseless, because ngspice has no periodic noise analysis. It is taken where the search keeps 800 MHz at
@@ -145,17 +146,21 @@ recorded in the design notes, reached 16.1 ps on the ring's schematic, and none 
 
 ### Closed loop on transistors
 
-The loop runs at N = 20 as two runs: a settling run with the ring and divider behavioural (fitted at the
-corner) around the transistor bias, detector, pumps, filter, window detector and transconductors, then 60
-reference cycles of the whole transistor loop started in lock from its end state. The lock error is the
-largest of the last 10 cycles. After the hand-off's start transient the error wanders by about ±50 ps
-over roughly a microsecond.
+The loop runs at N = 20 as two runs, at the current range and band that the logic's search keeps at each
+corner (range 1 band 0 at tt, range 2 band 0 at ss_hot, range 1 band 5 at ff_cold). A settling run with the
+ring and divider behavioural (fitted at the corner) around the transistor bias, detector, pumps, filter,
+window detector and transconductors comes first. The whole transistor loop then runs 40 reference cycles,
+started in lock from every node of a short transistor pre-run. No deck uses device bypass. The transistor
+run is settled from its start, so its last 20 cycles give the spread, drift, spur and power and its last
+10 the lock error. Figures from the clean-clone CI run at bd4a248 (22 Dec), drawn ring extracted.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| largest phase error over the last 10 of 60 cycles in lock (ps), lock_typical and lock_corners | ≤ 100 | 72.5 | 34.9 | 54.4 | transistor run, extracted |
-| mean phase error over the last 10 cycles (ps) | | 43.6 | 25.8 | 37.8 | transistor run, extracted |
-| supply power in lock at 800 MHz (mW) | ≤ 20 at tt | 2.81 | 2.65 | 3.38 | transistor run, extracted |
+| largest phase error over the last 10 of 40 cycles in lock (ps), lock_typical and lock_corners | ≤ 100 | 12.28 | 7.68 | 12.97 | transistor run, extracted |
+| spread of the last 20 cycles about their mean (ps rms), loop_settled_spread | ≤ 10 | 0.92 | 1.06 | 1.82 | transistor run, extracted |
+| vint drift over the last 20 cycles (µV a cycle), loop_vint_drift | ±20 | -1.79 | -0.90 | -1.73 | transistor run, extracted |
+| mean phase error over the last 10 cycles (ps), loop_static_offset | ±40 | 11.75 | 7.49 | 10.39 | transistor run, extracted |
+| supply power in lock at 800 MHz (mW) | ≤ 20 at tt | 2.77 | 2.60 | 3.30 | transistor run, extracted |
 | model against transistors on a phase step (%), model_phase_step | ≤ 20 | **missed** (not run in CI) | | | loop steps, outside CI |
 | model against transistors on a frequency step (%), model_freq_step | ≤ 20 | **missed** (not run in CI) | | | loop steps, outside CI |
 
@@ -176,11 +181,11 @@ start, the last two invalid because the error strayed 39.2 ps before the step.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| failed checks of the logic bench around the model (104 cases) | 0 | 0 | logic bench, run at 1ab4119 |
+| failed checks of the logic bench around the model (106 cases) | 0 | 0 | logic bench, run at bd4a248 |
 | outputs unknown after reset | 0 | 0 | Icarus reset test |
 | routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.45 | routed and extracted logic, run at 1ab4119 |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.09 | routed and extracted logic, run at 1ab4119 |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.288 | routed and extracted logic, run at bd4a248 |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.077 | routed and extracted logic, run at bd4a248 |
 
 ### The project's own rows
 
