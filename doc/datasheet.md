@@ -203,6 +203,7 @@ These rows hold margins that the plan asks for beyond the specification's rows.
 | drift over temperature against 27 °C, worst (%) | ±4 | -3.36 | -2.93 | -3.99 | osc bench, extracted |
 | drift from 1.71 or 1.89 V against 1.8 V, worst at the corner's temperature (%) | ±3 | -2.24 | +1.69 | -2.85 | osc bench, extracted |
 | the same at -40 °C (%), osc_drift_vdd_cold | ±3 | -3.23, **missed** | -3.58, **missed** | | osc bench, extracted |
+| impulse sensitivity from 6 fC kicks against 3 fC kicks, largest difference over its rms (%), isf_linearity | ≤ 5 | 56.80, **missed** | | | model bench, tt, run at bd4a248 |
 | ring frequency 0.25 µs after a band switch against 2 µs after (%), osc_band_switch | ±0.1 | +0.0025 | -0.0125 | -0.0152 | osc_switch bench, extracted |
 | detector static offset at vint 0.45 / 0.9 / VDD - 0.5 V (ps) | ±40 | -11.2 / 8.8 / 22.2 | -22.2 / 4.0 / 29.6 | -7.6 / 14.4 / 28.3 | pfd bench, schematic |
 | detector reset pulse (ps) | 150..300 | 201 | 258 | 158 | pfd bench, schematic |
