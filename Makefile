@@ -227,7 +227,7 @@ check: all test layout
 # lock_typical met, whatever the bench's other rows at tt say (the step rows are not measured there).
 lock: all build/layout/ring.gds
 	@mkdir -p build; rm -f build/lock.rc build/signoff/mallard.sim.loop/spec/loop/tt/progress.txt
-	@echo "lock: the loop bench at tt (about 10 minutes on an idle core)"
+	@echo "lock: the loop bench at tt (about 30 minutes on one core beside other work)"
 	@( signoff sim signoff/mallard.toml loop --corner tt > build/lock.out 2>&1; echo $$? > build/lock.rc ) & \
 	  last=""; while [ ! -f build/lock.rc ]; do sleep 5; \
 	    f=build/signoff/mallard.sim.loop/spec/loop/tt/progress.txt; \

@@ -227,9 +227,11 @@ ring runs 0.14% faster at the finer settings from the same node voltages. Both a
 ## Commands
 
 - `make lock`: the main job. Builds everything, draws the ring (gdstk from `build/venv`, see below) and
-  runs the closed loop at the typical corner on transistors (bench `loop` through `signoff sim`, about 10
-  minutes on an idle core). Each new line of the bench's progress is shown once, then its figures; the
-  target exits 0 when signoff reports lock_typical met, whatever the bench's other rows at tt say.
+  runs the closed loop at the typical corner on transistors (bench `loop` through `signoff sim`). Each new
+  line of the bench's progress is shown once, then its figures; the target exits 0 when signoff reports
+  lock_typical met, whatever the bench's other rows at tt say. In a clean clone at 09bae76 (22 Dec), with
+  an empty HOME and Debian's python3 first in PATH, it exited 0 after 31.5 minutes with lock_typical met
+  (12.28 ps), beside a CI run on the same machine.
 - `make check`: the test command. Builds everything, runs the unit tests, then `signoff run` whole on each
   configuration in `signoff/`, side by side.
 - `make test`: unit tests of the measurements, the loop model, the logic bench's checks and the C bring-up
