@@ -497,7 +497,7 @@ noise plan and stands in ``signoff/pending``.
      - high
      - no store: a deck of the same text runs once within one process, and nothing outlives it; the pump fault reruns the model bench whole; the search points of a range fitted only there count over shorter windows, a range fitted in full runs as four decks, and four decks run at a time
      - clean-clone CI with the fault rerunning the bench whole, its time and core-minutes in the README
-     - every model figure the same to the last digit at the three corners (model branch at 28c9a9a against dd59ed5); CI time in the README
+     - every model figure the same to the last digit at the three corners (model branch at 28c9a9a against dd59ed5); the fault caught in the clean-clone run at bd4a248, whose faults phase took 15.8 minutes (CI time not met, RV4-3)
    * - CR-3
      - the loop bench holds the nominal range at every corner and band 1 at tt, while the search keeps range 1 band 0, range 2 band 0 and range 1 band 5; at ss_hot it locked 30 mV under the upper window trip
      - medium
@@ -508,8 +508,8 @@ noise plan and stands in ``signoff/pending``.
      - with Debian's python3 first in PATH, ``.ci/run`` stops at ``pip install gdstk`` with "externally-managed-environment"
      - medium
      - gdstk and matplotlib in ``build/venv`` (``make venv``), python3-venv from apt where the system's python3 lacks ensurepip
-     - ``.ci/run`` on a clean clone with ``/usr/bin/python3`` first in PATH
-     - met: the clean-clone run in the README
+     - ``.ci/run`` and ``make lock`` on clean clones with Debian's python3 first in PATH
+     - met: ``make lock`` exited 0 after 31.5 minutes with lock_typical met (09bae76, 22 Dec); the clean-clone run at bd4a248 built the layout and the plots' test from ``build/venv``, and its divider runs could not start because all of /usr/bin first in PATH put Debian's Icarus 12 ahead of the one ngspice's d_cosim loads, so the Makefile now takes the iverilog beside ngspice
    * - CR-5
      - STATUS reads 0x15 (locked beside lor) 5 µs after the reference stops, with the ring 1.2 to 2% off 800 MHz
      - medium
@@ -544,7 +544,7 @@ here; RV4-1, RV4-2 and RV4-5 belong to the noise plan, which is not built yet.
      - medium
      - the settling run keeps its 50 ps step; the start transient removed, so the in-lock run is 40 cycles instead of 60; the model bench cheaper and four decks at a time
      - clean-clone CI time and core-minutes in the README
-     - see the README's CI time
+     - not met: the clean-clone run at bd4a248 took 69.6 minutes and 482 core-minutes on 8 cores; the loop bench takes 31 to 33 CPU-minutes a corner without bypass (in-lock run 14 to 19, pre-runs 5 to 9), and the pump fault's whole model rerun adds 15.8 minutes at the end
    * - RV4-4
      - at ss_hot band 0 of the fast range runs 755.4 MHz at vcm against the search's 750, so the bench's rule may find no band
      - medium
