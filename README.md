@@ -62,7 +62,8 @@ the loop model's figures are **model** figures fitted to those benches at the sa
 flow figures come from its routed and extracted layout. The oscillator, detector, pump, window, buffer
 and ring figures come from `.ci/run` on a clean clone at commit 588810c (21 Dec), and the clean-clone run
 at bd4a248 (22 Dec) printed them again, the same in every digit given here. The loop, model and logic figures come from the
-run at bd4a248 and name it. Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C),
+run at bd4a248 and name it. The divider bench, now without device bypass, printed the same figures in
+the clean-clone run at 64b78b6 (22 Dec). Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C),
 ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
 CI time is over the project's 45 minutes. The clean-clone run at bd4a248 (22 Dec), on 8 cores with an
