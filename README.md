@@ -66,7 +66,10 @@ run at bd4a248 and name it. The divider bench, now without device bypass, printe
 the clean-clone run at 64b78b6 (22 Dec). Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C),
 ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
-CI time is over the project's 45 minutes. The clean-clone run at bd4a248 (22 Dec), on 8 cores with an
+CI time is over the project's 45 minutes. The clean-clone run at 64b78b6 (22 Dec, empty HOME, Debian's
+python3 first in PATH) ended with exit 0 after 72.0 minutes and 508 core-minutes, SIGNOFF OPEN on
+signoff/mallard.toml (every failure in `signoff/pending`, the faults caught in 13.3 minutes) and SIGNOFF
+PASS on signoff/ring.toml. The clean-clone run at bd4a248 (22 Dec), on 8 cores with an
 empty HOME and Debian's python3 first in PATH, took 69.6 minutes and 482 core-minutes (user and system
 CPU time of `.ci/run` and everything it started), against 25.5 minutes and 180 core-minutes at 2eca1dc
 (21 Dec). The spec phase took about 54 minutes and the planted faults 15.8. The run ended SIGNOFF FAIL on
