@@ -41,6 +41,7 @@ const char* state_name(int s) {
 
 const double kLockTimeout = 60e-6;
 const double kPoll = 0.1e-6;
+const double kSlowSample = 0.951;
 
 std::string env(const char* name) {
     const char* v = std::getenv(name);
@@ -378,6 +379,35 @@ int run() {
               " range moves, written to cold_start_trace.txt");
     }
     std::printf("lock_misses = %d\n", no_lock);
+
+    // The ring under mismatch at ss_hot, where band 0 of the fast range is the search's last band for
+    // 800 MHz: a cold start at N = 20 with every ring curve scaled to the slowest of ten mismatch
+    // samples of that band at vcm (osc_band0 bench, 4.9% under the nominal ring).
+    if (s.corner == "ss_hot") {
+        Params slow = p;
+        for (auto& range : slow.ring_f)
+            for (auto& band : range)
+                for (double& f : band.y) f *= kSlowSample;
+        for (auto& range : slow.ring_kp)
+            for (auto& band : range)
+                for (double& k : band.y) k *= kSlowSample;
+        Model m(slow);
+        const double t = cold_start(m, 20, kLockTimeout);
+        const int range = m.outputs().range, band = m.outputs().band;
+        char buf[240];
+        std::snprintf(buf, sizeof buf, "cold start N = 20, ring x%.3f: %s after %.2f us, range %d, band %d, kept band's count %d of 64",
+                      kSlowSample, t < 0 ? "no lock" : "locked", (t < 0 ? kLockTimeout : t) * 1e6, range, band, m.read(kCount));
+        b.say(buf);
+        if (t >= 0) {
+            need_full(slow, range, "the cold start with the slow ring");
+            m.run_for(2e-6);
+            const double vint = m.filter().vint, f_lock = ring_freq(slow, range, band, vint, 0);
+            const double room_hi = 100 * (ring_freq(slow, range, band, slow.vwin_hi, 0) - f_lock) / f_lock;
+            std::snprintf(buf, sizeof buf, "  vint %.3f V 2 us later, room to the upper window trip %.1f%%", vint, room_hi);
+            b.say(buf);
+        }
+        std::printf("lock_us_slow_ring = %.3f\n", (t < 0 ? kLockTimeout : t) * 1e6);
+    }
     std::printf("locked_err_ps = %.2f\n", worst_err * 1e12);
     // the room is judged only when every ratio locked
     if (no_lock == 0) std::printf("lock_room_pct = %.2f\n", room);
