@@ -3,7 +3,7 @@
 // counted over 16 reference cycles per trial). Band c+1 is then counted over 64 cycles, then its
 // neighbour on the target's side, and the nearer is kept. An end band that misses by more than 2 counts moves the ring's current range
 // one step that way, if one is left, and the search runs again; a range never moves back within
-// one calibration. The loop then closes and is declared locked after 32 clean cycles. Loss of
+// one calibration. With no range left, an end band up to 8 counts off is kept and the loop judges it. The loop then closes and is declared locked after 32 clean cycles. Loss of
 // lock returns to ACQUIRE, a railed control voltage or the ACQUIRE time-out to PRESET and a new
 // search, and loss of reference parks the loop in HOLDOVER until the reference is back. Whether the
 // band is kept through it is judged by the divtap domain at the stop, because CLOSE can end before
@@ -85,6 +85,14 @@ module sequencer (
   // temperature (4%), supply (3%) and margin (2%).
   localparam logic [7:0] CAL_FAIL_COUNTS = 8'd4;
 
+  // An end band that misses towards the target with no range left that way is kept up to 8 counts
+  // off (12.5%). Device mismatch spreads the ring by about 2.7% rms at one setting, so the fast
+  // range's band 0 at ss_hot (0.7% over the 4-count edge when nominal) would fail on many dice that
+  // reach 800 MHz well inside their tuning. The smallest tuning half-range, 17%, still reaches the
+  // target from 8 counts off, and a ring that does not is caught by vint_rail or the ACQUIRE time-out,
+  // which end in CAL_FAIL after the second search.
+  localparam logic [7:0] END_BAND_COUNTS = 8'd8;
+
   // An end band that misses by more than this moves the range, so that it is never kept up to 8.5%
   // off where the next range would centre the target
   localparam logic [7:0] RANGE_MOVE_COUNTS = 8'd2;
@@ -158,6 +166,14 @@ module sequencer (
                         (retune_range < RANGE_FAST) && !moved_slower;
   assign range_slower = (code == 4'd15) && (search_count > 8'(FINAL_WINDOW) + RANGE_MOVE_COUNTS) &&
                         (retune_range > RANGE_SLOW) && !moved_faster;
+
+  // The kept band is an end band that misses towards the target with no range left that way
+  logic end_band_last;
+
+  assign end_band_last = ((code == 4'd0) && (search_count < 8'(FINAL_WINDOW)) &&
+                          !((retune_range < RANGE_FAST) && !moved_slower)) ||
+                         ((code == 4'd15) && (search_count > 8'(FINAL_WINDOW)) &&
+                          !((retune_range > RANGE_SLOW) && !moved_faster));
 
   function automatic logic [7:0] distance(input logic [7:0] count, input logic [7:0] target);
     distance = (count >= target) ? count - target : target - count;
@@ -386,7 +402,8 @@ module sequencer (
                     trial_bit        <= 4'b1000;
                     step             <= LAUNCH;
                   end
-                end else if (distance(search_count, 8'(FINAL_WINDOW)) > CAL_FAIL_COUNTS) begin
+                end else if (distance(search_count, 8'(FINAL_WINDOW)) >
+                             (end_band_last ? END_BAND_COUNTS : CAL_FAIL_COUNTS)) begin
                   next = CAL_FAIL;
                 end else if (!retune_busy && !retune_change) begin
                   cal_done         <= 1'b1;

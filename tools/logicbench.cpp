@@ -48,6 +48,8 @@ const double kLorPeriods = 4;
 // saw the flag, so it is never earlier than the flag itself.
 const double kIrqSync = 2 * kPclk;
 const double kReferenceGap = 2e-6;
+// An end band with no range left towards the target is kept this many counts of 64 off (sequencer)
+const double kEndBandCounts = 8;
 
 std::string fmt(const char* f, ...) __attribute__((format(printf, 1, 2)));
 std::string fmt(const char* f, ...) {
@@ -799,14 +801,15 @@ void ratio_write(Run& r, At at, int from, int to, const Timeline& timeline) {
     case At::CalFail: {
         // Drift puts the old target out of the search's reach. Between 10 and 20 the new one is then in
         // reach; between 15 and 16 both are out of reach, and the new ratio must still be taken by a new
-        // search. The reach is that of the search, every range's bands at vint = vcm within the 4-count
-        // limit: the ends of the compliance reach further, and with the slow and fast ranges a drift set
-        // from them put both targets out of the search's reach.
+        // search. The reach is that of the search, every range's bands at vint = vcm, where the end bands
+        // are kept up to 8 counts of 64 off: the ends of the compliance reach further, and with the slow
+        // and fast ranges a drift set from them put both targets out of the search's reach.
         const Reach found = search_reach(r.p);
         double f_from = from * r.p.fref, f_to = to * r.p.fref, mid = 0.5 * (f_from + f_to);
         double drift = f_from > f_to ? mid / found.fmax : mid / found.fmin;
-        if (std::abs(from - to) == 1) drift = 0.9 * std::min(f_from, f_to) / found.fmax;
-        bool to_reachable = drift * found.fmin * 64 / 68 < f_to && f_to < drift * found.fmax * 64 / 60;
+        if (std::abs(from - to) == 1) drift = 0.85 * std::min(f_from, f_to) / found.fmax;
+        bool to_reachable = drift * found.fmin * 64 / (64 + kEndBandCounts) < f_to &&
+                            f_to < drift * found.fmax * 64 / (64 - kEndBandCounts);
         expect_cal_fail = !to_reachable;
         r.m.set_drift(drift);
         r.power_up(from);
@@ -1110,26 +1113,68 @@ void range_two_moves(Run& r) {
 
 // Moved to the fast range, the ring then runs band 15 of the fast range 12.5% fast during the second
 // search: the range never moves back within the calibration, which ends in CAL_FAIL.
-void range_never_back(Run& r, const Timeline& timeline, double drift) {
+// After a move to the fast range the ring drifts so that the fast range's band 15 runs fast at vcm by
+// `off`: the range never moves back. Within the end band's 8 counts the band is kept and the loop locks
+// on it; beyond them the calibration fails.
+void range_never_back(Run& r, const Timeline& timeline, double drift, double off, bool locks) {
     const int n = 20, fast = kResetRange + 1;
     if (!timeline.ok || timeline.t_range < 0) {
         r.miss("no range move in the timeline: " + timeline.why);
         return;
     }
-    const double drift_after = 1.125 * n * r.p.fref / ring_freq(r.p, fast, kBands - 1, r.p.vcm, 0);
+    const double drift_after = (1 + off) * n * r.p.fref / ring_freq(r.p, fast, kBands - 1, r.p.vcm, 0);
     r.m.set_drift(drift);
     r.power_up(n);
     r.run_to(timeline.t_range + 2 * r.tref);
     r.expect(r.last.range == fast, fmt("range %d after the move", r.last.range));
     r.m.set_drift(drift_after);
     const double t_change = r.now();
-    bool failed = r.poll([](int state, int status) { return state == kCalFailState && (status & kCalFail); }, kLockTimeout);
-    r.expect(failed, fmt("no CAL_FAIL with the fast range's band 15 12.5%% fast (%s)", r.seen().c_str()));
+    const int wanted = locks ? kLockedState : kCalFailState;
+    bool ended = r.poll([&](int state, int status) {
+        return state == wanted && (locks ? (status & kLocked) : (status & kCalFail));
+    }, kLockTimeout);
+    r.expect(ended, fmt("no %s with the fast range's band 15 %.1f%% fast (%s)", locks ? "lock" : "CAL_FAIL", 100 * off,
+                        r.seen().c_str()));
     int moves = r.range_moves_between(t_change, r.now());
     r.expect(moves == 0 && r.last.range == fast, fmt("%d range moves after the move to the fast range, range %d", moves, r.last.range));
-    r.expect(r.last.band == kBands - 1, fmt("band %d at CAL_FAIL, band 15 expected", r.last.band));
-    r.note(fmt("drift x%.3f then x%.3f: CAL_FAIL in range %d, band %d, COUNT %d", drift, drift_after, r.last.range,
-               r.last.band, r.read(kCount)));
+    r.expect(r.last.band == kBands - 1, fmt("band %d kept, band 15 expected", r.last.band));
+    r.note(fmt("drift x%.3f then x%.3f: %s in range %d, band %d, COUNT %d", drift, drift_after, locks ? "locked" : "CAL_FAIL",
+               r.last.range, r.last.band, r.read(kCount)));
+}
+
+// The fast range's band 0 runs 10% slow at vcm (a slow die at the top ratio): the band is kept within
+// the end band's 8 counts and the loop locks on it.
+void end_band_slow_locks(Run& r) {
+    const int n = 20, fast = kResetRange + 1;
+    const double drift = 0.9 * n * r.p.fref / ring_freq(r.p, fast, 0, r.p.vcm, 0);
+    r.m.set_drift(drift);
+    r.power_up(n);
+    if (!r.lock_at(n, "slow die")) return;
+    r.expect(r.last.range == fast && r.last.band == 0, fmt("range %d, band %d in lock", r.last.range, r.last.band));
+    r.note(fmt("drift x%.3f: locked in range %d, band %d, COUNT %d", drift, r.last.range, r.last.band, r.read(kCount)));
+}
+
+// The fast range's band 0 kept 10% slow at vcm (within the end band's 8 counts) on a ring whose band 0
+// no longer tunes: vint rails, and the calibration ends in CAL_FAIL after the second search, never locked.
+void end_band_out_of_reach(Run& r) {
+    const int n = 20, fast = kResetRange + 1;
+    Params q = r.p;
+    for (double& f : q.ring_f[fast][0].y) f = ring_freq(r.p, fast, 0, r.p.vcm, 0);
+    const double drift = 0.9 * n * r.p.fref / ring_freq(r.p, fast, 0, r.p.vcm, 0);
+    Run run(q);
+    run.m.set_drift(drift);
+    run.power_up(n);
+    bool seen_lock = false;
+    bool flagged = run.poll([&](int state, int status) {
+        if ((status & kLocked) || state == kLockedState) seen_lock = true;
+        return state == kCalFailState && (status & kCalFail);
+    }, 2 * kLockTimeout);
+    r.expect(flagged, fmt("CAL_FAIL not flagged (%s)", run.seen().c_str()));
+    r.expect(!seen_lock, "lock claimed on a band that can't reach");
+    r.expect(run.last.range == fast && run.last.band == 0, fmt("range %d, band %d at CAL_FAIL", run.last.range, run.last.band));
+    r.expect(run.read(kStatus2) & kSearchRetry, "CAL_FAIL without a second search");
+    r.expect(!run.last.en_pump, "pumps on in CAL_FAIL");
+    r.note(fmt("drift x%.3f: CAL_FAIL at %.1f us, COUNT %d", drift, run.now() * 1e6, run.read(kCount)));
 }
 
 // A RATIO write during the search in the fast range restarts at PRESET, in the range in use.
@@ -1387,7 +1432,11 @@ int main(int argc, char** argv) {
         if (faster) {
             cases.push_back({"ratio_write_second_search_20_to_15",
                              [moved, drift](Run& r) { ratio_in_second_search(r, moved, drift); }});
-            cases.push_back({"range_never_back", [moved, drift](Run& r) { range_never_back(r, moved, drift); }});
+            cases.push_back({"range_never_back", [moved, drift](Run& r) { range_never_back(r, moved, drift, 0.125, true); }});
+            cases.push_back({"end_band_slow_locks", [](Run& r) { end_band_slow_locks(r); }});
+            cases.push_back({"end_band_out_of_reach", [](Run& r) { end_band_out_of_reach(r); }});
+            cases.push_back({"range_never_back_cal_fail",
+                             [moved, drift](Run& r) { range_never_back(r, moved, drift, 0.20, false); }});
         }
     }
 

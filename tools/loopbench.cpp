@@ -91,6 +91,7 @@ const double kPreFreqFrom = 50e-9;       // its frequency from here to its end (
 const double kCountWindow = 64;
 const double kCountTol = 4;              // a band is acceptable within this many counts
 const double kRangeMove = 2;             // an end band further off than this moves the range
+const double kEndBandTol = 8;            // an end band with no range left that way, within this many
 
 // steps
 const double kPhaseStep = 0.5e-9;        // reference edges delayed by this (s)
@@ -424,7 +425,8 @@ std::vector<double> band_points(Ctx& c, const std::string& name, const std::vect
 // nominal range, and the band nearest the target is kept. Bands are measured around the one that 1/f
 // (close to linear in the band code) names, until both neighbours of the nearest are measured. An end
 // band more than kRangeMove counts off moves the range one step that way, once, and the search runs
-// again there. Where no band comes within kCountTol counts, the nearest one is run and the miss printed.
+// again there. Where no band comes within kCountTol counts (kEndBandTol for an end band with no range left
+// that way), the nearest one is run and the miss printed.
 // Both ends of the kept band then give a first vint, on the line between them.
 Preset find_preset(Ctx& c, std::ostringstream& notes) {
     const double target = kN * kFref / 1e6;  // MHz
@@ -474,9 +476,12 @@ Preset find_preset(Ctx& c, std::ostringstream& notes) {
         moved_faster = moved_faster || faster;
         moved_slower = moved_slower || slower;
     }
-    p.found = std::fabs(p.count - kCountWindow) <= kCountTol;
+    const bool end_band_last = (p.band == 0 && p.count < kCountWindow && !(range < mallard::kRanges - 1 && !moved_slower)) ||
+                               (p.band == 15 && p.count > kCountWindow && !(range > 0 && !moved_faster));
+    const double tol = end_band_last ? kEndBandTol : kCountTol;
+    p.found = std::fabs(p.count - kCountWindow) <= tol;
     if (!p.found)
-        say(c, "band search: no band within " + fmt("%.0f", kCountTol) + " counts of 64; band " + std::to_string(p.band) +
+        say(c, "band search: no band within " + fmt("%.0f", tol) + " counts of 64; band " + std::to_string(p.band) +
                    " of range " + std::to_string(p.range) + " counts " + fmt("%.2f", p.count) + " and is run");
 
     auto ends = band_points(c, "preset_ends", {{p.range, p.band, vlo}, {p.range, p.band, vhi}});
