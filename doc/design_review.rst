@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times, the first closed loop once, one later change of the band search
 once, the loop bench's change to two runs once, the landed project with the drawn ring once,
-revision 3 of the plan once, the landed current range and range search once, and revision 4 once. Each row below is one fault that a review showed with a concrete case, what was done about it, and
+revision 3 of the plan once, the landed current range and range search once, and revision 4 once. The last table holds faults found in the landed IP outside a review. Each row below is one fault that a review showed with a concrete case, what was done about it, and
 the run or test that covers it now.
 A result names its run and says whether it is schematic or model; unless another run is named, it
 comes from the clean-clone CI run at commit 3fdb687 (20 Dec), or for rows on blocks not changed since, from the run at 74ceb62, which gave the same figures. The loop bench's rows of the two-run change and the oscillator's supply rows name their own runs; the clean-clone CI run at 3d6ec59 (21 Dec) repeated the lock, settling, spur and power figures exactly and the others within a few percent (its figures are in the README). Rows whose part is not built yet say
@@ -551,3 +551,23 @@ here; RV4-1, RV4-2 and RV4-5 belong to the noise plan, which is not built yet.
      - the bench runs the nearest band and prints the miss where its rule finds none; the 765 MHz margin comes with the ring's redesign
      - loop bench at ss_hot
      - the rule found range 2 band 0 at 757.46 MHz (60.60 counts) in the bench's own assembly (loop branch at cf246a9), 0.6 counts inside the window; the margin stays for the noise plan
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 18 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - MM-1
+     - ss_hot, N = 20: mismatch spreads band 0 of the fast range 2.7% rms; slow dice end in CAL_FAIL
+     - high
+     - the last band towards the target is kept within 8 counts
+     - osc_band0_vcm_mismatch, cold_lock_slow_ring
+     - samples 718.1 MHz and up; locks in 19.1 µs (model)

@@ -55,7 +55,7 @@ of its edges. Cold start to lock takes about 12.4 µs in the model at tt (see be
 
 ## Results
 
-The ring is drawn (`layout/ring.py`), so every figure of a bench that holds the ring (osc, osc_switch,
+The ring is drawn (`layout/ring.py`), so every figure of a bench that holds the ring (osc, osc_switch, osc_band0,
 buffer, loop and the model's fits) comes from the ring's **extracted layout** (capacitance only) with
 every other block on its **schematic**; the pfd, pumps, divider and vwin benches are **schematic**, and
 the loop model's figures are **model** figures fitted to those benches at the same corner. The logic's
@@ -145,12 +145,15 @@ printed the same figures):
 | cold start to lock, worst of N = 10..20 (µs) | 12.38 | 18.78 (N = 17..20 move to the fast range) | 16.54 (N = 10..12 move to the slow range) | cold_lock: ≤ 25 |
 | room from the locked vint to the nearer window trip, worst of N = 10..20 (%) | 20.5 | 13.4 | 22.9 | lock_room: ≥ 9 |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
+| cold start at N = 20 with the ring at the slowest of 10 mismatch samples (x0.951) (µs) | | 19.10 (end-band branch, 22 Dec) | | cold_lock_slow_ring: ≤ 25 |
 | loss of reference flagged after (periods), band moves | 3.46, 0 | 3.50, 0 | 3.75, 0 | lor_flag ≤ 4, lor_band_held 0 |
 | C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
 | random jitter estimate, 10 kHz..20 MHz at 800 MHz (ps rms) | 39.7 | | | jitter ≤ 12 (missed), stretch ≤ 9 |
 
 The search moves the current range one step when the kept end band misses by more than 2 counts, and
-runs again; the slowest cold start at each corner is traced in the design notes ("Calibration over the
+runs again. With no range left that way, an end band is kept within 8 counts of 64 (4 for every other
+band), because the ring's mismatch spreads band 0 of the fast range at ss_hot by 2.7% rms (bench
+`osc_band0`: 718.1 to 773.5 MHz at vcm over 10 samples, against the 700 MHz kept at N = 20); the slowest cold start at each corner is traced in the design notes ("Calibration over the
 current ranges"). The jitter is an estimate, because
 ngspice has no periodic noise analysis and its devices are silent in a transient. At tt the model bench
 measures the ring's impulse sensitivity with 41 small charge kicks in one transient, takes the ring's
@@ -198,8 +201,8 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
-| logic | failed cases of 106, unknown outputs after reset (run at bd4a248) | 0, 0 | | | logic_bench 0, logic_reset 0 |
-| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), run at bd4a248 | 0, 0.288 / 0.077 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
+| logic | failed cases of 109, unknown outputs after reset (end-band branch, 22 Dec) | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), end-band branch, 22 Dec | 0, 0.337 / 0.092 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
 Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the

@@ -74,7 +74,10 @@ are sticky until cleared. The pump currents are (code + 1) x 5 µA on the integr
 After enable the sequencer runs the bias for 2 µs, presets the filter, searches the band (successive
 approximation over the band code, then the nearer of two neighbours over 64 reference cycles), closes
 the loop and reports lock after 32 clean reference cycles. A target that no band reaches ends in
-CAL_FAIL with the pumps off. A new ratio is taken only at the start of a new search and reaches the
+CAL_FAIL with the pumps off. The kept band must count within 4 of 64 cycles at vint = vcm, except the
+last band towards the target (band 0 of the fast range, band 15 of the slow range), which is kept
+within 8 counts and left to the loop to reach, so that a die whose ring runs slow or fast by its
+mismatch still calibrates at the ends of the ratio range. A new ratio is taken only at the start of a new search and reaches the
 divider only at the end of a divided count. When the reference stops, the pumps go off, the band is
 held and STATUS.lor is set. STATUS.locked reads 0 from then until the loop locks again after the
 reference returns. The C driver in `sw/` runs this
@@ -118,13 +121,18 @@ transistor loop bench holds the nominal range at every corner.
 | cold start to lock, worst of N = 10..20 (µs), cold_lock | ≤ 25 | 12.4 | 18.8 | 16.5 | model |
 | room from the locked vint to the nearer window trip, worst of N = 10..20 (%), lock_room | ≥ 9 | 20.5 | 13.4 | 22.9 | model |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | 1 | model |
+| cold start at N = 20 with the ring 4.9% slow, the slowest mismatch sample (µs), cold_lock_slow_ring | ≤ 25 | | 19.1 | | model, end-band branch |
 | loss of reference flagged after (reference periods) | ≤ 4 | 3.46 | 3.50 | 3.75 | model |
 | band code changes while the reference is lost | 0 | 0 | 0 | 0 | model |
 | C bring-up steps that fail | 0 | 0 | 0 | 0 | model |
 
 Every ratio locks at every corner. At ss_hot the cold starts at N = 17..20 move to the fast range and
 lock within 18.8 µs, and at ff_cold those at N = 10..12 move to the slow range and lock within 16.5 µs;
-every other ratio locks in the nominal range within 12.4 µs. The model is fitted at each corner to
+every other ratio locks in the nominal range within 12.4 µs. Device mismatch spreads the ring's
+frequency at one setting by 2.7% rms. At ss_hot and N = 20, where band 0 of the fast range is the last
+band, a ring 4.9% slow (the slowest of ten mismatch samples, bench `osc_band0`) keeps band 0 with a
+count of 58 of 64 and locks after 19.1 µs. From the ten samples' mean and spread, about 0.8% of dice
+would run band 0 under the 700 MHz that the search keeps at N = 20 and end in CAL_FAIL there. The model is fitted at each corner to
 transistor decks that hold the drawn ring's extraction, in every range: in full in the nominal range and
 in a range that the search keeps, and elsewhere where the search counts. The loss of reference is
 measured from a lock at N = 10, 15 and 20.
@@ -181,11 +189,11 @@ start, the last two invalid because the error strayed 39.2 ps before the step.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| failed checks of the logic bench around the model (106 cases) | 0 | 0 | logic bench, run at bd4a248 |
+| failed checks of the logic bench around the model (109 cases) | 0 | 0 | logic bench, end-band branch, 22 Dec |
 | outputs unknown after reset | 0 | 0 | Icarus reset test |
 | routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.288 | routed and extracted logic, run at bd4a248 |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.077 | routed and extracted logic, run at bd4a248 |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.337 | routed and extracted logic, end-band branch, 22 Dec |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.092 | routed and extracted logic, end-band branch, 22 Dec |
 
 ### The project's own rows
 
@@ -196,6 +204,7 @@ These rows hold margins that the plan asks for beyond the specification's rows.
 | band 0's top in the fast range (MHz), osc_band0_top | ≥ 1000 | 1169.9 | 921.3, **missed** | 1497.2 | osc bench, extracted |
 | lowest band's bottom in the slow range (MHz), osc_bottom | ≤ 360 | 150.5 | 99.8 | 220.8 | osc bench, extracted |
 | band 0 at vint = vcm, highest over the ranges (MHz), osc_band0_vcm | ≥ 750 | 941.8 | 755.4 | 1178.6 | osc bench, extracted |
+| band 0 of the fast range at vcm over 10 mismatch samples (MHz), osc_band0_vcm_mismatch | ≥ 700 | | 718.1..773.5 | | osc_band0 bench, extracted, end-band branch |
 | band 15 at vint = vcm, lowest over the ranges (MHz), osc_band15_vcm | ≤ 425 | 260.4 | 180.2 | 377.7 | osc bench, extracted |
 | largest step between adjacent bands in any range (%) | ≤ 11 | 9.8 | 10.2 | 10.2 | osc bench, extracted |
 | smallest tuning half-range in any range (%) | ≥ 17 | 21.4 | 20.6 | 22.8 | osc bench, extracted |

@@ -1617,6 +1617,40 @@ The transistor loop bench still holds the nominal range at every corner, so at s
 band 0 of the nominal range near the top of its compliance, where the search would have moved to the fast
 range.
 
+### Mismatch at the search's last band
+
+At ss_hot the search keeps band 0 of the fast range for N = 20, and that band ran 755.4 MHz at vcm against
+the 750 MHz that a 4-count limit asks. No bench had measured the ring's frequency under mismatch where
+the search decides. The `osc_band0` bench (band 0 of the fast range at vcm in the osc assembly, 10
+mismatch samples at ss_hot, drawn ring extracted) gave 718.1 to 773.5 MHz, a mean of 749.5 MHz and
+2.7% rms, with five samples under 750 MHz. The model at ss_hot with every ring curve scaled to the
+slowest sample (x0.951) ended in CAL_FAIL with a count of 58 (development run at the end-band
+branch's base, 22 Dec). The same band reaches about 907 MHz at the upper window trip (model fit), so
+every sample could hold 800 MHz.
+
+The spread is the ring's own. A development deck with an ammeter in ictl gave 114 to 118 µA over the
+same samples (0.9% rms, not in step with the frequency), and the footer reference branch at four times
+its area moved the schematic ring's spread only from 1.4% to 1.2% rms, so the main and latch devices
+carry most of it.
+
+- **More current in the fast range did not fit.** Five MK4 units instead of three took band 0 at vcm at
+  ss_hot to 823.7 MHz (slowest sample 783.1 MHz), but the osc bench then missed rows that hold today:
+  the half-range fell to 16.99% at ss_hot and 16.53% at tt and -40 °C, the temperature drift reached
+  -4.16% at tt and 125 °C and -4.74% at ff and 125 °C, and the largest step 11.22% at tt and 125 °C
+  (development runs, 22 Dec). Fixed current dilutes the transconductors' share, so band 0 can't be
+  raised without narrowing its tuning.
+- **Fix, in the logic.** An end band that misses towards the target with no range left that way is
+  kept up to 8 counts off, and the loop decides whether it reaches (see the logic description). Every
+  sample now calibrates at N = 20 at ss_hot. The model with the slowest sample's ring keeps band 0
+  with a count of 58 and locks after 19.1 µs, with vint at 1.050 V 2 µs later, which leaves 7.8% of frequency
+  to the upper window trip (lock_room asks 9% of the nominal die). From ss_hot the die can only cool, which
+  the osc bench puts at -2.93% for ss at -40 °C, and a higher supply makes the ring faster (+1.69% at
+  1.89 V), so the 7.8% covers both. From the samples' mean and spread, about 0.8% of dice would run band 0 under 700 MHz at vcm
+  (2.4 sigma) and still end in CAL_FAIL at N = 20 at ss_hot. The logic bench adds a slow die that locks
+  on the end band, an end band that can't reach (CAL_FAIL after the second search), and the range that
+  never moves back beyond the wider limit. The case with the fast range's band 15 12.5% fast now expects
+  a lock on that band, because 8 counts are inside the new limit.
+
 ### No deck store
 
 Until 22 Dec the model's fit and noise decks went through a store in `build/store` that a later run read

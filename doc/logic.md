@@ -97,8 +97,8 @@ keeps the pumps off and vint preset, and never claims lock. It moves no band, so
 BAND) keeps the last range and band counted, the final step's second band when it kept the first.
 
 Note that every band is counted at vint = vcm, where the ring's curves are not centred: at ss_hot band 0
-spans -24% to +29% about its vcm frequency. A target that the end band reaches inside the pump's
-compliance is still flagged when it is more than 7.8% from that band's vcm frequency.
+spans -24% to +29% about its vcm frequency. The end bands of the end ranges (band 0 of the fast range,
+band 15 of the slow range) are therefore judged with a wider limit, described below.
 
 ## Current range
 
@@ -109,8 +109,15 @@ kept, also through OFF. When the search keeps band 0 with a count under 62, or b
 66, and a range is left in that direction, the range moves one step that way and the search runs again
 from its first trial. The 2-count threshold is tighter than CAL_FAIL's 4 counts, so that an end band is
 never kept up to 8.5% off where the next range would centre the target. A range never moves back within
-one calibration, so at most two more searches run, and a miss of more than 4 counts with no range left
-is CAL_FAIL. Every entry to PRESET starts a new calibration.
+one calibration, so at most two more searches run. Every entry to PRESET starts a new calibration.
+
+An end band that misses towards the target with no range left that way is kept up to 8 counts off
+(12.5%), and a miss of more than 8 counts is CAL_FAIL. The ring's device mismatch spreads one band by
+about 2.7% rms, so at ss_hot band 0 of the fast range, nominally 755 MHz at vcm against the 4-count edge
+of 750 MHz for N = 20, would fail on many dice that reach 800 MHz well inside their tuning. From 8 counts
+off the target is still inside the smallest tuning half-range (17%), and at ss_hot band 0 of the fast range runs 19.4%
+faster at the upper window trip than at vcm (model fit), so it reaches 800 MHz from about 670 MHz at vcm. A ring that can't reach it rails vint or runs
+out the ACQUIRE time-out, so the loop goes back to PRESET, and the second search ends in CAL_FAIL.
 
 A range move keeps the pumps off and vint preset, goes through retune like a band move (the detector's
 limit first), and moves the band to 8 with the range. The first trial after it settles for 20 cycles
@@ -262,7 +269,7 @@ N = 10..15, but that comparison missed setup by 2.9 ns at the slow Liberty corne
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
 | Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3479 cells, 523 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
-| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 106 cases, 0 failures (21 Dec) |
+| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 109 cases, 0 failures (end-band branch, 22 Dec) |
 | Stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate | `make flow` (bench `flow`) | no routing violation, worst setup slack +0.29 ns (slow), worst hold slack +0.08 ns (fast), routed and extracted logic with the lock mask, 36,481 µm² of cells at 40% utilisation on a die of 97,001 µm² (`FLOW_CORES=2 signoff sim signoff/mallard.toml flow` at 33b8c9d, 19.7 minutes with other simulations on the machine) |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
