@@ -356,15 +356,20 @@ void cold_start(Run& r, int n) {
     r.check_ratio_moves(r.t_reset, 20, n, "cold start");
 }
 
+// Polls until CAL_FAIL is flagged; seen_lock records any LOCKED on the way.
+bool wait_cal_fail(Run& r, bool& seen_lock) {
+    return r.poll([&](int state, int status) {
+        if ((status & kLocked) || state == kLockedState) seen_lock = true;
+        return state == kCalFailState && (status & kCalFail);
+    }, 2 * kLockTimeout);
+}
+
 // A target out of reach: one range move towards it, then CAL_FAIL flagged, never locked, pumps off from then on.
 void calibration_fails(Run& r, int n, double drift, int last_range) {
     r.m.set_drift(drift);
     r.power_up(n);
     bool seen_lock = false;
-    bool flagged = r.poll([&](int state, int status) {
-        if ((status & kLocked) || state == kLockedState) seen_lock = true;
-        return state == kCalFailState && (status & kCalFail);
-    }, 2 * kLockTimeout);
+    bool flagged = wait_cal_fail(r, seen_lock);
     r.expect(flagged, fmt("CAL_FAIL not flagged (%s)", r.seen().c_str()));
     double t_flag = r.now();
     r.poll([&](int state, int status) {
@@ -1165,10 +1170,7 @@ void end_band_out_of_reach(Run& r) {
     run.m.set_drift(drift);
     run.power_up(n);
     bool seen_lock = false;
-    bool flagged = run.poll([&](int state, int status) {
-        if ((status & kLocked) || state == kLockedState) seen_lock = true;
-        return state == kCalFailState && (status & kCalFail);
-    }, 2 * kLockTimeout);
+    bool flagged = wait_cal_fail(run, seen_lock);
     r.expect(flagged, fmt("CAL_FAIL not flagged (%s)", run.seen().c_str()));
     r.expect(!seen_lock, "lock claimed on a band that can't reach");
     r.expect(run.last.range == fast && run.last.band == 0, fmt("range %d, band %d at CAL_FAIL", run.last.range, run.last.band));
