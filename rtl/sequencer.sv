@@ -1,9 +1,10 @@
 // Start-up sequencer, band search and lock detector in the reference domain.
 // After BIAS and PRESET the band is found by successive approximation (MSB first, divided edges
 // counted over 16 reference cycles per trial). Band c+1 is then counted over 64 cycles, then its
-// neighbour on the target's side, and the nearer is kept. An end band that misses by more than 2 counts moves the ring's current range
-// one step that way, if one is left, and the search runs again; a range never moves back within
-// one calibration. With no range left, an end band up to 8 counts off is kept and the loop judges it. The loop then closes and is declared locked after 32 clean cycles. Loss of
+// neighbour on the target's side, and the nearer is kept. An end band that misses by more than 2
+// counts moves the ring's current range one step that way, if one is left, and the search runs
+// again; a range never moves back within one calibration, and with no range left an end band is kept
+// up to 8 counts off. The loop then closes and is declared locked after 32 clean cycles. Loss of
 // lock returns to ACQUIRE, a railed control voltage or the ACQUIRE time-out to PRESET and a new
 // search, and loss of reference parks the loop in HOLDOVER until the reference is back. Whether the
 // band is kept through it is judged by the divtap domain at the stop, because CLOSE can end before
