@@ -66,7 +66,12 @@ run at bd4a248 and name it. The divider bench, now without device bypass, printe
 the clean-clone run at 64b78b6 (22 Dec). Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C),
 ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
-CI time is over the project's 45 minutes. The clean-clone run at 64b78b6 (22 Dec, empty HOME, Debian's
+CI time is over the project's 45 minutes. The latest clean-clone run, at 113f885 (22 Dec, empty HOME,
+the machine's own python3), ended with exit 0 after 76.8 minutes and 540 core-minutes (user and system
+CPU time of `.ci/run` and everything it started), SIGNOFF OPEN on signoff/mallard.toml (every failure in
+`signoff/pending`, the three faults caught in 14.3 minutes) and SIGNOFF PASS on signoff/ring.toml. Its lock, spur, power, static
+offset, bandwidth, phase margin, cold start, lock room, loss-of-reference and band 0 figures read the same
+as before. The clean-clone run at 64b78b6 (22 Dec, empty HOME, Debian's
 python3 first in PATH) ended with exit 0 after 72.0 minutes and 508 core-minutes, SIGNOFF OPEN on
 signoff/mallard.toml (every failure in `signoff/pending`, the faults caught in 13.3 minutes) and SIGNOFF
 PASS on signoff/ring.toml. The clean-clone run at bd4a248 (22 Dec), on 8 cores with an
@@ -145,7 +150,7 @@ printed the same figures):
 | cold start to lock, worst of N = 10..20 (µs) | 12.38 | 18.78 (N = 17..20 move to the fast range) | 16.54 (N = 10..12 move to the slow range) | cold_lock: ≤ 25 |
 | room from the locked vint to the nearer window trip, worst of N = 10..20 (%) | 20.5 | 13.4 | 22.9 | lock_room: ≥ 9 |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
-| cold start at N = 20 with the ring at the slowest of 10 mismatch samples (x0.951) (µs) | | 19.10 (end-band branch, 22 Dec) | | cold_lock_slow_ring: ≤ 25 |
+| cold start at N = 20 with the ring at the slowest of 10 mismatch samples (x0.951) (µs) | | 19.10 (clean-clone run at 113f885) | | cold_lock_slow_ring: ≤ 25 |
 | loss of reference flagged after (periods), band moves | 3.46, 0 | 3.50, 0 | 3.75, 0 | lor_flag ≤ 4, lor_band_held 0 |
 | C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
 | random jitter estimate, 10 kHz..20 MHz at 800 MHz (ps rms) | 39.7 | | | jitter ≤ 12 (missed), stretch ≤ 9 |
@@ -201,8 +206,8 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
-| logic | failed cases of 109, unknown outputs after reset (end-band branch, 22 Dec) | 0, 0 | | | logic_bench 0, logic_reset 0 |
-| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), end-band branch, 22 Dec | 0, 0.337 / 0.092 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
+| logic | failed cases of 109, unknown outputs after reset (clean-clone run at 113f885) | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), clean-clone run at 113f885 | 0, 0.337 / 0.092 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
 Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the

@@ -121,7 +121,7 @@ transistor loop bench holds the nominal range at every corner.
 | cold start to lock, worst of N = 10..20 (µs), cold_lock | ≤ 25 | 12.4 | 18.8 | 16.5 | model |
 | room from the locked vint to the nearer window trip, worst of N = 10..20 (%), lock_room | ≥ 9 | 20.5 | 13.4 | 22.9 | model |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | 1 | model |
-| cold start at N = 20 with the ring 4.9% slow, the slowest mismatch sample (µs), cold_lock_slow_ring | ≤ 25 | | 19.1 | | model, end-band branch |
+| cold start at N = 20 with the ring 4.9% slow, the slowest mismatch sample (µs), cold_lock_slow_ring | ≤ 25 | | 19.1 | | model, clean-clone run at 113f885 |
 | loss of reference flagged after (reference periods) | ≤ 4 | 3.46 | 3.50 | 3.75 | model |
 | band code changes while the reference is lost | 0 | 0 | 0 | 0 | model |
 | C bring-up steps that fail | 0 | 0 | 0 | 0 | model |
@@ -189,11 +189,11 @@ start, the last two invalid because the error strayed 39.2 ps before the step.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| failed checks of the logic bench around the model (109 cases) | 0 | 0 | logic bench, end-band branch, 22 Dec |
+| failed checks of the logic bench around the model (109 cases) | 0 | 0 | logic bench, clean-clone run at 113f885 |
 | outputs unknown after reset | 0 | 0 | Icarus reset test |
 | routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.337 | routed and extracted logic, end-band branch, 22 Dec |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.092 | routed and extracted logic, end-band branch, 22 Dec |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.337 | routed and extracted logic, clean-clone run at 113f885 |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.092 | routed and extracted logic, clean-clone run at 113f885 |
 
 ### The project's own rows
 
@@ -204,7 +204,7 @@ These rows hold margins that the plan asks for beyond the specification's rows.
 | band 0's top in the fast range (MHz), osc_band0_top | ≥ 1000 | 1169.9 | 921.3, **missed** | 1497.2 | osc bench, extracted |
 | lowest band's bottom in the slow range (MHz), osc_bottom | ≤ 360 | 150.5 | 99.8 | 220.8 | osc bench, extracted |
 | band 0 at vint = vcm, highest over the ranges (MHz), osc_band0_vcm | ≥ 750 | 941.8 | 755.4 | 1178.6 | osc bench, extracted |
-| band 0 of the fast range at vcm over 10 mismatch samples (MHz), osc_band0_vcm_mismatch | ≥ 700 | | 718.1..773.5 | | osc_band0 bench, extracted, end-band branch |
+| band 0 of the fast range at vcm over 10 mismatch samples (MHz), osc_band0_vcm_mismatch | ≥ 700 | | 718.1..773.5 | | osc_band0 bench, extracted, clean-clone run at 113f885 |
 | band 15 at vint = vcm, lowest over the ranges (MHz), osc_band15_vcm | ≤ 425 | 260.4 | 180.2 | 377.7 | osc bench, extracted |
 | largest step between adjacent bands in any range (%) | ≤ 11 | 9.8 | 10.2 | 10.2 | osc bench, extracted |
 | smallest tuning half-range in any range (%) | ≥ 17 | 21.4 | 20.6 | 22.8 | osc bench, extracted |

@@ -269,7 +269,7 @@ N = 10..15, but that comparison missed setup by 2.9 ns at the slow Liberty corne
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
 | Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3479 cells, 523 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
-| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 109 cases, 0 failures (end-band branch, 22 Dec) |
+| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 109 cases, 0 failures (clean-clone run at 113f885) |
 | Stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate | `make flow` (bench `flow`) | no routing violation, worst setup slack +0.29 ns (slow), worst hold slack +0.08 ns (fast), routed and extracted logic with the lock mask, 36,481 µm² of cells at 40% utilisation on a die of 97,001 µm² (`FLOW_CORES=2 signoff sim signoff/mallard.toml flow` at 33b8c9d, 19.7 minutes with other simulations on the machine) |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
