@@ -1116,8 +1116,6 @@ void range_two_moves(Run& r) {
     r.note(fmt("ranges %s, locked at N = %d on band %d", path.c_str(), to, r.last.band));
 }
 
-// Moved to the fast range, the ring then runs band 15 of the fast range 12.5% fast during the second
-// search: the range never moves back within the calibration, which ends in CAL_FAIL.
 // After a move to the fast range the ring drifts so that the fast range's band 15 runs fast at vcm by
 // `off`: the range never moves back. Within the end band's 8 counts the band is kept and the loop locks
 // on it; beyond them the calibration fails.
