@@ -1132,12 +1132,13 @@ void range_never_back(Run& r, const Timeline& timeline, double drift, double off
     r.expect(r.last.range == fast, fmt("range %d after the move", r.last.range));
     r.m.set_drift(drift_after);
     const double t_change = r.now();
-    const int wanted = locks ? kLockedState : kCalFailState;
-    bool ended = r.poll([&](int state, int status) {
-        return state == wanted && (locks ? (status & kLocked) : (status & kCalFail));
-    }, kLockTimeout);
-    r.expect(ended, fmt("no %s with the fast range's band 15 %.1f%% fast (%s)", locks ? "lock" : "CAL_FAIL", 100 * off,
-                        r.seen().c_str()));
+    const std::string what = fmt("the fast range's band 15 %.1f%% fast", 100 * off);
+    if (locks) {
+        r.lock_at(n, what);
+    } else {
+        bool failed = r.poll([](int state, int status) { return state == kCalFailState && (status & kCalFail); }, kLockTimeout);
+        r.expect(failed, fmt("no CAL_FAIL with %s (%s)", what.c_str(), r.seen().c_str()));
+    }
     int moves = r.range_moves_between(t_change, r.now());
     r.expect(moves == 0 && r.last.range == fast, fmt("%d range moves after the move to the fast range, range %d", moves, r.last.range));
     r.expect(r.last.band == kBands - 1, fmt("band %d kept, band 15 expected", r.last.band));
