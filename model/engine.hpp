@@ -53,8 +53,9 @@ struct Model::Impl {
     double phase = 0;          // ring cycles since the last whole count
     int count_len = 20;        // cycles of the current count
     int next_len = 20;         // ratio sampled at the last falling divclk edge
-    int tap_cycles = 4;        // ring cycles to the next divtap toggle
-    double tap_phase = 0;
+    struct TapToggle { double at; bool level; };  // ring cycles from the count's start
+    std::vector<TapToggle> taps;   // divtap's edges in the current count, in order
+    std::size_t tap_next = 0;
     bool ring_on = false;
     double t_bias_ready = -1;
     bool divclk_fall_pending = false;
@@ -67,6 +68,7 @@ struct Model::Impl {
     double t_ref_next = 0;     // next rising edge
     double t_ref_fall = -1;
     double tref = 25e-9;
+    double ref_duty = 0.5;
     double t_first_missing = -1;
 
     // detector
@@ -82,7 +84,7 @@ struct Model::Impl {
     Bus bus;
 
     // logs
-    std::vector<double> refs, divs, bands;
+    std::vector<double> refs, divs, bands, lors;
     std::vector<PhaseRecord> phases;
     std::vector<RatioChange> ratios;
     std::function<void(const Sample&)> observer;
@@ -99,6 +101,7 @@ struct Model::Impl {
     void pfd_rise(bool is_ref, double when);
     void run_for(double dt);
     void log_phase();
+    void start_count(int len, double at_phase);
 };
 
 }  // namespace mallard

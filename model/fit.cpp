@@ -332,14 +332,15 @@ std::string pfd_deck(const FitSetup& s) {
     return d;
 }
 
-// ---- divider delay and divclk's high phase, N = 20, composed of the leaf cells ----
+// ---- divider delay, divclk's high phase and divtap's edges at ratio n, composed of the leaf cells ----
 
 const double kDivClk = 800e6;
 
-std::string divider_deck(const FitSetup& s) {
-    std::string d = deck_head(s, "divider delay and duty at N = 20");
+std::string divider_deck(const FitSetup& s, int n = 20) {
+    std::string d = deck_head(s, n == 20 ? "divider delay, duty and divtap at N = 20" : "divider's divtap at N = " + std::to_string(n));
     d += "vdd vdd 0 {vdd}\n";
-    d += "vr4 r4 0 {vdd}\nvr3 r3 0 0\nvr2 r2 0 {vdd}\nvr1 r1 0 0\nvr0 r0 0 0\n";
+    for (int bit = 4; bit >= 0; --bit)
+        d += "vr" + std::to_string(bit) + " r" + std::to_string(bit) + " 0 " + ((n >> bit) & 1 ? "{vdd}" : "0") + "\n";
     d += "vck cs 0 pulse(0 {vdd} 1n 60p 60p " + fmt("%.4g", 0.5 / kDivClk - 60e-12) + " " + fmt("%.4g", 1 / kDivClk) + ")\n";
     d += "rck cs clk 100\n";
     // the chain as cells/divider.spice composes it
@@ -364,7 +365,8 @@ std::string divider_deck(const FitSetup& s) {
     // 120 ns holds two rising divclk edges and their high phases after the 40 ns skip wherever the first
     // count ends, which the latches' power-up state sets (95 ns held only one at ff_cold with rshunt 1e12)
     d += ".control\nset wr_singlescale\nset wr_vecnames\ntran 5p 120n 0 10p\n";
-    d += "wrdata divider.txt v(clk) v(divclk)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
+    d += "wrdata " + std::string(n == 20 ? "divider" : "divider" + std::to_string(n)) +
+         ".txt v(clk) v(divclk) v(divtap)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
     return d;
 }
 
@@ -752,6 +754,41 @@ DividerFigures divider_figures(const DataTable& t, double vdd, double fclk, doub
     return {dsum / n, hsum / n};
 }
 
+Params::TapEdges tap_edges_of(const DataTable& t, double vdd, double fclk, double t_skip, int n) {
+    const auto& tm = t.cols[0];
+    const double th = vdd / 2, hy = 0.1 * vdd;
+    auto dr = crossings(tm, t.col("v(divclk)"), th, true, hy);
+    const auto& tap = t.col("v(divtap)");
+    const std::array<std::vector<double>, 2> edges = {crossings(tm, tap, th, true, hy), crossings(tm, tap, th, false, hy)};
+    auto cycles_before = [&](double e, double end) {
+        double c = (end - e) * fclk;
+        if (std::fabs(c - std::round(c)) > 0.25) throw FitError("divider fit: a divtap edge " + fmt("%.2f", c) + " cycles before divclk, off a clock cycle");
+        return int(std::lround(c));
+    };
+    Params::TapEdges out;
+    int whole = 0;
+    for (std::size_t k = 1; k < dr.size(); ++k) {
+        const double a = dr[k - 1], b = dr[k];
+        if (a < t_skip) continue;  // the first counts after power-up may be short
+        if (std::fabs((b - a) * fclk - n) > 0.25)
+            throw FitError("divider fit: a divided period of " + fmt("%.2f", (b - a) * fclk) + " cycles at N = " + std::to_string(n));
+        // the edges from half a cycle after the period's divclk rise to half a cycle after the next
+        Params::TapEdges here;
+        for (int dir = 0; dir < 2; ++dir)
+            for (double e : edges[dir])
+                if (e >= a + 0.5 / fclk && e < b + 0.5 / fclk) (dir == 0 ? here.rise : here.fall).push_back(cycles_before(e, b));
+        if (whole > 0 && (here.rise != out.rise || here.fall != out.fall))
+            throw FitError("divider fit: divtap's edges differ between divided periods at N = " + std::to_string(n));
+        out = here;
+        ++whole;
+    }
+    if (whole == 0) throw FitError("divider fit: no whole divided period at N = " + std::to_string(n));
+    if (out.rise.empty() || out.rise.size() != out.fall.size())
+        throw FitError("divider fit: divtap rises " + std::to_string(out.rise.size()) + " and falls " + std::to_string(out.fall.size()) +
+                       " times a divided period at N = " + std::to_string(n));
+    return out;
+}
+
 double bias_start(const DataTable& t, const std::string& column, double t_en) {
     const auto& tm = t.cols[0];
     const auto& i = t.col(column);
@@ -781,7 +818,7 @@ Params fit_params(const FitSetup& s) {
     // decks, s.jobs at a time, the longest first
     std::vector<std::pair<std::string, std::string>> decks = {
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
-        {"divider", divider_deck(s)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
+        {"divider", divider_deck(s)}, {"divider15", divider_deck(s, 15)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
     // The ring's decks first, the slow range's (the longest) at the head. A range in full goes as four
     // decks of four bands, so that the second pass's one or two new ranges still keep every job busy.
@@ -934,6 +971,12 @@ Params fit_params(const FitSetup& s) {
         p.t_div = d.t_div;
         if (std::fabs(d.high_cycles - 16) > 0.5)
             throw FitError("divider fit: divclk high for " + std::to_string(d.high_cycles) + " cycles at N = 20, the model assumes 16");
+        // divtap, cell 3's output: one period a count at N = 15, two at N = 20 (8 and 12 cycles)
+        p.tap_long = tap_edges_of(read_table(s.dir + "/divider.txt"), s.vdd, kDivClk, 40e-9, 20);
+        p.tap_short = tap_edges_of(read_table(s.dir + "/divider15.txt"), s.vdd, kDivClk, 40e-9, 15);
+        if (p.tap_long.rise.size() != 2 || p.tap_short.rise.size() != 1)
+            throw FitError("divider fit: divtap rises " + std::to_string(p.tap_long.rise.size()) + " times a count at N = 20 and " +
+                           std::to_string(p.tap_short.rise.size()) + " at N = 15; cell 3 gives two and one");
     }
 
     // bias start-up
@@ -978,6 +1021,13 @@ std::string params_as_code(const Params& p) {
     o << "    p.q0_int = " << p.q0_int << ";\n    p.q0_prop = " << p.q0_prop << ";\n";
     o << "    p.t_reset = " << p.t_reset << ";\n    p.t_late = " << p.t_late << ";\n";
     o << "    p.t_div = " << p.t_div << ";\n    p.t_bias = " << p.t_bias << ";\n";
+    auto ints = [&](const std::vector<int>& v) {
+        std::string x = "{";
+        for (std::size_t k = 0; k < v.size(); ++k) x += (k ? ", " : "") + std::to_string(v[k]);
+        return x + "}";
+    };
+    o << "    p.tap_short = {" << ints(p.tap_short.rise) << ", " << ints(p.tap_short.fall) << "};\n";
+    o << "    p.tap_long = {" << ints(p.tap_long.rise) << ", " << ints(p.tap_long.fall) << "};\n";
     o << "    p.vint_lo = " << p.vint_lo << ";\n    p.vint_hi = " << p.vint_hi << ";\n";
     o << "    p.vwin_lo = " << p.vwin_lo << ";\n    p.vwin_hi = " << p.vwin_hi << ";\n";
     for (int k = 0; k < kCodes; ++k) {

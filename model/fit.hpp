@@ -66,6 +66,11 @@ struct DividerFigures {
     double high_cycles = 0;
 };
 DividerFigures divider_figures(const DataTable& t, double vdd, double fclk, double t_skip);
+// The same deck at ratio n: divtap's rising and falling edges in clock cycles before the next rising
+// divclk edge, in order. Every whole divided period after t_skip must give the same cycles; throws
+// when none is whole, a period is not n cycles, an edge is off a clock cycle or two periods differ.
+// Column v(divtap) as well.
+Params::TapEdges tap_edges_of(const DataTable& t, double vdd, double fclk, double t_skip, int n);
 
 // Bias deck: time from t_en until the column stays within 5% of its end value (s).
 double bias_start(const DataTable& t, const std::string& column, double t_en);

@@ -48,7 +48,13 @@ struct Params {
     // Detector, divider, bias
     double t_reset = 0;            // s, reset pulse: both pumps on for this long at every comparison
     double t_late = 0;             // s, late flag when a pulse outlasts this window
-    double t_div = 0;              // s, divider delay from the ring's edge to divclk
+    double t_div = 0;              // s, divider delay from the ring's edge to divclk (divtap's too)
+    // divtap's edges in ring cycles before the end of a count (the edge whose divclk rise comes t_div
+    // later). Cell 3 is the last cell for N = 10..15, one divtap period a count, and feeds cell 4 for
+    // N = 16..20, two periods of 8 and N - 8 cycles. Fitted at N = 15 and N = 20.
+    struct TapEdges { std::vector<int> rise, fall; };
+    TapEdges tap_short, tap_long;
+    const TapEdges& tap_edges(int n) const { return n >= 16 ? tap_long : tap_short; }
     double t_bias = 0;             // s, en_bias to running currents
 
     // Ring, per current range: frequency at vprop = vcm against vint, and K_vP = df/d(vprop - vcm)
@@ -116,6 +122,7 @@ struct LogicOutputs {
     bool en_bias = false, en_pump = false, preset = false, vwin_en = false, irq = false;
     int range = kResetRange, band = 0, icp_int = 0, icp_prop = 0, ratio = 20;
     bool pslverr = false;
+    bool lor = false;              // the loss-of-reference detector's flag (observed, not a port)
 };
 
 struct PhaseRecord {
@@ -160,6 +167,7 @@ public:
     void phase_step(double seconds);       // later edges move by seconds (+ = reference later)
     void frequency_step(double ratio);     // period divided by ratio from the next edge on
     double first_missing_edge() const;     // s, the edge the stop removed (-1 before a stop)
+    void set_reference_duty(double duty);  // high phase over the period (0.5 after construction)
 
     // Analog controls
     void force_vint(double volts);         // held until release_vint()
@@ -176,6 +184,7 @@ public:
     const std::vector<double>& ref_edges() const;
     const std::vector<double>& div_edges() const;
     std::vector<double> band_changes() const;   // s, times the band or range code moved
+    const std::vector<double>& lor_flags() const;  // s, times the loss-of-reference flag rose
     // Called at every event with the model's state; nullptr turns it off.
     void on_event(std::function<void(const Sample&)> observer);
 

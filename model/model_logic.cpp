@@ -2,6 +2,7 @@
 #include "engine.hpp"
 
 #include "Vmallard_logic.h"
+#include "Vmallard_logic___024root.h"
 #include "verilated.h"
 
 namespace mallard {
@@ -47,6 +48,9 @@ public:
         o.icp_prop = top_->icp_prop;
         o.ratio = top_->ratio;
         o.pslverr = top_->pslverr;
+        // the detector's flag is not a port; Verilator keeps it as a member of the root (a build
+        // that renames or drops it fails to compile here)
+        o.lor = top_->rootp->mallard_logic__DOT__lor_flag;
         return o;
     }
 

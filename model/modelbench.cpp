@@ -60,6 +60,9 @@ struct Bench {
     }
 };
 
+// The datasheet's reference duty range (high phase over the period)
+const double kDutyLow = 0.375, kDutyHigh = 0.625;
+
 // Enable with ratio n from reset; returns the time from the enable write to STATUS.locked, or -1. The
 // enable write's time goes to t_enable when given.
 double cold_start(Model& m, int n, double timeout, double* t_enable = nullptr) {
@@ -331,12 +334,21 @@ int run() {
     // Cold start over N = 10..20, band search included. At lock, the room from the locked vint to each
     // window trip, as frequency on the kept range and band (lock_room).
     double worst = 0, worst_err = 0, offset_20 = 0, room = 1e9;
-    int no_lock = 0, worst_n = 10;
+    int no_lock = 0, worst_n = 10, false_flags = 0;
     std::array<bool, 21> locked{};
     for (int n = 10; n <= 20; ++n) {
         Model m(p);
-        double t = cold_start(m, n, kLockTimeout);
+        double t_enable = 0;
+        double t = cold_start(m, n, kLockTimeout, &t_enable);
         char buf[200];
+        // every flag of the detector with the reference running is false, up to the lock and 2 us on
+        const int flags_at_lock = int(m.lor_flags().size());
+        if (flags_at_lock > 0) {
+            std::snprintf(buf, sizeof buf, "cold start N = %d: %d loss-of-reference flags with the reference running, the first %.2f us after the enable",
+                          n, flags_at_lock, (m.lor_flags().front() - t_enable) * 1e6);
+            b.say(buf);
+        }
+        false_flags += flags_at_lock;
         if (t < 0) {
             // the kept band's count tells a band that misses the target from a loop that never settles
             int state = m.read(kState), count = m.read(kCount);
@@ -353,6 +365,7 @@ int run() {
         std::printf("lock_us_n%d = %.3f\n", n, t * 1e6);
         // phase error over the last 10 reference cycles, 2 us after the lock flag
         m.run_for(2e-6);
+        false_flags += int(m.lor_flags().size()) - flags_at_lock;
         const auto& log = m.phase_log();
         if (log.size() < 10) throw std::runtime_error("fewer than 10 phase comparisons after lock");
         double err = 0, mean = 0;
@@ -407,6 +420,39 @@ int run() {
             b.say(buf);
         }
         std::printf("lock_us_slow_ring = %.3f\n", (t < 0 ? kLockTimeout : t) * 1e6);
+    }
+    // The reference at the ends of the datasheet's duty range: the detector watches both of its edges,
+    // so the longer phase is the longest good gap. A cold start at every ratio at each end, each flag
+    // of the detector counted up to the lock (or the time-out) and 2 us on.
+    {
+        double worst_duty = 0;
+        for (double duty : {kDutyLow, kDutyHigh}) {
+            int flags_n20 = 0;
+            for (int n = 10; n <= 20; ++n) {
+                Model m(p);
+                m.set_reference_duty(duty);
+                double t_enable = 0;
+                const double t = cold_start(m, n, kLockTimeout, &t_enable);
+                if (t >= 0) m.run_for(2e-6);
+                const auto& f = m.lor_flags();
+                char buf[240];
+                std::snprintf(buf, sizeof buf, "cold start N = %d, reference duty %.1f%%: %s after %.2f us, %zu loss-of-reference flags",
+                              n, 100 * duty, t < 0 ? "no lock" : "locked", (t < 0 ? kLockTimeout : t) * 1e6, f.size());
+                std::string line = buf;
+                if (!f.empty()) line += ", the first " + std::to_string((f.front() - t_enable) * 1e6).substr(0, 6) + " us after the enable";
+                if (t < 0) line += std::string(", state ") + state_name(m.read(kState));
+                b.say(line);
+                false_flags += int(f.size());
+                worst_duty = std::max(worst_duty, t < 0 ? kLockTimeout : t);
+                if (n == 20) {
+                    flags_n20 = int(f.size());
+                    std::printf("lock_us_duty%03.0f_n20 = %.3f\n", 1000 * duty, (t < 0 ? kLockTimeout : t) * 1e6);
+                }
+            }
+            std::printf("lor_flags_duty%03.0f_n20 = %d\n", 1000 * duty, flags_n20);
+        }
+        std::printf("lock_us_duty = %.3f\n", worst_duty * 1e6);
+        std::printf("lor_false_flags = %d\n", false_flags);
     }
     std::printf("locked_err_ps = %.2f\n", worst_err * 1e12);
     // the room is judged only when every ratio locked

@@ -1,7 +1,9 @@
 // Parameters typed in from a recorded tt fit: `signoff sim signoff/mallard.toml model --corner tt` at
 // commit ff7210e (drawn ring extracted, other cells schematic, all three current ranges). The body is the
 // params.cpp that modelbench wrote in its run folder (params_as_code in fit.cpp), pasted unchanged but
-// for the ring_full line, which params_as_code writes since.
+// for the ring_full line, which params_as_code writes since, and the divtap lines, typed in later from
+// the divider deck at N = 15 and 20 at tt (development run of 22 Dec, the same cycles at ss_hot and
+// ff_cold).
 #include "model.hpp"
 
 namespace mallard {
@@ -25,6 +27,8 @@ Params nominal() {
     p.t_late = 1.39983e-09;
     p.t_div = 5.33361e-10;
     p.t_bias = 9.77646e-07;
+    p.tap_short = {{6}, {2}};
+    p.tap_long = {{14, 6}, {10, 2}};
     p.vint_lo = 0.4;
     p.vint_hi = 1.35;
     p.ring_full = {1, 1, 1};

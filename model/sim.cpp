@@ -25,10 +25,26 @@ int high_cycles_of(int n) { return n - 4 - (n % 4); }
 Model::Impl::Impl(const Params& params, std::unique_ptr<Logic> l) : p(params), logic(std::move(l)) {
     tref = 1.0 / p.fref;
     t_ref_next = tref / 4;
+    start_count(count_len, 0);
     t_pclk_next = tpclk / 2;
     fs.vint = 0;
     fs.vcm = 0;
     fs.vdiff = 0;
+}
+
+// A count of len ring cycles starts; the divider is at_phase cycles into it. divtap's edges come at
+// the fitted number of cycles before the count's end.
+void Model::Impl::start_count(int len, double at_phase) {
+    const Params::TapEdges& e = p.tap_edges(len);
+    if (e.rise.empty() || e.rise.size() != e.fall.size()) throw std::runtime_error("model: divtap's edges are not in the parameters");
+    taps.clear();
+    for (int c : e.rise) taps.push_back({double(len - c), true});
+    for (int c : e.fall) taps.push_back({double(len - c), false});
+    for (const TapToggle& x : taps)
+        if (!(x.at > 0 && x.at < len)) throw std::runtime_error("model: a divtap edge outside its count");
+    std::sort(taps.begin(), taps.end(), [](const TapToggle& a, const TapToggle& b) { return a.at < b.at; });
+    tap_next = 0;
+    while (tap_next < taps.size() && taps[tap_next].at <= at_phase) ++tap_next;
 }
 
 double Model::Impl::freq_at(const FilterState& s) const {
@@ -63,7 +79,7 @@ void Model::Impl::advance(double t_end) {
         // cycles to the next milestone
         double to_count = count_len - phase;
         double to_fall = divclk_fall_pending ? high_cycles - phase : kNever;
-        double to_tap = tap_cycles - tap_phase;
+        double to_tap = tap_next < taps.size() ? taps[tap_next].at - phase : kNever;
         double need = std::min({to_count, to_fall, to_tap});
 
         double dphi = ring_on ? integral(h) : 0.0;
@@ -84,13 +100,12 @@ void Model::Impl::advance(double t_end) {
         if (vint_forced) fs.vint = vint_force;
         t += h;
         phase += dphi;
-        tap_phase += dphi;
 
         if (hit) {
             const double eps = 1e-9;
             if (to_tap - need < eps) {
-                tap_phase = 0;
-                delayed.push_back({t + p.t_div, 1, !(delayed.empty() ? in.divtap : delayed.back().level)});
+                delayed.push_back({t + p.t_div, 1, taps[tap_next].level});
+                ++tap_next;
             }
             if (divclk_fall_pending && to_fall - need < eps) {
                 divclk_fall_pending = false;
@@ -100,6 +115,7 @@ void Model::Impl::advance(double t_end) {
                 phase = 0;
                 count_len = next_len;
                 high_cycles = high_cycles_of(count_len);
+                start_count(count_len, 0);
                 divclk_fall_pending = true;
                 delayed.push_back({t + p.t_div, 0, true});
             }
@@ -116,6 +132,7 @@ void Model::Impl::sync_outputs() {
     bool pump_fall = !o.en_pump && out.en_pump;
     if (have_outputs && (o.band != out.band || o.range != out.range)) bands.push_back(t);
     if (have_outputs && o.ratio != out.ratio) ratios.push_back({t, out.ratio, o.ratio, in.divclk});
+    if (o.lor && !out.lor) lors.push_back(t);
     have_outputs = true;
     out = o;
     if (bias_rise) t_bias_ready = t + p.t_bias;
@@ -183,7 +200,7 @@ void Model::Impl::process_events() {
     if (ref_running && t_ref_next <= due) {
         in.refclk = true;
         refs.push_back(t);
-        t_ref_fall = t + tref / 2;
+        t_ref_fall = t + ref_duty * tref;
         t_ref_next += tref;
         pfd_rise(true, t);
         eval_logic();
@@ -306,6 +323,11 @@ void Model::restart_reference() {
     impl_->t_ref_next = impl_->t + impl_->tref;
 }
 
+void Model::set_reference_duty(double duty) {
+    if (!(duty > 0 && duty < 1)) throw std::invalid_argument("reference duty must lie between 0 and 1");
+    impl_->ref_duty = duty;
+}
+
 void Model::phase_step(double seconds) { impl_->t_ref_next += seconds; }
 
 void Model::frequency_step(double ratio) {
@@ -348,6 +370,7 @@ const std::vector<RatioChange>& Model::ratio_log() const { return impl_->ratios;
 const std::vector<double>& Model::ref_edges() const { return impl_->refs; }
 const std::vector<double>& Model::div_edges() const { return impl_->divs; }
 std::vector<double> Model::band_changes() const { return impl_->bands; }
+const std::vector<double>& Model::lor_flags() const { return impl_->lors; }
 void Model::on_event(std::function<void(const Sample&)> observer) { impl_->observer = std::move(observer); }
 
 // ---- Seeded step run ----
@@ -395,8 +418,8 @@ std::vector<double> step_response(const Params& p, const StepSeed& seed, StepKin
         const double t_count_end = t0 + err0 - p.t_div;
         m.phase = seed.n - f * (t_count_end - m.t);
         m.divclk_fall_pending = false;
-        m.tap_phase = 0;
         if (m.phase < 0) throw std::runtime_error("step run: phase error too large for the seed");
+        m.start_count(seed.n, m.phase);
 
         m.run_for(t0 - m.t + 1e-12);
         if (m.refs.empty()) throw std::runtime_error("step run: the seed's reference edge was not reached");

@@ -60,6 +60,8 @@ Params test_params() {
         p.ring_kp[kResetRange][b] = {{0.4, 1.35}, {0.8e9, 0.8e9}};
     }
     p.t_reset = 0.2e-9, p.t_late = 1.5e-9, p.t_div = 0.55e-9, p.t_bias = 0.3e-6;
+    p.tap_short = {{6}, {2}};
+    p.tap_long = {{14, 6}, {10, 2}};
     p.vint_lo = 0.4, p.vint_hi = 1.35;
     return p;
 }
@@ -161,6 +163,60 @@ void test_phase() {
     }
     check(all, "phase: at least five divided edges in 400 ns");
     near(worst, 0, 1e-14, "phase: divided edges against the closed form, within 10 fs (s)");
+}
+
+// divtap in the engine: a ring held at 800 MHz, divtap rising 14 and 6 cycles before each count's end
+// at N = 20 (8 and 12 cycles apart) and 6 before it at N = 15, t_div after the ring's edge as divclk.
+struct TapRecorder : Logic {
+    const Model::Impl* m = nullptr;
+    bool last = false;
+    std::vector<double> rises;
+    LogicOutputs o;
+    void eval(const LogicInputs& in) override {
+        if (m && in.divtap && !last) rises.push_back(m->t);
+        last = in.divtap;
+    }
+    LogicOutputs outputs() const override { return o; }
+    int prdata() const override { return 0; }
+};
+
+void test_divtap() {
+    for (int n : {20, 15}) {
+        Params p = test_params();
+        for (int b = 0; b < kBands; ++b) {
+            p.ring_f[kResetRange][b] = {{0.4, 1.4}, {800e6, 800e6}};
+            p.ring_kp[kResetRange][b] = {{0.4, 1.4}, {0, 0}};
+        }
+        LogicOutputs o;
+        o.en_bias = true, o.en_pump = false, o.preset = true, o.band = 0, o.ratio = n;
+        auto rec = std::make_unique<TapRecorder>();
+        rec->o = o;
+        TapRecorder* r = rec.get();
+        Model::Impl m(p, std::move(rec));
+        r->m = &m;
+        m.out = o;
+        m.have_outputs = true;
+        m.ring_on = true;
+        m.ref_running = false;
+        m.t_pclk_next = 1;
+        m.fs = {0.9, 0.0, 0.9};
+        m.count_len = m.next_len = n;
+        m.start_count(n, 0);
+        m.run_for(200e-9);
+        const double tc = 1.25e-9;
+        const std::string at = " at N = " + std::to_string(n);
+        check(m.divs.size() >= 4 && r->rises.size() >= 6, "divtap: edges counted" + at);
+        if (m.divs.size() < 4 || r->rises.size() < 6) continue;
+        // the first rise after the second divided edge, and the intervals from there
+        auto it = std::upper_bound(r->rises.begin(), r->rises.end(), m.divs[1]);
+        near((*it - m.divs[1]) / tc, n - (n >= 16 ? 14 : 6), 1e-3, "divtap: first rise after a divided edge, cycles" + at);
+        near((*(it + 1) - *it) / tc, n >= 16 ? 8 : n, 1e-3, "divtap: next interval, cycles" + at);
+        near((*(it + 2) - *(it + 1)) / tc, n >= 16 ? 12 : n, 1e-3, "divtap: the interval after, cycles" + at);
+    }
+    Params p = test_params();
+    p.tap_long = {};
+    LogicOutputs o;
+    check(throws([&] { Model::Impl m(p, std::make_unique<FixedLogic>(o)); }), "divtap: parameters without divtap's edges throw");
 }
 
 void test_loop_figures() {
@@ -344,6 +400,52 @@ void test_fit_measurements() {
     near(dv.high_cycles, 16, 0.01, "divider: divclk high 16 of 20 cycles");
     near(divider_figures(divider_record(true), 1.8, 800e6, 40e-9).high_cycles, 4, 0.01,
          "divider: an inverted divclk reads 4 high cycles (caught by the fit's check)");
+
+    // divtap at N = 20: rising 14 and 6 cycles before each divclk rise, falling 10 and 2 before it
+    auto tap_record = [](int n, const std::vector<int>& rise_before, const std::vector<int>& fall_before, int odd_period) {
+        DataTable t;
+        t.names = {"time", "v(clk)", "v(divclk)", "v(divtap)"};
+        t.cols.resize(4);
+        const double tc = 1.25e-9, td = 0.5e-9;
+        const double period = n * tc;
+        for (double x = 0; x < 120e-9; x += 5e-12) {
+            double ph = std::fmod(x, tc) / tc;
+            double since = std::fmod(x - td + period, period);  // time since the last divclk rise
+            int k = int(std::floor((x - td) / period));
+            // divtap level: the last of its edges before x, within this count
+            bool tap = false;
+            double last = -1;
+            for (int pass = 0; pass < 2; ++pass)
+                for (int c : (pass == 0 ? rise_before : fall_before)) {
+                    double at = period - (c + (k == odd_period && pass == 0 ? 1 : 0)) * tc;  // cycles before the next rise
+                    double rel = since >= at ? since - at : since - at + period;
+                    if (last < 0 || rel < last) last = rel, tap = pass == 0;
+                }
+            t.cols[0].push_back(x), t.cols[1].push_back(ph < 0.5 ? 1.8 : 0);
+            t.cols[2].push_back(since < (n - 4) * tc ? 1.8 : 0), t.cols[3].push_back(tap ? 1.8 : 0);
+        }
+        return t;
+    };
+    {
+        Params::TapEdges e = tap_edges_of(tap_record(20, {14, 6}, {10, 2}, -99), 1.8, 800e6, 40e-9, 20);
+        check(e.rise == std::vector<int>({14, 6}) && e.fall == std::vector<int>({10, 2}),
+              "divider: divtap rises 14 and 6 and falls 10 and 2 cycles before divclk at N = 20");
+        Params::TapEdges inv = tap_edges_of(tap_record(20, {10, 2}, {14, 6}, -99), 1.8, 800e6, 40e-9, 20);
+        check(inv.rise == std::vector<int>({10, 2}) && inv.fall == std::vector<int>({14, 6}),
+              "divider: an inverted divtap reads its rises and falls swapped");
+        Params::TapEdges e15 = tap_edges_of(tap_record(15, {6}, {2}, -99), 1.8, 800e6, 40e-9, 15);
+        check(e15.rise == std::vector<int>({6}) && e15.fall == std::vector<int>({2}), "divider: divtap rises 6 cycles before divclk at N = 15");
+        check(throws([&] { tap_edges_of(tap_record(20, {14, 6}, {10, 2}, 3), 1.8, 800e6, 40e-9, 20); }),
+              "divider: divtap's edges moving between periods throw");
+        check(throws([&] { tap_edges_of(tap_record(20, {14, 6}, {10, 2}, -99), 1.8, 800e6, 40e-9, 15); }),
+              "divider: a record at N = 20 read as N = 15 throws");
+        DataTable cut = tap_record(20, {14, 6}, {10, 2}, -99);
+        cut.names[3] = "v(other)";
+        check(throws([&] { tap_edges_of(cut, 1.8, 800e6, 40e-9, 20); }), "divider: a record without divtap throws");
+        DataTable flat = tap_record(20, {14, 6}, {10, 2}, -99);
+        for (double& v : flat.cols[3]) v = 0;
+        check(throws([&] { tap_edges_of(flat, 1.8, 800e6, 40e-9, 20); }), "divider: a divtap that never moves throws");
+    }
 
     // bias: 50 uA (1 - e^(-t/100 ns)) from 20 ns on, within 5% after 3 tau = 299.6 ns
     for (double sign : {1.0, -1.0}) {
@@ -581,6 +683,7 @@ int main() {
     test_curve();
     test_filter();
     test_phase();
+    test_divtap();
     test_loop_figures();
     test_operating_point();
     test_step();
