@@ -2,7 +2,8 @@
 // We keep an upper bound of the divtap rate (divtap edges per 32 reference cycles), measured over
 // 32-cycle blocks whenever nothing is moving. Before a move the bound is scaled to the fastest the
 // new setting can run, the matching limit is sent to the detector and acknowledged, and only then
-// do the range, band or ratio move. The next clean block tightens the bound again.
+// do the range, band or ratio move. The next clean block tightens the bound again. The limit also
+// covers divtap's uneven edges at N = 16..20, where its short period is 8 of N cycles.
 module retune (
   input  logic       clk,
   input  logic       rst_n,
@@ -31,7 +32,7 @@ module retune (
   localparam int         BLOCK       = 32;
   localparam logic [1:0] SKIP        = 2'd3;   // synchroniser delay plus one cycle for the band to land
   localparam logic [5:0] WAIT_MAX    = 6'd63;  // a dead divider must not hang the sequencer
-  localparam logic [9:0] RATE_MAX    = 10'h3ff;  // limit 20 edges, beyond any band
+  localparam logic [9:0] RATE_MAX    = 10'h3ff;  // limit 20 or 21 edges, beyond any band
 
   typedef enum logic [3:0] {
     IDLE, SCALE_RANGE, SCALE_BAND, SCALE_VCO, SCALE_RATIO, SCALE_MARGIN, WAIT_LIMIT, APPLY, WAIT_RATIO
@@ -50,6 +51,7 @@ module retune (
   logic [7:0]  block_base;
   logic        restart;
   logic [4:0]  limit;
+  logic [5:0]  shortfall;       // for every ratio the divider may still run
 
   // Largest adjacent band step is 11%: 16 * 1.11^steps, rounded up
   function automatic logic [6:0] step_factor(input logic [3:0] steps);
@@ -73,13 +75,14 @@ module retune (
     endcase
   endfunction
 
-  // The fast range runs the ring up to 1.31 times the nominal one (osc bench, bottom of the bands),
-  // so a step up is taken as 1.375: 16 * 1.375^steps, rounded up
+  // A range step up runs the ring at most 1.81 times faster (the model's fits at the three corners,
+  // over the fitted vint window: nominal against slow at ff_cold, 0.4 V; 1.50 at vcm, ss_hot) and two
+  // steps at most 1.81 * 1.32: taken as 2 and 2.44, times 16
   function automatic logic [6:0] range_factor(input logic [1:0] steps);
     case (steps)
       2'd0:    range_factor = 7'd16;
-      2'd1:    range_factor = 7'd22;
-      default: range_factor = 7'd31;
+      2'd1:    range_factor = 7'd32;
+      default: range_factor = 7'd39;
     endcase
   endfunction
 
@@ -98,6 +101,19 @@ module retune (
       5'd18:   tap_per_vco = 8'd114;
       5'd19:   tap_per_vco = 8'd108;
       default: tap_per_vco = 8'd103;
+    endcase
+  endfunction
+
+  // For N = 16..20 divtap's two periods a count are 8 and N - 8 VCO cycles, so a run of k periods can
+  // be as short as k - 1 + 16/N mean ones. The shortfall, (1 - 16/N) * 256 rounded up, is added to
+  // the gap before it is turned into edges. At N = 10..15 the periods are equal.
+  function automatic logic [5:0] short_fall(input logic [4:0] n);
+    case (n)
+      5'd17:   short_fall = 6'd16;
+      5'd18:   short_fall = 6'd29;
+      5'd19:   short_fall = 6'd41;
+      5'd20:   short_fall = 6'd52;
+      default: short_fall = 6'd0;
     endcase
   endfunction
 
@@ -149,10 +165,10 @@ module retune (
   assign measured_margin = {2'b0, measured} + {4'b0, measured[8:2]} + 11'(measured[1:0] != 2'd0);
 
   // Both reference edges are watched, so the longest good gap is the longer clock phase, taken as
-  // at most 5/8 of a period: limit = floor(5/8 * rate) + 1 divtap edges.
+  // at most 5/8 of a period: limit = floor(5/8 * rate + shortfall) + 1 divtap edges.
   logic [6:0] gap_edges;
 
-  assign gap_edges  = 7'((13'(rate_bound) * 13'd5) >> 8);
+  assign gap_edges  = 7'((13'(rate_bound) * 13'd5 + 13'(shortfall)) >> 8);
   assign limit      = (gap_edges >= 7'd30) ? 5'd31 : gap_edges[4:0] + 5'd1;
   assign limit_word = {armed, limit};
   assign busy       = (step != IDLE);
@@ -162,6 +178,7 @@ module retune (
       step          <= IDLE;
       rate_bound    <= RATE_MAX;
       margin_closed <= 1'b0;
+      shortfall     <= short_fall(RATIO_RESET);
       target_band   <= BAND_RESET;
       target_range  <= RANGE_RESET;
       target_ratio  <= RATIO_RESET;
@@ -207,9 +224,12 @@ module retune (
         end
         // The old rate can last into the first divided period after the move, so the bound
         // never drops here; the next clean block lowers it.
+        // The shortfall too covers both ratios until the next clean block.
         SCALE_RATIO: begin
           if (target_ratio != ratio && ratio_scaled > 23'(rate_bound))
             rate_bound <= saturate(ratio_scaled);
+          if (short_fall(target_ratio) > shortfall)
+            shortfall <= short_fall(target_ratio);
           step <= SCALE_MARGIN;
         end
         SCALE_MARGIN: begin
@@ -269,6 +289,7 @@ module retune (
           block_base <= tap_count;
           if (step == IDLE && !band_reset) begin
             rate_bound <= margin_closed ? saturate(23'(measured_margin)) : {1'b0, measured};
+            shortfall  <= short_fall(ratio);
             fresh      <= 1'b1;
           end
         end

@@ -356,6 +356,21 @@ void cold_start(Run& r, int n) {
     r.check_ratio_moves(r.t_reset, 20, n, "cold start");
 }
 
+// A cold start with the reference at one end of the datasheet's duty range and the ring scaled by
+// drift: the detector's flag must never rise, up to the lock and its 2 us check.
+void cold_start_duty(Run& r, int n, double duty, double drift) {
+    r.m.set_reference_duty(duty);
+    r.m.set_drift(drift);
+    r.power_up(n);
+    double t0 = r.now();
+    if (r.lock_at(n, "cold start"))
+        r.note(fmt("LOCKED read %.1f us after enable, range %d, band %d", (r.t_locked - t0) * 1e6, r.last.range, r.last.band));
+    r.check_no_lor("cold start");
+    const auto& flags = r.m.lor_flags();
+    r.expect(flags.empty(), fmt("%zu loss-of-reference flags with the reference running, the first %.2f us after enable",
+                                flags.size(), flags.empty() ? 0.0 : (flags.front() - t0) * 1e6));
+}
+
 // Polls until CAL_FAIL is flagged; seen_lock records any LOCKED on the way.
 bool wait_cal_fail(Run& r, bool& seen_lock) {
     return r.poll([&](int state, int status) {
@@ -499,20 +514,27 @@ void lor_at(Run& r, const LorPlan& plan) {
     double t_miss = r.m.first_missing_edge();
 
     r.run_to(t_miss + 12 * r.tref);
+    // The detector's own flag is timed; en_pump falls with it, and irq follows through the pclk
+    // synchroniser and the sticky bit, two to three pclk cycles later.
+    double t_flag = -1;
+    for (double t : r.m.lor_flags())
+        if (t > t_miss - r.tref) {
+            t_flag = t;
+            break;
+        }
     double t_pump = pumps ? Run::first_edge_after(r.en_pump, false, t_miss - r.tref) : -1;
     double t_irq = Run::first_edge_after(r.irq, true, t_miss - r.tref);
-    double periods;
-    if (pumps) {
-        periods = logiccheck::flag_periods(t_pump, t_miss, r.tref);
-        r.expect(periods >= 0 && periods <= kLorPeriods,
-                 periods < 0 ? std::string("pumps not turned off after the reference stopped")
-                             : fmt("pumps off %.2f reference periods after the first missing edge", periods));
-    } else {
-        periods = logiccheck::flag_periods(t_irq < 0 ? -1 : t_irq - kIrqSync, t_miss, r.tref);
-        r.expect(periods >= 0 && periods <= kLorPeriods,
-                 t_irq < 0 ? std::string("no irq after the reference stopped")
-                           : fmt("flag seen at pclk %.2f reference periods after the first missing edge", periods));
-    }
+    const double periods = logiccheck::flag_periods(t_flag, t_miss, r.tref);
+    r.expect(periods >= 0 && periods <= kLorPeriods,
+             periods < 0 ? std::string("no flag after the reference stopped")
+                         : fmt("flag %.2f reference periods after the first missing edge", periods));
+    if (pumps)
+        r.expect(t_flag >= 0 && t_pump >= t_flag && t_pump - t_flag < 1e-12,
+                 t_pump < 0 ? std::string("pumps not turned off after the reference stopped")
+                            : fmt("pumps off %.2f ns after the flag", (t_pump - t_flag) * 1e9));
+    r.expect(t_irq >= 0 && t_flag >= 0 && t_irq >= t_flag && t_irq - t_flag <= kIrqSync + kPclk + 1e-9,
+             t_irq < 0 ? std::string("no irq after the reference stopped")
+                       : fmt("irq %.1f ns after the flag, more than three pclk cycles", (t_irq - t_flag) * 1e9));
     int status = r.read(kStatus), status2 = r.read(kStatus2);
     r.expect(status & kLor, fmt("sticky lor not set (STATUS 0x%02x)", status));
     r.expect(!(status & kLocked), fmt("locked set with the reference away (STATUS 0x%02x)", status));
@@ -545,7 +567,7 @@ void lor_at(Run& r, const LorPlan& plan) {
         r.expect(moves == 0, fmt("band moved %d times before relock from ACQUIRE", moves));
         r.expect(Run::rises_between(r.preset, t_miss, r.now()) == 0, "a new search after loss of reference in lock");
     }
-    r.note(fmt("flag %.2f periods after the first missing edge (%s)", periods, pumps ? "en_pump" : "irq less two pclk"));
+    r.note(fmt("flag %.2f periods after the first missing edge, irq %.1f ns after the flag", periods, (t_irq - t_flag) * 1e9));
 }
 
 // Loss of reference twice, the second while still in HOLDOVER.
@@ -1349,6 +1371,15 @@ int main(int argc, char** argv) {
     std::vector<Case> cases;
     for (int n : {10, 15, 16, 20})
         cases.push_back({fmt("cold_start_n%d", n), [n](Run& r) { cold_start(r, n); }});
+    // The reference at 37.5 and 62.5% duty at every ratio, with the ring as fitted and at 80 and 75% of
+    // it, where the search at N = 20 passes bands of 512 to 612 MHz: there divtap's short period of 8
+    // cycles is shorter than the longer reference phase while the limit would be one edge on evenly
+    // spaced edges (the logic as landed flags there, and at 70%, and never locks at N = 20).
+    for (double drift : {1.0, 0.8, 0.75})
+        for (int n = 10; n <= 20; ++n)
+            for (double duty : {0.375, 0.625})
+                cases.push_back({fmt("cold_start_duty%03.0f_n%d%s", 1000 * duty, n, drift == 1.0 ? "" : fmt("_ring%.0fpct", 100 * drift).c_str()),
+                                 [n, duty, drift](Run& r) { cold_start_duty(r, n, duty, drift); }});
 
     // above every band at N = 20, below every band at N = 10
     const double d_high = 0.9 * 20 * p.fref / extremes.fmax, d_low = 1.1 * 10 * p.fref / extremes.fmin;

@@ -9,7 +9,7 @@ module loop_model (
   input  logic [1:0] range,
   input  logic [4:0] ratio,
   input  real        band_scale,    // multiplies every band's frequency
-  input  int         tap_shift,     // VCO cycles between the count wrap and divtap's rising edge
+  input  int         tap_shift,     // VCO cycles by which divtap comes later than the divider's
   input  logic       force_late,    // a loop that never settles (held off frequency)
   input  logic       force_rail,    // vint pinned at the lower compliance edge
   output logic       divclk,
@@ -76,10 +76,14 @@ module loop_model (
     else if (count == 0 || count == 1 || count == length - 1) pull = 0;
     else pull = (count < length / 2) ? -1 : 1;
 
+  // divtap as the divider deck gives it: rising 6 cycles before divclk and falling 2 before, and for
+  // N = 16..20 also rising 14 and falling 10 before (periods of 8 and N - 8 cycles)
+  int tap_at;
   always_comb begin
     divclk = (count < (length * 3) / 5);
-    if (length >= 16) divtap = (((count + tap_shift) % (length / 2)) < (length / 4));
-    else              divtap = (((count + tap_shift) % length) < length / 2);
+    tap_at = (count - tap_shift % length + length) % length;
+    divtap = (tap_at >= length - 6 && tap_at < length - 2) ||
+             (length >= 16 && tap_at >= length - 14 && tap_at < length - 10);
   end
 
   assign late = en_bias && en_pump && !preset && (!reachable || force_late || pull != 0);

@@ -141,12 +141,12 @@ module lor_tb;
       if (worst > worst_search) worst_search = worst;
     end
 
-    // Good reference at 40% and 60% duty: start-up, search and 10 us of lock, no flag allowed
+    // Good reference at 37.5% and 62.5% duty: start-up, search and 10 us of lock, no flag allowed
     if (all_sections || $test$plusargs("duty"))
     for (int k = 0; k < 8; k++) begin
       int n;
       n = (k % 4 == 0) ? 10 : (k % 4 == 1) ? 15 : (k % 4 == 2) ? 16 : 20;
-      ref_high = (k < 4) ? 10.0 : 15.0;
+      ref_high = (k < 4) ? 9.375 : 15.625;
       rst_n = 1'b0;
       #100 rst_n = 1'b1;
       #100;
