@@ -570,4 +570,10 @@ Faults found after landing
      - high
      - the last band towards the target is kept within 8 counts
      - osc_band0_vcm_mismatch, cold_lock_slow_ring
-     - samples 718.1 MHz and up; locks in 19.1 µs (model)
+     - samples 718.1 MHz and up; locks in 18.9 µs (model)
+   * - RD-1
+     - ss_hot, N = 20, reference at 37.5 or 62.5% duty: false loss of reference in the search, no lock
+     - high
+     - the limit covers divtap's short period
+     - cold_lor_duty, cold_lock_duty
+     - no flag; locks within 19.1 µs (model)

@@ -1308,14 +1308,21 @@ Every parameter is fitted at the bench's own corner by eight small decks, one ng
 | ring | F against vint at six points over the pump's compliance (0.4 V to VDD - 0.45 V) for every band, and K_vP (vprop - vcm at 50 mV) at the second, fourth and sixth point, in the assembly of `bench/osc_core.sp` (imin and the transconductor offsets included); each point is a transient from its own operating point |
 | pumps | up and dn current of both pumps at every code, output from 0.2 V to VDD - 0.2 V in 0.1 V steps; vcm and its source resistance |
 | pfd | reset width at zero skew, the late window (skews 0.3 to 1.7 ns), and each pump's net charge per comparison at zero skew (codes 3 and 3), with the detector held in reset through the operating point |
-| divider | delay from the clock's edge to divclk at N = 20 and 800 MHz, and a check that divclk is high for 16 of the 20 cycles |
+| divider | delay from the clock's edge to divclk at N = 20 and 800 MHz, a check that divclk is high for 16 of the 20 cycles, and divtap's rising and falling edges in cycles before divclk's rise, at N = 20 and (a second deck) N = 15 |
 | bias | start-up time, from en to ictl's current within 5% of its end value |
 | filter | C1, R, C2 and C3 from small-signal admittances at 1 kHz and 2 MHz, and the preset switch's resistance at 0.1 V |
 | vwin | vint at which vlo falls and vhi rises (dc sweep of vint from 0.2 V to VDD - 0.2 V, outputs at VDD/2) |
 
-A few parts are simplified. divtap is a square wave of 8 ring cycles (the cycles that cell 3 swallows once
-a count are left out). divclk is high for N - 4 - (N mod 4) cycles, which the divider deck checks at
-N = 20. The zero-skew charge is taken at the default codes and added at every comparison. The window
+A few parts are simplified. divtap's edges come a fixed number of ring cycles before the end of each
+count, fitted at N = 15 (cell 3 last: rising 6 and falling 2 cycles before) and N = 20 (cell 3 feeding
+cell 4: rising 14 and 6, falling 10 and 2 before, so its periods are 8 and 12 cycles), and taken as the
+same at every N of each chain length: a development run of the divider deck at every N from 10 to 20
+at tt, ss_hot and ff_cold (22 Dec) gave those cycles at every N, within 0.1 of a cycle, and the model
+gives divtap divclk's delay. divclk is high for N - 4 - (N mod 4) cycles, which the divider deck checks
+at N = 20; the same development run read divclk high for N - 4 cycles at every N, so wherever N is not
+a multiple of 4 the model's divclk falls one to three cycles early. Its fall only samples the next count's ratio in
+the model, and it was left as it is. The reference's duty cycle is a setting (50% unless a bench moves
+it). The zero-skew charge is taken at the default codes and added at every comparison. The window
 detector trips exactly at its fitted levels, with no hysteresis or delay; the logic's four-cycle filter
 on vint_rail stays. nominal() predates the vwin fit and keeps the levels used before it, 0.45 V and
 VDD - 0.5 V. The gm_prop mirror's pole (near 30 MHz) is left out of the loop. Below 0.4 V the ring's curve is held at
@@ -1324,7 +1331,9 @@ its lower end.
 The bench prints the linear loop at 800 MHz, N = 20 and codes 3 and 3 (the loop gain of the
 architecture's "Loop design" section, with e^(-s T/2) for the detector's sampling), the code pair whose
 bandwidth is nearest the geometric middle of 1 to 3 MHz with at least 55° of margin, cold starts at every
-ratio from 10 to 20, calibration against a target 15% above band 0's top and one 15% below the slowest
+ratio from 10 to 20, the same with the reference at 37.5% and at 62.5% duty (every rise of the
+loss-of-reference detector's flag with the reference running is counted, up to each lock and 2 µs on,
+at 50% as well), calibration against a target 15% above band 0's top and one 15% below the slowest
 band's bottom (the reference frequency is moved to put N fref there), and the reference stopped at twelve
 points of a period in lock at N = 10, 15 and 20. The flag's latency depends on where the stop falls
 against divtap and divclk, so the points are spread evenly. Where the cold start at 10, 15 or 20 does not
@@ -1650,6 +1659,44 @@ carry most of it.
   on the end band, an end band that can't reach (CAL_FAIL after the second search), and the range that
   never moves back beyond the wider limit. The case with the fast range's band 15 12.5% fast now expects
   a lock on that band, because 8 counts are inside the new limit.
+
+### False loss of reference at the reference's duty ends
+
+At ss_hot and N = 20, with the reference at 42% or 58% duty or further out, the loop never locked: the
+loss-of-reference detector flagged a running reference during the search, and each flag sent the
+sequencer through HOLDOVER back to PRESET. No bench could show it. The model's divtap was a square wave
+at fvco/8 at every N with the reference at 50%, and the Icarus loop model spaced divtap evenly.
+
+- **Cause.** divtap is cell 3's output. For N = 16..20 cell 3 feeds cell 4 and its two periods a count
+  are 8 and N - 8 VCO cycles (divider deck at every N at the three corners, development run of 22 Dec;
+  see "Loop model"). Retune's limit, floor(5/8 * r / 32) + 1 divtap edges, takes the mean period. In
+  the search at ss_hot and N = 20, band 1 of the nominal range runs about 593 MHz at vcm, S is about 47
+  and the limit one edge, and the 8-cycle period (13.5 ns) is shorter than a reference phase of more
+  than 54% of the period. The range step's bound had the same kind of error: 1.375 against the fits'
+  1.50 at vcm (nominal against slow at ss_hot; 1.41 at ff_cold) and 1.81 at vint = 0.4 V at ff_cold.
+- **Shown first.** The model takes divtap's edges from the divider deck at N = 15 and 20, the
+  reference's duty is a setting, and the bench counts every rise of the detector's flag. On the logic as
+  landed, the cold starts at N = 20 at ss_hot with the reference at 37.5% and at 62.5% never locked in
+  60 µs, with 11 flags each, the first 6.3 µs after the enable; every other ratio, and N = 20 at 50%,
+  locked with no flag (`signoff sim` of the model at ss_hot, 22 Dec, commit 4781afd).
+- **Fix, in the logic.** The limit adds the shortfall of the shortest run of divtap periods, (1 - 16/N)
+  of a mean period, and a range step up is bounded by 2 (two steps by 2.44); see the logic description.
+  In lock the limits do not change. The shortfall moves the limit once more after the first PRESET
+  block at N = 10..15, so the search there starts about four reference cycles later.
+- **Runs.** `signoff sim` of the model at each corner (23 Dec, logic of commit 9d9b89f): no flag in any
+  cold start at N = 10..20 at 37.5%, 50% and 62.5% duty; worst lock at the duty ends 12.06, 19.10 and
+  16.86 µs at tt, ss_hot and ff_cold (18.78 µs at N = 20 at ss_hot, at both ends). A development sweep
+  of 21 duties from 37.5% to 62.5% at every N on each corner's fitted parameters raised no flag, nor at
+  ss_hot with the slowest mismatch sample's ring. Loss of reference in lock: 3.21, 3.50 and 3.46 periods.
+  With the divider's divtap edges and the new limit, the model's search at ff_cold and N = 20 keeps band 4 (count 65) where
+  it kept band 5, and the slowest cold start at ss_hot moved from 18.78 µs (N = 20) to 19.10 µs (N = 17).
+- **Logic bench.** 66 cold starts at 37.5% and 62.5% duty at every N, with the ring as fitted and at
+  80% and 75% of it; on the logic as landed the four at N = 20 with the slower rings failed (17 to 46
+  flags, no lock in 80 µs). The loss-of-reference cases timed the flag by irq less two pclk cycles,
+  which reads up to a pclk cycle (0.8 reference periods) late; after the fix lor_range_move_slower, whose
+  stop now falls at another point of divtap, read 4.15 periods that way while the detector flagged 3.44
+  periods after the first missing edge. The cases now time the detector's own flag, which the model
+  reads, and check that irq follows within three pclk cycles.
 
 ### No deck store
 

@@ -39,8 +39,9 @@ released by a two-flop synchroniser in each domain.
 | irq | out | 1 | pclk | STATUS.locked rising or a sticky flag set, held until cleared |
 
 Note that divtap is cell 3's output, so its rate depends on the chain length. For N = 16..20 cell 3
-feeds cell 4 and runs at two periods per divided period (about fvco/8..fvco/10). For N = 10..15 cell 3
-is the last cell and divtap runs at the divided rate, one period per reference period in lock.
+feeds cell 4 and runs at two periods per divided period, of 8 and N - 8 VCO cycles (it rises 14 and 6
+cycles before the divided edge). For N = 10..15 cell 3 is the last cell and divtap runs at the divided
+rate, one period per reference period in lock, rising 6 cycles before the divided edge.
 
 ## Sequencer
 
@@ -133,9 +134,13 @@ band of the nominal range misses by 4 counts or more where a range move is wante
 
 | cold start | range, band kept | to LOCKED (µs) |
 |---|---|---|
-| N = 10, 15, 16, 20, no drift | nominal, 13, 4, 4, 0 | 11.0, 11.6, 12.0, 11.3 |
-| N = 20, ring x0.938, one move to the fast range | fast, 2 | 19.0 |
-| N = 10, ring x1.145, one move to the slow range | slow, 8 | 16.8 |
+| N = 10, 15, 16, 20, no drift | nominal, 13, 5, 4, 0 | 11.3, 12.0, 12.0, 11.3 |
+| N = 20, ring x0.938, one move to the fast range | fast, 2 | 18.7 |
+| N = 10, ring x1.145, one move to the slow range | slow, 8 | 16.1 |
+
+(logic bench of 23 Dec, logic of commit 9d9b89f, with the divider's divtap edges in the model.) The same cold starts with the
+reference at 37.5% and at 62.5% duty, at every N from 10 to 20, with the ring as fitted and at 80% and
+75% of it, lock with no loss-of-reference flag (66 cases).
 
 ## Lock and loss of lock
 
@@ -198,20 +203,27 @@ gives.
 The limit follows the divtap rate. Retune measures divtap edges per 32 reference cycles (S) whenever
 nothing moves and keeps an upper bound r = S + 2 (in 1/32 of an edge per reference period), raised by a
 quarter while the pumps run because the proportional path moves the ring within a period. Since both
-reference edges are watched, the longest good gap is the longer clock phase, taken as at most 5/8 of a
-period, so
+reference edges are watched, the longest good gap is the longer clock phase, at most 5/8 of a period
+in the datasheet's duty range. r gives the mean divtap period, but for N = 16..20 divtap's periods are
+8 and N - 8 VCO cycles, so a run of k periods can be as short as k - 1 + 16/N mean ones. The limit adds
+that shortfall, s = (1 - 16/N) rounded up in 1/256 (0 for N = 10..16, 16, 29, 41 and 52 for N = 17..20):
 
-    limit = floor(5/8 * r / 32) + 1 divtap edges.
+    limit = floor((5/8 * r / 32 * 256 + s) / 256) + 1 divtap edges.
 
-Before any move the bound is scaled to the fastest the new setting can run: by 1.375 per range step
-towards the fast range (the osc bench gives at most 1.31, at the bottom of the bands), by 1.11 per band
-step towards a faster band, and by the divtap-per-VCO ratio of the new N against the old one, never
-lower than before (the old rate can last into the first divided period). The new limit is acknowledged by the divtap domain
-before the band or ratio moves. The next clean block lowers the bound again.
+Before any move the bound is scaled to the fastest the new setting can run: by 2 for one range step
+towards the fast range and 2.44 for two (the model's fits at the three corners give at most 1.81 for a
+step, nominal against slow at ff_cold at vint = 0.4 V, and 1.50 at vcm, at ss_hot; fast against nominal
+at most 1.32), by 1.11 per band step towards a faster band (the fits give at most 1.103), and by the
+divtap-per-VCO ratio of the new N against the old one, never lower than before (the old rate can last
+into the first divided period). The shortfall likewise takes the larger of the old and the new N's.
+The new limit is acknowledged by the divtap domain before the band or ratio moves. The next clean
+block lowers the bound and the shortfall again.
 
 For example, locked at N = 10 divtap runs at the reference rate, S is 32, r is 34 * 1.25 = 43 and the
 limit is 1 edge: every divtap period contains at least one reference edge. At N = 20 S is 64 and the
-limit is 2.
+limit is 2. In the search at ss_hot and N = 20, band 1 of the nominal range at vcm (about 593 MHz)
+gives S of about 47: without the shortfall the limit would be 1 edge, and divtap's 8-cycle period
+(13.5 ns) is shorter than a 62.5% reference phase (15.6 ns); with it the limit is 2.
 
 ## Ratio hand-off
 
@@ -269,7 +281,7 @@ N = 10..15, but that comparison missed setup by 2.9 ns at the slow Liberty corne
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
 | Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3479 cells, 523 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
-| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 109 cases, 0 failures (clean-clone run at 113f885) |
+| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 175 cases, 0 failures (logic bench of 23 Dec, logic of commit 9d9b89f) |
 | Stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate | `make flow` (bench `flow`) | no routing violation, worst setup slack +0.29 ns (slow), worst hold slack +0.08 ns (fast), routed and extracted logic with the lock mask, 36,481 µm² of cells at 40% utilisation on a die of 97,001 µm² (`FLOW_CORES=2 signoff sim signoff/mallard.toml flow` at 33b8c9d, 19.7 minutes with other simulations on the machine) |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
@@ -281,28 +293,28 @@ Two Icarus testbenches run the logic around an ideal loop written in SystemVeril
 (`tests/logic/loop_model.sv`: bands at 1100 MHz x 0.935^band, lock inside a 17% half-range reached by
 pulling the VCO 2% until the divided edge is within one VCO cycle, the ring slowed by 145 MHz from the
 first missing reference edge while the pumps run). The VCO's edges sit on an exact time line and its count
-never jumps, because a jump gives divtap a pulse one VCO cycle long that the divider never makes. They
-are development aids, not the logic bench.
+never jumps, because a jump gives divtap a pulse one VCO cycle long that the divider never makes. divtap
+has the divider's edges (6 cycles before the divided edge, and 14 as well at N = 16..20). They are
+development aids, not the logic bench.
 
     iverilog -g2012 -I tests/logic -s smoke_tb -o build/smoke.vvp rtl/*.sv tests/logic/loop_model.sv tests/logic/smoke_tb.sv
     iverilog -g2012 -I tests/logic -s lor_tb -o build/lor.vvp rtl/*.sv tests/logic/loop_model.sv tests/logic/lor_tb.sv
 
 The sweep (`+lock`, `+search` and `+duty` run its three parts alone) stops the reference low after a
 falling edge and measures the flag from the first missing rising edge. In lock it stops four times at
-every N from 10 to 20 at four divtap phases: worst 3.73 periods (N = 10). During start-up and search it
-stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.88 periods (N = 10),
-against 3.23 with the 32-cycle trials (Icarus runs of 21 Dec). In a run of the search part alone the
-worst stop (3.93 periods, N = 10) fell in ACQUIRE, where the limit is already one divtap edge, so it
-comes from the divtap phase at the stop rather than from a stale limit. The
-whole run (all three parts in one simulation) raised no flag on a running reference, including cold
-starts and 10 µs of lock at 40% and 60% reference duty, and the band never moved while the reference was
-stopped.
+every N from 10 to 20 at four shifts of divtap: worst 3.89 periods (N = 10). During start-up and search it
+stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.93 periods (N = 10).
+The whole run (all three parts in one simulation, Icarus run of 23 Dec with the divider's divtap edges)
+raised no flag on a running reference, including cold starts and 10 µs of lock at 37.5% and 62.5%
+reference duty, and the band never moved while the reference was stopped. An earlier search-part run
+(21 Dec, evenly spaced divtap) put its worst stop (3.93 periods, N = 10) in ACQUIRE, where the limit is
+already one divtap edge, so it comes from the divtap phase at the stop rather than from a stale limit.
 
-The smoke test covers cold starts at N = 10, 15, 16 and 20 (locked 11.1 to 11.6 µs after the enable
-write), ratio changes 20, 15, 16, 15 with every ratio move while divclk was high, a lost reference in lock,
+The smoke test covers cold starts at N = 10, 15, 16 and 20 (locked 10.6 to 11.3 µs after the enable
+write, Icarus run of 22 Dec with the divider's divtap edges), ratio changes 20, 15, 16, 15 with every ratio move while divclk was high, a lost reference in lock,
 vint railed in lock, pump codes, an invalid ratio, a ratio written during the search, a manual band, a loop
 that never settles (two time-outs, then CAL_FAIL), a range move to the fast range at N = 20 and to the
-slow one at N = 10 (locked 18.5 and 15.9 µs after the enable write), a manual range and band, a BAND
+slow one at N = 10 (locked 17.8 and 16.4 µs after the enable write), a manual range and band, a BAND
 write of range 3 refused, and targets above and below every band in every range (CAL_FAIL). It also
 stops the reference two and one edges before the sequencer enters LOCKED, on that edge and one edge
 after it, each at a pclk of 50, 8, 5 and 4 MHz, and checks STATUS.locked on every pclk edge against the
