@@ -361,13 +361,10 @@ void cold_start(Run& r, int n) {
 void cold_start_duty(Run& r, int n, double duty, double drift) {
     r.m.set_reference_duty(duty);
     r.m.set_drift(drift);
-    r.power_up(n);
-    double t0 = r.now();
-    if (r.lock_at(n, "cold start"))
-        r.note(fmt("LOCKED read %.1f us after enable, range %d, band %d", (r.t_locked - t0) * 1e6, r.last.range, r.last.band));
-    r.check_no_lor("cold start");
+    const double t0 = r.now();
+    cold_start(r, n);
     const auto& flags = r.m.lor_flags();
-    r.expect(flags.empty(), fmt("%zu loss-of-reference flags with the reference running, the first %.2f us after enable",
+    r.expect(flags.empty(), fmt("%zu loss-of-reference flags with the reference running, the first %.2f us after the power-up writes",
                                 flags.size(), flags.empty() ? 0.0 : (flags.front() - t0) * 1e6));
 }
 
