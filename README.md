@@ -66,12 +66,14 @@ run at bd4a248 and name it. The divider bench, now without device bypass, printe
 the clean-clone run at 64b78b6 (22 Dec). Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C),
 ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
-CI time is over the project's 45 minutes. The latest clean-clone run, at 113f885 (22 Dec, empty HOME,
-the machine's own python3), ended with exit 0 after 76.8 minutes and 540 core-minutes (user and system
+CI time is over the project's 45 minutes. The latest clean-clone run, at d1e13fc (23 Dec, empty HOME,
+the machine's own python3), ended with exit 0 after 76.3 minutes and 541 core-minutes (user and system
 CPU time of `.ci/run` and everything it started), SIGNOFF OPEN on signoff/mallard.toml (every failure in
-`signoff/pending`, the three faults caught in 14.3 minutes) and SIGNOFF PASS on signoff/ring.toml. Its lock, spur, power, static
-offset, bandwidth, phase margin, cold start, lock room, loss-of-reference and band 0 figures read the same
-as before. The clean-clone run at 64b78b6 (22 Dec, empty HOME, Debian's
+`signoff/pending`, the three faults caught in 14.2 minutes) and SIGNOFF PASS on signoff/ring.toml. It
+printed the model's cold start, duty, lock room and loss-of-reference figures given below from the
+signoff sim runs of 23 Dec, digit for digit, and the loop's lock, spur, power and static offset figures
+as before; the routed logic's setup and hold slack moved to +0.227 and +0.069 ns. The run before it, at
+113f885 (22 Dec), took 76.8 minutes and 540 core-minutes. The clean-clone run at 64b78b6 (22 Dec, empty HOME, Debian's
 python3 first in PATH) ended with exit 0 after 72.0 minutes and 508 core-minutes, SIGNOFF OPEN on
 signoff/mallard.toml (every failure in `signoff/pending`, the faults caught in 13.3 minutes) and SIGNOFF
 PASS on signoff/ring.toml. The clean-clone run at bd4a248 (22 Dec), on 8 cores with an
@@ -212,7 +214,7 @@ Blocks:
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
 | logic | failed cases of 175, unknown outputs after reset (logic bench of 23 Dec, logic of commit 9d9b89f) | 0, 0 | | | logic_bench 0, logic_reset 0 |
-| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), clean-clone run at 113f885 | 0, 0.337 / 0.092 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), clean-clone run at d1e13fc | 0, 0.227 / 0.069 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
 Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the

@@ -198,8 +198,8 @@ start, the last two invalid because the error strayed 39.2 ps before the step.
 | failed checks of the logic bench around the model (175 cases) | 0 | 0 | logic bench of 23 Dec, logic of commit 9d9b89f |
 | outputs unknown after reset | 0 | 0 | Icarus reset test |
 | routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.337 | routed and extracted logic, clean-clone run at 113f885 |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.092 | routed and extracted logic, clean-clone run at 113f885 |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.227 | routed and extracted logic, clean-clone run at d1e13fc |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.069 | routed and extracted logic, clean-clone run at d1e13fc |
 
 ### The project's own rows
 
