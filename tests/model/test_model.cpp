@@ -124,6 +124,18 @@ void test_filter() {
     near(o.vint, 0.9, 1e-6, "filter: preset settles vint at vcm");
 }
 
+// A model with its ring running free from vint at ratio n: no reference, no bus, outputs o.
+void free_ring(Model::Impl& m, const LogicOutputs& o, double vint, int n) {
+    m.out = o;
+    m.have_outputs = true;
+    m.ring_on = true;
+    m.ref_running = false;
+    m.t_pclk_next = 1;
+    m.fs = {vint, 0.0, 0.9};
+    m.count_len = m.next_len = n;
+    m.start_count(n, 0);
+}
+
 // Ring phase: preset pulls vint to vcm as 0.9 - 0.5 e^(-t/tau) (vcm pinned by a tiny r_vcm), the ring
 // follows F = f0 + k (vint - 0.4), so the phase is f0 t + k (0.5 t - 0.5 tau (1 - e^(-t/tau))).
 void test_phase() {
@@ -139,13 +151,7 @@ void test_phase() {
     LogicOutputs o;
     o.en_bias = true, o.en_pump = false, o.preset = true, o.band = 0, o.ratio = 20;
     Model::Impl m(p, std::make_unique<FixedLogic>(o));
-    m.out = o;
-    m.have_outputs = true;
-    m.ring_on = true;
-    m.ref_running = false;
-    m.t_pclk_next = 1;
-    m.fs = {0.4, 0.0, 0.9};
-    m.count_len = m.next_len = 20;
+    free_ring(m, o, 0.4, 20);
     m.run_for(400e-9);
 
     const double tau = p.r_preset * p.c1;
@@ -194,14 +200,7 @@ void test_divtap() {
         TapRecorder* r = rec.get();
         Model::Impl m(p, std::move(rec));
         r->m = &m;
-        m.out = o;
-        m.have_outputs = true;
-        m.ring_on = true;
-        m.ref_running = false;
-        m.t_pclk_next = 1;
-        m.fs = {0.9, 0.0, 0.9};
-        m.count_len = m.next_len = n;
-        m.start_count(n, 0);
+        free_ring(m, o, 0.9, n);
         m.run_for(200e-9);
         const double tc = 1.25e-9;
         const std::string at = " at N = " + std::to_string(n);
