@@ -63,6 +63,18 @@ struct Bench {
 // The datasheet's reference duty range (high phase over the period)
 const double kDutyLow = 0.375, kDutyHigh = 0.625;
 
+// The detector's flags of a cold start, for a progress line: how many, and the first after the enable.
+std::string flags_text(const std::vector<double>& flags, double t_enable) {
+    char buf[120];
+    std::snprintf(buf, sizeof buf, "%zu loss-of-reference flags", flags.size());
+    std::string text = buf;
+    if (!flags.empty()) {
+        std::snprintf(buf, sizeof buf, ", the first %.2f us after the enable", (flags.front() - t_enable) * 1e6);
+        text += buf;
+    }
+    return text;
+}
+
 // Enable with ratio n from reset; returns the time from the enable write to STATUS.locked, or -1. The
 // enable write's time goes to t_enable when given.
 double cold_start(Model& m, int n, double timeout, double* t_enable = nullptr) {
@@ -343,11 +355,8 @@ int run() {
         char buf[200];
         // every flag of the detector with the reference running is false, up to the lock and 2 us on
         const int flags_at_lock = int(m.lor_flags().size());
-        if (flags_at_lock > 0) {
-            std::snprintf(buf, sizeof buf, "cold start N = %d: %d loss-of-reference flags with the reference running, the first %.2f us after the enable",
-                          n, flags_at_lock, (m.lor_flags().front() - t_enable) * 1e6);
-            b.say(buf);
-        }
+        if (flags_at_lock > 0)
+            b.say("cold start N = " + std::to_string(n) + ": " + flags_text(m.lor_flags(), t_enable) + " with the reference running");
         false_flags += flags_at_lock;
         if (t < 0) {
             // the kept band's count tells a band that misses the target from a loop that never settles
@@ -436,10 +445,9 @@ int run() {
                 if (t >= 0) m.run_for(2e-6);
                 const auto& f = m.lor_flags();
                 char buf[240];
-                std::snprintf(buf, sizeof buf, "cold start N = %d, reference duty %.1f%%: %s after %.2f us, %zu loss-of-reference flags",
-                              n, 100 * duty, t < 0 ? "no lock" : "locked", (t < 0 ? kLockTimeout : t) * 1e6, f.size());
-                std::string line = buf;
-                if (!f.empty()) line += ", the first " + std::to_string((f.front() - t_enable) * 1e6).substr(0, 6) + " us after the enable";
+                std::snprintf(buf, sizeof buf, "cold start N = %d, reference duty %.1f%%: %s after %.2f us, ", n, 100 * duty,
+                              t < 0 ? "no lock" : "locked", (t < 0 ? kLockTimeout : t) * 1e6);
+                std::string line = buf + flags_text(f, t_enable);
                 if (t < 0) line += std::string(", state ") + state_name(m.read(kState));
                 b.say(line);
                 false_flags += int(f.size());
