@@ -70,6 +70,7 @@ struct Model::Impl {
     double tref = 25e-9;
     double ref_duty = 0.5;
     double t_first_missing = -1;
+    bool stop_after_rise = false;  // a stop held high: the next rising edge is the last edge
 
     // detector
     bool up = false, dn = false;
@@ -100,6 +101,8 @@ struct Model::Impl {
     void sync_outputs();
     void pfd_rise(bool is_ref, double when);
     void run_for(double dt);
+    void stop_reference(Model::Hold hold);
+    void restart_reference();
     void log_phase();
     void start_count(int len, double at_phase);
 };

@@ -162,8 +162,11 @@ public:
     double now() const;
 
     // Reference controls
-    void stop_reference();                 // no edge after now
-    void restart_reference();              // first edge one period after now
+    // A stop held low lets a falling edge already due come, and no rising edge after now; one held high
+    // lets the next rising edge come if the reference is low now, and no falling edge after it.
+    enum class Hold { Low, High };
+    void stop_reference(Hold hold = Hold::Low);
+    void restart_reference();              // next rising edge one period after now (a held-high reference falls first)
     void phase_step(double seconds);       // later edges move by seconds (+ = reference later)
     void frequency_step(double ratio);     // period divided by ratio from the next edge on
     double first_missing_edge() const;     // s, the edge the stop removed (-1 before a stop)

@@ -178,6 +178,76 @@ LorCase lor_case(const Params& p, int n, double offset) {
     return c;
 }
 
+// Loss of reference just after a range move: cold starts at N = 10, 17 and 20 at each end of the duty
+// range and at 50%, the reference stopped every 12.5 ns through the first 1.2 us after each move of
+// the search's range, held low (a falling edge already due still comes) and held high (a rising edge
+// due still comes). The flag is the detector's own, timed from the first missing edge.
+struct MoveLor {
+    int cases = 0, late = 0, running_flags = 0, band_moves = 0;
+    double worst = 0;
+};
+
+MoveLor lor_after_range_moves(Bench& b, const Params& p) {
+    MoveLor r;
+    const double tref = 1.0 / p.fref, step = 12.5e-9, span = 1.2e-6;
+    auto start = [&](Model& m, int n, double duty) {
+        m.set_reference_duty(duty);
+        m.reset();
+        if (!m.write(kRatio, n)) throw std::runtime_error("RATIO write refused for N = " + std::to_string(n));
+        const double t0 = m.now();
+        m.write(kCtrl, kCtrlEnable);
+        return t0;
+    };
+    for (int n : {10, 17, 20})
+        for (double duty : {kDutyLow, 0.5, kDutyHigh}) {
+            // the moves of this cold start, from its enable write
+            std::vector<double> moves;
+            {
+                Model m(p);
+                int last = -1;
+                m.on_event([&](const Sample& s) {
+                    if (last >= 0 && s.out.range != last) moves.push_back(s.t);
+                    last = s.out.range;
+                });
+                const double t0 = start(m, n, duty);
+                m.run_for(kLockTimeout);
+                for (double& t : moves) t -= t0;
+            }
+            for (double t_move : moves) {
+                int late = 0;
+                double worst = 0;
+                for (int k = 0; k * step < span; ++k)
+                    for (Model::Hold hold : {Model::Hold::Low, Model::Hold::High}) {
+                        Model m(p);
+                        const double t0 = start(m, n, duty);
+                        m.run_for(t0 + t_move + k * step - m.now());
+                        r.running_flags += int(m.lor_flags().size());
+                        m.stop_reference(hold);
+                        const std::size_t flags = m.lor_flags().size();
+                        const double t_missing = m.first_missing_edge();
+                        m.run_until([&] { return m.lor_flags().size() > flags; }, 20 * tref);
+                        double periods = 20;  // no flag within 20 periods counts as late
+                        if (m.lor_flags().size() > flags) periods = (m.lor_flags()[flags] - t_missing) / tref;
+                        // before the first missing edge the reference was still running
+                        if (periods < 0) ++r.running_flags;
+                        m.run_for(0.5e-6);
+                        const double t_last = m.ref_edges().back();
+                        for (double t : m.band_changes()) r.band_moves += t > t_last;
+                        ++r.cases;
+                        late += periods > 4;
+                        worst = std::max(worst, periods);
+                    }
+                char buf[200];
+                std::snprintf(buf, sizeof buf, "range move at %.2f us, N = %d, reference duty %.1f%%: %d stops, worst flag %.2f periods after the first missing edge, %d later than 4",
+                              t_move * 1e6, n, 100 * duty, 2 * int(std::ceil(span / step - 1e-9)), worst, late);
+                b.say(buf);
+                r.late += late;
+                r.worst = std::max(r.worst, worst);
+            }
+        }
+    return r;
+}
+
 double cpu_seconds() {
     double sum = 0;
     for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
@@ -548,6 +618,19 @@ int run() {
         std::printf("lor_band_moves = %d\n", moves);
     }
     std::printf("lor_cases_not_run = %d\n", not_run);
+    {
+        const MoveLor mv = lor_after_range_moves(b, p);
+        std::printf("lor_move_cases = %d\n", mv.cases);
+        // no range move, no figure: a row that expects one at this corner then reads unmeasured
+        if (mv.cases > 0) {
+            std::printf("lor_move_late_flags = %d\n", mv.late);
+            std::printf("lor_move_worst_periods = %.3f\n", mv.worst);
+            std::printf("lor_move_running_flags = %d\n", mv.running_flags);
+            std::printf("lor_move_band_moves = %d\n", mv.band_moves);
+        } else {
+            b.say("loss of reference after a range move: no cold start at N = 10, 17 or 20 moved its range");
+        }
+    }
     std::printf("lor_unflagged = %d\n", missed);
     std::printf("lor_not_holdover = %d\n", not_held);
     std::printf("lor_not_relocked = %d\n", not_relocked);

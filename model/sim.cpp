@@ -202,6 +202,11 @@ void Model::Impl::process_events() {
         refs.push_back(t);
         t_ref_fall = t + ref_duty * tref;
         t_ref_next += tref;
+        if (stop_after_rise) {
+            stop_after_rise = false;
+            ref_running = false;
+            t_ref_fall = -1;
+        }
         pfd_rise(true, t);
         eval_logic();
     }
@@ -311,17 +316,32 @@ int Model::read(int addr) {
     return impl_->bus.rdata & 0xff;
 }
 
-void Model::stop_reference() {
-    if (!impl_->ref_running) return;
-    impl_->ref_running = false;
-    impl_->t_first_missing = impl_->t_ref_next;
+void Model::Impl::stop_reference(Model::Hold hold) {
+    if (!ref_running || stop_after_rise) return;
+    if (hold == Model::Hold::Low) {
+        ref_running = false;
+        t_first_missing = t_ref_next;
+    } else if (t_ref_fall >= 0) {
+        ref_running = false;
+        t_first_missing = t_ref_fall;
+        t_ref_fall = -1;
+    } else {
+        stop_after_rise = true;
+        t_first_missing = t_ref_next + ref_duty * tref;
+    }
 }
 
-void Model::restart_reference() {
-    if (impl_->ref_running) return;
-    impl_->ref_running = true;
-    impl_->t_ref_next = impl_->t + impl_->tref;
+void Model::Impl::restart_reference() {
+    stop_after_rise = false;
+    if (ref_running) return;
+    ref_running = true;
+    t_ref_next = t + tref;
+    if (in.refclk) t_ref_fall = t + (1 - ref_duty) * tref;
 }
+
+void Model::stop_reference(Hold hold) { impl_->stop_reference(hold); }
+
+void Model::restart_reference() { impl_->restart_reference(); }
 
 void Model::set_reference_duty(double duty) {
     if (!(duty > 0 && duty < 1)) throw std::invalid_argument("reference duty must lie between 0 and 1");

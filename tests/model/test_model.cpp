@@ -218,6 +218,62 @@ void test_divtap() {
     check(throws([&] { Model::Impl m(p, std::make_unique<FixedLogic>(o)); }), "divtap: parameters without divtap's edges throw");
 }
 
+// The reference's stops at 37.5% duty (25 ns period, high for 9.375 ns), its edges recorded as the logic
+// sees them: held low lets a fall already due come and no rise after; held high lets a rise due come
+// and no fall after it; the first missing edge is the one the stop removed.
+struct RefRecorder : Logic {
+    const Model::Impl* m = nullptr;
+    bool last = false;
+    std::vector<double> rises, falls;
+    LogicOutputs o;
+    void eval(const LogicInputs& in) override {
+        if (m && in.refclk != last) (in.refclk ? rises : falls).push_back(m->t);
+        last = in.refclk;
+    }
+    LogicOutputs outputs() const override { return o; }
+    int prdata() const override { return 0; }
+};
+
+void test_reference_hold() {
+    const double tr = 25e-9, high = 0.375 * tr;
+    struct Case { const char* name; double at; Model::Hold hold; double missing; int rises, falls; };
+    // stops 40 ns (high, 2.5 ns after the rise at 37.5 ns) or 50 ns (low) after the start; rises at
+    // 12.5, 37.5, 62.5 ns, falls 9.375 ns after each
+    const Case cases[] = {
+        {"held high while high", 40e-9, Model::Hold::High, 37.5e-9 + high, 2, 1},
+        {"held high while low", 50e-9, Model::Hold::High, 62.5e-9 + high, 3, 2},
+        {"held low while high", 40e-9, Model::Hold::Low, 62.5e-9, 2, 2},
+        {"held low while low", 50e-9, Model::Hold::Low, 62.5e-9, 2, 2},
+    };
+    for (const Case& c : cases) {
+        Params p = test_params();
+        LogicOutputs o;
+        auto rec = std::make_unique<RefRecorder>();
+        rec->o = o;
+        RefRecorder* r = rec.get();
+        Model::Impl m(p, std::move(rec));
+        r->m = &m;
+        m.ref_duty = 0.375;
+        m.t_pclk_next = 1;
+        m.t_ref_next = 12.5e-9;
+        m.run_for(c.at);
+        m.stop_reference(c.hold);
+        m.run_for(200e-9);
+        const std::string at = std::string(" (") + c.name + ")";
+        near(m.t_first_missing, c.missing, 1e-15, "reference: first missing edge, s" + at);
+        check(int(r->rises.size()) == c.rises && int(r->falls.size()) == c.falls,
+              "reference: " + std::to_string(c.rises) + " rises and " + std::to_string(c.falls) + " falls" + at);
+        // back one period after the restart; a reference held high falls first, (1 - duty) before it
+        const double t_back = m.t;
+        m.restart_reference();
+        m.run_for(30e-9);
+        check(!r->rises.empty() && std::fabs(r->rises.back() - (t_back + tr)) < 1e-15, "reference: rises one period after the restart" + at);
+        if (c.hold == Model::Hold::High)
+            check(!r->falls.empty() && std::fabs(r->falls.back() - (t_back + tr - high)) < 1e-15,
+                  "reference: a held-high reference falls before its restart's rise" + at);
+    }
+}
+
 void test_loop_figures() {
     // proportional path only, no delay: first order, fc = I K R / (2 pi N), PM 90, bw = fc
     const double fc = 40e-6 * 0.77e9 * 4.7e3 / (2 * M_PI * 20);
@@ -683,6 +739,7 @@ int main() {
     test_filter();
     test_phase();
     test_divtap();
+    test_reference_hold();
     test_loop_figures();
     test_operating_point();
     test_step();
