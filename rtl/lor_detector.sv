@@ -24,13 +24,16 @@ module lor_detector (
   logic [4:0] limit_used;
   logic       expiring;       // run + 1 >= limit, for the run now held
   logic       overrun;        // run >= limit, for the run now held
+  logic [4:0] limit_compared; // the limit those two were made with
 
   // The sample is compared on the next rising edge, a whole divtap period after it was taken, which
   // is its resolution time. A compare on the falling edge would save half a sample of latency, but
   // at the slow corner its logic does not fit in half a divtap period once the ring runs above 1 GHz.
   // The run's two comparisons with the limit are made a cycle ahead and registered, so the limit's
   // adder is off the flag's path. The limit moves only under the retune handshake, ahead of the
-  // band or ratio that needs it, so it is read a divtap cycle late.
+  // band or ratio that needs it, so it is read a divtap cycle late. A comparison made with a lower
+  // limit than the one now in force is not acted on: the limit sent before arming comes from a ring
+  // still starting.
   always_ff @(posedge divtap or negedge rst_n)
     if (!rst_n) sample <= '0;
     else        sample <= ref_code;
@@ -44,6 +47,7 @@ module lor_detector (
       run         <= '0;
       expiring    <= 1'b0;
       overrun     <= 1'b0;
+      limit_compared <= 5'd31;
       good        <= '0;
       lor         <= 1'b0;
       lor_keep    <= 1'b0;
@@ -56,11 +60,12 @@ module lor_detector (
       // comparisons for the next run: 0 after a change, else run + 1 (31 stays 31)
       expiring <= change ? (limit_used == 5'd1) : ({1'b0, run} + 6'd2 >= {1'b0, limit_used});
       overrun  <= !change && ({1'b0, run} + 6'd1 >= {1'b0, limit_used});
+      limit_compared <= limit_used;
 
       if (!armed) begin
         lor  <= 1'b0;
         good <= '0;
-      end else if (!change && expiring) begin
+      end else if (!change && expiring && limit_compared >= limit_used) begin
         lor  <= 1'b1;
         good <= '0;
         if (!lor) lor_keep <= keep_band;

@@ -1,8 +1,9 @@
 // Band, range and ratio changes with the loss-of-reference limit set first.
 // We keep an upper bound of the divtap rate (divtap edges per 32 reference cycles), measured over
-// 32-cycle blocks whenever nothing is moving. Before a move the bound is scaled to the fastest the
-// new setting can run, the matching limit is sent to the detector and acknowledged, and only then
-// do the range, band or ratio move. The next clean block tightens the bound again. The limit also
+// 32-cycle blocks whenever nothing is moving. Before a move the bound is raised to cover both the old
+// setting and the fastest the new one can run, the matching limit is sent to the detector and
+// acknowledged, and only then do the range, band or ratio move. Once the move has landed the bound
+// drops to the new setting's alone, and the next clean block tightens it again. The limit also
 // covers divtap's uneven edges at N = 16..20, where its short period is 8 of N cycles.
 module retune (
   input  logic       clk,
@@ -40,6 +41,7 @@ module retune (
 
   step_t       step;
   logic [9:0]  rate_bound;
+  logic [9:0]  settled_bound;   // the new setting's alone, taken once the move has landed
   logic        margin_closed;
   logic [3:0]  target_band;
   logic [1:0]  target_range;
@@ -72,6 +74,22 @@ module retune (
       4'd13: step_factor = 7'd63;
       4'd14: step_factor = 7'd69;
       default: step_factor = 7'd77;
+    endcase
+  endfunction
+
+  // A band step towards a slower band runs the ring at least this much slower: the smallest ratio of
+  // band b to band b + k over the model's fits at the three corners (1.015, 1.060, 1.080, 1.148,
+  // 1.170, 1.227, 1.254, 1.382, 1.414, 1.487, 1.524, 1.651, 1.692, 1.797, 1.847 for k = 1..15, over
+  // the vint window, ff_cold the smallest from k = 2), less 3%: 16 / ratio, rounded up
+  function automatic logic [6:0] slower_factor(input logic [3:0] steps);
+    case (steps)
+      4'd0, 4'd1, 4'd2, 4'd3:  slower_factor = 7'd16;
+      4'd4, 4'd5:              slower_factor = 7'd15;
+      4'd6, 4'd7:              slower_factor = 7'd14;
+      4'd8, 4'd9, 4'd10:       slower_factor = 7'd12;
+      4'd11:                   slower_factor = 7'd11;
+      4'd12, 4'd13, 4'd14:     slower_factor = 7'd10;
+      default:                 slower_factor = 7'd9;
     endcase
   endfunction
 
@@ -123,6 +141,7 @@ module retune (
 
   // Scaling steps share one multiplier
   logic [3:0]  faster_steps;
+  logic [3:0]  slower_steps;
   logic [1:0]  range_steps;
   logic [14:0] vco_bound;        // VCO periods per reference period, times 32
   logic [14:0] factor_a;
@@ -132,16 +151,19 @@ module retune (
   logic [22:0] ratio_scaled;
   logic [14:0] vco_scaled;
   logic [10:0] margin_sum;
+  logic [10:0] settled_margin_sum;
 
   assign faster_steps = (band > target_band) ? band - target_band : 4'd0;
+  assign slower_steps = (target_band > band) ? target_band - band : 4'd0;
   assign range_steps  = (target_range > range) ? target_range - range : 2'd0;
 
   always_comb begin
     factor_a = {5'b0, rate_bound};
-    factor_b = {1'b0, step_factor(faster_steps)};
+    factor_b = (slower_steps != 4'd0) ? {1'b0, slower_factor(slower_steps)} : {1'b0, step_factor(faster_steps)};
     if (step == SCALE_RANGE) begin
       factor_b = {1'b0, range_factor(range_steps)};
     end else if (step == SCALE_VCO) begin
+      factor_a = {5'b0, settled_bound};
       factor_b = {3'b0, ratio};
     end else if (step == SCALE_RATIO) begin
       factor_a = vco_bound;
@@ -154,6 +176,7 @@ module retune (
   assign ratio_scaled = (product + 23'd1023) >> 10;
   assign vco_scaled   = (ratio >= 5'd16) ? 15'((product + 23'd1) >> 1) : product[14:0];
   assign margin_sum   = {1'b0, rate_bound} + {3'b0, rate_bound[9:2]} + 11'(rate_bound[1:0] != 2'd0);
+  assign settled_margin_sum = {1'b0, settled_bound} + {3'b0, settled_bound[9:2]} + 11'(settled_bound[1:0] != 2'd0);
 
   // Rate measurement
   logic [7:0]  block_edges;
@@ -177,6 +200,7 @@ module retune (
     if (!rst_n) begin
       step          <= IDLE;
       rate_bound    <= RATE_MAX;
+      settled_bound <= RATE_MAX;
       margin_closed <= 1'b0;
       shortfall     <= short_fall(RATIO_RESET);
       target_band   <= BAND_RESET;
@@ -212,9 +236,11 @@ module retune (
           rate_bound <= saturate(band_scaled);
           step       <= SCALE_BAND;
         end
-        // the ratio's two steps only run when it moves
+        // A slower band leaves the bound as it is until the move has landed
         SCALE_BAND: begin
-          rate_bound <= saturate(band_scaled);
+          if (slower_steps == 4'd0) rate_bound <= saturate(band_scaled);
+          settled_bound <= saturate(band_scaled);
+          // the ratio's two steps only run when it moves
           if (target_ratio != ratio) step <= SCALE_VCO;
           else                       step <= SCALE_MARGIN;
         end
@@ -223,18 +249,20 @@ module retune (
           step      <= SCALE_RATIO;
         end
         // The old rate can last into the first divided period after the move, so the bound
-        // never drops here; the next clean block lowers it.
-        // The shortfall too covers both ratios until the next clean block.
+        // never drops here, and the shortfall covers both ratios until the ratio has landed.
         SCALE_RATIO: begin
           if (target_ratio != ratio && ratio_scaled > 23'(rate_bound))
             rate_bound <= saturate(ratio_scaled);
+          settled_bound <= saturate(ratio_scaled);
           if (short_fall(target_ratio) > shortfall)
             shortfall <= short_fall(target_ratio);
           step <= SCALE_MARGIN;
         end
         SCALE_MARGIN: begin
-          if (target_closed && !margin_closed)
-            rate_bound <= saturate(23'(margin_sum));
+          if (target_closed && !margin_closed) begin
+            rate_bound    <= saturate(23'(margin_sum));
+            settled_bound <= saturate(23'(settled_margin_sum));
+          end
           margin_closed <= target_closed;
           wait_count    <= '0;
           step          <= WAIT_LIMIT;
@@ -256,13 +284,25 @@ module retune (
             restart <= 1'b1;
           end
           wait_count <= '0;
-          if (target_ratio != ratio) step <= WAIT_RATIO;
-          else                       step <= IDLE;
+          // The band and range land with this edge, before the detector can take a new limit
+          if (target_ratio != ratio) begin
+            step <= WAIT_RATIO;
+          end else begin
+            if (settled_bound < rate_bound) rate_bound <= settled_bound;
+            step <= IDLE;
+          end
         end
+        // The divider takes the new ratio at the next end of count, before its acknowledgement
+        // comes back; a divider that never answers keeps the bound that covers both ratios.
         WAIT_RATIO: begin
           wait_count <= wait_count + 1'b1;
-          if (ratio_ack == ratio_req || wait_count == WAIT_MAX)
+          if (ratio_ack == ratio_req) begin
+            if (settled_bound < rate_bound) rate_bound <= settled_bound;
+            shortfall <= short_fall(ratio);
+            step      <= IDLE;
+          end else if (wait_count == WAIT_MAX) begin
             step <= IDLE;
+          end
         end
         default: step <= IDLE;
       endcase

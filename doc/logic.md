@@ -210,20 +210,35 @@ that shortfall, s = (1 - 16/N) rounded up in 1/256 (0 for N = 10..16, 16, 29, 41
 
     limit = floor((5/8 * r / 32 * 256 + s) / 256) + 1 divtap edges.
 
-Before any move the bound is scaled to the fastest the new setting can run: by 2 for one range step
-towards the fast range and 2.44 for two (the model's fits at the three corners give at most 1.81 for a
-step, nominal against slow at ff_cold at vint = 0.4 V, and 1.50 at vcm, at ss_hot; fast against nominal
-at most 1.32), by 1.11 per band step towards a faster band (the fits give at most 1.103), and by the
-divtap-per-VCO ratio of the new N against the old one, never lower than before (the old rate can last
-into the first divided period). The shortfall likewise takes the larger of the old and the new N's.
-The new limit is acknowledged by the divtap domain before the band or ratio moves. The next clean
-block lowers the bound and the shortfall again.
+A move has two bounds. The new setting's own is the old bound scaled by 2 for one range step towards
+the fast range and 2.44 for two (the model's fits at the three corners give at most 1.81 for a step,
+nominal against slow at ff_cold at vint = 0.4 V, and 1.50 at vcm, at ss_hot; fast against nominal at
+most 1.32), by 1.11 per band step towards a faster band (the fits give at most 1.103), by a factor
+below 1 for steps towards a slower band (the fits' smallest ratio of band b to band b + k over the three
+corners and the vint window, less 3%: 1 for k = 1..3, 15/16 for 4 and 5, 14/16 for 6 and 7, 12/16 for
+8..10, 11/16 for 11, 10/16 for 12..14 and 9/16 for 15), and by the divtap-per-VCO ratio of the new N
+against the old one. Before the move the bound is raised to cover both the old setting and the new
+one's bound, and the shortfall takes the larger of the old and the new N's; the limit that follows is
+acknowledged by the divtap domain before the band, range or ratio moves. Once the move has landed, the
+bound drops to the new setting's own: on the edge that moves the band and range, or for a ratio once
+the divider's acknowledgement has come back, with the shortfall of the new N. A range step towards the
+slow range is not counted as slower, because the current settles over 0.5 µs. The next clean block
+lowers the bound again.
 
 For example, locked at N = 10 divtap runs at the reference rate, S is 32, r is 34 * 1.25 = 43 and the
 limit is 1 edge: every divtap period contains at least one reference edge. At N = 20 S is 64 and the
 limit is 2. In the search at ss_hot and N = 20, band 1 of the nominal range at vcm (about 593 MHz)
 gives S of about 47: without the shortfall the limit would be 1 edge, and divtap's 8-cycle period
 (13.5 ns) is shorter than a 62.5% reference phase (15.6 ns); with it the limit is 2.
+
+For example, at ss_hot and N = 20 the search's move to the fast range leaves band 0 of the nominal
+range (bound 53, limit 2 edges) for band 8 of the fast range, eight bands slower: the bound is 106
+(limit 3) until the move, 106 * 12/16 = 80 (limit 2) from the edge of the move, and the next clean
+block measures 39 (limit 1).
+
+The detector compares a run with the limit a divtap cycle ahead, and a comparison made with a lower
+limit than the one now in force is not acted on: the limit sent before arming comes from a ring still
+starting.
 
 ## Ratio hand-off
 
@@ -303,8 +318,9 @@ development aids, not the logic bench.
 The sweep (`+lock`, `+search` and `+duty` run its three parts alone) stops the reference low after a
 falling edge and measures the flag from the first missing rising edge. In lock it stops four times at
 every N from 10 to 20 at four shifts of divtap: worst 3.89 periods (N = 10). During start-up and search it
-stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.93 periods (N = 10).
-The whole run (all three parts in one simulation, Icarus run of 23 Dec with the divider's divtap edges)
+stops at 60 points 137.5 ns apart from PRESET entry at N = 10, 15, 16 and 20: worst 3.87 periods (N = 10).
+The whole run (all three parts in one simulation, Icarus run of 23 Dec on the logic that drops the bound
+once a move has landed; the duty part run alone gives the same)
 raised no flag on a running reference, including cold starts and 10 µs of lock at 37.5% and 62.5%
 reference duty, and the band never moved while the reference was stopped. An earlier search-part run
 (21 Dec, evenly spaced divtap) put its worst stop (3.93 periods, N = 10) in ACQUIRE, where the limit is
