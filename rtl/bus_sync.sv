@@ -9,7 +9,9 @@ module bus_sync #(
   output logic             src_synced,   // the destination holds src_data
   input  logic             dst_clk,
   input  logic             dst_rst_n,
-  output logic [WIDTH-1:0] dst_data
+  output logic [WIDTH-1:0] dst_data,
+  output logic             dst_loading,  // dst_data takes dst_next on the next dst_clk edge
+  output logic [WIDTH-1:0] dst_next      // stable while dst_loading
 );
   logic [WIDTH-1:0] held;
   logic             req;
@@ -37,6 +39,9 @@ module bus_sync #(
     end
 
   // Destination side
+  assign dst_loading = (req_sync[1] != ack);
+  assign dst_next    = held;
+
   always_ff @(posedge dst_clk or negedge dst_rst_n)
     if (!dst_rst_n) begin
       req_sync <= '0;
@@ -44,7 +49,7 @@ module bus_sync #(
       dst_data <= RESET;
     end else begin
       req_sync <= {req_sync[0], req};
-      if (req_sync[1] != ack) begin
+      if (dst_loading) begin
         dst_data <= held;
         ack      <= req_sync[1];
       end

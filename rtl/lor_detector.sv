@@ -10,6 +10,8 @@ module lor_detector (
   input  logic [2:0] ref_code,     // {falling-edge toggle, rising-edge Gray count}, reference-domain flops
   input  logic       armed,
   input  logic [4:0] limit,        // divtap edges, at least 1
+  input  logic       limit_loading, // the limit takes limit_next on the next divtap edge
+  input  logic [4:0] limit_next,
   input  logic       keep_band,    // reference-domain level, synchronised on divtap
   output logic       lor,
   output logic       lor_keep      // band kept through this loss of reference, steady while lor is set
@@ -24,16 +26,18 @@ module lor_detector (
   logic [4:0] limit_used;
   logic       expiring;       // run + 1 >= limit, for the run now held
   logic       overrun;        // run >= limit, for the run now held
-  logic [4:0] limit_compared; // the limit those two were made with
+  logic       limit_rose;     // the limit rose on the last edge, after those two were made
 
   // The sample is compared on the next rising edge, a whole divtap period after it was taken, which
   // is its resolution time. A compare on the falling edge would save half a sample of latency, but
   // at the slow corner its logic does not fit in half a divtap period once the ring runs above 1 GHz.
   // The run's two comparisons with the limit are made a cycle ahead and registered, so the limit's
   // adder is off the flag's path. The limit moves only under the retune handshake, ahead of the
-  // band or ratio that needs it, so it is read a divtap cycle late. A comparison made with a lower
-  // limit than the one now in force is not acted on: the limit sent before arming comes from a ring
-  // still starting.
+  // band or ratio that needs it, so it is read a divtap cycle late, and a comparison made on the edge
+  // that raised the limit is not acted on: the limit sent before arming comes from a ring still
+  // starting, and a comparison with it could set the flag as the armed limit arrived. Whether the
+  // limit rises is registered from the synchroniser's next value, so the limit stays off the flag's
+  // path.
   always_ff @(posedge divtap or negedge rst_n)
     if (!rst_n) sample <= '0;
     else        sample <= ref_code;
@@ -47,7 +51,7 @@ module lor_detector (
       run         <= '0;
       expiring    <= 1'b0;
       overrun     <= 1'b0;
-      limit_compared <= 5'd31;
+      limit_rose  <= 1'b0;
       good        <= '0;
       lor         <= 1'b0;
       lor_keep    <= 1'b0;
@@ -60,12 +64,12 @@ module lor_detector (
       // comparisons for the next run: 0 after a change, else run + 1 (31 stays 31)
       expiring <= change ? (limit_used == 5'd1) : ({1'b0, run} + 6'd2 >= {1'b0, limit_used});
       overrun  <= !change && ({1'b0, run} + 6'd1 >= {1'b0, limit_used});
-      limit_compared <= limit_used;
+      limit_rose <= limit_loading && (((limit_next == 5'd0) ? 5'd1 : limit_next) > limit_used);
 
       if (!armed) begin
         lor  <= 1'b0;
         good <= '0;
-      end else if (!change && expiring && limit_compared >= limit_used) begin
+      end else if (!change && expiring && !limit_rose) begin
         lor  <= 1'b1;
         good <= '0;
         if (!lor) lor_keep <= keep_band;

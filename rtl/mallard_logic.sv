@@ -71,7 +71,8 @@ module mallard_logic (
     .src_synced(),
     .dst_clk(refclk), .dst_rst_n(rst_ref_n),
     .dst_data({ref_enable, ref_manual, ref_hold, ref_band_manual, ref_range_manual, icp_int, icp_prop,
-               ref_ratio_next, ref_ratio_seq, ref_start_seq})
+               ref_ratio_next, ref_ratio_seq, ref_start_seq}),
+    .dst_loading(), .dst_next()
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
@@ -177,6 +178,11 @@ module mallard_logic (
   logic       ref_fall_toggle;
   logic       tap_armed;
   logic [4:0] tap_limit;
+  logic       tap_limit_loading;
+  logic [4:0] tap_limit_next;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       tap_armed_next;  // only the limit's rise matters to the detector
+  /* verilator lint_on UNUSEDSIGNAL */
   logic       keep_band_tap;
 
   gray_counter #(.WIDTH(2)) ref_counter (.clk(refclk), .rst_n(rst_ref_n), .gray(ref_gray));
@@ -187,7 +193,8 @@ module mallard_logic (
 
   bus_sync #(.WIDTH(6), .RESET({1'b0, 5'd31})) limit_sync (
     .src_clk(refclk), .src_rst_n(rst_ref_n), .src_data(limit_word), .src_synced(limit_synced),
-    .dst_clk(divtap), .dst_rst_n(rst_tap_n), .dst_data({tap_armed, tap_limit})
+    .dst_clk(divtap), .dst_rst_n(rst_tap_n), .dst_data({tap_armed, tap_limit}),
+    .dst_loading(tap_limit_loading), .dst_next({tap_armed_next, tap_limit_next})
   );
 
   // The flag latches this level as it rises. The reference domain reads the latched bit a cycle
@@ -198,7 +205,9 @@ module mallard_logic (
 
   lor_detector reference_watch (
     .divtap(divtap), .rst_n(rst_tap_n), .ref_code({ref_fall_toggle, ref_gray}), .armed(tap_armed),
-    .limit(tap_limit), .keep_band(keep_band_tap), .lor(lor_flag), .lor_keep(lor_keep)
+    .limit(tap_limit), .limit_loading(tap_limit_loading),
+    .limit_next(tap_limit_next), .keep_band(keep_band_tap), .lor(lor_flag),
+    .lor_keep(lor_keep)
   );
 
   // Flags the reference domain has seen, for the register block's lock mask
@@ -239,7 +248,8 @@ module mallard_logic (
     .src_synced(),
     .dst_clk(pclk), .dst_rst_n(rst_pclk_n),
     .dst_data({snap_state, snap_band, snap_range, snap_count, snap_ratio, snap_cal_fail, snap_cal_done,
-               snap_busy, snap_retry, snap_lol, snap_pending, snap_seq, snap_armed, snap_lor_count})
+               snap_busy, snap_retry, snap_lol, snap_pending, snap_seq, snap_armed, snap_lor_count}),
+    .dst_loading(), .dst_next()
   );
   /* verilator lint_on PINCONNECTEMPTY */
 

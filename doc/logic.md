@@ -136,7 +136,7 @@ band of the nominal range misses by 4 counts or more where a range move is wante
 |---|---|---|
 | N = 10, 15, 16, 20, no drift | nominal, 13, 5, 4, 0 | 11.3, 12.0, 12.0, 11.3 |
 | N = 20, ring x0.938, one move to the fast range | fast, 2 | 18.7 |
-| N = 10, ring x1.145, one move to the slow range | slow, 8 | 16.1 |
+| N = 10, ring x1.145, one move to the slow range | slow, 8 | 16.4 |
 
 (logic bench of 23 Dec, logic of commit 9d9b89f, with the divider's divtap edges in the model.) The same cold starts with the
 reference at 37.5% and at 62.5% duty, at every N from 10 to 20, with the ring as fitted and at 80% and
@@ -238,7 +238,8 @@ block measures 39 (limit 1).
 
 The detector compares a run with the limit a divtap cycle ahead, and a comparison made with a lower
 limit than the one now in force is not acted on: the limit sent before arming comes from a ring still
-starting.
+starting. Whether the limit rises is registered from the synchroniser's next value, on the edge that
+loads it, so the limit stays off the flag's path.
 
 ## Ratio hand-off
 
