@@ -577,3 +577,9 @@ Faults found after landing
      - the limit covers divtap's short period
      - cold_lor_duty, cold_lock_duty
      - no flag; locks within 19.1 µs (model)
+   * - RD-2
+     - ss_hot, N = 20: a stop just after the move to the fast range flagged up to 4.15 periods after the first missing edge
+     - medium
+     - once a move lands, the bound drops to the new setting's own
+     - lor_range_move_late
+     - worst 3.81 periods (model)

@@ -143,8 +143,8 @@ inside). The bandwidth, phase margin, K and jitter figures come from the clean-c
 (21 Dec), where every range was fitted in full; the runs at 1ab4119 and bd4a248, which fit in full only
 the ranges that the search keeps, bd4a248 without the deck store, printed the same figures. The cold
 start, lock room, loss-of-reference and duty figures, and the range, band, K and bandwidth at ff_cold,
-come from `signoff sim signoff/mallard.toml model` at each corner on 23 Dec (logic of commit 9d9b89f), the first
-run with the divider's divtap edges in the model and the limit's shortfall in the logic:
+come from `signoff sim signoff/mallard.toml model` at each corner on 23 Dec (logic of commit aa196bc, where the
+divtap rate bound drops to the new setting's own once a move has landed):
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
@@ -152,12 +152,13 @@ run with the divider's divtap edges in the model and the limit's shortfall in th
 | K_vI, K_vP there (GHz/V) | 0.60, 0.77 | 0.42, 0.56 | 0.60, 0.73 | |
 | bandwidth (MHz) | 2.29 | 2.13 | 1.85 | bandwidth: 1..3 |
 | phase margin (deg) | 65.2 | 67.0 | 60.7 | phase_margin: ≥ 55 |
-| cold start to lock, worst of N = 10..20 (µs) | 12.06 | 19.10 (N = 17..20 move to the fast range) | 16.86 (N = 10..12 move to the slow range) | cold_lock: ≤ 25 |
+| cold start to lock, worst of N = 10..20 (µs) | 12.06 | 19.10 (N = 17..20 move to the fast range) | 16.54 (N = 10..12 move to the slow range) | cold_lock: ≤ 25 |
 | room from the locked vint to the nearer window trip, worst of N = 10..20 (%) | 20.5 | 13.4 | 22.9 | lock_room: ≥ 9 |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
 | cold start at N = 20 with the ring at the slowest of 10 mismatch samples (x0.951) (µs) | | 18.94 | | cold_lock_slow_ring: ≤ 25 |
 | loss of reference flagged after (periods), band moves | 3.21, 0 | 3.50, 0 | 3.46, 0 | lor_flag ≤ 4, lor_band_held 0 |
-| cold starts with the reference at 37.5% and 62.5% duty, worst of N = 10..20 (µs) | 12.06 | 19.10 | 16.86 | cold_lock_duty: ≤ 25; at N = 20 cold_lock_duty375_n20, cold_lock_duty625_n20: ≤ 25 |
+| the reference stopped every 12.5 ns through the first 1.2 µs after each range move (N = 10, 17, 20; 37.5, 50, 62.5% duty; held low and high): stops flagged later than 4 periods, worst (periods), flags on a running reference, band moves | no move | 0 of 1152, 3.81, 0, 0 | 0 of 576, 2.96, 0, 0 | lor_range_move_late 0, lor_range_move_running 0, lor_range_move_band 0 |
+| cold starts with the reference at 37.5% and 62.5% duty, worst of N = 10..20 (µs) | 12.06 | 19.10 | 16.54 | cold_lock_duty: ≤ 25; at N = 20 cold_lock_duty375_n20, cold_lock_duty625_n20: ≤ 25 |
 | loss-of-reference flags with the reference running, cold starts at N = 10..20 at 37.5, 50 and 62.5% duty | 0 | 0 | 0 | cold_lor_duty: 0; at N = 20 cold_lor_duty375_n20, cold_lor_duty625_n20: 0 |
 | C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
 | random jitter estimate, 10 kHz..20 MHz at 800 MHz (ps rms) | 39.7 | | | jitter ≤ 12 (missed), stretch ≤ 9 |
@@ -213,8 +214,8 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
-| logic | failed cases of 175, unknown outputs after reset (logic bench of 23 Dec, logic of commit 9d9b89f) | 0, 0 | | | logic_bench 0, logic_reset 0 |
-| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), clean-clone run at d1e13fc | 0, 0.227 / 0.069 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
+| logic | failed cases of 175, unknown outputs after reset (`signoff sim` of the logic bench, 23 Dec, logic of commit aa196bc) | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), `signoff sim` of the flow, logic of commit aa196bc | 0, 0.361 / 0.087 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
 Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the

@@ -1698,6 +1698,54 @@ at fvco/8 at every N with the reference at 50%, and the Icarus loop model spaced
   periods after the first missing edge. The cases now time the detector's own flag, which the model
   reads, and check that irq follows within three pclk cycles.
 
+### Late loss of reference after a move to a slower setting
+
+At ss_hot and N = 20 a reference stopped in the first microsecond after the search's move to the fast
+range was flagged up to 4.15 reference periods after the first missing edge. The model bench timed the
+flag only from a lock, the logic bench stopped the reference once half a period after a range move at
+nominal() parameters, and the Icarus sweep stopped 137.5 ns apart around its ideal loop, held low only.
+
+- **Cause.** Before a move retune scaled the divtap rate bound to the fastest the new setting can run,
+  and never lowered it for a slower band; the next clean block, about 1 µs later, did. The move to the
+  fast range scaled the bound by 2 from band 0 of the nominal range (53, a limit of 2 edges) and also
+  set band 8, eight bands slower: the limit read 3 edges while the ring ran at 459 MHz, and three
+  divtap periods of 17.5 and 26.2 ns plus the detector's two take more than 4 reference periods.
+- **Shown first.** The model's reference can be held high as well as low, and the model bench stops it
+  every 12.5 ns through the first 1.2 µs after each range move in cold starts at N = 10, 17 and 20 at
+  37.5%, 50% and 62.5% duty (rows lor_range_move_late, lor_range_move_running, lor_range_move_band). On
+  the logic as landed, 18 of 1152 stops at ss_hot came later than 4 periods, all at N = 20, worst 4.151
+  (37.5%, held high); ff_cold's move to the slow range at N = 10 gave at most 2.96 (development run of
+  the bench of commit e9648e0 on the parameters fitted by `signoff sim` of the model on 23 Dec).
+- **Fix, in the logic.** Retune keeps a second bound, the new setting's own, with a factor below 1 for
+  steps towards a slower band, and drops to it once the move has landed (on the edge that moves band and
+  range, or when the divider acknowledges a ratio); see the logic description. At the move to the fast
+  range the limit is 2 edges from that edge on. The first fix made the Icarus sweep flag a running
+  reference at N = 20 in BIAS, on the edge where the armed limit of 2 arrived: the detector's run
+  comparison, made a cycle ahead with the limit sent before arming (1, from the ring as it started),
+  set the flag. Its duty part alone does the same on the logic as landed. The detector no longer acts
+  on a comparison made with a lower limit than the one in force. Compared directly with the limit in
+  force, that check put the limit back on the flag's path, and the clean-clone CI run at 279e708 failed
+  logic_setup (-0.066 ns at the flow's slow corner, limit_sync to lor_keep's enable). The rise is now
+  registered on the edge that loads the limit, from the synchroniser's next value (setup +0.361 ns,
+  `signoff sim` of the flow at aa196bc). Ignoring the comparison after every load, lowered limits
+  included, was tried first and delayed the flag by a divtap period where a stop met a load: 4.29
+  periods at ss_hot at the arming edge at every N, 4.71 at tt and N = 13.
+- **Runs.** Development run of the model bench on the same parameters (logic of commits 279e708 and aa196bc): no
+  stop later than 4 periods (worst 3.81 at ss_hot, right at the move, before the lower limit lands;
+  2.96 at ff_cold), no flag on a running reference, no band move. A development sweep stopping the
+  reference every 12.5 ns from 2 to 30 µs after the enable at every N, at the three duties, held low and
+  high, on the tt, ss_hot and ff_cold fits, raised no flag on a running reference; every stop at
+  N = 10..13 and 16..20 came within 3.84 periods. `signoff sim` of the model at each corner (23 Dec,
+  logic of commit aa196bc): the three new rows met at ss_hot (0 of 1152 stops late, worst 3.81) and
+  ff_cold (0 of 576, worst 2.96); loss of reference in lock 3.21, 3.50 and 3.46 periods as before; the
+  cold starts at ff_cold at N = 11..15 lock 0.16 to 0.32 µs sooner, because the limit is already low
+  when the search's first PRESET block ends (worst 16.54 µs, was 16.86); tt and ss_hot as before.
+- **Left open.** The same sweep flags stops in PRESET at N = 14 and 15 up to 4.42 periods (tt) and 4.39
+  (ss_hot), on the logic as landed as well. The ring starts on band 8, so divtap at N = 15, one period a
+  count, runs at 25.2 MHz at ss_hot, slower than the reference, and even a limit of one edge takes three
+  divtap periods. At tt the late stops fall in the few cycles around the ratio's move from 20 to 15 at
+  PRESET entry, before the lower limit lands. It stands in signoff/pending (lor_start_n14_n15).
+
 ### No deck store
 
 Until 22 Dec the model's fit and noise decks went through a store in `build/store` that a later run read

@@ -138,7 +138,7 @@ band of the nominal range misses by 4 counts or more where a range move is wante
 | N = 20, ring x0.938, one move to the fast range | fast, 2 | 18.7 |
 | N = 10, ring x1.145, one move to the slow range | slow, 8 | 16.4 |
 
-(logic bench of 23 Dec, logic of commit 9d9b89f, with the divider's divtap edges in the model.) The same cold starts with the
+(logic bench of 23 Dec, logic of commit aa196bc, with the divider's divtap edges in the model.) The same cold starts with the
 reference at 37.5% and at 62.5% duty, at every N from 10 to 20, with the ring as fitted and at 80% and
 75% of it, lock with no loss-of-reference flag (66 cases).
 
@@ -297,7 +297,7 @@ N = 10..15, but that comparison missed setup by 2.9 ns at the slow Liberty corne
 | Yosys read, proc, check, no latches | `make rtl-lint` | passes |
 | Yosys generic `synth` | `yosys -p "read_slang rtl/*.sv --top mallard_logic; synth -top mallard_logic; stat"` | 3479 cells, 523 of them flops, no latches |
 | Icarus reset test | `make reset-test` | reset_unknown = 0 |
-| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 175 cases, 0 failures (logic bench of 23 Dec, logic of commit 9d9b89f) |
+| Logic bench, the logic around the loop model at nominal() | `signoff sim signoff/mallard.toml logic` | 175 cases, 0 failures (`signoff sim` of the logic bench, 23 Dec, logic of commit aa196bc) |
 | Stock OpenROAD flow, sky130hd, slow and fast Liberty, 5% derate | `make flow` (bench `flow`) | no routing violation, worst setup slack +0.29 ns (slow), worst hold slack +0.08 ns (fast), routed and extracted logic with the lock mask, 36,481 µm² of cells at 40% utilisation on a die of 97,001 µm² (`FLOW_CORES=2 signoff sim signoff/mallard.toml flow` at 33b8c9d, 19.7 minutes with other simulations on the machine) |
 
 The reset test holds `rst_n` low with every input at a legal level and the clocks running (refclk 40 MHz,
