@@ -75,14 +75,20 @@ std::string flags_text(const std::vector<double>& flags, double t_enable) {
     return text;
 }
 
+// Reset, RATIO = n and the enable write; returns the enable write's time.
+double enable(Model& m, int n) {
+    m.reset();
+    if (!m.write(kRatio, n)) throw std::runtime_error("RATIO write refused for N = " + std::to_string(n));
+    const double t0 = m.now();
+    m.write(kCtrl, kCtrlEnable);
+    return t0;
+}
+
 // Enable with ratio n from reset; returns the time from the enable write to STATUS.locked, or -1. The
 // enable write's time goes to t_enable when given.
 double cold_start(Model& m, int n, double timeout, double* t_enable = nullptr) {
-    m.reset();
-    if (!m.write(kRatio, n)) throw std::runtime_error("RATIO write refused for N = " + std::to_string(n));
-    double t0 = m.now();
+    const double t0 = enable(m, n);
     if (t_enable) *t_enable = t0;
-    m.write(kCtrl, kCtrlEnable);
     while (m.now() - t0 < timeout) {
         m.run_for(kPoll);
         if (m.read(kStatus) & kLocked) return m.now() - t0;
@@ -192,11 +198,7 @@ MoveLor lor_after_range_moves(Bench& b, const Params& p) {
     const double tref = 1.0 / p.fref, step = 12.5e-9, span = 1.2e-6;
     auto start = [&](Model& m, int n, double duty) {
         m.set_reference_duty(duty);
-        m.reset();
-        if (!m.write(kRatio, n)) throw std::runtime_error("RATIO write refused for N = " + std::to_string(n));
-        const double t0 = m.now();
-        m.write(kCtrl, kCtrlEnable);
-        return t0;
+        return enable(m, n);
     };
     for (int n : {10, 17, 20})
         for (double duty : {kDutyLow, 0.5, kDutyHigh}) {
@@ -214,7 +216,7 @@ MoveLor lor_after_range_moves(Bench& b, const Params& p) {
                 for (double& t : moves) t -= t0;
             }
             for (double t_move : moves) {
-                int late = 0;
+                int late = 0, stops = 0;
                 double worst = 0;
                 for (int k = 0; k * step < span; ++k)
                     for (Model::Hold hold : {Model::Hold::Low, Model::Hold::High}) {
@@ -233,14 +235,15 @@ MoveLor lor_after_range_moves(Bench& b, const Params& p) {
                         m.run_for(0.5e-6);
                         const double t_last = m.ref_edges().back();
                         for (double t : m.band_changes()) r.band_moves += t > t_last;
-                        ++r.cases;
+                        ++stops;
                         late += periods > 4;
                         worst = std::max(worst, periods);
                     }
                 char buf[200];
                 std::snprintf(buf, sizeof buf, "range move at %.2f us, N = %d, reference duty %.1f%%: %d stops, worst flag %.2f periods after the first missing edge, %d later than 4",
-                              t_move * 1e6, n, 100 * duty, 2 * int(std::ceil(span / step - 1e-9)), worst, late);
+                              t_move * 1e6, n, 100 * duty, stops, worst, late);
                 b.say(buf);
+                r.cases += stops;
                 r.late += late;
                 r.worst = std::max(r.worst, worst);
             }
