@@ -171,21 +171,24 @@ void test_phase() {
     near(worst, 0, 1e-14, "phase: divided edges against the closed form, within 10 fs (s)");
 }
 
-// divtap in the engine: a ring held at 800 MHz, divtap rising 14 and 6 cycles before each count's end
-// at N = 20 (8 and 12 cycles apart) and 6 before it at N = 15, t_div after the ring's edge as divclk.
-struct TapRecorder : Logic {
+// A logic stand-in that records the times one of its inputs rose and fell.
+struct InputRecorder : Logic {
     const Model::Impl* m = nullptr;
+    bool LogicInputs::*input = nullptr;
     bool last = false;
-    std::vector<double> rises;
+    std::vector<double> rises, falls;
     LogicOutputs o;
+    explicit InputRecorder(bool LogicInputs::*which) : input(which) {}
     void eval(const LogicInputs& in) override {
-        if (m && in.divtap && !last) rises.push_back(m->t);
-        last = in.divtap;
+        if (m && in.*input != last) (in.*input ? rises : falls).push_back(m->t);
+        last = in.*input;
     }
     LogicOutputs outputs() const override { return o; }
     int prdata() const override { return 0; }
 };
 
+// divtap in the engine: a ring held at 800 MHz, divtap rising 14 and 6 cycles before each count's end
+// at N = 20 (8 and 12 cycles apart) and 6 before it at N = 15, t_div after the ring's edge as divclk.
 void test_divtap() {
     for (int n : {20, 15}) {
         Params p = test_params();
@@ -195,9 +198,9 @@ void test_divtap() {
         }
         LogicOutputs o;
         o.en_bias = true, o.en_pump = false, o.preset = true, o.band = 0, o.ratio = n;
-        auto rec = std::make_unique<TapRecorder>();
+        auto rec = std::make_unique<InputRecorder>(&LogicInputs::divtap);
         rec->o = o;
-        TapRecorder* r = rec.get();
+        InputRecorder* r = rec.get();
         Model::Impl m(p, std::move(rec));
         r->m = &m;
         free_ring(m, o, 0.9, n);
@@ -221,19 +224,6 @@ void test_divtap() {
 // The reference's stops at 37.5% duty (25 ns period, high for 9.375 ns), its edges recorded as the logic
 // sees them: held low lets a fall already due come and no rise after; held high lets a rise due come
 // and no fall after it; the first missing edge is the one the stop removed.
-struct RefRecorder : Logic {
-    const Model::Impl* m = nullptr;
-    bool last = false;
-    std::vector<double> rises, falls;
-    LogicOutputs o;
-    void eval(const LogicInputs& in) override {
-        if (m && in.refclk != last) (in.refclk ? rises : falls).push_back(m->t);
-        last = in.refclk;
-    }
-    LogicOutputs outputs() const override { return o; }
-    int prdata() const override { return 0; }
-};
-
 void test_reference_hold() {
     const double tr = 25e-9, high = 0.375 * tr;
     struct Case { const char* name; double at; Model::Hold hold; double missing; int rises, falls; };
@@ -248,9 +238,9 @@ void test_reference_hold() {
     for (const Case& c : cases) {
         Params p = test_params();
         LogicOutputs o;
-        auto rec = std::make_unique<RefRecorder>();
+        auto rec = std::make_unique<InputRecorder>(&LogicInputs::refclk);
         rec->o = o;
-        RefRecorder* r = rec.get();
+        InputRecorder* r = rec.get();
         Model::Impl m(p, std::move(rec));
         r->m = &m;
         m.ref_duty = 0.375;
