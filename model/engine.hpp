@@ -45,6 +45,8 @@ struct Model::Impl {
     double t = 0;
     FilterState fs;
     double drift = 1.0;
+    double t_range_move = -1;  // the last range move, and its ranges (Params::range_move)
+    int move_from = 0, move_to = 0;
     bool vint_forced = false;
     double vint_force = 0;
     double q_trim_int = 0;     // C added to the integral path at every comparison (seeded step runs)
@@ -93,7 +95,7 @@ struct Model::Impl {
     bool have_outputs = false;
 
     Impl(const Params& params, std::unique_ptr<Logic> l);
-    double freq_at(const FilterState& s) const;
+    double freq_at(const FilterState& s, double time) const;
     void advance(double t_end);
     void step_to(double t_next);
     void process_events();

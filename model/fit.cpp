@@ -235,6 +235,38 @@ std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop,
     return d;
 }
 
+// ---- range moves ----
+
+// The ring through a move of its current range as the logic drives it, both bits through the kit
+// buffers on one edge, at band 8 and vint = VDD / 2 with vprop at vcm. The search moves one range
+// step at a time, either way.
+const double kMoveAt = 30e-9, kMoveRecord = 400e-9;
+bool search_move(int from, int to) { return from != to && std::abs(from - to) == 1; }
+std::string range_move_name(int from, int to) { return "range_move" + std::to_string(from) + std::to_string(to); }
+
+std::string range_move_deck(const FitSetup& s, int from, int to) {
+    std::string d = deck_head(s, "ring frequency through a range move from " + std::to_string(from) + " to " + std::to_string(to));
+    std::istringstream in(osc_assembly(s, "vvint vint 0 dc " + fmt("%.5f", s.vdd / 2), from));
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.rfind("vr1 ", 0) == 0 || line.rfind("vr0 ", 0) == 0) {
+            const int bit = line[2] == '1' ? 1 : 0;
+            const std::string v0 = ((from >> bit) & 1) ? fmt("%g", s.vdd) : "0", v1 = ((to >> bit) & 1) ? fmt("%g", s.vdd) : "0";
+            d += "vr" + std::to_string(bit) + " r" + std::to_string(bit) + "s 0 pwl(0 " + v0 + " " + fmt("%.4g", kMoveAt) + " " + v0 + " " +
+                 fmt("%.6g", kMoveAt + 50e-12) + " " + v1 + ")\n";
+            continue;
+        }
+        d += line + "\n";
+    }
+    d += "vvd vprop vcm dc 0\n";
+    d += ".save v(clkout)\n.control\nset wr_singlescale\nset wr_vecnames\n";
+    for (int k = 0; k < 4; ++k)
+        d += "alter " + std::string(kBandSources[k]) + " dc = " + fmt("%g", ((8 >> (3 - k)) & 1) * s.vdd) + "\n";
+    d += "tran 25p " + fmt("%.4g", kMoveAt + kMoveRecord) + " 0 25p\n";
+    d += "wrdata " + range_move_name(from, to) + ".txt v(clkout)\necho fit_done = 1\nquit 0\n.endc\n.end\n";
+    return d;
+}
+
 // ---- pumps, vcm ----
 
 std::string bias_loads(const FitSetup& s) {
@@ -654,6 +686,27 @@ std::string run_deck(const FitSetup& s, const std::string& name, const std::stri
 
 // ---- measurements on the fit decks' records ----
 
+Curve range_move_curve(const DataTable& t, double vdd, double t_move) {
+    const auto& time = t.cols[0];
+    const auto& v = t.col("v(clkout)");
+    const double t_end = time.back(), last = t_end - 100e-9;
+    if (!(last > t_move + 100e-9)) throw FitError("range move: the record ends " + fmt("%.1f", (t_end - t_move) * 1e9) + " ns after the move");
+    const double f_final = mean_freq(time, v, vdd / 2, last, t_end);
+    const std::vector<double> e = crossings(time, v, vdd / 2, true, 0.1 * vdd);
+    Curve c;
+    for (std::size_t k = 1; k < e.size(); ++k) {
+        if (e[k] <= t_move) continue;
+        const double mid = 0.5 * (e[k - 1] + e[k]) - t_move;
+        if (mid > last - t_move) break;
+        c.x.push_back(std::max(mid, c.x.empty() ? 0.0 : c.x.back() + 1e-12));
+        c.y.push_back(1 / (e[k] - e[k - 1]) / f_final);
+    }
+    if (c.x.size() < 20) throw FitError("range move: " + std::to_string(c.x.size()) + " ring periods after the move");
+    for (double y : c.y)
+        if (!(y > 0.1 && y < 10)) throw FitError("range move: a period " + fmt("%.3f", y) + " times the final one");
+    return c;
+}
+
 DetectorFigures detector_figures(const DataTable& t, double vdd, double t0, double period,
                                  const std::vector<double>& skews) {
     const auto& tm = t.cols[0];
@@ -820,6 +873,9 @@ Params fit_params(const FitSetup& s) {
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
         {"divider", divider_deck(s)}, {"divider15", divider_deck(s, 15)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
+    for (int a = 0; a < kRanges; ++a)
+        for (int b = 0; b < kRanges; ++b)
+            if (search_move(a, b)) decks.insert(decks.begin(), {range_move_name(a, b), range_move_deck(s, a, b)});
     // The ring's decks first, the slow range's (the longest) at the head. A range in full goes as four
     // decks of four bands, so that the second pass's one or two new ranges still keep every job busy.
     auto full_range = [&](int r) { return s.full_ranges[r] || r == kResetRange; };
@@ -979,6 +1035,23 @@ Params fit_params(const FitSetup& s) {
                            std::to_string(p.tap_short.rise.size()) + " at N = 15; cell 3 gives two and one");
     }
 
+    // range moves
+    for (int a = 0; a < kRanges; ++a)
+        for (int b = 0; b < kRanges; ++b)
+            if (search_move(a, b)) {
+                try {
+                    p.range_move[a][b] = range_move_curve(read_table(s.dir + "/" + range_move_name(a, b) + ".txt"), s.vdd, kMoveAt);
+                } catch (const FitError& e) {
+                    throw FitError("range move fit, " + std::to_string(a) + " to " + std::to_string(b) + ": " + e.what());
+                }
+                const Curve& c = p.range_move[a][b];
+                const auto low = std::min_element(c.y.begin(), c.y.end());
+                say("range move " + std::to_string(a) + " to " + std::to_string(b) + ": the ring at " + fmt("%.3f", c.y.front()) +
+                    " of its final frequency in the first period, " + fmt("%.3f", *low) + " at the lowest (" +
+                    fmt("%.1f", c.x[std::size_t(low - c.y.begin())] * 1e9) + " ns), " + fmt("%.4f", c.y.back()) + " at " +
+                    fmt("%.0f", c.x.back() * 1e9) + " ns");
+            }
+
     // bias start-up
     p.t_bias = bias_start(read_table(s.dir + "/bias.txt"), "i(vict)", kBiasEn);
 
@@ -1037,6 +1110,9 @@ std::string params_as_code(const Params& p) {
         curve("p.prop_dn[" + std::to_string(k) + "]", p.prop_dn[k]);
     }
     o << "    p.ring_full = {" << p.ring_full[0] << ", " << p.ring_full[1] << ", " << p.ring_full[2] << "};\n";
+    for (int a = 0; a < kRanges; ++a)
+        for (int b = 0; b < kRanges; ++b)
+            if (!p.range_move[a][b].empty()) curve("p.range_move[" + std::to_string(a) + "][" + std::to_string(b) + "]", p.range_move[a][b]);
     for (int r = 0; r < kRanges; ++r) {
         if (!p.range_fitted(r)) continue;
         for (int b = 0; b < kBands; ++b) {

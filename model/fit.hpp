@@ -72,6 +72,11 @@ DividerFigures divider_figures(const DataTable& t, double vdd, double fclk, doub
 // Column v(divtap) as well.
 Params::TapEdges tap_edges_of(const DataTable& t, double vdd, double fclk, double t_skip, int n);
 
+// The ring's frequency after a range move at t_move, over its mean in the record's last 100 ns, one
+// point a period (rising edges at vdd / 2) against the period's middle less t_move, up to 100 ns
+// before the record's end.
+Curve range_move_curve(const DataTable& t, double vdd, double t_move);
+
 // Bias deck: time from t_en until the column stays within 5% of its end value (s).
 double bias_start(const DataTable& t, const std::string& column, double t_en);
 

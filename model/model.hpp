@@ -65,6 +65,11 @@ struct Params {
     // A range fitted only at the search's two points around vcm (K_vP not measured) is not full; the loop
     // may search in it but must not lock there.
     std::array<bool, kRanges> ring_full{};
+    // The ring through a move of its current range: frequency over the new range's against the time
+    // since the logic's edge (s), for a move from range a to range b (range_move[a][b]); 1 from the
+    // curve's end on, and an empty curve moves at once. Fitted for the search's one-step moves at
+    // band 8, vint = VDD / 2, and taken for every band and vint.
+    std::array<std::array<Curve, kRanges>, kRanges> range_move;
     double vint_lo = 0.4, vint_hi = 1.35;  // V, pump compliance over which the ring was fitted
     // V, vint below which vlo and above which vhi is asserted; nominal() predates the window's fit and
     // keeps the levels written into the model before it (0.45 V and VDD - 0.5 V)

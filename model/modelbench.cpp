@@ -184,8 +184,21 @@ LorCase lor_case(const Params& p, int n, double offset) {
     return c;
 }
 
-// Loss of reference just after a range move: cold starts at N = 10, 17 and 20 at each end of the duty
-// range and at 50%, the reference stopped every 12.5 ns through the first 1.2 us after each move of
+// The ring under mismatch: every ring curve scaled to the slowest of ten mismatch samples of band 0 of
+// the fast range at vcm (osc_band0 bench, 4.9% under the nominal ring).
+Params slow_ring(const Params& p) {
+    Params slow = p;
+    for (auto& range : slow.ring_f)
+        for (auto& band : range)
+            for (double& f : band.y) f *= kSlowSample;
+    for (auto& range : slow.ring_kp)
+        for (auto& band : range)
+            for (double& k : band.y) k *= kSlowSample;
+    return slow;
+}
+
+// Loss of reference just after a range move: cold starts at the ratios given, at each end of the duty
+// range and at 50%, the reference stopped every 12.5 ns through the first `span` after each move of
 // the search's range, held low (a falling edge already due still comes) and held high (a rising edge
 // due still comes). The flag is the detector's own, timed from the first missing edge.
 struct MoveLor {
@@ -193,14 +206,14 @@ struct MoveLor {
     double worst = 0;
 };
 
-MoveLor lor_after_range_moves(Bench& b, const Params& p) {
+MoveLor lor_after_range_moves(Bench& b, const Params& p, std::initializer_list<int> ratios, double span, const char* ring) {
     MoveLor r;
-    const double tref = 1.0 / p.fref, step = 12.5e-9, span = 1.2e-6;
+    const double tref = 1.0 / p.fref, step = 12.5e-9;
     auto start = [&](Model& m, int n, double duty) {
         m.set_reference_duty(duty);
         return enable(m, n);
     };
-    for (int n : {10, 17, 20})
+    for (int n : ratios)
         for (double duty : {kDutyLow, 0.5, kDutyHigh}) {
             // the moves of this cold start, from its enable write
             std::vector<double> moves;
@@ -239,9 +252,9 @@ MoveLor lor_after_range_moves(Bench& b, const Params& p) {
                         late += periods > 4;
                         worst = std::max(worst, periods);
                     }
-                char buf[200];
-                std::snprintf(buf, sizeof buf, "range move at %.2f us, N = %d, reference duty %.1f%%: %d stops, worst flag %.2f periods after the first missing edge, %d later than 4",
-                              t_move * 1e6, n, 100 * duty, stops, worst, late);
+                char buf[240];
+                std::snprintf(buf, sizeof buf, "range move at %.2f us, N = %d, reference duty %.1f%%, %s: %d stops, worst flag %.2f periods after the first missing edge, %d later than 4",
+                              t_move * 1e6, n, 100 * duty, ring, stops, worst, late);
                 b.say(buf);
                 r.cases += stops;
                 r.late += late;
@@ -476,16 +489,9 @@ int run() {
     std::printf("lock_misses = %d\n", no_lock);
 
     // The ring under mismatch at ss_hot, where band 0 of the fast range is the search's last band for
-    // 800 MHz: a cold start at N = 20 with every ring curve scaled to the slowest of ten mismatch
-    // samples of that band at vcm (osc_band0 bench, 4.9% under the nominal ring).
+    // 800 MHz: a cold start at N = 20 on the slow ring.
     if (s.corner == "ss_hot") {
-        Params slow = p;
-        for (auto& range : slow.ring_f)
-            for (auto& band : range)
-                for (double& f : band.y) f *= kSlowSample;
-        for (auto& range : slow.ring_kp)
-            for (auto& band : range)
-                for (double& k : band.y) k *= kSlowSample;
+        const Params slow = slow_ring(p);
         Model m(slow);
         const double t = cold_start(m, 20, kLockTimeout);
         const int range = m.outputs().range, band = m.outputs().band;
@@ -622,7 +628,7 @@ int run() {
     }
     std::printf("lor_cases_not_run = %d\n", not_run);
     {
-        const MoveLor mv = lor_after_range_moves(b, p);
+        const MoveLor mv = lor_after_range_moves(b, p, {10, 17, 20}, 1.2e-6, "ring as fitted");
         std::printf("lor_move_cases = %d\n", mv.cases);
         // no range move, no figure: a row that expects one at this corner then reads unmeasured
         if (mv.cases > 0) {
@@ -632,6 +638,21 @@ int run() {
             std::printf("lor_move_band_moves = %d\n", mv.band_moves);
         } else {
             b.say("loss of reference after a range move: no cold start at N = 10, 17 or 20 moved its range");
+        }
+    }
+    // The same at ss_hot and N = 20 with the ring at the slowest mismatch sample (as cold_lock_slow_ring),
+    // through the first 0.3 us after each move, where the limit that covered both settings may still
+    // be in force.
+    if (s.corner == "ss_hot") {
+        const MoveLor mv = lor_after_range_moves(b, slow_ring(p), {20}, 0.3e-6, "slow ring");
+        std::printf("lor_move_slow_ring_cases = %d\n", mv.cases);
+        if (mv.cases > 0) {
+            std::printf("lor_move_slow_ring_late_flags = %d\n", mv.late);
+            std::printf("lor_move_slow_ring_worst_periods = %.3f\n", mv.worst);
+            std::printf("lor_move_slow_ring_running_flags = %d\n", mv.running_flags);
+            std::printf("lor_move_slow_ring_band_moves = %d\n", mv.band_moves);
+        } else {
+            b.say("loss of reference after a range move with the slow ring: the cold start at N = 20 did not move its range");
         }
     }
     std::printf("lor_unflagged = %d\n", missed);

@@ -47,9 +47,15 @@ void Model::Impl::start_count(int len, double at_phase) {
     while (tap_next < taps.size() && taps[tap_next].at <= at_phase) ++tap_next;
 }
 
-double Model::Impl::freq_at(const FilterState& s) const {
+double Model::Impl::freq_at(const FilterState& s, double time) const {
     if (!ring_on) return 0;
-    return drift * ring_freq(p, out.range, out.band, s.vint, s.vdiff);
+    double f = drift * ring_freq(p, out.range, out.band, s.vint, s.vdiff);
+    if (t_range_move >= 0) {
+        const Curve& c = p.range_move[move_from][move_to];
+        const double since = time - t_range_move;
+        if (!c.empty() && since >= 0 && since < c.x.back()) f *= c.at(since);
+    }
+    return f;
 }
 
 // Phase of the ring between events. The filter's state is exact at any time (filter_step); the
@@ -69,7 +75,7 @@ void Model::Impl::advance(double t_end) {
 
         double h = std::min(kMaxSub, t_end - t);
         FilterState s0 = fs;
-        auto f_at = [&](double tau) { return freq_at(filter_step(p, s0, fi, tau)); };
+        auto f_at = [&](double tau) { return freq_at(filter_step(p, s0, fi, tau), t + tau); };
         auto integral = [&](double tau) {
             double sum = 0;
             for (int k = 0; k < 3; ++k) sum += kGw[k] * f_at(kGx[k] * tau);
@@ -131,6 +137,11 @@ void Model::Impl::sync_outputs() {
     bool bias_fall = !o.en_bias && out.en_bias;
     bool pump_fall = !o.en_pump && out.en_pump;
     if (have_outputs && (o.band != out.band || o.range != out.range)) bands.push_back(t);
+    if (have_outputs && o.range != out.range) {
+        t_range_move = t;
+        move_from = std::clamp(out.range, 0, kRanges - 1);
+        move_to = std::clamp(o.range, 0, kRanges - 1);
+    }
     if (have_outputs && o.ratio != out.ratio) ratios.push_back({t, out.ratio, o.ratio, in.divclk});
     if (o.lor && !out.lor) lors.push_back(t);
     have_outputs = true;
@@ -246,7 +257,7 @@ void Model::Impl::process_events() {
         eval_logic();
     }
 
-    if (observer) observer({t, fs.vint, fs.vcm + fs.vdiff, fs.vcm, freq_at(fs), out.range, out.band, out});
+    if (observer) observer({t, fs.vint, fs.vcm + fs.vdiff, fs.vcm, freq_at(fs, t), out.range, out.band, out});
 }
 
 void Model::Impl::run_for(double dt) {
@@ -363,7 +374,7 @@ void Model::release_vint() { impl_->vint_forced = false; }
 void Model::set_drift(double multiplier) { impl_->drift = multiplier; }
 
 FilterState Model::filter() const { return impl_->fs; }
-double Model::fvco() const { return impl_->freq_at(impl_->fs); }
+double Model::fvco() const { return impl_->freq_at(impl_->fs, impl_->t); }
 const LogicOutputs& Model::outputs() const { return impl_->out; }
 bool Model::late() const { return impl_->late; }
 

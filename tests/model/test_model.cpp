@@ -501,6 +501,35 @@ void test_fit_measurements() {
             t.cols[0].push_back(x), t.cols[1].push_back(sign * (x < 20e-9 ? 0 : 50e-6 * (1 - std::exp(-(x - 20e-9) / 100e-9))));
         near(bias_start(t, "i(vict)", 20e-9), 299.6e-9, 1.5e-9, sign > 0 ? "bias: start-up time" : "bias: start-up time of a sunk current");
     }
+    // range move at 30 ns: a ring at 400 MHz, then 200 MHz for 40 ns, then 500 MHz to 430 ns
+    auto ring_record = [](double t_end) {
+        DataTable t;
+        t.names = {"time", "v(clkout)"};
+        t.cols.resize(2);
+        double phase = 0, x = 0;
+        const double dt = 2e-12;
+        for (; x < t_end; x += dt) {
+            const double f = x < 30e-9 ? 400e6 : x < 70e-9 ? 200e6 : 500e6;
+            t.cols[0].push_back(x), t.cols[1].push_back(std::fmod(phase, 1.0) < 0.5 ? 1.8 : 0);
+            phase += f * dt;
+        }
+        return t;
+    };
+    {
+        const Curve c = range_move_curve(ring_record(430e-9), 1.8, 30e-9);
+        near(c.at(20e-9), 0.4, 0.005, "range move: 200 MHz 20 ns after the move reads 0.4 of the final 500 MHz");
+        near(c.at(200e-9), 1.0, 0.005, "range move: the final frequency reads 1");
+        check(c.x.front() >= 0 && c.x.front() < 5e-9 && c.y.front() < 0.85, "range move: the first point is the period across the move");
+        near(c.x.back(), 300e-9, 2e-9, "range move: the curve ends 100 ns before the record");
+        check(throws([&] { range_move_curve(ring_record(150e-9), 1.8, 30e-9); }), "range move: a record ending 120 ns after the move throws");
+        DataTable cut = ring_record(430e-9);
+        cut.names[1] = "v(other)";
+        check(throws([&] { range_move_curve(cut, 1.8, 30e-9); }), "range move: a record without clkout throws");
+        DataTable flat = ring_record(430e-9);
+        for (double& v : flat.cols[1]) v = 0;
+        check(throws([&] { range_move_curve(flat, 1.8, 30e-9); }), "range move: a ring that never runs throws");
+    }
+
     DataTable dead;
     dead.names = {"time", "i(vict)"};
     dead.cols = {{0, 1e-6, 2e-6, 3e-6}, {0, 0, 0, 0}};
