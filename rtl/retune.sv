@@ -3,7 +3,8 @@
 // 32-cycle blocks whenever nothing is moving. Before a move the bound is raised to cover both the old
 // setting and the fastest the new one can run, the matching limit is sent to the detector and
 // acknowledged, and only then do the range, band or ratio move. Once the move has landed the bound
-// drops to the new setting's alone, and the next clean block tightens it again. The limit also
+// drops to the new setting's alone, and the limit for it leaves on that edge; the next clean block
+// tightens it again. The limit also
 // covers divtap's uneven edges at N = 16..20, where its short period is 8 of N cycles.
 module retune (
   input  logic       clk,
@@ -158,12 +159,11 @@ module retune (
   assign range_steps  = (target_range > range) ? target_range - range : 2'd0;
 
   always_comb begin
-    factor_a = {5'b0, rate_bound};
+    factor_a = {5'b0, settled_bound};
     factor_b = (slower_steps != 4'd0) ? {1'b0, slower_factor(slower_steps)} : {1'b0, step_factor(faster_steps)};
     if (step == SCALE_RANGE) begin
       factor_b = {1'b0, range_factor(range_steps)};
     end else if (step == SCALE_VCO) begin
-      factor_a = {5'b0, settled_bound};
       factor_b = {3'b0, ratio};
     end else if (step == SCALE_RATIO) begin
       factor_a = vco_bound;
@@ -187,11 +187,24 @@ module retune (
   assign measured        = {1'b0, block_edges} + 9'd2;
   assign measured_margin = {2'b0, measured} + {4'b0, measured[8:2]} + 11'(measured[1:0] != 2'd0);
 
+  // The limit is sent for the bound and shortfall that this edge leaves: on the edge that lands a
+  // move, the new setting's own. The lower limit then leaves with the move itself, and reaches the
+  // divtap domain whether or not the reference runs on.
+  logic       landing;
+  logic       ratio_landing;
+  logic [9:0] sent_bound;
+  logic [5:0] sent_shortfall;
+
+  assign ratio_landing  = (step == WAIT_RATIO) && (ratio_ack == ratio_req);
+  assign landing        = ((step == APPLY) && (target_ratio == ratio)) || ratio_landing;
+  assign sent_bound     = (landing && settled_bound < rate_bound) ? settled_bound : rate_bound;
+  assign sent_shortfall = ratio_landing ? short_fall(ratio) : shortfall;
+
   // Both reference edges are watched, so the longest good gap is the longer clock phase, taken as
   // at most 5/8 of a period: limit = floor(5/8 * rate + shortfall) + 1 divtap edges.
   logic [6:0] gap_edges;
 
-  assign gap_edges  = 7'((13'(rate_bound) * 13'd5 + 13'(shortfall)) >> 8);
+  assign gap_edges  = 7'((13'(sent_bound) * 13'd5 + 13'(sent_shortfall)) >> 8);
   assign limit      = (gap_edges >= 7'd30) ? 5'd31 : gap_edges[4:0] + 5'd1;
   assign limit_word = {armed, limit};
   assign busy       = (step != IDLE);
@@ -225,6 +238,7 @@ module retune (
       case (step)
         IDLE:
           if (change && !band_reset) begin
+            settled_bound <= rate_bound;   // scaled to the new setting's own in the steps below
             target_band   <= band_new;
             target_range  <= range_new;
             target_ratio  <= ratio_new;
@@ -233,12 +247,15 @@ module retune (
             else                    step <= SCALE_BAND;
           end
         SCALE_RANGE: begin
-          rate_bound <= saturate(band_scaled);
-          step       <= SCALE_BAND;
+          settled_bound <= saturate(band_scaled);
+          step          <= SCALE_BAND;
         end
-        // A slower band leaves the bound as it is until the move has landed
+        // The bound covers the old setting and the new one until the move has landed. Through a
+        // range step towards the fast range the ring runs below the new range's curve for up to
+        // 0.15 us (down to 0.47 of it); from the slow range it runs up to 1.27 times it for about
+        // 2 ns, which the margin covers (model fits).
         SCALE_BAND: begin
-          if (slower_steps == 4'd0) rate_bound <= saturate(band_scaled);
+          if (saturate(band_scaled) > rate_bound) rate_bound <= saturate(band_scaled);
           settled_bound <= saturate(band_scaled);
           // the ratio's two steps only run when it moves
           if (target_ratio != ratio) step <= SCALE_VCO;
