@@ -582,4 +582,10 @@ Faults found after landing
      - medium
      - once a move lands, the bound drops to the new setting's own
      - lor_range_move_late
-     - worst 3.81 periods (model)
+     - worst 3.55 periods (model)
+   * - RD-3
+     - ss_hot, N = 20: ring dips after the fast-range move; stop flagged at 4.63 periods
+     - medium
+     - bound before a move: larger of old and new; lower limit sent with the move
+     - lor_range_move_late, lor_range_move_slow_ring_late
+     - 3.55; slow ring 3.73 (model)

@@ -251,8 +251,8 @@ module retune (
           step          <= SCALE_BAND;
         end
         // The bound covers the old setting and the new one until the move has landed. Through a
-        // range step towards the fast range the ring runs below the new range's curve for up to
-        // 0.15 us (down to 0.47 of it); from the slow range it runs up to 1.27 times it for about
+        // range step towards the fast range the ring runs below the new range's curve (down to 0.47
+        // of it, within 1% after 0.13 us); from the slow range it runs up to 1.27 times it for about
         // 2 ns, which the margin covers (model fits).
         SCALE_BAND: begin
           if (saturate(band_scaled) > rate_bound) rate_bound <= saturate(band_scaled);

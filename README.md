@@ -145,8 +145,8 @@ inside). The bandwidth, phase margin, K and jitter figures come from the clean-c
 (21 Dec), where every range was fitted in full; the runs at 1ab4119 and bd4a248, which fit in full only
 the ranges that the search keeps, bd4a248 without the deck store, printed the same figures. The cold
 start, lock room, loss-of-reference and duty figures, and the range, band, K and bandwidth at ff_cold,
-come from `signoff sim signoff/mallard.toml model` at each corner on 23 Dec (logic of commit aa196bc, where the
-divtap rate bound drops to the new setting's own once a move has landed):
+come from `signoff sim signoff/mallard.toml model` at each corner on 23 Dec (model and logic of commit 449d5f3:
+the ring through each range move as fitted, and the limit after a move leaving on the edge of the move):
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
@@ -158,9 +158,10 @@ divtap rate bound drops to the new setting's own once a move has landed):
 | room from the locked vint to the nearer window trip, worst of N = 10..20 (%) | 20.5 | 13.4 | 22.9 | lock_room: ≥ 9 |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | cal_fail: 1 |
 | cold start at N = 20 with the ring at the slowest of 10 mismatch samples (x0.951) (µs) | | 18.94 | | cold_lock_slow_ring: ≤ 25 |
-| loss of reference flagged after (periods), band moves | 3.21, 0 | 3.50, 0 | 3.46, 0 | lor_flag ≤ 4, lor_band_held 0 |
-| the reference stopped every 12.5 ns through the first 1.2 µs after each range move (N = 10, 17, 20; 37.5, 50, 62.5% duty; held low and high): stops flagged later than 4 periods, worst (periods), flags on a running reference, band moves | no move | 0 of 1152, 3.81, 0, 0 | 0 of 576, 2.96, 0, 0 | lor_range_move_late 0, lor_range_move_running 0, lor_range_move_band 0 |
-| cold starts with the reference at 37.5% and 62.5% duty, worst of N = 10..20 (µs) | 12.06 | 19.10 | 16.54 | cold_lock_duty: ≤ 25; at N = 20 cold_lock_duty375_n20, cold_lock_duty625_n20: ≤ 25 |
+| loss of reference flagged after (periods), band moves | 3.21, 0 | 3.50, 0 | 3.50, 0 | lor_flag ≤ 4, lor_band_held 0 |
+| the reference stopped every 12.5 ns through the first 1.2 µs after each range move (N = 10, 17, 20; 37.5, 50, 62.5% duty; held low and high): stops flagged later than 4 periods, worst (periods), flags on a running reference, band moves | no move | 0 of 1152, 3.55, 0, 0 | 0 of 576, 2.96, 0, 0 | lor_range_move_late 0, lor_range_move_running 0, lor_range_move_band 0 |
+| the same at N = 20 with the ring at x0.951, through the first 0.3 µs after each range move | | 0 of 144, 3.73, 0, 0 | | lor_range_move_slow_ring_late 0, _running 0, _band 0 |
+| cold starts with the reference at 37.5% and 62.5% duty, worst of N = 10..20 (µs) | 12.06 | 18.78 | 16.70 | cold_lock_duty: ≤ 25; at N = 20 cold_lock_duty375_n20, cold_lock_duty625_n20: ≤ 25 |
 | loss-of-reference flags with the reference running, cold starts at N = 10..20 at 37.5, 50 and 62.5% duty | 0 | 0 | 0 | cold_lor_duty: 0; at N = 20 cold_lor_duty375_n20, cold_lor_duty625_n20: 0 |
 | C bring-up steps failed | 0 | 0 | 0 | bringup: 0 |
 | random jitter estimate, 10 kHz..20 MHz at 800 MHz (ps rms) | 39.7 | | | jitter ≤ 12 (missed), stretch ≤ 9 |
@@ -216,8 +217,8 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
-| logic | failed cases of 175, unknown outputs after reset (`signoff sim` of the logic bench, 23 Dec, logic of commit aa196bc) | 0, 0 | | | logic_bench 0, logic_reset 0 |
-| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), `signoff sim` of the flow, logic of commit aa196bc | 0, 0.361 / 0.087 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
+| logic | failed cases of 175, unknown outputs after reset (`signoff sim` of the logic bench, 23 Dec, logic of commit 449d5f3) | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), `signoff sim` of the flow, logic of commit 449d5f3 | 0, 0.390 / 0.080 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
 Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the

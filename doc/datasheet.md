@@ -119,34 +119,39 @@ transistor loop bench holds the nominal range at every corner.
 | phase margin at 800 MHz (deg), at the kept range and band | ≥ 55 | 65.2 | 67.0 | 60.7 | model |
 | range and band kept for 800 MHz | | 1, 0 | 2, 0 | 1, 4 | model |
 | cold start to lock, worst of N = 10..20 (µs), cold_lock | ≤ 25 | 12.1 | 19.1 | 16.5 | model |
-| the same with the reference at 37.5% and at 62.5% duty (µs), cold_lock_duty | ≤ 25 | 12.1 | 19.1 | 16.5 | model |
+| the same with the reference at 37.5% and at 62.5% duty (µs), cold_lock_duty | ≤ 25 | 12.1 | 18.8 | 16.7 | model |
 | loss-of-reference flags with the reference running, those cold starts and at 50%, cold_lor_duty | 0 | 0 | 0 | 0 | model |
 | room from the locked vint to the nearer window trip, worst of N = 10..20 (%), lock_room | ≥ 9 | 20.5 | 13.4 | 22.9 | model |
 | calibration failure flagged above and below every band | 1 | 1 | 1 | 1 | model |
 | cold start at N = 20 with the ring 4.9% slow, the slowest mismatch sample (µs), cold_lock_slow_ring | ≤ 25 | | 18.9 | | model |
-| loss of reference flagged after (reference periods) | ≤ 4 | 3.21 | 3.50 | 3.46 | model |
-| the same, worst of the stops in the first 1.2 µs after a range move, lor_range_move_late | ≤ 4 | no move | 3.81 | 2.96 | model |
+| loss of reference flagged after (reference periods) | ≤ 4 | 3.21 | 3.50 | 3.50 | model |
+| the same, worst of the stops in the first 1.2 µs after a range move, lor_range_move_late | ≤ 4 | no move | 3.55 | 2.96 | model |
+| the same with the ring 4.9% slow, first 0.3 µs, N = 20, lor_range_move_slow_ring_late | ≤ 4 | | 3.73 | | model |
 | band code changes while the reference is lost | 0 | 0 | 0 | 0 | model |
 | C bring-up steps that fail | 0 | 0 | 0 | 0 | model |
 
 Every ratio locks at every corner. At ss_hot the cold starts at N = 17..20 move to the fast range and
-lock within 19.1 µs, and at ff_cold those at N = 10..12 move to the slow range and lock within 16.5 µs;
+lock within 19.1 µs, and at ff_cold those at N = 10..12 move to the slow range and lock within 16.7 µs;
 every other ratio locks in the nominal range within 12.1 µs, with the reference at 37.5%, 50% or 62.5%
 duty and no loss-of-reference flag (a development sweep of 21 duties over that range at every N raised
 none either). These cold start, duty, loss-of-reference and ff_cold band and bandwidth figures come from `signoff sim` of the model
-at each corner on 23 Dec (logic of commit aa196bc). Device mismatch spreads the ring's
+at each corner on 23 Dec (model and logic of commit 449d5f3). Device mismatch spreads the ring's
 frequency at one setting by 2.7% rms. At ss_hot and N = 20, where band 0 of the fast range is the last
 band, a ring 4.9% slow (the slowest of ten mismatch samples, bench `osc_band0`) keeps band 0 with a
 count of 58 of 64 and locks after 18.9 µs. From the ten samples' mean and spread, about 0.8% of dice
 would run band 0 under the 700 MHz that the search keeps at N = 20 and end in CAL_FAIL there. The model is fitted at each corner to
 transistor decks that hold the drawn ring's extraction, in every range: in full in the nominal range and
-in a range that the search keeps, and elsewhere where the search counts. The loss of reference is
+in a range that the search keeps, and elsewhere where the search counts, and the ring through each of
+the search's range moves. The loss of reference is
 measured from a lock at N = 10, 15 and 20, and after each of the search's range moves at N = 10, 17
 and 20 (at ss_hot and ff_cold) from stops every 12.5 ns through the first 1.2 µs, with the reference at
-37.5%, 50% and 62.5% duty, held low and held high. Not met: a reference lost in PRESET at N = 14 or 15,
-before the search's first trial, is flagged up to 4.42 periods after the first missing edge (tt, 4.39
-at ss_hot; development sweep, `signoff/pending` lor_start_n14_n15), because the ring starts on band 8
-and divtap there runs slower than the reference.
+37.5%, 50% and 62.5% duty, held low and held high, and at ss_hot and N = 20 with the ring 4.9% slow
+through the first 0.3 µs. Not met: a reference lost in PRESET at N = 14 or 15, before the search's
+first trial, is flagged up to 4.42 periods after the first missing edge (tt, where the ratio's move
+from 20 at PRESET entry is still acknowledged; 4.30 at ss_hot, 4.64 with the ring 4.9% slow), and with
+the ring 4.9% slow at ss_hot and N = 20 a reference lost just before the first trial's move from band
+8 is flagged after 4.03 (development sweep, `signoff/pending` lor_start_n14_n15): the ring starts on
+band 8, and divtap there runs slower than the detector needs.
 
 ### Noise and spurs
 
@@ -201,11 +206,11 @@ start, the last two invalid because the error strayed 39.2 ps before the step.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| failed checks of the logic bench around the model (175 cases) | 0 | 0 | `signoff sim` of the logic bench, 23 Dec, logic of commit aa196bc |
+| failed checks of the logic bench around the model (175 cases) | 0 | 0 | `signoff sim` of the logic bench, 23 Dec, logic of commit 449d5f3 |
 | outputs unknown after reset | 0 | 0 | Icarus reset test |
 | routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.361 | routed and extracted logic, `signoff sim` of the flow, logic of commit aa196bc |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.087 | routed and extracted logic, `signoff sim` of the flow, logic of commit aa196bc |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.390 | routed and extracted logic, `signoff sim` of the flow, logic of commit 449d5f3 |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.080 | routed and extracted logic, `signoff sim` of the flow, logic of commit 449d5f3 |
 
 ### The project's own rows
 

@@ -1301,7 +1301,7 @@ stretch is found by Newton steps on the same integral (within 10 fs of the close
 test). The Verilated `mallard_logic` is evaluated at every edge of its inputs, so the model runs the same
 sequencer, search and detectors as the chip.
 
-Every parameter is fitted at the bench's own corner by eight small decks, one ngspice run at a time.
+Every parameter is fitted at the bench's own corner by small decks, four ngspice runs at a time.
 
 | deck | gives |
 |---|---|
@@ -1312,6 +1312,7 @@ Every parameter is fitted at the bench's own corner by eight small decks, one ng
 | bias | start-up time, from en to ictl's current within 5% of its end value |
 | filter | C1, R, C2 and C3 from small-signal admittances at 1 kHz and 2 MHz, and the preset switch's resistance at 0.1 V |
 | vwin | vint at which vlo falls and vhi rises (dc sweep of vint from 0.2 V to VDD - 0.2 V, outputs at VDD/2) |
+| range moves | the ring's frequency, one point a period, over its frequency in the last 100 ns, through each of the search's one-step range moves (1 to 2, 2 to 1, 1 to 0, 0 to 1) in the assembly of `bench/osc_core.sp` at band 8, vint = VDD / 2 and vprop at vcm, the range bits moved together through the kit buffers, 400 ns from the move; the model scales the new range's curve by it from the logic's edge |
 
 A few parts are simplified. divtap's edges come a fixed number of ring cycles before the end of each
 count, fitted at N = 15 (cell 3 last: rising 6 and falling 2 cycles before) and N = 20 (cell 3 feeding
@@ -1745,6 +1746,54 @@ nominal() parameters, and the Icarus sweep stopped 137.5 ns apart around its ide
   count, runs at 25.2 MHz at ss_hot, slower than the reference, and even a limit of one edge takes three
   divtap periods. At tt the late stops fall in the few cycles around the ratio's move from 20 to 15 at
   PRESET entry, before the lower limit lands. It stands in signoff/pending (lor_start_n14_n15).
+
+### Late loss of reference through a range move
+
+The model moved the ring to the new range's frequency on the edge of a range move, and at ss_hot and
+N = 20 it put the latest stop after the move to the fast range at 3.81 periods (the limit that covered
+both settings still in force). A report of the same stop at 4.05 periods, and up to 4.57 with the ring
+at the slowest mismatch sample, came from a ring that ran on the nominal range's current for a while
+after the move.
+
+- **Cause, in the circuit.** A transistor deck of the oscillator assembly (`bench/osc_core.sp`, extracted
+  ring) at ss_hot, band 8, vint = VDD / 2, the range bits moved from 1 to 2 together through the kit
+  buffers: the ring runs 375.1 MHz before the move, 252 MHz 15 ns after it, 442.5 MHz after 100 ns and
+  456.7 MHz after 200 ns. With the bias's nodes saved, the switch that joins the fast range's mirror
+  gate (gk, held at ground) to the bias mirror's gate (nm) pulls nm from 0.628 to 0.559 V within 10 ns,
+  so the sinks into ictl give up current until nm recovers (0.624 V after 100 ns). The development deck
+  of 21 Dec that set the first trial's settle after a range move held ictl at a fixed voltage and took
+  the current's mean over 0.1 µs, which hides this.
+- **Cause, in the logic.** Before the move the bound was the old one scaled by the range step (106 from
+  53, limit 3 edges), and it was not lowered for the eight slower bands; after the move the lower limit
+  (2) went out on the next reference edge, which a stopped reference never gives.
+- **Shown first.** The fits run one deck for each one-step range move and the model scales the ring by
+  that curve (commit ea9acba); the model bench adds the stops of the slow ring (x0.951) at ss_hot and
+  N = 20 through the first 0.3 µs after each move (rows lor_range_move_slow_ring_late, _running,
+  _band). On the logic as landed (`signoff sim` of the model, 23 Dec): lor_range_move_late 14 of 1152 at
+  ss_hot, worst 4.63 periods; the slow ring 10 of 144, worst 4.61; ff_cold 0 of 576.
+- **Fix, in the logic** (commit 449d5f3). Before a move the bound is the larger of the old one and the
+  new setting's own (80 for this move, limit 2), and the limit is formed from the bound that an edge
+  leaves, so the lower limit leaves with the move itself. Tried first on its own (development runs on
+  the ss_hot fit, N = 20, stops through 1.2 µs), the early send left 1 of 192 stops late at 37.5% and
+  at 50% duty as fitted (4.19, the stop right at the move, held high) and 1 or 2 of 192 at each duty
+  with the slow ring (4.50); with both changes none.
+- **Runs.** `signoff sim` of the model at tt, ss_hot and ff_cold (23 Dec, logic of 449d5f3): ss_hot
+  0 of 1152 late, worst 3.55; the slow ring 0 of 144, worst 3.73; ff_cold 0 of 576, worst 2.96; no flag
+  on a running reference, no band move while stopped. A development sweep stopped the reference every
+  12.5 ns from 50 ns before to 300 ns after every range, band and ratio move of cold starts at N =
+  10..20, at 37.5, 50 and 62.5% duty, held low and high, with the ring as fitted and at x0.951, on the
+  tt, ss_hot and ff_cold fits (80,752 stops): no flag on a running reference, no band move while
+  stopped, every stop at N = 10..13 and 16..20 within 3.98 periods but two at 4.03 (below).
+- **Left open** (`signoff/pending` lor_start_n14_n15). The ring on band 8 at ss_hot is slower than the
+  detector needs: at N = 14 and 15 in PRESET (up to 4.30 as fitted, 4.64 at x0.951), and at N = 20
+  with the slow ring in the 25 ns before the first trial's move from band 8 to band 4, where the limit
+  already covers band 4 (4.03; the logic before this fix gives the same). A ratio's lower limit still
+  waits for the divider's acknowledgement through the reference domain: at tt the stops in the 100 ns
+  after the move from 20 to 15 at PRESET entry come up to 4.42 periods. A switch in the divtap domain on
+  the divider's acknowledgement would arrive later than the flag itself (two divclk edges to take the
+  request, an end of count, then its own synchroniser), so it was not built. A fitted table for faster
+  band steps (the fits' largest ratio plus 3% instead of 1.11 a step) was tried against the 4.03 stop
+  and left it unchanged, so it was not kept.
 
 ### No deck store
 

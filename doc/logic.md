@@ -122,9 +122,9 @@ out the ACQUIRE time-out, so the loop goes back to PRESET, and the second search
 
 A range move keeps the pumps off and vint preset, goes through retune like a band move (the detector's
 limit first), and moves the band to 8 with the range. The first trial after it settles for 20 cycles
-(0.5 µs) instead of 4. The bias cell's current into ictl was simulated through range moves at every
-corner (schematic): 0.5 µs after the move it is within 0.03% of its final value, while after 0.1 µs a
-move from range 1 to 2 at ss_hot is still 0.81% off. The range output moves only in PRESET and SEARCH,
+(0.5 µs) instead of 4. The ring through each one-step range move, in the model's fits at tt, ss_hot
+and ff_cold (band 8, vint = VDD / 2, one point a ring period), is within 1% of the new range's
+frequency 2 to 130 ns after the move and within 0.3% after 160 ns. The range output moves only in PRESET and SEARCH,
 like the band. In manual mode PRESET loads the
 range and band written to BAND together.
 
@@ -217,13 +217,19 @@ most 1.32), by 1.11 per band step towards a faster band (the fits give at most 1
 below 1 for steps towards a slower band (the fits' smallest ratio of band b to band b + k over the three
 corners and the vint window, less 3%: 1 for k = 1..3, 15/16 for 4 and 5, 14/16 for 6 and 7, 12/16 for
 8..10, 11/16 for 11, 10/16 for 12..14 and 9/16 for 15), and by the divtap-per-VCO ratio of the new N
-against the old one. Before the move the bound is raised to cover both the old setting and the new
-one's bound, and the shortfall takes the larger of the old and the new N's; the limit that follows is
-acknowledged by the divtap domain before the band, range or ratio moves. Once the move has landed, the
-bound drops to the new setting's own: on the edge that moves the band and range, or for a ratio once
-the divider's acknowledgement has come back, with the shortfall of the new N. A range step towards the
-slow range is not counted as slower, because the current settles over 0.5 µs. The next clean block
-lowers the bound again.
+against the old one. Before the move the bound is the larger of the old one and the new setting's,
+and the shortfall the larger of the old and the new N's; the limit that follows is acknowledged by the
+divtap domain before the band, range or ratio moves. Once the move has landed, the bound drops to the
+new setting's own: on the edge that moves the band and range, or for a ratio on the edge that takes the
+divider's acknowledgement, with the shortfall of the new N. The limit is formed from the bound that
+the edge leaves, so the lower limit leaves for the divtap domain on the edge of the move itself and
+arrives three divtap edges later whether or not the reference runs on. A range step towards the slow
+range is not counted as slower, because the ring runs faster than the new range for a while. Through a
+range step towards the fast range the ring runs slower than the new range: the switch joins the fast
+range's mirror gate, held at ground, to the bias mirror's gate, which gives up charge (at ss_hot it
+falls from 0.628 to 0.559 V in 10 ns), and the model's fits (band 8, vint = VDD / 2) put the ring at
+0.47 to 0.55 of the new range's frequency 7 to 13 ns after the move, within 1% after 65 to 130 ns. The
+next clean block lowers the bound again.
 
 For example, locked at N = 10 divtap runs at the reference rate, S is 32, r is 34 * 1.25 = 43 and the
 limit is 1 edge: every divtap period contains at least one reference edge. At N = 20 S is 64 and the
@@ -232,9 +238,15 @@ gives S of about 47: without the shortfall the limit would be 1 edge, and divtap
 (13.5 ns) is shorter than a 62.5% reference phase (15.6 ns); with it the limit is 2.
 
 For example, at ss_hot and N = 20 the search's move to the fast range leaves band 0 of the nominal
-range (bound 53, limit 2 edges) for band 8 of the fast range, eight bands slower: the bound is 106
-(limit 3) until the move, 106 * 12/16 = 80 (limit 2) from the edge of the move, and the next clean
-block measures 39 (limit 1).
+range (bound 53, limit 2 edges) for band 8 of the fast range, eight bands slower, whose own bound is
+53 * 2 * 12/16 = 80 (limit 2): the bound is 80 before and after the move, and the next clean block
+measures 39 (limit 1).
+
+A ratio's lower limit waits for the divider's acknowledgement, which comes back through the reference
+domain, because the divider runs the old ratio until its next end of count. A reference lost in the
+few cycles after the move from 20 to 14 or 15 at PRESET entry is therefore flagged with the limit of
+N = 20 while divtap already runs at N = 15 (up to 4.42 periods at tt, `signoff/pending`
+lor_start_n14_n15).
 
 The detector compares a run with the limit a divtap cycle ahead, and a comparison made with a lower
 limit than the one now in force is not acted on: the limit sent before arming comes from a ring still
