@@ -241,7 +241,7 @@ std::string ring_deck(const FitSetup& s, int range, int b0, int b1, double vtop,
 // buffers on one edge, at band 8 and vint = VDD / 2 with vprop at vcm. The search moves one range
 // step at a time, either way.
 const double kMoveAt = 30e-9, kMoveRecord = 400e-9;
-bool search_move(int from, int to) { return from != to && std::abs(from - to) == 1; }
+const std::pair<int, int> kSearchMoves[] = {{1, 2}, {2, 1}, {1, 0}, {0, 1}};
 std::string range_move_name(int from, int to) { return "range_move" + std::to_string(from) + std::to_string(to); }
 
 std::string range_move_deck(const FitSetup& s, int from, int to) {
@@ -873,9 +873,7 @@ Params fit_params(const FitSetup& s) {
         {"pumps", pump_deck(s)},  {"pfd", pfd_deck(s)},
         {"divider", divider_deck(s)}, {"divider15", divider_deck(s, 15)}, {"bias", bias_deck(s)}, {"filter", filter_deck(s)},
         {"vwin", vwin_deck(s)}};
-    for (int a = 0; a < kRanges; ++a)
-        for (int b = 0; b < kRanges; ++b)
-            if (search_move(a, b)) decks.insert(decks.begin(), {range_move_name(a, b), range_move_deck(s, a, b)});
+    for (auto [a, b] : kSearchMoves) decks.insert(decks.begin(), {range_move_name(a, b), range_move_deck(s, a, b)});
     // The ring's decks first, the slow range's (the longest) at the head. A range in full goes as four
     // decks of four bands, so that the second pass's one or two new ranges still keep every job busy.
     auto full_range = [&](int r) { return s.full_ranges[r] || r == kResetRange; };
@@ -1036,21 +1034,19 @@ Params fit_params(const FitSetup& s) {
     }
 
     // range moves
-    for (int a = 0; a < kRanges; ++a)
-        for (int b = 0; b < kRanges; ++b)
-            if (search_move(a, b)) {
-                try {
-                    p.range_move[a][b] = range_move_curve(read_table(s.dir + "/" + range_move_name(a, b) + ".txt"), s.vdd, kMoveAt);
-                } catch (const FitError& e) {
-                    throw FitError("range move fit, " + std::to_string(a) + " to " + std::to_string(b) + ": " + e.what());
-                }
-                const Curve& c = p.range_move[a][b];
-                const auto low = std::min_element(c.y.begin(), c.y.end());
-                say("range move " + std::to_string(a) + " to " + std::to_string(b) + ": the ring at " + fmt("%.3f", c.y.front()) +
-                    " of its final frequency in the first period, " + fmt("%.3f", *low) + " at the lowest (" +
-                    fmt("%.1f", c.x[std::size_t(low - c.y.begin())] * 1e9) + " ns), " + fmt("%.4f", c.y.back()) + " at " +
-                    fmt("%.0f", c.x.back() * 1e9) + " ns");
-            }
+    for (auto [a, b] : kSearchMoves) {
+        try {
+            p.range_move[a][b] = range_move_curve(read_table(s.dir + "/" + range_move_name(a, b) + ".txt"), s.vdd, kMoveAt);
+        } catch (const FitError& e) {
+            throw FitError("range move fit, " + std::to_string(a) + " to " + std::to_string(b) + ": " + e.what());
+        }
+        const Curve& c = p.range_move[a][b];
+        const auto low = std::min_element(c.y.begin(), c.y.end());
+        say("range move " + std::to_string(a) + " to " + std::to_string(b) + ": the ring at " + fmt("%.3f", c.y.front()) +
+            " of its final frequency in the first period, " + fmt("%.3f", *low) + " at the lowest (" +
+            fmt("%.1f", c.x[std::size_t(low - c.y.begin())] * 1e9) + " ns), " + fmt("%.4f", c.y.back()) + " at " +
+            fmt("%.0f", c.x.back() * 1e9) + " ns");
+    }
 
     // bias start-up
     p.t_bias = bias_start(read_table(s.dir + "/bias.txt"), "i(vict)", kBiasEn);

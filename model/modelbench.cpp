@@ -627,34 +627,25 @@ int run() {
         std::printf("lor_band_moves = %d\n", moves);
     }
     std::printf("lor_cases_not_run = %d\n", not_run);
-    {
-        const MoveLor mv = lor_after_range_moves(b, p, {10, 17, 20}, 1.2e-6, "ring as fitted");
-        std::printf("lor_move_cases = %d\n", mv.cases);
-        // no range move, no figure: a row that expects one at this corner then reads unmeasured
-        if (mv.cases > 0) {
-            std::printf("lor_move_late_flags = %d\n", mv.late);
-            std::printf("lor_move_worst_periods = %.3f\n", mv.worst);
-            std::printf("lor_move_running_flags = %d\n", mv.running_flags);
-            std::printf("lor_move_band_moves = %d\n", mv.band_moves);
-        } else {
-            b.say("loss of reference after a range move: no cold start at N = 10, 17 or 20 moved its range");
+    // no range move, no figure: a row that expects one at this corner then reads unmeasured
+    auto print_moves = [&](const MoveLor& mv, const std::string& key, const std::string& none) {
+        std::printf("lor_move%s_cases = %d\n", key.c_str(), mv.cases);
+        if (mv.cases == 0) {
+            b.say("loss of reference after a range move: " + none);
+            return;
         }
-    }
+        std::printf("lor_move%s_late_flags = %d\n", key.c_str(), mv.late);
+        std::printf("lor_move%s_worst_periods = %.3f\n", key.c_str(), mv.worst);
+        std::printf("lor_move%s_running_flags = %d\n", key.c_str(), mv.running_flags);
+        std::printf("lor_move%s_band_moves = %d\n", key.c_str(), mv.band_moves);
+    };
+    print_moves(lor_after_range_moves(b, p, {10, 17, 20}, 1.2e-6, "ring as fitted"), "",
+                "no cold start at N = 10, 17 or 20 moved its range");
     // The same at ss_hot and N = 20 with the ring at the slowest mismatch sample (as cold_lock_slow_ring),
-    // through the first 0.3 us after each move, where the limit that covered both settings may still
-    // be in force.
-    if (s.corner == "ss_hot") {
-        const MoveLor mv = lor_after_range_moves(b, slow_ring(p), {20}, 0.3e-6, "slow ring");
-        std::printf("lor_move_slow_ring_cases = %d\n", mv.cases);
-        if (mv.cases > 0) {
-            std::printf("lor_move_slow_ring_late_flags = %d\n", mv.late);
-            std::printf("lor_move_slow_ring_worst_periods = %.3f\n", mv.worst);
-            std::printf("lor_move_slow_ring_running_flags = %d\n", mv.running_flags);
-            std::printf("lor_move_slow_ring_band_moves = %d\n", mv.band_moves);
-        } else {
-            b.say("loss of reference after a range move with the slow ring: the cold start at N = 20 did not move its range");
-        }
-    }
+    // through the first 0.3 us after each move, where the ring dips on its way to the new range
+    if (s.corner == "ss_hot")
+        print_moves(lor_after_range_moves(b, slow_ring(p), {20}, 0.3e-6, "slow ring"), "_slow_ring",
+                    "the cold start at N = 20 with the slow ring did not move its range");
     std::printf("lor_unflagged = %d\n", missed);
     std::printf("lor_not_holdover = %d\n", not_held);
     std::printf("lor_not_relocked = %d\n", not_relocked);
