@@ -4,8 +4,8 @@
 // setting and the fastest the new one can run, the matching limit is sent to the detector and
 // acknowledged, and only then do the range, band or ratio move. Once the move has landed the bound
 // drops to the new setting's alone, and the limit for it leaves on that edge; the next clean block
-// tightens it again. The limit also
-// covers divtap's uneven edges at N = 16..20, where its short period is 8 of N cycles.
+// tightens it again. The limit also covers divtap's uneven edges at N = 16..20, where its short
+// period is 8 of N cycles.
 module retune (
   input  logic       clk,
   input  logic       rst_n,
@@ -187,9 +187,9 @@ module retune (
   assign measured        = {1'b0, block_edges} + 9'd2;
   assign measured_margin = {2'b0, measured} + {4'b0, measured[8:2]} + 11'(measured[1:0] != 2'd0);
 
-  // The limit is sent for the bound and shortfall that this edge leaves: on the edge that lands a
-  // move, the new setting's own. The lower limit then leaves with the move itself, and reaches the
-  // divtap domain whether or not the reference runs on.
+  // The bound and shortfall that this edge leaves, and the limit sent for them: on the edge that
+  // lands a move, the new setting's own. The lower limit then leaves with the move itself, and
+  // reaches the divtap domain whether or not the reference runs on.
   logic       landing;
   logic       ratio_landing;
   logic [9:0] sent_bound;
@@ -301,12 +301,12 @@ module retune (
             restart <= 1'b1;
           end
           wait_count <= '0;
-          // The band and range land with this edge, before the detector can take a new limit
+          // The band and range land with this edge, and the new setting's limit leaves with it
           if (target_ratio != ratio) begin
             step <= WAIT_RATIO;
           end else begin
-            if (settled_bound < rate_bound) rate_bound <= settled_bound;
-            step <= IDLE;
+            rate_bound <= sent_bound;
+            step       <= IDLE;
           end
         end
         // The divider takes the new ratio at the next end of count, before its acknowledgement
@@ -314,9 +314,9 @@ module retune (
         WAIT_RATIO: begin
           wait_count <= wait_count + 1'b1;
           if (ratio_ack == ratio_req) begin
-            if (settled_bound < rate_bound) rate_bound <= settled_bound;
-            shortfall <= short_fall(ratio);
-            step      <= IDLE;
+            rate_bound <= sent_bound;
+            shortfall  <= sent_shortfall;
+            step       <= IDLE;
           end else if (wait_count == WAIT_MAX) begin
             step <= IDLE;
           end
