@@ -216,8 +216,8 @@ Blocks:
 | vwin | vlo trip (V), vhi trip below VDD (V) | 0.485, 0.514 | 0.461, 0.490 | 0.509, 0.536 | project: 0.42..0.55, 0.47..0.60 |
 | vwin | the same over 10 mismatch samples at 1.71 V / 1.89 V (tt) | 0.440..0.473, 0.484..0.508 / 0.489..0.521, 0.534..0.558 | | | project: 0.42..0.55, 0.47..0.60 |
 | buffer | output duty at 800 MHz, 10 samples (%) | 48.96..50.40 | | | duty_stretch (stretch): 48..52 |
-| logic | failed cases of 175, unknown outputs after reset (`signoff sim` of the logic bench, 23 Dec, logic of commit 449d5f3) | 0, 0 | | | logic_bench 0, logic_reset 0 |
-| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), `signoff sim` of the flow, logic of commit 449d5f3 | 0, 0.390 / 0.080 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
+| logic | failed cases of 175, unknown outputs after reset (`signoff sim` of the logic bench, 23 Dec, logic of commit 6652e04) | 0, 0 | | | logic_bench 0, logic_reset 0 |
+| flow | routing violations, worst setup / hold slack over the slow and fast Liberty corners (ns), `signoff sim` of the flow, logic of commit 6652e04 | 0, 0.291 / 0.094 | | | logic_route 0, logic_setup ≥ 0, logic_hold ≥ 0 |
 
 The logic goes through the stock OpenROAD flow for sky130hd (`flow/run.sh`, bench `flow`) with both
 Liberty corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V, and a 5% derate. Its clocks are constrained at the

@@ -206,11 +206,11 @@ start, the last two invalid because the error strayed 39.2 ps before the step.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| failed checks of the logic bench around the model (175 cases) | 0 | 0 | `signoff sim` of the logic bench, 23 Dec, logic of commit 449d5f3 |
+| failed checks of the logic bench around the model (175 cases) | 0 | 0 | `signoff sim` of the logic bench, 23 Dec, logic of commit 6652e04 |
 | outputs unknown after reset | 0 | 0 | Icarus reset test |
 | routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.390 | routed and extracted logic, `signoff sim` of the flow, logic of commit 449d5f3 |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.080 | routed and extracted logic, `signoff sim` of the flow, logic of commit 449d5f3 |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.291 | routed and extracted logic, `signoff sim` of the flow, logic of commit 6652e04 |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | ≥ 0 | 0.094 | routed and extracted logic, `signoff sim` of the flow, logic of commit 6652e04 |
 
 ### The project's own rows
 
