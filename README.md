@@ -66,12 +66,13 @@ run at bd4a248 and name it. The divider bench, now without device bypass, printe
 the clean-clone run at 64b78b6 (22 Dec). Corners: tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high R and C),
 ff_cold (ff, 1.89 V, -40 °C, low R and C).
 
-The latest clean-clone run, at a926e0f (23 Dec, empty HOME, the machine's own python3), ended with exit 0
-after 21.3 minutes and 144 core-minutes (user and system CPU time of `.ci/run` and everything it
+The latest clean-clone run, at 06768d8 (23 Dec, empty HOME, the machine's own python3), ended with exit 0
+after 22.7 minutes and 154 core-minutes (user and system CPU time of `.ci/run` and everything it
 started), under the project's 45 minutes and 200 core-minutes, SIGNOFF OPEN on signoff/mallard.toml
-(every failure in `signoff/pending`, the three faults caught in 5.2 minutes) and SIGNOFF PASS on
+(every failure in `signoff/pending`, the three faults caught in 5.6 minutes) and SIGNOFF PASS on
 signoff/ring.toml. It printed every model figure of the signoff sim runs at 449d5f3 given below, digit
-for digit, and the routed logic's setup and hold slack of +0.390 and +0.080 ns. The run at c43e1cf
+for digit, and the routed logic's setup and hold slack of +0.291 and +0.094 ns. The run at a926e0f
+(23 Dec) took 21.3 minutes and 144 core-minutes. The run at c43e1cf
 (23 Dec) took 43.4 minutes and 308 core-minutes. The run at d1e13fc (23 Dec) took 76.3 minutes and
 541 core-minutes. The run before it, at
 113f885 (22 Dec), took 76.8 minutes and 540 core-minutes. The clean-clone run at 64b78b6 (22 Dec, empty HOME, Debian's
